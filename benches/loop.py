@@ -24,6 +24,7 @@ START_AIM = 0.5e-3
 # bank code for each rate at typical, where the band choice starts
 RATES = {30: dict(a=0, band=5), 31: dict(a=1, band=2)}
 HINTS = {}
+SECONDS = {}
 VMID = 0.55
 BAND_STEP = 42e6
 
@@ -91,7 +92,7 @@ def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, hints=No
     text.append(f".tran 1p {stop:.6e} 0 {STEP:.1e}")
     text.append(".control\nrun\n"
                 f"wrdata {wave} v(ref) v(div) v(xdut.outp)-v(xdut.outn) i(vdd) v(vtune) v(vcp) v(ser)\n"
-                ".endc")
+                "rusage time\n.endc")
     return "\n".join(text)
 
 
@@ -131,7 +132,9 @@ def simulate(run, rate, name, title, state, ref_delay, stop, enable, changes=Non
     for attempt in range(2):
         deck = body(run, rate, state, ref_delay, stop, enable, f"{name}.dat", changes, hints)
         try:
-            return bench.ngspice(run, name, run.deck(title, deck), timeout=6 * 3600)
+            output = bench.ngspice(run, name, run.deck(title, deck), timeout=6 * 3600)
+            SECONDS[rate] = SECONDS.get(rate, 0.0) + bench.analysis_seconds(output)
+            return output
         except bench.SimulationError as error:
             if hints or "operating point" not in str(error):
                 raise
@@ -223,7 +226,6 @@ def one_rate(run, rate):
 
 def lock_run(run, rate, log):
     target = rate * REFERENCE
-    started = time.process_time()
     wall = time.time()
     start = calibrate(run, rate, log)
     anchor, delay = reference_delay(run, start["waves"], PRESET_ERROR)
@@ -245,7 +247,7 @@ def lock_run(run, rate, log):
         start_offset_mv=start["offset"] * 1e3,
         band=start["band"],
         power_mw=lock.mean_power_mw(w["t"], w["supply"], run.vdd, last - 100e-9, last),
-        cpu_s=time.process_time() - started,
+        cpu_s=SECONDS.get(rate, 0.0),
         wall_s=time.time() - wall,
     )
     with open(run.folder / f"phase{rate}.csv", "w") as out:

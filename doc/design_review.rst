@@ -55,8 +55,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 9
      - A transistor loop started from vmid is up to 24 MHz off and has not locked after 50 reference cycles.
      - serious
-     - vcp, ser and vtune start within 5 mV of the lock voltage read from the same run's tuning curve, and the run reports that offset.
-     - ``loop`` bench at every corner (lock_typical, lock_corners, start_offset_mv).
+     - The loop bench first picks the band nearest the target at vmid, as the search does, and reads the lock voltage from held runs of the same netlist at that corner. ser starts within 0.5 mV of it where three held runs allow, and always within 5 mV, and the run prints that offset (start_offset_mv). The oscillator's start-up charge on vtune is allowed for (``doc/notes/loop-startup-charge.rst``).
+     - ``loop`` bench at every corner (lock_typical, lock_corners, lock_freq_typical, lock_freq_corners).
    * - 10
      - Sampling div in the logic's clock tree shifts the trimmed code by one LSB for each 13 ps of skew.
      - minor
@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 11
      - The CPU time of the transistor runs was not budgeted, and a 2 us rate step on transistors would take 20 to 40 minutes a corner.
      - minor
-     - The first loop run was timed before the others were planned. Agreement runs compare the first 1 us after each step.
+     - The first loop run was timed before the others were planned. KLU cuts the transistor run by a third. Agreement runs will compare the first 1 us after each step.
      - CPU times in ``doc/notes/loop-cpu-time.rst``.
    * - 12
      - A bank code stored at one end of the temperature range may leave too little of the tuning window for drift to the other end, so the loop leaves the range where Kvco and pump matching hold.

@@ -91,7 +91,17 @@ def ngspice(run, name, text, timeout=3600):
     for line in (result.stdout + result.stderr).lower().splitlines():
         if any(mark in line for mark in ERROR_MARKS) and "warning" not in line:
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
-    return result.stdout
+    return result.stdout + result.stderr
+
+
+def analysis_seconds(output):
+    """CPU seconds that ngspice reports for its analyses (the deck must end with rusage time)."""
+    import re
+
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", output)
+    if not found:
+        raise SimulationError("ngspice printed no analysis time")
+    return sum(float(value) for value in found)
 
 
 def read_table(path, columns):

@@ -48,13 +48,18 @@ def lock_transient(folder, out):
     figure.savefig(out)
 
 
-def step(folder, out):
+def step(folder, out, target=3.1e9):
     data = rows(Path(folder) / "step.csv")
     time = [float(r["time_s"]) * 1e6 for r in data]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), dpi=100, sharex=True)
-    top.plot(time, [float(r["frequency_hz"]) / 1e9 for r in data], marker=".")
+    frequency = [float(r["frequency_hz"]) for r in data]
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(5, 6), dpi=100, sharex=True)
+    top.plot(time, [f / 1e9 for f in frequency], marker=".")
     top.set_ylabel("frequency (GHz)")
     top.set_title(f"3.0 to 3.1 GHz step with pulses, schematic, {Path(folder).name}")
+    middle.plot(time, [(f - target) / 1e6 for f in frequency], marker=".")
+    middle.axhspan(-0.1, 0.1, color="0.85", zorder=0)
+    middle.set_ylim(-2, 2)
+    middle.set_ylabel("error (MHz)")
     bottom.plot(time, [float(r["vtune_v"]) for r in data], label="vtune")
     bottom.plot(time, [float(r["ser_v"]) for r in data], label="ser")
     bottom.set_xlabel("time (us)")
