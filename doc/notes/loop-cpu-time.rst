@@ -1,7 +1,7 @@
 CPU time of the transistor loop
 ===============================
 
-The loop bench was timed on its first run, before anything else was planned around it. The whole transistor loop holds 343 MOS devices and about 140 kit resistors and capacitors. At a 6 ps maximum step (over 50 steps a cycle at 3.1 GHz) the 500 ns closed-loop run takes about 89,000 time points, close to the 78,000 that the plan estimated. On one thread that is 0.6 s of simulated time per ns with KLU, and about a third slower with the default solver.
+The loop bench was timed on its first run, before anything else was planned around it. The whole transistor loop holds 343 MOS devices and about 140 kit resistors and capacitors. At a 6 ps maximum step (over 50 steps a cycle at 3.1 GHz) the 500 ns closed-loop run takes about 89,000 time points, close to the 78,000 that the plan estimated. On one thread that is about 2.5 s of CPU for each ns of simulated time.
 
 The table gives the CPU seconds that ngspice reported for each rate in the clean-clone CI run, with all three corners and the vco and pfd benches sharing the 8 cores (nine simulations at once).
 
