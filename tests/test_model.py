@@ -1,0 +1,387 @@
+import json
+import math
+
+import numpy as np
+import pytest
+from scipy.linalg import expm
+
+from stophop import model
+from stophop.edges import MeasurementError
+
+CASE = model.NOMINAL_CASE
+
+
+def linear_band(f_mid=3.0e9, slope=160e6, vmid=0.55):
+    vtune = np.array([0.30, 0.55, 0.80])
+    return vtune, f_mid + slope * (vtune - vmid)
+
+
+def plain_params(**changes):
+    """Flat pump, boost into vcp and ser, one linear band: the cases below are worked by hand."""
+    grid = np.array([0.0, 1.2])
+    params = model.Params(
+        reference_hz=100e6,
+        r1=12.5e3, c1=54e-12, c2=2.5e-12, r3=5e3, c3=0.9e-12,
+        vmid=0.55,
+        pump_vcp=grid,
+        pump_up={code: np.full(2, 50e-6 * (code + 1)) for code in range(4)},
+        pump_dn={code: np.full(2, 50e-6 * (code + 1)) for code in range(4)},
+        boost_codes=np.array([0.0, 255.0]),
+        boost_up_ser=np.array([0.0, 255 * 1.6e-6]),
+        boost_up_vcp=np.array([0.0, 255 * 0.1e-6]),
+        boost_dn_ser=np.array([0.0, 255 * 1.6e-6]),
+        boost_dn_vcp=np.array([0.0, 255 * 0.1e-6]),
+        up_width_s=265e-12,
+        dn_width_s=265e-12,
+        divider_delay_s=0.0,
+        bands={0: linear_band()},
+    )
+    for name, value in changes.items():
+        setattr(params, name, value)
+    return params
+
+
+# filter
+
+def test_filter_step_matches_the_two_capacitor_closed_form():
+    # With R3 and C3 made negligible the network is C2 at vcp and R1 with C1, whose
+    # response to a current step I is I t / Ct + I R1 (C1 / Ct)^2 (1 - exp(-t / tau)).
+    params = plain_params(r3=1.0, c3=1e-17,
+                          boost_up_ser=np.zeros(2), boost_up_vcp=np.array([0.0, 100e-6]))
+    loop = model.Loop(params, n=30, band=0, vcp=0.4)
+    loop.pump_enabled = False
+    loop.boost, loop.boost_code = 1, 255
+    c1, c2, r1, current = params.c1, params.c2, params.r1, 100e-6
+    total = c1 + c2
+    tau = r1 * c1 * c2 / total
+    for t in (5e-9, 23e-9, 60e-9):
+        loop.advance(t)
+        decay = 1 - math.exp(-t / tau)
+        vcp = 0.4 + current * t / total + current * r1 * (c1 / total) ** 2 * decay
+        ser = 0.4 + current * t / total - current * r1 * c1 * c2 / total ** 2 * decay
+        assert loop.vcp == pytest.approx(vcp, abs=2e-5)
+        assert loop.ser == pytest.approx(ser, abs=2e-5)
+
+
+def test_filter_matches_the_matrix_exponential_and_keeps_charge():
+    params = plain_params()
+    loop = model.Loop(params, n=30, band=0, vcp=0.50, ser=0.45, vtune=0.60)
+    loop.pump_enabled = False
+    loop.boost, loop.boost_code = -1, 200
+    i_ser, i_vcp = -200 * 1.6e-6, -200 * 0.1e-6
+    loop.advance(37e-9)
+
+    c = np.array([params.c2, params.c1, params.c3])
+    g1, g3 = 1 / params.r1, 1 / params.r3
+    g = np.array([[g1 + g3, -g1, -g3], [-g1, g1, 0], [-g3, 0, g3]])
+    a = np.zeros((4, 4))
+    a[:3, :3] = -g / c[:, None]
+    a[:3, 3] = np.array([i_vcp, i_ser, 0.0]) / c
+    x = expm(a * 37e-9) @ np.array([0.50, 0.45, 0.60, 1.0])
+    assert loop.voltages == pytest.approx(x[:3], abs=1e-9)
+
+    charge = c @ loop.voltages - c @ np.array([0.50, 0.45, 0.60])
+    assert charge == pytest.approx((i_ser + i_vcp) * 37e-9, rel=1e-9)
+
+
+def test_preset_holds_vcp_and_ser_and_lets_vtune_follow_r3_c3():
+    params = plain_params()
+    loop = model.Loop(params, n=30, band=0, vcp=0.3, ser=0.7, vtune=0.3)
+    loop.preset = True
+    loop.advance(9e-9)
+    tau = params.r3 * params.c3
+    assert loop.vcp == pytest.approx(0.55, abs=1e-12)
+    assert loop.ser == pytest.approx(0.55, abs=1e-12)
+    assert loop.vtune == pytest.approx(0.55 - 0.25 * math.exp(-9e-9 / tau), abs=1e-9)
+
+
+# divider, PFD and sampler
+
+def test_constant_vtune_gives_edges_n_over_f_apart():
+    params = plain_params()
+    loop = model.Loop(params, n=31, band=0, vcp=0.62)
+    loop.pump_enabled = False
+    edges = np.array(loop.advance(200e-9))
+    frequency = 3.0e9 + 160e6 * (0.62 - 0.55)
+    assert edges.size >= 18
+    assert np.allclose(np.diff(edges), 31 / frequency, rtol=0, atol=1e-16)
+    assert loop.frequency() == pytest.approx(frequency, rel=1e-12)
+
+
+def test_first_cycle_holds_the_starting_phase_error():
+    params = plain_params()
+    for error in (-150e-12, 80e-12):
+        loop = model.Loop(params, n=30, band=0, phase_error_s=error)
+        loop.pump_enabled = False
+        loop.run_cycles(3)
+        assert loop.records[0].phase_error_s == pytest.approx(error, abs=1e-16)
+        assert loop.records[1].phase_error_s == pytest.approx(error, abs=1e-16)
+
+
+def test_leading_reference_pumps_up_and_raises_vtune():
+    params = plain_params()
+    loop = model.Loop(params, n=30, band=0, phase_error_s=200e-12)
+    v0 = loop.vtune
+    loop.run_cycles(1)
+    assert loop.up and not loop.dn
+    loop.advance(loop.time + 100e-12)
+    assert loop.up and not loop.dn and loop.vcp > v0
+    loop.run_cycles(3)
+    assert loop.vtune > v0 and loop.ser > v0
+    assert loop.records[1].phase_error_s < 200e-12
+
+
+def test_leading_divider_pumps_down_and_lowers_vtune():
+    params = plain_params()
+    loop = model.Loop(params, n=30, band=0, phase_error_s=-200e-12)
+    v0 = loop.vtune
+    loop.advance(10e-9 - 100e-12)
+    assert loop.dn and not loop.up and loop.vcp < v0
+    loop.run_cycles(3)
+    assert loop.vtune < v0 and loop.ser < v0
+    assert loop.records[1].phase_error_s > -200e-12
+
+
+def test_unequal_pulse_widths_give_the_static_offset():
+    # charge balance: Iup (e + up_width) = Idn dn_width, so e = 95 ps for equal currents
+    for up, dn, offset in ((265e-12, 360e-12, 95e-12), (360e-12, 265e-12, -95e-12)):
+        params = plain_params(up_width_s=up, dn_width_s=dn)
+        loop = model.Loop(params, n=30, band=0, phase_error_s=0.0)
+        loop.run_cycles(600)
+        errors = np.array([cycle.phase_error_s for cycle in loop.records[-10:]])
+        assert np.mean(errors) == pytest.approx(offset, abs=1e-12)
+
+
+def test_early_follows_which_edge_came_first():
+    params = plain_params()
+    for error, expected in ((-30e-12, True), (30e-12, False)):
+        loop = model.Loop(params, n=30, band=0, phase_error_s=error)
+        loop.pump_enabled = False
+        loop.run_cycles(1)
+        loop.advance(loop.time + 1e-9)
+        assert loop.early() is expected
+    late = model.Loop(plain_params(early_offset_s=50e-12), n=30, band=0, phase_error_s=30e-12)
+    late.pump_enabled = False
+    late.run_cycles(1)
+    late.advance(late.time + 1e-9)
+    assert late.early() is True
+
+
+def test_swallow_input_is_read_after_the_divided_edge():
+    # n written at the reference edge applies to the division period that started at
+    # the divided edge just before it, because the counter reads a later
+    params = plain_params()
+    loop = model.Loop(params, n=30, band=0, phase_error_s=-50e-12)
+    loop.pump_enabled = False
+    loop.run_cycles(2)
+    loop.n = 31
+    edges = loop.advance(loop.time + 10.5e-9)
+    assert edges[0] - loop.div_edges[-2] == pytest.approx(31 / 3.0e9, abs=1e-16)
+
+
+def test_boost_source_raises_ser_and_sink_lowers_it():
+    params = plain_params()
+    for boost in (1, -1):
+        loop = model.Loop(params, n=30, band=0)
+        loop.pump_enabled = False
+        loop.boost, loop.boost_code = boost, 100
+        loop.run_cycles(8)
+        assert np.sign(loop.ser - 0.55) == boost
+        # 160 uA into about 57 pF for 80 ns
+        assert abs(loop.ser - 0.55) == pytest.approx(170e-6 * 80e-9 / 57.4e-12, rel=0.01)
+
+
+def test_cycle_frequency_is_the_mean_over_the_cycle():
+    params = plain_params()
+    loop = model.Loop(params, n=30, band=0, vcp=0.60)
+    loop.pump_enabled = False
+    loop.run_cycles(4)
+    times, _, _, frequency = loop.cycle_arrays()
+    assert np.allclose(np.diff(times), 10e-9, atol=1e-18)
+    assert np.allclose(frequency, 3.0e9 + 160e6 * 0.05, rtol=1e-12)
+
+
+# linear loop
+
+def test_crossover_of_a_proportional_loop_worked_by_hand():
+    # C1 huge and C2, C3 negligible leave Icp Kvco R1 / (N s) with the half-period delay:
+    # fc = 100 uA * 160 MHz/V * 12.5 kohm / (2 pi 30) = 1.0610 MHz,
+    # margin = 90 - 360 fc T / 2 = 88.09 degrees
+    params = plain_params(c1=1e-6, c2=1e-18, r3=1.0, c3=1e-18)
+    bandwidth, margin = model.crossover(params, 30, 0.55, 1, 0)
+    assert bandwidth == pytest.approx(1.0610e6, rel=1e-3)
+    assert margin == pytest.approx(88.09, abs=0.02)
+    bandwidth, _ = model.crossover(params, 30, 0.55, 3, 0)
+    assert bandwidth == pytest.approx(2 * 1.0610e6, rel=2e-3)
+
+
+def test_crossover_of_the_plan_filter_matches_its_ac_run():
+    # the loop filter design note gives 0.992 MHz, 59.2 degrees (N = 30) and
+    # 0.964 MHz, 59.3 degrees (N = 31) at typical, 160 MHz/V and 100 uA
+    params = plain_params()
+    for n, bandwidth, margin in ((30, 0.992e6, 59.2), (31, 0.964e6, 59.3)):
+        result = model.crossover(params, n, 0.55, 1, 0)
+        assert result[0] == pytest.approx(bandwidth, rel=0.005)
+        assert result[1] == pytest.approx(margin, abs=0.3)
+
+
+def test_crossover_takes_kvco_from_the_curve_slope_at_vtune():
+    vtune = np.array([0.3, 0.5, 0.7, 0.9])
+    curve = 2.9e9 + 100e6 * vtune + 200e6 * vtune ** 2
+    params = plain_params(bands={0: (vtune, curve)})
+    low, _ = model.crossover(params, 30, 0.4, 1, 0)
+    high, _ = model.crossover(params, 30, 0.8, 1, 0)
+    assert model.kvco(params, 0.4, 0) == pytest.approx(260e6, rel=0.02)
+    assert model.kvco(params, 0.8, 0) == pytest.approx(420e6, rel=0.02)
+    assert high / low == pytest.approx(1.5, rel=0.1)
+
+
+def test_open_loop_gain_has_the_delay_and_the_right_size():
+    params = plain_params(c1=1e-6, c2=1e-18, r3=1.0, c3=1e-18)
+    gain = model.open_loop_gain(params, 30, 0.55, 1, 1e6, band=0)
+    expected = 100e-6 * 160e6 * 12.5e3 / (30 * 2j * math.pi * 1e6) * np.exp(-1j * math.pi * 1e6 * 10e-9)
+    assert complex(gain) == pytest.approx(complex(expected), rel=1e-4)
+
+
+# settling
+
+def test_settling_of_an_exponential():
+    times = np.arange(0, 5e-6, 10e-9)
+    tau = 0.5e-6
+    frequency = 3.1e9 + 2e6 * np.exp(-times / tau)
+    # 2 MHz exp(-t / tau) reaches 100 kHz at tau ln 20 = 1.498 us
+    assert model.settling_time(times, frequency, 3.1e9) == pytest.approx(1.50e-6, abs=10e-9)
+    assert model.settling_time(times + 1e-6, frequency, 3.1e9, start=1e-6) == pytest.approx(1.50e-6, abs=10e-9)
+    assert model.settling_time(times, 3.1e9 - (frequency - 3.1e9), 3.1e9) == pytest.approx(1.50e-6, abs=10e-9)
+
+
+def test_settling_counts_from_the_last_exit_whichever_comes_first():
+    times = np.arange(100) * 10e-9
+    frequency = np.full(100, 3.0e9)
+    frequency[10] += 300e3
+    frequency[40] -= 150e3
+    assert model.settling_time(times, frequency, 3.0e9) == pytest.approx(410e-9, abs=1e-15)
+    frequency = np.full(100, 3.0e9)
+    frequency[10] += 150e3
+    frequency[40] -= 300e3
+    assert model.settling_time(times, frequency, 3.0e9) == pytest.approx(410e-9, abs=1e-15)
+    assert model.settling_time(times, frequency, 3.0e9, start=200e-9) == pytest.approx(210e-9, abs=1e-15)
+
+
+def test_settling_fails_on_bad_or_unsettled_input():
+    times = np.arange(10) * 10e-9
+    with pytest.raises(MeasurementError):
+        model.settling_time(times, np.full(10, 3.0e9 + 200e3), 3.0e9)
+    with pytest.raises(MeasurementError):
+        model.settling_time(times, np.full(9, 3.0e9), 3.0e9)
+    with pytest.raises(MeasurementError):
+        model.settling_time([], [], 3.0e9)
+    bad = np.full(10, 3.0e9)
+    bad[3] = np.nan
+    with pytest.raises(MeasurementError):
+        model.settling_time(times, bad, 3.0e9)
+    with pytest.raises(MeasurementError):
+        model.settling_time(times, np.full(10, 3.0e9), 3.0e9, start=1e-6)
+
+
+# a loop step against the behavioural loop
+
+def behavioural_step(code):
+    """The rate step of the behavioural loop note: stand-in bands, 150 ps resets, 8 2 2 pulses."""
+    params = plain_params(up_width_s=150e-12, dn_width_s=150e-12,
+                          bands={5: linear_band(3.008e9, vmid=0.55), 3: linear_band(3.092e9, vmid=0.55)})
+    loop = model.Loop(params, n=30, band=5, vcp=0.50)
+    loop.run_cycles(20)
+    write = loop.time
+    loop.advance(write + 200e-12)
+    loop.n, loop.band, loop.boost_code = 31, 3, code
+    if code:
+        for boost, until in ((1, 80e-9), (0, 100e-9), (-1, 120e-9)):
+            loop.boost = boost
+            loop.advance(write + 200e-12 + until)
+        loop.boost = 0
+    loop.advance(write + 3.2e-6)
+    times, _, errors, frequency = loop.cycle_arrays()
+    settle = model.settling_time(times, frequency, 3.1e9, start=write)
+    return settle, errors[np.searchsorted(times, write) + 81]
+
+
+def test_rate_step_matches_the_behavioural_loop():
+    # ngspice with the real filter and stand-ins: 2.31, 1.55 and 0.77 us, and 326, 70
+    # and 10 ps at cycle 102, for no pulses and codes 42 and 52
+    for code, settle, phase in ((0, 2.31e-6, 326e-12), (42, 1.55e-6, 70e-12), (52, 0.77e-6, 10e-12)):
+        modelled, at_102 = behavioural_step(code)
+        assert modelled == pytest.approx(settle, rel=0.08)
+        assert at_102 == pytest.approx(phase, abs=6e-12)
+
+
+# parameters
+
+def test_nominal_case_loads_and_names_its_run():
+    data = json.loads(CASE.read_text())
+    assert "vco" in data["band_curves_from"]
+    assert data["generator"].startswith("python3 -m stophop.model")
+    params = model.nominal_params()
+    assert sorted(params.bands) == list(range(8))
+    assert params.c1 == pytest.approx(54e-12)
+
+
+@pytest.mark.parametrize("change", [
+    dict(bands={0: (np.array([]), np.array([]))}),
+    dict(bands={}),
+    dict(bands={0: (np.array([0.3, 0.8]), np.array([3.0e9]))}),
+    dict(bands={0: (np.array([0.3, 0.8]), np.array([3.1e9, 3.0e9]))}),
+    dict(bands={0: (np.array([0.3, np.nan]), np.array([3.0e9, 3.1e9]))}),
+    dict(c1=-54e-12),
+    dict(c3=0.0),
+    dict(r1=float("nan")),
+    dict(reference_hz=None),
+    dict(pump_up={1: np.array([100e-6])}),
+    dict(pump_dn={2: np.array([100e-6, 100e-6])}),
+    dict(boost_up_ser=np.array([0.0, -1e-6])),
+    dict(up_width_s=-1e-12),
+    dict(swallow_delay_s=11e-9),
+])
+def test_garbled_parameters_raise(change):
+    with pytest.raises(model.ParameterError):
+        model.Loop(plain_params(**change))
+
+
+def test_garbled_controls_raise():
+    loop = model.Loop(plain_params())
+    for name, value in (("band", 3), ("icp_code", 7), ("boost", 2), ("boost_code", 300), ("n", 0)):
+        other = loop.copy()
+        setattr(other, name, value)
+        with pytest.raises(model.ParameterError):
+            other.advance(20e-9)
+
+
+def test_missing_or_garbled_case_file_raises(tmp_path):
+    with pytest.raises(model.ParameterError):
+        model.nominal_params(tmp_path / "none.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text("{ not json")
+    with pytest.raises(model.ParameterError):
+        model.nominal_params(broken)
+    data = json.loads(CASE.read_text())
+    del data["filter"]["c1_f"]
+    missing = tmp_path / "missing.json"
+    missing.write_text(json.dumps(data))
+    with pytest.raises(model.ParameterError):
+        model.nominal_params(missing)
+    data = json.loads(CASE.read_text())
+    data["bands"]["3"]["frequency_hz"] = []
+    empty = tmp_path / "empty.json"
+    empty.write_text(json.dumps(data))
+    with pytest.raises(model.ParameterError):
+        model.nominal_params(empty)
+
+
+def test_copy_is_independent():
+    loop = model.Loop(plain_params(), phase_error_s=100e-12)
+    loop.run_cycles(5)
+    other = loop.copy()
+    other.run_cycles(5)
+    assert len(loop.records) == 4 and len(other.records) == 9
+    loop.run_cycles(5)
+    assert loop.records[-1] == other.records[-1]
