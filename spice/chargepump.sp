@@ -21,27 +21,46 @@ XMd md1 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ one pmos unit
 XMi0c vbp vcn i0 vss sg13_lv_nmos w=10u l=0.5u ng=2 $ cascode unit
 XMi0 i0 iref vss vss sg13_lv_nmos w=10u l=1u ng=2 $ I0, one source unit
 
-* replica amplifier. The pair runs in weak inversion so it works up to about 0.6 V
-* at the slow corner. Above that the tail starves, the trim current goes to zero and
-* the pump falls back to the plain mirror ratio instead of losing its up current.
-XMt tail vpb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ tail, 10 uA
+* replica amplifier, complementary input. The pmos pair works from the bottom of the
+* window to about 0.6 V at slow and the nmos pair from about 0.45 V to the top, so
+* one of them always holds rep on vcp. Both pairs feed the same two output mirrors:
+* the vcp side of the pmos pair and the rep side of the nmos pair push into the
+* master, the other two sides pull from it.
+XMt tail vpb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ tail, 20 uA
 XMi1 ina vcp tail tail sg13_lv_pmos w=20u l=0.5u ng=4 $ input, weak inversion
 XMi2 inb rep tail tail sg13_lv_pmos w=20u l=0.5u ng=4 $ input, weak inversion
-XMa ina ina vss vss sg13_lv_nmos w=1u l=1u ng=1 $ load diode, 5 uA
-XMb inb inb vss vss sg13_lv_nmos w=1u l=1u ng=1 $ load diode, 5 uA
-XMc vbp inb vss vss sg13_lv_nmos w=1u l=1u ng=1 $ pulls I(Mi2) from the master
-XMe fold ina vss vss sg13_lv_nmos w=1u l=1u ng=1 $ copies I(Mi1)
-XMf fold fold vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ fold diode
-XMg vbp fold vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ pushes I(Mi1) into the master
+XMa ina ina vss vss sg13_lv_nmos w=2u l=1u ng=1 $ load diode, 10 uA
+XMb inb inb vss vss sg13_lv_nmos w=4u l=1u ng=1 $ load diode, 20 uA with the nmos side
+XMc vbp inb vss vss sg13_lv_nmos w=4u l=1u ng=1 $ pulls I(Mi2) + I(Mq1) from the master
+XMe fold ina vss vss sg13_lv_nmos w=2u l=1u ng=1 $ copies I(Mi1)
+XMf fold fold vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ fold diode, 20 uA with the nmos side
+XMg vbp fold vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ pushes I(Mi1) + I(Mq2) into the master
+XMqt tailn iref vss vss sg13_lv_nmos w=4u l=1u ng=1 $ tail, 20 uA, 2/5 of a source unit
+XMq1 na vcp tailn vss sg13_lv_nmos w=10u l=0.5u ng=4 $ input, weak inversion
+XMq2 fold rep tailn vss sg13_lv_nmos w=10u l=0.5u ng=4 $ input, weak inversion
+XMqd na na vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ load diode, 10 uA, same current density as Mf
+XMqc inb na vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ copies I(Mq1) into the pull diode
 
-* replica branch, sensed only by the amplifier
-XMrp1 rp1 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ pmos unit
-XMrp2 rp2 vcasp rp1 vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ pmos cascode unit
-XMrp3 rep vss rp2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ like one quarter of the up switch
-XMrn3 rep vdd rn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ like one quarter of the down switch
-XMrn2 rn2 vcn rn1 vss sg13_lv_nmos w=10u l=0.5u ng=2 $ nmos cascode unit
-XMrn1 rn1 iref vss vss sg13_lv_nmos w=10u l=1u ng=2 $ nmos unit
-XCrep rep vss cap_cmim w=36.5u l=36.5u $ 2 pF, dominant pole of the replica loop
+* replica branch, sensed only by the amplifier. It is half of the pump at every code,
+* so its switches carry the output switches' current density and drop the same
+* voltage at each code. Its segments follow icp0 and icp1 alone, so the loop keeps
+* rep on vcp while en is low and the first cycles after the enable are right.
+XMrp0 rp0 vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ half pmos unit
+XMrp0c rps vcasp rp0 vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ half cascode unit
+XMrp1 rp1 gr1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ half pmos unit
+XMrp1c rps vcasp rp1 vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ half cascode unit
+XMrp2 rp2 gr2 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ one pmos unit
+XMrp2c rps vcasp rp2 vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ one cascode unit
+XMrp3 rep vss rps vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ half the up switch
+XMrn3 rep vdd rns vss sg13_lv_nmos w=2u l=0.13u ng=1 $ half the down switch
+XMrn0c rns vcn rn0 vss sg13_lv_nmos w=5u l=0.5u ng=1 $ half cascode unit
+XMrn0 rn0 iref vss vss sg13_lv_nmos w=5u l=1u ng=1 $ half nmos unit
+XMrn1c rns vcn rn1 vss sg13_lv_nmos w=5u l=0.5u ng=1 $ half cascode unit
+XMrn1 rn1 gq1 vss vss sg13_lv_nmos w=5u l=1u ng=1 $ half nmos unit
+XMrn2c rns vcn rn2 vss sg13_lv_nmos w=10u l=0.5u ng=2 $ one cascode unit
+XMrn2 rn2 gq2 vss vss sg13_lv_nmos w=10u l=1u ng=2 $ one nmos unit
+XCrep repc vss cap_cmim w=52u l=52u $ 4 pF, dominant pole of the replica loop
+XRz rep repc vss rppd w=1u l=11.5u b=0 $ 3 kohm, zero near 13 MHz for phase margin at code 3
 
 * dump node buffer, a unity-gain copy of the amplifier's input stage. It only has to
 * carry the up/down error while both switches are off. A long one-sided state runs it
@@ -66,6 +85,16 @@ Xgp2 vdd vss vbp gp2 e2 e2b cp_pgate
 Xgn0 vdd vss iref gn0 e0 e0b cp_ngate
 Xgn1 vdd vss iref gn1 e1 e1b cp_ngate
 Xgn2 vdd vss iref gn2 e2 e2b cp_ngate
+
+* replica segment gates, code only
+Xir0 icp0 vdd vss c1b cp_inv
+Xir1 c1b vdd vss c1 cp_inv
+Xir2 icp1 vdd vss c2b cp_inv
+Xir3 c2b vdd vss c2 cp_inv
+Xgr1 vdd vss vbp gr1 c1 c1b cp_pgate
+Xgr2 vdd vss vbp gr2 c2 c2b cp_pgate
+Xgq1 vdd vss iref gq1 c1 c1b cp_ngate
+Xgq2 vdd vss iref gq2 c2 c2b cp_ngate
 
 * up sources
 XMu0 us0 gp0 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 $ pmos unit, 50 uA at 0.12 V saturation
@@ -146,6 +175,8 @@ XMbdvd vdd bdnb bdv2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ dump
 Cwvcp vcp vss 10f $ wire estimate, to the filter
 Cwser ser vss 10f $ wire estimate, to the filter
 Cwrep rep vss 5f $ wire estimate
+Cwrps rps vss 5f $ wire estimate
+Cwrns rns vss 5f $ wire estimate
 Cwdmp dump vss 5f $ wire estimate
 Cwus usum vss 5f $ wire estimate
 Cwns nsum vss 5f $ wire estimate
