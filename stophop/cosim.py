@@ -1,0 +1,601 @@
+"""The 3.0 to 3.1 GHz rate step of the transistor loop with stophop_ctrl in the deck, and the model's run of it."""
+
+import math
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+from stophop import bench, edges, lock, model
+from stophop.edges import MeasurementError
+
+ROOT = bench.ROOT
+RTL = ROOT / "rtl" / "stophop_ctrl.sv"
+VVP = "stophop_ctrl.vvp"
+STIMULUS = "registers.txt"
+CELLS = ["bias", "ldo", "coil", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
+
+REFERENCE = 100e6
+PERIOD = 1 / REFERENCE
+AFTER = 500e-9
+STEP = 6e-12
+TIMEOUT = 6 * 3600
+
+# bridges and logic timing
+SENSE_DELAY = 20e-12
+LOGIC_DELAY = 150e-12
+LEVEL_EDGE = 100e-12
+SOURCE_OHMS = 100
+
+# register map
+ADDRESS = dict(CTRL=0, STATUS=1, ICP=2, BANK30=3, BANK31=4, PULSE1=5, GAP=6, PULSE2=7, BOOST_UP=8, BOOST_DN=9)
+RATE, PULSES, TRIM, START, WARM = 1, 2, 4, 8, 16
+WIDTHS = (8, 2, 3)
+ICP_CODE = 1
+
+# stimulus schedule in reference cycles
+RESET_RELEASE = 1
+FIRST_WRITE = 4
+IDLE_CYCLES = 5
+
+# logic ports, most significant bit first in each packed vector
+LOGIC_INPUTS = [("clk", 1), ("rst_n", 1), ("div", 1), ("early", 1), ("addr", 4), ("wdata", 9), ("we", 1)]
+LOGIC_OUTPUTS = [("rdata", 9), ("a", 1), ("bank", 3), ("preset", 1), ("pump_en", 1), ("icp", 2),
+                 ("bup", 1), ("bdn", 1), ("bst", 8)]
+
+# logic output bit to top-level port
+PORTS = {"a": "a", "bank2": "b2", "bank1": "b1", "bank0": "b0", "preset": "preset", "pump_en": "en",
+         "icp1": "icp1", "icp0": "icp0", "bup": "bup", "bdn": "bdn",
+         **{f"bst{bit}": f"bst{bit}" for bit in range(8)}}
+
+DRIVERS = """
+.subckt driver vdd vss in out
+XMN1 mid in vss vss sg13_lv_nmos w=1u l=0.13u
+* first stage, a light load on the source
+XMP1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u
+* twice the NMOS for equal edges
+XMN2 out mid vss vss sg13_lv_nmos w=2u l=0.13u
+* second stage, drives a block input and its wire
+XMP2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u
+* twice the NMOS for equal edges
+.ends driver
+"""
+
+WAVES = ["ref", "div", "tank", "vtune", "vcp", "ser", "vmid", "a", "b0", "b1", "b2", "en", "preset", "bup", "bdn"]
+PROBES = {"tank": "v(xdut.outp)-v(xdut.outn)", "vmid": "v(xdut.vmid)"}
+
+
+# logic build
+
+def bits(ports):
+    """Digital node names of packed ports, most significant bit first."""
+    names = []
+    for name, width in ports:
+        names += [name] if width == 1 else [f"{name}{bit}" for bit in reversed(range(width))]
+    return names
+
+
+def wrapper_source():
+    """One input and one output vector around stophop_ctrl, in the order of bits()."""
+    connections = []
+    for vector, ports in (("din", LOGIC_INPUTS), ("dout", LOGIC_OUTPUTS)):
+        high = sum(width for _, width in ports) - 1
+        for name, width in ports:
+            part = f"{vector}[{high}]" if width == 1 else f"{vector}[{high}:{high - width + 1}]"
+            connections.append(f"    .{name}({part})")
+            high -= width
+    inputs = sum(width for _, width in LOGIC_INPUTS)
+    outputs = sum(width for _, width in LOGIC_OUTPUTS)
+    return ("`timescale 1ps/1ps\n"
+            f"module stophop_cosim (input logic [{inputs - 1}:0] din, output logic [{outputs - 1}:0] dout);\n"
+            "  stophop_ctrl ctrl (\n" + ",\n".join(connections) + "\n  );\nendmodule\n")
+
+
+def compile_logic(folder, source=RTL):
+    """Build the wrapped logic for d_cosim in folder; the timescale comes first so it covers the RTL too."""
+    folder = Path(folder)
+    source = Path(source)
+    if not source.is_file():
+        raise bench.SimulationError(f"no logic source at {source}")
+    if shutil.which("iverilog") is None:
+        raise bench.SimulationError("iverilog is not on PATH")
+    wrapper = folder / "stophop_cosim.sv"
+    wrapper.write_text(wrapper_source())
+    (folder / VVP).unlink(missing_ok=True)
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-s", "stophop_cosim", "-o", VVP, wrapper.name, str(source.resolve())],
+        cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / "iverilog.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (folder / VVP).is_file():
+        raise bench.SimulationError(f"iverilog failed on {source}: {(result.stdout + result.stderr).strip()}")
+    return folder / VVP
+
+
+# register port
+
+def boost_word(code):
+    """BOOST register value: bit 8 the sign (1 negative), bits 7:0 the magnitude."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise MeasurementError(f"boost code must be an integer, got {code!r}")
+    if abs(code) > 255:
+        raise MeasurementError(f"boost code {code} is outside -255..255")
+    return (256 | -code) if code < 0 else int(code)
+
+
+def register_writes(bank30, bank31, code_up, code_down, icp=ICP_CODE, widths=WIDTHS):
+    """(address, data) of the warm start, BANK30 first so the oscillator runs in its band early."""
+    for name, band in (("BANK30", bank30), ("BANK31", bank31)):
+        if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band <= 7:
+            raise MeasurementError(f"{name} must be a band code 0..7, got {band!r}")
+    if icp not in (0, 1, 2, 3):
+        raise MeasurementError(f"icp code must be 0..3, got {icp!r}")
+    if len(widths) != 3 or any(not isinstance(w, int) or not 0 <= w <= 511 for w in widths):
+        raise MeasurementError(f"pulse widths must be three cycle counts, got {widths!r}")
+    return [
+        (ADDRESS["BANK30"], int(bank30)),
+        (ADDRESS["BANK31"], int(bank31)),
+        (ADDRESS["BOOST_UP"], boost_word(code_up)),
+        (ADDRESS["BOOST_DN"], boost_word(code_down)),
+        (ADDRESS["ICP"], icp),
+        (ADDRESS["PULSE1"], widths[0]),
+        (ADDRESS["GAP"], widths[1]),
+        (ADDRESS["PULSE2"], widths[2]),
+        (ADDRESS["CTRL"], PULSES | WARM),
+    ]
+
+
+def schedule(writes, idle=IDLE_CYCLES):
+    """Register port state for each cycle: (cycle, rst_n, addr, wdata, we), and the sampling edges.
+
+    A state set in cycle k is sampled at reference edge k + 1. The rate write carries
+    pulses_en but not warm_start, because a warm start would load the new rate's bank
+    with no step.
+    """
+    states = [(0, 0, 0, 0, 0), (RESET_RELEASE, 1, 0, 0, 0)]
+    cycle = FIRST_WRITE
+    for address, data in writes:
+        states.append((cycle, 1, address, data, 1))
+        cycle += 1
+    warm = cycle
+    states.append((cycle, 1, 0, 0, 0))
+    rate = warm + idle - 1
+    states.append((rate, 1, ADDRESS["CTRL"], RATE | PULSES, 1))
+    states.append((rate + 1, 1, 0, 0, 0))
+    return states, dict(warm=warm, rate=rate + 1)
+
+
+def stimulus(states, first_edge, period=PERIOD):
+    """d_source table: each state set half a period after its cycle's reference edge."""
+    lines = ["* time rst_n addr3..0 wdata8..0 we"]
+    for cycle, reset_n, address, data, write in states:
+        if not (0 <= address <= 15 and 0 <= data <= 511 and reset_n in (0, 1) and write in (0, 1)):
+            raise MeasurementError(f"register state out of range in cycle {cycle}")
+        at = 0.0 if cycle == 0 else first_edge + cycle * period + period / 2
+        values = [reset_n] + [address >> b & 1 for b in (3, 2, 1, 0)] + [data >> b & 1 for b in range(8, -1, -1)]
+        values.append(write)
+        lines.append(f"{at:.6e} " + " ".join(f"{v}s" for v in values))
+    return "\n".join(lines) + "\n"
+
+
+# deck
+
+def logic_lines(vdd, table=STIMULUS, ports=PORTS):
+    """The bridges, the register stimulus and the logic, with every used output through a driver."""
+    inputs = " ".join(f"d_{name}" for name in bits(LOGIC_INPUTS))
+    outputs = " ".join(f"d_{name}" for name in bits(LOGIC_OUTPUTS))
+    register = " ".join(f"d_{name}" for name in bits(LOGIC_INPUTS)[1:] if name not in ("div", "early"))
+    text = [
+        "* logic inputs at vdd/2, each a flip-flop input",
+        "Cclk ref 0 5f\nCdivin div 0 5f\nCearly early 0 5f",
+        f".model sense adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} "
+        f"rise_delay={SENSE_DELAY:.3e} fall_delay={SENSE_DELAY:.3e}",
+        "Asense [ref div early] [d_clk d_div d_early] sense",
+        f'.model registers d_source input_file="{table}"',
+        f"Aregisters [{register}] registers",
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{VVP}"] delay={LOGIC_DELAY:.3e}',
+        f"Actrl [{inputs}] [{outputs}] ctrl",
+        f".model level dac_bridge out_low=0 out_high={vdd:.4f} t_rise={LEVEL_EDGE:.3e} t_fall={LEVEL_EDGE:.3e}",
+        "* logic outputs through the two-inverter driver on the bench supply",
+    ]
+    for bit, port in ports.items():
+        text.append(f"Alevel_{bit} [d_{bit}] [{port}_level] level")
+        text.append(f"R{port}_drive {port}_level {port}_in {SOURCE_OHMS}")
+        text.append(f"Xdrive_{port} vbench 0 {port}_in {port} driver")
+    return "\n".join(text)
+
+
+def deck_body(run, state, ref_delay, stop, wave, table, hints=None):
+    vdd = run.vdd
+    text = [DRIVERS, f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vbench vbench 0 {vdd}"]
+
+    # reference through 100 ohm and the driver
+    text.append(f"Vrefsrc ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p 4.95n 10n)")
+    text.append("Rref ref_src ref_in 100")
+    text.append("Xrefdrv vbench 0 ref_in ref driver")
+
+    text.append("Xdut vdd vss ref a b0 b1 b2 en preset icp0 icp1 bup bdn "
+                "bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 clkp clkn div early vtune vcp ser vreg stophop")
+    text.append("Cclkp clkp 0 200f\nCclkn clkn 0 200f")
+    text.append(logic_lines(vdd, table))
+
+    # filter start and tank kick
+    text.append(" ".join([".ic"] + [f"v({node})={state[node]:.5f}" for node in ("vcp", "ser", "vtune")]
+                         + ["v(xdut.outp)=1.05 v(xdut.outn)=0.85"]))
+    if hints:
+        # KLU cannot take a .nodeset
+        text.append(".option method=trap")
+        text += hints
+    else:
+        text.append(".option method=trap klu")
+    text.append(f".tran 1p {stop:.6e} 0 {STEP:.1e}")
+    probes = " ".join(PROBES.get(name, f"v({name})") for name in WAVES)
+    text.append(f".control\nset wr_singlescale\nrun\nwrdata {wave} {probes}\nrusage time\n.endc")
+    return "\n".join(text)
+
+
+def read_waves(path, names=WAVES):
+    """Columns of a single-scale wrdata file as a dict of arrays, with time under t."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise bench.SimulationError(f"no data in {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise bench.SimulationError(f"{path}: {exc}") from exc
+    if data.shape[1] != len(names) + 1:
+        raise bench.SimulationError(f"{path}: {data.shape[1]} columns, expected {len(names) + 1}")
+    if not np.all(np.isfinite(data)):
+        raise bench.SimulationError(f"{path}: values are not finite")
+    waves = {"t": data[:, 0]}
+    waves.update({name: data[:, k + 1] for k, name in enumerate(names)})
+    return waves
+
+
+# events of the transistor run
+
+def crossing_after(t, values, level, direction, after, name):
+    found = edges.crossings(t, values, level, direction)
+    found = found[found >= after]
+    if found.size == 0:
+        raise MeasurementError(f"{name} never {'rises' if direction == 'rise' else 'falls'} after {after * 1e9:.1f} ns")
+    return float(found[0])
+
+
+def step_events(waves, vdd, write, code, widths=WIDTHS, period=PERIOD):
+    """Switch time and boost pulses after the rate write, checked against the code and the widths.
+
+    Returns the switch time and a list of (start, stop, direction) with direction +1 for
+    bup (source) and -1 for bdn (sink). The bank bits must move with a within 1 ns,
+    and each pulse must be within half a cycle of its register width.
+    """
+    t = waves["t"]
+    half = vdd / 2
+    switch = crossing_after(t, waves["a"], half, "rise", write, "a")
+    for bit in ("b0", "b1", "b2"):
+        moved = edges.crossings(t, waves[bit], half, "both")
+        moved = moved[moved >= write]
+        if moved.size and abs(moved[0] - switch) > 1e-9:
+            raise MeasurementError(f"{bit} moved {(moved[0] - switch) * 1e9:.2f} ns away from a")
+
+    if code == 0 or widths[0] == 0 and widths[2] == 0:
+        return switch, []
+    first, second = ("bup", "bdn") if code > 0 else ("bdn", "bup")
+    sign = {"bup": 1, "bdn": -1}
+    pulses = []
+    after = switch - period / 2
+    for name, width in ((first, widths[0]), (second, widths[2])):
+        if width == 0:
+            continue
+        start = crossing_after(t, waves[name], half, "rise", after, name)
+        stop = crossing_after(t, waves[name], half, "fall", start, name)
+        if abs((stop - start) - width * period) > period / 2:
+            raise MeasurementError(f"{name} pulse is {(stop - start) * 1e9:.2f} ns, expected {width} cycles")
+        pulses.append((start, stop, sign[name]))
+        after = stop
+    if abs(pulses[0][0] - switch) > 1e-9:
+        raise MeasurementError("the first boost pulse does not start with the switch")
+    if len(pulses) == 2:
+        gap = pulses[1][0] - pulses[0][1]
+        if abs(gap - widths[1] * period) > period / 2:
+            raise MeasurementError(f"gap is {gap * 1e9:.2f} ns, expected {widths[1]} cycles")
+    for name in ("bup", "bdn"):
+        rises = edges.crossings(t, waves[name], half, "rise")
+        fired = np.count_nonzero(rises >= switch - period / 2)
+        if fired != sum(1 for _, _, direction in pulses if direction == sign[name]):
+            raise MeasurementError(f"{name} fires {fired} times after the switch")
+    return switch, pulses
+
+
+def phase_at(ref, div, edge_time):
+    """The reference edge nearest edge_time and its phase error (nearest div minus ref)."""
+    ref, div = np.asarray(ref, dtype=float), np.asarray(div, dtype=float)
+    if ref.size == 0 or div.size == 0:
+        raise MeasurementError("no reference or divided edges")
+    edge = float(ref[np.argmin(np.abs(ref - edge_time))])
+    if abs(edge - edge_time) > PERIOD / 2:
+        raise MeasurementError(f"no reference edge near {edge_time * 1e9:.2f} ns")
+    error = float(div[np.argmin(np.abs(div - edge))] - edge)
+    if abs(error) >= PERIOD / 2:
+        raise MeasurementError(f"no divided edge within half a period of {edge * 1e9:.2f} ns")
+    return edge, error
+
+
+def last_bank_change(waves, vdd, before):
+    t = waves["t"]
+    changes = [edges.crossings(t, waves[bit], vdd / 2, "both") for bit in ("b0", "b1", "b2")]
+    changes = np.concatenate(changes)
+    changes = changes[changes < before]
+    return float(changes.max()) if changes.size else None
+
+
+# start in lock
+
+def preset_correction(ic, ser_enable, vmid, target):
+    """Filter start that puts ser on target at the enable, with the logic's preset pulling it to vmid.
+
+    While preset is asserted, ser relaxes toward vmid, so the part of the start that
+    survives to the enable is alpha = 1 + drift / (start - vmid). The correction is
+    the miss divided by alpha, kept within a sensible range for a first-order step.
+    """
+    drift = ser_enable - ic
+    alpha = 1.0
+    if abs(ic - vmid) > 5e-3:
+        alpha = min(1.2, max(0.5, 1 + drift / (ic - vmid)))
+    return ic + (target - ser_enable) / alpha
+
+
+def reference_shift(error, target, before_hz, after_hz, drift_s, delay, period=PERIOD):
+    """New reference delay that moves the phase error at the enable onto target.
+
+    Moving the reference by d moves the logic with it, so the bank change that sets the
+    oscillator's band moves too. The divided edges after it move by d (1 - f_before /
+    f_after), and the phase error changes by -d f_before / f_after. drift_s is the
+    further change in phase error that the filter correction brings. Any whole number
+    of periods may be added, to keep the delay inside its first period.
+    """
+    for value in (error, target, before_hz, after_hz, drift_s, delay):
+        if not math.isfinite(value):
+            raise MeasurementError("reference shift inputs are not finite")
+    if before_hz <= 0 or after_hz <= 0:
+        raise MeasurementError("frequencies must be positive")
+    ratio = after_hz / before_hz
+    for whole in range(-3, 4):
+        shifted = delay + (error + drift_s - target + whole * period) * ratio
+        if 0.5e-9 <= shifted < 0.5e-9 + period:
+            return shifted
+    raise MeasurementError("no reference delay within one period moves the phase onto target")
+
+
+# comparison
+
+def rate_step_pct(times, transistor_hz, model_hz, target_hz, switch, start, stop=None):
+    """Largest model minus transistor frequency over [start, stop), as a share of the transistor's deviation.
+
+    times open each reference cycle, and the frequencies are the means over those
+    cycles. The difference takes every cycle that opens inside the window. The
+    deviation from target takes only the cycles that open at or after the switch, so
+    the cycle holding the bank's own jump and the cycles before it do not count.
+    Returns (percent, difference Hz, deviation Hz, time of the worst difference).
+    """
+    times = np.asarray(times, dtype=float)
+    transistor_hz = np.asarray(transistor_hz, dtype=float)
+    model_hz = np.asarray(model_hz, dtype=float)
+    if times.ndim != 1 or times.shape != transistor_hz.shape or times.shape != model_hz.shape:
+        raise MeasurementError("times and both frequencies must be equal one-dimensional arrays")
+    if times.size < 2:
+        raise MeasurementError("need two or more cycles")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(transistor_hz)) and np.all(np.isfinite(model_hz))):
+        raise MeasurementError("cycle times or frequencies are not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("cycle times must rise")
+    for name, value in (("target", target_hz), ("switch", switch), ("start", start)):
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    if target_hz <= 0:
+        raise MeasurementError("target must be positive")
+    stop = start + AFTER if stop is None else stop
+    if not switch >= start or not stop > switch:
+        raise MeasurementError("the switch must lie inside the window")
+
+    period = float(np.median(np.diff(times)))
+    inside = (times >= start - period * 1e-3) & (times < stop - period * 1e-3)
+    if np.count_nonzero(inside) < round((stop - start) / period):
+        raise MeasurementError(f"the cycles cover {np.count_nonzero(inside)} of "
+                               f"{round((stop - start) / period)} periods of the window")
+    after = inside & (times >= switch)
+    if not np.any(after):
+        raise MeasurementError("no whole cycle after the switch")
+
+    difference = np.abs(model_hz - transistor_hz)
+    difference[~inside] = -1.0
+    worst = int(np.argmax(difference))
+    deviation = float(np.max(np.abs(transistor_hz[after] - target_hz)))
+    if deviation <= 0:
+        raise MeasurementError("the transistor run never leaves the target, so there is no scale")
+    return float(difference[worst] / deviation * 100), float(difference[worst]), deviation, float(times[worst])
+
+
+def transistor_cycles(waves, vdd, start, stop):
+    """Reference edges in [start, stop] and the oscillator's mean frequency over each cycle they open."""
+    t = waves["t"]
+    ref = edges.crossings(t, waves["ref"], vdd / 2, "rise")
+    tank = edges.crossings(t, waves["tank"], 0.0, "rise")
+    marks = ref[(ref >= start - PERIOD / 2) & (ref <= stop + PERIOD / 2)]
+    if marks.size < 2:
+        raise MeasurementError("fewer than two reference edges in the window")
+    return lock.cycle_frequencies(tank, marks)
+
+
+def model_step(params, start, band30, band31, switch, pulses, code, stop, icp=ICP_CODE, settle=1e-9):
+    """The same step in the model, started from the transistor run's state one cycle before the switch.
+
+    start holds the transistor's reference edge ("ref"), its phase error ("error") and
+    vcp, ser and vtune taken settle seconds after the previous reference edge, where
+    the model's time zero is put. Returns cycle start times in the transistor's time
+    and the model's mean frequency over each cycle.
+    """
+    origin = start["ref"] - PERIOD + settle
+    loop = model.Loop(params, n=30, band=band30, vcp=start["vcp"], ser=start["ser"], vtune=start["vtune"],
+                      phase_error_s=start["error"] - settle)
+    loop.ref_offset_s = -settle
+    loop.icp_code = icp
+    loop.boost_code = abs(int(code))
+
+    events = [(switch, dict(n=31, band=band31))]
+    for begin, end, direction in pulses:
+        events += [(begin, dict(boost=direction)), (end, dict(boost=0))]
+    for when, changes in sorted(events, key=lambda item: item[0]):
+        if when < origin:
+            raise MeasurementError("an event lies before the model's start")
+        loop.advance(when - origin)
+        for name, value in changes.items():
+            setattr(loop, name, value)
+    loop.advance(stop - origin)
+
+    refs, _, _, frequencies = loop.cycle_arrays()
+    if refs.size == 0:
+        raise MeasurementError("the model ran no whole reference cycle")
+    return refs + origin, frequencies
+
+
+def matched(times_a, values_a, times_b, values_b, tolerance=50e-12):
+    """The cycles that both runs hold, paired by their reference edge."""
+    times_a, times_b = np.asarray(times_a), np.asarray(times_b)
+    index = np.clip(np.searchsorted(times_b, times_a), 1, max(times_b.size - 1, 1))
+    index = np.where(np.abs(times_b[index - 1] - times_a) < np.abs(times_b[index] - times_a), index - 1, index)
+    keep = np.abs(times_b[index] - times_a) <= tolerance
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError("the model's and the transistors' reference edges do not line up")
+    return times_a[keep], np.asarray(values_a)[keep], np.asarray(values_b)[index[keep]]
+
+
+# the run
+
+def transient(run, name, states, state, ref_delay, stop, hints):
+    table = f"{name}_registers.txt"
+    (run.folder / table).write_text(stimulus(states, ref_delay))
+    deck = deck_body(run, state, ref_delay, stop, f"{name}.dat", table, hints)
+    output = bench.ngspice(run, name, run.deck(f"stophop rate step with stophop_ctrl ({name})", deck),
+                           timeout=TIMEOUT)
+    return read_waves(run.folder / f"{name}.dat"), bench.analysis_seconds(output)
+
+
+def enable_state(waves, vdd, warm):
+    """ser and vmid at the pump enable, and the first reference edge after it with its phase error."""
+    t = waves["t"]
+    enable = crossing_after(t, waves["en"], vdd / 2, "rise", warm - PERIOD, "en")
+    ref = edges.crossings(t, waves["ref"], vdd / 2, "rise")
+    div = edges.crossings(t, waves["div"], vdd / 2, "rise")
+    later = ref[ref > enable]
+    if later.size == 0:
+        raise MeasurementError("no reference edge after the pump enable")
+    edge, error = phase_at(ref, div, later[0])
+
+    # vmid jumps as the preset switches open, so it is read once it has settled again
+    return dict(enable=enable, edge=edge, error=error,
+                ser=float(np.interp(enable, t, waves["ser"])),
+                vmid=lock.window_mean(t, waves["vmid"], enable + 5e-9, enable + 10e-9))
+
+
+def start_correction(waves, vdd, warm, state, vlock, kvco, delay):
+    """Filter start and reference delay for the step run, from the short run up to the enable.
+
+    Returns the new state, the new delay and a line for the log.
+    """
+    first = enable_state(waves, vdd, warm)
+    change = last_bank_change(waves, vdd, first["enable"])
+    tank = edges.crossings(waves["t"], waves["tank"], 0.0, "rise")
+    if change is None or change < 25e-9:
+        before_hz = after_hz = lock.frequency(tank, first["enable"] - 40e-9, first["enable"])
+        change = 0.0
+    else:
+        before_hz = lock.frequency(tank, change - 20e-9, change - 1e-9)
+        after_hz = lock.frequency(tank, change + 5e-9, first["enable"])
+    corrected = preset_correction(state["ser"], first["ser"], first["vmid"], vlock)
+    shift = corrected - state["ser"]
+    moved = (vlock - first["ser"]) * kvco * (first["edge"] - change) / after_hz
+    new_delay = reference_shift(first["error"], 0.0, before_hz, after_hz, -moved, delay)
+    note = (f"start run: ser {first['ser']:.4f} V at the enable, phase {first['error'] * 1e12:.1f} ps, "
+            f"band change at {change * 1e9:.1f} ns ({before_hz / 1e9:.4f} to {after_hz / 1e9:.4f} GHz); "
+            f"filter start moved {shift * 1e3:.2f} mV, reference delay {delay * 1e9:.4f} to {new_delay * 1e9:.4f} ns")
+    return {node: value + shift for node, value in state.items()}, new_delay, note
+
+
+def compare(run, waves, params, bands, code, write_edge, warm, vlock, name="ratestep"):
+    """rate_step_pct and the figures of a finished step run, with the model started from its state."""
+    vdd = run.vdd
+    t = waves["t"]
+    enabled = enable_state(waves, vdd, warm)
+    ref = edges.crossings(t, waves["ref"], vdd / 2, "rise")
+    div = edges.crossings(t, waves["div"], vdd / 2, "rise")
+    write, write_error = phase_at(ref, div, write_edge)
+    switch, pulses = step_events(waves, vdd, write, code)
+    times, tran_hz = transistor_cycles(waves, vdd, write - PERIOD, write + AFTER)
+
+    # the model from one cycle before the write
+    previous = float(ref[ref < write - PERIOD / 2][-1])
+    settle = 1e-9
+    # vtune carries the tank's ripple, so each node is averaged over about three oscillator cycles
+    start = dict(ref=write, error=write_error,
+                 **{node: lock.window_mean(t, waves[node], previous + settle - 0.5e-9, previous + settle + 0.5e-9)
+                    for node in ("vcp", "ser", "vtune")})
+    model_times, model_hz = model_step(params, start, bands[30], bands[31], switch, pulses, code,
+                                       write + AFTER + PERIOD / 2, settle=settle)
+    common, tran_common, model_common = matched(times, tran_hz, model_times, model_hz)
+    pct, difference, deviation, worst = rate_step_pct(common, tran_common, model_common, 31 * REFERENCE,
+                                                      switch, write)
+
+    with open(run.folder / f"{name}.csv", "w") as out:
+        out.write("time_s,transistor_hz,model_hz\n")
+        out.writelines(f"{a:.6e},{b:.1f},{c:.1f}\n" for a, b, c in zip(common, tran_common, model_common))
+    return dict(
+        rate_step_pct=pct,
+        difference_mhz=difference / 1e6,
+        deviation_mhz=deviation / 1e6,
+        worst_ns=(worst - write) * 1e9,
+        enable_phase_ps=enabled["error"] * 1e12,
+        enable_ser_offset_mv=(enabled["ser"] - vlock) * 1e3,
+        write_phase_ps=write_error * 1e12,
+        switch_ns=(switch - write) * 1e9,
+    )
+
+
+def rate_step(run, calibration, code, params, code_down=None, hints=None, name="ratestep", log=None):
+    """One transistor rate step with the logic in the deck, the model's run of it and rate_step_pct.
+
+    calibration maps 30 and 31 to the loop bench's calibration of each rate (band,
+    state, vlock); the start is the 3.0 GHz one. code is BOOST_UP, the signed code of
+    the step to 3.1 GHz, and BOOST_DN defaults to its negative. params are the model's
+    parameters at the same corner. A short run up to the pump enable comes first and
+    sets the filter start and the reference phase, so the step starts in lock.
+    """
+    wall = time.time()
+    log = [] if log is None else log
+    bands = {rate: int(calibration[rate]["band"]) for rate in (30, 31)}
+    vlock = float(calibration[30]["vlock"])
+    state = {node: float(calibration[30]["state"][node]) for node in ("vcp", "ser", "vtune")}
+    code_down = -code if code_down is None else code_down
+    compile_logic(run.folder)
+    states, cycles = schedule(register_writes(bands[30], bands[31], code, code_down))
+    kvco = model.kvco(params, vlock, bands[30])
+
+    # short run to the enable
+    delay = 1e-9
+    warm = delay + cycles["warm"] * PERIOD
+    waves, cpu = transient(run, f"{name}_start", states, state, delay, warm + 3 * PERIOD, hints)
+    state, delay, note = start_correction(waves, run.vdd, warm, state, vlock, kvco, delay)
+    log.append(note)
+
+    # the step
+    warm = delay + cycles["warm"] * PERIOD
+    write_edge = delay + cycles["rate"] * PERIOD
+    waves, seconds = transient(run, name, states, state, delay, write_edge + AFTER + 1e-9, hints)
+    cpu += seconds
+
+    result = compare(run, waves, params, bands, code, write_edge, warm, vlock, name)
+    result.update(band30=bands[30], band31=bands[31], code=code, cpu_s=cpu, wall_s=time.time() - wall)
+    log.append(f"{name} " + " ".join(f"{k}={v:.4g}" for k, v in result.items()))
+    (run.folder / f"{name}.txt").write_text("\n".join(log) + "\n")
+    return result

@@ -1,0 +1,437 @@
+import math
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from stophop import bench, corners, cosim, edges, model
+from stophop.edges import MeasurementError
+
+P = cosim.PERIOD
+VDD = 1.2
+
+
+# logic build and register port
+
+def test_wrapper_packs_ports_in_order():
+    text = cosim.wrapper_source()
+    assert "`timescale 1ps/1ps" in text.splitlines()[0]
+    assert "input logic [17:0] din" in text and "output logic [26:0] dout" in text
+    assert ".clk(din[17])" in text and ".we(din[0])" in text and ".addr(din[13:10])" in text
+    assert ".rdata(dout[26:18])" in text and ".a(dout[17])" in text and ".bst(dout[7:0])" in text
+    assert cosim.bits(cosim.LOGIC_INPUTS)[:5] == ["clk", "rst_n", "div", "early", "addr3"]
+    assert cosim.bits(cosim.LOGIC_OUTPUTS)[9:13] == ["a", "bank2", "bank1", "bank0"]
+    assert len(cosim.bits(cosim.LOGIC_OUTPUTS)) == 27
+
+
+@pytest.mark.parametrize("code, word", [(-102, 256 + 102), (102, 102), (0, 0), (-255, 511), (255, 255)])
+def test_boost_word(code, word):
+    assert cosim.boost_word(code) == word
+
+
+@pytest.mark.parametrize("code", [256, -256, 1.5, True, None, "12"])
+def test_boost_word_refuses_garbage(code):
+    with pytest.raises(MeasurementError):
+        cosim.boost_word(code)
+
+
+def test_register_writes_order_and_values():
+    writes = cosim.register_writes(5, 2, -102, 102)
+    assert writes[0] == (3, 5) and writes[1] == (4, 2)
+    assert (8, 358) in writes and (9, 102) in writes
+    assert writes[-1] == (0, cosim.PULSES | cosim.WARM)
+    assert [data for address, data in writes if address in (5, 6, 7)] == [8, 2, 3]
+
+
+@pytest.mark.parametrize("bank30, bank31, icp", [(8, 2, 1), (5, -1, 1), (5, 2, 4), (None, 2, 1)])
+def test_register_writes_refuse_garbage(bank30, bank31, icp):
+    with pytest.raises(MeasurementError):
+        cosim.register_writes(bank30, bank31, -102, 102, icp=icp)
+
+
+def test_stimulus_bits_and_times():
+    states, cycles = cosim.schedule(cosim.register_writes(5, 2, -102, 102))
+    assert cycles == dict(warm=13, rate=18)
+    lines = cosim.stimulus(states, 1e-9).splitlines()[1:]
+    table = {round(float(line.split()[0]) * 1e9, 3): line.split()[1:] for line in lines}
+    assert table[0.0][0] == "0s"
+    # BANK30 = 5, set half a cycle after edge 4
+    bank30 = table[1 + 4 * 10 + 5]
+    assert bank30 == ["1s", "0s", "0s", "1s", "1s"] + ["0s"] * 6 + ["1s", "0s", "1s", "1s"]
+    # BOOST_UP = -102 carries the sign in wdata8
+    assert table[1 + 6 * 10 + 5][5:14] == ["1s", "0s", "1s", "1s", "0s", "0s", "1s", "1s", "0s"]
+    # rate write in cycle 17, sampled at edge 18, without warm_start
+    rate = table[1 + 17 * 10 + 5]
+    assert rate[1:5] == ["0s"] * 4 and rate[5:14] == ["0s"] * 7 + ["1s", "1s"] and rate[14] == "1s"
+    assert table[1 + 18 * 10 + 5][14] == "0s"
+
+
+def test_stimulus_refuses_out_of_range():
+    with pytest.raises(MeasurementError):
+        cosim.stimulus([(0, 0, 0, 0, 0), (4, 1, 3, 600, 1)], 1e-9)
+    with pytest.raises(MeasurementError):
+        cosim.stimulus([(0, 0, 16, 0, 0)], 1e-9)
+
+
+def test_compile_logic_missing_source_fails(tmp_path):
+    with pytest.raises(bench.SimulationError):
+        cosim.compile_logic(tmp_path, tmp_path / "nokit_ctrl.sv")
+
+
+def test_compile_logic_ports_mismatch_fails(tmp_path):
+    source = tmp_path / "wrong.sv"
+    source.write_text("module stophop_ctrl (input logic clk, output logic a);\nendmodule\n")
+    with pytest.raises(bench.SimulationError):
+        cosim.compile_logic(tmp_path, source)
+
+
+def test_compile_logic_builds_the_rtl(tmp_path):
+    assert cosim.compile_logic(tmp_path).is_file()
+
+
+# glue in ngspice with the real logic and drivers
+
+def glue_deck(header, delay, stop):
+    ports = "\n".join(f"Cload_{port} {port} 0 20f" for port in cosim.PORTS.values())
+    probes = " ".join(f"v({name})" for name in GLUE_WAVES)
+    return f"""stophop_ctrl through d_cosim
+.include {header}
+{cosim.DRIVERS}
+Vbench vbench 0 {VDD}
+Vrefsrc ref_src 0 pulse(0 {VDD} {delay} 50p 50p 4.95n 10n)
+Rref ref_src ref_in 100
+Xrefdrv vbench 0 ref_in ref driver
+Vdivsrc div_src 0 pulse(0 {VDD} {delay + 20e-12} 50p 50p 3.3n 10n)
+Rdiv div_src div_in 100
+Xdivdrv vbench 0 div_in div driver
+Vearly early 0 0
+{cosim.logic_lines(VDD)}
+{ports}
+.option method=trap klu
+.tran 1p {stop:.6e} 0 50p
+.control
+set wr_singlescale
+run
+wrdata glue.dat {probes}
+rusage time
+.endc
+.end
+"""
+
+
+GLUE_WAVES = ["ref", "a", "b0", "b1", "b2", "en", "preset", "bup", "bdn"] + [f"bst{bit}" for bit in range(8)]
+
+
+def test_glue_runs_the_logic_through_the_bridges(tmp_path):
+    if not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None:
+        pytest.fail("the glue test needs ngspice and the kit")
+    header = corners.write_run_folder("tt", tmp_path)
+    cosim.compile_logic(tmp_path)
+    states, cycles = cosim.schedule(cosim.register_writes(5, 2, -102, 102))
+    delay = 1e-9
+    (tmp_path / cosim.STIMULUS).write_text(cosim.stimulus(states, delay))
+    stop = delay + (cycles["rate"] + 15) * P
+    run = bench.Run(tmp_path, header, tmp_path / "none", "tt", VDD, 27)
+    bench.ngspice(run, "glue", glue_deck(header, delay, stop), timeout=600)
+    waves = cosim.read_waves(tmp_path / "glue.dat", GLUE_WAVES)
+    t = waves["t"]
+
+    def level(name, at):
+        return float(np.interp(at, t, waves[name])) > VDD / 2
+
+    warm = delay + cycles["warm"] * P
+    write = delay + cycles["rate"] * P
+    # before the warm start: preset held, pump off, bank already BANK30
+    assert level("preset", warm - 5e-9) and not level("en", warm - 5e-9)
+    assert [level(b, warm - 5e-9) for b in ("b2", "b1", "b0")] == [True, False, True]
+    # after it: preset released, pump on, still 3.0 GHz
+    assert not level("preset", write - 5e-9) and level("en", write - 5e-9) and not level("a", write - 5e-9)
+
+    ref = edges.crossings(t, waves["ref"], VDD / 2, "rise")
+    sampled = float(ref[np.argmin(np.abs(ref - write))])
+    switch, pulses = cosim.step_events(waves, VDD, sampled, -102)
+    assert switch - sampled == pytest.approx(P, abs=1e-9)
+    assert [direction for _, _, direction in pulses] == [-1, 1]
+    assert [level(b, switch + 5e-9) for b in ("b2", "b1", "b0")] == [False, True, False]
+    during = [level(f"bst{bit}", switch + 5e-9) for bit in range(8)]
+    assert sum(bit << k for k, bit in enumerate(during)) == 102
+    assert not any(level(f"bst{bit}", pulses[0][1] + 5e-9) for bit in range(8))
+
+
+# events
+
+def pulse_wave(t, start, stop):
+    return np.where((t >= start) & (t < stop), VDD, 0.0)
+
+
+def step_waves(switch=100e-9, first="bdn", widths=(8, 2, 3), bank_lag=0.0, drop=None):
+    t = np.arange(0, 400e-9, 20e-12)
+    waves = {"t": t, "a": pulse_wave(t, switch, 1)}
+    second = "bup" if first == "bdn" else "bdn"
+    end1 = switch + widths[0] * P
+    start2 = end1 + widths[1] * P
+    waves[first] = pulse_wave(t, switch, end1)
+    waves[second] = pulse_wave(t, start2, start2 + widths[2] * P)
+    if drop:
+        waves[drop] = np.zeros_like(t)
+    waves["b0"] = pulse_wave(t, 0, switch + bank_lag)
+    waves["b1"] = pulse_wave(t, switch + bank_lag, 1)
+    waves["b2"] = pulse_wave(t, 0, switch + bank_lag)
+    return waves
+
+
+def test_step_events_known_pulses():
+    switch, pulses = cosim.step_events(step_waves(), VDD, 90e-9, -102)
+    assert switch == pytest.approx(100e-9, abs=30e-12)
+    assert pulses[0][2] == -1 and pulses[1][2] == 1
+    assert pulses[0][1] - pulses[0][0] == pytest.approx(80e-9, abs=50e-12)
+    assert pulses[1][0] - pulses[0][1] == pytest.approx(20e-9, abs=50e-12)
+    assert pulses[1][1] - pulses[1][0] == pytest.approx(30e-9, abs=50e-12)
+
+
+def test_step_events_positive_code_fires_bup_first():
+    switch, pulses = cosim.step_events(step_waves(first="bup"), VDD, 90e-9, 40)
+    assert [direction for _, _, direction in pulses] == [1, -1]
+
+
+@pytest.mark.parametrize("waves, code", [
+    (step_waves(first="bup"), -102),
+    (step_waves(first="bdn"), 102),
+    (step_waves(widths=(4, 2, 3)), -102),
+    (step_waves(widths=(8, 5, 3)), -102),
+    (step_waves(bank_lag=3e-9), -102),
+    (step_waves(drop="bup"), -102),
+])
+def test_step_events_refuse_wrong_steps(waves, code):
+    with pytest.raises(MeasurementError):
+        cosim.step_events(waves, VDD, 90e-9, code)
+
+
+def test_step_events_no_switch_fails():
+    waves = step_waves()
+    waves["a"] = np.zeros_like(waves["t"])
+    with pytest.raises(MeasurementError):
+        cosim.step_events(waves, VDD, 90e-9, -102)
+
+
+def test_phase_at_sign_and_nearest():
+    ref = np.arange(10) * P + 1e-9
+    div = ref + 40e-12
+    div[4] = ref[4] - 70e-12
+    assert cosim.phase_at(ref, div, ref[2] + 1e-9) == pytest.approx((ref[2], 40e-12), abs=1e-15)
+    assert cosim.phase_at(ref, div, ref[4])[1] == pytest.approx(-70e-12, abs=1e-15)
+    with pytest.raises(MeasurementError):
+        cosim.phase_at(ref, [], ref[2])
+    with pytest.raises(MeasurementError):
+        cosim.phase_at(ref, div, ref[-1] + 8e-9)
+
+
+# start in lock
+
+def test_reference_shift_known_answers():
+    # div late by 100 ps with no band change: the reference moves 100 ps later
+    assert cosim.reference_shift(100e-12, 0.0, 3e9, 3e9, 0.0, 2e-9) == pytest.approx(2.1e-9, abs=1e-15)
+    assert cosim.reference_shift(-100e-12, 0.0, 3e9, 3e9, 0.0, 2e-9) == pytest.approx(1.9e-9, abs=1e-15)
+    # a bank change moves div with the logic, so the shift grows by f_after / f_before
+    assert cosim.reference_shift(100e-12, 0.0, 3.0e9, 3.15e9, 0.0, 2e-9) == pytest.approx(2.105e-9, abs=1e-15)
+    # past the end of the first period a whole period comes off
+    assert cosim.reference_shift(200e-12, 0.0, 3e9, 3e9, 0.0, 10.4e-9) == pytest.approx(0.6e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("args", [(math.nan, 0, 3e9, 3e9, 0, 2e-9), (0, 0, -3e9, 3e9, 0, 2e-9),
+                                  (0, 0, 3e9, 0.0, 0, 2e-9), (0, 0, 3e9, 3e9, math.inf, 2e-9)])
+def test_reference_shift_refuses_garbage(args):
+    with pytest.raises(MeasurementError):
+        cosim.reference_shift(*args)
+
+
+def test_preset_correction_known_answers():
+    # 10 mV of an 80 mV distance to vmid lost by the enable: alpha 0.875
+    assert cosim.preset_correction(0.63, 0.62, 0.55, 0.63) == pytest.approx(0.63 + 0.01 / 0.875, abs=1e-9)
+    # above vmid and high at the enable: start lower
+    assert cosim.preset_correction(0.63, 0.64, 0.55, 0.63) < 0.63
+    # below vmid the drift is upward and the start moves down
+    assert cosim.preset_correction(0.47, 0.48, 0.55, 0.47) == pytest.approx(0.47 - 0.01 / 0.875, abs=1e-9)
+
+
+# comparison
+
+def step_case(worst_at=None, worst=2e6):
+    times = 181e-9 + np.arange(50) * P
+    switch = times[1] + 0.3e-9
+    target = 3.1e9
+    transistor = target + 20e6 * np.exp(-(times - times[2]) / 100e-9)
+    transistor[0] = 3.0e9
+    transistor[1] = 3.12e9
+    model_hz = transistor + 0.5e6
+    if worst_at is not None:
+        model_hz[worst_at] = transistor[worst_at] + worst
+    return times, transistor, model_hz, target, switch
+
+
+def test_rate_step_pct_known_answer():
+    times, transistor, model_hz, target, switch = step_case(worst_at=10)
+    pct, difference, deviation, when = cosim.rate_step_pct(times, transistor, model_hz, target, switch, times[0])
+    assert deviation == pytest.approx(20e6, rel=1e-9)
+    assert difference == pytest.approx(2e6, rel=1e-9)
+    assert pct == pytest.approx(10.0, rel=1e-9)
+    assert when == times[10]
+
+
+@pytest.mark.parametrize("index, size", [(5, 3e6), (40, -3e6), (40, 3e6), (5, -3e6)])
+def test_rate_step_pct_finds_the_worst_in_either_order(index, size):
+    times, transistor, model_hz, target, switch = step_case(worst_at=index, worst=size)
+    other = 45 if index < 25 else 3
+    model_hz[other] = transistor[other] - 1.5e6
+    pct, difference, _, when = cosim.rate_step_pct(times, transistor, model_hz, target, switch, times[0])
+    assert difference == pytest.approx(3e6, rel=1e-9)
+    assert when == times[index]
+    assert pct == pytest.approx(15.0, rel=1e-9)
+
+
+def test_rate_step_pct_counts_no_deviation_before_the_switch():
+    # the first cycle sits 100 MHz under the new target and the switch cycle is mixed
+    times, transistor, model_hz, target, switch = step_case(worst_at=10)
+    transistor[1] = 3.2e9
+    model_hz[1] = 3.2e9
+    pct, _, deviation, _ = cosim.rate_step_pct(times, transistor, model_hz, target, switch, times[0])
+    assert deviation == pytest.approx(20e6, rel=1e-9)
+    assert pct == pytest.approx(10.0, rel=1e-9)
+
+
+def test_rate_step_pct_ignores_cycles_outside_the_window():
+    times, transistor, model_hz, target, switch = step_case(worst_at=10)
+    times = np.append(times, times[-1] + P)
+    transistor = np.append(transistor, target)
+    model_hz = np.append(model_hz, target + 50e6)
+    pct, _, _, _ = cosim.rate_step_pct(times, transistor, model_hz, target, switch, times[0])
+    assert pct == pytest.approx(10.0, rel=1e-9)
+
+
+def test_rate_step_pct_refuses_garbage():
+    times, transistor, model_hz, target, switch = step_case()
+    bad = model_hz.copy()
+    bad[3] = np.nan
+    cases = [
+        (times, transistor, bad, target, switch, times[0]),
+        (times[:-1], transistor, model_hz, target, switch, times[0]),
+        (times[::-1], transistor, model_hz, target, switch, times[0]),
+        (times[:30], transistor[:30], model_hz[:30], target, switch, times[0]),
+        (times, transistor, model_hz, target, times[0] - 1e-9, times[0]),
+        (times, transistor, model_hz, 0.0, switch, times[0]),
+        (times, np.full(50, target), model_hz, target, switch, times[0]),
+        (times, transistor, model_hz, target, math.nan, times[0]),
+    ]
+    for case in cases:
+        with pytest.raises(MeasurementError):
+            cosim.rate_step_pct(*case)
+
+
+def test_transistor_cycles_known_frequencies():
+    t = np.arange(0, 42e-9, 5e-12)
+    frequency = np.where(t < 20e-9, 3.0e9, 3.1e9)
+    phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(t))])
+    waves = {"t": t, "tank": np.sin(2 * np.pi * phase),
+             "ref": np.where((t % P) < P / 2, VDD, 0.0)}
+    times, cycles = cosim.transistor_cycles(waves, VDD, 10e-9, 40e-9)
+    assert times == pytest.approx([10e-9, 20e-9, 30e-9], abs=10e-12)
+    assert cycles[0] == pytest.approx(3.0e9, rel=2e-4)
+    assert cycles[1] == pytest.approx(3.1e9, rel=2e-4)
+
+
+def test_matched_pairs_by_edge():
+    a = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-8
+    b = a[1:] + 10e-12
+    times, left, right = cosim.matched(a, [1, 2, 3, 4], b, [20, 30, 40])
+    assert list(times) == list(a[1:]) and list(left) == [2, 3, 4] and list(right) == [20, 30, 40]
+    with pytest.raises(MeasurementError):
+        cosim.matched(a, [1, 2, 3, 4], a + 3e-9, [1, 2, 3, 4])
+
+
+def test_read_waves_garbled(tmp_path):
+    with pytest.raises(bench.SimulationError):
+        cosim.read_waves(tmp_path / "none.dat", ["a"])
+    path = tmp_path / "short.dat"
+    path.write_text("0 1 2\n1e-9 1 2\n")
+    with pytest.raises(bench.SimulationError):
+        cosim.read_waves(path, ["a", "b", "c"])
+    path.write_text("0 1\n1e-9 oops\n")
+    with pytest.raises(bench.SimulationError):
+        cosim.read_waves(path, ["a"])
+    path.write_text("0 1 2\n1e-9 3 4\n")
+    assert cosim.read_waves(path, ["a", "b"])["b"][1] == 4
+
+
+# model side
+
+def test_model_step_moves_the_right_way():
+    params = model.nominal_params()
+    vlock = model.Curve(*params.bands[5]).voltage(3.0e9)
+    write = 181e-9
+    switch = write + P + 0.3e-9
+    start = dict(ref=write, error=0.0, vcp=vlock, ser=vlock, vtune=vlock)
+    pulses = [(switch, switch + 8 * P, -1), (switch + 10 * P, switch + 13 * P, 1)]
+    times, frequency = cosim.model_step(params, start, 5, 2, switch, pulses, -102, write + 205e-9)
+    assert times[0] == pytest.approx(write, abs=1e-12)
+    assert frequency[0] == pytest.approx(3.0e9, abs=0.3e6)
+    band2 = float(model.Curve(*params.bands[2])(vlock))
+    # the switch cycle runs in band 2, already pulled down a little by the sink
+    assert 3.11e9 < frequency[1] < band2
+    # the sink pulse pulls the frequency through the target
+    assert frequency[9] < 3.1e9
+    plain_times, plain = cosim.model_step(params, start, 5, 2, switch, [], 0, write + 205e-9)
+    assert plain[9] > 3.1e9
+    with pytest.raises(MeasurementError):
+        cosim.model_step(params, start, 5, 2, write - 20e-9, [], 0, write + 205e-9)
+
+
+def start_waves(error=200e-12, before_hz=3.2e9, after_hz=3.0e9, change=61.5e-9, enable=141.4e-9):
+    t = np.arange(0, 175e-9, 5e-12)
+    frequency = np.where(t < change, before_hz, after_hz)
+    phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(t))])
+    ref_edges = 1e-9 + np.arange(18) * P
+    return {
+        "t": t,
+        "tank": np.sin(2 * np.pi * phase),
+        "ref": np.where(((t - 1e-9) % P) < P / 2, VDD, 0.0),
+        "div": np.where(((t - 1e-9 - error) % P) < P / 3, VDD, 0.0),
+        "en": np.where(t >= enable, VDD, 0.0),
+        "b2": np.where(t < change, 0.0, VDD),
+        "b1": np.zeros_like(t),
+        "b0": np.zeros_like(t),
+        "ser": np.where(t < enable, 0.4615 + 0.0123 * t / enable, 0.4738),
+        "vmid": np.where(t < enable + 1e-9, 0.47, 0.545),
+    }, ref_edges
+
+
+def test_enable_state_reads_the_first_edge_after_the_enable():
+    waves, ref_edges = start_waves()
+    first = cosim.enable_state(waves, VDD, 131e-9)
+    assert first["enable"] == pytest.approx(141.4e-9, abs=10e-12)
+    assert first["edge"] == pytest.approx(151e-9, abs=10e-12)
+    assert first["error"] == pytest.approx(200e-12, abs=10e-12)
+    assert first["ser"] == pytest.approx(0.4738, abs=1e-4)
+    assert first["vmid"] == pytest.approx(0.545, abs=1e-6)
+    late, _ = start_waves(error=-300e-12)
+    assert cosim.enable_state(late, VDD, 131e-9)["error"] == pytest.approx(-300e-12, abs=10e-12)
+
+
+def test_start_correction_known_answer():
+    waves, _ = start_waves()
+    state = dict(vcp=0.4615, ser=0.4615, vtune=0.4615)
+    kvco = 160e6
+    new, delay, note = cosim.start_correction(waves, VDD, 131e-9, state, 0.4619, kvco, 1e-9)
+    alpha = 1 + 0.0123 / (0.4615 - 0.545)
+    assert new["ser"] == pytest.approx(0.4615 + (0.4619 - 0.4738) / alpha, abs=2e-4)
+    assert new["vtune"] == new["ser"] == new["vcp"]
+    moved = (0.4619 - 0.4738) * kvco * (151e-9 - 61.5e-9) / 3.0e9
+    assert delay == pytest.approx(1e-9 + (200e-12 - moved) * 3.0 / 3.2, abs=5e-12)
+    assert "reference delay" in note
+
+
+def test_start_correction_without_enable_fails():
+    waves, _ = start_waves()
+    waves["en"] = np.zeros_like(waves["t"])
+    with pytest.raises(MeasurementError):
+        cosim.start_correction(waves, VDD, 131e-9, dict(vcp=0.46, ser=0.46, vtune=0.46), 0.46, 160e6, 1e-9)
