@@ -1,0 +1,571 @@
+"""Supply pushing of the oscillator, and the jitter a sine on vdd leaves in the loop."""
+
+import concurrent.futures
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from stophop import bench
+
+RIPPLE_V = 0.01
+STEP_V = 0.02
+VREG = 0.95
+VVAR = 0.90
+TSTEP = 5e-12
+# The kick sets the tank going and its swing settles within about 3 ns, so the
+# frequency is fitted from 8 ns on. 30 ns a level leaves about 65 cycles.
+LEVEL_STOP = 30e-9
+FIT_START = 8e-9
+AC_START, AC_STOP = 1e3, 100e6
+DIVIDER_INPUT_HZ = 3e9
+WORKERS = 3
+
+PATHS = ("ldo", "varactor", "vco_bias", "vco_vdd", "divider", "buffer")
+
+
+@dataclass
+class Pushing:
+    corner: str
+    band: int
+    vtune: float
+    frequency_hz: float
+    gain_vreg: float  # Hz/V
+    gain_vvar: float  # Hz/V
+    gain_vdd: float  # Hz/V, vreg, vvar and the bias held
+    gain_bias: float  # Hz/V, vdd on the bias alone, reaching the tank through the tail
+    divider_delay: float  # s/V, tank edge to the PFD's charge, less the ref path
+    buffer_delay: float  # s/V, tank edge to the ADC clock
+    ac_hz: np.ndarray = field(repr=False)
+    vreg_transfer: np.ndarray = field(repr=False)  # complex, vreg/vdd
+    vvar_transfer: np.ndarray = field(repr=False)  # complex, vvar/vdd
+    tail_transfer: np.ndarray = field(repr=False)  # complex, tail gate against its value at AC_START
+    divider_bias: str = "bias"  # bias, or standin where the counter had no operating point
+    levels: dict = field(default_factory=dict, repr=False)
+
+    def transfer(self, name, frequency):
+        table = {"vreg": self.vreg_transfer, "vvar": self.vvar_transfer, "tail": self.tail_transfer}[name]
+        return interpolate_transfer(self.ac_hz, table, frequency)
+
+
+@dataclass
+class SupplyJitter:
+    frequencies: np.ndarray
+    displacement: dict  # path -> complex output-edge displacement amplitude per frequency, s
+    peak_to_peak_ps: dict  # path -> worst peak-to-peak over the frequencies, ps
+    worst_hz: dict  # path -> frequency of that worst
+
+
+# fitting helpers
+
+def rising_crossings(time, voltage):
+    """Times where voltage crosses zero upwards, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or time.shape != voltage.shape or time.size < 3:
+        raise ValueError("time and voltage must be equal 1-D arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise ValueError("non-finite samples")
+    index = np.nonzero((voltage[:-1] < 0) & (voltage[1:] >= 0))[0]
+    fraction = -voltage[index] / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency_from_wave(time, voltage, start, minimum_cycles=20):
+    """Mean frequency from a straight-line fit of the rising crossings after start."""
+    crossings = rising_crossings(time, voltage)
+    crossings = crossings[crossings >= start]
+    if crossings.size < minimum_cycles + 1:
+        raise bench.SimulationError(f"only {crossings.size} rising crossings after {start:g} s")
+    periods = np.diff(crossings)
+    if periods.max() > 1.5 * periods.min():
+        raise bench.SimulationError("irregular oscillation, periods spread beyond 1.5:1")
+    count = np.arange(crossings.size)
+    slope, _ = np.polyfit(count, crossings, 1)
+    return 1.0 / slope
+
+
+def gain_from_levels(volts, hertz):
+    """Least-squares slope of frequency against voltage over three or more levels."""
+    volts = np.asarray(volts, dtype=float)
+    hertz = np.asarray(hertz, dtype=float)
+    if volts.shape != hertz.shape or volts.size < 3:
+        raise ValueError("need at least three levels with a frequency each")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hertz))):
+        raise ValueError("non-finite level data")
+    if np.ptp(volts) <= 0:
+        raise ValueError("levels must differ")
+    slope, _ = np.polyfit(volts, hertz, 1)
+    return slope
+
+
+def interpolate_transfer(grid, values, frequency):
+    """Complex transfer at frequency, linear in log f for magnitude and unwrapped phase."""
+    grid = np.asarray(grid, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    if grid.size < 2 or grid.shape != values.shape or np.any(np.diff(grid) <= 0):
+        raise ValueError("transfer grid must rise and match its values")
+    if np.any(frequency < grid[0] * (1 - 1e-9)) or np.any(frequency > grid[-1] * (1 + 1e-9)):
+        raise ValueError(f"frequency outside the .ac grid {grid[0]:g} to {grid[-1]:g} Hz")
+    if not np.all(np.isfinite(values)) or np.any(values == 0):
+        raise ValueError("transfer has zero or non-finite points")
+    log_grid = np.log(grid)
+    magnitude = np.interp(np.log(frequency), log_grid, np.log(np.abs(values)))
+    phase = np.interp(np.log(frequency), log_grid, np.unwrap(np.angle(values)))
+    return np.exp(magnitude + 1j * phase)
+
+
+def displacement_amplitude(times, frequency, period=None):
+    """Amplitude of the sinusoidal displacement of edge times at frequency, s.
+
+    The edges are fitted with a straight line, a quadratic and cubic drift
+    and the sine and cosine at frequency, so a slow drift of the mean
+    frequency is not read as modulation.
+    """
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size < 10 or not np.all(np.isfinite(times)):
+        raise ValueError("need ten or more finite edge times")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("edge times must rise")
+    count = np.arange(times.size, dtype=float)
+    scaled = count / count[-1]
+    omega = 2 * np.pi * frequency
+    design = np.column_stack(
+        [np.ones_like(count), scaled, scaled**2, scaled**3, np.cos(omega * times), np.sin(omega * times)]
+    )
+    coefficients, *_ = np.linalg.lstsq(design, times, rcond=None)
+    return complex(coefficients[4], -coefficients[5])
+
+
+# jitter
+
+def supply_jitter(params, pushing, n, vtune, frequencies, icp_code=1, loop_gain=None, amplitude=RIPPLE_V):
+    """Peak-to-peak output jitter of each supply path and of their sum, ps.
+
+    The sine of the given amplitude sits on the whole vdd. Output-edge
+    displacement is taken positive when the edge comes late.
+    """
+    if loop_gain is None:
+        from stophop.model import open_loop_gain as loop_gain
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if frequencies.size == 0 or np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError("frequencies must be positive and finite")
+    for name in ("gain_vreg", "gain_vvar", "gain_vdd", "gain_bias", "divider_delay", "buffer_delay", "frequency_hz"):
+        if not np.isfinite(getattr(pushing, name)):
+            raise ValueError(f"pushing.{name} is not finite")
+
+    carrier = n * params.reference_hz
+    gain = np.array([complex(loop_gain(params, n, vtune, icp_code, f)) for f in frequencies])
+    if not np.all(np.isfinite(gain)):
+        raise ValueError("open-loop gain is not finite")
+    error = 1.0 / (1.0 + gain)
+    closed = gain / (1.0 + gain)
+
+    # frequency modulation of each oscillator path, Hz
+    modulation = {
+        "ldo": pushing.gain_vreg * pushing.transfer("vreg", frequencies) * amplitude,
+        "varactor": pushing.gain_vvar * pushing.transfer("vvar", frequencies) * amplitude,
+        "vco_bias": pushing.gain_bias * pushing.transfer("tail", frequencies) * amplitude,
+        "vco_vdd": pushing.gain_vdd * np.ones_like(frequencies, dtype=complex) * amplitude,
+    }
+
+    # A frequency rise advances the phase, so the output edges come early.
+    displacement = {}
+    for path, deviation in modulation.items():
+        phase = deviation / (1j * frequencies)
+        displacement[path] = -phase * error / (2 * np.pi * carrier)
+
+    # A later feedback edge makes the loop pull the output edges early.
+    displacement["divider"] = -pushing.divider_delay * amplitude * closed
+    displacement["buffer"] = pushing.buffer_delay * amplitude * np.ones_like(frequencies, dtype=complex)
+    displacement["total"] = sum(displacement[path] for path in PATHS)
+
+    peak_to_peak, worst = {}, {}
+    for path, values in displacement.items():
+        k = int(np.argmax(np.abs(values)))
+        peak_to_peak[path] = 2 * abs(values[k]) * 1e12
+        worst[path] = frequencies[k]
+    return SupplyJitter(frequencies, displacement, peak_to_peak, worst)
+
+
+def predicted_deviation(pushing, frequency, amplitude=RIPPLE_V):
+    """Quasi-static frequency deviation amplitude of the oscillator for a sine on vdd, Hz."""
+    total = (
+        pushing.gain_vreg * pushing.transfer("vreg", frequency)[0]
+        + pushing.gain_vvar * pushing.transfer("vvar", frequency)[0]
+        + pushing.gain_bias * pushing.transfer("tail", frequency)[0]
+        + pushing.gain_vdd
+    )
+    return abs(total) * amplitude
+
+
+# transistor decks
+
+def _bits(band):
+    return [(band >> k) & 1 for k in range(3)]
+
+
+def _bank_sources(band):
+    # The bank bits come from the logic's output stage, so a set bit follows vdd.
+    lines = []
+    for k, bit in enumerate(_bits(band)):
+        lines.append(f"Rb{k} {'vdd' if bit else '0'} b{k} 1k")
+    return "\n".join(lines)
+
+
+LOADS = """\
+Xpre vdd 0 outp outn mcl iref_div pclk prescaler
+Rmc mcl 0 1k
+Cpclk pclk 0 10f
+Xbuf vdd 0 outp outn iref_buf clkp clkn outbuf
+Cclkp clkp 0 200f
+Cclkn clkn 0 200f
+"""
+
+BIAS = """\
+Xbias vdd 0 iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar_bias bias
+"""
+PUMP_STANDIN = "Rcp iref_cp 0 10k\n"
+
+# The bias reaches the tank through the tail mirror, whose gate the vco cell
+# filters, so that path is scaled by the .ac transfer to this internal node.
+TAIL_GATE = "xvco.tgate"
+
+
+def _oscillator_deck(run, node, band, vtune, levels):
+    """Tank frequency at three levels of one node, the others at their nominal values.
+
+    node is vreg, vvar, vdd (the loads and bank drive, with the bias on its
+    own fixed supply) or bias (the bias supply alone).
+    """
+    source_name = {"vreg": "vreg", "vvar": "vvar", "vdd": "vdd", "bias": "vddb"}[node]
+    blocks = []
+    for k, level in enumerate(levels):
+        blocks.append(
+            f"alter {source_name} dc={level:.6f}\n"
+            f"tran {TSTEP:g} {LEVEL_STOP:g} 0 {TSTEP:g}\n"
+            f"wrdata push_{node}_{k}.txt v(outp)-v(outn)\n"
+        )
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vddb vddb 0 {{vdd}}
+Vreg vreg 0 {VREG}
+Vvar vvar 0 {VVAR}
+Vtune vtune 0 {vtune:.4f}
+{_bank_sources(band)}
+{BIAS.replace("Xbias vdd", "Xbias vddb")}{PUMP_STANDIN}Rldo iref_ldo 0 10k
+Xvco vreg 0 vtune vvar b0 b1 b2 iref_vco outp outn vco
+Xcoil outp outn vreg coil
+{LOADS}
+* start-up kick: 100 ps of 6 mA across the tank
+Ikick outp outn pwl(0 0 10p 6m 110p 6m 120p 0)
+
+.option method=trap
+.control
+set wr_singlescale
+{''.join(blocks)}.endc
+"""
+    return run.deck(f"* pushing against {node}, band {band}", body)
+
+
+def _ac_deck(run, band, vtune):
+    """Transfers from vdd to vreg and vvar with the LDO, bias and tank in place."""
+    body = f"""
+Vdd vdd 0 dc {{vdd}} ac 1
+Vtune vtune 0 {vtune:.4f}
+{_bank_sources(band)}
+Xbias vdd 0 iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias
+{PUMP_STANDIN}Xldo vdd 0 vref iref_ldo vreg ldo
+Xvco vreg 0 vtune vvar b0 b1 b2 iref_vco outp outn vco
+Xcoil outp outn vreg coil
+{LOADS}
+.option method=trap
+.control
+set wr_singlescale
+op
+print v(vreg) v(vvar)
+ac dec 20 {AC_START:g} {AC_STOP:g}
+wrdata push_ac.txt real(v(vreg)) imag(v(vreg)) real(v(vvar)) imag(v(vvar)) real(v({TAIL_GATE})) imag(v({TAIL_GATE}))
+.endc
+"""
+    return run.deck(f"* pushing transfers from vdd, band {band}", body)
+
+
+DIVIDER_STANDIN = """\
+* The counter gives no operating point here, so the run starts from zero, and
+* the bias block, which takes microseconds to settle from zero, is replaced
+* by its 50 uA outputs.
+Idiv vdd iref_div 50u
+Icp vdd iref_cp 50u
+"""
+
+
+def _divider_deck(run, levels, standin=False):
+    """Feedback-edge delay against vdd: prescaler, counter and PFD, with the ref path taken off."""
+    start = " uic" if standin else ""
+    blocks = []
+    for k, level in enumerate(levels):
+        blocks.append(
+            f"alter vdd dc={level:.6f}\n"
+            f"tran 5p 46n 0 5p{start}\n"
+            "let th = v(vdd) / 2\n"
+            f"wrdata push_div_{k}.txt v(up)-th v(dn)-th v(div)-th\n"
+        )
+    bias = DIVIDER_STANDIN if standin else BIAS + "Rldo iref_ldo 0 10k\nRvco iref_vco 0 10k\nRbuf iref_buf 0 10k\n"
+    body = f"""
+Vdd vdd 0 {{vdd}}
+{bias}* tank stand-in, 0.45 V a side around 0.95 V through 50 ohm
+Vinp tp 0 sin(0.95 0.45 {DIVIDER_INPUT_HZ:g})
+Vinn tn 0 sin(0.95 -0.45 {DIVIDER_INPUT_HZ:g})
+Rinp tp inp 50
+Rinn tn inn 50
+Xpre vdd 0 inp inn mc iref_div pclk prescaler
+Xcnt vdd 0 pclk 0 mc div counter
+* reference, 100 MHz with 50 ps edges through 100 ohm
+Vref refs 0 pulse(0 {{vdd}} 7.5n 50p 50p 4.95n 10n)
+Rref refs ref 100
+Xpfd vdd 0 ref div up upb dn dnb early pfd
+Xcp vdd 0 up upb dn dnb en icp0 icp1 0 0 0 0 0 0 0 0 0 0 iref_cp vcp ser chargepump
+Ven en 0 {{vdd}}
+Vicp0 icp0 0 {{vdd}}
+Vicp1 icp1 0 0
+Vcp vcp 0 0.55
+Vser ser 0 0.55
+Cearly early 0 5f
+
+.option method=trap
+.control
+set wr_singlescale
+{''.join(blocks)}.endc
+"""
+    return run.deck("* divider and PFD delay against vdd", body)
+
+
+def _buffer_deck(run, levels):
+    """Output buffer delay against vdd, tank stand-in at 3.0 GHz through 150 ohm."""
+    blocks = []
+    for k, level in enumerate(levels):
+        blocks.append(
+            f"alter vdd dc={level:.6f}\n"
+            "tran 5p 12n 0 5p\n"
+            f"wrdata push_buf_{k}.txt v(inp)-v(inn) v(clkp)-v(clkn)\n"
+        )
+    body = f"""
+Vdd vdd 0 {{vdd}}
+{BIAS}{PUMP_STANDIN}Rldo iref_ldo 0 10k
+Rvco iref_vco 0 10k
+Rdiv iref_div 0 10k
+Vp sp 0 sin(0.95 0.45 3g 0 0 0)
+Vn sn 0 sin(0.95 0.45 3g 0 0 180)
+Rsp sp inp 150
+Rsn sn inn 150
+Xbuf vdd 0 inp inn iref_buf clkp clkn outbuf
+Cclkp clkp 0 200f
+Cclkn clkn 0 200f
+
+.option method=trap
+.control
+set wr_singlescale
+{''.join(blocks)}.endc
+"""
+    return run.deck("* output buffer delay against vdd", body)
+
+
+# readers
+
+def read_columns(path, columns):
+    """A wrdata file written with wr_singlescale: time then the given number of columns."""
+    from pathlib import Path
+
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise bench.SimulationError(f"no data in {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise bench.SimulationError(f"{path}: unreadable ({exc})") from exc
+    if data.shape[1] != columns + 1 or data.shape[0] < 3:
+        raise bench.SimulationError(f"{path}: {data.shape[1]} columns, expected {columns + 1}")
+    if not np.all(np.isfinite(data)):
+        raise bench.SimulationError(f"{path}: non-finite values")
+    return data[:, 0], [data[:, k + 1] for k in range(columns)]
+
+
+def first_rise_after(time, voltage, start):
+    crossings = rising_crossings(time, voltage)
+    crossings = crossings[crossings > start]
+    if crossings.size == 0:
+        raise bench.SimulationError(f"no rising edge after {start:g} s")
+    return crossings[0]
+
+
+def feedback_delay(time, up, dn, div):
+    """dn edge less up edge in the last reference cycle that has both, s."""
+    div_edges = rising_crossings(time, div)
+    if div_edges.size < 3:
+        raise bench.SimulationError("fewer than three div edges")
+    start = div_edges[-2] - 5e-9
+    return first_rise_after(time, dn, start) - first_rise_after(time, up, start)
+
+
+def unwrap_delays(delays, period, reference=None):
+    """Delays moved by whole periods to within half a period of the reference (the middle one).
+
+    The counter starts from whatever state the operating point gives, so one
+    run's div edge can land a whole number of input cycles away from another's.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size == 0 or not np.all(np.isfinite(delays)) or not period > 0:
+        raise ValueError("need finite delays and a positive period")
+    centre = delays[delays.size // 2] if reference is None else reference
+    return centre + (delays - centre + period / 2) % period - period / 2
+
+
+def buffer_delay(time, tank, clock, start=6e-9):
+    """Mean delay from the tank's rising crossing to the next rising crossing at the ADC clock, s."""
+    inputs = rising_crossings(time, tank)
+    outputs = rising_crossings(time, clock)
+    inputs = inputs[inputs > start]
+    if inputs.size < 5 or outputs.size < 5:
+        raise bench.SimulationError("too few buffer edges")
+    delays = []
+    for edge in inputs[:-1]:
+        later = outputs[outputs > edge]
+        if later.size:
+            delays.append(later[0] - edge)
+    return float(np.mean(delays))
+
+
+# measurement
+
+def _levels(nominal):
+    return [nominal - STEP_V, nominal, nominal + STEP_V]
+
+
+def _run_divider(run, levels):
+    """Divider deck with the real bias, or with the stand-in where the counter has no operating point."""
+    try:
+        bench.ngspice(run, "push_divider", _divider_deck(run, levels), 1200)
+        return "bias"
+    except bench.SimulationError as error:
+        if "no operating point" not in str(error):
+            raise
+    bench.ngspice(run, "push_divider_standin", _divider_deck(run, levels, standin=True), 1200)
+    return "standin"
+
+
+def measure(run, band, vtune):
+    """Pushing gains and transfers at one corner, band and lock voltage."""
+    nodes = {"vreg": _levels(VREG), "vvar": _levels(VVAR), "vdd": _levels(run.vdd), "bias": _levels(run.vdd)}
+    decks = {f"push_{node}": _oscillator_deck(run, node, band, vtune, levels) for node, levels in nodes.items()}
+    decks["push_ac"] = _ac_deck(run, band, vtune)
+    decks["push_buffer"] = _buffer_deck(run, nodes["vdd"])
+
+    # A failed deck stops the ones not yet started, so the error comes back soon.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        divider = pool.submit(_run_divider, run, nodes["vdd"])
+        jobs = [divider] + [pool.submit(bench.ngspice, run, name, text, 1200) for name, text in decks.items()]
+        for job in concurrent.futures.as_completed(jobs):
+            if job.exception() is not None:
+                for other in jobs:
+                    other.cancel()
+                raise job.exception()
+
+    level_data, gains = {}, {}
+    for node, levels in nodes.items():
+        hertz = []
+        for k in range(len(levels)):
+            time, (wave,) = read_columns(run.folder / f"push_{node}_{k}.txt", 1)
+            hertz.append(frequency_from_wave(time, wave, FIT_START))
+        level_data[node] = (np.array(levels), np.array(hertz))
+        gains[node] = gain_from_levels(levels, hertz)
+
+    frequency_ac, columns = read_columns(run.folder / "push_ac.txt", 6)
+    vreg_transfer = columns[0] + 1j * columns[1]
+    vvar_transfer = columns[2] + 1j * columns[3]
+    tail = columns[4] + 1j * columns[5]
+    if abs(tail[0]) <= 0:
+        raise bench.SimulationError("no transfer from vdd to the tail gate")
+    tail_transfer = tail / tail[0]
+
+    feedback = []
+    for k in range(3):
+        time, (up, dn, div) = read_columns(run.folder / f"push_div_{k}.txt", 3)
+        feedback.append(feedback_delay(time, up, dn, div))
+    buffer = []
+    for k in range(3):
+        time, (tank, clock) = read_columns(run.folder / f"push_buf_{k}.txt", 2)
+        buffer.append(buffer_delay(time, tank, clock))
+
+    return Pushing(
+        corner=run.corner,
+        band=band,
+        vtune=vtune,
+        frequency_hz=float(level_data["vreg"][1][1]),
+        gain_vreg=gains["vreg"],
+        gain_vvar=gains["vvar"],
+        gain_vdd=gains["vdd"],
+        gain_bias=gains["bias"],
+        divider_delay=gain_from_levels(nodes["vdd"], unwrap_delays(feedback, 1 / DIVIDER_INPUT_HZ)),
+        buffer_delay=gain_from_levels(nodes["vdd"], buffer),
+        ac_hz=frequency_ac,
+        vreg_transfer=vreg_transfer,
+        vvar_transfer=vvar_transfer,
+        tail_transfer=tail_transfer,
+        divider_bias=divider.result(),
+        levels=level_data,
+    )
+
+
+# check on transistors
+
+def sine_deck(run, band, vtune, frequency, periods, amplitude=RIPPLE_V, name="push_sine"):
+    """Bias, LDO and tank with its loads, vtune held by the loop filter, sine on vdd."""
+    # The tank's start pulls charge from vtune and steps the LDO's load, and the
+    # frequency drifts by about 2 MHz over the first 70 ns, so the sine waits.
+    settle = 100e-9
+    stop = settle + periods / frequency
+    body = f"""
+Vdd vdd 0 dc {{vdd}} sin({{vdd}} {amplitude:g} {frequency:g} {settle:g})
+{_bank_sources(band)}
+Xbias vdd 0 iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias
+{PUMP_STANDIN}Xldo vdd 0 vref iref_ldo vreg ldo
+Xvco vreg 0 vtune vvar b0 b1 b2 iref_vco outp outn vco
+Xcoil outp outn vreg coil
+{LOADS}
+* filter holding vtune, preset released through the logic's output resistance
+Vpre pres 0 0
+Rpre pres preset 1k
+Xlf vcp ser vtune 0 preset vmid loopfilter
+.ic v(vcp)={vtune:.4f} v(ser)={vtune:.4f} v(vtune)={vtune:.4f}
+Ikick outp outn pwl(0 0 10p 6m 110p 6m 120p 0)
+
+.option method=trap
+.control
+set wr_singlescale
+tran {TSTEP:g} {stop:g} 0 {TSTEP:g}
+wrdata {name}.txt v(outp)-v(outn) v(vdd)
+.endc
+"""
+    return run.deck(f"* pushing check, {frequency / 1e6:g} MHz sine on vdd", body), settle, stop
+
+
+def measured_deviation(time, wave, carrier_start, frequency):
+    """Frequency deviation amplitude from the edge displacement at frequency, Hz."""
+    edges = rising_crossings(time, wave)
+    edges = edges[edges >= carrier_start]
+    if edges.size < 50:
+        raise bench.SimulationError(f"only {edges.size} tank edges to fit")
+    mean_frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    displacement = displacement_amplitude(edges, frequency)
+    return abs(displacement) * 2 * np.pi * frequency * mean_frequency
+
+
+def check_sine(run, pushing, frequency=10e6, periods=3, name="push_sine"):
+    """Measured over predicted frequency deviation for one sine on vdd."""
+    text, settle, _ = sine_deck(run, pushing.band, pushing.vtune, frequency, periods, name=name)
+    bench.ngspice(run, name, text, timeout=3600)
+    time, (wave, _) = read_columns(run.folder / f"{name}.txt", 2)
+    measured = measured_deviation(time, wave, settle, frequency)
+    predicted = predicted_deviation(pushing, frequency)
+    return measured, predicted, measured / predicted
