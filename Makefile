@@ -4,7 +4,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CORNER ?= tt
 
-.PHONY: setup loop vco pfd step test pytest signoff pending clean
+.PHONY: setup loop vco pfd pump model logic step pushing-sweep test pytest signoff pending clean
 
 $(BIN)/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -21,6 +21,19 @@ vco: setup
 
 pfd: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/pfd.py --corner $(CORNER) --dir build/hand/pfd-$(CORNER)
+
+pump: setup
+	PATH=$(abspath $(BIN)):$$PATH python3 benches/pump.py --corner $(CORNER) --dir build/hand/pump-$(CORNER)
+
+model: setup
+	PATH=$(abspath $(BIN)):$$PATH python3 benches/model.py --corner $(CORNER) --dir build/hand/model-$(CORNER)
+
+logic: setup
+	PATH=$(abspath $(BIN)):$$PATH python3 benches/logic.py --dir build/hand/logic
+
+# transient pushing sweep, 0.1 to 10 MHz, hours at one corner
+pushing-sweep: setup
+	PATH=$(abspath $(BIN)):$$PATH python3 benches/pushing_sweep.py --corner $(CORNER) --dir build/hand/pushing-sweep-$(CORNER) --workers 3
 
 # pulsed 3.0 to 3.1 GHz step on transistors, about an hour at one corner
 step: setup
