@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The two boost codes always have opposite signs. A rule that moves a code toward zero on a positive residual count makes a negative code that overshoots grow, run to its end and set fallback, so pulsed settling falls back to about 2.4 us.
      - serious
      - The trim moves a code by ``-sign(early - late)`` whatever the sign of the code.
-     - Logic bench cases that trim a negative code in each direction (release 0.2).
+     - Logic bench case ``negative_code_each_way``.
    * - 2
      - The 140 ns of pulses need up to a band step of charge at slow. A 7-bit DAC of 190 uA and a trim that climbs one LSB a step from zero cannot reach the code within 64 steps, so fallback is set.
      - serious
      - 8-bit boost DAC at 1.6 uA per LSB (408 uA). Each code is seeded from the difference of the two search counts times SEED, and the 64 steps count from the seed.
-     - The pump bench measures the DAC (``benches/hand/pump.sp``). The model run at slow for the worst band placement and the logic case on the seed come with release 0.2.
+     - The pump bench measures the DAC (``benches/hand/pump.sp``). The model bench trims from the search's seed at every corner, and logic bench case ``seed_near_trim`` checks that the seed lands within 20% of the trimmed code.
    * - 3
      - Bands 45 MHz apart and 65 MHz wide overlap by 8 to 18 MHz at slow, below the 20 MHz of the specification.
      - serious
@@ -31,27 +31,27 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The shunt capacitance left out C3 and the varactor load, so phase margin fell to 49 to 50 degrees at slow and the bandwidth to 0.748 MHz.
      - serious
      - C1 = 54 pF, R1 = 12.5 kohm, C2 = 2.5 pF, R3 = 5 kohm, C3 = 0.3 pF. Icp follows 1/R of the rppd.
-     - ``benches/hand/loop_ac.sp`` on the kit filter at each corner's passives. The model rows (bandwidth, phase_margin) come with release 0.2.
+     - ``benches/hand/loop_ac.sp`` on the kit filter at each corner's passives. The model bench at every corner (bandwidth, phase_margin).
    * - 5
      - vreg = 1.0 V with 140 mV of dropout leaves no headroom at 1.14 V, so a 10 mV ripple drops the LDO out of regulation.
      - serious
      - vreg = 0.95 V, dropout at most 100 mV at ss, 105 C and 6 mA. PSRR is stated at 1.13 V.
-     - ``benches/hand/ldo.sp`` at slow with the ripple applied. The pushing bench comes with release 0.2.
+     - ``benches/hand/ldo.sp`` at every corner (dropout 83 mV at ss, 105 C and 6 mA). The pushing gains of the model bench.
    * - 6
      - Above the corner of the varactor bias network, about 0.75 of the vreg ripple appears across the varactors. A DC pushing bench cannot see it.
      - serious
      - Varactor bias resistor about 15 kohm with a coupling corner above 10 MHz. The pushing bench is swept from 0.1 to 10 MHz.
-     - Swept pushing bench feeding supply_jitter (release 0.2).
+     - Model bench (supply_jitter, varactor path), with the 10 MHz transient check and ``make pushing-sweep``.
    * - 7
      - vvar taken from a plain constant-gm core on vdd moves by 0.6 mV for 10 mV of supply, about 9.5 ps peak to peak of jitter.
      - serious
      - vvar comes from a vss-referenced branch through an RC low-pass below 100 kHz with at least 40 dB of rejection at 0.7 MHz. The ripple goes on the whole vdd.
-     - ``benches/hand/bias.sp`` (vvar rejection). The swept pushing bench on the whole vdd comes with release 0.2.
+     - ``benches/hand/bias.sp`` (vvar rejection). The model bench's pushing on the whole vdd gives 1.6 to 1.7 ps from the varactor bias path.
    * - 8
      - A rate write during the band search stores the 3.1 GHz code for 3.0 GHz, and the loop never locks. A write inside a trim window charges the new transient to the old code.
      - serious
      - A rate write waits for search_done and for the end of any pulse or trim window. Only the sequencer drives a and the bank during the search. Loss of lock restarts the search.
-     - Logic bench cases for a write during the search, the trim window and while unlocked (release 0.2).
+     - Logic bench cases ``rate_write_during_search``, ``rate_write_during_trim_window`` and ``rate_write_while_unlocked``.
    * - 9
      - A transistor loop started from vmid is up to 24 MHz off and has not locked after 50 reference cycles.
      - serious
@@ -76,14 +76,84 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A VCO stuck 2.5 MHz off frequency reads 1023 or 1024 in every window, so loss of lock is never declared while the loop slips a cycle every 12 us.
      - serious
      - The lock detector keeps a running count difference across windows and declares loss when it moves by two from its value at lock.
-     - Logic bench case with a steady offset (release 0.2, listed as pending).
+     - Logic bench case ``loss_at_range_end``.
    * - 14
      - Dividing the rate-step error by the whole 100 MHz excursion lets a model with half the boost charge pass agreement_rate at about 11%.
      - serious
      - The rate-step error is divided by the transistor run's largest deviation from the new target after the bank has switched.
-     - Agreement bench (release 0.2, listed as pending).
+     - ``loop`` bench (agreement_rate), whose rate step is listed as unmet in ``signoff/pending``.
    * - 15
      - With one shared reversal counter, alternating up and down steps with a dead boost current look like four reversals and report convergence.
      - serious
      - Sign, reversal count and step count are kept for each direction, and trim_converged needs both.
-     - Logic bench case with the boost current dead (release 0.2, listed as pending).
+     - Logic bench case ``boost_dead``.
+   * - 16
+     - The lock runs did not end at zero phase error (+13.8 ps at typical and 3.0 GHz, +40 ps and still falling at slow), so settle_ratio mixed a tail with an offset.
+     - serious
+     - A short bench of PFD, pump and filter in lock finds the phase of zero net charge: -3.5, -5.5 and -1.4 ps at tt, slow and fast, and charge accounting in the typical loop agrees within 3 ps. No offset of the size seen sits in the PFD or pump, so neither was changed for it. The end phase of a 50-cycle run is the tail of the zero. The loop bench prints static_offset_ps with its slope for each rate, held to 60 ps either way by the own row static_offset, which keeps the reference spur under the plan's -70 dBc.
+     - ``pfd`` bench at every corner (static offset, ``doc/notes/pump-static-offset.rst``) and ``loop`` bench (static_offset).
+   * - 17
+     - The replica amplifier's PMOS pair ended near 0.6 V at slow, so the pump mismatch reached -7.8% at 0.80 V and 200 uA.
+     - serious
+     - Complementary input pair, and a replica of half the pump at every code gated by the code alone.
+     - ``pump`` bench at every corner, own row pump_match (0.25, 2.58 and 0.09% at tt, slow and fast).
+   * - 18
+     - The VCO tail mirrored the bias block's noise 88 times.
+     - serious
+     - 80 kohm rppd and 20 pF MIM on the tail gate (about 90 kHz). The tail current noise above 1 MHz falls 7 to 12 times.
+     - ``.noise`` of the tail current in ``benches/hand/vco_tune.sp`` before and after (``doc/notes/vco-tail-filter.rst``). The jitter estimate comes with release 0.4.
+   * - 19
+     - Pulse widths of 8, 1 and 3 cycles ignore the lag of R3 into C3, so the pulses leave phase that the trim cannot remove.
+     - serious
+     - With the pump held off the model confirms the condition with the lag: 8, 2, 3 leaves 5 and 27 ps and 8, 1, 3 leaves 48 and 70 ps. With the pump running through the pulses 8, 2, 3 shows no advantage at the trimmed codes. The release keeps 8, 2, 3.
+     - ``doc/notes/model-pulse-widths.rst`` (nominal model). The model bench prints the phase left after the pulses at every corner.
+   * - 20
+     - A residual count of exactly 0 never reverses, so the trim runs to 64 steps and falls back.
+     - serious
+     - A count within two of zero is taken as converged for that direction and stops its step counter.
+     - Logic bench case ``dead_band``.
+   * - 21
+     - The early sampler reads the lock's static offset every cycle, so the trim parks the code 2 to 3 LSB off.
+     - serious
+     - The trim subtracts a 32-cycle baseline taken just before the rate write. See case 29 for a saturated baseline.
+     - Logic bench case ``static_offset`` and the model bench's settle_pulsed at every corner.
+   * - 22
+     - A transistor rate step that starts the logic from reset needs 174 us of search.
+     - serious
+     - warm_start in CTRL loads the bank and boost codes from the registers, sets search_done, releases preset and enables the pump at the next edge.
+     - Logic bench case ``warm_start``, the reset test, and the transistor rate step of the ``loop`` bench, which warm-starts the real logic through d_cosim.
+   * - 23
+     - A transient pushing sweep from 0.1 to 10 MHz would take hours a point and push CI past 120 minutes.
+     - serious
+     - Pushing is taken as quasi-static gains times the .ac transfer from vdd to each node. One 10 MHz sine on transistors checks it (measured over predicted 0.80, 0.69 and 1.09 at tt, slow and fast). The full sweep is ``make pushing-sweep``.
+     - Model bench (supply_jitter). ``make pushing-sweep`` at tt: 0.83, 0.91 and 1.07 of the prediction at 10, 3.16 and 1 MHz, the lower points not run (``doc/notes/supply-pushing-sweep.rst``).
+   * - 24
+     - The gain spread fills the bandwidth window if a rate locks near 0.75 V.
+     - minor
+     - The model bench reports bandwidth and phase margin at each rate's lock voltage and at the ends of the lock range that the search allows.
+     - Model bench at every corner (bandwidth, phase_margin).
+   * - 25
+     - A model started at its own lock voltage can miss agreement_phase whatever its quality.
+     - minor
+     - The model starts from the transistor run's own vcp, ser and vtune at the enable and its first measured phase error.
+     - ``loop`` bench (agreement_phase).
+   * - 26
+     - vvar alone was estimated at 1.8 ps of the 2 ps supply budget.
+     - minor
+     - Each path is reported. The largest is the divider and PFD delay on the raw vdd (8 to 26 ps), not vvar (1.6 to 1.7 ps).
+     - Model bench (supply_jitter by path). The row is not met and stands in ``signoff/pending``.
+   * - 27
+     - The bank's span missed range_low at ss, bcs, -40 C (2.9955 GHz) and came within 6.5 MHz of range_high at ff, wcs, 105 C.
+     - serious
+     - Most of the fixed tank capacitance is now gate oxide AC-coupled by MIM and biased from vvar, so its spread no longer adds to the MIM's, and the bank steps grow to about 44 MHz. The opposing crossings give 2.964 and 3.135 GHz with at least 29 MHz of overlap.
+     - ``vco`` bench at every corner and the crossings configuration ``signoff/crossings.toml``.
+   * - 28
+     - The LDO's PSRR (27 to 30 dB at slow) and the tank's pushing against vreg (-70 to -76 MHz/V) left about 3.5 ps of supply jitter from that path alone.
+     - serious
+     - The tank's fixed capacitance no longer follows vreg (pushing -6 to -11 MHz/V), and the LDO gained a supply feed-forward (40.0, 34.7 and 35.5 dB worst case at tt, slow and fast, so 40 dB is met at typical only). The LDO path is now below 0.2 ps.
+     - ``benches/hand/ldo.sp`` and ``benches/hand/vco_tune.sp`` at every corner, and the model bench's supply_jitter by path. The PSRR at slow and fast stands in ``signoff/pending``.
+   * - 29
+     - In a noiseless loop the early sampler reads the same way every cycle, so a saturated baseline minus a saturated window gives 0 and the trim stops at the seed, up to 1.4 us from the best settling.
+     - serious
+     - A baseline of all early or all late holds no measure of the offset, so the window after the pulses then counts on its own against half the window. The logic and the model's trim share the rule.
+     - Logic bench cases ``trim_converges`` and ``static_offset``, and ``tests/test_trim.py``.

@@ -33,12 +33,29 @@ _NODES, _WEIGHTS = np.polynomial.legendre.leggauss(5)
 _NODES = (_NODES + 1) / 2
 _WEIGHTS = _WEIGHTS / 2
 
+# a boost pulse whose turn-on is tabled is cut into steps of this length
+BOOST_STEP_S = 1e-9
+
 PHASE_TOLERANCE = 1e-9
 TIME_EPS = 1e-18
 
 
 class ParameterError(ValueError):
     pass
+
+
+@dataclass
+class BoostRise:
+    """Boost current as a share of its DC value against time after the pulse starts.
+
+    first holds the tables of a pulse from an idle DAC and second those of a pulse that
+    follows the other direction's pulse after gap_s, each keyed by direction (+1
+    source, -1 sink) as (times s, shares).
+    """
+
+    first: dict
+    second: dict
+    gap_s: float
 
 
 @dataclass
@@ -64,6 +81,8 @@ class Params:
     bands: dict
     early_offset_s: float = 0.0
     swallow_delay_s: float = 2.7e-9
+    bank_step: tuple = None
+    boost_rise: BoostRise = None
 
 
 class Cycle(NamedTuple):
@@ -150,6 +169,19 @@ def check(params):
         if np.any(frequency <= 0):
             raise ParameterError(f"band {band}: frequency must be positive")
         _rising(f"band {band} frequency", frequency)
+    if params.bank_step is not None:
+        Profile(params.bank_step, "bank_step", zero_after=True)
+    if params.boost_rise is not None:
+        rise = params.boost_rise
+        if not isinstance(rise, BoostRise):
+            raise ParameterError(f"boost_rise: expected BoostRise, got {type(rise).__name__}")
+        _finite("boost_rise gap_s", rise.gap_s, 0, strict=False)
+        for name in ("first", "second"):
+            tables = getattr(rise, name)
+            if not isinstance(tables, dict) or set(tables) != {1, -1}:
+                raise ParameterError(f"boost_rise {name}: need tables for directions +1 and -1")
+            for direction, table in tables.items():
+                Profile(table, f"boost_rise {name}[{direction:+d}]")
     return params
 
 
@@ -203,6 +235,49 @@ class Curve:
         if frequency > f1:
             return self.high + (frequency - f1) / self.slope_high
         return brentq(lambda v: float(self(v)) - frequency, self.low, self.high, xtol=1e-12)
+
+
+# tables against time
+
+class Profile:
+    """A value against time since an event, from a (times, values) table.
+
+    The value is linear between the table's points and holds its first value from the
+    event to the first point. After the last point it is zero (a bank switch's offset
+    dies out) or holds the last value (a boost current stays on).
+    """
+
+    def __init__(self, table, name, zero_after=False):
+        try:
+            times, values = table
+        except (TypeError, ValueError) as exc:
+            raise ParameterError(f"{name}: expected a (times, values) pair") from exc
+        times = _rising(f"{name} times", _array(f"{name} times", times, low=0))
+        values = _array(f"{name} values", values, times.size)
+        if times[0] > 0:
+            times, values = np.r_[0.0, times], np.r_[values[0], values]
+        if times.size == 1:
+            raise ParameterError(f"{name}: need points after the event")
+        self.times, self.values = times, values
+        self.end = float(times[-1])
+        self.tail = 0.0 if zero_after else float(values[-1])
+        self.slopes = np.diff(values) / np.diff(times)
+        self.area = np.r_[0.0, np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(times))]
+
+    def __call__(self, age):
+        age = np.asarray(age, dtype=float)
+        return np.where(age <= self.end, np.interp(np.maximum(age, 0.0), self.times, self.values), self.tail)
+
+    def integral(self, age):
+        """Integral from the event to age."""
+        age = np.maximum(np.asarray(age, dtype=float), 0.0)
+        inside = np.minimum(age, self.end)
+        k = np.clip(np.searchsorted(self.times, inside, "right") - 1, 0, self.times.size - 2)
+        d = inside - self.times[k]
+        return self.area[k] + self.values[k] * d + self.slopes[k] * d * d / 2 + self.tail * (age - inside)
+
+    def mean(self, start, stop):
+        return float(self.integral(stop) - self.integral(start)) / (stop - start)
 
 
 # filter network
@@ -298,16 +373,33 @@ class Loop:
     swallow_delay_s after each divided edge, as its swallow state does, so n written at
     a reference edge already sets the division period that the edge just opened.
     preset holds vcp and ser at vmid with no source resistance.
+
+    With bank_step set, a band change adds the table's offset to the new band's curve
+    from the time the change takes effect. With boost_rise set, each boost pulse's
+    currents follow the share that its table gives.
     """
 
     def __init__(self, params, n=30, band=0, vcp=None, ser=None, vtune=None, phase_error_s=0.0):
         self.params = check(params)
         self.network = Filter(params)
         self.curves = {band_code: Curve(*curve) for band_code, curve in params.bands.items()}
+        self.settling = None if params.bank_step is None else Profile(params.bank_step, "bank_step", True)
+        self.rise = None
+        if params.boost_rise is not None:
+            self.rise = {(name, direction): Profile(table, f"boost_rise {name}")
+                         for name in ("first", "second")
+                         for direction, table in getattr(params.boost_rise, name).items()}
         self.period = 1 / params.reference_hz
 
         self.n = n
         self.band = band
+        self._band_running = band
+        self._switch_time = None
+        self._boost_running = 0
+        self._boost_on = None
+        self._boost_off = None
+        self._rise = None
+        self._boost_share = 1.0
         self.preset = False
         self.pump_enabled = True
         self.icp_code = 1 if 1 in params.pump_up else min(params.pump_up)
@@ -381,7 +473,12 @@ class Loop:
         return float(self.network.to_state[2] @ self._z)
 
     def frequency(self):
-        return float(self.curves[self.band](self.vtune))
+        return float(self.curves[self.band](self.vtune)) + self._offset(self.time)
+
+    def _offset(self, t):
+        if self.settling is None or self._switch_time is None:
+            return 0.0
+        return float(self.settling(t - self._switch_time))
 
     def early(self):
         """Sampler value at the latest reference edge: True when the divided edge came first."""
@@ -420,12 +517,13 @@ class Loop:
                 into_vcp += float(np.interp(vcp, p.pump_vcp, p.pump_up[self.icp_code]))
             if self.dn:
                 into_vcp -= float(np.interp(vcp, p.pump_vcp, p.pump_dn[self.icp_code]))
+        share = self._boost_share
         if self.boost > 0:
-            into_ser += float(np.interp(self.boost_code, p.boost_codes, p.boost_up_ser))
-            into_vcp += float(np.interp(self.boost_code, p.boost_codes, p.boost_up_vcp))
+            into_ser += share * float(np.interp(self.boost_code, p.boost_codes, p.boost_up_ser))
+            into_vcp += share * float(np.interp(self.boost_code, p.boost_codes, p.boost_up_vcp))
         elif self.boost < 0:
-            into_ser -= float(np.interp(self.boost_code, p.boost_codes, p.boost_dn_ser))
-            into_vcp -= float(np.interp(self.boost_code, p.boost_codes, p.boost_dn_vcp))
+            into_ser -= share * float(np.interp(self.boost_code, p.boost_codes, p.boost_dn_ser))
+            into_vcp -= share * float(np.interp(self.boost_code, p.boost_codes, p.boost_dn_vcp))
         return np.array([into_vcp, into_ser])
 
     def _pumping(self):
@@ -440,7 +538,11 @@ class Loop:
         width = h / pieces
         t = ((np.arange(pieces)[:, None] + _NODES[None, :]) * width).ravel()
         f = self.curves[self.band](segment.vtune(t))
-        return float(width * np.sum(f.reshape(pieces, -1) @ _WEIGHTS))
+        cycles = float(width * np.sum(f.reshape(pieces, -1) @ _WEIGHTS))
+        if self.settling is not None and self._switch_time is not None:
+            age = self.time - self._switch_time
+            cycles += float(self.settling.integral(age + h) - self.settling.integral(age))
+        return cycles
 
     def _crossing(self, segment, h, needed, total):
         """Time within (0, h] where the phase integral reaches needed cycles."""
@@ -450,7 +552,7 @@ class Loop:
             error = self._phase_integral(segment, t) - needed
             if abs(error) < PHASE_TOLERANCE:
                 break
-            t -= error / float(curve(segment.vtune([t]))[0])
+            t -= error / (float(curve(segment.vtune([t]))[0]) + self._offset(self.time + t))
             t = min(max(t, 0.0), h)
         else:
             raise MeasurementError("divided edge time did not converge")
@@ -459,6 +561,10 @@ class Loop:
     def _segment(self, h):
         if self.preset:
             return Segment(self.network, self._z, None, preset=self.params.vmid)
+        self._boost_share = 1.0
+        if self._rise is not None and self.boost != 0 and h > 0:
+            age = self.time - self._boost_on
+            self._boost_share = self._rise.mean(age, age + h)
         currents = self._currents(self.vcp)
         segment = Segment(self.network, self._z, currents)
         if self._pumping():
@@ -546,6 +652,11 @@ class Loop:
         self._check_controls()
         if not math.isfinite(t_stop):
             raise ParameterError("t_stop is not finite")
+        if self.band != self._band_running:
+            self._band_running = self.band
+            self._switch_time = self.time
+        if self.boost != self._boost_running:
+            self._boost_change()
         if self.preset:
             self._z = self.network.modes([self.params.vmid, self.params.vmid, self.vtune])
         if self._swallow_time > self.time - TIME_EPS:
@@ -561,6 +672,8 @@ class Loop:
                     t_next = min(t_next, clear)
             if self._pumping():
                 t_next = min(t_next, self.time + PUMP_STEP_S)
+            if self._rise is not None and self.boost != 0:
+                t_next = min(t_next, self.time + BOOST_STEP_S)
             if t_next > self.time:
                 self._evolve(t_next)
 
@@ -571,6 +684,23 @@ class Loop:
                 self._ref_edge()
         self.time = max(self.time, t_stop)
         return edges
+
+    def _boost_change(self):
+        """Note a boost turning on or off, and pick the turn-on table of a new pulse.
+
+        A pulse that starts no later than the measured gap plus half a reference
+        period after the previous one ended is taken as a step's second pulse.
+        """
+        if self._boost_running != 0:
+            self._boost_off = self.time
+        self._boost_running = self.boost
+        self._rise = None
+        if self.boost == 0 or self.rise is None:
+            return
+        self._boost_on = self.time
+        second = (self._boost_off is not None
+                  and self.time - self._boost_off <= self.params.boost_rise.gap_s + self.period / 2)
+        self._rise = self.rise[("second" if second else "first", self.boost)]
 
     def run_cycles(self, count):
         """Advance by count reference cycles, to the reference edge count cycles on."""

@@ -385,3 +385,137 @@ def test_copy_is_independent():
     assert len(loop.records) == 4 and len(other.records) == 9
     loop.run_cycles(5)
     assert loop.records[-1] == other.records[-1]
+
+
+# bank settling and boost turn-on
+
+def test_profile_interpolates_and_integrates_exactly():
+    ramp = model.Profile(([0.0, 10e-9], [1.0, 0.0]), "ramp", zero_after=True)
+    assert float(ramp(5e-9)) == pytest.approx(0.5)
+    assert float(ramp(20e-9)) == 0.0
+    assert float(ramp.integral(10e-9)) == pytest.approx(5e-9, rel=1e-12)
+    assert float(ramp.integral(30e-9)) == pytest.approx(5e-9, rel=1e-12)
+    assert float(ramp.integral(4e-9)) == pytest.approx(4e-9 - 0.8e-9, rel=1e-12)
+
+    # a late first point is held back to the event, and a kept tail goes on
+    held = model.Profile(([2e-9, 4e-9], [0.25, 1.0]), "share")
+    assert float(held(0.0)) == 0.25
+    assert float(held.integral(6e-9)) == pytest.approx(0.5e-9 + 1.25e-9 + 2e-9, rel=1e-12)
+    assert held.mean(4e-9, 6e-9) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("table", [None, ([0.0, 1e-9],), ([1e-9, 1e-9], [0.0, 1.0]), ([-1e-9, 1e-9], [0, 1]),
+                                   ([0.0, 1e-9], [0.0, math.nan]), ([0.0, 1e-9], [1.0])])
+def test_profile_refuses_a_garbled_table(table):
+    with pytest.raises(model.ParameterError):
+        model.Profile(table, "bad")
+
+
+def bank_loops(offset_hz, hold_s):
+    """Two loops through the same band change, one with a flat bank_step offset."""
+    table = (np.array([0.0, hold_s]), np.array([offset_hz, offset_hz]))
+    loops = []
+    for bank_step in (None, table):
+        params = plain_params(bands={0: linear_band(), 1: linear_band(3.1e9)}, bank_step=bank_step)
+        loop = model.Loop(params, n=30, band=0, vcp=0.55)
+        loop.pump_enabled = False
+        loop.run_cycles(2)
+        loop.band, loop.n = 1, 31
+        loop.run_cycles(4)
+        loops.append(loop)
+    return loops
+
+
+def test_bank_step_adds_its_offset_over_the_switch_cycle_only():
+    plain, settling = bank_loops(40e6, 5e-9)
+    plain_hz = np.array([cycle.frequency_hz for cycle in plain.records])
+    settling_hz = np.array([cycle.frequency_hz for cycle in settling.records])
+    # 40 MHz for 5 ns of a 10 ns cycle adds 20 MHz to that cycle's mean
+    assert settling_hz - plain_hz == pytest.approx([0.0, 20e6, 0.0, 0.0, 0.0], abs=1e3)
+    assert settling.frequency() == pytest.approx(plain.frequency(), rel=1e-12)
+
+    down = bank_loops(-40e6, 5e-9)[1]
+    assert down.records[1].frequency_hz == pytest.approx(plain_hz[1] - 20e6, abs=1e3)
+
+
+def test_no_bank_step_is_an_instant_switch():
+    plain, _ = bank_loops(0.0, 5e-9)
+    params = plain_params(bands={0: linear_band(), 1: linear_band(3.1e9)})
+    loop = model.Loop(params, n=30, band=0, vcp=0.55)
+    loop.pump_enabled = False
+    loop.run_cycles(2)
+    loop.band, loop.n = 1, 31
+    loop.run_cycles(4)
+    assert [c.frequency_hz for c in loop.records] == [c.frequency_hz for c in plain.records]
+
+
+def rise(first_up, first_dn, second_up, second_dn, gap_s=20e-9):
+    flat = lambda share: (np.array([0.0, 100e-9]), np.array([share, share]))
+    return model.BoostRise(first={1: flat(first_up), -1: flat(first_dn)},
+                           second={1: flat(second_up), -1: flat(second_dn)}, gap_s=gap_s)
+
+
+def pulse_pair(boost_rise, first, gap=20e-9, widths=(40e-9, 30e-9)):
+    """ser after a pulse of direction first, the gap and a pulse the other way, pump off."""
+    params = plain_params(boost_rise=boost_rise)
+    loop = model.Loop(params, n=30, band=0, vcp=0.5)
+    loop.pump_enabled = False
+    loop.boost_code = 100
+    start = loop.ser
+    loop.boost = first
+    loop.advance(widths[0])
+    loop.boost = 0
+    loop.advance(widths[0] + gap)
+    after_first = loop.ser
+    loop.boost = -first
+    loop.advance(widths[0] + gap + widths[1])
+    loop.boost = 0
+    loop.advance(widths[0] + gap + widths[1] + 1e-9)
+    charge = (params.c1 + params.c2 + params.c3)
+    return (after_first - start) * charge, (loop.ser - after_first) * charge
+
+
+def test_boost_rise_scales_each_pulse_by_its_own_table():
+    unit = 100 * 1.7e-6
+    first, second = pulse_pair(rise(0.5, 0.25, 0.75, 1.0), +1)
+    assert first == pytest.approx(0.5 * unit * 40e-9, rel=0.03)
+    assert second == pytest.approx(-1.0 * unit * 30e-9, rel=0.03)
+
+    first, second = pulse_pair(rise(0.5, 0.25, 0.75, 1.0), -1)
+    assert first == pytest.approx(-0.25 * unit * 40e-9, rel=0.03)
+    assert second == pytest.approx(0.75 * unit * 30e-9, rel=0.03)
+
+
+def test_a_pulse_long_after_the_last_one_starts_from_idle():
+    _, second = pulse_pair(rise(0.5, 0.25, 0.75, 1.0), +1, gap=200e-9)
+    assert second == pytest.approx(-0.25 * 100 * 1.7e-6 * 30e-9, rel=0.03)
+
+
+def test_boost_rise_follows_a_rising_share_within_the_pulse():
+    ramp = (np.array([0.0, 40e-9]), np.array([0.0, 1.0]))
+    params = plain_params(boost_rise=model.BoostRise(first={1: ramp, -1: ramp}, second={1: ramp, -1: ramp},
+                                                    gap_s=20e-9))
+    loop = model.Loop(params, n=30, band=0, vcp=0.5)
+    loop.pump_enabled = False
+    loop.boost, loop.boost_code = 1, 100
+    start = loop.ser
+    loop.advance(40e-9)
+    charge = (loop.ser - start) * (params.c1 + params.c2 + params.c3)
+    assert charge == pytest.approx(0.5 * 100 * 1.7e-6 * 40e-9, rel=0.03)
+
+
+@pytest.mark.parametrize("boost_rise", [
+    "table",
+    model.BoostRise(first={1: ([0.0, 1e-9], [0.0, 1.0])}, second={1: ([0.0, 1e-9], [0, 1]), -1: ([0.0, 1e-9], [0, 1])},
+                    gap_s=20e-9),
+    model.BoostRise(first={1: ([0.0, 1e-9], [0.0, 1.0]), -1: ([0.0, 1e-9], [0, 1])},
+                    second={1: ([0.0, 1e-9], [0, 1]), -1: ([0.0, 1e-9], [0, 1])}, gap_s=-1e-9),
+])
+def test_garbled_boost_rise_raises(boost_rise):
+    with pytest.raises(model.ParameterError):
+        model.check(plain_params(boost_rise=boost_rise))
+
+
+def test_garbled_bank_step_raises():
+    with pytest.raises(model.ParameterError):
+        model.check(plain_params(bank_step=([2e-9, 1e-9], [0.0, 1.0])))
