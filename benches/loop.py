@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Whole stophop loop on transistors at 3.0 and 3.1 GHz, started near lock with a phase error."""
+"""Whole stophop loop on transistors at 3.0 and 3.1 GHz, started near lock with a phase error, against the model."""
 
 import dataclasses
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +10,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from stophop import bench, corners, edges, lock  # noqa: E402
+import numpy as np  # noqa: E402
+
+from stophop import bench, corners, cosim, edges, fit, lock, trim  # noqa: E402
 
 CELLS = ["bias", "ldo", "coil", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
 REFERENCE = 100e6
@@ -22,11 +25,11 @@ START_LIMIT = 5e-3
 START_AIM = 0.5e-3
 
 # bank code for each rate at typical, where the band choice starts
-RATES = {30: dict(a=0, band=5), 31: dict(a=1, band=2)}
+RATES = {30: dict(a=0, band=4), 31: dict(a=1, band=2)}
 HINTS = {}
-SECONDS = {}
+CPU = {}
 VMID = 0.55
-BAND_STEP = 42e6
+BAND_STEP = 44e6
 
 DRIVERS = """
 .subckt driver vdd vss in out
@@ -91,14 +94,14 @@ def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, hints=No
         text.append(".option method=trap klu")
     text.append(f".tran 1p {stop:.6e} 0 {STEP:.1e}")
     text.append(".control\nrun\n"
-                f"wrdata {wave} v(ref) v(div) v(xdut.outp)-v(xdut.outn) i(vdd) v(vtune) v(vcp) v(ser)\n"
+                f"wrdata {wave} v(ref) v(div) v(xdut.outp)-v(xdut.outn) i(vdd) v(vtune) v(vcp) v(ser) v(xdut.pclk)\n"
                 "rusage time\n.endc")
     return "\n".join(text)
 
 
 def waves(run, name):
-    t, (ref, div, tank, supply, vtune, vcp, ser) = bench.read_table(run.folder / f"{name}.dat", 7)
-    return dict(t=t, ref=ref, div=div, tank=tank, supply=supply, vtune=vtune, vcp=vcp, ser=ser)
+    t, (ref, div, tank, supply, vtune, vcp, ser, clock) = bench.read_table(run.folder / f"{name}.dat", 8)
+    return dict(t=t, ref=ref, div=div, tank=tank, supply=supply, vtune=vtune, vcp=vcp, ser=ser, clock=clock)
 
 
 def typical_hints(run, rate, state):
@@ -133,7 +136,7 @@ def simulate(run, rate, name, title, state, ref_delay, stop, enable, changes=Non
         deck = body(run, rate, state, ref_delay, stop, enable, f"{name}.dat", changes, hints)
         try:
             output = bench.ngspice(run, name, run.deck(title, deck), timeout=6 * 3600)
-            SECONDS[rate] = SECONDS.get(rate, 0.0) + bench.analysis_seconds(output)
+            CPU[name] = bench.analysis_seconds(output)
             return output
         except bench.SimulationError as error:
             if hints or "operating point" not in str(error):
@@ -201,11 +204,17 @@ def calibrate(run, rate, log):
             break
     if abs(offset) > START_LIMIT:
         raise lock.MeasurementError(f"N={rate}: preset still {offset * 1e3:.1f} mV from lock after three tries")
-    return dict(band=band, state=held["state"], vlock=vlock, offset=offset, waves=held["waves"])
+    w = held["waves"]
+    delay = fit.divider_delay(w["t"], w["tank"], w["clock"], w["div"], run.vdd)
+    return dict(band=band, state=held["state"], vlock=vlock, offset=offset, waves=w, target=target,
+                points=points, divider_delay_s=delay)
 
 
 def reference_delay(run, w, error):
-    """Pulse delay that puts the first ref edge after the enable `error` seconds before div."""
+    """Pulse delay that puts the first ref edge after the enable `error` seconds after div.
+
+    A positive error thus starts the loop with div early, a negative phase error.
+    """
     div = edges.crossings(w["t"], w["div"], run.vdd / 2, "rise")
     ref = edges.crossings(w["t"], w["ref"], run.vdd / 2, "rise")
     path = ref[0] - 1e-9
@@ -216,67 +225,223 @@ def reference_delay(run, w, error):
     return anchor, delay
 
 
-def one_rate(run, rate):
+def calibrate_rate(run, rate):
     log = []
     try:
-        return lock_run(run, rate, log), log
+        return calibrate(run, rate, log)
     finally:
-        (run.folder / f"loop{rate}.txt").write_text("\n".join(log) + "\n")
+        (run.folder / f"calibrate{rate}.txt").write_text("\n".join(log) + "\n")
 
 
-def lock_run(run, rate, log):
+def lock_run(run, rate, start):
+    """Closed loop from the calibrated preset, with the phase errors and the state at the enable."""
     target = rate * REFERENCE
-    wall = time.time()
-    start = calibrate(run, rate, log)
     anchor, delay = reference_delay(run, start["waves"], PRESET_ERROR)
-
-    # closed loop
     name = f"loop{rate}"
     stop = anchor + CYCLES * 10e-9 + 1e-9
     simulate(run, rate, name, f"stophop loop N={rate}", start["state"], delay, stop, True, band_bits(start["band"]))
+
     w = waves(run, name)
     ref = edges.crossings(w["t"], w["ref"], run.vdd / 2, "rise")
     div = edges.crossings(w["t"], w["div"], run.vdd / 2, "rise")
     tank = edges.crossings(w["t"], w["tank"], 0.0, "rise")
     times, errors = lock.phase_errors(ref, div, after=ENABLE)
     last = times[-1]
+    offset, slope = lock.static_offset(times, errors)
     result = dict(
         preset_ps=errors[0] * 1e12,
         settle_ratio=lock.settle_ratio(errors, PRESET_ERROR),
         freq_error_ppm=lock.ppm(lock.frequency(tank, last - 100e-9, last), target),
+        static_offset_ps=offset * 1e12,
+        static_slope_ps_per_100ns=slope * 1e12 * 100e-9,
         start_offset_mv=start["offset"] * 1e3,
         band=start["band"],
         power_mw=lock.mean_power_mw(w["t"], w["supply"], run.vdd, last - 100e-9, last),
-        cpu_s=SECONDS.get(rate, 0.0),
-        wall_s=time.time() - wall,
+        cpu_s=CPU[name],
     )
     with open(run.folder / f"phase{rate}.csv", "w") as out:
         out.write("time_s,phase_error_s\n")
         out.writelines(f"{t:.6e},{e:.6e}\n" for t, e in zip(times, errors))
-    log.append(f"N={rate} " + " ".join(f"{k}={v:.4g}" for k, v in result.items()))
-    return result
+    enable = filter_state(w, ENABLE)
+    initial = filter_state(w, times[0] - 1 / REFERENCE)
+    return dict(result, times=times, errors=errors, enable=enable, initial=initial)
+
+
+def filter_state(w, moment):
+    """vcp, ser and vtune averaged over the 1 ns around a moment.
+
+    The varactors put about 50 mV of the tank's swing on vtune, so a single sample
+    of it is no state. 1 ns holds three whole cycles at 3.0 GHz and 3.1 at 3.1 GHz.
+    """
+    return {node: lock.window_mean(w["t"], w[node], moment - 0.5e-9, moment + 0.5e-9)
+            for node in ("vcp", "ser", "vtune")}
+
+
+def block_measurements(run):
+    """Pump currents, PFD widths, filter values and boost currents for the model, from stophop.fit's block runs."""
+    vmid, grid, up, down = fit.pump_table(run)
+    up_width, dn_width = fit.pfd_widths(run)
+    values = fit.filter_table(run, vmid)
+    codes, boost = fit.boost_table(run)
+    return dict(vmid=vmid, pump_vcp=grid, pump_up=up, pump_dn=down, up_width_s=up_width, dn_width_s=dn_width,
+                filter=values, boost_codes=codes, boost=boost)
+
+
+def model_params(blocks, calibrations, span=0.05):
+    """Model parameters from the block runs and the held runs of each calibrated band.
+
+    Each band's curve covers its lock voltage ± span. The divider delay is the one
+    measured in the first calibration's held run.
+    """
+    from stophop.model import Params
+
+    values = blocks["filter"]
+    boost = blocks["boost"]
+    bands = {start["band"]: lock.tuning_near_lock(start["points"], start["vlock"], start["target"], span)
+             for start in calibrations}
+    return Params(
+        reference_hz=REFERENCE,
+        r1=values["r1"],
+        c1=values["c1"],
+        c2=values["c2"],
+        r3=values["r3"],
+        c3=values["c3"] + values["varactor"],
+        vmid=blocks["vmid"],
+        pump_vcp=blocks["pump_vcp"],
+        pump_up=blocks["pump_up"],
+        pump_dn=blocks["pump_dn"],
+        boost_codes=blocks["boost_codes"],
+        boost_up_ser=boost["up"][0],
+        boost_up_vcp=boost["up"][1],
+        boost_dn_ser=boost["dn"][0],
+        boost_dn_vcp=boost["dn"][1],
+        up_width_s=blocks["up_width_s"],
+        dn_width_s=blocks["dn_width_s"],
+        divider_delay_s=calibrations[0]["divider_delay_s"],
+        bands=bands,
+    )
+
+
+def model_phase(params, rate, start, result):
+    """Model phase errors over the transistor run's cycles, from that run's own filter state and first error."""
+    from stophop import model
+
+    # The model's first reference edge comes one period after its start, so it starts
+    # from the filter state one period before the first compared edge. The transistor
+    # pump is idle over that period too, because the first PFD edge after the enable
+    # opens that cycle.
+    times, errors = result["times"], result["errors"]
+    loop = model.Loop(params, n=rate, band=start["band"], phase_error_s=float(errors[0]), **result["initial"])
+    loop.run_cycles(times.size + 1)
+    modelled = np.array([cycle.phase_error_s for cycle in loop.records[:times.size]])
+    if modelled.size != times.size:
+        raise lock.MeasurementError(f"model gave {modelled.size} cycles for {times.size}")
+    return modelled
+
+
+def rate_step(run, calibrations, blocks, log):
+    """rate_step_pct of the transistor rate step with the logic in the deck, at the model's trimmed codes.
+
+    Both bands' curves span the two lock voltages, because the bank switch starts the
+    new band at the old voltage.
+    """
+    blocks = blocks.result()
+    starts = [calibrations[rate] for rate in RATES]
+    span = abs(starts[0]["vlock"] - starts[1]["vlock"]) + 0.05
+    params = model_params(blocks, starts, span)
+    bands = {rate: calibrations[rate]["band"] for rate in RATES}
+    trimmed = trim.trim(params, bands, trim.seed_codes(params, bands))
+    log.append(f"model trim: codes {trimmed.codes}, converged {trimmed.converged}, fallback {trimmed.fallback}")
+    result = cosim.rate_step(run, calibrations, trimmed.up.code, params, code_down=trimmed.down.code,
+                             hints=HINTS.get(30), log=log)
+    CPU["ratestep"] = result["cpu_s"]
+    return result["rate_step_pct"]
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
     run = bench.context(CELLS, description=__doc__)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(zip(RATES, pool.map(lambda rate: one_rate(run, rate), RATES)))
-    figures = {rate: result for rate, (result, _) in results.items()}
+    wall = time.time()
+    failures = []
+    step_log = []
 
-    print(f"settle_ratio = {max(f['settle_ratio'] for f in figures.values()):.4f}")
-    print(f"freq_error_ppm = {max(abs(f['freq_error_ppm']) for f in figures.values()):.2f}")
-    print(f"power_mw = {figures[31]['power_mw']:.3f}")
-    print(f"start_offset_mv = {max(abs(f['start_offset_mv']) for f in figures.values()):.3f}")
-    print(f"preset_error_ps = {min(abs(f['preset_ps']) for f in figures.values()):.2f}")
-    for rate, f in figures.items():
+    # Both calibrations and the block runs start together, then both lock runs and
+    # the rate step. The block runs are short and only the model needs them, so the
+    # lock runs do not wait for them.
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        blocks = pool.submit(block_measurements, run)
+        calibrations = dict(zip(RATES, pool.map(lambda rate: calibrate_rate(run, rate), RATES)))
+        calibrated = time.time() - wall
+        step = pool.submit(rate_step, run, calibrations, blocks, step_log)
+        locks = dict(zip(RATES, pool.map(lambda rate: lock_run(run, rate, calibrations[rate]), RATES)))
+
+    # A failed rate step or model run is reported after the lock figures, which
+    # stand on their own, and the bench still exits non-zero.
+    try:
+        step_pct = step.result()
+    except Exception as error:
+        step_pct = None
+        failures.append(f"rate step: {type(error).__name__}: {error}")
+
+    # model from each lock run's own start
+    for rate, result in locks.items():
+        try:
+            params = model_params(blocks.result(), [calibrations[rate]])
+            modelled = model_phase(params, rate, calibrations[rate], result)
+            result["phase_step_pct"], result["worst_cycle"] = lock.phase_agreement(
+                result["errors"], modelled, PRESET_ERROR)
+        except Exception as error:
+            failures.append(f"model at N={rate}: {type(error).__name__}: {error}")
+            continue
+        with open(run.folder / f"model{rate}.csv", "w") as out:
+            out.write("time_s,transistor_s,model_s\n")
+            out.writelines(f"{t:.6e},{e:.6e},{m:.6e}\n"
+                           for t, e, m in zip(result["times"], result["errors"], modelled))
+
+    # figures and run record
+    # ngspice's analysis time follows the wall clock on a loaded machine, so the
+    # children's CPU from the kernel is recorded beside it, not subtracted from it.
+    total = children_cpu()
+    record = [f"wall {time.time() - wall:.0f} s, calibrations done after {calibrated:.0f} s",
+              f"cpu of every child process {total:.0f} s, block runs and operating points included",
+              "ngspice analysis time of each run:"]
+    record += [f"{name}: {seconds:.0f} s" for name, seconds in sorted(CPU.items())]
+    record += step_log
+    for rate, result in locks.items():
+        record.append(f"N={rate} " + " ".join(f"{key}={value:.4g}" for key, value in result.items()
+                                              if isinstance(value, (int, float))))
+        for moment in ("enable", "initial"):
+            record.append(f"N={rate} {moment} " + " ".join(f"{k}={v:.5f}" for k, v in result[moment].items()))
+    (run.folder / "loop.txt").write_text("\n".join(record) + "\n")
+
+    print(f"settle_ratio = {max(f['settle_ratio'] for f in locks.values()):.4f}")
+    print(f"freq_error_ppm = {max(abs(f['freq_error_ppm']) for f in locks.values()):.2f}")
+    print(f"power_mw = {locks[31]['power_mw']:.3f}")
+    print(f"start_offset_mv = {max(abs(f['start_offset_mv']) for f in locks.values()):.3f}")
+    print(f"preset_error_ps = {min(abs(f['preset_ps']) for f in locks.values()):.2f}")
+    for rate, f in locks.items():
         print(f"settle_ratio_n{rate} = {f['settle_ratio']:.4f}")
         print(f"freq_error_ppm_n{rate} = {f['freq_error_ppm']:.2f}")
         print(f"band_n{rate} = {f['band']}")
+        print(f"static_offset_ps = {f['static_offset_ps']:.2f}")
+        print(f"static_slope_ps_per_100ns = {f['static_slope_ps_per_100ns']:.3f}")
+        if "phase_step_pct" in f:
+            print(f"phase_step_pct = {f['phase_step_pct']:.2f}")
+    if step_pct is not None:
+        print(f"rate_step_pct = {step_pct:.2f}")
+    print(f"cpu_s = {total:.0f}")
+    print(f"wall_s = {time.time() - wall:.0f}")
+    if failures:
+        raise bench.SimulationError("; ".join(failures))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (bench.SimulationError, edges.MeasurementError) as error:
+    except (bench.SimulationError, edges.MeasurementError, fit.FitError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -141,3 +141,78 @@ def settling_time(times, frequencies, target, tolerance, start):
     if outside.size == 0:
         return 0.0
     return float(times[outside[-1] + 1] - start)
+
+
+def static_offset(times, errors, last=10):
+    """Mean of the last `last` phase errors and their least-squares slope in seconds per second.
+
+    An offset that has settled shows a slope near zero, while a loop still on the
+    tail of its zero shows the mean moving with the slope.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise MeasurementError("times and phase errors must be equal one-dimensional arrays")
+    if times.size < last or last < 2:
+        raise MeasurementError(f"need {last} phase errors, got {times.size}")
+    times, errors = times[-last:], errors[-last:]
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasurementError("phase errors are not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("reference edge times do not increase")
+    centred = times - times.mean()
+    slope = np.sum(centred * (errors - errors.mean())) / np.sum(centred ** 2)
+    return float(errors.mean()), float(slope)
+
+
+def phase_agreement(transistor, model, step):
+    """Largest model minus transistor phase error over the cycles, as a share of the step, and its cycle.
+
+    Both runs are compared cycle by cycle from the same first reference edge, so
+    they must hold the same number of cycles.
+    """
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != model.shape or transistor.size == 0:
+        raise MeasurementError(f"need equal runs of phase errors, got {transistor.size} and {model.size}")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasurementError("phase errors are not finite")
+    if not np.isfinite(step) or step == 0:
+        raise MeasurementError("the phase step must be finite and non-zero")
+    difference = np.abs(model - transistor)
+    worst = int(np.argmax(difference))
+    return float(difference[worst] / abs(step) * 100), worst
+
+
+def tuning_near_lock(points, vlock, target, span=0.05, count=11, cluster=0.01):
+    """Tuning curve around the lock voltage from held-run (vtune, frequency) points of one band.
+
+    Points within `cluster` volts of each other are averaged, because the preset runs
+    land a fraction of a millivolt apart and their difference is mostly noise. A
+    parabola through three or more averaged points gives the slope, or a line
+    through two. The curve is moved to pass exactly through (vlock, target), which
+    the same points measured, and returned on `count` points over vlock ± span.
+    """
+    pairs = sorted((float(v), float(f)) for v, f in points)
+    if not all(np.isfinite(v) and np.isfinite(f) for v, f in pairs):
+        raise MeasurementError("tuning points are not finite")
+    if not (np.isfinite(vlock) and np.isfinite(target)) or target <= 0:
+        raise MeasurementError("lock voltage and target must be finite")
+    groups = []
+    for v, f in pairs:
+        if groups and v - groups[-1][-1][0] <= cluster:
+            groups[-1].append((v, f))
+        else:
+            groups.append([(v, f)])
+    volts = np.array([np.mean([v for v, _ in group]) for group in groups])
+    freqs = np.array([np.mean([f for _, f in group]) for group in groups])
+    if volts.size < 2:
+        raise MeasurementError(f"need tuning points at two or more voltages, got {volts.size}")
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasurementError("frequency does not rise with vtune")
+    fit = np.polyfit(volts, freqs, 2 if volts.size >= 3 else 1)
+    grid = np.linspace(vlock - span, vlock + span, count)
+    curve = np.polyval(fit, grid) - np.polyval(fit, vlock) + target
+    if np.any(np.diff(curve) <= 0):
+        raise MeasurementError("the fitted curve does not rise over the span")
+    return grid, curve

@@ -1,7 +1,10 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from stophop import lock
+from stophop import lock, model
 
 
 def test_phase_errors_sign_and_size():
@@ -132,3 +135,130 @@ def test_settling_time_unsettled_fails():
         lock.settling_time(times, freqs, 3.1e9, 100e3, 0)
     with pytest.raises(lock.MeasurementError):
         lock.settling_time([], [], 3.1e9, 100e3, 0)
+
+
+def test_static_offset_flat_and_sloped():
+    times = np.arange(50) * 10e-9 + 31e-9
+    errors = np.full(50, 13.8e-12)
+    errors[:40] = np.linspace(-100e-12, 40e-12, 40)
+    mean, slope = lock.static_offset(times, errors)
+    assert mean == pytest.approx(13.8e-12, abs=1e-16)
+    assert slope == pytest.approx(0.0, abs=1e-9)
+
+    centre = times[-10:].mean()
+    errors[-10:] = 40e-12 - 2e-12 / 100e-9 * (times[-10:] - centre)
+    mean, slope = lock.static_offset(times, errors)
+    assert mean == pytest.approx(40e-12, abs=1e-16)
+    assert slope * 1e12 * 100e-9 == pytest.approx(-2.0, rel=1e-9)
+    mean, slope = lock.static_offset(times, -errors)
+    assert mean == pytest.approx(-40e-12, abs=1e-16)
+    assert slope * 1e12 * 100e-9 == pytest.approx(2.0, rel=1e-9)
+
+
+def test_static_offset_uses_last_cycles_only():
+    times = np.arange(20) * 10e-9
+    errors = np.where(np.arange(20) < 10, 50e-12, 5e-12)
+    assert lock.static_offset(times, errors)[0] == pytest.approx(5e-12)
+    assert lock.static_offset(times, errors, last=20)[0] == pytest.approx(27.5e-12)
+
+
+@pytest.mark.parametrize("times, errors", [
+    (np.arange(9) * 1e-8, np.zeros(9)),
+    (np.arange(10) * 1e-8, np.zeros(11)),
+    (np.arange(10) * 1e-8, np.r_[np.zeros(9), np.nan]),
+    (np.arange(10)[::-1] * 1e-8, np.zeros(10)),
+    ([], []),
+])
+def test_static_offset_bad_input(times, errors):
+    with pytest.raises(lock.MeasurementError):
+        lock.static_offset(times, errors)
+
+
+def test_phase_agreement_worst_cycle_either_sign():
+    transistor = np.array([-100, -80, -50, -20, 0, 10, 12, 13], dtype=float) * 1e-12
+    model = transistor.copy()
+    model[2] += 15e-12
+    model[5] -= 7e-12
+    assert lock.phase_agreement(transistor, model, 100e-12) == (pytest.approx(15.0), 2)
+    assert lock.phase_agreement(model, transistor, -100e-12) == (pytest.approx(15.0), 2)
+    model[2] -= 30e-12
+    assert lock.phase_agreement(transistor, model, 100e-12) == (pytest.approx(15.0), 2)
+    model[5] += 30e-12
+    assert lock.phase_agreement(transistor, model, 100e-12) == (pytest.approx(23.0), 5)
+    assert lock.phase_agreement(transistor, model, 50e-12) == (pytest.approx(46.0), 5)
+
+
+@pytest.mark.parametrize("transistor, model, step", [
+    ([1e-12, 2e-12], [1e-12], 1e-10),
+    ([], [], 1e-10),
+    ([1e-12, np.nan], [1e-12, 2e-12], 1e-10),
+    ([1e-12, 2e-12], [1e-12, 2e-12], 0.0),
+])
+def test_phase_agreement_bad_input(transistor, model, step):
+    with pytest.raises(lock.MeasurementError):
+        lock.phase_agreement(transistor, model, step)
+
+
+def test_tuning_near_lock_slope_and_anchor():
+    def band(v):
+        return 3.0e9 + 160e6 * (v - 0.55) - 100e6 * (v - 0.55) ** 2
+
+    volts = [0.50, 0.60, 0.6310, 0.6313]
+    points = [(v, band(v)) for v in volts]
+    grid, curve = lock.tuning_near_lock(points, 0.63, 3.0126e9)
+    assert grid[0] == pytest.approx(0.58) and grid[-1] == pytest.approx(0.68)
+    assert np.interp(0.63, grid, curve) == pytest.approx(3.0126e9, abs=1.0)
+    slope = (curve[6] - curve[4]) / (grid[6] - grid[4])
+    assert slope == pytest.approx(144e6, rel=2e-3)
+    assert lock.tuning_near_lock(list(reversed(points)), 0.63, 3.0126e9)[1] == pytest.approx(curve)
+
+
+def test_tuning_near_lock_two_voltages_is_a_line():
+    points = [(0.50, 2.990e9), (0.60, 3.006e9), (0.6005, 3.00608e9)]
+    grid, curve = lock.tuning_near_lock(points, 0.55, 2.998e9)
+    assert np.diff(curve) / np.diff(grid) == pytest.approx(np.full(10, 160e6), rel=2e-3)
+    assert curve[5] == pytest.approx(2.998e9)
+
+
+@pytest.mark.parametrize("points, vlock", [
+    ([(0.5, 3.0e9), (0.505, 3.001e9)], 0.5),
+    ([(0.5, 3.0e9), (0.6, 2.9e9)], 0.55),
+    ([(0.5, 3.0e9), (0.6, np.nan)], 0.55),
+    ([(0.5, 3.0e9), (0.6, 3.016e9)], np.nan),
+    ([], 0.55),
+])
+def test_tuning_near_lock_bad_input(points, vlock):
+    with pytest.raises(lock.MeasurementError):
+        lock.tuning_near_lock(points, vlock, 3.0e9)
+
+
+def loop_bench():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import loop
+
+    return loop
+
+
+def model_run(params, band, start, error, cycles):
+    run = model.Loop(params, n=30, band=band, vcp=start, ser=start, vtune=start, phase_error_s=error)
+    run.run_cycles(cycles + 1)
+    times, _, errors, _ = run.cycle_arrays()
+    return dict(times=times, errors=errors, initial=dict(vcp=start, ser=start, vtune=start))
+
+
+def test_model_phase_lines_up_with_the_run():
+    loop = loop_bench()
+    params = model.nominal_params()
+    start = model.Curve(*params.bands[5]).voltage(3.0e9)
+    result = model_run(params, 5, start, -100e-12, 40)
+    assert result["times"].size == 40
+    assert result["errors"][0] == pytest.approx(-100e-12, abs=1e-15)
+    modelled = loop.model_phase(params, 30, dict(band=5), result)
+    assert lock.phase_agreement(result["errors"], modelled, 100e-12)[0] < 1e-3
+
+    late = dict(result, times=result["times"][:-1], errors=result["errors"][1:])
+    assert lock.phase_agreement(late["errors"], loop.model_phase(params, 30, dict(band=5), late), 100e-12)[0] > 1
+
+    away = model_run(params, 5, start + 5e-3, -100e-12, 40)
+    away["initial"] = result["initial"]
+    assert lock.phase_agreement(away["errors"], loop.model_phase(params, 30, dict(band=5), away), 100e-12)[0] > 10

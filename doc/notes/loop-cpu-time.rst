@@ -3,7 +3,21 @@ CPU time of the transistor loop
 
 The loop bench was timed on its first run, before anything else was planned around it. The whole transistor loop holds 343 MOS devices and about 140 kit resistors and capacitors. At a 6 ps maximum step (over 50 steps a cycle at 3.1 GHz) the 500 ns closed-loop run takes about 89,000 time points, close to the 78,000 that the plan estimated. On one thread that is about 2.5 s of CPU for each ns of simulated time.
 
-The table gives the CPU seconds that ngspice reported for each rate in the clean-clone CI run, with all three corners and the vco and pfd benches sharing the 8 cores (nine simulations at once).
+Schedule
+--------
+
+Every transistor run of a corner is started as soon as its inputs exist, and nothing is simulated twice:
+
+#. Both rates' calibrations (the held runs that pick the band and preset ser onto lock) run together, beside the model's block runs (pump currents, PFD widths, filter values and boost currents from ``stophop.fit``).
+#. When both calibrations are done, both lock runs and the rate step with the logic in the deck start together.
+#. The model comparison of each lock run follows in Python and simulates nothing.
+
+So a corner keeps at most three ngspice runs busy. The model's tuning curve near lock comes from the held runs themselves, and its divider delay from the held run at the lock voltage, so no oscillator run is added for the model. The fast corner still runs on the default solver, because its operating point needs .nodeset hints (``doc/notes/loop-fast-operating-point.rst``), and every other run keeps KLU.
+
+Release 0.1
+-----------
+
+The table gives the CPU seconds that ngspice reported for each rate in release 0.1's clean-clone CI run, with all three corners and the vco and pfd benches sharing the 8 cores (nine simulations at once). Each rate then ran its calibration and its lock run in one thread.
 
 ======  ====  ====================  ======================  =====================
 Corner  N     Closed loop, 500 ns   Held runs (count)       Wall time of the rate
@@ -16,6 +30,26 @@ fast    30    1282 s                702 s (6)               34 min
 fast    31    1266 s                716 s (6)               34 min
 ======  ====  ====================  ======================  =====================
 
-The held runs are the tuning-curve and preset runs of 41 ns each. Two of them are spent at the slow and fast corners to move to the band that the search would pick. The fast corner runs on the default solver because its operating point needs .nodeset hints (``doc/notes/loop-fast-operating-point.rst``).
+The held runs are the tuning-curve and preset runs of 41 ns each. Two of them are spent at the slow and fast corners to move to the band that the search would pick. The whole CI run took 36 minutes.
 
-The whole CI run took 36 minutes, over its 30-minute aim and well inside its 120 minutes. The transistor rate step (``make step``) is 1.3 us of simulated time and took 56 minutes at typical, so it stays outside CI.
+Release 0.2
+-----------
+
+The table gives one run of the whole loop bench at tt (``signoff sim`` into ``build/agreement/signoff-loop-tt``, schematic), with other benches of the project sharing the 8 cores. The times are ngspice's analysis times, which on a loaded machine follow the wall clock. The kernel counted 4835 s of CPU for all the bench's child processes together.
+
+=============================================  ==============  ==============
+Run                                            Simulated       Analysis time
+=============================================  ==============  ==============
+calibration N=30, six held runs (band 5 to 4)  6 × 41 ns       522 s
+calibration N=31, three held runs              3 × 41 ns       326 s
+block runs for the model, one after another    pump, PFD,      about 450 s
+                                               filter, boost   (wall)
+lock run N=30                                  500 ns          931 s
+lock run N=31                                  500 ns          949 s
+rate step, run to the enable                   190 ns          479 s
+rate step                                      687 ns          2077 s
+=============================================  ==============  ==============
+
+Both calibrations were done after 528 s, both lock runs 16 minutes later, and the rate step ended the bench after 3093 s (52 minutes). The rate step sets the wall time. Its first run, up to the pump enable, sets the filter start and the reference phase, and its 190 ns are then simulated again at the head of the step run, which costs about 8 minutes a corner. The rate-31 calibration needed three held runs and waited 3 minutes for the rate-30 one, which moved band, but the lock runs end well before the rate step, so this does not move the wall time.
+
+At 52 minutes a corner the loop bench alone is over the budget table's 30 minutes for the transistor loop and close to its 60 minutes for the whole of CI. The three corners run at once on 8 cores with three ngspice runs each, so CI will see about an hour for this bench.

@@ -49,3 +49,24 @@ Rate steps
 The plain steps start from a loop locked for 400 reference cycles and run 3000 cycles with the pulses off.
 The pulsed figures come from the trim of ``stophop/trim.py`` started at the logic's seed, and the final step of each direction runs 1500 cycles.
 The phase left at the end of the second pulse is printed beside each pulsed figure.
+
+Results
+-------
+
+Model figures fitted to the schematic netlists, one run of the model bench at each corner (run folders ``build/modelbench/signoff-model-CORNER``).
+Where a row has several values, the table gives the range over both rates (and, for the bandwidth and margin, the ends of the lock range).
+
+=======================  ===============  ===============  ===============  ==============
+Figure                   tt               slow             fast             Limit
+=======================  ===============  ===============  ===============  ==============
+bandwidth_mhz            0.901 - 1.092    0.718 - 0.899    1.091 - 1.348    0.75 to 1.25
+phase_margin_deg         60.06 - 60.60    60.50 - 61.01    60.22 - 60.70    at least 50
+settle_fallback_us       2.04, 2.05       1.58, 1.60       1.86, 1.90       at most 10
+settle_pulsed_us         1.19, 1.37       1.71, 1.72       0.79, 1.19       at most 2
+phase after the pulses   −29.9, 39.0 ps   19.7, 28.3 ps    −54.9, 82.6 ps
+supply_jitter_ps         20.8, 21.7       37.0, 36.4       12.4, 14.7       at most 5
+bench wall time          13 min           16 min           20 min
+=======================  ===============  ===============  ===============  ==============
+
+The pulsed and plain figures are given up (3.0 to 3.1 GHz) first, then down.
+At slow the two rates lock only 16 mV apart, and the trim ends at codes +28 and +4, where the pulsed steps settle later than the plain ones.

@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+"""Loop model fitted to the corner's block benches: bandwidth, margin, settling and supply jitter."""
+
+import json
+import math
+import resource
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from stophop import bench, edges, fit, model, trim  # noqa: E402
+
+CELLS = ["bias", "ldo", "coil", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
+RATES = (30, 31)
+ICP_CODE = 1
+FALLBACK_CYCLES = 3000
+PULSED_CYCLES = 1500
+RIPPLE_HZ = np.logspace(5, 7, 41)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def search_bands(params):
+    """Each rate's band as the search picks it: the band nearest N times the reference at vmid."""
+    chosen = {}
+    for n in RATES:
+        target = n * params.reference_hz
+        at_vmid = {band: float(model.Curve(*curve)(params.vmid)) for band, curve in params.bands.items()}
+        chosen[n] = min(at_vmid, key=lambda band: abs(at_vmid[band] - target))
+    return chosen
+
+
+def lock_range(params, band):
+    """vtune at the two ends of the band's share of the search, halfway to each neighbour at vmid."""
+    at_vmid = {code: float(model.Curve(*curve)(params.vmid)) for code, curve in params.bands.items()}
+    own = at_vmid[band]
+    higher = [f for f in at_vmid.values() if f > own]
+    lower = [f for f in at_vmid.values() if f < own]
+    if not higher and not lower:
+        raise BenchError("one band only, no band step to take")
+    step_up = min(higher) - own if higher else own - max(lower)
+    step_down = own - max(lower) if lower else min(higher) - own
+    curve = model.Curve(*params.bands[band])
+    return curve.voltage(own - step_down / 2), curve.voltage(own + step_up / 2)
+
+
+def loop_figures(params, bands):
+    """Crossover and margin for each rate at its lock voltage and at the ends of its lock range."""
+    rows = []
+    for n in RATES:
+        band = bands[n]
+        vlock = model.Curve(*params.bands[band]).voltage(n * params.reference_hz)
+        low, high = lock_range(params, band)
+        for where, vtune in (("lock", vlock), ("range_low", low), ("range_high", high)):
+            bandwidth, margin = model.crossover(params, n, vtune, icp_code=ICP_CODE, band=band)
+            rows.append(dict(n=n, band=band, where=where, vtune=vtune, bandwidth=bandwidth, margin=margin))
+    return rows
+
+
+def fallback_steps(params, bands):
+    """Plain steps 3.0 to 3.1 GHz and back, pulses off, from a settled lock."""
+    results = {}
+    for name, before, after in (("up", 30, 31), ("down", 31, 30)):
+        start = trim.locked(params, before, bands[before], ICP_CODE)
+        step = trim.rate_step(start, after, bands[after], 0, pulses=False, cycles=FALLBACK_CYCLES)
+        if not math.isfinite(step.settle_s):
+            raise BenchError(f"fallback step {name}: not settled within {FALLBACK_CYCLES} reference cycles")
+        results[name] = step
+    return results
+
+
+def pulsed_steps(params, bands):
+    """The logic's trim on the model from the search's seed, then one step each way at the trimmed codes."""
+    seed = trim.seed_codes(params, bands)
+    result = trim.trim(params, bands, seed, icp_code=ICP_CODE, cycles=PULSED_CYCLES)
+    for direction in (result.up, result.down):
+        if not math.isfinite(direction.final.settle_s):
+            raise BenchError(f"pulsed step {direction.name}: not settled within {PULSED_CYCLES} reference cycles")
+    return seed, result
+
+
+def supply_jitter(run, params, bands):
+    """Peak-to-peak jitter of each supply path for each rate, or None with the reason when pushing is missing."""
+    try:
+        from stophop import pushing
+    except ImportError as exc:
+        return None, f"stophop.pushing is not available ({exc})"
+    figures = {}
+    for n in RATES:
+        vlock = model.Curve(*params.bands[bands[n]]).voltage(n * params.reference_hz)
+        gains = pushing.measure(run, bands[n], vlock)
+        figures[n] = pushing.supply_jitter(params, gains, n, vlock, RIPPLE_HZ, icp_code=ICP_CODE)
+    return figures, None
+
+
+def save(run, measured, params, bands):
+    data = dict(
+        corner=run.corner,
+        vmid_v=params.vmid,
+        filter={name: float(value) for name, value in measured.filter.items()},
+        up_width_s=params.up_width_s,
+        dn_width_s=params.dn_width_s,
+        divider_delay_s=params.divider_delay_s,
+        bands={str(band): dict(vtune_v=list(map(float, curve[0])), frequency_hz=list(map(float, curve[1])))
+               for band, curve in params.bands.items()},
+        chosen_bands={str(n): band for n, band in bands.items()},
+        pump_vcp_v=list(map(float, params.pump_vcp)),
+        pump_up_a={str(code): list(map(float, values)) for code, values in params.pump_up.items()},
+        pump_dn_a={str(code): list(map(float, values)) for code, values in params.pump_dn.items()},
+        boost_codes=list(map(int, params.boost_codes)),
+        boost_up_ser_a=list(map(float, params.boost_up_ser)),
+        boost_up_vcp_a=list(map(float, params.boost_up_vcp)),
+        boost_dn_ser_a=list(map(float, params.boost_dn_ser)),
+        boost_dn_vcp_a=list(map(float, params.boost_dn_vcp)),
+    )
+    (run.folder / "fit.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
+def main():
+    started = time.time()
+    run = bench.context(CELLS, description=__doc__)
+
+    measured = fit.measure(run)
+    params = model.check(fit.params(measured))
+    bands = search_bands(params)
+    save(run, measured, params, bands)
+    fitted = time.time()
+
+    # block figures behind the model
+    print(f"fit_vmid_v = {params.vmid:.4f}")
+    print(f"fit_r1_kohm = {params.r1 / 1e3:.3f}")
+    print(f"fit_c1_pf = {params.c1 * 1e12:.3f}")
+    print(f"fit_c2_pf = {params.c2 * 1e12:.3f}")
+    print(f"fit_r3_kohm = {params.r3 / 1e3:.3f}")
+    print(f"fit_c3_pf = {measured.filter['c3'] * 1e12:.3f}")
+    print(f"fit_varactor_pf = {measured.filter['varactor'] * 1e12:.3f}")
+    print(f"fit_up_width_ps = {params.up_width_s * 1e12:.1f}")
+    print(f"fit_dn_width_ps = {params.dn_width_s * 1e12:.1f}")
+    print(f"fit_divider_delay_ps = {params.divider_delay_s * 1e12:.1f}")
+    for n in RATES:
+        vlock = model.Curve(*params.bands[bands[n]]).voltage(n * params.reference_hz)
+        print(f"band_n{n} = {bands[n]}")
+        print(f"lock_vtune_n{n}_v = {vlock:.4f}")
+        print(f"kvco_n{n}_mhz_per_v = {model.kvco(params, vlock, bands[n]) / 1e6:.1f}")
+
+    # loop gain at the lock voltage and at the ends of the lock range
+    for row in loop_figures(params, bands):
+        print(f"# N={row['n']} band {row['band']} {row['where']} vtune {row['vtune']:.4f} V")
+        print(f"bandwidth_mhz = {row['bandwidth'] / 1e6:.4f}")
+        print(f"phase_margin_deg = {row['margin']:.2f}")
+
+    # plain steps
+    for name, step in fallback_steps(params, bands).items():
+        print(f"# fallback {name}")
+        print(f"settle_fallback_us = {step.settle_s * 1e6:.3f}")
+
+    # pulsed steps after the trim
+    seed, result = pulsed_steps(params, bands)
+    print(f"seed_up = {seed[0]}")
+    print(f"seed_dn = {seed[1]}")
+    print(f"trim_fallback = {int(result.fallback)}")
+    for direction in (result.up, result.down):
+        print(f"# pulsed {direction.name}")
+        print(f"settle_pulsed_us = {direction.final.settle_s * 1e6:.3f}")
+        print(f"phase_after_pulses_ps = {direction.final.phase_after_s * 1e12:.1f}")
+        print(f"trim_code_{direction.name} = {direction.code}")
+        print(f"trim_steps_{direction.name} = {len(direction.trajectory)}")
+        print(f"trim_converged_{direction.name} = {int(direction.converged)}")
+
+    # supply jitter from the pushing bench
+    figures, missing = supply_jitter(run, params, bands)
+    if missing:
+        print(f"model bench: no supply jitter, {missing}", file=sys.stderr)
+    else:
+        for n, result in figures.items():
+            print(f"# supply sine 10 mV on vdd, N={n}")
+            print(f"supply_jitter_ps = {result.peak_to_peak_ps['total']:.3f}")
+            for path in sorted(result.peak_to_peak_ps):
+                if path != "total":
+                    print(f"supply_jitter_{path}_ps = {result.peak_to_peak_ps[path]:.3f}")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"fit_wall_s = {fitted - started:.0f}")
+    print(f"bench_wall_s = {time.time() - started:.0f}")
+    print(f"ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.SimulationError, fit.FitError, edges.MeasurementError, model.ParameterError, BenchError,
+            OSError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

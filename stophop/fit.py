@@ -1,0 +1,563 @@
+"""Block measurements on the corner's own netlist that give the loop model its parameters."""
+
+import dataclasses
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+import numpy as np
+
+from stophop import bench, corners, edges
+
+WORKERS = 4
+REFERENCE = 100e6
+BANDS = tuple(range(8))
+
+# tuning curves
+VTUNE = tuple(round(0.30 + 0.05 * k, 2) for k in range(11))
+FIRST_RISE = 6
+CYCLES = 20
+TUNE_STOP = 11e-9
+TUNE_STEP = 5.5e-12
+MIN_SWING = 0.1
+
+# pump and boost
+PUMP_VCP = (0.30, 0.80, 0.025)
+ICP_CODES = (0, 1, 2, 3)
+BOOST_CODES = tuple(range(256))
+BOOST_VOLTS = 0.55
+
+# phase detector
+PFD_CYCLES = 6
+PFD_STEP = 2e-12
+
+# divider
+DIVIDER_BAND = 4
+DIVIDER_VTUNE = 0.55
+DIVIDER_STOP = 26e-9
+DIVIDER_STEP = 5e-12
+
+# filter
+FILTER_OFFSET = 0.025
+FILTER_HZ = 1e6
+
+DRIVER = """
+.subckt fit_driver vdd vss in out
+XMN1 mid in vss vss sg13_lv_nmos w=1u l=0.13u $ first stage, light load on the source
+XMP1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u $ first stage
+XMN2 out mid vss vss sg13_lv_nmos w=2u l=0.13u $ drives the input stage
+XMP2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u $ drives the input stage
+.ends fit_driver
+"""
+
+CHIP_SUPPLIES = """
+Vdd vdd 0 {vdd}
+Xbias vdd 0 iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias
+Xldo vdd 0 vref iref_ldo vreg ldo
+"""
+
+TANK_LOADS = """
+Xpre vdd 0 outp outn mc iref_div pclk prescaler
+Xbuf vdd 0 outp outn iref_buf clkp clkn outbuf
+Cclkp clkp 0 200f
+Cclkn clkn 0 200f
+"""
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def level(name, value, vdd):
+    """A logic level through 1 kohm, as a control block drives it."""
+    return f"V{name} {name}_src 0 {vdd if value else 0}\nR{name} {name}_src {name} 1k\n"
+
+
+def band_levels(band, vdd):
+    return "".join(level(f"b{k}", band >> k & 1, vdd) for k in range(3))
+
+
+def node_hints(text):
+    """.nodeset lines from the node voltages that ngspice's `print all` wrote."""
+    hints = []
+    for line in text.splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if value and "#" not in name and not name.startswith("n.") and "branch" not in name:
+            voltage = float(value)
+            if not math.isfinite(voltage):
+                raise FitError(f"operating point of {name} is not finite")
+            hints.append(f"v({name})={voltage:.5g}")
+    if not hints:
+        raise FitError("no node voltages in the operating point")
+    return [(".nodeset " if k == 0 else "+ ") + " ".join(hints[k:k + 8]) for k in range(0, len(hints), 8)]
+
+
+def simulate(run, name, build):
+    """Run the deck that build(run) writes, retried from a typical operating point if its own fails.
+
+    At the fast corner the divider's operating point does not converge from the
+    default start, and the same deck's solution on typical models is a close
+    enough first guess.
+    """
+    try:
+        return bench.ngspice(run, name, build(run))
+    except bench.SimulationError as error:
+        if "operating point" not in str(error):
+            raise
+    header = run.folder / "header_typical.spice"
+    header.write_text(corners.header("tt"))
+    typical = dataclasses.replace(run, header=header, vdd=corners.CORNERS["tt"]["vdd"])
+    text = build(typical)
+    values = run.folder / f"{name}_typical_op.txt"
+    text = text[:text.index(".control")] + f".control\nop\nprint all > {values.name}\n.endc\n.end\n"
+    bench.ngspice(run, f"{name}_typical_op", text)
+    hints = "\n".join(node_hints(values.read_text()))
+    text = build(run)
+    return bench.ngspice(run, name, text.replace(".control", hints + "\n.control", 1))
+
+
+# tuning curves
+
+def tuning_deck(run, band):
+    lines = [CHIP_SUPPLIES, band_levels(band, run.vdd)]
+    lines.append(f"Vtune vtune 0 {VTUNE[0]}")
+    lines.append("Xvco vreg 0 vtune vvar b0 b1 b2 iref_vco outp outn vco")
+    lines.append("Xcoil outp outn vreg coil")
+    lines.append(level("mc", 0, run.vdd) + TANK_LOADS)
+    lines.append("Cpclk pclk 0 10f")
+    lines.append("* start-up kick across the tank, 100 ps of 6 mA")
+    lines.append("Ikick outp outn pwl(0 0 10p 6m 110p 6m 120p 0)")
+    lines.append(".option method=trap")
+    control = [".control"]
+    for k, vtune in enumerate(VTUNE):
+        control.append(f"alter vtune dc = {vtune:.3f}")
+        control.append(f"tran {TUNE_STEP:.3e} {TUNE_STOP:.3e} 0 {TUNE_STEP:.3e}")
+        control.append(f"wrdata tune{band}_{k}.dat v(outp)-v(outn)")
+    control.append(".endc")
+    return run.deck(f"* fit: vco band {band} tuning curve", "\n".join(lines + control))
+
+
+def tank_frequency(time, tank):
+    """Frequency over CYCLES rising crossings from the FIRST_RISE-th, refusing a tank that has not started."""
+    rises = edges.crossings(time, tank, 0.0, "rise")
+    if rises.size < FIRST_RISE + CYCLES:
+        raise FitError(f"{rises.size} rising crossings, need {FIRST_RISE + CYCLES}")
+    start, stop = rises[FIRST_RISE - 1], rises[FIRST_RISE - 1 + CYCLES]
+    swing = float(np.max(tank[time >= start]))
+    if swing < MIN_SWING:
+        raise FitError(f"tank swing {swing:.3f} V, the oscillator has not started")
+    return CYCLES / (stop - start)
+
+
+def tuning_curve(run, band):
+    simulate(run, f"tune{band}", lambda target: tuning_deck(target, band))
+    frequencies = []
+    for k in range(len(VTUNE)):
+        time, (tank,) = bench.read_table(run.folder / f"tune{band}_{k}.dat", 1)
+        frequencies.append(tank_frequency(*unique_times(time, tank)))
+    curve = np.array(frequencies)
+    if np.any(np.diff(curve) <= 0):
+        raise FitError(f"band {band}: frequency does not rise with vtune")
+    return np.array(VTUNE), curve
+
+
+def unique_times(time, *waves):
+    """Drop the earlier of two samples written at one time point (ngspice repeats breakpoints)."""
+    time = np.asarray(time, dtype=float)
+    keep = np.append(np.diff(time) > 0, True)
+    return (time[keep], *(np.asarray(wave)[keep] for wave in waves))
+
+
+# pump and boost currents
+
+def pump_fixture(run, vcp):
+    """Bias, pump and the real filter with vcp forced and ser held on it by a 0 V ammeter."""
+    vdd = run.vdd
+    lines = [f"Vdd vdd 0 {vdd}",
+             "Xbias vdd 0 iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias",
+             "Ildo iref_ldo 0 0\nIvco iref_vco 0 0\nIdiv iref_div 0 0\nIbuf iref_buf 0 0"]
+    for name in ("up", "upb", "dn", "dnb", "icp0", "icp1", "bup", "bdn"):
+        lines.append(level(name, name in ("upb", "dnb"), vdd))
+    lines.append(level("en", 1, vdd))
+    lines += [level(f"bst{k}", 0, vdd) for k in range(8)]
+    lines.append("Xcp vdd 0 up upb dn dnb en icp0 icp1 bup bdn bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 "
+                 "iref_cp vcp ser chargepump")
+    lines.append(level("preset", 0, vdd))
+    lines.append("Xlf vcp ser vtune 0 preset vmid loopfilter")
+    lines.append(f"Vcp vcp 0 {vcp}")
+    lines.append("Vser ser vcp 0")
+    return "\n".join(lines)
+
+
+def logic_alters(states, vdd):
+    return [f"alter V{name} dc = {vdd if value else 0}" for name, value in states.items()]
+
+
+def pump_states(code, direction):
+    up = direction == "up"
+    return dict(icp0=code & 1, icp1=code >> 1 & 1, up=up, upb=not up, dn=not up, dnb=up)
+
+
+def pump_deck(run):
+    start, stop, step = PUMP_VCP
+    control = [".control", "op", "print v(vmid)"]
+    for code in ICP_CODES:
+        for direction in ("up", "dn"):
+            control += logic_alters(pump_states(code, direction), run.vdd)
+            control.append(f"dc Vcp {start} {stop + step / 2:.4f} {step}")
+            control.append(f"wrdata pump{code}{direction}.dat i(Vcp) i(Vser)")
+    control.append(".endc")
+    return run.deck("* fit: pump currents against vcp", pump_fixture(run, 0.55) + "\n" + "\n".join(control))
+
+
+def pump_currents(path, direction):
+    """Current out of the pump into the filter node on each vcp point, positive for either direction."""
+    vcp, (total, ser) = bench.read_table(path, 2)
+    into_vcp = total - ser
+    current = into_vcp if direction == "up" else -into_vcp
+    if not np.all(np.isfinite(current)):
+        raise FitError(f"{path.name}: currents are not finite")
+    if np.any(current <= 0):
+        raise FitError(f"{path.name}: the {direction} current has the wrong sign at some vcp")
+    return vcp, current
+
+
+def pump_grid():
+    start, stop, step = PUMP_VCP
+    return np.round(np.arange(start, stop + step / 2, step), 4)
+
+
+def pump_table(run):
+    output = bench.ngspice(run, "pump", pump_deck(run))
+    vmid = parse_value(output, "v(vmid)")
+    grid = pump_grid()
+    up, down = {}, {}
+    for code in ICP_CODES:
+        for direction, table in (("up", up), ("dn", down)):
+            vcp, current = pump_currents(run.folder / f"pump{code}{direction}.dat", direction)
+            if vcp.size != grid.size or not np.allclose(vcp, grid, atol=1e-6):
+                raise FitError(f"pump code {code} {direction}: sweep points {vcp.size}, expected {grid.size}")
+            table[code] = current
+    return vmid, grid, up, down
+
+
+def parse_value(output, name):
+    """The value that ngspice's print gives for one vector, `name = value`."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.M | re.I)
+    if not found:
+        raise FitError(f"no {name} in the output")
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise FitError(f"{name} is not finite")
+    return value
+
+
+def boost_deck(run):
+    """Three sweeps of the code: boost off for the pump's own leakage, then each direction.
+
+    The bit levels come from the swept code through the same 1 kohm as every
+    logic input, so one DC sweep covers all codes from a warm start.
+    """
+    vdd = run.vdd
+    fixture = pump_fixture(run, BOOST_VOLTS)
+    for k in range(8):
+        fixture = fixture.replace(f"Vbst{k} bst{k}_src 0 0\n",
+                                  f"Bbst{k} bst{k}_src 0 v = {vdd} * (floor((v(code) + 0.5) / {2 ** k})"
+                                  f" - 2 * floor((v(code) + 0.5) / {2 ** (k + 1)}))\n")
+    fixture += "\nVcode code 0 0"
+    control = [".control"]
+    for name, states in (("off", dict(bup=0, bdn=0)), ("up", dict(bup=1, bdn=0)), ("dn", dict(bup=0, bdn=1))):
+        control += logic_alters(states, vdd)
+        control.append(f"dc Vcode {min(BOOST_CODES)} {max(BOOST_CODES)} 1")
+        control.append(f"wrdata boost{name}.dat i(Vcp) i(Vser)")
+    control.append(".endc")
+    return run.deck("* fit: boost currents against code", fixture + "\n" + "\n".join(control))
+
+
+def boost_currents(off, up, down, codes=BOOST_CODES):
+    """Boost currents into ser and vcp against code, positive magnitudes, leakage taken out.
+
+    Each argument is (code, total into vcp, into ser) as the sweeps write them,
+    where the ser current also reaches the vcp source through its ammeter.
+    """
+    codes = np.asarray(codes, dtype=float)
+    tables = {}
+    for name, (swept, total, ser) in (("off", off), ("up", up), ("dn", down)):
+        swept = np.asarray(swept, dtype=float)
+        if swept.size != codes.size or not np.allclose(swept, codes, atol=1e-6):
+            raise FitError(f"boost {name}: swept codes do not match {codes.size} codes")
+        total, ser = np.asarray(total, dtype=float), np.asarray(ser, dtype=float)
+        if not (np.all(np.isfinite(total)) and np.all(np.isfinite(ser))):
+            raise FitError(f"boost {name}: currents are not finite")
+        tables[name] = (total - ser, ser)
+    result = {}
+    for direction, sign in (("up", 1.0), ("dn", -1.0)):
+        vcp = sign * (tables[direction][0] - tables["off"][0])
+        ser = sign * (tables[direction][1] - tables["off"][1])
+        if ser[-1] <= 0 or vcp[-1] <= 0:
+            raise FitError(f"boost {direction}: current at code {codes[-1]:.0f} flows the wrong way")
+        lsb = ser[-1] / codes[-1]
+        if np.any(np.diff(ser) < -32 * lsb):
+            raise FitError(f"boost {direction}: ser current falls by more than 32 LSB from one code to the next")
+        result[direction] = (ser, vcp)
+    return codes.astype(int), result
+
+
+def boost_table(run):
+    bench.ngspice(run, "boost", boost_deck(run))
+    sweeps = []
+    for name in ("off", "up", "dn"):
+        swept, (total, ser) = bench.read_table(run.folder / f"boost{name}.dat", 2)
+        sweeps.append((swept, total, ser))
+    return boost_currents(*sweeps)
+
+
+# phase detector
+
+def pfd_deck(run):
+    """PFD with equal ref and div edges, driving the real pump into the preset filter."""
+    vdd = run.vdd
+    period = 1 / REFERENCE
+    stop = PFD_CYCLES * period
+    lines = [DRIVER, f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}",
+             "Xbias vdd 0 iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias",
+             "Ildo iref_ldo 0 0\nIvco iref_vco 0 0\nIdiv iref_div 0 0\nIbuf iref_buf 0 0"]
+    for name in ("ref", "div"):
+        lines.append(f"V{name}src {name}_src 0 pulse(0 {vdd} 2n 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})")
+        lines.append(f"R{name} {name}_src {name}_in 100")
+        lines.append(f"X{name}drv vbench 0 {name}_in {name} fit_driver")
+    lines.append("Xpfd vdd 0 ref div up upb dn dnb early pfd")
+    lines.append("Cearly early 0 5f")
+    lines.append(level("en", 1, vdd) + level("icp0", 1, vdd) + level("icp1", 0, vdd)
+                 + level("bup", 0, vdd) + level("bdn", 0, vdd) + level("preset", 1, vdd))
+    lines += [level(f"bst{k}", 0, vdd) for k in range(8)]
+    lines.append("Xcp vdd 0 up upb dn dnb en icp0 icp1 bup bdn bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 "
+                 "iref_cp vcp ser chargepump")
+    lines.append("Xlf vcp ser vtune 0 preset vmid loopfilter")
+    lines.append(".option method=trap")
+    lines.append(f".control\ntran 1p {stop:.4e} 0 {PFD_STEP:.1e}\nwrdata pfd.dat v(ref) v(div) v(up) v(dn)\n.endc")
+    return run.deck("* fit: pfd pulse widths with coincident edges", "\n".join(lines))
+
+
+def pulse_widths(time, ref, div, up, down, vdd):
+    """Up and down widths in the last reference cycle, with ref and div checked to coincide."""
+    half = vdd / 2
+    time, ref, div, up, down = unique_times(time, ref, div, up, down)
+    ref_rises = edges.crossings(time, ref, half, "rise")
+    div_rises = edges.crossings(time, div, half, "rise")
+    if ref_rises.size < 2 or ref_rises.size != div_rises.size:
+        raise FitError(f"{ref_rises.size} ref and {div_rises.size} div edges")
+    skew = float(np.max(np.abs(ref_rises - div_rises)))
+    if skew > 1e-12:
+        raise FitError(f"ref and div reach the pfd {skew * 1e12:.2f} ps apart")
+    start = ref_rises[-1] - 0.5e-9
+    try:
+        return (edges.pulse_width(time, up, half, after=start),
+                edges.pulse_width(time, down, half, after=start))
+    except edges.MeasurementError as exc:
+        raise FitError(f"pfd: {exc}") from exc
+
+
+def pfd_widths(run):
+    bench.ngspice(run, "pfd", pfd_deck(run))
+    time, (ref, div, up, down) = bench.read_table(run.folder / "pfd.dat", 4)
+    return pulse_widths(time, ref, div, up, down, run.vdd)
+
+
+# divider
+
+def divider_deck(run):
+    """Oscillator held in one band, driving the real prescaler and counter at N = 30."""
+    vdd = run.vdd
+    lines = [CHIP_SUPPLIES, band_levels(DIVIDER_BAND, vdd), f"Vtune vtune 0 {DIVIDER_VTUNE}",
+             "Xvco vreg 0 vtune vvar b0 b1 b2 iref_vco outp outn vco",
+             "Xcoil outp outn vreg coil",
+             TANK_LOADS,
+             level("a", 0, vdd),
+             "Xcnt vdd 0 pclk a mc div counter",
+             "* the PFD's div input stage",
+             "Xload div vdd 0 divb pfd_inv wn=1u wp=2u",
+             "Xsload div vdd 0 sdivb pfd_inv wn=0.6u wp=1.2u",
+             "Ikick outp outn pwl(0 0 10p 6m 110p 6m 120p 0)",
+             ".option method=trap",
+             f".control\ntran {DIVIDER_STEP:.1e} {DIVIDER_STOP:.3e} 0 {DIVIDER_STEP:.1e}\n"
+             "wrdata divider.dat v(outp)-v(outn) v(pclk) v(div)\n.endc"]
+    return run.deck("* fit: divider delay from the tank edge to div", "\n".join(lines))
+
+
+def last_before(times, moment):
+    earlier = times[times <= moment]
+    if earlier.size == 0:
+        raise FitError(f"no edge before {moment:.4g} s")
+    return float(earlier[-1])
+
+
+def divider_delay(time, tank, clock, div, vdd):
+    """Tank rising edge to div rising edge through the prescaler output that clocks the counter.
+
+    Each div edge is traced back to the last prescaler output rise before it, and
+    that one to the last tank rise before it. The delays of every div edge after
+    the first must agree within 5 ps.
+    """
+    time, tank, clock, div = unique_times(time, tank, clock, div)
+    tank_rises = edges.crossings(time, tank, 0.0, "rise")
+    clock_rises = edges.crossings(time, clock, vdd / 2, "rise")
+    div_rises = edges.crossings(time, div, vdd / 2, "rise")
+    if div_rises.size < 2:
+        raise FitError(f"{div_rises.size} div edges, need two")
+    delays = []
+    for edge in div_rises[1:]:
+        clock_edge = last_before(clock_rises, edge)
+        delays.append(edge - last_before(tank_rises, clock_edge))
+    if max(delays) - min(delays) > 5e-12:
+        raise FitError(f"divider delays disagree: {[round(d * 1e12, 1) for d in delays]} ps")
+    return float(np.mean(delays))
+
+
+def divider_time(run):
+    simulate(run, "divider", divider_deck)
+    time, (tank, clock, div) = bench.read_table(run.folder / "divider.dat", 3)
+    return divider_delay(time, tank, clock, div, run.vdd)
+
+
+# filter values
+
+def filter_deck(run, vmid):
+    """Resistors by a DC difference, capacitances by the imaginary current at 1 MHz.
+
+    One filter instance measures each quantity, with every other filter node held,
+    so a source on one node reads only that node's own elements.
+    """
+    low, high = vmid - FILTER_OFFSET, vmid + FILTER_OFFSET
+    lines = [f"Vpre preset 0 0", f"Vmid vmid 0 {vmid:.4f}"]
+    # R1 and R3: ser and vtune above vcp
+    lines += ["Xr vcp_r ser_r vtune_r 0 preset vmid loopfilter",
+              f"Vcp_r vcp_r 0 {low:.4f}", f"Vser_r ser_r 0 {high:.4f}", f"Vtune_r vtune_r 0 {high:.4f}"]
+    # one AC source a node
+    for node in ("ser", "vcp", "vtune"):
+        values = {other: f"{vmid:.4f}" for other in ("ser", "vcp", "vtune")}
+        values[node] += " ac 1"
+        lines.append(f"X{node} vcp_{node} ser_{node} vtune_{node} 0 preset vmid loopfilter")
+        lines += [f"V{other}_{node} {other}_{node} 0 {value}" for other, value in values.items()]
+    lines.append(f".control\nop\nprint i(Vser_r) i(Vtune_r)\nac lin 1 {FILTER_HZ:g} {FILTER_HZ:g}\n"
+                 "print imag(i(Vser_ser)) imag(i(Vvcp_vcp)) imag(i(Vvtune_vtune))\n.endc")
+    return run.deck("* fit: loop filter values", "\n".join(lines))
+
+
+def filter_values(output, offset=2 * FILTER_OFFSET, frequency=FILTER_HZ):
+    """R1, C1, C2, R3 and the drawn C3 from the filter deck's printed currents."""
+    omega = 2 * math.pi * frequency
+    r1 = offset / -parse_value(output, "i(vser_r)")
+    r3 = offset / -parse_value(output, "i(vtune_r)")
+    c1 = -parse_value(output, "imag(i(vser_ser))") / omega
+    c2 = -parse_value(output, "imag(i(vvcp_vcp))") / omega
+    c3 = -parse_value(output, "imag(i(vvtune_vtune))") / omega
+    values = dict(r1=r1, r3=r3, c1=c1, c2=c2, c3=c3)
+    for name, value in values.items():
+        if not value > 0:
+            raise FitError(f"{name} measured as {value:.4g}, not a positive element")
+    return values
+
+
+def varactor_deck(run, vtune):
+    lines = [CHIP_SUPPLIES, band_levels(DIVIDER_BAND, run.vdd), f"Vtune vtune 0 {vtune:.4f} ac 1",
+             "Xvco vreg 0 vtune vvar b0 b1 b2 iref_vco outp outn vco",
+             "Xcoil outp outn vreg coil",
+             level("mc", 0, run.vdd), TANK_LOADS, "Cpclk pclk 0 10f",
+             f".control\nac lin 1 {FILTER_HZ:g} {FILTER_HZ:g}\nprint imag(i(Vtune))\n.endc"]
+    return run.deck("* fit: varactor load on vtune", "\n".join(lines))
+
+
+def varactor_load(output, frequency=FILTER_HZ):
+    value = -parse_value(output, "imag(i(vtune))") / (2 * math.pi * frequency)
+    if not value > 0:
+        raise FitError(f"varactor load measured as {value:.4g} F")
+    return value
+
+
+def filter_table(run, vmid):
+    values = filter_values(bench.ngspice(run, "filter", filter_deck(run, vmid)))
+    values["varactor"] = varactor_load(bench.ngspice(run, "varactor", varactor_deck(run, vmid)))
+    return values
+
+
+# the whole fit
+
+@dataclass
+class Measured:
+    vmid: float
+    pump_vcp: np.ndarray
+    pump_up: dict
+    pump_dn: dict
+    boost_codes: np.ndarray
+    boost: dict
+    up_width_s: float
+    dn_width_s: float
+    divider_delay_s: float
+    filter: dict
+    bands: dict
+
+
+def measure(run, bands=BANDS, workers=WORKERS):
+    """Every block measurement at the run's corner, the runs started together."""
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        return _gather(pool, run, bands)
+    finally:
+        # a failed run cancels whatever has not started
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def _gather(pool, run, bands):
+    boost = pool.submit(boost_table, run)
+    pfd = pool.submit(pfd_widths, run)
+    pump = pool.submit(pump_table, run)
+    divider = pool.submit(divider_time, run)
+    curves = {band: pool.submit(tuning_curve, run, band) for band in bands}
+    vmid, grid, up, down = pump.result()
+    filtered = pool.submit(filter_table, run, vmid)
+    codes, currents = boost.result()
+    up_width, dn_width = pfd.result()
+    return Measured(
+        vmid=vmid,
+        pump_vcp=grid,
+        pump_up=up,
+        pump_dn=down,
+        boost_codes=codes,
+        boost=currents,
+        up_width_s=up_width,
+        dn_width_s=dn_width,
+        divider_delay_s=divider.result(),
+        filter=filtered.result(),
+        bands={band: future.result() for band, future in curves.items()},
+    )
+
+
+def params(measured):
+    """stophop.model.Params from the measurements, C3 with the varactor load added."""
+    from stophop.model import Params
+
+    values = measured.filter
+    return Params(
+        reference_hz=REFERENCE,
+        r1=values["r1"],
+        c1=values["c1"],
+        c2=values["c2"],
+        r3=values["r3"],
+        c3=values["c3"] + values["varactor"],
+        vmid=measured.vmid,
+        pump_vcp=measured.pump_vcp,
+        pump_up=measured.pump_up,
+        pump_dn=measured.pump_dn,
+        boost_codes=measured.boost_codes,
+        boost_up_ser=measured.boost["up"][0],
+        boost_up_vcp=measured.boost["up"][1],
+        boost_dn_ser=measured.boost["dn"][0],
+        boost_dn_vcp=measured.boost["dn"][1],
+        up_width_s=measured.up_width_s,
+        dn_width_s=measured.dn_width_s,
+        divider_delay_s=measured.divider_delay_s,
+        bands=measured.bands,
+    )

@@ -1,0 +1,275 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from stophop import bench, fit, model
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def square(time, period, delay, high, vdd=1.2, edge=20e-12):
+    """A clock with linear edges, rising at delay + k * period and high for `high`."""
+    phase = np.mod(time - delay, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - high) / edge, 0, 1)
+    return vdd * (rising - falling)
+
+
+# tuning curves
+
+def test_tank_frequency_reads_a_known_sine():
+    time = np.arange(0, 11e-9, 2e-12)
+    tank = 0.8 * np.sin(2 * np.pi * 3.05e9 * time)
+    assert fit.tank_frequency(time, tank) == pytest.approx(3.05e9, rel=2e-4)
+
+
+def test_tank_frequency_refuses_a_dead_tank_and_a_short_run():
+    time = np.arange(0, 11e-9, 2e-12)
+    with pytest.raises(fit.FitError):
+        fit.tank_frequency(time, 0.05 * np.sin(2 * np.pi * 3e9 * time))
+    with pytest.raises(fit.FitError):
+        fit.tank_frequency(time[:2000], 0.8 * np.sin(2 * np.pi * 1e9 * time[:2000]))
+
+
+def test_unique_times_keeps_the_later_repeat():
+    time, wave = fit.unique_times([0.0, 1.0, 1.0, 2.0], [5.0, 6.0, 7.0, 8.0])
+    assert list(time) == [0.0, 1.0, 2.0]
+    assert list(wave) == [5.0, 7.0, 8.0]
+
+
+# pump
+
+def write_sweep(path, grid, *columns):
+    rows = [[value for column in columns for value in (x, column[k])] for k, x in enumerate(grid)]
+    np.savetxt(path, np.array(rows))
+
+
+def test_pump_currents_take_the_ser_current_out_and_sign_each_direction(tmp_path):
+    grid = fit.pump_grid()
+    ser = np.full(grid.size, 2e-9)
+    write_sweep(tmp_path / "up.dat", grid, 100e-6 + 2e-9 + 1e-6 * grid, ser)
+    write_sweep(tmp_path / "dn.dat", grid, -98e-6 + 2e-9 * np.ones(grid.size), ser)
+    vcp, up = fit.pump_currents(tmp_path / "up.dat", "up")
+    _, down = fit.pump_currents(tmp_path / "dn.dat", "dn")
+    assert np.allclose(vcp, grid)
+    assert up[0] == pytest.approx(100.3e-6, rel=1e-6)
+    assert down == pytest.approx(np.full(grid.size, 98e-6), rel=1e-6)
+
+
+def test_pump_currents_refuse_a_swapped_direction_and_a_missing_file(tmp_path):
+    grid = fit.pump_grid()
+    write_sweep(tmp_path / "up.dat", grid, np.full(grid.size, 100e-6), np.zeros(grid.size))
+    with pytest.raises(fit.FitError):
+        fit.pump_currents(tmp_path / "up.dat", "dn")
+    with pytest.raises(bench.SimulationError):
+        fit.pump_currents(tmp_path / "none.dat", "up")
+    (tmp_path / "short.dat").write_text("0.3 1e-4 0.3\n")
+    with pytest.raises(bench.SimulationError):
+        fit.pump_currents(tmp_path / "short.dat", "up")
+
+
+def test_parse_value_reads_the_last_print_and_refuses_a_missing_one():
+    output = "v(vmid) = 5.4e-01\nOSDI warning\nv(vmid) = 5.5058333539e-01\n"
+    assert fit.parse_value(output, "v(vmid)") == pytest.approx(0.55058333539)
+    with pytest.raises(fit.FitError):
+        fit.parse_value(output, "v(vref)")
+    with pytest.raises(fit.FitError):
+        fit.parse_value("v(vmid) = nan\n", "v(vmid)")
+    with pytest.raises(ValueError):
+        fit.parse_value("v(vmid) = 0.5x\n", "v(vmid)")
+
+
+# boost
+
+def boost_sweeps(lsb_ser=1.6e-6, lsb_vcp=0.1e-6, leak=3e-9):
+    codes = np.arange(256, dtype=float)
+    ser_up, vcp_up = lsb_ser * codes, lsb_vcp * codes
+    off = (codes, np.full(256, leak), np.zeros(256))
+    up = (codes, leak + vcp_up + ser_up, ser_up)
+    down = (codes, leak - 1.1 * (vcp_up + ser_up), -1.1 * ser_up)
+    return off, up, down
+
+
+def test_boost_currents_give_each_leg_and_direction():
+    codes, result = fit.boost_currents(*boost_sweeps())
+    ser_up, vcp_up = result["up"]
+    ser_dn, vcp_dn = result["dn"]
+    assert codes[0] == 0 and codes[-1] == 255
+    assert ser_up[255] == pytest.approx(408e-6)
+    assert vcp_up[16] == pytest.approx(1.6e-6)
+    assert ser_dn[100] == pytest.approx(1.1 * 160e-6)
+    assert vcp_dn[255] == pytest.approx(1.1 * 25.5e-6)
+
+
+def test_boost_currents_refuse_swapped_directions_and_missing_codes():
+    off, up, down = boost_sweeps()
+    with pytest.raises(fit.FitError):
+        fit.boost_currents(off, down, up)
+    short = (up[0][:200], up[1][:200], up[2][:200])
+    with pytest.raises(fit.FitError):
+        fit.boost_currents(off, short, down)
+    garbled = (up[0], np.where(up[0] == 7, np.nan, up[1]), up[2])
+    with pytest.raises(fit.FitError):
+        fit.boost_currents(off, garbled, down)
+
+
+def test_boost_currents_refuse_a_dac_that_drops_at_the_major_carry():
+    off, up, down = boost_sweeps()
+    ser = up[2].copy()
+    ser[128:] -= 120e-6
+    with pytest.raises(fit.FitError):
+        fit.boost_currents(off, (up[0], up[1] - up[2] + ser, ser), down)
+
+
+# phase detector
+
+def pfd_waves(up_width=265e-12, dn_width=360e-12, skew=0.0):
+    time = np.arange(0, 30e-9, 1e-12)
+    ref = square(time, 10e-9, 2e-9, 5e-9)
+    div = square(time, 10e-9, 2e-9 + skew, 5e-9)
+    up = square(time, 10e-9, 2.05e-9, up_width)
+    down = square(time, 10e-9, 2.05e-9, dn_width)
+    return time, ref, div, up, down
+
+
+def test_pulse_widths_keep_up_and_down_apart():
+    up, down = fit.pulse_widths(*pfd_waves(), 1.2)
+    assert up == pytest.approx(265e-12, abs=0.5e-12)
+    assert down == pytest.approx(360e-12, abs=0.5e-12)
+    up, down = fit.pulse_widths(*pfd_waves(360e-12, 265e-12), 1.2)
+    assert (up, down) == (pytest.approx(360e-12, abs=0.5e-12), pytest.approx(265e-12, abs=0.5e-12))
+
+
+def test_pulse_widths_refuse_skewed_inputs_and_a_missing_pulse():
+    with pytest.raises(fit.FitError):
+        fit.pulse_widths(*pfd_waves(skew=20e-12), 1.2)
+    time, ref, div, up, down = pfd_waves()
+    with pytest.raises(fit.FitError):
+        fit.pulse_widths(time, ref, div, up, np.zeros_like(down), 1.2)
+
+
+# divider
+
+def divider_waves(prescaler=40e-12, counter=60e-12, jump=0.0):
+    period = 1 / 3e9
+    time = np.arange(0, 25e-9, 1e-12)
+    tank = 0.8 * np.sin(2 * np.pi * time / period)
+    clock = square(time, 2 * period, prescaler, period)
+    div = square(time, 20 * period, 2 * period * 3 + prescaler + counter, 10 * period)
+    if jump:
+        late = time > 14e-9
+        div = np.where(late, square(time, 20 * period, 2 * period * 3 + prescaler + counter + jump, 10 * period), div)
+    return time, tank, clock, div
+
+
+def test_divider_delay_adds_prescaler_and_counter():
+    # div crosses half swing half an edge (10 ps) after its nominal start
+    assert fit.divider_delay(*divider_waves(), 1.2) == pytest.approx(110e-12, abs=1e-12)
+    assert fit.divider_delay(*divider_waves(70e-12, 90e-12), 1.2) == pytest.approx(170e-12, abs=1e-12)
+
+
+def test_divider_delay_refuses_disagreeing_edges_and_a_short_run():
+    with pytest.raises(fit.FitError):
+        fit.divider_delay(*divider_waves(jump=30e-12), 1.2)
+    time, tank, clock, div = divider_waves()
+    keep = time < 8e-9
+    with pytest.raises(fit.FitError):
+        fit.divider_delay(time[keep], tank[keep], clock[keep], div[keep], 1.2)
+
+
+# filter
+
+FILTER_OUTPUT = """
+i(vser_r) = -4.0e-06
+i(vtune_r) = -1.0e-05
+imag(i(vser_ser)) = {c1}
+imag(i(vvcp_vcp)) = {c2}
+imag(i(vvtune_vtune)) = {c3}
+"""
+
+
+def filter_output(c1=54e-12, c2=2.5e-12, c3=0.3e-12):
+    omega = 2 * math.pi * fit.FILTER_HZ
+    return FILTER_OUTPUT.format(c1=-omega * c1, c2=-omega * c2, c3=-omega * c3)
+
+
+def test_filter_values_from_known_currents():
+    values = fit.filter_values(filter_output())
+    assert values["r1"] == pytest.approx(12.5e3)
+    assert values["r3"] == pytest.approx(5e3)
+    assert values["c1"] == pytest.approx(54e-12)
+    assert values["c2"] == pytest.approx(2.5e-12)
+    assert values["c3"] == pytest.approx(0.3e-12)
+
+
+def test_filter_values_refuse_a_missing_line_and_a_negative_element():
+    with pytest.raises(fit.FitError):
+        fit.filter_values(filter_output().replace("i(vtune_r)", "i(vother)"))
+    with pytest.raises(fit.FitError):
+        fit.filter_values(filter_output(c2=-2.5e-12))
+
+
+def test_varactor_load_from_the_imaginary_current():
+    omega = 2 * math.pi * fit.FILTER_HZ
+    assert fit.varactor_load(f"imag(i(vtune)) = {-omega * 0.6e-12}\n") == pytest.approx(0.6e-12)
+    with pytest.raises(fit.FitError):
+        fit.varactor_load(f"imag(i(vtune)) = {omega * 0.6e-12}\n")
+    with pytest.raises(fit.FitError):
+        fit.varactor_load("")
+
+
+# band choice of the model bench
+
+def curves(centres, kvco=160e6):
+    vtune = np.linspace(0.3, 0.8, 11)
+    return {band: (vtune, centre + kvco * (vtune - 0.55)) for band, centre in centres.items()}
+
+
+def test_search_bands_pick_the_band_nearest_the_rate_in_either_order():
+    bench_module = model_bench()
+    params = model.nominal_params()
+    for centres in ({0: 3.09e9, 1: 3.04e9, 2: 3.005e9}, {2: 3.005e9, 1: 3.04e9, 0: 3.09e9}):
+        params.bands = curves(centres)
+        assert bench_module.search_bands(params) == {30: 2, 31: 0}
+
+
+def test_lock_range_is_halfway_to_each_neighbour():
+    bench_module = model_bench()
+    params = model.nominal_params()
+    params.bands = curves({0: 3.10e9, 1: 3.06e9, 2: 3.00e9})
+    low, high = bench_module.lock_range(params, 1)
+    assert low == pytest.approx(0.55 - 30e6 / 160e6)
+    assert high == pytest.approx(0.55 + 20e6 / 160e6)
+    low, high = bench_module.lock_range(params, 2)
+    assert (low, high) == (pytest.approx(0.55 - 30e6 / 160e6), pytest.approx(0.55 + 30e6 / 160e6))
+
+
+# operating-point hints
+
+def test_node_hints_keep_node_voltages_only():
+    text = ("a = 1.5e-08\nxbias.nb = 5.2e-01\nl.xcoil.l1#branch = -2.3e-03\n"
+            "n.xbias.xma.nsg13_lv_nmos#gp = 5.4e-01\nvdd#branch = -1e-2\n")
+    hints = fit.node_hints(text)
+    assert hints == [".nodeset v(a)=1.5e-08 v(xbias.nb)=0.52"]
+    many = "".join(f"n{k} = {k / 10}\n" for k in range(10))
+    lines = fit.node_hints(many)
+    assert len(lines) == 2 and lines[1].startswith("+ v(n8)=0.8")
+
+
+def test_node_hints_refuse_an_empty_or_garbled_print():
+    with pytest.raises(fit.FitError):
+        fit.node_hints("vdd#branch = -1e-2\n")
+    with pytest.raises(ValueError):
+        fit.node_hints("xbias.nb = 0.5 volts\n")
+    with pytest.raises(fit.FitError):
+        fit.node_hints("xbias.nb = nan\n")
