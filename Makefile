@@ -43,8 +43,11 @@ pytest: setup
 	$(BIN)/python -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
+# every configuration in signoff/, the short crossings first
 signoff: setup
-	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/stophop.toml
+	for config in signoff/crossings.toml signoff/stophop.toml; do \
+	  PATH=$(abspath $(BIN)):$$PATH signoff run $$config || exit 1; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -4,6 +4,7 @@
 import dataclasses
 import resource
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -27,6 +28,7 @@ START_AIM = 0.5e-3
 # bank code for each rate at typical, where the band choice starts
 RATES = {30: dict(a=0, band=4), 31: dict(a=1, band=2)}
 HINTS = {}
+HINTS_LOCK = threading.Lock()
 CPU = {}
 VMID = 0.55
 BAND_STEP = 44e6
@@ -130,18 +132,42 @@ def typical_hints(run, rate, state):
 
 
 def simulate(run, rate, name, title, state, ref_delay, stop, enable, changes=None):
-    """One transient, retried with operating-point hints if the default start fails."""
+    """One transient, retried with operating-point hints if the default start fails.
+
+    A .nodeset only guides the operating-point search, so the typical solution of
+    either rate can serve. At the fast corner the N=31 deck with the tank kick
+    converges only from the N=30 solution, so each rate's hints are tried in turn and
+    the set that worked is kept for the later runs of that rate.
+    """
     hints = HINTS.get(rate)
-    for attempt in range(2):
+    tried = []
+    while True:
         deck = body(run, rate, state, ref_delay, stop, enable, f"{name}.dat", changes, hints)
         try:
             output = bench.ngspice(run, name, run.deck(title, deck), timeout=6 * 3600)
             CPU[name] = bench.analysis_seconds(output)
+            if hints:
+                HINTS[rate] = hints
             return output
         except bench.SimulationError as error:
-            if hints or "operating point" not in str(error):
+            if "operating point" not in str(error):
                 raise
-            hints = HINTS[rate] = typical_hints(run, rate, state)
+            tried.append(hints)
+            hints = next_hints(run, rate, state, tried)
+            if hints is None:
+                raise
+
+
+def next_hints(run, rate, state, tried):
+    """The first typical operating point, this rate's then the other's, not yet tried."""
+    with HINTS_LOCK:
+        for source in [rate] + [other for other in RATES if other != rate]:
+            key = ("typical", source)
+            if key not in HINTS:
+                HINTS[key] = typical_hints(run, source, state)
+            if HINTS[key] not in tried:
+                return HINTS[key]
+    return None
 
 
 def free_run(run, rate, band, state, tag):

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from stophop import bench, edges, fit, model, trim  # noqa: E402
+from stophop import bench, edges, fit, model, pushing, trim  # noqa: E402
 
 CELLS = ["bias", "ldo", "coil", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
 RATES = (30, 31)
@@ -86,17 +86,13 @@ def pulsed_steps(params, bands):
 
 
 def supply_jitter(run, params, bands):
-    """Peak-to-peak jitter of each supply path for each rate, or None with the reason when pushing is missing."""
-    try:
-        from stophop import pushing
-    except ImportError as exc:
-        return None, f"stophop.pushing is not available ({exc})"
+    """Peak-to-peak jitter of each supply path for each rate."""
     figures = {}
     for n in RATES:
         vlock = model.Curve(*params.bands[bands[n]]).voltage(n * params.reference_hz)
         gains = pushing.measure(run, bands[n], vlock)
         figures[n] = pushing.supply_jitter(params, gains, n, vlock, RIPPLE_HZ, icp_code=ICP_CODE)
-    return figures, None
+    return figures
 
 
 def save(run, measured, params, bands):
@@ -174,16 +170,12 @@ def main():
         print(f"trim_converged_{direction.name} = {int(direction.converged)}")
 
     # supply jitter from the pushing bench
-    figures, missing = supply_jitter(run, params, bands)
-    if missing:
-        print(f"model bench: no supply jitter, {missing}", file=sys.stderr)
-    else:
-        for n, result in figures.items():
-            print(f"# supply sine 10 mV on vdd, N={n}")
-            print(f"supply_jitter_ps = {result.peak_to_peak_ps['total']:.3f}")
-            for path in sorted(result.peak_to_peak_ps):
-                if path != "total":
-                    print(f"supply_jitter_{path}_ps = {result.peak_to_peak_ps[path]:.3f}")
+    for n, result in supply_jitter(run, params, bands).items():
+        print(f"# supply sine 10 mV on vdd, N={n}")
+        print(f"supply_jitter_ps = {result.peak_to_peak_ps['total']:.3f}")
+        for path in sorted(result.peak_to_peak_ps):
+            if path != "total":
+                print(f"supply_jitter_{path}_ps = {result.peak_to_peak_ps[path]:.3f}")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"fit_wall_s = {fitted - started:.0f}")
