@@ -379,7 +379,8 @@ def rate_step(run, calibrations, blocks, log):
     trimmed = trim.trim(params, bands, trim.seed_codes(params, bands))
     log.append(f"model trim: codes {trimmed.codes}, converged {trimmed.converged}, fallback {trimmed.fallback}")
     result = cosim.rate_step(run, calibrations, trimmed.up.code, params, code_down=trimmed.down.code,
-                             hints=HINTS.get(30), log=log)
+                             hints=HINTS.get(30), log=log,
+                             more_hints=lambda tried: next_hints(run, 30, calibrations[30]["state"], tried))
     CPU["ratestep"] = result["cpu_s"]
     return result["rate_step_pct"]
 

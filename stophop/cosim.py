@@ -206,7 +206,11 @@ def logic_lines(vdd, table=STIMULUS, ports=PORTS):
     return "\n".join(text)
 
 
-def deck_body(run, state, ref_delay, stop, wave, table, hints=None):
+# tank kick at the start, differential volts on outp and outn; the second is the fallback
+KICKS = ((1.05, 0.85), (1.00, 0.90))
+
+
+def deck_body(run, state, ref_delay, stop, wave, table, hints=None, kick=KICKS[0]):
     vdd = run.vdd
     text = [DRIVERS, f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vbench vbench 0 {vdd}"]
 
@@ -222,7 +226,7 @@ def deck_body(run, state, ref_delay, stop, wave, table, hints=None):
 
     # filter start and tank kick
     text.append(" ".join([".ic"] + [f"v({node})={state[node]:.5f}" for node in ("vcp", "ser", "vtune")]
-                         + ["v(xdut.outp)=1.05 v(xdut.outn)=0.85"]))
+                         + [f"v(xdut.outp)={kick[0]:.2f} v(xdut.outn)={kick[1]:.2f}"]))
     if hints:
         # KLU cannot take a .nodeset
         text.append(".option method=trap")
@@ -473,13 +477,36 @@ def matched(times_a, values_a, times_b, values_b, tolerance=50e-12):
 
 # the run
 
-def transient(run, name, states, state, ref_delay, stop, hints):
+def transient(run, name, states, state, ref_delay, stop, hints, more_hints=None):
+    """One transient of the step deck, and the .nodeset lines it converged with.
+
+    At the fast corner the operating point with the tank kick converges from some
+    typical solutions and not from others, and which one serves moves with the filter
+    start. more_hints(tried) gives the next set to try after a failed operating point,
+    or None when there is none left. When every set fails, the same sets are tried with
+    the smaller kick, which starts the tank as surely and converged where the larger
+    one did not (fast corner, vcp at 0.474 V).
+    """
     table = f"{name}_registers.txt"
     (run.folder / table).write_text(stimulus(states, ref_delay))
-    deck = deck_body(run, state, ref_delay, stop, f"{name}.dat", table, hints)
-    output = bench.ngspice(run, name, run.deck(f"stophop rate step with stophop_ctrl ({name})", deck),
-                           timeout=TIMEOUT)
-    return read_waves(run.folder / f"{name}.dat"), bench.analysis_seconds(output)
+    first = hints
+    for kick in KICKS:
+        hints, tried = first, []
+        while True:
+            deck = deck_body(run, state, ref_delay, stop, f"{name}.dat", table, hints, kick)
+            title = f"stophop rate step with stophop_ctrl ({name})"
+            try:
+                output = bench.ngspice(run, name, run.deck(title, deck), timeout=TIMEOUT)
+                return read_waves(run.folder / f"{name}.dat"), bench.analysis_seconds(output), hints
+            except bench.SimulationError as error:
+                if more_hints is None or "operating point" not in str(error):
+                    raise
+                last = error
+                tried.append(hints)
+                hints = more_hints(tried)
+                if hints is None:
+                    break
+    raise last
 
 
 def enable_state(waves, vdd, warm):
@@ -562,7 +589,8 @@ def compare(run, waves, params, bands, code, write_edge, warm, vlock, name="rate
     )
 
 
-def rate_step(run, calibration, code, params, code_down=None, hints=None, name="ratestep", log=None):
+def rate_step(run, calibration, code, params, code_down=None, hints=None, name="ratestep", log=None,
+              more_hints=None):
     """One transistor rate step with the logic in the deck, the model's run of it and rate_step_pct.
 
     calibration maps 30 and 31 to the loop bench's calibration of each rate (band,
@@ -584,14 +612,15 @@ def rate_step(run, calibration, code, params, code_down=None, hints=None, name="
     # short run to the enable
     delay = 1e-9
     warm = delay + cycles["warm"] * PERIOD
-    waves, cpu = transient(run, f"{name}_start", states, state, delay, warm + 3 * PERIOD, hints)
+    waves, cpu, hints = transient(run, f"{name}_start", states, state, delay, warm + 3 * PERIOD, hints,
+                                  more_hints)
     state, delay, note = start_correction(waves, run.vdd, warm, state, vlock, kvco, delay)
     log.append(note)
 
     # the step
     warm = delay + cycles["warm"] * PERIOD
     write_edge = delay + cycles["rate"] * PERIOD
-    waves, seconds = transient(run, name, states, state, delay, write_edge + AFTER + 1e-9, hints)
+    waves, seconds, _ = transient(run, name, states, state, delay, write_edge + AFTER + 1e-9, hints, more_hints)
     cpu += seconds
 
     result = compare(run, waves, params, bands, code, write_edge, warm, vlock, name)

@@ -48,13 +48,13 @@ by 33 mV when the load falls from 6 mA to zero.
 
 At 1.13 V the pass device has only 0.18 V across it, so its gm/gds is about
 4 and the supply rejection at 10 MHz comes from loop gain at that frequency.
-We therefore make the output pole dominant and keep the amplifier fast. A
-375 pF cap_cmim (500u x 500u) with 10 ohm in series sits on vreg inside the
-cell. The series resistor and a 150 fF capacitor across the upper divider
-resistor add zeros near the crossover, which hold the phase margin at 60
-degrees or more with 100 pF outside. The output capacitor is the largest
-item in the cell, about 0.25 mm2. See the note on regulator
-stability for the history.
+We therefore make the output pole dominant and keep the amplifier fast.
+Release 0.1 used a 375 pF cap_cmim (500u x 500u) on vreg for the dominant
+pole. Release 0.2 replaces it with about 2 nF of NMOS gate capacitance in less
+area and adds a supply feed-forward into the divider tap, which lifts the
+rejection to 40 dB at typical. The note on the regulator's supply rejection
+gives the figures at every corner, and the note on regulator stability the
+history of the compensation.
 
 Output buffer
 -------------
