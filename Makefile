@@ -45,9 +45,9 @@ pytest: setup
 
 # every configuration in signoff/, the short crossings first
 signoff: setup
-	for config in signoff/crossings.toml signoff/stophop.toml; do \
-	  PATH=$(abspath $(BIN)):$$PATH signoff run $$config || exit 1; \
-	done
+	status=0; for config in signoff/crossings.toml signoff/stophop.toml; do \
+	  PATH=$(abspath $(BIN)):$$PATH signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -26,12 +26,12 @@ START_LIMIT = 5e-3
 START_AIM = 0.5e-3
 
 # bank code for each rate at typical, where the band choice starts
-RATES = {30: dict(a=0, band=4), 31: dict(a=1, band=2)}
+RATES = {30: dict(a=0, band=5), 31: dict(a=1, band=2)}
 HINTS = {}
 HINTS_LOCK = threading.Lock()
 CPU = {}
 VMID = 0.55
-BAND_STEP = 44e6
+BAND_STEP = 42e6
 
 DRIVERS = """
 .subckt driver vdd vss in out

@@ -145,13 +145,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 27
      - The bank's span missed range_low at ss, bcs, -40 C (2.9955 GHz) and came within 6.5 MHz of range_high at ff, wcs, 105 C.
      - serious
-     - Most of the fixed tank capacitance is now gate oxide AC-coupled by MIM and biased from vvar, so its spread no longer adds to the MIM's, and the bank steps grow to about 44 MHz. The opposing crossings give 2.964 and 3.135 GHz with at least 29 MHz of overlap.
-     - ``vco`` bench at every corner and the crossings configuration ``signoff/crossings.toml``.
+     - Not fixed in this release. Gate-oxide fixed capacitance AC-coupled and biased from vvar, with 44 MHz bank steps, held every crossing with at least 14 MHz of margin, but it made vvar move at start-up and the loop missed lock at slow, so it was withdrawn (``doc/notes/vco-fixed-capacitance-drift.rst``).
+     - ``vco`` bench at every corner and the crossings configuration ``signoff/crossings.toml``, where the miss stands in ``signoff/pending``.
    * - 28
      - The LDO's PSRR (27 to 30 dB at slow) and the tank's pushing against vreg (-70 to -76 MHz/V) left about 3.5 ps of supply jitter from that path alone.
      - serious
-     - The tank's fixed capacitance no longer follows vreg (pushing -6 to -11 MHz/V), and the LDO gained a supply feed-forward (40.0, 34.7 and 35.5 dB worst case at tt, slow and fast, so 40 dB is met at typical only). The LDO path is now below 0.2 ps.
-     - ``benches/hand/ldo.sp`` and ``benches/hand/vco_tune.sp`` at every corner, and the model bench's supply_jitter by path. The PSRR at slow and fast stands in ``signoff/pending``.
+     - The LDO gained a supply feed-forward and a gate-capacitance output (40.0, 34.7 and 35.5 dB worst case at tt, slow and fast, so 40 dB is met at typical only). The tank's pushing against vreg is release 0.1's again, since the fixed capacitance that cut it was withdrawn (case 27).
+     - ``benches/hand/ldo.sp`` at every corner, and the model bench's supply_jitter by path. The PSRR at slow and fast and the pushing stand in ``signoff/pending``.
    * - 29
      - In a noiseless loop the early sampler reads the same way every cycle, so a saturated baseline minus a saturated window gives 0 and the trim stops at the seed, up to 1.4 us from the best settling.
      - serious

@@ -4,23 +4,21 @@
 * tail mirror
 * diode: 50 uA at about 0.2 V overdrive, long for matching
 XMD iref iref vss vss sg13_lv_nmos w=4u l=0.5u ng=1
-* tail: 97 units for 4.6 mA with 0.28 V on the tail node
-* The extra 10% over 88 units makes up the tank loss of the fixed
-* capacitance bias resistors, so the start-up margin stays near 3.
-XMT tail tgate vss vss sg13_lv_nmos w=388u l=0.5u ng=97
+* tail: 88 units for 4 mA with 0.3 V on the tail node
+XMT tail tgate vss vss sg13_lv_nmos w=352u l=0.5u ng=88
 
 * tail gate filter
-* The mirror gains 97, so the diode and bias noise is low-passed at about
+* The mirror gains 88, so the diode and bias noise is low-passed at about
 * 90 kHz, well inside the loop bandwidth, where the loop removes what the
 * resistor adds. The time constant is 1.7 us, so the tail settles in about
 * 8 us after power-up, inside the sequencer's wait of 1024 reference cycles.
 * 80 kohm: 312 squares
 XRT iref tgate vss rppd w=0.5u l=156u b=0
-* 20 pF, with about 1.3 pF of tail gate
+* 20 pF, with about 1.2 pF of tail gate
 XCT tgate vss cap_cmim w=115.5u l=115.5u
 
 * cross-coupled pair
-* pair: wide for gm/Id near 9 at 2.3 mA each, so the tail keeps 0.28 V
+* pair: wide for gm/Id near 9 at 2 mA each, so the tail keeps 0.3 V
 XM1 outp outn tail vss sg13_lv_nmos w=80u l=0.13u ng=40
 XM2 outn outp tail vss sg13_lv_nmos w=80u l=0.13u ng=40
 
@@ -32,53 +30,44 @@ XM2 outn outp tail vss sg13_lv_nmos w=80u l=0.13u ng=40
 * each coupling cap small against its 15 kohm bias resistor.
 * Cc: 0.73 pF, so Cc times the 15 kohm bias stays near 11 ns
 * bias: 15 kohm (58 squares)
-* varactor: 3 x 16.8u x 0.5u sets Kvco
+* varactor: 3 x 16u x 0.5u sets Kvco
 XCC0p outp g0p cap_cmim w=22u l=22u
 XCC0n outn g0n cap_cmim w=22u l=22u
 XRV0p vvar g0p vss rppd w=0.5u l=28.5u b=0
 XRV0n vvar g0n vss rppd w=0.5u l=28.5u b=0
-XV0p vtune g0p vtune vss sg13_lv_nmos w=16.8u l=0.5u ng=6 rfmode=1
-XV0n vtune g0n vtune vss sg13_lv_nmos w=16.8u l=0.5u ng=6 rfmode=1
+XV0p vtune g0p vtune vss sg13_lv_nmos w=16u l=0.5u ng=6 rfmode=1
+XV0n vtune g0n vtune vss sg13_lv_nmos w=16u l=0.5u ng=6 rfmode=1
 
 XCC1p outp g1p cap_cmim w=22u l=22u
 XCC1n outn g1n cap_cmim w=22u l=22u
 XRV1p vvar g1p vss rppd w=0.5u l=28.5u b=0
 XRV1n vvar g1n vss rppd w=0.5u l=28.5u b=0
-XV1p vtune g1p vtune vss sg13_lv_nmos w=16.8u l=0.5u ng=6 rfmode=1
-XV1n vtune g1n vtune vss sg13_lv_nmos w=16.8u l=0.5u ng=6 rfmode=1
+XV1p vtune g1p vtune vss sg13_lv_nmos w=16u l=0.5u ng=6 rfmode=1
+XV1n vtune g1n vtune vss sg13_lv_nmos w=16u l=0.5u ng=6 rfmode=1
 
 XCC2p outp g2p cap_cmim w=22u l=22u
 XCC2n outn g2n cap_cmim w=22u l=22u
 XRV2p vvar g2p vss rppd w=0.5u l=28.5u b=0
 XRV2n vvar g2n vss rppd w=0.5u l=28.5u b=0
-XV2p vtune g2p vtune vss sg13_lv_nmos w=16.8u l=0.5u ng=6 rfmode=1
-XV2n vtune g2n vtune vss sg13_lv_nmos w=16.8u l=0.5u ng=6 rfmode=1
+XV2p vtune g2p vtune vss sg13_lv_nmos w=16u l=0.5u ng=6 rfmode=1
+XV2n vtune g2n vtune vss sg13_lv_nmos w=16u l=0.5u ng=6 rfmode=1
 
 * fixed tank capacitance
-* Most of it is gate oxide, whose corner spread is under half the MIM's, so
-* the bank still covers 2.98 to 3.12 GHz where the MIM and transistor corners
-* move the same way. The gates are AC-coupled and held at vvar, because a
-* gate at the tank's DC level (vreg) pushed the tank by about -70 MHz/V.
-* Cc: 6.4 pF, four times the gate, so the MIM adds a fifth of its spread
-* bias: 2 kohm, a corner near 10 MHz with Cc and gate, so slower vreg ripple stays off the gate
-* gate: about 1.7 pF a side, 1.3 pF in series with Cc, inverted at 0.9 V
-XCFp outp fp cap_cmim w=65.3u l=65.3u
-XCFn outn fn cap_cmim w=65.3u l=65.3u
-XRFp vvar fp vss rppd w=2u l=15.5u b=0
-XRFn vvar fn vss rppd w=2u l=15.5u b=0
-XMF1 vss fp vss vss sg13_lv_nmos w=460u l=0.3u ng=230
-XMF2 vss fn vss vss sg13_lv_nmos w=460u l=0.3u ng=230
-* MIM: 0.28 pF across the tank, centres the bank
-XCF outp outn cap_cmim w=13.62u l=13.62u
+* Part of it is gate oxide rather than MIM, so the MIM corner spread moves
+* the bands by less and 2.98 to 3.12 GHz stays covered at slow and fast.
+* gate cap: about 0.7 pF a side, strongly inverted at the 0.95 V tank level
+XMF1 vss outp vss vss sg13_lv_nmos w=200u l=0.3u ng=100
+XMF2 vss outn vss vss sg13_lv_nmos w=200u l=0.3u ng=100
+* MIM: 0.58 pF across the tank, centres the bank on 3.05 GHz
+XCF outp outn cap_cmim w=19.65u l=19.65u
 
 * switched bank, b2 largest, a set bit adds capacitance
-* Steps of about 44 MHz at typical leave 36 MHz of overlap in 80 MHz bands.
 * Each switch's source and drain are held at vreg through 40 kohm when it is
 * off, so the junctions stay reverse biased over the whole swing.
-* LSB: 98 fF a side, switch 38u (17 ohm) for Q near 60 with the cap
-XCB0p outp x0 cap_cmim w=8.09u l=8.09u
-XCB0n outn y0 cap_cmim w=8.09u l=8.09u
-XS0 x0 b0 y0 vss sg13_lv_nmos w=38u l=0.13u ng=19
+* LSB: 91 fF a side, switch 36u (18 ohm) for Q near 60 with the cap
+XCB0p outp x0 cap_cmim w=7.8u l=7.8u
+XCB0n outn y0 cap_cmim w=7.8u l=7.8u
+XS0 x0 b0 y0 vss sg13_lv_nmos w=36u l=0.13u ng=18
 XRB0p x0 bb0 vss rppd w=0.5u l=80u b=0
 XRB0n y0 bb0 vss rppd w=0.5u l=80u b=0
 * bias inverter on vreg: minimum size, it carries no signal
@@ -86,18 +75,18 @@ XIP0 bb0 b0 vreg vreg sg13_lv_pmos w=0.5u l=0.13u
 XIN0 bb0 b0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * twice the LSB
-XCB1p outp x1 cap_cmim w=11.44u l=11.44u
-XCB1n outn y1 cap_cmim w=11.44u l=11.44u
-XS1 x1 b1 y1 vss sg13_lv_nmos w=78u l=0.13u ng=39
+XCB1p outp x1 cap_cmim w=11.03u l=11.03u
+XCB1n outn y1 cap_cmim w=11.03u l=11.03u
+XS1 x1 b1 y1 vss sg13_lv_nmos w=72u l=0.13u ng=36
 XRB1p x1 bb1 vss rppd w=0.5u l=80u b=0
 XRB1n y1 bb1 vss rppd w=0.5u l=80u b=0
 XIP1 bb1 b1 vreg vreg sg13_lv_pmos w=0.5u l=0.13u
 XIN1 bb1 b1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * four times the LSB
-XCB2p outp x2 cap_cmim w=16.19u l=16.19u
-XCB2n outn y2 cap_cmim w=16.19u l=16.19u
-XS2 x2 b2 y2 vss sg13_lv_nmos w=156u l=0.13u ng=78
+XCB2p outp x2 cap_cmim w=15.6u l=15.6u
+XCB2n outn y2 cap_cmim w=15.6u l=15.6u
+XS2 x2 b2 y2 vss sg13_lv_nmos w=144u l=0.13u ng=72
 XRB2p x2 bb2 vss rppd w=0.5u l=80u b=0
 XRB2n y2 bb2 vss rppd w=0.5u l=80u b=0
 XIP2 bb2 b2 vreg vreg sg13_lv_pmos w=0.5u l=0.13u
@@ -108,8 +97,6 @@ Cw1 outp vss 10f
 Cw2 outn vss 10f
 Cw3 tail vss 3f
 Cw6 tgate vss 3f
-Cw7 fp vss 5f
-Cw8 fn vss 5f
 Cw4 vtune vss 10f
 Cw5 iref vss 5f
 .ends vco

@@ -1,6 +1,8 @@
 VCO range at the corner crossings
 =================================
 
+This design was withdrawn from release 0.2 because it made vvar move at start-up (VCO fixed capacitance on vvar, withdrawn). The figures below are those of the withdrawn netlist.
+
 The bank has eight bands about 44 MHz apart at typical, each about 80 MHz
 wide over the 0.30 to 0.80 V window. Where the bands sit depends on three
 kinds of capacitance with their own corners: the MIM (cap_cmim, 10% either

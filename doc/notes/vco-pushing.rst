@@ -1,6 +1,8 @@
 VCO fixed capacitance and pushing
 =================================
 
+This design was withdrawn from release 0.2 because it made vvar move at start-up (VCO fixed capacitance on vvar, withdrawn). The figures below are those of the withdrawn netlist.
+
 About two thirds of the tank capacitance is fixed. Most of that is gate
 oxide (XMF1, XMF2, 460u/0.3u a side) because its corner spread is well under
 the MIM's (see VCO range at the corner crossings). Each gate is coupled to the

@@ -28,7 +28,3 @@ fast    4.15 mA       3.28          3.02          0.99 / 0.92 V
 
 The swing is the peak of v(outp) − v(outn). While oscillating, the vco draws
 4.3 mA from vreg on average because the tail node rides up with the swing.
-
-In release 0.2 the resistors that bias the fixed tank capacitance load the
-tank by about 0.2 mS, and the tail grew to 97 units to keep these margins.
-The margins with the bias block feeding the tail are in VCO tail gate filter.

@@ -1,7 +1,7 @@
 VCO tail gate filter
 ====================
 
-The tail of the oscillator mirrors the 50 uA from the bias block 97 times. In
+The tail of the oscillator mirrors the 50 uA from the bias block 88 times. In
 release 0.1 the tail gate sat directly on the diode, so every bit of noise on
 iref, from the bias core and its output mirror as well as the diode itself,
 came out 88 times larger in the tail current and was up-converted to phase
@@ -46,11 +46,14 @@ loop suppresses that region.
 Start-up
 --------
 
-The resistors that bias the fixed tank capacitance (see VCO fixed capacitance
-and pushing) load the tank by about 0.2 mS and took 6% off the start-up
-margin. The tail grew from 88 to 97 units to make that up, so the vco now
-draws 4.8 mA from vreg while oscillating at typical (4.4 mA in release 0.1).
-The same deck gives the margin at band 3 and, with b2 set, at band 7.
+The noise figures above and the margins below were measured with the
+withdrawn fixed capacitance (VCO fixed capacitance on vvar, withdrawn) and a
+tail of 97 units. The release keeps release 0.1's fixed capacitance and 88
+units with this filter, whose DC operating point is release 0.1's, so its
+start-up margins are those of VCO start-up. The noise at the released
+netlist has not been rerun.
+
+The margins of the withdrawn netlist, for reference:
 
 ======  ============  ============  ============  =============
 Corner  Tail at rest  Margin b3     Margin b7     Swing b3 / b7

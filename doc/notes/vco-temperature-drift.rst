@@ -13,8 +13,3 @@ Rate   Band    Lock voltage at -40 C (V)   Lock voltage at 105 C (V)
 At vmid, band 5 is the nearest to 3.0 GHz and band 2 the nearest to 3.1 GHz at both temperatures, so a search at either end stores the same codes. The lock voltage moves by 33 mV and 29 mV over the 145 C span and stays at least 0.14 V inside the 0.30 to 0.80 V window. The rise of the lock voltage with temperature is the fall of the tank frequency, about 4 MHz over the range, which the loop makes up with vtune.
 
 This covers the typical process only. The same check at the slow and fast process corners, with bands placed at their worst, has not been run.
-
-The figures above are release 0.1's. Release 0.2 changed the bank step and
-the fixed capacitance, and at typical the rates now lock in band 4 (3.0 GHz,
-0.48 V) and band 2 (3.1 GHz, 0.54 V) at 27 C. The drift with the codes held
-has not been rerun on the new netlist.
