@@ -251,3 +251,8 @@ The PFD bench ran at ff_hot_low, ff_wcs_hot and ss_cold_low only, and
 ss_bcs_cold has not been run. The reset delay is least at the fast end, but
 the early sampler's offset was largest at ss and -40 C (1.43 ps against
 0.26 ps), so ss_bcs_cold is the one to run next.
+
+Oscillator rows with the released netlist
+-----------------------------------------
+
+The oscillator figures above are those of the fixed capacitance that was withdrawn from release 0.2 (VCO fixed capacitance on vvar, withdrawn). With release 0.1's fixed capacitance and the tail gate filter, the crossings configuration gives range_low 3.000 GHz at ss, bcs passives and -40 C, which misses 2.98 GHz and stands in ``signoff/pending``, and meets every other oscillator row: range_high 3.1265 GHz and an overlap of 34.4 MHz at ff, wcs passives and 105 C, and the held-code lock voltages stay within 0.300 to 0.700 V (``signoff sim`` of the vco and drift benches into ``build/integ/cross``, schematic). The lowest held-code voltage, 0.3002 V at ss, bcs passives and -40 C, meets its row by less than a millivolt.
