@@ -60,7 +60,7 @@ def band_bits(band):
     return dict(b0=band & 1, b1=band >> 1 & 1, b2=band >> 2 & 1)
 
 
-def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, hints=None):
+def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, hints=None, kick=cosim.KICKS[0]):
     vdd = run.vdd
     controls = dict(a=RATES[rate]["a"], **band_bits(RATES[rate]["band"]),
                     icp0=1, icp1=0, preset=0, bup=0, bdn=0, **{f"bst{k}": 0 for k in range(8)})
@@ -86,7 +86,7 @@ def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, hints=No
 
     # filter preset and tank kick
     text.append(" ".join([".ic"] + [f"v({node})={value:.5f}" for node, value in state.items()]
-                         + ["v(xdut.outp)=1.05 v(xdut.outn)=0.85"]))
+                         + [f"v(xdut.outp)={kick[0]:.2f} v(xdut.outn)={kick[1]:.2f}"]))
     # KLU cuts the run time by a third here and no .noise runs from this deck
     if hints:
         # KLU cannot take a .nodeset, so a corner that needs hints runs on the default solver
@@ -135,27 +135,31 @@ def simulate(run, rate, name, title, state, ref_delay, stop, enable, changes=Non
     """One transient, retried with operating-point hints if the default start fails.
 
     A .nodeset only guides the operating-point search, so the typical solution of
-    either rate can serve. At the fast corner the N=31 deck with the tank kick
-    converges only from the N=30 solution, so each rate's hints are tried in turn and
-    the set that worked is kept for the later runs of that rate.
+    either rate can serve. At the fast corner some decks with the tank kick converge
+    only from the other rate's solution, or only with the smaller kick, so each rate's
+    hints are tried in turn with each kick, and the set that worked is kept for the
+    later runs of that rate.
     """
-    hints = HINTS.get(rate)
-    tried = []
-    while True:
-        deck = body(run, rate, state, ref_delay, stop, enable, f"{name}.dat", changes, hints)
-        try:
-            output = bench.ngspice(run, name, run.deck(title, deck), timeout=6 * 3600)
-            CPU[name] = bench.analysis_seconds(output)
-            if hints:
-                HINTS[rate] = hints
-            return output
-        except bench.SimulationError as error:
-            if "operating point" not in str(error):
-                raise
-            tried.append(hints)
-            hints = next_hints(run, rate, state, tried)
-            if hints is None:
-                raise
+    first = HINTS.get(rate)
+    for kick in cosim.KICKS:
+        hints, tried = first, []
+        while True:
+            deck = body(run, rate, state, ref_delay, stop, enable, f"{name}.dat", changes, hints, kick)
+            try:
+                output = bench.ngspice(run, name, run.deck(title, deck), timeout=6 * 3600)
+                CPU[name] = bench.analysis_seconds(output)
+                if hints:
+                    HINTS[rate] = hints
+                return output
+            except bench.SimulationError as error:
+                if "operating point" not in str(error):
+                    raise
+                last = error
+                tried.append(hints)
+                hints = next_hints(run, rate, state, tried)
+                if hints is None:
+                    break
+    raise last
 
 
 def next_hints(run, rate, state, tried):
@@ -199,7 +203,8 @@ def calibrate(run, rate, log):
     band = RATES[rate]["band"]
 
     # tuning curve near the window centre, in the band nearest the target
-    for search in range(3):
+    visited = {}
+    for search in range(4):
         points = []
         for tag, vtune in (("a", 0.50), ("b", 0.60)):
             held = free_run(run, rate, band, dict(vcp=vtune, ser=vtune, vtune=vtune), f"{band}{tag}")
@@ -207,12 +212,19 @@ def calibrate(run, rate, log):
             log.append(f"N={rate} band={band} vtune={held['vtune']:.4f} f={held['frequency'] / 1e9:.5f} GHz")
         (v0, f0), (v1, f1) = points
         centre = f0 + (VMID - v0) * (f1 - f0) / (v1 - v0)
+        visited[band] = (abs(centre - target), points, held)
         move = round((centre - target) / BAND_STEP)
-        if move == 0:
+        following = min(7, max(0, band + move))
+        if move == 0 or following in visited:
             break
-        band = min(7, max(0, band + move))
+        band = following
     else:
         raise lock.MeasurementError(f"N={rate}: no band puts {target / 1e9} GHz near vmid")
+
+    # Two bands can straddle the target by almost half a step each, and the move
+    # from either points at the other, so we keep the nearer of those measured.
+    band = min(visited, key=lambda code: visited[code][0])
+    _, points, held = visited[band]
 
     # ser at the enable onto the lock voltage
     for attempt in range(3):

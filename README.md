@@ -1,6 +1,6 @@
 # stophop
 
-stophop is a 3.0/3.1 GHz integer-N PLL in SG13G2 1.2 V CMOS that clocks an RF-sampling ADC from a 100 MHz reference. The ADC switches between the two sample rates to move its aliases, so the loop has to step by 100 MHz quickly while its bandwidth stays at 1 MHz for low spurs and low supply pickup. We do this with two-pulse loop-filter charge control. At a rate change the divider and the oscillator bank switch, and two timed boost pulses from the charge pump charge the series capacitor C1 and the shunt capacitance at vcp to the new rate's voltages together, so the slow pole-zero tail of the narrow loop never starts. With the pulses off the loop steps as a plain PLL.
+stophop is a 3.0/3.1 GHz integer-N PLL in SG13G2 1.2 V CMOS that clocks an RF-sampling ADC from a 100 MHz reference. The ADC switches between the two sample rates to move its aliases, so the loop has to step by 100 MHz quickly while its bandwidth stays at 1 MHz for low spurs and low supply pickup. We do this with two-pulse loop-filter charge control. At a rate change the divider and the oscillator bank switch, and two timed boost pulses from the charge pump charge the series capacitor C1 and the shunt capacitance at vcp to the new rate's voltages together, so the slow pole-zero tail of the narrow loop never starts. With the pulses off the loop steps as a plain PLL. The control logic stophop_ctrl finds each rate's bank code, detects lock and trims the pulses' charge by sign-LMS from the PFD's early sampler.
 
 ```
                  early ─────────────────────────────┐
@@ -16,57 +16,67 @@ stophop is a 3.0/3.1 GHz integer-N PLL in SG13G2 1.2 V CMOS that clocks an RF-sa
 
 ## Results
 
-Release 0.1 closes the whole loop on transistors. Every figure below comes from the schematic (kit devices, junction areas from the kit, estimated wire loads), from the named bench at the named corner. No layout has been drawn, so nothing here is extracted. Rows that are not met, and every part not built yet, are listed in `signoff/pending` and printed by CI.
+Release 0.2 adds the control logic, the edge-by-edge loop model fitted at each corner, the model's rows, the transistor rate step with the real logic in the deck, and the crossings of the specification's ranges. Every figure below comes from the schematic (kit devices, junction areas from the kit, estimated wire loads) or from the model fitted to it, from the named bench at the named corner. No layout has been drawn, so nothing here is extracted. Rows that are not met, and every part not built yet, are listed in `signoff/pending` and printed by CI.
 
-Figures from the `signoff run signoff/stophop.toml` inside one `.ci/run` of a clean clone of the committed sources, schematic, at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives).
+Figures from `signoff run signoff/stophop.toml` inside one `.ci/run` of a clean clone (commit RUNCOMMIT), at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). Where a bench prints a row once for each rate, direction or range end, the worst value is given.
 
-| Row | Limit | tt | slow | fast | Bench | Status |
-|---|---|---|---|---|---|---|
-| range_low (GHz) | at most 2.98 | 2.869 | 2.812 | 2.923 | vco | met |
-| range_high (GHz) | at least 3.12 | 3.245 | 3.203 | 3.282 | vco | met |
-| band_overlap (MHz) | at least 20 | 38.4 | 30.5 | 47.6 | vco | met |
-| power at 3.1 GHz (mW) | at most 36 | 17.8 | | | loop | met |
-| lock_typical, lock_corners (settle_ratio) | at most 0.5 | 0.161 | 0.396 | 0.118 | loop | met |
-| lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 19.8 | 20.3 | 27.5 | loop | met |
-| pfd_reset_delay (ps, own row) | at least 150 | 265 | 384 | 182 | pfd | met |
-| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd | met |
-| bandwidth, phase_margin, jitter, supply_jitter, settle_pulsed, settle_fallback | | | | | model | not built, pending |
-| spur, spur_mismatch | | | | | spur | not built, pending |
-| agreement_phase, agreement_rate | | | | | agreement | not built, pending |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | | | | logic, flow | not built, pending |
-| duty_cycle, settle_pulsed_stretch (stretch) | | | | | outbuf, model | not built |
+RESULTSTABLE
 
-The lock rows give the worse of the two rates. Each loop run starts from the band nearest the rate at vmid (bands 5 and 2 at tt, 3 and 1 at slow, 6 and 4 at fast), with ser within 0.15 mV of the lock voltage read from held runs of the same netlist and a 100 ps phase error (div early), and runs 50 reference cycles. The phase error then is 14 ps at 3.0 GHz and 16 ps at 3.1 GHz at tt. Its trajectory is below, and `doc/tuning.png` shows the band curves of the same run's vco bench.
+The lock rows give the worse of the two rates. Each loop run starts from the band nearest the rate at vmid, with ser on the lock voltage read from held runs of the same netlist and a 100 ps phase error (div early), and runs 50 reference cycles. The model bench measures the blocks on the same corner's netlist (tuning curves with the real bias and LDO, pump and boost currents, PFD widths, divider delay, and R1, C1, C2, R3 and C3 from the loop filter's netlist), picks the bands as the search does and trims the boost codes with the logic's rule before it times the steps. Supply jitter is the model's response to a 10 mV sine on the whole vdd from 0.1 to 10 MHz, through quasi-static pushing gains and .ac transfers measured at the corner, and it is an estimate.
+
+The crossings configuration (`signoff/crossings.toml`) runs the vco bench and the held-code drift bench at ss with -40 C and 1.14 V, ff with 105 C and 1.14 V, ss with bcs passives at -40 C and ff with wcs passives at 105 C. In the clean-clone run it gave range_low 3.000 GHz at ss with bcs passives and -40 C, which misses 2.98 GHz and stands in `signoff/pending` (the wider bank that closed it moved vvar at start-up and was withdrawn, `doc/notes/vco-fixed-capacitance-drift.rst`). Every other crossing row is met: range_low 2.759 to 2.927 GHz elsewhere, range_high at least 3.1265 GHz (ff, wcs, 105 C), band_overlap at least 32.1 MHz, and held-code lock voltages from 0.300 to 0.700 V. The other blocks' benches were run once by hand at the same crossings (`doc/notes/crossings.rst`), where the bias cell and the regulator's supply rejection failed, and both are listed.
+
+The plots in `doc/` are release 0.1's (lock transient, tuning curves and the untrimmed pulsed step, typical, schematic).
 
 ![lock transient](doc/lock.png)
 
-The loop filter alone, with the plan's gain and the kit's rppd and MIM, crosses over at 0.99 MHz with 59 degrees of margin at tt and stays within 0.81 to 1.17 MHz and above 57 degrees over the corners and gain budgets (`benches/hand/loop_ac.sp`, a linear AC run). This is not the model's bandwidth row, which comes with release 0.2.
+## Registers
 
-The pulsed rate step on transistors (`make step`, outside CI, typical, schematic) is below. The bank switches from band 5 to band 2 and the pump fires a down pulse of 8 reference cycles, a gap of 1 and an up pulse of 3 at boost code 102, which comes from the design equations and the measured lock voltages and has not been trimmed. The frequency is within 1.5 MHz of 3.1 GHz 150 ns after the switch, but the 100 kHz band was not reached within the 1.2 us run (130 kHz high at its end). The residual is a phase error of about 150 ps that the zero then takes out slowly, and the boost trim of release 0.2 exists to remove it (`doc/notes/step-first-transistor-run.rst`).
+stophop_ctrl (`rtl/stophop_ctrl.sv`) runs on the reference clock and holds its registers behind a synchronous port (addr[3:0], wdata[8:0], we, rdata[8:0]). rdata is registered, so it is valid one clock after addr.
 
-![pulsed step](doc/step.png)
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 rate (0: 3.0 GHz, 1: 3.1 GHz), 1 pulses_en, 2 trim_en, 3 start, 4 warm_start | 0x006 |
+| 1 | STATUS | 0 locked, 1 search_done, 2 search_fail, 3 fallback, 4 trim_converged, 5 lost (sticky, cleared by any write to STATUS); read only otherwise | 0 |
+| 2 | ICP | 1:0 pump current (50, 100, 150 or 200 uA) | 1 |
+| 3 | BANK30 | 2:0 bank code for 3.0 GHz, written by the search | 0 |
+| 4 | BANK31 | 2:0 bank code for 3.1 GHz, written by the search | 0 |
+| 5 | PULSE1 | 8:0 first pulse in reference cycles | 8 |
+| 6 | GAP | 8:0 gap in reference cycles | 2 |
+| 7 | PULSE2 | 8:0 second pulse in reference cycles | 3 |
+| 8 | BOOST_UP | 8 sign (1: negative), 7:0 magnitude, code of the step to 3.1 GHz | 0 |
+| 9 | BOOST_DN | 8 sign, 7:0 magnitude, code of the step to 3.0 GHz | 0 |
+| 10 | SEED | 8:0 boost LSBs per search count, 4 fractional bits | 198 (12.375) |
+| 11 to 15 | none | read 0 | |
+
+start and warm_start are commands and read back 0. After reset the logic holds preset high and the pump off until one of them is written. start runs the search: 1024 cycles of wait, then 1024 cycles of divided-edge count for each bank code and rate, then it stores both bank codes, seeds BOOST_UP and BOOST_DN from the two counts times SEED, loads the current rate's code, releases preset and enables the pump. warm_start loads the codes already in the registers (a restored calibration) and releases the loop at the next reference edge with no search.
+
+A positive boost code fires bup (source) for PULSE1 cycles, waits GAP cycles and fires bdn for PULSE2 cycles, and a negative code does the reverse. A rate write waits for search_done and for the end of any pulse or trim window. With trim_en set the logic counts early minus late edges of the PFD's sampler for 32 cycles before the rate write and 32 cycles after the second pulse, and moves that direction's code one LSB against the sign of the difference. A baseline that reads one way throughout holds no measure of the lock's static offset, so the window after the pulses is then counted against half the window. A difference within two counts is taken as converged. Each direction keeps its own sign, reversal and step counts, and trim_converged needs four reversals in both. A code at either end, or 64 steps of one direction without convergence, sets fallback, and later steps run without pulses. A step taken while unlocked fires its pulses but does not move the code.
 
 ## Using it
 
 Two commands do all the set-up on a fresh machine with the tools below:
 
 ```
-make loop     # closed loop on transistors at typical, prints its figures (about 30 minutes)
+make loop     # closed loop on transistors at typical, with the model comparison and the rate step (about an hour)
 make test     # pytest, then signoff on every configuration, then the open items
 ```
 
-`make vco`, `make pfd` and `make step` run the other benches by hand (`CORNER=slow` or `fast` picks a corner), and `make step` takes about an hour. A whole `make test` took 36 minutes on 8 cores, almost all of it the loop bench. The hand decks in `benches/hand/` run in a folder prepared by `python3 -m stophop.corners CORNER FOLDER`, which writes the corner's header and a `.spiceinit` that finds `spice/` from there. The plots in `doc/` are made from bench run folders by `tools/plots.py`, and `spice/counter.sp` is written by `tools/counter_netlist.py`.
+`make vco`, `make pfd`, `make pump`, `make model`, `make logic` and `make step` run the other benches by hand (`CORNER=slow` or `fast` picks a corner). `make pushing-sweep` runs the transient supply sweep from 0.1 to 10 MHz, which takes hours at one corner and stays outside CI (`doc/notes/supply-pushing-sweep.rst`). CITIME The hand decks in `benches/hand/` run in a folder prepared by `python3 -m stophop.corners CORNER FOLDER`, which writes the corner's header and a `.spiceinit` that finds `spice/` from there. The plots in `doc/` are made from bench run folders by `tools/plots.py`, `spice/counter.sp` is written by `tools/counter_netlist.py`, and `tests/cases/model_typical.json` by `python3 -m stophop.model`.
 
-The project needs these tools on PATH: ngspice 45 with the kit's OSDI models, Python 3.11 (numpy, scipy, matplotlib, pytest and cocotb are installed into `build/venv` from `requirements.txt`), GNU make, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/stophop.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. The kit is SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
+The project needs these tools on PATH: ngspice 45 with the kit's OSDI models and its XSPICE code models (the rate step runs stophop_ctrl inside ngspice through d_cosim and Icarus's ivlng library), Icarus Verilog 13 (iverilog and vvp), Python 3.11 (numpy, scipy, matplotlib, pytest and cocotb are installed into `build/venv` from `requirements.txt`), GNU make, and `signoff`, the sign-off command installed on the machine. `signoff run` on each configuration in `signoff/` runs every bench at its corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. The kit is SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `stophop.sp`, the top level that joins them |
-| `benches/` | command benches run by signoff (`vco.py`, `pfd.py`, `loop.py`) and the step bench |
+| `rtl/` | stophop_ctrl, the control logic |
+| `benches/` | command benches run by signoff (`vco.py`, `pfd.py`, `pump.py`, `model.py`, `loop.py`, `logic.py`, `crossing_drift.py`), the step bench and the pushing sweep |
 | `benches/hand/` | block benches in plain ngspice, run by hand |
 | `benches/standins/` | behavioural stand-ins, used only in benches |
-| `stophop/` | corners, bench helpers and the measurements, with tests in `tests/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `stophop/` | corners, bench helpers, the measurements, the loop model and its trim, the fit, pushing, and the d_cosim rate step, with tests in `tests/` |
+| `tests/logic/` | the cocotb bench of stophop_ctrl against the model, and the Icarus reset test |
+| `tests/faults/` | planted faults for signoff |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes and attempts |
