@@ -106,19 +106,26 @@ def waves(run, name):
     return dict(t=t, ref=ref, div=div, tank=tank, supply=supply, vtune=vtune, vcp=vcp, ser=ser, clock=clock)
 
 
-def typical_hints(run, rate, state):
-    """.nodeset lines from the operating point of the same deck on typical models.
+def operating_hints(run, rate, state, typical=True, seed=None):
+    """.nodeset lines from the operating point of the same deck, on typical models or the run's own.
 
     At the fast corner the divider's operating point does not converge from the
-    default start, and the typical solution is a close enough first guess.
+    default start, and the typical solution is a close enough first guess. The op
+    analysis takes no .ic, so it is the circuit at rest without the tank kick, and
+    the run's own one, seeded with typical hints, is the closest guess of all.
     """
-    header = run.folder / "header_typical.spice"
-    header.write_text(corners.header("tt"))
-    typical = dataclasses.replace(run, header=header, vdd=corners.CORNERS["tt"]["vdd"])
-    values = run.folder / f"typical_op{rate}.txt"
-    deck = body(typical, rate, state, 1e-9, 1e-9, False, "unused.dat")
+    if typical:
+        header = run.folder / "header_typical.spice"
+        header.write_text(corners.header("tt"))
+        where = dataclasses.replace(run, header=header, vdd=corners.CORNERS["tt"]["vdd"])
+        name = f"typical_op{rate}"
+    else:
+        where = run
+        name = f"corner_op{rate}"
+    values = run.folder / f"{name}.txt"
+    deck = body(where, rate, state, 1e-9, 1e-9, False, "unused.dat", hints=seed)
     deck = deck[:deck.index(".tran")] + f".control\nop\nprint all > {values.name}\n.endc"
-    bench.ngspice(run, f"typical_op{rate}", typical.deck("stophop operating point on typical models", deck))
+    bench.ngspice(run, name, where.deck("stophop operating point", deck))
     hints = []
     for line in values.read_text().splitlines():
         name, _, value = line.partition("=")
@@ -163,14 +170,26 @@ def simulate(run, rate, name, title, state, ref_delay, stop, enable, changes=Non
 
 
 def next_hints(run, rate, state, tried):
-    """The first typical operating point, this rate's then the other's, not yet tried."""
+    """The next operating point not yet tried: each rate's typical one, then this rate's own.
+
+    The corner's own operating point is searched from the typical hints that failed
+    with the kick, and a search that fails again leaves nothing more to try.
+    """
     with HINTS_LOCK:
         for source in [rate] + [other for other in RATES if other != rate]:
             key = ("typical", source)
             if key not in HINTS:
-                HINTS[key] = typical_hints(run, source, state)
+                HINTS[key] = operating_hints(run, source, state)
             if HINTS[key] not in tried:
                 return HINTS[key]
+        key = ("corner", rate)
+        if key not in HINTS:
+            try:
+                HINTS[key] = operating_hints(run, rate, state, typical=False, seed=HINTS[("typical", rate)])
+            except bench.SimulationError:
+                HINTS[key] = None
+        if HINTS[key] is not None and HINTS[key] not in tried:
+            return HINTS[key]
     return None
 
 

@@ -18,9 +18,29 @@ stophop is a 3.0/3.1 GHz integer-N PLL in SG13G2 1.2 V CMOS that clocks an RF-sa
 
 Release 0.2 adds the control logic, the edge-by-edge loop model fitted at each corner, the model's rows, the transistor rate step with the real logic in the deck, and the crossings of the specification's ranges. Every figure below comes from the schematic (kit devices, junction areas from the kit, estimated wire loads) or from the model fitted to it, from the named bench at the named corner. No layout has been drawn, so nothing here is extracted. Rows that are not met, and every part not built yet, are listed in `signoff/pending` and printed by CI.
 
-Figures from `signoff run signoff/stophop.toml` inside one `.ci/run` of a clean clone (commit RUNCOMMIT), at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). Where a bench prints a row once for each rate, direction or range end, the worst value is given.
+Figures from `signoff run signoff/stophop.toml` inside one `.ci/run` of a clean clone (commit ba9d54a), at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). Where a bench prints a row once for each rate, direction or range end, the worst value is given.
 
-RESULTSTABLE
+| Row | Limit | tt | slow | fast | Bench | Status |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | at most 2.98 | 2.873 | 2.815 | 2.927 | vco | met |
+| range_high (GHz) | at least 3.12 | 3.248 | 3.206 | 3.284 | vco | met |
+| band_overlap (MHz) | at least 20 | 39.0 | 31.2 | 47.7 | vco | met |
+| bandwidth (MHz) | 0.75 to 1.25 | 0.945 to 1.128 | 0.771 to 0.929 | 1.093 to 1.343 | model | missed at fast, listed |
+| phase_margin (deg) | at least 50 | 59.9 | 60.3 | 60.3 | model | met |
+| settle_pulsed (us) | at most 2 | 1.50 | 1.69 | 1.23 | model | met |
+| settle_fallback (us) | at most 10 | 2.47 | 2.17 | 1.61 | model | met |
+| supply_jitter (ps pp) | at most 5 | 22.6 | 32.5 | 14.7 | model | missed, listed |
+| pump_match (%, own row) | at most 5 | 0.25 | 2.58 | 0.09 | pump | met |
+| pfd_reset_delay (ps, own row) | at least 150 | 265 | 384 | 182 | pfd | met |
+| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd | met |
+| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic | met |
+| power, lock_typical, lock_corners, lock_freq_typical, lock_freq_corners, static_offset, agreement_phase, agreement_rate | | LOOPTT | not measured | not measured | loop | see below |
+| jitter, spur, spur_mismatch, flow_setup, flow_hold, flow_routing | | | | | | not built, listed |
+| settle_pulsed_stretch (stretch, at most 1 us) | | 1.50 | 1.69 | 1.23 | model | missed |
+| duty_cycle (stretch) | | | | | outbuf | not built |
+
+The loop bench of that run failed at slow and fast before it printed a figure. At slow two bands straddled 3.0 GHz by 23 MHz each and the search moved between them until it gave up, and at fast no operating-point hint converged for band 6 with the tank kick. Both are mended in the bench (the nearer of two straddling bands is kept, and a smaller kick is tried), which was checked only by short runs of the same bench at slow and fast (12 reference cycles and a 150 ns rate step, DRYRUNS), so release 0.2 has no lock figure at slow and fast on its netlist yet. Release 0.1's netlists met every lock row at all three corners. In an earlier run of this release's loop bench at typical (agreement runs of the netlists of that hour), phase_step_pct was 98 and 102% and rate_step_pct 219%: the model takes the PFD's logic widths as charge widths, and it switches the bank and the boost DAC at once where the transistors take 8 ns and 20 to 37 ns. Measured tables of both brought the rate step to 16.7% in a replay of the typical run (`doc/attempts/`), and they are not yet wired into the bench.
+
 
 The lock rows give the worse of the two rates. Each loop run starts from the band nearest the rate at vmid, with ser on the lock voltage read from held runs of the same netlist and a 100 ps phase error (div early), and runs 50 reference cycles. The model bench measures the blocks on the same corner's netlist (tuning curves with the real bias and LDO, pump and boost currents, PFD widths, divider delay, and R1, C1, C2, R3 and C3 from the loop filter's netlist), picks the bands as the search does and trims the boost codes with the logic's rule before it times the steps. Supply jitter is the model's response to a 10 mV sine on the whole vdd from 0.1 to 10 MHz, through quasi-static pushing gains and .ac transfers measured at the corner, and it is an estimate.
 
@@ -62,7 +82,7 @@ make loop     # closed loop on transistors at typical, with the model comparison
 make test     # pytest, then signoff on every configuration, then the open items
 ```
 
-`make vco`, `make pfd`, `make pump`, `make model`, `make logic` and `make step` run the other benches by hand (`CORNER=slow` or `fast` picks a corner). `make pushing-sweep` runs the transient supply sweep from 0.1 to 10 MHz, which takes hours at one corner and stays outside CI (`doc/notes/supply-pushing-sweep.rst`). CITIME The hand decks in `benches/hand/` run in a folder prepared by `python3 -m stophop.corners CORNER FOLDER`, which writes the corner's header and a `.spiceinit` that finds `spice/` from there. The plots in `doc/` are made from bench run folders by `tools/plots.py`, `spice/counter.sp` is written by `tools/counter_netlist.py`, and `tests/cases/model_typical.json` by `python3 -m stophop.model`.
+`make vco`, `make pfd`, `make pump`, `make model`, `make logic` and `make step` run the other benches by hand (`CORNER=slow` or `fast` picks a corner). `make pushing-sweep` runs the transient supply sweep from 0.1 to 10 MHz, which takes hours at one corner and stays outside CI (`doc/notes/supply-pushing-sweep.rst`). That clean-clone run had not finished its loop bench when these figures were taken, so no whole `make test` time is given for this release. The hand decks in `benches/hand/` run in a folder prepared by `python3 -m stophop.corners CORNER FOLDER`, which writes the corner's header and a `.spiceinit` that finds `spice/` from there. The plots in `doc/` are made from bench run folders by `tools/plots.py`, `spice/counter.sp` is written by `tools/counter_netlist.py`, and `tests/cases/model_typical.json` by `python3 -m stophop.model`.
 
 The project needs these tools on PATH: ngspice 45 with the kit's OSDI models and its XSPICE code models (the rate step runs stophop_ctrl inside ngspice through d_cosim and Icarus's ivlng library), Icarus Verilog 13 (iverilog and vvp), Python 3.11 (numpy, scipy, matplotlib, pytest and cocotb are installed into `build/venv` from `requirements.txt`), GNU make, and `signoff`, the sign-off command installed on the machine. `signoff run` on each configuration in `signoff/` runs every bench at its corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. The kit is SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
