@@ -33,14 +33,7 @@ CPU = {}
 VMID = 0.55
 BAND_STEP = 42e6
 
-DRIVERS = """
-.subckt driver vdd vss in out
-XMN1 mid in vss vss sg13_lv_nmos w=1u l=0.13u
-XMP1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMN2 out mid vss vss sg13_lv_nmos w=2u l=0.13u
-XMP2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u
-.ends driver
-"""
+DRIVERS = cosim.DRIVERS
 
 
 def level(name, value, vdd):

@@ -63,7 +63,7 @@ The fix
 The loop leaves a ripple on vreg that is in phase with vdd and nearly flat
 from 0.1 to 10 MHz. We feed a small share of vdd into the divider tap
 through 1.7 Mohm of rppd (XRSF), so the loop pulls vreg down by about the
-same amount. A 16 fF capacitor across it (XCSF) adds the lead that the
+same amount. A 16 fF capacitor across it (XCSF) adds the phase lead that the
 amplifier loses above its gate pole. The DC share also moves vreg by -9 mV,
 which the upper divider resistor takes back (86.9u instead of 85.2u).
 
