@@ -34,12 +34,12 @@ Figures from `signoff run signoff/stophop.toml` inside one `.ci/run` of a clean 
 | pfd_reset_delay (ps, own row) | at least 150 | 265 | 384 | 182 | pfd | met |
 | early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd | met |
 | logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic | met |
-| power, lock_typical, lock_corners, lock_freq_typical, lock_freq_corners, static_offset, agreement_phase, agreement_rate | at most 36 mW, 0.5, 300 ppm, 60 ps, 20%, 20% | 17.9 mW, 0.144, 16.7 ppm, +14.8 ps, agreement not yet printed | not measured | not measured | loop | lock rows met at tt, see below |
+| power, lock_typical, lock_corners, lock_freq_typical, lock_freq_corners, static_offset, agreement_phase, agreement_rate | at most 36 mW, 0.5, 300 ppm, 60 ps, 20%, 20% | 17.9 mW, 0.144, 16.7 ppm, +14.8 ps, 117.7%, 158.4% | not measured | not measured | loop | lock and offset rows met at tt, agreement missed and listed |
 | jitter, spur, spur_mismatch, flow_setup, flow_hold, flow_routing | | | | | | not built, listed |
 | settle_pulsed_stretch (stretch, at most 1 us) | | 1.50 | 1.69 | 1.23 | model | missed |
 | duty_cycle (stretch) | | | | | outbuf | not built |
 
-The typical loop figures were read from that run's own lock waveforms with the bench's measurements (`stophop/lock.py`) while its rate step was still running, so the agreement figures of that run are not given. The loop bench of that run failed at slow and fast before it printed a figure. At slow two bands straddled 3.0 GHz by 23 MHz each and the search moved between them until it gave up, and at fast no operating-point hint converged for band 6 with the tank kick. Both are mended in the bench (the nearer of two straddling bands is kept, and a smaller kick is tried), which was checked only by short runs of the same bench at slow and fast (12 reference cycles and a 150 ns rate step; at slow both 12-cycle lock runs went from -100 ps to -28 ps like release 0.1's, and at fast the calibration converged from the corner's own operating point), so release 0.2 has no lock figure at slow and fast on its netlist yet. Release 0.1's netlists met every lock row at all three corners. In an earlier run of this release's loop bench at typical (agreement runs of the netlists of that hour), phase_step_pct was 98 and 102% and rate_step_pct 219%: the model takes the PFD's logic widths as charge widths, and it switches the bank and the boost DAC at once where the transistors take 8 ns and 20 to 37 ns. Measured tables of both brought the rate step to 16.7% in a replay of the typical run (`doc/attempts/`), and they are not yet wired into the bench.
+The loop bench took 55 minutes at tt in that run. The loop bench of that run failed at slow and fast before it printed a figure. At slow two bands straddled 3.0 GHz by 23 MHz each and the search moved between them until it gave up, and at fast no operating-point hint converged for band 6 with the tank kick. Both are mended in the bench (the nearer of two straddling bands is kept, and a smaller kick is tried), which was checked only by short runs of the same bench at slow and fast (12 reference cycles and a 150 ns rate step; at slow both 12-cycle lock runs went from -100 ps to -28 ps like release 0.1's, and at fast the calibration converged from the corner's own operating point), so release 0.2 has no lock figure at slow and fast on its netlist yet. Release 0.1's netlists met every lock row at all three corners. At typical phase_step_pct was 117.7 and 113.8% and rate_step_pct 158.4%: the model takes the PFD's logic widths as charge widths, and it switches the bank and the boost DAC at once where the transistors take 8 ns and 20 to 37 ns. Measured tables of both brought the rate step to 16.7% in a replay of the typical run (`doc/attempts/`), and they are not yet wired into the bench.
 
 
 The lock rows give the worse of the two rates. Each loop run starts from the band nearest the rate at vmid, with ser on the lock voltage read from held runs of the same netlist and a 100 ps phase error (div early), and runs 50 reference cycles. The model bench measures the blocks on the same corner's netlist (tuning curves with the real bias and LDO, pump and boost currents, PFD widths, divider delay, and R1, C1, C2, R3 and C3 from the loop filter's netlist), picks the bands as the search does and trims the boost codes with the logic's rule before it times the steps. Supply jitter is the model's response to a 10 mV sine on the whole vdd from 0.1 to 10 MHz, through quasi-static pushing gains and .ac transfers measured at the corner, and it is an estimate.
