@@ -4,7 +4,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CORNER ?= tt
 
-.PHONY: setup loop vco pfd pump model logic step pushing-sweep test pytest signoff pending clean
+.PHONY: setup loop loop-transistors vco pfd pump model logic step pushing-sweep test pytest signoff pending clean
 
 $(BIN)/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -15,6 +15,10 @@ setup: $(BIN)/activate
 
 loop: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/loop.py --corner $(CORNER) --dir build/hand/loop-$(CORNER)
+
+# settling runs and rate step on the whole transistor loop, about an hour at one corner
+loop-transistors: setup
+	PATH=$(abspath $(BIN)):$$PATH python3 benches/loop_transistors.py --corner $(CORNER) --dir build/hand/loop-transistors-$(CORNER)
 
 vco: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/vco.py --corner $(CORNER) --dir build/hand/vco-$(CORNER)

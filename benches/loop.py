@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Whole stophop loop on transistors at 3.0 and 3.1 GHz, started near lock with a phase error, against the model."""
+"""stophop loop at 3.0 and 3.1 GHz from a preset phase error, and the 3.0 to 3.1 GHz step, against the model.
+
+Transistor runs of the whole loop take 20 to 40 minutes a corner, so the settling
+runs and the rate step use the behavioural oscillator and divider, fitted to this
+corner's own transistor calibration, and ten reference cycles on transistors alone,
+started in lock, show the count, the correction's sign and the power.
+"""
 
 import dataclasses
 import resource
@@ -13,15 +19,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from stophop import bench, corners, cosim, edges, fit, lock, trim  # noqa: E402
+from stophop import bankstep, bench, corners, cosim, edges, fit, lock, trim  # noqa: E402
 
 CELLS = ["bias", "ldo", "coil", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
 REFERENCE = 100e6
 PRESET_ERROR = 100e-12
 CYCLES = 50
+CHECK_CYCLES = 10
 ENABLE = 30e-9
 SETTLED = 12e-9
-STEP = 6e-12
 START_LIMIT = 5e-3
 START_AIM = 0.5e-3
 
@@ -53,12 +59,17 @@ def band_bits(band):
     return dict(b0=band & 1, b1=band >> 1 & 1, b2=band >> 2 & 1)
 
 
-def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, hints=None, kick=cosim.KICKS[0]):
+def wave_names(top):
+    return ["ref", "div", top.oscillator, "supply", "vtune", "vcp", "ser"] + (["clock"] if top is cosim.TRANSISTORS else [])
+
+
+def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, hints=None, kick=cosim.KICKS[0],
+         top=cosim.TRANSISTORS):
     vdd = run.vdd
     controls = dict(a=RATES[rate]["a"], **band_bits(RATES[rate]["band"]),
                     icp0=1, icp1=0, preset=0, bup=0, bdn=0, **{f"bst{k}": 0 for k in range(8)})
     controls.update(changes or {})
-    text = [DRIVERS, "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vbench vbench 0 {vdd}"]
+    text = [DRIVERS, top.text, "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vbench vbench 0 {vdd}"]
     text += [level(name, value, vdd) for name, value in controls.items()]
 
     # reference through 100 ohm and a two-inverter driver on the bench supply
@@ -74,29 +85,32 @@ def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, hints=No
     text.append("Ren en_src en 1k")
 
     text.append("Xdut vdd vss ref a b0 b1 b2 en preset icp0 icp1 bup bdn "
-                "bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 clkp clkn div early vtune vcp ser vreg stophop")
+                f"bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 clkp clkn div early vtune vcp ser vreg {top.name}")
     text.append("Cclkp clkp 0 200f\nCclkn clkn 0 200f\nCearly early 0 5f")
 
     # filter preset and tank kick
-    text.append(" ".join([".ic"] + [f"v({node})={value:.5f}" for node, value in state.items()]
-                         + [f"v(xdut.outp)={kick[0]:.2f} v(xdut.outn)={kick[1]:.2f}"]))
+    kicked = [f"v(xdut.outp)={kick[0]:.2f} v(xdut.outn)={kick[1]:.2f}"] if top is cosim.TRANSISTORS else []
+    text.append(" ".join([".ic"] + [f"v({node})={value:.5f}" for node, value in state.items()] + kicked))
     # KLU cuts the run time by a third here and no .noise runs from this deck
     if hints:
         # KLU cannot take a .nodeset, so a corner that needs hints runs on the default solver
         text.append(".option method=trap")
         text += hints
     else:
-        text.append(".option method=trap klu")
-    text.append(f".tran 1p {stop:.6e} 0 {STEP:.1e}")
+        text.append(".option method=trap klu" if top.klu else ".option method=trap")
+    text.append(f".tran 1p {stop:.6e} 0 {top.step:.1e}")
+    probes = dict(ref="v(ref)", div="v(div)", tank="v(xdut.outp)-v(xdut.outn)", fghz="v(xdut.fghz)",
+                  supply="i(vdd)", vtune="v(vtune)", vcp="v(vcp)", ser="v(ser)", clock="v(xdut.pclk)")
     text.append(".control\nrun\n"
-                f"wrdata {wave} v(ref) v(div) v(xdut.outp)-v(xdut.outn) i(vdd) v(vtune) v(vcp) v(ser) v(xdut.pclk)\n"
+                f"wrdata {wave} " + " ".join(probes[name] for name in wave_names(top)) + "\n"
                 "rusage time\n.endc")
     return "\n".join(text)
 
 
-def waves(run, name):
-    t, (ref, div, tank, supply, vtune, vcp, ser, clock) = bench.read_table(run.folder / f"{name}.dat", 8)
-    return dict(t=t, ref=ref, div=div, tank=tank, supply=supply, vtune=vtune, vcp=vcp, ser=ser, clock=clock)
+def waves(run, name, top=cosim.TRANSISTORS):
+    names = wave_names(top)
+    t, columns = bench.read_table(run.folder / f"{name}.dat", len(names))
+    return dict(t=t, **dict(zip(names, columns)))
 
 
 def operating_hints(run, rate, state, typical=True, seed=None):
@@ -131,15 +145,21 @@ def operating_hints(run, rate, state, typical=True, seed=None):
             for k in range(0, len(hints), 8)]
 
 
-def simulate(run, rate, name, title, state, ref_delay, stop, enable, changes=None):
+def simulate(run, rate, name, title, state, ref_delay, stop, enable, changes=None, top=cosim.TRANSISTORS):
     """One transient, retried with operating-point hints if the default start fails.
 
     A .nodeset only guides the operating-point search, so the typical solution of
     either rate can serve. At the fast corner some decks with the tank kick converge
     only from the other rate's solution, or only with the smaller kick, so each rate's
     hints are tried in turn with each kick, and the set that worked is kept for the
-    later runs of that rate.
+    later runs of that rate. The behavioural deck has neither the tank nor the
+    transistor divider, so it takes no hints.
     """
+    if top is not cosim.TRANSISTORS:
+        deck = body(run, rate, state, ref_delay, stop, enable, f"{name}.dat", changes, top=top)
+        output = bench.ngspice(run, name, run.deck(title, deck), timeout=6 * 3600)
+        CPU[name] = bench.analysis_seconds(output)
+        return output
     first = HINTS.get(rate)
     for kick in cosim.KICKS:
         hints, tried = first, []
@@ -186,15 +206,14 @@ def next_hints(run, rate, state, tried):
     return None
 
 
-def free_run(run, rate, band, state, tag):
+def free_run(run, rate, band, state, tag, top=cosim.TRANSISTORS):
     """Oscillator with the filter preset and the pump off: frequency, mean vtune and ser at the enable."""
     name = f"free{rate}_{tag}"
     stop = ENABLE + 11e-9
-    simulate(run, rate, name, f"stophop free run N={rate}", state, 1e-9, stop, False, band_bits(band))
-    w = waves(run, name)
-    tank = edges.crossings(w["t"], w["tank"], 0.0, "rise")
+    simulate(run, rate, name, f"stophop free run N={rate}", state, 1e-9, stop, False, band_bits(band), top)
+    w = waves(run, name, top)
     return dict(
-        frequency=lock.frequency(tank, SETTLED, stop),
+        frequency=cosim.mean_frequency(w, SETTLED, stop),
         vtune=lock.window_mean(w["t"], w["vtune"], SETTLED, stop),
         ser=lock.window_mean(w["t"], w["ser"], ENABLE - 5e-9, ENABLE + 5e-9),
         state=state,
@@ -283,38 +302,76 @@ def calibrate_rate(run, rate):
         (run.folder / f"calibrate{rate}.txt").write_text("\n".join(log) + "\n")
 
 
-def lock_run(run, rate, start):
-    """Closed loop from the calibrated preset, with the phase errors and the state at the enable."""
+def closed_run(run, rate, start, name, cycles, top=cosim.TRANSISTORS):
+    """Closed loop from the calibrated preset: phase errors, frequency, power and the state at the enable."""
     target = rate * REFERENCE
     anchor, delay = reference_delay(run, start["waves"], PRESET_ERROR)
-    name = f"loop{rate}"
-    stop = anchor + CYCLES * 10e-9 + 1e-9
-    simulate(run, rate, name, f"stophop loop N={rate}", start["state"], delay, stop, True, band_bits(start["band"]))
+    stop = anchor + cycles * 10e-9 + 1e-9
+    simulate(run, rate, name, f"stophop loop N={rate}", start["state"], delay, stop, True, band_bits(start["band"]),
+             top)
 
-    w = waves(run, name)
+    w = waves(run, name, top)
     ref = edges.crossings(w["t"], w["ref"], run.vdd / 2, "rise")
     div = edges.crossings(w["t"], w["div"], run.vdd / 2, "rise")
-    tank = edges.crossings(w["t"], w["tank"], 0.0, "rise")
     times, errors = lock.phase_errors(ref, div, after=ENABLE)
     last = times[-1]
-    offset, slope = lock.static_offset(times, errors)
     result = dict(
         preset_ps=errors[0] * 1e12,
-        settle_ratio=lock.settle_ratio(errors, PRESET_ERROR),
-        freq_error_ppm=lock.ppm(lock.frequency(tank, last - 100e-9, last), target),
-        static_offset_ps=offset * 1e12,
-        static_slope_ps_per_100ns=slope * 1e12 * 100e-9,
-        start_offset_mv=start["offset"] * 1e3,
-        band=start["band"],
+        freq_error_ppm=lock.ppm(cosim.mean_frequency(w, last - 100e-9, last), target),
         power_mw=lock.mean_power_mw(w["t"], w["supply"], run.vdd, last - 100e-9, last),
+        band=start["band"],
         cpu_s=CPU[name],
     )
-    with open(run.folder / f"phase{rate}.csv", "w") as out:
+    with open(run.folder / f"phase_{name}.csv", "w") as out:
         out.write("time_s,phase_error_s\n")
         out.writelines(f"{t:.6e},{e:.6e}\n" for t, e in zip(times, errors))
     enable = filter_state(w, ENABLE)
     initial = filter_state(w, times[0] - 1 / REFERENCE)
-    return dict(result, times=times, errors=errors, enable=enable, initial=initial)
+    return dict(result, times=times, errors=errors, enable=enable, initial=initial, waves=w, div_edges=div)
+
+
+def transistor_check(run, rate, start):
+    """Ten reference cycles on transistors alone from the calibrated preset: count, correction and power."""
+    result = closed_run(run, rate, start, f"check{rate}", CHECK_CYCLES)
+    w = result.pop("waves")
+    tank = edges.crossings(w["t"], w["tank"], 0.0, "rise")
+    div = result.pop("div_edges")
+    div = div[(div > ENABLE) & (div < tank[-1])]
+    counts = lock.cycle_counts(tank, div)
+    return dict(result,
+                count_error=int(np.max(np.abs(counts - rate))),
+                correction_ratio=lock.settle_ratio(result["errors"], PRESET_ERROR, last=1),
+                start_offset_mv=start["offset"] * 1e3)
+
+
+def behavioural_top(blocks, calibrations, span=0.05):
+    """The behavioural oscillator and divider on the calibrated bands' curves, as the model takes them."""
+    curves = {start["band"]: list(zip(*lock.tuning_near_lock(start["points"], start["vlock"], start["target"], span)))
+              for start in calibrations}
+    return cosim.behavioural(curves, calibrations[0]["divider_delay_s"], blocks["filter"]["varactor"])
+
+
+def settling_run(run, rate, calibration, blocks, transistors=False):
+    """The settling run, with the behavioural oscillator and divider started at the lock voltage.
+
+    With transistors set, it is the whole transistor loop from the calibrated preset.
+    """
+    if transistors:
+        top, start = cosim.TRANSISTORS, calibration
+    else:
+        top = behavioural_top(blocks.result(), [calibration])
+        vlock = calibration["vlock"]
+        state = dict(vcp=vlock, ser=vlock, vtune=vlock)
+        held = free_run(run, rate, calibration["band"], state, "behave", top)
+        start = dict(calibration, state=state, waves=held["waves"])
+    result = closed_run(run, rate, start, f"settle{rate}", CYCLES, top)
+    result.pop("waves")
+    result.pop("div_edges")
+    offset, slope = lock.static_offset(result["times"], result["errors"])
+    return dict(result,
+                settle_ratio=lock.settle_ratio(result["errors"], PRESET_ERROR),
+                static_offset_ps=offset * 1e12,
+                static_slope_ps_per_100ns=slope * 1e12 * 100e-9)
 
 
 def filter_state(w, moment):
@@ -330,7 +387,7 @@ def filter_state(w, moment):
 def block_measurements(run):
     """Pump currents, PFD widths, filter values and boost currents for the model, from stophop.fit's block runs."""
     vmid, grid, up, down = fit.pump_table(run)
-    up_width, dn_width = fit.pfd_widths(run)
+    up_width, dn_width = fit.pfd_widths(run, vmid, grid, up, down)
     values = fit.filter_table(run, vmid)
     codes, boost = fit.boost_table(run)
     return dict(vmid=vmid, pump_vcp=grid, pump_up=up, pump_dn=down, up_width_s=up_width, dn_width_s=dn_width,
@@ -343,33 +400,10 @@ def model_params(blocks, calibrations, span=0.05):
     Each band's curve covers its lock voltage ± span. The divider delay is the one
     measured in the first calibration's held run.
     """
-    from stophop.model import Params
-
-    values = blocks["filter"]
-    boost = blocks["boost"]
     bands = {start["band"]: lock.tuning_near_lock(start["points"], start["vlock"], start["target"], span)
              for start in calibrations}
-    return Params(
-        reference_hz=REFERENCE,
-        r1=values["r1"],
-        c1=values["c1"],
-        c2=values["c2"],
-        r3=values["r3"],
-        c3=values["c3"] + values["varactor"],
-        vmid=blocks["vmid"],
-        pump_vcp=blocks["pump_vcp"],
-        pump_up=blocks["pump_up"],
-        pump_dn=blocks["pump_dn"],
-        boost_codes=blocks["boost_codes"],
-        boost_up_ser=boost["up"][0],
-        boost_up_vcp=boost["up"][1],
-        boost_dn_ser=boost["dn"][0],
-        boost_dn_vcp=boost["dn"][1],
-        up_width_s=blocks["up_width_s"],
-        dn_width_s=blocks["dn_width_s"],
-        divider_delay_s=calibrations[0]["divider_delay_s"],
-        bands=bands,
-    )
+    measured = fit.Measured(**blocks, divider_delay_s=calibrations[0]["divider_delay_s"], bands=bands)
+    return fit.params(measured)
 
 
 def model_phase(params, rate, start, result):
@@ -389,22 +423,43 @@ def model_phase(params, rate, start, result):
     return modelled
 
 
-def rate_step(run, calibrations, blocks, log):
-    """rate_step_pct of the transistor rate step with the logic in the deck, at the model's trimmed codes.
+def rate_step(run, calibrations, blocks, log, transistors=False):
+    """rate_step_pct of the rate step with the logic in the deck, at the model's trimmed codes.
 
     Both bands' curves span the two lock voltages, because the bank switch starts the
-    new band at the old voltage.
+    new band at the old voltage. The behavioural deck has no tank start-up charge, so
+    its filter starts at the lock voltage itself. With transistors set, the step runs
+    on the whole transistor loop from the calibrated preset.
     """
     blocks = blocks.result()
     starts = [calibrations[rate] for rate in RATES]
     span = abs(starts[0]["vlock"] - starts[1]["vlock"]) + 0.05
     params = model_params(blocks, starts, span)
+    top = behavioural_top(blocks, starts, span)
     bands = {rate: calibrations[rate]["band"] for rate in RATES}
     trimmed = trim.trim(params, bands, trim.seed_codes(params, bands))
     log.append(f"model trim: codes {trimmed.codes}, converged {trimmed.converged}, fallback {trimmed.fallback}")
-    result = cosim.rate_step(run, calibrations, trimmed.up.code, params, code_down=trimmed.down.code,
-                             hints=HINTS.get(30), log=log,
-                             more_hints=lambda tried: next_hints(run, 30, calibrations[30]["state"], tried))
+
+    # The boost DAC starts from idle at the rate write and passes little current for
+    # its first tens of ns, so the model takes the measured turn-on at the step's code,
+    # with each pulse held near the voltage it drives in the step.
+    code = abs(int(trimmed.up.code))
+    if code:
+        settled = {1: float(np.interp(code, params.boost_codes, params.boost_up_ser)),
+                   -1: float(np.interp(code, params.boost_codes, params.boost_dn_ser))}
+        rise = bankstep.measure_rise(run, calibrations[30]["vlock"], code, settled, end=calibrations[31]["vlock"])
+        params = dataclasses.replace(params, boost_rise=rise)
+        log.append(f"boost turn-on measured at code {code}, first pulses at {calibrations[30]['vlock']:.4f} V "
+                   f"and second pulses at {calibrations[31]['vlock']:.4f} V")
+
+    if transistors:
+        result = cosim.rate_step(run, calibrations, trimmed.up.code, params, code_down=trimmed.down.code,
+                                 hints=HINTS.get(30), log=log,
+                                 more_hints=lambda tried: next_hints(run, 30, calibrations[30]["state"], tried))
+    else:
+        held = {rate: dict(start, state={node: start["vlock"] for node in ("vcp", "ser", "vtune")})
+                for rate, start in calibrations.items()}
+        result = cosim.rate_step(run, held, trimmed.up.code, params, code_down=trimmed.down.code, log=log, top=top)
     CPU["ratestep"] = result["cpu_s"]
     return result["rate_step_pct"]
 
@@ -414,21 +469,24 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def main():
-    run = bench.context(CELLS, description=__doc__)
+def main(transistors=False, description=__doc__):
+    run = bench.context(CELLS, description=description)
     wall = time.time()
     failures = []
     step_log = []
 
-    # Both calibrations and the block runs start together, then both lock runs and
-    # the rate step. The block runs are short and only the model needs them, so the
-    # lock runs do not wait for them.
+    # Both calibrations and the block runs start together. Then the transistor checks,
+    # the behavioural settling runs and the rate step, which need the block runs.
     with ThreadPoolExecutor(max_workers=4) as pool:
         blocks = pool.submit(block_measurements, run)
         calibrations = dict(zip(RATES, pool.map(lambda rate: calibrate_rate(run, rate), RATES)))
         calibrated = time.time() - wall
-        step = pool.submit(rate_step, run, calibrations, blocks, step_log)
-        locks = dict(zip(RATES, pool.map(lambda rate: lock_run(run, rate, calibrations[rate]), RATES)))
+        checks = {rate: pool.submit(transistor_check, run, rate, calibrations[rate]) for rate in RATES}
+        step = pool.submit(rate_step, run, calibrations, blocks, step_log, transistors)
+        settles = {rate: pool.submit(settling_run, run, rate, calibrations[rate], blocks, transistors)
+                   for rate in RATES}
+        checks = {rate: future.result() for rate, future in checks.items()}
+        settles = {rate: future.result() for rate, future in settles.items()}
 
     # A failed rate step or model run is reported after the lock figures, which
     # stand on their own, and the bench still exits non-zero.
@@ -438,8 +496,8 @@ def main():
         step_pct = None
         failures.append(f"rate step: {type(error).__name__}: {error}")
 
-    # model from each lock run's own start
-    for rate, result in locks.items():
+    # model from each settling run's own start
+    for rate, result in settles.items():
         try:
             params = model_params(blocks.result(), [calibrations[rate]])
             modelled = model_phase(params, rate, calibrations[rate], result)
@@ -449,7 +507,7 @@ def main():
             failures.append(f"model at N={rate}: {type(error).__name__}: {error}")
             continue
         with open(run.folder / f"model{rate}.csv", "w") as out:
-            out.write("time_s,transistor_s,model_s\n")
+            out.write("time_s,settling_run_s,model_s\n")
             out.writelines(f"{t:.6e},{e:.6e},{m:.6e}\n"
                            for t, e, m in zip(result["times"], result["errors"], modelled))
 
@@ -462,19 +520,20 @@ def main():
               "ngspice analysis time of each run:"]
     record += [f"{name}: {seconds:.0f} s" for name, seconds in sorted(CPU.items())]
     record += step_log
-    for rate, result in locks.items():
-        record.append(f"N={rate} " + " ".join(f"{key}={value:.4g}" for key, value in result.items()
-                                              if isinstance(value, (int, float))))
-        for moment in ("enable", "initial"):
-            record.append(f"N={rate} {moment} " + " ".join(f"{k}={v:.5f}" for k, v in result[moment].items()))
+    for kind, runs in (("transistor check", checks), ("settling", settles)):
+        for rate, result in runs.items():
+            record.append(f"{kind} N={rate} " + " ".join(f"{key}={value:.4g}" for key, value in result.items()
+                                                          if isinstance(value, (int, float))))
+            for moment in ("enable", "initial"):
+                record.append(f"{kind} N={rate} {moment} "
+                              + " ".join(f"{k}={v:.5f}" for k, v in result[moment].items()))
     (run.folder / "loop.txt").write_text("\n".join(record) + "\n")
 
-    print(f"settle_ratio = {max(f['settle_ratio'] for f in locks.values()):.4f}")
-    print(f"freq_error_ppm = {max(abs(f['freq_error_ppm']) for f in locks.values()):.2f}")
-    print(f"power_mw = {locks[31]['power_mw']:.3f}")
-    print(f"start_offset_mv = {max(abs(f['start_offset_mv']) for f in locks.values()):.3f}")
-    print(f"preset_error_ps = {min(abs(f['preset_ps']) for f in locks.values()):.2f}")
-    for rate, f in locks.items():
+    # settling runs
+    print(f"settle_ratio = {max(f['settle_ratio'] for f in settles.values()):.4f}")
+    print(f"freq_error_ppm = {max(abs(f['freq_error_ppm']) for f in settles.values()):.2f}")
+    print(f"preset_error_ps = {min(abs(f['preset_ps']) for f in settles.values()):.2f}")
+    for rate, f in settles.items():
         print(f"settle_ratio_n{rate} = {f['settle_ratio']:.4f}")
         print(f"freq_error_ppm_n{rate} = {f['freq_error_ppm']:.2f}")
         print(f"band_n{rate} = {f['band']}")
@@ -482,6 +541,17 @@ def main():
         print(f"static_slope_ps_per_100ns = {f['static_slope_ps_per_100ns']:.3f}")
         if "phase_step_pct" in f:
             print(f"phase_step_pct = {f['phase_step_pct']:.2f}")
+
+    # ten cycles on transistors
+    print(f"power_mw = {checks[31]['power_mw']:.3f}")
+    print(f"start_offset_mv = {max(abs(f['start_offset_mv']) for f in checks.values()):.3f}")
+    print(f"count_error = {max(f['count_error'] for f in checks.values())}")
+    print(f"correction_ratio = {max(f['correction_ratio'] for f in checks.values()):.4f}")
+    for rate, f in checks.items():
+        print(f"correction_ratio_n{rate} = {f['correction_ratio']:.4f}")
+        print(f"check_freq_error_ppm_n{rate} = {f['freq_error_ppm']:.2f}")
+
+    # rate step
     if step_pct is not None:
         print(f"rate_step_pct = {step_pct:.2f}")
     print(f"cpu_s = {total:.0f}")

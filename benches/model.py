@@ -6,6 +6,7 @@ import math
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -17,8 +18,11 @@ from stophop import bench, edges, fit, model, pushing, trim  # noqa: E402
 CELLS = ["bias", "ldo", "coil", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
 RATES = (30, 31)
 ICP_CODE = 1
-FALLBACK_CYCLES = 3000
-PULSED_CYCLES = 1500
+FIT_WORKERS = 3
+# Every corner's steps settle within 250 cycles and stay within 1 kHz of the
+# rate from cycle 500 on, a hundredth of the settling window.
+FALLBACK_CYCLES = 1000
+PULSED_CYCLES = 1000
 RIPPLE_HZ = np.logspace(5, 7, 41)
 
 
@@ -26,19 +30,23 @@ class BenchError(RuntimeError):
     pass
 
 
-def search_bands(params):
-    """Each rate's band as the search picks it: the band nearest N times the reference at vmid."""
-    chosen = {}
-    for n in RATES:
-        target = n * params.reference_hz
-        at_vmid = {band: float(model.Curve(*curve)(params.vmid)) for band, curve in params.bands.items()}
-        chosen[n] = min(at_vmid, key=lambda band: abs(at_vmid[band] - target))
-    return chosen
+def band_frequencies(params):
+    """Each band's frequency at vmid, from its curve."""
+    return {band: float(model.Curve(*curve)(params.vmid)) for band, curve in params.bands.items()}
 
 
-def lock_range(params, band):
+def search_bands(params, at_vmid=None):
+    """Each rate's band as the search picks it: the band nearest N times the reference at vmid.
+
+    at_vmid holds each band's frequency at vmid, by default read off the curves.
+    """
+    at_vmid = band_frequencies(params) if at_vmid is None else at_vmid
+    return fit.nearest_bands(at_vmid, RATES, params.reference_hz)
+
+
+def lock_range(params, band, at_vmid=None):
     """vtune at the two ends of the band's share of the search, halfway to each neighbour at vmid."""
-    at_vmid = {code: float(model.Curve(*curve)(params.vmid)) for code, curve in params.bands.items()}
+    at_vmid = band_frequencies(params) if at_vmid is None else at_vmid
     own = at_vmid[band]
     higher = [f for f in at_vmid.values() if f > own]
     lower = [f for f in at_vmid.values() if f < own]
@@ -50,13 +58,13 @@ def lock_range(params, band):
     return curve.voltage(own - step_down / 2), curve.voltage(own + step_up / 2)
 
 
-def loop_figures(params, bands):
+def loop_figures(params, bands, at_vmid=None):
     """Crossover and margin for each rate at its lock voltage and at the ends of its lock range."""
     rows = []
     for n in RATES:
         band = bands[n]
         vlock = model.Curve(*params.bands[band]).voltage(n * params.reference_hz)
-        low, high = lock_range(params, band)
+        low, high = lock_range(params, band, at_vmid)
         for where, vtune in (("lock", vlock), ("range_low", low), ("range_high", high)):
             bandwidth, margin = model.crossover(params, n, vtune, icp_code=ICP_CODE, band=band)
             rows.append(dict(n=n, band=band, where=where, vtune=vtune, bandwidth=bandwidth, margin=margin))
@@ -85,12 +93,12 @@ def pulsed_steps(params, bands):
     return seed, result
 
 
-def supply_jitter(run, params, bands):
+def supply_jitter(run, params, bands, delays):
     """Peak-to-peak jitter of each supply path for each rate."""
     figures = {}
     for n in RATES:
         vlock = model.Curve(*params.bands[bands[n]]).voltage(n * params.reference_hz)
-        gains = pushing.measure(run, bands[n], vlock)
+        gains = pushing.measure(run, bands[n], vlock, delays)
         figures[n] = pushing.supply_jitter(params, gains, n, vlock, RIPPLE_HZ, icp_code=ICP_CODE)
     return figures
 
@@ -105,6 +113,7 @@ def save(run, measured, params, bands):
         divider_delay_s=params.divider_delay_s,
         bands={str(band): dict(vtune_v=list(map(float, curve[0])), frequency_hz=list(map(float, curve[1])))
                for band, curve in params.bands.items()},
+        band_vmid_hz={str(band): float(value) for band, value in measured.at_vmid.items()},
         chosen_bands={str(n): band for n, band in bands.items()},
         pump_vcp_v=list(map(float, params.pump_vcp)),
         pump_up_a={str(code): list(map(float, values)) for code, values in params.pump_up.items()},
@@ -122,9 +131,16 @@ def main():
     started = time.time()
     run = bench.context(CELLS, description=__doc__)
 
-    measured = fit.measure(run)
+    # The pushing delays need no fit, so they run beside it as a fourth process.
+    with ThreadPoolExecutor(max_workers=1) as side:
+        delays = side.submit(pushing.measure_delays, run)
+        report(run, started, delays)
+
+
+def report(run, started, delays):
+    measured = fit.measure(run, workers=FIT_WORKERS)
     params = model.check(fit.params(measured))
-    bands = search_bands(params)
+    bands = search_bands(params, measured.at_vmid)
     save(run, measured, params, bands)
     fitted = time.time()
 
@@ -138,6 +154,10 @@ def main():
     print(f"fit_varactor_pf = {measured.filter['varactor'] * 1e12:.3f}")
     print(f"fit_up_width_ps = {params.up_width_s * 1e12:.1f}")
     print(f"fit_dn_width_ps = {params.dn_width_s * 1e12:.1f}")
+    logic_up, logic_dn, charge = measured.pfd
+    print(f"fit_up_logic_width_ps = {logic_up * 1e12:.1f}")
+    print(f"fit_dn_logic_width_ps = {logic_dn * 1e12:.1f}")
+    print(f"fit_pfd_charge_fc = {charge * 1e15:.2f}")
     print(f"fit_divider_delay_ps = {params.divider_delay_s * 1e12:.1f}")
     for n in RATES:
         vlock = model.Curve(*params.bands[bands[n]]).voltage(n * params.reference_hz)
@@ -146,7 +166,7 @@ def main():
         print(f"kvco_n{n}_mhz_per_v = {model.kvco(params, vlock, bands[n]) / 1e6:.1f}")
 
     # loop gain at the lock voltage and at the ends of the lock range
-    for row in loop_figures(params, bands):
+    for row in loop_figures(params, bands, measured.at_vmid):
         print(f"# N={row['n']} band {row['band']} {row['where']} vtune {row['vtune']:.4f} V")
         print(f"bandwidth_mhz = {row['bandwidth'] / 1e6:.4f}")
         print(f"phase_margin_deg = {row['margin']:.2f}")
@@ -170,7 +190,7 @@ def main():
         print(f"trim_converged_{direction.name} = {int(direction.converged)}")
 
     # supply jitter from the pushing bench
-    for n, result in supply_jitter(run, params, bands).items():
+    for n, result in supply_jitter(run, params, bands, delays.result()).items():
         print(f"# supply sine 10 mV on vdd, N={n}")
         print(f"supply_jitter_ps = {result.peak_to_peak_ps['total']:.3f}")
         for path in sorted(result.peak_to_peak_ps):

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built, and cases 30 to 33 when CI of release 0.2 ran past its time. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 9
      - A transistor loop started from vmid is up to 24 MHz off and has not locked after 50 reference cycles.
      - serious
-     - The loop bench first picks the band nearest the target at vmid, as the search does, and reads the lock voltage from held runs of the same netlist at that corner. ser starts within 0.5 mV of it where three held runs allow, and always within 5 mV, and the run prints that offset (start_offset_mv). The oscillator's start-up charge on vtune is allowed for (``doc/notes/loop-startup-charge.rst``).
+     - The loop bench first picks the band nearest the target at vmid, as the search does, and reads the lock voltage from held runs of the same netlist at that corner. ser starts within 0.5 mV of it where three held runs allow, and always within 5 mV, and the run prints that offset (start_offset_mv). The oscillator's start-up charge on vtune is allowed for (the note Oscillator start-up charge on the loop filter).
      - ``loop`` bench at every corner (lock_typical, lock_corners, lock_freq_typical, lock_freq_corners).
    * - 10
      - Sampling div in the logic's clock tree shifts the trimmed code by one LSB for each 13 ps of skew.
@@ -66,11 +66,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The CPU time of the transistor runs was not budgeted, and a 2 us rate step on transistors would take 20 to 40 minutes a corner.
      - minor
      - The first loop run was timed before the others were planned. KLU cuts the transistor run by a third. Agreement runs will compare the first 1 us after each step.
-     - CPU times in ``doc/notes/loop-cpu-time.rst``.
+     - CPU times in the note CPU time of the transistor loop.
    * - 12
      - A bank code stored at one end of the temperature range may leave too little of the tuning window for drift to the other end, so the loop leaves the range where Kvco and pump matching hold.
      - serious
-     - Measured rather than fixed. At typical process the codes found at -40 C and at 105 C are the same, and the lock voltage moves by about 30 mV over the range, leaving at least 0.14 V of window (``doc/notes/vco-temperature-drift.rst``). No compensation was added.
+     - Measured rather than fixed. At typical process the codes found at -40 C and at 105 C are the same, and the lock voltage moves by about 30 mV over the range, leaving at least 0.14 V of window (the note Lock voltage drift over temperature at a fixed bank code). No compensation was added.
      - Hand run of the vco decks at -40 C and 105 C. The process corners are not run yet and stand in ``signoff/pending``.
    * - 13
      - A VCO stuck 2.5 MHz off frequency reads 1023 or 1024 in every window, so loss of lock is never declared while the loop slips a cycle every 12 us.
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The lock runs did not end at zero phase error (+13.8 ps at typical and 3.0 GHz, +40 ps and still falling at slow), so settle_ratio mixed a tail with an offset.
      - serious
      - A short bench of PFD, pump and filter in lock finds the phase of zero net charge: -3.5, -5.5 and -1.4 ps at tt, slow and fast, and charge accounting in the typical loop agrees within 3 ps. No offset of the size seen sits in the PFD or pump, so neither was changed for it. The end phase of a 50-cycle run is the tail of the zero. The loop bench prints static_offset_ps with its slope for each rate, held to 60 ps either way by the own row static_offset, which keeps the reference spur under the plan's -70 dBc.
-     - ``pfd`` bench at every corner (static offset, ``doc/notes/pump-static-offset.rst``) and ``loop`` bench (static_offset).
+     - ``pfd`` bench at every corner (static offset, the note Static phase offset of PFD and pump) and ``loop`` bench (static_offset).
    * - 17
      - The replica amplifier's PMOS pair ended near 0.6 V at slow, so the pump mismatch reached -7.8% at 0.80 V and 200 uA.
      - serious
@@ -101,12 +101,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The VCO tail mirrored the bias block's noise 88 times.
      - serious
      - 80 kohm rppd and 20 pF MIM on the tail gate (about 90 kHz). The tail current noise above 1 MHz falls 7 to 12 times.
-     - ``.noise`` of the tail current in ``benches/hand/vco_tune.sp`` before and after (``doc/notes/vco-tail-filter.rst``). The jitter estimate comes with release 0.4.
+     - ``.noise`` of the tail current in ``benches/hand/vco_tune.sp`` before and after (the note VCO tail gate filter). The jitter estimate comes with release 0.4.
    * - 19
      - Pulse widths of 8, 1 and 3 cycles ignore the lag of R3 into C3, so the pulses leave phase that the trim cannot remove.
      - serious
      - With the pump held off the model confirms the condition with the lag: 8, 2, 3 leaves 5 and 27 ps and 8, 1, 3 leaves 48 and 70 ps. With the pump running through the pulses 8, 2, 3 shows no advantage at the trimmed codes. The release keeps 8, 2, 3.
-     - ``doc/notes/model-pulse-widths.rst`` (nominal model). The model bench prints the phase left after the pulses at every corner.
+     - the note Pulse widths checked on the loop model (nominal model). The model bench prints the phase left after the pulses at every corner.
    * - 20
      - A residual count of exactly 0 never reverses, so the trim runs to 64 steps and falls back.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A transient pushing sweep from 0.1 to 10 MHz would take hours a point and push CI past 120 minutes.
      - serious
      - Pushing is taken as quasi-static gains times the .ac transfer from vdd to each node. One 10 MHz sine on transistors checks it (measured over predicted 0.80, 0.69 and 1.09 at tt, slow and fast). The full sweep is ``make pushing-sweep``.
-     - Model bench (supply_jitter). ``make pushing-sweep`` at tt: 0.83, 0.91 and 1.07 of the prediction at 10, 3.16 and 1 MHz, the lower points not run (``doc/notes/supply-pushing-sweep.rst``).
+     - Model bench (supply_jitter). ``make pushing-sweep`` at tt: 0.83, 0.91 and 1.07 of the prediction at 10, 3.16 and 1 MHz, the lower points not run (the note Transient pushing sweep).
    * - 24
      - The gain spread fills the bandwidth window if a rate locks near 0.75 V.
      - minor
@@ -145,7 +145,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 27
      - The bank's span missed range_low at ss, bcs, -40 C (2.9955 GHz) and came within 6.5 MHz of range_high at ff, wcs, 105 C.
      - serious
-     - Not fixed in this release. Gate-oxide fixed capacitance AC-coupled and biased from vvar, with 44 MHz bank steps, held every crossing with at least 14 MHz of margin, but it made vvar move at start-up and the loop missed lock at slow, so it was withdrawn (``doc/notes/vco-fixed-capacitance-drift.rst``).
+     - Not fixed in this release. Gate-oxide fixed capacitance AC-coupled and biased from vvar, with 44 MHz bank steps, held every crossing with at least 14 MHz of margin, but it made vvar move at start-up and the loop missed lock at slow, so it was withdrawn (the note VCO fixed capacitance on vvar, withdrawn).
      - ``vco`` bench at every corner and the crossings configuration ``signoff/crossings.toml``, where the miss stands in ``signoff/pending``.
    * - 28
      - The LDO's PSRR (27 to 30 dB at slow) and the tank's pushing against vreg (-70 to -76 MHz/V) left about 3.5 ps of supply jitter from that path alone.
@@ -157,3 +157,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - A baseline of all early or all late holds no measure of the offset, so the window after the pulses then counts on its own against half the window. The logic and the model's trim share the rule.
      - Logic bench cases ``trim_converges`` and ``static_offset``, and ``tests/test_trim.py``.
+   * - 30
+     - The whole CI ran past its two hours. The loop bench ran the whole transistor loop for its settling runs and its rate step (55 minutes a corner at tt, the rate step alone 40), and the model bench ran six times at about 23 minutes.
+     - serious
+     - The specification's two runs replace the closed transistor loop: settling runs and the rate step with the behavioural oscillator and divider fitted to the corner's transistor calibration, and ten reference cycles of the whole transistor loop started in lock. The model bench keeps its figures at a third of its CPU time. The whole transistor loop stays as ``make loop-transistors``.
+     - ``loop`` bench at every corner, with the own rows divide_count and correction on the ten transistor cycles. CI time in the README.
+   * - 31
+     - A behavioural div edge made by a source between time points reached the PFD up to 0.33 ps late at a 20 ps step.
+     - minor
+     - A train of breakpoints is laid over each div edge.
+     - ``tests/test_behave.py::test_edges_hold_at_a_coarse_time_step``.
+   * - 32
+     - The count's end held on an analog latch drifted by 3e-6 cycles a count under trap integration.
+     - minor
+     - The count's end is kept in event-driven real nodes, which add 30 or 31 exactly.
+     - ``tests/test_behave.py::test_period_is_n_over_f``.
+   * - 33
+     - The model drove its pump for the PFD's logic widths, 263 ps up and 360 ps down at tt, so it settled about 130 ps from the transistors, whose switches give nearly equal charges.
+     - serious
+     - The fit reads the pump's charge a cycle at coincident edges and gives the model widths that deliver it.
+     - ``loop`` bench (agreement_phase) and ``tests/test_fit.py`` (cycle_charge, charge_widths).

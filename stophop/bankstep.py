@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from stophop import bench
+from stophop.cosim import DRIVERS
 from stophop.edges import MeasurementError, crossings
 
 CELLS = ["bias", "ldo", "coil", "vco", "prescaler", "outbuf", "loopfilter"]
@@ -21,18 +22,6 @@ WINDOW_S = 1e-9
 SPACING_S = 0.5e-9
 TAIL_S = 10e-9
 
-DRIVER = """
-.subckt logic_driver vdd vss in out
-XMN1 mid in vss vss sg13_lv_nmos w=1u l=0.13u
-* first stage, a light load on the source
-XMP1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u
-* twice the NMOS for equal edges
-XMN2 out mid vss vss sg13_lv_nmos w=2u l=0.13u
-* second stage, drives the bank input and its wire
-XMP2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u
-* twice the NMOS for equal edges
-.ends logic_driver
-"""
 
 
 def band_bits(band):
@@ -53,7 +42,7 @@ def deck_body(vdd, ser, band_from, band_to, switch=SWITCH_S, stop=STOP_S):
     if not 0 < switch < stop - 2 * TAIL_S:
         raise MeasurementError("the run must hold the switch and two tails after it")
     start, end = band_bits(band_from), band_bits(band_to)
-    text = [DRIVER, f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}",
+    text = [DRIVERS, f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}",
             "Xbias vdd 0 iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias",
             "Xldo vdd 0 vref iref_ldo vreg ldo",
             "Xvco vreg 0 vtune vvar b0 b1 b2 iref_vco outp outn vco",
@@ -65,14 +54,14 @@ def deck_body(vdd, ser, band_from, band_to, switch=SWITCH_S, stop=STOP_S):
             "Xlf vcp ser vtune 0 preset vmid loopfilter",
             "Vpreset preset_src 0 0",
             f"Rpreset preset_src preset_in {SOURCE_OHMS}",
-            "Xdrive_preset vbench 0 preset_in preset logic_driver"]
+            "Xdrive_preset vbench 0 preset_in preset driver"]
 
     # bank bits through the drivers, each with its own edge at the switch
     for bit in ("b0", "b1", "b2"):
         low, high = start[bit] * vdd, end[bit] * vdd
         text.append(f"V{bit} {bit}_src 0 pwl(0 {low} {switch:.4e} {low} {switch + LEVEL_EDGE_S:.4e} {high})")
         text.append(f"R{bit} {bit}_src {bit}_in {SOURCE_OHMS}")
-        text.append(f"Xdrive_{bit} vbench 0 {bit}_in {bit} logic_driver")
+        text.append(f"Xdrive_{bit} vbench 0 {bit}_in {bit} driver")
 
     text.append(f".ic v(vcp)={ser:.5f} v(ser)={ser:.5f} v(vtune)={ser:.5f} v(outp)=1.05 v(outn)=0.85")
     text.append(".option method=trap klu")
@@ -198,7 +187,7 @@ def pulse_deck_body(vdd, held, code, order, widths=PULSE_WIDTHS_S):
         name = "bup" if direction > 0 else "bdn"
         changes[name] += [(start, 1), (end, 0)]
         changes["bst"] += [(start, 1), (end, 0)]
-    text = [DRIVER, f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}",
+    text = [DRIVERS, f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}",
             "Xbias vdd 0 iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias",
             "Ildo iref_ldo 0 0\nIvco iref_vco 0 0\nIdiv iref_div 0 0\nIbuf iref_buf 0 0",
             "Xcp vdd 0 up upb dn dnb en icp0 icp1 bup bdn bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 "
@@ -212,7 +201,7 @@ def pulse_deck_body(vdd, held, code, order, widths=PULSE_WIDTHS_S):
     for name, level in steady.items():
         text.append(f"V{name} {name}_src 0 {vdd if level else 0}")
         text.append(f"R{name} {name}_src {name}_in {SOURCE_OHMS}")
-        text.append(f"Xdrive_{name} vbench 0 {name}_in {name} logic_driver")
+        text.append(f"Xdrive_{name} vbench 0 {name}_in {name} driver")
 
     # boost controls, bst high only during a pulse
     pulsed = {"bup": changes["bup"], "bdn": changes["bdn"]}
@@ -220,7 +209,7 @@ def pulse_deck_body(vdd, held, code, order, widths=PULSE_WIDTHS_S):
     for name, levels in pulsed.items():
         text.append(f"V{name} {name}_src 0 {pwl(levels, vdd)}")
         text.append(f"R{name} {name}_src {name}_in {SOURCE_OHMS}")
-        text.append(f"Xdrive_{name} vbench 0 {name}_in {name} logic_driver")
+        text.append(f"Xdrive_{name} vbench 0 {name}_in {name} driver")
 
     text.append(".option method=trap klu")
     text.append(f".tran 10p {stop:.4e} 0 {PULSE_STEP_S:.1e}")
@@ -261,40 +250,52 @@ def rise_table(time, current, start, stop, settled, window=RISE_WINDOW_S):
     return window * (np.arange(count) + 0.5), means / settled
 
 
-def rise_tables(runs, settled, widths=PULSE_WIDTHS_S):
+def rise_tables(runs, settled, widths=PULSE_WIDTHS_S, second_runs=None):
     """The model's BoostRise from the two orders' runs.
 
     runs maps each order (+1, -1) to (time, total, ser) of its run, and settled maps
     each direction to the DC boost current into ser at the code, as the model holds it.
+    second_runs, when given, are the same runs held at another voltage, and give the
+    second pulses' tables.
     """
     from stophop.model import BoostRise
 
     first, second = {}, {}
-    for order in (1, -1):
-        if order not in runs:
-            raise MeasurementError(f"no run with {'bup' if order > 0 else 'bdn'} first")
-        time, _, ser = runs[order]
-        pulses = schedule(order, widths)
-        idle = (time > pulses[0][0] - 20e-9) & (time < pulses[0][0] - 1e-9)
-        if np.count_nonzero(idle) < 2:
-            raise MeasurementError("no idle time before the first pulse")
-        leak = float(np.mean(ser[idle]))
-        for table, (start, stop, direction) in zip((first, second), pulses):
+    for tables, source, pick in ((first, runs, 0), (second, second_runs or runs, 1)):
+        for order in (1, -1):
+            if order not in source:
+                raise MeasurementError(f"no run with {'bup' if order > 0 else 'bdn'} first")
+            time, _, ser = source[order]
+            pulses = schedule(order, widths)
+            idle = (time > pulses[0][0] - 20e-9) & (time < pulses[0][0] - 1e-9)
+            if np.count_nonzero(idle) < 2:
+                raise MeasurementError("no idle time before the first pulse")
+            leak = float(np.mean(ser[idle]))
+            start, stop, direction = pulses[pick]
             # the pulse reaches the pump half a source edge after the source starts
-            table[direction] = rise_table(time, direction * (ser - leak), start + LEVEL_EDGE_S / 2,
-                                          stop + LEVEL_EDGE_S / 2, settled[direction])
+            tables[direction] = rise_table(time, direction * (ser - leak), start + LEVEL_EDGE_S / 2,
+                                           stop + LEVEL_EDGE_S / 2, settled[direction])
     return BoostRise(first=first, second=second, gap_s=widths[1])
 
 
-def measure_rise(run, held, code, settled, widths=PULSE_WIDTHS_S, name="boostpulse"):
-    """Run both orders of the pulses at code and return the model's BoostRise."""
-    runs = {}
-    for order in (1, -1):
-        tag = f"{name}_{'up' if order > 0 else 'dn'}"
-        body = pulse_deck_body(run.vdd, held, code, order, widths).replace("boostpulse.dat", f"{tag}.dat")
-        bench.ngspice(run, tag, run.deck(f"stophop boost pulses at code {code}, order {order:+d}", body))
-        runs[order] = read_pulse(run.folder / f"{tag}.dat")
-    return rise_tables(runs, settled, widths)
+def measure_rise(run, held, code, settled, widths=PULSE_WIDTHS_S, name="boostpulse", end=None):
+    """Run both orders of the pulses at code and return the model's BoostRise.
+
+    The DAC's current depends on the voltage it drives, and a step's first pulse
+    starts at the old lock voltage and its second near the new one. With end given,
+    both orders run again held at end, and those runs give the second pulses' tables.
+    """
+    def both(voltage, suffix):
+        runs = {}
+        for order in (1, -1):
+            tag = f"{name}_{'up' if order > 0 else 'dn'}{suffix}"
+            body = pulse_deck_body(run.vdd, voltage, code, order, widths).replace("boostpulse.dat", f"{tag}.dat")
+            bench.ngspice(run, tag, run.deck(f"stophop boost pulses at code {code}, order {order:+d}", body))
+            runs[order] = read_pulse(run.folder / f"{tag}.dat")
+        return runs
+
+    second = None if end is None else both(end, "_end")
+    return rise_tables(both(held, ""), settled, widths, second)
 
 
 def main(argv=None):

@@ -1,10 +1,11 @@
-"""The 3.0 to 3.1 GHz rate step of the transistor loop with stophop_ctrl in the deck, and the model's run of it."""
+"""The 3.0 to 3.1 GHz rate step of the loop with stophop_ctrl in the deck, and the model's run of it."""
 
 import math
 import shutil
 import subprocess
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -21,6 +22,9 @@ REFERENCE = 100e6
 PERIOD = 1 / REFERENCE
 AFTER = 500e-9
 STEP = 6e-12
+# the behavioural divider holds its edges exact at up to 50 ps, and the remaining
+# transistors move by under 1 ps against a 6 ps run at this step
+BEHAVIOURAL_STEP = 20e-12
 TIMEOUT = 6 * 3600
 
 # bridges and logic timing
@@ -64,7 +68,67 @@ XMP2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u
 """
 
 WAVES = ["ref", "div", "tank", "vtune", "vcp", "ser", "vmid", "a", "b0", "b1", "b2", "en", "preset", "bup", "bdn"]
-PROBES = {"tank": "v(xdut.outp)-v(xdut.outn)", "vmid": "v(xdut.vmid)"}
+PROBES = {"tank": "v(xdut.outp)-v(xdut.outn)", "fghz": "v(xdut.fghz)", "vmid": "v(xdut.vmid)"}
+
+
+class Top(NamedTuple):
+    """The device under test: its subcircuit, the text that defines it, its oscillator probe, time step and solver."""
+    name: str
+    text: str
+    oscillator: str
+    step: float
+    klu: bool
+
+
+TRANSISTORS = Top("stophop", "", "tank", STEP, True)
+
+# The oscillator and divider are behavioural here, and so are left out, with the
+# regulator and the clock buffer that only they use. Each bias output that fed one
+# of them ends in the same diode that the block has at its input.
+BEHAVIOURAL_TOP = """
+.subckt stophop_behave vdd vss ref a b0 b1 b2 en preset icp0 icp1 bup bdn
++ bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 clkp clkn div early vtune vcp ser vreg
+Xbias vdd vss iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias
+
+* bias inputs of the blocks left out
+XMldo iref_ldo iref_ldo vss vss sg13_lv_nmos w=4u l=0.5u
+XMvco iref_vco iref_vco vss vss sg13_lv_nmos w=4u l=0.5u
+XMdiv iref_div iref_div vss vss sg13_lv_nmos w=4u l=0.26u
+XMbuf iref_buf iref_buf vss vss sg13_lv_nmos w=4u l=0.26u
+Rvreg vreg vss 1k
+Rclkp clkp vss 1k
+Rclkn clkn vss 1k
+
+Xosc vdd vss vtune b0 b1 b2 a div fghz vcodiv
+
+* phase detector, pump and filter
+Xpfd vdd vss ref div up upb dn dnb early pfd
+Xcp vdd vss up upb dn dnb en icp0 icp1 bup bdn bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7
++ iref_cp vcp ser chargepump
+Xlf vcp ser vtune vss preset vmid loopfilter
+.ends stophop_behave
+"""
+
+
+def behavioural(curves, divider_delay_s, varactor_f):
+    """The top level with the oscillator and divider behavioural, fitted to the given band curves."""
+    from stophop import behave
+
+    # KLU stopped the behavioural rate step at the warm start's bank switch (time step
+    # too small on a supply branch), where the default solver runs through
+    return Top("stophop_behave", behave.subcircuit(curves, divider_delay_s, varactor_f) + BEHAVIOURAL_TOP, "fghz",
+               BEHAVIOURAL_STEP, False)
+
+
+def wave_names(top):
+    return [top.oscillator if name == "tank" else name for name in WAVES]
+
+
+def mean_frequency(waves, start, stop):
+    """Mean oscillator frequency over [start, stop], from the tank's edges or the behavioural probe."""
+    if "fghz" in waves:
+        return lock.window_mean(waves["t"], waves["fghz"], start, stop) * 1e9
+    return lock.frequency(edges.crossings(waves["t"], waves["tank"], 0.0, "rise"), start, stop)
 
 
 # logic build
@@ -210,9 +274,9 @@ def logic_lines(vdd, table=STIMULUS, ports=PORTS):
 KICKS = ((1.05, 0.85), (1.00, 0.90))
 
 
-def deck_body(run, state, ref_delay, stop, wave, table, hints=None, kick=KICKS[0]):
+def deck_body(run, state, ref_delay, stop, wave, table, hints=None, kick=KICKS[0], top=TRANSISTORS):
     vdd = run.vdd
-    text = [DRIVERS, f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vbench vbench 0 {vdd}"]
+    text = [DRIVERS, top.text, f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vbench vbench 0 {vdd}"]
 
     # reference through 100 ohm and the driver
     text.append(f"Vrefsrc ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p 4.95n 10n)")
@@ -220,21 +284,21 @@ def deck_body(run, state, ref_delay, stop, wave, table, hints=None, kick=KICKS[0
     text.append("Xrefdrv vbench 0 ref_in ref driver")
 
     text.append("Xdut vdd vss ref a b0 b1 b2 en preset icp0 icp1 bup bdn "
-                "bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 clkp clkn div early vtune vcp ser vreg stophop")
+                f"bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 clkp clkn div early vtune vcp ser vreg {top.name}")
     text.append("Cclkp clkp 0 200f\nCclkn clkn 0 200f")
     text.append(logic_lines(vdd, table))
 
     # filter start and tank kick
-    text.append(" ".join([".ic"] + [f"v({node})={state[node]:.5f}" for node in ("vcp", "ser", "vtune")]
-                         + [f"v(xdut.outp)={kick[0]:.2f} v(xdut.outn)={kick[1]:.2f}"]))
+    kicked = [f"v(xdut.outp)={kick[0]:.2f} v(xdut.outn)={kick[1]:.2f}"] if top.oscillator == "tank" else []
+    text.append(" ".join([".ic"] + [f"v({node})={state[node]:.5f}" for node in ("vcp", "ser", "vtune")] + kicked))
     if hints:
         # KLU cannot take a .nodeset
         text.append(".option method=trap")
         text += hints
     else:
-        text.append(".option method=trap klu")
-    text.append(f".tran 1p {stop:.6e} 0 {STEP:.1e}")
-    probes = " ".join(PROBES.get(name, f"v({name})") for name in WAVES)
+        text.append(".option method=trap klu" if top.klu else ".option method=trap")
+    text.append(f".tran 1p {stop:.6e} 0 {top.step:.1e}")
+    probes = " ".join(PROBES.get(name, f"v({name})") for name in wave_names(top))
     text.append(f".control\nset wr_singlescale\nrun\nwrdata {wave} {probes}\nrusage time\n.endc")
     return "\n".join(text)
 
@@ -425,11 +489,13 @@ def transistor_cycles(waves, vdd, start, stop):
     """Reference edges in [start, stop] and the oscillator's mean frequency over each cycle they open."""
     t = waves["t"]
     ref = edges.crossings(t, waves["ref"], vdd / 2, "rise")
-    tank = edges.crossings(t, waves["tank"], 0.0, "rise")
     marks = ref[(ref >= start - PERIOD / 2) & (ref <= stop + PERIOD / 2)]
     if marks.size < 2:
         raise MeasurementError("fewer than two reference edges in the window")
-    return lock.cycle_frequencies(tank, marks)
+    if "fghz" in waves:
+        times, frequencies = lock.rate_means(t, waves["fghz"], marks)
+        return times, frequencies * 1e9
+    return lock.cycle_frequencies(edges.crossings(t, waves["tank"], 0.0, "rise"), marks)
 
 
 def model_step(params, start, band30, band31, switch, pulses, code, stop, icp=ICP_CODE, settle=1e-9):
@@ -477,7 +543,7 @@ def matched(times_a, values_a, times_b, values_b, tolerance=50e-12):
 
 # the run
 
-def transient(run, name, states, state, ref_delay, stop, hints, more_hints=None):
+def transient(run, name, states, state, ref_delay, stop, hints, more_hints=None, top=TRANSISTORS):
     """One transient of the step deck, and the .nodeset lines it converged with.
 
     At the fast corner the operating point with the tank kick converges from some
@@ -493,11 +559,12 @@ def transient(run, name, states, state, ref_delay, stop, hints, more_hints=None)
     for kick in KICKS:
         hints, tried = first, []
         while True:
-            deck = deck_body(run, state, ref_delay, stop, f"{name}.dat", table, hints, kick)
+            deck = deck_body(run, state, ref_delay, stop, f"{name}.dat", table, hints, kick, top)
             title = f"stophop rate step with stophop_ctrl ({name})"
             try:
                 output = bench.ngspice(run, name, run.deck(title, deck), timeout=TIMEOUT)
-                return read_waves(run.folder / f"{name}.dat"), bench.analysis_seconds(output), hints
+                waves = read_waves(run.folder / f"{name}.dat", wave_names(top))
+                return waves, bench.analysis_seconds(output), hints
             except bench.SimulationError as error:
                 if more_hints is None or "operating point" not in str(error):
                     raise
@@ -533,13 +600,12 @@ def start_correction(waves, vdd, warm, state, vlock, kvco, delay):
     """
     first = enable_state(waves, vdd, warm)
     change = last_bank_change(waves, vdd, first["enable"])
-    tank = edges.crossings(waves["t"], waves["tank"], 0.0, "rise")
     if change is None or change < 25e-9:
-        before_hz = after_hz = lock.frequency(tank, first["enable"] - 40e-9, first["enable"])
+        before_hz = after_hz = mean_frequency(waves, first["enable"] - 40e-9, first["enable"])
         change = 0.0
     else:
-        before_hz = lock.frequency(tank, change - 20e-9, change - 1e-9)
-        after_hz = lock.frequency(tank, change + 5e-9, first["enable"])
+        before_hz = mean_frequency(waves, change - 20e-9, change - 1e-9)
+        after_hz = mean_frequency(waves, change + 5e-9, first["enable"])
     corrected = preset_correction(state["ser"], first["ser"], first["vmid"], vlock)
     shift = corrected - state["ser"]
     moved = (vlock - first["ser"]) * kvco * (first["edge"] - change) / after_hz
@@ -590,7 +656,7 @@ def compare(run, waves, params, bands, code, write_edge, warm, vlock, name="rate
 
 
 def rate_step(run, calibration, code, params, code_down=None, hints=None, name="ratestep", log=None,
-              more_hints=None):
+              more_hints=None, top=TRANSISTORS):
     """One transistor rate step with the logic in the deck, the model's run of it and rate_step_pct.
 
     calibration maps 30 and 31 to the loop bench's calibration of each rate (band,
@@ -613,14 +679,15 @@ def rate_step(run, calibration, code, params, code_down=None, hints=None, name="
     delay = 1e-9
     warm = delay + cycles["warm"] * PERIOD
     waves, cpu, hints = transient(run, f"{name}_start", states, state, delay, warm + 3 * PERIOD, hints,
-                                  more_hints)
+                                  more_hints, top)
     state, delay, note = start_correction(waves, run.vdd, warm, state, vlock, kvco, delay)
     log.append(note)
 
     # the step
     warm = delay + cycles["warm"] * PERIOD
     write_edge = delay + cycles["rate"] * PERIOD
-    waves, seconds, _ = transient(run, name, states, state, delay, write_edge + AFTER + 1e-9, hints, more_hints)
+    waves, seconds, _ = transient(run, name, states, state, delay, write_edge + AFTER + 1e-9, hints, more_hints,
+                                  top)
     cpu += seconds
 
     result = compare(run, waves, params, bands, code, write_edge, warm, vlock, name)

@@ -13,12 +13,14 @@ from stophop import bench, corners, edges
 WORKERS = 4
 REFERENCE = 100e6
 BANDS = tuple(range(8))
+RATES = (30, 31)
 
 # tuning curves
 VTUNE = tuple(round(0.30 + 0.05 * k, 2) for k in range(11))
 FIRST_RISE = 6
 CYCLES = 20
-TUNE_STOP = 11e-9
+# The 26th rising crossing comes by 9 ns in every band at every corner.
+TUNE_STOP = 10e-9
 TUNE_STEP = 5.5e-12
 MIN_SWING = 0.1
 
@@ -27,10 +29,20 @@ PUMP_VCP = (0.30, 0.80, 0.025)
 ICP_CODES = (0, 1, 2, 3)
 BOOST_CODES = tuple(range(256))
 BOOST_VOLTS = 0.55
+# a power of two, so the swept value lands exactly on every whole code
+BOOST_SUBSTEPS = 8
 
 # phase detector
-PFD_CYCLES = 6
+# From the second reference edge on, the widths repeat within 0.01 ps, so the
+# run ends half a period after that edge.
+PFD_CYCLES = 2
 PFD_STEP = 2e-12
+# the deck's pump code, the idle window and lead before the last edge, and the
+# least time after it for the pulses' charge
+PFD_ICP_CODE = 1
+PFD_IDLE_S = 1e-9
+PFD_LEAD_S = 0.5e-9
+PFD_TAIL_S = 2.5e-9
 
 # divider
 DIVIDER_BAND = 4
@@ -120,9 +132,10 @@ def simulate(run, name, build):
 
 # tuning curves
 
-def tuning_deck(run, band):
+def tuning_deck(run, band, points=VTUNE, name=None):
+    name = name or f"tune{band}"
     lines = [CHIP_SUPPLIES, band_levels(band, run.vdd)]
-    lines.append(f"Vtune vtune 0 {VTUNE[0]}")
+    lines.append(f"Vtune vtune 0 {points[0]:.6g}")
     lines.append("Xvco vreg 0 vtune vvar b0 b1 b2 iref_vco outp outn vco")
     lines.append("Xcoil outp outn vreg coil")
     lines.append(level("mc", 0, run.vdd) + TANK_LOADS)
@@ -131,10 +144,10 @@ def tuning_deck(run, band):
     lines.append("Ikick outp outn pwl(0 0 10p 6m 110p 6m 120p 0)")
     lines.append(".option method=trap")
     control = [".control"]
-    for k, vtune in enumerate(VTUNE):
-        control.append(f"alter vtune dc = {vtune:.3f}")
+    for k, vtune in enumerate(points):
+        control.append(f"alter vtune dc = {vtune:.6g}")
         control.append(f"tran {TUNE_STEP:.3e} {TUNE_STOP:.3e} 0 {TUNE_STEP:.3e}")
-        control.append(f"wrdata tune{band}_{k}.dat v(outp)-v(outn)")
+        control.append(f"wrdata {name}_{k}.dat v(outp)-v(outn)")
     control.append(".endc")
     return run.deck(f"* fit: vco band {band} tuning curve", "\n".join(lines + control))
 
@@ -161,6 +174,21 @@ def tuning_curve(run, band):
     if np.any(np.diff(curve) <= 0):
         raise FitError(f"band {band}: frequency does not rise with vtune")
     return np.array(VTUNE), curve
+
+
+def vmid_frequency(run, band, vmid):
+    """The band's frequency with vtune at vmid, where the search counts."""
+    name = f"tunemid{band}"
+    simulate(run, name, lambda target: tuning_deck(target, band, (vmid,), name))
+    time, (tank,) = bench.read_table(run.folder / f"{name}_0.dat", 1)
+    return tank_frequency(*unique_times(time, tank))
+
+
+def nearest_bands(at_vmid, rates=RATES, reference=REFERENCE):
+    """Each rate's band as the search picks it: the band nearest N times the reference at vmid."""
+    if not at_vmid or not all(math.isfinite(value) and value > 0 for value in at_vmid.values()):
+        raise FitError(f"band frequencies at vmid missing or not positive: {at_vmid}")
+    return {n: min(at_vmid, key=lambda band: abs(at_vmid[band] - n * reference)) for n in rates}
 
 
 def unique_times(time, *waves):
@@ -258,22 +286,40 @@ def boost_deck(run):
     """Three sweeps of the code: boost off for the pump's own leakage, then each direction.
 
     The bit levels come from the swept code through the same 1 kohm as every
-    logic input, so one DC sweep covers all codes from a warm start.
+    logic input, so one DC sweep covers all codes from a warm start. Each bit
+    ramps from one code's level to the next over BOOST_SUBSTEPS points. A bit that
+    jumps within one point sends Newton into gmin stepping at about half the
+    codes, which made the sweep eight times slower and left those codes up to
+    0.07 % off.
     """
     vdd = run.vdd
     fixture = pump_fixture(run, BOOST_VOLTS)
+    whole = "floor(v(code))"
     for k in range(8):
+        here = _bit(whole, k)
+        step = f"({_bit(f'({whole} + 1)', k)} - {here})"
         fixture = fixture.replace(f"Vbst{k} bst{k}_src 0 0\n",
-                                  f"Bbst{k} bst{k}_src 0 v = {vdd} * (floor((v(code) + 0.5) / {2 ** k})"
-                                  f" - 2 * floor((v(code) + 0.5) / {2 ** (k + 1)}))\n")
+                                  f"Bbst{k} bst{k}_src 0 v = {vdd} * ({here} + (v(code) - {whole}) * {step})\n")
     fixture += "\nVcode code 0 0"
     control = [".control"]
     for name, states in (("off", dict(bup=0, bdn=0)), ("up", dict(bup=1, bdn=0)), ("dn", dict(bup=0, bdn=1))):
         control += logic_alters(states, vdd)
-        control.append(f"dc Vcode {min(BOOST_CODES)} {max(BOOST_CODES)} 1")
+        control.append(f"dc Vcode {min(BOOST_CODES)} {max(BOOST_CODES)} {1 / BOOST_SUBSTEPS}")
         control.append(f"wrdata boost{name}.dat i(Vcp) i(Vser)")
     control.append(".endc")
     return run.deck("* fit: boost currents against code", fixture + "\n" + "\n".join(control))
+
+
+def _bit(code, k):
+    """Bit k of a whole code, as a B-source expression."""
+    return f"(floor(({code} + 0.5) / {2 ** k}) - 2 * floor(({code} + 0.5) / {2 ** (k + 1)}))"
+
+
+def whole_codes(swept, *columns):
+    """The rows of a sweep that fall on whole codes."""
+    swept = np.asarray(swept, dtype=float)
+    keep = np.abs(swept - np.round(swept)) < 1e-6
+    return (swept[keep], *(np.asarray(column, dtype=float)[keep] for column in columns))
 
 
 def boost_currents(off, up, down, codes=BOOST_CODES):
@@ -310,7 +356,7 @@ def boost_table(run):
     sweeps = []
     for name in ("off", "up", "dn"):
         swept, (total, ser) = bench.read_table(run.folder / f"boost{name}.dat", 2)
-        sweeps.append((swept, total, ser))
+        sweeps.append(whole_codes(swept, total, ser))
     return boost_currents(*sweeps)
 
 
@@ -320,7 +366,7 @@ def pfd_deck(run):
     """PFD with equal ref and div edges, driving the real pump into the preset filter."""
     vdd = run.vdd
     period = 1 / REFERENCE
-    stop = PFD_CYCLES * period
+    stop = (PFD_CYCLES - 0.5) * period
     lines = [DRIVER, f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}",
              "Xbias vdd 0 iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias",
              "Ildo iref_ldo 0 0\nIvco iref_vco 0 0\nIdiv iref_div 0 0\nIbuf iref_buf 0 0"]
@@ -335,10 +381,12 @@ def pfd_deck(run):
     lines += [level(f"bst{k}", 0, vdd) for k in range(8)]
     lines.append("Xcp vdd 0 up upb dn dnb en icp0 icp1 bup bdn bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 "
                  "iref_cp vcp ser chargepump")
-    lines.append("Xlf vcp ser vtune 0 preset vmid loopfilter")
+    lines.append("Vcharge vcp vcpf 0")
+    lines.append("Xlf vcpf ser vtune 0 preset vmid loopfilter")
     lines.append(".option method=trap")
-    lines.append(f".control\ntran 1p {stop:.4e} 0 {PFD_STEP:.1e}\nwrdata pfd.dat v(ref) v(div) v(up) v(dn)\n.endc")
-    return run.deck("* fit: pfd pulse widths with coincident edges", "\n".join(lines))
+    lines.append(f".control\ntran 1p {stop:.4e} 0 {PFD_STEP:.1e}\n"
+                 "wrdata pfd.dat v(ref) v(div) v(up) v(dn) i(Vcharge)\n.endc")
+    return run.deck("* fit: pfd pulse widths and pump charge with coincident edges", "\n".join(lines))
 
 
 def pulse_widths(time, ref, div, up, down, vdd):
@@ -360,10 +408,64 @@ def pulse_widths(time, ref, div, up, down, vdd):
         raise FitError(f"pfd: {exc}") from exc
 
 
-def pfd_widths(run):
+def cycle_charge(time, ref, current, vdd, idle=PFD_IDLE_S, period=1 / REFERENCE):
+    """Net charge a reference period from the pump at zero phase error, from the last ref edge.
+
+    The run ends before the next edge, so the charge is that of the edge's pulses
+    over the idle current, plus the idle current over a whole period. idle is the
+    window just before the edge where the idle current is read.
+    """
+    time, ref, current = unique_times(time, ref, current)
+    rises = edges.crossings(time, ref, vdd / 2, "rise")
+    if rises.size < 2 or not np.all(np.isfinite(current)):
+        raise FitError("pfd: need two ref edges and a finite pump current")
+    edge = rises[-1]
+    before = (time >= edge - PFD_LEAD_S - idle) & (time <= edge - PFD_LEAD_S)
+    after = time >= edge - PFD_LEAD_S
+    if np.count_nonzero(before) < 2 or time[-1] - edge < PFD_TAIL_S:
+        raise FitError("pfd: the run holds too little time around the last ref edge")
+    leak = float(np.trapezoid(current[before], time[before]) / (time[before][-1] - time[before][0]))
+    pulse = float(np.trapezoid(current[after] - leak, time[after]))
+    return pulse + leak * period
+
+
+def charge_widths(up_width, dn_width, charge, up_current, dn_current):
+    """Up and down widths that give the measured charge a cycle at zero phase with ideal pump switches.
+
+    The PFD's logic widths differ by about 100 ps while the pump's charge barely
+    does, because the pump's switches turn on and off at their own speeds. The
+    difference is split between the two widths, so their mean stays the logic one.
+    """
+    values = (up_width, dn_width, charge, up_current, dn_current)
+    if not all(math.isfinite(value) for value in values) or up_current <= 0 or dn_current <= 0:
+        raise FitError(f"pfd charge widths need finite values and positive currents, got {values}")
+    excess = up_current * up_width - dn_current * dn_width - charge
+    up_charge = up_width - excess / (2 * up_current)
+    dn_charge = dn_width + excess / (2 * dn_current)
+    if up_charge <= 0 or dn_charge <= 0:
+        raise FitError(f"pfd charge widths {up_charge:.3e} s and {dn_charge:.3e} s are not positive")
+    return up_charge, dn_charge
+
+
+def pfd_run(run):
+    """Logic widths of up and down (s) and the pump's charge a cycle (C), with coincident edges."""
     bench.ngspice(run, "pfd", pfd_deck(run))
-    time, (ref, div, up, down) = bench.read_table(run.folder / "pfd.dat", 4)
-    return pulse_widths(time, ref, div, up, down, run.vdd)
+    time, (ref, div, up, down, current) = bench.read_table(run.folder / "pfd.dat", 5)
+    logic_up, logic_dn = pulse_widths(time, ref, div, up, down, run.vdd)
+    return logic_up, logic_dn, cycle_charge(time, ref, current, run.vdd)
+
+
+def pump_widths(pfd, vmid, pump_vcp, pump_up, pump_dn, icp_code=PFD_ICP_CODE):
+    """Charge widths from pfd_run's result and the pump table at vmid, for the deck's pump code."""
+    logic_up, logic_dn, charge = pfd
+    up_current = float(np.interp(vmid, pump_vcp, pump_up[icp_code]))
+    dn_current = float(np.interp(vmid, pump_vcp, pump_dn[icp_code]))
+    return charge_widths(logic_up, logic_dn, charge, up_current, dn_current)
+
+
+def pfd_widths(run, vmid, pump_vcp, pump_up, pump_dn):
+    """Charge widths of up and down, from a pfd run and the pump table."""
+    return pump_widths(pfd_run(run), vmid, pump_vcp, pump_up, pump_dn)
 
 
 # divider
@@ -498,28 +600,37 @@ class Measured:
     divider_delay_s: float
     filter: dict
     bands: dict
+    at_vmid: dict = None
+    pfd: tuple = None
 
 
-def measure(run, bands=BANDS, workers=WORKERS):
-    """Every block measurement at the run's corner, the runs started together."""
+def measure(run, bands=BANDS, workers=WORKERS, rates=RATES):
+    """Every block measurement at the run's corner, the runs started together.
+
+    Every band is run at vmid for the search, and only the bands it picks for the
+    rates get a whole tuning curve, because the loop runs on no other.
+    """
     pool = ThreadPoolExecutor(max_workers=workers)
     try:
-        return _gather(pool, run, bands)
+        return _gather(pool, run, bands, rates)
     finally:
         # a failed run cancels whatever has not started
         pool.shutdown(wait=True, cancel_futures=True)
 
 
-def _gather(pool, run, bands):
-    boost = pool.submit(boost_table, run)
-    pfd = pool.submit(pfd_widths, run)
+def _gather(pool, run, bands, rates):
     pump = pool.submit(pump_table, run)
+    boost = pool.submit(boost_table, run)
+    pfd = pool.submit(pfd_run, run)
     divider = pool.submit(divider_time, run)
-    curves = {band: pool.submit(tuning_curve, run, band) for band in bands}
     vmid, grid, up, down = pump.result()
+    points = {band: pool.submit(vmid_frequency, run, band, vmid) for band in bands}
     filtered = pool.submit(filter_table, run, vmid)
+    at_vmid = {band: future.result() for band, future in points.items()}
+    chosen = sorted(set(nearest_bands(at_vmid, rates).values()))
+    curves = {band: pool.submit(tuning_curve, run, band) for band in chosen}
     codes, currents = boost.result()
-    up_width, dn_width = pfd.result()
+    up_width, dn_width = pump_widths(pfd.result(), vmid, grid, up, down)
     return Measured(
         vmid=vmid,
         pump_vcp=grid,
@@ -532,6 +643,8 @@ def _gather(pool, run, bands):
         divider_delay_s=divider.result(),
         filter=filtered.result(),
         bands={band: future.result() for band, future in curves.items()},
+        at_vmid=at_vmid,
+        pfd=pfd.result(),
     )
 
 

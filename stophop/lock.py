@@ -216,3 +216,33 @@ def tuning_near_lock(points, vlock, target, span=0.05, count=11, cluster=0.01):
     if np.any(np.diff(curve) <= 0):
         raise MeasurementError("the fitted curve does not rise over the span")
     return grid, curve
+
+
+def cycle_counts(oscillator, div):
+    """Oscillator rising edges in each divided period, from one div rising edge to the next."""
+    oscillator = _edges("oscillator", oscillator, 2)
+    div = _edges("div", div, 2)
+    if div[0] < oscillator[0] or div[-1] > oscillator[-1]:
+        raise MeasurementError("div edges reach past the oscillator edges")
+    return np.diff(np.searchsorted(oscillator, div))
+
+
+def rate_means(time, rate, marks):
+    """Mean of a sampled rate (a frequency probe) between consecutive marks, by the trapezoid rule."""
+    time = _edges("time", time, 2)
+    rate = np.asarray(rate, dtype=float)
+    if rate.shape != time.shape or not np.all(np.isfinite(rate)):
+        raise MeasurementError("the rate must be finite and sampled at every time point")
+    marks = _edges("marks", marks, 2)
+    if marks[0] < time[0] or marks[-1] > time[-1]:
+        raise MeasurementError("marks reach past the sampled run")
+    running = np.concatenate([[0.0], np.cumsum(np.diff(time) * (rate[1:] + rate[:-1]) / 2)])
+    area = np.interp(marks, time, running)
+    # the interpolated area is exact only at samples, so add the part of the
+    # trapezoid between each mark and the sample before it
+    index = np.clip(np.searchsorted(time, marks, side="right") - 1, 0, time.size - 2)
+    start, width = time[index], marks - time[index]
+    slope = (rate[index + 1] - rate[index]) / (time[index + 1] - time[index])
+    exact = running[index] + rate[index] * width + slope * width ** 2 / 2
+    area = np.where(width > 0, exact, area)
+    return marks[:-1], np.diff(area) / np.diff(marks)

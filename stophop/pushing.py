@@ -18,6 +18,12 @@ LEVEL_STOP = 30e-9
 FIT_START = 8e-9
 AC_START, AC_STOP = 1e3, 100e6
 DIVIDER_INPUT_HZ = 3e9
+# The delay is read in the cycle before the last whole one, the third from the
+# start, where it sits within 1 ps of its value two cycles later. A 10 ps step
+# moves the delay's slope against vdd by under 0.7 % from a 5 ps one at every
+# corner and halves the run.
+DIVIDER_STOP = 36e-9
+DIVIDER_STEP = 10e-12
 WORKERS = 3
 
 PATHS = ("ldo", "varactor", "vco_bias", "vco_vdd", "divider", "buffer")
@@ -45,6 +51,13 @@ class Pushing:
     def transfer(self, name, frequency):
         table = {"vreg": self.vreg_transfer, "vvar": self.vvar_transfer, "tail": self.tail_transfer}[name]
         return interpolate_transfer(self.ac_hz, table, frequency)
+
+
+@dataclass
+class Delays:
+    divider_delay: float  # s/V, as in Pushing
+    buffer_delay: float  # s/V
+    divider_bias: str = "bias"
 
 
 @dataclass
@@ -201,6 +214,15 @@ def predicted_deviation(pushing, frequency, amplitude=RIPPLE_V):
 
 # transistor decks
 
+def _level_runs(source, levels, tran, prefix, columns, after=""):
+    """Control lines that run one transient at each level of a source, each written to prefix_K.txt.
+
+    levels maps the file index K to the level.
+    """
+    return "".join(f"alter {source} dc={level:.6f}\n{tran}\n{after}wrdata {prefix}_{k}.txt {columns}\n"
+                   for k, level in levels.items())
+
+
 def _bits(band):
     return [(band >> k) & 1 for k in range(3)]
 
@@ -233,19 +255,14 @@ TAIL_GATE = "xvco.tgate"
 
 
 def _oscillator_deck(run, node, band, vtune, levels):
-    """Tank frequency at three levels of one node, the others at their nominal values.
+    """Tank frequency at levels of one node (a dict of file index to level), the others at their nominal values.
 
     node is vreg, vvar, vdd (the loads and bank drive, with the bias on its
     own fixed supply) or bias (the bias supply alone).
     """
     source_name = {"vreg": "vreg", "vvar": "vvar", "vdd": "vdd", "bias": "vddb"}[node]
-    blocks = []
-    for k, level in enumerate(levels):
-        blocks.append(
-            f"alter {source_name} dc={level:.6f}\n"
-            f"tran {TSTEP:g} {LEVEL_STOP:g} 0 {TSTEP:g}\n"
-            f"wrdata push_{node}_{k}.txt v(outp)-v(outn)\n"
-        )
+    blocks = _level_runs(source_name, levels, f"tran {TSTEP:g} {LEVEL_STOP:g} 0 {TSTEP:g}", f"push_{node}",
+                         "v(outp)-v(outn)")
     body = f"""
 Vdd vdd 0 {{vdd}}
 Vddb vddb 0 {{vdd}}
@@ -263,7 +280,7 @@ Ikick outp outn pwl(0 0 10p 6m 110p 6m 120p 0)
 .option method=trap
 .control
 set wr_singlescale
-{''.join(blocks)}.endc
+{blocks}.endc
 """
     return run.deck(f"* pushing against {node}, band {band}", body)
 
@@ -303,14 +320,9 @@ Icp vdd iref_cp 50u
 def _divider_deck(run, levels, standin=False):
     """Feedback-edge delay against vdd: prescaler, counter and PFD, with the ref path taken off."""
     start = " uic" if standin else ""
-    blocks = []
-    for k, level in enumerate(levels):
-        blocks.append(
-            f"alter vdd dc={level:.6f}\n"
-            f"tran 5p 46n 0 5p{start}\n"
-            "let th = v(vdd) / 2\n"
-            f"wrdata push_div_{k}.txt v(up)-th v(dn)-th v(div)-th\n"
-        )
+    tran = f"tran {DIVIDER_STEP:g} {DIVIDER_STOP:g} 0 {DIVIDER_STEP:g}{start}"
+    blocks = _level_runs("vdd", dict(enumerate(levels)), tran, "push_div", "v(up)-th v(dn)-th v(div)-th",
+                         after="let th = v(vdd) / 2\n")
     bias = DIVIDER_STANDIN if standin else BIAS + "Rldo iref_ldo 0 10k\nRvco iref_vco 0 10k\nRbuf iref_buf 0 10k\n"
     body = f"""
 Vdd vdd 0 {{vdd}}
@@ -336,20 +348,15 @@ Cearly early 0 5f
 .option method=trap
 .control
 set wr_singlescale
-{''.join(blocks)}.endc
+{blocks}.endc
 """
     return run.deck("* divider and PFD delay against vdd", body)
 
 
 def _buffer_deck(run, levels):
     """Output buffer delay against vdd, tank stand-in at 3.0 GHz through 150 ohm."""
-    blocks = []
-    for k, level in enumerate(levels):
-        blocks.append(
-            f"alter vdd dc={level:.6f}\n"
-            "tran 5p 12n 0 5p\n"
-            f"wrdata push_buf_{k}.txt v(inp)-v(inn) v(clkp)-v(clkn)\n"
-        )
+    blocks = _level_runs("vdd", dict(enumerate(levels)), "tran 5p 12n 0 5p", "push_buf",
+                         "v(inp)-v(inn) v(clkp)-v(clkn)")
     body = f"""
 Vdd vdd 0 {{vdd}}
 {BIAS}{PUMP_STANDIN}Rldo iref_ldo 0 10k
@@ -366,7 +373,7 @@ Cclkn clkn 0 200f
 .option method=trap
 .control
 set wr_singlescale
-{''.join(blocks)}.endc
+{blocks}.endc
 """
     return run.deck("* output buffer delay against vdd", body)
 
@@ -454,28 +461,59 @@ def _run_divider(run, levels):
     return "standin"
 
 
-def measure(run, band, vtune):
-    """Pushing gains and transfers at one corner, band and lock voltage."""
+def _level_values(run, prefix, columns, reader, count=3):
+    """reader(time, *waves) on each level's file, prefix_0.txt onwards."""
+    values = []
+    for k in range(count):
+        time, waves = read_columns(run.folder / f"{prefix}_{k}.txt", columns)
+        values.append(reader(time, *waves))
+    return values
+
+
+def measure_delays(run):
+    """Feedback and buffer delay against vdd, the same for every band and vtune."""
+    levels = _levels(run.vdd)
+    divider_bias = _run_divider(run, levels)
+    bench.ngspice(run, "push_buffer", _buffer_deck(run, levels), 1200)
+    feedback = _level_values(run, "push_div", 3, feedback_delay)
+    return Delays(
+        divider_delay=gain_from_levels(levels, unwrap_delays(feedback, 1 / DIVIDER_INPUT_HZ)),
+        buffer_delay=gain_from_levels(levels, _level_values(run, "push_buf", 2, buffer_delay)),
+        divider_bias=divider_bias,
+    )
+
+
+def measure(run, band, vtune, delays=None):
+    """Pushing gains and transfers at one corner, band and lock voltage.
+
+    delays is measure_delays(run), run here when it is not given.
+    """
     nodes = {"vreg": _levels(VREG), "vvar": _levels(VVAR), "vdd": _levels(run.vdd), "bias": _levels(run.vdd)}
-    decks = {f"push_{node}": _oscillator_deck(run, node, band, vtune, levels) for node, levels in nodes.items()}
+
+    # Every node's middle level is the same circuit, so only the vreg deck runs it.
+    decks = {}
+    for node, levels in nodes.items():
+        runs = dict(enumerate(levels)) if node == "vreg" else {0: levels[0], 2: levels[2]}
+        decks[f"push_{node}"] = _oscillator_deck(run, node, band, vtune, runs)
     decks["push_ac"] = _ac_deck(run, band, vtune)
-    decks["push_buffer"] = _buffer_deck(run, nodes["vdd"])
 
     # A failed deck stops the ones not yet started, so the error comes back soon.
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        divider = pool.submit(_run_divider, run, nodes["vdd"])
-        jobs = [divider] + [pool.submit(bench.ngspice, run, name, text, 1200) for name, text in decks.items()]
+        jobs = [] if delays is not None else [pool.submit(measure_delays, run)]
+        jobs += [pool.submit(bench.ngspice, run, name, text, 1200) for name, text in decks.items()]
         for job in concurrent.futures.as_completed(jobs):
             if job.exception() is not None:
                 for other in jobs:
                     other.cancel()
                 raise job.exception()
+    delays = jobs[0].result() if delays is None else delays
 
     level_data, gains = {}, {}
     for node, levels in nodes.items():
         hertz = []
         for k in range(len(levels)):
-            time, (wave,) = read_columns(run.folder / f"push_{node}_{k}.txt", 1)
+            deck = "vreg" if k == 1 else node
+            time, (wave,) = read_columns(run.folder / f"push_{deck}_{k}.txt", 1)
             hertz.append(frequency_from_wave(time, wave, FIT_START))
         level_data[node] = (np.array(levels), np.array(hertz))
         gains[node] = gain_from_levels(levels, hertz)
@@ -488,15 +526,6 @@ def measure(run, band, vtune):
         raise bench.SimulationError("no transfer from vdd to the tail gate")
     tail_transfer = tail / tail[0]
 
-    feedback = []
-    for k in range(3):
-        time, (up, dn, div) = read_columns(run.folder / f"push_div_{k}.txt", 3)
-        feedback.append(feedback_delay(time, up, dn, div))
-    buffer = []
-    for k in range(3):
-        time, (tank, clock) = read_columns(run.folder / f"push_buf_{k}.txt", 2)
-        buffer.append(buffer_delay(time, tank, clock))
-
     return Pushing(
         corner=run.corner,
         band=band,
@@ -506,13 +535,13 @@ def measure(run, band, vtune):
         gain_vvar=gains["vvar"],
         gain_vdd=gains["vdd"],
         gain_bias=gains["bias"],
-        divider_delay=gain_from_levels(nodes["vdd"], unwrap_delays(feedback, 1 / DIVIDER_INPUT_HZ)),
-        buffer_delay=gain_from_levels(nodes["vdd"], buffer),
+        divider_delay=delays.divider_delay,
+        buffer_delay=delays.buffer_delay,
         ac_hz=frequency_ac,
         vreg_transfer=vreg_transfer,
         vvar_transfer=vvar_transfer,
         tail_transfer=tail_transfer,
-        divider_bias=divider.result(),
+        divider_bias=delays.divider_bias,
         levels=level_data,
     )
 

@@ -340,6 +340,28 @@ def test_transistor_cycles_known_frequencies():
     assert cycles[1] == pytest.approx(3.1e9, rel=2e-4)
 
 
+def test_behavioural_cycles_agree_with_the_tank():
+    t = np.arange(0, 42e-9, 5e-12)
+    frequency = np.where(t < 20e-9, 3.0e9, 3.1e9)
+    phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(t))])
+    ref = np.where((t % P) < P / 2, VDD, 0.0)
+    tank = {"t": t, "tank": np.sin(2 * np.pi * phase), "ref": ref}
+    probe = {"t": t, "fghz": frequency / 1e9, "ref": ref}
+    _, from_tank = cosim.transistor_cycles(tank, VDD, 10e-9, 40e-9)
+    times, from_probe = cosim.transistor_cycles(probe, VDD, 10e-9, 40e-9)
+    assert times == pytest.approx([10e-9, 20e-9, 30e-9], abs=10e-12)
+    assert from_probe == pytest.approx(from_tank, rel=2e-4)
+    assert from_probe[1] == pytest.approx(3.1e9, rel=1e-5)
+    assert cosim.mean_frequency(probe, 25e-9, 35e-9) == pytest.approx(3.1e9, rel=1e-9)
+    assert cosim.mean_frequency(tank, 25e-9, 35e-9) == pytest.approx(3.1e9, rel=2e-3)
+
+
+def test_wave_names_follow_the_top():
+    assert "tank" in cosim.wave_names(cosim.TRANSISTORS)
+    names = cosim.wave_names(cosim.Top("stophop_behave", "", "fghz", cosim.BEHAVIOURAL_STEP, False))
+    assert "fghz" in names and "tank" not in names and len(names) == len(cosim.WAVES)
+
+
 def test_matched_pairs_by_edge():
     a = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-8
     b = a[1:] + 10e-12

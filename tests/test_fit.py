@@ -131,6 +131,49 @@ def test_boost_currents_refuse_a_dac_that_drops_at_the_major_carry():
         fit.boost_currents(off, (up[0], up[1] - up[2] + ser, ser), down)
 
 
+def test_whole_codes_drop_the_ramp_points_of_a_substepped_sweep():
+    off, up, down = boost_sweeps()
+    swept = np.arange(0, 255.01, 1 / fit.BOOST_SUBSTEPS)
+    ramp = [(swept, np.interp(swept, total_codes, total), np.interp(swept, total_codes, ser))
+            for total_codes, total, ser in (off, up, down)]
+    kept = [fit.whole_codes(*sweep) for sweep in ramp]
+    assert kept[1][0].size == 256 and kept[1][0][37] == 37
+    codes, result = fit.boost_currents(*kept)
+    assert result["up"][0][37] == pytest.approx(37 * 1.6e-6, rel=1e-9)
+    assert result["dn"][1][200] == pytest.approx(1.1 * 200 * 0.1e-6, rel=1e-9)
+    # a sweep that stops short of the last code is refused
+    short = fit.whole_codes(swept[:-9], ramp[1][1][:-9], ramp[1][2][:-9])
+    with pytest.raises(fit.FitError):
+        fit.boost_currents(kept[0], short, kept[2])
+
+
+def bit_levels(deck, code):
+    """The bst bit source levels of a boost deck at a swept code."""
+    import re
+
+    levels = {}
+    for k, expression in re.findall(r"^Bbst(\d) \S+ 0 v = (.*)$", deck, re.M):
+        levels[int(k)] = eval(expression.replace("v(code)", repr(float(code))), {"floor": math.floor})
+    return [levels[k] for k in range(8)]
+
+
+def test_boost_deck_bits_are_the_code_at_whole_codes_and_ramp_between():
+    run = bench.Run(Path("."), Path("header.spice"), Path("cells.spice"), "tt", 1.2, 27.0)
+    deck = fit.boost_deck(run)
+    assert bit_levels(deck, 5) == pytest.approx([1.2, 0, 1.2, 0, 0, 0, 0, 0])
+    assert bit_levels(deck, 200) == pytest.approx([0, 0, 0, 1.2, 0, 0, 1.2, 1.2])
+    # 5 (101) to 6 (110): bit 0 falls and bit 1 rises, each halfway at 5.5
+    assert bit_levels(deck, 5.5) == pytest.approx([0.6, 0.6, 1.2, 0, 0, 0, 0, 0])
+    assert bit_levels(deck, 127.25) == pytest.approx([0.9] * 7 + [0.3])
+    assert "dc Vcode 0 255 0.125" in deck
+
+
+def test_boost_table_fails_without_models(tmp_path):
+    run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.2, 27.0)
+    with pytest.raises(bench.SimulationError):
+        fit.boost_table(run)
+
+
 # phase detector
 
 def pfd_waves(up_width=265e-12, dn_width=360e-12, skew=0.0):
@@ -243,6 +286,29 @@ def test_search_bands_pick_the_band_nearest_the_rate_in_either_order():
         assert bench_module.search_bands(params) == {30: 2, 31: 0}
 
 
+def test_nearest_bands_from_points_at_vmid_in_either_order():
+    for at_vmid in ({0: 3.09e9, 1: 3.04e9, 2: 3.005e9}, {2: 3.005e9, 1: 3.04e9, 0: 3.09e9}):
+        assert fit.nearest_bands(at_vmid) == {30: 2, 31: 0}
+    assert fit.nearest_bands({4: 3.02e9, 5: 2.98e9}) == {30: 4, 31: 4}
+    with pytest.raises(fit.FitError):
+        fit.nearest_bands({})
+    with pytest.raises(fit.FitError):
+        fit.nearest_bands({0: 3.09e9, 1: float("nan"), 2: 3.005e9})
+
+
+def test_search_and_lock_range_take_measured_points_at_vmid():
+    bench_module = model_bench()
+    params = model.nominal_params()
+    params.bands = curves({1: 3.06e9})
+    at_vmid = {0: 3.10e9, 1: 3.06e9, 2: 3.00e9}
+    assert bench_module.search_bands(params, at_vmid) == {30: 2, 31: 0}
+    low, high = bench_module.lock_range(params, 1, at_vmid)
+    assert low == pytest.approx(0.55 - 30e6 / 160e6)
+    assert high == pytest.approx(0.55 + 20e6 / 160e6)
+    with pytest.raises(KeyError):
+        bench_module.lock_range(params, 3, at_vmid)
+
+
 def test_lock_range_is_halfway_to_each_neighbour():
     bench_module = model_bench()
     params = model.nominal_params()
@@ -273,3 +339,50 @@ def test_node_hints_refuse_an_empty_or_garbled_print():
         fit.node_hints("xbias.nb = 0.5 volts\n")
     with pytest.raises(fit.FitError):
         fit.node_hints("xbias.nb = nan\n")
+
+
+def pump_waves(pulses, leak=1e-9, stop=15e-9):
+    """Time, ref and pump current with ref rising at 2 and 12 ns and the given (start, width, amps) pulses."""
+    time = np.arange(0.0, stop, 1e-12)
+    ref = np.where(((time - 2e-9) % 10e-9 < 5e-9) & (time >= 2e-9), 1.2, 0.0)
+    current = np.full(time.size, leak)
+    for start, width, amps in pulses:
+        current[(time >= start) & (time < start + width)] += amps
+    return time, ref, current
+
+
+def test_cycle_charge_known_answer_and_sign():
+    time, ref, current = pump_waves([(12.1e-9, 300e-12, 100e-6), (12.1e-9, 250e-12, -100e-6)])
+    assert fit.cycle_charge(time, ref, current, 1.2) == pytest.approx(5e-15 + 1e-17, rel=2e-3)
+    time, ref, current = pump_waves([(12.1e-9, 250e-12, 100e-6), (12.1e-9, 300e-12, -100e-6)])
+    assert fit.cycle_charge(time, ref, current, 1.2) == pytest.approx(-5e-15 + 1e-17, rel=2e-3)
+
+
+def test_cycle_charge_short_or_garbled_run_fails():
+    time, ref, current = pump_waves([(12.1e-9, 300e-12, 100e-6)], stop=13e-9)
+    with pytest.raises(fit.FitError):
+        fit.cycle_charge(time, ref, current, 1.2)
+    time, ref, current = pump_waves([(12.1e-9, 300e-12, 100e-6)])
+    current[100] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.cycle_charge(time, ref, current, 1.2)
+
+
+def test_charge_widths_give_the_charge_and_keep_the_mean():
+    up, dn = fit.charge_widths(263e-12, 360e-12, 0.0, 100e-6, 100e-6)
+    assert up == pytest.approx(311.5e-12) and dn == pytest.approx(311.5e-12)
+    up, dn = fit.charge_widths(263e-12, 360e-12, 2e-15, 100e-6, 110e-6)
+    assert 100e-6 * up - 110e-6 * dn == pytest.approx(2e-15, rel=1e-9)
+    # swapped inputs give swapped widths
+    dn2, up2 = fit.charge_widths(360e-12, 263e-12, -2e-15, 110e-6, 100e-6)
+    assert (up2, dn2) == pytest.approx((up, dn), rel=1e-12)
+
+
+@pytest.mark.parametrize("args", [
+    (263e-12, 360e-12, 0.0, 0.0, 100e-6),
+    (263e-12, 360e-12, float("nan"), 100e-6, 100e-6),
+    (263e-12, 360e-12, 1e-13, 100e-6, 100e-6),
+])
+def test_charge_widths_refuse_garbage(args):
+    with pytest.raises(fit.FitError):
+        fit.charge_widths(*args)

@@ -262,3 +262,48 @@ def test_model_phase_lines_up_with_the_run():
     away = model_run(params, 5, start + 5e-3, -100e-12, 40)
     away["initial"] = result["initial"]
     assert lock.phase_agreement(away["errors"], loop.model_phase(params, 30, dict(band=5), away), 100e-12)[0] > 10
+
+
+def test_cycle_counts_find_the_modulus():
+    tank = np.arange(400) / 3.0e9
+    div = tank[5::30][:8]
+    assert list(lock.cycle_counts(tank, div)) == [30] * 7
+    div = np.concatenate([tank[5:200:30], tank[185 + 31::31][:3]])
+    counts = lock.cycle_counts(tank, div)
+    assert counts[0] == 30 and counts[-1] == 31
+
+
+@pytest.mark.parametrize("tank, div", [
+    (np.arange(10) * 1e-9, [0.5e-9]),
+    (np.arange(10) * 1e-9, [2e-9, 20e-9]),
+    (np.arange(10)[::-1] * 1e-9, [1e-9, 3e-9]),
+])
+def test_cycle_counts_bad_input(tank, div):
+    with pytest.raises(lock.MeasurementError):
+        lock.cycle_counts(tank, div)
+
+
+def test_rate_means_follow_a_ramp_and_a_step():
+    time = np.linspace(0, 100e-9, 1001)
+    ramp = 3.0e9 + time * 1e15
+    marks = np.array([10e-9, 20.05e-9, 35e-9])
+    starts, means = lock.rate_means(time, ramp, marks)
+    assert list(starts) == list(marks[:-1])
+    assert means[0] == pytest.approx(3.0e9 + 15.025e-9 * 1e15, rel=1e-12)
+    assert means[1] == pytest.approx(3.0e9 + 27.525e-9 * 1e15, rel=1e-12)
+    step = np.where(time < 50e-9, 3.0e9, 3.1e9)
+    _, means = lock.rate_means(time, step, [40e-9, 50e-9, 60e-9])
+    # the sampled step rises over the one 0.1 ns interval before 50 ns
+    assert means[0] == pytest.approx(3.0e9 + 0.05e9 * 0.01, rel=1e-9)
+    assert means[1] == pytest.approx(3.1e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("time, rate, marks", [
+    (np.linspace(0, 1e-7, 11), np.ones(10), [0, 5e-8]),
+    (np.linspace(0, 1e-7, 11), np.full(11, np.nan), [0, 5e-8]),
+    (np.linspace(0, 1e-7, 11), np.ones(11), [0, 2e-7]),
+    (np.linspace(0, 1e-7, 11), np.ones(11), [5e-8]),
+])
+def test_rate_means_bad_input(time, rate, marks):
+    with pytest.raises(lock.MeasurementError):
+        lock.rate_means(time, rate, marks)

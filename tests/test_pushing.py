@@ -260,3 +260,74 @@ def test_measure_fails_without_models(tmp_path):
         pushing.measure(run, 5, 0.6)
     with pytest.raises(bench.SimulationError):
         pushing.check_sine(run, flat_pushing(gain_vreg=-75e6))
+
+
+# measurement with stand-in decks
+
+NOMINAL = {"vreg": 0.95, "vvar": 0.90, "vdd": 1.2, "vddb": 1.2}
+GAINS = {"vreg": -80e6, "vvar": -160e6, "vdd": -3e6, "vddb": -15e6}
+
+
+def stand_in_decks(calls, divider_slope=-650e-12, buffer_slope=-20e-12, skip=()):
+    """A bench.ngspice stand-in that writes each pushing deck's files from known gains and delay slopes."""
+    import re
+
+    def run_deck(run, name, text, timeout=3600):
+        calls.append((name, text))
+        if name == "push_ac":
+            grid = np.logspace(3, 8, 101)
+            flat = np.ones_like(grid)
+            table = np.column_stack([grid, 0.01 * flat, 0 * flat, 0.001 * flat, 0 * flat, flat, 0 * flat])
+            np.savetxt(run.folder / "push_ac.txt", table)
+            return ""
+        for source, level, path in re.findall(r"alter (\S+) dc=(\S+)\n(?:.*\n)*?wrdata (\S+)", text):
+            if path in skip:
+                continue
+            shift = float(level) - NOMINAL[source]
+            if path.startswith("push_div"):
+                time = np.arange(0, 36e-9, 1e-12)
+                div = edge_wave(time, [1.4e-9 + 10e-9 * k for k in range(4)], 0.3e-9)
+                up = edge_wave(time, [7.8e-9 + 10e-9 * k for k in range(4)], 0.3e-9)
+                dn = edge_wave(time, [1.66e-9 + divider_slope * shift + 10e-9 * k for k in range(4)], 0.3e-9)
+                np.savetxt(run.folder / path, np.column_stack([time, up, dn, div]))
+            elif path.startswith("push_buf"):
+                time = np.arange(0, 12e-9, 1e-12)
+                clock = np.sin(2 * np.pi * CARRIER * (time - 40e-12 - buffer_slope * shift))
+                np.savetxt(run.folder / path, np.column_stack([time, np.sin(2 * np.pi * CARRIER * time), clock]))
+            else:
+                time = np.arange(0, 30e-9, 5e-12)
+                wave = 0.4 * np.sin(2 * np.pi * (CARRIER + GAINS[source] * shift) * time)
+                np.savetxt(run.folder / path, np.column_stack([time, wave]))
+        return ""
+
+    return run_deck
+
+
+def test_measure_shares_the_middle_level_and_takes_over_delays(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "ngspice", stand_in_decks(calls))
+    run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.2, 27.0)
+    first = pushing.measure(run, 5, 0.6)
+    assert first.gain_vreg == pytest.approx(GAINS["vreg"], rel=1e-3)
+    assert first.gain_vvar == pytest.approx(GAINS["vvar"], rel=1e-3)
+    assert first.gain_vdd == pytest.approx(GAINS["vdd"], rel=2e-2)
+    assert first.gain_bias == pytest.approx(GAINS["vddb"], rel=1e-3)
+    assert first.divider_delay == pytest.approx(-650e-12, rel=1e-3)
+    assert first.buffer_delay == pytest.approx(-20e-12, rel=5e-2)
+    texts = dict(calls)
+    assert "push_vreg_1.txt" in texts["push_vreg"]
+    assert all("_1.txt" not in texts[f"push_{node}"] for node in ("vvar", "vdd", "bias"))
+
+    calls.clear()
+    monkeypatch.setattr(bench, "ngspice", stand_in_decks(calls, divider_slope=0.0, buffer_slope=0.0))
+    delays = pushing.Delays(first.divider_delay, first.buffer_delay, first.divider_bias)
+    second = pushing.measure(run, 2, 0.47, delays)
+    assert sorted(name for name, _ in calls) == ["push_ac", "push_bias", "push_vdd", "push_vreg", "push_vvar"]
+    assert (second.divider_delay, second.buffer_delay) == (first.divider_delay, first.buffer_delay)
+
+
+def test_measure_fails_without_the_shared_middle_level(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ngspice", stand_in_decks([], skip=("push_vreg_1.txt",)))
+    run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.2, 27.0)
+    with pytest.raises(bench.SimulationError):
+        pushing.measure(run, 5, 0.6)

@@ -12,7 +12,7 @@ Every transistor run of a corner is started as soon as its inputs exist, and not
 #. When both calibrations are done, both lock runs and the rate step with the logic in the deck start together.
 #. The model comparison of each lock run follows in Python and simulates nothing.
 
-So a corner keeps at most three ngspice runs busy. The model's tuning curve near lock comes from the held runs themselves, and its divider delay from the held run at the lock voltage, so no oscillator run is added for the model. The fast corner still runs on the default solver, because its operating point needs .nodeset hints (``doc/notes/loop-fast-operating-point.rst``), and every other run keeps KLU.
+So a corner keeps at most three ngspice runs busy. The model's tuning curve near lock comes from the held runs themselves, and its divider delay from the held run at the lock voltage, so no oscillator run is added for the model. The fast corner still runs on the default solver, because its operating point needs .nodeset hints (the note Operating point of the whole loop at the fast corner), and every other run keeps KLU.
 
 Release 0.1
 -----------
@@ -53,3 +53,5 @@ rate step                                      687 ns          2077 s
 Both calibrations were done after 528 s, both lock runs 16 minutes later, and the rate step ended the bench after 3093 s (52 minutes). The rate step sets the wall time. Its first run, up to the pump enable, sets the filter start and the reference phase, and its 190 ns are then simulated again at the head of the step run, which costs about 8 minutes a corner. The rate-31 calibration needed three held runs and waited 3 minutes for the rate-30 one, which moved band, but the lock runs end well before the rate step, so this does not move the wall time.
 
 At 52 minutes a corner the loop bench alone is over the budget table's 30 minutes for the transistor loop and close to its 60 minutes for the whole of CI. The three corners run at once on 8 cores with three ngspice runs each, so CI will see about an hour for this bench.
+
+That estimate held only for one corner on a quiet machine. In CI the whole run passed its two hours, and the loop bench's settling runs and rate step moved to the behavioural oscillator and divider, with ten transistor cycles in their place (CI over its two hours). The schedule above is now that of ``make loop-transistors``.

@@ -31,6 +31,6 @@ Which side is blind follows the sign of the static offset, which the pump's net 
 Fix
 ---
 
-The logic and ``stophop/trim.py`` now share one rule (``doc/notes/logic-trim-baseline.rst``). A baseline that reads one way throughout holds no measure of the offset, so the window after the pulses then counts on its own, against half the window. An unsaturated baseline is still subtracted. With it the model trims from the seed (−111, +111), and from (−111, +84) and (−80, +120), to (−96, +96) with no fallback, and the steps settle in 0.97 µs (to 3.1 GHz) and 0.49 µs (to 3.0 GHz), against best codes of −98 and +96 from a sweep (nominal parameters, ``tests/test_trim.py``).
+The logic and ``stophop/trim.py`` now share one rule (the note Trim baseline with a saturated sampler). A baseline that reads one way throughout holds no measure of the offset, so the window after the pulses then counts on its own, against half the window. An unsaturated baseline is still subtracted. With it the model trims from the seed (−111, +111), and from (−111, +84) and (−80, +120), to (−96, +96) with no fallback, and the steps settle in 0.97 µs (to 3.1 GHz) and 0.49 µs (to 3.0 GHz), against best codes of −98 and +96 from a sweep (nominal parameters, ``tests/test_trim.py``).
 
 The count still sees the sign of the phase, not the frequency, so the trim ends where the phase over the window turns. That is the best code only when the pulses leave no phase at the best code, and here it leaves the step to 3.1 GHz 2 LSB from the best code.

@@ -16,37 +16,43 @@ stophop is a 3.0/3.1 GHz integer-N PLL in SG13G2 1.2 V CMOS that clocks an RF-sa
 
 ## Results
 
-Release 0.2 adds the control logic, the edge-by-edge loop model fitted at each corner, the model's rows, the transistor rate step with the real logic in the deck, and the crossings of the specification's ranges. Every figure below comes from the schematic (kit devices, junction areas from the kit, estimated wire loads) or from the model fitted to it, from the named bench at the named corner. No layout has been drawn, so nothing here is extracted. Rows that are not met, and every part not built yet, are listed in `signoff/pending` and printed by CI.
+Release 0.2 adds the control logic, the edge-by-edge loop model fitted at each corner, the model's rows, the rate step with the real logic in the deck, and the crossings of the specification's ranges. Every figure below comes from the schematic (kit devices, junction areas from the kit, estimated wire loads), from the model fitted to it, or from a loop deck whose oscillator and divider are behavioural, as the Run column says. No layout has been drawn, so nothing here is extracted. Rows that are not met, and every part not built yet, are listed in `signoff/pending` and printed by CI.
 
-Figures from `signoff run signoff/stophop.toml` inside one `.ci/run` of a clean clone (commit ba9d54a), at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). Where a bench prints a row once for each rate, direction or range end, the worst value is given.
+The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). Where a bench prints a row once for each rate, direction or range end, the worst value is given. The vco, pfd, pump and logic figures come from `signoff run signoff/stophop.toml` in the clean-clone CI of commit ba9d54a, whose netlists and benches these are. The model and loop figures come from `signoff sim` of this release's benches, one bench at one corner (run folders build/integrator/model-CORNER and build/integrator/loop-CORNER).
 
-| Row | Limit | tt | slow | fast | Bench | Status |
+| Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 2.98 | 2.873 | 2.815 | 2.927 | vco | met |
-| range_high (GHz) | at least 3.12 | 3.248 | 3.206 | 3.284 | vco | met |
-| band_overlap (MHz) | at least 20 | 39.0 | 31.2 | 47.7 | vco | met |
+| range_low (GHz) | at most 2.98 | 2.873 | 2.815 | 2.927 | vco, schematic | met |
+| range_high (GHz) | at least 3.12 | 3.248 | 3.206 | 3.284 | vco, schematic | met |
+| band_overlap (MHz) | at least 20 | 39.0 | 31.2 | 47.7 | vco, schematic | met |
 | bandwidth (MHz) | 0.75 to 1.25 | 0.945 to 1.128 | 0.771 to 0.929 | 1.093 to 1.343 | model | missed at fast, listed |
 | phase_margin (deg) | at least 50 | 59.9 | 60.3 | 60.3 | model | met |
-| settle_pulsed (us) | at most 2 | 1.50 | 1.69 | 1.23 | model | met |
+| settle_pulsed (us) | at most 2 | 0.97 | 0.44 | 0.45 | model | met |
 | settle_fallback (us) | at most 10 | 2.47 | 2.17 | 1.61 | model | met |
-| supply_jitter (ps pp) | at most 5 | 22.6 | 32.5 | 14.7 | model | missed, listed |
-| pump_match (%, own row) | at most 5 | 0.25 | 2.58 | 0.09 | pump | met |
-| pfd_reset_delay (ps, own row) | at least 150 | 265 | 384 | 182 | pfd | met |
-| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd | met |
-| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic | met |
-| power, lock_typical, lock_corners, lock_freq_typical, lock_freq_corners, static_offset, agreement_phase, agreement_rate | at most 36 mW, 0.5, 300 ppm, 60 ps, 20%, 20% | 17.9 mW, 0.144, 16.7 ppm, +14.8 ps, 117.7%, 158.4% | not measured | not measured | loop | lock and offset rows met at tt, agreement missed and listed |
+| supply_jitter (ps pp) | at most 5 | 22.5 | 32.3 | 14.7 | model, estimate | missed, listed |
+| pump_match (%, own row) | at most 5 | 0.25 | 2.58 | 0.09 | pump, schematic | met |
+| pfd_reset_delay (ps, own row) | at least 150 | 265 | 384 | 182 | pfd, schematic | met |
+| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic | met |
+| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model | met |
+| power (mW) | at most 36 | 17.90 | (16.09) | (18.63) | loop, ten transistor cycles at 3.1 GHz | met (judged at tt) |
+| divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles | met |
+| correction (own row) | at most 0.9 | 0.546 | 0.401 | 0.510 | loop, ten transistor cycles | met |
+| lock_typical, lock_corners | at most 0.5 | 0.076 | 0.080 | 0.052 | loop, settling run with behavioural oscillator and divider | met |
+| lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 16.7 | 11.9 | 16.5 | loop, settling run | met |
+| static_offset (ps, own row) | -60 to 60 | +7.2 | +7.7 | +5.5 | loop, settling run | met |
+| agreement_phase (%) | at most 20 | 6.6 | 15.8 | 11.3 | loop, model against the settling run | met |
+| agreement_rate (%) | at most 20 | 24.1 | 9.0 | 9.0 | loop, model against the rate step with the behavioural oscillator and divider | missed at tt, listed |
 | jitter, spur, spur_mismatch, flow_setup, flow_hold, flow_routing | | | | | | not built, listed |
-| settle_pulsed_stretch (stretch, at most 1 us) | | 1.50 | 1.69 | 1.23 | model | missed |
+| settle_pulsed_stretch (stretch, at most 1 us) | | 0.97 | 0.44 | 0.45 | model | met |
 | duty_cycle (stretch) | | | | | outbuf | not built |
 
-The loop bench took 55 minutes at tt in that run. The loop bench of that run failed at slow and fast before it printed a figure. At slow two bands straddled 3.0 GHz by 23 MHz each and the search moved between them until it gave up, and at fast no operating-point hint converged for band 6 with the tank kick. Both are mended in the bench (the nearer of two straddling bands is kept, and a smaller kick is tried), which was checked only by short runs of the same bench at slow and fast (12 reference cycles and a 150 ns rate step; at slow both 12-cycle lock runs went from -100 ps to -28 ps like release 0.1's, and at fast the calibration converged from the corner's own operating point), so release 0.2 has no lock figure at slow and fast on its netlist yet. Release 0.1's netlists met every lock row at all three corners. At typical phase_step_pct was 117.7 and 113.8% and rate_step_pct 158.4%: the model takes the PFD's logic widths as charge widths, and it switches the bank and the boost DAC at once where the transistors take 8 ns and 20 to 37 ns. Measured tables of both brought the rate step to 16.7% in a replay of the typical run (`doc/attempts/`), and they are not yet wired into the bench.
+The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to 0.40 to 0.55 of its start, and give the supply power. The lock rows give the worse of the two rates. The bench took 9 to 14 minutes a corner alone (533, 740 and 837 s). `make loop-transistors` runs the settling runs and the rate step on the whole transistor loop instead, about an hour a corner, and is not part of CI. The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts), and with the boost DAC's measured turn-on the rate step agrees within 9% at slow and fast and 24.1% at tt, where the model runs up to 6 MHz above the deck over the first pulse and the gap.
 
+The model bench measures the blocks on the same corner's netlist (every band's frequency at vmid for the search and the chosen bands' tuning curves, with the real bias and LDO, pump and boost currents, the PFD's widths and the pump's charge at coincident edges, divider delay, and R1, C1, C2, R3 and C3 from the loop filter's netlist), picks the bands as the search does and trims the boost codes with the logic's rule before it times the steps. Supply jitter is the model's response to a 10 mV sine on the whole vdd from 0.1 to 10 MHz, through quasi-static pushing gains and .ac transfers measured at the corner, and it is an estimate.
 
-The lock rows give the worse of the two rates. Each loop run starts from the band nearest the rate at vmid, with ser on the lock voltage read from held runs of the same netlist and a 100 ps phase error (div early), and runs 50 reference cycles. The model bench measures the blocks on the same corner's netlist (tuning curves with the real bias and LDO, pump and boost currents, PFD widths, divider delay, and R1, C1, C2, R3 and C3 from the loop filter's netlist), picks the bands as the search does and trims the boost codes with the logic's rule before it times the steps. Supply jitter is the model's response to a 10 mV sine on the whole vdd from 0.1 to 10 MHz, through quasi-static pushing gains and .ac transfers measured at the corner, and it is an estimate.
+The crossings configuration (`signoff/crossings.toml`) runs the vco bench and the held-code drift bench at ss with -40 C and 1.14 V, ff with 105 C and 1.14 V, ss with bcs passives at -40 C and ff with wcs passives at 105 C. In the clean-clone run it gave range_low 3.000 GHz at ss with bcs passives and -40 C, which misses 2.98 GHz and stands in `signoff/pending` (the wider bank that closed it moved vvar at start-up and was withdrawn, the note VCO fixed capacitance on vvar, withdrawn). Every other crossing row is met: range_low 2.759 to 2.927 GHz elsewhere, range_high at least 3.1265 GHz (ff, wcs, 105 C), band_overlap at least 32.1 MHz, and held-code lock voltages from 0.300 to 0.700 V. The other blocks' benches were run once by hand at the same crossings (the note Block benches at the crossings of the ranges), where the bias cell and the regulator's supply rejection failed, and both are listed.
 
-The crossings configuration (`signoff/crossings.toml`) runs the vco bench and the held-code drift bench at ss with -40 C and 1.14 V, ff with 105 C and 1.14 V, ss with bcs passives at -40 C and ff with wcs passives at 105 C. In the clean-clone run it gave range_low 3.000 GHz at ss with bcs passives and -40 C, which misses 2.98 GHz and stands in `signoff/pending` (the wider bank that closed it moved vvar at start-up and was withdrawn, `doc/notes/vco-fixed-capacitance-drift.rst`). Every other crossing row is met: range_low 2.759 to 2.927 GHz elsewhere, range_high at least 3.1265 GHz (ff, wcs, 105 C), band_overlap at least 32.1 MHz, and held-code lock voltages from 0.300 to 0.700 V. The other blocks' benches were run once by hand at the same crossings (`doc/notes/crossings.rst`), where the bias cell and the regulator's supply rejection failed, and both are listed.
-
-The plots in `doc/` are release 0.1's (lock transient, tuning curves and the untrimmed pulsed step, typical, schematic).
+The plots in `doc/` are release 0.1's (lock transient of the whole transistor loop, tuning curves and the untrimmed pulsed step, typical, schematic).
 
 ![lock transient](doc/lock.png)
 
@@ -78,11 +84,11 @@ A positive boost code fires bup (source) for PULSE1 cycles, waits GAP cycles and
 Two commands do all the set-up on a fresh machine with the tools below:
 
 ```
-make loop     # closed loop on transistors at typical, with the model comparison and the rate step (about an hour)
+make loop     # the loop bench at typical: calibration and ten cycles on transistors, settling runs and rate step with the behavioural oscillator (about 10 minutes)
 make test     # pytest, then signoff on every configuration, then the open items
 ```
 
-`make vco`, `make pfd`, `make pump`, `make model`, `make logic` and `make step` run the other benches by hand (`CORNER=slow` or `fast` picks a corner). `make pushing-sweep` runs the transient supply sweep from 0.1 to 10 MHz, which takes hours at one corner and stays outside CI (`doc/notes/supply-pushing-sweep.rst`). That clean-clone run had not finished its loop bench when these figures were taken, so no whole `make test` time is given for this release. The hand decks in `benches/hand/` run in a folder prepared by `python3 -m stophop.corners CORNER FOLDER`, which writes the corner's header and a `.spiceinit` that finds `spice/` from there. The plots in `doc/` are made from bench run folders by `tools/plots.py`, `spice/counter.sp` is written by `tools/counter_netlist.py`, and `tests/cases/model_typical.json` by `python3 -m stophop.model`.
+`make vco`, `make pfd`, `make pump`, `make model`, `make logic`, `make step` and `make loop-transistors` run the other benches by hand (`CORNER=slow` or `fast` picks a corner). `make pushing-sweep` runs the transient supply sweep from 0.1 to 10 MHz, which takes hours at one corner and stays outside CI (the note Transient pushing sweep). The hand decks in `benches/hand/` run in a folder prepared by `python3 -m stophop.corners CORNER FOLDER`, which writes the corner's header and a `.spiceinit` that finds `spice/` from there. The plots in `doc/` are made from bench run folders by `tools/plots.py`, `spice/counter.sp` is written by `tools/counter_netlist.py`, and `tests/cases/model_typical.json` by `python3 -m stophop.model`.
 
 The project needs these tools on PATH: ngspice 45 with the kit's OSDI models and its XSPICE code models (the rate step runs stophop_ctrl inside ngspice through d_cosim and Icarus's ivlng library), Icarus Verilog 13 (iverilog and vvp), Python 3.11 (numpy, scipy, matplotlib, pytest and cocotb are installed into `build/venv` from `requirements.txt`), GNU make, and `signoff`, the sign-off command installed on the machine. `signoff run` on each configuration in `signoff/` runs every bench at its corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. The kit is SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -92,10 +98,10 @@ The project needs these tools on PATH: ngspice 45 with the kit's OSDI models and
 |---|---|
 | `spice/` | one subcircuit a block, and `stophop.sp`, the top level that joins them |
 | `rtl/` | stophop_ctrl, the control logic |
-| `benches/` | command benches run by signoff (`vco.py`, `pfd.py`, `pump.py`, `model.py`, `loop.py`, `logic.py`, `crossing_drift.py`), the step bench and the pushing sweep |
+| `benches/` | command benches run by signoff (`vco.py`, `pfd.py`, `pump.py`, `model.py`, `loop.py`, `logic.py`, `crossing_drift.py`), the step bench, the whole transistor loop bench and the pushing sweep |
 | `benches/hand/` | block benches in plain ngspice, run by hand |
 | `benches/standins/` | behavioural stand-ins, used only in benches |
-| `stophop/` | corners, bench helpers, the measurements, the loop model and its trim, the fit, pushing, and the d_cosim rate step, with tests in `tests/` |
+| `stophop/` | corners, bench helpers, the measurements, the loop model and its trim, the fit, pushing, the behavioural oscillator and divider, and the d_cosim rate step, with tests in `tests/` |
 | `tests/logic/` | the cocotb bench of stophop_ctrl against the model, and the Icarus reset test |
 | `tests/faults/` | planted faults for signoff |
 | `signoff/` | the configurations, the locked limits and the pending list |
