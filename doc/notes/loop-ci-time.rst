@@ -33,3 +33,6 @@ behavioural rate step, start and step runs     161 + 688 ns    239 s
 =============================================  ==============  ==============
 
 At slow and fast the same bench took 740 and 837 s, with more held runs for the band choice (``build/integrator/loop-slow`` and ``loop-fast``).
+
+The whole ``.ci/run`` of a clean clone of commit 4f31995 then took 34 minutes: 5 for the crossings, 23 for the stophop benches (the loop bench 15 to 19 minutes a corner and the model bench 6 to 10, all corners at once) and 6 for the two planted faults. That is inside CI's limit and still over the specification's aim of 30 minutes.
+
