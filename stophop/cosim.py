@@ -91,10 +91,10 @@ BEHAVIOURAL_TOP = """
 Xbias vdd vss iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias
 
 * bias inputs of the blocks left out
-XMldo iref_ldo iref_ldo vss vss sg13_lv_nmos w=4u l=0.5u
-XMvco iref_vco iref_vco vss vss sg13_lv_nmos w=4u l=0.5u
-XMdiv iref_div iref_div vss vss sg13_lv_nmos w=4u l=0.26u
-XMbuf iref_buf iref_buf vss vss sg13_lv_nmos w=4u l=0.26u
+XMldo iref_ldo iref_ldo vss vss sg13_lv_nmos w=2u l=1u  ; the regulator's reference diode
+XMvco iref_vco iref_vco vss vss sg13_lv_nmos w=4u l=0.5u  ; the oscillator's tail mirror diode
+XMdiv iref_div iref_div vss vss sg13_lv_nmos w=4u l=0.26u  ; the prescaler's bias diode
+XMbuf iref_buf iref_buf vss vss sg13_lv_nmos w=2u l=1u  ; the clock buffer's reference diode
 Rvreg vreg vss 1k
 Rclkp clkp vss 1k
 Rclkn clkn vss 1k

@@ -141,14 +141,16 @@ def pulse_run(order, dead_first, dead_second, up=60e-6, down=70e-6):
     return time, ser.copy(), ser
 
 
+def dead(table):
+    """Time from a pulse's start until its share first passes one half."""
+    times, shares = table
+    return times[np.argmax(shares > 0.5)] - 0.5e-9
+
+
 def test_rise_tables_put_each_pulse_under_its_order_and_direction():
     runs = {1: pulse_run(1, 20e-9, 4e-9), -1: pulse_run(-1, 36e-9, 2e-9)}
     rise = bankstep.rise_tables(runs, {1: 60e-6, -1: 70e-6})
     assert isinstance(rise, model.BoostRise) and rise.gap_s == 20e-9
-
-    def dead(table):
-        times, shares = table
-        return times[np.argmax(shares > 0.5)] - 0.5e-9
 
     assert dead(rise.first[1]) == pytest.approx(20e-9, abs=0.2e-9)
     assert dead(rise.first[-1]) == pytest.approx(36e-9, abs=0.2e-9)
@@ -165,10 +167,6 @@ def test_rise_tables_take_second_pulses_from_the_second_runs():
     runs = {1: pulse_run(1, 20e-9, 4e-9), -1: pulse_run(-1, 36e-9, 2e-9)}
     later = {1: pulse_run(1, 25e-9, 8e-9), -1: pulse_run(-1, 30e-9, 6e-9)}
     rise = bankstep.rise_tables(runs, {1: 60e-6, -1: 70e-6}, second_runs=later)
-
-    def dead(table):
-        times, shares = table
-        return times[np.argmax(shares > 0.5)] - 0.5e-9
 
     assert dead(rise.first[1]) == pytest.approx(20e-9, abs=0.2e-9)
     assert dead(rise.first[-1]) == pytest.approx(36e-9, abs=0.2e-9)
