@@ -18,7 +18,7 @@ stophop is a 3.0/3.1 GHz integer-N PLL in SG13G2 1.2 V CMOS that clocks an RF-sa
 
 Release 0.2 adds the control logic, the edge-by-edge loop model fitted at each corner, the model's rows, the rate step with the real logic in the deck, and the crossings of the specification's ranges. Every figure below comes from the schematic (kit devices, junction areas from the kit, estimated wire loads), from the model fitted to it, or from a loop deck whose oscillator and divider are behavioural, as the Run column says. No layout has been drawn, so nothing here is extracted. Rows that are not met, and every part not built yet, are listed in `signoff/pending` and printed by CI.
 
-Figures from `signoff run signoff/stophop.toml` inside one `.ci/run` of a clean clone (commit 4f31995), at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). Where a bench prints a row once for each rate, direction or range end, the worst value is given. That whole `.ci/run` took 34 minutes on 8 cores, of which the crossings took 5, the stophop benches 23 and the two planted faults 6, so it is still over the 30 minutes that the specification aims at.
+Figures from `signoff run signoff/stophop.toml` inside one `.ci/run` of a clean clone (commit 5d19284), at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). Where a bench prints a row once for each rate, direction or range end, the worst value is given. A whole `.ci/run` took 34 minutes on 8 cores for commit 4f31995 (5 for the crossings, 23 for the stophop benches and 6 for the two planted faults) and 40 minutes for commit 5d19284 on a busier machine, so it is still over the 30 minutes that the specification aims at.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
@@ -37,16 +37,16 @@ Figures from `signoff run signoff/stophop.toml` inside one `.ci/run` of a clean 
 | power (mW) | at most 36 | 17.90 | (16.09) | (18.63) | loop, ten transistor cycles at 3.1 GHz | met (judged at tt) |
 | divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles | met |
 | correction (own row) | at most 0.9 | 0.546 | 0.401 | 0.510 | loop, ten transistor cycles | met |
-| lock_typical, lock_corners | at most 0.5 | 0.076 | 0.080 | 0.052 | loop, settling run with behavioural oscillator and divider | met |
-| lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 16.7 | 11.9 | 16.5 | loop, settling run | met |
-| static_offset (ps, own row) | -60 to 60 | +7.2 | +7.7 | +5.5 | loop, settling run | met |
-| agreement_phase (%) | at most 20 | 6.6 | 15.8 | 11.3 | loop, model against the settling run | met |
-| agreement_rate (%) | at most 20 | 24.1 | 9.0 | 9.0 | loop, model against the rate step with the behavioural oscillator and divider | missed at tt, listed |
+| lock_typical, lock_corners | at most 0.5 | 0.077 | 0.079 | 0.052 | loop, settling run with behavioural oscillator and divider | met |
+| lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 17.3 | 12.0 | 16.8 | loop, settling run | met |
+| static_offset (ps, own row) | -60 to 60 | +7.3 | +7.7 | +5.6 | loop, settling run | met |
+| agreement_phase (%) | at most 20 | 6.5 | 15.8 | 11.3 | loop, model against the settling run | met |
+| agreement_rate (%) | at most 20 | 24.1 | 9.1 | 9.0 | loop, model against the rate step with the behavioural oscillator and divider | missed at tt, listed |
 | jitter, spur, spur_mismatch, flow_setup, flow_hold, flow_routing | | | | | | not built, listed |
 | settle_pulsed_stretch (stretch, at most 1 us) | | 0.97 | 0.44 | 0.45 | model | met |
 | duty_cycle (stretch) | | | | | outbuf | not built |
 
-The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to 0.40 to 0.55 of its start, and give the supply power. The lock rows give the worse of the two rates. The bench took 9 to 14 minutes a corner alone (551, 740 and 837 s in single runs) and 15 to 19 minutes in that CI run, with all three corners and the other benches sharing the cores. `make loop-transistors` runs the settling runs and the rate step on the whole transistor loop instead, about an hour a corner, and is not part of CI. The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts), and with the boost DAC's measured turn-on the rate step agrees within 9% at slow and fast and 24.1% at tt, where the model runs up to 6 MHz above the deck over the first pulse and the gap.
+The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to 0.40 to 0.55 of its start, and give the supply power. The lock rows give the worse of the two rates. The bench took 9 to 14 minutes a corner alone (551, 740 and 837 s in single runs) and 15 to 23 minutes in CI, with all three corners and the other benches sharing the cores. `make loop-transistors` runs the settling runs and the rate step on the whole transistor loop instead, about an hour a corner, and is not part of CI. The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts), and with the boost DAC's measured turn-on the rate step agrees within 9.1% at slow and fast and 24.1% at tt, where the model runs up to 6 MHz above the deck over the first pulse and the gap.
 
 The model bench measures the blocks on the same corner's netlist (every band's frequency at vmid for the search and the chosen bands' tuning curves, with the real bias and LDO, pump and boost currents, the PFD's widths and the pump's charge at coincident edges, divider delay, and R1, C1, C2, R3 and C3 from the loop filter's netlist), picks the bands as the search does and trims the boost codes with the logic's rule before it times the steps. Supply jitter is the model's response to a 10 mV sine on the whole vdd from 0.1 to 10 MHz, through quasi-static pushing gains and .ac transfers measured at the corner, and it is an estimate.
 
