@@ -4,7 +4,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CORNER ?= tt
 
-.PHONY: setup loop loop-transistors vco pfd pump model logic step pushing-sweep test pytest signoff pending clean
+.PHONY: setup loop loop-transistors vco pfd pump model logic step pushing-sweep divider-split test pytest signoff pending clean
 
 $(BIN)/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -38,6 +38,10 @@ logic: setup
 # transient pushing sweep, 0.1 to 10 MHz, hours at one corner
 pushing-sweep: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/pushing_sweep.py --corner $(CORNER) --dir build/hand/pushing-sweep-$(CORNER) --workers 3
+
+# share of the feedback delay's supply slope by block, about ten minutes at one corner
+divider-split: setup
+	PATH=$(abspath $(BIN)):$$PATH python3 benches/divider_split.py --corner $(CORNER) --dir build/hand/divider-split-$(CORNER)
 
 # pulsed 3.0 to 3.1 GHz step on transistors, about an hour at one corner
 step: setup

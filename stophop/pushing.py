@@ -317,12 +317,47 @@ Icp vdd iref_cp 50u
 """
 
 
-def _divider_deck(run, levels, standin=False):
-    """Feedback-edge delay against vdd: prescaler, counter and PFD, with the ref path taken off."""
+# instance lines of each block in the divider deck, as they start
+DIVIDER_BLOCKS = {
+    "prescaler": ("Xpre vdd ",),
+    "counter": ("Xcnt vdd ",),
+    "pfd": ("Xpfd vdd ",),
+    "bias": ("Xbias vdd ", "Idiv vdd ", "Icp vdd "),
+    "chargepump": ("Xcp vdd ",),
+}
+
+
+def _hold_supplies(body, held):
+    """Move the named blocks onto vddh, a second source fixed at the nominal vdd."""
+    unknown = set(held) - set(DIVIDER_BLOCKS)
+    if unknown:
+        raise ValueError(f"no block {sorted(unknown)} in the divider deck")
+    lines = body.split("\n")
+    for name in held:
+        hits = 0
+        for k, line in enumerate(lines):
+            for start in DIVIDER_BLOCKS[name]:
+                if line.startswith(start):
+                    lines[k] = start.replace(" vdd ", " vddh ") + line[len(start):]
+                    hits += 1
+        if hits == 0:
+            raise ValueError(f"block {name} is not in the divider deck")
+    text = "\n".join(lines)
+    if "\nVdd vdd 0 {vdd}\n" not in text:
+        raise ValueError("the divider deck has no vdd source to copy")
+    return text.replace("\nVdd vdd 0 {vdd}\n", "\nVdd vdd 0 {vdd}\nVddh vddh 0 {vdd}\n", 1)
+
+
+def _divider_deck(run, levels, standin=False, held=(), prefix="push_div"):
+    """Feedback-edge delay against vdd: prescaler, counter and PFD, with the ref path taken off.
+
+    The blocks named in held stay on a fixed supply while vdd steps.
+    """
     start = " uic" if standin else ""
     tran = f"tran {DIVIDER_STEP:g} {DIVIDER_STOP:g} 0 {DIVIDER_STEP:g}{start}"
-    blocks = _level_runs("vdd", dict(enumerate(levels)), tran, "push_div", "v(up)-th v(dn)-th v(div)-th",
-                         after="let th = v(vdd) / 2\n")
+    rail = "vddh" if "pfd" in held else "vdd"
+    blocks = _level_runs("vdd", dict(enumerate(levels)), tran, prefix, "v(up)-th v(dn)-th v(div)-th",
+                         after=f"let th = v({rail}) / 2\n")
     bias = DIVIDER_STANDIN if standin else BIAS + "Rldo iref_ldo 0 10k\nRvco iref_vco 0 10k\nRbuf iref_buf 0 10k\n"
     body = f"""
 Vdd vdd 0 {{vdd}}
@@ -350,6 +385,8 @@ Cearly early 0 5f
 set wr_singlescale
 {blocks}.endc
 """
+    if held:
+        body = _hold_supplies(body, held)
     return run.deck("* divider and PFD delay against vdd", body)
 
 
@@ -481,6 +518,48 @@ def measure_delays(run):
         buffer_delay=gain_from_levels(levels, _level_values(run, "push_buf", 2, buffer_delay)),
         divider_bias=divider_bias,
     )
+
+
+def divider_shares(slopes):
+    """Each held block's share of the feedback-delay slope, s/V.
+
+    slopes maps "all" and each block name to the slope with that block held.
+    A block's share is the full slope less the slope with the block held.
+    """
+    if "all" not in slopes:
+        raise ValueError("no slope with every block on vdd")
+    if len(slopes) < 2:
+        raise ValueError("no block was held")
+    if not all(np.isfinite(value) for value in slopes.values()):
+        raise ValueError("non-finite slope")
+    return {name: slopes["all"] - value for name, value in slopes.items() if name != "all"}
+
+
+def divider_split(run, blocks=("prescaler", "counter", "pfd")):
+    """Feedback-delay slope with every block on vdd, and each block's share of it, s/V.
+
+    Every deck of one split runs with the same bias, so a deck without an
+    operating point sends the whole split to the stand-in.
+    """
+    levels = _levels(run.vdd)
+
+    def slopes(standin):
+        found = {}
+        for name in ("all",) + tuple(blocks):
+            held = () if name == "all" else (name,)
+            prefix = f"push_split_{name}"
+            bench.ngspice(run, f"push_divider_{name}", _divider_deck(run, levels, standin, held, prefix), 1200)
+            feedback = _level_values(run, prefix, 3, feedback_delay)
+            found[name] = gain_from_levels(levels, unwrap_delays(feedback, 1 / DIVIDER_INPUT_HZ))
+        return found
+
+    try:
+        found, bias = slopes(False), "bias"
+    except bench.SimulationError as error:
+        if "no operating point" not in str(error):
+            raise
+        found, bias = slopes(True), "standin"
+    return found["all"], divider_shares(found), bias
 
 
 def measure(run, band, vtune, delays=None):

@@ -331,3 +331,108 @@ def test_measure_fails_without_the_shared_middle_level(tmp_path, monkeypatch):
     run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.2, 27.0)
     with pytest.raises(bench.SimulationError):
         pushing.measure(run, 5, 0.6)
+
+
+# divider split
+
+def divider_run(tmp_path):
+    return bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.2, 27.0)
+
+
+def test_held_blocks_move_to_the_fixed_supply(tmp_path):
+    run = divider_run(tmp_path)
+    levels = [1.18, 1.2, 1.22]
+    text = pushing._divider_deck(run, levels, held=("counter",), prefix="push_split_counter")
+    assert "Vddh vddh 0 {vdd}" in text
+    assert "Xcnt vddh 0 pclk 0 mc div counter" in text
+    assert "Xpre vdd 0 inp inn" in text and "Xpfd vdd 0 ref" in text
+    assert "let th = v(vdd) / 2" in text and "push_split_counter_2.txt" in text
+
+    text = pushing._divider_deck(run, levels, standin=True, held=("bias", "pfd"))
+    assert "Idiv vddh iref_div 50u" in text and "Icp vddh iref_cp 50u" in text
+    assert "Xpfd vddh 0 ref" in text and "let th = v(vddh) / 2" in text
+    assert "vddh" not in pushing._divider_deck(run, levels)
+
+
+def test_hold_rejects_an_unknown_block(tmp_path):
+    with pytest.raises(ValueError):
+        pushing._divider_deck(divider_run(tmp_path), [1.18, 1.2, 1.22], held=("regulator",))
+    with pytest.raises(ValueError):
+        pushing._divider_deck(divider_run(tmp_path), [1.18, 1.2, 1.22], standin=True, held=("nokit",))
+    with pytest.raises(ValueError):
+        pushing._hold_supplies("\nXcnt vdd 0 pclk 0 mc div counter\n", ("counter",))
+    with pytest.raises(ValueError):
+        pushing._hold_supplies("\nVdd vdd 0 {vdd}\nXpre vdd 0 inp inn mc iref_div pclk prescaler\n", ("counter",))
+
+
+@pytest.mark.parametrize("order", [("prescaler", "counter"), ("counter", "prescaler")])
+def test_divider_shares_known(order):
+    held = {"prescaler": -169e-12, "counter": -486e-12}
+    slopes = {"all": -641e-12, **{name: held[name] for name in order}}
+    shares = pushing.divider_shares(slopes)
+    assert shares == pytest.approx({"prescaler": -472e-12, "counter": -155e-12}, abs=1e-16)
+
+
+@pytest.mark.parametrize(
+    "slopes", [{"prescaler": -169e-12}, {"all": -641e-12}, {"all": -641e-12, "counter": float("nan")}]
+)
+def test_divider_shares_reject(slopes):
+    with pytest.raises(ValueError):
+        pushing.divider_shares(slopes)
+
+
+# whole picoseconds at 20 mV, the step of the stand-in waves
+SHARES = {"prescaler": -450e-12, "counter": -150e-12, "pfd": 50e-12}
+
+
+def split_decks(calls, fail_at=None, skip=()):
+    """A bench.ngspice stand-in whose feedback delay moves by the shares of the blocks left on vdd."""
+    import re
+
+    def run_deck(run, name, text, timeout=3600):
+        calls.append((name, text))
+        if len(calls) == fail_at:
+            raise bench.SimulationError(f"{name}: no operating point, see {name}.log")
+        held = {block for block, (start, *_) in pushing.DIVIDER_BLOCKS.items()
+                if start.replace(" vdd ", " vddh ") in text}
+        slope = sum(share for block, share in SHARES.items() if block not in held)
+        for level, path in re.findall(r"alter vdd dc=(\S+)\n(?:.*\n)*?wrdata (\S+)", text):
+            if path in skip:
+                continue
+            shift = float(level) - 1.2
+            time = np.arange(0, 36e-9, 1e-12)
+            div = edge_wave(time, [1.4e-9 + 10e-9 * k for k in range(4)], 0.3e-9)
+            up = edge_wave(time, [7.8e-9 + 10e-9 * k for k in range(4)], 0.3e-9)
+            dn = edge_wave(time, [1.66e-9 + slope * shift + 10e-9 * k for k in range(4)], 0.3e-9)
+            np.savetxt(run.folder / path, np.column_stack([time, up, dn, div]))
+        return ""
+
+    return run_deck
+
+
+def test_divider_split_recovers_each_share(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "ngspice", split_decks(calls))
+    full, shares, bias = pushing.divider_split(divider_run(tmp_path))
+    assert full == pytest.approx(sum(SHARES.values()), rel=1e-3)
+    assert shares == pytest.approx(SHARES, abs=1e-13)
+    assert bias == "bias"
+    assert [name for name, _ in calls] == ["push_divider_all", "push_divider_prescaler",
+                                           "push_divider_counter", "push_divider_pfd"]
+
+
+@pytest.mark.parametrize("fail_at", [1, 3])
+def test_divider_split_falls_back_to_the_stand_in(tmp_path, monkeypatch, fail_at):
+    calls = []
+    monkeypatch.setattr(bench, "ngspice", split_decks(calls, fail_at=fail_at))
+    full, shares, bias = pushing.divider_split(divider_run(tmp_path))
+    assert bias == "standin"
+    assert len(calls) == fail_at + 4
+    assert all(" uic" in text for _, text in calls[fail_at:])
+    assert shares["counter"] == pytest.approx(SHARES["counter"], abs=1e-13)
+
+
+def test_divider_split_fails_on_a_missing_level(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ngspice", split_decks([], skip=("push_split_counter_2.txt",)))
+    with pytest.raises(bench.SimulationError):
+        pushing.divider_split(divider_run(tmp_path))

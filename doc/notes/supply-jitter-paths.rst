@@ -129,10 +129,21 @@ while the PFD's own reference path falls by about the same as its div path
 and cancels only that part. A 10 mV sine therefore moves the feedback edge by
 6 to 11 ps, and the loop copies that to the output below 1 MHz, with some
 peaking near the bandwidth. This path alone is three to five times the row.
-Running the prescaler, counter and PFD from a regulated rail of their own, or
-passing the reference through a replica of the divider's last stages on the
-same supply so that the two delays cancel, are the candidate fixes. Neither is
-in the plan yet, and both change blocks outside the supply part.
+
+Holding one block at a time on a fixed supply splits the typical -641 ps/V
+into -472 ps/V from the prescaler, -155 ps/V from the counter, +54 ps/V from
+the PFD and -64 ps/V from the bias block through iref. With the bias stand-in,
+slow gives -851, -252 and +177 of -972 ps/V and fast gives -298, -100 and +73
+of -347 ps/V. Nearly all of it is the CMOS delay between the prescaler's last
+CML latch and the div pin, about 330 ps at typical, which falls by about 2
+ps/V for each picosecond. Resizing takes off a tenth at most. A replica of
+those stages in the PFD's reference path cancels most of the slope at every
+corner (+52, -55 and +108 ps/V at typical, slow and fast with eight stages),
+but it moves the loop's lock point by the replica's delay (0.34 to 0.68 ns) at
+the PFD's pins, where the early sampler and the static offset are measured.
+The note on the divider delay against the supply gives the split, the attempts
+and the two ways that remain, a quiet rail for the divider or a phase referred
+to the PFD's balance point.
 
 The bias block's supply sensitivity reaches the tank through the tail
 current. The vco cell's tail gate filter (about 90 kHz) removes it above
