@@ -89,7 +89,7 @@ def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, hints=No
     text.append("Cclkp clkp 0 200f\nCclkn clkn 0 200f\nCearly early 0 5f")
 
     # filter preset and tank kick
-    kicked = [cosim.kick_terms(kick, hints)] if top is cosim.TRANSISTORS else []
+    kicked = [f"v(xdut.outp)={kick[0]:.2f} v(xdut.outn)={kick[1]:.2f}"] if top is cosim.TRANSISTORS else []
     text.append(" ".join([".ic"] + [f"v({node})={value:.5f}" for node, value in state.items()] + kicked))
     # KLU cuts the run time by a third here and no .noise runs from this deck
     if hints:

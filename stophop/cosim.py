@@ -1,7 +1,6 @@
 """The 3.0 to 3.1 GHz rate step of the loop with stophop_ctrl in the deck, and the model's run of it."""
 
 import math
-import re
 import shutil
 import subprocess
 import time
@@ -271,26 +270,8 @@ def logic_lines(vdd, table=STIMULUS, ports=PORTS):
     return "\n".join(text)
 
 
-# tank kick at the start, volts either side of the tank's DC level; the second is the fallback
-KICKS = (0.10, 0.05)
-# the tank's DC level when no operating point is at hand
-TANK_LEVEL = 0.95
-
-
-def kick_terms(kick, hints=None):
-    """.ic terms of the tank kick, centred on vreg of the hints where there are any.
-
-    The coil ties the tank's centre to vreg, so a kick centred off the regulator's
-    own level holds vreg there during the operating point. The replica-driven
-    regulator then has no solution near it, and a typical deck found no operating
-    point with the kick 6 mV below vreg.
-    """
-    level = TANK_LEVEL
-    for line in hints or ():
-        found = re.search(r"\bv\(vreg\)=(\S+)", line)
-        if found:
-            level = float(found.group(1))
-    return f"v(xdut.outp)={level + kick:.4f} v(xdut.outn)={level - kick:.4f}"
+# tank kick at the start, differential volts on outp and outn; the second is the fallback
+KICKS = ((1.05, 0.85), (1.00, 0.90))
 
 
 def deck_body(run, state, ref_delay, stop, wave, table, hints=None, kick=KICKS[0], top=TRANSISTORS):
@@ -308,7 +289,7 @@ def deck_body(run, state, ref_delay, stop, wave, table, hints=None, kick=KICKS[0
     text.append(logic_lines(vdd, table))
 
     # filter start and tank kick
-    kicked = [kick_terms(kick, hints)] if top.oscillator == "tank" else []
+    kicked = [f"v(xdut.outp)={kick[0]:.2f} v(xdut.outn)={kick[1]:.2f}"] if top.oscillator == "tank" else []
     text.append(" ".join([".ic"] + [f"v({node})={state[node]:.5f}" for node in ("vcp", "ser", "vtune")] + kicked))
     if hints:
         # KLU cannot take a .nodeset

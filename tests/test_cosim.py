@@ -457,12 +457,3 @@ def test_start_correction_without_enable_fails():
     waves["en"] = np.zeros_like(waves["t"])
     with pytest.raises(MeasurementError):
         cosim.start_correction(waves, VDD, 131e-9, dict(vcp=0.46, ser=0.46, vtune=0.46), 0.46, 160e6, 1e-9)
-
-
-def test_kick_is_centred_on_the_hints_vreg():
-    hints = [".nodeset v(a)=0 v(b0)=1.2", "+ v(vcp)=0.5 v(vreg)=0.9558 v(vss)=0"]
-    assert cosim.kick_terms(0.10, hints) == "v(xdut.outp)=1.0558 v(xdut.outn)=0.8558"
-    assert cosim.kick_terms(0.05, hints) == "v(xdut.outp)=1.0058 v(xdut.outn)=0.9058"
-    # without hints the kick sits on the nominal level, and a node named like vreg is not taken
-    assert cosim.kick_terms(0.10) == "v(xdut.outp)=1.0500 v(xdut.outn)=0.8500"
-    assert cosim.kick_terms(0.10, ["+ v(xdut.xldo.vreg2)=0.7"]) == "v(xdut.outp)=1.0500 v(xdut.outn)=0.8500"

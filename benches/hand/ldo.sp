@@ -4,7 +4,7 @@
 .include spice/vco.sp
 .include spice/coil.sp
 
-.param vref=0.50
+.param vref=0.5015
 
 Vdd vdd 0 dc {vdd} ac 1
 Vss vss 0 0
@@ -53,8 +53,7 @@ let iq = -i(vdd)
 print v(vreg) iq
 alter iload dc=6m
 op
-let iq6 = -i(vdd) - 6m
-print v(vreg) iq6
+print v(vreg)
 
 * load step 6, 0, 6 mA
 tran 1n 10u

@@ -14,21 +14,3 @@ The trim absorbs the lost charge into a larger code, but the share lost changes 
 The two pulses also lose different shares (0.60 against 0.65 at code 39 in the step to 3.1 GHz), so the charge ratio that the two-pulse condition sets is off whatever the code.
 Keeping the masters running between pulses would remove it, for example by presenting bst some cycles before the first pulse with the legs steered to their dumps, or by a small standing current in each master.
 Until then the loop model carries the measured turn-on as the ``boost_rise`` tables of ``stophop/bankstep.py``.
-
-A steering DAC, not kept
-------------------------
-
-We drew a DAC whose legs run all the time and are switched by each bit
-between the filter and a dump at the far rail, so the leg gates never move.
-Every leg is made of the masters' own w=1u l=1u fingers, side by side for the
-ser legs and in series for the four lowest vcp bits. On the pump's pulse
-bench it reached 90% of its DC current within 0.6 ns at codes 8, 39, 128 and
-255 in both directions at tt, slow and fast, with 0.98 or more of the charge
-over a 30 ns pulse, pump_match unchanged and about 1 mA more standing
-current. With it the whole transistor loop found no operating point at the
-fast corner, with every set of hints and both kicks, and an operating point
-with the filter held at 0.50 V failed as well, while release 0.2's pump in
-the same deck converged. The fit's DC sweep of its codes also went into gmin
-stepping at nearly every sink code. The pump therefore stays as it was, and
-the steering DAC waits until the loop decks start from a held operating
-point that converges with it.
