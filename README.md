@@ -18,7 +18,7 @@ stophop is a 3.0/3.1 GHz integer-N PLL in SG13G2 1.2 V CMOS that clocks an RF-sa
 
 Release 0.2 adds the control logic, the edge-by-edge loop model fitted at each corner, the model's rows, the rate step with the real logic in the deck, and the crossings of the specification's ranges. Every figure below comes from the schematic (kit devices, junction areas from the kit, estimated wire loads), from the model fitted to it, or from a loop deck whose oscillator and divider are behavioural, as the Run column says. No layout has been drawn, so nothing here is extracted. Rows that are not met, and every part not built yet, are listed in `signoff/pending` and printed by CI.
 
-Figures from `signoff run signoff/stophop.toml` inside one `.ci/run` of a clean clone (commit 5d19284), at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). Where a bench prints a row once for each rate, direction or range end, the worst value is given. A whole `.ci/run` took 34 minutes on 8 cores for commit 4f31995 (5 for the crossings, 23 for the stophop benches and 6 for the two planted faults) and 40 minutes for commit 5d19284 on a busier machine, so it is still over the 30 minutes that the specification aims at.
+Figures from `signoff run signoff/stophop.toml` inside one `.ci/run` of a clean clone (commit 5d19284, and the same figures again for commit 25e1227, whose blocks are the same), at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). Where a bench prints a row once for each rate, direction or range end, the worst value is given. A whole `.ci/run` took 34 minutes on 8 cores for commit 4f31995 (5 for the crossings, 23 for the stophop benches and 6 for the two planted faults) 40 minutes for commit 5d19284 on a busier machine and 33 minutes for commit 25e1227, so it is still over the 30 minutes that the specification aims at.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The whole transistor loop at every corner would take 20 to 40 minutes a run, so 
 
 The model bench measures the blocks on the same corner's netlist (every band's frequency at vmid for the search and the chosen bands' tuning curves, with the real bias and LDO, pump and boost currents, the PFD's widths and the pump's charge at coincident edges, divider delay, and R1, C1, C2, R3 and C3 from the loop filter's netlist), picks the bands as the search does and trims the boost codes with the logic's rule before it times the steps. Supply jitter is the model's response to a 10 mV sine on the whole vdd from 0.1 to 10 MHz, through quasi-static pushing gains and .ac transfers measured at the corner, and it is an estimate.
 
-The crossings configuration (`signoff/crossings.toml`) runs the vco bench and the held-code drift bench at ss with -40 C and 1.14 V, ff with 105 C and 1.14 V, ss with bcs passives at -40 C and ff with wcs passives at 105 C. In the clean-clone run it gave range_low 3.000 GHz at ss with bcs passives and -40 C, which misses 2.98 GHz and stands in `signoff/pending` (the wider bank that closed it moved vvar at start-up and was withdrawn, the note VCO fixed capacitance on vvar, withdrawn). Every other crossing row is met: range_low 2.759 to 2.927 GHz elsewhere, range_high at least 3.1265 GHz (ff, wcs, 105 C), band_overlap at least 32.1 MHz, and held-code lock voltages from 0.300 to 0.700 V. The other blocks' benches were run once by hand at the same crossings (the note Block benches at the crossings of the ranges), where the bias cell and the regulator's supply rejection failed, and both are listed.
+The crossings configuration (`signoff/crossings.toml`) runs the vco bench and the held-code drift bench at ss with -40 C and 1.14 V, ff with 105 C and 1.14 V, ss with bcs passives at -40 C and ff with wcs passives at 105 C. In the clean-clone run it gave range_low 3.000 GHz at ss with bcs passives and -40 C, which misses 2.98 GHz and stands in `signoff/pending` (the wider bank that closed it moved vvar at start-up and was withdrawn, the note VCO fixed capacitance on vvar, withdrawn). Every other crossing row is met: range_low 2.759 to 2.927 GHz elsewhere, range_high at least 3.1265 GHz (ff, wcs, 105 C), band_overlap at least 32.1 MHz, and held-code lock voltages from 0.300 to 0.700 V. The other blocks' benches were run once at the same crossings (the note Block benches at the crossings of the ranges). The PFD holds its rows at all four, and the bias cell and the regulator's supply rejection failed and are listed.
 
 The plots in `doc/` are release 0.1's (lock transient of the whole transistor loop, tuning curves and the untrimmed pulsed step, typical, schematic).
 
@@ -88,7 +88,7 @@ make loop     # the loop bench at typical: calibration and ten cycles on transis
 make test     # pytest, then signoff on every configuration, then the open items
 ```
 
-`make vco`, `make pfd`, `make pump`, `make model`, `make logic`, `make step` and `make loop-transistors` run the other benches by hand (`CORNER=slow` or `fast` picks a corner). `make pushing-sweep` runs the transient supply sweep from 0.1 to 10 MHz, which takes hours at one corner and stays outside CI (the note Transient pushing sweep). The hand decks in `benches/hand/` run in a folder prepared by `python3 -m stophop.corners CORNER FOLDER`, which writes the corner's header and a `.spiceinit` that finds `spice/` from there. The plots in `doc/` are made from bench run folders by `tools/plots.py`, `spice/counter.sp` is written by `tools/counter_netlist.py`, and `tests/cases/model_typical.json` by `python3 -m stophop.model`.
+`make vco`, `make pfd`, `make pump`, `make model`, `make logic`, `make step` and `make loop-transistors` run the other benches by hand (`CORNER=slow` or `fast` picks a corner). `make pushing-sweep` runs the transient supply sweep from 0.1 to 10 MHz, which takes hours at one corner and stays outside CI (the note Transient pushing sweep). `make divider-split` splits the divider's delay slope against vdd by block, holding one block at a time on a fixed supply (the note Divider delay against the supply). The hand decks in `benches/hand/` run in a folder prepared by `python3 -m stophop.corners CORNER FOLDER`, which writes the corner's header and a `.spiceinit` that finds `spice/` from there. The plots in `doc/` are made from bench run folders by `tools/plots.py`, `spice/counter.sp` is written by `tools/counter_netlist.py`, and `tests/cases/model_typical.json` by `python3 -m stophop.model`.
 
 The project needs these tools on PATH: ngspice 45 with the kit's OSDI models and its XSPICE code models (the rate step runs stophop_ctrl inside ngspice through d_cosim and Icarus's ivlng library), Icarus Verilog 13 (iverilog and vvp), Python 3.11 (numpy, scipy, matplotlib, pytest and cocotb are installed into `build/venv` from `requirements.txt`), GNU make, and `signoff`, the sign-off command installed on the machine. `signoff run` on each configuration in `signoff/` runs every bench at its corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. The kit is SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
