@@ -33,8 +33,8 @@ START_AIM = 0.5e-3
 
 # bank code for each rate at typical, where the band choice starts
 RATES = {30: dict(a=0, band=5), 31: dict(a=1, band=2)}
-HINTS = {}
-HINTS_LOCK = threading.Lock()
+STARTS = {}
+STARTS_LOCK = threading.Lock()
 CPU = {}
 VMID = 0.55
 BAND_STEP = 42e6
@@ -63,7 +63,7 @@ def wave_names(top):
     return ["ref", "div", top.oscillator, "supply", "vtune", "vcp", "ser"] + (["clock"] if top is cosim.TRANSISTORS else [])
 
 
-def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, hints=None, kick=cosim.KICKS[0],
+def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, start=None, kick=cosim.KICKS[0],
          top=cosim.TRANSISTORS):
     vdd = run.vdd
     controls = dict(a=RATES[rate]["a"], **band_bits(RATES[rate]["band"]),
@@ -88,16 +88,9 @@ def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, hints=No
                 f"bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 clkp clkn div early vtune vcp ser vreg {top.name}")
     text.append("Cclkp clkp 0 200f\nCclkn clkn 0 200f\nCearly early 0 5f")
 
-    # filter preset and tank kick
-    kicked = [f"v(xdut.outp)={kick[0]:.2f} v(xdut.outn)={kick[1]:.2f}"] if top is cosim.TRANSISTORS else []
-    text.append(" ".join([".ic"] + [f"v({node})={value:.5f}" for node, value in state.items()] + kicked))
-    # KLU cuts the run time by a third here and no .noise runs from this deck
-    if hints:
-        # KLU cannot take a .nodeset, so a corner that needs hints runs on the default solver
-        text.append(".option method=trap")
-        text += hints
-    else:
-        text.append(".option method=trap klu" if top.klu else ".option method=trap")
+    # filter preset, and on transistors the tank kick and the divider held at the typical solution
+    text += cosim.initial_lines(state, kick, start)
+    text.append(".option method=trap klu" if top.klu else ".option method=trap")
     text.append(f".tran 1p {stop:.6e} 0 {top.step:.1e}")
     probes = dict(ref="v(ref)", div="v(div)", tank="v(xdut.outp)-v(xdut.outn)", fghz="v(xdut.fghz)",
                   supply="i(vdd)", vtune="v(vtune)", vcp="v(vcp)", ser="v(ser)", clock="v(xdut.pclk)")
@@ -113,97 +106,55 @@ def waves(run, name, top=cosim.TRANSISTORS):
     return dict(t=t, **dict(zip(names, columns)))
 
 
-def operating_hints(run, rate, state, typical=True, seed=None):
-    """.nodeset lines from the operating point of the same deck, on typical models or the run's own.
+def typical_start(run, rate, state):
+    """The operating start of a rate's transistor decks, from the same deck's operating point on typical models.
 
-    At the fast corner the divider's operating point does not converge from the
-    default start, and the typical solution is a close enough first guess. The op
-    analysis takes no .ic, so it is the circuit at rest without the tank kick, and
-    the run's own one, seeded with typical hints, is the closest guess of all.
+    The divider's nodes are held at this solution during each deck's own operating
+    point (cosim.HELD), and the tank kick is centred on its vreg. The op analysis
+    takes no .ic, so this is the circuit at rest without kick or hold. It runs once
+    a rate and corner.
     """
-    if typical:
+    with STARTS_LOCK:
+        if rate in STARTS:
+            return STARTS[rate]
         header = run.folder / "header_typical.spice"
         header.write_text(corners.header("tt"))
         where = dataclasses.replace(run, header=header, vdd=corners.CORNERS["tt"]["vdd"])
         name = f"typical_op{rate}"
-    else:
-        where = run
-        name = f"corner_op{rate}"
-    values = run.folder / f"{name}.txt"
-    deck = body(where, rate, state, 1e-9, 1e-9, False, "unused.dat", hints=seed)
-    deck = deck[:deck.index(".tran")] + f".control\nop\nprint all > {values.name}\n.endc"
-    bench.ngspice(run, name, where.deck("stophop operating point", deck))
-    hints = []
-    for line in values.read_text().splitlines():
-        name, _, value = line.partition("=")
-        name = name.strip()
-        if value and "#" not in name and not name.startswith("n.") and "branch" not in name:
-            hints.append(f"v({name})={float(value):.5g}")
-    if not hints:
-        raise bench.SimulationError(f"no node voltages in {values}")
-    return [".nodeset " + " ".join(hints[k:k + 8]) if k == 0 else "+ " + " ".join(hints[k:k + 8])
-            for k in range(0, len(hints), 8)]
+        values = run.folder / f"{name}.txt"
+        deck = body(where, rate, state, 1e-9, 1e-9, False, "unused.dat")
+        deck = deck[:deck.index(".tran")] + f".control\nop\nprint all > {values.name}\n.endc"
+        bench.ngspice(run, name, where.deck("stophop operating point", deck))
+        if not values.is_file():
+            raise bench.SimulationError(f"no operating point in {values}")
+        STARTS[rate] = cosim.operating_start(values.read_text())
+        return STARTS[rate]
 
 
 def simulate(run, rate, name, title, state, ref_delay, stop, enable, changes=None, top=cosim.TRANSISTORS):
-    """One transient, retried with operating-point hints if the default start fails.
+    """One transient, with the smaller tank kick when the larger finds no operating point.
 
-    A .nodeset only guides the operating-point search, so the typical solution of
-    either rate can serve. At the fast corner some decks with the tank kick converge
-    only from the other rate's solution, or only with the smaller kick, so each rate's
-    hints are tried in turn with each kick, and the set that worked is kept for the
-    later runs of that rate. The behavioural deck has neither the tank nor the
-    transistor divider, so it takes no hints.
+    The behavioural deck has neither the tank nor the transistor divider, so it
+    takes neither kick nor hold.
     """
     if top is not cosim.TRANSISTORS:
         deck = body(run, rate, state, ref_delay, stop, enable, f"{name}.dat", changes, top=top)
         output = bench.ngspice(run, name, run.deck(title, deck), timeout=6 * 3600)
         CPU[name] = bench.analysis_seconds(output)
         return output
-    first = HINTS.get(rate)
+    start = typical_start(run, rate, state)
     for kick in cosim.KICKS:
-        hints, tried = first, []
-        while True:
-            deck = body(run, rate, state, ref_delay, stop, enable, f"{name}.dat", changes, hints, kick)
-            try:
-                output = bench.ngspice(run, name, run.deck(title, deck), timeout=6 * 3600)
-                CPU[name] = bench.analysis_seconds(output)
-                if hints:
-                    HINTS[rate] = hints
-                return output
-            except bench.SimulationError as error:
-                if "operating point" not in str(error):
-                    raise
-                last = error
-                tried.append(hints)
-                hints = next_hints(run, rate, state, tried)
-                if hints is None:
-                    break
+        deck = body(run, rate, state, ref_delay, stop, enable, f"{name}.dat", changes, start, kick)
+        try:
+            output = bench.ngspice(run, name, run.deck(title, deck), timeout=6 * 3600)
+        except bench.SimulationError as error:
+            if "operating point" not in str(error):
+                raise
+            last = error
+            continue
+        CPU[name] = bench.analysis_seconds(output)
+        return output
     raise last
-
-
-def next_hints(run, rate, state, tried):
-    """The next operating point not yet tried: each rate's typical one, then this rate's own.
-
-    The corner's own operating point is searched from the typical hints that failed
-    with the kick, and a search that fails again leaves nothing more to try.
-    """
-    with HINTS_LOCK:
-        for source in [rate] + [other for other in RATES if other != rate]:
-            key = ("typical", source)
-            if key not in HINTS:
-                HINTS[key] = operating_hints(run, source, state)
-            if HINTS[key] not in tried:
-                return HINTS[key]
-        key = ("corner", rate)
-        if key not in HINTS:
-            try:
-                HINTS[key] = operating_hints(run, rate, state, typical=False, seed=HINTS[("typical", rate)])
-            except bench.SimulationError:
-                HINTS[key] = None
-        if HINTS[key] is not None and HINTS[key] not in tried:
-            return HINTS[key]
-    return None
 
 
 def free_run(run, rate, band, state, tag, top=cosim.TRANSISTORS):
@@ -440,9 +391,8 @@ def rate_step(run, calibrations, blocks, log, transistors=False):
     trimmed = trim.trim(params, bands, trim.seed_codes(params, bands))
     log.append(f"model trim: codes {trimmed.codes}, converged {trimmed.converged}, fallback {trimmed.fallback}")
 
-    # The boost DAC starts from idle at the rate write and passes little current for
-    # its first tens of ns, so the model takes the measured turn-on at the step's code,
-    # with each pulse held near the voltage it drives in the step.
+    # the model takes the boost's measured turn-on at the step's code, with each
+    # pulse held near the voltage it drives in the step
     code = abs(int(trimmed.up.code))
     if code:
         settled = {1: float(np.interp(code, params.boost_codes, params.boost_up_ser)),
@@ -454,8 +404,7 @@ def rate_step(run, calibrations, blocks, log, transistors=False):
 
     if transistors:
         result = cosim.rate_step(run, calibrations, trimmed.up.code, params, code_down=trimmed.down.code,
-                                 hints=HINTS.get(30), log=log,
-                                 more_hints=lambda tried: next_hints(run, 30, calibrations[30]["state"], tried))
+                                 start=typical_start(run, 30, calibrations[30]["state"]), log=log)
     else:
         held = {rate: dict(start, state={node: start["vlock"] for node in ("vcp", "ser", "vtune")})
                 for rate, start in calibrations.items()}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pump bench: up and down current match over the tuning window at every code, and the replica loop's settling."""
+"""Pump bench: up and down current match over the tuning window at every code, the replica loop's settling and the boost DAC's turn-on."""
 
 import math
 import sys
@@ -26,6 +26,25 @@ STEP_STOP = 320e-9
 SETTLE_VCP = (0.30, 0.55, 0.80)
 SETTLE_CODES = (0, 3)
 SETTLE_BAND = 0.01
+
+# boost turn-on: two pulses from an idle DAC, as a rate step fires them
+BOOST_CODES = (8, 255)
+BOOST_START = 50e-9
+BOOST_WIDTHS = (80e-9, 20e-9, 30e-9)
+BOOST_TAIL = 20e-9
+BOOST_EDGE = 100e-12
+BOOST_SOURCE_OHMS = 100
+BOOST_WINDOW = 0.2e-9
+
+# two inverters, as the control block drives a pump input
+DRIVER = """
+.subckt pump_driver vdd vss in out
+XMN1 mid in vss vss sg13_lv_nmos w=1u l=0.13u
+XMP1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMN2 out mid vss vss sg13_lv_nmos w=2u l=0.13u
+XMP2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u
+.ends pump_driver
+"""
 
 # Loads of the bias block's other outputs: the diode of each receiving mirror.
 BIAS_LOADS = """
@@ -195,6 +214,160 @@ def settle_time(time, current, start, final, band=SETTLE_BAND):
     return float(t[outside[-1] + 1] - start)
 
 
+def boost_schedule(order, widths=BOOST_WIDTHS, start=BOOST_START):
+    """(start, stop, direction) of the two pulses, bup first for order +1."""
+    if order not in (1, -1):
+        raise BenchError(f"order must be +1 or -1, got {order!r}")
+    first, gap, second = widths
+    return [(start, start + first, order), (start + first + gap, start + first + gap + second, -order)]
+
+
+def boost_pwl(changes, vdd, edge=BOOST_EDGE):
+    points = ["0 0"]
+    for when, level in changes:
+        points.append(f"{when:.4e} {points[-1].split()[1]}")
+        points.append(f"{when + edge:.4e} {vdd if level else 0}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def boost_circuit(run, waves):
+    """Bias, pump idle at 100 uA and the filter held at the centre through ammeters, every input through a driver."""
+    levels = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 1, "icp0": 1, "icp1": 0}
+    text = [".option method=trap klu", DRIVER, f"Vdd vdd 0 {run.vdd}", f"Vbench vbench 0 {run.vdd}", BIAS_LOADS,
+            "Xcp vdd 0 up upb dn dnb en icp0 icp1 bup bdn bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 iref "
+            "vcp_pump ser_pump chargepump",
+            "Vmeter_vcp vcp_pump vcp 0", "Vmeter_ser ser_pump ser 0",
+            "Xlf vcp ser vtune 0 preset vmid loopfilter", "Vpreset preset 0 0",
+            f"Vcp vcp 0 {CENTRE}", "Vser ser vcp 0"]
+    for pin in PINS:
+        value = waves.get(pin, f"{run.vdd if levels.get(pin, 0) else 0}")
+        text += [f"V{pin} {pin}_src 0 {value}", f"R{pin} {pin}_src {pin}_in {BOOST_SOURCE_OHMS}",
+                 f"Xdrive_{pin} vbench 0 {pin}_in {pin} pump_driver"]
+    return "\n".join(text)
+
+
+def boost_dc_deck(run, codes=BOOST_CODES):
+    """Operating points with the boost idle, then each code held on in each direction."""
+    lines = [".control", "op", "wrdata boost_idle.txt i(Vmeter_vcp) i(Vmeter_ser)"]
+    for code in codes:
+        for pin, other in (("bup", "bdn"), ("bdn", "bup")):
+            lines += [f"alter V{pin} dc = {run.vdd}", f"alter V{other} dc = 0"]
+            lines += [f"alter Vbst{k} dc = {run.vdd if code >> k & 1 else 0}" for k in range(8)]
+            lines += ["op", f"wrdata boost_{pin}{code}.txt i(Vmeter_vcp) i(Vmeter_ser)"]
+    lines.append(".endc")
+    return run.deck("chargepump boost currents held", boost_circuit(run, {}) + "\n" + "\n".join(lines))
+
+
+def boost_pulse_deck(run, code, order, name):
+    changes = {"bup": [], "bdn": [], "bst": []}
+    pulses = boost_schedule(order)
+    for start, stop, direction in pulses:
+        changes["bup" if direction > 0 else "bdn"] += [(start, 1), (stop, 0)]
+        changes["bst"] += [(start, 1), (stop, 0)]
+    waves = {"bup": boost_pwl(changes["bup"], run.vdd), "bdn": boost_pwl(changes["bdn"], run.vdd)}
+    waves.update({f"bst{k}": boost_pwl(changes["bst"] if code >> k & 1 else [], run.vdd) for k in range(8)})
+    body = boost_circuit(run, waves) + f"""
+.control
+tran 10p {pulses[-1][1] + BOOST_TAIL:.4e} 0 20p
+wrdata {name}.txt i(Vmeter_vcp) i(Vmeter_ser)
+.endc"""
+    return run.deck(f"chargepump boost pulses, code {code}, order {order:+d}", body)
+
+
+def read_point(path):
+    """(into vcp, into ser) in A from one operating point's wrdata file."""
+    _, (vcp, ser) = bench.read_table(path, 2)
+    if vcp.size != 1:
+        raise BenchError(f"{path.name}: {vcp.size} rows, expected one operating point")
+    return float(vcp[0]), float(ser[0])
+
+
+def boost_pulse_figures(time, ser, order, settled):
+    """Turn-on times, charge shares and tail charge of both pulses in one run.
+
+    ser is the pump's current into ser, positive into the filter. settled maps each direction
+    (+1, -1) to its DC ser current, positive. Each pulse starts half a source edge after
+    its source does, and the idle current before the first pulse is taken out.
+    """
+    time, ser = np.asarray(time, dtype=float), np.asarray(ser, dtype=float)
+    if time.shape != ser.shape:
+        raise BenchError("time and current differ in length")
+    keep = np.append(np.diff(time) > 0, True)
+    time, ser = time[keep], ser[keep]
+    pulses = boost_schedule(order)
+    idle = (time > pulses[0][0] - 20e-9) & (time < pulses[0][0] - 1e-9)
+    if np.count_nonzero(idle) < 2:
+        raise BenchError("no idle time before the first pulse")
+    rows = []
+    for start, stop, direction in pulses:
+        current = direction * (ser - np.mean(ser[idle]))
+        start, stop = start + BOOST_EDGE / 2, stop + BOOST_EDGE / 2
+        after = min(stop + BOOST_WIDTHS[1], time[-1])
+        rows.append(dict(direction=direction,
+                         rise50=turn_on_time(time, current, start, stop, settled[direction], 0.5),
+                         rise90=turn_on_time(time, current, start, stop, settled[direction], 0.9),
+                         share=charge_share(time, current, start, stop, settled[direction]),
+                         tail=charge_share(time, current, stop, after, settled[direction])
+                         * (after - stop) / (stop - start)))
+    return rows
+
+
+def pulse_integral(time, current):
+    """Running trapezoidal integral of current over time."""
+    return np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))])
+
+
+def check_pulse(time, current, start, stop, settled):
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
+        raise BenchError("the pulse waveform is empty or not finite")
+    if np.any(np.diff(time) < 0):
+        raise BenchError("time must not run backwards")
+    if not (math.isfinite(settled) and settled > 0):
+        raise BenchError(f"the DC boost current {settled!r} must be positive")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise BenchError("the pulse lies outside the run")
+    return time, current
+
+
+def turn_on_time(time, current, start, stop, settled, share, window=BOOST_WINDOW):
+    """Time from start after which current stays at or above share of settled until stop.
+
+    The current is first averaged over window, centred on each sample, from its
+    running charge. A held node's wire capacitance leaves the trapezoidal rule
+    ringing from one time step to the next, and the mean over a few steps removes
+    it without moving a turn-on by more than half the window. current carries the
+    pulse's own sign, so a pulse of the wrong direction never turns on (inf).
+    """
+    time, current = check_pulse(time, current, start, stop, settled)
+    if not window > 0:
+        raise BenchError(f"window {window!r} must be positive")
+    inside = (time >= start + window / 2) & (time < stop - window / 2)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError("no samples inside the pulse")
+    t = time[inside]
+    area = pulse_integral(time, current)
+    mean = (np.interp(t + window / 2, time, area) - np.interp(t - window / 2, time, area)) / window
+    level = share * settled
+    below = np.nonzero(mean < level)[0]
+    if below.size == 0:
+        return float(t[0] - start)
+    last = below[-1]
+    if last == mean.size - 1:
+        return math.inf
+    a, b = last, last + 1
+    return float(t[a] + (level - mean[a]) * (t[b] - t[a]) / (mean[b] - mean[a]) - start)
+
+
+def charge_share(time, current, start, stop, settled):
+    """Charge delivered from start to stop over settled times the width."""
+    time, current = check_pulse(time, current, start, stop, settled)
+    area = pulse_integral(time, current)
+    charge = np.diff(np.interp([start, stop], time, area))[0]
+    return float(charge / (settled * (stop - start)))
+
+
 def main():
     run = bench.context(CELLS, description=__doc__)
 
@@ -220,6 +393,28 @@ def main():
             final = float(np.interp(level, vcp, up))
             settle = max(settle, settle_time(time, current, STEP_AT, final))
 
+    # boost turn-on
+    bench.ngspice(run, "boostdc", boost_dc_deck(run))
+    idle_vcp, idle_ser = read_point(run.folder / "boost_idle.txt")
+    rise50 = rise90 = tail = 0.0
+    share = math.inf
+    for code in BOOST_CODES:
+        settled = {}
+        for pin, direction in (("bup", 1), ("bdn", -1)):
+            _, ser = read_point(run.folder / f"boost_{pin}{code}.txt")
+            settled[direction] = direction * (ser - idle_ser)
+        for order in (1, -1):
+            name = f"boost{code}_{'up' if order > 0 else 'dn'}"
+            bench.ngspice(run, name, boost_pulse_deck(run, code, order, name))
+            time, (_, ser) = bench.read_table(run.folder / f"{name}.txt", 2)
+            for row in boost_pulse_figures(time, ser, order, settled):
+                rise50, rise90 = max(rise50, row["rise50"]), max(rise90, row["rise90"])
+                share = min(share, row["share"])
+                tail = max(tail, abs(row["tail"]))
+                label = f"code {code}, {'bup' if row['direction'] > 0 else 'bdn'}"
+                print(f"{label}: 50% after {row['rise50'] * 1e9:.2f} ns, 90% after {row['rise90'] * 1e9:.2f} ns, "
+                      f"charge share {row['share']:.3f}, tail {row['tail'] * 100:+.2f}%", file=sys.stderr)
+
     print(f"mismatch_pct = {worst:.3f}")
     print(f"mismatch_signed_pct = {signed:.3f}")
     print(f"mismatch_at_vcp = {at_vcp:.3f}")
@@ -233,6 +428,13 @@ def main():
     print(f"window_low_v = {low:.3f}")
     print(f"window_high_v = {high:.3f}")
     print(f"settle_ns = {settle * 1e9 if math.isfinite(settle) else STEP_STOP * 1e9:.1f}")
+    # a pulse that never gets there reads as its own width
+    print(f"boost_rise50_ns = {min(rise50, BOOST_WIDTHS[0]) * 1e9:.2f}")
+    print(f"boost_rise90_ns = {min(rise90, BOOST_WIDTHS[0]) * 1e9:.2f}")
+    print(f"boost_share_min = {share:.4f}")
+    print(f"boost_tail_pct = {tail * 100:.3f}")
+    print(f"idle_vcp_pa = {idle_vcp * 1e12:.1f}")
+    print(f"idle_ser_pa = {idle_ser * 1e12:.1f}")
     if not math.isfinite(settle):
         print("the up current had not settled by the end of a run", file=sys.stderr)
 

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built, cases 30 to 33 when CI of release 0.2 ran past its time, and case 34 when the divider's share of the supply jitter was split by block. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built, cases 30 to 33 when CI of release 0.2 ran past its time, case 34 when the divider's share of the supply jitter was split by block, cases 35 and 36 while the blocks were mended at the crossings, and case 37 when the rate step was compared with the model. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -145,13 +145,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 27
      - The bank's span missed range_low at ss, bcs, -40 C (2.9955 GHz) and came within 6.5 MHz of range_high at ff, wcs, 105 C.
      - serious
-     - Not fixed in this release. Gate-oxide fixed capacitance AC-coupled and biased from vvar, with 44 MHz bank steps, held every crossing with at least 14 MHz of margin, but it made vvar move at start-up and the loop missed lock at slow, so it was withdrawn (the note VCO fixed capacitance on vvar, withdrawn).
-     - ``vco`` bench at every corner and the crossings configuration ``signoff/crossings.toml``, where the miss stands in ``signoff/pending``.
+     - Most of the fixed capacitance is gate oxide, AC-coupled to the tank and biased from a node of its own (vfix, vvar through 40 kohm with 40 pF to vss), so the gates' charge at start-up comes from the local capacitor and vvar stays still. The bank's steps are about 44 MHz. range_low is 2.967 GHz at ss, bcs, -40 C and range_high 3.134 GHz at ff, wcs, 105 C, with at least 28.6 MHz of overlap at every corner and crossing (vco bench, schematic). A first version biased the gates from vvar directly and was withdrawn (the note VCO fixed capacitance on vvar, withdrawn).
+     - ``vco`` bench at every corner and the crossings configuration ``signoff/crossings.toml``. A held start-up run at slow drifts by 1.07 MHz, against 2.05 MHz with release 0.1's capacitance.
    * - 28
      - The LDO's PSRR (27 to 30 dB at slow) and the tank's pushing against vreg (-70 to -76 MHz/V) left about 3.5 ps of supply jitter from that path alone.
      - serious
-     - The LDO gained a supply feed-forward and a gate-capacitance output (40.0, 34.7 and 35.5 dB worst case at tt, slow and fast, so 40 dB is met at typical only). The tank's pushing against vreg is release 0.1's again, since the fixed capacitance that cut it was withdrawn (case 27).
-     - ``benches/hand/ldo.sp`` at every corner, and the model bench's supply_jitter by path. The PSRR at slow and fast and the pushing stand in ``signoff/pending``.
+     - The LDO drives its pass gate through a cascoded replica of the pass device, so the gate follows vdd by (1 + gds/gm) of that device at every corner. The worst rejection from 0.1 to 10 MHz is 44.6 dB (slow, 10 MHz) and at least 47.0 dB at tt, fast and the four crossings, with at most 50 mV of dropout and at least 75 degrees of margin. The gate-oxide fixed capacitance no longer sits at vreg (case 27), so the tank pushes at -6.7 MHz/V against vreg at tt (-5.9 at slow, -8.3 at fast).
+     - ``benches/hand/ldo.sp`` at every corner and crossing, and the model bench's supply_jitter by path.
    * - 29
      - In a noiseless loop the early sampler reads the same way every cycle, so a saturated baseline minus a saturated window gives 0 and the trim stops at the seed, up to 1.4 us from the best settling.
      - serious
@@ -180,5 +180,20 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 34
      - The divider's feedback edge, less the PFD's reference path, moves by -641 ps/V at typical (-1055 at slow), three quarters of it in the prescaler's CMOS stages, and gives most of the supply jitter.
      - serious
-     - Not fixed. A replica of eight CMOS stages in the PFD's reference path cancels the slope at every corner (+52, -55 and +108 ps/V) but moves the lock point at the pins by 0.34 to 0.68 ns, so it was not kept. A quiet rail for the prescaler, counter and PFD is the fix that remains (the note Divider delay against the supply).
+     - Not fixed. A replica of eight CMOS stages in the PFD's reference path cancels the slope at every corner (+52, -55 and +108 ps/V) but moves the lock point at the pins by 0.34 to 0.68 ns, so it was not kept. A regulated 1.04 V rail for the prescaler and counter cut the slope to +59, +84 and +45 ps/V, but rejects only 24 dB at 10 MHz at slow, and the oscillator's own vdd path still gives 6.6 ps at slow, so it is not in the top level (the attempt records for supply_jitter).
      - ``make divider-split`` and the model bench's supply_jitter by path. The row stands in ``signoff/pending``.
+   * - 35
+     - At the crossings the bias cell's diode-stack references ran from 0.345 to 0.627 V (vref) and the vvar follower lost its headroom at ss and -40 C (1.5 dB of rejection). Icp times R1 moved by 86% per volt of vdd, which pushed the bandwidth at fast over its row.
+     - serious
+     - A current-mode bandgap on the kit's HBT sets vref, the vvar target and the pump reference. vref holds 0.499 to 0.507 V and vvar 0.879 to 0.889 V at every corner and crossing, and Icp times R1 moves by 0.35% per volt.
+     - ``benches/hand/bias.sp`` at every corner and crossing, and the model bench (bandwidth).
+   * - 36
+     - With the bandgap bias, the replica-driven regulator and the AC-coupled fixed capacitance, the loop decks found no operating point: at typical the tank kick held vreg 6 mV below the regulator's level, and at fast no hint set reached the divider's solution.
+     - serious
+     - The tank kick is a swing either side of vreg of the typical operating point, and every transistor deck holds the prescaler's and counter's nodes at that operating point until its first time step (the notes Tank kick off the regulator's level and Operating point of the whole loop at the fast corner).
+     - ``loop`` bench at every corner, ``tests/test_cosim.py`` (operating_start, kick_terms, initial_lines).
+   * - 37
+     - The boost DAC passed no current for 20 to 37 ns after a pulse started from idle at code 39, and nothing within 80 ns at code 8, because its masters had to recharge the wide leg gates from the code's own current. The two pulses lost different shares, so the two-pulse charge ratio was off whatever the code.
+     - serious
+     - A current-steering DAC whose legs run all the time and switch between the filter and a dump. It holds 90% of its DC current from 0.35 to 0.60 ns after the pulse's edge at tt, slow and fast, for about 1 mA more standing current. The model's boost table is summed from each bit alone, checked at codes 85, 170 and 255 (the note Boost DAC turn-on).
+     - ``pump`` bench (own row boost_turn_on) and ``tests/test_fit.py`` (boost_currents).

@@ -30,44 +30,66 @@ XM2 outn outp tail vss sg13_lv_nmos w=80u l=0.13u ng=40
 * each coupling cap small against its 15 kohm bias resistor.
 * Cc: 0.73 pF, so Cc times the 15 kohm bias stays near 11 ns
 * bias: 15 kohm (58 squares)
-* varactor: 3 x 16u x 0.5u sets Kvco
+* varactor: 3 x 15.5u x 0.5u sets Kvco
 XCC0p outp g0p cap_cmim w=22u l=22u
 XCC0n outn g0n cap_cmim w=22u l=22u
 XRV0p vvar g0p vss rppd w=0.5u l=28.5u b=0
 XRV0n vvar g0n vss rppd w=0.5u l=28.5u b=0
-XV0p vtune g0p vtune vss sg13_lv_nmos w=16u l=0.5u ng=6 rfmode=1
-XV0n vtune g0n vtune vss sg13_lv_nmos w=16u l=0.5u ng=6 rfmode=1
+XV0p vtune g0p vtune vss sg13_lv_nmos w=15.5u l=0.5u ng=6 rfmode=1
+XV0n vtune g0n vtune vss sg13_lv_nmos w=15.5u l=0.5u ng=6 rfmode=1
 
 XCC1p outp g1p cap_cmim w=22u l=22u
 XCC1n outn g1n cap_cmim w=22u l=22u
 XRV1p vvar g1p vss rppd w=0.5u l=28.5u b=0
 XRV1n vvar g1n vss rppd w=0.5u l=28.5u b=0
-XV1p vtune g1p vtune vss sg13_lv_nmos w=16u l=0.5u ng=6 rfmode=1
-XV1n vtune g1n vtune vss sg13_lv_nmos w=16u l=0.5u ng=6 rfmode=1
+XV1p vtune g1p vtune vss sg13_lv_nmos w=15.5u l=0.5u ng=6 rfmode=1
+XV1n vtune g1n vtune vss sg13_lv_nmos w=15.5u l=0.5u ng=6 rfmode=1
 
 XCC2p outp g2p cap_cmim w=22u l=22u
 XCC2n outn g2n cap_cmim w=22u l=22u
 XRV2p vvar g2p vss rppd w=0.5u l=28.5u b=0
 XRV2n vvar g2n vss rppd w=0.5u l=28.5u b=0
-XV2p vtune g2p vtune vss sg13_lv_nmos w=16u l=0.5u ng=6 rfmode=1
-XV2n vtune g2n vtune vss sg13_lv_nmos w=16u l=0.5u ng=6 rfmode=1
+XV2p vtune g2p vtune vss sg13_lv_nmos w=15.5u l=0.5u ng=6 rfmode=1
+XV2n vtune g2n vtune vss sg13_lv_nmos w=15.5u l=0.5u ng=6 rfmode=1
 
 * fixed tank capacitance
-* Part of it is gate oxide rather than MIM, so the MIM corner spread moves
-* the bands by less and 2.98 to 3.12 GHz stays covered at slow and fast.
-* gate cap: about 0.7 pF a side, strongly inverted at the 0.95 V tank level
-XMF1 vss outp vss vss sg13_lv_nmos w=200u l=0.3u ng=100
-XMF2 vss outn vss vss sg13_lv_nmos w=200u l=0.3u ng=100
-* MIM: 0.58 pF across the tank, centres the bank on 3.05 GHz
-XCF outp outn cap_cmim w=19.65u l=19.65u
+* Most of it is gate oxide, whose corner spread is under half the MIM's, so
+* the bank still covers 2.98 to 3.12 GHz where the MIM and transistor corners
+* move the same way. The gates are AC-coupled and biased from vfix, because a
+* gate at the tank's DC level (vreg) pushed the tank by about -75 MHz/V.
+* Cc: 4.7 pF, 2.5 times the gate, so the gate sees 0.7 of the swing
+* bias: 1.5 kohm, 10 ns with Cc and gate, so the gates settle before the loop
+* bench reads the tank at 15 ns, for 0.34 mS of tank loss a side
+* gate: about 1.9 pF a side, 1.35 pF in series with Cc, inverted at 0.9 V
+XCFp outp fp cap_cmim w=56u l=56u
+XCFn outn fn cap_cmim w=56u l=56u
+XRFp vfix fp vss rppd w=2u l=11.6u b=0
+XRFn vfix fn vss rppd w=2u l=11.6u b=0
+XMF1 vss fp vss vss sg13_lv_nmos w=510u l=0.3u ng=255
+XMF2 vss fn vss vss sg13_lv_nmos w=510u l=0.3u ng=255
+
+* gate bias, vvar through a local low-pass
+* The gates take up to 0.2 pC from their bias when the tank starts. A local
+* 40 pF gives it, so vfix steps by up to 5 mV and vvar stays still. Fed
+* straight from vvar, an earlier version moved vvar by 11 mV over 100 ns. The
+* 1.6 us time constant settles inside the sequencer's wait after power-up.
+* 40 kohm: 156 squares
+XRI vvar vfix vss rppd w=0.5u l=78u b=0
+* 40 pF
+XCD1 vfix vss cap_cmim w=115.5u l=115.5u
+XCD2 vfix vss cap_cmim w=115.5u l=115.5u
+
+* MIM: 0.29 pF across the tank, centres the bank
+XCF outp outn cap_cmim w=13.75u l=13.75u
 
 * switched bank, b2 largest, a set bit adds capacitance
+* Steps of about 44 MHz at typical leave about 35 MHz of overlap in 80 MHz bands.
 * Each switch's source and drain are held at vreg through 40 kohm when it is
 * off, so the junctions stay reverse biased over the whole swing.
-* LSB: 91 fF a side, switch 36u (18 ohm) for Q near 60 with the cap
-XCB0p outp x0 cap_cmim w=7.8u l=7.8u
-XCB0n outn y0 cap_cmim w=7.8u l=7.8u
-XS0 x0 b0 y0 vss sg13_lv_nmos w=36u l=0.13u ng=18
+* LSB: 98 fF a side, switch 38u (17 ohm) for Q near 60 with the cap
+XCB0p outp x0 cap_cmim w=8.09u l=8.09u
+XCB0n outn y0 cap_cmim w=8.09u l=8.09u
+XS0 x0 b0 y0 vss sg13_lv_nmos w=38u l=0.13u ng=19
 XRB0p x0 bb0 vss rppd w=0.5u l=80u b=0
 XRB0n y0 bb0 vss rppd w=0.5u l=80u b=0
 * bias inverter on vreg: minimum size, it carries no signal
@@ -75,18 +97,18 @@ XIP0 bb0 b0 vreg vreg sg13_lv_pmos w=0.5u l=0.13u
 XIN0 bb0 b0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * twice the LSB
-XCB1p outp x1 cap_cmim w=11.03u l=11.03u
-XCB1n outn y1 cap_cmim w=11.03u l=11.03u
-XS1 x1 b1 y1 vss sg13_lv_nmos w=72u l=0.13u ng=36
+XCB1p outp x1 cap_cmim w=11.44u l=11.44u
+XCB1n outn y1 cap_cmim w=11.44u l=11.44u
+XS1 x1 b1 y1 vss sg13_lv_nmos w=78u l=0.13u ng=39
 XRB1p x1 bb1 vss rppd w=0.5u l=80u b=0
 XRB1n y1 bb1 vss rppd w=0.5u l=80u b=0
 XIP1 bb1 b1 vreg vreg sg13_lv_pmos w=0.5u l=0.13u
 XIN1 bb1 b1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * four times the LSB
-XCB2p outp x2 cap_cmim w=15.6u l=15.6u
-XCB2n outn y2 cap_cmim w=15.6u l=15.6u
-XS2 x2 b2 y2 vss sg13_lv_nmos w=144u l=0.13u ng=72
+XCB2p outp x2 cap_cmim w=16.19u l=16.19u
+XCB2n outn y2 cap_cmim w=16.19u l=16.19u
+XS2 x2 b2 y2 vss sg13_lv_nmos w=156u l=0.13u ng=78
 XRB2p x2 bb2 vss rppd w=0.5u l=80u b=0
 XRB2n y2 bb2 vss rppd w=0.5u l=80u b=0
 XIP2 bb2 b2 vreg vreg sg13_lv_pmos w=0.5u l=0.13u
@@ -99,4 +121,7 @@ Cw3 tail vss 3f
 Cw6 tgate vss 3f
 Cw4 vtune vss 10f
 Cw5 iref vss 5f
+Cw7 fp vss 5f
+Cw8 fn vss 5f
+Cw9 vfix vss 5f
 .ends vco

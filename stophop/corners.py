@@ -42,6 +42,7 @@ def header(name, seed=1):
         f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
         f".lib {models}/cornerRES.lib res_{corner['res']}",
         f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
         f".option seed={seed}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",

@@ -80,7 +80,9 @@ class Top(NamedTuple):
     klu: bool
 
 
-TRANSISTORS = Top("stophop", "", "tank", STEP, True)
+# KLU found no operating point of the bandgap bias at typical where the default
+# solver did, and it refuses an .ic on some of the held divider's nodes
+TRANSISTORS = Top("stophop", "", "tank", STEP, False)
 
 # The oscillator and divider are behavioural here, and so are left out, with the
 # regulator and the clock buffer that only they use. Each bias output that fed one
@@ -270,11 +272,71 @@ def logic_lines(vdd, table=STIMULUS, ports=PORTS):
     return "\n".join(text)
 
 
-# tank kick at the start, differential volts on outp and outn; the second is the fallback
-KICKS = ((1.05, 0.85), (1.00, 0.90))
+# tank kick at the start, volts either side of the regulator's level; the second is the fallback
+KICKS = (0.10, 0.05)
+
+# The prescaler and the counter are rings of latches whose DC solution is a
+# metastable point. From the default start Newton's method misses it at the fast
+# corner with every solver and hint tried, so the operating point of a transistor
+# deck holds their nodes at the typical solution, and the transient lets go of
+# them at its first step.
+HELD = ("xdut.xpre.", "xdut.xcnt.")
 
 
-def deck_body(run, state, ref_delay, stop, wave, table, hints=None, kick=KICKS[0], top=TRANSISTORS):
+class Start(NamedTuple):
+    """The .ic terms that hold the divider during the operating point, and the regulator's level there."""
+    hold: tuple
+    vreg: float
+
+
+def operating_start(text):
+    """The Start read from ngspice's `print all` of a transistor deck's operating point.
+
+    Internal device nodes (n.*), branch currents and the other blocks' nodes are
+    left out. A line that does not parse, a missing vreg or no divider node fails.
+    """
+    hold, vreg = [], None
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, sign, value = line.partition("=")
+        name = name.strip()
+        try:
+            volts = float(value)
+        except ValueError:
+            raise bench.SimulationError(f"unparsed operating-point line: {line!r}") from None
+        if not sign or not np.isfinite(volts):
+            raise bench.SimulationError(f"unparsed operating-point line: {line!r}")
+        if name == "vreg":
+            vreg = volts
+        elif name.startswith(HELD) and "#" not in name:
+            hold.append(f"v({name})={volts:.5g}")
+    if vreg is None or not hold:
+        raise bench.SimulationError("the operating point gives no vreg or no divider node")
+    return Start(tuple(hold), vreg)
+
+
+def kick_terms(kick, level):
+    """.ic terms of the tank kick, centred on the regulator's level.
+
+    The coil ties the tank's centre to vreg, so a kick centred off the regulator's
+    own level holds vreg there during the operating point. The replica-driven
+    regulator then has no solution near it, and a typical deck found no operating
+    point with the kick 6 mV below vreg.
+    """
+    return f"v(xdut.outp)={level + kick:.4f} v(xdut.outn)={level - kick:.4f}"
+
+
+def initial_lines(state, kick=None, start=None):
+    """The .ic lines: the filter's nodes, and on transistors the tank kick and the held divider."""
+    terms = [f"v({node})={state[node]:.5f}" for node in ("vcp", "ser", "vtune")]
+    if start is not None:
+        terms += kick_terms(kick, start.vreg).split()
+        terms += start.hold
+    return [(".ic " if k == 0 else "+ ") + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8)]
+
+
+def deck_body(run, state, ref_delay, stop, wave, table, start=None, kick=KICKS[0], top=TRANSISTORS):
     vdd = run.vdd
     text = [DRIVERS, top.text, f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vbench vbench 0 {vdd}"]
 
@@ -288,15 +350,11 @@ def deck_body(run, state, ref_delay, stop, wave, table, hints=None, kick=KICKS[0
     text.append("Cclkp clkp 0 200f\nCclkn clkn 0 200f")
     text.append(logic_lines(vdd, table))
 
-    # filter start and tank kick
-    kicked = [f"v(xdut.outp)={kick[0]:.2f} v(xdut.outn)={kick[1]:.2f}"] if top.oscillator == "tank" else []
-    text.append(" ".join([".ic"] + [f"v({node})={state[node]:.5f}" for node in ("vcp", "ser", "vtune")] + kicked))
-    if hints:
-        # KLU cannot take a .nodeset
-        text.append(".option method=trap")
-        text += hints
-    else:
-        text.append(".option method=trap klu" if top.klu else ".option method=trap")
+    # filter start, and on transistors the tank kick and the held divider
+    if top.oscillator == "tank" and start is None:
+        raise ValueError("a transistor deck needs the operating start")
+    text += initial_lines(state, kick, start if top.oscillator == "tank" else None)
+    text.append(".option method=trap klu" if top.klu else ".option method=trap")
     text.append(f".tran 1p {stop:.6e} 0 {top.step:.1e}")
     probes = " ".join(PROBES.get(name, f"v({name})") for name in wave_names(top))
     text.append(f".control\nset wr_singlescale\nrun\nwrdata {wave} {probes}\nrusage time\n.endc")
@@ -543,36 +601,25 @@ def matched(times_a, values_a, times_b, values_b, tolerance=50e-12):
 
 # the run
 
-def transient(run, name, states, state, ref_delay, stop, hints, more_hints=None, top=TRANSISTORS):
-    """One transient of the step deck, and the .nodeset lines it converged with.
+def transient(run, name, states, state, ref_delay, stop, start=None, top=TRANSISTORS):
+    """One transient of the step deck, with the smaller tank kick when the larger finds no operating point.
 
-    At the fast corner the operating point with the tank kick converges from some
-    typical solutions and not from others, and which one serves moves with the filter
-    start. more_hints(tried) gives the next set to try after a failed operating point,
-    or None when there is none left. When every set fails, the same sets are tried with
-    the smaller kick, which starts the tank as surely and converged where the larger
-    one did not (fast corner, vcp at 0.474 V).
+    The smaller kick starts the tank as surely, and converged where the larger one
+    did not (fast corner, vcp at 0.474 V, release 0.2's first blocks).
     """
     table = f"{name}_registers.txt"
     (run.folder / table).write_text(stimulus(states, ref_delay))
-    first = hints
     for kick in KICKS:
-        hints, tried = first, []
-        while True:
-            deck = deck_body(run, state, ref_delay, stop, f"{name}.dat", table, hints, kick, top)
-            title = f"stophop rate step with stophop_ctrl ({name})"
-            try:
-                output = bench.ngspice(run, name, run.deck(title, deck), timeout=TIMEOUT)
-                waves = read_waves(run.folder / f"{name}.dat", wave_names(top))
-                return waves, bench.analysis_seconds(output), hints
-            except bench.SimulationError as error:
-                if more_hints is None or "operating point" not in str(error):
-                    raise
-                last = error
-                tried.append(hints)
-                hints = more_hints(tried)
-                if hints is None:
-                    break
+        deck = deck_body(run, state, ref_delay, stop, f"{name}.dat", table, start, kick, top)
+        title = f"stophop rate step with stophop_ctrl ({name})"
+        try:
+            output = bench.ngspice(run, name, run.deck(title, deck), timeout=TIMEOUT)
+        except bench.SimulationError as error:
+            if top.oscillator != "tank" or "operating point" not in str(error):
+                raise
+            last = error
+            continue
+        return read_waves(run.folder / f"{name}.dat", wave_names(top)), bench.analysis_seconds(output)
     raise last
 
 
@@ -655,15 +702,17 @@ def compare(run, waves, params, bands, code, write_edge, warm, vlock, name="rate
     )
 
 
-def rate_step(run, calibration, code, params, code_down=None, hints=None, name="ratestep", log=None,
-              more_hints=None, top=TRANSISTORS):
+def rate_step(run, calibration, code, params, code_down=None, start=None, name="ratestep", log=None,
+              top=TRANSISTORS):
     """One transistor rate step with the logic in the deck, the model's run of it and rate_step_pct.
 
     calibration maps 30 and 31 to the loop bench's calibration of each rate (band,
     state, vlock); the start is the 3.0 GHz one. code is BOOST_UP, the signed code of
     the step to 3.1 GHz, and BOOST_DN defaults to its negative. params are the model's
-    parameters at the same corner. A short run up to the pump enable comes first and
-    sets the filter start and the reference phase, so the step starts in lock.
+    parameters at the same corner. start is the operating start of a transistor
+    deck (Start), and the behavioural top takes none. A short run up to the pump
+    enable comes first and sets the filter start and the reference phase, so the
+    step starts in lock.
     """
     wall = time.time()
     log = [] if log is None else log
@@ -678,16 +727,14 @@ def rate_step(run, calibration, code, params, code_down=None, hints=None, name="
     # short run to the enable
     delay = 1e-9
     warm = delay + cycles["warm"] * PERIOD
-    waves, cpu, hints = transient(run, f"{name}_start", states, state, delay, warm + 3 * PERIOD, hints,
-                                  more_hints, top)
+    waves, cpu = transient(run, f"{name}_start", states, state, delay, warm + 3 * PERIOD, start, top)
     state, delay, note = start_correction(waves, run.vdd, warm, state, vlock, kvco, delay)
     log.append(note)
 
     # the step
     warm = delay + cycles["warm"] * PERIOD
     write_edge = delay + cycles["rate"] * PERIOD
-    waves, seconds, _ = transient(run, name, states, state, delay, write_edge + AFTER + 1e-9, hints, more_hints,
-                                  top)
+    waves, seconds = transient(run, name, states, state, delay, write_edge + AFTER + 1e-9, start, top)
     cpu += seconds
 
     result = compare(run, waves, params, bands, code, write_edge, warm, vlock, name)

@@ -28,9 +28,10 @@ MIN_SWING = 0.1
 PUMP_VCP = (0.30, 0.80, 0.025)
 ICP_CODES = (0, 1, 2, 3)
 BOOST_CODES = tuple(range(256))
+BOOST_BITS = 8
 BOOST_VOLTS = 0.55
-# a power of two, so the swept value lands exactly on every whole code
-BOOST_SUBSTEPS = 8
+BOOST_CHECKS = (85, 170, 255)
+BOOST_TOLERANCE_LSB = 0.25
 
 # phase detector
 # From the second reference edge on, the widths repeat within 0.01 ps, so the
@@ -90,9 +91,14 @@ def band_levels(band, vdd):
     return "".join(level(f"b{k}", band >> k & 1, vdd) for k in range(3))
 
 
-def node_hints(text):
-    """.nodeset lines from the node voltages that ngspice's `print all` wrote."""
-    hints = []
+# The prescaler's and counter's latches are held at the typical solution
+# rather than guided there, as in the loop decks (cosim.HELD).
+HELD = ("xpre.", "xcnt.")
+
+
+def node_hints(text, held=()):
+    """.nodeset lines from the node voltages that ngspice's `print all` wrote, and .ic lines for the held ones."""
+    hints, holds = [], []
     for line in text.splitlines():
         name, _, value = line.partition("=")
         name = name.strip()
@@ -100,18 +106,19 @@ def node_hints(text):
             voltage = float(value)
             if not math.isfinite(voltage):
                 raise FitError(f"operating point of {name} is not finite")
-            hints.append(f"v({name})={voltage:.5g}")
-    if not hints:
+            (holds if name.startswith(held) else hints).append(f"v({name})={voltage:.5g}")
+    if not hints and not holds:
         raise FitError("no node voltages in the operating point")
-    return [(".nodeset " if k == 0 else "+ ") + " ".join(hints[k:k + 8]) for k in range(0, len(hints), 8)]
+    return [(first if k == 0 else "+ ") + " ".join(terms[k:k + 8])
+            for first, terms in ((".nodeset ", hints), (".ic ", holds)) for k in range(0, len(terms), 8)]
 
 
 def simulate(run, name, build):
     """Run the deck that build(run) writes, retried from a typical operating point if its own fails.
 
     At the fast corner the divider's operating point does not converge from the
-    default start, and the same deck's solution on typical models is a close
-    enough first guess.
+    default start. The retry takes the same deck's solution on typical models as
+    a .nodeset, and holds the divider's nodes at it until the first time step.
     """
     try:
         return bench.ngspice(run, name, build(run))
@@ -125,7 +132,7 @@ def simulate(run, name, build):
     values = run.folder / f"{name}_typical_op.txt"
     text = text[:text.index(".control")] + f".control\nop\nprint all > {values.name}\n.endc\n.end\n"
     bench.ngspice(run, f"{name}_typical_op", text)
-    hints = "\n".join(node_hints(values.read_text()))
+    hints = "\n".join(node_hints(values.read_text(), HELD))
     text = build(run)
     return bench.ngspice(run, name, text.replace(".control", hints + "\n.control", 1))
 
@@ -282,82 +289,102 @@ def parse_value(output, name):
     return value
 
 
-def boost_deck(run):
-    """Three sweeps of the code: boost off for the pump's own leakage, then each direction.
+def boost_point_codes(checks=BOOST_CHECKS):
+    """Codes run directly in each direction: none, each bit alone and the checks."""
+    return (0, *(1 << k for k in range(BOOST_BITS)), *checks)
 
-    The bit levels come from the swept code through the same 1 kohm as every
-    logic input, so one DC sweep covers all codes from a warm start. Each bit
-    ramps from one code's level to the next over BOOST_SUBSTEPS points. A bit that
-    jumps within one point sends Newton into gmin stepping at about half the
-    codes, which made the sweep eight times slower and left those codes up to
-    0.07 % off.
+
+def boost_deck(run, checks=BOOST_CHECKS):
+    """Operating points in each direction at every code of boost_point_codes.
+
+    A DC sweep of the code sends the steering DAC into gmin stepping at about every
+    code, so the table is built from the bits alone (see boost_currents). Every point
+    starts with no vectors left, so a point that fails cannot write the one before.
     """
     vdd = run.vdd
-    fixture = pump_fixture(run, BOOST_VOLTS)
-    whole = "floor(v(code))"
-    for k in range(8):
-        here = _bit(whole, k)
-        step = f"({_bit(f'({whole} + 1)', k)} - {here})"
-        fixture = fixture.replace(f"Vbst{k} bst{k}_src 0 0\n",
-                                  f"Bbst{k} bst{k}_src 0 v = {vdd} * ({here} + (v(code) - {whole}) * {step})\n")
-    fixture += "\nVcode code 0 0"
+    points = boost_points(checks)
     control = [".control"]
-    for name, states in (("off", dict(bup=0, bdn=0)), ("up", dict(bup=1, bdn=0)), ("dn", dict(bup=0, bdn=1))):
-        control += logic_alters(states, vdd)
-        control.append(f"dc Vcode {min(BOOST_CODES)} {max(BOOST_CODES)} {1 / BOOST_SUBSTEPS}")
-        control.append(f"wrdata boost{name}.dat i(Vcp) i(Vser)")
+    for direction, code in points:
+        control += logic_alters(dict(bup=direction == "up", bdn=direction == "dn"), vdd)
+        control += logic_alters({f"bst{k}": code >> k & 1 for k in range(BOOST_BITS)}, vdd)
+        control += ["destroy all", "op", f"wrdata {boost_point_name(direction, code)} i(Vcp) i(Vser)"]
     control.append(".endc")
-    return run.deck("* fit: boost currents against code", fixture + "\n" + "\n".join(control))
+    fixture = pump_fixture(run, BOOST_VOLTS)
+    return run.deck("* fit: boost currents of each bit alone", fixture + "\n" + "\n".join(control))
 
 
-def _bit(code, k):
-    """Bit k of a whole code, as a B-source expression."""
-    return f"(floor(({code} + 0.5) / {2 ** k}) - 2 * floor(({code} + 0.5) / {2 ** (k + 1)}))"
+def boost_points(checks=BOOST_CHECKS):
+    return [(direction, code) for direction in ("up", "dn") for code in boost_point_codes(checks)]
 
 
-def whole_codes(swept, *columns):
-    """The rows of a sweep that fall on whole codes."""
-    swept = np.asarray(swept, dtype=float)
-    keep = np.abs(swept - np.round(swept)) < 1e-6
-    return (swept[keep], *(np.asarray(column, dtype=float)[keep] for column in columns))
+def boost_point_name(direction, code):
+    return f"boost_{direction}{code}.dat"
 
 
-def boost_currents(off, up, down, codes=BOOST_CODES):
+def read_boost_points(folder, checks=BOOST_CHECKS):
+    """(total into vcp, into ser) of every point of boost_deck, keyed by (direction, code)."""
+    points = {}
+    for key in boost_points(checks):
+        path = folder / boost_point_name(*key)
+        _, (total, ser) = bench.read_table(path, 2)
+        if total.size != 1:
+            raise FitError(f"{path.name}: {total.size} rows, expected one operating point")
+        points[key] = (float(total[0]), float(ser[0]))
+    return points
+
+
+def boost_currents(points, codes=BOOST_CODES, checks=BOOST_CHECKS, tolerance=BOOST_TOLERANCE_LSB):
     """Boost currents into ser and vcp against code, positive magnitudes, leakage taken out.
 
-    Each argument is (code, total into vcp, into ser) as the sweeps write them,
-    where the ser current also reaches the vcp source through its ammeter.
+    points maps (direction, code) to (total into vcp, into ser) of one operating point,
+    where the ser current also reaches the vcp source through its ammeter. A code's
+    current is the sum of its bits' increments over code 0 in the same direction,
+    which holds the pump's own leakage. The codes in checks, run directly, must agree
+    with the sum within tolerance of an LSB on each leg, the LSB being the leg's full
+    scale over the top code. Returns the codes, the tables and each check's error in LSB.
     """
-    codes = np.asarray(codes, dtype=float)
-    tables = {}
-    for name, (swept, total, ser) in (("off", off), ("up", up), ("dn", down)):
-        swept = np.asarray(swept, dtype=float)
-        if swept.size != codes.size or not np.allclose(swept, codes, atol=1e-6):
-            raise FitError(f"boost {name}: swept codes do not match {codes.size} codes")
-        total, ser = np.asarray(total, dtype=float), np.asarray(ser, dtype=float)
-        if not (np.all(np.isfinite(total)) and np.all(np.isfinite(ser))):
-            raise FitError(f"boost {name}: currents are not finite")
-        tables[name] = (total - ser, ser)
-    result = {}
+    codes = np.asarray(codes, dtype=int)
+    wanted = boost_points(checks)
+    missing = [key for key in wanted if key not in points]
+    if missing:
+        raise FitError(f"boost: no operating point for {missing[0][0]} at code {missing[0][1]}")
+    if not all(math.isfinite(value) for key in wanted for value in points[key]):
+        raise FitError("boost: currents are not finite")
+
+    tables, errors = {}, {}
     for direction, sign in (("up", 1.0), ("dn", -1.0)):
-        vcp = sign * (tables[direction][0] - tables["off"][0])
-        ser = sign * (tables[direction][1] - tables["off"][1])
-        if ser[-1] <= 0 or vcp[-1] <= 0:
-            raise FitError(f"boost {direction}: current at code {codes[-1]:.0f} flows the wrong way")
-        lsb = ser[-1] / codes[-1]
-        if np.any(np.diff(ser) < -32 * lsb):
+        def legs(code):
+            total, ser = points[(direction, code)]
+            return sign * np.array([ser, total - ser])
+
+        base = legs(0)
+        steps = np.array([legs(1 << k) - base for k in range(BOOST_BITS)])
+        if np.any(steps <= 0):
+            k = int(np.argwhere(steps <= 0)[0][0])
+            raise FitError(f"boost {direction}: bit {k} alone does not add current in the {direction} direction")
+        bits = (codes[:, None] >> np.arange(BOOST_BITS)) & 1
+        table = bits @ steps
+        lsb = table[-1] / codes[-1]
+        if np.any(np.diff(table[:, 0]) < -32 * lsb[0]):
             raise FitError(f"boost {direction}: ser current falls by more than 32 LSB from one code to the next")
-        result[direction] = (ser, vcp)
-    return codes.astype(int), result
+        for code in checks:
+            error = (legs(code) - base - table[int(np.searchsorted(codes, code))]) / lsb
+            errors[(direction, code)] = error
+            if np.any(np.abs(error) > tolerance):
+                leg = "ser" if abs(error[0]) > tolerance else "vcp"
+                raise FitError(f"boost {direction}: code {code} is {error[0 if leg == 'ser' else 1]:+.2f} LSB "
+                               f"on {leg} from the sum of its bits")
+        tables[direction] = (table[:, 0], table[:, 1])
+    return codes, tables, errors
 
 
 def boost_table(run):
     bench.ngspice(run, "boost", boost_deck(run))
-    sweeps = []
-    for name in ("off", "up", "dn"):
-        swept, (total, ser) = bench.read_table(run.folder / f"boost{name}.dat", 2)
-        sweeps.append(whole_codes(swept, total, ser))
-    return boost_currents(*sweeps)
+    codes, tables, errors = boost_currents(read_boost_points(run.folder))
+    with open(run.folder / "boost_checks.txt", "w") as out:
+        out.writelines(f"{direction} {code} ser {error[0]:+.4f} vcp {error[1]:+.4f} LSB\n"
+                       for (direction, code), error in errors.items())
+    return codes, tables
 
 
 # phase detector

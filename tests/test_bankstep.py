@@ -178,3 +178,13 @@ def test_rise_tables_take_second_pulses_from_the_second_runs():
 
 def plain_case():
     return model.nominal_params()
+
+
+def test_rise_table_of_a_dac_that_turns_on_within_a_window():
+    time = np.linspace(0.0, 200e-9, 20001)
+    current = delayed_current(time, 50e-9, 130e-9, 0.3e-9, 60e-6)
+    times, shares = bankstep.rise_table(time, current, 50e-9, 130e-9, 60e-6)
+    assert shares[0] == pytest.approx(0.7, abs=0.01)
+    assert np.all(shares[1:-1] == pytest.approx(1.0, abs=1e-9))
+    profile = model.Profile((times, shares), "rise")
+    assert profile.mean(0.0, 80e-9) == pytest.approx(79.7 / 80, abs=2e-3)

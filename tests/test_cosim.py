@@ -457,3 +457,54 @@ def test_start_correction_without_enable_fails():
     waves["en"] = np.zeros_like(waves["t"])
     with pytest.raises(MeasurementError):
         cosim.start_correction(waves, VDD, 131e-9, dict(vcp=0.46, ser=0.46, vtune=0.46), 0.46, 160e6, 1e-9)
+
+
+OPERATING_PRINT = """vdd = 1.2
+vreg = 9.5581e-01
+xdut.xpre.q = 1.1500e+00
+n.xdut.xpre.xm1.di = 1.0e-01
+xdut.xcnt.d0 = 2.0e-02
+xdut.xcp.pg = 6.0e-01
+xdut.xpre.vx#branch = 1.0e-05
+vdd#branch = -1.2e-02
+"""
+
+
+def test_operating_start_holds_the_divider_nodes_and_reads_vreg():
+    start = cosim.operating_start(OPERATING_PRINT)
+    assert start.vreg == pytest.approx(0.95581)
+    assert start.hold == ("v(xdut.xpre.q)=1.15", "v(xdut.xcnt.d0)=0.02")
+
+
+def test_operating_start_refuses_a_garbled_or_short_print():
+    with pytest.raises(bench.SimulationError):
+        cosim.operating_start(OPERATING_PRINT.replace("vreg = 9.5581e-01", "vreg = 0.95 volts"))
+    with pytest.raises(bench.SimulationError):
+        cosim.operating_start(OPERATING_PRINT.replace("vreg = 9.5581e-01\n", ""))
+    with pytest.raises(bench.SimulationError):
+        cosim.operating_start("vdd = 1.2\nvreg = 0.95\n")
+    with pytest.raises(bench.SimulationError):
+        cosim.operating_start(OPERATING_PRINT.replace("xdut.xcnt.d0 = 2.0e-02", "xdut.xcnt.d0 = nan"))
+    with pytest.raises(bench.SimulationError):
+        cosim.operating_start(OPERATING_PRINT + "no operating point\n")
+
+
+def test_kick_is_centred_on_the_regulator_level():
+    assert cosim.kick_terms(0.10, 0.9558) == "v(xdut.outp)=1.0558 v(xdut.outn)=0.8558"
+    assert cosim.kick_terms(0.05, 0.9558) == "v(xdut.outp)=1.0058 v(xdut.outn)=0.9058"
+    assert cosim.kick_terms(0.10, 0.90) == "v(xdut.outp)=1.0000 v(xdut.outn)=0.8000"
+
+
+def test_initial_lines_carry_the_filter_kick_and_held_divider():
+    start = cosim.Start(tuple(f"v(xdut.xcnt.n{k})=0.{k}" for k in range(1, 10)), 0.95)
+    lines = cosim.initial_lines(dict(vcp=0.46, ser=0.47, vtune=0.48), 0.10, start)
+    assert lines[0].startswith(".ic v(vcp)=0.46000 v(ser)=0.47000 v(vtune)=0.48000 v(xdut.outp)=1.0500 v(xdut.outn)=0.8500")
+    assert all(line.startswith("+ ") for line in lines[1:])
+    terms = " ".join(lines).replace(".ic ", "").replace("+ ", "").split()
+    assert terms[5:] == list(start.hold)
+    assert all(len(line.split()) <= 9 for line in lines)
+    # the behavioural top has no tank and no transistor divider
+    assert cosim.initial_lines(dict(vcp=0.46, ser=0.47, vtune=0.48)) == [
+        ".ic v(vcp)=0.46000 v(ser)=0.47000 v(vtune)=0.48000"]
+
+

@@ -91,81 +91,129 @@ def test_parse_value_reads_the_last_print_and_refuses_a_missing_one():
 
 # boost
 
-def boost_sweeps(lsb_ser=1.6e-6, lsb_vcp=0.1e-6, leak=3e-9):
-    codes = np.arange(256, dtype=float)
-    ser_up, vcp_up = lsb_ser * codes, lsb_vcp * codes
-    off = (codes, np.full(256, leak), np.zeros(256))
-    up = (codes, leak + vcp_up + ser_up, ser_up)
-    down = (codes, leak - 1.1 * (vcp_up + ser_up), -1.1 * ser_up)
-    return off, up, down
+LSB_SER, LSB_VCP = 1.6e-6, 0.1e-6
 
 
-def test_boost_currents_give_each_leg_and_direction():
-    codes, result = fit.boost_currents(*boost_sweeps())
+def dac_points(sink=1.1, leak=3e-9, weights=None, direct=None):
+    """Operating points of a binary DAC, (total into vcp, into ser) keyed by (direction, code).
+
+    Each direction has its own leakage. weights maps a bit to a factor on its weight in every point. direct maps
+    (direction, code) to extra (ser, vcp) current in LSB of each leg, in the
+    direction's own sense, on that point alone.
+    """
+    weights = {k: 2 ** k * (weights or {}).get(k, 1.0) for k in range(8)}
+    points = {}
+    for direction, sign in (("up", 1.0), ("dn", -sink)):
+        for code in fit.boost_point_codes():
+            size = sum(weights[k] for k in range(8) if code >> k & 1)
+            extra_ser, extra_vcp = (direct or {}).get((direction, code), (0.0, 0.0))
+            ser = sign * LSB_SER * (size + extra_ser)
+            vcp = sign * LSB_VCP * (size + extra_vcp)
+            own = leak if direction == "up" else -2 * leak
+            points[(direction, code)] = (own + vcp + ser, own / 3 + ser)
+    return points
+
+
+def test_boost_currents_sum_each_leg_and_direction():
+    codes, result, errors = fit.boost_currents(dac_points())
     ser_up, vcp_up = result["up"]
     ser_dn, vcp_dn = result["dn"]
-    assert codes[0] == 0 and codes[-1] == 255
+    assert codes[0] == 0 and codes[-1] == 255 and codes.size == 256
+    assert ser_up[0] == 0.0 and vcp_dn[0] == 0.0
     assert ser_up[255] == pytest.approx(408e-6)
     assert vcp_up[16] == pytest.approx(1.6e-6)
     assert ser_dn[100] == pytest.approx(1.1 * 160e-6)
     assert vcp_dn[255] == pytest.approx(1.1 * 25.5e-6)
+    assert sorted(errors) == [("dn", 85), ("dn", 170), ("dn", 255), ("up", 85), ("up", 170), ("up", 255)]
+    assert all(np.all(np.abs(error) < 1e-9) for error in errors.values())
+    # each direction's own leakage leaves code 0 at exactly zero, as the model wants
+    tables = dict(boost_codes=codes, boost_up_ser=ser_up, boost_up_vcp=vcp_up, boost_dn_ser=ser_dn, boost_dn_vcp=vcp_dn)
+    model.check(model.Params(**{**vars(model.nominal_params()), **tables}))
 
 
-def test_boost_currents_refuse_swapped_directions_and_missing_codes():
-    off, up, down = boost_sweeps()
-    with pytest.raises(fit.FitError):
-        fit.boost_currents(off, down, up)
-    short = (up[0][:200], up[1][:200], up[2][:200])
-    with pytest.raises(fit.FitError):
-        fit.boost_currents(off, short, down)
-    garbled = (up[0], np.where(up[0] == 7, np.nan, up[1]), up[2])
-    with pytest.raises(fit.FitError):
-        fit.boost_currents(off, garbled, down)
+def test_boost_currents_follow_a_bit_of_twice_its_weight():
+    _, result, _ = fit.boost_currents(dac_points(weights={3: 2.0}))
+    ser_up, vcp_up = result["up"]
+    assert ser_up[8] == pytest.approx(16 * LSB_SER)
+    assert ser_up[7] == pytest.approx(7 * LSB_SER)
+    assert vcp_up[9] == pytest.approx(17 * LSB_VCP)
+    assert result["dn"][0][8] == pytest.approx(1.1 * 16 * LSB_SER)
+
+
+@pytest.mark.parametrize("direction", ["up", "dn"])
+@pytest.mark.parametrize("code", [85, 170, 255])
+def test_boost_currents_refuse_a_check_beyond_a_quarter_lsb(direction, code):
+    _, _, errors = fit.boost_currents(dac_points(direct={(direction, code): (0.2, 0.0)}))
+    assert errors[(direction, code)][0] == pytest.approx(0.2, abs=1e-6)
+    other = ("dn" if direction == "up" else "up", code)
+    assert errors[other][0] == pytest.approx(0.0, abs=1e-9)
+    for extra in ((0.3, 0.0), (-0.3, 0.0), (0.0, 0.3), (0.0, -0.3)):
+        with pytest.raises(fit.FitError, match=f"code {code}"):
+            fit.boost_currents(dac_points(direct={(direction, code): extra}))
+
+
+def test_boost_currents_refuse_swapped_directions_and_missing_points():
+    points = dac_points()
+    swapped = {("dn" if direction == "up" else "up", code): value for (direction, code), value in points.items()}
+    with pytest.raises(fit.FitError, match="bit 0"):
+        fit.boost_currents(swapped)
+    for key in (("up", 0), ("up", 16), ("dn", 170)):
+        with pytest.raises(fit.FitError, match="no operating point"):
+            fit.boost_currents({other: value for other, value in points.items() if other != key})
+    garbled = dict(points)
+    garbled[("up", 4)] = (math.nan, points[("up", 4)][1])
+    with pytest.raises(fit.FitError, match="finite"):
+        fit.boost_currents(garbled)
 
 
 def test_boost_currents_refuse_a_dac_that_drops_at_the_major_carry():
-    off, up, down = boost_sweeps()
-    ser = up[2].copy()
-    ser[128:] -= 120e-6
-    with pytest.raises(fit.FitError):
-        fit.boost_currents(off, (up[0], up[1] - up[2] + ser, ser), down)
+    with pytest.raises(fit.FitError, match="falls"):
+        fit.boost_currents(dac_points(weights={7: 0.5}))
+    # a dead bit adds nothing
+    with pytest.raises(fit.FitError, match="bit 5"):
+        fit.boost_currents(dac_points(weights={5: 0.0}))
 
 
-def test_whole_codes_drop_the_ramp_points_of_a_substepped_sweep():
-    off, up, down = boost_sweeps()
-    swept = np.arange(0, 255.01, 1 / fit.BOOST_SUBSTEPS)
-    ramp = [(swept, np.interp(swept, total_codes, total), np.interp(swept, total_codes, ser))
-            for total_codes, total, ser in (off, up, down)]
-    kept = [fit.whole_codes(*sweep) for sweep in ramp]
-    assert kept[1][0].size == 256 and kept[1][0][37] == 37
-    codes, result = fit.boost_currents(*kept)
-    assert result["up"][0][37] == pytest.approx(37 * 1.6e-6, rel=1e-9)
-    assert result["dn"][1][200] == pytest.approx(1.1 * 200 * 0.1e-6, rel=1e-9)
-    # a sweep that stops short of the last code is refused
-    short = fit.whole_codes(swept[:-9], ramp[1][1][:-9], ramp[1][2][:-9])
-    with pytest.raises(fit.FitError):
-        fit.boost_currents(kept[0], short, kept[2])
-
-
-def bit_levels(deck, code):
-    """The bst bit source levels of a boost deck at a swept code."""
+def point_steps(deck):
+    """(bup, bdn, code) of each operating point in a boost deck, from the alters before it."""
     import re
 
-    levels = {}
-    for k, expression in re.findall(r"^Bbst(\d) \S+ 0 v = (.*)$", deck, re.M):
-        levels[int(k)] = eval(expression.replace("v(code)", repr(float(code))), {"floor": math.floor})
-    return [levels[k] for k in range(8)]
+    levels, steps = {}, []
+    for line in deck.splitlines():
+        found = re.match(r"alter V(\w+) dc = (\S+)", line)
+        if found:
+            levels[found.group(1)] = float(found.group(2)) > 0.6
+        elif line == "op":
+            code = sum(1 << k for k in range(8) if levels[f"bst{k}"])
+            steps.append((levels["bup"], levels["bdn"], code))
+    return steps
 
 
-def test_boost_deck_bits_are_the_code_at_whole_codes_and_ramp_between():
+def test_boost_deck_runs_each_bit_alone_and_the_checks():
     run = bench.Run(Path("."), Path("header.spice"), Path("cells.spice"), "tt", 1.2, 27.0)
     deck = fit.boost_deck(run)
-    assert bit_levels(deck, 5) == pytest.approx([1.2, 0, 1.2, 0, 0, 0, 0, 0])
-    assert bit_levels(deck, 200) == pytest.approx([0, 0, 0, 1.2, 0, 0, 1.2, 1.2])
-    # 5 (101) to 6 (110): bit 0 falls and bit 1 rises, each halfway at 5.5
-    assert bit_levels(deck, 5.5) == pytest.approx([0.6, 0.6, 1.2, 0, 0, 0, 0, 0])
-    assert bit_levels(deck, 127.25) == pytest.approx([0.9] * 7 + [0.3])
-    assert "dc Vcode 0 255 0.125" in deck
+    steps = point_steps(deck)
+    codes = [0, 1, 2, 4, 8, 16, 32, 64, 128, 85, 170, 255]
+    assert steps == [(True, False, c) for c in codes] + [(False, True, c) for c in codes]
+    assert deck.count("destroy all\nop\nwrdata ") == len(steps)
+    assert "wrdata boost_dn170.dat i(Vcp) i(Vser)" in deck
+
+
+def test_read_boost_points_wants_every_file_with_one_row(tmp_path):
+    for k, (direction, code) in enumerate(fit.boost_points()):
+        (tmp_path / fit.boost_point_name(direction, code)).write_text(f"0 {k * 1e-6:.6e} 0 {k * 1e-7:.6e}\n")
+    points = fit.read_boost_points(tmp_path)
+    assert points[("up", 16)] == pytest.approx((5e-6, 5e-7))
+    assert points[("dn", 255)] == pytest.approx((23e-6, 2.3e-6))
+    (tmp_path / "boost_up8.dat").write_text("0 1e-6 0 1e-7\n1 1e-6 1 1e-7\n")
+    with pytest.raises(fit.FitError):
+        fit.read_boost_points(tmp_path)
+    (tmp_path / "boost_up8.dat").write_text("0 1e-6 0\n")
+    with pytest.raises(bench.SimulationError):
+        fit.read_boost_points(tmp_path)
+    (tmp_path / "boost_up8.dat").unlink()
+    with pytest.raises(bench.SimulationError):
+        fit.read_boost_points(tmp_path)
 
 
 def test_boost_table_fails_without_models(tmp_path):
@@ -330,6 +378,13 @@ def test_node_hints_keep_node_voltages_only():
     many = "".join(f"n{k} = {k / 10}\n" for k in range(10))
     lines = fit.node_hints(many)
     assert len(lines) == 2 and lines[1].startswith("+ v(n8)=0.8")
+
+
+def test_node_hints_hold_the_divider_nodes():
+    text = "a = 0.1\nxpre.q = 1.15\nxcnt.d0 = 0.02\nxbias.nb = 0.52\nn.xcnt.xm1.di = 0.3\n"
+    assert fit.node_hints(text, fit.HELD) == [".nodeset v(a)=0.1 v(xbias.nb)=0.52",
+                                              ".ic v(xpre.q)=1.15 v(xcnt.d0)=0.02"]
+    assert fit.node_hints("xcnt.d0 = 0.02\n", fit.HELD) == [".ic v(xcnt.d0)=0.02"]
 
 
 def test_node_hints_refuse_an_empty_or_garbled_print():

@@ -135,6 +135,125 @@ def test_read_sweep_refuses_a_short_file(tmp_path):
         pump.read_sweep(run, "dn3")
 
 
+# boost turn-on
+
+def boost_pulse(delay=0.0, ramp=10e-9, settled=50e-6, start=50e-9, stop=130e-9):
+    """A pulse that starts delay after start, ramps linearly to settled and drops at stop."""
+    time = np.linspace(0, 160e-9, 16001)
+    current = settled * np.clip((time - start - delay) / ramp, 0, 1)
+    current[time > stop] = 0.0
+    return time, current
+
+
+def test_turn_on_of_a_linear_ramp():
+    time, current = boost_pulse()
+    assert pump.turn_on_time(time, current, 50e-9, 130e-9, 50e-6, 0.5) == pytest.approx(5e-9, abs=2e-11)
+    assert pump.turn_on_time(time, current, 50e-9, 130e-9, 50e-6, 0.9) == pytest.approx(9e-9, abs=2e-11)
+    time, current = boost_pulse(delay=20e-9)
+    assert pump.turn_on_time(time, current, 50e-9, 130e-9, 50e-6, 0.9) == pytest.approx(29e-9, abs=2e-11)
+    # half the current never reaches 90% of the settled value
+    assert pump.turn_on_time(time, current / 2, 50e-9, 130e-9, 50e-6, 0.9) == math.inf
+
+
+def test_turn_on_waits_for_the_last_dip():
+    time, current = boost_pulse(ramp=1e-9)
+    current[(time > 80e-9) & (time < 82e-9)] = 20e-6
+    # the 0.2 ns mean climbs back to 45 uA a sixth of the window after the dip
+    assert pump.turn_on_time(time, current, 50e-9, 130e-9, 50e-6, 0.9) == pytest.approx(32.067e-9, abs=1e-11)
+
+
+def test_turn_on_ignores_step_to_step_ringing():
+    time, current = boost_pulse(ramp=1e-9)
+    ringing = np.where(np.arange(time.size) % 2 == 0, 0.3, -0.3) * 50e-6
+    ringing[time < 50e-9] = 0.0
+    assert pump.turn_on_time(time, current + ringing, 50e-9, 130e-9, 50e-6, 0.9) == pytest.approx(0.9e-9, abs=2e-11)
+    assert pump.charge_share(time, current + ringing, 50e-9, 130e-9, 50e-6) == pytest.approx(79.5 / 80, abs=1e-3)
+
+
+def test_turn_on_of_a_reversed_pulse_never_comes():
+    time, current = boost_pulse(ramp=1e-9)
+    assert pump.turn_on_time(time, -current, 50e-9, 130e-9, 50e-6, 0.5) == math.inf
+    assert pump.charge_share(time, -current, 50e-9, 130e-9, 50e-6) < 0
+
+
+def test_charge_share_of_known_pulses():
+    time, current = boost_pulse()
+    assert pump.charge_share(time, current, 50e-9, 130e-9, 50e-6) == pytest.approx(75 / 80, abs=1e-4)
+    time, current = boost_pulse(delay=20e-9, ramp=20e-9)
+    assert pump.charge_share(time, current, 50e-9, 130e-9, 50e-6) == pytest.approx(50 / 80, abs=1e-4)
+    assert pump.charge_share(time, current, 50e-9, 130e-9, 100e-6) == pytest.approx(25 / 80, abs=1e-4)
+    # nothing after the pulse
+    assert pump.charge_share(time, current, 131e-9, 150e-9, 50e-6) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_pulse_measures_refuse_garbled_input():
+    time, current = boost_pulse()
+    with pytest.raises(pump.BenchError):
+        pump.turn_on_time(time, current[:-1], 50e-9, 130e-9, 50e-6, 0.9)
+    with pytest.raises(pump.BenchError):
+        pump.charge_share(time, np.where(time > 100e-9, math.nan, current), 50e-9, 130e-9, 50e-6)
+    with pytest.raises(pump.BenchError):
+        pump.charge_share(time, current, 130e-9, 50e-9, 50e-6)
+    with pytest.raises(pump.BenchError):
+        pump.turn_on_time(time, current, 50e-9, 200e-9, 50e-6, 0.9)
+    with pytest.raises(pump.BenchError):
+        pump.turn_on_time(time, current, 50e-9, 130e-9, 0.0, 0.9)
+    with pytest.raises(pump.BenchError):
+        pump.charge_share(time[::-1], current, 50e-9, 130e-9, 50e-6)
+
+
+def two_pulses(order, up=100e-6, down=50e-6, idle=1e-9):
+    """ser current of a run with ramps of 2 ns (first pulse) and 1 ns (second) and a small idle current."""
+    time = np.arange(0, 200e-9, 10e-12)
+    ser = np.full(time.size, idle)
+    for (start, stop, direction), ramp in zip(pump.boost_schedule(order), (2e-9, 1e-9)):
+        start, stop = start + pump.BOOST_EDGE / 2, stop + pump.BOOST_EDGE / 2
+        size = up if direction > 0 else down
+        inside = (time >= start) & (time < stop)
+        ser[inside] += direction * size * np.clip((time[inside] - start) / ramp, 0, 1)
+    return time, ser
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_boost_pulse_figures_in_both_orders(order):
+    time, ser = two_pulses(order)
+    first, second = pump.boost_pulse_figures(time, ser, order, {1: 100e-6, -1: 50e-6})
+    assert (first["direction"], second["direction"]) == (order, -order)
+    assert first["rise90"] == pytest.approx(1.8e-9, abs=2e-11)
+    assert first["rise50"] == pytest.approx(1.0e-9, abs=2e-11)
+    assert second["rise90"] == pytest.approx(0.9e-9, abs=2e-11)
+    assert first["share"] == pytest.approx(79 / 80, abs=1e-3)
+    assert second["share"] == pytest.approx(29.5 / 30, abs=1e-3)
+    assert abs(first["tail"]) < 1e-3 and abs(second["tail"]) < 1e-3
+
+
+def test_boost_pulse_figures_catch_swapped_currents():
+    time, ser = two_pulses(1)
+    first, second = pump.boost_pulse_figures(time, ser, 1, {1: 50e-6, -1: 100e-6})
+    assert first["share"] == pytest.approx(2 * 79 / 80, abs=2e-3)
+    assert second["rise90"] == math.inf
+    with pytest.raises(pump.BenchError):
+        pump.boost_pulse_figures(time, ser, 0, {1: 1e-4, -1: 1e-4})
+    with pytest.raises(pump.BenchError):
+        late = time > 49.5e-9
+        pump.boost_pulse_figures(time[late], ser[late], 1, {1: 1e-4, -1: 1e-4})
+    with pytest.raises(pump.BenchError):
+        pump.boost_pulse_figures(time, ser[:-1], 1, {1: 1e-4, -1: 1e-4})
+
+
+def test_read_point_wants_one_row(tmp_path):
+    (tmp_path / "one.txt").write_text("0 1.5e-9 0 5e-10\n")
+    (tmp_path / "two.txt").write_text("0 2e-9 0 5e-10\n1 2e-9 1 5e-10\n")
+    (tmp_path / "bad.txt").write_text("0 2e-9 0\n")
+    assert pump.read_point(tmp_path / "one.txt") == pytest.approx((1.5e-9, 5e-10))
+    with pytest.raises(pump.BenchError):
+        pump.read_point(tmp_path / "two.txt")
+    with pytest.raises(Exception):
+        pump.read_point(tmp_path / "bad.txt")
+    with pytest.raises(Exception):
+        pump.read_point(tmp_path / "missing.txt")
+
+
 # static phase offset
 
 def test_static_offset_of_a_known_line():

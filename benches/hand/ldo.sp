@@ -4,7 +4,7 @@
 .include spice/vco.sp
 .include spice/coil.sp
 
-.param vref=0.5015
+.param vref=0.50
 
 Vdd vdd 0 dc {vdd} ac 1
 Vss vss 0 0
@@ -53,7 +53,8 @@ let iq = -i(vdd)
 print v(vreg) iq
 alter iload dc=6m
 op
-print v(vreg)
+let iq6 = -i(vdd) - 6m
+print v(vreg) iq6
 
 * load step 6, 0, 6 mA
 tran 1n 10u

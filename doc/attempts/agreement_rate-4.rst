@@ -37,3 +37,10 @@ At -87 the model runs above the deck from the first pulse on, and the difference
 Holding the second pulse at the new lock voltage changed nothing, so that pulse's dependence on its output voltage is not the cause.
 The first pulse drives ser from 0.612 V down past the new lock voltage, while its table is taken with ser held at 0.612 V, and the model's DC boost table is taken at 0.55 V only.
 The row stays open with 24.1% at typical. The next step is to measure the boost's DC current against code and against the voltage along the first pulse's path.
+
+With the bandgap bias and the new regulator and oscillator
+-----------------------------------------------------------
+
+The blocks that mend the crossings (design review cases 27, 28 and 35) move the typical 3.0 GHz lock from band 5 to band 4 and its lock voltage from 0.612 V (clean-clone CI run of 26efa66) to 0.447 V.
+The trim then settles at code 30 rather than -87, and the rate step agrees within 10.17% at typical, 19.69% at slow and 11.37% at fast (loop bench, model against the rate step with the behavioural oscillator and divider, run folders ``build/integrator/s5-loop-tt``, ``s5-loop-slow`` and ``s5-loop-fast``).
+The row is met at every corner, with little margin at slow, and the charge-width change of this attempt is kept.

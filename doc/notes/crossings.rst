@@ -53,27 +53,27 @@ stood when the runs started. Every figure is from the schematic.
      - Status
    * - Oscillator
      - vco.py
-     - vco 3f9f751a4ea6, coil a0de493d3731
+     - vco 3e169641c800, coil a0de493d3731
      - range_low at most 2.98 GHz
-     - 2.964 GHz at ss_bcs_cold, 2.745 to 2.884 GHz elsewhere
+     - 2.967 GHz at ss_bcs_cold, 2.744 to 2.895 GHz elsewhere
      - met, kept as a row
    * - Oscillator
      - vco.py
      - same
      - range_high at least 3.12 GHz
-     - 3.134 GHz at ff_wcs_hot, 3.237 to 3.353 GHz elsewhere
+     - 3.134 GHz at ff_wcs_hot, 3.227 to 3.358 GHz elsewhere
      - met, kept as a row
    * - Oscillator
      - vco.py
      - same
      - band_overlap at least 20 MHz
-     - 29.3 MHz at ss_cold_low, 32.6 to 40.6 MHz elsewhere
+     - 29.1 MHz at ss_cold_low, 31.8 to 40.0 MHz elsewhere
      - met, kept as a row
    * - Oscillator
      - crossing_drift.py
      - same
      - held-code lock voltage inside 0.30 to 0.80 V
-     - 0.471 to 0.642 V
+     - 0.404 to 0.672 V
      - met, kept as a row
    * - Divider
      - hand divider.sp
@@ -95,16 +95,16 @@ stood when the runs started. Every figure is from the schematic.
      - met
    * - LDO
      - hand ldo.sp
-     - ldo d9492ad0fe0d
+     - ldo 3fa5deeaaab3
      - dropout at most 100 mV at 6 mA
-     - 54 to 61 mV
+     - 31 to 39 mV
      - met
    * - LDO
      - hand ldo.sp
      - same
      - PSRR at least 40 dB, 0.1 to 10 MHz, 1.13 V, 6 mA
-     - 33.6 dB at ff_hot_low, 34.0 dB at ff_wcs_hot, 38.3 dB at ss_cold_low, 42.2 dB at ss_bcs_cold
-     - missed at three crossings, listed
+     - 47.2 dB at ss_cold_low (10 MHz), 48.8 to 51.0 dB elsewhere
+     - met
    * - PFD
      - pfd.py
      - pfd 623babaf2234
@@ -113,10 +113,10 @@ stood when the runs started. Every figure is from the schematic.
      - met
    * - Bias
      - hand bias.sp
-     - bias e688f1f9fdce
+     - bias f98400cdbba8
      - plan targets: vref near 0.50 V, vvar rejection at least 40 dB at 0.7 MHz, references within their corner spread
-     - vref 0.345 to 0.627 V, iref_vco 36 to 74 uA, vvar rejection 1.5 dB at ss_bcs_cold and 6.7 dB at ss_cold_low
-     - fails at every crossing, listed (see the note on bias references at the crossings)
+     - vref 0.499 to 0.507 V, vvar 0.880 to 0.889 V, iref_vco 46 to 57 uA, vvar rejection at least 50.3 dB
+     - met
 
 Divider
 ~~~~~~~
@@ -156,6 +156,8 @@ only.
 Pump
 ~~~~
 
+These runs used the first bias cell, and the pump bench has not been run at the crossings with the bandgap bias cell.
+
 ===========  ================  ==================  ===================  =========
 Crossing     Worst mismatch    Where               Match within 5 %     Settling
 ===========  ================  ==================  ===================  =========
@@ -168,22 +170,23 @@ ff_wcs_hot   +0.75 %           code 3, 0.30 V      0.22 to 0.95 V       51 ns
 LDO
 ~~~
 
-The bench holds vref at 0.5015 V, so vreg shows the regulator alone.
+The bench holds vref at 0.50 V, so vreg shows the regulator alone.
 
 ===========  ===============  ========  ===============================  =============
 Crossing     vreg at 0 and    Dropout   PSRR at 0.1, 1 and 10 MHz        Phase margin
              6 mA             (6 mA)    (1.13 V, 6 mA)                   (tank load)
 ===========  ===============  ========  ===============================  =============
-ss_cold_low  0.962, 0.939 V   61 mV     42.2, 42.4, 38.3 dB              82 deg
-ff_hot_low   1.013, 0.961 V   54 mV     52.3, 51.2, 33.6 dB              85 deg
-ss_bcs_cold  0.962, 0.939 V   61 mV     42.2, 42.4, 46.4 dB              78 deg
-ff_wcs_hot   1.010, 0.960 V   54 mV     52.5, 53.4, 34.0 dB              88 deg
+ss_cold_low  0.984, 0.949 V   39 mV     50.9, 50.9, 47.2 dB              87 deg
+ff_hot_low   1.007, 0.950 V   31 mV     48.9, 49.0, 50.0 dB              84 deg
+ss_bcs_cold  0.984, 0.949 V   39 mV     51.0, 51.0, 55.5 dB              83 deg
+ff_wcs_hot   1.010, 0.951 V   31 mV     48.8, 48.9, 56.7 dB              88 deg
 ===========  ===============  ========  ===============================  =============
 
-The PSRR misses 40 dB at 10 MHz at both ff crossings and at ss_cold_low,
-and holds at 0.1 and 1 MHz everywhere. The note on LDO supply rejection at
-the crossings gives the cause and the fix, which is still to come. vreg moves
-by 11 mV either side of 0.95 V at 6 mA, which shifts the tank by under 1 MHz.
+The regulator drives its pass gate through a replica of the pass device, so
+its rejection no longer rests on a feed that was tuned at typical (the note
+on LDO supply rejection at the crossings). Release 0.2's first regulator
+missed 40 dB at 10 MHz at both ff crossings and at ss_cold_low (33.6 dB
+worst).
 
 Held bank codes
 ---------------
@@ -199,38 +202,39 @@ from its tuning curve. A lock outside the curve is extrapolated, not clipped,
 so a code that runs out of range shows as a voltage outside the window.
 
 The lock voltages below are in volts, for a code found at one temperature
-and held at the other. The same band was found at -40 C and at 105 C in
-every case, so each line covers both search temperatures.
+and held at the other, from the clean-clone CI run of the crossings
+configuration (schematic).
 
-===========  ============  =======  =======  ============  =======  =======
-Crossing     3.0 GHz band  -40 C    105 C    3.1 GHz band  -40 C    105 C
-===========  ============  =======  =======  ============  =======  =======
-ss_cold_low  4             0.606    0.621    2             0.603    0.617
-ff_hot_low   5             0.575    0.589    2             0.471    0.479
-ss_bcs_cold  7             0.496    0.513    5             0.625    0.642
-ff_wcs_hot   2             0.584    0.593    0             0.588    0.594
-===========  ============  =======  =======  ============  =======  =======
+===========  ======================  ======================  ======================  ======================
+Crossing     3.0 GHz, found cold     3.0 GHz, found hot      3.1 GHz, found cold     3.1 GHz, found hot
+===========  ======================  ======================  ======================  ======================
+ss_cold_low  band 4, 0.660 / 0.672   band 4, 0.660 / 0.672   band 2, 0.655 / 0.668   band 2, 0.655 / 0.668
+ff_hot_low   band 5, 0.509 / 0.529   band 5, 0.509 / 0.529   band 3, 0.618 / 0.638   band 2, 0.404 / 0.413
+ss_bcs_cold  band 7, 0.476 / 0.495   band 7, 0.476 / 0.495   band 5, 0.592 / 0.615   band 5, 0.592 / 0.615
+ff_wcs_hot   band 2, 0.585 / 0.599   band 2, 0.585 / 0.599   band 0, 0.588 / 0.599   band 0, 0.588 / 0.599
+===========  ======================  ======================  ======================  ======================
 
-Every lock stays inside 0.30 to 0.80 V. At both temperatures the search
-picks the same band, and the lock voltage moves by 5 to 17 mV over the
-145 C span, less than the 29 to 33 mV that release 0.1 showed at typical.
-The voltages sit well inside the window, but two cases use an end band.
-3.0 GHz at ss with bcs passives needs band 7 (0.50 V) and 3.1 GHz at ff with
-wcs passives needs band 0 (0.59 V), so a further shift of the tank in the
-same direction has no band to move to. These are the same ends of the bank
-that set range_low and range_high at these crossings.
+Each cell gives the band and the lock voltage at -40 C and at 105 C. Every
+lock stays inside 0.30 to 0.80 V, from 0.404 to 0.672 V, and the lock
+voltage moves by 9 to 23 mV over the 145 C span. At ff_hot_low the search
+for 3.1 GHz picks band 3 when cold and band 2 when hot, since the two bands
+overlap there, and either code holds. Two cases use an end band. 3.0 GHz at
+ss with bcs passives needs band 7 (0.48 V) and 3.1 GHz at ff with wcs
+passives needs band 0 (0.59 V), so a further shift of the tank in the same
+direction has no band to move to. These are the same ends of the bank that
+set range_low and range_high at these crossings.
 
 Bias
 ~~~~
 
-The bias cell is the one block that stops working at the crossings. Its
-reference stack moves with process and temperature together, which the
-signoff corners cancel and the crossings add. vref runs from 0.345 to
-0.627 V against 0.50 V, the reference currents from 36 to 74 uA against
-50 uA, and at ss and -40 C the vvar follower runs out of headroom and rejects
-only 1.5 to 6.7 dB of supply at 0.7 MHz. The other hand benches hold these
-references ideal, so their results above do not include it. The note on bias
-references at the crossings has the figures and the fix that is needed.
+The first bias cell stopped working at the crossings. Its reference was a
+stack of two PMOS diodes, which moves with process and temperature together,
+so vref ran from 0.345 to 0.627 V and the vvar follower lost its headroom at
+ss and -40 C. The cell is now a current-mode bandgap on the kit's HBT, and
+the hand bias bench gives vref 0.499 to 0.507 V, vvar 0.880 to 0.889 V and
+at least 50.3 dB of vvar rejection at 0.7 MHz at every crossing
+(``build/bias3/after-CROSSING``, schematic). The note on bias references at
+the crossings has the table.
 
 What is kept
 ------------
@@ -239,20 +243,13 @@ signoff/crossings.toml holds the four crossings as its corners and runs the
 oscillator bench and the drift bench at each, with the rows range_low,
 range_high and band_overlap (the limits of the specification) and two rows
 that keep every held-code lock voltage inside the tuning window. These are the
-rows that release 0.1 missed or came closest to, and all of them hold now.
+rows that release 0.1 missed or came closest to, and all of them hold.
 
-Two misses are listed rather than kept as rows, because neither block has a
-command bench yet: the regulator's supply rejection at 10 MHz at three
-crossings and the bias references at all four. When the bias cell is mended,
-its vref, vvar and reference currents at these crossings belong in the same
-configuration as rows of their own.
+The regulator and the bias cell have no command bench yet, so their crossing
+figures are recorded here and not kept as rows. When they get one, vref,
+vvar, the reference currents and the regulator's supply rejection at these
+crossings belong in the same configuration.
 
-The PFD bench ran at ss_bcs_cold later, through a configuration of the same
-four corners with the pfd bench (``build/divider3/pfd-ss_bcs_cold``, the note
-PFD at ss with bcs passives and -40 C): reset delay 358 ps and early offset 1.43 ps, the
-same as at ss_cold_low, so both rows hold at every crossing.
-
-Oscillator rows with the released netlist
------------------------------------------
-
-The oscillator figures above are those of the fixed capacitance that was withdrawn from release 0.2 (VCO fixed capacitance on vvar, withdrawn). With release 0.1's fixed capacitance and the tail gate filter, the crossings configuration gives range_low 3.000 GHz at ss, bcs passives and -40 C, which misses 2.98 GHz and stands in ``signoff/pending``, and meets every other oscillator row: range_high 3.1265 GHz and an overlap of 34.4 MHz at ff, wcs passives and 105 C, and the held-code lock voltages stay within 0.300 to 0.700 V (``signoff sim`` of the vco and drift benches into ``build/integ/cross``, schematic). The lowest held-code voltage, 0.3002 V at ss, bcs passives and -40 C, meets its row by less than a millivolt.
+The PFD bench ran at ss_bcs_cold through a configuration of the same four
+corners with the pfd bench (``build/divider3/pfd-ss_bcs_cold``): reset delay
+358 ps and early offset 1.43 ps, the same as at ss_cold_low.

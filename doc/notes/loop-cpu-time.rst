@@ -12,7 +12,7 @@ Every transistor run of a corner is started as soon as its inputs exist, and not
 #. When both calibrations are done, both lock runs and the rate step with the logic in the deck start together.
 #. The model comparison of each lock run follows in Python and simulates nothing.
 
-So a corner keeps at most three ngspice runs busy. The model's tuning curve near lock comes from the held runs themselves, and its divider delay from the held run at the lock voltage, so no oscillator run is added for the model. The fast corner still runs on the default solver, because its operating point needs .nodeset hints (the note Operating point of the whole loop at the fast corner), and every other run keeps KLU.
+So a corner keeps at most three ngspice runs busy. The model's tuning curve near lock comes from the held runs themselves, and its divider delay from the held run at the lock voltage, so no oscillator run is added for the model. Every transistor deck runs on the default solver, about a third slower than KLU, because KLU takes no .ic on some of the divider's nodes that the operating point holds (the note Operating point of the whole loop at the fast corner).
 
 Release 0.1
 -----------

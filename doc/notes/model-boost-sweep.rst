@@ -9,3 +9,6 @@ About 50 codes of each direction, most of them above code 119, also ended up to 
 Each bit now ramps linearly from its level at one code to its level at the next over eight sweep points, and the bench keeps only the points on whole codes.
 The step is 1/8, so the swept value lands exactly on every code and the levels there are exactly 0 or vdd.
 Newton converges at every point, the sweeps take 22 s, and at codes 168 and 240 the currents agree with the tightly converged operating point to nine significant digits.
+
+With the current-steering boost DAC the sweep fell into gmin stepping at about every code again, so the fit no longer sweeps the code.
+It runs operating points at code 0, at each bit alone and at codes 85, 170 and 255, and sums the bits (the note Boost DAC turn-on).

@@ -19,9 +19,10 @@ band curves                   each band held at vtune = vmid for the search, the
 pump currents                 DC sweep of vcp over 0.30 to 0.80 V (25 mV steps) through the real filter
                               node, up or down held on, every icp code, iref_cp from the bias block.
                               ser is held on vcp by a 0 V source, so R1 carries nothing
-boost currents                DC sweep over all 256 codes in eighth-code steps with vcp and ser at 0.55 V,
-                              once with the boost off and once for each direction. The difference is the
-                              boost current into each node, so the pump's own leakage is taken out
+boost currents                operating points with vcp and ser at 0.55 V in each direction at code 0, each
+                              bit alone and codes 85, 170 and 255. A code's current is the sum of its
+                              bits' increments over code 0, which takes the pump's own leakage out, and the
+                              three direct codes must agree with the sum within 0.25 LSB
 up and down widths            PFD with identical ref and div edges through inverter drivers, loaded by the
                               pump and the preset filter. The logic widths at the second reference edge
                               are moved apart or together, half each, until the model's pump gives the

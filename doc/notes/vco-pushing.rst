@@ -1,14 +1,13 @@
 VCO fixed capacitance and pushing
 =================================
 
-This design was withdrawn from release 0.2 because it made vvar move at start-up (VCO fixed capacitance on vvar, withdrawn). The figures below are those of the withdrawn netlist.
-
 About two thirds of the tank capacitance is fixed. Most of that is gate
-oxide (XMF1, XMF2, 460u/0.3u a side) because its corner spread is well under
+oxide (XMF1, XMF2, 510u/0.3u a side), because its corner spread is well under
 the MIM's (see VCO range at the corner crossings). Each gate is coupled to the
-tank through 6.4 pF of MIM and held at vvar through 2 kohm, with the source,
-drain and bulk on vss. The rest is 0.28 pF of MIM across the tank, which sets
-the centre of the bank.
+tank through 4.7 pF of MIM and biased through 1.5 kohm from vfix, with the
+source, drain and bulk on vss. vfix is vvar through 40 kohm, held by 40 pF of
+MIM to vss. The rest of the fixed capacitance is 0.29 pF of MIM across the
+tank, which sets the centre of the bank.
 
 What failed
 -----------
@@ -17,45 +16,84 @@ In release 0.1 the gates of the fixed capacitance sat on the tank itself, so
 their DC bias was the tank's DC level, vreg. The swing takes the gate down to
 about 0.5 V at each trough, near threshold, and the capacitance follows the
 bias there. Held runs of band 5 at vtune = 0.55 V gave a pushing of about
--75 MHz/V against vreg. Through the LDO's 27 to 30 dB of rejection at slow
-this path alone gave about 3.5 ps peak to peak of supply-induced jitter.
-Replacing the gate capacitance with MIM of
-the same value brought it to -4 MHz/V, so almost all of it came from these
-gates.
+-75 MHz/V against vreg, and replacing the gate capacitance with MIM of the
+same value brought it to -4 MHz/V, so almost all of it came from these gates.
 
 Fix
 ---
 
 The gates are now AC-coupled and biased from vvar, a vss-referenced node with
-48 to 51 dB of supply rejection at 0.7 MHz. The coupling capacitor is four
-times the gate, so a fifth of the MIM spread comes back in and the gate sees
-0.8 of the swing. The 2 kohm bias resistor puts the corner of the coupling
-near 10 MHz, so vreg ripple below that does not reach the gates. We also
-moved half of the fixed MIM into the coupled gates to narrow the corner
-spread, which makes the pushing against vvar larger. The bias resistors load
-the tank by about 0.2 mS, which the tail current makes up (see VCO tail gate
-filter).
+48 to 51 dB of supply rejection at 0.7 MHz. The coupling capacitor is 2.5
+times the gate, so the gate sees 0.7 of the swing and takes less charge at
+start-up. The MIM in series brings back about 30% of its own spread.
+
+The bias reaches the gates through a local low-pass (40 kohm and 40 pF, a
+corner near 100 kHz). The gates take up to about 0.2 pC from their bias when the
+tank starts, and the local capacitor gives it, so vfix steps by up to 5 mV
+and vvar stays where the bias block holds it (VCO fixed capacitance on vvar,
+withdrawn). The 1.5 kohm gate resistors settle the gates in about 10 ns and
+load the tank by about 0.34 mS a side, which costs 4 to 6% of the swing at
+the same tail current.
+
+Against vvar the tank now pushes by about -240 MHz/V, against -157 MHz/V in
+release 0.1, where the varactors were the only path. The gates add the
+difference through vfix, which follows vvar only below 100 kHz, so vvar
+ripple at 0.7 MHz reaches the gates about 17 dB down. The
+pushing bench holds vvar for its gain and takes the transfer to vvar at the
+vco's port, so it does not credit this filter and overstates the vvar path
+above 100 kHz.
 
 Results
 -------
 
-``benches/hand/vco_tune.sp``, schematic, band 5 at vtune = 0.55 V, held runs
-at 10 mV either side of vreg = 0.95 V and vvar = 0.90 V. Release 0.1 is the
-same deck on release 0.1's netlist.
+The pushing bench's own measurement (``measure()`` of the pushing module,
+band 5 at vtune = 0.55 V, levels 20 mV either side of vreg = 0.95 V and
+vvar = 0.90 V) gives the following, schematic, with release 0.2's committed
+bias block and LDO. Each cell gives release 0.1's fixed capacitance first and
+this design second. The run folders are ``build/vco3/before-push-CORNER``
+and ``build/vco3/push-CORNER``.
 
-======  =========  ===============  ===============
-Corner  Netlist    vreg (MHz/V)     vvar (MHz/V)
-======  =========  ===============  ===============
-tt      0.1        -77.9            -149
-tt      0.2        -7.7             -247
-slow    0.1        -79.5            -128
-slow    0.2        -5.8             -248
-fast    0.1        -69.5            -172
-fast    0.2        -10.8            -245
-======  =========  ===============  ===============
+======  ===================  ===================
+Corner  vreg (MHz/V)         vvar (MHz/V)
+======  ===================  ===================
+tt      -76.4, -6.7          -153, -235
+slow    -78.7, -5.9          -130, -229
+fast    -67.9, -8.3          -176, -241
+======  ===================  ===================
 
-For a 10 mV supply sine at slow, with the LDO at 30 dB and vvar at 48 dB of
-rejection, the tank moves by about 25 kHz through vreg and 5 kHz through vvar
-in release 0.1, and by about 2 kHz and 10 kHz now. The vvar path now leads,
-so its rejection in the bias block matters more than before. These are
-quasi-static figures, and the swept pushing bench gives the ones that count.
+The crossings have no corner in the pushing bench, so they were checked with
+held runs of the same band and vtune, 10 mV either side, an ideal bias
+current and the real prescaler and buffer on the tank (``build/vco3/quick``,
+summed in ``build/vco3/quickpush.out``). These figures are resolved to about
+0.5 MHz/V.
+
+=============  ===================  ===================
+Corner         vreg (MHz/V)         vvar (MHz/V)
+=============  ===================  ===================
+tt             -73.5, -6.0          -157, -238
+slow           -69.0, -3.0          -148, -244
+fast           -71.0, -9.0          -166, -230
+ss_bcs_cold    -134, -13.5          -160, -255
+ff_wcs_hot     -47.5, +2.0          -151, -221
+ss_cold_low    -89.5, -8.0          -152, -244
+ff_hot_low     -59.5, +0.5          -162, -231
+=============  ===================  ===================
+
+Start-up
+--------
+
+``benches/hand/vco_tune.sp`` with release 0.2's committed bias block gives
+the following at band 3 and vtune = 0.55 V, release 0.1's fixed capacitance
+first (``build/vco3/before-tune-CORNER`` and ``build/vco3/tune-CORNER``).
+
+======  ============  ============  ============  ==============
+Corner  Tail at rest  Margin        Swing (V)     vreg current
+======  ============  ============  ============  ==============
+tt      4.15 mA       3.00, 2.81    0.957, 0.906  4.37, 4.39 mA
+slow    4.58 mA       2.80, 2.65    1.011, 0.972  4.84, 4.85 mA
+fast    3.84 mA       3.11, 2.88    0.919, 0.861  4.08, 4.08 mA
+======  ============  ============  ============  ==============
+
+The tail current is unchanged, and so is its noise from 1 to 50 MHz (0.21,
+0.19 and 0.22 uA rms at tt, slow and fast). The gate bias resistors cost
+5 to 7% of the margin.

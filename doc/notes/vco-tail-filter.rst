@@ -48,10 +48,10 @@ Start-up
 
 The noise figures above and the margins below were measured with the
 withdrawn fixed capacitance (VCO fixed capacitance on vvar, withdrawn) and a
-tail of 97 units. The release keeps release 0.1's fixed capacitance and 88
-units with this filter, whose DC operating point is release 0.1's, so its
-start-up margins are those of VCO start-up. The noise at the released
-netlist has not been rerun.
+tail of 97 units. The oscillator now has 88 units with this filter and its
+gate capacitance biased from vfix, and its start-up margins (2.81, 2.65 and
+2.88 in band 3 at tt, slow and fast) are given in the note VCO pushing. The
+noise at the present netlist has not been rerun.
 
 The margins of the withdrawn netlist, for reference:
 
