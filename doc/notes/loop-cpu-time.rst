@@ -55,3 +55,8 @@ Both calibrations were done after 528 s, both lock runs 16 minutes later, and th
 At 52 minutes a corner the loop bench alone is over the budget table's 30 minutes for the transistor loop and close to its 60 minutes for the whole of CI. The three corners run at once on 8 cores with three ngspice runs each, so CI will see about an hour for this bench.
 
 That estimate held only for one corner on a quiet machine. In CI the whole run passed its two hours, and the loop bench's settling runs and rate step moved to the behavioural oscillator and divider, with ten transistor cycles in their place (CI over its two hours). The schedule above is now that of ``make loop-transistors``.
+
+With the mended blocks
+----------------------
+
+Every transistor deck now runs on the default solver (the note Operating point of the whole loop at the fast corner), and the current-steering boost DAC adds about 180 devices to the loop. A held run of the whole loop at 3.0 GHz at fast (free30_lock0) took 61 s of analysis time with release 0.2's DAC and 127 s with the steering DAC, both while other benches shared the cores, and 202 s inside a whole CI run. The loop bench took 22 to 28 minutes a corner while other benches shared the cores. In the clean-clone CI run of c7aa979 the model bench at tt and slow ran past its 20-minute time-out, and the run was stopped after 51 minutes with the loop bench at fast still calibrating. Every bench now has three times its own time-out (patience in ``signoff/stophop.toml``), and the whole CI no longer fits in 60 minutes. That stands in ``signoff/pending``.

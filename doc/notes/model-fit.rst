@@ -59,6 +59,7 @@ Results
 -------
 
 Model figures fitted to the schematic netlists, one run of the model bench at each corner with the charge widths (run folders ``build/integrator/model-CORNER``).
+These are release 0.2's first blocks. With the bandgap bias, the replica-driven regulator, the oscillator's fixed capacitance off vreg and the steering boost DAC the README gives the figures, and the bandwidth is 0.866 to 1.098 MHz at tt, 0.881 to 1.096 MHz at slow and 0.889 to 1.062 MHz at fast.
 Where a row has several values, the table gives the range over both rates (and, for the bandwidth and margin, the ends of the lock range).
 
 =======================  ===============  ===============  ===============  ==============
