@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from stophop import bench, edges  # noqa: E402
+from stophop import bench, cosim, edges  # noqa: E402
 
 CELLS = ["chargepump", "bias", "loopfilter"]
 CODES = (0, 1, 2, 3)
@@ -37,14 +37,7 @@ BOOST_SOURCE_OHMS = 100
 BOOST_WINDOW = 0.2e-9
 
 # two inverters, as the control block drives a pump input
-DRIVER = """
-.subckt pump_driver vdd vss in out
-XMN1 mid in vss vss sg13_lv_nmos w=1u l=0.13u
-XMP1 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMN2 out mid vss vss sg13_lv_nmos w=2u l=0.13u
-XMP2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u
-.ends pump_driver
-"""
+DRIVER = cosim.DRIVERS
 
 # Loads of the bias block's other outputs: the diode of each receiving mirror.
 BIAS_LOADS = """
@@ -242,7 +235,7 @@ def boost_circuit(run, waves):
     for pin in PINS:
         value = waves.get(pin, f"{run.vdd if levels.get(pin, 0) else 0}")
         text += [f"V{pin} {pin}_src 0 {value}", f"R{pin} {pin}_src {pin}_in {BOOST_SOURCE_OHMS}",
-                 f"Xdrive_{pin} vbench 0 {pin}_in {pin} pump_driver"]
+                 f"Xdrive_{pin} vbench 0 {pin}_in {pin} driver"]
     return "\n".join(text)
 
 
