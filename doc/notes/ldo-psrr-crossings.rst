@@ -9,7 +9,7 @@ Only ss with bcs passives at -40 C held (42.2 dB at 0.1 MHz).
 
 The cause was a vdd feed into the divider tap that was sized to cancel the
 output conductance of the typical pass device, through 1.7 Mohm for the flat
-part and 16 fF for the lead above the gate pole. Neither part tracks the pass
+part and 16 fF for the phase advance above the gate pole. Neither part tracks the pass
 device. We checked this on the old netlist with vref at 0.50 V (runs b50,
 brsf07, bcsf0 and bcsf2 in build/ldo3, schematic).
 
