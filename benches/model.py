@@ -190,6 +190,7 @@ def report(run, started, delays):
         print(f"trim_converged_{direction.name} = {int(direction.converged)}")
 
     # supply jitter from the pushing bench
+    print(f"# divider pushing deck bias: {delays.result().divider_bias}")
     for n, result in supply_jitter(run, params, bands, delays.result()).items():
         print(f"# supply sine 10 mV on vdd, N={n}")
         print(f"supply_jitter_ps = {result.peak_to_peak_ps['total']:.3f}")

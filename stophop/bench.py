@@ -84,14 +84,27 @@ def ngspice(run, name, text, timeout=3600):
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
     log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        if "transient op failed" in (result.stdout + result.stderr).lower():
-            raise SimulationError(f"{name}: no operating point, see {log}")
-        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).lower().splitlines():
-        if any(mark in line for mark in ERROR_MARKS) and "warning" not in line:
-            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    reason = failure(result.stdout + result.stderr, result.returncode)
+    if reason:
+        raise SimulationError(f"{name}: {reason}, see {log}")
     return result.stdout + result.stderr
+
+
+def failure(output, returncode):
+    """Why a run failed, or None when it shows no sign of failing.
+
+    A transient whose operating point failed is named so whatever the exit
+    code: in a .control block ngspice goes on to the next command and exits 0.
+    """
+    lower = output.lower()
+    if "transient op failed" in lower:
+        return "no operating point"
+    if returncode != 0:
+        return f"ngspice exit {returncode}"
+    for line in lower.splitlines():
+        if any(mark in line for mark in ERROR_MARKS) and "warning" not in line:
+            return line.strip()
+    return None
 
 
 def analysis_seconds(output):

@@ -22,3 +22,16 @@ def test_read_table_rejects_wrong_columns(tmp_path):
         bench.read_table(path, 3)
     with pytest.raises(bench.SimulationError):
         bench.read_table(tmp_path / "missing.dat", 1)
+
+
+def test_failure_names_a_failed_operating_point_at_either_exit_code():
+    output = "doing analysis\nError: Transient op failed, timestep too small\n"
+    assert bench.failure(output, 0) == "no operating point"
+    assert bench.failure(output, 1) == "no operating point"
+
+
+def test_failure_other_errors_and_clean_runs():
+    assert bench.failure("Error: singular matrix\n", 0) == "error: singular matrix"
+    assert bench.failure("all fine\n", 1) == "ngspice exit 1"
+    assert bench.failure("warning: timestep too small, retrying\nall fine\n", 0) is None
+    assert bench.failure("all fine\n", 0) is None
