@@ -19,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from stophop import bankstep, bench, corners, cosim, edges, fit, lock, trim  # noqa: E402
+from stophop import bankstep, bench, cosim, edges, fit, lock, trim  # noqa: E402
 
 CELLS = ["bias", "ldo", "coil", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
 REFERENCE = 100e6
@@ -33,6 +33,11 @@ START_AIM = 0.5e-3
 
 # bank code for each rate at typical, where the band choice starts
 RATES = {30: dict(a=0, band=5), 31: dict(a=1, band=2)}
+# The band search starts at the band where this bench's own search from RATES
+# ended at each corner on the blocks of commit a1c5765, which saves a pair of
+# held runs. It still moves, and keeps the nearer of the bands it measured, when
+# the bank has moved since.
+FIRST_BAND = {"tt": {30: 4, 31: 2}, "slow": {30: 4, 31: 2}, "fast": {30: 5, 31: 3}}
 STARTS = {}
 STARTS_LOCK = threading.Lock()
 CPU = {}
@@ -117,9 +122,7 @@ def typical_start(run, rate, state):
     with STARTS_LOCK:
         if rate in STARTS:
             return STARTS[rate]
-        header = run.folder / "header_typical.spice"
-        header.write_text(corners.header("tt"))
-        where = dataclasses.replace(run, header=header, vdd=corners.CORNERS["tt"]["vdd"])
+        where = bench.typical(run)
         name = f"typical_op{rate}"
         values = run.folder / f"{name}.txt"
         deck = body(where, rate, state, 1e-9, 1e-9, False, "unused.dat")
@@ -182,14 +185,18 @@ def calibrate(run, rate, log):
     run, and ser at the enable is brought to the lock voltage that the curve gives.
     """
     target = rate * REFERENCE
-    band = RATES[rate]["band"]
+    band = FIRST_BAND.get(run.corner, {}).get(rate, RATES[rate]["band"])
 
     # tuning curve near the window centre, in the band nearest the target
+    # The two held runs of a band are independent, so they run side by side.
     visited = {}
     for search in range(4):
         points = []
-        for tag, vtune in (("a", 0.50), ("b", 0.60)):
-            held = free_run(run, rate, band, dict(vcp=vtune, ser=vtune, vtune=vtune), f"{band}{tag}")
+        with ThreadPoolExecutor(max_workers=2) as pair:
+            runs = [pair.submit(free_run, run, rate, band, dict(vcp=vtune, ser=vtune, vtune=vtune), f"{band}{tag}")
+                    for tag, vtune in (("a", 0.50), ("b", 0.60))]
+            found = [future.result() for future in runs]
+        for held in found:
             points.append((held["vtune"], held["frequency"]))
             log.append(f"N={rate} band={band} vtune={held['vtune']:.4f} f={held['frequency'] / 1e9:.5f} GHz")
         (v0, f0), (v1, f1) = points
@@ -426,7 +433,7 @@ def main(transistors=False, description=__doc__):
 
     # Both calibrations and the block runs start together. Then the transistor checks,
     # the behavioural settling runs and the rate step, which need the block runs.
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=5) as pool:
         blocks = pool.submit(block_measurements, run)
         calibrations = dict(zip(RATES, pool.map(lambda rate: calibrate_rate(run, rate), RATES)))
         calibrated = time.time() - wall

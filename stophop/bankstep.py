@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -285,17 +286,21 @@ def measure_rise(run, held, code, settled, widths=PULSE_WIDTHS_S, name="boostpul
     starts at the old lock voltage and its second near the new one. With end given,
     both orders run again held at end, and those runs give the second pulses' tables.
     """
-    def both(voltage, suffix):
-        runs = {}
-        for order in (1, -1):
-            tag = f"{name}_{'up' if order > 0 else 'dn'}{suffix}"
-            body = pulse_deck_body(run.vdd, voltage, code, order, widths).replace("boostpulse.dat", f"{tag}.dat")
-            bench.ngspice(run, tag, run.deck(f"stophop boost pulses at code {code}, order {order:+d}", body))
-            runs[order] = read_pulse(run.folder / f"{tag}.dat")
-        return runs
+    def one(voltage, order, suffix):
+        tag = f"{name}_{'up' if order > 0 else 'dn'}{suffix}"
+        body = pulse_deck_body(run.vdd, voltage, code, order, widths).replace("boostpulse.dat", f"{tag}.dat")
+        bench.ngspice(run, tag, run.deck(f"stophop boost pulses at code {code}, order {order:+d}", body))
+        return read_pulse(run.folder / f"{tag}.dat")
 
-    second = None if end is None else both(end, "_end")
-    return rise_tables(both(held, ""), settled, widths, second)
+    # The decks are independent, so all of them run side by side.
+    voltages = {"": held} if end is None else {"": held, "_end": end}
+    with ThreadPoolExecutor(max_workers=2 * len(voltages)) as pool:
+        runs = {(suffix, order): pool.submit(one, voltage, order, suffix)
+                for suffix, voltage in voltages.items() for order in (1, -1)}
+        found = {key: future.result() for key, future in runs.items()}
+    first = {order: found[("", order)] for order in (1, -1)}
+    second = None if end is None else {order: found[("_end", order)] for order in (1, -1)}
+    return rise_tables(first, settled, widths, second)
 
 
 def main(argv=None):

@@ -1,6 +1,8 @@
 """Run folders and ngspice calls shared by the command benches."""
 
 import argparse
+import dataclasses
+import math
 import os
 import subprocess
 from dataclasses import dataclass
@@ -16,6 +18,13 @@ ERROR_MARKS = ("error", "singular matrix", "timestep too small", "aborted")
 
 class SimulationError(RuntimeError):
     pass
+
+
+# The prescaler's and counter's instances. Both are rings of latches whose DC
+# solution is a metastable point, which Newton's method misses at the fast
+# corner, so decks that need their operating point hold these nodes at the
+# typical solution (cosim.HELD, fit.HELD).
+DIVIDER = ("xpre.", "xcnt.")
 
 
 @dataclass
@@ -129,3 +138,36 @@ def read_table(path, columns):
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
     time = data[:, 0]
     return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def operating_voltages(text):
+    """Node voltages by name from ngspice's `print all` of an operating point.
+
+    Branch currents and device-internal nodes (names with '#' or 'branch', or
+    starting n.) are left out. A line that does not parse, a non-finite value or
+    a print with no node voltage fails.
+    """
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, sign, value = line.partition("=")
+        name = name.strip()
+        try:
+            volts = float(value)
+        except ValueError:
+            raise SimulationError(f"unparsed operating-point line: {line!r}") from None
+        if not sign or not name or not math.isfinite(volts):
+            raise SimulationError(f"unparsed operating-point line: {line!r}")
+        if "#" not in name and "branch" not in name and not name.startswith("n."):
+            found[name] = volts
+    if not found:
+        raise SimulationError("no node voltages in the operating point")
+    return found
+
+
+def typical(run):
+    """The same run folder with the typical corner's header and vdd, for operating points to start from."""
+    header = run.folder / "header_typical.spice"
+    header.write_text(corners.header("tt"))
+    return dataclasses.replace(run, header=header, vdd=corners.CORNERS["tt"]["vdd"])

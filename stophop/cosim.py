@@ -275,12 +275,10 @@ def logic_lines(vdd, table=STIMULUS, ports=PORTS):
 # tank kick at the start, volts either side of the regulator's level; the second is the fallback
 KICKS = (0.10, 0.05)
 
-# The prescaler and the counter are rings of latches whose DC solution is a
-# metastable point. From the default start Newton's method misses it at the fast
-# corner with every solver and hint tried, so the operating point of a transistor
-# deck holds their nodes at the typical solution, and the transient lets go of
-# them at its first step.
-HELD = ("xdut.xpre.", "xdut.xcnt.")
+# The operating point of a transistor deck holds the divider's nodes at the
+# typical solution (bench.DIVIDER), and the transient lets go of them at its
+# first step.
+HELD = tuple("xdut." + name for name in bench.DIVIDER)
 
 
 class Start(NamedTuple):
@@ -292,28 +290,14 @@ class Start(NamedTuple):
 def operating_start(text):
     """The Start read from ngspice's `print all` of a transistor deck's operating point.
 
-    Internal device nodes (n.*), branch currents and the other blocks' nodes are
-    left out. A line that does not parse, a missing vreg or no divider node fails.
+    Only the divider's nodes are held. A line that does not parse, a missing vreg
+    or no divider node fails.
     """
-    hold, vreg = [], None
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        name, sign, value = line.partition("=")
-        name = name.strip()
-        try:
-            volts = float(value)
-        except ValueError:
-            raise bench.SimulationError(f"unparsed operating-point line: {line!r}") from None
-        if not sign or not np.isfinite(volts):
-            raise bench.SimulationError(f"unparsed operating-point line: {line!r}")
-        if name == "vreg":
-            vreg = volts
-        elif name.startswith(HELD) and "#" not in name:
-            hold.append(f"v({name})={volts:.5g}")
-    if vreg is None or not hold:
+    voltages = bench.operating_voltages(text)
+    hold = [f"v({name})={volts:.5g}" for name, volts in voltages.items() if name.startswith(HELD)]
+    if "vreg" not in voltages or not hold:
         raise bench.SimulationError("the operating point gives no vreg or no divider node")
-    return Start(tuple(hold), vreg)
+    return Start(tuple(hold), voltages["vreg"])
 
 
 def kick_terms(kick, level):

@@ -1,6 +1,5 @@
 """Block measurements on the corner's own netlist that give the loop model its parameters."""
 
-import dataclasses
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -8,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from stophop import bench, corners, edges
+from stophop import bench, edges
 
 WORKERS = 4
 REFERENCE = 100e6
@@ -92,46 +91,42 @@ def band_levels(band, vdd):
 
 
 # The prescaler's and counter's latches are held at the typical solution
-# rather than guided there, as in the loop decks (cosim.HELD).
-HELD = ("xpre.", "xcnt.")
+# rather than guided there, as in the loop decks.
+HELD = bench.DIVIDER
 
 
 def node_hints(text, held=()):
     """.nodeset lines from the node voltages that ngspice's `print all` wrote, and .ic lines for the held ones."""
     hints, holds = [], []
-    for line in text.splitlines():
-        name, _, value = line.partition("=")
-        name = name.strip()
-        if value and "#" not in name and not name.startswith("n.") and "branch" not in name:
-            voltage = float(value)
-            if not math.isfinite(voltage):
-                raise FitError(f"operating point of {name} is not finite")
-            (holds if name.startswith(held) else hints).append(f"v({name})={voltage:.5g}")
-    if not hints and not holds:
-        raise FitError("no node voltages in the operating point")
+    for name, voltage in bench.operating_voltages(text).items():
+        (holds if name.startswith(held) else hints).append(f"v({name})={voltage:.5g}")
     return [(first if k == 0 else "+ ") + " ".join(terms[k:k + 8])
             for first, terms in ((".nodeset ", hints), (".ic ", holds)) for k in range(0, len(terms), 8)]
 
 
 def simulate(run, name, build):
-    """Run the deck that build(run) writes, retried from a typical operating point if its own fails.
-
-    At the fast corner the divider's operating point does not converge from the
-    default start. The retry takes the same deck's solution on typical models as
-    a .nodeset, and holds the divider's nodes at it until the first time step.
-    """
+    """Run the deck that build(run) writes, retried from a typical operating point if its own fails."""
     try:
         return bench.ngspice(run, name, build(run))
     except bench.SimulationError as error:
         if "operating point" not in str(error):
             raise
-    header = run.folder / "header_typical.spice"
-    header.write_text(corners.header("tt"))
-    typical = dataclasses.replace(run, header=header, vdd=corners.CORNERS["tt"]["vdd"])
-    text = build(typical)
+    return simulate_held(run, name, build)
+
+
+def simulate_held(run, name, build):
+    """Run the deck that build(run) writes from the same deck's operating point on typical models.
+
+    At the fast corner the divider's operating point does not converge from the
+    default start. This takes the typical solution as a .nodeset, and holds the
+    divider's nodes at it until the first time step.
+    """
+    text = build(bench.typical(run))
     values = run.folder / f"{name}_typical_op.txt"
     text = text[:text.index(".control")] + f".control\nop\nprint all > {values.name}\n.endc\n.end\n"
     bench.ngspice(run, f"{name}_typical_op", text)
+    if not values.is_file():
+        raise bench.SimulationError(f"{name}: no typical operating point in {values.name}")
     hints = "\n".join(node_hints(values.read_text(), HELD))
     text = build(run)
     return bench.ngspice(run, name, text.replace(".control", hints + "\n.control", 1))

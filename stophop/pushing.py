@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from stophop import bench
+from stophop import bench, fit
 
 RIPPLE_V = 0.01
 STEP_V = 0.02
@@ -45,7 +45,7 @@ class Pushing:
     vreg_transfer: np.ndarray = field(repr=False)  # complex, vreg/vdd
     vvar_transfer: np.ndarray = field(repr=False)  # complex, vvar/vdd
     tail_transfer: np.ndarray = field(repr=False)  # complex, tail gate against its value at AC_START
-    divider_bias: str = "bias"  # bias, or standin where the counter had no operating point
+    divider_bias: str = "bias"  # bias, held or standin: DIVIDER_STARTS
     levels: dict = field(default_factory=dict, repr=False)
 
     def transfer(self, name, frequency):
@@ -486,16 +486,39 @@ def _levels(nominal):
     return [nominal - STEP_V, nominal, nominal + STEP_V]
 
 
+# How a divider deck starts, tried in this order: its own operating point; the
+# same deck's typical solution with the divider's latches held there (as the fit
+# and the loop decks start); the bias stand-in from zero.
+DIVIDER_STARTS = ("bias", "held", "standin")
+
+
+def _divider_run(run, name, levels, start, held=(), prefix="push_div"):
+    """One divider deck, started as DIVIDER_STARTS names; a later start keeps the earlier one's log."""
+    if start not in DIVIDER_STARTS:
+        raise ValueError(f"no divider start {start!r}")
+    if start != DIVIDER_STARTS[0]:
+        name = f"{name}_{start}"
+    if start == "held":
+        fit.simulate_held(run, name, lambda where: _divider_deck(where, _levels(where.vdd), False, held, prefix))
+    else:
+        bench.ngspice(run, name, _divider_deck(run, levels, start == "standin", held, prefix), 1200)
+
+
+def _each_start(attempt):
+    """attempt(start) with each start in turn until one finds its operating point; the start taken."""
+    for start in DIVIDER_STARTS:
+        try:
+            attempt(start)
+            return start
+        except bench.SimulationError as error:
+            if "operating point" not in str(error) or start == DIVIDER_STARTS[-1]:
+                raise
+    raise AssertionError("unreachable")
+
+
 def _run_divider(run, levels):
-    """Divider deck with the real bias, or with the stand-in where the counter has no operating point."""
-    try:
-        bench.ngspice(run, "push_divider", _divider_deck(run, levels), 1200)
-        return "bias"
-    except bench.SimulationError as error:
-        if "no operating point" not in str(error):
-            raise
-    bench.ngspice(run, "push_divider_standin", _divider_deck(run, levels, standin=True), 1200)
-    return "standin"
+    """The divider deck with the first start of DIVIDER_STARTS that finds its operating point."""
+    return _each_start(lambda start: _divider_run(run, "push_divider", levels, start))
 
 
 def _level_values(run, prefix, columns, reader, count=3):
@@ -538,28 +561,25 @@ def divider_shares(slopes):
 def divider_split(run, blocks=("prescaler", "counter", "pfd")):
     """Feedback-delay slope with every block on vdd, and each block's share of it, s/V.
 
-    Every deck of one split runs with the same bias, so a deck without an
-    operating point sends the whole split to the stand-in.
+    Every deck of one split starts the same way, so a deck without an operating
+    point sends the whole split, the deck with every block on vdd too, to the
+    next start of DIVIDER_STARTS.
     """
     levels = _levels(run.vdd)
 
-    def slopes(standin):
+    def slopes(start):
         found = {}
         for name in ("all",) + tuple(blocks):
             held = () if name == "all" else (name,)
             prefix = f"push_split_{name}"
-            bench.ngspice(run, f"push_divider_{name}", _divider_deck(run, levels, standin, held, prefix), 1200)
+            _divider_run(run, f"push_divider_{name}", levels, start, held, prefix)
             feedback = _level_values(run, prefix, 3, feedback_delay)
             found[name] = gain_from_levels(levels, unwrap_delays(feedback, 1 / DIVIDER_INPUT_HZ))
         return found
 
-    try:
-        found, bias = slopes(False), "bias"
-    except bench.SimulationError as error:
-        if "no operating point" not in str(error):
-            raise
-        found, bias = slopes(True), "standin"
-    return found["all"], divider_shares(found), bias
+    split = {}
+    start = _each_start(lambda start: split.update(slopes(start)))
+    return split["all"], divider_shares(split), start
 
 
 def measure(run, band, vtune, delays=None):

@@ -388,11 +388,11 @@ def test_node_hints_hold_the_divider_nodes():
 
 
 def test_node_hints_refuse_an_empty_or_garbled_print():
-    with pytest.raises(fit.FitError):
+    with pytest.raises(bench.SimulationError):
         fit.node_hints("vdd#branch = -1e-2\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(bench.SimulationError):
         fit.node_hints("xbias.nb = 0.5 volts\n")
-    with pytest.raises(fit.FitError):
+    with pytest.raises(bench.SimulationError):
         fit.node_hints("xbias.nb = nan\n")
 
 

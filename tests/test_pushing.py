@@ -385,14 +385,22 @@ def test_divider_shares_reject(slopes):
 SHARES = {"prescaler": -450e-12, "counter": -150e-12, "pfd": 50e-12}
 
 
-def split_decks(calls, fail_at=None, skip=()):
-    """A bench.ngspice stand-in whose feedback delay moves by the shares of the blocks left on vdd."""
+def split_decks(calls, fails=(), skip=()):
+    """A bench.ngspice stand-in whose feedback delay moves by the shares of the blocks left on vdd.
+
+    The calls numbered in fails (from 1) find no operating point, and an
+    operating-point deck prints two node voltages.
+    """
     import re
 
     def run_deck(run, name, text, timeout=3600):
         calls.append((name, text))
-        if len(calls) == fail_at:
+        if len(calls) in fails:
             raise bench.SimulationError(f"{name}: no operating point, see {name}.log")
+        printed = re.search(r"print all > (\S+)", text)
+        if printed:
+            (run.folder / printed.group(1)).write_text("xpre.q = 1.15\nxbias.nb = 0.52\n")
+            return ""
         held = {block for block, (start, *_) in pushing.DIVIDER_BLOCKS.items()
                 if start.replace(" vdd ", " vddh ") in text}
         slope = sum(share for block, share in SHARES.items() if block not in held)
@@ -421,15 +429,51 @@ def test_divider_split_recovers_each_share(tmp_path, monkeypatch):
                                            "push_divider_counter", "push_divider_pfd"]
 
 
-@pytest.mark.parametrize("fail_at", [1, 3])
-def test_divider_split_falls_back_to_the_stand_in(tmp_path, monkeypatch, fail_at):
+def test_divider_split_falls_back_to_the_held_divider(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(bench, "ngspice", split_decks(calls, fail_at=fail_at))
-    full, shares, bias = pushing.divider_split(divider_run(tmp_path))
-    assert bias == "standin"
-    assert len(calls) == fail_at + 4
-    assert all(" uic" in text for _, text in calls[fail_at:])
+    monkeypatch.setattr(bench, "ngspice", split_decks(calls, fails={3}))
+    full, shares, start = pushing.divider_split(divider_run(tmp_path))
+    assert start == "held"
+    names = [name for name, _ in calls]
+    assert names[:3] == ["push_divider_all", "push_divider_prescaler", "push_divider_counter"]
+    assert names[3:] == [f"push_divider_{block}_held{end}" for block in ("all", "prescaler", "counter", "pfd")
+                         for end in ("_typical_op", "")]
+    for name, text in calls[3:]:
+        if not name.endswith("_typical_op"):
+            assert ".ic v(xpre.q)=1.15" in text and ".nodeset v(xbias.nb)=0.52" in text and " uic" not in text
     assert shares["counter"] == pytest.approx(SHARES["counter"], abs=1e-13)
+
+
+def test_divider_split_falls_back_to_the_stand_in(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "ngspice", split_decks(calls, fails={1, 3}))
+    full, shares, start = pushing.divider_split(divider_run(tmp_path))
+    assert start == "standin"
+    assert [name for name, _ in calls[:3]] == ["push_divider_all", "push_divider_all_held_typical_op",
+                                               "push_divider_all_held"]
+    assert [name for name, _ in calls[3:]] == [f"push_divider_{block}_standin"
+                                               for block in ("all", "prescaler", "counter", "pfd")]
+    assert len(calls) == 3 + 4
+    assert all(" uic" in text for _, text in calls[3:])
+    assert shares["counter"] == pytest.approx(SHARES["counter"], abs=1e-13)
+
+
+def test_divider_run_takes_its_own_operating_point_first(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "ngspice", split_decks(calls))
+    assert pushing._run_divider(divider_run(tmp_path), [1.18, 1.2, 1.22]) == "bias"
+    assert [name for name, _ in calls] == ["push_divider"]
+
+
+def test_divider_run_fails_when_every_start_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ngspice", split_decks([], fails={1, 2, 3, 4}))
+    with pytest.raises(bench.SimulationError, match="operating point"):
+        pushing._run_divider(divider_run(tmp_path), [1.18, 1.2, 1.22])
+
+
+def test_divider_run_refuses_an_unknown_start(tmp_path):
+    with pytest.raises(ValueError):
+        pushing._divider_run(divider_run(tmp_path), "push_divider", [1.18, 1.2, 1.22], "nostart")
 
 
 def test_divider_split_fails_on_a_missing_level(tmp_path, monkeypatch):

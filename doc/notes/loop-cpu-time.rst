@@ -60,3 +60,31 @@ With the mended blocks
 ----------------------
 
 Every transistor deck now runs on the default solver (the note Operating point of the whole loop at the fast corner), and the current-steering boost DAC adds about 180 devices to the loop. A held run of the whole loop at 3.0 GHz at fast (free30_lock0) took 61 s of analysis time with release 0.2's DAC and 127 s with the steering DAC, both while other benches shared the cores, and 202 s inside a whole CI run. The loop bench took 22 to 28 minutes a corner while other benches shared the cores. In the clean-clone CI run of c7aa979 the model bench at tt and slow ran past its 20-minute time-out, and the run was stopped after 51 minutes with the loop bench at fast still calibrating. Every bench now has three times its own time-out (patience in ``signoff/stophop.toml``), and the whole CI no longer fits in 60 minutes. That stands in ``signoff/pending``.
+
+Shorter path through the bench
+------------------------------
+
+A loop bench at fast (``build/steer/loop-fast``, schematic, 1687 s of wall
+time while other benches shared the cores) spent its time on one path: the
+N=31 calibration, six held runs of about 125 s one after another because the
+search moved from band 2 to band 3, then four boost turn-on decks of about
+60 s one after another, then the rate step's start run and step run
+(120 and 505 s). The lock checks and settling runs ran beside that path.
+
+Three changes shorten it without changing any figure:
+
+* the two held runs of a band (vtune 0.50 and 0.60) are independent and now
+  run side by side,
+* the band search starts at the band that the bench's own search ended at on
+  these blocks at each corner (``FIRST_BAND`` in ``benches/loop.py``); where
+  the bank has moved since, the search moves as before and keeps the nearer
+  of the bands it measured,
+* the four boost turn-on decks of the rate step run side by side, and the
+  bench's pool has room for the two checks, two settling runs and the rate
+  step together.
+
+The loop bench at tt with the first and third changes
+(``build/integrator/p1-loop-tt``, schematic, run while a whole CI run shared
+the machine) gave the same figures as before to the printed digit: power
+19.044 mW, lock 0.0676, agreement_phase 6.64 %, agreement_rate 11.72 %,
+static_offset 6.45 ps, correction 0.4842.

@@ -29,6 +29,9 @@ At the fast corner the counter gives no operating point, so the divider deck
 starts from zero with the bias block replaced by its 50 uA outputs. At
 typical that stand-in reads -545 ps/V against -643 ps/V with the real bias
 (build/supply/divstandin-tt), so the fast divider figure is about 15% low.
+The deck now starts at fast from its own typical solution with the divider
+held there, and the stand-in is only the last resort (the note Divider
+pushing deck at fast: the stand-in never ran).
 
 The four oscillator paths are frequency modulation, integrated to phase and
 shaped by the loop's error transfer 1/(1 + G). The divider path moves the

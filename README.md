@@ -23,7 +23,7 @@ The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 10
 - CI 017c820: `signoff run signoff/stophop.toml` inside the clean-clone `.ci/run` of commit 017c820, which had the same bias, regulator and oscillator and release 0.2's boost DAC. Its loop bench found no operating point and its model bench at fast ran past its time-out, which commit a1c5765 mends.
 - steer: `signoff sim` of one bench at one corner on the blocks of commit a1c5765 (run folders `build/steer/pump-CORNER`, `model-tt` and `loop-CORNER`).
 - CI a1c5765: the model bench at tt and slow and the vco bench inside the clean-clone `.ci/run` of commit a1c5765, whose other benches had not finished when this table was written.
-- m7: `signoff sim signoff/stophop.toml model --corner fast` on the blocks of commit a1c5765 with the stand-in fallback of the divider pushing deck mended (run folder `build/integrator/m7-model-fast`; the note Divider pushing deck at fast: the stand-in never ran).
+- m8: `signoff sim signoff/stophop.toml model --corner fast` on the blocks of commit a1c5765, where the divider pushing deck found no operating point of its own and started from its typical solution with the divider held (run folder `build/integrator/m8-model-fast`; the note Divider pushing deck at fast: the stand-in never ran).
 
 Where a bench prints a row once for each rate, direction or range end, the worst value is given. The boost DAC is not a cell of the vco bench and sits idle in the pfd bench, and the model's bandwidth and margin came out the same with either DAC at tt and fast. At tt the supply jitter's divider path came out 13.6 ps in CI 017c820 and 4.1 ps in steer and CI a1c5765 on the same divider, so that path's fit is not repeatable at tt yet, and the larger figure stands.
 
@@ -32,11 +32,11 @@ Where a bench prints a row once for each rate, direction or range end, the worst
 | range_low (GHz) | at most 2.98 | 2.849 | 2.808 | 2.891 | vco, schematic, CI a1c5765 | met |
 | range_high (GHz) | at least 3.12 | 3.244 | 3.227 | 3.261 | vco, schematic, CI a1c5765 | met |
 | band_overlap (MHz) | at least 20 | 36.9 | 28.6 | 45.9 | vco, schematic, CI a1c5765 | met |
-| bandwidth (MHz) | 0.75 to 1.25 | 0.866 to 1.098 | 0.881 to 1.096 | 0.889 to 1.062 | model; CI a1c5765 at tt and slow, m7 at fast | met |
+| bandwidth (MHz) | 0.75 to 1.25 | 0.866 to 1.098 | 0.881 to 1.096 | 0.889 to 1.062 | model; CI a1c5765 at tt and slow, m8 at fast | met |
 | phase_margin (deg) | at least 50 | 60.4 | 58.9 | 60.1 | model, as bandwidth | met |
-| settle_pulsed (us) | at most 2 | 0.44 | 0.33 | 1.01 | model; CI a1c5765 at tt and slow, m7 at fast | met |
+| settle_pulsed (us) | at most 2 | 0.44 | 0.33 | 1.01 | model; CI a1c5765 at tt and slow, m8 at fast | met |
 | settle_fallback (us) | at most 10 | 1.92 | 1.26 | 1.90 | model, as bandwidth | met |
-| supply_jitter (ps pp) | at most 5 | 8.7 (18.1 in CI 017c820) | 31.5 | 13.2 | model, estimate, as bandwidth | missed, listed, three attempts |
+| supply_jitter (ps pp) | at most 5 | 8.7 (18.1 in CI 017c820) | 31.5 | 13.4 | model, estimate, as bandwidth | missed, listed, three attempts |
 | pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, schematic, steer | met |
 | boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic, steer | met |
 | pfd_reset_delay (ps, own row) | at least 150 | 265 | 384 | 182 | pfd, schematic, CI 017c820 | met |
