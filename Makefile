@@ -51,11 +51,12 @@ pytest: setup
 	$(BIN)/python -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
-# every configuration in signoff/, the short crossings first
+# every configuration in signoff/. The short crossings run beside the main one,
+# on the cores that its benches leave idle, and print after it.
 signoff: setup
-	status=0; for config in signoff/crossings.toml signoff/stophop.toml; do \
-	  PATH=$(abspath $(BIN)):$$PATH signoff run $$config || status=1; \
-	done; exit $$status
+	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
+	status=0; PATH=$(abspath $(BIN)):$$PATH signoff run signoff/stophop.toml || status=1; \
+	wait $$crossings || status=1; cat build/crossings.log; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -88,3 +88,17 @@ The loop bench at tt with the first and third changes
 the machine) gave the same figures as before to the printed digit: power
 19.044 mW, lock 0.0676, agreement_phase 6.64 %, agreement_rate 11.72 %,
 static_offset 6.45 ps, correction 0.4842.
+
+In the clean-clone CI of commit 12211e1, with all three changes, each
+corner's band search took one pair of held runs, and the calibrations were
+done after 924 to 1011 s of the loop bench's 2323 to 2640 s. The whole CI took
+61 minutes 15 s with 414 minutes of CPU (crossings 337 s, main configuration's
+rows 2797 s, planted faults 469 s), against 70 minutes for commit 043ed65 with
+two hand runs sharing the machine. The cores were busy about seven in eight
+of the time during the main rows, so the run is bound by CPU more than by
+the order of the runs. The loop benches used 3859 to 4291 s of CPU a corner,
+more than half of the whole, of which the two ten-cycle transistor checks,
+the two behavioural settling runs and the rate step are each a fifth or more.
+
+The crossings configuration now runs beside the main one (``make signoff``),
+on the cores that the main one leaves idle, and prints after it.

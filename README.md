@@ -18,45 +18,40 @@ stophop is a 3.0/3.1 GHz integer-N PLL in SG13G2 1.2 V CMOS that clocks an RF-sa
 
 Release 0.2 adds the control logic, the edge-by-edge loop model fitted at each corner, the model's rows, the rate step with the real logic in the deck, and the crossings of the specification's ranges. Its blocks were then mended where the crossings and the model found them short: a bandgap bias cell, a regulator whose pass gate is driven through a replica, the oscillator's fixed capacitance off vreg, and a current-steering boost DAC. Every figure below comes from the schematic (kit devices, junction areas from the kit, estimated wire loads), from the model fitted to it, or from a loop deck whose oscillator and divider are behavioural, as the Run column says. No layout has been drawn, so nothing here is extracted. Rows that are not met, and every part not built yet, are listed in `signoff/pending` and printed by CI.
 
-The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives) on the blocks of commit a1c5765, by the runs that the Run column names:
+The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives) by `signoff run signoff/stophop.toml` inside the clean-clone `.ci/run` of commit 12211e1 (CI 12211e1 below), on the blocks of commit c7aa979, except where the Run column names the clean-clone run of commit 017c820 (CI 017c820), which had the same blocks with release 0.2's boost DAC.
 
-- CI 017c820: `signoff run signoff/stophop.toml` inside the clean-clone `.ci/run` of commit 017c820, which had the same bias, regulator and oscillator and release 0.2's boost DAC. Its loop bench found no operating point and its model bench at fast ran past its time-out, which commit a1c5765 mends.
-- steer: `signoff sim` of one bench at one corner on the blocks of commit a1c5765 (run folders `build/steer/pump-CORNER`, `model-tt` and `loop-CORNER`).
-- CI a1c5765: the model bench at tt and slow and the vco bench inside the clean-clone `.ci/run` of commit a1c5765, whose other benches had not finished when this table was written.
-- m8: `signoff sim signoff/stophop.toml model --corner fast` on the blocks of commit a1c5765, where the divider pushing deck found no operating point of its own and started from its typical solution with the divider held (run folder `build/integrator/m8-model-fast`; the note Divider pushing deck at fast: the stand-in never ran).
-
-Where a bench prints a row once for each rate, direction or range end, the worst value is given. The boost DAC is not a cell of the vco bench and sits idle in the pfd bench, and the model's bandwidth and margin came out the same with either DAC at tt and fast. At tt the supply jitter's divider path came out 13.6 ps in CI 017c820 and 4.1 ps in steer and CI a1c5765 on the same divider, so that path's fit is not repeatable at tt yet, and the larger figure stands.
+Where a bench prints a row once for each rate, direction or range end, the worst value is given. At fast the divider pushing deck finds no operating point of its own, and starts from its typical solution with the divider held (the note Divider pushing deck at fast: the stand-in never ran). At tt the supply jitter's divider path came out 13.6 ps in CI 017c820 and 4.1 ps in CI 12211e1 on the same divider, so that path's fit is not repeatable at tt yet, and the larger figure stands.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 2.98 | 2.849 | 2.808 | 2.891 | vco, schematic, CI a1c5765 | met |
-| range_high (GHz) | at least 3.12 | 3.244 | 3.227 | 3.261 | vco, schematic, CI a1c5765 | met |
-| band_overlap (MHz) | at least 20 | 36.9 | 28.6 | 45.9 | vco, schematic, CI a1c5765 | met |
-| bandwidth (MHz) | 0.75 to 1.25 | 0.866 to 1.098 | 0.881 to 1.096 | 0.889 to 1.062 | model; CI a1c5765 at tt and slow, m8 at fast | met |
-| phase_margin (deg) | at least 50 | 60.4 | 58.9 | 60.1 | model, as bandwidth | met |
-| settle_pulsed (us) | at most 2 | 0.44 | 0.33 | 1.01 | model; CI a1c5765 at tt and slow, m8 at fast | met |
-| settle_fallback (us) | at most 10 | 1.92 | 1.26 | 1.90 | model, as bandwidth | met |
-| supply_jitter (ps pp) | at most 5 | 8.7 (18.1 in CI 017c820) | 31.5 | 13.4 | model, estimate, as bandwidth | missed, listed, three attempts |
-| pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, schematic, steer | met |
-| boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic, steer | met |
-| pfd_reset_delay (ps, own row) | at least 150 | 265 | 384 | 182 | pfd, schematic, CI 017c820 | met |
-| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, CI 017c820 | met |
-| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, CI 017c820 | met |
-| power (mW) | at most 36 | 19.04 | (15.19) | (23.54) | loop, ten transistor cycles at 3.1 GHz, steer | met (judged at tt) |
-| divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles, steer | met |
-| correction (own row) | at most 0.9 | 0.484 | 0.493 | 0.589 | loop, ten transistor cycles, steer | met |
-| lock_typical, lock_corners | at most 0.5 | 0.068 | 0.135 | 0.094 | loop, settling run with behavioural oscillator and divider, steer | met |
-| lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 14.6 | 17.3 | 29.0 | loop, settling run, steer | met |
-| static_offset (ps, own row) | -60 to 60 | +6.5 | +13.1 | +8.8 | loop, settling run, steer | met |
-| agreement_phase (%) | at most 20 | 6.6 | 10.5 | 11.0 | loop, model against the settling run, steer | met |
-| agreement_rate (%) | at most 20 | 11.7 | 19.0 | 14.6 | loop, model against the rate step with the behavioural oscillator and divider, steer | met |
+| range_low (GHz) | at most 2.98 | 2.849 | 2.808 | 2.891 | vco, schematic, CI 12211e1 | met |
+| range_high (GHz) | at least 3.12 | 3.244 | 3.227 | 3.261 | vco, schematic, CI 12211e1 | met |
+| band_overlap (MHz) | at least 20 | 36.9 | 28.6 | 45.9 | vco, schematic, CI 12211e1 | met |
+| bandwidth (MHz) | 0.75 to 1.25 | 0.866 to 1.098 | 0.881 to 1.096 | 0.889 to 1.062 | model, CI 12211e1 | met |
+| phase_margin (deg) | at least 50 | 60.4 | 58.9 | 60.1 | model, CI 12211e1 | met |
+| settle_pulsed (us) | at most 2 | 0.44 | 0.33 | 1.01 | model, CI 12211e1 | met |
+| settle_fallback (us) | at most 10 | 1.92 | 1.26 | 1.90 | model, CI 12211e1 | met |
+| supply_jitter (ps pp) | at most 5 | 8.7 (18.1 in CI 017c820) | 31.5 | 13.4 | model, estimate, CI 12211e1 | missed, listed, three attempts |
+| pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, schematic, CI 12211e1 | met |
+| boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic, CI 12211e1 | met |
+| pfd_reset_delay (ps, own row) | at least 150 | 265 | 384 | 182 | pfd, schematic, CI 12211e1 | met |
+| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, CI 12211e1 | met |
+| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, CI 12211e1 | met |
+| power (mW) | at most 36 | 19.04 | (15.19) | (23.54) | loop, ten transistor cycles at 3.1 GHz, CI 12211e1 | met (judged at tt) |
+| divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles, CI 12211e1 | met |
+| correction (own row) | at most 0.9 | 0.484 | 0.493 | 0.589 | loop, ten transistor cycles, CI 12211e1 | met |
+| lock_typical, lock_corners | at most 0.5 | 0.068 | 0.135 | 0.094 | loop, settling run with behavioural oscillator and divider, CI 12211e1 | met |
+| lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 14.6 | 17.3 | 29.0 | loop, settling run, CI 12211e1 | met |
+| static_offset (ps, own row) | -60 to 60 | +6.5 | +13.1 | +8.8 | loop, settling run, CI 12211e1 | met |
+| agreement_phase (%) | at most 20 | 6.6 | 10.5 | 11.0 | loop, model against the settling run, CI 12211e1 | met |
+| agreement_rate (%) | at most 20 | 11.7 | 19.0 | 14.6 | loop, model against the rate step with the behavioural oscillator and divider, CI 12211e1 | met |
 | jitter, spur, spur_mismatch, flow_setup, flow_hold, flow_routing | | | | | | not built, listed |
 | settle_pulsed_stretch (stretch, at most 1 us) | | 0.44 | 0.33 | 1.01 | model, as settle_pulsed | missed at fast (stretch) |
 | duty_cycle (stretch) | | | | | outbuf | not built |
 
-A whole `.ci/run` took 33 to 40 minutes on 8 cores with release 0.2's blocks. With the new blocks every transistor deck runs on the default solver, and the steering DAC adds about 180 devices to the loop, so a held run of the whole loop at 3.0 GHz at fast takes 127 s of analysis time against 61 s before (free30_lock0 in steer and in `build/integrator/s5-loop-fast`), and 202 s inside a whole CI run. The clean-clone run of commit c7aa979 was stopped after 51 minutes, when the model bench at tt and slow had run past its 20-minute time-out and the loop bench at fast was still calibrating. Each bench now has three times its time-out. The clean-clone CI of commit 791a27f ran for 3860 s and failed on the model bench at fast, whose divider pushing deck found no operating point and did not fall back to its stand-in bias (mended since, the note Divider pushing deck at fast: the stand-in never ran). The whole CI takes more than the 60 minutes planned, which stands in `signoff/pending`.
+A whole `.ci/run` took 33 to 40 minutes on 8 cores with release 0.2's blocks. With the mended blocks every transistor deck runs on the default solver, and the steering DAC adds about 180 devices to the loop, so a held run of the whole loop at 3.0 GHz at fast takes 127 s of analysis time against 61 s before (free30_lock0, `signoff sim` runs on a shared machine). The clean-clone CI of commit 12211e1 took 61 minutes 15 s with 414 minutes of CPU: 337 s for the crossings configuration, 2797 s for the main configuration's rows and 469 s for its planted faults. The loop bench ran three to four ngspice runs a corner side by side and took 2640, 2606 and 2323 s at tt, slow and fast, with 3859 to 4291 s of CPU each. The crossings configuration now runs beside the main one, on the cores that the main one leaves idle. The whole CI still takes about the 60 minutes planned, which stands in `signoff/pending` (the note CPU time of the transistor loop).
 
-The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The bench took 22 to 28 minutes a corner while other benches shared the cores (1659, 1345 and 1686 s at tt, slow and fast in steer). `make loop-transistors` runs the settling runs and the rate step on the whole transistor loop instead, about an hour a corner, and is not part of CI. The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts), and the rate step agrees within 11.7% at tt, 19.0% at slow and 14.6% at fast. The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
+The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The bench took 39 to 44 minutes a corner inside CI 12211e1. `make loop-transistors` runs the settling runs and the rate step on the whole transistor loop instead, about an hour a corner, and is not part of CI. The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts), and the rate step agrees within 11.7% at tt, 19.0% at slow and 14.6% at fast. The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
 
 The model bench measures the blocks on the same corner's netlist (every band's frequency at vmid for the search and the chosen bands' tuning curves, with the real bias and LDO, pump and boost currents, the PFD's widths and the pump's charge at coincident edges, divider delay, and R1, C1, C2, R3 and C3 from the loop filter's netlist), picks the bands as the search does and trims the boost codes with the logic's rule before it times the steps. Supply jitter is the model's response to a 10 mV sine on the whole vdd from 0.1 to 10 MHz, through quasi-static pushing gains and .ac transfers measured at the corner, and it is an estimate.
 
