@@ -197,3 +197,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - A current-steering DAC whose legs run all the time and switch between the filter and a dump. It holds 90% of its DC current from 0.35 to 0.60 ns after the pulse's edge at tt, slow and fast, for about 1 mA more standing current. The model's boost table is summed from each bit alone, checked at codes 85, 170 and 255 (the note Boost DAC turn-on).
      - ``pump`` bench (own row boost_turn_on) and ``tests/test_fit.py`` (boost_currents).
+   * - 38
+     - With the steering DAC in the pump, the divider pushing deck found no operating point at fast, and the model bench stopped there instead of taking its bias stand-in, because ngspice exits 0 after a failed transient operating point inside a .control block and the bench named the failure by its log line.
+     - serious
+     - A failed transient operating point is named so at either exit code, and the divider deck tries its own operating point, then its typical solution with the divider held, then the stand-in (the note Divider pushing deck at fast: the stand-in never ran).
+     - ``model`` bench at fast, ``tests/test_bench.py`` (failure, operating_voltages) and ``tests/test_pushing.py`` (the divider starts).

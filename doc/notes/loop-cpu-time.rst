@@ -102,3 +102,11 @@ the two behavioural settling runs and the rate step are each a fifth or more.
 
 The crossings configuration now runs beside the main one (``make signoff``),
 on the cores that the main one leaves idle, and prints after it.
+
+In the clean-clone CI of commit ce1cda5 the main configuration's rows took
+2951 s with the crossings beside them (1284 s for the crossings, against 337 s
+alone), the planted faults 470 s, and the whole run 58 minutes 40 s with 415
+minutes of CPU, within the 60 minutes planned by 80 s. Every figure was the
+same as in the run of 12211e1. Since the run is bound by CPU, the margin is
+thin: any bench that grows will take CI over the hour, and the next cut has to
+come from CPU, most of all the loop bench's transistor decks.
