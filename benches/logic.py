@@ -18,8 +18,6 @@ BENCH_MODULE = "ctrl_bench"
 RESET_TB = TESTS / "reset_tb.sv"
 TOPLEVEL = "stophop_ctrl"
 SEED = 1
-RESET_TIMEOUT_S = 300
-BENCH_TIMEOUT_S = 1800
 
 
 class BenchError(RuntimeError):
@@ -75,16 +73,13 @@ def run_reset(folder, design=RTL):
     image = folder / "reset_tb.vvp"
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-o", str(image), str(RESET_TB), str(design)],
-        capture_output=True, text=True, timeout=RESET_TIMEOUT_S,
+        capture_output=True, text=True,
     )
     (folder / "reset_compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise BenchError(f"reset test does not compile, see {folder / 'reset_compile.log'}")
-    try:
-        result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True,
-                                timeout=RESET_TIMEOUT_S)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"reset test timed out after {RESET_TIMEOUT_S} s") from exc
+    # the test ends at its own $finish after a fixed count of clock cycles
+    result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
     (folder / "reset.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"reset test exit {result.returncode}, see {folder / 'reset.log'}")

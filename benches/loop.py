@@ -142,14 +142,14 @@ def simulate(run, rate, name, title, state, ref_delay, stop, enable, changes=Non
     """
     if top is not cosim.TRANSISTORS:
         deck = body(run, rate, state, ref_delay, stop, enable, f"{name}.dat", changes, top=top)
-        output = bench.ngspice(run, name, run.deck(title, deck), timeout=6 * 3600)
+        output = bench.ngspice(run, name, run.deck(title, deck))
         CPU[name] = bench.analysis_seconds(output)
         return output
     start = typical_start(run, rate, state)
     for kick in cosim.KICKS:
         deck = body(run, rate, state, ref_delay, stop, enable, f"{name}.dat", changes, start, kick)
         try:
-            output = bench.ngspice(run, name, run.deck(title, deck), timeout=6 * 3600)
+            output = bench.ngspice(run, name, run.deck(title, deck))
         except bench.SimulationError as error:
             if "operating point" not in str(error):
                 raise

@@ -202,3 +202,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - A failed transient operating point is named so at either exit code, and the divider deck tries its own operating point, then its typical solution with the divider held, then the stand-in (the note Divider pushing deck at fast: the stand-in never ran).
      - ``model`` bench at fast, ``tests/test_bench.py`` (failure, operating_voltages) and ``tests/test_pushing.py`` (the divider starts).
+   * - 39
+     - Every ngspice run of the benches had a limit in seconds of wall time. On a loaded machine the model bench's divider pushing deck ran past its 1200 s at tt and slow, and the model rows and the planted fault zero_resistor got no value, in a CI run whose benches had passed before.
+     - serious
+     - Every analysis of a deck stops after a count of accepted points, ten times what its longest transient takes at its largest step and at least 10,000, and a run stopped so fails by name (the note Deck limits in seconds on a loaded machine).
+     - ``model`` bench at tt, ``tests/test_bench.py`` (point_limit, limited, failure, a real ngspice run that meets its limit).

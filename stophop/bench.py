@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import math
 import os
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -77,21 +78,67 @@ def context(cells, argv=None, description=None):
     return Run(Path(folder), header, netlist, corner, vdd, temp)
 
 
-def ngspice(run, name, text, timeout=3600):
-    """Run one deck in the run folder; raise on any sign of a failed simulation."""
+# Every analysis of a deck stops after a count of accepted points, never after
+# a time: POINTS_PER_STEP times the points that its longest transient takes at
+# its largest step, and at least MIN_POINTS. In the clean-clone CI run of
+# 7d63102 no deck took more than 1.34 times those points (the loop's rate step
+# at fast), so a run that meets the limit is stuck, not slow. A count holds on
+# a loaded machine, where a limit in seconds stopped the pushing decks.
+POINTS_PER_STEP = 10
+MIN_POINTS = 10000
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix: 1p, 4.0e-07, 10meg."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", word.strip().lower())
+    if not found:
+        raise SimulationError(f"not a SPICE number: {word!r}")
+    value, suffix = float(found.group(1)), found.group(2)
+    scale = next((UNITS[unit] for unit in ("meg", *UNITS) if suffix.startswith(unit)), None)
+    if suffix and scale is None:
+        raise SimulationError(f"not a SPICE number: {word!r}")
+    return value * (scale or 1.0)
+
+
+def point_limit(text):
+    """Accepted points at which each analysis of the deck stops (POINTS_PER_STEP, MIN_POINTS)."""
+    longest = 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].lower() not in ("tran", ".tran"):
+            continue
+        if len(words) < 3:
+            raise SimulationError(f"a transient without its stop time: {line.strip()!r}")
+        step, stop = spice_number(words[1]), spice_number(words[2])
+        start = spice_number(words[3]) if len(words) > 3 and words[3].lower() != "uic" else 0.0
+        # ngspice's largest step: TMAX where given, else the smaller of TSTEP and the span over 50
+        given = len(words) > 4 and words[4].lower() != "uic"
+        largest = spice_number(words[4]) if given else min(step, (stop - start) / 50)
+        if not (step > 0 and stop > start >= 0 and largest > 0):
+            raise SimulationError(f"a transient with no positive span or step: {line.strip()!r}")
+        longest = max(longest, stop / largest)
+    # rounded first, so that 400n over 5p is 80,000 points and not 80,001
+    return max(MIN_POINTS, math.ceil(round(POINTS_PER_STEP * longest, 6)))
+
+
+def limited(text):
+    """The deck with a stop after point_limit(text) points as the first command of its .control block."""
+    lines = text.splitlines(keepends=True)
+    for k, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            lines.insert(k + 1, f"stop after {point_limit(text)}\n")
+            return "".join(lines)
+    raise SimulationError("a deck without a .control block, so its point limit cannot be set")
+
+
+def ngspice(run, name, text):
+    """Run one deck in the run folder, its analyses limited by point count; raise on any sign of a failed simulation."""
     deck = run.folder / f"{name}.sp"
     log = run.folder / f"{name}.log"
-    deck.write_text(text)
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=run.folder,
-            capture_output=True,
-            text=True,
-            timeout=timeout,
-        )
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
+    deck.write_text(limited(text))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     reason = failure(result.stdout + result.stderr, result.returncode)
     if reason:
@@ -108,6 +155,8 @@ def failure(output, returncode):
     lower = output.lower()
     if "transient op failed" in lower:
         return "no operating point"
+    if "simulation interrupted" in lower:
+        return "stopped at its limit of accepted points"
     if returncode != 0:
         return f"ngspice exit {returncode}"
     for line in lower.splitlines():
@@ -118,8 +167,6 @@ def failure(output, returncode):
 
 def analysis_seconds(output):
     """CPU seconds that ngspice reports for its analyses (the deck must end with rusage time)."""
-    import re
-
     found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", output)
     if not found:
         raise SimulationError("ngspice printed no analysis time")

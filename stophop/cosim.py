@@ -25,7 +25,6 @@ STEP = 6e-12
 # the behavioural divider holds its edges exact at up to 50 ps, and the remaining
 # transistors move by under 1 ps against a 6 ps run at this step
 BEHAVIOURAL_STEP = 20e-12
-TIMEOUT = 6 * 3600
 
 # bridges and logic timing
 SENSE_DELAY = 20e-12
@@ -172,7 +171,7 @@ def compile_logic(folder, source=RTL):
     (folder / VVP).unlink(missing_ok=True)
     result = subprocess.run(
         ["iverilog", "-g2012", "-s", "stophop_cosim", "-o", VVP, wrapper.name, str(source.resolve())],
-        cwd=folder, capture_output=True, text=True, timeout=300)
+        cwd=folder, capture_output=True, text=True)
     (folder / "iverilog.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not (folder / VVP).is_file():
         raise bench.SimulationError(f"iverilog failed on {source}: {(result.stdout + result.stderr).strip()}")
@@ -597,7 +596,7 @@ def transient(run, name, states, state, ref_delay, stop, start=None, top=TRANSIS
         deck = deck_body(run, state, ref_delay, stop, f"{name}.dat", table, start, kick, top)
         title = f"stophop rate step with stophop_ctrl ({name})"
         try:
-            output = bench.ngspice(run, name, run.deck(title, deck), timeout=TIMEOUT)
+            output = bench.ngspice(run, name, run.deck(title, deck))
         except bench.SimulationError as error:
             if top.oscillator != "tank" or "operating point" not in str(error):
                 raise

@@ -501,7 +501,7 @@ def _divider_run(run, name, levels, start, held=(), prefix="push_div"):
     if start == "held":
         fit.simulate_held(run, name, lambda where: _divider_deck(where, _levels(where.vdd), False, held, prefix))
     else:
-        bench.ngspice(run, name, _divider_deck(run, levels, start == "standin", held, prefix), 1200)
+        bench.ngspice(run, name, _divider_deck(run, levels, start == "standin", held, prefix))
 
 
 def _each_start(attempt):
@@ -534,7 +534,7 @@ def measure_delays(run):
     """Feedback and buffer delay against vdd, the same for every band and vtune."""
     levels = _levels(run.vdd)
     divider_bias = _run_divider(run, levels)
-    bench.ngspice(run, "push_buffer", _buffer_deck(run, levels), 1200)
+    bench.ngspice(run, "push_buffer", _buffer_deck(run, levels))
     feedback = _level_values(run, "push_div", 3, feedback_delay)
     return Delays(
         divider_delay=gain_from_levels(levels, unwrap_delays(feedback, 1 / DIVIDER_INPUT_HZ)),
@@ -599,7 +599,7 @@ def measure(run, band, vtune, delays=None):
     # A failed deck stops the ones not yet started, so the error comes back soon.
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [] if delays is not None else [pool.submit(measure_delays, run)]
-        jobs += [pool.submit(bench.ngspice, run, name, text, 1200) for name, text in decks.items()]
+        jobs += [pool.submit(bench.ngspice, run, name, text) for name, text in decks.items()]
         for job in concurrent.futures.as_completed(jobs):
             if job.exception() is not None:
                 for other in jobs:
@@ -692,7 +692,7 @@ def measured_deviation(time, wave, carrier_start, frequency):
 def check_sine(run, pushing, frequency=10e6, periods=3, name="push_sine"):
     """Measured over predicted frequency deviation for one sine on vdd."""
     text, settle, _ = sine_deck(run, pushing.band, pushing.vtune, frequency, periods, name=name)
-    bench.ngspice(run, name, text, timeout=3600)
+    bench.ngspice(run, name, text)
     time, (wave, _) = read_columns(run.folder / f"{name}.txt", 2)
     measured = measured_deviation(time, wave, settle, frequency)
     predicted = predicted_deviation(pushing, frequency)

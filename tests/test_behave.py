@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from stophop import behave, edges
+from stophop import behave, bench, edges
 from stophop.model import Curve
 
 PS = 1e-12
@@ -37,7 +37,7 @@ def run(folder, body, vectors, stop_s, step_s=2 * PS):
         raise RuntimeError("ngspice is not on PATH")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     names = " ".join(vectors)
-    (folder / "deck.sp").write_text(
+    (folder / "deck.sp").write_text(bench.limited(
         "behavioural oscillator and divider\n"
         ".option method=trap\n.options klu\n"
         f"Vdd vdd 0 {VDD}\nVhigh high 0 {VDD}\n"
@@ -46,15 +46,14 @@ def run(folder, body, vectors, stop_s, step_s=2 * PS):
         f"tran {step_s:g} {stop_s:g}\n"
         "set numdgt=15\n"
         f"wrdata waves.txt {names}\n"
-        ".endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=300)
+        ".endc\n.end\n"))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     waves = folder / "waves.txt"
     if result.returncode != 0 or not waves.is_file():
         raise RuntimeError(f"ngspice failed in {folder}: {log[-2000:]}")
-    for mark in ("error", "timestep too small", "singular matrix"):
+    for mark in ("error", "timestep too small", "singular matrix", "simulation interrupted"):
         if mark in log.lower():
             raise RuntimeError(f"ngspice reported {mark!r} in {folder}")
     data = np.loadtxt(waves)

@@ -54,3 +54,64 @@ def test_typical_run_takes_the_typical_header_and_vdd(tmp_path):
     typical = bench.typical(run)
     assert typical.vdd == pytest.approx(1.2) and typical.corner == "slow" and typical.folder == tmp_path
     assert typical.header == tmp_path / "header_typical.spice" and typical.header.read_text()
+
+
+def test_spice_number_scales_and_refuses_garbage():
+    assert bench.spice_number("5p") == pytest.approx(5e-12)
+    assert bench.spice_number("400n") == pytest.approx(4e-7)
+    assert bench.spice_number("4.000000e-07") == pytest.approx(4e-7)
+    assert bench.spice_number("10meg") == pytest.approx(1e7)
+    assert bench.spice_number("2m") == pytest.approx(2e-3)
+    for word in ("", "p5", "1.2.3", "5x", "{tstop}"):
+        with pytest.raises(bench.SimulationError):
+            bench.spice_number(word)
+
+
+def test_point_limit_from_the_longest_transient():
+    # 400 ns at a 5 ps largest step is 80,000 points; 36 ns at 10 ps is 3,600
+    text = ".control\ntran 1p 400n 0 5p\ntran 1e-11 3.6e-08 0 1e-11\n.endc\n"
+    assert bench.point_limit(text) == bench.POINTS_PER_STEP * 80000
+    swapped = ".control\ntran 1e-11 3.6e-08 0 1e-11\ntran 1p 400n 0 5p\n.endc\n"
+    assert bench.point_limit(swapped) == bench.POINTS_PER_STEP * 80000
+    # without TMAX the largest step is the smaller of TSTEP and the span over 50
+    assert bench.point_limit(".tran 1n 10u\n") == bench.POINTS_PER_STEP * 10000
+    assert bench.point_limit(".tran 1u 10u\n") == bench.MIN_POINTS
+    assert bench.point_limit("op\ndc Vcp 0.2 0.95 0.01\n") == bench.MIN_POINTS
+
+
+def test_point_limit_refuses_a_garbled_transient():
+    for line in ("tran 1p\n", "tran 1p 400n 0 zero\n", "tran 1p 400n 500n 5p\n", "tran 0 400n 0 5p\n"):
+        with pytest.raises(bench.SimulationError):
+            bench.point_limit(line)
+
+
+def test_limited_stops_first_in_the_control_block():
+    text = "title\nR1 a 0 1k\n.control\ntran 1p 400n 0 5p\nwrdata w.txt v(a)\n.endc\n.end\n"
+    lines = bench.limited(text).splitlines()
+    assert lines[lines.index(".control") + 1] == f"stop after {bench.POINTS_PER_STEP * 80000}"
+    assert lines.count(f"stop after {bench.POINTS_PER_STEP * 80000}") == 1
+    with pytest.raises(bench.SimulationError):
+        bench.limited("title\nR1 a 0 1k\n.tran 1p 400n\n.end\n")
+
+
+def test_failure_names_a_run_stopped_at_its_point_limit():
+    output = "1 : condition met: stop  after 300\ndoAnalyses: pause requested\ntran simulation interrupted\n"
+    assert bench.failure(output, 0) == "stopped at its limit of accepted points"
+
+
+def test_ngspice_run_that_meets_its_point_limit_fails(tmp_path, monkeypatch):
+    import shutil
+
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.2, 27)
+    deck = ("rc\nV1 a 0 sin(0 1 1meg)\nR1 a b 1k\nC1 b 0 1n\n"
+            ".control\ntran 1n 2u 0 1n\nwrdata w.txt v(b)\n.endc\n.end\n")
+    # 2 us at 1 ns needs 2,000 points or more: a limit of 500 stops it, 10 x 2,000 does not
+    monkeypatch.setattr(bench, "MIN_POINTS", 10)
+    monkeypatch.setattr(bench, "POINTS_PER_STEP", 0.25)
+    with pytest.raises(bench.SimulationError, match="limit of accepted points"):
+        bench.ngspice(run, "short", deck)
+    monkeypatch.setattr(bench, "POINTS_PER_STEP", 10)
+    output = bench.ngspice(run, "long", deck)
+    assert "interrupted" not in output and (tmp_path / "w.txt").is_file()

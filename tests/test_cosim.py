@@ -133,7 +133,7 @@ def test_glue_runs_the_logic_through_the_bridges(tmp_path):
     (tmp_path / cosim.STIMULUS).write_text(cosim.stimulus(states, delay))
     stop = delay + (cycles["rate"] + 15) * P
     run = bench.Run(tmp_path, header, tmp_path / "none", "tt", VDD, 27)
-    bench.ngspice(run, "glue", glue_deck(header, delay, stop), timeout=600)
+    bench.ngspice(run, "glue", glue_deck(header, delay, stop))
     waves = cosim.read_waves(tmp_path / "glue.dat", GLUE_WAVES)
     t = waves["t"]
 

@@ -272,7 +272,7 @@ def stand_in_decks(calls, divider_slope=-650e-12, buffer_slope=-20e-12, skip=())
     """A bench.ngspice stand-in that writes each pushing deck's files from known gains and delay slopes."""
     import re
 
-    def run_deck(run, name, text, timeout=3600):
+    def run_deck(run, name, text):
         calls.append((name, text))
         if name == "push_ac":
             grid = np.logspace(3, 8, 101)
@@ -393,7 +393,7 @@ def split_decks(calls, fails=(), skip=()):
     """
     import re
 
-    def run_deck(run, name, text, timeout=3600):
+    def run_deck(run, name, text):
         calls.append((name, text))
         if len(calls) in fails:
             raise bench.SimulationError(f"{name}: no operating point, see {name}.log")

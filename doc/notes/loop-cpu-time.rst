@@ -110,3 +110,11 @@ minutes of CPU, within the 60 minutes planned by 80 s. Every figure was the
 same as in the run of 12211e1. Since the run is bound by CPU, the margin is
 thin: any bench that grows will take CI over the hour, and the next cut has to
 come from CPU, most of all the loop bench's transistor decks.
+
+The clean-clone CI of commit 7d63102, with the same benches as ce1cda5,
+took 81 minutes 43 s with 565 minutes of CPU and failed: the model bench's
+divider pushing deck ran past its limit in seconds at tt and slow (the note
+Deck limits in seconds on a loaded machine). The loop bench at fast could
+start only after 18 minutes, when the first vco bench ended, and its rate step
+ended the main rows. The hour planned for the whole CI is not held on every
+run of the same work, and stands in ``signoff/pending`` as ci-time.

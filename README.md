@@ -49,7 +49,7 @@ Where a bench prints a row once for each rate, direction or range end, the worst
 | settle_pulsed_stretch (stretch, at most 1 us) | | 0.44 | 0.33 | 1.01 | model, as settle_pulsed | missed at fast (stretch) |
 | duty_cycle (stretch) | | | | | outbuf | not built |
 
-A whole `.ci/run` took 33 to 40 minutes on 8 cores with release 0.2's blocks. With the mended blocks every transistor deck runs on the default solver, and the steering DAC adds about 180 devices to the loop, so a held run of the whole loop at 3.0 GHz at fast takes 127 s of analysis time against 61 s before (free30_lock0, `signoff sim` runs on a shared machine). The clean-clone CI of commit 12211e1 took 61 minutes 15 s with 414 minutes of CPU: 337 s for the crossings configuration, 2797 s for the main configuration's rows and 469 s for its planted faults. The loop bench ran three to four ngspice runs a corner side by side and took 2640, 2606 and 2323 s at tt, slow and fast, with 3859 to 4291 s of CPU each. The crossings configuration now runs beside the main one, on the cores that the main one leaves idle, and the clean-clone CI of commit ce1cda5 took 58 minutes 40 s with 415 minutes of CPU (main configuration's rows 2951 s with the crossings beside them, planted faults 470 s), within the 60 minutes planned by 80 s. The run is bound by CPU, so that margin is thin (the note CPU time of the transistor loop).
+A whole `.ci/run` took 33 to 40 minutes on 8 cores with release 0.2's blocks. With the mended blocks every transistor deck runs on the default solver, and the steering DAC adds about 180 devices to the loop, so a held run of the whole loop at 3.0 GHz at fast takes 127 s of analysis time against 61 s before (free30_lock0, `signoff sim` runs on a shared machine). The clean-clone CI of commit 12211e1 took 61 minutes 15 s with 414 minutes of CPU: 337 s for the crossings configuration, 2797 s for the main configuration's rows and 469 s for its planted faults. The loop bench ran three to four ngspice runs a corner side by side and took 2640, 2606 and 2323 s at tt, slow and fast, with 3859 to 4291 s of CPU each. The crossings configuration now runs beside the main one, on the cores that the main one leaves idle, and the clean-clone CI of commit ce1cda5 took 58 minutes 40 s with 415 minutes of CPU (main configuration's rows 2951 s with the crossings beside them, planted faults 470 s), within the 60 minutes planned by 80 s. The run is bound by CPU, so that margin is thin (the note CPU time of the transistor loop). The clean-clone CI of commit 7d63102, which changed only documents and signoff/pending, took 81 minutes 43 s with 565 minutes of CPU and failed: on that run's loaded machine the divider pushing deck ran past its limit of 1200 s of wall time at tt and slow (the note Deck limits in seconds on a loaded machine). Every deck is now limited by a count of time points instead. The hour is not held on every run, and stands in signoff/pending as ci-time.
 
 The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The bench took 39 to 44 minutes a corner inside CI 12211e1. `make loop-transistors` runs the settling runs and the rate step on the whole transistor loop instead, about an hour a corner, and is not part of CI. The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts), and the rate step agrees within 11.7% at tt, 19.0% at slow and 14.6% at fast. The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
 
