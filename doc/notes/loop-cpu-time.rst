@@ -116,5 +116,11 @@ took 81 minutes 43 s with 565 minutes of CPU and failed: the model bench's
 divider pushing deck ran past its limit in seconds at tt and slow (the note
 Deck limits in seconds on a loaded machine). The loop bench at fast could
 start only after 18 minutes, when the first vco bench ended, and its rate step
-ended the main rows. The hour planned for the whole CI is not held on every
-run of the same work, and stands in ``signoff/pending`` as ci-time.
+ended the main rows. With every deck limited by a count of points instead
+(commit e294fe9), the clean-clone CI passed in 82 minutes 23 s with 568
+minutes of CPU: the main configuration's rows took 4003 s with the
+crossings beside them (1574 s), and the planted faults 809 s. The loop
+benches took 3102 to 3674 s of wall time and 4994 to 5538 s of CPU each,
+and the loop bench at fast again started after 15 minutes, when the first
+vco bench ended. The hour planned for the whole CI is not held on every run
+of the same work, and stands in ``signoff/pending`` as ci-time.

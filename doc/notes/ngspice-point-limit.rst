@@ -46,3 +46,9 @@ operating point) printed the same figures as the clean-clone CI run of
 0.44 us, settle_fallback 1.92 us and supply_jitter 8.736 ps at worst, with
 the divider path at 4.13 ps. The push_divider deck carried ``stop after
 36000``.
+
+The limit leaves the numbers alone: the loop bench's free30_behave and
+settle30 decks at fast, rerun from the folder of the clean-clone CI of
+e294fe9 once as written and once with the stop line taken out, wrote waves
+byte for byte equal to each other and to the CI run's own. That CI run
+passed with every figure of the README's table.
