@@ -51,11 +51,9 @@ def run(folder, body, vectors, stop_s, step_s=2 * PS):
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     waves = folder / "waves.txt"
-    if result.returncode != 0 or not waves.is_file():
-        raise RuntimeError(f"ngspice failed in {folder}: {log[-2000:]}")
-    for mark in ("error", "timestep too small", "singular matrix", "simulation interrupted"):
-        if mark in log.lower():
-            raise RuntimeError(f"ngspice reported {mark!r} in {folder}")
+    reason = bench.failure(log, result.returncode)
+    if reason or not waves.is_file():
+        raise RuntimeError(f"ngspice failed in {folder}: {reason or 'no waves written'}")
     data = np.loadtxt(waves)
     time = data[:, 0]
     return time, {name: data[:, 2 * i + 1] for i, name in enumerate(vectors)}
