@@ -42,7 +42,7 @@ and the same deck under the full limit runs to its end.
 Result: the model bench at tt alone (``signoff sim`` into
 ``build/integrator/pl-model-tt``, schematic, pushing decks from their own
 operating point) printed the same figures as the clean-clone CI run of
-12211e1: bandwidth 0.8656 to 1.0984 MHz, phase margin 60.39 deg, settle_pulsed
+e294fe9: bandwidth 0.8656 to 1.0984 MHz, phase margin 60.39 deg, settle_pulsed
 0.44 us, settle_fallback 1.92 us and supply_jitter 8.736 ps at worst, with
 the divider path at 4.13 ps. The push_divider deck carried ``stop after
 36000``.
