@@ -4,7 +4,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CORNER ?= tt
 
-.PHONY: setup loop loop-transistors vco pfd pump model logic step pushing-sweep divider-split test pytest signoff pending clean
+.PHONY: setup loop loop-transistors vco pfd pfd-lock pump model logic step pushing-sweep divider-split test pytest signoff pending clean
 
 $(BIN)/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -25,6 +25,9 @@ vco: setup
 
 pfd: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/pfd.py --corner $(CORNER) --dir build/hand/pfd-$(CORNER)
+
+pfd-lock: setup
+	PATH=$(abspath $(BIN)):$$PATH python3 benches/pfd_lock.py --corner $(CORNER) --dir build/hand/pfd-lock-$(CORNER)
 
 pump: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/pump.py --corner $(CORNER) --dir build/hand/pump-$(CORNER)

@@ -13,12 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from stophop import bench, edges, fit, model, pushing, trim  # noqa: E402
+from stophop import bench, coldstart, edges, fit, model, pushing, startup, trim  # noqa: E402
 
 CELLS = ["bias", "ldo", "coil", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
 RATES = (30, 31)
 ICP_CODE = 1
 FIT_WORKERS = 3
+COLD_START_WORKERS = 2
 # Every corner's steps settle within 250 cycles and stay within 1 kHz of the
 # rate from cycle 500 on, a hundredth of the settling window.
 FALLBACK_CYCLES = 1000
@@ -94,13 +95,13 @@ def pulsed_steps(params, bands):
 
 
 def supply_jitter(run, params, bands, delays):
-    """Peak-to-peak jitter of each supply path for each rate."""
-    figures = {}
+    """Peak-to-peak jitter of each supply path for each rate, and the pushing gains behind it."""
+    figures, gains = {}, {}
     for n in RATES:
         vlock = model.Curve(*params.bands[bands[n]]).voltage(n * params.reference_hz)
-        gains = pushing.measure(run, bands[n], vlock, delays)
-        figures[n] = pushing.supply_jitter(params, gains, n, vlock, RIPPLE_HZ, icp_code=ICP_CODE)
-    return figures
+        gains[n] = pushing.measure(run, bands[n], vlock, delays)
+        figures[n] = pushing.supply_jitter(params, gains[n], n, vlock, RIPPLE_HZ, icp_code=ICP_CODE)
+    return figures, gains
 
 
 def save(run, measured, params, bands):
@@ -131,13 +132,14 @@ def main():
     started = time.time()
     run = bench.context(CELLS, description=__doc__)
 
-    # The pushing delays need no fit, so they run beside it as a fourth process.
+    # The pushing delays and the start-up deck need no fit, so they run beside it.
     with ThreadPoolExecutor(max_workers=1) as side:
         delays = side.submit(pushing.measure_delays, run)
-        report(run, started, delays)
+        settling = side.submit(startup.simulate, run)
+        report(run, started, delays, settling)
 
 
-def report(run, started, delays):
+def report(run, started, delays, settling):
     measured = fit.measure(run, workers=FIT_WORKERS)
     params = model.check(fit.params(measured))
     bands = search_bands(params, measured.at_vmid)
@@ -189,19 +191,46 @@ def report(run, started, delays):
         print(f"trim_steps_{direction.name} = {len(direction.trajectory)}")
         print(f"trim_converged_{direction.name} = {int(direction.converged)}")
 
+    # cold start from the search's worst residual
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cold_started = time.time()
+    for case in coldstart.cold_start(params, bands, measured.at_vmid, workers=COLD_START_WORKERS):
+        phase, settle = case.worst
+        print(f"# cold start N={case.n} band {case.band} {coldstart.SIDES[case.side]}, "
+              f"worst of {len(case.phases_s)} phases at {phase * 1e9:+.3f} ns")
+        print(f"cold_start_residual_mhz = {case.residual_hz / 1e6:+.3f}")
+        print(f"cold_start_us = {settle * 1e6:.3f}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cold_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"cold start cpu {cold_cpu:.0f} s, wall {time.time() - cold_started:.0f} s", file=sys.stderr)
+
     # supply jitter from the pushing bench
     print(f"# divider pushing deck bias: {delays.result().divider_bias}")
-    for n, result in supply_jitter(run, params, bands, delays.result()).items():
+    figures, gains = supply_jitter(run, params, bands, delays.result())
+    for n, result in figures.items():
         print(f"# supply sine 10 mV on vdd, N={n}")
         print(f"supply_jitter_ps = {result.peak_to_peak_ps['total']:.3f}")
         for path in sorted(result.peak_to_peak_ps):
             if path != "total":
                 print(f"supply_jitter_{path}_ps = {result.peak_to_peak_ps[path]:.3f}")
 
+    # the search with the bias still settling, at the wait and at twice it
+    settling = settling.result()
+    waits = startup.compare_waits(settling, gains[RATES[0]], measured.at_vmid)
+    print(f"# search after {startup.WAIT_CYCLES} and {2 * startup.WAIT_CYCLES} reference cycles, "
+          f"pushing gains of band {bands[RATES[0]]}")
+    for node, tau in sorted(settling.time_constants.items()):
+        print(f"startup_tau_{node}_us = {tau * 1e6:.3f}")
+    for search in (waits.at_wait, waits.at_double):
+        print(f"search_count_error_{search.wait_cycles} = {search.worst_error:+.4f}")
+        for n in RATES:
+            print(f"search_code_n{n}_{search.wait_cycles} = {search.codes[n]}")
+    print(f"wait_code_changes = {waits.differ}")
+
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"fit_wall_s = {fitted - started:.0f}")
     print(f"bench_wall_s = {time.time() - started:.0f}")
-    print(f"ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
+    print(f"ngspice cpu {cpu.ru_utime + cpu.ru_stime - cold_cpu:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built, cases 30 to 33 when CI of release 0.2 ran past its time, case 34 when the divider's share of the supply jitter was split by block, cases 35 and 36 while the blocks were mended at the crossings, and case 37 when the rate step was compared with the model. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built, cases 30 to 33 when CI of release 0.2 ran past its time, case 34 when the divider's share of the supply jitter was split by block, cases 35 and 36 while the blocks were mended at the crossings, and case 37 when the rate step was compared with the model. The review of release 0.2 found cases 40 to 47, of which 40, 41 and 44 are mended here. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - Every analysis of a deck stops after a count of accepted points, ten times what its longest transient takes at its largest step and at least 10,000, and a run stopped so fails by name (the note Deck limits in seconds on a loaded machine).
      - ``model`` bench at tt, ``tests/test_bench.py`` (point_limit, limited, failure, a real ngspice run that meets its limit).
+   * - 40
+     - The PFD's edge flop gave y = NAND(x, clk), so an output fell with its input. div is high for 3.3 ns and ref for 5 ns, so beyond those phase errors the detector pumped the wrong way, and over a slip the mean was up whichever way the frequency was off. A VCO left fast by the search beyond the lock-in range was pushed further up. Every loop deck started within 100 ps of lock and the model's PFD was ideal, so no row saw it.
+     - serious
+     - An edge flop whose output holds until reset, that drains its edge only after the output fell in the same clock pulse and that catches an edge arriving during reset (the note PFD sign over the whole period). The reset delay stays above 150 ps at every corner. The model's detector holds an edge during reset, and one on a set output while its input is high, as the flops do (the note Model's PFD against the transistors over the whole period).
+     - ``pfd`` bench at every corner, own rows pfd_wrong_sign, pfd_slip_sign and pfd_model (div slipping 1 and 3.2 MHz fast and slow, the model's detector on the same edges). Planted fault ``pfd_release`` puts release 0.2's flop back and must fail pfd_wrong_sign. The model bench's cold start at every corner (own row cold_start). ``tests/test_slip.py`` and ``tests/test_model.py`` (detector_net_times).
+   * - 41
+     - In RUN the logic waited for lock with no time-out, and a failed search also went to RUN, so a loop that never acquired sat unlocked with the pump on and only locked = 0 to show it.
+     - serious
+     - After 16 windows in RUN without lock the logic sets the sticky STATUS bit timeout and searches again, as after a loss of lock. A failed search is flagged in search_fail, runs on its best code and is caught by the same time-out.
+     - Logic bench cases ``lock_timeout_out_of_reach`` (a plant no band reaches), ``worst_residual_fast_3000`` and ``worst_residual_slow_3100`` (cold starts from each side of the search's worst residual), and the Icarus reset test through a time-out.
+   * - 44
+     - The bias cell's vvar follower filter has a time constant of 4.8 us, and the sequencer waited 1024 cycles (10.24 us) before the search, so the search counted on a bias still about 12% of its step from its final value.
+     - minor
+     - The wait is 4096 cycles (40.96 us), over five time constants at every corner.
+     - Model bench (own row search_wait): a start-up deck of bias, regulator and oscillator bias at the corner, and the search's counts from it through the pushing gains, at the wait and at twice it.

@@ -1,6 +1,7 @@
 // Control logic of the stophop PLL, clocked by the 100 MHz reference.
 // After a start command it holds the filter at vmid, searches the VCO bank for each rate by counting divided
 // edges against the reference, seeds the boost codes from the two counts and releases the loop, then watches lock.
+// A loss of lock, or 16 windows in RUN without lock, starts the search again.
 // A rate change switches the divider and the bank at once and fires two boost pulses, and a sign-LMS trim moves
 // that direction's boost code by one LSB from the early sampler's count after the pulses against a baseline.
 
@@ -23,11 +24,12 @@ module stophop_ctrl (
   output logic [7:0] bst
 );
 
-  localparam int WAIT_CYCLES = 1024;
+  localparam int WAIT_CYCLES = 4096;   // over five time constants of the bias cell's vvar filter (5.9 us at wcs)
   localparam int WINDOW = 1024;
   localparam int SEARCH_SETTLE = 8;
   localparam int FAIL_COUNTS = 16;
   localparam int LOCK_WINDOWS = 4;
+  localparam int LOCK_TIMEOUT = 16;
   localparam int TRIM_WINDOW = 32;
   localparam int DEAD_BAND = 1;      // in early cycles, so 2 counts of early minus late
   localparam int REVERSALS = 4;
@@ -124,7 +126,7 @@ module stophop_ctrl (
   logic [1:0] icp_code;
   logic [2:0] bank30, bank31;
   logic [8:0] pulse1, gap, pulse2, boost_up, boost_dn, seed;
-  logic       locked, search_done, search_fail, fallback, lost;
+  logic       locked, search_done, search_fail, fallback, lost, timeout;
   logic [1:0] converged;
 
   logic write_ctrl, write_status, start_cmd, warm_cmd;
@@ -136,12 +138,13 @@ module stophop_ctrl (
   // sequencer state
 
   seq_t        state;
-  logic [10:0] timer;
+  logic [11:0] timer;
   logic [11:0] window_edges;
   logic        search_rate;
   logic [2:0]  search_code, best_code;
   logic [11:0] best_error, best_count, count30;
   logic [2:0]  good_windows;
+  logic [3:0]  unlocked_windows;
   logic signed [3:0] slip;
   logic        rate_active;
 
@@ -163,8 +166,8 @@ module stophop_ctrl (
   logic [2:0]  new_best_code;
   logic        search_window_end, search_settling;
 
-  assign search_settling   = timer < 11'(SEARCH_SETTLE);
-  assign search_window_end = timer == 11'(SEARCH_SETTLE + WINDOW - 1);
+  assign search_settling   = timer < 12'(SEARCH_SETTLE);
+  assign search_window_end = timer == 12'(SEARCH_SETTLE + WINDOW - 1);
   assign window_total      = window_edges + 12'(div_edges);
   assign window_error      = window_total >= 12'(WINDOW) ? window_total - 12'(WINDOW) : 12'(WINDOW) - window_total;
 
@@ -286,8 +289,14 @@ module stophop_ctrl (
     if (!converged[step_dir] && !in_dead_band && steps_new != 7'(MAX_STEPS)) steps_new = steps_new + 7'd1;
   end
 
+  // lock detector
+
+  logic run_window_end, lock_now;
   logic signed [3:0] slip_next;
-  assign slip_next = slip + $signed({1'b0, div_edges[2:0]}) - 4'sd1;
+
+  assign run_window_end = timer == 12'(WINDOW - 1);
+  assign lock_now       = window_total == 12'(WINDOW) && good_windows == 3'(LOCK_WINDOWS - 1);
+  assign slip_next      = slip + $signed({1'b0, div_edges[2:0]}) - 4'sd1;
 
   logic trim_update;
   assign trim_update = step == STEP_WINDOW && step_timer == 9'(TRIM_WINDOW - 1) && trim_armed;
@@ -313,6 +322,7 @@ module stophop_ctrl (
       search_fail  <= 1'b0;
       fallback     <= 1'b0;
       lost         <= 1'b0;
+      timeout      <= 1'b0;
       converged    <= '0;
       state        <= IDLE;
       timer        <= '0;
@@ -324,6 +334,7 @@ module stophop_ctrl (
       best_count   <= '0;
       count30      <= '0;
       good_windows <= '0;
+      unlocked_windows <= '0;
       slip         <= '0;
       rate_active  <= 1'b0;
       step         <= STEP_IDLE;
@@ -377,14 +388,15 @@ module stophop_ctrl (
       end
 
       // sequencer
-      timer <= timer + 11'd1;
+      timer <= timer + 12'd1;
       case (state)
         IDLE: timer <= '0;
 
         WAIT:
-          if (timer == 11'(WAIT_CYCLES - 1)) begin
+          if (timer == 12'(WAIT_CYCLES - 1)) begin
             state        <= SEARCH;
             timer        <= '0;
+            search_fail  <= 1'b0;
             search_rate  <= 1'b0;
             search_code  <= '0;
             window_edges <= '0;
@@ -420,16 +432,27 @@ module stophop_ctrl (
 
         RUN: begin
           window_edges <= window_total;
-          if (timer == 11'(WINDOW - 1)) begin
+          if (run_window_end) begin
             timer        <= '0;
             window_edges <= '0;
             if (window_total == 12'(WINDOW)) begin
               if (good_windows != 3'(LOCK_WINDOWS)) good_windows <= good_windows + 3'd1;
-              if (!locked && good_windows == 3'(LOCK_WINDOWS - 1)) begin
+              if (!locked && lock_now) begin
                 locked <= 1'b1;
                 slip   <= '0;
               end
             end else good_windows <= '0;
+
+            // lock time-out
+            if (locked || lock_now) unlocked_windows <= '0;
+            else if (unlocked_windows != 4'(LOCK_TIMEOUT - 1)) unlocked_windows <= unlocked_windows + 4'd1;
+            else begin
+              timeout          <= 1'b1;
+              search_done      <= 1'b0;
+              state            <= WAIT;
+              good_windows     <= '0;
+              unlocked_windows <= '0;
+            end
           end
 
           // loss of lock from the running count difference
@@ -464,6 +487,7 @@ module stophop_ctrl (
         timer        <= '0;
         window_edges <= '0;
         good_windows <= '0;
+        unlocked_windows <= '0;
         slip         <= '0;
         step         <= STEP_IDLE;
         step_timer   <= '0;
@@ -498,7 +522,10 @@ module stophop_ctrl (
             pulses_en    <= wdata[1];
             trim_en      <= wdata[2];
           end
-          ADDR_STATUS:   lost     <= 1'b0;
+          ADDR_STATUS: begin
+            lost    <= 1'b0;
+            timeout <= 1'b0;
+          end
           ADDR_ICP:      icp_code <= wdata[1:0];
           ADDR_BANK30:   bank30   <= wdata[2:0];
           ADDR_BANK31:   bank31   <= wdata[2:0];
@@ -580,7 +607,7 @@ module stophop_ctrl (
       bst     <= bup_next || bdn_next ? (step_now ? step_code_magnitude : step_magnitude) : 8'd0;
       case (addr)
         ADDR_CTRL:     rdata <= {6'b0, trim_en, pulses_en, rate_request};
-        ADDR_STATUS:   rdata <= {3'b0, lost, &converged, fallback, search_fail, search_done, locked};
+        ADDR_STATUS:   rdata <= {2'b0, timeout, lost, &converged, fallback, search_fail, search_done, locked};
         ADDR_ICP:      rdata <= {7'b0, icp_code};
         ADDR_BANK30:   rdata <= {6'b0, bank30};
         ADDR_BANK31:   rdata <= {6'b0, bank31};

@@ -83,6 +83,9 @@ class Params:
     swallow_delay_s: float = 2.7e-9
     bank_step: tuple = None
     boost_rise: BoostRise = None
+    # how long each input stays high after its edge, for the edges the PFD holds
+    ref_high_s: float = 5e-9
+    div_high_s: float = 3.3e-9
 
 
 class Cycle(NamedTuple):
@@ -136,7 +139,7 @@ def check(params):
     for name in ("r1", "c1", "c2", "r3", "c3"):
         _finite(name, getattr(params, name), 0)
     _finite("vmid", params.vmid)
-    for name in ("up_width_s", "dn_width_s", "divider_delay_s", "swallow_delay_s"):
+    for name in ("up_width_s", "dn_width_s", "divider_delay_s", "swallow_delay_s", "ref_high_s", "div_high_s"):
         _finite(name, getattr(params, name), 0, strict=False)
     _finite("early_offset_s", params.early_offset_s)
     if params.divider_delay_s + params.swallow_delay_s >= 1 / params.reference_hz:
@@ -358,6 +361,134 @@ class Segment:
                 + np.exp(-np.outer(t, self.rates)) @ (row * self.amplitude))
 
 
+# phase detector
+
+class PhaseDetector:
+    """Tristate PFD whose outputs hold until reset.
+
+    Each edge sets its own output. When both are set, up clears up_width_s and dn
+    clears dn_width_s after the later edge. An edge that arrives while its output
+    is still set, or while a reset is under way, is held as long as its input stays
+    high (ref_high_s, div_high_s), as the edge flops hold it. If a reset ends inside
+    that time the edge sets its output then, and otherwise it is lost.
+    """
+
+    def __init__(self, up_width_s, dn_width_s, ref_high_s=5e-9, div_high_s=3.3e-9):
+        self.up_width_s = up_width_s
+        self.dn_width_s = dn_width_s
+        self.ref_high_s = ref_high_s
+        self.div_high_s = div_high_s
+        self.up = False
+        self.dn = False
+        self._clear_up = None
+        self._clear_dn = None
+        self._held_ref = -math.inf
+        self._held_div = -math.inf
+
+    def copy(self):
+        other = PhaseDetector.__new__(PhaseDetector)
+        other.__dict__.update(self.__dict__)
+        return other
+
+    @property
+    def resetting(self):
+        return self._clear_up is not None or self._clear_dn is not None
+
+    def next_clear(self):
+        """Time at which the next output clears, or None with no reset under way."""
+        pending = [t for t in (self._clear_up, self._clear_dn) if t is not None]
+        return min(pending) if pending else None
+
+    def ref_edge(self, t):
+        if self.resetting or self.up:
+            self._held_ref = t + self.ref_high_s
+        else:
+            self.up = True
+            if self.dn:
+                self._reset(t)
+
+    def div_edge(self, t):
+        if self.resetting or self.dn:
+            self._held_div = t + self.div_high_s
+        else:
+            self.dn = True
+            if self.up:
+                self._reset(t)
+
+    def clear(self, t):
+        """Clear each output whose reset has ended by t, then set the outputs of edges still held."""
+        if self._clear_up is not None and self._clear_up <= t + TIME_EPS:
+            self.up = False
+            self._clear_up = None
+        if self._clear_dn is not None and self._clear_dn <= t + TIME_EPS:
+            self.dn = False
+            self._clear_dn = None
+        if self.resetting:
+            return
+        self.up = self.up or self._held_ref > t
+        self.dn = self.dn or self._held_div > t
+        self._held_ref = self._held_div = -math.inf
+        if self.up and self.dn:
+            self._reset(t)
+
+    def _reset(self, t):
+        self._clear_up = t + self.up_width_s
+        self._clear_dn = t + self.dn_width_s
+
+
+def detector_net_times(params, ref_edges, div_edges, marks):
+    """Time up was high less time dn was high in each window [marks[k], marks[k + 1]).
+
+    The rising edges at the PFD pins (seconds) go through PhaseDetector with the
+    widths in params, in any mix, so a window may hold several div edges during a
+    cycle slip. div is taken before ref at equal times, as in Loop.
+    """
+    up_width = _finite("up_width_s", params.up_width_s, 0, strict=False)
+    dn_width = _finite("dn_width_s", params.dn_width_s, 0, strict=False)
+    ref_edges = _rising("ref_edges", _array("ref_edges", ref_edges))
+    div_edges = _rising("div_edges", _array("div_edges", div_edges))
+    marks = _rising("marks", _array("marks", marks, least=2))
+
+    ref_high = _finite("ref_high_s", params.ref_high_s, 0, strict=False)
+    div_high = _finite("div_high_s", params.div_high_s, 0, strict=False)
+    detector = PhaseDetector(up_width, dn_width, ref_high, div_high)
+    high = {"up": [], "dn": []}
+    rose = {}
+
+    def note(t, before):
+        for name, was, now in (("up", before[0], detector.up), ("dn", before[1], detector.dn)):
+            if now and not was:
+                rose[name] = t
+            elif was and not now:
+                high[name].append((rose.pop(name), t))
+
+    def clear_until(t):
+        while (clear := detector.next_clear()) is not None and clear <= t + TIME_EPS:
+            before = detector.up, detector.dn
+            detector.clear(clear)
+            note(clear, before)
+
+    events = sorted([(t, 0) for t in div_edges] + [(t, 1) for t in ref_edges])
+    for t, is_ref in events:
+        clear_until(t)
+        before = detector.up, detector.dn
+        (detector.ref_edge if is_ref else detector.div_edge)(t)
+        note(t, before)
+    clear_until(math.inf)
+    for name, t in rose.items():
+        high[name].append((t, math.inf))
+
+    def covered(intervals):
+        if not intervals:
+            return np.zeros(marks.size - 1)
+        start, stop = (np.array(column) for column in zip(*intervals))
+        low = np.maximum(start[None, :], marks[:-1, None])
+        top = np.minimum(stop[None, :], marks[1:, None])
+        return np.sum(np.maximum(top - low, 0.0), axis=1)
+
+    return covered(high["up"]) - covered(high["dn"])
+
+
 # loop
 
 class Loop:
@@ -417,11 +548,7 @@ class Loop:
         self.time = 0.0
         self._z = self.network.modes([vcp, ser, vtune])
 
-        # PFD
-        self.up = False
-        self.dn = False
-        self._clear_up = None
-        self._clear_dn = None
+        self.detector = PhaseDetector(params.up_width_s, params.dn_width_s, params.ref_high_s, params.div_high_s)
 
         # divider: the first VCO crossing lands so that div follows the first ref edge by phase_error_s
         first_div = self.period + phase_error_s
@@ -447,6 +574,7 @@ class Loop:
         other = Loop.__new__(Loop)
         other.__dict__.update(self.__dict__)
         other._z = self._z.copy()
+        other.detector = self.detector.copy()
         other._pending_div = list(self._pending_div)
         other.ref_edges = list(self.ref_edges)
         other.div_edges = list(self.div_edges)
@@ -455,6 +583,14 @@ class Loop:
         return other
 
     # state
+
+    @property
+    def up(self):
+        return self.detector.up
+
+    @property
+    def dn(self):
+        return self.detector.dn
 
     @property
     def voltages(self):
@@ -600,13 +736,6 @@ class Loop:
     def _next_ref(self):
         return max((self._ref_index + 1) * self.period + self.ref_offset_s, self.time)
 
-    def _reset(self, t_later):
-        self._clear_up = t_later + self.params.up_width_s
-        self._clear_dn = t_later + self.params.dn_width_s
-
-    def _resetting(self):
-        return self._clear_up is not None or self._clear_dn is not None
-
     def _ref_edge(self):
         t = self.time
         self._ref_index += 1
@@ -614,27 +743,13 @@ class Loop:
             self._record(*self._last_ref, t)
         self._last_ref = (t, self.phase)
         self.ref_edges.append(t)
-        if not self._resetting() and not self.up:
-            self.up = True
-            if self.dn:
-                self._reset(t)
+        self.detector.ref_edge(t)
 
     def _div_edge(self):
         t = self._pending_div.pop(0)
         self.div_edges.append(t)
-        if not self._resetting() and not self.dn:
-            self.dn = True
-            if self.up:
-                self._reset(t)
+        self.detector.div_edge(t)
         return t
-
-    def _clear(self):
-        if self._clear_up is not None and self._clear_up <= self.time + TIME_EPS:
-            self.up = False
-            self._clear_up = None
-        if self._clear_dn is not None and self._clear_dn <= self.time + TIME_EPS:
-            self.dn = False
-            self._clear_dn = None
 
     def _record(self, t_ref, phase_ref, t_next):
         half = self.period / 2
@@ -667,9 +782,9 @@ class Loop:
             t_next = min(t_ref, t_stop)
             if self._pending_div:
                 t_next = min(t_next, self._pending_div[0])
-            for clear in (self._clear_up, self._clear_dn):
-                if clear is not None:
-                    t_next = min(t_next, clear)
+            clear = self.detector.next_clear()
+            if clear is not None:
+                t_next = min(t_next, clear)
             if self._pumping():
                 t_next = min(t_next, self.time + PUMP_STEP_S)
             if self._rise is not None and self.boost != 0:
@@ -677,7 +792,7 @@ class Loop:
             if t_next > self.time:
                 self._evolve(t_next)
 
-            self._clear()
+            self.detector.clear(self.time)
             while self._pending_div and self._pending_div[0] <= self.time + TIME_EPS:
                 edges.append(self._div_edge())
             if t_ref <= self.time + TIME_EPS:

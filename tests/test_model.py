@@ -8,37 +8,9 @@ from scipy.linalg import expm
 from stophop import model
 from stophop.edges import MeasurementError
 
+from model_params import linear_band, plain_params
+
 CASE = model.NOMINAL_CASE
-
-
-def linear_band(f_mid=3.0e9, slope=160e6, vmid=0.55):
-    vtune = np.array([0.30, 0.55, 0.80])
-    return vtune, f_mid + slope * (vtune - vmid)
-
-
-def plain_params(**changes):
-    """Flat pump, boost into vcp and ser, one linear band: the cases below are worked by hand."""
-    grid = np.array([0.0, 1.2])
-    params = model.Params(
-        reference_hz=100e6,
-        r1=12.5e3, c1=54e-12, c2=2.5e-12, r3=5e3, c3=0.9e-12,
-        vmid=0.55,
-        pump_vcp=grid,
-        pump_up={code: np.full(2, 50e-6 * (code + 1)) for code in range(4)},
-        pump_dn={code: np.full(2, 50e-6 * (code + 1)) for code in range(4)},
-        boost_codes=np.array([0.0, 255.0]),
-        boost_up_ser=np.array([0.0, 255 * 1.6e-6]),
-        boost_up_vcp=np.array([0.0, 255 * 0.1e-6]),
-        boost_dn_ser=np.array([0.0, 255 * 1.6e-6]),
-        boost_dn_vcp=np.array([0.0, 255 * 0.1e-6]),
-        up_width_s=265e-12,
-        dn_width_s=265e-12,
-        divider_delay_s=0.0,
-        bands={0: linear_band()},
-    )
-    for name, value in changes.items():
-        setattr(params, name, value)
-    return params
 
 
 # filter
@@ -519,3 +491,120 @@ def test_garbled_boost_rise_raises(boost_rise):
 def test_garbled_bank_step_raises():
     with pytest.raises(model.ParameterError):
         model.check(plain_params(bank_step=([2e-9, 1e-9], [0.0, 1.0])))
+
+
+# detector over an edge list
+
+PERIOD = 10e-9
+REF = np.arange(1, 21) * PERIOD
+MARKS = np.r_[REF - 1e-9, REF[-1] + 9e-9]
+
+
+def widths(up, dn, ref_high=0.0, div_high=0.0):
+    """Detector widths. Inputs high for no time hold no edge, as a PFD that drops every edge it cannot take."""
+    return plain_params(up_width_s=up, dn_width_s=dn, ref_high_s=ref_high, div_high_s=div_high)
+
+
+@pytest.mark.parametrize("shift, net", [(0.0, 100e-12), (2e-9, 2.1e-9), (-2e-9, -1.9e-9)])
+def test_net_times_of_a_fixed_phase(shift, net):
+    # up 300 ps, dn 200 ps: a div late by 2 ns adds 2 ns of up to the 100 ps difference
+    result = model.detector_net_times(widths(300e-12, 200e-12), REF, REF + shift, MARKS)
+    assert result.shape == (20,)
+    assert result[1:-1] == pytest.approx(np.full(18, net), abs=1e-15)
+
+
+def test_net_times_of_a_div_twice_as_fast_favour_dn():
+    # dn rises at the first div after each reset and holds to the next ref, so a
+    # window starting 1 ns before ref holds 1 ns + 200 ps + (9 ns - a) of dn and 300 ps of up
+    params = widths(300e-12, 200e-12)
+    for offset in (0.5e-9, 2e-9, 3e-9, 4.5e-9):
+        div = np.sort(np.r_[REF + offset, REF + offset + 5e-9])
+        result = model.detector_net_times(params, REF, div, MARKS)
+        assert result[2:] == pytest.approx(np.full(18, 100e-12 - PERIOD + offset), abs=1e-15)
+
+
+def test_net_times_keep_their_sign_across_a_slip():
+    # div at 1.92 times the reference walks through every phase in the run
+    params = widths(300e-12, 200e-12)
+    div = np.arange(1, 41) * PERIOD / 1.92 + 0.3e-9
+    fast = model.detector_net_times(params, REF, div, MARKS)
+    assert np.all(fast < -4e-9)
+
+    # the same edges with the pins and widths swapped: a slow div, up throughout
+    swapped = model.detector_net_times(widths(200e-12, 300e-12), div, REF, MARKS)
+    assert swapped == pytest.approx(-fast, abs=1e-15)
+
+
+def test_net_times_take_the_edges_in_either_order():
+    params = widths(300e-12, 200e-12)
+    late = model.detector_net_times(params, REF, REF + 1.5e-9, MARKS)
+    early = model.detector_net_times(widths(200e-12, 300e-12), REF + 1.5e-9, REF, MARKS)
+    assert late[1:-1] == pytest.approx(np.full(18, 1.6e-9), abs=1e-15)
+    assert early == pytest.approx(-late, abs=1e-15)
+
+
+def test_net_times_hold_an_edge_during_reset():
+    # the second div comes 100 ps after the reset started. It is held, and sets dn
+    # once up has cleared at 10.8 ns, so dn stays high to the end of the window.
+    params = widths(300e-12, 200e-12, 5e-9, 3.3e-9)
+    ref, div = np.array([10e-9]), np.array([10.5e-9, 10.6e-9])
+    result = model.detector_net_times(params, ref, div, [9e-9, 19e-9])
+    assert result == pytest.approx([0.8e-9 - 0.2e-9 - 8.2e-9], abs=1e-15)
+    # with div high for no time the held edge is gone by then
+    result = model.detector_net_times(widths(300e-12, 200e-12), ref, div, [9e-9, 19e-9])
+    assert result == pytest.approx([0.8e-9 - 0.2e-9], abs=1e-15)
+
+
+def test_net_times_hold_an_edge_on_a_set_output_while_its_input_is_high():
+    # dn is set at 10 ns. The second div at 12 ns is still high (3.3 ns) when the
+    # reset from ref at 13 ns ends at 13.3 ns, so it sets dn again then.
+    params = widths(300e-12, 200e-12, 5e-9, 3.3e-9)
+    ref, marks = np.array([13e-9]), [9e-9, 19e-9]
+    result = model.detector_net_times(params, ref, np.array([10e-9, 12e-9]), marks)
+    assert result == pytest.approx([0.3e-9 - 3.2e-9 - 5.7e-9], abs=1e-15)
+    # a second div 3.5 ns before the reset ends has fallen by then and is lost
+    result = model.detector_net_times(params, ref, np.array([9.5e-9, 9.8e-9]), marks)
+    assert result == pytest.approx([0.3e-9 - 3.7e-9], abs=1e-15)
+
+
+def test_net_times_hold_edges_on_both_pins_during_reset():
+    # both held edges set their outputs at 10.8 ns and reset again at once
+    params = widths(300e-12, 200e-12, 5e-9, 3.3e-9)
+    ref, div = np.array([10e-9, 10.65e-9]), np.array([10.5e-9, 10.6e-9])
+    result = model.detector_net_times(params, ref, div, [9e-9, 19e-9])
+    assert result == pytest.approx([(0.8e-9 + 0.3e-9) - (0.2e-9 + 0.2e-9)], abs=1e-15)
+
+
+@pytest.mark.parametrize("ref, div, marks", [
+    (REF[::-1], REF, MARKS),
+    (REF, np.r_[REF[1], REF[0], REF[2:]], MARKS),
+    (REF, REF, MARKS[::-1]),
+    (np.r_[REF[:-1], np.nan], REF, MARKS),
+    (REF, np.r_[REF[:-1], np.inf], MARKS),
+    ([], REF, MARKS),
+    (REF, [], MARKS),
+    (REF, REF, [1e-9]),
+    (REF, REF, [[1e-9, 2e-9]]),
+    ("ref", REF, MARKS),
+])
+def test_net_times_refuse_garbled_edges(ref, div, marks):
+    with pytest.raises(model.ParameterError):
+        model.detector_net_times(widths(300e-12, 200e-12), ref, div, marks)
+
+
+def test_net_times_refuse_garbled_widths():
+    for up, dn in ((-1e-12, 200e-12), (300e-12, math.nan)):
+        with pytest.raises(model.ParameterError):
+            model.detector_net_times(widths(up, dn), REF, REF, MARKS)
+
+
+def test_loop_pumps_as_the_detector_reports():
+    # a div 1.2 ns late in the loop is 1.2 ns of up, the sign of phase_error_s
+    params = plain_params(up_width_s=300e-12, dn_width_s=200e-12)
+    loop = model.Loop(params, n=30, band=0, phase_error_s=1.2e-9)
+    loop.pump_enabled = False
+    loop.run_cycles(4)
+    ref, div = np.array(loop.ref_edges), np.array(loop.div_edges)
+    marks = np.r_[ref - 1e-9, ref[-1] + 4e-9]
+    net = model.detector_net_times(params, ref, div, marks)
+    assert net[:3] == pytest.approx(np.full(3, 1.2e-9 + 100e-12), abs=1e-14)

@@ -18,7 +18,7 @@ def load(name):
 
 
 pump = load("pump")
-pfd = load("pfd")
+pfd = load("pfd_lock")
 
 
 # pump match

@@ -22,13 +22,15 @@ TOY_RAISED_CYCLES = 45
 # registers
 CTRL, STATUS, ICP, BANK30, BANK31, PULSE1, GAP, PULSE2, BOOST_UP, BOOST_DN, SEED = range(11)
 RATE, PULSES, TRIM, START, WARM = (1 << bit for bit in range(5))
-LOCKED, SEARCH_DONE, SEARCH_FAIL, FALLBACK, CONVERGED, LOST = (1 << bit for bit in range(6))
+LOCKED, SEARCH_DONE, SEARCH_FAIL, FALLBACK, CONVERGED, LOST, TIMEOUT = (1 << bit for bit in range(7))
 
 # sequence lengths in reference cycles
-WAIT_CYCLES = 1024
+WAIT_CYCLES = 4096
 SEARCH_CYCLES = 16 * (1024 + 8)
 LOCK_CYCLES = 4 * 1024
 WINDOW = 1024
+TIMEOUT_CYCLES = 16 * WINDOW
+COLD_LOCK_CYCLES = 6 * WINDOW
 STEP_GAP_CYCLES = 500
 SETTLE_WINDOW_HZ = 100e3
 PULSED_SETTLE_S = 2e-6
@@ -65,6 +67,40 @@ def expected_search(params):
         band = min(counts, key=lambda code: (abs(counts[code] - WINDOW), code))
         result[rate] = (band, counts[band])
     return result
+
+
+def out_of_reach(params, n, margin_hz=30e6):
+    """Every band moved up until even its curve at 0 V runs margin_hz above N x 100 MHz."""
+    lowest = min(float(model.Curve(*curve)(0.0)) for curve in params.bands.values())
+    shift = n * params.reference_hz + margin_hz - lowest
+    bands = {band: (vtune, frequency + shift) for band, (vtune, frequency) in params.bands.items()}
+    return replace(params, bands=bands)
+
+
+def worst_residual(params, rate, side):
+    """A plant whose stored band starts half a band step plus one count off the rate at vmid.
+
+    side is +1 for a VCO that starts fast and -1 for slow. A fast VCO past half the step down to the next
+    lower band would have made the search store that band, so the band step is the spacing at vmid to the
+    lower neighbour for a fast start and to the higher one for a slow start. The whole bank moves first so that the stored band sits on
+    the rate, and then the stored band alone, so the other bands stay a whole step away. Moved from their
+    own places, the neighbour could end within a count of the stored band, and the counter's one-count
+    error could then make the search store the neighbour. Returns the plant, the band and the residual in Hz.
+    """
+    n = 30 + rate
+    target = n * params.reference_hz
+    band = expected_search(params)[rate][0]
+    at_vmid = {code: float(np.interp(params.vmid, *curve)) for code, curve in params.bands.items()}
+    beyond = [code for code in at_vmid if side * (at_vmid[code] - at_vmid[band]) < 0]
+    if not beyond:
+        raise ValueError(f"band {band} has no {'lower' if side > 0 else 'higher'} neighbour")
+    neighbour = min(beyond, key=lambda code: abs(at_vmid[code] - at_vmid[band]))
+    residual = side * (abs(at_vmid[neighbour] - at_vmid[band]) / 2 + target / WINDOW)
+    bands = {}
+    for code, (vtune, frequency) in params.bands.items():
+        shift = target - at_vmid[band] + (residual if code == band else 0.0)
+        bands[code] = (vtune, frequency + shift)
+    return replace(params, bands=bands), band, residual
 
 
 def seed_codes(params, seed=198):
@@ -449,6 +485,86 @@ async def search_fails_off_range(dut):
     assert status & SEARCH_FAIL, f"STATUS {status:#05x}"
     assert await bench.read(BANK30) == 7 and await bench.read(BANK31) == 7
     bench.check_plant()
+
+
+@cocotb.test()
+async def lock_timeout_out_of_reach(dut):
+    """A bank that cannot reach 3.0 GHz: the search fails, and 16 windows without lock start it again."""
+    plant = out_of_reach(nominal(), 30)
+    assert all(float(model.Curve(*curve)(0.0)) > 3.0e9 for curve in plant.bands.values())
+    bench = await Bench.create(dut, plant)
+    history = bench.analog.history
+    start = await bench.write(CTRL, PULSES | TRIM | START)
+    await bench.wait_status(SEARCH_DONE, SEARCH_DONE, WAIT_CYCLES + SEARCH_CYCLES + 512, poll=512)
+    status = await bench.read(STATUS)
+    assert status & SEARCH_FAIL and not status & (LOCKED | TIMEOUT), f"STATUS {status:#05x} after the search"
+    stored = await bench.read(BANK30)
+    released = next(row[0] for row in history if row[0] > start + 2 and row[3] == 0)
+
+    # time-out
+    await bench.wait_status(TIMEOUT, TIMEOUT, released + TIMEOUT_CYCLES + 512 - bench.analog.cycle, poll=512)
+    restarted = next(row[0] for row in history if row[0] > released and row[3] == 1)
+    assert restarted - released == TIMEOUT_CYCLES, f"preset asserted {restarted - released} cycles after release"
+    status = await bench.read(STATUS)
+    assert not status & (LOCKED | SEARCH_DONE | LOST), f"STATUS {status:#05x} after the time-out"
+
+    # second search, with the wait and every code again
+    await bench.cycles(restarted + WAIT_CYCLES + WINDOW - bench.analog.cycle)
+    status = await bench.read(STATUS)
+    assert status & (TIMEOUT | SEARCH_FAIL | SEARCH_DONE) == TIMEOUT, f"STATUS {status:#05x} in the second search"
+    search_end = restarted + WAIT_CYCLES + SEARCH_CYCLES
+    await bench.wait_status(SEARCH_DONE, SEARCH_DONE, search_end + 512 - bench.analog.cycle, poll=512)
+    rows = [row for row in history if row[0] >= restarted]
+    searched = next(row[0] for row in rows if row[3] == 0)
+    assert all(row[3] == 1 and row[4] == 0 for row in rows if row[0] < searched), "preset released in the search"
+    codes = [row[1:3] for row in rows if row[0] < searched]
+    visited = [code for i, code in enumerate(codes) if i == 0 or code != codes[i - 1]]
+    assert visited == [(0, stored)] + [(a, band) for a in (0, 1) for band in range(8)], f"search visited {visited}"
+    first = next(row[0] for row in rows if row[1:3] == (0, 0))
+    assert first - restarted == WAIT_CYCLES, f"search began {first - restarted} cycles after preset"
+    status = await bench.read(STATUS)
+    assert status & (SEARCH_FAIL | TIMEOUT | LOCKED) == SEARCH_FAIL | TIMEOUT, f"STATUS {status:#05x} after it"
+
+    # the sticky bit clears like lost
+    await bench.write(STATUS, 0)
+    assert not await bench.read(STATUS) & TIMEOUT
+    bench.check_plant()
+
+
+async def cold_start_from_residual(dut, rate, side):
+    """The search stores the moved band, and the loop locks within six windows of the release."""
+    plant, band, residual = worst_residual(nominal(), rate, side)
+    n = 30 + rate
+    target = n * plant.reference_hz
+    count = vmid_count(plant, band, n)
+    assert expected_search(plant)[rate] == (band, int(count))
+    assert math.isclose((count - WINDOW) * target / WINDOW, residual, abs_tol=1.0)
+
+    bench = await Bench.create(dut, plant)
+    start = await bench.write(CTRL, PULSES | TRIM | START | rate)
+    await bench.wait_status(SEARCH_DONE, SEARCH_DONE, WAIT_CYCLES + SEARCH_CYCLES + 512, poll=512)
+    assert await bench.read(BANK31 if rate else BANK30) == band
+    released = next(row[0] for row in bench.analog.history if row[0] > start + 2 and row[3] == 0)
+    await bench.wait_status(LOCKED, LOCKED, released + COLD_LOCK_CYCLES - bench.analog.cycle)
+    status = await bench.read(STATUS)
+    assert not status & (TIMEOUT | LOST), f"STATUS {status:#05x}"
+    frequency = bench.analog.loop.frequency()
+    assert abs(frequency - target) < SETTLE_WINDOW_HZ, f"locked at {frequency / 1e9:.6f} GHz"
+    bench.check_plant()
+    dut._log.info("band %d released %+.2f MHz (%+.2f counts) off, lock seen %d cycles after release",
+                  band, residual / 1e6, count - WINDOW, bench.analog.cycle - released)
+
+
+@cocotb.test()
+async def worst_residual_fast_3000(dut):
+    """Cold start at 3.0 GHz with the stored band half a band step plus one count fast at vmid."""
+    await cold_start_from_residual(dut, 0, 1)
+
+
+@cocotb.test()
+async def worst_residual_slow_3100(dut):
+    """Cold start at 3.1 GHz with the stored band half a band step plus one count slow at vmid."""
+    await cold_start_from_residual(dut, 1, -1)
 
 
 @cocotb.test()

@@ -5,6 +5,9 @@ module reset_tb;
 
   localparam int PERIOD = 10000;
   localparam int DIV_HALF = 4950;
+  localparam int WAIT_CYCLES = 4096;
+  localparam int SEARCH_CYCLES = 16 * (1024 + 8);
+  localparam int TIMEOUT_CYCLES = 16 * 1024;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -117,9 +120,14 @@ module reset_tb;
     end
     check_registers("after a rate step");
     write_register(0, 9'b0_1110);
-    repeat (1100) @(posedge clk);
+    repeat (WAIT_CYCLES + 1100) @(posedge clk);
     #1 check_outputs("search");
     check_registers("during the search");
+
+    // div runs 1% fast, so the loop never locks and the time-out starts a new search
+    repeat (SEARCH_CYCLES + TIMEOUT_CYCLES) @(posedge clk);
+    #1 check_outputs("lock time-out");
+    check_registers("after a lock time-out");
 
     $display("checks = %0d", checks);
     $display("reset_unknowns = %0d", unknowns);
@@ -127,7 +135,7 @@ module reset_tb;
   end
 
   initial begin
-    #50_000_000;
+    #500_000_000;
     $display("reset test timed out");
     $fatal(1);
   end

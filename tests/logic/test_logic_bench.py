@@ -88,8 +88,8 @@ def test_reset_output_garbled_fails(text):
 
 def test_reset_test_counts_unreset_flops(tmp_path):
     assert shutil.which("iverilog"), "iverilog is not installed"
-    # 141 output checks see the 8 unknown bits of bst
-    assert logic.run_reset(tmp_path, CASES / "unreset_ctrl.sv") == 141 * 8
+    # 142 output checks see the 8 unknown bits of bst
+    assert logic.run_reset(tmp_path, CASES / "unreset_ctrl.sv") == 142 * 8
 
 
 def test_reset_test_passes_the_design(tmp_path):

@@ -1,0 +1,62 @@
+PFD sign over the whole period
+==============================
+
+Release 0.2's edge flop drove its output as a NAND of its dynamic node and its clock, so an output fell with its input instead of holding until reset.
+div is high for 3.3 ns and ref for 5 ns, so beyond those phase errors the detector pumped the wrong way, and over a cycle slip the mean came out as up whichever way the frequency was off.
+No loop deck saw it, because every one starts within 100 ps of lock and the model's PFD was ideal.
+
+The PFD bench now slips div against ref at 1 MHz and 3.2 MHz, fast and slow, with the PFD loaded by the pump's switch gates and both inputs from the loop decks' two-inverter driver.
+Up is read as upb low and down as dn high, because those are the gates of the switches into vcp.
+From each reference cycle it takes up minus down against the phase error, over one whole period of phase.
+With release 0.2's flop put back (the planted fault pfd_release), the typical corner gave these figures.
+
+============  ==============  ======================
+Slip          Mean per cycle  Wrong-sign phase width
+============  ==============  ======================
+1 MHz fast    +984 ps         6.73 ns
+1 MHz slow    +1045 ps        3.13 ns
+3.2 MHz fast  +799 ps         6.51 ns
+3.2 MHz slow  +1122 ps        2.98 ns
+============  ==============  ======================
+
+A VCO that leaves the band search fast beyond the lock-in range is therefore pushed further up and never locks.
+
+First fix: a holding flop that loses edges in reset
+---------------------------------------------------
+
+The first holding flop took the clock pull-up out of the NAND, so y fell at the clock edge and rose only when reset cleared x, with a weak latch keeping y static.
+Reset still cleared x and blocked its precharge, so an edge that arrived during reset was lost.
+When div leads by nearly a period, its next edge falls in the reset that ref has just started, and the detector then sees div late by that amount and pumps up.
+The 1 MHz fast slip at tt showed six wrong cycles from -9.3 to -9.8 ns of phase error, up minus down reaching +502 ps, 0.59 ns of wrong-sign width in all.
+This is the blind zone of a plain tristate PFD, and its width is about the reset time, so the 150 ps reset delay that the pump needs cannot be traded for it.
+
+Second fix: reset leaves x alone
+--------------------------------
+
+Reset now only pulls y up, through a device strong enough to hold y high against the set stack.
+x is drained once y has fallen, by a stack gated by q and clk, so one edge sets y once.
+An edge that arrives during reset keeps x charged, fights the reset device and loses until reset ends, and then sets y.
+Three wrong cycles were left at -9.6 to -9.8 ns (up to +207 ps, 0.30 ns).
+Their div edge came while dn was still set from the previous one, after ref's edge but before its reset reached the flops.
+dn's x was drained at once because q was high, so the edge was gone when the reset came.
+
+Third fix: drain only after a fall in this pulse
+------------------------------------------------
+
+A node p now remembers that y was high during the present clock pulse.
+It is pulled up whenever y is high and cleared only while clk is low with y set, and the drain stack needs it.
+An edge on a flop that is still set therefore stays in x while its clock is high, and sets y again as the next reset ends.
+With it the slips show no wrong-sign cycle and every slip's mean has the right sign at tt, slow and fast.
+The reset path gained an inverter for the active-low reset, and its slow inverter went from 0.2 to 0.35 um long to keep the reset delay clear of 150 ps at fast.
+
+======  ===========  ===========  ==============  ================
+Corner  Reset delay  Early flip   Wrong-sign      Slip sign errors
+======  ===========  ===========  ==============  ================
+tt      261.5 ps     -0.03 ps     0 ns            0
+slow    377.5 ps     -0.03 ps     0 ns            0
+fast    178.5 ps     -0.26 ps     0 ns            0
+======  ===========  ===========  ==============  ================
+
+These are hand runs of the PFD bench on the schematic (build/pfd-dev), and the README gives the CI figures.
+The flop holds an edge that comes while its output is set only as long as its input stays high, so a second div edge is counted only when a reset ends within 3.3 ns of it.
+The model's detector follows the same rule.

@@ -1,0 +1,259 @@
+"""PFD against phase error over the whole period: div slipping against ref at a fixed frequency offset."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from stophop import bench, cosim, edges
+
+PERIOD = 10e-9
+FIRST_EDGE = 2e-9
+EDGE = 50e-12
+REF_HIGH = 5e-9
+DIV_HIGH = 3.3e-9
+ALIGNED_CYCLES = 3
+GUARD = 1e-9
+NEAR_ZERO = 50e-12
+
+# div frequency minus the reference's: positive is a fast VCO, which must pump down
+SLIPS = {"fast_1mhz": 1e6, "slow_1mhz": -1e6, "fast_3mhz": 3.2e6, "slow_3mhz": -3.2e6}
+
+# Loads: the pump's steering switch gates, and about 10 fF of logic input on early.
+LOADS = """
+XLup sw up sw vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XLupb sw upb sw vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XLdn sw dn sw 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XLdnb sw dnb sw 0 sg13_lv_nmos w=4u l=0.13u ng=1
+Vsw sw 0 0.55
+Cearly early 0 10f
+"""
+
+# Each input comes from a PWL source through 100 ohm and the loop decks' two-inverter
+# driver, as a clock buffer and the counter's retiming flop would drive it.
+DRIVERS = cosim.DRIVERS + """
+Xdrr vdd 0 refs2 ref driver
+Xdrd vdd 0 divs2 div driver
+"""
+
+
+@dataclass
+class Slip:
+    """One slip read at the PFD pins: ref and div rising edges, window marks and up minus down."""
+
+    offset_hz: float
+    ref_edges: np.ndarray
+    div_edges: np.ndarray
+    marks: np.ndarray
+    phase_s: np.ndarray
+    up_s: np.ndarray
+    dn_s: np.ndarray
+    delay_s: float = 0.0  # pins to up and dn outputs, aligned cycles
+
+    @property
+    def net_s(self):
+        return self.up_s - self.dn_s
+
+
+@dataclass
+class Comparison:
+    points: int
+    misses: int
+    largest_s: float
+    worst_excess_s: float
+
+
+def phase_step(offset_hz):
+    """Phase that div gains on ref in one reference cycle, in s."""
+    return abs(PERIOD - 1 / (1 / PERIOD + offset_hz))
+
+
+def cycles_for(offset_hz):
+    """Reference edges that carry the phase across one whole period, the aligned ones and a margin."""
+    return ALIGNED_CYCLES + math.ceil(PERIOD / phase_step(offset_hz)) + 4
+
+
+def source_rises(offset_hz):
+    """Rise times at the sources: ref every period, div aligned first and then at its own period.
+
+    div stops before the last ref edge, which only closes the last window.
+    """
+    count = cycles_for(offset_hz)
+    ref = FIRST_EDGE + PERIOD * np.arange(count)
+    div_period = 1 / (1 / PERIOD + offset_hz)
+    start = FIRST_EDGE + PERIOD * (ALIGNED_CYCLES - 1)
+    slipping = start + div_period * np.arange(1, count * 2)
+    div = np.concatenate([ref[:ALIGNED_CYCLES], slipping[slipping < ref[-1] - GUARD - PERIOD / 2]])
+    return ref, div
+
+
+def clock_pwl(rises, high, vdd, stop=math.inf):
+    """Trapezoids with 50 ps edges centred on each rise, high for high (one time or one a rise)."""
+    highs = np.broadcast_to(np.asarray(high, dtype=float), np.shape(rises))
+    points = [(0.0, 0.0)]
+    for rise, high in zip(rises, highs):
+        for time, level in ((rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                            (rise + high - EDGE / 2, vdd), (rise + high + EDGE / 2, 0.0)):
+            if time < stop:
+                points.append((time, level))
+    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+
+
+def deck(run, offset_hz, name):
+    ref, div = source_rises(offset_hz)
+    stop = ref[-1] + 0.5e-9
+    body = f"""
+.option method=trap
+Vdd vdd 0 {run.vdd}
+Vref refs 0 pwl({clock_pwl(ref, REF_HIGH, run.vdd, stop)})
+Rref refs refs2 100
+Vdiv divs 0 pwl({clock_pwl(div, DIV_HIGH, run.vdd, stop)})
+Rdiv divs divs2 100
+{DRIVERS}
+Xpfd vdd 0 ref div up upb dn dnb early pfd
+{LOADS}
+.control
+tran 1p {stop:.6e} 0 10p
+wrdata {name}.txt v(ref) v(div) v(upb) v(dn)
+.endc
+"""
+    return run.deck(f"pfd slip {name}", body)
+
+
+def pin_edges(run, time, ref, div, count):
+    """Rising edges of ref and div at the PFD pins, exactly count of each."""
+    half = run.vdd / 2
+    ref_rises = edges.crossings(time, ref, half, "rise")
+    div_rises = edges.crossings(time, div, half, "rise")
+    if ref_rises.size != count or div_rises.size != count:
+        raise edges.MeasurementError(
+            f"expected {count} edges, got {ref_rises.size} on ref and {div_rises.size} on div"
+        )
+    return ref_rises, div_rises
+
+
+def high_time(time, wave, threshold, start, stop):
+    """Time in [start, stop) that wave spends at or above threshold, crossings interpolated."""
+    if not stop > start:
+        raise edges.MeasurementError("window must have stop after start")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, wave)], wave[inside], [np.interp(stop, time, wave)]])
+    rises = edges.crossings(t, v, threshold, "rise")
+    falls = edges.crossings(t, v, threshold, "fall")
+    marks = np.sort(np.concatenate([[start], rises, falls, [stop]]))
+    middles = 0.5 * (marks[1:] + marks[:-1])
+    high = np.interp(middles, t, v) >= threshold
+    return float(np.sum(np.diff(marks)[high]))
+
+
+def measure(time, ref, div, upb, dn, vdd, offset_hz):
+    """Up minus down time in each window from 1 ns before one ref edge to 1 ns before the next.
+
+    Up is read as upb low and down as dn high, the gates of the pump's switches into
+    vcp, each against half the supply.
+
+    The phase of cycle k is div's k-th rising edge minus ref's, unwrapped, since the
+    two start aligned.
+    """
+    if not math.isfinite(offset_hz) or offset_hz == 0:
+        raise edges.MeasurementError("the slip needs a nonzero frequency offset")
+    half = vdd / 2
+    ref_edges = edges.crossings(time, ref, half, "rise")
+    div_edges = edges.crossings(time, div, half, "rise")
+    expected_ref, expected_div = source_rises(offset_hz)
+    if ref_edges.size != expected_ref.size:
+        raise edges.MeasurementError(f"expected {expected_ref.size} ref edges, got {ref_edges.size}")
+    if div_edges.size != expected_div.size:
+        raise edges.MeasurementError(f"expected {expected_div.size} div edges, got {div_edges.size}")
+    marks = ref_edges - GUARD
+    if marks[0] < time[0]:
+        raise edges.MeasurementError("the run starts after the first window")
+    windows = list(zip(marks[:-1], marks[1:]))
+    up_time = np.array([(b - a) - high_time(time, upb, half, a, b) for a, b in windows])
+    dn_time = np.array([high_time(time, dn, half, a, b) for a, b in windows])
+    count = min(len(windows), div_edges.size)
+    phase = div_edges[:count] - ref_edges[:count]
+
+    # delay from the pins to the outputs, aligned cycles after the first
+    delays = []
+    for k in range(1, ALIGNED_CYCLES):
+        delays.append(edges.first_crossing(time, upb, half, "fall", after=ref_edges[k]) - ref_edges[k])
+        delays.append(edges.first_crossing(time, dn, half, "rise", after=div_edges[k]) - div_edges[k])
+    delay = float(np.mean(delays))
+    if not 0 < delay < PERIOD / 4:
+        raise edges.MeasurementError(f"delay from the pins to the outputs {delay * 1e12:.1f} ps is not plausible")
+    return Slip(offset_hz, ref_edges, div_edges, marks, phase, up_time[:count], dn_time[:count], delay)
+
+
+def simulate(run, name, offset_hz):
+    bench.ngspice(run, name, deck(run, offset_hz, name))
+    time, waves = bench.read_table(run.folder / f"{name}.txt", 4)
+    keep = np.append(np.diff(time) > 0, True)
+    return measure(time[keep], *(wave[keep] for wave in waves), run.vdd, offset_hz)
+
+
+def slipping(slip):
+    """Indices of the cycles after the aligned ones, over one whole period of phase."""
+    k = np.arange(ALIGNED_CYCLES, slip.phase_s.size)
+    return k[np.abs(slip.phase_s[k]) <= PERIOD]
+
+
+def wrong_sign_width(slip):
+    """Phase width, in s, of the cycles outside 50 ps of zero whose net pumps against the offset."""
+    expected = -np.sign(slip.offset_hz)
+    step = phase_step(slip.offset_hz)
+    k = slipping(slip)
+    wrong = (np.abs(slip.phase_s[k]) > NEAR_ZERO) & (np.sign(slip.net_s[k]) != expected)
+    return float(np.count_nonzero(wrong) * step)
+
+
+def mean_net(slip):
+    """Mean up minus down per cycle over the slip."""
+    k = slipping(slip)
+    if k.size == 0:
+        raise edges.MeasurementError("no slipping cycles")
+    return float(np.mean(slip.net_s[k]))
+
+
+def sign_error(slip):
+    """1 when the slip's mean up minus down pumps against the frequency offset, else 0."""
+    return int(np.sign(mean_net(slip)) != -np.sign(slip.offset_hz))
+
+
+def aligned_widths(slips):
+    """Mean up and down widths and delay from the pins of the aligned cycles after the first, over the slips given."""
+    up, dn, delay = [], [], []
+    for one in slips:
+        up.extend(one.up_s[1:ALIGNED_CYCLES])
+        dn.extend(one.dn_s[1:ALIGNED_CYCLES])
+        delay.append(one.delay_s)
+    if not up:
+        raise edges.MeasurementError("no aligned cycles")
+    return float(np.mean(up)), float(np.mean(dn)), float(np.mean(delay))
+
+
+def compare(slip, predicted, share=0.1, floor=20e-12):
+    """Cycles where the model's up minus down misses the transistors' by more than share of
+    the transistors' value and by more than floor, from the first aligned cycle after the
+    start to the end of the slip."""
+    predicted = np.asarray(predicted, dtype=float)
+    if predicted.ndim != 1 or predicted.size < slip.net_s.size:
+        raise edges.MeasurementError(f"need {slip.net_s.size} predicted cycles, got {predicted.size}")
+    if not np.all(np.isfinite(predicted[:slip.net_s.size])):
+        raise edges.MeasurementError("predicted cycles are not finite")
+    k = np.arange(1, slipping(slip)[-1] + 1)
+    measured = slip.net_s[k]
+    difference = np.abs(predicted[k] - measured)
+    allowed = np.maximum(share * np.abs(measured), floor)
+    excess = difference - allowed
+    return Comparison(int(k.size), int(np.count_nonzero(excess > 0)), float(difference.max()),
+                      float(max(0.0, excess.max())))
+
+
+def write_csv(path, slip):
+    with open(path, "w") as out:
+        out.write("ref_s,div_s,phase_ps,up_ps,dn_ps,net_ps\n")
+        for k in range(slip.phase_s.size):
+            out.write(f"{slip.ref_edges[k]:.6e},{slip.div_edges[k]:.6e},{slip.phase_s[k] * 1e12:.2f},"
+                      f"{slip.up_s[k] * 1e12:.2f},{slip.dn_s[k] * 1e12:.2f},{slip.net_s[k] * 1e12:.2f}\n")

@@ -1,0 +1,179 @@
+import math
+
+import numpy as np
+import pytest
+
+from stophop import slip
+from stophop.edges import MeasurementError
+
+VDD = 1.2
+STEP = 1e-12
+
+
+def square(time, intervals, active_high=True):
+    """A wave high inside each (start, stop) interval, or low there when active_high is False."""
+    inside = np.zeros(time.size, dtype=bool)
+    for start, stop in intervals:
+        inside |= (time >= start) & (time < stop)
+    level = inside if active_high else ~inside
+    return np.where(level, VDD, 0.0)
+
+
+def synthetic(offset_hz, up_of, dn_of):
+    """Pin waves for a slip, with up and dn pulses from functions of (ref edge, div edge)."""
+    ref_edges, div_edges = slip.source_rises(offset_hz)
+    time = np.arange(0.0, ref_edges[-1] + 0.5e-9, 5 * STEP)
+    ref = square(time, [(t, t + slip.REF_HIGH) for t in ref_edges])
+    div = square(time, [(t, t + slip.DIV_HIGH) for t in div_edges])
+    ups, dns = [], []
+    for k, t_ref in enumerate(ref_edges[:-1]):
+        ups.append(up_of(t_ref))
+        if k < div_edges.size:
+            dns.append(dn_of(div_edges[k]))
+    upb = square(time, [(a, b) for a, b in ups if b > a], active_high=False)
+    dn = square(time, [(a, b) for a, b in dns if b > a])
+    return time, ref, div, upb, dn
+
+
+# high time
+
+def test_high_time_of_a_known_pulse():
+    time = np.arange(0, 10e-9, STEP)
+    wave = square(time, [(2e-9, 2.3e-9), (6e-9, 6.1e-9)])
+    assert slip.high_time(time, wave, VDD / 2, 0, 10e-9 - STEP) == pytest.approx(400e-12, abs=3e-12)
+    assert slip.high_time(time, wave, VDD / 2, 2.1e-9, 6e-9) == pytest.approx(200e-12, abs=3e-12)
+
+
+def test_high_time_refuses_an_empty_window():
+    time = np.arange(0, 10e-9, STEP)
+    with pytest.raises(MeasurementError):
+        slip.high_time(time, np.zeros(time.size), VDD / 2, 5e-9, 5e-9)
+
+
+# one slip
+
+def test_measure_reads_up_and_down_in_each_window():
+    # up for 300 ps from 200 ps after every ref edge, dn for 500 ps from 200 ps after every div edge
+    time, ref, div, upb, dn = synthetic(1e6, lambda t: (t + 200e-12, t + 500e-12),
+                                        lambda t: (t + 200e-12, t + 700e-12))
+    result = slip.measure(time, ref, div, upb, dn, VDD, 1e6)
+    assert result.delay_s == pytest.approx(200e-12, abs=6e-12)
+    assert result.up_s[1:] == pytest.approx(300e-12, abs=6e-12)
+    # while div's pulse lies inside one window
+    assert result.dn_s[1:8] == pytest.approx(500e-12, abs=6e-12)
+    assert result.net_s[1] == pytest.approx(-200e-12, abs=8e-12)
+    # div 1 MHz fast gains 99 ps a cycle on ref
+    assert result.phase_s[slip.ALIGNED_CYCLES + 1] == pytest.approx(-2 * slip.phase_step(1e6), abs=6e-12)
+
+
+def test_measure_refuses_missing_edges_and_a_zero_offset():
+    time, ref, div, upb, dn = synthetic(1e6, lambda t: (t + 0.2e-9, t + 0.5e-9), lambda t: (t + 0.2e-9, t + 0.5e-9))
+    with pytest.raises(MeasurementError):
+        slip.measure(time, ref, div, np.full(time.size, VDD), dn, VDD, 1e6)
+    with pytest.raises(MeasurementError):
+        slip.measure(time, ref, np.zeros(time.size), upb, dn, VDD, 1e6)
+    with pytest.raises(MeasurementError):
+        slip.measure(time, ref, div, upb, dn, VDD, 0.0)
+    with pytest.raises(MeasurementError):
+        slip.measure(time, ref, div, upb, dn, VDD, math.nan)
+
+
+def fixed_slip(offset_hz, net_ps):
+    """A slip record with a given up minus down per cycle, all up when positive."""
+    count = slip.cycles_for(offset_hz) - 1
+    sign = -1 if offset_hz > 0 else 1
+    phase = np.concatenate([np.zeros(slip.ALIGNED_CYCLES),
+                            sign * slip.phase_step(offset_hz) * np.arange(1, count - slip.ALIGNED_CYCLES + 1)])
+    net = np.asarray(net_ps, dtype=float) * 1e-12
+    ref = slip.FIRST_EDGE + slip.PERIOD * np.arange(count + 1)
+    return slip.Slip(offset_hz, ref, ref[:count] + phase, ref - slip.GUARD, phase,
+                     np.maximum(net, 0.0), np.maximum(-net, 0.0))
+
+
+def test_wrong_sign_width_counts_cycles_against_the_offset():
+    count = slip.cycles_for(1e6) - 1
+    net = np.full(count, -1000.0)
+    net[50:53] = 400.0
+    assert slip.wrong_sign_width(fixed_slip(1e6, net)) == pytest.approx(3 * slip.phase_step(1e6))
+    # the same record read as a slow slip is wrong everywhere but those three
+    wrong = slip.wrong_sign_width(fixed_slip(-1e6, net))
+    assert wrong > 90 * slip.phase_step(1e6)
+
+
+def test_wrong_sign_width_leaves_out_the_cycles_near_zero():
+    count = slip.cycles_for(1e6) - 1
+    net = np.full(count, -1000.0)
+    net[:slip.ALIGNED_CYCLES] = 20.0
+    assert slip.wrong_sign_width(fixed_slip(1e6, net)) == 0.0
+
+
+def test_sign_error_of_the_slip_mean():
+    count = slip.cycles_for(3.2e6) - 1
+    mostly_down = np.full(count, -2000.0)
+    mostly_down[10:12] = 3000.0
+    assert slip.sign_error(fixed_slip(3.2e6, mostly_down)) == 0
+    assert slip.sign_error(fixed_slip(-3.2e6, mostly_down)) == 1
+    assert slip.mean_net(fixed_slip(3.2e6, mostly_down)) < 0
+
+
+# model against transistors
+
+def test_compare_allows_ten_percent_or_twenty_ps():
+    count = slip.cycles_for(1e6) - 1
+    measured = fixed_slip(1e6, np.full(count, -1000.0))
+    assert slip.compare(measured, measured.net_s * 1.09).misses == 0
+    check = slip.compare(measured, measured.net_s * 1.12)
+    assert check.misses == check.points > 90
+    assert check.worst_excess_s == pytest.approx(20e-12)
+    small = fixed_slip(1e6, np.full(count, -50.0))
+    assert slip.compare(small, small.net_s + 19e-12).misses == 0
+    check = slip.compare(small, small.net_s - 21e-12)
+    assert check.misses == check.points
+
+
+def test_compare_finds_one_bad_cycle_wherever_it_sits():
+    count = slip.cycles_for(1e6) - 1
+    measured = fixed_slip(1e6, -np.linspace(100.0, 9000.0, count))
+    for where in (5, slip.slipping(measured)[-1]):
+        predicted = measured.net_s.copy()
+        predicted[where] = -predicted[where]
+        check = slip.compare(measured, predicted)
+        assert check.misses == 1
+        assert check.largest_s == pytest.approx(2 * abs(measured.net_s[where]))
+
+
+def test_compare_refuses_short_or_garbled_predictions():
+    count = slip.cycles_for(1e6) - 1
+    measured = fixed_slip(1e6, np.full(count, -1000.0))
+    with pytest.raises(MeasurementError):
+        slip.compare(measured, measured.net_s[:10])
+    garbled = measured.net_s.copy()
+    garbled[4] = math.nan
+    with pytest.raises(MeasurementError):
+        slip.compare(measured, garbled)
+
+
+def test_aligned_widths_average_the_slips():
+    count = slip.cycles_for(1e6) - 1
+    one = fixed_slip(1e6, np.full(count, 0.0))
+    one.up_s[:] = 300e-12
+    one.dn_s[:] = 320e-12
+    other = fixed_slip(-1e6, np.full(count, 0.0))
+    other.up_s[:] = 310e-12
+    other.dn_s[:] = 330e-12
+    one.delay_s, other.delay_s = 300e-12, 320e-12
+    assert slip.aligned_widths([one, other]) == pytest.approx((305e-12, 325e-12, 310e-12))
+    with pytest.raises(MeasurementError):
+        slip.aligned_widths([])
+
+
+# sources
+
+def test_sources_carry_the_phase_across_the_period():
+    for name, offset in slip.SLIPS.items():
+        ref, div = slip.source_rises(offset)
+        assert div[:slip.ALIGNED_CYCLES] == pytest.approx(ref[:slip.ALIGNED_CYCLES])
+        assert (ref.size - slip.ALIGNED_CYCLES) * slip.phase_step(offset) > slip.PERIOD, name
+        assert div[-1] < ref[-1] - slip.GUARD
+        later = div[slip.ALIGNED_CYCLES] - ref[slip.ALIGNED_CYCLES]
+        assert math.copysign(1, later) == -math.copysign(1, offset)

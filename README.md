@@ -68,7 +68,7 @@ stophop_ctrl (`rtl/stophop_ctrl.sv`) runs on the reference clock and holds its r
 | Address | Register | Bits | Reset |
 |---|---|---|---|
 | 0 | CTRL | 0 rate (0: 3.0 GHz, 1: 3.1 GHz), 1 pulses_en, 2 trim_en, 3 start, 4 warm_start | 0x006 |
-| 1 | STATUS | 0 locked, 1 search_done, 2 search_fail, 3 fallback, 4 trim_converged, 5 lost (sticky, cleared by any write to STATUS); read only otherwise | 0 |
+| 1 | STATUS | 0 locked, 1 search_done, 2 search_fail, 3 fallback, 4 trim_converged, 5 lost, 6 timeout (lost and timeout are sticky, cleared by any write to STATUS); read only otherwise | 0 |
 | 2 | ICP | 1:0 pump current (50, 100, 150 or 200 uA) | 1 |
 | 3 | BANK30 | 2:0 bank code for 3.0 GHz, written by the search | 0 |
 | 4 | BANK31 | 2:0 bank code for 3.1 GHz, written by the search | 0 |
@@ -80,7 +80,9 @@ stophop_ctrl (`rtl/stophop_ctrl.sv`) runs on the reference clock and holds its r
 | 10 | SEED | 8:0 boost LSBs per search count, 4 fractional bits | 198 (12.375) |
 | 11 to 15 | none | read 0 | |
 
-start and warm_start are commands and read back 0. After reset the logic holds preset high and the pump off until one of them is written. start runs the search: 1024 cycles of wait, then 1024 cycles of divided-edge count for each bank code and rate, then it stores both bank codes, seeds BOOST_UP and BOOST_DN from the two counts times SEED, loads the current rate's code, releases preset and enables the pump. warm_start loads the codes already in the registers (a restored calibration) and releases the loop at the next reference edge with no search.
+start and warm_start are commands and read back 0. After reset the logic holds preset high and the pump off until one of them is written. start runs the search: 4096 cycles of wait for the bias cell's filter, then 1024 cycles of divided-edge count for each bank code and rate, then it stores both bank codes, seeds BOOST_UP and BOOST_DN from the two counts times SEED, loads the current rate's code, releases preset and enables the pump. warm_start loads the codes already in the registers (a restored calibration) and releases the loop at the next reference edge with no search.
+
+Once released, the loop must lock within 16 windows of 1024 cycles (163.84 us). Otherwise the logic sets timeout and starts the search again, as after a loss of lock. A failed search still releases the loop on its best codes, so a rate out of reach shows as timeout and search_fail (which each search clears as it begins counting) while the search repeats about every 370 us.
 
 A positive boost code fires bup (source) for PULSE1 cycles, waits GAP cycles and fires bdn for PULSE2 cycles, and a negative code does the reverse. A rate write waits for search_done and for the end of any pulse or trim window. With trim_en set the logic counts early minus late edges of the PFD's sampler for 32 cycles before the rate write and 32 cycles after the second pulse, and moves that direction's code one LSB against the sign of the difference. A baseline that reads one way throughout holds no measure of the lock's static offset, so the window after the pulses is then counted against half the window. A difference within two counts is taken as converged. Each direction keeps its own sign, reversal and step counts, and trim_converged needs four reversals in both. A code at either end, or 64 steps of one direction without convergence, sets fallback, and later steps run without pulses. A step taken while unlocked fires its pulses but does not move the code.
 
@@ -93,7 +95,7 @@ make loop     # the loop bench at typical: calibration and ten cycles on transis
 make test     # pytest, then signoff on every configuration, then the open items
 ```
 
-`make vco`, `make pfd`, `make pump`, `make model`, `make logic`, `make step` and `make loop-transistors` run the other benches by hand (`CORNER=slow` or `fast` picks a corner). `make pushing-sweep` runs the transient supply sweep from 0.1 to 10 MHz, which takes hours at one corner and stays outside CI (the note Transient pushing sweep). `make divider-split` splits the divider's delay slope against vdd by block, holding one block at a time on a fixed supply (the note Divider delay against the supply). The hand decks in `benches/hand/` run in a folder prepared by `python3 -m stophop.corners CORNER FOLDER`, which writes the corner's header and a `.spiceinit` that finds `spice/` from there. The plots in `doc/` are made from bench run folders by `tools/plots.py`, `spice/counter.sp` is written by `tools/counter_netlist.py`, and `tests/cases/model_typical.json` by `python3 -m stophop.model`.
+`make vco`, `make pfd`, `make pfd-lock`, `make pump`, `make model`, `make logic`, `make step` and `make loop-transistors` run the other benches by hand (`CORNER=slow` or `fast` picks a corner). `make pushing-sweep` runs the transient supply sweep from 0.1 to 10 MHz, which takes hours at one corner and stays outside CI (the note Transient pushing sweep). `make divider-split` splits the divider's delay slope against vdd by block, holding one block at a time on a fixed supply (the note Divider delay against the supply). The hand decks in `benches/hand/` run in a folder prepared by `python3 -m stophop.corners CORNER FOLDER`, which writes the corner's header and a `.spiceinit` that finds `spice/` from there. The plots in `doc/` are made from bench run folders by `tools/plots.py`, `spice/counter.sp` is written by `tools/counter_netlist.py`, and `tests/cases/model_typical.json` by `python3 -m stophop.model`.
 
 The project needs these tools on PATH: ngspice 45 with the kit's OSDI models and its XSPICE code models (the rate step runs stophop_ctrl inside ngspice through d_cosim and Icarus's ivlng library), Icarus Verilog 13 (iverilog and vvp), Python 3.11 (numpy, scipy, matplotlib, pytest and cocotb are installed into `build/venv` from `requirements.txt`), GNU make, and `signoff`, the sign-off command installed on the machine. `signoff run` on each configuration in `signoff/` runs every bench at its corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. The kit is SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -103,7 +105,7 @@ The project needs these tools on PATH: ngspice 45 with the kit's OSDI models and
 |---|---|
 | `spice/` | one subcircuit a block, and `stophop.sp`, the top level that joins them |
 | `rtl/` | stophop_ctrl, the control logic |
-| `benches/` | command benches run by signoff (`vco.py`, `pfd.py`, `pump.py`, `model.py`, `loop.py`, `logic.py`, `crossing_drift.py`), the step bench, the whole transistor loop bench and the pushing sweep |
+| `benches/` | command benches run by signoff (`vco.py`, `pfd.py`, `pfd_lock.py`, `pump.py`, `model.py`, `loop.py`, `logic.py`, `crossing_drift.py`), the step bench, the whole transistor loop bench and the pushing sweep |
 | `benches/hand/` | block benches in plain ngspice, run by hand |
 | `benches/standins/` | behavioural stand-ins, used only in benches |
 | `stophop/` | corners, bench helpers, the measurements, the loop model and its trim, the fit, pushing, the behavioural oscillator and divider, and the d_cosim rate step, with tests in `tests/` |
