@@ -71,7 +71,12 @@ def run_slips(run):
         return {name: future.result() for name, future in futures.items()}
 
 
-def slip_figures(slips):
+def run_race(run):
+    points = [slip.simulate_race(run, lead, f"race{k}") for k, lead in enumerate(slip.RACE_LEADS)]
+    return slip.race_time(points)
+
+
+def slip_figures(slips, race):
     """Sign over the whole period, and the model's detector on the same pin edges."""
     for name, result in slips.items():
         print(f"# {name}: div {result.offset_hz / 1e6:+.1f} MHz from ref")
@@ -86,10 +91,11 @@ def slip_figures(slips):
     # The loop model's own widths come from the pump's charge in the model bench.
     up_width, dn_width, delay = slip.aligned_widths(slips.values())
     params = replace(model.nominal_params(), up_width_s=up_width, dn_width_s=dn_width,
-                     ref_high_s=slip.REF_HIGH, div_high_s=slip.DIV_HIGH)
+                     ref_high_s=slip.REF_HIGH, div_high_s=slip.DIV_HIGH, pfd_race_s=race)
     print(f"aligned_up_width_ps = {up_width * 1e12:.1f}")
     print(f"aligned_dn_width_ps = {dn_width * 1e12:.1f}")
     print(f"aligned_delay_ps = {delay * 1e12:.1f}")
+    print(f"race_ps = {race * 1e12:.1f}")
     misses, worst = 0, 0.0
     for name, result in slips.items():
         predicted = model.detector_net_times(params, result.ref_edges + delay, result.div_edges + delay,
@@ -111,10 +117,11 @@ def main():
     with ThreadPoolExecutor(max_workers=1) as side:
         slips = side.submit(run_slips, run)
         short_decks(run, half)
+        race = run_race(run)
         slips = slips.result()
     for name, result in slips.items():
         slip.write_csv(run.folder / f"{name}.csv", result)
-    slip_figures(slips)
+    slip_figures(slips, race)
 
 
 def short_decks(run, half):

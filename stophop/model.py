@@ -86,6 +86,7 @@ class Params:
     # how long each input stays high after its edge, for the edges the PFD holds
     ref_high_s: float = 5e-9
     div_high_s: float = 3.3e-9
+    pfd_race_s: float = 0.0
 
 
 class Cycle(NamedTuple):
@@ -139,7 +140,8 @@ def check(params):
     for name in ("r1", "c1", "c2", "r3", "c3"):
         _finite(name, getattr(params, name), 0)
     _finite("vmid", params.vmid)
-    for name in ("up_width_s", "dn_width_s", "divider_delay_s", "swallow_delay_s", "ref_high_s", "div_high_s"):
+    for name in ("up_width_s", "dn_width_s", "divider_delay_s", "swallow_delay_s", "ref_high_s", "div_high_s",
+                 "pfd_race_s"):
         _finite(name, getattr(params, name), 0, strict=False)
     _finite("early_offset_s", params.early_offset_s)
     if params.divider_delay_s + params.swallow_delay_s >= 1 / params.reference_hz:
@@ -367,23 +369,28 @@ class PhaseDetector:
     """Tristate PFD whose outputs hold until reset.
 
     Each edge sets its own output. When both are set, up clears up_width_s and dn
-    clears dn_width_s after the later edge. An edge that arrives while its output
-    is still set, or while a reset is under way, is held as long as its input stays
-    high (ref_high_s, div_high_s), as the edge flops hold it. If a reset ends inside
-    that time the edge sets its output then, and otherwise it is lost.
+    clears dn_width_s after the later edge. An edge that arrives while that reset is
+    under way is held as long as its input stays high (ref_high_s, div_high_s), as
+    the edge flops hold it, and sets its output once both have cleared. An edge on
+    an output that is already set, with no reset under way, is lost, unless the
+    other input's edge follows within race_s: the flops decide between the two in
+    a race whose outcome turns within that time.
     """
 
-    def __init__(self, up_width_s, dn_width_s, ref_high_s=5e-9, div_high_s=3.3e-9):
+    def __init__(self, up_width_s, dn_width_s, ref_high_s=5e-9, div_high_s=3.3e-9, race_s=0.0):
         self.up_width_s = up_width_s
         self.dn_width_s = dn_width_s
         self.ref_high_s = ref_high_s
         self.div_high_s = div_high_s
+        self.race_s = race_s
         self.up = False
         self.dn = False
         self._clear_up = None
         self._clear_dn = None
         self._held_ref = -math.inf
         self._held_div = -math.inf
+        self._race_ref = -math.inf
+        self._race_div = -math.inf
 
     def copy(self):
         other = PhaseDetector.__new__(PhaseDetector)
@@ -400,20 +407,28 @@ class PhaseDetector:
         return min(pending) if pending else None
 
     def ref_edge(self, t):
-        if self.resetting or self.up:
+        if self.resetting:
             self._held_ref = t + self.ref_high_s
-        else:
+        elif not self.up:
             self.up = True
             if self.dn:
+                if self._race_div < t - TIME_EPS:
+                    self._held_div = -math.inf
                 self._reset(t)
+        else:
+            self._held_ref, self._race_ref = t + self.ref_high_s, t + self.race_s
 
     def div_edge(self, t):
-        if self.resetting or self.dn:
+        if self.resetting:
             self._held_div = t + self.div_high_s
-        else:
+        elif not self.dn:
             self.dn = True
             if self.up:
+                if self._race_ref < t - TIME_EPS:
+                    self._held_ref = -math.inf
                 self._reset(t)
+        else:
+            self._held_div, self._race_div = t + self.div_high_s, t + self.race_s
 
     def clear(self, t):
         """Clear each output whose reset has ended by t, then set the outputs of edges still held."""
@@ -428,6 +443,7 @@ class PhaseDetector:
         self.up = self.up or self._held_ref > t
         self.dn = self.dn or self._held_div > t
         self._held_ref = self._held_div = -math.inf
+        self._race_ref = self._race_div = -math.inf
         if self.up and self.dn:
             self._reset(t)
 
@@ -451,7 +467,8 @@ def detector_net_times(params, ref_edges, div_edges, marks):
 
     ref_high = _finite("ref_high_s", params.ref_high_s, 0, strict=False)
     div_high = _finite("div_high_s", params.div_high_s, 0, strict=False)
-    detector = PhaseDetector(up_width, dn_width, ref_high, div_high)
+    race = _finite("pfd_race_s", params.pfd_race_s, 0, strict=False)
+    detector = PhaseDetector(up_width, dn_width, ref_high, div_high, race)
     high = {"up": [], "dn": []}
     rose = {}
 
@@ -548,7 +565,8 @@ class Loop:
         self.time = 0.0
         self._z = self.network.modes([vcp, ser, vtune])
 
-        self.detector = PhaseDetector(params.up_width_s, params.dn_width_s, params.ref_high_s, params.div_high_s)
+        self.detector = PhaseDetector(params.up_width_s, params.dn_width_s, params.ref_high_s, params.div_high_s,
+                                      params.pfd_race_s)
 
         # divider: the first VCO crossing lands so that div follows the first ref edge by phase_error_s
         first_div = self.period + phase_error_s

@@ -15,6 +15,9 @@ DIV_HIGH = 3.3e-9
 ALIGNED_CYCLES = 3
 GUARD = 1e-9
 NEAR_ZERO = 50e-12
+# The slipping edges start 0.3 of a step off, so no div edge ever coincides with a
+# ref edge, where the result would turn on a few ps of race.
+STEP_OFFSET = 0.3
 
 # div frequency minus the reference's: positive is a fast VCO, which must pump down
 SLIPS = {"fast_1mhz": 1e6, "slow_1mhz": -1e6, "fast_3mhz": 3.2e6, "slow_3mhz": -3.2e6}
@@ -82,7 +85,7 @@ def source_rises(offset_hz):
     ref = FIRST_EDGE + PERIOD * np.arange(count)
     div_period = 1 / (1 / PERIOD + offset_hz)
     start = FIRST_EDGE + PERIOD * (ALIGNED_CYCLES - 1)
-    slipping = start + div_period * np.arange(1, count * 2)
+    slipping = start + div_period * (np.arange(1, count * 2) + STEP_OFFSET) - PERIOD * STEP_OFFSET
     div = np.concatenate([ref[:ALIGNED_CYCLES], slipping[slipping < ref[-1] - GUARD - PERIOD / 2]])
     return ref, div
 
@@ -101,7 +104,11 @@ def clock_pwl(rises, high, vdd, stop=math.inf):
 
 def deck(run, offset_hz, name):
     ref, div = source_rises(offset_hz)
-    stop = ref[-1] + 0.5e-9
+    return edge_deck(run, ref, div, ref[-1] + 0.5e-9, name, "v(ref) v(div) v(upb) v(dn)")
+
+
+def edge_deck(run, ref, div, stop, name, vectors):
+    """The PFD with its loads, ref and div rising at the given source times through the drivers."""
     body = f"""
 .option method=trap
 Vdd vdd 0 {run.vdd}
@@ -114,10 +121,10 @@ Xpfd vdd 0 ref div up upb dn dnb early pfd
 {LOADS}
 .control
 tran 1p {stop:.6e} 0 10p
-wrdata {name}.txt v(ref) v(div) v(upb) v(dn)
+wrdata {name}.txt {vectors}
 .endc
 """
-    return run.deck(f"pfd slip {name}", body)
+    return run.deck(f"pfd {name}", body)
 
 
 def pin_edges(run, time, ref, div, count):
@@ -249,6 +256,47 @@ def compare(slip, predicted, share=0.1, floor=20e-12):
     excess = difference - allowed
     return Comparison(int(k.size), int(np.count_nonzero(excess > 0)), float(difference.max()),
                       float(max(0.0, excess.max())))
+
+
+# race of a second edge on a set output against the other input's edge: ref, div
+# and reset first, then dn set alone, then a div edge leading ref by each lead
+RACE_LEADS = tuple(k * 20e-12 for k in range(-15, 16))
+RACE_REF = (2e-9, 12e-9)
+RACE_DIV = (3e-9, 7e-9)
+RACE_STOP = 16e-9
+
+
+def race_deck(run, lead, name):
+    div = (*RACE_DIV, RACE_REF[1] - lead)
+    return edge_deck(run, np.array(RACE_REF), np.array(div), RACE_STOP, name, "v(ref) v(div) v(dn)")
+
+
+def race_point(time, ref, div, dn, vdd):
+    """(div's lead on the last ref edge at the pins, whether dn is set 3 ns after that ref edge)."""
+    half = vdd / 2
+    ref_edges = edges.crossings(time, ref, half, "rise")
+    div_edges = edges.crossings(time, div, half, "rise")
+    if ref_edges.size != len(RACE_REF) or div_edges.size != len(RACE_DIV) + 1:
+        raise edges.MeasurementError(f"race run: {ref_edges.size} ref and {div_edges.size} div edges")
+    sample = ref_edges[-1] + 3e-9
+    if sample > time[-1]:
+        raise edges.MeasurementError("race run ends before its sample")
+    return float(ref_edges[-1] - div_edges[-1]), bool(np.interp(sample, time, dn) > half)
+
+
+def race_time(points):
+    """Lead below which a second edge on a set output is held for the other edge, from (lead, held) pairs.
+
+    Held must give way to dropped exactly once as the lead grows.
+    """
+    return edges.flip_point([(lead, 0.0 if held else 1.0) for lead, held in points], 0.5)
+
+
+def simulate_race(run, lead, name):
+    bench.ngspice(run, name, race_deck(run, lead, name))
+    time, waves = bench.read_table(run.folder / f"{name}.txt", 3)
+    keep = np.append(np.diff(time) > 0, True)
+    return race_point(time[keep], *(wave[keep] for wave in waves), run.vdd)
 
 
 def write_csv(path, slip):

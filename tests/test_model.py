@@ -555,16 +555,24 @@ def test_net_times_hold_an_edge_during_reset():
     assert result == pytest.approx([0.8e-9 - 0.2e-9], abs=1e-15)
 
 
-def test_net_times_hold_an_edge_on_a_set_output_while_its_input_is_high():
-    # dn is set at 10 ns. The second div at 12 ns is still high (3.3 ns) when the
-    # reset from ref at 13 ns ends at 13.3 ns, so it sets dn again then.
+def test_net_times_drop_an_edge_on_a_set_output():
+    # dn is set at 10 ns and the second div at 12 ns finds it set with no reset
+    # under way, so it is lost, as in a saturating detector
     params = widths(300e-12, 200e-12, 5e-9, 3.3e-9)
-    ref, marks = np.array([13e-9]), [9e-9, 19e-9]
-    result = model.detector_net_times(params, ref, np.array([10e-9, 12e-9]), marks)
-    assert result == pytest.approx([0.3e-9 - 3.2e-9 - 5.7e-9], abs=1e-15)
-    # a second div 3.5 ns before the reset ends has fallen by then and is lost
-    result = model.detector_net_times(params, ref, np.array([9.5e-9, 9.8e-9]), marks)
-    assert result == pytest.approx([0.3e-9 - 3.7e-9], abs=1e-15)
+    result = model.detector_net_times(params, np.array([13e-9]), np.array([10e-9, 12e-9]), [9e-9, 19e-9])
+    assert result == pytest.approx([0.3e-9 - 3.2e-9], abs=1e-15)
+
+
+def test_net_times_hold_an_edge_on_a_set_output_within_the_race():
+    # dn is set at 10 ns, the second div at 12.99 ns finds it set, and ref follows
+    # 10 ps later: within a 15 ps race the edge is held and sets dn after the reset
+    params = widths(300e-12, 200e-12, 5e-9, 3.3e-9)
+    params.pfd_race_s = 15e-12
+    ref, div, marks = np.array([13e-9]), np.array([10e-9, 12.99e-9]), [9e-9, 19e-9]
+    assert model.detector_net_times(params, ref, div, marks) == pytest.approx([0.3e-9 - 3.2e-9 - 5.7e-9], abs=1e-15)
+    # 20 ps before ref it is dropped
+    div = np.array([10e-9, 12.98e-9])
+    assert model.detector_net_times(params, ref, div, marks) == pytest.approx([0.3e-9 - 3.2e-9], abs=1e-15)
 
 
 def test_net_times_hold_edges_on_both_pins_during_reset():

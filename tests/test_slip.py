@@ -63,7 +63,8 @@ def test_measure_reads_up_and_down_in_each_window():
     assert result.dn_s[1:8] == pytest.approx(500e-12, abs=6e-12)
     assert result.net_s[1] == pytest.approx(-200e-12, abs=8e-12)
     # div 1 MHz fast gains 99 ps a cycle on ref
-    assert result.phase_s[slip.ALIGNED_CYCLES + 1] == pytest.approx(-2 * slip.phase_step(1e6), abs=6e-12)
+    assert result.phase_s[slip.ALIGNED_CYCLES + 1] == pytest.approx(-(2 + slip.STEP_OFFSET) * slip.phase_step(1e6),
+                                                                   abs=6e-12)
 
 
 def test_measure_refuses_missing_edges_and_a_zero_offset():
@@ -177,3 +178,31 @@ def test_sources_carry_the_phase_across_the_period():
         assert div[-1] < ref[-1] - slip.GUARD
         later = div[slip.ALIGNED_CYCLES] - ref[slip.ALIGNED_CYCLES]
         assert math.copysign(1, later) == -math.copysign(1, offset)
+
+
+# race of a second edge on a set output
+
+def test_race_time_is_the_lead_where_held_turns_to_dropped():
+    points = [(lead * 1e-12, lead < 15) for lead in (-20, -10, 0, 10, 20, 30)]
+    assert slip.race_time(points) == pytest.approx(15e-12)
+    assert slip.race_time(points[::-1]) == pytest.approx(15e-12)
+
+
+def test_race_time_refuses_no_turn_or_two():
+    with pytest.raises(MeasurementError):
+        slip.race_time([(lead * 1e-12, True) for lead in (0, 10, 20)])
+    with pytest.raises(MeasurementError):
+        slip.race_time([(0.0, True), (10e-12, False), (20e-12, True)])
+
+
+def test_race_point_reads_the_lead_and_the_held_edge():
+    time = np.arange(0, slip.RACE_STOP, STEP)
+    ref = square(time, [(t, t + 2e-9) for t in slip.RACE_REF])
+    div = square(time, [(t, t + 2e-9) for t in (*slip.RACE_DIV, slip.RACE_REF[1] - 40e-12)])
+    held = square(time, [(slip.RACE_REF[1] + 1e-9, slip.RACE_STOP)])
+    lead, is_held = slip.race_point(time, ref, div, held, VDD)
+    assert lead == pytest.approx(40e-12, abs=2e-12)
+    assert is_held
+    assert not slip.race_point(time, ref, div, np.zeros(time.size), VDD)[1]
+    with pytest.raises(MeasurementError):
+        slip.race_point(time, ref, np.zeros(time.size), held, VDD)

@@ -43,20 +43,38 @@ dn's x was drained at once because q was high, so the edge was gone when the res
 Third fix: drain only after a fall in this pulse
 ------------------------------------------------
 
-A node p now remembers that y was high during the present clock pulse.
+A node p remembers that y was high during the present clock pulse.
 It is pulled up whenever y is high and cleared only while clk is low with y set, and the drain stack needs it.
-An edge on a flop that is still set therefore stays in x while its clock is high, and sets y again as the next reset ends.
-With it the slips show no wrong-sign cycle and every slip's mean has the right sign at tt, slow and fast.
-The reset path gained an inverter for the active-low reset, and its slow inverter went from 0.2 to 0.35 um long to keep the reset delay clear of 150 ps at fast.
+An edge on a flop that is still set therefore stayed in x while its clock was high, and set y again as the next reset ended.
+The slips then showed no wrong-sign cycle at tt, slow and fast.
 
-======  ===========  ===========  ==============  ================
-Corner  Reset delay  Early flip   Wrong-sign      Slip sign errors
-======  ===========  ===========  ==============  ================
-tt      261.5 ps     -0.03 ps     0 ns            0
-slow    377.5 ps     -0.03 ps     0 ns            0
-fast    178.5 ps     -0.26 ps     0 ns            0
-======  ===========  ===========  ==============  ================
+The loop bench found the fault in it.
+In the ten whole-transistor cycles at 3.1 GHz the divider gives one edge before the first ref edge, so dn starts set.
+The next div edge came 80 ps before ref, found dn set, and was held instead of dropped, so after the reset dn was set again.
+With div a little ahead of ref this repeated every cycle, dn stayed high for nearly the whole period, vcp fell from 0.50 to 0.11 V in 40 ns and the loop slipped a cycle at every corner.
+A saturating detector drops that edge, and so must the flop.
 
-These are hand runs of the PFD bench on the schematic (build/pfd-dev), and the README gives the CI figures.
-The flop holds an edge that comes while its output is set only as long as its input stays high, so a second div edge is counted only when a reset ends within 3.3 ns of it.
-The model's detector follows the same rule.
+Fourth fix: hold only when the other edge is in
+-----------------------------------------------
+
+An edge that finds its own output set is now drained at once when the other side is idle, that is when the other y is clear and the other flop holds no edge (a NAND of its clock and its x).
+It waits in x only when the other edge has already come, so it is counted after that edge's reset, as the second fix meant.
+That drain path also needs rstb high, and its rstb device sits next to x. Without it the reset, by clearing the other y, opened the path under an edge that was already held, drained x to 0.7 V while q was still high, and the edge set dn 1.2 ns late. With the rstb device at the far end, x shared its charge with the path's inner nodes during reset at slow, with the same result.
+The decision is a race between that drain and the other flop's NAND, which blocks it once the other edge is in.
+With the drain stack at 0.6 um the drain lost the race for leads of over 100 ps, so the ten-cycle check still ran away. The path is now 2 um wide, with only the device next to x kept at 0.6 um so that x shares little charge with the path, and the decision turns at a lead of 30, 10 and 30 ps at tt, slow and fast.
+The PFD bench measures that lead (race_ps) from short runs with a second div edge 40 ps behind to 100 ps ahead of ref.
+The slips start their slipping edges 0.3 of a phase step off, so no div edge lands exactly on a ref edge.
+
+With the fourth fix the slips show no wrong-sign cycle and every slip's mean has the right sign at tt, slow and fast.
+The reset path gained an inverter for the active-low reset, and its slow inverter went from 0.2 to 0.35 um long to keep the reset delay clear of 150 ps at fast. The wider drain and the NAND that tells the other flop an edge is pending load the flops, so the reset delay grew by about half again over release 0.2's (265, 384 and 182 ps).
+
+======  ===========  ===========  ==============  ================  ==========
+Corner  Reset delay  Early flip   Wrong-sign      Slip sign errors  Race lead
+======  ===========  ===========  ==============  ================  ==========
+tt      413.1 ps     -0.03 ps     0 ns            0                 30.2 ps
+slow    587.7 ps     -0.03 ps     0 ns            0                 10.0 ps
+fast    289.0 ps     -0.26 ps     0 ns            0                 30.3 ps
+======  ===========  ===========  ==============  ================  ==========
+
+These are hand runs of the PFD bench on the schematic (build/pfd-v8), and the README gives the CI figures.
+An edge held through a reset sets its output only if its input is still high when the reset ends (div is high for 3.3 ns), and the model's detector follows the same rules.

@@ -105,7 +105,7 @@ The project needs these tools on PATH: ngspice 45 with the kit's OSDI models and
 |---|---|
 | `spice/` | one subcircuit a block, and `stophop.sp`, the top level that joins them |
 | `rtl/` | stophop_ctrl, the control logic |
-| `benches/` | command benches run by signoff (`vco.py`, `pfd.py`, `pfd_lock.py`, `pump.py`, `model.py`, `loop.py`, `logic.py`, `crossing_drift.py`), the step bench, the whole transistor loop bench and the pushing sweep |
+| `benches/` | command benches run by signoff (`vco.py`, `pfd.py`, `pump.py`, `model.py`, `loop.py`, `logic.py`, `crossing_drift.py`), the step bench, the whole transistor loop bench, the static offset of PFD, pump and filter (`pfd_lock.py`) and the pushing sweep |
 | `benches/hand/` | block benches in plain ngspice, run by hand |
 | `benches/standins/` | behavioural stand-ins, used only in benches |
 | `stophop/` | corners, bench helpers, the measurements, the loop model and its trim, the fit, pushing, the behavioural oscillator and divider, and the d_cosim rate step, with tests in `tests/` |
