@@ -287,8 +287,13 @@ def race_point(time, ref, div, dn, vdd):
 def race_time(points):
     """Lead below which a second edge on a set output is held for the other edge, from (lead, held) pairs.
 
-    Held must give way to dropped exactly once as the lead grows.
+    Held must give way to dropped exactly once as the lead grows. A detector that
+    drops the edge at every lead holds none, and gets 0. One that holds it at every
+    lead has no turn in the range, which fails.
     """
+    points = list(points)
+    if points and not any(held for _, held in points):
+        return 0.0
     return edges.flip_point([(lead, 0.0 if held else 1.0) for lead, held in points], 0.5)
 
 

@@ -189,6 +189,9 @@ def test_race_time_is_the_lead_where_held_turns_to_dropped():
 
 
 def test_race_time_refuses_no_turn_or_two():
+    assert slip.race_time([(lead * 1e-12, False) for lead in (0, 10, 20)]) == 0.0
+    with pytest.raises(MeasurementError):
+        slip.race_time([])
     with pytest.raises(MeasurementError):
         slip.race_time([(lead * 1e-12, True) for lead in (0, 10, 20)])
     with pytest.raises(MeasurementError):
