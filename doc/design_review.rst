@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built, cases 30 to 33 when CI of release 0.2 ran past its time, case 34 when the divider's share of the supply jitter was split by block, cases 35 and 36 while the blocks were mended at the crossings, and case 37 when the rate step was compared with the model. The review of release 0.2 found cases 40 to 47, of which 40, 41 and 44 are mended here. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built, cases 30 to 33 when CI of release 0.2 ran past its time, case 34 when the divider's share of the supply jitter was split by block, cases 35 and 36 while the blocks were mended at the crossings, and case 37 when the rate step was compared with the model. The review of release 0.2 found cases 40 to 47, of which 41 and 44 are mended and 40 is not yet. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -208,10 +208,10 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Every analysis of a deck stops after a count of accepted points, ten times what its longest transient takes at its largest step and at least 10,000, and a run stopped so fails by name (the note Deck limits in seconds on a loaded machine).
      - ``model`` bench at tt, ``tests/test_bench.py`` (point_limit, limited, failure, a real ngspice run that meets its limit).
    * - 40
-     - The PFD's edge flop gave y = NAND(x, clk), so an output fell with its input. div is high for 3.3 ns and ref for 5 ns, so beyond those phase errors the detector pumped the wrong way, and over a slip the mean was up whichever way the frequency was off. A VCO left fast by the search beyond the lock-in range was pushed further up. Every loop deck started within 100 ps of lock and the model's PFD was ideal, so no row saw it.
+     - The PFD's edge flop gives y = NAND(x, clk), so an output falls with its input. div is high for 3.3 ns and ref for 5 ns, so beyond those phase errors the detector pumps the wrong way, and over a slip the mean is up whichever way the frequency is off. A VCO left fast by the search beyond the lock-in range is pushed further up. Every loop deck started within 100 ps of lock and the model's PFD was ideal, so no row saw it.
      - serious
-     - An edge flop whose output holds until reset. Reset only pulls the output up, so an edge arriving during reset waits and sets it as reset ends, and an edge on a set output is dropped when the other side is idle and held when the other edge is in (the note PFD sign over the whole period). Each flop starts in reset (the note PFD operating point half set). The reset delay stays above 150 ps at every corner. The model's detector follows the same rules, with the race between the two decisions measured by the PFD bench (the note Model's PFD against the transistors over the whole period).
-     - ``pfd`` bench at every corner, own rows pfd_wrong_sign, pfd_slip_sign and pfd_model (div slipping 1 and 3.2 MHz fast and slow, the model's detector on the same edges; pfd_model stands in the pending list). Loop bench (the ten whole-transistor cycles at 3.1 GHz start with dn set). Planted fault ``pfd_release`` puts release 0.2's flop back and must fail pfd_wrong_sign. The model bench's cold start at every corner (own row cold_start). ``tests/test_slip.py`` and ``tests/test_model.py`` (detector_net_times).
+     - Not fixed yet. Four holding flops were tried (the attempt records PFD holding flop 1 to 4 and the note PFD sign over the whole period). The fourth holds the sign over the whole period at every corner, but the whole loop's operating point does not converge with it, so the product keeps release 0.2's flop. The model's detector holds until reset and the model's cold start runs on it.
+     - ``pfd`` bench at every corner, own rows pfd_wrong_sign, pfd_slip_sign and pfd_model, all three in the pending list with release 0.2's flop. The model bench's cold start (own row cold_start). The planted fault with release 0.2's flop comes with the holding flop. ``tests/test_slip.py`` and ``tests/test_model.py`` (detector_net_times).
    * - 41
      - In RUN the logic waited for lock with no time-out, and a failed search also went to RUN, so a loop that never acquired sat unlocked with the pump on and only locked = 0 to show it.
      - serious

@@ -1,7 +1,7 @@
 PFD operating point half set
 ============================
 
-The holding edge flop is a latch, and the reset path closes a loop around both flops: when both outputs are set the NOR and three inverters turn on the reset devices, which clear them.
+This concerns the holding flops of the attempts, not release 0.2's flop that the product carries. The holding edge flop is a latch, and the reset path closes a loop around both flops: when both outputs are set the NOR and three inverters turn on the reset devices, which clear them.
 At DC that loop has a point where both flops sit half set (y at 0.58 V, rstb at 0.66 to 0.72 V), and ngspice found it in every deck that holds the PFD, the whole loop decks included.
 Release 0.2's flop had a single DC state, because its output was a NAND of its clock.
 
@@ -12,7 +12,7 @@ Making the set stack stronger or holding the keeper off during reset did not mov
 Each flop now carries ``.ic v(q)=0``, so every transient starts with both flops in reset.
 ngspice expands the line for each instance, and 0 V on q holds at every supply corner.
 A chip powers up in either state of each flop, and the logic keeps the pump off until the search is done, so the first edges clear whatever the flops hold.
-The .ic sets only the transient's starting point, and an operating-point analysis of the PFD can still land on the half-set point.
+The .ic sets only the transient's starting point. An op analysis ignores it, and with the fourth attempt's flops the whole loop's op analysis found no solution at all (the attempt record PFD holding flop 4).
 
 =======  ==================  =================
 Corner   This PFD (fC)       Release 0.2 (fC)
