@@ -287,7 +287,7 @@ def race_point(time, ref, div, dn, vdd):
 def race_time(points):
     """Lead below which a second edge on a set output is held for the other edge, from (lead, held) pairs.
 
-    Held must give way to dropped exactly once as the lead grows. A detector that
+    Held must give way to dropped exactly once as div's lead grows. A detector that
     drops the edge at every lead holds none, and gets 0. One that holds it at every
     lead has no turn in the range, which fails.
     """
