@@ -30,6 +30,8 @@ ENABLE = 30e-9
 SETTLED = 12e-9
 START_LIMIT = 5e-3
 START_AIM = 0.5e-3
+# the model's start after the first compared edge, past its PFD pulses
+AFTER_FIRST = 1e-9
 
 # bank code for each rate at typical, where the band choice starts
 RATES = {30: dict(a=0, band=5), 31: dict(a=1, band=2)}
@@ -115,9 +117,11 @@ def typical_start(run, rate, state):
     """The operating start of a rate's transistor decks, from the same deck's operating point on typical models.
 
     The divider's nodes are held at this solution during each deck's own operating
-    point (cosim.HELD), and the tank kick is centred on its vreg. The op analysis
-    takes no .ic, so this is the circuit at rest without kick or hold. It runs once
-    a rate and corner.
+    point (cosim.HELD), and the tank kick is centred on its vreg. The solution is
+    the initial one of a 2 ps transient, so it takes the filter's .ic and the PFD
+    flops' start in reset but neither kick nor hold. A plain op takes no .ic, and
+    with the PFD's holding flops it found no solution: both flops have a set and a
+    clear state at DC. It runs once a rate and corner.
     """
     with STARTS_LOCK:
         if rate in STARTS:
@@ -126,10 +130,9 @@ def typical_start(run, rate, state):
         name = f"typical_op{rate}"
         values = run.folder / f"{name}.txt"
         deck = body(where, rate, state, 1e-9, 1e-9, False, "unused.dat")
-        deck = deck[:deck.index(".tran")] + f".control\nop\nprint all > {values.name}\n.endc"
-        bench.ngspice(run, name, where.deck("stophop operating point", deck))
-        if not values.is_file():
-            raise bench.SimulationError(f"no operating point in {values}")
+        deck = deck[:deck.index(".tran")] + ".control\ntran 1p 2p\n.endc"
+        output = bench.ngspice(run, name, where.deck("stophop operating point", deck))
+        values.write_text(bench.initial_solution(output))
         STARTS[rate] = cosim.operating_start(values.read_text())
         return STARTS[rate]
 
@@ -285,7 +288,9 @@ def closed_run(run, rate, start, name, cycles, top=cosim.TRANSISTORS):
         out.writelines(f"{t:.6e},{e:.6e}\n" for t, e in zip(times, errors))
     enable = filter_state(w, ENABLE)
     initial = filter_state(w, times[0] - 1 / REFERENCE)
-    return dict(result, times=times, errors=errors, enable=enable, initial=initial, waves=w, div_edges=div)
+    after_first = filter_state(w, times[0] + AFTER_FIRST)
+    return dict(result, times=times, errors=errors, enable=enable, initial=initial, after_first=after_first,
+                waves=w, div_edges=div)
 
 
 def transistor_check(run, rate, start):
@@ -365,19 +370,28 @@ def model_params(blocks, calibrations, span=0.05):
 
 
 def model_phase(params, rate, start, result):
-    """Model phase errors over the transistor run's cycles, from that run's own filter state and first error."""
+    """Model phase errors from the run's second compared cycle on, started from the run's own state after the first.
+
+    The first PFD edges after the enable also turn the pump on, and the transistor
+    pump moves vcp in that cycle by more than its phase error gives: in the ten
+    whole-transistor cycles at tt it took the 6.6 mV that the tank's start-up had
+    left on vcp above ser with it, which the model kept as charge and so ran
+    about 1.2 MHz fast (the note Model against the whole transistor loop). The
+    model therefore starts AFTER_FIRST past the first compared edge, with that
+    run's filter state there, and its first edge is the run's second.
+    """
     from stophop import model
 
-    # The model's first reference edge comes one period after its start, so it starts
-    # from the filter state one period before the first compared edge. The transistor
-    # pump is idle over that period too, because the first PFD edge after the enable
-    # opens that cycle.
     times, errors = result["times"], result["errors"]
-    loop = model.Loop(params, n=rate, band=start["band"], phase_error_s=float(errors[0]), **result["initial"])
-    loop.run_cycles(times.size + 1)
-    modelled = np.array([cycle.phase_error_s for cycle in loop.records[:times.size]])
-    if modelled.size != times.size:
-        raise lock.MeasurementError(f"model gave {modelled.size} cycles for {times.size}")
+    if times.size < 3:
+        raise lock.MeasurementError(f"the run holds {times.size} compared cycles, too few for the model")
+    loop = model.Loop(params, n=rate, band=start["band"], phase_error_s=float(errors[1]) - AFTER_FIRST,
+                      **result["after_first"])
+    loop.ref_offset_s = -AFTER_FIRST
+    loop.run_cycles(times.size)
+    modelled = np.array([cycle.phase_error_s for cycle in loop.records[:times.size - 1]])
+    if modelled.size != times.size - 1:
+        raise lock.MeasurementError(f"model gave {modelled.size} cycles for {times.size - 1}")
     return modelled
 
 
@@ -385,9 +399,18 @@ def rate_step(run, calibrations, blocks, log, transistors=False):
     """rate_step_pct of the rate step with the logic in the deck, at the model's trimmed codes.
 
     Both bands' curves span the two lock voltages, because the bank switch starts the
-    new band at the old voltage. The behavioural deck has no tank start-up charge, so
-    its filter starts at the lock voltage itself. With transistors set, the step runs
-    on the whole transistor loop from the calibrated preset.
+    new band at the old voltage. With the behavioural oscillator and divider the
+    filter starts at the lock voltage itself, because that deck has no tank start-up
+    charge, and the model has no bank transient, as the deck has none. With
+    transistors set the step runs on the whole transistor loop instead, and the model
+    takes the bank switch's transient measured at this corner.
+
+    The transistor step keeps the short run to the enable that sets its start. A
+    step from the calibrated preset alone runs the logic's reset band 0 for its first
+    60 ns where the held runs had the calibrated band, and at tt it reached the
+    enable with a phase error of 1.9 ns. The loop then pumped vcp down to 0.08 V
+    before the write, outside the model's tuning curves (the note Model against the
+    whole transistor loop).
     """
     blocks = blocks.result()
     starts = [calibrations[rate] for rate in RATES]
@@ -410,13 +433,19 @@ def rate_step(run, calibrations, blocks, log, transistors=False):
                    f"and second pulses at {calibrations[31]['vlock']:.4f} V")
 
     if transistors:
-        result = cosim.rate_step(run, calibrations, trimmed.up.code, params, code_down=trimmed.down.code,
-                                 start=typical_start(run, 30, calibrations[30]["state"]), log=log)
+        bank = bankstep.measure(run, calibrations[30]["vlock"], bands[30], bands[31])
+        log.append(f"bank switch {bands[30]} to {bands[31]} at {calibrations[30]['vlock']:.4f} V: "
+                   f"{bank['before_hz'] / 1e9:.4f} to {bank['settled_hz'] / 1e9:.4f} GHz, largest offset "
+                   f"{np.max(np.abs(bank['bank_step'][1])) / 1e6:.1f} MHz")
+        stepped = dataclasses.replace(params, bank_step=bank["bank_step"])
+        result = cosim.rate_step(run, calibrations, trimmed.up.code, stepped, code_down=trimmed.down.code,
+                                 start=typical_start(run, 30, calibrations[30]["state"]),
+                                 name="ratestep_transistors", log=log)
     else:
-        held = {rate: dict(start, state={node: start["vlock"] for node in ("vcp", "ser", "vtune")})
-                for rate, start in calibrations.items()}
+        held = {rate: dict(calibration, state={node: calibration["vlock"] for node in ("vcp", "ser", "vtune")})
+                for rate, calibration in calibrations.items()}
         result = cosim.rate_step(run, held, trimmed.up.code, params, code_down=trimmed.down.code, log=log, top=top)
-    CPU["ratestep"] = result["cpu_s"]
+    CPU["ratestep_transistors" if transistors else "ratestep"] = result["cpu_s"]
     return result["rate_step_pct"]
 
 
@@ -452,20 +481,21 @@ def main(transistors=False, description=__doc__):
         step_pct = None
         failures.append(f"rate step: {type(error).__name__}: {error}")
 
-    # model from each settling run's own start
-    for rate, result in settles.items():
-        try:
-            params = model_params(blocks.result(), [calibrations[rate]])
-            modelled = model_phase(params, rate, calibrations[rate], result)
-            result["phase_step_pct"], result["worst_cycle"] = lock.phase_agreement(
-                result["errors"], modelled, PRESET_ERROR)
-        except Exception as error:
-            failures.append(f"model at N={rate}: {type(error).__name__}: {error}")
-            continue
-        with open(run.folder / f"model{rate}.csv", "w") as out:
-            out.write("time_s,settling_run_s,model_s\n")
-            out.writelines(f"{t:.6e},{e:.6e},{m:.6e}\n"
-                           for t, e, m in zip(result["times"], result["errors"], modelled))
+    # model from each settling run's and each check's own start
+    for kind, runs in (("settle", settles), ("check", checks)):
+        for rate, result in runs.items():
+            try:
+                params = model_params(blocks.result(), [calibrations[rate]])
+                modelled = model_phase(params, rate, calibrations[rate], result)
+                result["phase_step_pct"], result["worst_cycle"] = lock.phase_agreement(
+                    result["errors"][1:], modelled, PRESET_ERROR)
+            except Exception as error:
+                failures.append(f"model at N={rate} ({kind}): {type(error).__name__}: {error}")
+                continue
+            with open(run.folder / f"model_{kind}{rate}.csv", "w") as out:
+                out.write(f"time_s,{kind}_run_s,model_s\n")
+                out.writelines(f"{t:.6e},{e:.6e},{m:.6e}\n"
+                               for t, e, m in zip(result["times"][1:], result["errors"][1:], modelled))
 
     # figures and run record
     # ngspice's analysis time follows the wall clock on a loaded machine, so the
@@ -480,7 +510,7 @@ def main(transistors=False, description=__doc__):
         for rate, result in runs.items():
             record.append(f"{kind} N={rate} " + " ".join(f"{key}={value:.4g}" for key, value in result.items()
                                                           if isinstance(value, (int, float))))
-            for moment in ("enable", "initial"):
+            for moment in ("enable", "initial", "after_first"):
                 record.append(f"{kind} N={rate} {moment} "
                               + " ".join(f"{k}={v:.5f}" for k, v in result[moment].items()))
     (run.folder / "loop.txt").write_text("\n".join(record) + "\n")
@@ -495,8 +525,12 @@ def main(transistors=False, description=__doc__):
         print(f"band_n{rate} = {f['band']}")
         print(f"static_offset_ps = {f['static_offset_ps']:.2f}")
         print(f"static_slope_ps_per_100ns = {f['static_slope_ps_per_100ns']:.3f}")
-        if "phase_step_pct" in f:
-            print(f"phase_step_pct = {f['phase_step_pct']:.2f}")
+        # the model against the settling run and against the ten whole-transistor cycles
+        agreements = [runs[rate]["phase_step_pct"] for runs in (settles, checks) if "phase_step_pct" in runs[rate]]
+        if len(agreements) == 2:
+            print(f"phase_step_settle_pct_n{rate} = {agreements[0]:.2f}")
+            print(f"phase_step_check_pct_n{rate} = {agreements[1]:.2f}")
+            print(f"phase_step_pct = {max(agreements):.2f}")
 
     # ten cycles on transistors
     print(f"power_mw = {checks[31]['power_mw']:.3f}")

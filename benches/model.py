@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop model fitted to the corner's block benches: bandwidth, margin, settling and supply jitter."""
 
+import dataclasses
 import json
 import math
 import resource
@@ -94,13 +95,21 @@ def pulsed_steps(params, bands):
     return seed, result
 
 
-def supply_jitter(run, params, bands, delays):
-    """Peak-to-peak jitter of each supply path for each rate, and the pushing gains behind it."""
+def supply_jitter(run, params, bands, delays, divider_slopes):
+    """Peak-to-peak jitter of each supply path for each rate and divider start, and the pushing gains behind it.
+
+    divider_slopes maps each start of pushing.DIVIDER_START_CYCLES to its
+    feedback-delay slope. Only the divider path differs between starts.
+    """
     figures, gains = {}, {}
     for n in RATES:
         vlock = model.Curve(*params.bands[bands[n]]).voltage(n * params.reference_hz)
         gains[n] = pushing.measure(run, bands[n], vlock, delays)
-        figures[n] = pushing.supply_jitter(params, gains[n], n, vlock, RIPPLE_HZ, icp_code=ICP_CODE)
+        figures[n] = {
+            cycles: pushing.supply_jitter(params, dataclasses.replace(gains[n], divider_delay=slope), n, vlock,
+                                          RIPPLE_HZ, icp_code=ICP_CODE)
+            for cycles, slope in divider_slopes.items()
+        }
     return figures, gains
 
 
@@ -133,7 +142,7 @@ def main():
     run = bench.context(CELLS, description=__doc__)
 
     # The pushing delays and the start-up deck need no fit, so they run beside it.
-    with ThreadPoolExecutor(max_workers=1) as side:
+    with ThreadPoolExecutor(max_workers=2) as side:
         delays = side.submit(pushing.measure_delays, run)
         settling = side.submit(startup.simulate, run)
         report(run, started, delays, settling)
@@ -204,15 +213,31 @@ def report(run, started, delays, settling):
     cold_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     print(f"cold start cpu {cold_cpu:.0f} s, wall {time.time() - cold_started:.0f} s", file=sys.stderr)
 
-    # supply jitter from the pushing bench
-    print(f"# divider pushing deck bias: {delays.result().divider_bias}")
-    figures, gains = supply_jitter(run, params, bands, delays.result())
-    for n, result in figures.items():
-        print(f"# supply sine 10 mV on vdd, N={n}")
+    # supply jitter from the pushing bench, the divider started from two of its states
+    delays = delays.result()
+    slopes = delays.divider_starts
+    print(f"# divider pushing deck bias: {delays.divider_bias}, starts {', '.join(map(str, slopes))} tank cycles "
+          "from one snapshot run")
+    for cycles, slope in slopes.items():
+        print(f"divider_slope_start{cycles}_ps_per_v = {slope * 1e12:.1f}")
+    figures, gains = supply_jitter(run, params, bands, delays, slopes)
+    for n, starts in figures.items():
+        totals = {cycles: result.peak_to_peak_ps["total"] for cycles, result in starts.items()}
+        worst = pushing.worse_start(totals)
+        result = starts[worst]
+        print(f"# supply sine 10 mV on vdd, N={n}, the worse of the divider's starts ({worst} tank cycles)")
         print(f"supply_jitter_ps = {result.peak_to_peak_ps['total']:.3f}")
         for path in sorted(result.peak_to_peak_ps):
             if path != "total":
                 print(f"supply_jitter_{path}_ps = {result.peak_to_peak_ps[path]:.3f}")
+        for cycles, other in starts.items():
+            print(f"supply_jitter_start{cycles}_ps = {other.peak_to_peak_ps['total']:.3f}")
+            print(f"supply_jitter_divider_start{cycles}_ps = {other.peak_to_peak_ps['divider']:.3f}")
+        # listed, not judged here, so a spread never takes the other rows with it
+        print(f"supply_jitter_start_spread_pct = "
+              f"{pushing.start_spread_pct(*(starts[c].peak_to_peak_ps['total'] for c in slopes)):.2f}")
+        print(f"supply_jitter_divider_start_spread_pct = "
+              f"{pushing.start_spread_pct(*(starts[c].peak_to_peak_ps['divider'] for c in slopes)):.2f}")
 
     # the search with the bias still settling, at the wait and at twice it
     settling = settling.result()

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built, cases 30 to 33 when CI of release 0.2 ran past its time, case 34 when the divider's share of the supply jitter was split by block, cases 35 and 36 while the blocks were mended at the crossings, and case 37 when the rate step was compared with the model. The review of release 0.2 found cases 40 to 47, of which 41 and 44 are mended and 40 is not yet. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built, cases 30 to 33 when CI of release 0.2 ran past its time, case 34 when the divider's share of the supply jitter was split by block, cases 35 and 36 while the blocks were mended at the crossings, and case 37 when the rate step was compared with the model. The review of release 0.2 found cases 40 to 47, of which 40, 41 and 44 are mended here. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -208,17 +208,42 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Every analysis of a deck stops after a count of accepted points, ten times what its longest transient takes at its largest step and at least 10,000, and a run stopped so fails by name (the note Deck limits in seconds on a loaded machine).
      - ``model`` bench at tt, ``tests/test_bench.py`` (point_limit, limited, failure, a real ngspice run that meets its limit).
    * - 40
-     - The PFD's edge flop gives y = NAND(x, clk), so an output falls with its input. div is high for 3.3 ns and ref for 5 ns, so beyond those phase errors the detector pumps the wrong way, and over a slip the mean is up whichever way the frequency is off. A VCO left fast by the search beyond the lock-in range is pushed further up. Every loop deck started within 100 ps of lock and the model's PFD was ideal, so no row saw it.
+     - The PFD's edge flop gave y = NAND(x, clk), so an output fell with its input. div is high for 3.3 ns and ref for 5 ns, so beyond those phase errors the detector pumped the wrong way, and over a slip the mean was up whichever way the frequency was off. A VCO left fast by the search beyond the lock-in range was pushed further up. Every loop deck started within 100 ps of lock and the model's PFD was ideal, so no row saw it.
      - serious
-     - Not fixed yet. Four holding flops were tried (the attempt records PFD holding flop 1 to 4 and the note PFD sign over the whole period). The fourth holds the sign over the whole period at every corner, but the whole loop's operating point does not converge with it, so the product keeps release 0.2's flop. The model's detector holds until reset and the model's cold start runs on it.
-     - ``pfd`` bench at every corner, own rows pfd_wrong_sign, pfd_slip_sign and pfd_model, all three in the pending list with release 0.2's flop. The model bench's cold start (own row cold_start). The planted fault with release 0.2's flop comes with the holding flop. ``tests/test_slip.py`` and ``tests/test_model.py`` (detector_net_times).
+     - An edge flop whose output holds until reset, the fourth of the holding flops tried (the attempt records PFD holding flop 1 to 4). Reset only pulls the output up, so an edge arriving during reset waits and sets it as reset ends, and an edge on a set output is dropped when the other side is idle and held when the other edge is in (the note PFD sign over the whole period). Each flop starts in reset, and the loop decks take their operating start from a transient's initial solution, where that start acts (the note PFD operating point half set). The reset delay stays above 150 ps at every corner. The model's detector follows the same rules, with the race between the two decisions measured by the PFD bench (the note Model's PFD against the transistors over the whole period).
+     - ``pfd`` bench at every corner, own rows pfd_wrong_sign, pfd_slip_sign and pfd_model (div slipping 1 and 3.2 MHz fast and slow, the model's detector on the same edges; pfd_model stands in the pending list). Loop bench (the ten whole-transistor cycles at 3.1 GHz start with dn set). Planted fault ``pfd_release`` puts release 0.2's flop back and must fail pfd_wrong_sign. The model bench's cold start at every corner (own row cold_start). ``tests/test_slip.py``, ``tests/test_model.py`` (detector_net_times) and ``tests/test_bench.py`` (initial_solution).
    * - 41
      - In RUN the logic waited for lock with no time-out, and a failed search also went to RUN, so a loop that never acquired sat unlocked with the pump on and only locked = 0 to show it.
      - serious
      - After 16 windows in RUN without lock the logic sets the sticky STATUS bit timeout and searches again, as after a loss of lock. A failed search is flagged in search_fail, runs on its best code and is caught by the same time-out.
      - Logic bench cases ``lock_timeout_out_of_reach`` (a plant no band reaches), ``worst_residual_fast_3000`` and ``worst_residual_slow_3100`` (cold starts from each side of the search's worst residual), and the Icarus reset test through a time-out.
+   * - 42
+     - agreement_rate compared the model with a deck whose oscillator and divider are the model's own fitted curves, so a wrong fit, the bank switch's transient or pushing could not show, and the whole transistor loop had not been run on the mended blocks.
+     - serious
+     - phase_step_pct reads the worse of the model against the settling run and against the ten whole-transistor cycles of each rate. The whole transistor rate step, with the bank switch's measured transient in the model, runs in ``make loop-transistors``. Over the first 200 ns after the write it costs about an hour a corner, so CI's rate_step_pct still reads the behavioural step alone, and agreement_rate stands in the pending list (the note Model against the whole transistor loop). ``make loop-transistors`` is recorded at tt, where the lock rows and the phase step hold and the rate step starts out of lock, because the PFD carries the divider's first edge into the pump enable (the note PFD edge carried into the pump enable). It is not recorded at slow and fast.
+     - Loop bench at every corner (phase_step_settle_pct and phase_step_check_pct for each rate), ``tests/test_lock.py`` (model_phase). Hand runs of the loop bench at tt, slow and fast with the whole transistor step.
+   * - 43
+     - supply_jitter moved with the divider's start state in the pushing deck, because each level started the prescaler and counter from their own metastable operating point.
+     - serious
+     - Every level starts from one state of the running divider, written at nominal vdd after a whole number of tank cycles and held with .ic through the level's operating point, with ref's first edge on div's first edge and the PFD in reset. The model bench runs two starts, 60 and 73 tank cycles, both from one short run, and prints both figures and their spread (the note Divider pushing deck from a running divider). The design causes of the large figure are recorded there. The row stays in the pending list.
+     - Model bench at tt, slow and fast (supply_jitter from both starts, within 0.01% of each other in hand runs), ``tests/test_pushing.py`` (slope from both starts and both signs, worse_start in both orders, a garbled or short snapshot, an unpaired div edge, a first edge too early).
    * - 44
      - The bias cell's vvar follower filter has a time constant of 4.8 us, and the sequencer waited 1024 cycles (10.24 us) before the search, so the search counted on a bias still about 12% of its step from its final value.
      - minor
      - The wait is 4096 cycles (40.96 us), over five time constants at every corner.
      - Model bench (own row search_wait): a start-up deck of bias, regulator and oscillator bias at the corner, and the search's counts from it through the pushing gains, at the wait and at twice it.
+   * - 45
+     - CI took 54 to 82 minutes on the same work, before release 0.3 puts an extraction into every loop deck and release 0.4 adds the flow and the jitter runs.
+     - minor
+     - KLU was tried on the whole loop with the .ic kept to nodes it accepts. Only the prescaler's bias node is refused, and with the divider held the saving is about 1%, so the decks stay on the default solver (the note CPU time of the transistor loop). The boost turn-on decks stay in the loop bench for now and the pfd bench's lock deck is unchanged. Every deck now records its simulated time, accepted points and CPU, and ``tools/deck_table.py`` lists them for a sign-off run. The clean-clone CI of ce180d0 took 82 minutes 25 s, so ci-time stays in the pending list.
+     - Clean-clone CI time, recorded in the note CPU time of the transistor loop, with the note Decks of the clean-clone CI of commit ce180d0. ``tests/test_bench.py`` and ``tests/test_deck_table.py`` (deck records in either order, known totals, a missing or garbled record).
+   * - 46
+     - The README gave the boost DAC as about 180 devices, and no document stated the area, of which the regulator's 0.16 mm² of thin-oxide MOS capacitance is a large share.
+     - minor
+     - ``tools/area.py`` counts every block's devices through its subcircuits and estimates each block's area from its devices (gate and the kit's diffusion for a transistor, drawn w x l and enclosure for a MIM capacitor, strip and heads for an rppd resistor). The README's table comes from it. The charge pump holds 407 MOS devices, 243 of them added by the steering DAC, and the whole IP about 0.37 mm², of which the regulator's capacitor is 0.19 mm². The coil is an ideal model and is not estimated.
+     - ``tests/test_area.py`` (known counts and areas of a small netlist, m on a device, a garbled netlist and m on a subcircuit instance refused), and the README's table as printed by ``tools/area.py``.
+   * - 47
+     - On the whole transistor loop the model lagged the transistors' first cycles, and missed the bank switch's transient, which moves the tank 50 to 100 MHz over its new band for about 10 ns.
+     - serious
+     - The lag came from the first enabled cycle. The transistor pump moves vcp in it by more than its phase error gives and takes the tank start-up's charge on vcp with it, which the model kept. The model now starts 1 ns after the first compared edge from that run's own state. The model takes the bank-step bench's transient in the whole transistor rate step. The transient comes from the bank switches' source and drain held at vreg through about 40 kohm while off (the note Rate-step agreement missed at the bank switch), and a pull-down on those nodes driven by the bit would shorten it. That change to the oscillator is not made yet.
+     - Loop bench (phase_step_check_pct at every corner), ``make loop-transistors`` (rate step with the bank transient), the note Model against the whole transistor loop.

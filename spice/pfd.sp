@@ -12,8 +12,8 @@ Xscr srefb vdd vss sref pfd_inv wn=1u wp=2u
 Xsdd sdivb vdd vss sdiv pfd_inv wn=1u wp=2u
 
 * edge flops
-Xfr vdd vss clkr rst yr pfd_flop
-Xfd vdd vss clkd rst yd pfd_flop
+Xfr vdd vss clkr rstb yr nr yd nd pfd_flop
+Xfd vdd vss clkd rstb yd nd yr nr pfd_flop
 
 * complementary outputs
 Xor yr vdd vss up upb pfd_out wn=4u wp=3u
@@ -24,11 +24,13 @@ XMr1 nr yr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nor pull-up, series pair
 XMr2 r0 yd nr vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nor pull-up, series pair
 XMr3 r0 yr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nor pull-down
 XMr4 r0 yd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nor pull-down
-Xd1 r0 vdd vss r1 pfd_inv wn=0.3u wp=0.6u l=0.2u
-Xd2 r1 vdd vss rst pfd_inv wn=1u wp=2u
+Xd1 r0 vdd vss r1 pfd_inv wn=0.3u wp=0.6u l=0.35u
+Xd2 r1 vdd vss rst pfd_inv wn=0.5u wp=1u
+Xd3 rst vdd vss rstb pfd_inv wn=2u wp=4u
 Cwr0 r0 vss 2f $ wire estimate
 Cwr1 r1 vss 2f $ wire estimate
-Cwrst rst vss 8f $ wire estimate, runs to both flops
+Cwrst rst vss 1f $ wire estimate
+Cwrsb rstb vss 8f $ wire estimate, runs to both flops
 
 * early sampler. An arbiter latch decides which rising edge came first, so its flip
 * sits at zero phase by symmetry; a TSPC flop clocked 0.3 ns after ref captures the
@@ -66,19 +68,48 @@ XMp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1 $ twice n for equal edges, sized 
 XMn y a vss vss sg13_lv_nmos w={wn} l={l} ng=1 $ sized per instance
 .ends pfd_inv
 
-* Edge flop with D tied high. x is dynamic: charged while clk is low, cleared by rst,
-* and left floating while clk is high. Leakage at 105 C moves it far too little to
-* matter within one 10 ns cycle. y is NAND(x, clk), so q = not y.
-.subckt pfd_flop vdd vss clk rst y
-XM1 a rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge, off during reset
-XM2 x clk a vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge while clk low
-XM3 x rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ clear
-XM4 y clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nand pull-up
-XM5 y x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nand pull-up, resets y
-XM6 y x m vss sg13_lv_nmos w=2u l=0.13u ng=1 $ nand series pair
-XM7 m clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ nand series pair
+* Edge flop with D tied high. x is charged while clk is low, and the clk edge pulls
+* y low through x. y holds until reset whatever clk does next, and reset only pulls
+* y up. x is drained once y has fallen in this clk pulse (p remembers that y was
+* high in it), so one edge sets y once. An edge that comes while y is still set is
+* drained at once when the other side is idle (no = NAND of the other clk and x,
+* yo the other y), as in a saturating detector. When the other edge is already in,
+* the edge waits in x and sets y as the reset ends, and so does an edge that comes
+* during reset, which fights the reset device and loses until then. No edge is
+* lost in the reset time.
+.subckt pfd_flop vdd vss clk rstb y n yo no
+XMp x clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge while clk low
+XMs1 y x m vss sg13_lv_nmos w=1u l=0.13u ng=1 $ set stack, weak against the reset device
+XMs2 m clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ set stack
+XMc1 x q c1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ drain x once set, narrow so x shares little charge with c1
+XMc2 c1 p c2 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ if y fell in this pulse
+XMc6 c1 rstb c5 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ or with no reset, first so it cuts the branch off x
+XMc4 c5 yo c4 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ and the other y clear
+XMc5 c4 no c2 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ and the other side holding no edge
+XMc3 c2 clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ only while clk high, no fight with precharge
+XMpu p q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ p high whenever y is high
+XMpd1 p clkb e vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ clear p when clk low with y set
+XMpd2 e q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ clear p when clk low with y set
+XMib clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ clk inverse for p
+XMin clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ clk inverse for p
+XMn1 n clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ edge pending, for the other flop
+XMn2 n x vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ edge pending, for the other flop
+XMn3 n clk f vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ edge pending, for the other flop
+XMn4 f x vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ edge pending, for the other flop
+XMr y rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ reset, holds y near vdd against the set stack
+XMk1 q y vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ state sense
+XMk2 q y vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ state sense
+XMk3 y q vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 $ weak hold, the set stack overpowers it
+XMk4 y q vss vss sg13_lv_nmos w=0.3u l=1u ng=1 $ weak hold, the reset device overpowers it
 Cwx x vss 1f $ wire estimate
 Cwy y vss 2f $ wire estimate
+Cwq q vss 1f $ wire estimate
+Cwp p vss 1f $ wire estimate
+Cwn n vss 2f $ wire estimate, runs to the other flop
+* Start in reset. At DC the reset loop holds both flops half set (y near 0.58 V),
+* a point the first edges would clear but that skews the first cycles of a run.
+* q at 0 V holds for every supply corner.
+.ic v(q)=0
 .ends pfd_flop
 
 * q and qb from y: a pass gate in one leg matches the inverter in the other

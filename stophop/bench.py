@@ -6,6 +6,8 @@ import math
 import os
 import re
 import subprocess
+import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -102,9 +104,9 @@ def spice_number(word):
     return value * (scale or 1.0)
 
 
-def point_limit(text):
-    """Accepted points at which each analysis of the deck stops (POINTS_PER_STEP, MIN_POINTS)."""
-    longest = 0.0
+def _transients(text):
+    """(start, stop, largest step) of each transient command of a deck, s."""
+    found = []
     for line in text.splitlines():
         words = line.split()
         if not words or words[0].lower() not in ("tran", ".tran"):
@@ -118,32 +120,113 @@ def point_limit(text):
         largest = spice_number(words[4]) if given else min(step, (stop - start) / 50)
         if not (step > 0 and stop > start >= 0 and largest > 0):
             raise SimulationError(f"a transient with no positive span or step: {line.strip()!r}")
-        longest = max(longest, stop / largest)
+        found.append((start, stop, largest))
+    return found
+
+
+def point_limit(text):
+    """Accepted points at which each analysis of the deck stops (POINTS_PER_STEP, MIN_POINTS)."""
+    longest = max((stop / largest for _, stop, largest in _transients(text)), default=0.0)
     # rounded first, so that 400n over 5p is 80,000 points and not 80,001
     return max(MIN_POINTS, math.ceil(round(POINTS_PER_STEP * longest, 6)))
 
 
+def simulated_seconds(text):
+    """Simulated time of all the deck's transient commands together, s, each counted as often as it is written."""
+    return sum(stop for _, stop, _ in _transients(text))
+
+
 def limited(text):
-    """The deck with a stop after point_limit(text) points as the first command of its .control block."""
+    """The deck with a stop after point_limit(text) points as the first command of its .control block.
+
+    The count of accepted points is printed last (rusage accept), for the deck
+    record that ngspice() keeps.
+    """
     lines = text.splitlines(keepends=True)
     for k, line in enumerate(lines):
         if line.strip().lower() == ".control":
             lines.insert(k + 1, f"stop after {point_limit(text)}\n")
+            ends = [j for j, later in enumerate(lines) if later.strip().lower() == ".endc" and j > k]
+            if ends:
+                lines.insert(ends[0], "rusage accept\n")
             return "".join(lines)
     raise SimulationError("a deck without a .control block, so its point limit cannot be set")
 
 
+# Every deck run through ngspice() adds one line to DECKS in its run folder:
+# its name, simulated time, accepted points and CPU seconds, the record behind
+# the table of decks in the CPU note.
+DECKS = "decks.csv"
+DECKS_HEADER = "deck,simulated_s,accepted_points,cpu_s,wall_s\n"
+_DECKS_LOCK = threading.Lock()
+
+
+def accepted_points(output):
+    """Accepted time points that ngspice printed (rusage accept), summed over the runs; None if none printed."""
+    found = re.findall(r"Accepted timepoints\s*=\s*(\d+)", output)
+    return sum(int(value) for value in found) if found else None
+
+
+def record_deck(folder, name, text, output, cpu_s, wall_s):
+    """One line of the deck record in folder/DECKS."""
+    points = accepted_points(output)
+    line = (f"{name},{simulated_seconds(text):.6e},{'' if points is None else points},"
+            f"{cpu_s:.2f},{wall_s:.2f}\n")
+    path = Path(folder) / DECKS
+    with _DECKS_LOCK:
+        with open(path, "a") as out:
+            if out.tell() == 0:
+                out.write(DECKS_HEADER)
+            out.write(line)
+
+
+def read_decks(path):
+    """The deck record as dicts; a missing file, a wrong header or a garbled line fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no deck record {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] + "\n" != DECKS_HEADER:
+        raise SimulationError(f"{path}: not a deck record")
+    rows = []
+    for line in lines[1:]:
+        words = line.split(",")
+        try:
+            if len(words) != 5 or not words[0]:
+                raise ValueError
+            rows.append(dict(deck=words[0], simulated_s=float(words[1]),
+                             accepted_points=int(words[2]) if words[2] else None,
+                             cpu_s=float(words[3]), wall_s=float(words[4])))
+        except ValueError:
+            raise SimulationError(f"{path}: unparsed line {line!r}") from None
+    return rows
+
+
 def ngspice(run, name, text):
-    """Run one deck in the run folder, its analyses limited by point count; raise on any sign of a failed simulation."""
+    """Run one deck in the run folder, its analyses limited by point count; raise on any sign of a failed simulation.
+
+    The deck's CPU time is the child's own (os.wait4), so decks run side by
+    side on threads each get theirs.
+    """
     deck = run.folder / f"{name}.sp"
     log = run.folder / f"{name}.log"
     deck.write_text(limited(text))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    reason = failure(result.stdout + result.stderr, result.returncode)
+    started = time.monotonic()
+    with open(log, "w") as out, open(run.folder / f"{name}.stderr", "w+", errors="replace") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run.folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        err.seek(0)
+        errors = err.read()
+    os.remove(run.folder / f"{name}.stderr")
+    wall = time.monotonic() - started
+    output = log.read_text(errors="replace") + errors
+    log.write_text(output)
+    record_deck(run.folder, name, text, output, usage.ru_utime + usage.ru_stime, wall)
+    reason = failure(output, process.returncode)
     if reason:
         raise SimulationError(f"{name}: {reason}, see {log}")
-    return result.stdout + result.stderr
+    return output
 
 
 def failure(output, returncode):
@@ -211,6 +294,35 @@ def operating_voltages(text):
     if not found:
         raise SimulationError("no node voltages in the operating point")
     return found
+
+
+def initial_solution(output):
+    """ngspice's Initial Transient Solution table from a batch run's output, as `print all` lines.
+
+    The transient's own operating point takes the deck's .ic terms, the PFD's
+    start in reset among them, where a plain op takes none. A missing table, a
+    row that is not a name and a number, or a table with no rows fails.
+    """
+    lines = output.splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise SimulationError("no Initial Transient Solution in the output") from None
+    rows = []
+    for line in lines[start + 1:]:
+        words = line.split()
+        if not words:
+            if rows:
+                break
+            continue
+        if words in (["Node", "Voltage"], ["----", "-------"]) or set(line.strip()) == {"-"}:
+            continue
+        if len(words) != 2:
+            raise SimulationError(f"unparsed initial-solution line: {line!r}")
+        rows.append(f"{words[0]} = {words[1]}")
+    if not rows:
+        raise SimulationError("an empty Initial Transient Solution")
+    return "\n".join(rows) + "\n"
 
 
 def typical(run):

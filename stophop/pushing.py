@@ -2,10 +2,11 @@
 
 import concurrent.futures
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
-from stophop import bench, fit
+from stophop import bench, cosim, fit, slip
 
 RIPPLE_V = 0.01
 STEP_V = 0.02
@@ -24,6 +25,30 @@ DIVIDER_INPUT_HZ = 3e9
 # corner and halves the run.
 DIVIDER_STOP = 36e-9
 DIVIDER_STEP = 10e-12
+# The model's divider decks start every level from one state of the running
+# divider, taken at nominal vdd this many tank cycles after the deck's own
+# start. The second start differs by 13 cycles, so the count, the prescaler's
+# phase and the time at which div lands all differ, and the bench runs both.
+DIVIDER_START_CYCLES = (60, 73)
+DIVIDER_RUN_STOP = 46e-9
+# The PFD starts in reset, and its first whole cycle reads 5 to 11 ps off the
+# later ones, so the delay is read from 15 ns on. Settled cycles agree within
+# 0.02 ps, and the levels move by 17 to 47 ps over the corners. Anything wider
+# is a divider that did not resume its count.
+DIVIDER_SETTLE = 15e-9
+DIVIDER_CYCLE_SPREAD = 5e-12
+DIVIDER_LEVEL_SPAN = 100e-12
+# The snapshot run also writes div over its last reference period and a
+# nanosecond, and ref's first edge is placed on the resumed divider's first
+# edge, as in lock. Off that, the holding flops read their own paths: with div
+# 0.4 ns after ref, dn came a further nanosecond late (-2657 ps/V at slow), and
+# with div's first edge alone, 10 ns before ref's, the PFD carried the odd edge
+# from cycle to cycle and dn rose 1.3 ns after div (-843 against -643 ps/V at
+# typical). A first div edge within DIVIDER_FIRST_EDGE of the start, while the
+# held nodes let go, is refused.
+DIVIDER_SNAPSHOT_WINDOW = cosim.PERIOD + 1e-9
+DIVIDER_FIRST_EDGE = 0.5e-9
+REFERENCE_DELAY = 7.5e-9
 WORKERS = 3
 
 PATHS = ("ldo", "varactor", "vco_bias", "vco_vdd", "divider", "buffer")
@@ -58,6 +83,7 @@ class Delays:
     divider_delay: float  # s/V, as in Pushing
     buffer_delay: float  # s/V
     divider_bias: str = "bias"
+    divider_starts: dict = field(default_factory=dict)  # tank cycles of each divider start -> s/V
 
 
 @dataclass
@@ -348,16 +374,26 @@ def _hold_supplies(body, held):
     return text.replace("\nVdd vdd 0 {vdd}\n", "\nVdd vdd 0 {vdd}\nVddh vddh 0 {vdd}\n", 1)
 
 
-def _divider_deck(run, levels, standin=False, held=(), prefix="push_div"):
+def _divider_deck(run, levels, standin=False, held=(), prefix="push_div", state=(),
+                  reference_delay=REFERENCE_DELAY):
     """Feedback-edge delay against vdd: prescaler, counter and PFD, with the ref path taken off.
 
-    The blocks named in held stay on a fixed supply while vdd steps.
+    The blocks named in held stay on a fixed supply while vdd steps. state
+    holds .ic lines of a running divider (divider_state_lines), from which
+    every level starts, each level then running longer and writing ref too.
     """
-    start = " uic" if standin else ""
-    tran = f"tran {DIVIDER_STEP:g} {DIVIDER_STOP:g} 0 {DIVIDER_STEP:g}{start}"
+    start = " uic" if standin and not state else ""
+    stop = DIVIDER_RUN_STOP if state else DIVIDER_STOP
+    tran = f"tran {DIVIDER_STEP:g} {stop:g} 0 {DIVIDER_STEP:g}{start}"
     rail = "vddh" if "pfd" in held else "vdd"
-    blocks = _level_runs("vdd", dict(enumerate(levels)), tran, prefix, "v(up)-th v(dn)-th v(div)-th",
+    columns = "v(up)-th v(dn)-th v(div)-th" + (" v(ref)-th" if state else "")
+    blocks = _level_runs("vdd", dict(enumerate(levels)), tran, prefix, columns,
                          after=f"let th = v({rail}) / 2\n")
+    # A div held high through the operating point leaves dn set, or x charged
+    # to set it at the first step, and the aligned edges then keep dn set over
+    # the whole period. So the PFD's flops are held in reset with x drained.
+    pfd_reset = [f".ic v(xpfd.yd)={run.vdd:g} v(xpfd.yr)={run.vdd:g} v(xpfd.xfd.x)=0 v(xpfd.xfr.x)=0"] if state else []
+    initial = "".join(f"{line}\n" for line in list(state) + pfd_reset)
     bias = DIVIDER_STANDIN if standin else BIAS + "Rldo iref_ldo 0 10k\nRvco iref_vco 0 10k\nRbuf iref_buf 0 10k\n"
     body = f"""
 Vdd vdd 0 {{vdd}}
@@ -369,7 +405,7 @@ Rinn tn inn 50
 Xpre vdd 0 inp inn mc iref_div pclk prescaler
 Xcnt vdd 0 pclk 0 mc div counter
 * reference, 100 MHz with 50 ps edges through 100 ohm
-Vref refs 0 pulse(0 {{vdd}} 7.5n 50p 50p 4.95n 10n)
+Vref refs 0 pulse(0 {{vdd}} {reference_delay:.6g} {slip.EDGE:g} {slip.EDGE:g} 4.95n {cosim.PERIOD:g})
 Rref refs ref 100
 Xpfd vdd 0 ref div up upb dn dnb early pfd
 Xcp vdd 0 up upb dn dnb en icp0 icp1 0 0 0 0 0 0 0 0 0 0 iref_cp vcp ser chargepump
@@ -379,7 +415,7 @@ Vicp1 icp1 0 0
 Vcp vcp 0 0.55
 Vser ser 0 0.55
 Cearly early 0 5f
-
+{initial}
 .option method=trap
 .control
 set wr_singlescale
@@ -388,6 +424,41 @@ set wr_singlescale
     if held:
         body = _hold_supplies(body, held)
     return run.deck("* divider and PFD delay against vdd", body)
+
+
+def _snapshot_deck(run, cycles, standin=False, name="push_snap"):
+    """The divider deck at nominal vdd, run once to the last of the given tank-cycle counts.
+
+    It writes div from DIVIDER_SNAPSHOT_WINDOW before the first count to the
+    end (name_div.txt), and every node at its last points before each count
+    (name_CYCLES.txt), so that every start comes from the same run.
+    """
+    cycles = sorted(cycles)
+    if not cycles or len(set(cycles)) != len(cycles) or cycles[0] <= 0:
+        raise ValueError(f"need distinct positive tank-cycle counts, not {cycles}")
+    stops = [count / DIVIDER_INPUT_HZ for count in cycles]
+    text = _divider_deck(run, [run.vdd], standin)
+    # About 2800 vectors, so all of them are written at the last points of each
+    # count only, cut out by linearize from the transient's own plot. Its grid
+    # ends on the run's own point at that count.
+    tables = "".join(f"""setplot $snapplot
+let lin-tstart = {stop - 2 * DIVIDER_STEP:.9e}
+let lin-tstop = {stop:.9e}
+let lin-tstep = {DIVIDER_STEP:g}
+linearize
+wrdata {name}_{count}.txt all
+""" for count, stop in zip(cycles, stops))
+    control = f"""
+set wr_singlescale
+tran {DIVIDER_STEP:g} {stops[-1]:.9e} {stops[0] - DIVIDER_SNAPSHOT_WINDOW:.9e} {DIVIDER_STEP:g}{" uic" if standin else ""}
+let th = v(vdd) / 2
+wrdata {name}_div.txt v(div)-th
+set wr_vecnames
+set snapplot = $curplot
+{tables}.endc
+.end
+"""
+    return text[:text.index(".control") + len(".control")] + control
 
 
 def _buffer_deck(run, levels):
@@ -419,8 +490,6 @@ set wr_singlescale
 
 def read_columns(path, columns):
     """A wrdata file written with wr_singlescale: time then the given number of columns."""
-    from pathlib import Path
-
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise bench.SimulationError(f"no data in {path}")
@@ -435,34 +504,132 @@ def read_columns(path, columns):
     return data[:, 0], [data[:, k + 1] for k in range(columns)]
 
 
-def first_rise_after(time, voltage, start):
-    crossings = rising_crossings(time, voltage)
-    crossings = crossings[crossings > start]
-    if crossings.size == 0:
-        raise bench.SimulationError(f"no rising edge after {start:g} s")
-    return crossings[0]
+def read_snapshot(path, stop):
+    """Node voltages at the last point of a wrdata file written with wr_vecnames, which must lie at stop."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise bench.SimulationError(f"no data in {path}")
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as exc:
+        raise bench.SimulationError(f"{path}: unreadable ({exc})") from exc
+    if not names or names[0] != "time" or data.shape[0] == 0 or data.shape[1] != len(names):
+        raise bench.SimulationError(f"{path}: {len(names)} names over {data.shape[1]} columns")
+    last = data[-1]
+    if not np.all(np.isfinite(last)):
+        raise bench.SimulationError(f"{path}: non-finite values")
+    if abs(last[0] - stop) > DIVIDER_STEP / 2:
+        raise bench.SimulationError(f"{path}: ends at {last[0]:.6g} s, not {stop:.6g} s")
+    return {name: float(value) for name, value in zip(names[1:], last[1:])}
 
 
-def feedback_delay(time, up, dn, div):
-    """dn edge less up edge in the last reference cycle that has both, s."""
+# the divider's own nodes, and the top-level nets between its blocks
+DIVIDER_NETS = ("pclk", "mc", "div")
+
+
+def divider_state_lines(voltages):
+    """.ic lines that hold the prescaler and counter at a snapshot's voltages.
+
+    Device-internal and thermal nodes are left to the operating point.
+    """
+    terms = [f"v({name})={volts:.5g}" for name, volts in voltages.items()
+             if (name.startswith(bench.DIVIDER) or name in DIVIDER_NETS)
+             and "#" not in name and not name.startswith("n.") and not name.endswith(".dt")]
+    found = {name.split(".")[0] + "." for name in voltages if name.startswith(bench.DIVIDER)}
+    if found != set(bench.DIVIDER) or not all(f"v({net})=" in " ".join(terms) for net in DIVIDER_NETS):
+        raise bench.SimulationError("the snapshot misses the prescaler, the counter or a net between them")
+    return [(".ic " if k == 0 else "+ ") + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8)]
+
+
+def cycle_delays(time, up, dn, div, ref, settle=DIVIDER_SETTLE):
+    """dn edge less up edge in every reference cycle from settle on, s.
+
+    Each div edge is paired with the ref edge nearest it, and each with the
+    first rise of its own output after it. A cycle cut off by the end of the
+    run is left out. The k-th div edge must meet the k-th ref edge: an edge
+    left without its partner since the start stays held in the PFD.
+    """
     div_edges = rising_crossings(time, div)
-    if div_edges.size < 3:
-        raise bench.SimulationError("fewer than three div edges")
-    start = div_edges[-2] - 5e-9
-    return first_rise_after(time, dn, start) - first_rise_after(time, up, start)
+    ref_edges = rising_crossings(time, ref)
+    up_edges = rising_crossings(time, up)
+    dn_edges = rising_crossings(time, dn)
+    if ref_edges.size < 2:
+        raise bench.SimulationError("fewer than two ref edges")
+    period = float(np.median(np.diff(ref_edges)))
+    delays = []
+    for index in np.nonzero(div_edges >= settle)[0]:
+        edge = div_edges[index]
+        partner = int(np.argmin(np.abs(ref_edges - edge)))
+        nearest = ref_edges[partner]
+        later_dn = dn_edges[dn_edges > edge]
+        later_up = up_edges[up_edges > nearest]
+        if abs(nearest - edge) > period / 2 or not (later_dn.size and later_up.size):
+            continue
+        if partner != index:
+            raise bench.SimulationError(f"div's edge {index + 1} meets ref's edge {partner + 1}: "
+                                        "an edge without its partner since the start, held in the PFD")
+        delays.append(later_dn[0] - later_up[0])
+    if len(delays) < 2:
+        raise bench.SimulationError(f"{len(delays)} whole reference cycles after {settle:g} s, need two")
+    return np.array(delays)
 
 
-def unwrap_delays(delays, period, reference=None):
-    """Delays moved by whole periods to within half a period of the reference (the middle one).
+def reference_delay(time, div, stop, earliest=DIVIDER_FIRST_EDGE):
+    """Delay of a ref pulse whose first mid-rise meets div's first edge once the divider resumes from its state at stop, s.
 
-    The counter starts from whatever state the operating point gives, so one
-    run's div edge can land a whole number of input cycles away from another's.
+    time and div are the snapshot run's last stretch. div repeats every
+    reference period, so the resumed divider's edges lie whole periods after
+    the last one there, counted from stop. A first edge before earliest is
+    refused.
+    """
+    edges = rising_crossings(time, div)
+    if edges.size == 0:
+        raise bench.SimulationError("no div edge in the snapshot run's last stretch")
+    first = (edges[-1] - stop) % cosim.PERIOD
+    if first < earliest:
+        raise bench.SimulationError(f"div's first edge {first * 1e12:.0f} ps after the start, "
+                                    f"before {earliest * 1e12:.0f} ps: a start this deck cannot pair with ref")
+    return first - slip.EDGE / 2
+
+
+def level_delay(delays, spread=DIVIDER_CYCLE_SPREAD):
+    """Mean of one level's cycle delays, refused when they have not settled, s."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise ValueError("need two or more finite cycle delays")
+    if np.ptp(delays) > spread:
+        raise bench.SimulationError(f"cycle delays spread by {np.ptp(delays) * 1e12:.2f} ps, the divider has not settled")
+    return float(np.mean(delays))
+
+
+def divider_slope(levels, delays, span=DIVIDER_LEVEL_SPAN):
+    """Feedback-delay slope against vdd from each level's mean delay, s/V.
+
+    Every level starts from the same state, so their delays lie within span of
+    each other. A wider spread is a level whose div edge left its tank cycle.
     """
     delays = np.asarray(delays, dtype=float)
-    if delays.ndim != 1 or delays.size == 0 or not np.all(np.isfinite(delays)) or not period > 0:
-        raise ValueError("need finite delays and a positive period")
-    centre = delays[delays.size // 2] if reference is None else reference
-    return centre + (delays - centre + period / 2) % period - period / 2
+    if delays.size and np.all(np.isfinite(delays)) and np.ptp(delays) > span:
+        raise bench.SimulationError(f"level delays spread by {np.ptp(delays) * 1e12:.1f} ps, "
+                                    "a level's div edge moved to another tank cycle")
+    return gain_from_levels(levels, delays)
+
+
+def start_spread_pct(first, second):
+    """100 |a - b| / max(a, b) of one figure from two divider starts."""
+    values = np.array([first, second], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values < 0) or values.max() <= 0:
+        raise ValueError("need two finite figures, not both zero nor negative")
+    return float(100 * abs(values[0] - values[1]) / values.max())
+
+
+def worse_start(figures):
+    """The start whose figure is the larger, the first on a tie."""
+    if not figures or not all(np.isfinite(value) for value in figures.values()):
+        raise ValueError("need a finite figure for every start")
+    return max(figures, key=figures.get)
 
 
 def buffer_delay(time, tank, clock, start=6e-9):
@@ -492,16 +659,14 @@ def _levels(nominal):
 DIVIDER_STARTS = ("bias", "held", "standin")
 
 
-def _divider_run(run, name, levels, start, held=(), prefix="push_div"):
-    """One divider deck, started as DIVIDER_STARTS names; a later start keeps the earlier one's log."""
+def _snapshot_run(run, name, cycles, start):
+    """The snapshot deck for every count in cycles, started as DIVIDER_STARTS names."""
     if start not in DIVIDER_STARTS:
         raise ValueError(f"no divider start {start!r}")
-    if start != DIVIDER_STARTS[0]:
-        name = f"{name}_{start}"
     if start == "held":
-        fit.simulate_held(run, name, lambda where: _divider_deck(where, _levels(where.vdd), False, held, prefix))
+        fit.simulate_held(run, name, lambda where: _snapshot_deck(where, cycles, False, name))
     else:
-        bench.ngspice(run, name, _divider_deck(run, levels, start == "standin", held, prefix))
+        bench.ngspice(run, name, _snapshot_deck(run, cycles, start == "standin", name))
 
 
 def _each_start(attempt):
@@ -516,11 +681,6 @@ def _each_start(attempt):
     raise AssertionError("unreachable")
 
 
-def _run_divider(run, levels):
-    """The divider deck with the first start of DIVIDER_STARTS that finds its operating point."""
-    return _each_start(lambda start: _divider_run(run, "push_divider", levels, start))
-
-
 def _level_values(run, prefix, columns, reader, count=3):
     """reader(time, *waves) on each level's file, prefix_0.txt onwards."""
     values = []
@@ -530,16 +690,70 @@ def _level_values(run, prefix, columns, reader, count=3):
     return values
 
 
-def measure_delays(run):
-    """Feedback and buffer delay against vdd, the same for every band and vtune."""
+def _resumed_start(run, snapshot, count):
+    """.ic lines and ref's delay for a divider deck resumed from the snapshot run's state at count tank cycles."""
+    stop = count / DIVIDER_INPUT_HZ
+    time, (div,) = read_columns(run.folder / f"{snapshot}_div.txt", 1)
+    state = divider_state_lines(read_snapshot(run.folder / f"{snapshot}_{count}.txt", stop))
+    before = time <= stop + DIVIDER_STEP / 2
+    return state, reference_delay(time[before], div[before], stop)
+
+
+def _run_side_by_side(run, decks):
+    """Every (name, text) deck, each in a thread of its own; the first failure is raised."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        for done in [pool.submit(bench.ngspice, run, name, deck) for name, deck in decks]:
+            done.result()
+
+
+def measure_divider(run, cycles=DIVIDER_START_CYCLES):
+    """Feedback-delay slope against vdd from each start in cycles, s/V, and the start of DIVIDER_STARTS taken.
+
+    Every level of a start begins from the divider's state after that many
+    tank cycles at nominal vdd. Started from its own operating point at each
+    level, the divider leaves a metastable point in a state that moves with
+    vdd, and the delay moved with it by more than the slope. One snapshot run
+    gives every start its state, and one search of DIVIDER_STARTS serves them
+    all, so a start that finds no operating point is tried once, not once a
+    count.
+    """
+    cycles = tuple(sorted(cycles))
     levels = _levels(run.vdd)
-    divider_bias = _run_divider(run, levels)
+
+    def attempt(start):
+        suffix = "" if start == DIVIDER_STARTS[0] else f"_{start}"
+        snapshot = f"push_snap{suffix}"
+        _snapshot_run(run, snapshot, cycles, start)
+        decks = []
+        for count in cycles:
+            state, delay = _resumed_start(run, snapshot, count)
+            deck = _divider_deck(run, levels, start == "standin", prefix=f"push_div{count}", state=state,
+                                 reference_delay=delay)
+            decks.append((f"push_divider{count}{suffix}", deck))
+        _run_side_by_side(run, decks)
+
+    start = _each_start(attempt)
+    slopes = {}
+    for count in cycles:
+        per_level = [level_delay(delays) for delays in _level_values(run, f"push_div{count}", 4, cycle_delays)]
+        slopes[count] = divider_slope(levels, per_level)
+    return slopes, start
+
+
+def measure_delays(run, cycles=DIVIDER_START_CYCLES):
+    """Feedback and buffer delay against vdd, the same for every band and vtune.
+
+    The feedback slope is the first start's; every start's slope is kept in
+    divider_starts.
+    """
+    levels = _levels(run.vdd)
+    slopes, divider_bias = measure_divider(run, cycles)
     bench.ngspice(run, "push_buffer", _buffer_deck(run, levels))
-    feedback = _level_values(run, "push_div", 3, feedback_delay)
     return Delays(
-        divider_delay=gain_from_levels(levels, unwrap_delays(feedback, 1 / DIVIDER_INPUT_HZ)),
+        divider_delay=slopes[min(slopes)],
         buffer_delay=gain_from_levels(levels, _level_values(run, "push_buf", 2, buffer_delay)),
         divider_bias=divider_bias,
+        divider_starts=slopes,
     )
 
 
@@ -558,28 +772,34 @@ def divider_shares(slopes):
     return {name: slopes["all"] - value for name, value in slopes.items() if name != "all"}
 
 
-def divider_split(run, blocks=("prescaler", "counter", "pfd")):
+def divider_split(run, blocks=("prescaler", "counter", "pfd"), cycles=DIVIDER_START_CYCLES[0]):
     """Feedback-delay slope with every block on vdd, and each block's share of it, s/V.
 
-    Every deck of one split starts the same way, so a deck without an operating
-    point sends the whole split, the deck with every block on vdd too, to the
-    next start of DIVIDER_STARTS.
+    Every deck of the split resumes the divider from one snapshot state, as
+    measure_divider does, with the named block on the fixed supply. A snapshot
+    without an operating point sends the whole split to the next start of
+    DIVIDER_STARTS.
     """
     levels = _levels(run.vdd)
+    names = ("all",) + tuple(blocks)
 
-    def slopes(start):
-        found = {}
-        for name in ("all",) + tuple(blocks):
-            held = () if name == "all" else (name,)
-            prefix = f"push_split_{name}"
-            _divider_run(run, f"push_divider_{name}", levels, start, held, prefix)
-            feedback = _level_values(run, prefix, 3, feedback_delay)
-            found[name] = gain_from_levels(levels, unwrap_delays(feedback, 1 / DIVIDER_INPUT_HZ))
-        return found
+    def attempt(start):
+        suffix = "" if start == DIVIDER_STARTS[0] else f"_{start}"
+        snapshot = f"push_split_snap{suffix}"
+        _snapshot_run(run, snapshot, (cycles,), start)
+        state, delay = _resumed_start(run, snapshot, cycles)
+        decks = [(f"push_divider_{name}{suffix}",
+                  _divider_deck(run, levels, start == "standin", () if name == "all" else (name,),
+                                f"push_split_{name}", state=state, reference_delay=delay))
+                 for name in names]
+        _run_side_by_side(run, decks)
 
-    split = {}
-    start = _each_start(lambda start: split.update(slopes(start)))
-    return split["all"], divider_shares(split), start
+    start = _each_start(attempt)
+    slopes = {}
+    for name in names:
+        per_level = [level_delay(delays) for delays in _level_values(run, f"push_split_{name}", 4, cycle_delays)]
+        slopes[name] = divider_slope(levels, per_level)
+    return slopes["all"], divider_shares(slopes), start
 
 
 def measure(run, band, vtune, delays=None):

@@ -90,6 +90,7 @@ def test_limited_stops_first_in_the_control_block():
     lines = bench.limited(text).splitlines()
     assert lines[lines.index(".control") + 1] == f"stop after {bench.POINTS_PER_STEP * 80000}"
     assert lines.count(f"stop after {bench.POINTS_PER_STEP * 80000}") == 1
+    assert lines[lines.index(".endc") - 1] == "rusage accept" and lines.count("rusage accept") == 1
     with pytest.raises(bench.SimulationError):
         bench.limited("title\nR1 a 0 1k\n.tran 1p 400n\n.end\n")
 
@@ -115,3 +116,91 @@ def test_ngspice_run_that_meets_its_point_limit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "POINTS_PER_STEP", 10)
     output = bench.ngspice(run, "long", deck)
     assert "interrupted" not in output and (tmp_path / "w.txt").is_file()
+    # both runs are in the deck record, the stopped one too
+    short, long = bench.read_decks(tmp_path / bench.DECKS)
+    assert (short["deck"], long["deck"]) == ("short", "long")
+    assert long["simulated_s"] == pytest.approx(2e-6) and 2000 <= long["accepted_points"] <= 20000
+    assert short["accepted_points"] is None or short["accepted_points"] <= 500
+    assert long["cpu_s"] >= 0 and long["wall_s"] >= long["cpu_s"] - 0.5
+
+
+def test_simulated_seconds_counts_each_transient_written():
+    text = ".control\ntran 1p 400n 0 5p\nalter vdd dc=1.1\ntran 1p 400n 0 5p\n.endc\n"
+    assert bench.simulated_seconds(text) == pytest.approx(800e-9)
+    assert bench.simulated_seconds(".tran 10p 36n uic\n") == pytest.approx(36e-9)
+    assert bench.simulated_seconds("op\n") == 0.0
+
+
+def test_accepted_points_summed_or_none():
+    assert bench.accepted_points("Accepted timepoints = 5008\nAccepted timepoints = 2008\n") == 7016
+    assert bench.accepted_points("Total analysis time (seconds) = 0.02\n") is None
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_deck_record_known_in_either_order(tmp_path, order):
+    decks = {"a": (".control\ntran 1p 10n\n.endc\n", "Accepted timepoints = 120\n", 3.25, 4.0),
+             "b": (".tran 1p 20n\n", "no count printed\n", 7.5, 9.0)}
+    for name in order:
+        bench.record_deck(tmp_path, name, *decks[name])
+    rows = {row["deck"]: row for row in bench.read_decks(tmp_path / bench.DECKS)}
+    assert [row["deck"] for row in bench.read_decks(tmp_path / bench.DECKS)] == list(order)
+    assert rows["a"] == dict(deck="a", simulated_s=10e-9, accepted_points=120, cpu_s=3.25, wall_s=4.0)
+    assert rows["b"]["accepted_points"] is None and rows["b"]["simulated_s"] == pytest.approx(20e-9)
+    assert (tmp_path / bench.DECKS).read_text().count("deck,simulated_s") == 1
+
+
+def test_deck_record_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(bench.SimulationError, match="no deck record"):
+        bench.read_decks(tmp_path / bench.DECKS)
+    (tmp_path / "wrong.csv").write_text("name,cpu\na,1\n")
+    with pytest.raises(bench.SimulationError, match="not a deck record"):
+        bench.read_decks(tmp_path / "wrong.csv")
+    (tmp_path / "garbled.csv").write_text(bench.DECKS_HEADER + "a,1e-9,12,x,2\n")
+    with pytest.raises(bench.SimulationError, match="unparsed"):
+        bench.read_decks(tmp_path / "garbled.csv")
+    (tmp_path / "short.csv").write_text(bench.DECKS_HEADER + "a,1e-9,12\n")
+    with pytest.raises(bench.SimulationError, match="unparsed"):
+        bench.read_decks(tmp_path / "short.csv")
+
+
+INITIAL = """Circuit: rc
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.2
+xpfd.xfr.q                                   0
+n.xcnt.xm1.di                              0.3
+v1#branch                           -0.0147149
+
+No. of Data Rows : 59
+"""
+
+
+def test_initial_solution_reads_the_table_as_print_all_lines():
+    text = bench.initial_solution(INITIAL)
+    assert bench.operating_voltages(text) == {"vdd": 1.2, "xpfd.xfr.q": 0.0}
+    assert "No. of Data" not in text
+
+
+def test_initial_solution_refuses_a_missing_garbled_or_empty_table():
+    for output in ("Circuit: rc\nNo. of Data Rows : 59\n",
+                   INITIAL.replace("vdd                                        1.2", "vdd 1.2 volts"),
+                   "Initial Transient Solution\n--------------------------\n\nNode  Voltage\n----  -------\n"):
+        with pytest.raises(bench.SimulationError):
+            bench.initial_solution(output)
+
+
+def test_initial_solution_of_a_real_run_takes_the_ic_that_an_op_ignores(tmp_path):
+    import shutil
+
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.2, 27)
+    # b sits at 1 V at DC, so the .ic's 0.3 V must show in the transient's solution and not in the op
+    deck = "rc\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1n\n.ic v(b)=0.3\n.control\n{}\n.endc\n.end\n"
+    tran = bench.initial_solution(bench.ngspice(run, "tran", deck.format("tran 1p 2p")))
+    assert bench.operating_voltages(tran)["b"] == pytest.approx(0.3, abs=1e-3)
+    bench.ngspice(run, "op", deck.format("op\nprint all > op.txt"))
+    assert bench.operating_voltages((tmp_path / "op.txt").read_text())["b"] == pytest.approx(1.0, abs=1e-3)

@@ -240,10 +240,14 @@ def loop_bench():
 
 
 def model_run(params, band, start, error, cycles):
+    """A model run as the loop bench reads a transistor run, with its state 1 ns after the first edge."""
+    loop = loop_bench()
     run = model.Loop(params, n=30, band=band, vcp=start, ser=start, vtune=start, phase_error_s=error)
-    run.run_cycles(cycles + 1)
+    run.advance(run.period + loop.AFTER_FIRST)
+    after_first = dict(vcp=run.vcp, ser=run.ser, vtune=run.vtune)
+    run.run_cycles(cycles)
     times, _, errors, _ = run.cycle_arrays()
-    return dict(times=times, errors=errors, initial=dict(vcp=start, ser=start, vtune=start))
+    return dict(times=times, errors=errors, initial=dict(vcp=start, ser=start, vtune=start), after_first=after_first)
 
 
 def test_model_phase_lines_up_with_the_run():
@@ -254,14 +258,20 @@ def test_model_phase_lines_up_with_the_run():
     assert result["times"].size == 40
     assert result["errors"][0] == pytest.approx(-100e-12, abs=1e-15)
     modelled = loop.model_phase(params, 30, dict(band=5), result)
-    assert lock.phase_agreement(result["errors"], modelled, 100e-12)[0] < 1e-3
+    assert modelled.size == 39
+    assert lock.phase_agreement(result["errors"][1:], modelled, 100e-12)[0] < 1e-3
 
     late = dict(result, times=result["times"][:-1], errors=result["errors"][1:])
-    assert lock.phase_agreement(late["errors"], loop.model_phase(params, 30, dict(band=5), late), 100e-12)[0] > 1
+    modelled = loop.model_phase(params, 30, dict(band=5), late)
+    assert lock.phase_agreement(late["errors"][1:], modelled, 100e-12)[0] > 1
 
     away = model_run(params, 5, start + 5e-3, -100e-12, 40)
-    away["initial"] = result["initial"]
-    assert lock.phase_agreement(away["errors"], loop.model_phase(params, 30, dict(band=5), away), 100e-12)[0] > 10
+    away["after_first"] = result["after_first"]
+    modelled = loop.model_phase(params, 30, dict(band=5), away)
+    assert lock.phase_agreement(away["errors"][1:], modelled, 100e-12)[0] > 10
+
+    with pytest.raises(lock.MeasurementError):
+        loop.model_phase(params, 30, dict(band=5), dict(result, times=result["times"][:2], errors=result["errors"][:2]))
 
 
 def test_cycle_counts_find_the_modulus():

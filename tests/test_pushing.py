@@ -122,25 +122,6 @@ def edge_wave(time, edges, width=1e-9):
     return wave
 
 
-def test_feedback_delay_known_and_signed():
-    time = np.arange(0, 46e-9, 1e-12)
-    div = edge_wave(time, [5e-9, 15e-9, 25e-9, 35e-9])
-    up = edge_wave(time, [7.5e-9, 17.5e-9, 27.5e-9, 37.5e-9], 0.3e-9)
-    dn = edge_wave(time, [5.3e-9, 15.3e-9, 25.3e-9, 35.3e-9], 0.3e-9)
-    assert pushing.feedback_delay(time, up, dn, div) == pytest.approx(-2.2e-9, abs=2e-12)
-    assert pushing.feedback_delay(time, dn, up, div) == pytest.approx(2.2e-9, abs=2e-12)
-
-
-def test_unwrap_delays_across_counter_states():
-    period = 1 / 3e9
-    delays = [3.982e-9, 0.626e-9, 0.606e-9]
-    unwrapped = pushing.unwrap_delays(delays, period)
-    assert unwrapped[0] - unwrapped[1] == pytest.approx(3.982e-9 - 0.626e-9 - 10 * period, abs=1e-15)
-    assert list(unwrapped[1:]) == pytest.approx(delays[1:], abs=1e-18)
-    with pytest.raises(ValueError):
-        pushing.unwrap_delays([1e-9, float("nan"), 1e-9], period)
-
-
 def test_buffer_delay_known():
     time = np.arange(0, 12e-9, 1e-12)
     tank = np.sin(2 * np.pi * CARRIER * time)
@@ -265,6 +246,77 @@ def test_measure_fails_without_models(tmp_path):
 # measurement with stand-in decks
 
 NOMINAL = {"vreg": 0.95, "vvar": 0.90, "vdd": 1.2, "vddb": 1.2}
+SNAPSHOT_NODES = ("xpre.q1p", "xcnt.s1", "pclk", "mc", "div", "xbias.nb", "n.xcnt.xmf1p1.nsg13_lv_pmos#GP",
+                  "xpre.xrbc.dt")
+
+
+# div's first rise in a deck that starts from its own operating point
+DIV_FIRST = 1.4e-9
+
+
+def write_snapshot(run, text, skip=()):
+    """Write the files that a snapshot deck asks for; False for any other deck.
+
+    div over the stretch that the deck stores, rising at DIV_FIRST and every
+    10 ns after, and each node table at its last points, ending at the lin-tstop
+    before it. Files named in skip are not written.
+    """
+    import re
+
+    found = re.search(r"tran \S+ (\S+) (\S+) .*\n(?:.*\n)*?wrdata (\S+) v\(div\)-th\n", text)
+    tables = re.findall(r"let lin-tstop = (\S+)\n(?:.*\n)*?wrdata (\S+) all", text)
+    if not found or not tables:
+        return False
+    stop, start, div_file = float(found.group(1)), float(found.group(2)), found.group(3)
+    if div_file not in skip:
+        time = np.arange(start, stop, 1e-12)
+        np.savetxt(run.folder / div_file, np.column_stack([time, ramp_wave(time, DIV_FIRST + 10e-9 * np.arange(4))]))
+    for table_stop, table_file in tables:
+        if table_file in skip:
+            continue
+        table_stop = float(table_stop)
+        rows = [[table_stop - 1e-11] + [0.5] * len(SNAPSHOT_NODES), [table_stop] + [0.6] * len(SNAPSHOT_NODES)]
+        lines = [" ".join(("time",) + SNAPSHOT_NODES)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+        (run.folder / table_file).write_text("\n".join(lines) + "\n")
+    return True
+
+
+def ramp_wave(time, edges, width=0.3e-9, rise=10e-12):
+    """Pulses with linear 10 ps edges, so an interpolated crossing lands exactly on each edge time."""
+    wave = -np.ones_like(time)
+    for edge in edges:
+        rising = np.clip((time - edge) / rise * 2, -1, 1)
+        falling = np.clip((edge + width - time) / rise * 2, -1, 1)
+        wave = np.maximum(wave, np.minimum(rising, falling))
+    return wave
+
+
+def write_divider_level(path, shift, spread=0.0, text=""):
+    """One level of a divider deck: div on the start's tank cycle, dn moved by shift, up a fixed delay after ref.
+
+    The files of a deck resumed from a snapshot (its text writes ref) also
+    carry ref, at the delay and stop that the deck's text gives, and their div
+    goes on from where write_snapshot's stopped, CYCLES tank cycles on
+    (push_divCYCLES_K.txt, the first start for the split's files). spread
+    moves dn by that much more in each later cycle.
+    """
+    import re
+
+    started = "v(ref)-th" in text or re.fullmatch(r"push_div\d+_\d\.txt", path.name) is not None
+    count = re.fullmatch(r"push_div(\d+)_\d\.txt", path.name)
+    cycles = int(count.group(1)) if count else pushing.DIVIDER_START_CYCLES[0]
+    stop = float(re.search(r"tran \S+ (\S+) 0", text).group(1)) if text else (46e-9 if started else 36e-9)
+    found = re.search(r"pulse\(0 \{vdd\} (\S+) ", text)
+    delay = float(found.group(1)) if found else 7.5e-9
+    first = (DIV_FIRST - cycles / CARRIER) % 10e-9 if started else DIV_FIRST
+    time = np.arange(0, stop, 1e-12)
+    div_edges = [edge for edge in first + 10e-9 * np.arange(6) if edge < stop - 0.5e-9]
+    ref_edges = [edge for edge in delay + 10e-9 * np.arange(6) if edge < stop - 0.5e-9]
+    div = ramp_wave(time, div_edges)
+    up = ramp_wave(time, [edge + (0.4e-9 if started else 0.3e-9) for edge in ref_edges])
+    dn = ramp_wave(time, [edge + 0.26e-9 + shift + spread * k for k, edge in enumerate(div_edges)])
+    columns = [time, up, dn, div] + ([ramp_wave(time, ref_edges, 5e-9)] if started else [])
+    np.savetxt(path, np.column_stack(columns))
 GAINS = {"vreg": -80e6, "vvar": -160e6, "vdd": -3e6, "vddb": -15e6}
 
 
@@ -280,16 +332,14 @@ def stand_in_decks(calls, divider_slope=-650e-12, buffer_slope=-20e-12, skip=())
             table = np.column_stack([grid, 0.01 * flat, 0 * flat, 0.001 * flat, 0 * flat, flat, 0 * flat])
             np.savetxt(run.folder / "push_ac.txt", table)
             return ""
+        if write_snapshot(run, text):
+            return ""
         for source, level, path in re.findall(r"alter (\S+) dc=(\S+)\n(?:.*\n)*?wrdata (\S+)", text):
             if path in skip:
                 continue
             shift = float(level) - NOMINAL[source]
             if path.startswith("push_div"):
-                time = np.arange(0, 36e-9, 1e-12)
-                div = edge_wave(time, [1.4e-9 + 10e-9 * k for k in range(4)], 0.3e-9)
-                up = edge_wave(time, [7.8e-9 + 10e-9 * k for k in range(4)], 0.3e-9)
-                dn = edge_wave(time, [1.66e-9 + divider_slope * shift + 10e-9 * k for k in range(4)], 0.3e-9)
-                np.savetxt(run.folder / path, np.column_stack([time, up, dn, div]))
+                write_divider_level(run.folder / path, divider_slope * shift, text=text)
             elif path.startswith("push_buf"):
                 time = np.arange(0, 12e-9, 1e-12)
                 clock = np.sin(2 * np.pi * CARRIER * (time - 40e-12 - buffer_slope * shift))
@@ -385,11 +435,14 @@ def test_divider_shares_reject(slopes):
 SHARES = {"prescaler": -450e-12, "counter": -150e-12, "pfd": 50e-12}
 
 
-def split_decks(calls, fails=(), skip=()):
-    """A bench.ngspice stand-in whose feedback delay moves by the shares of the blocks left on vdd.
+def divider_decks(calls, slope=None, fails=(), skip=(), moved=None, spread=0.0):
+    """A bench.ngspice stand-in for the divider decks: the split's, the snapshot and the started ones.
 
-    The calls numbered in fails (from 1) find no operating point, and an
-    operating-point deck prints two node voltages.
+    The feedback delay moves by slope, or by default by the shares of the
+    blocks left on vdd. The calls numbered in fails (from 1) find no operating
+    point, an operating-point deck prints two node voltages, files named in
+    skip are not written, and the level file named in moved lands one tank
+    period late.
     """
     import re
 
@@ -401,82 +454,248 @@ def split_decks(calls, fails=(), skip=()):
         if printed:
             (run.folder / printed.group(1)).write_text("xpre.q = 1.15\nxbias.nb = 0.52\n")
             return ""
+        if write_snapshot(run, text, skip):
+            return ""
         held = {block for block, (start, *_) in pushing.DIVIDER_BLOCKS.items()
                 if start.replace(" vdd ", " vddh ") in text}
-        slope = sum(share for block, share in SHARES.items() if block not in held)
+        gain = sum(share for block, share in SHARES.items() if block not in held) if slope is None else slope
         for level, path in re.findall(r"alter vdd dc=(\S+)\n(?:.*\n)*?wrdata (\S+)", text):
             if path in skip:
                 continue
-            shift = float(level) - 1.2
-            time = np.arange(0, 36e-9, 1e-12)
-            div = edge_wave(time, [1.4e-9 + 10e-9 * k for k in range(4)], 0.3e-9)
-            up = edge_wave(time, [7.8e-9 + 10e-9 * k for k in range(4)], 0.3e-9)
-            dn = edge_wave(time, [1.66e-9 + slope * shift + 10e-9 * k for k in range(4)], 0.3e-9)
-            np.savetxt(run.folder / path, np.column_stack([time, up, dn, div]))
+            shift = gain * (float(level) - 1.2) + (1 / CARRIER if path == moved else 0.0)
+            write_divider_level(run.folder / path, shift, spread=spread, text=text)
         return ""
 
     return run_deck
 
 
+SPLIT = ["push_divider_all", "push_divider_prescaler", "push_divider_counter", "push_divider_pfd"]
+
+
 def test_divider_split_recovers_each_share(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(bench, "ngspice", split_decks(calls))
+    monkeypatch.setattr(bench, "ngspice", divider_decks(calls))
     full, shares, bias = pushing.divider_split(divider_run(tmp_path))
     assert full == pytest.approx(sum(SHARES.values()), rel=1e-3)
-    assert shares == pytest.approx(SHARES, abs=1e-13)
+    assert shares == pytest.approx(SHARES, abs=0.5e-12)
     assert bias == "bias"
-    assert [name for name, _ in calls] == ["push_divider_all", "push_divider_prescaler",
-                                           "push_divider_counter", "push_divider_pfd"]
+    assert calls[0][0] == "push_split_snap" and sorted(name for name, _ in calls[1:]) == sorted(SPLIT)
+    decks = dict(calls)
+    # every deck resumes the same state, the held block on the fixed supply
+    for name in SPLIT:
+        assert ".ic v(xpre.q1p)=0.6 v(xcnt.s1)=0.6" in decks[name] and "v(ref)-th" in decks[name]
+    assert "Xcnt vddh 0 pclk 0 mc div counter" in decks["push_divider_counter"]
+    assert "vddh" not in decks["push_divider_all"]
 
 
 def test_divider_split_falls_back_to_the_held_divider(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(bench, "ngspice", split_decks(calls, fails={3}))
+    monkeypatch.setattr(bench, "ngspice", divider_decks(calls, fails={1}))
     full, shares, start = pushing.divider_split(divider_run(tmp_path))
     assert start == "held"
     names = [name for name, _ in calls]
-    assert names[:3] == ["push_divider_all", "push_divider_prescaler", "push_divider_counter"]
-    assert names[3:] == [f"push_divider_{block}_held{end}" for block in ("all", "prescaler", "counter", "pfd")
-                         for end in ("_typical_op", "")]
-    for name, text in calls[3:]:
-        if not name.endswith("_typical_op"):
-            assert ".ic v(xpre.q)=1.15" in text and ".nodeset v(xbias.nb)=0.52" in text and " uic" not in text
-    assert shares["counter"] == pytest.approx(SHARES["counter"], abs=1e-13)
+    assert names[:3] == ["push_split_snap", "push_split_snap_held_typical_op", "push_split_snap_held"]
+    assert sorted(names[3:]) == sorted(f"{name}_held" for name in SPLIT)
+    assert ".ic v(xpre.q)=1.15" in calls[2][1] and " uic" not in calls[2][1]
+    assert shares["counter"] == pytest.approx(SHARES["counter"], abs=0.5e-12)
 
 
 def test_divider_split_falls_back_to_the_stand_in(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(bench, "ngspice", split_decks(calls, fails={1, 3}))
+    monkeypatch.setattr(bench, "ngspice", divider_decks(calls, fails={1, 2}))
     full, shares, start = pushing.divider_split(divider_run(tmp_path))
     assert start == "standin"
-    assert [name for name, _ in calls[:3]] == ["push_divider_all", "push_divider_all_held_typical_op",
-                                               "push_divider_all_held"]
-    assert [name for name, _ in calls[3:]] == [f"push_divider_{block}_standin"
-                                               for block in ("all", "prescaler", "counter", "pfd")]
-    assert len(calls) == 3 + 4
-    assert all(" uic" in text for _, text in calls[3:])
-    assert shares["counter"] == pytest.approx(SHARES["counter"], abs=1e-13)
+    names = [name for name, _ in calls]
+    assert names[:3] == ["push_split_snap", "push_split_snap_held_typical_op", "push_split_snap_standin"]
+    assert " uic" in calls[2][1]
+    assert sorted(names[3:]) == sorted(f"{name}_standin" for name in SPLIT)
+    assert shares["counter"] == pytest.approx(SHARES["counter"], abs=0.5e-12)
 
 
-def test_divider_run_takes_its_own_operating_point_first(tmp_path, monkeypatch):
+def test_measure_divider_takes_its_own_operating_point_first(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(bench, "ngspice", split_decks(calls))
-    assert pushing._run_divider(divider_run(tmp_path), [1.18, 1.2, 1.22]) == "bias"
-    assert [name for name, _ in calls] == ["push_divider"]
+    monkeypatch.setattr(bench, "ngspice", divider_decks(calls))
+    assert pushing.measure_divider(divider_run(tmp_path), (73,))[1] == "bias"
+    assert [name for name, _ in calls] == ["push_snap", "push_divider73"]
 
 
-def test_divider_run_fails_when_every_start_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "ngspice", split_decks([], fails={1, 2, 3, 4}))
-    with pytest.raises(bench.SimulationError, match="operating point"):
-        pushing._run_divider(divider_run(tmp_path), [1.18, 1.2, 1.22])
+def test_measure_divider_runs_one_snapshot_for_both_starts(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "ngspice", divider_decks(calls, slope=-650e-12))
+    slopes, start = pushing.measure_divider(divider_run(tmp_path))
+    assert start == "bias"
+    assert sorted(slopes) == [60, 73]
+    assert slopes[60] == pytest.approx(-650e-12, rel=0.01) and slopes[73] == pytest.approx(-650e-12, rel=0.01)
+    assert calls[0][0] == "push_snap" and sorted(name for name, _ in calls[1:]) == ["push_divider60", "push_divider73"]
+    snapshot = calls[0][1]
+    first, last = 60 / pushing.DIVIDER_INPUT_HZ, 73 / pushing.DIVIDER_INPUT_HZ
+    assert f"tran 1e-11 {last:.9e} {first - pushing.DIVIDER_SNAPSHOT_WINDOW:.9e} 1e-11\n" in snapshot
+    assert snapshot.count("setplot $snapplot\n") == 2 and "set snapplot = $curplot\n" in snapshot
+    assert snapshot.index("wrdata push_snap_60.txt all") < snapshot.index("wrdata push_snap_73.txt all")
 
 
-def test_divider_run_refuses_an_unknown_start(tmp_path):
+@pytest.mark.parametrize("cycles", [(), (60, 60), (0, 73)])
+def test_snapshot_deck_refuses_bad_counts(tmp_path, cycles):
     with pytest.raises(ValueError):
-        pushing._divider_run(divider_run(tmp_path), "push_divider", [1.18, 1.2, 1.22], "nostart")
+        pushing._snapshot_deck(divider_run(tmp_path), cycles)
+
+
+def test_measure_divider_fails_when_every_start_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ngspice", divider_decks([], fails={1, 2, 3, 4}))
+    with pytest.raises(bench.SimulationError, match="operating point"):
+        pushing.measure_divider(divider_run(tmp_path))
+
+
+def test_snapshot_run_refuses_an_unknown_start(tmp_path):
+    with pytest.raises(ValueError):
+        pushing._snapshot_run(divider_run(tmp_path), "push_snap", (60,), "nostart")
 
 
 def test_divider_split_fails_on_a_missing_level(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "ngspice", split_decks([], skip=("push_split_counter_2.txt",)))
-    with pytest.raises(bench.SimulationError):
+    monkeypatch.setattr(bench, "ngspice", divider_decks([], skip=("push_split_counter_2.txt",)))
+    with pytest.raises(bench.SimulationError, match="no data"):
         pushing.divider_split(divider_run(tmp_path))
+
+
+# divider started from a snapshot of its own running
+
+LEVELS = [1.18, 1.2, 1.22]
+
+
+@pytest.mark.parametrize("slope", [-650e-12, 300e-12])
+@pytest.mark.parametrize("cycles", [60, 73])
+def test_measure_divider_recovers_the_slope_from_either_start(tmp_path, monkeypatch, slope, cycles):
+    calls = []
+    monkeypatch.setattr(bench, "ngspice", divider_decks(calls, slope=slope))
+    found, start = pushing.measure_divider(divider_run(tmp_path), (cycles,))
+    assert found[cycles] == pytest.approx(slope, rel=0.01)
+    assert start == "bias"
+    deck = dict(calls)[f"push_divider{cycles}"]
+    assert ".ic v(xpre.q1p)=0.6 v(xcnt.s1)=0.6 v(pclk)=0.6 v(mc)=0.6 v(div)=0.6" in deck
+    assert ".ic v(xpfd.yd)=1.2 v(xpfd.yr)=1.2 v(xpfd.xfd.x)=0 v(xpfd.xfr.x)=0" in deck
+    assert "xbias.nb" not in deck and "#GP" not in deck and ".dt" not in deck and " uic" not in deck
+    assert f"tran 1e-11 {pushing.DIVIDER_RUN_STOP:g} 0 1e-11" in deck and "v(ref)-th" in deck
+    stop = cycles / pushing.DIVIDER_INPUT_HZ
+    snapshot = dict(calls)["push_snap"]
+    assert f"tran 1e-11 {stop:.9e} {stop - pushing.DIVIDER_SNAPSHOT_WINDOW:.9e} 1e-11\n" in snapshot
+    assert "wrdata push_snap_div.txt v(div)-th\n" in snapshot
+    assert f"let lin-tstop = {stop:.9e}\nlet lin-tstep = 1e-11\nlinearize\nwrdata push_snap_{cycles}.txt all" in snapshot
+    # ref's first mid-rise on the resumed div's first edge: the snapshot's
+    # edges less 60 tank cycles (20 ns) or 73 (20 ns and 13 tank cycles)
+    delay = {60: DIV_FIRST, 73: DIV_FIRST - 13 / CARRIER + 10e-9}[cycles] - 25e-12
+    assert f"pulse(0 {{vdd}} {delay:.6g} 5e-11" in deck
+
+
+def test_reference_delay_meets_the_first_resumed_div_edge():
+    time = np.arange(9e-9, 20e-9, 1e-12)
+    assert pushing.reference_delay(time, ramp_wave(time, [15.7e-9]), 20e-9) == pytest.approx(5.675e-9, abs=1e-15)
+    assert pushing.reference_delay(time, ramp_wave(time, [11.4e-9]), 20e-9) == pytest.approx(1.375e-9, abs=1e-15)
+    # the last edge, from any stop
+    time = np.arange(9e-9, 24.5e-9, 1e-12)
+    edges = ramp_wave(time, [11.4e-9, 21.4e-9])
+    assert pushing.reference_delay(time, edges, 24.4e-9) == pytest.approx(6.975e-9, abs=1e-15)
+    with pytest.raises(bench.SimulationError, match="no div edge"):
+        pushing.reference_delay(time, -np.ones_like(time), 24.4e-9)
+
+
+def test_reference_delay_refuses_a_div_edge_at_the_start():
+    # the edge seen 9.8 ns before the stop comes again 0.2 ns after it
+    time = np.arange(9e-9, 20e-9, 1e-12)
+    with pytest.raises(bench.SimulationError, match="cannot pair"):
+        pushing.reference_delay(time, ramp_wave(time, [10.2e-9]), 20e-9)
+    # an edge just before the stop is long past at the next
+    assert pushing.reference_delay(time, ramp_wave(time, [19.9e-9]), 20e-9) == pytest.approx(9.875e-9, abs=1e-15)
+
+
+def test_div_edge_without_its_ref_edge_fails(tmp_path):
+    # ref's first edge a period late, as when the first div edge came alone
+    text = f"tran 1e-11 {pushing.DIVIDER_RUN_STOP:g} 0 1e-11\nVref refs 0 pulse(0 {{vdd}} 11.375e-09 5e-11"
+    write_divider_level(tmp_path / "push_div60_0.txt", 0.0, text=text)
+    time, waves = pushing.read_columns(tmp_path / "push_div60_0.txt", 4)
+    with pytest.raises(bench.SimulationError, match="without its partner"):
+        pushing.cycle_delays(time, *waves)
+
+
+def test_cycle_delays_known_and_signed(tmp_path):
+    write_divider_level(tmp_path / "push_div73_0.txt", 20e-12, spread=0.5e-12)
+    time, (up, dn, div, ref) = pushing.read_columns(tmp_path / "push_div73_0.txt", 4)
+    delays = pushing.cycle_delays(time, up, dn, div, ref)
+    # div 13 tank cycles (4.333 ns) before DIV_FIRST, dn 0.26 ns after it, up 0.4 ns after ref at 7.5 ns
+    expected = DIV_FIRST - 13 / CARRIER + 10e-9 + 0.26e-9 + 20e-12 - 7.9e-9
+    assert list(delays) == pytest.approx([expected + k * 0.5e-12 for k in (1, 2, 3)], abs=0.05e-12)
+
+
+def test_divider_slope_known_in_either_order():
+    delays = [13e-12, 0.0, -13e-12]
+    assert pushing.divider_slope(LEVELS, delays) == pytest.approx(-650e-12, rel=1e-9)
+    assert pushing.divider_slope(LEVELS[::-1], delays[::-1]) == pytest.approx(-650e-12, rel=1e-9)
+    assert pushing.divider_slope(LEVELS, delays[::-1]) == pytest.approx(650e-12, rel=1e-9)
+
+
+def test_level_on_another_tank_cycle_fails(tmp_path, monkeypatch):
+    with pytest.raises(bench.SimulationError, match="tank cycle"):
+        pushing.divider_slope(LEVELS, [13e-12, 1 / CARRIER, -13e-12])
+    monkeypatch.setattr(bench, "ngspice", divider_decks([], moved="push_div60_2.txt"))
+    with pytest.raises(bench.SimulationError, match="tank cycle"):
+        pushing.measure_divider(divider_run(tmp_path))
+
+
+def test_unsettled_cycles_fail(tmp_path, monkeypatch):
+    assert pushing.level_delay([1e-12, 2e-12, 3e-12]) == pytest.approx(2e-12)
+    with pytest.raises(bench.SimulationError, match="settled"):
+        pushing.level_delay([1e-12, 8e-12, 3e-12])
+    with pytest.raises(ValueError):
+        pushing.level_delay([1e-12])
+    monkeypatch.setattr(bench, "ngspice", divider_decks([], spread=4e-12))
+    with pytest.raises(bench.SimulationError, match="settled"):
+        pushing.measure_divider(divider_run(tmp_path))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worse_start_and_spread_in_either_order(order):
+    figures = [(60, 13.84), (73, 14.05)]
+    starts = dict(figures[k] for k in order)
+    assert pushing.worse_start(starts) == 73
+    first, second = (starts[cycles] for cycles in starts)
+    assert pushing.start_spread_pct(first, second) == pytest.approx(100 * 0.21 / 14.05, rel=1e-9)
+    with pytest.raises(ValueError):
+        pushing.worse_start({60: 13.84, 73: float("nan")})
+    with pytest.raises(ValueError):
+        pushing.start_spread_pct(0.0, 0.0)
+    with pytest.raises(ValueError):
+        pushing.start_spread_pct(13.84, float("inf"))
+
+
+def test_snapshot_missing_garbled_or_short_fails(tmp_path):
+    stop = 60 / pushing.DIVIDER_INPUT_HZ
+    with pytest.raises(bench.SimulationError):
+        pushing.read_snapshot(tmp_path / "push_snap60.txt", stop)
+    (tmp_path / "garbled.txt").write_text("time xcnt.s1\n1e-9 0.5 0.6\nnot numbers\n")
+    with pytest.raises(bench.SimulationError):
+        pushing.read_snapshot(tmp_path / "garbled.txt", stop)
+    (tmp_path / "short.txt").write_text(f"time xcnt.s1\n{stop / 2:.6e} 0.6\n")
+    with pytest.raises(bench.SimulationError, match="ends at"):
+        pushing.read_snapshot(tmp_path / "short.txt", stop)
+    with pytest.raises(bench.SimulationError, match="misses"):
+        pushing.divider_state_lines({"xpre.q1p": 0.6, "pclk": 0.6, "mc": 0.0, "div": 1.2})
+
+
+@pytest.mark.parametrize("missing", ["push_div60_1.txt", "push_div73_2.txt", "push_snap_div.txt", "push_snap_60.txt",
+                                     "push_snap_73.txt"])
+def test_measure_divider_fails_on_a_missing_file(tmp_path, monkeypatch, missing):
+    monkeypatch.setattr(bench, "ngspice", divider_decks([], skip=(missing,)))
+    with pytest.raises(bench.SimulationError, match="no data"):
+        pushing.measure_divider(divider_run(tmp_path))
+
+
+def test_measure_divider_falls_back_to_the_held_snapshot(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "ngspice", divider_decks(calls, fails={1}))
+    slopes, start = pushing.measure_divider(divider_run(tmp_path))
+    assert start == "held"
+    names = [name for name, _ in calls]
+    assert names[:3] == ["push_snap", "push_snap_held_typical_op", "push_snap_held"]
+    assert sorted(names[3:]) == ["push_divider60_held", "push_divider73_held"]
+    assert ".ic v(xpre.q)=1.15" in calls[2][1]
+    assert slopes[60] == pytest.approx(sum(SHARES.values()), rel=0.01)
+    assert slopes[73] == pytest.approx(sum(SHARES.values()), rel=0.01)

@@ -42,6 +42,16 @@ every corner, with three quarters of the slope or more. The run folders are
 build/divider3/split-slow (real bias), split-slow-si and split-fast, all on
 the schematic.
 
+The split now resumes every deck from one running-divider state, as the
+model bench's pushing deck does (the note Divider pushing deck from a running
+divider), and the table above came from the older deck, which started each
+level from its own operating point, unwrapped whole tank periods and had
+release 0.2's PFD flop. With the PFD's holding flops the new split at typical
+(``make divider-split``, build/hand/divider-split-tt, schematic) gives
+-643.1 ps/V in all, the same as the model bench's figure from its first
+start, with shares of -515.9 ps/V for the prescaler, -177.9 for the counter
+and +52.8 for the PFD. It has not been run at slow or fast.
+
 A second deck writes every node on both paths, so the share can be taken
 apart stage by stage (build/divider3/stages-tt, typical, schematic). Each
 stage is timed from its input's crossing to its output's, at half vdd for the

@@ -59,7 +59,7 @@ That estimate held only for one corner on a quiet machine. In CI the whole run p
 With the mended blocks
 ----------------------
 
-Every transistor deck now runs on the default solver (the note Operating point of the whole loop at the fast corner), and the current-steering boost DAC adds about 180 devices to the loop. A held run of the whole loop at 3.0 GHz at fast (free30_lock0) took 61 s of analysis time with release 0.2's DAC and 127 s with the steering DAC, both while other benches shared the cores, and 202 s inside a whole CI run. The loop bench took 22 to 28 minutes a corner while other benches shared the cores. In the clean-clone CI run of c7aa979 the model bench at tt and slow ran past its 20-minute time-out, and the run was stopped after 51 minutes with the loop bench at fast still calibrating. Every bench now has three times its own time-out (patience in ``signoff/stophop.toml``), and the whole CI no longer fits in 60 minutes. That stands in ``signoff/pending``.
+Every transistor deck now runs on the default solver (the note Operating point of the whole loop at the fast corner), and the current-steering boost DAC adds 243 MOS devices to the loop (the charge pump holds 407 with its gates against 164 with release 0.2's DAC, both counted by ``tools/area.py``). A held run of the whole loop at 3.0 GHz at fast (free30_lock0) took 61 s of analysis time with release 0.2's DAC and 127 s with the steering DAC, both while other benches shared the cores, and 202 s inside a whole CI run. The loop bench took 22 to 28 minutes a corner while other benches shared the cores. In the clean-clone CI run of c7aa979 the model bench at tt and slow ran past its 20-minute time-out, and the run was stopped after 51 minutes with the loop bench at fast still calibrating. Every bench now has three times its own time-out (patience in ``signoff/stophop.toml``), and the whole CI no longer fits in 60 minutes. That stands in ``signoff/pending``.
 
 Shorter path through the bench
 ------------------------------
@@ -124,3 +124,102 @@ benches took 3102 to 3674 s of wall time and 4994 to 5538 s of CPU each,
 and the loop bench at fast again started after 15 minutes, when the first
 vco bench ended. The hour planned for the whole CI is not held on every run
 of the same work, and stands in ``signoff/pending`` as ci-time.
+
+The clean-clone CI of commit 9e31f0e, with the PFD bench's slips and the
+model's cold start added, passed in 47 minutes 31 s (main configuration's
+rows 2295 s with the crossings beside them, planted faults 465 s). A clean-clone
+CI of the PFD's holding flops, on a commit that did not land, took 61 minutes
+(3652 s, main configuration's rows 2603 s, planted faults 953 s) and failed on
+agreement_rate at slow, which was not yet in the pending list.
+
+KLU on the whole loop
+---------------------
+
+KLU refuses an .ic on a node that has no element of its own in the matrix.
+On the held run free30_lock1 at tt (hand runs, build/klu) we first dropped the
+19 of its 118 .ic terms that sit on kit devices' inner nodes (the resistors'
+thermal nodes and the capacitors' inner nodes), which KLU still refused, and
+then tried each of the remaining divider terms alone. Only one was refused,
+the prescaler's bias node ``xpre.bc``, which only kit resistors touch. With
+those left out, and nothing else changed, KLU ran the 41 ns held run in
+96.1 s of analysis time against 97.0 s for the default solver on the full
+deck, with the divider's edges within 0.02 ps of each other. The 18% found at review came from a 12 ns run that held
+only the filter and the tank. With the divider held as well the saving is
+about 1%, so every transistor deck stays on the default solver, and the
+divider's hold keeps ``xpre.bc``.
+
+A whole transistor rate step does not fit in CI as it stands. At tt, slow
+and fast by hand (loop bench, run folders ``loop-tt``, ``loop-slow`` and
+``loop-fast``, all three corners and a model bench sharing the 8 cores), its
+run to the enable took 2383 s of analysis time at tt for 190 ns, and the step
+itself repeats those 190 ns before the 200 ns it compares. The start run and
+the step together took 4972, 5531 and 6201 s of CPU at tt, slow and fast, and
+the loop bench 10789, 10314 and 11627 s, so the step alone would add about an
+hour a corner. The loop bench keeps the behavioural step
+in CI, and the whole transistor step runs in ``make loop-transistors`` (the
+note Model against the whole transistor loop). The boost turn-on decks stay
+in the loop bench until the model's pulses are shown to need no table at
+the step's code.
+
+A clean-clone CI of the divider's two starts, on a later commit that did
+not land either, ran on a machine that the hand runs of the loop bench at tt
+and fast shared for its first 20 minutes, with a load of
+20 to 33 on the 8 cores for most of the run. The model bench, now with two
+divider starts, ran past its 60 minutes at fast, and the pump bench past its
+30 minutes at every corner, so their rows gave no value and the run failed after the
+main rows' 6466 s. Every other row printed within its limit or as listed. The
+model bench had taken 1107 s at fast by hand, on a shared machine, against its own 20
+minutes, so its own time-out is now 30 minutes, and the pump bench's, whose
+three runs all passed their 30 minutes there, 15 minutes.
+
+The model bench's divider pushing decks now take one short run for both
+divider starts and search the way it starts once (the note Divider pushing
+deck from a running divider). By hand at fast, alone on the machine, the bench
+took 9 minutes 20 s and 1557 s of CPU, with every figure as in the earlier
+hand run.
+
+Every deck that a bench runs through ``stophop.bench.ngspice`` now adds a
+line to ``decks.csv`` in its run folder, with its simulated time, the time
+points that ngspice accepted and the CPU seconds of that ngspice process.
+``tools/deck_table.py`` makes the table of every deck of a sign-off run from
+those records.
+
+The clean-clone CI of commit ce180d0, alone on the machine, passed in 82
+minutes 25 s (SIGNOFF OPEN for the main configuration, SIGNOFF PASS for the
+crossings). The main configuration's rows took 3681 s, with the crossings'
+1541 s beside them, and the planted faults 1129 s. Every figure was the same
+as in the hand runs and the earlier clean-clone runs of the same blocks. The
+loop benches took 3447, 3372 and 2868 s of wall time at tt, slow and fast,
+and ended the main rows. The load stood at 25 to 32 on the 8 cores for the
+first half hour.
+
+The note Decks of the clean-clone CI of commit ce180d0 lists every deck of
+that run's main rows, generated by ``tools/deck_table.py``. Their ngspice
+processes took 23,470 s of CPU (391 minutes), and the crossings' another
+2563 s. The loop bench took 4544 to 4839 s a corner, shared as follows at tt
+(slow and fast within two points of it):
+
+=======================================================  ============  =====
+Decks                                                    CPU (s)       Share
+=======================================================  ============  =====
+free runs of the calibration (band search and preset)    1493          31%
+ten whole-transistor cycles, both rates (check30, 31)    1082          22%
+settling runs, behavioural oscillator (settle30, 31)     919           19%
+rate step and its start run, behavioural oscillator      795           16%
+boost turn-on decks (boostpulse)                         319           7%
+block runs and operating points                          231           5%
+=======================================================  ============  =====
+
+The next cut has to come from the calibration's free runs, seven 41 ns
+whole-transistor runs of 160 to 225 s each. The model bench took 1503 to
+1949 s a corner, the PFD bench about 720 s and the pump bench 500 to 600 s.
+
+The clean-clone CI of commit 6b288aa, whose divider split and deck table
+came after ce180d0, passed in 75 minutes 11 s with every figure the same (main
+configuration's rows 3292 s, planted faults 1077 s).
+
+The same table for commit cbfd414 cannot be made, because the deck record
+did not exist then and that run's folders are gone. The review gave 54 to 82
+minutes and 376 to 568 CPU minutes for that work. A clean-clone CI within 60
+minutes has not been recorded since commit 9e31f0e (47 minutes 31 s), and
+ci-time stays in ``signoff/pending``.

@@ -1,7 +1,7 @@
 Model's PFD against the transistors over the whole period
 =========================================================
 
-The model's phase detector is one class that the loop model uses and that the PFD bench also runs on its own. It is the detector of a holding PFD. Release 0.2's flop, which the product still carries, does not hold, so against it most slip cycles miss, and the row pfd_model stands in the pending list. The figures below compare it with the fourth holding flop of the attempts.
+The model's phase detector is one class that the loop model uses and that the PFD bench also runs on its own. It is the detector of a holding PFD, as the product's flop is. Against release 0.2's flop, which did not hold, 156 to 158 slip cycles missed at each corner (CI 9e31f0e).
 The bench feeds it the ref and div edges read at the transistor PFD's pins in the four slips, and compares its up minus down with the transistors' in every reference cycle of each slip.
 A cycle misses when the two differ by more than 10% of the transistors' value and by more than 20 ps.
 The detector takes its up and down widths and its delay from the pins to the outputs from the aligned cycles at the start of the same runs, and the inputs' high times from the decks (ref 5 ns, div 3.3 ns).

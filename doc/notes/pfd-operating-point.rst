@@ -1,7 +1,7 @@
 PFD operating point half set
 ============================
 
-This concerns the holding flops of the attempts, not release 0.2's flop that the product carries. The holding edge flop is a latch, and the reset path closes a loop around both flops: when both outputs are set the NOR and three inverters turn on the reset devices, which clear them.
+The holding edge flop is a latch, and the reset path closes a loop around both flops: when both outputs are set the NOR and three inverters turn on the reset devices, which clear them.
 At DC that loop has a point where both flops sit half set (y at 0.58 V, rstb at 0.66 to 0.72 V), and ngspice found it in every deck that holds the PFD, the whole loop decks included.
 Release 0.2's flop had a single DC state, because its output was a NAND of its clock.
 
@@ -12,7 +12,8 @@ Making the set stack stronger or holding the keeper off during reset did not mov
 Each flop now carries ``.ic v(q)=0``, so every transient starts with both flops in reset.
 ngspice expands the line for each instance, and 0 V on q holds at every supply corner.
 A chip powers up in either state of each flop, and the logic keeps the pump off until the search is done, so the first edges clear whatever the flops hold.
-The .ic sets only the transient's starting point. An op analysis ignores it, and with the fourth attempt's flops the whole loop's op analysis found no solution at all (the attempt record PFD holding flop 4).
+The .ic sets only the transient's starting point. An op analysis ignores it, and with the fourth attempt's flops the whole loop's op analysis found no solution at all (the attempt record PFD holding flop 4): gmin and source stepping failed and every node came out NaN. Hints by .nodeset on both flops' outputs, q and the reset line did not help either (hand run at tt, build/op4).
+The loop bench takes the start of its transistor decks (the divider's held nodes and vreg) from a typical-corner run of the same deck. That run is now a 2 ps transient, and the start is read from its Initial Transient Solution, where the flops' .ic acts: it converged by source stepping in 22 s at tt with both flops clear, rstb high and div low (hand run, build/op4). The loop bench then ran at tt with every row met (hand run, build/hand/loop-tt).
 
 =======  ==================  =================
 Corner   This PFD (fC)       Release 0.2 (fC)

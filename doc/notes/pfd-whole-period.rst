@@ -5,7 +5,7 @@ Release 0.2's edge flop drove its output as a NAND of its dynamic node and its c
 div is high for 3.3 ns and ref for 5 ns, so beyond those phase errors the detector pumped the wrong way, and over a cycle slip the mean came out as up whichever way the frequency was off.
 No loop deck saw it, because every one starts within 100 ps of lock and the model's PFD was ideal.
 
-The flop is not mended yet. The four holding flops below were tried and none is in the product, which carries release 0.2's flop until the last of them gives the whole loop an operating point. Their records are the attempts PFD holding flop 1 to 4.
+Four holding flops were tried, and the product carries the fourth. Their records are the attempts PFD holding flop 1 to 4.
 
 The PFD bench now slips div against ref at 1 MHz and 3.2 MHz, fast and slow, with the PFD loaded by the pump's switch gates and both inputs from the loop decks' two-inverter driver.
 Up is read as upb low and down as dn high, because those are the gates of the switches into vcp.
@@ -67,7 +67,7 @@ With the drain stack at 0.6 um the drain lost the race for leads of over 100 ps,
 The PFD bench measures that lead (race_ps) from short runs with a second div edge 40 ps behind to 100 ps ahead of ref.
 The slips start their slipping edges 0.3 of a phase step off, so no div edge lands exactly on a ref edge.
 
-With the fourth fix the slips show no wrong-sign cycle and every slip's mean has the right sign at tt, slow and fast, and the ten-cycle check at 3.1 GHz holds lock at tt. But the whole loop's typical operating point, an op analysis where the flops' .ic does not act, found no solution at any corner in the clean-clone CI of fad776c, so the loop bench could not run. That is where the work stands.
+With the fourth fix the slips show no wrong-sign cycle and every slip's mean has the right sign at tt, slow and fast, and the ten-cycle check at 3.1 GHz holds lock at tt. The whole loop's typical operating point, an op analysis where the flops' .ic does not act, then found no solution at any corner in the clean-clone CI of fad776c, so the loop bench could not run. It now takes that start from a 2 ps transient's initial solution, where the .ic acts (the note PFD operating point half set).
 The reset path gained an inverter for the active-low reset, and its slow inverter went from 0.2 to 0.35 um long to keep the reset delay clear of 150 ps at fast. The wider drain and the NAND that tells the other flop an edge is pending load the flops, so the reset delay grew by about half again over release 0.2's (265, 384 and 182 ps).
 
 ======  ===========  ===========  ==============  ================  ==========

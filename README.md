@@ -18,47 +18,48 @@ stophop is a 3.0/3.1 GHz integer-N PLL in SG13G2 1.2 V CMOS that clocks an RF-sa
 
 Release 0.2 adds the control logic, the edge-by-edge loop model fitted at each corner, the model's rows, the rate step with the real logic in the deck, and the crossings of the specification's ranges. Its blocks were then mended where the crossings and the model found them short: a bandgap bias cell, a regulator whose pass gate is driven through a replica, the oscillator's fixed capacitance off vreg, and a current-steering boost DAC. Every figure below comes from the schematic (kit devices, junction areas from the kit, estimated wire loads), from the model fitted to it, or from a loop deck whose oscillator and divider are behavioural, as the Run column says. No layout has been drawn, so nothing here is extracted. Rows that are not met, and every part not built yet, are listed in `signoff/pending` and printed by CI.
 
-The review of release 0.2 found that the loop could not be trusted to acquire. The PFD bench now slips div against ref over the whole period, and release 0.2's edge flop pumps against the frequency offset over most of it, so its rows stand open. A holding flop that keeps the sign at every corner has been designed, but the whole loop's operating point does not yet converge with it, so it is not in the product (the note PFD sign over the whole period). The model's detector holds until reset, and the model bench runs a cold start from the search's worst residual on either side. The logic now gives up on a lock after 16 windows and searches again, and waits 4096 cycles for the bias before the search.
+The review of release 0.2 found that the loop could not be trusted to acquire. The PFD bench now slips div against ref over the whole period. Release 0.2's edge flop pumped against the frequency offset over most of it, and the PFD's edge flops now hold their output until reset, so no cycle of the slips pumps the wrong way (the note PFD sign over the whole period). The loop decks take their start from a transient's initial solution, where the flops start in reset (the note PFD operating point half set). The model's detector holds until reset, and the model bench runs a cold start from the search's worst residual on either side. The logic now gives up on a lock after 16 windows and searches again, and waits 4096 cycles for the bias before the search.
 
-The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives) by `signoff run signoff/stophop.toml` inside the clean-clone `.ci/run` of commit 9e31f0e (CI 9e31f0e below), on the blocks of commit c7aa979, except where the Run column names the clean-clone run of commit 017c820 (CI 017c820), which had the same blocks with release 0.2's boost DAC.
+The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives) by `signoff run signoff/stophop.toml` inside the clean-clone `.ci/run` of commit ce180d0 (CI ce180d0 below), except where the Run column names another run. The whole transistor rate step comes from hand runs of the loop bench on the same blocks (run folders loop-tt, loop-slow and loop-fast).
 
-Where a bench prints a row once for each rate, direction or range end, the worst value is given. At fast the divider pushing deck finds no operating point of its own, and starts from its typical solution with the divider held (the note Divider pushing deck at fast: the stand-in never ran). At tt the supply jitter's divider path came out 13.6 ps in CI 017c820 and 4.1 ps in CI e294fe9 and CI 9e31f0e on the same divider, so that path's fit is not repeatable at tt yet, and the larger figure stands. With the holding flops of the attempts in the PFD it came out 70 and 18 ps at tt, because the counter's start state in the pushing deck moved with the flops' start.
+Where a bench prints a row once for each rate, direction or range end, the worst value is given. The supply jitter's divider path is measured from a running divider held at one of its states through each supply level, and two states 13 tank cycles apart give the same figure within 0.01% at every corner (the note Divider pushing deck from a running divider). At fast those decks find no operating point of their own and run on the bias stand-in.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 2.98 | 2.849 | 2.808 | 2.891 | vco, schematic, CI 9e31f0e | met |
-| range_high (GHz) | at least 3.12 | 3.244 | 3.227 | 3.261 | vco, schematic, CI 9e31f0e | met |
-| band_overlap (MHz) | at least 20 | 36.9 | 28.6 | 45.9 | vco, schematic, CI 9e31f0e | met |
-| bandwidth (MHz) | 0.75 to 1.25 | 0.866 to 1.098 | 0.881 to 1.096 | 0.889 to 1.062 | model, CI 9e31f0e | met |
-| phase_margin (deg) | at least 50 | 60.4 | 58.9 | 60.1 | model, CI 9e31f0e | met |
-| settle_pulsed (us) | at most 2 | 0.44 | 0.33 | 1.01 | model, CI 9e31f0e | met |
-| settle_fallback (us) | at most 10 | 1.92 | 1.26 | 1.90 | model, CI 9e31f0e | met |
-| supply_jitter (ps pp) | at most 5 | 8.7 (18.1 in CI 017c820) | 31.5 | 13.4 | model, estimate, CI 9e31f0e | missed, listed, three attempts |
-| pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, schematic, CI 9e31f0e | met |
-| boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic, CI 9e31f0e | met |
-| pfd_reset_delay (ps, own row) | at least 150 | 265 | 384 | 182 | pfd, schematic, CI 9e31f0e | met |
-| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, CI 9e31f0e | met |
-| pfd_wrong_sign (ns, own row) | 0 | 9.76 | 9.76 | 9.76 | pfd, schematic, CI 9e31f0e | missed, listed |
-| pfd_slip_sign (slips, own row) | 0 | 2 | 2 | 2 | pfd, schematic, CI 9e31f0e | missed, listed |
-| pfd_model (cycles, own row) | 0 | 157 | 158 | 156 | pfd, model's detector against the schematic, CI 9e31f0e | missed, listed |
-| cold_start (us, own row) | at most 10 | 2.89 | 3.40 | 2.31 | model, CI 9e31f0e | met |
-| search_wait (codes, own row) | 0 | 0 | 0 | 0 | model with a start-up deck, CI 9e31f0e | met |
-| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, CI 9e31f0e | met |
-| power (mW) | at most 36 | 19.04 | (15.19) | (23.54) | loop, ten transistor cycles at 3.1 GHz, CI 9e31f0e | met (judged at tt) |
-| divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles, CI 9e31f0e | met |
-| correction (own row) | at most 0.9 | 0.484 | 0.493 | 0.589 | loop, ten transistor cycles, CI 9e31f0e | met |
-| lock_typical, lock_corners | at most 0.5 | 0.068 | 0.134 | 0.094 | loop, settling run with behavioural oscillator and divider, CI 9e31f0e | met |
-| lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 14.6 | 17.0 | 28.7 | loop, settling run, CI 9e31f0e | met |
-| static_offset (ps, own row) | -60 to 60 | +6.5 | +13.0 | +8.8 | loop, settling run, CI 9e31f0e | met |
-| agreement_phase (%) | at most 20 | 6.7 | 10.5 | 11.0 | loop, model against the settling run, CI 9e31f0e | met |
-| agreement_rate (%) | at most 20 | 11.7 | 19.0 | 14.6 | loop, model against the rate step with the behavioural oscillator and divider, CI 9e31f0e | met |
+| range_low (GHz) | at most 2.98 | 2.849 | 2.808 | 2.891 | vco, schematic, CI ce180d0 | met |
+| range_high (GHz) | at least 3.12 | 3.244 | 3.227 | 3.261 | vco, schematic, CI ce180d0 | met |
+| band_overlap (MHz) | at least 20 | 36.9 | 28.6 | 45.9 | vco, schematic, CI ce180d0 | met |
+| bandwidth (MHz) | 0.75 to 1.25 | 0.866 to 1.098 | 0.881 to 1.096 | 0.889 to 1.062 | model, CI ce180d0 | met |
+| phase_margin (deg) | at least 50 | 60.4 | 58.9 | 60.1 | model, CI ce180d0 | met |
+| settle_pulsed (us) | at most 2 | 0.79 | 0.48 | 1.08 | model, CI ce180d0 | met |
+| settle_fallback (us) | at most 10 | 1.92 | 1.26 | 1.90 | model, CI ce180d0 | met |
+| supply_jitter (ps pp) | at most 5 | 19.6 | 34.5 | 15.1 | model, estimate, CI ce180d0 | missed, listed, three attempts |
+| pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, schematic, CI ce180d0 | met |
+| boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic, CI ce180d0 | met |
+| pfd_reset_delay (ps, own row) | at least 150 | 413 | 588 | 289 | pfd, schematic, CI ce180d0 | met |
+| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, CI ce180d0 | met |
+| pfd_wrong_sign (ns, own row) | 0 | 0 | 0 | 0 | pfd, schematic, CI ce180d0 | met |
+| pfd_slip_sign (slips, own row) | 0 | 0 | 0 | 0 | pfd, schematic, CI ce180d0 | met |
+| pfd_model (cycles, own row) | 0 | 1 | 2 | 1 | pfd, model's detector against the schematic, CI ce180d0 | missed, listed |
+| cold_start (us, own row) | at most 10 | 2.89 | 3.40 | 2.31 | model, CI ce180d0 | met |
+| search_wait (codes, own row) | 0 | 0 | 0 | 0 | model with a start-up deck, CI ce180d0 | met |
+| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, CI ce180d0 | met |
+| power (mW) | at most 36 | 19.06 | (15.20) | (23.55) | loop, ten transistor cycles at 3.1 GHz, CI ce180d0 | met (judged at tt) |
+| divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles, CI ce180d0 | met |
+| correction (own row) | at most 0.9 | 0.483 | 0.457 | 0.603 | loop, ten transistor cycles, CI ce180d0 | met |
+| lock_typical, lock_corners | at most 0.5 | 0.068 | 0.051 | 0.046 | loop, settling run with behavioural oscillator and divider, CI ce180d0 | met |
+| lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 19.5 | 22.0 | 33.4 | loop, settling run, CI ce180d0 | met |
+| static_offset (ps, own row) | -60 to 60 | -6.9 | +4.6 | +3.9 | loop, settling run, CI ce180d0 | met |
+| agreement_phase (%) | at most 20 | 10.9 | 16.9 | 13.0 | loop, model against the settling run and the ten transistor cycles, the worse, CI ce180d0 | met |
+| agreement_rate (%) | at most 20 | 13.5 | 27.2 | 14.7 | loop, model against the rate step with the behavioural oscillator and divider, CI ce180d0 | missed at slow, listed, five attempts |
+| agreement_rate, whole transistor step (%) | at most 20 | 113.7 | 24.8 | 117.1 | loop, model against the whole transistor loop over 200 ns, hand runs, not in CI | missed, listed; the tt and fast decks lose lock at the pump enable, where the PFD carries the divider's first edge (the note PFD edge carried into the pump enable) |
 | jitter, spur, spur_mismatch, flow_setup, flow_hold, flow_routing | | | | | | not built, listed |
-| settle_pulsed_stretch (stretch, at most 1 us) | | 0.44 | 0.33 | 1.01 | model, as settle_pulsed | missed at fast (stretch) |
+| settle_pulsed_stretch (stretch, at most 1 us) | | 0.79 | 0.48 | 1.08 | model, as settle_pulsed | missed at fast (stretch) |
 | duty_cycle (stretch) | | | | | outbuf | not built |
 
-A whole `.ci/run` took 33 to 40 minutes on 8 cores with release 0.2's blocks. With the mended blocks every transistor deck runs on the default solver, and the steering DAC adds about 180 devices to the loop, so a held run of the whole loop at 3.0 GHz at fast takes 127 s of analysis time against 61 s before (free30_lock0, `signoff sim` runs on a shared machine). The clean-clone CI of commit 12211e1 took 61 minutes 15 s with 414 minutes of CPU: 337 s for the crossings configuration, 2797 s for the main configuration's rows and 469 s for its planted faults. The loop bench ran three to four ngspice runs a corner side by side and took 2640, 2606 and 2323 s at tt, slow and fast, with 3859 to 4291 s of CPU each. The crossings configuration now runs beside the main one, on the cores that the main one leaves idle, and the clean-clone CI of commit ce1cda5 took 58 minutes 40 s with 415 minutes of CPU (main configuration's rows 2951 s with the crossings beside them, planted faults 470 s), within the 60 minutes planned by 80 s. The run is bound by CPU, so that margin is thin (the note CPU time of the transistor loop). The clean-clone CI of commit 7d63102, which changed only documents and signoff/pending, took 81 minutes 43 s with 565 minutes of CPU and failed: on that run's loaded machine the divider pushing deck ran past its limit of 1200 s of wall time at tt and slow (the note Deck limits in seconds on a loaded machine). Every deck is now limited by a count of time points instead, and the clean-clone CI of commit e294fe9 passed in 82 minutes 23 s with 568 minutes of CPU (main configuration's rows 4003 s with the crossings beside them, planted faults 809 s), with the figures of the table. The hour is not held on every run, and stands in signoff/pending as ci-time. The clean-clone CI of commit 9e31f0e, with the PFD bench's slips and the model's cold start added, passed in 47 minutes 31 s (main configuration's rows 2295 s with the crossings beside them, planted faults 465 s).
+A clean-clone `.ci/run` takes 75 to 85 minutes on 8 cores (82 min 25 s for CI ce180d0 and 75 min 11 s for the CI of 6b288aa, with the same figures), most of it the loop bench's transistor decks. The CI times of each release and the CPU of the decks are in the note CPU time of the transistor loop.
 
-The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The bench took 39 to 44 minutes a corner inside CI 12211e1. `make loop-transistors` runs the settling runs and the rate step on the whole transistor loop instead, about an hour a corner, and is not part of CI. The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts), and the rate step agrees within 11.7% at tt, 19.0% at slow and 14.6% at fast. The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
+The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The model is compared with the settling runs and with the ten whole-transistor cycles, each started 1 ns after the run's first compared edge from that run's own filter state, and phase_step_pct is the worse of the two. `make loop-transistors` runs the settling runs and the rate step on the whole transistor loop instead, with the bank switch's measured transient in the model, and is not part of CI, because the whole transistor step alone takes about an hour a corner (the note Model against the whole transistor loop). The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts). The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
 
 The model bench measures the blocks on the same corner's netlist (every band's frequency at vmid for the search and the chosen bands' tuning curves, with the real bias and LDO, pump and boost currents, the PFD's widths and the pump's charge at coincident edges, divider delay, and R1, C1, C2, R3 and C3 from the loop filter's netlist), picks the bands as the search does and trims the boost codes with the logic's rule before it times the steps. Supply jitter is the model's response to a 10 mV sine on the whole vdd from 0.1 to 10 MHz, through quasi-static pushing gains and .ac transfers measured at the corner, and it is an estimate.
 
@@ -67,6 +68,24 @@ The crossings configuration (`signoff/crossings.toml`) runs the vco bench and th
 The plots in `doc/` are release 0.1's (lock transient of the whole transistor loop, tuning curves and the untrimmed pulsed step, typical, schematic).
 
 ![lock transient](doc/lock.png)
+
+### Devices and area
+
+No block has been drawn yet, so the area below is an estimate from the schematic's devices and not from a layout. `tools/area.py` generates the table from the block netlists in `spice/`, and `tests/test_area.py` fails when the table no longer matches them. It walks each block's subcircuits, counts a device with m=k as k devices, and takes a transistor whose drain and source meet as a MOS capacitor. A transistor is estimated as its gate W x L and the kit's diffusion times 3, a MOS capacitor the same times 1.1, a MIM capacitor as its drawn w x l with the Metal5 enclosure times 1.1, an rppd resistor as its strip and contact heads times 2.2, and an npn13G2 as the kit's cell of 47.6 um2. The regulator's output capacitor is 0.16 mm2 of thin-oxide gate, 0.19 mm2 in the estimate and about half of the total. The coil's netlist is an ideal model with no geometry, so its footprint is not estimated and comes on top of the total. The 101 ideal R, L and C elements (wire estimates and the coil's model) are not counted.
+
+| Block | MOS | MOS caps | Resistors | MIM caps | HBTs | Area (mm2) | MOS caps' area (mm2) |
+|---|---|---|---|---|---|---|---|
+| bias | 41 | 0 | 14 | 10 | 9 | 0.0555 |  |
+| ldo | 14 | 1 | 3 | 1 | 0 | 0.1952 | 0.1928 |
+| coil | 0 | 0 | 0 | 0 | 0 | not estimated |  |
+| vco | 13 | 8 | 16 | 18 | 0 | 0.0607 | 0.0009 |
+| prescaler | 57 | 0 | 15 | 4 | 0 | 0.0017 |  |
+| counter | 95 | 0 | 0 | 0 | 0 | 0.0004 |  |
+| pfd | 123 | 0 | 0 | 0 | 0 | 0.0004 |  |
+| chargepump | 407 | 0 | 1 | 2 | 0 | 0.0116 |  |
+| loopfilter | 2 | 0 | 2 | 11 | 0 | 0.0437 |  |
+| outbuf | 7 | 0 | 8 | 3 | 0 | 0.0035 |  |
+| total | 759 | 9 | 59 | 49 | 9 | 0.3728 | 0.1936 |
 
 ## Registers
 
