@@ -37,7 +37,7 @@ Vref refs 0 pwl({slip.clock_pwl(ref, PERIOD / 2, run.vdd)})
 Rref refs ref 100
 Vdiv divs 0 pwl({slip.clock_pwl(div, DIV_HIGH, run.vdd)})
 Rdiv divs div 100
-Xpfd vdd 0 ref div up upb dn dnb early pfd
+Xpfd vdd 0 ref div vdd up upb dn dnb early pfd
 {slip.LOADS}
 .control
 tran 1p {stop:.6e} 0 10p

@@ -46,7 +46,7 @@ XDldo iref_ldo iref_ldo 0 0 sg13_lv_nmos w=2u l=1u
 XDvco iref_vco iref_vco 0 0 sg13_lv_nmos w=2u l=1u
 XDdiv iref_div iref_div 0 0 sg13_lv_nmos w=2u l=1u
 XDbuf iref_buf iref_buf 0 0 sg13_lv_nmos w=2u l=1u
-Xpfd vdd 0 ref div up upb dn dnb early pfd
+Xpfd vdd 0 ref div en up upb dn dnb early pfd
 Cearly early 0 10f
 Xcp vdd 0 up upb dn dnb en icp0 icp1 bup bdn bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 iref vcpp serp chargepump
 Vamv vcpp vcp 0

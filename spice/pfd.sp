@@ -1,5 +1,5 @@
 * pfd: tristate phase-frequency detector and early sampler
-.subckt pfd vdd vss ref div up upb dn dnb early
+.subckt pfd vdd vss ref div en up upb dn dnb early
 
 * input buffers, one pair per path so ref and div see identical loads
 Xinr ref vdd vss refb pfd_inv wn=1u wp=2u
@@ -12,8 +12,8 @@ Xscr srefb vdd vss sref pfd_inv wn=1u wp=2u
 Xsdd sdivb vdd vss sdiv pfd_inv wn=1u wp=2u
 
 * edge flops
-Xfr vdd vss clkr rstb yr nr yd nd pfd_flop
-Xfd vdd vss clkd rstb yd nd yr nr pfd_flop
+Xfr vdd vss clkr rstb yr nr yd nd enb pfd_flop
+Xfd vdd vss clkd rstb yd nd yr nr enb pfd_flop
 
 * complementary outputs
 Xor yr vdd vss up upb pfd_out wn=4u wp=3u
@@ -25,12 +25,21 @@ XMr2 r0 yd nr vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nor pull-up, series pair
 XMr3 r0 yr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nor pull-down
 XMr4 r0 yd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nor pull-down
 Xd1 r0 vdd vss r1 pfd_inv wn=0.3u wp=0.6u l=0.35u
-Xd2 r1 vdd vss rst pfd_inv wn=0.5u wp=1u
+* While the pump is off (en low) both flops are held in reset and an edge is not
+* kept for the release, so the first edges after the enable are paired afresh and
+* no pairing from the idle time reaches the pump. rst = NAND(r1, en).
+Xen en vdd vss enb pfd_inv wn=0.3u wp=0.6u
+XMe1 rst r1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up, as the inverter it replaces
+XMe2 rst en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up, static
+XMe3 rst r1 e0 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ series pair, twice the inverter's 0.5u; r1 next to the output as the moving input
+XMe4 e0 en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ series pair, static input at the rail
 Xd3 rst vdd vss rstb pfd_inv wn=2u wp=4u
 Cwr0 r0 vss 2f $ wire estimate
 Cwr1 r1 vss 2f $ wire estimate
 Cwrst rst vss 1f $ wire estimate
 Cwrsb rstb vss 8f $ wire estimate, runs to both flops
+Cwen en vss 2f $ wire estimate, from the logic
+Cwenb enb vss 2f $ wire estimate, runs to both flops
 
 * early sampler. An arbiter latch decides which rising edge came first, so its flip
 * sits at zero phase by symmetry; a TSPC flop clocked 0.3 ns after ref captures the
@@ -76,9 +85,11 @@ XMn y a vss vss sg13_lv_nmos w={wn} l={l} ng=1 $ sized per instance
 * yo the other y), as in a saturating detector. When the other edge is already in,
 * the edge waits in x and sets y as the reset ends, and so does an edge that comes
 * during reset, which fights the reset device and loses until then. No edge is
-* lost in the reset time.
-.subckt pfd_flop vdd vss clk rstb y n yo no
+* lost in the reset time. While enb is high (pump off) x is drained whenever clk
+* is high, so no edge waits for the release.
+.subckt pfd_flop vdd vss clk rstb y n yo no enb
 XMp x clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge while clk low
+XMz x enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drain x while the pump is off, narrow: loses to the precharge while clk is low
 XMs1 y x m vss sg13_lv_nmos w=1u l=0.13u ng=1 $ set stack, weak against the reset device
 XMs2 m clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ set stack
 XMc1 x q c1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ drain x once set, narrow so x shares little charge with c1

@@ -103,7 +103,7 @@ Rclkn clkn vss 1k
 Xosc vdd vss vtune b0 b1 b2 a div fghz vcodiv
 
 * phase detector, pump and filter
-Xpfd vdd vss ref div up upb dn dnb early pfd
+Xpfd vdd vss ref div en up upb dn dnb early pfd
 Xcp vdd vss up upb dn dnb en icp0 icp1 bup bdn bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7
 + iref_cp vcp ser chargepump
 Xlf vcp ser vtune vss preset vmid loopfilter

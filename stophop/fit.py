@@ -396,7 +396,7 @@ def pfd_deck(run):
         lines.append(f"V{name}src {name}_src 0 pulse(0 {vdd} 2n 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})")
         lines.append(f"R{name} {name}_src {name}_in 100")
         lines.append(f"X{name}drv vbench 0 {name}_in {name} fit_driver")
-    lines.append("Xpfd vdd 0 ref div up upb dn dnb early pfd")
+    lines.append("Xpfd vdd 0 ref div en up upb dn dnb early pfd")
     lines.append("Cearly early 0 5f")
     lines.append(level("en", 1, vdd) + level("icp0", 1, vdd) + level("icp1", 0, vdd)
                  + level("bup", 0, vdd) + level("bdn", 0, vdd) + level("preset", 1, vdd))

@@ -407,7 +407,7 @@ Xcnt vdd 0 pclk 0 mc div counter
 * reference, 100 MHz with 50 ps edges through 100 ohm
 Vref refs 0 pulse(0 {{vdd}} {reference_delay:.6g} {slip.EDGE:g} {slip.EDGE:g} 4.95n {cosim.PERIOD:g})
 Rref refs ref 100
-Xpfd vdd 0 ref div up upb dn dnb early pfd
+Xpfd vdd 0 ref div en up upb dn dnb early pfd
 Xcp vdd 0 up upb dn dnb en icp0 icp1 0 0 0 0 0 0 0 0 0 0 iref_cp vcp ser chargepump
 Ven en 0 {{vdd}}
 Vicp0 icp0 0 {{vdd}}

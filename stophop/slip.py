@@ -117,7 +117,7 @@ Rref refs refs2 100
 Vdiv divs 0 pwl({clock_pwl(div, DIV_HIGH, run.vdd, stop)})
 Rdiv divs divs2 100
 {DRIVERS}
-Xpfd vdd 0 ref div up upb dn dnb early pfd
+Xpfd vdd 0 ref div vdd up upb dn dnb early pfd
 {LOADS}
 .control
 tran 1p {stop:.6e} 0 10p

@@ -64,7 +64,7 @@ Vicp0 icp0 0 {vdd}
 Vicp1 icp1 0 0
 
 * loop
-Xpfd vdd 0 ref div up upb dn dnb early pfd_ideal
+Xpfd vdd 0 ref div en up upb dn dnb early pfd_ideal
 Xcp vdd 0 up upb dn dnb en icp0 icp1 bup bdn bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7
 + iref_cp vcp ser chargepump_ideal
 Xlf vcp ser vtune 0 preset vmid loopfilter
