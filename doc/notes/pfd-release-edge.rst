@@ -40,17 +40,29 @@ answer to that. The step deck after its correction is the failing case.
 Fix
 ---
 
-The PFD's reset is held while the pump is disabled: the pfd cell gets an
-en input, and the inverter that drives rstb becomes a NOR of rst and the
-inverse of en, so both flops are cleared until the release and the first
-edges after it are paired afresh. In the same scratch copy and the same
-corrected deck this held vcp at 0.4496, 0.4436, 0.4463 and 0.4487 V at the
-enable and 10, 20 and 30 ns after it (lowest 0.4413 V), with the tank at
-2.9996 to 3.0005 GHz and the phase at +31 ps. The series PMOS of the NOR
-loads rst and lengthens y's low time in each reset from 468 to 560 ps.
+The PFD now has an en input from the pump enable. While en is low both flops
+are held in reset, and no edge is kept for the release. The inverter that
+drove rst becomes a NAND of r1 and en, and each flop gets a narrow NMOS that
+drains its dynamic node x while the pump is off. Holding the reset alone was
+not enough. The holding flop keeps an edge that arrives during reset for as
+long as its input stays high, and sets its output as the reset ends, so a
+release while ref or div was high started the first pulse at the release
+itself instead of at the first edge after it. The x drain loses to the
+precharge while clk is low, so the flop is armed again as soon as its input
+has fallen.
 
-The fix is not in the product yet. It adds a port to the pfd cell, so the
-PFD and pump benches, the fit's PFD deck, the pushing decks and the
-behavioural top change with it, and every loop figure has to be run again
-(listed as rate-step-release in ``signoff/pending``). The PFD bench's rows
-(reset delay, race, slips) have not been run with it.
+``tests/test_pfd_enable.py`` runs the transistor PFD at tt with its pump loads
+and drivers and releases en with both inputs high, with ref alone high and
+with div alone high. In each case the first up and dn pulses rise only at the
+first input edge after the release, and the first pulse pair reads the phase
+as the later ones do. With the drain left out, all three cases fail (up rises
+at 13.48 and 16.48 ns and dn at 20.43 ns, before the first edge after the
+release).
+
+The PFD bench at tt (hand run ``pfd-tt-en``, schematic, commit 4b827b9) gave a
+reset delay of 435.4 ps (413 ps before), no wrong-sign width and no slip of
+the wrong sign, a race of 30.2 ps and one model miss, as before. The model
+bench at tt (``model-tt-en``) gave supply_jitter 19.39 ps and cold_start
+2.89 us, and the loop bench at tt (``loop-tt-en``) settle_ratio 0.060 and
+0.037, phase_step_pct 9.04 and 10.92% and rate_step_pct 13.87%, all within a
+few percent of CI's figures before the change.

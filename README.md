@@ -71,7 +71,7 @@ The plots in `doc/` are release 0.1's (lock transient of the whole transistor lo
 
 ### Devices and area
 
-No block has been drawn yet, so the area below is an estimate from the schematic's devices and not from a layout. `tools/area.py` generates the table from the block netlists in `spice/`, and `tests/test_area.py` fails when the table no longer matches them. It walks each block's subcircuits, counts a device with m=k as k devices, and takes a transistor whose drain and source meet as a MOS capacitor. A transistor is estimated as its gate W x L and the kit's diffusion times 3, a MOS capacitor the same times 1.1, a MIM capacitor as its drawn w x l with the Metal5 enclosure times 1.1, an rppd resistor as its strip and contact heads times 2.2, and an npn13G2 as the kit's cell of 47.6 um2. The regulator's output capacitor is 0.16 mm2 of thin-oxide gate, 0.19 mm2 in the estimate and about half of the total. The coil's netlist is an ideal model with no geometry, so its footprint is not estimated and comes on top of the total. The 102 ideal R, L and C elements (wire estimates and the coil's model) are not counted.
+No block has been drawn yet, so the area below is an estimate from the schematic's devices and not from a layout. `tools/area.py` generates the table from the block netlists in `spice/`, and `tests/test_area.py` fails when the table no longer matches them. It walks each block's subcircuits, counts a device with m=k as k devices, and takes a transistor whose drain and source meet as a MOS capacitor. A transistor is estimated as its gate W x L and the kit's diffusion times 3, a MOS capacitor the same times 1.1, a MIM capacitor as its drawn w x l with the Metal5 enclosure times 1.1, an rppd resistor as its strip and contact heads times 2.2, and an npn13G2 as the kit's cell of 47.6 um2. The regulator's output capacitor is 0.16 mm2 of thin-oxide gate, 0.19 mm2 in the estimate and about half of the total. The coil's netlist is an ideal model with no geometry, so its footprint is not estimated and comes on top of the total. The 103 ideal R, L and C elements (wire estimates and the coil's model) are not counted.
 
 | Block | MOS | MOS caps | Resistors | MIM caps | HBTs | Area (mm2) | MOS caps' area (mm2) |
 |---|---|---|---|---|---|---|---|
@@ -81,11 +81,11 @@ No block has been drawn yet, so the area below is an estimate from the schematic
 | vco | 13 | 8 | 16 | 18 | 0 | 0.0607 | 0.0009 |
 | prescaler | 57 | 0 | 15 | 4 | 0 | 0.0017 |  |
 | counter | 95 | 0 | 0 | 0 | 0 | 0.0004 |  |
-| pfd | 125 | 0 | 0 | 0 | 0 | 0.0004 |  |
+| pfd | 129 | 0 | 0 | 0 | 0 | 0.0004 |  |
 | chargepump | 407 | 0 | 1 | 2 | 0 | 0.0116 |  |
 | loopfilter | 2 | 0 | 2 | 11 | 0 | 0.0437 |  |
 | outbuf | 7 | 0 | 8 | 3 | 0 | 0.0035 |  |
-| total | 761 | 9 | 59 | 49 | 9 | 0.3728 | 0.1936 |
+| total | 765 | 9 | 59 | 49 | 9 | 0.3728 | 0.1936 |
 
 ## Registers
 
