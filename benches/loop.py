@@ -403,7 +403,7 @@ def rate_step(run, calibrations, blocks, log, transistors=False):
     filter starts at the lock voltage itself, because that deck has no tank start-up
     charge, and the model has no bank transient, as the deck has none. With
     transistors set the step runs on the whole transistor loop instead, and the model
-    takes the bank switch's transient measured at this corner.
+    takes the bank switch's transient and the boost's turn-on measured at this corner.
 
     The transistor step keeps the short run to the enable that sets its start. A
     step from the calibrated preset alone runs the logic's reset band 0 for its first
@@ -421,10 +421,13 @@ def rate_step(run, calibrations, blocks, log, transistors=False):
     trimmed = trim.trim(params, bands, trim.seed_codes(params, bands))
     log.append(f"model trim: codes {trimmed.codes}, converged {trimmed.converged}, fallback {trimmed.fallback}")
 
-    # the model takes the boost's measured turn-on at the step's code, with each
-    # pulse held near the voltage it drives in the step
+    # The whole transistor step gives the model the boost's turn-on measured at the
+    # step's code, with each pulse held near the voltage it drives. CI's behavioural
+    # step leaves the turn-on to the pump bench's own row, and its model runs each
+    # pulse at the code's DC current, which moved rate_step_pct by about one point
+    # (the attempt record Rate-step agreement, attempt 5).
     code = abs(int(trimmed.up.code))
-    if code:
+    if code and transistors:
         settled = {1: float(np.interp(code, params.boost_codes, params.boost_up_ser)),
                    -1: float(np.interp(code, params.boost_codes, params.boost_dn_ser))}
         rise = bankstep.measure_rise(run, calibrations[30]["vlock"], code, settled, end=calibrations[31]["vlock"])

@@ -157,9 +157,14 @@ the step together took 4972, 5531 and 6201 s of CPU at tt, slow and fast, and
 the loop bench 10789, 10314 and 11627 s, so the step alone would add about an
 hour a corner. The loop bench keeps the behavioural step
 in CI, and the whole transistor step runs in ``make loop-transistors`` (the
-note Model against the whole transistor loop). The boost turn-on decks stay
-in the loop bench until the model's pulses are shown to need no table at
-the step's code.
+note Model against the whole transistor loop). CI's behavioural step no
+longer runs the four boost turn-on decks. Its model runs each pulse at the
+code's DC current, and the turn-on is judged by the pump bench's own row.
+Without the table rate_step_pct moved by about one point at each corner
+(the attempt record Rate-step agreement, attempt 5), and at tt on commit
+4b827b9 with the PFD enable it read 13.78% against 13.87% with the table
+(hand runs ``loop-tt-nopulse`` and ``loop-tt-en``, schematic). The whole
+transistor step in ``make loop-transistors`` still measures the turn-on.
 
 A clean-clone CI of the divider's two starts, on a later commit that did
 not land either, ran on a machine that the hand runs of the loop bench at tt
