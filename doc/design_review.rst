@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built, cases 30 to 33 when CI of release 0.2 ran past its time, case 34 when the divider's share of the supply jitter was split by block, cases 35 and 36 while the blocks were mended at the crossings, and case 37 when the rate step was compared with the model. The review of release 0.2 found cases 40 to 47, of which 40, 41 and 44 are mended here. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built, cases 30 to 33 when CI of release 0.2 ran past its time, case 34 when the divider's share of the supply jitter was split by block, cases 35 and 36 while the blocks were mended at the crossings, and case 37 when the rate step was compared with the model. The review of release 0.2 found cases 40 to 47, and case 48 was found when the whole transistor rate step ran. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +220,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 42
      - agreement_rate compared the model with a deck whose oscillator and divider are the model's own fitted curves, so a wrong fit, the bank switch's transient or pushing could not show, and the whole transistor loop had not been run on the mended blocks.
      - serious
-     - phase_step_pct reads the worse of the model against the settling run and against the ten whole-transistor cycles of each rate. The whole transistor rate step, with the bank switch's measured transient in the model, runs in ``make loop-transistors``. Over the first 200 ns after the write it costs about an hour a corner, so CI's rate_step_pct still reads the behavioural step alone, and agreement_rate stands in the pending list (the note Model against the whole transistor loop). ``make loop-transistors`` is recorded at tt, where the lock rows and the phase step hold and the rate step starts out of lock, because the PFD carries the divider's first edge into the pump enable (the note PFD edge carried into the pump enable). It is not recorded at slow and fast.
-     - Loop bench at every corner (phase_step_settle_pct and phase_step_check_pct for each rate), ``tests/test_lock.py`` (model_phase). Hand runs of the loop bench at tt, slow and fast with the whole transistor step.
+     - phase_step_pct reads the worse of the model against the settling run and against the ten whole-transistor cycles of each rate. The whole transistor rate step, with the bank switch's measured transient in the model, runs in ``make loop-transistors``. Over the first 200 ns after the write it costs about an hour a corner, so CI's rate_step_pct still reads the behavioural step alone, and agreement_rate stands in the pending list (the note Model against the whole transistor loop). ``make loop-transistors`` is recorded at tt, slow and fast with the PFD enable (case 48). The lock rows and the phase step hold at every corner, and the whole transistor rate step agrees within 18.2, 24.2 and 14.1%, so it misses at slow.
+     - Loop bench at every corner (phase_step_settle_pct and phase_step_check_pct for each rate), ``tests/test_lock.py`` (model_phase). ``make loop-transistors`` at tt, slow and fast (the note Model against the whole transistor loop).
    * - 43
      - supply_jitter moved with the divider's start state in the pushing deck, because each level started the prescaler and counter from their own metastable operating point.
      - serious
@@ -235,8 +235,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 45
      - CI took 54 to 82 minutes on the same work, before release 0.3 puts an extraction into every loop deck and release 0.4 adds the flow and the jitter runs.
      - minor
-     - KLU was tried on the whole loop with the .ic kept to nodes it accepts. Only the prescaler's bias node is refused, and with the divider held the saving is about 1%, so the decks stay on the default solver (the note CPU time of the transistor loop). CI's rate step leaves the boost turn-on to the pump bench, which moved rate_step_pct by about one point, and the whole transistor step still measures it. The pfd bench's lock deck is unchanged. Every deck now records its simulated time, accepted points and CPU, and ``tools/deck_table.py`` lists them for a sign-off run. The clean-clone CI of ce180d0 took 82 minutes 25 s, so ci-time stays in the pending list.
-     - Clean-clone CI time, recorded in the note CPU time of the transistor loop, with the note Decks of the clean-clone CI of commit ce180d0. ``tests/test_bench.py`` and ``tests/test_deck_table.py`` (deck records in either order, known totals, a missing or garbled record).
+     - KLU was tried on the whole loop with the .ic kept to nodes it accepts. Only the prescaler's bias node is refused, and with the divider held the saving is about 1%, so the decks stay on the default solver (the note CPU time of the transistor loop). CI's rate step leaves the boost turn-on to the pump bench, which moved rate_step_pct by about one point, and the whole transistor step still measures it. The pfd bench's lock deck is unchanged. Every deck now records its simulated time, accepted points and CPU, and ``tools/deck_table.py`` lists them for a sign-off run. Two clean-clone CI runs before the PFD enable took 82 and 75 minutes. The clean-clone CI of 6c704ab took 58 minutes 25 s, with most of the drop from the machine, and ci-time left the pending list.
+     - Clean-clone CI time, recorded in the note CPU time of the transistor loop, with the note Decks of the clean-clone CI of commit 6c704ab. ``tests/test_bench.py`` and ``tests/test_deck_table.py`` (deck records in either order, known totals, a missing or garbled record).
    * - 46
      - The README gave the boost DAC as about 180 devices, and no document stated the area, of which the regulator's 0.16 mm² of thin-oxide MOS capacitance is a large share.
      - minor
@@ -247,3 +247,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - The lag came from the first enabled cycle. The transistor pump moves vcp in it by more than its phase error gives and takes the tank start-up's charge on vcp with it, which the model kept. The model now starts 1 ns after the first compared edge from that run's own state. The model takes the bank-step bench's transient in the whole transistor rate step. The transient comes from the bank switches' source and drain held at vreg through about 40 kohm while off (the note Rate-step agreement missed at the bank switch), and a pull-down on those nodes driven by the bit would shorten it. That change to the oscillator is not made yet.
      - Loop bench (phase_step_check_pct at every corner), ``make loop-transistors`` (rate step with the bank transient), the note Model against the whole transistor loop.
+   * - 48
+     - The PFD ran while the logic held the pump off, and its holding flops kept the pairing that the divider's first edge left. In the whole transistor rate step at tt and fast, dn was on for 9.56 ns of every 10 ns at the pump enable, and the loop lost lock there.
+     - serious
+     - The PFD has an en input from the pump enable. While it is low both flops are held in reset and each flop's dynamic node is drained, so no edge waits for the release and the first edges after it are paired afresh (the note PFD edge carried into the pump enable). The reset delay rose from 413 to 435 ps at tt.
+     - ``tests/test_pfd_enable.py`` (release with both inputs, ref alone and div alone high, the transistor PFD at tt, and the first pair after the release), ``pfd`` bench at every corner, ``make loop-transistors`` at tt, slow and fast (every rate step in lock at the write).

@@ -17,9 +17,9 @@ Loop bench, the step with the behavioural oscillator and divider, schematic bloc
 ======  ==========  ===============  ===============  ==============  =====================================
 Corner  Codes       rate_step_pct    Difference       Deviation       Run
 ======  ==========  ===============  ===============  ==============  =====================================
-tt      +31, -33    13.50%                                            clean-clone CI of ce180d0
-slow    -9, +5      27.16%                                            clean-clone CI of ce180d0
-fast                14.66%                                            clean-clone CI of ce180d0
+tt      +31, -33    13.50%                                            clean-clone CI, holding flops
+slow    -9, +5      27.16%                                            clean-clone CI, holding flops
+fast                14.66%                                            clean-clone CI, holding flops
 tt      +31, -33    13.44%           0.97 MHz         7.21 MHz        hand run, ``/work/runs/loop-tt``
 slow    -9, +5      28.08%           0.39 MHz         1.40 MHz        hand run, ``/work/runs/loop-slow``
 fast    +68, -68    14.31%           2.23 MHz         15.55 MHz       hand run, ``/work/runs/loop-fast``
@@ -35,5 +35,5 @@ The deck dips to 3098.6 MHz in the gap between the pulses and the model to 3098.
 The largest difference, 0.39 MHz, falls 120 ns after the write, in the second pulse.
 Over the same step the difference at tt is 0.97 MHz and at fast 2.23 MHz, so the model is no worse at slow in absolute terms. The scale is small there because the step is.
 The row as defined takes the deck's own deviation as its scale, and it is missed at slow by 8 points.
-The clean-clone CI of ce180d0 still gave the model the boost turn-on measured at the step's code, and it read 27.16% at slow against 28.08% here at the DC current, so the pulses' current at the code moves the figure by about one point and is not the cause.
+The clean-clone CI of the holding-flop blocks (on a commit that did not land, with the blocks of e3547c1) still gave the model the boost turn-on measured at the step's code, and it read 27.16% at slow against 28.08% here at the DC current, so the pulses' current at the code moves the figure by about one point and is not the cause.
 The next step is to compare the deck's vcp, ser and vtune with the model's over the gap at slow, to find which of the pump, the proportional path or the detector parts them first.

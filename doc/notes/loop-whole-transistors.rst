@@ -29,56 +29,40 @@ At the rate write the bank moves to the new band, and the tank overshoots it bef
 
 The step runs with stophop_ctrl in the deck through d_cosim, warm-started, after a short run to the enable that sets the filter start and the reference phase. We tried the step from the calibrated preset alone, without that run. The logic holds its reset band 0 for the first 60 ns, where the held runs had the calibrated band, and at tt the loop reached the enable with a phase error of 1.9 ns. It then pumped vcp down to 0.08 V before the write, outside the model's tuning curves, so the short run stays.
 
-The hand runs compared each step over the first 200 ns after the write (loop bench, schematic, run folders as above). The behavioural step is CI's.
+The hand runs of ``make loop-transistors`` on commit 4b827b9 compared each step over the 500 ns after the write (schematic, run folders ``loop-transistors-tt-en``, ``loop-transistors-slow-en`` and ``loop-transistors-fast-en``, the three corners sharing the machine). The behavioural step is CI's, from the clean-clone CI of 6c704ab.
 
-=======  ======  =================  =========================  ==========================================
-Corner   Codes   Behavioural step   Whole transistor step      Whole transistor step in detail
-=======  ======  =================  =========================  ==========================================
-tt       +31     13.4%              113.7%                     not in lock at the write (below)
-slow     -9      28.1%              24.8%                      1.39 MHz of 5.63 MHz, in the switch's cycle
-fast     +68     14.3%              117.1%                     not in lock at the write (below)
-=======  ======  =================  =========================  ==========================================
+=======  ========  =================  =====================  =========================================
+Corner   Codes     Behavioural step   Whole transistor step  Whole transistor step in detail
+=======  ========  =================  =====================  =========================================
+tt       +31, -33  13.8%               18.2%                  1.65 MHz of 9.04 MHz, 110 ns after the write
+slow     -9, +6    28.1%               24.2%                  1.37 MHz of 5.67 MHz, in the switch's cycle
+fast     +68, -68  14.6%               14.1%                  2.50 MHz of 17.75 MHz, 110 ns after the write
+=======  ========  =================  =====================  =========================================
 
-At slow the whole transistor step started in lock (2998.8 MHz over the cycle before the write, -93 ps at the write), and the model followed it within 0.4 MHz after the switch's own cycle, where the transistors averaged 3163.8 MHz and the model 3165.2 MHz.
-At tt and fast the step never started in lock. In both runs the bank had settled on the step's first band (3000.4 and 3000.5 MHz) well before the enable, and the phase at the enable read +53 and +61 ps, yet vcp fell from 0.45 V to 0.07 V at tt, and from 0.52 V to 0.06 V at fast, within 25 ns of the enable, about as fast as the pump's full down current gives. The tank was then 47 and 58 MHz low over the cycle before the write, with +470 and +586 ps of phase, and after the write it settled about 60 MHz and 85 MHz short of 3.1 GHz while the model, started from that state, went to the target. The 113.7% and 117.1% are those of a deck that was not in lock. At slow vcp moved by 2 mV over the same cycles. The ten whole-transistor cycles at every corner, whose pump is enabled by the deck and not by the logic, do not show it, and the same fall of vcp to 0.08 V ended the step from the calibrated preset above.
+Every whole transistor step now starts in lock, with the phase at +31, -104 and +31 ps at the enable and +26, -94 and +21 ps at the write. Before the PFD was held off by the pump enable, the steps at tt and fast lost lock at the enable and read 113.7% and 117.1% (the note PFD edge carried into the pump enable). At slow the largest difference falls in the bank switch's own cycle, where the tank overshoots the new band by up to 100.6 MHz and the model's table of that transient is coarser than the cycle. At tt and fast it falls in the second pulse.
 
-The cause is the PFD's state at the release (the note PFD edge carried into
-the pump enable). The divider runs from the deck's start and gives its first
-edge at 1.2 ns, before ref's first edge, so the dn flop is set with no ref
-edge to pair. From then on the PFD pairs each ref edge with the div edge
-before it. In the logic's reset band 0 (3.19 GHz) div gains about 0.59 ns a
-cycle, and by the enable it sits about 31 ps after ref. That edge now lands
-in the reset that ref's edge starts, and the holding flop keeps it and sets
-dn again as the reset ends, so dn is on for 9.56 ns of every 10 ns and the
-PFD reads div almost a whole period early. With the pump enabled, the full
-down current takes vcp down.
 
 The transient's cause lies in the bank switch (the note Rate-step agreement missed at the bank switch). A bit that turns on finds its switch's source and drain at vreg, held there through about 40 kohm while it was off, and the switch conducts only as those nodes discharge through that resistor, a time constant of about 10 ns. The trim's one code per direction can cancel the kick's frequency or its phase but not both. A small pull-down on each switch node, gated by the bit, would take those nodes to ground within a nanosecond at the cost of a little junction capacitance on the bank. That change to the oscillator moves every calibration and is not made yet.
 
-make loop-transistors at tt
----------------------------
+make loop-transistors at three corners
+--------------------------------------
 
-``make loop-transistors`` at tt (build/hand/loop-transistors-tt, schematic,
-4218 s of wall time and 9175 s of CPU with other runs on the machine) gave
-the figures below, beside CI ce180d0's from the same blocks. It has not been
-run at slow or fast on these blocks.
+``make loop-transistors`` on commit 4b827b9, with the PFD enable (the run folders above, 5259, 4441 and 5583 s of wall time and 8400, 7433 and 9038 s of CPU at tt, slow and fast with the three corners sharing the machine), gave the figures below. Each pair is for 3.0 and 3.1 GHz, and CI's figures beside them come from the clean-clone CI of 6c704ab.
 
-=============================  =======================  ==========================
-Figure                         Whole transistor loop    CI ce180d0
-=============================  =======================  ==========================
-settle_ratio (3.0, 3.1 GHz)    0.062, 0.098             0.068, 0.042
-frequency error (ppm)          +17.0, +16.0             -6.4, -19.5
-static offset (ps)             +6.7, +10.3              -6.9, -4.7
-phase_step_pct, settling run   7.8%, 15.3%              9.3%, 7.2%
-phase_step_pct, ten cycles     5.9%, 10.9%              5.9%, 10.9%
-rate_step_pct                  113.7%                   13.5% (behavioural step)
-=============================  =======================  ==========================
+=============================  ================  ================  ================  ==========================
+Figure                         tt                slow              fast              CI (tt, slow, fast)
+=============================  ================  ================  ================  ==========================
+settle_ratio                   0.070, 0.106      0.050, 0.090      0.053, 0.126      0.060, 0.037 / 0.057, 0.047 / 0.029, 0.047
+frequency error (ppm)          +16.0, +15.1      -10.6, -2.4       -9.7, -24.7       -8.1, -20.1 / -23.9, -20.7 / -18.0, -34.0
+static offset (ps)             +7.4, +11.0       +4.8, +9.0        +5.1, +12.0       -6.1, -4.1 / +5.1, +4.1 / -3.3, +4.0
+phase_step_pct, settling run   7.8%, 15.1%       16.3%, 17.9%      3.2%, 3.9%        9.0, 7.1 / 13.0, 13.1 / 13.0, 5.8
+phase_step_pct, ten cycles     6.0%, 10.9%       15.9%, 17.2%      3.1%, 1.4%        the same decks
+rate_step_pct                  18.2%             24.2%             14.1%             13.8, 28.1, 14.6% (behavioural step)
+=============================  ================  ================  ================  ==========================
 
-The lock rows and the phase step hold on the whole transistor loop at tt.
-The rate step is that of a deck that was not in lock at the write, for the
-reason above.
+The lock rows hold on the whole transistor loop at every corner, with static offsets of +4.8 to +12.0 ps. The phase step agrees within 17.9% at every corner, against both the whole transistor settling run and the ten cycles. The rate step agrees within 20% at tt and fast and misses at slow with 24.2%, where, as in the behavioural step, the deck's own deviation after the switch is small (5.67 MHz against 9.04 and 17.75 MHz).
 
 What CI runs
 ------------
 
-The whole transistor step repeats its start run's 190 ns before the 200 ns that it compares, and with the start run it took 4972 to 6201 s of CPU a corner while the three corners shared the machine. It would add about an hour a corner to CI (the note CPU time of the transistor loop), so the loop bench keeps the behavioural step, and the whole transistor step runs in ``make loop-transistors``, over 500 ns after the write. agreement_rate stands in the pending list with both figures. ``make loop-transistors`` has not yet been recorded at the three corners on these blocks.
+The whole transistor step repeats its start run's 190 ns before the 500 ns that it compares, and with the start run it took 4361, 3502 and 4522 s of CPU at tt, slow and fast on commit 4b827b9 while the three corners shared the machine. It would add about an hour a corner to CI (the note CPU time of the transistor loop), so the loop bench keeps the behavioural step, and the whole transistor step runs in ``make loop-transistors``. agreement_rate stands in the pending list with both figures.

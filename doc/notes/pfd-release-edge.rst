@@ -12,7 +12,8 @@ What happens
 
 We ran the first 186 ns of the whole transistor step deck at tt with up,
 dn and both flops' state nodes written (hand runs in a scratch copy of the
-loop bench at commit ce180d0, schematic, bands 4 and 2, codes +31 and -33).
+loop bench with the blocks of commit e3547c1, schematic, bands 4 and 2,
+codes +31 and -33).
 
 * The divider starts with the deck and gives its first edge at 1.22 ns.
   The step deck's reference delay is 6.34 ns, so this div edge comes 5.2 ns
@@ -66,3 +67,9 @@ bench at tt (``model-tt-en``) gave supply_jitter 19.39 ps and cold_start
 2.89 us, and the loop bench at tt (``loop-tt-en``) settle_ratio 0.060 and
 0.037, phase_step_pct 9.04 and 10.92% and rate_step_pct 13.87%, all within a
 few percent of CI's figures before the change.
+
+On the whole transistor loop (``make loop-transistors`` on commit 4b827b9,
+schematic) every rate step now starts in lock, with the phase at +31, -104
+and +31 ps at the enable at tt, slow and fast. rate_step_pct against the
+model read 18.2, 24.2 and 14.1%, where the steps at tt and fast had read
+113.7 and 117.1% (the note Model against the whole transistor loop).
