@@ -699,6 +699,12 @@ def _resumed_start(run, snapshot, count):
     return state, reference_delay(time[before], div[before], stop)
 
 
+def _written_slope(run, levels, prefix):
+    """Feedback-delay slope, s/V, from a divider deck's level files prefix_K.txt."""
+    per_level = [level_delay(delays) for delays in _level_values(run, prefix, 4, cycle_delays)]
+    return divider_slope(levels, per_level)
+
+
 def _run_side_by_side(run, decks):
     """Every (name, text) deck, each in a thread of its own; the first failure is raised."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
@@ -733,11 +739,7 @@ def measure_divider(run, cycles=DIVIDER_START_CYCLES):
         _run_side_by_side(run, decks)
 
     start = _each_start(attempt)
-    slopes = {}
-    for count in cycles:
-        per_level = [level_delay(delays) for delays in _level_values(run, f"push_div{count}", 4, cycle_delays)]
-        slopes[count] = divider_slope(levels, per_level)
-    return slopes, start
+    return {count: _written_slope(run, levels, f"push_div{count}") for count in cycles}, start
 
 
 def measure_delays(run, cycles=DIVIDER_START_CYCLES):
@@ -795,10 +797,7 @@ def divider_split(run, blocks=("prescaler", "counter", "pfd"), cycles=DIVIDER_ST
         _run_side_by_side(run, decks)
 
     start = _each_start(attempt)
-    slopes = {}
-    for name in names:
-        per_level = [level_delay(delays) for delays in _level_values(run, f"push_split_{name}", 4, cycle_delays)]
-        slopes[name] = divider_slope(levels, per_level)
+    slopes = {name: _written_slope(run, levels, f"push_split_{name}") for name in names}
     return slopes["all"], divider_shares(slopes), start
 
 
