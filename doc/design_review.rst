@@ -235,7 +235,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 45
      - CI took 54 to 82 minutes on the same work, before release 0.3 puts an extraction into every loop deck and release 0.4 adds the flow and the jitter runs.
      - minor
-     - KLU was tried on the whole loop with the .ic kept to nodes it accepts. Only the prescaler's bias node is refused, and with the divider held the saving is about 1%, so the decks stay on the default solver (the note CPU time of the transistor loop). CI's rate step leaves the boost turn-on to the pump bench, which moved rate_step_pct by about one point, and the whole transistor step still measures it. The pfd bench's lock deck is unchanged. Every deck now records its simulated time, accepted points and CPU, and ``tools/deck_table.py`` lists them for a sign-off run. Two clean-clone CI runs before the PFD enable took 82 and 75 minutes. The clean-clone CI of 6c704ab took 58 minutes 25 s, with most of the drop from the machine, and ci-time left the pending list.
+     - KLU was tried on the whole loop with the .ic kept to nodes it accepts. Only the prescaler's bias node is refused, and with the divider held the saving is about 1%, so the decks stay on the default solver (the note CPU time of the transistor loop). CI's rate step leaves the boost turn-on to the pump bench, which moved rate_step_pct by about one point, and the whole transistor step still measures it. The pfd bench's lock deck is unchanged. Every deck now records its simulated time, accepted points and CPU, and ``tools/deck_table.py`` lists them for a sign-off run. Two clean-clone CI runs before the PFD enable took 82 and 75 minutes. The clean-clone CI of 6c704ab took 58 minutes 25 s, with most of the drop from the machine, and that of 09c003d 60 minutes 38 s, so ci-time stays in the pending list.
      - Clean-clone CI time, recorded in the note CPU time of the transistor loop, with the note Decks of the clean-clone CI of commit 6c704ab. ``tests/test_bench.py`` and ``tests/test_deck_table.py`` (deck records in either order, known totals, a missing or garbled record).
    * - 46
      - The README gave the boost DAC as about 180 devices, and no document stated the area, of which the regulator's 0.16 mm² of thin-oxide MOS capacitance is a large share.

@@ -217,3 +217,7 @@ enable.
 The same table for commit cbfd414 cannot be made, because the deck record
 did not exist then and that run's folders are gone. The review gave 54 to 82
 minutes and 376 to 568 CPU minutes for that work.
+
+The clean-clone CI of commit 09c003d, with every figure the same, took 60
+minutes 38 s (main rows 2490 s, planted faults 1013 s), so the hour is not
+held on every run and ci-time stands in ``signoff/pending`` again.
