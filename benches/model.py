@@ -95,22 +95,35 @@ def pulsed_steps(params, bands):
     return seed, result
 
 
-def supply_jitter(run, params, bands, delays, divider_slopes):
-    """Peak-to-peak jitter of each supply path for each rate and divider start, and the pushing gains behind it.
+def start_pushing(run, params, bands, delays):
+    """Both rates' pushing decks, started side by side as soon as the bands are known.
+
+    delays is the future of pushing.measure_delays, which the oscillator decks do
+    not need, so they run beside the divider decks. Returns the futures and their pool.
+    """
+    pool = ThreadPoolExecutor(max_workers=len(RATES))
+    futures = {}
+    for n in RATES:
+        vlock = model.Curve(*params.bands[bands[n]]).voltage(n * params.reference_hz)
+        futures[n] = pool.submit(pushing.measure, run, bands[n], vlock, delays, f"push{n}")
+    return futures, pool
+
+
+def supply_jitter(params, bands, gains, divider_slopes):
+    """Peak-to-peak jitter of each supply path for each rate and divider start, from each rate's pushing gains.
 
     divider_slopes maps each start of pushing.DIVIDER_START_CYCLES to its
     feedback-delay slope. Only the divider path differs between starts.
     """
-    figures, gains = {}, {}
+    figures = {}
     for n in RATES:
         vlock = model.Curve(*params.bands[bands[n]]).voltage(n * params.reference_hz)
-        gains[n] = pushing.measure(run, bands[n], vlock, delays)
         figures[n] = {
             cycles: pushing.supply_jitter(params, dataclasses.replace(gains[n], divider_delay=slope), n, vlock,
                                           RIPPLE_HZ, icp_code=ICP_CODE)
             for cycles, slope in divider_slopes.items()
         }
-    return figures, gains
+    return figures
 
 
 def save(run, measured, params, bands):
@@ -154,6 +167,7 @@ def report(run, started, delays, settling):
     bands = search_bands(params, measured.at_vmid)
     save(run, measured, params, bands)
     fitted = time.time()
+    pushes, push_pool = start_pushing(run, params, bands, delays)
 
     # block figures behind the model
     print(f"fit_vmid_v = {params.vmid:.4f}")
@@ -201,7 +215,6 @@ def report(run, started, delays, settling):
         print(f"trim_converged_{direction.name} = {int(direction.converged)}")
 
     # cold start from the search's worst residual
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     cold_started = time.time()
     for case in coldstart.cold_start(params, bands, measured.at_vmid, workers=COLD_START_WORKERS):
         phase, settle = case.worst
@@ -209,9 +222,8 @@ def report(run, started, delays, settling):
               f"worst of {len(case.phases_s)} phases at {phase * 1e9:+.3f} ns")
         print(f"cold_start_residual_mhz = {case.residual_hz / 1e6:+.3f}")
         print(f"cold_start_us = {settle * 1e6:.3f}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cold_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    print(f"cold start cpu {cold_cpu:.0f} s, wall {time.time() - cold_started:.0f} s", file=sys.stderr)
+    # the pushing decks run beside the cold start, so only its wall time is its own
+    print(f"cold start wall {time.time() - cold_started:.0f} s", file=sys.stderr)
 
     # supply jitter from the pushing bench, the divider started from two of its states
     delays = delays.result()
@@ -220,7 +232,9 @@ def report(run, started, delays, settling):
           "from one snapshot run")
     for cycles, slope in slopes.items():
         print(f"divider_slope_start{cycles}_ps_per_v = {slope * 1e12:.1f}")
-    figures, gains = supply_jitter(run, params, bands, delays, slopes)
+    gains = {n: future.result() for n, future in pushes.items()}
+    push_pool.shutdown()
+    figures = supply_jitter(params, bands, gains, slopes)
     for n, starts in figures.items():
         totals = {cycles: result.peak_to_peak_ps["total"] for cycles, result in starts.items()}
         worst = pushing.worse_start(totals)
@@ -255,7 +269,8 @@ def report(run, started, delays, settling):
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"fit_wall_s = {fitted - started:.0f}")
     print(f"bench_wall_s = {time.time() - started:.0f}")
-    print(f"ngspice cpu {cpu.ru_utime + cpu.ru_stime - cold_cpu:.0f} s", file=sys.stderr)
+    print(f"cpu of every child process {cpu.ru_utime + cpu.ru_stime:.0f} s, the cold start's workers included",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":

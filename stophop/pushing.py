@@ -280,14 +280,15 @@ PUMP_STANDIN = "Rcp iref_cp 0 10k\n"
 TAIL_GATE = "xvco.tgate"
 
 
-def _oscillator_deck(run, node, band, vtune, levels):
+def _oscillator_deck(run, node, band, vtune, levels, prefix="push"):
     """Tank frequency at levels of one node (a dict of file index to level), the others at their nominal values.
 
     node is vreg, vvar, vdd (the loads and bank drive, with the bias on its
-    own fixed supply) or bias (the bias supply alone).
+    own fixed supply) or bias (the bias supply alone). Each level's wave goes
+    to prefix_NODE_K.txt.
     """
     source_name = {"vreg": "vreg", "vvar": "vvar", "vdd": "vdd", "bias": "vddb"}[node]
-    blocks = _level_runs(source_name, levels, f"tran {TSTEP:g} {LEVEL_STOP:g} 0 {TSTEP:g}", f"push_{node}",
+    blocks = _level_runs(source_name, levels, f"tran {TSTEP:g} {LEVEL_STOP:g} 0 {TSTEP:g}", f"{prefix}_{node}",
                          "v(outp)-v(outn)")
     body = f"""
 Vdd vdd 0 {{vdd}}
@@ -311,8 +312,8 @@ set wr_singlescale
     return run.deck(f"* pushing against {node}, band {band}", body)
 
 
-def _ac_deck(run, band, vtune):
-    """Transfers from vdd to vreg and vvar with the LDO, bias and tank in place."""
+def _ac_deck(run, band, vtune, prefix="push"):
+    """Transfers from vdd to vreg and vvar with the LDO, bias and tank in place, written to prefix_ac.txt."""
     body = f"""
 Vdd vdd 0 dc {{vdd}} ac 1
 Vtune vtune 0 {vtune:.4f}
@@ -328,7 +329,7 @@ set wr_singlescale
 op
 print v(vreg) v(vvar)
 ac dec 20 {AC_START:g} {AC_STOP:g}
-wrdata push_ac.txt real(v(vreg)) imag(v(vreg)) real(v(vvar)) imag(v(vvar)) real(v({TAIL_GATE})) imag(v({TAIL_GATE}))
+wrdata {prefix}_ac.txt real(v(vreg)) imag(v(vreg)) real(v(vvar)) imag(v(vvar)) real(v({TAIL_GATE})) imag(v({TAIL_GATE}))
 .endc
 """
     return run.deck(f"* pushing transfers from vdd, band {band}", body)
@@ -375,8 +376,11 @@ def _hold_supplies(body, held):
 
 
 def _divider_deck(run, levels, standin=False, held=(), prefix="push_div", state=(),
-                  reference_delay=REFERENCE_DELAY):
+                  reference_delay=REFERENCE_DELAY, indices=None):
     """Feedback-edge delay against vdd: prescaler, counter and PFD, with the ref path taken off.
+
+    indices names the levels that this deck runs, by default all of them; each
+    level K writes prefix_K.txt.
 
     The blocks named in held stay on a fixed supply while vdd steps. state
     holds .ic lines of a running divider (divider_state_lines), from which
@@ -387,7 +391,8 @@ def _divider_deck(run, levels, standin=False, held=(), prefix="push_div", state=
     tran = f"tran {DIVIDER_STEP:g} {stop:g} 0 {DIVIDER_STEP:g}{start}"
     rail = "vddh" if "pfd" in held else "vdd"
     columns = "v(up)-th v(dn)-th v(div)-th" + (" v(ref)-th" if state else "")
-    blocks = _level_runs("vdd", dict(enumerate(levels)), tran, prefix, columns,
+    chosen = range(len(levels)) if indices is None else indices
+    blocks = _level_runs("vdd", {k: levels[k] for k in chosen}, tran, prefix, columns,
                          after=f"let th = v({rail}) / 2\n")
     # A div held high through the operating point leaves dn set, or x charged
     # to set it at the first step, and the aligned edges then keep dn set over
@@ -657,6 +662,11 @@ def _levels(nominal):
 # same deck's typical solution with the divider's latches held there (as the fit
 # and the loop decks start); the bias stand-in from zero.
 DIVIDER_STARTS = ("bias", "held", "standin")
+# At fast the divider deck finds no operating point from its own start or from
+# the held one (the note Divider pushing deck at fast), and those two attempts
+# took about 230 s of CPU on every model bench there, so the search starts at
+# the stand-in.
+DIVIDER_FIRST_START = {"fast": "standin"}
 
 
 def _snapshot_run(run, name, cycles, start):
@@ -669,9 +679,9 @@ def _snapshot_run(run, name, cycles, start):
         bench.ngspice(run, name, _snapshot_deck(run, cycles, start == "standin", name))
 
 
-def _each_start(attempt):
-    """attempt(start) with each start in turn until one finds its operating point; the start taken."""
-    for start in DIVIDER_STARTS:
+def _each_start(attempt, first=DIVIDER_STARTS[0]):
+    """attempt(start) with each start from first on until one finds its operating point; the start taken."""
+    for start in DIVIDER_STARTS[DIVIDER_STARTS.index(first):]:
         try:
             attempt(start)
             return start
@@ -730,15 +740,17 @@ def measure_divider(run, cycles=DIVIDER_START_CYCLES):
         suffix = "" if start == DIVIDER_STARTS[0] else f"_{start}"
         snapshot = f"push_snap{suffix}"
         _snapshot_run(run, snapshot, cycles, start)
+        # Each level starts from the same state, so each runs in a deck of its own, side by side.
         decks = []
         for count in cycles:
             state, delay = _resumed_start(run, snapshot, count)
-            deck = _divider_deck(run, levels, start == "standin", prefix=f"push_div{count}", state=state,
-                                 reference_delay=delay)
-            decks.append((f"push_divider{count}{suffix}", deck))
+            for k in range(len(levels)):
+                deck = _divider_deck(run, levels, start == "standin", prefix=f"push_div{count}", state=state,
+                                     reference_delay=delay, indices=(k,))
+                decks.append((f"push_divider{count}{suffix}_{k}", deck))
         _run_side_by_side(run, decks)
 
-    start = _each_start(attempt)
+    start = _each_start(attempt, DIVIDER_FIRST_START.get(run.corner, DIVIDER_STARTS[0]))
     return {count: _written_slope(run, levels, f"push_div{count}") for count in cycles}, start
 
 
@@ -801,10 +813,12 @@ def divider_split(run, blocks=("prescaler", "counter", "pfd"), cycles=DIVIDER_ST
     return slopes["all"], divider_shares(slopes), start
 
 
-def measure(run, band, vtune, delays=None):
+def measure(run, band, vtune, delays=None, prefix="push"):
     """Pushing gains and transfers at one corner, band and lock voltage.
 
-    delays is measure_delays(run), run here when it is not given.
+    delays is measure_delays(run), run here when it is not given, or a future of
+    it, which only the result waits for. Every deck and wave file of the call
+    starts with prefix, so calls with different prefixes can run side by side.
     """
     nodes = {"vreg": _levels(VREG), "vvar": _levels(VVAR), "vdd": _levels(run.vdd), "bias": _levels(run.vdd)}
 
@@ -812,8 +826,8 @@ def measure(run, band, vtune, delays=None):
     decks = {}
     for node, levels in nodes.items():
         runs = dict(enumerate(levels)) if node == "vreg" else {0: levels[0], 2: levels[2]}
-        decks[f"push_{node}"] = _oscillator_deck(run, node, band, vtune, runs)
-    decks["push_ac"] = _ac_deck(run, band, vtune)
+        decks[f"{prefix}_{node}"] = _oscillator_deck(run, node, band, vtune, runs, prefix)
+    decks[f"{prefix}_ac"] = _ac_deck(run, band, vtune, prefix)
 
     # A failed deck stops the ones not yet started, so the error comes back soon.
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -824,19 +838,22 @@ def measure(run, band, vtune, delays=None):
                 for other in jobs:
                     other.cancel()
                 raise job.exception()
-    delays = jobs[0].result() if delays is None else delays
+    if delays is None:
+        delays = jobs[0].result()
+    elif hasattr(delays, "result"):
+        delays = delays.result()
 
     level_data, gains = {}, {}
     for node, levels in nodes.items():
         hertz = []
         for k in range(len(levels)):
             deck = "vreg" if k == 1 else node
-            time, (wave,) = read_columns(run.folder / f"push_{deck}_{k}.txt", 1)
+            time, (wave,) = read_columns(run.folder / f"{prefix}_{deck}_{k}.txt", 1)
             hertz.append(frequency_from_wave(time, wave, FIT_START))
         level_data[node] = (np.array(levels), np.array(hertz))
         gains[node] = gain_from_levels(levels, hertz)
 
-    frequency_ac, columns = read_columns(run.folder / "push_ac.txt", 6)
+    frequency_ac, columns = read_columns(run.folder / f"{prefix}_ac.txt", 6)
     vreg_transfer = columns[0] + 1j * columns[1]
     vvar_transfer = columns[2] + 1j * columns[3]
     tail = columns[4] + 1j * columns[5]

@@ -326,11 +326,11 @@ def stand_in_decks(calls, divider_slope=-650e-12, buffer_slope=-20e-12, skip=())
 
     def run_deck(run, name, text):
         calls.append((name, text))
-        if name == "push_ac":
+        if name.endswith("_ac"):
             grid = np.logspace(3, 8, 101)
             flat = np.ones_like(grid)
             table = np.column_stack([grid, 0.01 * flat, 0 * flat, 0.001 * flat, 0 * flat, flat, 0 * flat])
-            np.savetxt(run.folder / "push_ac.txt", table)
+            np.savetxt(run.folder / f"{name}.txt", table)
             return ""
         if write_snapshot(run, text):
             return ""
@@ -374,6 +374,26 @@ def test_measure_shares_the_middle_level_and_takes_over_delays(tmp_path, monkeyp
     second = pushing.measure(run, 2, 0.47, delays)
     assert sorted(name for name, _ in calls) == ["push_ac", "push_bias", "push_vdd", "push_vreg", "push_vvar"]
     assert (second.divider_delay, second.buffer_delay) == (first.divider_delay, first.buffer_delay)
+
+
+def test_measure_with_a_prefix_keeps_its_own_files_and_waits_for_the_delays(tmp_path, monkeypatch):
+    from concurrent.futures import Future
+
+    calls = []
+    monkeypatch.setattr(bench, "ngspice", stand_in_decks(calls))
+    run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.2, 27.0)
+    # files of another rate's call, with other gains, stand beside this one's
+    for k in range(3):
+        time = np.arange(0, 30e-9, 5e-12)
+        np.savetxt(tmp_path / f"push_vreg_{k}.txt", np.column_stack([time, np.sin(2 * np.pi * 2e9 * time)]))
+    delays = Future()
+    delays.set_result(pushing.Delays(-600e-12, -25e-12, "bias"))
+    result = pushing.measure(run, 5, 0.6, delays, prefix="push31")
+    assert sorted(name for name, _ in calls) == ["push31_ac", "push31_bias", "push31_vdd", "push31_vreg",
+                                                 "push31_vvar"]
+    assert "push31_vreg_1.txt" in dict(calls)["push31_vreg"]
+    assert result.gain_vreg == pytest.approx(GAINS["vreg"], rel=1e-3)
+    assert (result.divider_delay, result.buffer_delay) == (-600e-12, -25e-12)
 
 
 def test_measure_fails_without_the_shared_middle_level(tmp_path, monkeypatch):
@@ -516,7 +536,8 @@ def test_measure_divider_takes_its_own_operating_point_first(tmp_path, monkeypat
     calls = []
     monkeypatch.setattr(bench, "ngspice", divider_decks(calls))
     assert pushing.measure_divider(divider_run(tmp_path), (73,))[1] == "bias"
-    assert [name for name, _ in calls] == ["push_snap", "push_divider73"]
+    assert [name for name, _ in calls][0] == "push_snap"
+    assert sorted(name for name, _ in calls[1:]) == ["push_divider73_0", "push_divider73_1", "push_divider73_2"]
 
 
 def test_measure_divider_runs_one_snapshot_for_both_starts(tmp_path, monkeypatch):
@@ -526,7 +547,8 @@ def test_measure_divider_runs_one_snapshot_for_both_starts(tmp_path, monkeypatch
     assert start == "bias"
     assert sorted(slopes) == [60, 73]
     assert slopes[60] == pytest.approx(-650e-12, rel=0.01) and slopes[73] == pytest.approx(-650e-12, rel=0.01)
-    assert calls[0][0] == "push_snap" and sorted(name for name, _ in calls[1:]) == ["push_divider60", "push_divider73"]
+    assert calls[0][0] == "push_snap"
+    assert sorted(name for name, _ in calls[1:]) == [f"push_divider{count}_{k}" for count in (60, 73) for k in range(3)]
     snapshot = calls[0][1]
     first, last = 60 / pushing.DIVIDER_INPUT_HZ, 73 / pushing.DIVIDER_INPUT_HZ
     assert f"tran 1e-11 {last:.9e} {first - pushing.DIVIDER_SNAPSHOT_WINDOW:.9e} 1e-11\n" in snapshot
@@ -570,7 +592,12 @@ def test_measure_divider_recovers_the_slope_from_either_start(tmp_path, monkeypa
     found, start = pushing.measure_divider(divider_run(tmp_path), (cycles,))
     assert found[cycles] == pytest.approx(slope, rel=0.01)
     assert start == "bias"
-    deck = dict(calls)[f"push_divider{cycles}"]
+    # one deck a level, each from the same state, writing only its own level
+    decks = dict(calls)
+    for k in range(3):
+        assert f"wrdata push_div{cycles}_{k}.txt" in decks[f"push_divider{cycles}_{k}"]
+        assert decks[f"push_divider{cycles}_{k}"].count("wrdata") == 1
+    deck = decks[f"push_divider{cycles}_1"]
     assert ".ic v(xpre.q1p)=0.6 v(xcnt.s1)=0.6 v(pclk)=0.6 v(mc)=0.6 v(div)=0.6" in deck
     assert ".ic v(xpfd.yd)=1.2 v(xpfd.yr)=1.2 v(xpfd.xfd.x)=0 v(xpfd.xfr.x)=0" in deck
     assert "xbias.nb" not in deck and "#GP" not in deck and ".dt" not in deck and " uic" not in deck
@@ -695,7 +722,25 @@ def test_measure_divider_falls_back_to_the_held_snapshot(tmp_path, monkeypatch):
     assert start == "held"
     names = [name for name, _ in calls]
     assert names[:3] == ["push_snap", "push_snap_held_typical_op", "push_snap_held"]
-    assert sorted(names[3:]) == ["push_divider60_held", "push_divider73_held"]
+    assert sorted(names[3:]) == [f"push_divider{count}_held_{k}" for count in (60, 73) for k in range(3)]
     assert ".ic v(xpre.q)=1.15" in calls[2][1]
     assert slopes[60] == pytest.approx(sum(SHARES.values()), rel=0.01)
     assert slopes[73] == pytest.approx(sum(SHARES.values()), rel=0.01)
+
+
+def test_measure_divider_at_fast_starts_at_the_stand_in(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "ngspice", divider_decks(calls, slope=-650e-12))
+    run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "fast", 1.2, 27.0)
+    slopes, start = pushing.measure_divider(run, (60,))
+    assert start == "standin"
+    assert calls[0][0] == "push_snap_standin" and " uic" in calls[0][1]
+    assert sorted(name for name, _ in calls[1:]) == [f"push_divider60_standin_{k}" for k in range(3)]
+    assert slopes[60] == pytest.approx(-650e-12, rel=0.01)
+
+
+def test_measure_divider_at_fast_fails_when_the_stand_in_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ngspice", divider_decks([], fails={1}))
+    run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "fast", 1.2, 27.0)
+    with pytest.raises(bench.SimulationError, match="operating point"):
+        pushing.measure_divider(run, (60,))
