@@ -395,22 +395,11 @@ def model_phase(params, rate, start, result):
     return modelled
 
 
-def rate_step(run, calibrations, blocks, log, transistors=False):
-    """rate_step_pct of the rate step with the logic in the deck, at the model's trimmed codes.
+def step_setup(blocks, calibrations):
+    """The model, the behavioural top and the trimmed codes of the rate step, shared by both of its runs.
 
     Both bands' curves span the two lock voltages, because the bank switch starts the
-    new band at the old voltage. With the behavioural oscillator and divider the
-    filter starts at the lock voltage itself, because that deck has no tank start-up
-    charge, and the model has no bank transient, as the deck has none. With
-    transistors set the step runs on the whole transistor loop instead, and the model
-    takes the bank switch's transient and the boost's turn-on measured at this corner.
-
-    The transistor step keeps the short run to the enable that sets its start. A
-    step from the calibrated preset alone runs the logic's reset band 0 for its first
-    60 ns where the held runs had the calibrated band, and at tt it reached the
-    enable with a phase error of 1.9 ns. The loop then pumped vcp down to 0.08 V
-    before the write, outside the model's tuning curves (the note Model against the
-    whole transistor loop).
+    new band at the old voltage.
     """
     blocks = blocks.result()
     starts = [calibrations[rate] for rate in RATES]
@@ -419,11 +408,31 @@ def rate_step(run, calibrations, blocks, log, transistors=False):
     top = behavioural_top(blocks, starts, span)
     bands = {rate: calibrations[rate]["band"] for rate in RATES}
     trimmed = trim.trim(params, bands, trim.seed_codes(params, bands))
-    log.append(f"model trim: codes {trimmed.codes}, converged {trimmed.converged}, fallback {trimmed.fallback}")
+    note = f"model trim: codes {trimmed.codes}, converged {trimmed.converged}, fallback {trimmed.fallback}"
+    return dict(params=params, top=top, bands=bands, trimmed=trimmed, note=note)
+
+
+def rate_step(run, calibrations, setup, log, transistors=False):
+    """rate_step_pct of the rate step with the logic in the deck, at the model's trimmed codes, over 500 ns.
+
+    With the behavioural oscillator and divider the filter starts at the lock
+    voltage itself, because that deck has no tank start-up charge, and the model has
+    no bank transient, as the deck has none. The step starts as the preset step
+    does (stophop.cosim.preset_step), with the reference phase from a held run of
+    the same behavioural top.
+
+    With transistors set the step runs on the whole transistor loop instead,
+    warm-started at the reference's own rate after a short run to the enable that
+    sets its start, and the model takes the bank switch's transient and the
+    boost's turn-on measured at this corner.
+    """
+    setup = setup.result()
+    params, top, bands, trimmed = setup["params"], setup["top"], setup["bands"], setup["trimmed"]
+    log.append(setup["note"])
 
     # The whole transistor step gives the model the boost's turn-on measured at the
-    # step's code, with each pulse held near the voltage it drives. CI's behavioural
-    # step leaves the turn-on to the pump bench's own row, and its model runs each
+    # step's code, with each pulse held near the voltage it drives. CI's steps
+    # leave the turn-on to the pump bench's own row, and their model runs each
     # pulse at the code's DC current, which moved rate_step_pct by about one point
     # (the attempt record Rate-step agreement, attempt 5).
     code = abs(int(trimmed.up.code))
@@ -436,19 +445,52 @@ def rate_step(run, calibrations, blocks, log, transistors=False):
                    f"and second pulses at {calibrations[31]['vlock']:.4f} V")
 
     if transistors:
-        bank = bankstep.measure(run, calibrations[30]["vlock"], bands[30], bands[31])
-        log.append(f"bank switch {bands[30]} to {bands[31]} at {calibrations[30]['vlock']:.4f} V: "
-                   f"{bank['before_hz'] / 1e9:.4f} to {bank['settled_hz'] / 1e9:.4f} GHz, largest offset "
-                   f"{np.max(np.abs(bank['bank_step'][1])) / 1e6:.1f} MHz")
-        stepped = dataclasses.replace(params, bank_step=bank["bank_step"])
+        stepped = dataclasses.replace(params, bank_step=bank_switch(run, calibrations, bands, log)["bank_step"])
         result = cosim.rate_step(run, calibrations, trimmed.up.code, stepped, code_down=trimmed.down.code,
                                  start=typical_start(run, 30, calibrations[30]["state"]),
                                  name="ratestep_transistors", log=log)
     else:
+        # the filter at the lock voltage, and the reference phase from a held run of this top
         held = {rate: dict(calibration, state={node: calibration["vlock"] for node in ("vcp", "ser", "vtune")})
                 for rate, calibration in calibrations.items()}
-        result = cosim.rate_step(run, held, trimmed.up.code, params, code_down=trimmed.down.code, log=log, top=top)
+        start = free_run(run, 30, bands[30], held[30]["state"], "step_behave", top)
+        _, delay = reference_delay(run, start["waves"], 0.0)
+        result = cosim.preset_step(run, held, trimmed.up.code, params, delay, ENABLE, code_down=trimmed.down.code,
+                                   name="ratestep", log=log, top=top, after=cosim.AFTER)
     CPU["ratestep_transistors" if transistors else "ratestep"] = result["cpu_s"]
+    return result["rate_step_pct"]
+
+
+def bank_switch(run, calibrations, bands, log):
+    """The oscillator's transient at the step's bank switch, from the bank-switch bench at this corner."""
+    bank = bankstep.measure(run, calibrations[30]["vlock"], bands[30], bands[31])
+    log.append(f"bank switch {bands[30]} to {bands[31]} at {calibrations[30]['vlock']:.4f} V: "
+               f"{bank['before_hz'] / 1e9:.4f} to {bank['settled_hz'] / 1e9:.4f} GHz, largest offset "
+               f"{np.max(np.abs(bank['bank_step'][1])) / 1e6:.1f} MHz")
+    return bank
+
+
+def preset_rate_step(run, calibrations, setup, log):
+    """rate_step_pct of the whole transistor step from the calibrated 3.0 GHz preset, over 200 ns from the write.
+
+    The deck starts as the calibration's held run did, with the reference phase
+    that puts the first edge after the enable onto the divided edge, and the logic
+    warm-started by a burst of clock edges before the first reference edge
+    (stophop.cosim.preset_step), so no run to the enable comes first. The model
+    takes the bank switch's transient from the bank-switch bench, run beside the
+    step, and each boost pulse at the code's DC current.
+    """
+    setup = setup.result()
+    params, bands, trimmed = setup["params"], setup["bands"], setup["trimmed"]
+    _, delay = reference_delay(run, calibrations[30]["waves"], 0.0)
+    with ThreadPoolExecutor(max_workers=1) as side:
+        bank = side.submit(bank_switch, run, calibrations, bands, log)
+        stepped = side.submit(lambda: dataclasses.replace(params, bank_step=bank.result()["bank_step"]))
+        result = cosim.preset_step(run, calibrations, trimmed.up.code, stepped, delay, ENABLE,
+                                   code_down=trimmed.down.code,
+                                   start=typical_start(run, 30, calibrations[30]["state"]),
+                                   name="ratestep_preset", log=log)
+    CPU["ratestep_preset"] = result["cpu_s"]
     return result["rate_step_pct"]
 
 
@@ -465,12 +507,16 @@ def main(transistors=False, description=__doc__):
 
     # Both calibrations and the block runs start together. Then the transistor checks,
     # the behavioural settling runs and the rate step, which need the block runs.
-    with ThreadPoolExecutor(max_workers=5) as pool:
+    # In CI the whole transistor step from the calibrated preset runs beside them.
+    preset_log = []
+    with ThreadPoolExecutor(max_workers=7) as pool:
         blocks = pool.submit(block_measurements, run)
         calibrations = dict(zip(RATES, pool.map(lambda rate: calibrate_rate(run, rate), RATES)))
         calibrated = time.time() - wall
+        setup = pool.submit(step_setup, blocks, calibrations)
         checks = {rate: pool.submit(transistor_check, run, rate, calibrations[rate]) for rate in RATES}
-        step = pool.submit(rate_step, run, calibrations, blocks, step_log, transistors)
+        preset = None if transistors else pool.submit(preset_rate_step, run, calibrations, setup, preset_log)
+        step = pool.submit(rate_step, run, calibrations, setup, step_log, transistors)
         settles = {rate: pool.submit(settling_run, run, rate, calibrations[rate], blocks, transistors)
                    for rate in RATES}
         checks = {rate: future.result() for rate, future in checks.items()}
@@ -478,11 +524,14 @@ def main(transistors=False, description=__doc__):
 
     # A failed rate step or model run is reported after the lock figures, which
     # stand on their own, and the bench still exits non-zero.
-    try:
-        step_pct = step.result()
-    except Exception as error:
-        step_pct = None
-        failures.append(f"rate step: {type(error).__name__}: {error}")
+    steps = {}
+    for kind, future in (("rate step", step), ("rate step from the preset", preset)):
+        if future is None:
+            continue
+        try:
+            steps[kind] = future.result()
+        except Exception as error:
+            failures.append(f"{kind}: {type(error).__name__}: {error}")
 
     # model from each settling run's and each check's own start
     for kind, runs in (("settle", settles), ("check", checks)):
@@ -508,7 +557,7 @@ def main(transistors=False, description=__doc__):
               f"cpu of every child process {total:.0f} s, block runs and operating points included",
               "ngspice analysis time of each run:"]
     record += [f"{name}: {seconds:.0f} s" for name, seconds in sorted(CPU.items())]
-    record += step_log
+    record += step_log + preset_log
     for kind, runs in (("transistor check", checks), ("settling", settles)):
         for rate, result in runs.items():
             record.append(f"{kind} N={rate} " + " ".join(f"{key}={value:.4g}" for key, value in result.items()
@@ -544,9 +593,14 @@ def main(transistors=False, description=__doc__):
         print(f"correction_ratio_n{rate} = {f['correction_ratio']:.4f}")
         print(f"check_freq_error_ppm_n{rate} = {f['freq_error_ppm']:.2f}")
 
-    # rate step
-    if step_pct is not None:
-        print(f"rate_step_pct = {step_pct:.2f}")
+    # rate step: the 500 ns step on the settling run's blocks, or in make loop-transistors
+    # the whole transistor one, and in CI also the 200 ns whole transistor step from the preset
+    if "rate step" in steps:
+        print(f"rate_step_{'transistors' if transistors else 'blocks'}_pct = {steps['rate step']:.2f}")
+    if "rate step from the preset" in steps:
+        print(f"rate_step_preset_pct = {steps['rate step from the preset']:.2f}")
+    if len(steps) == (1 if preset is None else 2):
+        print(f"rate_step_pct = {max(steps.values()):.2f}")
     print(f"cpu_s = {total:.0f}")
     print(f"wall_s = {time.time() - wall:.0f}")
     if failures:

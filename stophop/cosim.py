@@ -231,13 +231,24 @@ def schedule(writes, idle=IDLE_CYCLES):
     return states, dict(warm=warm, rate=rate + 1)
 
 
-def stimulus(states, first_edge, period=PERIOD):
-    """d_source table: each state set half a period after its cycle's reference edge."""
+def stimulus(states, first_edge, period=PERIOD, clock_edges=None):
+    """d_source table: each state set half a period after its cycle's reference edge.
+
+    With clock_edges, the logic's clock edges in order, each state is set halfway
+    between its cycle's edge and the next, and first_edge and period are unused.
+    """
     lines = ["* time rst_n addr3..0 wdata8..0 we"]
     for cycle, reset_n, address, data, write in states:
         if not (0 <= address <= 15 and 0 <= data <= 511 and reset_n in (0, 1) and write in (0, 1)):
             raise MeasurementError(f"register state out of range in cycle {cycle}")
-        at = 0.0 if cycle == 0 else first_edge + cycle * period + period / 2
+        if clock_edges is not None and cycle + 1 >= len(clock_edges):
+            raise MeasurementError(f"cycle {cycle} lies past the last clock edge")
+        if cycle == 0:
+            at = 0.0
+        elif clock_edges is not None:
+            at = (clock_edges[cycle] + clock_edges[cycle + 1]) / 2
+        else:
+            at = first_edge + cycle * period + period / 2
         values = [reset_n] + [address >> b & 1 for b in (3, 2, 1, 0)] + [data >> b & 1 for b in range(8, -1, -1)]
         values.append(write)
         lines.append(f"{at:.6e} " + " ".join(f"{v}s" for v in values))
@@ -246,8 +257,13 @@ def stimulus(states, first_edge, period=PERIOD):
 
 # deck
 
-def logic_lines(vdd, table=STIMULUS, ports=PORTS):
-    """The bridges, the register stimulus and the logic, with every used output through a driver."""
+def logic_lines(vdd, table=STIMULUS, ports=PORTS, held=None):
+    """The bridges, the register stimulus and the logic, with every used output through a driver.
+
+    held maps a logic bit to (level, time): until that time its driver takes the
+    bench's level (0 or 1) in place of the logic's output.
+    """
+    held = held or {}
     inputs = " ".join(f"d_{name}" for name in bits(LOGIC_INPUTS))
     outputs = " ".join(f"d_{name}" for name in bits(LOGIC_OUTPUTS))
     register = " ".join(f"d_{name}" for name in bits(LOGIC_INPUTS)[1:] if name not in ("div", "early"))
@@ -265,7 +281,12 @@ def logic_lines(vdd, table=STIMULUS, ports=PORTS):
         "* logic outputs through the two-inverter driver on the bench supply",
     ]
     for bit, port in ports.items():
-        text.append(f"Alevel_{bit} [d_{bit}] [{port}_level] level")
+        if bit in held:
+            level, until = held[bit]
+            text.append(f"Alevel_{bit} [d_{bit}] [{port}_logic] level")
+            text.append(f"Bhold_{bit} {port}_level 0 v = time < {until:.4e} ? {vdd * level:.4f} : v({port}_logic)")
+        else:
+            text.append(f"Alevel_{bit} [d_{bit}] [{port}_level] level")
         text.append(f"R{port}_drive {port}_level {port}_in {SOURCE_OHMS}")
         text.append(f"Xdrive_{port} vbench 0 {port}_in {port} driver")
     return "\n".join(text)
@@ -646,8 +667,8 @@ def start_correction(waves, vdd, warm, state, vlock, kvco, delay):
     return {node: value + shift for node, value in state.items()}, new_delay, note
 
 
-def compare(run, waves, params, bands, code, write_edge, warm, vlock, name="ratestep"):
-    """rate_step_pct and the figures of a finished step run, with the model started from its state."""
+def compare(run, waves, params, bands, code, write_edge, warm, vlock, name="ratestep", after=AFTER):
+    """rate_step_pct over `after` seconds from the write, with the model started from the run's own state."""
     vdd = run.vdd
     t = waves["t"]
     enabled = enable_state(waves, vdd, warm)
@@ -655,7 +676,7 @@ def compare(run, waves, params, bands, code, write_edge, warm, vlock, name="rate
     div = edges.crossings(t, waves["div"], vdd / 2, "rise")
     write, write_error = phase_at(ref, div, write_edge)
     switch, pulses = step_events(waves, vdd, write, code)
-    times, tran_hz = transistor_cycles(waves, vdd, write - PERIOD, write + AFTER)
+    times, tran_hz = transistor_cycles(waves, vdd, write - PERIOD, write + after)
 
     # the model from one cycle before the write
     previous = float(ref[ref < write - PERIOD / 2][-1])
@@ -665,10 +686,10 @@ def compare(run, waves, params, bands, code, write_edge, warm, vlock, name="rate
                  **{node: lock.window_mean(t, waves[node], previous + settle - 0.5e-9, previous + settle + 0.5e-9)
                     for node in ("vcp", "ser", "vtune")})
     model_times, model_hz = model_step(params, start, bands[30], bands[31], switch, pulses, code,
-                                       write + AFTER + PERIOD / 2, settle=settle)
+                                       write + after + PERIOD / 2, settle=settle)
     common, tran_common, model_common = matched(times, tran_hz, model_times, model_hz)
     pct, difference, deviation, worst = rate_step_pct(common, tran_common, model_common, 31 * REFERENCE,
-                                                      switch, write)
+                                                      switch, write, write + after)
 
     with open(run.folder / f"{name}.csv", "w") as out:
         out.write("time_s,transistor_hz,model_hz\n")
@@ -685,6 +706,15 @@ def compare(run, waves, params, bands, code, write_edge, warm, vlock, name="rate
     )
 
 
+def step_inputs(run, calibration, code, code_down):
+    """Bands, 3.0 GHz lock voltage and filter start of a step, BOOST_DN (default -code), with the logic built."""
+    bands = {rate: int(calibration[rate]["band"]) for rate in (30, 31)}
+    vlock = float(calibration[30]["vlock"])
+    state = {node: float(calibration[30]["state"][node]) for node in ("vcp", "ser", "vtune")}
+    compile_logic(run.folder)
+    return bands, vlock, state, -code if code_down is None else code_down
+
+
 def rate_step(run, calibration, code, params, code_down=None, start=None, name="ratestep", log=None,
               top=TRANSISTORS):
     """One transistor rate step with the logic in the deck, the model's run of it and rate_step_pct.
@@ -699,11 +729,7 @@ def rate_step(run, calibration, code, params, code_down=None, start=None, name="
     """
     wall = time.time()
     log = [] if log is None else log
-    bands = {rate: int(calibration[rate]["band"]) for rate in (30, 31)}
-    vlock = float(calibration[30]["vlock"])
-    state = {node: float(calibration[30]["state"][node]) for node in ("vcp", "ser", "vtune")}
-    code_down = -code if code_down is None else code_down
-    compile_logic(run.folder)
+    bands, vlock, state, code_down = step_inputs(run, calibration, code, code_down)
     states, cycles = schedule(register_writes(bands[30], bands[31], code, code_down))
     kvco = model.kvco(params, vlock, bands[30])
 
@@ -722,6 +748,154 @@ def rate_step(run, calibration, code, params, code_down=None, start=None, name="
 
     result = compare(run, waves, params, bands, code, write_edge, warm, vlock, name)
     result.update(band30=bands[30], band31=bands[31], code=code, cpu_s=cpu, wall_s=time.time() - wall)
+    log.append(f"{name} " + " ".join(f"{k}={v:.4g}" for k, v in result.items()))
+    (run.folder / f"{name}.txt").write_text("\n".join(log) + "\n")
+    return result
+
+
+# the step from the calibrated preset
+
+# The logic needs 14 clock edges from reset to its warm start, 140 ns of the
+# reference. Before the first reference edge the deck clocks it with a burst of
+# edges on the reference pin instead, while the pump and the PFD are still off,
+# so that the warm start is done 6 ns into the run and the loop starts at the
+# enable from the calibration's own preset, as its held runs did.
+BURST_FIRST = 0.2e-9
+BURST_PERIOD = 0.4e-9
+BURST_HIGH = 0.15e-9
+BURST_EDGES = 16
+BURST_GUARD = 1e-9
+# the rate write is sampled at this reference edge after the pump enable, so the
+# model starts one settled cycle after the first edges that turn the pump on
+WRITE_EDGE_AFTER_ENABLE = 3
+PRESET_AFTER = 200e-9
+# ngspice's default truncation-error tolerance, which the preset deck keeps
+TRTOL = 7
+
+
+def preset_edges(ref_delay, enable, stop, period=PERIOD):
+    """The logic's clock edges at the reference source: the burst, then the reference from ref_delay on.
+
+    Returns the burst edges, the first reference edge kept and the index of the
+    edge that samples the rate write.
+    """
+    for name, value in (("ref_delay", ref_delay), ("enable", enable), ("stop", stop)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"{name} must be a positive time")
+    burst = BURST_FIRST + BURST_PERIOD * np.arange(BURST_EDGES)
+    first = ref_delay + period * math.ceil((burst[-1] + BURST_GUARD - ref_delay) / period)
+    regular = first + period * np.arange(int((stop - first) / period) + 1)
+    if first >= enable:
+        raise MeasurementError("the burst runs past the pump enable")
+    after = np.flatnonzero(regular > enable)
+    if after.size < WRITE_EDGE_AFTER_ENABLE:
+        raise MeasurementError("the run holds too few reference edges after the enable")
+    clock = np.concatenate([burst, regular])
+    return burst, first, BURST_EDGES + int(after[WRITE_EDGE_AFTER_ENABLE - 1]), clock
+
+
+def burst_source(burst, vdd, edge=50e-12, high=BURST_HIGH):
+    """A pwl source of the burst's pulses, 0 after the last."""
+    points = [(0.0, 0.0)]
+    for at in burst:
+        points += [(at, 0.0), (at + edge, vdd), (at + edge + high, vdd), (at + 2 * edge + high, 0.0)]
+    return "pwl(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in points) + ")"
+
+
+def preset_deck(run, state, ref_delay, enable, stop, wave, table, band, start=None, kick=KICKS[0],
+                top=TRANSISTORS):
+    """The step deck from the calibration's preset: its filter start, band, reference phase and enable.
+
+    The pump enable and the filter preset come from the bench's sources through
+    1 kohm, as in the held runs, and the logic drives the rate, bank, pump
+    current and boost pins. The logic's bank reads 0 until its BANK30 write is
+    out, about 3 ns into the run, and until then its drivers take the same band
+    from the bench, which is also the band that the write gives.
+    """
+    vdd = run.vdd
+    burst, first, _, clock = preset_edges(ref_delay, enable, stop)
+    ports = {bit: port for bit, port in PORTS.items() if port not in ("preset", "en")}
+    # BANK30 is the first write: sampled at the edge after its cycle, out at the next
+    out = clock[FIRST_WRITE + 2] + LOGIC_DELAY + 2 * LEVEL_EDGE
+    held = {f"bank{bit}": (band >> bit & 1, out) for bit in range(3)}
+
+    text = [DRIVERS, top.text, f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vbench vbench 0 {vdd}"]
+    text.append(f"Vrefburst ref_src ref_mid {burst_source(burst, vdd)}")
+    text.append(f"Vrefsrc ref_mid 0 pulse(0 {vdd} {first:.6e} 50p 50p 4.95n 10n)")
+    text.append("Rref ref_src ref_in 100")
+    text.append("Xrefdrv vbench 0 ref_in ref driver")
+    text.append(f"Ven en_src 0 pulse(0 {vdd} {enable:.6e} 100p 100p 1 2)\nRen en_src en 1k")
+    text.append("Vpreset preset_src 0 0\nRpreset preset_src preset 1k")
+    text.append("Xdut vdd vss ref a b0 b1 b2 en preset icp0 icp1 bup bdn "
+                f"bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 clkp clkn div early vtune vcp ser vreg {top.name}")
+    text.append("Cclkp clkp 0 200f\nCclkn clkn 0 200f")
+    text.append(logic_lines(vdd, table, ports, held))
+    if top.oscillator == "tank" and start is None:
+        raise ValueError("a transistor deck needs the operating start")
+    text += initial_lines(state, kick, start if top.oscillator == "tank" else None)
+    text.append(".option method=trap klu" if top.klu else ".option method=trap")
+    # ngspice cuts trtol from 7 to 1 where the deck holds XSPICE devices, which
+    # here are only the logic and its bridges, whose events set their own
+    # breakpoints. At 1 the whole transistor step took 60,116 points for 252 ns
+    # at tt, 4.2 ps each, where the held runs and checks take 6 ps at 7. The
+    # deck keeps the same truncation control as every other transistor deck.
+    text.append(f".option xtrtol={TRTOL}")
+    text.append(f".tran 1p {stop:.6e} 0 {top.step:.1e}")
+    probes = " ".join(PROBES.get(name, f"v({name})") for name in wave_names(top))
+    text.append(f".control\nset wr_singlescale\nrun\nwrdata {wave} {probes}\nrusage time\n.endc")
+    return "\n".join(text)
+
+
+def preset_step(run, calibration, code, params, ref_delay, enable, code_down=None, start=None,
+                name="ratestep_preset", log=None, top=TRANSISTORS, after=PRESET_AFTER):
+    """The rate step from the calibrated 3.0 GHz preset, with no run to the enable before it.
+
+    calibration maps 30 and 31 to the loop bench's calibration (band, state, vlock);
+    the deck starts from the 3.0 GHz one's filter state and band, with ref_delay
+    putting the first reference edge after the enable onto the divided edge, as
+    that calibration's held run gives it. The logic is warm-started by the burst
+    and the rate write is sampled at the third reference edge after the enable.
+    rate_step_pct then compares the model over `after` seconds from that edge.
+    params may be a future of the model's parameters, which only the comparison needs.
+    """
+    wall = time.time()
+    log = [] if log is None else log
+    bands, vlock, state, code_down = step_inputs(run, calibration, code, code_down)
+
+    # the write edge sets the run's length, which sets the edges, so two passes
+    _, _, write, clock = preset_edges(ref_delay, enable, enable + 4 * PERIOD)
+    stop = clock[write] + after + 1e-9
+    _, _, write, clock = preset_edges(ref_delay, enable, stop)
+    writes = register_writes(bands[30], bands[31], code, code_down)
+    warm = FIRST_WRITE + len(writes)
+    if warm + 1 >= BURST_EDGES:
+        raise MeasurementError("the burst is too short for the register writes")
+    states, cycles = schedule(writes, idle=write - warm)
+    if cycles["rate"] != write:
+        raise MeasurementError(f"the rate write lands at edge {cycles['rate']}, not {write}")
+
+    table = f"{name}_registers.txt"
+    (run.folder / table).write_text(stimulus(states, 0.0, clock_edges=clock))
+    for kick in KICKS:
+        deck = preset_deck(run, state, ref_delay, enable, stop, f"{name}.dat", table, bands[30], start, kick, top)
+        try:
+            output = bench.ngspice(run, name, run.deck(f"stophop rate step from the calibrated preset ({name})",
+                                                       deck))
+        except bench.SimulationError as error:
+            if top.oscillator != "tank" or "operating point" not in str(error):
+                raise
+            last = error
+            continue
+        break
+    else:
+        raise last
+    waves = read_waves(run.folder / f"{name}.dat", wave_names(top))
+
+    # the model is needed only here, so it may still be on its way while the deck runs
+    params = params.result() if hasattr(params, "result") else params
+    result = compare(run, waves, params, bands, code, float(clock[write]), enable, vlock, name, after)
+    result.update(band30=bands[30], band31=bands[31], code=code, cpu_s=bench.analysis_seconds(output),
+                  wall_s=time.time() - wall)
     log.append(f"{name} " + " ".join(f"{k}={v:.4g}" for k, v in result.items()))
     (run.folder / f"{name}.txt").write_text("\n".join(log) + "\n")
     return result

@@ -92,21 +92,23 @@ def test_compile_logic_builds_the_rtl(tmp_path):
 
 # glue in ngspice with the real logic and drivers
 
-def glue_deck(header, delay, stop):
+def glue_deck(header, delay, stop, reference=None, logic=None):
+    """The logic with its bridges and drivers, ref and div at 100 MHz from delay; reference and logic replace lines."""
     ports = "\n".join(f"Cload_{port} {port} 0 20f" for port in cosim.PORTS.values())
     probes = " ".join(f"v({name})" for name in GLUE_WAVES)
+    reference = reference or f"Vrefsrc ref_src 0 pulse(0 {VDD} {delay} 50p 50p 4.95n 10n)"
     return f"""stophop_ctrl through d_cosim
 .include {header}
 {cosim.DRIVERS}
 Vbench vbench 0 {VDD}
-Vrefsrc ref_src 0 pulse(0 {VDD} {delay} 50p 50p 4.95n 10n)
+{reference}
 Rref ref_src ref_in 100
 Xrefdrv vbench 0 ref_in ref driver
 Vdivsrc div_src 0 pulse(0 {VDD} {delay + 20e-12} 50p 50p 3.3n 10n)
 Rdiv div_src div_in 100
 Xdivdrv vbench 0 div_in div driver
 Vearly early 0 0
-{cosim.logic_lines(VDD)}
+{logic or cosim.logic_lines(VDD)}
 {ports}
 .option method=trap klu
 .tran 1p {stop:.6e} 0 50p
@@ -508,3 +510,112 @@ def test_initial_lines_carry_the_filter_kick_and_held_divider():
         ".ic v(vcp)=0.46000 v(ser)=0.47000 v(vtune)=0.48000"]
 
 
+
+
+# the step from the calibrated preset: burst of logic clock edges, then the reference
+
+def test_preset_edges_known_answers():
+    burst, first, write, clock = cosim.preset_edges(3.3e-9, 30e-9, 100e-9)
+    assert burst.size == cosim.BURST_EDGES
+    assert burst[0] == pytest.approx(0.2e-9) and burst[-1] == pytest.approx(6.2e-9)
+    # the first reference edge kept is the first a guard after the burst
+    assert first == pytest.approx(13.3e-9)
+    # reference edges after the enable at 30 ns: 33.3, 43.3, 53.3 ns; the third samples the write
+    assert clock[write] == pytest.approx(53.3e-9) and write == cosim.BURST_EDGES + 4
+    assert np.all(np.diff(clock) > 0)
+    _, first, write, clock = cosim.preset_edges(9.0e-9, 30e-9, 100e-9)
+    assert first == pytest.approx(9.0e-9) and clock[write] == pytest.approx(59.0e-9)
+
+
+@pytest.mark.parametrize("delay, enable, stop", [(3.3e-9, 5e-9, 100e-9), (3.3e-9, 30e-9, 45e-9),
+                                                 (math.nan, 30e-9, 100e-9), (3.3e-9, -1.0, 100e-9)])
+def test_preset_edges_refuse(delay, enable, stop):
+    with pytest.raises(MeasurementError):
+        cosim.preset_edges(delay, enable, stop)
+
+
+def test_burst_source_has_one_pulse_an_edge():
+    burst = np.array([0.2e-9, 0.6e-9, 1.0e-9])
+    words = cosim.burst_source(burst, VDD)[4:-1].split()
+    points = np.array(words, dtype=float).reshape(-1, 2)
+    rises = [t for (t, v), (_, before) in zip(points[1:], points[:-1]) if v > before]
+    assert np.allclose(rises, burst + 50e-12)
+    assert points[-1, 1] == 0.0
+
+
+def test_stimulus_on_clock_edges_sets_each_state_halfway():
+    clock = np.array([0.2, 0.6, 1.0, 1.4, 11.4, 21.4]) * 1e-9
+    states = [(0, 0, 0, 0, 0), (1, 1, 0, 0, 0), (3, 1, 3, 5, 1), (4, 1, 0, 0, 0)]
+    lines = cosim.stimulus(states, 0.0, clock_edges=clock).splitlines()[1:]
+    times = [float(line.split()[0]) for line in lines]
+    assert times == pytest.approx([0.0, 0.8e-9, 6.4e-9, 16.4e-9])
+    with pytest.raises(MeasurementError):
+        cosim.stimulus(states + [(5, 1, 0, 0, 0)], 0.0, clock_edges=clock)
+
+
+def test_logic_lines_hold_only_the_named_bits():
+    text = cosim.logic_lines(VDD, held={"bank2": (1, 3e-9), "bank0": (0, 3e-9)})
+    assert "Alevel_bank2 [d_bank2] [b2_logic] level" in text
+    assert "Bhold_bank2 b2_level 0 v = time < 3.0000e-09 ? 1.2000 : v(b2_logic)" in text
+    assert "Bhold_bank0 b0_level 0 v = time < 3.0000e-09 ? 0.0000 : v(b0_logic)" in text
+    assert "Alevel_bank1 [d_bank1] [b1_level] level" in text and "Bhold_bank1" not in text
+
+
+def burst_deck(header, table, burst, first, stop, held):
+    reference = (f"Vrefburst ref_src ref_mid {cosim.burst_source(burst, VDD)}\n"
+                 f"Vrefsrc ref_mid 0 pulse(0 {VDD} {first} 50p 50p 4.95n 10n)")
+    return glue_deck(header, first, stop, reference, cosim.logic_lines(VDD, table, held=held))
+
+
+def test_burst_warm_starts_the_logic_before_the_enable(tmp_path):
+    if not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None:
+        pytest.fail("the glue test needs ngspice and the kit")
+    header = corners.write_run_folder("tt", tmp_path)
+    cosim.compile_logic(tmp_path)
+    burst, first, write, clock = cosim.preset_edges(3.3e-9, 30e-9, 100e-9)
+    writes = cosim.register_writes(5, 2, 40, -40)
+    states, cycles = cosim.schedule(writes, idle=write - cosim.FIRST_WRITE - len(writes))
+    assert cycles["rate"] == write
+    (tmp_path / "burst.txt").write_text(cosim.stimulus(states, 0.0, clock_edges=clock))
+    out = clock[cosim.FIRST_WRITE + 2] + cosim.LOGIC_DELAY + 2 * cosim.LEVEL_EDGE
+    held = {f"bank{bit}": (5 >> bit & 1, out) for bit in range(3)}
+    run = bench.Run(tmp_path, header, tmp_path / "none", "tt", VDD, 27)
+    bench.ngspice(run, "glue", burst_deck(header, "burst.txt", burst, first, clock[write] + 150e-9, held))
+    waves = cosim.read_waves(tmp_path / "glue.dat", GLUE_WAVES)
+    t = waves["t"]
+
+    def level(name, at):
+        return float(np.interp(at, t, waves[name])) > VDD / 2
+
+    # band 5 from the start, first from the bench and then from the logic, with no glitch between
+    for at in (0.5e-9, out + 1e-9, 20e-9, clock[write] + 5e-9):
+        assert [level(b, at) for b in ("b2", "b1", "b0")] == [True, False, True]
+    for bit in ("b0", "b2"):
+        assert edges.crossings(t, waves[bit], VDD / 2, "fall")[0] > clock[write]
+    # warm-started in the burst: the logic's pump enable is up before the first reference edge
+    assert level("en", first - 0.5e-9)
+    switch, pulses = cosim.step_events(waves, VDD, clock[write], 40)
+    assert switch - clock[write] == pytest.approx(P, abs=1e-9)
+    assert [direction for _, _, direction in pulses] == [1, -1]
+    assert [level(b, switch + 5e-9) for b in ("b2", "b1", "b0")] == [False, True, False]
+
+
+def test_preset_deck_starts_as_the_held_runs_did(tmp_path):
+    run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", VDD, 27)
+    top = cosim.Top("stophop_behave", "", "fghz", cosim.BEHAVIOURAL_STEP, False)
+    state = dict(vcp=0.45, ser=0.46, vtune=0.47)
+    deck = cosim.preset_deck(run, state, 3.3e-9, 30e-9, 260e-9, "s.dat", "s.txt", 6, top=top)
+    lines = deck.splitlines()
+    # enable and preset from the bench through 1 kohm, as in the held runs; the logic drives neither
+    assert "Ven en_src 0 pulse(0 1.2 3.000000e-08 100p 100p 1 2)" in lines and "Ren en_src en 1k" in lines
+    assert "Vpreset preset_src 0 0" in lines
+    assert not any(line.startswith(("Alevel_preset", "Alevel_pump_en")) for line in lines)
+    # band 6 held on the bank pins until the logic's own BANK30 is out
+    assert sum(line.startswith("Bhold_bank") for line in lines) == 3
+    assert any(line.startswith("Bhold_bank2 b2_level 0 v = time <") and "? 1.2000" in line for line in lines)
+    assert any(line.startswith("Bhold_bank0 b0_level 0 v = time <") and "? 0.0000" in line for line in lines)
+    assert ".ic v(vcp)=0.45000 v(ser)=0.46000 v(vtune)=0.47000" in lines
+    assert "Vrefsrc ref_mid 0 pulse(0 1.2 1.330000e-08 50p 50p 4.95n 10n)" in lines
+    assert ".option xtrtol=7" in lines
+    with pytest.raises(ValueError):
+        cosim.preset_deck(run, state, 3.3e-9, 30e-9, 260e-9, "s.dat", "s.txt", 6)
