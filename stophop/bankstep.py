@@ -18,9 +18,10 @@ STEP_S = 6e-12
 LEVEL_EDGE_S = 100e-12
 SOURCE_OHMS = 100
 
-# 1 ns holds about three oscillator cycles, and the last 10 ns set the settled frequency
-WINDOW_S = 1e-9
+# points of the offset table 0.5 ns apart, the alternating part fitted from 2 ns after
+# the switch on, and the last 10 ns set the settled frequency
 SPACING_S = 0.5e-9
+SMOOTH_AFTER_S = 2e-9
 TAIL_S = 10e-9
 
 
@@ -99,13 +100,22 @@ def switch_time(time, bits, vdd):
     return first
 
 
-def offset_table(time, tank, switch, window=WINDOW_S, spacing=SPACING_S, tail=TAIL_S):
-    """Frequency offset from the settled frequency against time after the switch.
+def offset_table(time, tank, switch, spacing=SPACING_S, tail=TAIL_S, smooth_after=SMOOTH_AFTER_S):
+    """Frequency offset from the settled frequency against time after the switch, exact in phase.
 
-    Each point is the mean frequency over window, placed at the window's centre, with
-    the cycle count interpolated between the tank's rising zero crossings. The settled
-    frequency is the mean over the last tail of the run. Returns (times s, offsets Hz,
-    settled Hz, the frequency over the tail before the switch in Hz).
+    The model integrates the table as a line between its points, so the points at
+    0, spacing, 2 spacing ... are chosen for the integral up to each of them to equal
+    the tank's own excess cycles over the settled frequency there (the cycle count
+    interpolated between the tank's rising zero crossings). Starting from the
+    frequency before the switch, each next point follows from the cycles of its
+    interval. Any sequence of alternating signs added to the points keeps every such
+    integral, so the alternating part that the points from smooth_after on show is
+    taken out, and the table keeps the jump in its first interval. A table of window
+    means placed at their centres gave the whole switch cycle 0.4 to 1.1 MHz too
+    much at the three corners (the note Bank-step table out of phase in the switch cycle).
+
+    The settled frequency is the mean over the last tail of the run. Returns
+    (times s, offsets Hz, settled Hz, the frequency over the tail before the switch in Hz).
     """
     edges = crossings(time, tank, 0.0, "rise")
     if edges.size < 10:
@@ -114,14 +124,29 @@ def offset_table(time, tank, switch, window=WINDOW_S, spacing=SPACING_S, tail=TA
         raise MeasurementError("the run does not hold a tail before the switch and two after it")
     count = np.arange(edges.size, dtype=float)
 
+    def cycles(at):
+        return np.interp(at, edges, count)
+
     def mean_frequency(start, stop):
-        return float(np.diff(np.interp([start, stop], edges, count))[0] / (stop - start))
+        return float((cycles(stop) - cycles(start)) / (stop - start))
 
     settled = mean_frequency(edges[-1] - tail, edges[-1])
     before = mean_frequency(switch - tail, switch)
-    centres = np.arange(window / 2, edges[-1] - switch - tail - window / 2, spacing)
-    offsets = np.array([mean_frequency(switch + c - window / 2, switch + c + window / 2) for c in centres])
-    return centres, offsets - settled, settled, before
+    times = np.arange(0.0, edges[-1] - switch - tail, spacing)
+    excess = cycles(switch + times) - cycles(switch) - settled * times
+    offsets = np.empty(times.size)
+    offsets[0] = before - settled
+    for k in range(times.size - 1):
+        offsets[k + 1] = 2 * (excess[k + 1] - excess[k]) / spacing - offsets[k]
+
+    # the alternating part, fitted where the settling is smooth
+    signs = (-1.0) ** np.arange(times.size)
+    late = times >= smooth_after
+    if np.count_nonzero(late) < 4:
+        raise MeasurementError("the run holds too little settling after the switch")
+    steps = np.diff(offsets[late])
+    ripple = float(np.sum(steps * signs[late][:-1]) / (-2 * steps.size))
+    return times, offsets - ripple * signs, settled, before
 
 
 def measure(run, ser, band_from, band_to, name="bankstep"):

@@ -23,12 +23,29 @@ def test_offset_table_follows_a_known_decay():
     times, offsets, settled, before = bankstep.offset_table(time, tank, 15e-9)
     assert before == pytest.approx(3.0e9, rel=2e-4)
     assert settled == pytest.approx(3.09e9, rel=2e-4)
-    # window means of 60 MHz exp(-t / 3 ns)
-    for centre in (1.5e-9, 4.5e-9, 9.5e-9):
-        window = 60e6 * 3e-9 * (math.exp(-(centre - 0.5e-9) / 3e-9) - math.exp(-(centre + 0.5e-9) / 3e-9)) / 1e-9
-        k = int(np.argmin(np.abs(times - centre)))
-        assert times[k] == pytest.approx(centre, abs=1e-15)
-        assert offsets[k] == pytest.approx(window, abs=1.5e6)
+    # the jump is at the switch itself here, so the table opens on the new band's kick
+    assert times[0] == 0.0 and offsets[0] == pytest.approx(60e6, abs=3e6)
+    # 60 MHz exp(-t / 3 ns) after the switch, within a few MHz where it is smooth
+    for at in (2.0e-9, 4.5e-9, 9.5e-9):
+        k = int(np.argmin(np.abs(times - at)))
+        assert times[k] == pytest.approx(at, abs=1e-15)
+        assert offsets[k] == pytest.approx(60e6 * math.exp(-at / 3e-9), abs=3e6)
+
+
+def test_offset_table_keeps_the_phase_of_the_switch_cycle():
+    """The model's integral of the table gives the tank's own excess cycles, the jump's interval too."""
+    time, tank = settling_tank()
+    times, offsets, settled, before = bankstep.offset_table(time, tank, 15e-9)
+    profile = model.Profile((times, offsets), "bank_step", zero_after=True)
+    for at in (0.5e-9, 1.0e-9, 3.0e-9, 12.0e-9):
+        exact = 60e6 * 3e-9 * (1 - math.exp(-at / 3e-9))
+        assert float(profile.integral(at)) == pytest.approx(exact, abs=5e-4)
+    # a 10 ns reference cycle that opens 0.3 ns before the switch, as in the loop
+    for lead in (0.1e-9, 0.3e-9, 0.6e-9):
+        true = (0.3e-9 * 0 + lead * 3.0e9 + (10e-9 - lead) * 3.09e9
+                + 60e6 * 3e-9 * (1 - math.exp(-(10e-9 - lead) / 3e-9))) / 10e-9
+        modelled = (before * lead + settled * (10e-9 - lead) + float(profile.integral(10e-9 - lead))) / 10e-9
+        assert modelled == pytest.approx(true, abs=0.1e6)
 
 
 def test_offset_table_keeps_the_sign_of_the_offset():
