@@ -65,7 +65,16 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest signoff pending
+# pytest runs beside the sign-off, whose benches leave a core idle most of the
+# time, and prints after it; either failing fails the target
+test: setup
+	@mkdir -p build
+	$(BIN)/python -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	wait $$tests; code=$$?; cat build/pytest.log; \
+	if [ $$code -eq 5 ]; then echo "pytest collected no test"; status=1; \
+	elif [ $$code -ne 0 ]; then echo "pytest failed ($$code)"; status=1; fi; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

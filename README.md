@@ -118,7 +118,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 ```
 make loop     # the loop bench at typical: calibration and ten cycles on transistors, settling runs and rate step with the behavioural oscillator (about 25 minutes)
-make test     # pytest, then signoff on every configuration, then the open items
+make test     # pytest beside signoff on every configuration, then the open items
 ```
 
 `make vco`, `make pfd`, `make pfd-lock`, `make pump`, `make model`, `make logic`, `make step` and `make loop-transistors` run the other benches by hand (`CORNER=slow` or `fast` picks a corner). `make pushing-sweep` runs the transient supply sweep from 0.1 to 10 MHz, which takes hours at one corner and stays outside CI (the note Transient pushing sweep). `make divider-split` splits the divider's delay slope against vdd by block, holding one block at a time on a fixed supply (the note Divider delay against the supply). The hand decks in `benches/hand/` run in a folder prepared by `python3 -m stophop.corners CORNER FOLDER`, which writes the corner's header and a `.spiceinit` that finds `spice/` from there. The plots in `doc/` are made from bench run folders by `tools/plots.py`, `spice/counter.sp` is written by `tools/counter_netlist.py`, and `tests/cases/model_typical.json` by `python3 -m stophop.model`.
