@@ -27,7 +27,7 @@ The rate step on whole transistors
 
 At the rate write the bank moves to the new band, and the tank overshoots it before it settles. The bank-step bench (``stophop/bankstep.py``, the oscillator with its supply, bias, loads and a free loop filter) measures the offset from the settled frequency against time after the switch. At the step's bands and lock voltage it gave a largest offset of 78.1 MHz at tt (band 4 to 2 at 0.447 V), 100.6 MHz at slow (band 4 to 2 at 0.622 V) and 49.4 MHz at fast (band 5 to 3 at 0.518 V). The whole transistor rate step gives this table to the model.
 
-The step runs with stophop_ctrl in the deck through d_cosim, warm-started, after a short run to the enable that sets the filter start and the reference phase. We tried the step from the calibrated preset alone, without that run. The logic holds its reset band 0 for the first 60 ns, where the held runs had the calibrated band, and at tt the loop reached the enable with a phase error of 1.9 ns. It then pumped vcp down to 0.08 V before the write, outside the model's tuning curves, so the short run stays.
+The step of ``make loop-transistors`` runs with stophop_ctrl in the deck through d_cosim, warm-started, after a short run to the enable that sets the filter start and the reference phase. A first try of the step from the calibrated preset alone, without that run, let the logic's reset band 0 drive the bank for the first 60 ns, where the held runs had the calibrated band, and at tt the loop reached the enable with a phase error of 1.9 ns. It then pumped vcp down to 0.08 V before the write, outside the model's tuning curves. CI's step from the preset (below, What CI runs) keeps the calibrated band on the bank from the start.
 
 The hand runs of ``make loop-transistors`` on commit 4b827b9 compared each step over the 500 ns after the write (schematic, run folders ``loop-transistors-tt-en``, ``loop-transistors-slow-en`` and ``loop-transistors-fast-en``, the three corners sharing the machine). The behavioural step is CI's, from the clean-clone CI of 6c704ab.
 
@@ -65,4 +65,24 @@ The lock rows hold on the whole transistor loop at every corner, with static off
 What CI runs
 ------------
 
-The whole transistor step repeats its start run's 190 ns before the 500 ns that it compares, and with the start run it took 4361, 3502 and 4522 s of CPU at tt, slow and fast on commit 4b827b9 while the three corners shared the machine. It would add about an hour a corner to CI (the note CPU time of the transistor loop), so the loop bench keeps the behavioural step, and the whole transistor step runs in ``make loop-transistors``. agreement_rate stands in the pending list with both figures.
+The whole transistor step of ``make loop-transistors`` repeats its start run's 190 ns before the 500 ns that it compares, and with the start run it took 4361, 3502 and 4522 s of CPU at tt, slow and fast on commit 4b827b9 while the three corners shared the machine, about an hour a corner in CI.
+
+CI's loop bench runs a shorter whole transistor step instead, from the calibrated 3.0 GHz preset with no run before it (``stophop.cosim.preset_step``):
+
+* The deck starts as the calibration's last held run did: the same filter state, band, tank kick and held divider, the pump enable from the bench at 30 ns and the preset off. The reference phase is the one that puts the first reference edge after the enable onto the divided edge of that held run.
+* The logic needs 14 clock edges from reset to its warm start, 140 ns of the reference. Before the first reference edge the deck gives it 16 edges 0.4 ns apart on the reference pin, while the pump and the PFD are held off, so the warm start is done 6 ns into the run. The logic then drives the rate, bank, pump current and boost pins through the bench's drivers. Its bank reads 0 until its BANK30 write is out, about 3 ns into the run, and until then the bank pins take the same band from the bench.
+* The rate write is sampled at the third reference edge after the enable, and the model is compared over the 200 ns from it, with the bank-step bench's transient (run beside the step) and each boost pulse at the code's DC current. The deck keeps ngspice's default truncation tolerance (the note Rate-step decks ran at a tighter truncation tolerance).
+
+The 500 ns behavioural step starts the same way, with the reference phase from a held run of its own behavioural top, in place of the start run it had. That run had left the step 45 ps off at the enable at tt, and the preset start puts it within 5 ps there. rate_step_pct prints the worse of the two steps.
+
+Hand runs of the loop bench as in commit 1a233f1 (before the bank table of the note Bank-step table out of phase in the switch cycle) started every step in lock:
+
+=======  ========  ===========================  ============================  =====================================
+Corner   Codes     Behavioural step, 500 ns     Whole transistor step, 200 ns Phase at the enable and at the write
+=======  ========  ===========================  ============================  =====================================
+tt       +31, -33  15.56% (1.03 of 6.64 MHz)    19.14% (2.04 of 10.66 MHz)    -0.7 and +4.3 ps
+slow     -9, +6    33.21% (0.36 of 1.09 MHz)    56.39% (2.44 of 4.32 MHz)     -0.7 and +6.0 ps
+fast     +68, -68  15.96% (2.45 of 15.34 MHz)   11.54% (2.19 of 18.96 MHz)    -0.9 and -0.8 ps
+=======  ========  ===========================  ============================  =====================================
+
+Each cell gives rate_step_pct with the largest difference and the deck's deviation after the switch (run folders ``loop-tt2``, ``loop-slow`` and ``loop-fast``, schematic, with two or three benches sharing the machine). The phase column is the whole transistor step's. The whole transistor step took 775, 995 and 1059 s of CPU.
