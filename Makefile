@@ -55,9 +55,9 @@ pytest: setup
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
 # every configuration in signoff/. The short crossings run beside the main one,
-# on the cores that its benches leave idle, and print after it.
+# at a lower priority on the cores that its benches leave idle, and print after it.
 signoff: setup
-	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
+	PATH=$(abspath $(BIN)):$$PATH nice -n 10 signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
 	status=0; PATH=$(abspath $(BIN)):$$PATH signoff run signoff/stophop.toml || status=1; \
 	wait $$crossings || status=1; cat build/crossings.log; exit $$status
 

@@ -5,6 +5,7 @@ import csv
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -25,6 +26,7 @@ FIRST_RISE = 6
 CYCLES = 20
 TSTOP = 11e-9
 TSTEP = 5.5e-12
+WORKERS = 4
 
 LOADS_STANDIN = """\
 * stated input loads of the prescaler and output buffer
@@ -117,9 +119,10 @@ def main():
     )
     load_text = loads(run.netlist.read_text())
 
-    curves = {}
-    for code in range(8):
-        curves[code] = measure_band(run, code, load_text)
+    # The bands are independent decks, so they run side by side. In CI the loop
+    # bench at the third corner waits for a bench slot that this bench frees.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        curves = dict(zip(range(8), pool.map(lambda code: measure_band(run, code, load_text), range(8))))
 
     with open(run.folder / "vco_curves.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
