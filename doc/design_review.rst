@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built, cases 30 to 33 when CI of release 0.2 ran past its time, case 34 when the divider's share of the supply jitter was split by block, cases 35 and 36 while the blocks were mended at the crossings, and case 37 when the rate step was compared with the model. The review of release 0.2 found cases 40 to 47, and case 48 was found when the whole transistor rate step ran. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases by hand. A second reading of the plan and the specification added cases 12 to 15, and the review of release 0.1's netlists and runs added cases 16 to 28. Case 29 was found while the logic was built, cases 30 to 33 when CI of release 0.2 ran past its time, case 34 when the divider's share of the supply jitter was split by block, cases 35 and 36 while the blocks were mended at the crossings, and case 37 when the rate step was compared with the model. The review of release 0.2 found cases 40 to 47, case 48 was found when the whole transistor rate step ran, and cases 49 and 50 when that step went into CI. Each row gives the failing case, its severity, what was changed and where it is tested. A test marked with a release is not built yet, and its part stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +220,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 42
      - agreement_rate compared the model with a deck whose oscillator and divider are the model's own fitted curves, so a wrong fit, the bank switch's transient or pushing could not show, and the whole transistor loop had not been run on the mended blocks.
      - serious
-     - phase_step_pct reads the worse of the model against the settling run and against the ten whole-transistor cycles of each rate. The whole transistor rate step, with the bank switch's measured transient in the model, runs in ``make loop-transistors``. Over the first 200 ns after the write it costs about an hour a corner, so CI's rate_step_pct still reads the behavioural step alone, and agreement_rate stands in the pending list (the note Model against the whole transistor loop). ``make loop-transistors`` is recorded at tt, slow and fast with the PFD enable (case 48). The lock rows and the phase step hold at every corner, and the whole transistor rate step agrees within 18.2, 24.2 and 14.1%, so it misses at slow.
-     - Loop bench at every corner (phase_step_settle_pct and phase_step_check_pct for each rate), ``tests/test_lock.py`` (model_phase). ``make loop-transistors`` at tt, slow and fast (the note Model against the whole transistor loop).
+     - phase_step_pct reads the worse of the model against the settling run and against the ten whole-transistor cycles of each rate. rate_step_pct reads the worse of the 500 ns step on the settling-run blocks and a 200 ns whole transistor step from the calibrated preset, both started in lock with no run to the enable before them: a burst of clock edges on the reference pin warm-starts the logic before the first reference edge, and the bank pins hold the calibrated band until the logic's own is out (the note Model against the whole transistor loop, What CI runs). The model takes the bank-step bench's transient, run beside the step. The 500 ns whole transistor step with its start run stays in ``make loop-transistors``. In the clean-clone CI of 0912059 the lock rows and the phase step hold at every corner, and rate_step_pct reads 15.56, 33.21 and 15.96% (whole transistor step 13.05, 28.48 and 11.43%), so agreement_rate misses at slow and stays in the pending list with six attempts.
+     - Loop bench at every corner (phase_step_settle_pct and phase_step_check_pct for each rate, rate_step_blocks_pct and rate_step_preset_pct), ``tests/test_lock.py`` (model_phase), ``tests/test_cosim.py`` (the burst's edges, its register table, the held bank pins, the preset deck, and the logic warm-started by the burst in ngspice). ``make loop-transistors`` at tt, slow and fast (the note Model against the whole transistor loop).
    * - 43
      - supply_jitter moved with the divider's start state in the pushing deck, because each level started the prescaler and counter from their own metastable operating point.
      - serious
@@ -235,8 +235,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 45
      - CI took 54 to 82 minutes on the same work, before release 0.3 puts an extraction into every loop deck and release 0.4 adds the flow and the jitter runs.
      - minor
-     - KLU was tried on the whole loop with the .ic kept to nodes it accepts. Only the prescaler's bias node is refused, and with the divider held the saving is about 1%, so the decks stay on the default solver (the note CPU time of the transistor loop). CI's rate step leaves the boost turn-on to the pump bench, which moved rate_step_pct by about one point, and the whole transistor step still measures it. The pfd bench's lock deck is unchanged. Every deck now records its simulated time, accepted points and CPU, and ``tools/deck_table.py`` lists them for a sign-off run. Two clean-clone CI runs before the PFD enable took 82 and 75 minutes. The clean-clone CI of 6c704ab took 58 minutes 25 s, with most of the drop from the machine, and that of 09c003d 60 minutes 38 s, so ci-time stays in the pending list.
-     - Clean-clone CI time, recorded in the note CPU time of the transistor loop, with the note Decks of the clean-clone CI of commit 6c704ab. ``tests/test_bench.py`` and ``tests/test_deck_table.py`` (deck records in either order, known totals, a missing or garbled record).
+     - KLU was tried on the whole loop with the .ic kept to nodes it accepts. Only the prescaler's bias node is refused, and with the divider held the saving is about 1%, so the decks stay on the default solver (the note CPU time of the transistor loop). CI's rate steps leave the boost turn-on to the pump bench, and neither has a start run now. The model bench runs both rates' pushing decks beside its divider decks, one deck a divider level, and starts at the stand-in at fast. pytest runs beside the sign-off. Every deck records its simulated time, accepted points and CPU, and ``tools/deck_table.py`` lists them for a sign-off run. The clean-clone CI of 6c704ab took 58 minutes 25 s and that of 09c003d 60 minutes 38 s. With the whole transistor rate step in the loop bench, that of 0912059 took 81 minutes 28 s, and its decks took more CPU than 8 cores give in an hour at that load, so ci-time stays in the pending list.
+     - Clean-clone CI time, recorded in the note CPU time of the transistor loop, with the note Decks of the clean-clone CI of commit 0912059. ``tests/test_bench.py`` and ``tests/test_deck_table.py`` (deck records in either order, known totals, a missing or garbled record), ``tests/test_pushing.py`` (the divider's levels in decks of their own, prefixed pushing decks that wait for the delays, the stand-in first at fast).
    * - 46
      - The README gave the boost DAC as about 180 devices, and no document stated the area, of which the regulator's 0.16 mm² of thin-oxide MOS capacitance is a large share.
      - minor
@@ -245,10 +245,20 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 47
      - On the whole transistor loop the model lagged the transistors' first cycles, and missed the bank switch's transient, which moves the tank 50 to 100 MHz over its new band for about 10 ns.
      - serious
-     - The lag came from the first enabled cycle. The transistor pump moves vcp in it by more than its phase error gives and takes the tank start-up's charge on vcp with it, which the model kept. The model now starts 1 ns after the first compared edge from that run's own state. The model takes the bank-step bench's transient in the whole transistor rate step. The transient comes from the bank switches' source and drain held at vreg through about 40 kohm while off (the note Rate-step agreement missed at the bank switch), and a pull-down on those nodes driven by the bit would shorten it. That change to the oscillator is not made yet.
+     - The lag came from the first enabled cycle. The transistor pump moves vcp in it by more than its phase error gives and takes the tank start-up's charge on vcp with it, which the model kept. The model now starts 1 ns after the first compared edge from that run's own state. The model takes the bank-step bench's transient in the whole transistor rate step, as a table that keeps the tank's own cycles (case 50). The transient comes from the bank switches' source and drain held at vreg through about 40 kohm while off (the note Rate-step agreement missed at the bank switch), and a pull-down on those nodes driven by the bit would shorten it. That change to the oscillator is not made yet.
      - Loop bench (phase_step_check_pct at every corner), ``make loop-transistors`` (rate step with the bank transient), the note Model against the whole transistor loop.
    * - 48
      - The PFD ran while the logic held the pump off, and its holding flops kept the pairing that the divider's first edge left. In the whole transistor rate step at tt and fast, dn was on for 9.56 ns of every 10 ns at the pump enable, and the loop lost lock there.
      - serious
      - The PFD has an en input from the pump enable. While it is low both flops are held in reset and each flop's dynamic node is drained, so no edge waits for the release and the first edges after it are paired afresh (the note PFD edge carried into the pump enable). The reset delay rose from 413 to 435 ps at tt.
      - ``tests/test_pfd_enable.py`` (release with both inputs, ref alone and div alone high, the transistor PFD at tt, and the first pair after the release), ``pfd`` bench at every corner, ``make loop-transistors`` at tt, slow and fast (every rate step in lock at the write).
+   * - 49
+     - A deck that holds stophop_ctrl through d_cosim holds XSPICE devices, and ngspice then cuts its truncation tolerance trtol from 7 to 1. The rate-step decks took smaller steps than every deck that their model was fitted on, and the whole transistor step from the preset took 60,116 points and 1168 s of CPU for 252 ns at tt, where its cycles before the write read about 0.46 MHz higher than at 7.
+     - minor
+     - The preset step deck sets ``.option xtrtol=7``, so it keeps the truncation control of the held runs and checks: 42,543 points and 775 s of CPU at tt (the note Rate-step decks ran at a tighter truncation tolerance). The warm-started step of ``make loop-transistors`` keeps trtol 1, as its recorded figures did.
+     - ``tests/test_cosim.py`` (the preset deck's options), loop bench at every corner.
+   * - 50
+     - The model integrated the bank-step table of 1 ns window means as a line held from the switch, which gave the switch's own reference cycle 1.06 to 1.09 MHz too much at slow, 0.74 at tt and 0.43 at fast, and the whole transistor step from the preset read 56.39% at slow.
+     - serious
+     - The table's points are chosen so that the model's integral up to each equals the tank's own excess cycles there, with the alternating part taken out. The switch cycle then comes out within 0.03 to 0.14 MHz of the tank, and the step read 28.48% at slow and 13.05% at tt (the note Bank-step table out of phase in the switch cycle).
+     - ``tests/test_bankstep.py`` (the integral against a known decay, a cycle that opens before the switch), loop bench at every corner.

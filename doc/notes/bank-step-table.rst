@@ -30,5 +30,13 @@ then comes out within 0.03 to 0.14 MHz of the tank at every corner.
 ``tests/test_bankstep.py`` checks the integral against a known decay and the
 mean of a cycle that opens before a switch.
 
+With the new table the whole transistor step read 13.05% at tt (1.39 of
+10.66 MHz, 120 ns after the write) and 28.48% at slow (1.23 of 4.32 MHz,
+still in the switch's cycle), against 19.14 and 56.39% with the old one (hand
+runs ``build/hand/loop-tt-table`` and ``loop-slow-table``, schematic). The rest
+of the difference at slow is not in the table: the loop switches with the
+first boost pulse on and the filter in its locked state, which the bank-step
+bench does not hold.
+
 The boost turn-on table of ``make loop-transistors`` (``bankstep.rise_table``)
 is still made of window means at their centres, as its recorded figures were.

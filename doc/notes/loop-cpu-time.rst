@@ -221,3 +221,58 @@ minutes and 376 to 568 CPU minutes for that work.
 The clean-clone CI of commit 09c003d, with every figure the same, took 60
 minutes 38 s (main rows 2490 s, planted faults 1013 s), so the hour is not
 held on every run and ci-time stands in ``signoff/pending`` again.
+
+The whole transistor step in CI
+-------------------------------
+
+CI's loop bench now also runs the whole transistor rate step from the
+calibrated preset, 252 ns in one deck with no start run, and the bank-step
+bench beside it (the note Model against the whole transistor loop, What CI
+runs). The behavioural step lost its 161 ns start run and runs 551 ns in
+place of 689 ns. By hand at tt (``build/hand/loop-tt2``, schematic, with a
+model bench sharing the machine for part of it) the step took 775 s of CPU,
+the bank-step bench 117 s and the behavioural step 342 s against 453 and
+132 s for its step and start run before, and the loop bench 3819 s in all.
+
+Three cuts came with it, none of which changes a figure:
+
+* The model bench starts both rates' pushing decks as soon as the bands are
+  known, beside the divider decks, and runs each divider level in a deck of
+  its own from the same state. At tt by hand its wall time went from 349 to
+  333 s while a loop bench shared the machine, with every figure the same to
+  the printed digit (``build/hand/model-tt`` and ``model-tt-par``). Its
+  longest path is now the snapshot and one divider level.
+* At fast the divider's search starts at the stand-in (the note Divider
+  pushing deck at fast), which saves about 230 s of CPU there.
+* pytest runs beside the sign-off in ``make test``, on the cores that its
+  benches leave idle, about two minutes of the run.
+
+The clean-clone CI of commit 0912059 passed (rc=0, SIGNOFF OPEN for the main
+configuration with 26 of 35 spec rows passing and the rest listed, SIGNOFF
+PASS for the crossings, 3 of 3 planted faults caught) in 81 minutes 28 s:
+the main configuration's rows took 3878 s with the crossings' 1713 s beside
+them, and the planted faults 982 s. The decks of the main rows took
+24,800 s of CPU (the note Decks of the clean-clone CI of commit 0912059),
+against about 15,000 s in the run of 6c704ab, and the loop benches
+5090 to 5512 s each, against 2680 to 2921 s. Decks that did not change ran
+about 40% longer on the CPU than in the run of 6c704ab (the pump bench 496
+to 611 s against 332 to 368 s, the vco bench 201 to 212 s against 148 to
+154 s), and the same decks in the loop bench took about 1.5 times their CPU
+in the hand runs of that day (check31 at tt 589 s against 391 s). With more
+ngspice runs than cores, each run gets less done for a second of CPU, so the
+CPU grows with the load and not only with the decks.
+
+Two things set the run's length. Signoff runs eight bench runs at a time, and
+the loop bench at fast, the ninth, started only when the first vco bench
+ended after 17 minutes, because the vco bench ran its eight bands one after
+another on a loaded machine. The loop benches at tt and slow then took 62
+and 60 minutes themselves, calibrating for 31 to 33 minutes of that while
+the model benches' parallel decks shared the cores. At the CPU that the decks
+took in this run, the main rows and the crossings beside them hold 27,200 s
+(24,800 and 2,390 s) and the planted faults 6,380 s, which 8 cores cannot give
+in under 57 and 13 minutes, so a run of this work at that load cannot come
+under about 70 minutes whatever its order. The hour stays out of reach with the whole
+transistor step in CI, and ci-time stays in ``signoff/pending``. The next cuts
+have to come from the transistor decks themselves: the 30 ns start-up that
+every whole transistor deck simulates again, and the calibration's held runs
+(six to eight 41 ns runs a corner).

@@ -77,12 +77,16 @@ The 500 ns behavioural step starts the same way, with the reference phase from a
 
 Hand runs of the loop bench as in commit 1a233f1 (before the bank table of the note Bank-step table out of phase in the switch cycle) started every step in lock:
 
-=======  ========  ===========================  ============================  =====================================
-Corner   Codes     Behavioural step, 500 ns     Whole transistor step, 200 ns Phase at the enable and at the write
-=======  ========  ===========================  ============================  =====================================
-tt       +31, -33  15.56% (1.03 of 6.64 MHz)    19.14% (2.04 of 10.66 MHz)    -0.7 and +4.3 ps
-slow     -9, +6    33.21% (0.36 of 1.09 MHz)    56.39% (2.44 of 4.32 MHz)     -0.7 and +6.0 ps
-fast     +68, -68  15.96% (2.45 of 15.34 MHz)   11.54% (2.19 of 18.96 MHz)    -0.9 and -0.8 ps
-=======  ========  ===========================  ============================  =====================================
+=======  ========  ===========================  =============================  =====================================
+Corner   Codes     Behavioural step, 500 ns     Whole transistor step, 200 ns  Phase at the enable and at the write
+=======  ========  ===========================  =============================  =====================================
+tt       +31, -33  15.56% (1.03 of 6.64 MHz)    19.14% (2.04 of 10.66 MHz)     -0.7 and +4.3 ps
+slow     -9, +6    33.21% (0.36 of 1.09 MHz)    56.39% (2.44 of 4.32 MHz)      -0.7 and +6.0 ps
+fast     +68, -68  15.96% (2.45 of 15.34 MHz)   11.54% (2.19 of 18.96 MHz)     -0.9 and -0.8 ps
+=======  ========  ===========================  =============================  =====================================
 
 Each cell gives rate_step_pct with the largest difference and the deck's deviation after the switch (run folders ``loop-tt2``, ``loop-slow`` and ``loop-fast``, schematic, with two or three benches sharing the machine). The phase column is the whole transistor step's. The whole transistor step took 775, 995 and 1059 s of CPU.
+
+With the bank table of the note Bank-step table out of phase in the switch cycle, the whole transistor step read 13.05% at tt and 28.48% at slow (hand runs ``loop-tt-table`` and ``loop-slow-table``, schematic, the two sharing the machine), and the behavioural step was unchanged. At slow both steps still miss, the behavioural one because the deck's own deviation after the switch is only 1.09 MHz, and the whole transistor one in the switch's own cycle (the attempt record Rate-step agreement, attempt 6).
+
+The clean-clone CI of 0912059 gave the same figures to the printed digit: the whole transistor step 13.05, 28.48 and 11.43% at tt, slow and fast (1.39 of 10.66 MHz, 1.23 of 4.32 MHz and 2.17 of 18.96 MHz), and the behavioural step 15.56, 33.21 and 15.96%, with every step within 6 ps of zero phase error at the enable and at the write. The whole transistor step took 1741, 1730 and 1430 s of CPU there, with the machine fully loaded (the note CPU time of the transistor loop).

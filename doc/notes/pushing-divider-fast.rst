@@ -35,3 +35,13 @@ stand-in ran and supply_jitter_ps came out 13.18 ps at worst
 operating point, and the figure is 13.40 ps at worst with the divider path
 at 8.89 ps against 8.66 ps on the stand-in (``build/integrator/m8-model-fast``).
 Bandwidth, phase margin and the settling figures were the same in both.
+
+On the blocks with the PFD enable, a model bench at fast by hand
+(``build/hand/model-fast``, schematic) found no operating point from the
+deck's own start nor from the held start, whose typical operating point alone
+ran 197 s before its transient failed, so the stand-in ran. It gave
+supply_jitter_ps 14.13 and 15.03 ps for the two rates, as in the clean-clone
+CI of 6c704ab. The search at fast now starts at the stand-in
+(``pushing.DIVIDER_FIRST_START``), which saves those two attempts, about
+230 s of CPU and of the bench's longest path there. The other corners still
+start from the deck's own operating point.

@@ -20,46 +20,48 @@ Release 0.2 adds the control logic, the edge-by-edge loop model fitted at each c
 
 The review of release 0.2 found that the loop could not be trusted to acquire. The PFD bench now slips div against ref over the whole period. Release 0.2's edge flop pumped against the frequency offset over most of it, and the PFD's edge flops now hold their output until reset, so no cycle of the slips pumps the wrong way (the note PFD sign over the whole period). The loop decks take their start from a transient's initial solution, where the flops start in reset (the note PFD operating point half set). The model's detector holds until reset, and the model bench runs a cold start from the search's worst residual on either side. The logic now gives up on a lock after 16 windows and searches again, and waits 4096 cycles for the bias before the search. The PFD is held in reset with no edge kept while the pump is off, so the first edges after the enable are paired afresh and every whole transistor rate step starts in lock (the note PFD edge carried into the pump enable).
 
-The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives) by `signoff run signoff/stophop.toml` inside the clean-clone `.ci/run` of commit 6c704ab (CI 6c704ab below), except where the Run column names another run. The whole transistor rate step comes from `make loop-transistors` on commit 4b827b9, whose blocks are the same (run folders loop-transistors-tt-en, loop-transistors-slow-en and loop-transistors-fast-en).
+The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives) by `signoff run signoff/stophop.toml` inside the clean-clone `.ci/run` of commit 0912059 (CI 0912059 below), except where the Run column names another run. The 500 ns whole transistor rate step comes from `make loop-transistors` on commit 4b827b9, whose blocks are the same (run folders loop-transistors-tt-en, loop-transistors-slow-en and loop-transistors-fast-en), with the bank-step table of that commit.
 
 Where a bench prints a row once for each rate, direction or range end, the worst value is given. The supply jitter's divider path is measured from a running divider held at one of its states through each supply level, and two states 13 tank cycles apart give the same figure within 0.01% at every corner (the note Divider pushing deck from a running divider). At fast those decks find no operating point of their own and run on the bias stand-in.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 2.98 | 2.849 | 2.808 | 2.891 | vco, schematic, CI 6c704ab | met |
-| range_high (GHz) | at least 3.12 | 3.244 | 3.227 | 3.261 | vco, schematic, CI 6c704ab | met |
-| band_overlap (MHz) | at least 20 | 36.9 | 28.6 | 45.9 | vco, schematic, CI 6c704ab | met |
-| bandwidth (MHz) | 0.75 to 1.25 | 0.866 to 1.098 | 0.881 to 1.096 | 0.889 to 1.062 | model, CI 6c704ab | met |
-| phase_margin (deg) | at least 50 | 60.4 | 58.9 | 60.1 | model, CI 6c704ab | met |
-| settle_pulsed (us) | at most 2 | 0.79 | 0.48 | 1.08 | model, CI 6c704ab | met |
-| settle_fallback (us) | at most 10 | 1.92 | 1.26 | 1.90 | model, CI 6c704ab | met |
-| supply_jitter (ps pp) | at most 5 | 19.5 | 34.3 | 15.0 | model, estimate, CI 6c704ab | missed, listed, three attempts |
-| pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, schematic, CI 6c704ab | met |
-| boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic, CI 6c704ab | met |
-| pfd_reset_delay (ps, own row) | at least 150 | 435 | 621 | 305 | pfd, schematic, CI 6c704ab | met |
-| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, CI 6c704ab | met |
-| pfd_wrong_sign (ns, own row) | 0 | 0 | 0 | 0 | pfd, schematic, CI 6c704ab | met |
-| pfd_slip_sign (slips, own row) | 0 | 0 | 0 | 0 | pfd, schematic, CI 6c704ab | met |
-| pfd_model (cycles, own row) | 0 | 1 | 2 | 1 | pfd, model's detector against the schematic, CI 6c704ab | missed, listed |
-| cold_start (us, own row) | at most 10 | 2.89 | 3.40 | 2.31 | model, CI 6c704ab | met |
-| search_wait (codes, own row) | 0 | 0 | 0 | 0 | model with a start-up deck, CI 6c704ab | met |
-| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, CI 6c704ab | met |
-| power (mW) | at most 36 | 19.06 | (15.20) | (23.55) | loop, ten transistor cycles at 3.1 GHz, CI 6c704ab | met (judged at tt) |
-| divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles, CI 6c704ab | met |
-| correction (own row) | at most 0.9 | 0.484 | 0.458 | 0.605 | loop, ten transistor cycles, CI 6c704ab | met |
-| lock_typical, lock_corners | at most 0.5 | 0.060 | 0.057 | 0.047 | loop, settling run with behavioural oscillator and divider, CI 6c704ab | met |
-| lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 20.1 | 23.9 | 34.0 | loop, settling run, CI 6c704ab | met |
-| static_offset (ps, own row) | -60 to 60 | -6.1 | +5.1 | +4.0 | loop, settling run, CI 6c704ab | met |
-| agreement_phase (%) | at most 20 | 10.9 | 17.2 | 13.0 | loop, model against the settling run and the ten transistor cycles, the worse, CI 6c704ab | met |
-| agreement_rate (%) | at most 20 | 13.8 | 28.1 | 14.6 | loop, model against the rate step with the behavioural oscillator and divider, CI 6c704ab | missed at slow, listed, five attempts |
-| agreement_rate, whole transistor step (%) | at most 20 | 18.2 | 24.2 | 14.1 | loop, model against the whole transistor loop over 500 ns after the write, make loop-transistors on 4b827b9, not in CI | missed at slow, listed |
+| range_low (GHz) | at most 2.98 | 2.849 | 2.808 | 2.891 | vco, schematic, CI 0912059 | met |
+| range_high (GHz) | at least 3.12 | 3.244 | 3.227 | 3.261 | vco, schematic, CI 0912059 | met |
+| band_overlap (MHz) | at least 20 | 36.9 | 28.6 | 45.9 | vco, schematic, CI 0912059 | met |
+| bandwidth (MHz) | 0.75 to 1.25 | 0.866 to 1.098 | 0.881 to 1.096 | 0.889 to 1.062 | model, CI 0912059 | met |
+| phase_margin (deg) | at least 50 | 60.4 | 58.9 | 60.1 | model, CI 0912059 | met |
+| settle_pulsed (us) | at most 2 | 0.79 | 0.48 | 1.08 | model, CI 0912059 | met |
+| settle_fallback (us) | at most 10 | 1.92 | 1.26 | 1.90 | model, CI 0912059 | met |
+| supply_jitter (ps pp) | at most 5 | 19.5 | 34.3 | 15.0 | model, estimate, CI 0912059 | missed, listed, three attempts |
+| pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, schematic, CI 0912059 | met |
+| boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic, CI 0912059 | met |
+| pfd_reset_delay (ps, own row) | at least 150 | 435 | 621 | 305 | pfd, schematic, CI 0912059 | met |
+| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, CI 0912059 | met |
+| pfd_wrong_sign (ns, own row) | 0 | 0 | 0 | 0 | pfd, schematic, CI 0912059 | met |
+| pfd_slip_sign (slips, own row) | 0 | 0 | 0 | 0 | pfd, schematic, CI 0912059 | met |
+| pfd_model (cycles, own row) | 0 | 1 | 2 | 1 | pfd, model's detector against the schematic, CI 0912059 | missed, listed |
+| cold_start (us, own row) | at most 10 | 2.89 | 3.40 | 2.31 | model, CI 0912059 | met |
+| search_wait (codes, own row) | 0 | 0 | 0 | 0 | model with a start-up deck, CI 0912059 | met |
+| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, CI 0912059 | met |
+| power (mW) | at most 36 | 19.06 | (15.20) | (23.55) | loop, ten transistor cycles at 3.1 GHz, CI 0912059 | met (judged at tt) |
+| divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles, CI 0912059 | met |
+| correction (own row) | at most 0.9 | 0.484 | 0.458 | 0.605 | loop, ten transistor cycles, CI 0912059 | met |
+| lock_typical, lock_corners | at most 0.5 | 0.060 | 0.057 | 0.047 | loop, settling run with behavioural oscillator and divider, CI 0912059 | met |
+| lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 20.1 | 23.9 | 34.0 | loop, settling run, CI 0912059 | met |
+| static_offset (ps, own row) | -60 to 60 | -6.1 | +5.1 | +4.0 | loop, settling run, CI 0912059 | met |
+| agreement_phase (%) | at most 20 | 10.9 | 17.2 | 13.0 | loop, model against the settling run and the ten transistor cycles, the worse, CI 0912059 | met |
+| agreement_rate (%) | at most 20 | 15.56 | 33.21 | 15.96 | loop, model against both rate steps, the worse, CI 0912059 | missed at slow, listed, six attempts |
+| agreement_rate, 500 ns step on the settling-run blocks (%) | at most 20 | 15.56 | 33.21 | 15.96 | loop, behavioural oscillator and divider, CI 0912059 | missed at slow |
+| agreement_rate, 200 ns whole transistor step from the preset (%) | at most 20 | 13.05 | 28.48 | 11.43 | loop, whole transistor loop, CI 0912059 | missed at slow |
+| agreement_rate, 500 ns whole transistor step (%) | at most 20 | 18.2 | 24.2 | 14.1 | loop, make loop-transistors on 4b827b9 (earlier bank table), not in CI | missed at slow |
 | jitter, spur, spur_mismatch, flow_setup, flow_hold, flow_routing | | | | | | not built, listed |
 | settle_pulsed_stretch (stretch, at most 1 us) | | 0.79 | 0.48 | 1.08 | model, as settle_pulsed | missed at fast (stretch) |
 | duty_cycle (stretch) | | | | | outbuf | not built |
 
-The clean-clone `.ci/run` of commit 6c704ab took 58 min 25 s on 8 cores, most of it the loop bench's transistor decks. Earlier runs of nearly the same decks took 75 to 82 minutes on the same machine, so the hour has little margin. The CI times of each release and the CPU of the decks are in the note CPU time of the transistor loop.
+The clean-clone `.ci/run` of commit 0912059 took 81 min 28 s on 8 cores, most of it the loop bench's transistor decks, with the whole transistor rate step now among them, so the hour planned for CI is not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
 
-The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The model is compared with the settling runs and with the ten whole-transistor cycles, each started 1 ns after the run's first compared edge from that run's own filter state, and phase_step_pct is the worse of the two. `make loop-transistors` runs the settling runs and the rate step on the whole transistor loop instead, with the bank switch's measured transient in the model, and is not part of CI, because the whole transistor step alone takes about an hour a corner (the note Model against the whole transistor loop). The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts). The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
+The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes, and compares the model over the 500 ns after the write. A second rate step runs on the whole transistor loop from the calibrated preset and compares the model over the 200 ns after the write, with the bank switch's transient from the bank-step bench; before the first reference edge a burst of clock edges on the reference pin warm-starts the logic, so no run to the enable comes first. rate_step_pct is the worse of the two. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The model is compared with the settling runs and with the ten whole-transistor cycles, each started 1 ns after the run's first compared edge from that run's own filter state, and phase_step_pct is the worse of the two. `make loop-transistors` runs the settling runs and the 500 ns rate step on the whole transistor loop instead, with the bank switch's measured transient and the boost's turn-on in the model, and is not part of CI, because that step with its start run takes about an hour a corner (the note Model against the whole transistor loop). The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts). The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
 
 The model bench measures the blocks on the same corner's netlist (every band's frequency at vmid for the search and the chosen bands' tuning curves, with the real bias and LDO, pump and boost currents, the PFD's widths and the pump's charge at coincident edges, divider delay, and R1, C1, C2, R3 and C3 from the loop filter's netlist), picks the bands as the search does and trims the boost codes with the logic's rule before it times the steps. Supply jitter is the model's response to a 10 mV sine on the whole vdd from 0.1 to 10 MHz, through quasi-static pushing gains and .ac transfers measured at the corner, and it is an estimate.
 
