@@ -89,4 +89,4 @@ Each cell gives rate_step_pct with the largest difference and the deck's deviati
 
 With the bank table of the note Bank-step table out of phase in the switch cycle, the whole transistor step read 13.05% at tt and 28.48% at slow (hand runs ``loop-tt-table`` and ``loop-slow-table``, schematic, the two sharing the machine), and the behavioural step was unchanged. At slow both steps still miss, the behavioural one because the deck's own deviation after the switch is only 1.09 MHz, and the whole transistor one in the switch's own cycle (the attempt record Rate-step agreement, attempt 6).
 
-The clean-clone CI of 0912059 gave the same figures to the printed digit: the whole transistor step 13.05, 28.48 and 11.43% at tt, slow and fast (1.39 of 10.66 MHz, 1.23 of 4.32 MHz and 2.17 of 18.96 MHz), and the behavioural step 15.56, 33.21 and 15.96%, with every step within 6 ps of zero phase error at the enable and at the write. The whole transistor step took 1741, 1730 and 1430 s of CPU there, with the machine fully loaded (the note CPU time of the transistor loop).
+The clean-clone CI of 0912059 gave the hand runs' figures to the printed digit at tt and slow, and 11.43% at fast where the hand run had the old table: the whole transistor step 13.05, 28.48 and 11.43% at tt, slow and fast (1.39 of 10.66 MHz, 1.23 of 4.32 MHz and 2.17 of 18.96 MHz), and the behavioural step 15.56, 33.21 and 15.96%, with every step within 6 ps of zero phase error at the enable and at the write. The whole transistor step took 1741, 1730 and 1430 s of CPU there, with the machine fully loaded (the note CPU time of the transistor loop).
