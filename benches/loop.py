@@ -2,9 +2,11 @@
 """stophop loop at 3.0 and 3.1 GHz from a preset phase error, and the 3.0 to 3.1 GHz step, against the model.
 
 Transistor runs of the whole loop take 20 to 40 minutes a corner, so the settling
-runs and the rate step use the behavioural oscillator and divider, fitted to this
-corner's own transistor calibration, and ten reference cycles on transistors alone,
-started in lock, show the count, the correction's sign and the power.
+runs and the 500 ns rate step use the behavioural oscillator and divider, fitted to
+this corner's own transistor calibration, and ten reference cycles on transistors
+alone, started in lock, show the count, the correction's sign and the power. A
+200 ns rate step on the whole transistor loop, from the calibrated preset, is
+compared with the model beside the behavioural one.
 """
 
 import dataclasses

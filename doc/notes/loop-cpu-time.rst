@@ -276,3 +276,11 @@ transistor step in CI, and ci-time stays in ``signoff/pending``. The next cuts
 have to come from the transistor decks themselves: the 30 ns start-up that
 every whole transistor deck simulates again, and the calibration's held runs
 (six to eight 41 ns runs a corner).
+
+The clean-clone CI of commit c764313 ran the vco bench's bands side by side
+and the model bench and the crossings at a lower priority. It passed (rc=0,
+the same figures, 3 of 3 planted faults caught, SIGNOFF PASS for the
+crossings) in 75 minutes 3 s: the main rows took 3648 s with the crossings'
+3426 s beside them, and the planted faults 830 s. The loop bench at fast
+started 3 minutes into the main rows instead of 17, and the loop benches took
+3394 to 3515 s each, so the hour is still not held.

@@ -59,7 +59,7 @@ Where a bench prints a row once for each rate, direction or range end, the worst
 | settle_pulsed_stretch (stretch, at most 1 us) | | 0.79 | 0.48 | 1.08 | model, as settle_pulsed | missed at fast (stretch) |
 | duty_cycle (stretch) | | | | | outbuf | not built |
 
-The clean-clone `.ci/run` of commit 0912059 took 81 min 28 s on 8 cores, most of it the loop bench's transistor decks, with the whole transistor rate step now among them, so the hour planned for CI is not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
+The clean-clone `.ci/run` of commit 0912059 took 81 min 28 s on 8 cores, and that of c764313, with the same figures, 75 min 3 s, most of it the loop bench's transistor decks, with the whole transistor rate step now among them, so the hour planned for CI is not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
 
 The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes, and compares the model over the 500 ns after the write. A second rate step runs on the whole transistor loop from the calibrated preset and compares the model over the 200 ns after the write, with the bank switch's transient from the bank-step bench; before the first reference edge a burst of clock edges on the reference pin warm-starts the logic, so no run to the enable comes first. rate_step_pct is the worse of the two. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The model is compared with the settling runs and with the ten whole-transistor cycles, each started 1 ns after the run's first compared edge from that run's own filter state, and phase_step_pct is the worse of the two. `make loop-transistors` runs the settling runs and the 500 ns rate step on the whole transistor loop instead, with the bank switch's measured transient and the boost's turn-on in the model, and is not part of CI, because that step with its start run takes about an hour a corner (the note Model against the whole transistor loop). The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts). The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
 
