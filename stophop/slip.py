@@ -310,3 +310,169 @@ def write_csv(path, slip):
         for k in range(slip.phase_s.size):
             out.write(f"{slip.ref_edges[k]:.6e},{slip.div_edges[k]:.6e},{slip.phase_s[k] * 1e12:.2f},"
                       f"{slip.up_s[k] * 1e12:.2f},{slip.dn_s[k] * 1e12:.2f},{slip.net_s[k] * 1e12:.2f}\n")
+
+
+# pump enable: the logic answers a ref edge after its input bridge and its own
+# delay, and its output reaches en through 100 ohm and a driver
+RELEASE_DELAY = cosim.SENSE_DELAY + cosim.LOGIC_DELAY
+RELEASE_EDGE = cosim.LEVEL_EDGE
+# One reset clears both pulses of a pair, so their falls lie within the output
+# stages' skew of each other, some 10 ps.
+PAIR_FALLS = 0.2e-9
+RELEASE_VECTORS = "v(ref) v(div) v(en) v(up) v(dn) i(vpfd)"
+
+
+@dataclass
+class Release:
+    """One release read at the PFD pins: en's rise, ref and div rising edges, the up and dn pulses and the PFD's supply current."""
+
+    release_s: float
+    ref_edges: np.ndarray
+    div_edges: np.ndarray
+    up: list  # (rise, fall) of each complete pulse
+    dn: list
+    time: np.ndarray
+    supply_a: np.ndarray  # drawn from vpfd, positive into the PFD
+
+
+def release_deck(run, ref, div, release, stop, name):
+    """The PFD on its own supply with its loads, ref and div through the drivers, en low until release and high after.
+
+    ref, div and release are times at the sources. en comes through 100 ohm and
+    a driver, as the logic's pump enable does.
+    """
+    # At the default reltol ngspice stopped the release with div 5 ns ahead at tt
+    # (time step too small at a div source breakpoint); at 1e-4 it runs on about
+    # the same count of points.
+    body = f"""
+.option method=trap reltol=1e-4
+Vdd vdd 0 {run.vdd}
+Vpfd vpfd 0 {run.vdd}
+Vref refs 0 pwl({clock_pwl(ref, REF_HIGH, run.vdd, stop)})
+Rref refs refs2 100
+Vdiv divs 0 pwl({clock_pwl(div, DIV_HIGH, run.vdd, stop)})
+Rdiv divs divs2 100
+Ven ens 0 pwl(0 0 {release - RELEASE_EDGE / 2:.6e} 0 {release + RELEASE_EDGE / 2:.6e} {run.vdd})
+Ren ens ens2 100
+{DRIVERS}
+Xdre vdd 0 ens2 en driver
+Xpfd vpfd 0 ref div en up upb dn dnb early pfd
+{LOADS}
+.control
+tran 1p {stop:.6e} 0 10p
+wrdata {name}.txt {RELEASE_VECTORS}
+.endc
+"""
+    return run.deck(f"pfd {name}", body)
+
+
+def pulses(time, wave, threshold):
+    """(rise, fall) of each complete high pulse, and a pulse high from the start with the start as its rise."""
+    rises = edges.crossings(time, wave, threshold, "rise")
+    falls = edges.crossings(time, wave, threshold, "fall")
+    if wave[0] >= threshold:
+        rises = np.concatenate([[time[0]], rises])
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            found.append((float(rise), float(later[0])))
+    return found
+
+
+def read_release(time, ref, div, en, up, dn, supply, vdd):
+    """The release's edges and pulses against half the supply; supply is ngspice's branch current of vpfd."""
+    half = vdd / 2
+    releases = edges.crossings(time, en, half, "rise")
+    if releases.size != 1 or edges.crossings(time, en, half, "fall").size:
+        raise edges.MeasurementError(f"en must rise once and stay high, it rose {releases.size} times")
+    supply = -np.asarray(supply, dtype=float)
+    if supply.shape != np.shape(time) or not np.all(np.isfinite(supply)):
+        raise edges.MeasurementError("the supply current is garbled")
+    return Release(float(releases[0]), edges.crossings(time, ref, half, "rise"),
+                   edges.crossings(time, div, half, "rise"), pulses(time, up, half), pulses(time, dn, half),
+                   np.asarray(time, dtype=float), supply)
+
+
+def simulate_release(run, ref, div, release, stop, name):
+    bench.ngspice(run, name, release_deck(run, ref, div, release, stop, name))
+    time, waves = bench.read_table(run.folder / f"{name}.txt", 6)
+    keep = np.append(np.diff(time) > 0, True)
+    return read_release(time[keep], *(wave[keep] for wave in waves), run.vdd)
+
+
+def release_pairs(result):
+    """up minus down width of each pulse pair that ends after the release, s, with its phase at the pins.
+
+    A pair is one up and one dn pulse cleared by the same reset. Its phase is
+    the k-th div edge after the release minus the k-th ref edge after it, which
+    the pair must read (up minus down) within the PFD's own offset.
+    """
+    release = result.release_s
+    ups = [pulse for pulse in result.up if pulse[1] > release]
+    dns = [pulse for pulse in result.dn if pulse[1] > release]
+    if len(ups) != len(dns):
+        raise edges.MeasurementError(f"{len(ups)} up and {len(dns)} dn pulses after the release")
+    if len(ups) < 3:
+        raise edges.MeasurementError(f"{len(ups)} pulse pairs after the release, need 3 or more")
+    for (_, up_fall), (_, dn_fall) in zip(ups, dns):
+        if abs(up_fall - dn_fall) > PAIR_FALLS:
+            raise edges.MeasurementError(
+                f"up falls at {up_fall * 1e9:.3f} ns and dn at {dn_fall * 1e9:.3f} ns, not one reset")
+    refs = result.ref_edges[result.ref_edges > release]
+    divs = result.div_edges[result.div_edges > release]
+    if refs.size < len(ups) or divs.size < len(ups):
+        raise edges.MeasurementError(f"{len(ups)} pulse pairs after the release from {refs.size} ref and "
+                                     f"{divs.size} div edges")
+    nets = np.array([(up_fall - up_rise) - (dn_fall - dn_rise)
+                     for (up_rise, up_fall), (dn_rise, dn_fall) in zip(ups, dns)])
+    phases = divs[:len(ups)] - refs[:len(ups)]
+    return nets, phases
+
+
+def release_error(nets, phases):
+    """First pair's up minus down against the mean of the later pairs', s.
+
+    The later pairs must read their phase at the pins within a quarter period,
+    else they were paired with the wrong edges and give no reference.
+    """
+    nets = np.asarray(nets, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if nets.ndim != 1 or nets.size < 3 or phases.shape != nets.shape:
+        raise edges.MeasurementError(f"need 3 or more pairs with their phases, got {nets.size} and {phases.size}")
+    if not (np.all(np.isfinite(nets)) and np.all(np.isfinite(phases))):
+        raise edges.MeasurementError("pairs hold NaN or infinity")
+    later = float(np.mean(nets[1:]))
+    if abs(later - float(np.mean(phases[1:]))) > PERIOD / 4:
+        raise edges.MeasurementError(f"the pairs after the first read {later * 1e12:.1f} ps against "
+                                     f"{np.mean(phases[1:]) * 1e12:.1f} ps at the pins")
+    return float(nets[0]) - later
+
+
+def largest_magnitude(values, name="value"):
+    """The value of largest magnitude, as a magnitude, refusing an empty list or a NaN."""
+    values = [float(value) for value in values]
+    if not values:
+        raise edges.MeasurementError(f"no {name} to compare")
+    if not all(math.isfinite(value) for value in values):
+        raise edges.MeasurementError(f"{name} holds NaN or infinity")
+    return max(abs(value) for value in values)
+
+
+def mean_current(time, current, start, stop):
+    """Mean of current over [start, stop], ends interpolated; the current must be drawn (positive)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise edges.MeasurementError("time and current must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise edges.MeasurementError("current holds NaN or infinite points")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise edges.MeasurementError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    i = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])
+    mean = float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (stop - start))
+    if not mean > 0:
+        raise edges.MeasurementError(f"mean current {mean * 1e6:.2f} uA is not drawn from the supply")
+    return mean

@@ -1,0 +1,178 @@
+import math
+
+import numpy as np
+import pytest
+
+from stophop import bench, slip
+from stophop.edges import MeasurementError
+
+VDD = 1.2
+STEP = 1e-12
+REFS = [2e-9 + k * 10e-9 for k in range(5)]
+RELEASE = 5e-9
+
+
+def square(time, intervals, level=VDD):
+    inside = np.zeros(time.size, dtype=bool)
+    for start, stop in intervals:
+        inside |= (time >= start) & (time < stop)
+    return np.where(inside, level, 0.0)
+
+
+def released(lead=0.3e-9, first_shift=0.0, up_delay=0.1e-9, reset=0.4e-9):
+    """A release at 5 ns with div leading ref by lead, pulses from 100 ps after each edge after the release.
+
+    The first dn pulse starts first_shift earlier than the rest.
+    """
+    divs = [t - lead for t in REFS]
+    ups, dns = [], []
+    for k, (ref, div) in enumerate((r, d) for r, d in zip(REFS, divs) if r > RELEASE):
+        end = ref + up_delay + reset
+        ups.append((ref + up_delay, end))
+        dns.append((div + up_delay - (first_shift if k == 0 else 0.0), end))
+    return slip.Release(RELEASE, np.array(REFS), np.array(divs), ups, dns, np.array([0.0, 1.0]), np.array([1.0, 1.0]))
+
+
+# pairs after the release
+
+def test_pairs_read_the_phase_and_the_first_against_the_later():
+    result = released(first_shift=40e-12)
+    nets, phases = slip.release_pairs(result)
+    assert nets.size == 4
+    assert phases == pytest.approx(-0.3e-9, abs=1e-15)
+    assert nets[1:] == pytest.approx(-0.3e-9, abs=1e-15)
+    assert nets[0] == pytest.approx(-0.34e-9, abs=1e-15)
+    assert slip.release_error(nets, phases) == pytest.approx(-40e-12, abs=1e-15)
+
+
+def test_release_error_keeps_its_sign():
+    # up and dn swapped: div lags by 0.3 ns and the first up is 40 ps long
+    result = released(lead=-0.3e-9)
+    result.up, result.dn = result.dn, result.up
+    result.dn, result.up = result.dn, [(rise - (40e-12 if k == 0 else 0.0), fall)
+                                       for k, (rise, fall) in enumerate(result.up)]
+    nets, phases = slip.release_pairs(result)
+    assert phases == pytest.approx(0.3e-9, abs=1e-15)
+    assert slip.release_error(nets, phases) == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_pairs_refuse_unpaired_or_too_few_pulses():
+    result = released()
+    result.dn = result.dn[:-1]
+    with pytest.raises(MeasurementError):
+        slip.release_pairs(result)
+    result = released()
+    result.up, result.dn = result.up[:2], result.dn[:2]
+    with pytest.raises(MeasurementError):
+        slip.release_pairs(result)
+
+    # falls 0.5 ns apart are two resets, not one
+    result = released()
+    result.dn = [(rise, fall + 0.5e-9) for rise, fall in result.dn]
+    with pytest.raises(MeasurementError):
+        slip.release_pairs(result)
+
+
+def test_a_pulse_high_at_the_release_belongs_to_the_first_pair():
+    result = released()
+    result.up[0] = (RELEASE - 1e-9, result.up[0][1])
+    nets, phases = slip.release_pairs(result)
+    assert nets[0] == pytest.approx(REFS[1] + 0.5e-9 - (RELEASE - 1e-9) - 0.7e-9, abs=1e-15)
+    assert slip.release_error(nets, phases) > 1e-9
+
+
+def test_release_error_refuses_wrong_pairing_and_garbled_pairs():
+    # div 0.3 ns early read as up for 9.7 ns: the later pairs give no reference
+    with pytest.raises(MeasurementError):
+        slip.release_error([9.7e-9] * 4, [-0.3e-9] * 4)
+    with pytest.raises(MeasurementError):
+        slip.release_error([-0.3e-9] * 2, [-0.3e-9] * 2)
+    with pytest.raises(MeasurementError):
+        slip.release_error([-0.3e-9, math.nan, -0.3e-9], [-0.3e-9] * 3)
+    with pytest.raises(MeasurementError):
+        slip.release_error([-0.3e-9] * 4, [-0.3e-9] * 3)
+
+
+# reading the waves
+
+def test_read_release_from_waves():
+    time = np.arange(0.0, 45e-9, 5 * STEP)
+    result = released()
+    ref = square(time, [(t, t + slip.REF_HIGH) for t in result.ref_edges])
+    div = square(time, [(t, t + slip.DIV_HIGH) for t in result.div_edges])
+    en = square(time, [(RELEASE, 1.0)])
+    up = square(time, result.up)
+    dn = square(time, result.dn)
+    branch = -square(time, [(0.0, 10e-9)], 100e-6)
+    read = slip.read_release(time, ref, div, en, up, dn, branch, VDD)
+    assert read.release_s == pytest.approx(RELEASE, abs=6e-12)
+    assert read.ref_edges == pytest.approx(REFS, abs=6e-12)
+    assert len(read.up) == 4 and len(read.dn) == 4
+    assert read.dn[0][0] == pytest.approx(result.dn[0][0], abs=6e-12)
+    assert read.supply_a[0] == pytest.approx(100e-6)
+    nets, _ = slip.release_pairs(read)
+    assert nets == pytest.approx(-0.3e-9, abs=12e-12)
+
+
+def test_read_release_refuses_a_second_enable_edge_or_a_garbled_current():
+    time = np.arange(0.0, 45e-9, 5 * STEP)
+    flat = np.zeros(time.size)
+    twice = square(time, [(RELEASE, 10e-9), (20e-9, 1.0)])
+    with pytest.raises(MeasurementError):
+        slip.read_release(time, flat, flat, twice, flat, flat, flat, VDD)
+    with pytest.raises(MeasurementError):
+        slip.read_release(time, flat, flat, flat, flat, flat, flat, VDD)
+    en = square(time, [(RELEASE, 1.0)])
+    garbled = flat.copy()
+    garbled[10] = math.nan
+    with pytest.raises(MeasurementError):
+        slip.read_release(time, flat, flat, en, flat, flat, garbled, VDD)
+
+
+def test_release_deck_puts_the_pfd_alone_on_its_supply(tmp_path):
+    run = bench.context(["pfd"], ["--corner", "tt", "--dir", str(tmp_path)])
+    text = slip.release_deck(run, REFS, REFS, RELEASE, 40e-9, "release")
+    on_vpfd = [line.split()[0] for line in text.splitlines() if "vpfd" in line.split()]
+    assert on_vpfd == ["Vpfd", "Xpfd"]
+    assert "Xdre vdd 0 ens2 en driver" in text
+    assert f"{RELEASE - slip.RELEASE_EDGE / 2:.6e} 0 {RELEASE + slip.RELEASE_EDGE / 2:.6e}" in text
+
+
+# worst and mean
+
+def test_largest_magnitude_in_either_order():
+    assert slip.largest_magnitude([5e-12, -30e-12]) == pytest.approx(30e-12)
+    assert slip.largest_magnitude([-30e-12, 5e-12]) == pytest.approx(30e-12)
+    assert slip.largest_magnitude([30e-12, -5e-12]) == pytest.approx(30e-12)
+    with pytest.raises(MeasurementError):
+        slip.largest_magnitude([])
+    with pytest.raises(MeasurementError):
+        slip.largest_magnitude([1.0, math.nan])
+
+
+def test_mean_current_over_whole_periods():
+    time = np.arange(0.0, 40e-9, STEP)
+    # 100 uA for 5 ns of every 10 ns, and 20 uA for 1 ns
+    current = square(time, [(2e-9 + k * 10e-9, 7e-9 + k * 10e-9) for k in range(4)], 100e-6)
+    current += square(time, [(8e-9 + k * 10e-9, 9e-9 + k * 10e-9) for k in range(4)], 20e-6)
+    assert slip.mean_current(time, current, 1e-9, 21e-9) == pytest.approx(52e-6, rel=1e-3)
+    assert slip.mean_current(time, current, 4.5e-9, 14.5e-9) == pytest.approx(52e-6, rel=1e-3)
+    # a part of a period is no mean of the cycle
+    assert slip.mean_current(time, current, 2e-9, 7e-9) == pytest.approx(100e-6, rel=1e-3)
+
+
+def test_mean_current_refuses_a_sign_a_window_or_a_garbled_wave():
+    time = np.arange(0.0, 40e-9, STEP)
+    current = np.full(time.size, 50e-6)
+    with pytest.raises(MeasurementError):
+        slip.mean_current(time, -current, 1e-9, 21e-9)
+    with pytest.raises(MeasurementError):
+        slip.mean_current(time, current, 30e-9, 50e-9)
+    with pytest.raises(MeasurementError):
+        slip.mean_current(time, current, 20e-9, 10e-9)
+    garbled = current.copy()
+    garbled[100] = math.inf
+    with pytest.raises(MeasurementError):
+        slip.mean_current(time, garbled, 1e-9, 21e-9)
+    with pytest.raises(MeasurementError):
+        slip.mean_current(time, current[:-1], 1e-9, 21e-9)
