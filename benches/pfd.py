@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""PFD bench: reset delay, the early sampler's flip point, and the sign over the whole period as div slips against ref."""
+"""PFD bench: reset delay, the early sampler's flip point, the sign over the whole period as div slips against ref, and the release of en."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,6 +23,12 @@ FINE_STEPS = 7
 
 CELLS = ["pfd"]
 ONE_MHZ = ("fast_1mhz", "slow_1mhz")
+
+# The logic releases en just after a ref edge, so ref is high at the release and
+# div is high or low by its phase. div leads ref at the sources by these times.
+RELEASES = {"both_high": 0.3e-9, "ref_high": 5.0e-9}
+HELD_CYCLES = 4
+RELEASE_PAIRS = 4
 
 
 def deck(run, offsets, name):
@@ -109,6 +115,43 @@ def slip_figures(slips, race):
     print(f"model_worst_excess_ps = {worst * 1e12:.1f}")
 
 
+def release_case(run, lead, name):
+    """en released after the last held ref edge, with div leading ref by lead; the result and its error."""
+    count = HELD_CYCLES + RELEASE_PAIRS
+    ref = slip.FIRST_EDGE + PERIOD * np.arange(count)
+    div = ref[ref - lead > 0] - lead
+    release = ref[HELD_CYCLES - 1] + slip.RELEASE_DELAY
+    result = slip.simulate_release(run, ref, div, release, ref[-1] + 2e-9, name)
+    nets, phases = slip.release_pairs(result)
+    return result, nets, phases, slip.release_error(nets, phases)
+
+
+def release_figures(run):
+    """First pair against the later ones after each release, and the supply current with en low and high."""
+    errors, disabled, enabled = [], [], []
+    for name, lead in RELEASES.items():
+        result, nets, phases, error = release_case(run, lead, f"release_{name}")
+        refs = result.ref_edges
+        held = refs[refs < result.release_s]
+        if held.size != HELD_CYCLES:
+            raise edges.MeasurementError(f"{name}: {held.size} ref edges before the release")
+
+        # whole periods, starting 1 ns before a ref edge; the first held cycle is left to the start
+        low = slip.mean_current(result.time, result.supply_a, held[1] - 1e-9, held[-1] - 1e-9)
+        high = slip.mean_current(result.time, result.supply_a, refs[-3] - 1e-9, refs[-1] - 1e-9)
+        errors.append(error)
+        disabled.append(low)
+        enabled.append(high)
+        print(f"# {name}: div {lead * 1e9:.1f} ns ahead of ref, pairs after the release read "
+              + ", ".join(f"{net * 1e12:.1f}" for net in nets)
+              + f" ps at phases of {phases[0] * 1e12:.1f} to {phases[-1] * 1e12:.1f} ps")
+        print(f"# {name}: first pair against the later {error * 1e12:+.1f} ps, "
+              f"supply {low * 1e6:.1f} uA with en low and {high * 1e6:.1f} uA with en high")
+    print(f"release_error_ps = {slip.largest_magnitude(errors, 'release error') * 1e12:.1f}")
+    print(f"disabled_current_ua = {max(disabled) * 1e6:.1f}")
+    print(f"enabled_current_ua = {max(enabled) * 1e6:.1f}")
+
+
 def main():
     run = bench.context(CELLS, description=__doc__)
     half = run.vdd / 2
@@ -117,6 +160,7 @@ def main():
     with ThreadPoolExecutor(max_workers=1) as side:
         slips = side.submit(run_slips, run)
         short_decks(run, half)
+        release_figures(run)
         race = run_race(run)
         slips = slips.result()
     for name, result in slips.items():
