@@ -26,7 +26,7 @@ ONE_MHZ = ("fast_1mhz", "slow_1mhz")
 
 # The logic releases en just after a ref edge, so ref is high at the release and
 # div is high or low by its phase. div leads ref at the sources by these times.
-RELEASES = {"both_high": 0.3e-9, "ref_high": 5.0e-9}
+RELEASES = {"both_high": (0.3e-9, True), "ref_high": (5.0e-9, False)}
 HELD_CYCLES = 4
 RELEASE_PAIRS = 4
 
@@ -129,14 +129,17 @@ def release_case(run, lead, name):
 def release_figures(run):
     """First pair against the later ones after each release, and the supply current with en low and high."""
     errors, disabled, enabled = [], [], []
-    for name, lead in RELEASES.items():
+    for name, (lead, div_high) in RELEASES.items():
         result, nets, phases, error = release_case(run, lead, f"release_{name}")
+        if (result.ref_high, result.div_high) != (True, div_high):
+            raise edges.MeasurementError(f"{name}: ref {'high' if result.ref_high else 'low'} and div "
+                                         f"{'high' if result.div_high else 'low'} at the release")
         refs = result.ref_edges
         held = refs[refs < result.release_s]
         if held.size != HELD_CYCLES:
             raise edges.MeasurementError(f"{name}: {held.size} ref edges before the release")
 
-        # whole periods, starting 1 ns before a ref edge; the first held cycle is left to the start
+        # whole periods from 1 ns before a ref edge, after the first held cycle
         low = slip.mean_current(result.time, result.supply_a, held[1] - 1e-9, held[-1] - 1e-9)
         high = slip.mean_current(result.time, result.supply_a, refs[-3] - 1e-9, refs[-1] - 1e-9)
         errors.append(error)
@@ -148,8 +151,8 @@ def release_figures(run):
         print(f"# {name}: first pair against the later {error * 1e12:+.1f} ps, "
               f"supply {low * 1e6:.1f} uA with en low and {high * 1e6:.1f} uA with en high")
     print(f"release_error_ps = {slip.largest_magnitude(errors, 'release error') * 1e12:.1f}")
-    print(f"disabled_current_ua = {max(disabled) * 1e6:.1f}")
-    print(f"enabled_current_ua = {max(enabled) * 1e6:.1f}")
+    print(f"disabled_current_ua = {slip.largest_magnitude(disabled, 'current') * 1e6:.1f}")
+    print(f"enabled_current_ua = {slip.largest_magnitude(enabled, 'current') * 1e6:.1f}")
 
 
 def main():

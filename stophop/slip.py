@@ -333,6 +333,8 @@ class Release:
     dn: list
     time: np.ndarray
     supply_a: np.ndarray  # drawn from vpfd, positive into the PFD
+    ref_high: bool  # at the release
+    div_high: bool
 
 
 def release_deck(run, ref, div, release, stop, name):
@@ -381,7 +383,7 @@ def pulses(time, wave, threshold):
 
 
 def read_release(time, ref, div, en, up, dn, supply, vdd):
-    """The release's edges and pulses against half the supply; supply is ngspice's branch current of vpfd."""
+    """The release's edges and pulses against half the supply, with supply the branch current of vpfd as ngspice gives it."""
     half = vdd / 2
     releases = edges.crossings(time, en, half, "rise")
     if releases.size != 1 or edges.crossings(time, en, half, "fall").size:
@@ -389,9 +391,10 @@ def read_release(time, ref, div, en, up, dn, supply, vdd):
     supply = -np.asarray(supply, dtype=float)
     if supply.shape != np.shape(time) or not np.all(np.isfinite(supply)):
         raise edges.MeasurementError("the supply current is garbled")
-    return Release(float(releases[0]), edges.crossings(time, ref, half, "rise"),
-                   edges.crossings(time, div, half, "rise"), pulses(time, up, half), pulses(time, dn, half),
-                   np.asarray(time, dtype=float), supply)
+    release = float(releases[0])
+    return Release(release, edges.crossings(time, ref, half, "rise"), edges.crossings(time, div, half, "rise"),
+                   pulses(time, up, half), pulses(time, dn, half), np.asarray(time, dtype=float), supply,
+                   bool(np.interp(release, time, ref) > half), bool(np.interp(release, time, div) > half))
 
 
 def simulate_release(run, ref, div, release, stop, name):
@@ -460,7 +463,7 @@ def largest_magnitude(values, name="value"):
 
 
 def mean_current(time, current, start, stop):
-    """Mean of current over [start, stop], ends interpolated; the current must be drawn (positive)."""
+    """Mean of current over [start, stop] with the ends interpolated, which must be drawn (positive)."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.ndim != 1 or time.shape != current.shape or time.size < 2:

@@ -30,7 +30,8 @@ def released(lead=0.3e-9, first_shift=0.0, up_delay=0.1e-9, reset=0.4e-9):
         end = ref + up_delay + reset
         ups.append((ref + up_delay, end))
         dns.append((div + up_delay - (first_shift if k == 0 else 0.0), end))
-    return slip.Release(RELEASE, np.array(REFS), np.array(divs), ups, dns, np.array([0.0, 1.0]), np.array([1.0, 1.0]))
+    return slip.Release(RELEASE, np.array(REFS), np.array(divs), ups, dns, np.array([0.0, 1.0]), np.array([1.0, 1.0]),
+                        True, True)
 
 
 # pairs after the release
@@ -110,6 +111,14 @@ def test_read_release_from_waves():
     assert len(read.up) == 4 and len(read.dn) == 4
     assert read.dn[0][0] == pytest.approx(result.dn[0][0], abs=6e-12)
     assert read.supply_a[0] == pytest.approx(100e-6)
+
+    # ref is high from 2 to 7 ns and div from 1.7 to 5 ns
+    early = slip.read_release(time, ref, div, square(time, [(4e-9, 1.0)]), up, dn, branch, VDD)
+    assert early.ref_high and early.div_high
+    later = slip.read_release(time, ref, div, square(time, [(6e-9, 1.0)]), up, dn, branch, VDD)
+    assert later.ref_high and not later.div_high
+    idle = slip.read_release(time, ref, div, square(time, [(9e-9, 1.0)]), up, dn, branch, VDD)
+    assert not idle.ref_high and not idle.div_high
     nets, _ = slip.release_pairs(read)
     assert nets == pytest.approx(-0.3e-9, abs=12e-12)
 
