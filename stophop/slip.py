@@ -317,7 +317,7 @@ def write_csv(path, slip):
 RELEASE_DELAY = cosim.SENSE_DELAY + cosim.LOGIC_DELAY
 RELEASE_EDGE = cosim.LEVEL_EDGE
 # One reset clears both pulses of a pair, so their falls lie within the output
-# stages' skew of each other, some 10 ps.
+# stages' skew of each other (dn about 50 ps after up at tt).
 PAIR_FALLS = 0.2e-9
 RELEASE_VECTORS = "v(ref) v(div) v(en) v(up) v(dn) i(vpfd)"
 
