@@ -405,50 +405,51 @@ def simulate_release(run, ref, div, release, stop, name):
 
 
 def release_pairs(result):
-    """up minus down width of each pulse pair that ends after the release, s, with its phase at the pins.
+    """up minus down width of each pulse pair that ends after the release, s, and the phase of each edge pair.
 
-    A pair is one up and one dn pulse cleared by the same reset. Its phase is
-    the k-th div edge after the release minus the k-th ref edge after it, which
-    the pair must read (up minus down) within the PFD's own offset.
+    A pulse pair is one up and one dn pulse cleared by the same reset. An edge
+    pair is the k-th ref and the k-th div edge after the release, and its phase
+    is div minus ref at the pins. The last pulse pairs answer the edge pairs. A
+    pulse pair more at the start carries an edge from the idle time, and an edge
+    pair that gave no pulses reads zero, as the pump sees it.
     """
     release = result.release_s
     ups = [pulse for pulse in result.up if pulse[1] > release]
     dns = [pulse for pulse in result.dn if pulse[1] > release]
     if len(ups) != len(dns):
         raise edges.MeasurementError(f"{len(ups)} up and {len(dns)} dn pulses after the release")
-    if len(ups) < 3:
-        raise edges.MeasurementError(f"{len(ups)} pulse pairs after the release, need 3 or more")
     for (_, up_fall), (_, dn_fall) in zip(ups, dns):
         if abs(up_fall - dn_fall) > PAIR_FALLS:
             raise edges.MeasurementError(
                 f"up falls at {up_fall * 1e9:.3f} ns and dn at {dn_fall * 1e9:.3f} ns, not one reset")
     refs = result.ref_edges[result.ref_edges > release]
     divs = result.div_edges[result.div_edges > release]
-    if refs.size < len(ups) or divs.size < len(ups):
-        raise edges.MeasurementError(f"{len(ups)} pulse pairs after the release from {refs.size} ref and "
-                                     f"{divs.size} div edges")
-    nets = np.array([(up_fall - up_rise) - (dn_fall - dn_rise)
-                     for (up_rise, up_fall), (dn_rise, dn_fall) in zip(ups, dns)])
-    phases = divs[:len(ups)] - refs[:len(ups)]
-    return nets, phases
+    count = min(refs.size, divs.size)
+    if count < 3:
+        raise edges.MeasurementError(f"{refs.size} ref and {divs.size} div edges after the release, need 3 pairs")
+    nets = [(up_fall - up_rise) - (dn_fall - dn_rise) for (up_rise, up_fall), (dn_rise, dn_fall) in zip(ups, dns)]
+    nets = [0.0] * (count - len(nets)) + nets
+    return np.array(nets), divs[:count] - refs[:count]
 
 
 def release_error(nets, phases):
-    """First pair's up minus down against the mean of the later pairs', s.
+    """First pulse pair's up minus down against the mean of the pairs that answer the later edge pairs, s.
 
-    The later pairs must read their phase at the pins within a quarter period,
-    else they were paired with the wrong edges and give no reference.
+    Those pairs must read their phases at the pins within a quarter period. When
+    they miss by more, the release has left the PFD pairing the wrong edges, and
+    the error is that miss.
     """
     nets = np.asarray(nets, dtype=float)
     phases = np.asarray(phases, dtype=float)
-    if nets.ndim != 1 or nets.size < 3 or phases.shape != nets.shape:
-        raise edges.MeasurementError(f"need 3 or more pairs with their phases, got {nets.size} and {phases.size}")
+    if nets.ndim != 1 or phases.ndim != 1 or phases.size < 3 or nets.size < phases.size:
+        raise edges.MeasurementError(f"need 3 or more edge pairs and a pulse pair for each, got {phases.size} "
+                                     f"and {nets.size}")
     if not (np.all(np.isfinite(nets)) and np.all(np.isfinite(phases))):
         raise edges.MeasurementError("pairs hold NaN or infinity")
-    later = float(np.mean(nets[1:]))
-    if abs(later - float(np.mean(phases[1:]))) > PERIOD / 4:
-        raise edges.MeasurementError(f"the pairs after the first read {later * 1e12:.1f} ps against "
-                                     f"{np.mean(phases[1:]) * 1e12:.1f} ps at the pins")
+    later = float(np.mean(nets[nets.size - phases.size + 1:]))
+    miss = later - float(np.mean(phases[1:]))
+    if abs(miss) > PERIOD / 4:
+        return miss
     return float(nets[0]) - later
 
 

@@ -57,19 +57,20 @@ def test_release_error_keeps_its_sign():
     assert slip.release_error(nets, phases) == pytest.approx(40e-12, abs=1e-15)
 
 
-def test_pairs_refuse_unpaired_or_too_few_pulses():
+def test_pairs_refuse_unpaired_pulses_or_too_few_edges():
     result = released()
     result.dn = result.dn[:-1]
-    with pytest.raises(MeasurementError):
-        slip.release_pairs(result)
-    result = released()
-    result.up, result.dn = result.up[:2], result.dn[:2]
     with pytest.raises(MeasurementError):
         slip.release_pairs(result)
 
     # falls 0.5 ns apart are two resets, not one
     result = released()
     result.dn = [(rise, fall + 0.5e-9) for rise, fall in result.dn]
+    with pytest.raises(MeasurementError):
+        slip.release_pairs(result)
+
+    result = released()
+    result.ref_edges = result.ref_edges[:-2]
     with pytest.raises(MeasurementError):
         slip.release_pairs(result)
 
@@ -82,16 +83,35 @@ def test_a_pulse_high_at_the_release_belongs_to_the_first_pair():
     assert slip.release_error(nets, phases) > 1e-9
 
 
-def test_release_error_refuses_wrong_pairing_and_garbled_pairs():
-    # div 0.3 ns early read as up for 9.7 ns: the later pairs give no reference
-    with pytest.raises(MeasurementError):
-        slip.release_error([9.7e-9] * 4, [-0.3e-9] * 4)
+def test_a_pair_from_the_idle_time_is_the_first_pair():
+    # both outputs set at the release by edges kept from before it, and reset together
+    result = released()
+    result.up.insert(0, (RELEASE + 0.1e-9, RELEASE + 0.5e-9))
+    result.dn.insert(0, (RELEASE + 0.1e-9, RELEASE + 0.5e-9))
+    nets, phases = slip.release_pairs(result)
+    assert nets.size == 5 and phases.size == 4
+    assert slip.release_error(nets, phases) == pytest.approx(0.3e-9, abs=1e-15)
+
+
+def test_an_edge_pair_with_no_pulses_reads_zero():
+    result = released()
+    result.up, result.dn = result.up[1:], result.dn[1:]
+    nets, phases = slip.release_pairs(result)
+    assert nets[0] == 0.0 and nets.size == 4
+    assert slip.release_error(nets, phases) == pytest.approx(0.3e-9, abs=1e-15)
+
+
+def test_release_error_of_a_wrong_pairing_and_of_garbled_pairs():
+    # div 0.3 ns early read as up for 9.7 ns: the error is the miss of the later pairs
+    assert slip.release_error([9.7e-9] * 4, [-0.3e-9] * 4) == pytest.approx(10e-9, abs=1e-15)
+    assert slip.release_error([-5.3e-9] * 4, [4.7e-9] * 4) == pytest.approx(-10e-9, abs=1e-15)
+    assert slip.release_error([-0.3e-9, 2.0e-9, 2.0e-9], [-0.3e-9] * 3) == pytest.approx(-2.3e-9, abs=1e-15)
     with pytest.raises(MeasurementError):
         slip.release_error([-0.3e-9] * 2, [-0.3e-9] * 2)
     with pytest.raises(MeasurementError):
         slip.release_error([-0.3e-9, math.nan, -0.3e-9], [-0.3e-9] * 3)
     with pytest.raises(MeasurementError):
-        slip.release_error([-0.3e-9] * 4, [-0.3e-9] * 3)
+        slip.release_error([-0.3e-9] * 3, [-0.3e-9] * 4)
 
 
 # reading the waves
