@@ -121,13 +121,13 @@ def release_case(run, lead, name):
     ref = slip.FIRST_EDGE + PERIOD * np.arange(count)
     div = ref[ref - lead > 0] - lead
     release = ref[HELD_CYCLES - 1] + slip.RELEASE_DELAY
-    result = slip.simulate_release(run, ref, div, release, ref[-1] + 2e-9, name)
-    nets, phases = slip.release_pairs(result)
+    result = slip.simulate_release(run, ref, div, release, ref[-1] + PERIOD / 2 + 0.5e-9, name)
+    nets, phases = slip.release_cycles(result, run.vdd)
     return result, nets, phases, slip.release_error(nets, phases)
 
 
 def release_figures(run):
-    """First pair against the later ones after each release, and the supply current with en low and high."""
+    """First cycle against the later ones after each release, and the supply current with en low and high."""
     errors, disabled, enabled = [], [], []
     for name, (lead, div_high) in RELEASES.items():
         result, nets, phases, error = release_case(run, lead, f"release_{name}")
@@ -145,10 +145,10 @@ def release_figures(run):
         errors.append(error)
         disabled.append(low)
         enabled.append(high)
-        print(f"# {name}: div {lead * 1e9:.1f} ns ahead of ref, pairs after the release read "
+        print(f"# {name}: div {lead * 1e9:.1f} ns ahead of ref, cycles after the release read "
               + ", ".join(f"{net * 1e12:.1f}" for net in nets)
               + f" ps at phases of {phases[0] * 1e12:.1f} to {phases[-1] * 1e12:.1f} ps")
-        print(f"# {name}: first pair against the later {error * 1e12:+.1f} ps, "
+        print(f"# {name}: first cycle against the later {error * 1e12:+.1f} ps, "
               f"supply {low * 1e6:.1f} uA with en low and {high * 1e6:.1f} uA with en high")
     print(f"release_error_ps = {slip.largest_magnitude(errors, 'release error') * 1e12:.1f}")
     print(f"disabled_current_ua = {slip.largest_magnitude(disabled, 'current') * 1e6:.1f}")

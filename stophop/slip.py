@@ -316,9 +316,6 @@ def write_csv(path, slip):
 # delay, and its output reaches en through 100 ohm and a driver
 RELEASE_DELAY = cosim.SENSE_DELAY + cosim.LOGIC_DELAY
 RELEASE_EDGE = cosim.LEVEL_EDGE
-# One reset clears both pulses of a pair, so their falls lie within the output
-# stages' skew of each other (dn about 50 ps after up at tt).
-PAIR_FALLS = 0.2e-9
 RELEASE_VECTORS = "v(ref) v(div) v(en) v(up) v(dn) i(vpfd)"
 
 
@@ -329,9 +326,9 @@ class Release:
     release_s: float
     ref_edges: np.ndarray
     div_edges: np.ndarray
-    up: list  # (rise, fall) of each complete pulse
-    dn: list
     time: np.ndarray
+    up: np.ndarray
+    dn: np.ndarray
     supply_a: np.ndarray  # drawn from vpfd, positive into the PFD
     ref_high: bool  # at the release
     div_high: bool
@@ -368,32 +365,19 @@ wrdata {name}.txt {RELEASE_VECTORS}
     return run.deck(f"pfd {name}", body)
 
 
-def pulses(time, wave, threshold):
-    """(rise, fall) of each complete high pulse, and a pulse high from the start with the start as its rise."""
-    rises = edges.crossings(time, wave, threshold, "rise")
-    falls = edges.crossings(time, wave, threshold, "fall")
-    if wave[0] >= threshold:
-        rises = np.concatenate([[time[0]], rises])
-    found = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if later.size:
-            found.append((float(rise), float(later[0])))
-    return found
-
-
 def read_release(time, ref, div, en, up, dn, supply, vdd):
     """The release's edges and pulses against half the supply, with supply the branch current of vpfd as ngspice gives it."""
     half = vdd / 2
     releases = edges.crossings(time, en, half, "rise")
     if releases.size != 1 or edges.crossings(time, en, half, "fall").size:
         raise edges.MeasurementError(f"en must rise once and stay high, it rose {releases.size} times")
-    supply = -np.asarray(supply, dtype=float)
-    if supply.shape != np.shape(time) or not np.all(np.isfinite(supply)):
-        raise edges.MeasurementError("the supply current is garbled")
+    time = np.asarray(time, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in (up, dn, supply)]
+    if any(wave.shape != time.shape or not np.all(np.isfinite(wave)) for wave in waves):
+        raise edges.MeasurementError("up, dn or the supply current is garbled")
     release = float(releases[0])
     return Release(release, edges.crossings(time, ref, half, "rise"), edges.crossings(time, div, half, "rise"),
-                   pulses(time, up, half), pulses(time, dn, half), np.asarray(time, dtype=float), supply,
+                   time, waves[0], waves[1], -waves[2],
                    bool(np.interp(release, time, ref) > half), bool(np.interp(release, time, div) > half))
 
 
@@ -404,49 +388,50 @@ def simulate_release(run, ref, div, release, stop, name):
     return read_release(time[keep], *(wave[keep] for wave in waves), run.vdd)
 
 
-def release_pairs(result):
-    """up minus down width of each pulse pair that ends after the release, s, and the phase of each edge pair.
+def release_cycles(result, vdd):
+    """up minus down time in each cycle after the release, s, and the phase of each edge pair.
 
-    A pulse pair is one up and one dn pulse cleared by the same reset. An edge
-    pair is the k-th ref and the k-th div edge after the release, and its phase
-    is div minus ref at the pins. The last pulse pairs answer the edge pairs. A
-    pulse pair more at the start carries an edge from the idle time, and an edge
-    pair that gave no pulses reads zero, as the pump sees it.
+    An edge pair is the k-th ref and the k-th div edge after the release, and its
+    phase is div minus ref at the pins. Each cycle ends midway between one edge
+    pair's later edge and the next ref edge, where a PFD that pairs those edges
+    is idle, and the first starts at the release, so it holds any pulse from
+    the idle time as well.
     """
     release = result.release_s
-    ups = [pulse for pulse in result.up if pulse[1] > release]
-    dns = [pulse for pulse in result.dn if pulse[1] > release]
-    if len(ups) != len(dns):
-        raise edges.MeasurementError(f"{len(ups)} up and {len(dns)} dn pulses after the release")
-    for (_, up_fall), (_, dn_fall) in zip(ups, dns):
-        if abs(up_fall - dn_fall) > PAIR_FALLS:
-            raise edges.MeasurementError(
-                f"up falls at {up_fall * 1e9:.3f} ns and dn at {dn_fall * 1e9:.3f} ns, not one reset")
     refs = result.ref_edges[result.ref_edges > release]
     divs = result.div_edges[result.div_edges > release]
     count = min(refs.size, divs.size)
     if count < 3:
         raise edges.MeasurementError(f"{refs.size} ref and {divs.size} div edges after the release, need 3 pairs")
-    nets = [(up_fall - up_rise) - (dn_fall - dn_rise) for (up_rise, up_fall), (dn_rise, dn_fall) in zip(ups, dns)]
-    nets = [0.0] * (count - len(nets)) + nets
-    return np.array(nets), divs[:count] - refs[:count]
+    phases = divs[:count] - refs[:count]
+    if np.any(np.abs(phases) >= PERIOD):
+        raise edges.MeasurementError("an edge pair after the release lies a period or more apart")
+    ends = refs[:count] + (PERIOD + phases) / 2
+    ends = ends[ends <= result.time[-1]]
+    if ends.size < 3:
+        raise edges.MeasurementError(f"{ends.size} whole cycles after the release, need 3")
+    phases = phases[:ends.size]
+    starts = np.concatenate([[release], ends[:-1]])
+    half = vdd / 2
+    nets = [high_time(result.time, result.up, half, start, end) - high_time(result.time, result.dn, half, start, end)
+            for start, end in zip(starts, ends)]
+    return np.array(nets), phases
 
 
 def release_error(nets, phases):
-    """First pulse pair's up minus down against the mean of the pairs that answer the later edge pairs, s.
+    """First cycle's up minus down against the mean of the later cycles', s.
 
-    Those pairs must read their phases at the pins within a quarter period. When
-    they miss by more, the release has left the PFD pairing the wrong edges, and
-    the error is that miss.
+    The later cycles must read their phases at the pins within a quarter period.
+    When they miss by more, the release has left the PFD pairing the wrong
+    edges, and the error is that miss.
     """
     nets = np.asarray(nets, dtype=float)
     phases = np.asarray(phases, dtype=float)
-    if nets.ndim != 1 or phases.ndim != 1 or phases.size < 3 or nets.size < phases.size:
-        raise edges.MeasurementError(f"need 3 or more edge pairs and a pulse pair for each, got {phases.size} "
-                                     f"and {nets.size}")
+    if nets.ndim != 1 or nets.size < 3 or phases.shape != nets.shape:
+        raise edges.MeasurementError(f"need 3 or more cycles with their phases, got {nets.size} and {phases.size}")
     if not (np.all(np.isfinite(nets)) and np.all(np.isfinite(phases))):
-        raise edges.MeasurementError("pairs hold NaN or infinity")
-    later = float(np.mean(nets[nets.size - phases.size + 1:]))
+        raise edges.MeasurementError("cycles hold NaN or infinity")
+    later = float(np.mean(nets[1:]))
     miss = later - float(np.mean(phases[1:]))
     if abs(miss) > PERIOD / 4:
         return miss

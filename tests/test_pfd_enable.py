@@ -10,11 +10,12 @@ down equal to the phase between those edges.
 import numpy as np
 import pytest
 
-from stophop import bench, slip
+from stophop import bench, edges, slip
 
 PERIOD = 10e-9
 FIRST = 2e-9
 CYCLES = 5
+VDD = 1.2  # tt
 
 
 def release_run(tmp_path, lag, release):
@@ -41,7 +42,7 @@ def test_first_pulses_start_at_the_first_edges_after_the_release(tmp_path, lag, 
     inputs = np.sort(np.concatenate([result.ref_edges, result.div_edges]))
     first_input = inputs[inputs > release][0]
     for name in ("up", "dn"):
-        rises = np.array([rise for rise, _ in getattr(result, name)])
+        rises = edges.crossings(result.time, getattr(result, name), VDD / 2, "rise")
         after_release = rises[rises > release]
         assert after_release.size, f"{name} never rises after the release"
         # the PFD's own delay from pin to output is some 100 ps; an edge kept from the
@@ -53,7 +54,7 @@ def test_first_pulses_start_at_the_first_edges_after_the_release(tmp_path, lag, 
 
 def test_first_pair_after_the_release_reads_the_phase_as_the_later_pairs(tmp_path):
     result = release_run(tmp_path, -0.3e-9, FIRST + PERIOD + 4.0e-9)
-    nets, phases = slip.release_pairs(result)
+    nets, phases = slip.release_cycles(result, VDD)
     assert nets.size >= 3
     assert phases == pytest.approx(-0.3e-9, abs=5e-12)
     # div 0.3 ns early pumps down; the first pair as the last, within 20 ps

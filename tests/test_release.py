@@ -19,90 +19,78 @@ def square(time, intervals, level=VDD):
     return np.where(inside, level, 0.0)
 
 
-def released(lead=0.3e-9, first_shift=0.0, up_delay=0.1e-9, reset=0.4e-9):
+def released(lead=0.3e-9, first_shift=0.0, extra=(), up_delay=0.1e-9, reset=0.4e-9):
     """A release at 5 ns with div leading ref by lead, pulses from 100 ps after each edge after the release.
 
-    The first dn pulse starts first_shift earlier than the rest.
+    The first dn pulse starts first_shift earlier than the rest, and extra adds
+    (start, stop) pulses on both outputs.
     """
     divs = [t - lead for t in REFS]
-    ups, dns = [], []
+    ups, dns = list(extra), list(extra)
     for k, (ref, div) in enumerate((r, d) for r, d in zip(REFS, divs) if r > RELEASE):
-        end = ref + up_delay + reset
+        end = max(ref, div) + up_delay + reset
         ups.append((ref + up_delay, end))
         dns.append((div + up_delay - (first_shift if k == 0 else 0.0), end))
-    return slip.Release(RELEASE, np.array(REFS), np.array(divs), ups, dns, np.array([0.0, 1.0]), np.array([1.0, 1.0]),
-                        True, True)
+    time = np.arange(0.0, 50e-9, STEP)
+    return slip.Release(RELEASE, np.array(REFS), np.array(divs), time, square(time, ups), square(time, dns),
+                        np.ones(time.size), True, True)
 
 
-# pairs after the release
+# cycles after the release
 
-def test_pairs_read_the_phase_and_the_first_against_the_later():
+def test_cycles_read_the_phase_and_the_first_against_the_later():
     result = released(first_shift=40e-12)
-    nets, phases = slip.release_pairs(result)
+    nets, phases = slip.release_cycles(result, VDD)
     assert nets.size == 4
     assert phases == pytest.approx(-0.3e-9, abs=1e-15)
-    assert nets[1:] == pytest.approx(-0.3e-9, abs=1e-15)
-    assert nets[0] == pytest.approx(-0.34e-9, abs=1e-15)
-    assert slip.release_error(nets, phases) == pytest.approx(-40e-12, abs=1e-15)
+    assert nets[1:] == pytest.approx(-0.3e-9, abs=3e-12)
+    assert nets[0] == pytest.approx(-0.34e-9, abs=3e-12)
+    assert slip.release_error(nets, phases) == pytest.approx(-40e-12, abs=3e-12)
 
 
 def test_release_error_keeps_its_sign():
-    # up and dn swapped: div lags by 0.3 ns and the first up is 40 ps long
+    # div 0.3 ns late, and the first up starts 40 ps early
     result = released(lead=-0.3e-9)
-    result.up, result.dn = result.dn, result.up
-    result.dn, result.up = result.dn, [(rise - (40e-12 if k == 0 else 0.0), fall)
-                                       for k, (rise, fall) in enumerate(result.up)]
-    nets, phases = slip.release_pairs(result)
+    up_first = (REFS[1] + 0.1e-9 - 40e-12, REFS[1] + 0.8e-9)
+    result.up = np.maximum(result.up, square(result.time, [up_first]))
+    nets, phases = slip.release_cycles(result, VDD)
     assert phases == pytest.approx(0.3e-9, abs=1e-15)
-    assert slip.release_error(nets, phases) == pytest.approx(40e-12, abs=1e-15)
+    assert nets[1:] == pytest.approx(0.3e-9, abs=3e-12)
+    assert slip.release_error(nets, phases) == pytest.approx(40e-12, abs=3e-12)
 
 
-def test_pairs_refuse_unpaired_pulses_or_too_few_edges():
-    result = released()
-    result.dn = result.dn[:-1]
-    with pytest.raises(MeasurementError):
-        slip.release_pairs(result)
-
-    # falls 0.5 ns apart are two resets, not one
-    result = released()
-    result.dn = [(rise, fall + 0.5e-9) for rise, fall in result.dn]
-    with pytest.raises(MeasurementError):
-        slip.release_pairs(result)
-
-    result = released()
-    result.ref_edges = result.ref_edges[:-2]
-    with pytest.raises(MeasurementError):
-        slip.release_pairs(result)
-
-
-def test_a_pulse_high_at_the_release_belongs_to_the_first_pair():
-    result = released()
-    result.up[0] = (RELEASE - 1e-9, result.up[0][1])
-    nets, phases = slip.release_pairs(result)
-    assert nets[0] == pytest.approx(REFS[1] + 0.5e-9 - (RELEASE - 1e-9) - 0.7e-9, abs=1e-15)
-    assert slip.release_error(nets, phases) > 1e-9
-
-
-def test_a_pair_from_the_idle_time_is_the_first_pair():
-    # both outputs set at the release by edges kept from before it, and reset together
-    result = released()
-    result.up.insert(0, (RELEASE + 0.1e-9, RELEASE + 0.5e-9))
-    result.dn.insert(0, (RELEASE + 0.1e-9, RELEASE + 0.5e-9))
-    nets, phases = slip.release_pairs(result)
-    assert nets.size == 5 and phases.size == 4
-    assert slip.release_error(nets, phases) == pytest.approx(0.3e-9, abs=1e-15)
+def test_a_pulse_from_the_idle_time_counts_in_the_first_cycle():
+    # up alone set at the release by an edge kept from before it
+    result = released(extra=[(RELEASE + 0.1e-9, RELEASE + 0.5e-9)])
+    result.dn = square(result.time, [(d + 0.1e-9, max(r, d) + 0.5e-9) for r, d in
+                                     zip(result.ref_edges[1:], result.div_edges[1:])])
+    nets, phases = slip.release_cycles(result, VDD)
+    assert slip.release_error(nets, phases) == pytest.approx(0.4e-9, abs=3e-12)
 
 
 def test_an_edge_pair_with_no_pulses_reads_zero():
     result = released()
-    result.up, result.dn = result.up[1:], result.dn[1:]
-    nets, phases = slip.release_pairs(result)
-    assert nets[0] == 0.0 and nets.size == 4
-    assert slip.release_error(nets, phases) == pytest.approx(0.3e-9, abs=1e-15)
+    result.up[result.time < REFS[1] + 2e-9] = 0.0
+    result.dn[result.time < REFS[1] + 2e-9] = 0.0
+    nets, phases = slip.release_cycles(result, VDD)
+    assert nets[0] == 0.0
+    assert slip.release_error(nets, phases) == pytest.approx(0.3e-9, abs=3e-12)
 
 
-def test_release_error_of_a_wrong_pairing_and_of_garbled_pairs():
-    # div 0.3 ns early read as up for 9.7 ns: the error is the miss of the later pairs
+def test_cycles_refuse_too_few_edges_or_a_short_run():
+    result = released()
+    result.ref_edges = result.ref_edges[:-2]
+    with pytest.raises(MeasurementError):
+        slip.release_cycles(result, VDD)
+    # the run ends inside the third cycle
+    result = released()
+    result.time, result.up, result.dn = (wave[result.time < 30e-9] for wave in (result.time, result.up, result.dn))
+    with pytest.raises(MeasurementError):
+        slip.release_cycles(result, VDD)
+
+
+def test_release_error_of_a_wrong_pairing_and_of_garbled_cycles():
+    # div 0.3 ns early read as up for 9.7 ns: the error is the miss of the later cycles
     assert slip.release_error([9.7e-9] * 4, [-0.3e-9] * 4) == pytest.approx(10e-9, abs=1e-15)
     assert slip.release_error([-5.3e-9] * 4, [4.7e-9] * 4) == pytest.approx(-10e-9, abs=1e-15)
     assert slip.release_error([-0.3e-9, 2.0e-9, 2.0e-9], [-0.3e-9] * 3) == pytest.approx(-2.3e-9, abs=1e-15)
@@ -122,15 +110,15 @@ def test_read_release_from_waves():
     ref = square(time, [(t, t + slip.REF_HIGH) for t in result.ref_edges])
     div = square(time, [(t, t + slip.DIV_HIGH) for t in result.div_edges])
     en = square(time, [(RELEASE, 1.0)])
-    up = square(time, result.up)
-    dn = square(time, result.dn)
+    up = np.interp(time, result.time, result.up)
+    dn = np.interp(time, result.time, result.dn)
     branch = -square(time, [(0.0, 10e-9)], 100e-6)
     read = slip.read_release(time, ref, div, en, up, dn, branch, VDD)
     assert read.release_s == pytest.approx(RELEASE, abs=6e-12)
     assert read.ref_edges == pytest.approx(REFS, abs=6e-12)
-    assert len(read.up) == 4 and len(read.dn) == 4
-    assert read.dn[0][0] == pytest.approx(result.dn[0][0], abs=6e-12)
     assert read.supply_a[0] == pytest.approx(100e-6)
+    nets, _ = slip.release_cycles(read, VDD)
+    assert nets == pytest.approx(-0.3e-9, abs=12e-12)
 
     # ref is high from 2 to 7 ns and div from 1.7 to 5 ns
     early = slip.read_release(time, ref, div, square(time, [(4e-9, 1.0)]), up, dn, branch, VDD)
@@ -139,8 +127,6 @@ def test_read_release_from_waves():
     assert later.ref_high and not later.div_high
     idle = slip.read_release(time, ref, div, square(time, [(9e-9, 1.0)]), up, dn, branch, VDD)
     assert not idle.ref_high and not idle.div_high
-    nets, _ = slip.release_pairs(read)
-    assert nets == pytest.approx(-0.3e-9, abs=12e-12)
 
 
 def test_read_release_refuses_a_second_enable_edge_or_a_garbled_current():
