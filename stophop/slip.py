@@ -393,9 +393,9 @@ def release_cycles(result, vdd):
 
     An edge pair is the k-th ref and the k-th div edge after the release, and its
     phase is div minus ref at the pins. Each cycle ends midway between one edge
-    pair's later edge and the next ref edge, where a PFD that pairs those edges
-    is idle, and the first starts at the release, so it holds any pulse from
-    the idle time as well.
+    pair's later edge and the next pair's earlier edge, where a PFD that pairs
+    those edges is idle, and the first starts at the release, so it holds any
+    pulse from the idle time as well.
     """
     release = result.release_s
     refs = result.ref_edges[result.ref_edges > release]
