@@ -15,7 +15,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
-from scipy.interpolate import CubicSpline
+from scipy.interpolate import CubicSpline, PchipInterpolator
 from scipy.optimize import brentq
 
 from stophop.edges import MeasurementError
@@ -39,9 +39,16 @@ BOOST_STEP_S = 1e-9
 PHASE_TOLERANCE = 1e-9
 TIME_EPS = 1e-18
 
+# vtune window of the Kvco and lock fits
+TUNING_WINDOW_V = (0.30, 0.80)
+
 
 class ParameterError(ValueError):
     pass
+
+
+class TableError(MeasurementError):
+    """A bounded loop looked up its pump table or band curve outside the measured points."""
 
 
 @dataclass
@@ -193,12 +200,29 @@ def check(params):
 # tuning curve
 
 class Curve:
-    """A band's frequency against vtune: natural cubic spline inside, straight lines outside."""
+    """A band's frequency against vtune, with straight lines beyond the table.
+
+    The points inside TUNING_WINDOW_V get their own natural cubic spline, so Kvco
+    and the lock voltage do not move when points outside the window are added.
+    Points outside it are joined to the window's ends by a monotone cubic.
+    """
 
     def __init__(self, vtune, frequency):
         self.vtune = np.asarray(vtune, dtype=float)
         self.frequency = np.asarray(frequency, dtype=float)
-        if self.vtune.size >= 3:
+        low, high = TUNING_WINDOW_V
+        inside = np.flatnonzero((self.vtune >= low - 1e-9) & (self.vtune <= high + 1e-9))
+        if inside.size >= 3 and (inside[0] > 0 or inside[-1] < self.vtune.size - 1):
+            first, last = inside[0], inside[-1]
+            self.coefficients = np.empty((4, self.vtune.size - 1))
+            pieces = ((slice(first, last), CubicSpline, dict(bc_type="natural")),
+                      (slice(0, first), PchipInterpolator, {}),
+                      (slice(last, self.vtune.size - 1), PchipInterpolator, {}))
+            for span, kind, options in pieces:
+                if span.stop > span.start:
+                    knots = slice(span.start, span.stop + 1)
+                    self.coefficients[:, span] = kind(self.vtune[knots], self.frequency[knots], **options).c
+        elif self.vtune.size >= 3:
             spline = CubicSpline(self.vtune, self.frequency, bc_type="natural")
             self.coefficients = spline.c
         else:
@@ -525,6 +549,10 @@ class Loop:
     With bank_step set, a band change adds the table's offset to the new band's curve
     from the time the change takes effect. With boost_rise set, each boost pulse's
     currents follow the share that its table gives.
+
+    reach holds the lowest and highest vcp at which the pump table was read and vtune
+    at which a band's curve was read. With bounded set, a reading off either table
+    raises TableError instead of holding the pump's end current or extending the curve.
     """
 
     def __init__(self, params, n=30, band=0, vcp=None, ser=None, vtune=None, phase_error_s=0.0):
@@ -554,6 +582,9 @@ class Loop:
         self.boost = 0
         self.boost_code = 0
         self.ref_offset_s = 0.0
+        self.bounded = False
+        self.reach = {"vcp": [math.inf, -math.inf], "vtune": [math.inf, -math.inf]}
+        self._samples = None
         self._check_controls()
 
         if vcp is None:
@@ -597,6 +628,7 @@ class Loop:
         other.ref_edges = list(self.ref_edges)
         other.div_edges = list(self.div_edges)
         other.records = list(self.records)
+        other.reach = {node: list(span) for node, span in self.reach.items()}
         other.trace = None if self.trace is None else list(self.trace)
         return other
 
@@ -662,8 +694,24 @@ class Loop:
             raise ParameterError(f"n must be a positive integer, got {self.n!r}")
         _finite("ref_offset_s", self.ref_offset_s)
 
+    def tables(self):
+        """(lowest, highest) measured point of the pump table and the running band's curve."""
+        curve = self.curves[self.band]
+        return {"vcp": (float(self.params.pump_vcp[0]), float(self.params.pump_vcp[-1])),
+                "vtune": (float(curve.low), float(curve.high))}
+
+    def _note(self, node, low, high):
+        span = self.reach[node]
+        span[0], span[1] = min(span[0], low), max(span[1], high)
+        if self.bounded:
+            first, last = self.tables()[node]
+            if low < first - 1e-9 or high > last + 1e-9:
+                raise TableError(f"{node} reached {low if low < first else high:.4f} V at {self.time * 1e6:.3f} us, "
+                                 f"outside the measured {first:.3f} to {last:.3f} V")
+
     def _currents(self, vcp):
         """(into vcp, into ser) for the present controls and PFD state."""
+        self._note("vcp", vcp, vcp)
         p = self.params
         into_vcp = into_ser = 0.0
         if self.pump_enabled:
@@ -691,7 +739,8 @@ class Loop:
         pieces = max(1, math.ceil(h / PIECE_S))
         width = h / pieces
         t = ((np.arange(pieces)[:, None] + _NODES[None, :]) * width).ravel()
-        f = self.curves[self.band](segment.vtune(t))
+        self._samples = segment.vtune(t)
+        f = self.curves[self.band](self._samples)
         cycles = float(width * np.sum(f.reshape(pieces, -1) @ _WEIGHTS))
         if self.settling is not None and self._switch_time is not None:
             age = self.time - self._switch_time
@@ -730,6 +779,8 @@ class Loop:
         h = t_next - self.time
         segment = self._segment(h)
         gained = self._phase_integral(segment, h)
+        if self._samples is not None:
+            self._note("vtune", float(np.min(self._samples)), float(np.max(self._samples)))
         needed = self._target - self.phase
         crossed = self.phase + gained >= self._target
         if crossed:
