@@ -4,6 +4,7 @@ import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -15,7 +16,12 @@ BANDS = tuple(range(8))
 RATES = (30, 31)
 
 # tuning curves
+# Kvco and the lock voltage come from the window's points alone. A large phase
+# error drives vcp and vtune far beyond the window, so the pump table and the
+# chosen bands' curves go on at the window's own spacing to RAIL_MARGIN_V from
+# either rail, and the model's loop never holds or extends a table where it runs.
 VTUNE = tuple(round(0.30 + 0.05 * k, 2) for k in range(11))
+RAIL_MARGIN_V = 0.05
 FIRST_RISE = 6
 CYCLES = 20
 # The 26th rising crossing comes by 9 ns in every band at every corner.
@@ -24,7 +30,10 @@ TUNE_STEP = 5.5e-12
 MIN_SWING = 0.1
 
 # pump and boost
+# The table has the window's 25 mV step from rail to rail, picked from a 5 mV
+# sweep that also holds each rail's end.
 PUMP_VCP = (0.30, 0.80, 0.025)
+PUMP_SWEEP_STEP = 0.005
 ICP_CODES = (0, 1, 2, 3)
 BOOST_CODES = tuple(range(256))
 BOOST_BITS = 8
@@ -166,16 +175,61 @@ def tank_frequency(time, tank):
     return CYCLES / (stop - start)
 
 
-def tuning_curve(run, band):
-    simulate(run, f"tune{band}", lambda target: tuning_deck(target, band))
+def rail_points(vdd, window, step, margin=RAIL_MARGIN_V):
+    """Points on the window's spacing from margin above ground to margin below vdd, the window's own included.
+
+    Where a rail's end falls between two steps, the end itself is added.
+    """
+    start, stop = window[0], window[-1]
+    low, high = margin, vdd - margin
+    below = math.ceil((low - start) / step - 1e-6)
+    above = math.floor((high - start) / step + 1e-6)
+    if start + below * step > start or start + above * step < stop:
+        raise FitError(f"vdd {vdd} V leaves no room around the window {start} to {stop} V")
+    points = [round(start + k * step, 4) for k in range(below, above + 1)]
+    if points[0] - low > 1e-3:
+        points.insert(0, round(low, 4))
+    if high - points[-1] > 1e-3:
+        points.append(round(high, 4))
+    return tuple(points)
+
+
+def curve_points(run, band, points, name):
+    simulate(run, name, lambda target: tuning_deck(target, band, points, name))
     frequencies = []
-    for k in range(len(VTUNE)):
-        time, (tank,) = bench.read_table(run.folder / f"tune{band}_{k}.dat", 1)
+    for k in range(len(points)):
+        time, (tank,) = bench.read_table(run.folder / f"{name}_{k}.dat", 1)
         frequencies.append(tank_frequency(*unique_times(time, tank)))
     curve = np.array(frequencies)
     if np.any(np.diff(curve) <= 0):
-        raise FitError(f"band {band}: frequency does not rise with vtune")
-    return np.array(VTUNE), curve
+        raise FitError(f"band {band}: frequency does not rise with vtune in {name}")
+    return np.array(points, dtype=float), curve
+
+
+def tuning_curve(run, band):
+    """The band's curve over the window, from which Kvco and the lock voltage are read."""
+    return curve_points(run, band, VTUNE, f"tune{band}")
+
+
+def rail_curve(run, band):
+    """The band's curve outside the window, out to RAIL_MARGIN_V from either rail."""
+    points = tuple(v for v in rail_points(run.vdd, VTUNE, VTUNE[1] - VTUNE[0]) if not VTUNE[0] <= v <= VTUNE[-1])
+    return curve_points(run, band, points, f"tune{band}rails")
+
+
+def joined_curve(band, *parts):
+    """One table from parts of a band's curve, checked to rise with vtune over the whole range."""
+    vtune = np.concatenate([np.asarray(part[0], dtype=float) for part in parts])
+    frequency = np.concatenate([np.asarray(part[1], dtype=float) for part in parts])
+    if vtune.size != frequency.size or not np.all(np.isfinite(frequency)):
+        raise FitError(f"band {band}: the curve's parts are garbled")
+    order = np.argsort(vtune)
+    vtune, frequency = vtune[order], frequency[order]
+    if np.any(np.diff(vtune) <= 0):
+        raise FitError(f"band {band}: a vtune point is measured twice")
+    if np.any(np.diff(frequency) <= 0):
+        raise FitError(f"band {band}: frequency does not rise with vtune across the window's ends")
+    return vtune, frequency
 
 
 def vmid_frequency(run, band, vmid):
@@ -231,12 +285,13 @@ def pump_states(code, direction):
 
 
 def pump_deck(run):
-    start, stop, step = PUMP_VCP
+    sweep = pump_sweep(run.vdd)
+    start, stop, step = sweep[0], sweep[-1], PUMP_SWEEP_STEP
     control = [".control", "op", "print v(vmid)"]
     for code in ICP_CODES:
         for direction in ("up", "dn"):
             control += logic_alters(pump_states(code, direction), run.vdd)
-            control.append(f"dc Vcp {start} {stop + step / 2:.4f} {step}")
+            control.append(f"dc Vcp {start:.4f} {stop + step / 2:.4f} {step}")
             control.append(f"wrdata pump{code}{direction}.dat i(Vcp) i(Vser)")
     control.append(".endc")
     return run.deck("* fit: pump currents against vcp", pump_fixture(run, 0.55) + "\n" + "\n".join(control))
@@ -254,23 +309,45 @@ def pump_currents(path, direction):
     return vcp, current
 
 
-def pump_grid():
+def pump_grid(vdd):
+    """vcp points of the model's pump table."""
     start, stop, step = PUMP_VCP
-    return np.round(np.arange(start, stop + step / 2, step), 4)
+    return np.array(rail_points(vdd, (start, stop), step))
+
+
+def pump_sweep(vdd):
+    """vcp points of the pump deck's sweep, every point of pump_grid among them."""
+    grid = pump_grid(vdd)
+    count = round((grid[-1] - grid[0]) / PUMP_SWEEP_STEP)
+    return np.round(grid[0] + PUMP_SWEEP_STEP * np.arange(count + 1), 4)
+
+
+def pump_picks(vcp, vdd):
+    """Indices of pump_grid's points in a sweep read back from the deck."""
+    sweep, grid = pump_sweep(vdd), pump_grid(vdd)
+    if vcp.size != sweep.size or not np.allclose(vcp, sweep, atol=1e-6):
+        raise FitError(f"pump sweep has {vcp.size} points from {vcp[0] if vcp.size else math.nan:.4f} V, "
+                       f"expected {sweep.size} from {sweep[0]:.4f} V")
+    picks = np.searchsorted(sweep, grid - 1e-6)
+    if np.any(np.abs(sweep[np.minimum(picks, sweep.size - 1)] - grid) > 1e-6):
+        raise FitError("pump table points are not on the sweep")
+    return picks
+
+
+def read_pump_tables(folder, vdd):
+    """The model's pump table from the pump deck's sweeps in folder: vcp points, up and down currents by code."""
+    up, down = {}, {}
+    for code in ICP_CODES:
+        for direction, table in (("up", up), ("dn", down)):
+            vcp, current = pump_currents(Path(folder) / f"pump{code}{direction}.dat", direction)
+            table[code] = current[pump_picks(vcp, vdd)]
+    return pump_grid(vdd), up, down
 
 
 def pump_table(run):
     output = bench.ngspice(run, "pump", pump_deck(run))
     vmid = parse_value(output, "v(vmid)")
-    grid = pump_grid()
-    up, down = {}, {}
-    for code in ICP_CODES:
-        for direction, table in (("up", up), ("dn", down)):
-            vcp, current = pump_currents(run.folder / f"pump{code}{direction}.dat", direction)
-            if vcp.size != grid.size or not np.allclose(vcp, grid, atol=1e-6):
-                raise FitError(f"pump code {code} {direction}: sweep points {vcp.size}, expected {grid.size}")
-            table[code] = current
-    return vmid, grid, up, down
+    return (vmid, *read_pump_tables(run.folder, run.vdd))
 
 
 def parse_value(output, name):
@@ -630,7 +707,8 @@ def measure(run, bands=BANDS, workers=WORKERS, rates=RATES):
     """Every block measurement at the run's corner, the runs started together.
 
     Every band is run at vmid for the search, and only the bands it picks for the
-    rates get a whole tuning curve, because the loop runs on no other.
+    rates get a whole tuning curve, because the loop runs on no other. The pump
+    table and those curves reach from near ground to near vdd.
     """
     pool = ThreadPoolExecutor(max_workers=workers)
     try:
@@ -651,6 +729,7 @@ def _gather(pool, run, bands, rates):
     at_vmid = {band: future.result() for band, future in points.items()}
     chosen = sorted(set(nearest_bands(at_vmid, rates).values()))
     curves = {band: pool.submit(tuning_curve, run, band) for band in chosen}
+    rails = {band: pool.submit(rail_curve, run, band) for band in chosen}
     codes, currents = boost.result()
     up_width, dn_width = pump_widths(pfd.result(), vmid, grid, up, down)
     return Measured(
@@ -664,7 +743,7 @@ def _gather(pool, run, bands, rates):
         dn_width_s=dn_width,
         divider_delay_s=divider.result(),
         filter=filtered.result(),
-        bands={band: future.result() for band, future in curves.items()},
+        bands={band: joined_curve(band, future.result(), rails[band].result()) for band, future in curves.items()},
         at_vmid=at_vmid,
         pfd=pfd.result(),
     )

@@ -55,19 +55,19 @@ def write_sweep(path, grid, *columns):
 
 
 def test_pump_currents_take_the_ser_current_out_and_sign_each_direction(tmp_path):
-    grid = fit.pump_grid()
+    grid = fit.pump_grid(1.2)
     ser = np.full(grid.size, 2e-9)
     write_sweep(tmp_path / "up.dat", grid, 100e-6 + 2e-9 + 1e-6 * grid, ser)
     write_sweep(tmp_path / "dn.dat", grid, -98e-6 + 2e-9 * np.ones(grid.size), ser)
     vcp, up = fit.pump_currents(tmp_path / "up.dat", "up")
     _, down = fit.pump_currents(tmp_path / "dn.dat", "dn")
     assert np.allclose(vcp, grid)
-    assert up[0] == pytest.approx(100.3e-6, rel=1e-6)
+    assert up[0] == pytest.approx(100.05e-6, rel=1e-6)
     assert down == pytest.approx(np.full(grid.size, 98e-6), rel=1e-6)
 
 
 def test_pump_currents_refuse_a_swapped_direction_and_a_missing_file(tmp_path):
-    grid = fit.pump_grid()
+    grid = fit.pump_grid(1.2)
     write_sweep(tmp_path / "up.dat", grid, np.full(grid.size, 100e-6), np.zeros(grid.size))
     with pytest.raises(fit.FitError):
         fit.pump_currents(tmp_path / "up.dat", "dn")
@@ -87,6 +87,111 @@ def test_parse_value_reads_the_last_print_and_refuses_a_missing_one():
         fit.parse_value("v(vmid) = nan\n", "v(vmid)")
     with pytest.raises(ValueError):
         fit.parse_value("v(vmid) = 0.5x\n", "v(vmid)")
+
+
+# tables from rail to rail
+
+def test_rail_points_keep_the_window_and_reach_near_each_rail():
+    points = fit.rail_points(1.2, fit.VTUNE, 0.05)
+    assert points[0] == 0.05 and points[-1] == 1.15
+    assert np.diff(points) == pytest.approx(np.full(len(points) - 1, 0.05))
+    assert tuple(v for v in points if 0.3 <= v <= 0.8) == fit.VTUNE
+    assert (fit.VTUNE[0], fit.VTUNE[-1]) == model.TUNING_WINDOW_V
+    # vdd less the margin falls between two steps at the slow corner
+    assert fit.rail_points(1.14, fit.VTUNE, 0.05)[-3:] == (1.0, 1.05, 1.09)
+    with pytest.raises(fit.FitError):
+        fit.rail_points(0.75, fit.VTUNE, 0.05)
+
+
+def test_pump_grid_keeps_the_window_points_and_sits_on_the_sweep():
+    for vdd in (1.14, 1.2, 1.26):
+        grid, sweep = fit.pump_grid(vdd), fit.pump_sweep(vdd)
+        assert grid[0] == pytest.approx(0.05) and grid[-1] == pytest.approx(vdd - 0.05)
+        window = grid[(grid > 0.3 - 1e-9) & (grid < 0.8 + 1e-9)]
+        assert window == pytest.approx(np.arange(21) * 0.025 + 0.3)
+        assert sweep[fit.pump_picks(sweep, vdd)] == pytest.approx(grid, abs=1e-9)
+
+
+def rolling_pump(folder, vdd=1.2, full=100e-6, knee=0.12):
+    """Sweeps whose sink fails towards ground and source towards vdd, as a cascode out of headroom."""
+    sweep = fit.pump_sweep(vdd)
+    sink = full * (1 - np.exp(-sweep / knee))
+    source = full * (1 - np.exp(-(vdd - sweep) / knee))
+    ser = np.full(sweep.size, 1e-9)
+    for code in fit.ICP_CODES:
+        write_sweep(folder / f"pump{code}up.dat", sweep, (code + 1) * source + ser, ser)
+        write_sweep(folder / f"pump{code}dn.dat", sweep, -(code + 1) * sink + ser, ser)
+    return sink, source
+
+
+def test_pump_table_follows_a_known_roll_off_towards_either_rail(tmp_path):
+    rolling_pump(tmp_path)
+    grid, up, down = fit.read_pump_tables(tmp_path, 1.2)
+    assert grid[0] == pytest.approx(0.05) and grid[-1] == pytest.approx(1.15)
+    assert down[1][0] == pytest.approx(200e-6 * (1 - math.exp(-0.05 / 0.12)), rel=1e-6)
+    assert up[1][-1] == pytest.approx(200e-6 * (1 - math.exp(-0.05 / 0.12)), rel=1e-6)
+    assert up[3][0] == pytest.approx(400e-6 * (1 - math.exp(-1.15 / 0.12)), rel=1e-6)
+    # a 25 mV step resolves the roll-off to 1%, where holding the window's end current is 50% out
+    fine = np.arange(0.05, 0.3, 0.005)
+    true = 200e-6 * (1 - np.exp(-fine / 0.12))
+    assert np.max(np.abs(np.interp(fine, grid, down[1]) / true - 1)) < 0.01
+    assert np.interp(0.1, grid[grid >= 0.3], down[1][grid >= 0.3]) / true[10] > 1.5
+
+
+def test_pump_table_refuses_a_short_sweep_and_a_missing_file(tmp_path):
+    rolling_pump(tmp_path)
+    with pytest.raises(fit.FitError):
+        fit.read_pump_tables(tmp_path, 1.14)
+    path = tmp_path / "pump2dn.dat"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(fit.FitError):
+        fit.read_pump_tables(tmp_path, 1.2)
+    path.unlink()
+    with pytest.raises(bench.SimulationError):
+        fit.read_pump_tables(tmp_path, 1.2)
+
+
+def s_curve(vtune):
+    """A band that flattens towards either rail, as the varactor does."""
+    return 3.0e9 + 200e6 * np.tanh((np.asarray(vtune) - 0.55) / 0.3)
+
+
+def test_joined_curve_sorts_its_parts_in_either_order():
+    window = (np.array(fit.VTUNE), s_curve(fit.VTUNE))
+    outside = np.array([0.05, 0.1, 0.15, 0.2, 0.25, 0.85, 0.9, 1.15])
+    rails = (outside, s_curve(outside))
+    for parts in ((window, rails), (rails, window)):
+        vtune, frequency = fit.joined_curve(4, *parts)
+        assert vtune[0] == 0.05 and vtune[-1] == 1.15 and vtune.size == 19
+        assert frequency == pytest.approx(s_curve(vtune))
+
+
+def test_joined_curve_refuses_a_repeat_a_fall_and_garbage():
+    window = (np.array(fit.VTUNE), s_curve(fit.VTUNE))
+    with pytest.raises(fit.FitError):
+        fit.joined_curve(4, window, (np.array([0.8, 0.9]), s_curve([0.8, 0.9])))
+    with pytest.raises(fit.FitError):
+        fit.joined_curve(4, window, (np.array([0.25]), s_curve([0.35])))
+    with pytest.raises(fit.FitError):
+        fit.joined_curve(4, window, (np.array([0.25]), np.array([math.nan])))
+    with pytest.raises(fit.FitError):
+        fit.joined_curve(4, window, (np.array([0.2, 0.25]), s_curve([0.25])))
+
+
+def test_wide_curve_keeps_the_window_spline_and_follows_the_points_outside():
+    wide = np.array(fit.rail_points(1.2, fit.VTUNE, 0.05))
+    inner = model.Curve(np.array(fit.VTUNE), s_curve(fit.VTUNE))
+    outer = model.Curve(wide, s_curve(wide))
+    inside = np.linspace(0.3, 0.8, 41)
+    assert outer(inside) == pytest.approx(inner(inside), rel=1e-12)
+    # at 0.8 V itself the slope is the outer piece's
+    assert outer.slope(inside[:-1]) == pytest.approx(inner.slope(inside[:-1]), rel=1e-9)
+    assert outer.voltage(3.02e9) == pytest.approx(inner.voltage(3.02e9), abs=1e-9)
+    # the straight line beyond the window is 20 MHz out at 0.125 V, the points are not
+    assert abs(float(inner(0.125)) - float(s_curve(0.125))) > 15e6
+    for v in (0.075, 0.125, 0.975, 1.125):
+        assert float(outer(v)) == pytest.approx(float(s_curve(v)), abs=1e6)
+    assert outer.low == 0.05 and outer.high == 1.15
 
 
 # boost
