@@ -216,12 +216,20 @@ def report(run, started, delays, settling):
 
     # cold start from the search's worst residual
     cold_started = time.time()
-    for case in coldstart.cold_start(params, bands, measured.at_vmid, workers=COLD_START_WORKERS):
+    cases = coldstart.cold_start(params, bands, measured.at_vmid, workers=COLD_START_WORKERS)
+    for case in cases:
         phase, settle = case.worst
         print(f"# cold start N={case.n} band {case.band} {coldstart.SIDES[case.side]}, "
               f"worst of {len(case.phases_s)} phases at {phase * 1e9:+.3f} ns")
         print(f"cold_start_residual_mhz = {case.residual_hz / 1e6:+.3f}")
         print(f"cold_start_us = {settle * 1e6:.3f}")
+    reach = coldstart.joined_reach(case.reach for case in cases)
+    print(f"# cold start reach against the pump table {params.pump_vcp[0]:.3f} to {params.pump_vcp[-1]:.3f} V "
+          f"and the band curves {', '.join(f'{b} {v[0]:.3f} to {v[-1]:.3f} V' for b, (v, _) in params.bands.items())}")
+    for node in coldstart.NODES:
+        print(f"cold_start_{node}_min_v = {reach[node][0]:.4f}")
+        print(f"cold_start_{node}_max_v = {reach[node][1]:.4f}")
+    print(f"table_outside_mv = {coldstart.outside_tables(params, cases) * 1e3:.3f}")
     # the pushing decks run beside the cold start, so only its wall time is its own
     print(f"cold start wall {time.time() - cold_started:.0f} s", file=sys.stderr)
 

@@ -22,6 +22,7 @@ PHASE_WINDOW_S = 100e-12
 # has stayed there for a microsecond, several loop time constants.
 HOLD_CYCLES = 100
 SIDES = {1: "fast", -1: "slow"}
+NODES = ("vcp", "vtune")
 
 
 @dataclass
@@ -32,6 +33,8 @@ class ColdStart:
     residual_hz: float
     phases_s: tuple
     settle_s: tuple
+    # lowest and highest vcp and vtune over every phase, {node: (low, high)}
+    reach: dict = None
 
     @property
     def worst(self):
@@ -131,10 +134,50 @@ def settle_time(records, target_hz, start_s=0.0, frequency_window_hz=FREQUENCY_W
 
 
 def run(params, n, band, phase_s, cycles=RUN_CYCLES):
-    """Settling time of one cold start (raises if it has not settled within cycles)."""
+    """Settling time of one cold start and the loop's reach (raises if it has not settled within cycles)."""
     loop = start(params, n, band, phase_s)
     loop.run_cycles(cycles)
-    return settle_time(loop.records, n * params.reference_hz)
+    return settle_time(loop.records, n * params.reference_hz), loop.reach
+
+
+def joined_reach(reaches):
+    """The lowest low and highest high of each node over several reaches, {node: (low, high)}."""
+    reaches = list(reaches)
+    if not reaches:
+        raise MeasurementError("no reach to join")
+    joined = {}
+    for node in NODES:
+        try:
+            spans = np.array([reach[node] for reach in reaches], dtype=float)
+        except (KeyError, TypeError, ValueError) as exc:
+            raise MeasurementError(f"{node} reach is missing or garbled: {exc!r}") from None
+        if spans.ndim != 2 or spans.shape[1] != 2 or not np.all(np.isfinite(spans)) \
+                or np.any(spans[:, 0] > spans[:, 1]):
+            raise MeasurementError(f"{node} reach is not a finite (low, high) pair in every run")
+        joined[node] = (float(spans[:, 0].min()), float(spans[:, 1].max()))
+    return joined
+
+
+def tables(params, band):
+    """(lowest, highest) point of the pump table and of the band's curve, {node: (low, high)}."""
+    model.check(params)
+    if band not in params.bands:
+        raise model.ParameterError(f"band {band} has no measured curve")
+    vtune = np.asarray(params.bands[band][0], dtype=float)
+    return {"vcp": (float(params.pump_vcp[0]), float(params.pump_vcp[-1])),
+            "vtune": (float(vtune[0]), float(vtune[-1]))}
+
+
+def outside_tables(params, results):
+    """How far (V) any cold start's vcp or vtune went beyond the measured tables, 0 when all stayed inside."""
+    if not results:
+        raise MeasurementError("no cold start to check against the tables")
+    worst = 0.0
+    for result in results:
+        reach = joined_reach([result.reach] if result.reach is not None else [])
+        for node, (low, high) in tables(params, result.band).items():
+            worst = max(worst, low - reach[node][0], reach[node][1] - high)
+    return worst
 
 
 def _case(arguments):
@@ -155,7 +198,8 @@ def cold_start(params, bands, at_vmid, rates=RATES, count=PHASES, cycles=RUN_CYC
     """Cold starts at every rate, both sides of the worst residual and count phases.
 
     bands maps each rate to the band the search stores, at_vmid every band to its
-    frequency at vmid. Returns one ColdStart per rate and side, and raises
+    frequency at vmid. Returns one ColdStart per rate and side, with the lowest and
+    highest vcp and vtune that its runs read the tables at, and raises
     MeasurementError if any run has not settled.
     """
     model.check(params)
@@ -178,8 +222,8 @@ def cold_start(params, bands, at_vmid, rates=RATES, count=PHASES, cycles=RUN_CYC
         futures = [[pool.submit(_case, arguments) for arguments in case[4]] for case in cases]
         results = []
         for (n, band, side, residual, _), pending in zip(cases, futures):
-            settle = tuple(future.result() for future in pending)
-            results.append(ColdStart(n, band, side, residual, starts, settle))
+            settle, reaches = zip(*(future.result() for future in pending))
+            results.append(ColdStart(n, band, side, residual, starts, settle, joined_reach(reaches)))
     finally:
         pool.shutdown(cancel_futures=True)
     return results

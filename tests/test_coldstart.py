@@ -160,7 +160,8 @@ def test_phases_cover_the_period_evenly():
 
 def test_loop_started_in_lock_is_settled_at_its_first_cycle():
     params = coldstart.shifted(BANK, 2, 3.0e9)
-    assert coldstart.run(params, 30, 2, 0.0, cycles=200) == pytest.approx(10e-9, abs=1e-15)
+    settle, _ = coldstart.run(params, 30, 2, 0.0, cycles=200)
+    assert settle == pytest.approx(10e-9, abs=1e-15)
 
 
 def test_start_is_released_from_vmid():
@@ -185,5 +186,100 @@ def test_cold_start_settles_from_both_sides_and_fails_when_cut_short():
         assert result.phases_s == pytest.approx((-5e-9, 0.0))
         assert all(0.5e-6 < settle < 4.9e-6 for settle in result.settle_s)
         assert result.worst[1] == max(result.settle_s)
+        assert result.reach["vcp"][0] < 0.55 < result.reach["vcp"][1]
+        assert result.reach["vtune"][0] < 0.55 < result.reach["vtune"][1]
     with pytest.raises(MeasurementError):
         coldstart.cold_start(BANK, {30: 2}, AT_VMID, rates=(30,), count=2, cycles=100)
+
+
+# reach against the tables
+
+WIDE = np.round(0.05 + 0.05 * np.arange(23), 2)
+
+
+def wide_band(f_mid, slope=160e6, vmid=0.55):
+    return WIDE, f_mid + slope * (WIDE - vmid) + 20e6 * (WIDE - vmid) ** 2
+
+
+WIDE_BANK = params_with({3: wide_band(2.92e9), 0: wide_band(3.08e9), 2: wide_band(2.99e9), 1: wide_band(3.03e9)})
+
+
+def reach(vcp, vtune):
+    return {"vcp": vcp, "vtune": vtune}
+
+
+def test_reach_joins_the_lowest_and_highest_in_either_order():
+    first = reach((0.12, 0.70), (0.14, 0.66))
+    second = reach((0.20, 0.91), (0.10, 0.60))
+    for order in ((first, second), (second, first)):
+        assert coldstart.joined_reach(order) == reach((0.12, 0.91), (0.10, 0.66))
+
+
+def test_reach_refuses_a_missing_or_garbled_run():
+    good = reach((0.12, 0.70), (0.14, 0.66))
+    garbled = (None, {"vcp": (0.1, 0.7)}, reach((0.1, math.nan), (0.2, 0.6)), reach((0.7, 0.1), (0.2, 0.6)),
+               reach([math.inf, -math.inf], (0.2, 0.6)), reach((0.1,), (0.2, 0.6)))
+    for bad in garbled:
+        with pytest.raises(MeasurementError):
+            coldstart.joined_reach([good, bad])
+    with pytest.raises(MeasurementError):
+        coldstart.joined_reach([])
+
+
+def case_reaching(vcp, vtune, band=2):
+    return coldstart.ColdStart(30, band, 1, 35e6, (0.0,), (1e-6,), reach(vcp, vtune))
+
+
+def test_outside_tables_is_zero_inside_and_takes_the_farthest_end_in_either_order():
+    params = params_with({2: wide_band(2.99e9)})
+    params.pump_vcp = np.array([0.05, 1.15])
+    inside = case_reaching((0.05, 1.15), (0.14, 0.80))
+    assert coldstart.outside_tables(params, [inside]) == 0.0
+    low_vcp = case_reaching((0.03, 0.90), (0.14, 0.80))
+    high_vtune = case_reaching((0.12, 0.90), (0.20, 1.18))
+    for order in ([inside, low_vcp, high_vtune], [high_vtune, low_vcp, inside]):
+        assert coldstart.outside_tables(params, order) == pytest.approx(0.03, abs=1e-12)
+    assert coldstart.outside_tables(params, [low_vcp]) == pytest.approx(0.02, abs=1e-12)
+    # the window's own tables, as the fit kept them before
+    assert coldstart.outside_tables(BANK, [case_reaching((0.12, 0.90), (0.14, 0.80))]) == pytest.approx(0.16)
+
+
+def test_outside_tables_refuses_no_case_no_reach_and_a_band_without_a_curve():
+    with pytest.raises(MeasurementError):
+        coldstart.outside_tables(WIDE_BANK, [])
+    unknown = coldstart.ColdStart(30, 2, 1, 35e6, (0.0,), (1e-6,))
+    with pytest.raises(MeasurementError):
+        coldstart.outside_tables(WIDE_BANK, [unknown])
+    with pytest.raises(model.ParameterError):
+        coldstart.outside_tables(WIDE_BANK, [case_reaching((0.1, 0.9), (0.1, 0.9), band=6)])
+
+
+def test_bounded_loop_refuses_to_run_off_the_window_curve_and_runs_on_the_wide_one():
+    # the fast side from the rate's phase takes vtune to about 0.26 V
+    narrow = coldstart.start(coldstart.at_residual(BANK, 30, 2, 1, AT_VMID), 30, 2, 0.0)
+    narrow.bounded = True
+    with pytest.raises(model.TableError):
+        narrow.run_cycles(600)
+    free = coldstart.start(coldstart.at_residual(BANK, 30, 2, 1, AT_VMID), 30, 2, 0.0)
+    free.run_cycles(600)
+    assert 0.2 < free.reach["vtune"][0] < 0.3
+    wide = coldstart.start(coldstart.at_residual(WIDE_BANK, 30, 2, 1, AT_VMID), 30, 2, 0.0)
+    wide.bounded = True
+    wide.run_cycles(600)
+    assert wide.reach["vtune"][0] == pytest.approx(free.reach["vtune"][0], abs=0.02)
+    assert wide.reach["vcp"][1] == pytest.approx(0.55, abs=1e-3)
+
+
+def test_pump_that_fails_near_ground_keeps_vcp_above_it():
+    # a flat pump table drives vcp below ground from the worst phase; a sink that rolls off cannot
+    grid = np.linspace(0.0, 1.2, 49)
+    sink = 100e-6 * (1 - np.exp(-grid / 0.12))
+    source = 100e-6 * (1 - np.exp(-(1.2 - grid) / 0.12))
+    rolling = params_with(dict(WIDE_BANK.bands))
+    rolling.pump_vcp = grid
+    rolling.pump_up = {code: (code + 1) * source for code in range(4)}
+    rolling.pump_dn = {code: (code + 1) * sink for code in range(4)}
+    _, flat = coldstart.run(coldstart.at_residual(WIDE_BANK, 30, 2, 1, AT_VMID), 30, 2, -5e-9, cycles=600)
+    _, rolled = coldstart.run(coldstart.at_residual(rolling, 30, 2, 1, AT_VMID), 30, 2, -5e-9, cycles=600)
+    assert flat["vcp"][0] < 0.0
+    assert 0.02 < rolled["vcp"][0] < 0.1
