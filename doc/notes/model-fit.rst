@@ -13,10 +13,10 @@ Measurements
 Parameter                     How it is measured
 ============================  ==============================================================================
 band curves                   each band held at vtune = vmid for the search, then the two chosen bands at
-                              vtune from 0.30 to 0.80 V in 50 mV steps, 10 ns a point, frequency over 20
+                              vtune from 0.05 V to vdd − 0.05 V in 50 mV steps, 10 ns a point, frequency over 20
                               cycles from the 6th rising crossing. The bias block and the LDO supply vvar,
                               vreg and the tail current, and the prescaler and output buffer load the tank
-pump currents                 DC sweep of vcp over 0.30 to 0.80 V (25 mV steps) through the real filter
+pump currents                 DC sweep of vcp over 0.05 V to vdd − 0.05 V (25 mV steps) through the real filter
                               node, up or down held on, every icp code, iref_cp from the bias block.
                               ser is held on vcp by a 0 V source, so R1 carries nothing
 boost currents                operating points with vcp and ser at 0.55 V in each direction at code 0, each
