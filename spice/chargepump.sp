@@ -72,25 +72,23 @@ XMja ja ja vss vss sg13_lv_nmos w=1u l=1u ng=1 $ mirror diode
 XMjb dump ja vss vss sg13_lv_nmos w=1u l=1u ng=1 $ mirror output
 XCdump dump vss cap_cmim w=26u l=26u $ 1 pF, holds the node across switching
 
-* segment enables: 50 uA always, +50 uA for icp0, +100 uA for icp1
-Xie0 en vdd vss e0b cp_inv
-Xie1 e0b vdd vss e0 cp_inv
-Xie2 en icp0 vdd vss e1b cp_nand
-Xie3 e1b vdd vss e1 cp_inv
-Xie4 en icp1 vdd vss e2b cp_nand
-Xie5 e2b vdd vss e2 cp_inv
-Xgp0 vdd vss vbp gp0 e0 e0b cp_pgate
-Xgp1 vdd vss vbp gp1 e1 e1b cp_pgate
-Xgp2 vdd vss vbp gp2 e2 e2b cp_pgate
-Xgn0 vdd vss iref gn0 e0 e0b cp_ngate
-Xgn1 vdd vss iref gn1 e1 e1b cp_ngate
-Xgn2 vdd vss iref gn2 e2 e2b cp_ngate
+* segment gates, code only. The segments run whenever the code selects them and
+* steer into the dump node while the PFD holds up and dn low, so en moves nothing
+* here. Gates parked at the rails and released by en pulled vbp up by 0.15 V and
+* left the up sources short for some tens of ns at ss and -40 C, which put about
+* five times the phase error's charge into the second PFD event after the enable.
+Xic0 icp0 vdd vss c1b cp_inv
+Xic1 c1b vdd vss c1 cp_inv
+Xic2 icp1 vdd vss c2b cp_inv
+Xic3 c2b vdd vss c2 cp_inv
+Xgp0 vdd vss vbp gp0 vdd vss cp_pgate
+Xgp1 vdd vss vbp gp1 c1 c1b cp_pgate
+Xgp2 vdd vss vbp gp2 c2 c2b cp_pgate
+Xgn0 vdd vss iref gn0 vdd vss cp_ngate
+Xgn1 vdd vss iref gn1 c1 c1b cp_ngate
+Xgn2 vdd vss iref gn2 c2 c2b cp_ngate
 
-* replica segment gates, code only
-Xir0 icp0 vdd vss c1b cp_inv
-Xir1 c1b vdd vss c1 cp_inv
-Xir2 icp1 vdd vss c2b cp_inv
-Xir3 c2b vdd vss c2 cp_inv
+* replica segment gates
 Xgr1 vdd vss vbp gr1 c1 c1b cp_pgate
 Xgr2 vdd vss vbp gr2 c2 c2b cp_pgate
 Xgq1 vdd vss iref gq1 c1 c1b cp_ngate
