@@ -84,10 +84,10 @@ No block has been drawn yet, so the area below is an estimate from the schematic
 | prescaler | 57 | 0 | 15 | 4 | 0 | 0.0017 |  |
 | counter | 95 | 0 | 0 | 0 | 0 | 0.0004 |  |
 | pfd | 129 | 0 | 0 | 0 | 0 | 0.0004 |  |
-| chargepump | 407 | 0 | 1 | 2 | 0 | 0.0116 |  |
+| chargepump | 391 | 0 | 1 | 2 | 0 | 0.0116 |  |
 | loopfilter | 2 | 0 | 2 | 11 | 0 | 0.0437 |  |
 | outbuf | 7 | 0 | 8 | 3 | 0 | 0.0035 |  |
-| total | 765 | 9 | 59 | 49 | 9 | 0.3728 | 0.1936 |
+| total | 749 | 9 | 59 | 49 | 9 | 0.3728 | 0.1936 |
 
 ## Registers
 
