@@ -32,8 +32,8 @@ ENABLE = 30e-9
 SETTLED = 12e-9
 START_LIMIT = 5e-3
 START_AIM = 0.5e-3
-# the model's start after the first compared edge, past its PFD pulses
-AFTER_FIRST = 1e-9
+# filter state window, also the margin of the model's start after the first pulses
+STATE_WINDOW = 1e-9
 
 # bank code for each rate at typical, where the band choice starts
 RATES = {30: dict(a=0, band=5), 31: dict(a=1, band=2)}
@@ -69,7 +69,8 @@ def band_bits(band):
 
 
 def wave_names(top):
-    return ["ref", "div", top.oscillator, "supply", "vtune", "vcp", "ser"] + (["clock"] if top is cosim.TRANSISTORS else [])
+    return (["ref", "div", top.oscillator, "supply", "vtune", "vcp", "ser", "up", "dn"]
+            + (["clock"] if top is cosim.TRANSISTORS else []))
 
 
 def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, start=None, kick=cosim.KICKS[0],
@@ -102,7 +103,8 @@ def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, start=No
     text.append(".option method=trap klu" if top.klu else ".option method=trap")
     text.append(f".tran 1p {stop:.6e} 0 {top.step:.1e}")
     probes = dict(ref="v(ref)", div="v(div)", tank="v(xdut.outp)-v(xdut.outn)", fghz="v(xdut.fghz)",
-                  supply="i(vdd)", vtune="v(vtune)", vcp="v(vcp)", ser="v(ser)", clock="v(xdut.pclk)")
+                  supply="i(vdd)", vtune="v(vtune)", vcp="v(vcp)", ser="v(ser)", up="v(xdut.up)", dn="v(xdut.dn)",
+                  clock="v(xdut.pclk)")
     text.append(".control\nrun\n"
                 f"wrdata {wave} " + " ".join(probes[name] for name in wave_names(top)) + "\n"
                 "rusage time\n.endc")
@@ -290,9 +292,12 @@ def closed_run(run, rate, start, name, cycles, top=cosim.TRANSISTORS):
         out.writelines(f"{t:.6e},{e:.6e}\n" for t, e in zip(times, errors))
     enable = filter_state(w, ENABLE)
     initial = filter_state(w, times[0] - 1 / REFERENCE)
-    after_first = filter_state(w, times[0] + AFTER_FIRST)
+
+    # model start, once the first compared cycle's pump pulses have ended
+    start_after = pulses_end(w["t"], w["up"], w["dn"], times[0], run.vdd) - times[0] + STATE_WINDOW / 2
+    after_first = filter_state(w, times[0] + start_after)
     return dict(result, times=times, errors=errors, enable=enable, initial=initial, after_first=after_first,
-                waves=w, div_edges=div)
+                start_after_s=start_after, waves=w, div_edges=div)
 
 
 def transistor_check(run, rate, start):
@@ -345,8 +350,35 @@ def filter_state(w, moment):
     The varactors put about 50 mV of the tank's swing on vtune, so a single sample
     of it is no state. 1 ns holds three whole cycles at 3.0 GHz and 3.1 at 3.1 GHz.
     """
-    return {node: lock.window_mean(w["t"], w[node], moment - 0.5e-9, moment + 0.5e-9)
+    return {node: lock.window_mean(w["t"], w[node], moment - STATE_WINDOW / 2, moment + STATE_WINDOW / 2)
             for node in ("vcp", "ser", "vtune")}
+
+
+def pulses_end(t, up, dn, edge, vdd, period=1 / REFERENCE):
+    """Time at which up and dn are both low again after the PFD event of a ref edge.
+
+    The event is looked for from half a period before the edge to half a period
+    after it, and both outputs must be low at either end of that span.
+    """
+    t, up, dn = (np.asarray(x, dtype=float) for x in (t, up, dn))
+    if t.ndim != 1 or t.size < 2 or up.shape != t.shape or dn.shape != t.shape:
+        raise lock.MeasurementError("up, dn and time differ in shape")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(up)) and np.all(np.isfinite(dn))):
+        raise lock.MeasurementError("up, dn or time is not finite")
+    if np.any(np.diff(t) < 0):
+        raise lock.MeasurementError("time runs backwards")
+    inside = np.nonzero((t >= edge - period / 2) & (t <= edge + period / 2))[0]
+    if inside.size < 3:
+        raise lock.MeasurementError(f"the run holds no samples around the edge at {edge * 1e9:.3f} ns")
+    either = np.maximum(up, dn)[inside]
+    high = np.nonzero(either >= vdd / 2)[0]
+    if high.size == 0:
+        raise lock.MeasurementError(f"no pump pulse around the edge at {edge * 1e9:.3f} ns")
+    if high[0] == 0 or high[-1] == either.size - 1:
+        raise lock.MeasurementError(f"a pump pulse runs past half a period from the edge at {edge * 1e9:.3f} ns")
+    a, b = inside[high[-1]], inside[high[-1] + 1]
+    level = np.maximum(up, dn)
+    return float(t[a] + (vdd / 2 - level[a]) * (t[b] - t[a]) / (level[b] - level[a]))
 
 
 def block_measurements(run):
@@ -379,17 +411,22 @@ def model_phase(params, rate, start, result):
     whole-transistor cycles at tt it took the 6.6 mV that the tank's start-up had
     left on vcp above ser with it, which the model kept as charge and so ran
     about 1.2 MHz fast (the note Model against the whole transistor loop). The
-    model therefore starts AFTER_FIRST past the first compared edge, with that
-    run's filter state there, and its first edge is the run's second.
+    model therefore starts once that cycle's up and dn pulses have ended, half the
+    state window later, with the run's filter state there, and its first edge is
+    the run's second. At ss, bcs and -40 C the pulses end up to 1.2 ns after the
+    ref edge, past the fixed 1 ns start that came before.
     """
     from stophop import model
 
     times, errors = result["times"], result["errors"]
     if times.size < 3:
         raise lock.MeasurementError(f"the run holds {times.size} compared cycles, too few for the model")
-    loop = model.Loop(params, n=rate, band=start["band"], phase_error_s=float(errors[1]) - AFTER_FIRST,
+    after = result["start_after_s"]
+    if not 0 < after < 1 / REFERENCE / 2:
+        raise lock.MeasurementError(f"model start {after * 1e9:.3f} ns after the first edge")
+    loop = model.Loop(params, n=rate, band=start["band"], phase_error_s=float(errors[1]) - after,
                       **result["after_first"])
-    loop.ref_offset_s = -AFTER_FIRST
+    loop.ref_offset_s = -after
     loop.run_cycles(times.size)
     modelled = np.array([cycle.phase_error_s for cycle in loop.records[:times.size - 1]])
     if modelled.size != times.size - 1:

@@ -240,14 +240,14 @@ def loop_bench():
 
 
 def model_run(params, band, start, error, cycles):
-    """A model run as the loop bench reads a transistor run, with its state 1 ns after the first edge."""
-    loop = loop_bench()
+    """A model run as the loop bench reads a transistor run, with its state 1.3 ns after the first edge."""
     run = model.Loop(params, n=30, band=band, vcp=start, ser=start, vtune=start, phase_error_s=error)
-    run.advance(run.period + loop.AFTER_FIRST)
+    run.advance(run.period + 1.3e-9)
     after_first = dict(vcp=run.vcp, ser=run.ser, vtune=run.vtune)
     run.run_cycles(cycles)
     times, _, errors, _ = run.cycle_arrays()
-    return dict(times=times, errors=errors, initial=dict(vcp=start, ser=start, vtune=start), after_first=after_first)
+    return dict(times=times, errors=errors, initial=dict(vcp=start, ser=start, vtune=start), after_first=after_first,
+                start_after_s=1.3e-9)
 
 
 def test_model_phase_lines_up_with_the_run():
