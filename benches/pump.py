@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pump bench: up and down current match over the tuning window at every code, the replica loop's settling and the boost DAC's turn-on."""
+"""Pump bench: up and down current match over the tuning window at every code, the first PFD events after the enable and the boost DAC's turn-on."""
 
 import math
 import sys
@@ -20,12 +20,15 @@ LIMIT_PCT = 5.0
 # The sweep runs past the window so that the bench can show where the match ends.
 SWEEP = (0.20, 0.95, 0.01)
 
-# settling run: the pump enable steps with up held on
-STEP_AT = 20e-9
-STEP_STOP = 320e-9
-SETTLE_VCP = (0.30, 0.55, 0.80)
-SETTLE_CODES = (0, 3)
-SETTLE_BAND = 0.01
+# first events after the enable: up and dn pulses of one phase error each cycle,
+# dn first as with div early, both reset together
+ENABLE_AT = 20e-9
+EVENT_FIRST = 20.3e-9
+EVENT_COUNT = 6
+EVENT_ERROR = 98e-12
+EVENT_RESET = 450e-12
+EVENT_SPAN = (-1e-9, 3e-9)
+EVENT_JUDGED = 3
 
 # boost turn-on: two pulses from an idle DAC, as a rate step fires them
 BOOST_CODES = (8, 255)
@@ -108,16 +111,6 @@ def sweep_deck(run):
     return run.deck("chargepump current sweep", body)
 
 
-def settle_deck(run, code, vcp, name):
-    levels = {**code_levels(code), **direction_levels("up")}
-    body = circuit(run, levels, vcp, enable=STEP_AT) + f"""
-.control
-tran 10p {STEP_STOP:.4e} 0 100p
-wrdata {name}.txt i(Vcp)
-.endc"""
-    return run.deck("chargepump enable step", body)
-
-
 def read_sweep(run, name):
     """Pump current in A against vcp from one sweep file, positive out of the pump for up."""
     start, stop, step = SWEEP
@@ -187,24 +180,63 @@ def holding_window(vcp, mismatch, limit=LIMIT_PCT, centre=CENTRE):
     return edge(-1), edge(+1)
 
 
-def settle_time(time, current, start, final, band=SETTLE_BAND):
-    """Time from start until current stays within band (a fraction) of final; inf if it never does."""
+def event_times(first=EVENT_FIRST, count=EVENT_COUNT):
+    return [first + k * 10e-9 for k in range(count)]
+
+
+def event_waves(vdd, times=None, error=EVENT_ERROR, reset=EVENT_RESET):
+    """Source waves of en and the four switch inputs for the events after the enable."""
+    times = event_times() if times is None else times
+    up = [change for t in times for change in ((t, 1), (t + reset, 0))]
+    dn = [change for t in times for change in ((t - error, 1), (t + reset, 0))]
+    waves = {"en": boost_pwl([(ENABLE_AT, 1)], vdd), "up": boost_pwl(up, vdd), "dn": boost_pwl(dn, vdd)}
+    waves["upb"] = boost_pwl([(t, 1 - level) for t, level in up], vdd, first=1)
+    waves["dnb"] = boost_pwl([(t, 1 - level) for t, level in dn], vdd, first=1)
+    return waves
+
+
+def events_deck(run, name):
+    body = boost_circuit(run, event_waves(run.vdd)) + f"""
+.control
+tran 10p {event_times()[-1] + EVENT_SPAN[1]:.4e} 0 10p
+wrdata {name}.txt i(Vmeter_vcp) i(Vmeter_ser)
+.endc"""
+    return run.deck("chargepump events after the enable", body)
+
+
+def event_charges(time, current, times, span=EVENT_SPAN):
+    """Charge into vcp over span around each event, C."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
-    if time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
-        raise BenchError("the settling waveform is empty or not finite")
-    if not math.isfinite(final) or final <= 0:
-        raise BenchError("the final current must be positive")
-    after = time >= start
-    if np.count_nonzero(after) < 2:
-        raise BenchError("no samples after the step")
-    t, i = time[after], current[after]
-    outside = np.nonzero(np.abs(i - final) > band * final)[0]
-    if outside.size == 0:
-        return 0.0
-    if outside[-1] == i.size - 1:
-        return math.inf
-    return float(t[outside[-1] + 1] - start)
+    if time.shape != current.shape or time.ndim != 1 or time.size < 2:
+        raise BenchError("time and current differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise BenchError("the event waveform is not finite")
+    if np.any(np.diff(time) < 0):
+        raise BenchError("time must not run backwards")
+    area = pulse_integral(time, current)
+    charges = []
+    for t in times:
+        start, stop = t + span[0], t + span[1]
+        if start < time[0] or stop > time[-1]:
+            raise BenchError(f"the event at {t * 1e9:.2f} ns lies outside the run")
+        charges.append(float(np.diff(np.interp([start, stop], time, area))[0]))
+    return np.array(charges)
+
+
+def enable_charge_ratio(charges, judged=EVENT_JUDGED):
+    """Largest charge of the first `judged` events over the mean of the last two, signed.
+
+    The last two events stand for the pump in lock. A pump that gives the first
+    events the same charge reads 1.
+    """
+    charges = np.asarray(charges, dtype=float)
+    if charges.ndim != 1 or charges.size < judged + 2 or not np.all(np.isfinite(charges)):
+        raise BenchError(f"need {judged + 2} finite event charges")
+    steady = np.mean(charges[-2:])
+    if steady == 0 or np.sign(charges[-1]) != np.sign(charges[-2]):
+        raise BenchError("the last two events differ in sign or carry no charge")
+    return float(np.max(charges[:judged] / steady))
 
 
 def boost_schedule(order, widths=BOOST_WIDTHS, start=BOOST_START):
@@ -215,8 +247,8 @@ def boost_schedule(order, widths=BOOST_WIDTHS, start=BOOST_START):
     return [(start, start + first, order), (start + first + gap, start + first + gap + second, -order)]
 
 
-def boost_pwl(changes, vdd, edge=BOOST_EDGE):
-    points = ["0 0"]
+def boost_pwl(changes, vdd, edge=BOOST_EDGE, first=0):
+    points = [f"0 {vdd if first else 0}"]
     for when, level in changes:
         points.append(f"{when:.4e} {points[-1].split()[1]}")
         points.append(f"{when + edge:.4e} {vdd if level else 0}")
@@ -375,16 +407,13 @@ def main():
     envelope = np.max([np.abs(m) for _, _, m in by_code.values()], axis=0)
     low, high = holding_window(vcp, envelope)
 
-    # replica loop after an enable step
-    settle = 0.0
-    for code in SETTLE_CODES:
-        up = by_code[code][0]
-        for level in SETTLE_VCP:
-            name = f"settle{code}_{int(round(level * 100)):03d}"
-            bench.ngspice(run, name, settle_deck(run, code, level, name))
-            time, (current,) = bench.read_table(run.folder / f"{name}.txt", 1)
-            final = float(np.interp(level, vcp, up))
-            settle = max(settle, settle_time(time, current, STEP_AT, final))
+    # first events after the enable
+    bench.ngspice(run, "events", events_deck(run, "events"))
+    time, (current, _) = bench.read_table(run.folder / "events.txt", 2)
+    charges = event_charges(time, current, event_times())
+    ratio = enable_charge_ratio(charges)
+    print("event charges after the enable: " + ", ".join(f"{q * 1e15:.2f}" for q in charges) + " fC",
+          file=sys.stderr)
 
     # boost turn-on
     bench.ngspice(run, "boostdc", boost_dc_deck(run))
@@ -420,7 +449,8 @@ def main():
         print(f"mismatch_pct_code{code} = {np.max(np.abs(mismatch[inside])):.3f}")
     print(f"window_low_v = {low:.3f}")
     print(f"window_high_v = {high:.3f}")
-    print(f"settle_ns = {settle * 1e9 if math.isfinite(settle) else STEP_STOP * 1e9:.1f}")
+    print(f"enable_charge_ratio = {ratio:.3f}")
+    print(f"event_charge_fc = {np.mean(charges[-2:]) * 1e15:.2f}")
     # a pulse that never gets there reads as its own width
     print(f"boost_rise50_ns = {min(rise50, BOOST_WIDTHS[0]) * 1e9:.2f}")
     print(f"boost_rise90_ns = {min(rise90, BOOST_WIDTHS[0]) * 1e9:.2f}")
@@ -428,8 +458,6 @@ def main():
     print(f"boost_tail_pct = {tail * 100:.3f}")
     print(f"idle_vcp_pa = {idle_vcp * 1e12:.1f}")
     print(f"idle_ser_pa = {idle_ser * 1e12:.1f}")
-    if not math.isfinite(settle):
-        print("the up current had not settled by the end of a run", file=sys.stderr)
 
 
 if __name__ == "__main__":

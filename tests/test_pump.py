@@ -99,25 +99,58 @@ def test_holding_window_fails_when_the_centre_misses():
         pump.holding_window(vcp[::-1], np.zeros(3))
 
 
-def test_settle_time_of_a_ringing_step():
-    time = np.linspace(0, 300e-9, 3001)
-    start = 20e-9
-    after = np.clip(time - start, 0, None)
-    current = 100e-6 * (1 - np.exp(-after / 10e-9) * np.cos(2 * np.pi * after / 40e-9))
-    current[time < start] = 0.0
-    settle = pump.settle_time(time, current, start, 100e-6, band=0.01)
-    assert 35e-9 < settle < 47e-9
+def event_current(charges, times, step=5e-12):
+    """Triangular current pulses, one per event, each carrying its charge."""
+    time = np.arange(0, times[-1] + 4e-9, step)
+    current = np.zeros_like(time)
+    for charge, at in zip(charges, times):
+        current += charge / 0.5e-9 * np.clip(1 - np.abs(time - at - 0.5e-9) / 0.5e-9, 0, None)
+    return time, current
 
 
-def test_settle_time_never_settled_and_wrong_final():
-    time = np.linspace(0, 100e-9, 101)
-    current = np.full(time.size, 90e-6)
-    assert pump.settle_time(time, current, 10e-9, 100e-6) == math.inf
-    assert pump.settle_time(time, current, 10e-9, 90e-6) == 0.0
+def test_event_charges_known_pulses():
+    times = pump.event_times()
+    charges = [-6e-15, -44e-15, -17e-15, -9.4e-15, -10e-15, -10.2e-15]
+    time, current = event_current(charges, times)
+    assert pump.event_charges(time, current, times) == pytest.approx(charges, rel=1e-3)
+    assert pump.enable_charge_ratio(pump.event_charges(time, current, times)) == pytest.approx(44 / 10.1, rel=1e-3)
+
+
+def test_enable_charge_ratio_picks_the_largest_either_order_and_sign():
+    assert pump.enable_charge_ratio([-10e-15, -20e-15, -30e-15, -10e-15, -10e-15]) == pytest.approx(3.0)
+    assert pump.enable_charge_ratio([-30e-15, -20e-15, -10e-15, -10e-15, -10e-15]) == pytest.approx(3.0)
+    assert pump.enable_charge_ratio([10e-15, 10e-15, 10e-15, 10e-15, 10e-15]) == pytest.approx(1.0)
+    assert pump.enable_charge_ratio([10e-15, -10e-15, 5e-15, 10e-15, 10e-15]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("charges", [
+    [-10e-15, -10e-15, -10e-15, -10e-15],
+    [-10e-15, -10e-15, -10e-15, 10e-15, -10e-15],
+    [-10e-15, -10e-15, -10e-15, 0.0, 0.0],
+    [-10e-15, np.nan, -10e-15, -10e-15, -10e-15],
+])
+def test_enable_charge_ratio_bad_input(charges):
     with pytest.raises(pump.BenchError):
-        pump.settle_time(time, current, 10e-9, -1e-4)
-    with pytest.raises(pump.BenchError):
-        pump.settle_time(time, current, 200e-9, 90e-6)
+        pump.enable_charge_ratio(charges)
+
+
+def test_event_charges_bad_input():
+    times = pump.event_times()
+    time, current = event_current([-1e-14] * len(times), times)
+    garbled = current.copy()
+    garbled[10] = np.inf
+    for args in ((time, garbled, times), (time[:-1], current, times), (time[::-1], current, times),
+                 (time, current, times + [times[-1] + 10e-9])):
+        with pytest.raises(pump.BenchError):
+            pump.event_charges(*args)
+
+
+def test_event_waves_put_dn_first_by_the_error():
+    waves = pump.event_waves(1.2, times=[30e-9])
+    assert waves["dn"] == f"pwl(0 0 {30e-9 - pump.EVENT_ERROR:.4e} 0 {30e-9 - pump.EVENT_ERROR + 1e-10:.4e} 1.2 " \
+                          f"{30e-9 + pump.EVENT_RESET:.4e} 1.2 {30e-9 + pump.EVENT_RESET + 1e-10:.4e} 0)"
+    assert waves["upb"].startswith("pwl(0 1.2 3.0000e-08 1.2 3.0100e-08 0 ")
+    assert waves["en"].startswith(f"pwl(0 0 {pump.ENABLE_AT:.4e} 0 ")
 
 
 def test_read_sweep_refuses_a_short_file(tmp_path):
