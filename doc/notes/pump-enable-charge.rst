@@ -1,0 +1,60 @@
+Pump segments across the enable
+===============================
+
+Design
+------
+
+The pump's main up and down segments follow the current code (icp0, icp1) alone, as the replica branch always did.
+While the logic holds the pump off, the PFD holds up and dn low, so every segment steers its current into the dump node, which is the pump's idle state between pulses in lock.
+The enable releases the PFD and nothing else, so no bias line of the pump moves at the enable and the first PFD events after it carry the same charge as the later ones.
+The pump keeps the en port for the interface, but nothing inside it uses en.
+
+The price is the code's current (100 uA at code 1) through the dump node during the bank search, which no power row sees because the power is taken in lock.
+
+What went wrong
+---------------
+
+The loop bench at the crossing that costs the oscillator its low end (ss transistors, bcs passives, -40 C, 1.14 V, schematic) locked at both rates but missed both agreement rows, because the second PFD event after the enable dipped vcp by about three times what its phase error gives (design review, finding 56).
+
+Before this change en gated each segment.
+An off segment had its source gate parked at the rail, and the enable connected it back to vbp or iref through a pass gate.
+The up sources' gates then dumped their charge onto vbp, which rose from 0.471 to 0.617 V, and the master and the replica amplifier pulled it back in about 10 ns.
+The pass gates between vbp and the gates are slow at ss and -40 C, so the first up source's gate (gp0) was still 41 mV above vbp at the second event, 10 ns after the enable, and the up current was short.
+Two things followed from that:
+
+* In the overlap of each up and dn pulse the pump sank a net 41 uA, against about 1 uA once it had settled.
+* Between pulses the dump node took the shortfall, and the dump buffer (10 uA tail, 1 pF) could not hold it. It fell from vcp to 0.125 V by the second event. At each dn edge nsum then charged from the dump node's level up to vcp out of the filter, a spike of -200 uA.
+
+At tt the same happens, only less and faster.
+The dump buffer and the PFD's release were not the cause: the dump node moved only because the up sources were short, and the PFD's pulse widths were the same in every event.
+
+Measurements
+------------
+
+We ran a short deck of PFD, pump, bias and filter, with ref and div through the bench drivers and div 98 ps early, the filter started at 0.4665 V (the lock voltage at 3.0 GHz in band 7 at the crossing) and en rising at 30 ns, at code 1 (hand runs, schematic, build/scratch/base_CORNER on commit 6d760e4 before and build/scratch/mend_CORNER on commit 937f93d after).
+The charge is that into vcp from 1 ns before to 4 ns after each ref edge, and the dip is vcp 1 ns before the edge less its lowest value before the pulses have ended and 1.5 ns more passed.
+
+==============  ======  =================================  =============================
+Corner          Case    Charge of events 1 to 5 (fC)       vcp dip of events 1 to 5 (mV)
+==============  ======  =================================  =============================
+tt              before  -28.0, -11.9, -6.6, -6.9, -7.3     8.9, 6.6, 5.0, 4.7, 4.7
+tt              after   -8.1, -8.4, -8.6, -8.7, -8.7       5.0, 5.0, 4.9, 4.9, 4.9
+ss, bcs, -40 C  before  -21.8, -55.5, -21.6, -10.1, -9.5   7.0, 22.7, 8.2, 5.7, 5.4
+ss, bcs, -40 C  after   -10.0, -10.5, -10.7, -10.7, -10.7  6.0, 5.9, 5.9, 5.8, 5.8
+==============  ======  =================================  =============================
+
+The phase error gives 9.8 fC at 100 uA.
+Before the change the second event at the crossing dipped vcp by 22.7 mV, as in the design review's loop run, and after it every event is within 0.2 mV of the last one.
+The up and dn pulses of every event end 1.15 ns after the ref edge at the crossing and 0.85 ns after it at tt.
+
+The pump bench now runs the same events with the switches driven through the bench drivers, vcp held at 0.55 V and the PFD left out, and prints enable_charge_ratio, the largest charge of the first three events over that of the last two.
+At the crossing it read 4.32 on the pump of commit 6d760e4 (events of -6.1, -43.7, -17.1, -9.4, -10.0 and -10.3 fC) and 1.004 on that of commit 937f93d (-10.55 fC, then -10.52 and -10.51 fC), in hand runs of that deck alone (build/scratch/events_old_ss_bcs_cold and events_new_ss_bcs_cold).
+It replaces the earlier case that stepped en with up held on, because en no longer reaches the segments.
+
+Model start in the loop bench
+-----------------------------
+
+The loop bench's model used to start 1 ns after the first compared ref edge, with the run's filter state there.
+At the crossing the pulses of that cycle end 1.15 ns after the edge, so the model started mid-pulse.
+The bench now writes up and dn with each closed run, finds the time at which both have fallen for the first compared edge, and starts the model half the filter-state window (0.5 ns) later, so that the 1 ns over which vcp, ser and vtune are averaged holds none of the pulses.
+Each run's start is recorded as start_after_s in the run's loop.txt.
