@@ -72,11 +72,10 @@ XMja ja ja vss vss sg13_lv_nmos w=1u l=1u ng=1 $ mirror diode
 XMjb dump ja vss vss sg13_lv_nmos w=1u l=1u ng=1 $ mirror output
 XCdump dump vss cap_cmim w=26u l=26u $ 1 pF, holds the node across switching
 
-* segment gates, code only. The segments run whenever the code selects them and
-* steer into the dump node while the PFD holds up and dn low, so en moves nothing
-* here. Gates parked at the rails and released by en pulled vbp up by 0.15 V and
-* left the up sources short for some tens of ns at ss and -40 C, which put about
-* five times the phase error's charge into the second PFD event after the enable.
+* segment gates, code only. Each segment runs whenever the code selects it and steers
+* into the dump node while the PFD holds up and dn low, so en is left unused here.
+* Gates released by en pulled vbp up by 0.15 V and left the up sources short for
+* tens of ns at ss and -40 C.
 Xic0 icp0 vdd vss c1b cp_inv
 Xic1 c1b vdd vss c1 cp_inv
 Xic2 icp1 vdd vss c2b cp_inv
