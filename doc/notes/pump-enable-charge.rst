@@ -58,3 +58,28 @@ The loop bench's model used to start 1 ns after the first compared ref edge, wit
 At the crossing the pulses of that cycle end 1.15 ns after the edge, so the model started mid-pulse.
 The bench now writes up and dn with each closed run, finds the time at which both have fallen for the first compared edge, and starts the model half the filter-state window (0.5 ns) later, so that the 1 ns over which vcp, ser and vtune are averaged holds none of the pulses.
 Each run's start is recorded as start_after_s in the run's loop.txt.
+
+Loop bench at the crossing
+--------------------------
+
+We ran the loop bench at ss, bcs, -40 C and 1.14 V on commit 39ea7fe, which holds the pump above and the measured model start (hand run through a scratch configuration with that corner added to the main one's, build/signoff/loop-ssbcs, schematic).
+The calibration found the same bands and lock voltages as the design review's run, band 7 at 0.4665 V for 3.0 GHz and band 5 at 0.6054 V for 3.1 GHz.
+The first up and dn pulses ended 1.15 ns after the first compared ref edge in every closed run, so the model started 1.65 to 1.66 ns after it.
+
+=====================  =======  =======  ============
+Figure                 3.0 GHz  3.1 GHz  Before
+=====================  =======  =======  ============
+settle_ratio           0.074    0.130    0.078, 0.140
+phase_step_settle_pct  3.95     4.56     33.2, 22.4
+phase_step_check_pct   6.13     4.30     38.1, 24.4
+count_error            0        0        0
+=====================  =======  =======  ============
+
+The column Before gives the design review's run at 3.0 and 3.1 GHz.
+Both phase agreements now meet the specification's 20%.
+The vcp dip of the first five PFD events after the enable (as in the table of the measurements above) read 5.9, 5.7, 5.6, 5.1 and 4.9 mV in the 3.0 GHz settling run and 5.7, 5.7, 5.5, 5.3 and 5.1 mV in the ten whole-transistor cycles, and 6.0, 5.7, 5.5, 5.2 and 5.0 mV and 5.6, 5.6, 5.4, 5.2 and 4.9 mV at 3.1 GHz, where the review saw 22.7 and 21.5 mV (16.4 and 14.9 mV at 3.1 GHz) at the second event.
+
+The rate step still misses.
+rate_step_pct read 28.13% for the step on the settling run's blocks and 27.92% for the whole transistor step from the preset (28.4 and 26.2% in the design review's run), with the largest difference 110 and 130 ns after the rate write, long after the first events, at the trimmed codes +76 and -76.
+The phase at the enable was -5.2 and -0.1 ps and at the write -6.4 ps, so the enable is not what moves these steps, and their cause at this crossing is still open.
+The tt corner was not run again after the change.
