@@ -83,3 +83,10 @@ The rate step still misses.
 rate_step_pct read 28.13% for the step on the settling run's blocks and 27.92% for the whole transistor step from the preset (28.4 and 26.2% in the design review's run), with the largest difference 110 and 130 ns after the rate write, long after the first events, at the trimmed codes +76 and -76.
 The phase at the enable was -5.2 and -0.1 ps and at the write -6.4 ps, so the enable is not what moves these steps, and their cause at this crossing is still open.
 The tt corner was not run again after the change.
+
+Pump bench after the change
+---------------------------
+
+The pump bench on commit 5154b33 (hand runs, schematic, build/hand/pump-slow and build/hand/pump-fast) gave pump_match 2.66% and 0.09% and boost_turn_on 0.60 and 0.35 ns at slow and fast, the same as the clean-clone CI of commit 0912059, and enable_charge_ratio 1.029 and 1.007.
+At tt (build/hand/pump-tt, commit 937f93d, before the events case was added) it gave pump_match 0.19% and boost_turn_on 0.44 ns, also as in that CI.
+In the enabled state the segments see the same gate path as before, so their DC currents did not move.
