@@ -84,34 +84,63 @@ XCF outp outn cap_cmim w=13.75u l=13.75u
 
 * switched bank, b2 largest, a set bit adds capacitance
 * Steps of about 44 MHz at typical leave about 35 MHz of overlap in 80 MHz bands.
-* Each switch's source and drain are held at vreg through 40 kohm when it is
-* off, so the junctions stay reverse biased over the whole swing.
+* An off bit's switch nodes sit at vreg through the bias resistors, so the
+* junctions stay reverse biased over the whole swing. An on bit's nodes are
+* pulled to ground by their own NMOS, so the switch gets its whole gate drive
+* at once. Through the 40 kohm bias alone the switch waited about 10 ns for
+* its nodes to fall from vreg, and the tank ran near band 0 meanwhile.
+* A bit that turns off finds its nodes near ground and kicked below it by the
+* swing. An NMOS from vreg, gated by the bias inverter, lifts them to about
+* vreg less a threshold within a nanosecond, and the resistor takes them the
+* rest of the way. That NMOS stays off while the bit is off, so it costs no Q.
+* The resistors scale inversely with the bit for about 3 ns on every bit's
+* nodes, where an equal 40 kohm left the largest bit moving the tank for over
+* 30 ns. With every bit off they load the tank by about 0.2 mS a side,
+* against about 5 mS for the coil.
+
 * LSB: 98 fF a side, switch 38u (17 ohm) for Q near 60 with the cap
 XCB0p outp x0 cap_cmim w=8.09u l=8.09u
 XCB0n outn y0 cap_cmim w=8.09u l=8.09u
 XS0 x0 b0 y0 vss sg13_lv_nmos w=38u l=0.13u ng=19
-XRB0p x0 bb0 vss rppd w=0.5u l=80u b=0
-XRB0n y0 bb0 vss rppd w=0.5u l=80u b=0
-* bias inverter on vreg: minimum size, it carries no signal
+* pull-down: 0.13 pC a node in about 0.2 ns, 3 fF of drain on 30 fF of switch junction
+XD0p x0 b0 vss vss sg13_lv_nmos w=3u l=0.13u
+XD0n y0 b0 vss vss sg13_lv_nmos w=3u l=0.13u
+* pull-up: two thirds of the pull-down, it only lifts the nodes past the junction knee
+XU0p vreg bb0 x0 vss sg13_lv_nmos w=2u l=0.13u
+XU0n vreg bb0 y0 vss sg13_lv_nmos w=2u l=0.13u
+* bias: 24 kohm (92 squares), 3 ns on the node's 0.13 pF
+XRB0p x0 bb0 vss rppd w=0.5u l=46u b=0
+XRB0n y0 bb0 vss rppd w=0.5u l=46u b=0
+* bias inverter on vreg: its PMOS well below the two resistors in parallel
 XIP0 bb0 b0 vreg vreg sg13_lv_pmos w=0.5u l=0.13u
 XIN0 bb0 b0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* twice the LSB
+* twice the LSB, every device of the cell doubled but the inverter's NMOS
 XCB1p outp x1 cap_cmim w=11.44u l=11.44u
 XCB1n outn y1 cap_cmim w=11.44u l=11.44u
 XS1 x1 b1 y1 vss sg13_lv_nmos w=78u l=0.13u ng=39
-XRB1p x1 bb1 vss rppd w=0.5u l=80u b=0
-XRB1n y1 bb1 vss rppd w=0.5u l=80u b=0
-XIP1 bb1 b1 vreg vreg sg13_lv_pmos w=0.5u l=0.13u
+XD1p x1 b1 vss vss sg13_lv_nmos w=6u l=0.13u
+XD1n y1 b1 vss vss sg13_lv_nmos w=6u l=0.13u
+XU1p vreg bb1 x1 vss sg13_lv_nmos w=4u l=0.13u
+XU1n vreg bb1 y1 vss sg13_lv_nmos w=4u l=0.13u
+* 12 kohm (46 squares)
+XRB1p x1 bb1 vss rppd w=0.5u l=23u b=0
+XRB1n y1 bb1 vss rppd w=0.5u l=23u b=0
+XIP1 bb1 b1 vreg vreg sg13_lv_pmos w=1u l=0.13u
 XIN1 bb1 b1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * four times the LSB
 XCB2p outp x2 cap_cmim w=16.19u l=16.19u
 XCB2n outn y2 cap_cmim w=16.19u l=16.19u
 XS2 x2 b2 y2 vss sg13_lv_nmos w=156u l=0.13u ng=78
-XRB2p x2 bb2 vss rppd w=0.5u l=80u b=0
-XRB2n y2 bb2 vss rppd w=0.5u l=80u b=0
-XIP2 bb2 b2 vreg vreg sg13_lv_pmos w=0.5u l=0.13u
+XD2p x2 b2 vss vss sg13_lv_nmos w=12u l=0.13u
+XD2n y2 b2 vss vss sg13_lv_nmos w=12u l=0.13u
+XU2p vreg bb2 x2 vss sg13_lv_nmos w=8u l=0.13u
+XU2n vreg bb2 y2 vss sg13_lv_nmos w=8u l=0.13u
+* 6 kohm (23 squares)
+XRB2p x2 bb2 vss rppd w=0.5u l=11.5u b=0
+XRB2n y2 bb2 vss rppd w=0.5u l=11.5u b=0
+XIP2 bb2 b2 vreg vreg sg13_lv_pmos w=2u l=0.13u
 XIN2 bb2 b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * wire estimate
