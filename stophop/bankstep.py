@@ -165,6 +165,51 @@ def measure(run, ser, band_from, band_to, name="bankstep"):
                 vtune_v=float(np.trapezoid(vtune[tail], time[tail]) / (time[tail][-1] - time[tail][0])))
 
 
+# phase that a bank switch adds
+
+KICK_WINDOW_S = 20e-9
+SETTLED_S = 10e-9
+OFFSET_AT_S = 1e-9
+
+
+def kick(time, tank, switch, window=KICK_WINDOW_S, settled=SETTLED_S, at=OFFSET_AT_S):
+    """Phase that a bank switch adds within window, and the frequency offset at the time at after it.
+
+    The phase is taken against an instant switch to the settled band: the tank's
+    cycles from the switch to the window's end less the settled frequency's, over
+    that frequency. The settled frequency is the mean over the run's last
+    settled seconds, which must start after the window. The offset is the mean
+    over the cycle count from at - 0.5 ns to at + 0.5 ns, less the settled
+    frequency. Returns (phase s, offset Hz, settled Hz).
+    """
+    edges = crossings(time, tank, 0.0, "rise")
+    if edges.size < 10:
+        raise MeasurementError("the tank does not oscillate")
+    if not edges[0] < switch:
+        raise MeasurementError("the tank does not oscillate before the switch")
+    if not switch + window <= edges[-1] - settled:
+        raise MeasurementError("the run does not hold the window and a settled tail after it")
+    count = np.arange(edges.size, dtype=float)
+
+    def cycles(when):
+        return float(np.interp(when, edges, count))
+
+    final = (cycles(edges[-1]) - cycles(edges[-1] - settled)) / settled
+    if not final > 0:
+        raise MeasurementError("no settled frequency")
+    excess = cycles(switch + window) - cycles(switch) - final * window
+    offset = (cycles(switch + at + 0.5e-9) - cycles(switch + at - 0.5e-9)) / 1e-9 - final
+    return excess / final, offset, final
+
+
+def worst(values):
+    """The largest magnitude of a set of signed figures; a missing or non-finite one fails."""
+    values = list(values)
+    if not values or not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) for value in values):
+        raise MeasurementError(f"no finite figures to pick the worst of: {values!r}")
+    return max(abs(float(value)) for value in values)
+
+
 # boost pulses
 
 PULSE_CELLS = ["bias", "chargepump", "loopfilter"]
