@@ -115,6 +115,8 @@ def lock_voltage(points, target):
 
 
 def run_bands(run, name, cases, preset):
+    for stale in run.folder.glob("band*.dat"):
+        stale.unlink()
     bench.ngspice(run, name, run.deck(f"stophop bank bands, {name}", band_deck_body(run.vdd, cases, preset)))
     found = []
     for index in range(len(cases)):
