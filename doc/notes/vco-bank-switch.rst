@@ -9,12 +9,12 @@ reverse biased over the whole swing.
 What failed
 -----------
 
-In release 0.2's cell the plates were biased from a minimum inverter through
-40 kohm on every bit, and nothing else pulled them. A bit that turned on found
-its plates at vreg, so its switch had only vdd − vreg of gate drive and
-connected its capacitor only as the plates discharged through the resistors,
-over about 10 ns. The bit that turned off let go at once, so for those
-nanoseconds the tank ran near band 0. The bit that turned off had its plates
+In the cell before this fix (6d760e4) the plates were biased from a minimum
+inverter through 40 kohm on every bit, and nothing else pulled them. A bit
+that turned on found its plates at vreg, so its switch had only vdd − vreg of
+gate drive and connected its capacitor only as the plates discharged through
+the resistors, over about 10 ns. The bit that turned off let go at once, so
+for those nanoseconds the tank ran near band 0. The bit that turned off had its plates
 kicked to about −0.2 V by the swing, and they came back to vreg through the
 40 kohm, which on the largest bit is a time constant of about 20 ns. That
 showed as a tail of about 1 MHz for over 30 ns.
@@ -47,7 +47,8 @@ picoseconds. The pull-ups are NMOS from vreg gated by the bias inverter's
 output, so they stop about a threshold below vreg and are off while the bit is
 clear, and they cost no Q. The resistors scale inversely with the bit for
 about 3 ns on every bit's plates. With every bit clear they load the tank by
-about 0.2 mS a side, against about 5 mS for the coil.
+about 0.2 mS a side by hand estimate (not simulated), against about 5 mS for
+the coil.
 
 The pull-down and pull-up drains add junction capacitance to the plates of a
 clear bit, which moved the top of the bank down by 7 to 8 MHz. The vco bench,
