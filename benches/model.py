@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 
 from stophop import bench, coldstart, edges, fit, model, pushing, startup, trim  # noqa: E402
 
-CELLS = ["bias", "ldo", "coil", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
+CELLS = ["bias", "ldo", "coil", "bankdrv", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
 RATES = (30, 31)
 ICP_CODE = 1
 FIT_WORKERS = 3

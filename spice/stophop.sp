@@ -6,8 +6,9 @@
 Xbias vdd vss iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias
 Xldo vdd vss vref iref_ldo vreg ldo
 
-* oscillator
-Xvco vreg vss vtune vvar b0 b1 b2 iref_vco outp outn vco
+* oscillator and its bank drive
+Xbankdrv vdd vss b0 b1 b2 bg0 bg1 bg2 bankdrv
+Xvco vreg vss vtune vvar bg0 bg1 bg2 iref_vco outp outn vco
 Xcoil outp outn vreg coil
 
 * divider

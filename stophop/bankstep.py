@@ -10,7 +10,7 @@ from stophop import bench
 from stophop.cosim import DRIVERS
 from stophop.edges import MeasurementError, crossings
 
-CELLS = ["bias", "ldo", "coil", "vco", "prescaler", "outbuf", "loopfilter"]
+CELLS = ["bias", "ldo", "coil", "bankdrv", "vco", "prescaler", "outbuf", "loopfilter"]
 # The switch waits for the oscillator's start-up, and the run holds the off bit's slow tail.
 SWITCH_S = 150e-9
 STOP_S = 250e-9
@@ -47,7 +47,8 @@ def deck_body(vdd, ser, band_from, band_to, switch=SWITCH_S, stop=STOP_S):
     text = [DRIVERS, f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}",
             "Xbias vdd 0 iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias",
             "Xldo vdd 0 vref iref_ldo vreg ldo",
-            "Xvco vreg 0 vtune vvar b0 b1 b2 iref_vco outp outn vco",
+            "Xbankdrv vdd 0 b0 b1 b2 bg0 bg1 bg2 bankdrv",
+            "Xvco vreg 0 vtune vvar bg0 bg1 bg2 iref_vco outp outn vco",
             "Xcoil outp outn vreg coil",
             "Xpre vdd 0 outp outn mc iref_div pclk prescaler",
             "Xbuf vdd 0 outp outn iref_buf clkp clkn outbuf",

@@ -133,6 +133,7 @@ def test_band_deck_runs_each_case():
     assert body.count("\ntran ") == 2 and "wrdata band1.dat" in body
     assert "alter vb2 dc = 1.2" in body and "alter vb1 dc = 1.2" in body
     assert "alter vhold dc = 0.6000" in body and "Vpreset preset_src 0 0.0" in body
+    assert "Xbankdrv vdd 0 b0 b1 b2 bg0 bg1 bg2 bankdrv" in body and "vtune vvar bg0 bg1 bg2 " in body
     body = bank.band_deck_body(1.2, [(0, 0.0)], preset=True)
     assert "Vpreset preset_src 0 1.2" in body and "vhold" not in body.lower()
     with pytest.raises(MeasurementError):

@@ -104,6 +104,9 @@ def test_deck_sets_the_bits_of_both_bands():
     assert "Vb1 b1_src 0 pwl(0 0.0 1.5000e-07 0.0 1.5010e-07 1.2)" in body
     assert "Vb0 b0_src 0 pwl(0 0.0 1.5000e-07 0.0 1.5010e-07 0.0)" in body
     assert "v(ser)=0.47000" in body and "Vser" not in body
+    # the pins reach the oscillator through the bank driver, as in the top level
+    assert "Xbankdrv vdd 0 b0 b1 b2 bg0 bg1 bg2 bankdrv" in body
+    assert "Xvco vreg 0 vtune vvar bg0 bg1 bg2 " in body
     for bad in (dict(ser=1.3), dict(band_to=8), dict(band_from=True)):
         args = dict(vdd=1.2, ser=0.47, band_from=4, band_to=2) | bad
         with pytest.raises(MeasurementError):

@@ -153,3 +153,62 @@ slower there than the driver's own edge.
 A sharper edge on the bank bits is what is left, either from a stronger output
 stage for the bank in the logic's drivers or from a local buffer on vdd in the
 cell, which needs a vdd pin on the oscillator.
+
+Bank driver
+-----------
+
+The bank now has its own driver on vdd (bankdrv), placed in the top level
+between the pins b0 to b2 and the oscillator. Each bit gets two inverters
+scaled to its own gate load, about 45u, 91u and 182u of gate on b0, b1 and b2,
+so every stage has the same fanout on every bit and the three switch gates move
+together. The pins now see 3u, 6u and 12u of gate instead of the switches.
+
+============  ===============  ===============
+Bit           first stage N/P  output stage N/P
+============  ===============  ===============
+b0            1u / 2u          4u / 8u
+b1            2u / 4u          8u / 16u
+b2            4u / 8u          16u / 32u
+============  ===============  ===============
+
+The bank bench drives the pins through the project's drivers as before, and
+the bank-step deck of the model and loop benches now passes the bits through
+the bank driver as well. Results, schematic, hand runs of the bank bench with
+the bank driver (build/hand/bank2-CORNER):
+
+======  =======  ============  ===========  =============  ==================
+Corner  Bands    Lock (V)      kick up/ps   kick down/ps   1 ns up/down (MHz)
+======  =======  ============  ===========  =============  ==================
+tt      4, 2     0.455, 0.517  −6.23        +5.10          −4.19, −2.01
+slow    4, 2     0.640, 0.649  −8.65        +6.39          −5.57, −3.64
+fast    5, 3     0.517, 0.663  −3.34        +2.48          −0.71, +0.21
+======  =======  ============  ===========  =============  ==================
+
+The row bank_kick holds at every corner, with 1.35 ps of margin at slow. The
+band frequencies at vmid match the runs without the driver to the printed
+0.1 MHz.
+
+The sizes came from the two switch decks of the bench alone, with the
+earlier runs' lock voltages (build/dev/drv/TAG, schematic).
+
+======================================  ======  ===========  =============  ==================
+Bank driver                             Corner  kick up/ps   kick down/ps   Run
+======================================  ======  ===========  =============  ==================
+output PMOS 3 x NMOS, first stage N=P   tt      −7.55        +3.94          build/dev/drv/a
+committed sizes                         tt      −6.24        +5.07          build/dev/drv/b
+b0 and b1 1.5 x, b2 1.5 x and 2 x       tt      −6.36        +5.02          build/dev/drv/c
+committed sizes                         slow    −8.62        +6.38          build/dev/drv/bs
+b2's buffer 1.25 x                      slow    −8.47        +5.93          build/dev/drv/ds
+======================================  ======  ===========  =============  ==================
+
+In the first row the output stage is 3u, 6u and 12u of NMOS with three times
+that of PMOS. In the third row b2's first stage is 1.5 times and its output
+stage twice the committed one.
+
+With a rising output that leads, the connecting bit turned on about 85 ps
+before the released bit let go, and the step up ran on band 6 meanwhile. A
+larger driver did not help, because the heavier pin slows the bench driver's
+own edge by as much as the larger output stage gains. What is left is about
+0.1 ns from the pin to the switch gate at every bit, during which the tank
+stays on the old band, and at slow about 30 ps by which b2 still lets go after
+b1 connects.

@@ -80,6 +80,7 @@ No block has been drawn yet, so the area below is an estimate from the schematic
 | bias | 41 | 0 | 14 | 10 | 9 | 0.0555 |  |
 | ldo | 14 | 1 | 3 | 1 | 0 | 0.1952 | 0.1928 |
 | coil | 0 | 0 | 0 | 0 | 0 | not estimated |  |
+| bankdrv | 12 | 0 | 0 | 0 | 0 | 0.0002 |  |
 | vco | 25 | 8 | 16 | 18 | 0 | 0.0605 | 0.0009 |
 | prescaler | 57 | 0 | 15 | 4 | 0 | 0.0017 |  |
 | counter | 95 | 0 | 0 | 0 | 0 | 0.0004 |  |
@@ -87,7 +88,7 @@ No block has been drawn yet, so the area below is an estimate from the schematic
 | chargepump | 407 | 0 | 1 | 2 | 0 | 0.0116 |  |
 | loopfilter | 2 | 0 | 2 | 11 | 0 | 0.0437 |  |
 | outbuf | 7 | 0 | 8 | 3 | 0 | 0.0035 |  |
-| total | 777 | 9 | 59 | 49 | 9 | 0.3726 | 0.1936 |
+| total | 789 | 9 | 59 | 49 | 9 | 0.3728 | 0.1936 |
 
 ## Registers
 
