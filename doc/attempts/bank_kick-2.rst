@@ -14,5 +14,5 @@ slow    −8.65        +6.39          8.65
 fast    −3.34        +2.48          3.34
 ======  ===========  =============  =======
 
-The row holds at every corner. The loop and model benches, which also simulate the top level, were not rerun with the driver.
+The row holds at every corner. The bench through signoff sim at tt (build/signoff/bank2-tt) gave the same figures. The loop and model benches, which also simulate the top level, were not rerun with the driver.
 Kept.
