@@ -23,7 +23,7 @@ import numpy as np  # noqa: E402
 
 from stophop import bankstep, bench, cosim, edges, fit, lock, trim  # noqa: E402
 
-CELLS = ["bias", "ldo", "coil", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
+CELLS = ["bias", "ldo", "coil", "bankdrv", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
 REFERENCE = 100e6
 PRESET_ERROR = 100e-12
 CYCLES = 50

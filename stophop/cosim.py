@@ -16,7 +16,7 @@ ROOT = bench.ROOT
 RTL = ROOT / "rtl" / "stophop_ctrl.sv"
 VVP = "stophop_ctrl.vvp"
 STIMULUS = "registers.txt"
-CELLS = ["bias", "ldo", "coil", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
+CELLS = ["bias", "ldo", "coil", "bankdrv", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
 
 REFERENCE = 100e6
 PERIOD = 1 / REFERENCE
