@@ -5,6 +5,7 @@ import dataclasses
 import json
 import math
 import resource
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,13 +15,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from stophop import bench, coldstart, edges, fit, model, pushing, startup, trim  # noqa: E402
+from stophop import bankstep, bench, coldstart, edges, fit, model, pushing, startup, trim  # noqa: E402
 
 CELLS = ["bias", "ldo", "coil", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
 RATES = (30, 31)
 ICP_CODE = 1
 FIT_WORKERS = 3
 COLD_START_WORKERS = 2
+# the bank step each way: (rate before, rate after)
+BANK_STEPS = {"up": (30, 31), "down": (31, 30)}
+# the search's last code, which the bank holds until the rate's own code is loaded
+SEARCH_LAST_BAND = 7
 # Every corner's steps settle within 250 cycles and stay within 1 kHz of the
 # rate from cycle 500 on, a hundredth of the settling window.
 FALLBACK_CYCLES = 1000
@@ -109,6 +114,39 @@ def start_pushing(run, params, bands, delays):
     return futures, pool
 
 
+def start_bank_steps(run, params, bands):
+    """Both bank steps of the rate change, started side by side, each from its old rate's lock voltage.
+
+    bankstep.measure writes one data file name, so each step runs in a folder of its
+    own, and its decks are added to the run's own deck record when it ends. Returns
+    the futures and their pool.
+    """
+    pool = ThreadPoolExecutor(max_workers=len(BANK_STEPS))
+    futures = {}
+    for direction, (before, after) in BANK_STEPS.items():
+        vlock = model.Curve(*params.bands[bands[before]]).voltage(before * params.reference_hz)
+        folder = run.folder / f"bank_{direction}"
+        folder.mkdir(exist_ok=True)
+        shutil.copy(run.folder / ".spiceinit", folder / ".spiceinit")
+        futures[direction] = pool.submit(bank_step, dataclasses.replace(run, folder=folder), run.folder, vlock,
+                                         bands[before], bands[after], f"bankstep_{direction}")
+    return futures, pool
+
+
+def bank_step(run, record_folder, vlock, band_from, band_to, name):
+    try:
+        result = bankstep.measure(run, vlock, band_from, band_to, name=name)
+    finally:
+        record = run.folder / bench.DECKS
+        if record.is_file():
+            lines = record.read_text().splitlines(keepends=True)[1:]
+            with bench._DECKS_LOCK, open(record_folder / bench.DECKS, "a") as out:
+                if out.tell() == 0:
+                    out.write(bench.DECKS_HEADER)
+                out.writelines(lines)
+    return dict(result, ser_v=vlock, band_from=band_from, band_to=band_to)
+
+
 def supply_jitter(params, bands, gains, divider_slopes):
     """Peak-to-peak jitter of each supply path for each rate and divider start, from each rate's pushing gains.
 
@@ -167,6 +205,7 @@ def report(run, started, delays, settling):
     bands = search_bands(params, measured.at_vmid)
     save(run, measured, params, bands)
     fitted = time.time()
+    banks, bank_pool = start_bank_steps(run, params, bands)
     pushes, push_pool = start_pushing(run, params, bands, delays)
 
     # block figures behind the model
@@ -196,6 +235,19 @@ def report(run, started, delays, settling):
         print(f"bandwidth_mhz = {row['bandwidth'] / 1e6:.4f}")
         print(f"phase_margin_deg = {row['margin']:.2f}")
 
+    # bank switch transients, one table each way
+    steps = {direction: future.result() for direction, future in banks.items()}
+    bank_pool.shutdown()
+    for direction, step in steps.items():
+        offsets = step["bank_step"][1]
+        print(f"# bank step {direction}, band {step['band_from']} to band {step['band_to']}, "
+              f"filter started at {step['ser_v']:.4f} V")
+        print(f"bank_{direction}_before_ghz = {step['before_hz'] / 1e9:.5f}")
+        print(f"bank_{direction}_settled_ghz = {step['settled_hz'] / 1e9:.5f}")
+        print(f"bank_{direction}_settled_vtune_v = {step['vtune_v']:.4f}")
+        print(f"bank_{direction}_largest_offset_mhz = {offsets[np.argmax(np.abs(offsets))] / 1e6:+.1f}")
+    params = model.check(dataclasses.replace(params, bank_step={d: steps[d]["bank_step"] for d in steps}))
+
     # plain steps
     for name, step in fallback_steps(params, bands).items():
         print(f"# fallback {name}")
@@ -216,7 +268,8 @@ def report(run, started, delays, settling):
 
     # cold start from the search's worst residual
     cold_started = time.time()
-    for case in coldstart.cold_start(params, bands, measured.at_vmid, workers=COLD_START_WORKERS):
+    released = model.check(dataclasses.replace(params, band_before=SEARCH_LAST_BAND))
+    for case in coldstart.cold_start(released, bands, measured.at_vmid, workers=COLD_START_WORKERS):
         phase, settle = case.worst
         print(f"# cold start N={case.n} band {case.band} {coldstart.SIDES[case.side]}, "
               f"worst of {len(case.phases_s)} phases at {phase * 1e9:+.3f} ns")

@@ -81,12 +81,17 @@ class Params:
     bands: dict
     early_offset_s: float = 0.0
     swallow_delay_s: float = 2.7e-9
-    bank_step: tuple = None
+    # one (times, offsets) table for every band change, or a dict of one for each
+    # direction ("up" to a band of higher frequency, "down" to a lower)
+    bank_step: object = None
     boost_rise: BoostRise = None
     # how long each input stays high after its edge, for the edges the PFD holds
     ref_high_s: float = 5e-9
     div_high_s: float = 3.3e-9
     pfd_race_s: float = 0.0
+    # the bank code before a loop starts (the search's last code at a cold start), so that
+    # a loop whose own band differs starts with that band change
+    band_before: int = None
 
 
 class Cycle(NamedTuple):
@@ -174,8 +179,10 @@ def check(params):
         if np.any(frequency <= 0):
             raise ParameterError(f"band {band}: frequency must be positive")
         _rising(f"band {band} frequency", frequency)
-    if params.bank_step is not None:
-        Profile(params.bank_step, "bank_step", zero_after=True)
+    bank_tables(params.bank_step)
+    if params.band_before is not None and (isinstance(params.band_before, bool)
+                                           or not isinstance(params.band_before, (int, np.integer))):
+        raise ParameterError(f"band_before must be a band code, got {params.band_before!r}")
     if params.boost_rise is not None:
         rise = params.boost_rise
         if not isinstance(rise, BoostRise):
@@ -283,6 +290,27 @@ class Profile:
 
     def mean(self, start, stop):
         return float(self.integral(stop) - self.integral(start)) / (stop - start)
+
+
+BANK_DIRECTIONS = ("up", "down")
+
+
+def bank_tables(bank_step):
+    """bank_step as a Profile for each direction, or None with no table.
+
+    A single table serves both directions. A dict must hold exactly the keys "up" and
+    "down".
+    """
+    if bank_step is None:
+        return None
+    if isinstance(bank_step, dict):
+        if set(bank_step) != set(BANK_DIRECTIONS):
+            raise ParameterError(f"bank_step: need tables for {' and '.join(BANK_DIRECTIONS)}, "
+                                 f"got {sorted(map(str, bank_step))}")
+        return {direction: Profile(bank_step[direction], f"bank_step[{direction}]", zero_after=True)
+                for direction in BANK_DIRECTIONS}
+    profile = Profile(bank_step, "bank_step", zero_after=True)
+    return {direction: profile for direction in BANK_DIRECTIONS}
 
 
 # filter network
@@ -522,8 +550,10 @@ class Loop:
     a reference edge already sets the division period that the edge just opened.
     preset holds vcp and ser at vmid with no source resistance.
 
-    With bank_step set, a band change adds the table's offset to the new band's curve
-    from the time the change takes effect. With boost_rise set, each boost pulse's
+    With bank_step set, a band change adds its direction's offset table to the new
+    band's curve from the time the change takes effect. The direction is read from the
+    two bands' curves at the present vtune. With band_before set in params and unlike
+    band, the loop starts with that change. With boost_rise set, each boost pulse's
     currents follow the share that its table gives.
     """
 
@@ -531,7 +561,8 @@ class Loop:
         self.params = check(params)
         self.network = Filter(params)
         self.curves = {band_code: Curve(*curve) for band_code, curve in params.bands.items()}
-        self.settling = None if params.bank_step is None else Profile(params.bank_step, "bank_step", True)
+        self.bank_tables = bank_tables(params.bank_step)
+        self.settling = None
         self.rise = None
         if params.boost_rise is not None:
             self.rise = {(name, direction): Profile(table, f"boost_rise {name}")
@@ -579,6 +610,8 @@ class Loop:
         self._swallow_time = first_div - self.period + params.swallow_delay_s
         self.phase = self._target - self._phase_integral(idle, crossing)
         self._pending_div = []
+        if params.band_before is not None and params.band_before != band:
+            self._switch(params.band_before)
 
         self._ref_index = 0
         self._last_ref = None
@@ -786,8 +819,7 @@ class Loop:
         if not math.isfinite(t_stop):
             raise ParameterError("t_stop is not finite")
         if self.band != self._band_running:
-            self._band_running = self.band
-            self._switch_time = self.time
+            self._switch(self._band_running)
         if self.boost != self._boost_running:
             self._boost_change()
         if self.preset:
@@ -817,6 +849,26 @@ class Loop:
                 self._ref_edge()
         self.time = max(self.time, t_stop)
         return edges
+
+    def bank_direction(self, before, after):
+        """"up" when band after runs faster than band before at the present vtune, else "down".
+
+        A band with no curve (the search's last code at a cold start) is placed by its
+        code, because each code step adds bank capacitance and lowers the frequency.
+        """
+        if before in self.curves:
+            vtune = self.vtune
+            faster = float(self.curves[after](vtune)) > float(self.curves[before](vtune))
+        else:
+            faster = after < before
+        return "up" if faster else "down"
+
+    def _switch(self, before):
+        """Start the band change from before to band now, with its direction's table."""
+        self._band_running = self.band
+        self._switch_time = self.time
+        if self.bank_tables is not None:
+            self.settling = self.bank_tables[self.bank_direction(before, self.band)]
 
     def _boost_change(self):
         """Note a boost turning on or off, and pick the turn-on table of a new pulse.
