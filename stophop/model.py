@@ -853,10 +853,10 @@ class Loop:
     def bank_direction(self, before, after):
         """"up" when band after runs faster than band before at the present vtune, else "down".
 
-        A band with no curve (the search's last code at a cold start) is placed by its
-        code, because each code step adds bank capacitance and lowers the frequency.
+        When a band has no curve (the search's last code at a cold start), the codes
+        decide, because each code step adds bank capacitance and lowers the frequency.
         """
-        if before in self.curves:
+        if before in self.curves and after in self.curves:
             vtune = self.vtune
             faster = float(self.curves[after](vtune)) > float(self.curves[before](vtune))
         else:

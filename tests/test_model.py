@@ -410,6 +410,65 @@ def test_bank_step_adds_its_offset_over_the_switch_cycle_only():
     assert down.records[1].frequency_hz == pytest.approx(plain_hz[1] - 20e6, abs=1e3)
 
 
+def flat(offset_hz, hold_s=5e-9):
+    return np.array([0.0, hold_s]), np.array([offset_hz, offset_hz])
+
+
+def switch_cycle_hz(bank_step, before, after, **changes):
+    """Mean frequency of the cycle that holds a change from band before to band after, less the plain switch."""
+    means = []
+    for table in (None, bank_step):
+        params = plain_params(bands={0: linear_band(), 1: linear_band(3.1e9)}, bank_step=table, **changes)
+        loop = model.Loop(params, n=30 + before, band=before, vcp=0.55)
+        loop.pump_enabled = False
+        loop.run_cycles(2)
+        loop.band, loop.n = after, 30 + after
+        loop.run_cycles(4)
+        means.append(loop.records[1].frequency_hz)
+    return means[1] - means[0]
+
+
+@pytest.mark.parametrize("up_hz, down_hz", [(40e6, -10e6), (-10e6, 40e6)])
+def test_each_direction_takes_its_own_table(up_hz, down_hz):
+    tables = {"up": flat(up_hz), "down": flat(down_hz)}
+    # half of the 10 ns cycle under the offset
+    assert switch_cycle_hz(tables, 0, 1) == pytest.approx(up_hz / 2, abs=1e3)
+    assert switch_cycle_hz(tables, 1, 0) == pytest.approx(down_hz / 2, abs=1e3)
+
+
+def test_direction_follows_the_curves_not_the_codes():
+    tables = {"up": flat(40e6), "down": flat(-10e6)}
+    params = plain_params(bands={0: linear_band(3.1e9), 1: linear_band()}, bank_step=tables)
+    loop = model.Loop(params, n=31, band=0, vcp=0.55)
+    assert loop.bank_direction(0, 1) == "down" and loop.bank_direction(1, 0) == "up"
+
+
+def test_one_table_serves_both_directions():
+    assert switch_cycle_hz(flat(30e6), 0, 1) == pytest.approx(15e6, abs=1e3)
+    assert switch_cycle_hz(flat(30e6), 1, 0) == pytest.approx(15e6, abs=1e3)
+
+
+def start_cycle_hz(band_before, tables):
+    params = plain_params(bands={0: linear_band(), 1: linear_band(3.1e9)}, bank_step=tables,
+                          band_before=band_before)
+    loop = model.Loop(params, n=31, band=1, vcp=0.55)
+    loop.pump_enabled = False
+    loop.run_cycles(3)
+    return [cycle.frequency_hz - 3.1e9 for cycle in loop.records]
+
+
+def test_a_loop_starts_with_the_change_from_band_before():
+    tables = {"up": flat(40e6, 15e-9), "down": flat(-10e6, 15e-9)}
+    # the offset covers the first 15 ns, so the first recorded cycle (10 to 20 ns) holds half of it
+    assert start_cycle_hz(0, tables) == pytest.approx([20e6, 0.0], abs=1e3)
+    # a band with no curve is placed by its code, a higher code being a lower band
+    assert start_cycle_hz(7, tables) == pytest.approx([20e6, 0.0], abs=1e3)
+    assert start_cycle_hz(1, tables) == pytest.approx([0.0, 0.0], abs=1e3)
+    params = plain_params(bands={0: linear_band(), 1: linear_band(3.1e9)}, bank_step=tables, band_before=7)
+    assert model.Loop(params, n=30, band=0, vcp=0.55).bank_direction(7, 0) == "up"
+    assert model.Loop(params, n=30, band=0, vcp=0.55).bank_direction(0, 7) == "down"
+
+
 def test_no_bank_step_is_an_instant_switch():
     plain, _ = bank_loops(0.0, 5e-9)
     params = plain_params(bands={0: linear_band(), 1: linear_band(3.1e9)})
@@ -488,9 +547,19 @@ def test_garbled_boost_rise_raises(boost_rise):
         model.check(plain_params(boost_rise=boost_rise))
 
 
-def test_garbled_bank_step_raises():
+@pytest.mark.parametrize("changes", [
+    dict(bank_step=([2e-9, 1e-9], [0.0, 1.0])),
+    dict(bank_step={"up": ([0.0, 1e-9], [1.0, 0.0])}),
+    dict(bank_step={"up": ([0.0, 1e-9], [1.0, 0.0]), "down": ([0.0, 1e-9], [1.0, math.nan])}),
+    dict(bank_step={"up": ([0.0, 1e-9], [1.0, 0.0]), "down": ([0.0, 1e-9], [1.0])}),
+    dict(bank_step={"up": ([0.0, 1e-9], [1.0, 0.0]), "down": ([0.0, 1e-9], [1.0, 0.0]), 1: ([0.0, 1e-9], [0, 0])}),
+    dict(bank_step={1: ([0.0, 1e-9], [1.0, 0.0]), -1: ([0.0, 1e-9], [1.0, 0.0])}),
+    dict(band_before="7"),
+    dict(band_before=2.5),
+])
+def test_garbled_bank_step_raises(changes):
     with pytest.raises(model.ParameterError):
-        model.check(plain_params(bank_step=([2e-9, 1e-9], [0.0, 1.0])))
+        model.check(plain_params(**changes))
 
 
 # detector over an edge list

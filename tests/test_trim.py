@@ -115,6 +115,26 @@ def test_rate_step_without_pulses_is_the_plain_step(nominal):
     assert pulsed.settle_s < plain.settle_s / 2
 
 
+def first_cycles_hz(params, before, after):
+    """Mean frequency of the first cycles after a plain step from rate before to rate after."""
+    start = trim.locked(params, before, BANDS[before], cycles=50)
+    step = trim.rate_step(start, after, BANDS[after], 0, pulses=False, cycles=3, window=1)
+    return step.cycles[2][:2]
+
+
+@pytest.mark.parametrize("up_hz, down_hz", [(60e6, -20e6), (-20e6, 60e6)])
+def test_steps_each_way_take_their_own_bank_table(up_hz, down_hz):
+    plain = flat_params()
+    tables = {"up": (np.array([0.0, 5e-9]), np.full(2, up_hz)), "down": (np.array([0.0, 5e-9]), np.full(2, down_hz))}
+    tabled = flat_params()
+    tabled.bank_step = tables
+    # the write opens a cycle, so its first 5 ns carry the offset and the cycle's mean moves by half of it
+    for (before, after), offset in (((30, 31), up_hz), ((31, 30), down_hz)):
+        moved = first_cycles_hz(tabled, before, after) - first_cycles_hz(plain, before, after)
+        assert moved[0] == pytest.approx(offset / 2, rel=0.05)
+        assert abs(moved[1]) < 0.05 * abs(offset)
+
+
 def test_design_code_from_the_charge_on_c1():
     # 0.1 V on C1 plus the overshoot that 2 of 8 cycles take back: 54 pF * 0.1333 V / 80 ns
     # = 90 uA, 56 LSB of 1.6 uA, and the sign follows the step
