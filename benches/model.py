@@ -246,6 +246,8 @@ def report(run, started, delays, settling):
         print(f"bank_{direction}_settled_ghz = {step['settled_hz'] / 1e9:.5f}")
         print(f"bank_{direction}_settled_vtune_v = {step['vtune_v']:.4f}")
         print(f"bank_{direction}_largest_offset_mhz = {offsets[np.argmax(np.abs(offsets))] / 1e6:+.1f}")
+        table = model.Profile(step["bank_step"], f"bank_step[{direction}]", zero_after=True)
+        print(f"bank_{direction}_table_phase_ps = {float(table.integral(table.end)) / step['settled_hz'] * 1e12:+.1f}")
     params = model.check(dataclasses.replace(params, bank_step={d: steps[d]["bank_step"] for d in steps}))
 
     # plain steps
