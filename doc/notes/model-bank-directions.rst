@@ -33,7 +33,7 @@ Figures
 All figures below are from the model on each corner's own block benches (schematic), hand runs of ``make model CORNER=...``.
 The runs with the bank cell of 6d760e4 are ``build/hand/model-tt-oldbank`` (commit 0dabffb).
 The runs with the bank cell that pulls the switch nodes down (342e48c, merged) are ``build/hand/model-tt-newbank`` (commit 5d9d8b2) and ``build/hand/model-slow`` (commit fce00ae).
-The run at fast with the new cell (``build/hand/model-fast``) had not ended when this note was written.
+The run at fast with the new cell (``build/hand/model-fast``, commit fce00ae) was stopped during its bank steps, so it has no step, trim or cold start figures. Its fit gave bandwidth 0.889 to 1.073 MHz and phase margin 60.08 to 60.69° over the six points, bands 5 and 3.
 The model bench was not run at slow and fast with the old bank cell.
 At every corner the steps ran between band 4 (3.0 GHz) and band 2 (3.1 GHz).
 The table phase is the table's integral divided by the settled frequency, the phase that the transient adds at the output; for the two tt runs it was computed afterwards from each run's own ``bankstep.dat``, because the bench printed it only from fce00ae on.
