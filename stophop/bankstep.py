@@ -156,10 +156,10 @@ def measure(run, ser, band_from, band_to, name="bankstep"):
     Returns the offset table as the model's bank_step, the settled frequency and the
     mean vtune over the same tail, and the frequency before the switch.
     """
-    body = deck_body(run.vdd, ser, band_from, band_to)
+    body = deck_body(run.vdd, ser, band_from, band_to).replace("bankstep.dat", f"{name}.dat")
     title = f"stophop oscillator bank step, band {band_from} to band {band_to}"
     bench.ngspice(run, name, run.deck(title, body))
-    time, tank, bits, vtune = read(run.folder / "bankstep.dat")
+    time, tank, bits, vtune = read(run.folder / f"{name}.dat")
     times, offsets, settled, before = offset_table(time, tank, switch_time(time, bits, run.vdd))
     tail = time >= time[-1] - TAIL_S
     return dict(bank_step=(times, offsets), settled_hz=settled, before_hz=before,
