@@ -16,7 +16,7 @@ setup: $(BIN)/activate
 loop: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/loop.py --corner $(CORNER) --dir build/hand/loop-$(CORNER)
 
-# settling runs and rate step on the whole transistor loop, about an hour at one corner
+# settling runs and the rate steps up and back on the whole transistor loop, about an hour at one corner
 loop-transistors: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/loop_transistors.py --corner $(CORNER) --dir build/hand/loop-transistors-$(CORNER)
 

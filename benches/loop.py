@@ -414,68 +414,127 @@ def step_setup(blocks, calibrations):
     return dict(params=params, top=top, bands=bands, trimmed=trimmed, note=note)
 
 
-def rate_step(run, calibrations, setup, log, transistors=False):
-    """rate_step_pct of the rate step with the logic in the deck, at the model's trimmed codes, over 500 ns.
+def rate_step(run, calibrations, setup, log):
+    """rate_step_pct of the behavioural step with the logic in the deck, at the model's trimmed codes, over 500 ns.
 
-    With the behavioural oscillator and divider the filter starts at the lock
-    voltage itself, because that deck has no tank start-up charge, and the model has
-    no bank transient, as the deck has none. The step starts as the preset step
-    does (stophop.cosim.preset_step), with the reference phase from a held run of
-    the same behavioural top.
-
-    With transistors set the step runs on the whole transistor loop instead,
-    warm-started at the reference's own rate after a short run to the enable that
-    sets its start, and the model takes the bank switch's transient and the
-    boost's turn-on measured at this corner.
+    The filter starts at the lock voltage itself, because that deck has no tank
+    start-up charge, and the model has no bank transient, as the deck has none. The
+    step starts as the preset step does (stophop.cosim.preset_step), with the
+    reference phase from a held run of the same behavioural top.
     """
     setup = setup.result()
     params, top, bands, trimmed = setup["params"], setup["top"], setup["bands"], setup["trimmed"]
     log.append(setup["note"])
 
-    # The whole transistor step gives the model the boost's turn-on measured at the
-    # step's code, with each pulse held near the voltage it drives. CI's steps
-    # leave the turn-on to the pump bench's own row, and their model runs each
-    # pulse at the code's DC current, which moved rate_step_pct by about one point
-    # (the attempt record Rate-step agreement, attempt 5).
-    code = abs(int(trimmed.up.code))
-    if code and transistors:
-        settled = {1: float(np.interp(code, params.boost_codes, params.boost_up_ser)),
-                   -1: float(np.interp(code, params.boost_codes, params.boost_dn_ser))}
-        rise = bankstep.measure_rise(run, calibrations[30]["vlock"], code, settled, end=calibrations[31]["vlock"])
-        params = dataclasses.replace(params, boost_rise=rise)
-        log.append(f"boost turn-on measured at code {code}, first pulses at {calibrations[30]['vlock']:.4f} V "
-                   f"and second pulses at {calibrations[31]['vlock']:.4f} V")
-
-    if transistors:
-        stepped = dataclasses.replace(params, bank_step=bank_switch(run, calibrations, bands, log)["bank_step"])
-        result = cosim.rate_step(run, calibrations, trimmed.up.code, stepped, code_down=trimmed.down.code,
-                                 start=typical_start(run, 30, calibrations[30]["state"]),
-                                 name="ratestep_transistors", log=log)
-    else:
-        # the filter at the lock voltage, and the reference phase from a held run of this top
-        held = {rate: dict(calibration, state={node: calibration["vlock"] for node in ("vcp", "ser", "vtune")})
-                for rate, calibration in calibrations.items()}
-        start = free_run(run, 30, bands[30], held[30]["state"], "step_behave", top)
-        _, delay = reference_delay(run, start["waves"], 0.0)
-        result = cosim.preset_step(run, held, trimmed.up.code, params, delay, ENABLE, code_down=trimmed.down.code,
-                                   name="ratestep", log=log, top=top, after=cosim.AFTER)
-    CPU["ratestep_transistors" if transistors else "ratestep"] = result["cpu_s"]
+    # the filter at the lock voltage, and the reference phase from a held run of this top
+    held = {rate: dict(calibration, state={node: calibration["vlock"] for node in ("vcp", "ser", "vtune")})
+            for rate, calibration in calibrations.items()}
+    start = free_run(run, 30, bands[30], held[30]["state"], "step_behave", top)
+    _, delay = reference_delay(run, start["waves"], 0.0)
+    result = cosim.preset_step(run, held, trimmed.up.code, params, delay, ENABLE, code_down=trimmed.down.code,
+                               name="ratestep", log=log, top=top, after=cosim.AFTER)
+    CPU["ratestep"] = result["cpu_s"]
     return result["rate_step_pct"]
 
 
-def bank_switch(run, calibrations, bands, log):
-    """The oscillator's transient at the step's bank switch, from the bank-switch bench at this corner."""
-    bank = bankstep.measure(run, calibrations[30]["vlock"], bands[30], bands[31])
-    log.append(f"bank switch {bands[30]} to {bands[31]} at {calibrations[30]['vlock']:.4f} V: "
+def step_code(trimmed, direction):
+    """The boost code that a step of this direction fires: BOOST_UP up, BOOST_DN back."""
+    return int(trimmed.up.code if cosim.step_rates(direction)[1] == 31 else trimmed.down.code)
+
+
+def step_model(run, calibrations, params, bands, code, direction, log):
+    """The model's parameters for a whole transistor step: its bank switch's transient and the boost's turn-on.
+
+    The boost's turn-on is measured at the step's code, with the first pulses held
+    at the first rate's lock voltage and the second at the other's. CI's steps leave
+    the turn-on to the pump bench's own row, and their model runs each pulse at the
+    code's DC current, which moved rate_step_pct by about one point (the attempt
+    record Rate-step agreement, attempt 5).
+    """
+    first, second = cosim.step_rates(direction)
+    magnitude = abs(code)
+    if magnitude:
+        settled = {1: float(np.interp(magnitude, params.boost_codes, params.boost_up_ser)),
+                   -1: float(np.interp(magnitude, params.boost_codes, params.boost_dn_ser))}
+        rise = bankstep.measure_rise(run, calibrations[first]["vlock"], magnitude, settled,
+                                     name="boostpulse" if direction == "up" else f"boostpulse_{direction}",
+                                     end=calibrations[second]["vlock"])
+        params = dataclasses.replace(params, boost_rise=rise)
+        log.append(f"boost turn-on measured at code {magnitude}, first pulses at {calibrations[first]['vlock']:.4f} V "
+                   f"and second pulses at {calibrations[second]['vlock']:.4f} V")
+    return dataclasses.replace(params, bank_step=bank_switch(run, calibrations, bands, log, direction)["bank_step"])
+
+
+def model_settling(params, bands, code, direction):
+    """The model's own settling within 100 kHz after a step, from lock at the first rate, at the step's code."""
+    first, second = cosim.step_rates(direction)
+    step = trim.rate_step(trim.locked(params, first, bands[first]), second, bands[second], code)
+    if not np.isfinite(step.settle_s):
+        raise lock.MeasurementError(f"the model's step {direction} does not settle within "
+                                    f"{trim.STEP_CYCLES} reference cycles")
+    return step.settle_s
+
+
+def whole_steps(run, calibrations, setup, log):
+    """rate_step_pct of the whole transistor steps up and back, from each rate's calibrated preset, over 500 ns.
+
+    Each step starts as its first rate's held run did (stophop.cosim.preset_step),
+    and its model takes that step's own bank switch transient and the boost's
+    turn-on measured at this corner. Both steps run side by side, and each one's
+    model parameters are measured while its deck runs. Returns each direction's
+    rate_step_pct and the model's own settling time in seconds.
+    """
+    setup = setup.result()
+    params, bands, trimmed = setup["params"], setup["bands"], setup["trimmed"]
+    log.append(setup["note"])
+
+    def one(direction, log):
+        first = cosim.step_rates(direction)[0]
+        code = step_code(trimmed, direction)
+        _, delay = reference_delay(run, calibrations[first]["waves"], 0.0)
+        name = "ratestep_transistors" if direction == "up" else "ratestep_back_transistors"
+        with ThreadPoolExecutor(max_workers=1) as side:
+            stepped = side.submit(step_model, run, calibrations, params, bands, code, direction, log)
+            result = cosim.preset_step(run, calibrations, trimmed.up.code, stepped, delay, ENABLE,
+                                       code_down=trimmed.down.code,
+                                       start=typical_start(run, first, calibrations[first]["state"]),
+                                       name=name, log=log, after=cosim.AFTER, direction=direction)
+            settle = model_settling(stepped.result(), bands, code, direction)
+        CPU[name] = result["cpu_s"]
+        log.append(f"model settling {direction}: {settle * 1e6:.3f} us at code {code}")
+        return dict(pct=result["rate_step_pct"], settle_s=settle)
+
+    logs = {direction: [] for direction in cosim.DIRECTIONS}
+    with ThreadPoolExecutor(max_workers=2) as pair:
+        runs = {direction: pair.submit(one, direction, logs[direction]) for direction in cosim.DIRECTIONS}
+        try:
+            return {direction: future.result() for direction, future in runs.items()}
+        finally:
+            for direction in cosim.DIRECTIONS:
+                log += logs[direction]
+
+
+# bankstep.measure writes one data file name, so its decks run one at a time
+BANK_STEP_LOCK = threading.Lock()
+
+
+def bank_switch(run, calibrations, bands, log, direction="up"):
+    """The oscillator's transient at a step's bank switch, at the first rate's lock voltage, at this corner."""
+    first, second = cosim.step_rates(direction)
+    vlock = calibrations[first]["vlock"]
+    with BANK_STEP_LOCK:
+        bank = bankstep.measure(run, vlock, bands[first], bands[second],
+                                name="bankstep" if direction == "up" else f"bankstep_{direction}")
+    log.append(f"bank switch {bands[first]} to {bands[second]} at {vlock:.4f} V: "
                f"{bank['before_hz'] / 1e9:.4f} to {bank['settled_hz'] / 1e9:.4f} GHz, largest offset "
                f"{np.max(np.abs(bank['bank_step'][1])) / 1e6:.1f} MHz")
     return bank
 
 
-def preset_rate_step(run, calibrations, setup, log):
-    """rate_step_pct of the whole transistor step from the calibrated 3.0 GHz preset, over 200 ns from the write.
+def preset_rate_step(run, calibrations, setup, log, direction="up"):
+    """rate_step_pct of a whole transistor step from its first rate's calibrated preset, over 200 ns from the write.
 
-    The deck starts as the calibration's held run did, with the reference phase
+    The deck starts as that calibration's held run did, with the reference phase
     that puts the first edge after the enable onto the divided edge, and the logic
     warm-started by a burst of clock edges before the first reference edge
     (stophop.cosim.preset_step), so no run to the enable comes first. The model
@@ -484,15 +543,17 @@ def preset_rate_step(run, calibrations, setup, log):
     """
     setup = setup.result()
     params, bands, trimmed = setup["params"], setup["bands"], setup["trimmed"]
-    _, delay = reference_delay(run, calibrations[30]["waves"], 0.0)
+    first = cosim.step_rates(direction)[0]
+    name = "ratestep_preset" if direction == "up" else f"ratestep_preset_{direction}"
+    _, delay = reference_delay(run, calibrations[first]["waves"], 0.0)
     with ThreadPoolExecutor(max_workers=1) as side:
-        bank = side.submit(bank_switch, run, calibrations, bands, log)
+        bank = side.submit(bank_switch, run, calibrations, bands, log, direction)
         stepped = side.submit(lambda: dataclasses.replace(params, bank_step=bank.result()["bank_step"]))
         result = cosim.preset_step(run, calibrations, trimmed.up.code, stepped, delay, ENABLE,
                                    code_down=trimmed.down.code,
-                                   start=typical_start(run, 30, calibrations[30]["state"]),
-                                   name="ratestep_preset", log=log)
-    CPU["ratestep_preset"] = result["cpu_s"]
+                                   start=typical_start(run, first, calibrations[first]["state"]),
+                                   name=name, log=log, direction=direction)
+    CPU[name] = result["cpu_s"]
     return result["rate_step_pct"]
 
 
@@ -517,8 +578,12 @@ def main(transistors=False, description=__doc__):
         calibrated = time.time() - wall
         setup = pool.submit(step_setup, blocks, calibrations)
         checks = {rate: pool.submit(transistor_check, run, rate, calibrations[rate]) for rate in RATES}
-        preset = None if transistors else pool.submit(preset_rate_step, run, calibrations, setup, preset_log)
-        step = pool.submit(rate_step, run, calibrations, setup, step_log, transistors)
+        if transistors:
+            preset = None
+            step = pool.submit(whole_steps, run, calibrations, setup, step_log)
+        else:
+            preset = pool.submit(preset_rate_step, run, calibrations, setup, preset_log)
+            step = pool.submit(rate_step, run, calibrations, setup, step_log)
         settles = {rate: pool.submit(settling_run, run, rate, calibrations[rate], blocks, transistors)
                    for rate in RATES}
         checks = {rate: future.result() for rate, future in checks.items()}
@@ -595,14 +660,22 @@ def main(transistors=False, description=__doc__):
         print(f"correction_ratio_n{rate} = {f['correction_ratio']:.4f}")
         print(f"check_freq_error_ppm_n{rate} = {f['freq_error_ppm']:.2f}")
 
-    # rate step: the 500 ns step on the settling run's blocks, or in make loop-transistors
-    # the whole transistor one, and in CI also the 200 ns whole transistor step from the preset
-    if "rate step" in steps:
-        print(f"rate_step_{'transistors' if transistors else 'blocks'}_pct = {steps['rate step']:.2f}")
-    if "rate step from the preset" in steps:
-        print(f"rate_step_preset_pct = {steps['rate step from the preset']:.2f}")
-    if len(steps) == (1 if preset is None else 2):
-        print(f"rate_step_pct = {max(steps.values()):.2f}")
+    # rate step: in CI the 500 ns step on the settling run's blocks and the 200 ns whole transistor
+    # step from the preset, in make loop-transistors the 500 ns whole transistor steps up and back
+    if transistors and "rate step" in steps:
+        whole = steps["rate step"]
+        print(f"rate_step_transistors_pct = {whole['up']['pct']:.2f}")
+        print(f"rate_step_back_transistors_pct = {whole['back']['pct']:.2f}")
+        print(f"model_settle_up_us = {whole['up']['settle_s'] * 1e6:.3f}")
+        print(f"model_settle_back_us = {whole['back']['settle_s'] * 1e6:.3f}")
+        print(f"rate_step_pct = {max(whole['up']['pct'], whole['back']['pct']):.2f}")
+    elif not transistors:
+        if "rate step" in steps:
+            print(f"rate_step_blocks_pct = {steps['rate step']:.2f}")
+        if "rate step from the preset" in steps:
+            print(f"rate_step_preset_pct = {steps['rate step from the preset']:.2f}")
+        if len(steps) == 2:
+            print(f"rate_step_pct = {max(steps.values()):.2f}")
     print(f"cpu_s = {total:.0f}")
     print(f"wall_s = {time.time() - wall:.0f}")
     if failures:

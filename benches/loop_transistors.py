@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The loop bench with its settling runs and rate step on the whole transistor loop, about an hour a corner."""
+"""The loop bench with its settling runs and both rate steps on the whole transistor loop, about an hour a corner."""
 
 import sys
 from pathlib import Path

@@ -189,8 +189,26 @@ def boost_word(code):
     return (256 | -code) if code < 0 else int(code)
 
 
-def register_writes(bank30, bank31, code_up, code_down, icp=ICP_CODE, widths=WIDTHS):
-    """(address, data) of the warm start, BANK30 first so the oscillator runs in its band early."""
+# rates at each end of a step
+DIRECTIONS = {"up": (30, 31), "back": (31, 30)}
+
+
+def step_rates(direction):
+    """(from, to) rates of a step: up is 3.0 to 3.1 GHz, back is 3.1 to 3.0 GHz."""
+    if not isinstance(direction, str) or direction not in DIRECTIONS:
+        raise MeasurementError(f"step direction must be one of {', '.join(DIRECTIONS)}, got {direction!r}")
+    return DIRECTIONS[direction]
+
+
+def register_writes(bank30, bank31, code_up, code_down, icp=ICP_CODE, widths=WIDTHS, direction="up"):
+    """(address, data) of the warm start at the step's first rate, ending with the warm start itself.
+
+    Up starts at 3.0 GHz with BANK30 first, so the oscillator runs in its band early.
+    Back starts at 3.1 GHz, but before the warm start the logic drives BANK30 onto the
+    bank, so its first write puts the 3.1 GHz band there too. The warm start then
+    comes third, and BANK30 gets its own band once the logic drives BANK31.
+    """
+    step_rates(direction)
     for name, band in (("BANK30", bank30), ("BANK31", bank31)):
         if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band <= 7:
             raise MeasurementError(f"{name} must be a band code 0..7, got {band!r}")
@@ -198,26 +216,29 @@ def register_writes(bank30, bank31, code_up, code_down, icp=ICP_CODE, widths=WID
         raise MeasurementError(f"icp code must be 0..3, got {icp!r}")
     if len(widths) != 3 or any(not isinstance(w, int) or not 0 <= w <= 511 for w in widths):
         raise MeasurementError(f"pulse widths must be three cycle counts, got {widths!r}")
-    return [
-        (ADDRESS["BANK30"], int(bank30)),
-        (ADDRESS["BANK31"], int(bank31)),
+    settings = [
         (ADDRESS["BOOST_UP"], boost_word(code_up)),
         (ADDRESS["BOOST_DN"], boost_word(code_down)),
         (ADDRESS["ICP"], icp),
         (ADDRESS["PULSE1"], widths[0]),
         (ADDRESS["GAP"], widths[1]),
         (ADDRESS["PULSE2"], widths[2]),
-        (ADDRESS["CTRL"], PULSES | WARM),
     ]
+    if direction == "up":
+        return [(ADDRESS["BANK30"], int(bank30)), (ADDRESS["BANK31"], int(bank31)), *settings,
+                (ADDRESS["CTRL"], PULSES | WARM)]
+    return [(ADDRESS["BANK30"], int(bank31)), (ADDRESS["BANK31"], int(bank31)),
+            (ADDRESS["CTRL"], RATE | PULSES | WARM), (ADDRESS["BANK30"], int(bank30)), *settings]
 
 
-def schedule(writes, idle=IDLE_CYCLES):
+def schedule(writes, idle=IDLE_CYCLES, direction="up"):
     """Register port state for each cycle: (cycle, rst_n, addr, wdata, we), and the sampling edges.
 
-    A state set in cycle k is sampled at reference edge k + 1. The rate write carries
-    pulses_en but not warm_start, because a warm start would load the new rate's bank
-    with no step.
+    A state set in cycle k is sampled at reference edge k + 1. The rate write selects
+    the step's second rate and carries pulses_en but not warm_start, because a warm
+    start would load the new rate's bank with no step.
     """
+    rate_bit = RATE if step_rates(direction)[1] == 31 else 0
     states = [(0, 0, 0, 0, 0), (RESET_RELEASE, 1, 0, 0, 0)]
     cycle = FIRST_WRITE
     for address, data in writes:
@@ -226,7 +247,7 @@ def schedule(writes, idle=IDLE_CYCLES):
     warm = cycle
     states.append((cycle, 1, 0, 0, 0))
     rate = warm + idle - 1
-    states.append((rate, 1, ADDRESS["CTRL"], RATE | PULSES, 1))
+    states.append((rate, 1, ADDRESS["CTRL"], rate_bit | PULSES, 1))
     states.append((rate + 1, 1, 0, 0, 0))
     return states, dict(warm=warm, rate=rate + 1)
 
@@ -393,16 +414,18 @@ def crossing_after(t, values, level, direction, after, name):
     return float(found[0])
 
 
-def step_events(waves, vdd, write, code, widths=WIDTHS, period=PERIOD):
+def step_events(waves, vdd, write, code, widths=WIDTHS, period=PERIOD, direction="up"):
     """Switch time and boost pulses after the rate write, checked against the code and the widths.
 
     Returns the switch time and a list of (start, stop, direction) with direction +1 for
-    bup (source) and -1 for bdn (sink). The bank bits must move with a within 1 ns,
-    and each pulse must be within half a cycle of its register width.
+    bup (source) and -1 for bdn (sink). The switch is a's rise for a step up and its
+    fall for a step back. The bank bits must move with a within 1 ns, and each pulse
+    must be within half a cycle of its register width.
     """
     t = waves["t"]
     half = vdd / 2
-    switch = crossing_after(t, waves["a"], half, "rise", write, "a")
+    edge = "rise" if step_rates(direction)[1] == 31 else "fall"
+    switch = crossing_after(t, waves["a"], half, edge, write, "a")
     for bit in ("b0", "b1", "b2"):
         moved = edges.crossings(t, waves[bit], half, "both")
         moved = moved[moved >= write]
@@ -560,22 +583,26 @@ def transistor_cycles(waves, vdd, start, stop):
     return lock.cycle_frequencies(edges.crossings(t, waves["tank"], 0.0, "rise"), marks)
 
 
-def model_step(params, start, band30, band31, switch, pulses, code, stop, icp=ICP_CODE, settle=1e-9):
+def model_step(params, start, band_from, band_to, switch, pulses, code, stop, icp=ICP_CODE, settle=1e-9,
+               rates=DIRECTIONS["up"]):
     """The same step in the model, started from the transistor run's state one cycle before the switch.
 
     start holds the transistor's reference edge ("ref"), its phase error ("error") and
     vcp, ser and vtune taken settle seconds after the previous reference edge, where
-    the model's time zero is put. Returns cycle start times in the transistor's time
-    and the model's mean frequency over each cycle.
+    the model's time zero is put. The loop runs at rates[0] in band_from and moves to
+    rates[1] in band_to at the switch. Returns cycle start times in the transistor's
+    time and the model's mean frequency over each cycle.
     """
+    if tuple(rates) not in DIRECTIONS.values():
+        raise MeasurementError(f"rates must be (30, 31) or (31, 30), got {rates!r}")
     origin = start["ref"] - PERIOD + settle
-    loop = model.Loop(params, n=30, band=band30, vcp=start["vcp"], ser=start["ser"], vtune=start["vtune"],
+    loop = model.Loop(params, n=rates[0], band=band_from, vcp=start["vcp"], ser=start["ser"], vtune=start["vtune"],
                       phase_error_s=start["error"] - settle)
     loop.ref_offset_s = -settle
     loop.icp_code = icp
     loop.boost_code = abs(int(code))
 
-    events = [(switch, dict(n=31, band=band31))]
+    events = [(switch, dict(n=rates[1], band=band_to))]
     for begin, end, direction in pulses:
         events += [(begin, dict(boost=direction)), (end, dict(boost=0))]
     for when, changes in sorted(events, key=lambda item: item[0]):
@@ -667,15 +694,20 @@ def start_correction(waves, vdd, warm, state, vlock, kvco, delay):
     return {node: value + shift for node, value in state.items()}, new_delay, note
 
 
-def compare(run, waves, params, bands, code, write_edge, warm, vlock, name="ratestep", after=AFTER):
-    """rate_step_pct over `after` seconds from the write, with the model started from the run's own state."""
+def compare(run, waves, params, bands, code, write_edge, warm, vlock, name="ratestep", after=AFTER, direction="up"):
+    """rate_step_pct over `after` seconds from the write, with the model started from the run's own state.
+
+    code is the step's own boost code (BOOST_UP up, BOOST_DN back), and vlock the
+    lock voltage of the rate that the step leaves.
+    """
+    rates = step_rates(direction)
     vdd = run.vdd
     t = waves["t"]
     enabled = enable_state(waves, vdd, warm)
     ref = edges.crossings(t, waves["ref"], vdd / 2, "rise")
     div = edges.crossings(t, waves["div"], vdd / 2, "rise")
     write, write_error = phase_at(ref, div, write_edge)
-    switch, pulses = step_events(waves, vdd, write, code)
+    switch, pulses = step_events(waves, vdd, write, code, direction=direction)
     times, tran_hz = transistor_cycles(waves, vdd, write - PERIOD, write + after)
 
     # the model from one cycle before the write
@@ -685,10 +717,10 @@ def compare(run, waves, params, bands, code, write_edge, warm, vlock, name="rate
     start = dict(ref=write, error=write_error,
                  **{node: lock.window_mean(t, waves[node], previous + settle - 0.5e-9, previous + settle + 0.5e-9)
                     for node in ("vcp", "ser", "vtune")})
-    model_times, model_hz = model_step(params, start, bands[30], bands[31], switch, pulses, code,
-                                       write + after + PERIOD / 2, settle=settle)
+    model_times, model_hz = model_step(params, start, bands[rates[0]], bands[rates[1]], switch, pulses, code,
+                                       write + after + PERIOD / 2, settle=settle, rates=rates)
     common, tran_common, model_common = matched(times, tran_hz, model_times, model_hz)
-    pct, difference, deviation, worst = rate_step_pct(common, tran_common, model_common, 31 * REFERENCE,
+    pct, difference, deviation, worst = rate_step_pct(common, tran_common, model_common, rates[1] * REFERENCE,
                                                       switch, write, write + after)
 
     with open(run.folder / f"{name}.csv", "w") as out:
@@ -706,11 +738,15 @@ def compare(run, waves, params, bands, code, write_edge, warm, vlock, name="rate
     )
 
 
-def step_inputs(run, calibration, code, code_down):
-    """Bands, 3.0 GHz lock voltage and filter start of a step, BOOST_DN (default -code), with the logic built."""
+def step_inputs(run, calibration, code, code_down, direction="up"):
+    """Bands, and the first rate's lock voltage and filter start, of a step, with the logic built.
+
+    Returns them with BOOST_DN, which defaults to -code.
+    """
+    first = step_rates(direction)[0]
     bands = {rate: int(calibration[rate]["band"]) for rate in (30, 31)}
-    vlock = float(calibration[30]["vlock"])
-    state = {node: float(calibration[30]["state"][node]) for node in ("vcp", "ser", "vtune")}
+    vlock = float(calibration[first]["vlock"])
+    state = {node: float(calibration[first]["state"][node]) for node in ("vcp", "ser", "vtune")}
     compile_logic(run.folder)
     return bands, vlock, state, -code if code_down is None else code_down
 
@@ -847,37 +883,43 @@ def preset_deck(run, state, ref_delay, enable, stop, wave, table, band, start=No
 
 
 def preset_step(run, calibration, code, params, ref_delay, enable, code_down=None, start=None,
-                name="ratestep_preset", log=None, top=TRANSISTORS, after=PRESET_AFTER):
-    """The rate step from the calibrated 3.0 GHz preset, with no run to the enable before it.
+                name="ratestep_preset", log=None, top=TRANSISTORS, after=PRESET_AFTER, direction="up"):
+    """The rate step from a calibrated preset, with no run to the enable before it.
 
-    calibration maps 30 and 31 to the loop bench's calibration (band, state, vlock);
-    the deck starts from the 3.0 GHz one's filter state and band, with ref_delay
-    putting the first reference edge after the enable onto the divided edge, as
-    that calibration's held run gives it. The logic is warm-started by the burst
-    and the rate write is sampled at the third reference edge after the enable.
-    rate_step_pct then compares the model over `after` seconds from that edge.
-    params may be a future of the model's parameters, which only the comparison needs.
+    calibration maps 30 and 31 to the loop bench's calibration (band, state, vlock).
+    A step up starts from the 3.0 GHz one's filter state and band and writes rate
+    3.1 GHz, and a step back starts from the 3.1 GHz one and writes rate 3.0 GHz.
+    ref_delay puts the first reference edge after the enable onto the divided edge,
+    as the first rate's held run gives it, and start is that rate's operating start.
+    code is BOOST_UP and code_down BOOST_DN, and the step fires the one of its own
+    direction. The logic is warm-started by the burst and the rate write is sampled
+    at the third reference edge after the enable. rate_step_pct then compares the
+    model over `after` seconds from that edge. params may be a future of the model's
+    parameters, which only the comparison needs.
     """
     wall = time.time()
     log = [] if log is None else log
-    bands, vlock, state, code_down = step_inputs(run, calibration, code, code_down)
+    first = step_rates(direction)[0]
+    bands, vlock, state, code_down = step_inputs(run, calibration, code, code_down, direction)
+    step_code = code if direction == "up" else code_down
 
     # the write edge sets the run's length, which sets the edges, so two passes
     _, _, write, clock = preset_edges(ref_delay, enable, enable + 4 * PERIOD)
     stop = clock[write] + after + 1e-9
     _, _, write, clock = preset_edges(ref_delay, enable, stop)
-    writes = register_writes(bands[30], bands[31], code, code_down)
+    writes = register_writes(bands[30], bands[31], code, code_down, direction=direction)
     warm = FIRST_WRITE + len(writes)
     if warm + 1 >= BURST_EDGES:
         raise MeasurementError("the burst is too short for the register writes")
-    states, cycles = schedule(writes, idle=write - warm)
+    states, cycles = schedule(writes, idle=write - warm, direction=direction)
     if cycles["rate"] != write:
         raise MeasurementError(f"the rate write lands at edge {cycles['rate']}, not {write}")
 
     table = f"{name}_registers.txt"
     (run.folder / table).write_text(stimulus(states, 0.0, clock_edges=clock))
     for kick in KICKS:
-        deck = preset_deck(run, state, ref_delay, enable, stop, f"{name}.dat", table, bands[30], start, kick, top)
+        deck = preset_deck(run, state, ref_delay, enable, stop, f"{name}.dat", table, bands[first], start, kick,
+                           top)
         try:
             output = bench.ngspice(run, name, run.deck(f"stophop rate step from the calibrated preset ({name})",
                                                        deck))
@@ -893,8 +935,9 @@ def preset_step(run, calibration, code, params, ref_delay, enable, code_down=Non
 
     # the model is needed only here, so it may still be on its way while the deck runs
     params = params.result() if hasattr(params, "result") else params
-    result = compare(run, waves, params, bands, code, float(clock[write]), enable, vlock, name, after)
-    result.update(band30=bands[30], band31=bands[31], code=code, cpu_s=bench.analysis_seconds(output),
+    result = compare(run, waves, params, bands, step_code, float(clock[write]), enable, vlock, name, after,
+                     direction)
+    result.update(band30=bands[30], band31=bands[31], code=step_code, cpu_s=bench.analysis_seconds(output),
                   wall_s=time.time() - wall)
     log.append(f"{name} " + " ".join(f"{k}={v:.4g}" for k, v in result.items()))
     (run.folder / f"{name}.txt").write_text("\n".join(log) + "\n")

@@ -1,6 +1,9 @@
 import math
 import os
 import shutil
+import sys
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -42,6 +45,35 @@ def test_register_writes_order_and_values():
     assert (8, 358) in writes and (9, 102) in writes
     assert writes[-1] == (0, cosim.PULSES | cosim.WARM)
     assert [data for address, data in writes if address in (5, 6, 7)] == [8, 2, 3]
+
+
+def test_register_writes_back_start_at_the_3_1_ghz_band():
+    up = cosim.register_writes(5, 2, -102, 102)
+    back = cosim.register_writes(5, 2, -102, 102, direction="back")
+    assert back != up and sorted(back) != sorted(up)
+    # the bank sees BANK30 until the warm start selects 3.1 GHz, so BANK30 holds band 2 till then
+    assert back[:4] == [(3, 2), (4, 2), (0, cosim.RATE | cosim.PULSES | cosim.WARM), (3, 5)]
+    assert back[4:] == up[2:-1]
+
+
+def test_schedule_rate_write_selects_the_second_rate():
+    for direction, data in (("up", cosim.RATE | cosim.PULSES), ("back", cosim.PULSES)):
+        writes = cosim.register_writes(5, 2, -102, 102, direction=direction)
+        states, cycles = cosim.schedule(writes, direction=direction)
+        assert states[-2] == (cycles["rate"] - 1, 1, 0, data, 1)
+        assert states[-1][1:] == (1, 0, 0, 0)
+
+
+@pytest.mark.parametrize("direction", ["down", "", None, 31, ("up",)])
+def test_wrong_direction_fails(direction):
+    with pytest.raises(MeasurementError):
+        cosim.step_rates(direction)
+    with pytest.raises(MeasurementError):
+        cosim.register_writes(5, 2, -102, 102, direction=direction)
+    with pytest.raises(MeasurementError):
+        cosim.schedule(cosim.register_writes(5, 2, -102, 102), direction=direction)
+    with pytest.raises(MeasurementError):
+        cosim.step_events(step_waves(), VDD, 90e-9, -102, direction=direction)
 
 
 @pytest.mark.parametrize("bank30, bank31, icp", [(8, 2, 1), (5, -1, 1), (5, 2, 4), (None, 2, 1)])
@@ -208,6 +240,20 @@ def test_step_events_positive_code_fires_bup_first():
 def test_step_events_refuse_wrong_steps(waves, code):
     with pytest.raises(MeasurementError):
         cosim.step_events(waves, VDD, 90e-9, code)
+
+
+def test_step_events_back_take_the_fall_of_a():
+    waves = step_waves(first="bup")
+    waves["a"] = VDD - waves["a"]
+    waves["b0"], waves["b1"], waves["b2"] = waves["b1"], waves["b0"], waves["b0"].copy()
+    switch, pulses = cosim.step_events(waves, VDD, 90e-9, 40, direction="back")
+    assert switch == pytest.approx(100e-9, abs=30e-12)
+    assert [direction for _, _, direction in pulses] == [1, -1]
+    # a step up finds no rise of a, and a step back on the step up's waves finds no fall
+    with pytest.raises(MeasurementError):
+        cosim.step_events(waves, VDD, 90e-9, 40)
+    with pytest.raises(MeasurementError):
+        cosim.step_events(step_waves(), VDD, 90e-9, -102, direction="back")
 
 
 def test_step_events_no_switch_fails():
@@ -410,6 +456,29 @@ def test_model_step_moves_the_right_way():
         cosim.model_step(params, start, 5, 2, write - 20e-9, [], 0, write + 205e-9)
 
 
+def test_model_step_back_moves_the_other_way():
+    params = model.nominal_params()
+    vlock = model.Curve(*params.bands[2]).voltage(3.1e9)
+    write = 181e-9
+    switch = write + P + 0.3e-9
+    start = dict(ref=write, error=0.0, vcp=vlock, ser=vlock, vtune=vlock)
+    pulses = [(switch, switch + 8 * P, 1), (switch + 10 * P, switch + 13 * P, -1)]
+    times, frequency = cosim.model_step(params, start, 2, 5, switch, pulses, 102, write + 205e-9, rates=(31, 30))
+    assert frequency[0] == pytest.approx(3.1e9, abs=0.3e6)
+    band5 = float(model.Curve(*params.bands[5])(vlock))
+    # the switch cycle runs in band 5 below 3.0 GHz, and the source pulse lifts it through the target
+    assert band5 < frequency[1] < 2.99e9
+    assert frequency[9] > 3.0e9
+    _, plain = cosim.model_step(params, start, 2, 5, switch, [], 0, write + 205e-9, rates=(31, 30))
+    assert plain[9] < 3.0e9
+    # the same bands with the rates of a step up pull on towards 3.1 GHz
+    _, wrong = cosim.model_step(params, start, 2, 5, switch, [], 0, write + 205e-9)
+    assert wrong[19] - plain[19] > 30e6
+    for rates in ((30, 30), (31, 32), "up"):
+        with pytest.raises(MeasurementError):
+            cosim.model_step(params, start, 2, 5, switch, [], 0, write + 205e-9, rates=rates)
+
+
 def start_waves(error=200e-12, before_hz=3.2e9, after_hz=3.0e9, change=61.5e-9, enable=141.4e-9):
     t = np.arange(0, 175e-9, 5e-12)
     frequency = np.where(t < change, before_hz, after_hz)
@@ -600,6 +669,43 @@ def test_burst_warm_starts_the_logic_before_the_enable(tmp_path):
     assert [level(b, switch + 5e-9) for b in ("b2", "b1", "b0")] == [False, True, False]
 
 
+def test_burst_warm_starts_the_step_back_at_the_3_1_ghz_band(tmp_path):
+    if not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None:
+        pytest.fail("the glue test needs ngspice and the kit")
+    header = corners.write_run_folder("tt", tmp_path)
+    cosim.compile_logic(tmp_path)
+    burst, first, write, clock = cosim.preset_edges(3.3e-9, 30e-9, 100e-9)
+    writes = cosim.register_writes(5, 2, 40, -40, direction="back")
+    states, cycles = cosim.schedule(writes, idle=write - cosim.FIRST_WRITE - len(writes), direction="back")
+    assert cycles["rate"] == write
+    (tmp_path / "burst.txt").write_text(cosim.stimulus(states, 0.0, clock_edges=clock))
+    out = clock[cosim.FIRST_WRITE + 2] + cosim.LOGIC_DELAY + 2 * cosim.LEVEL_EDGE
+    held = {f"bank{bit}": (2 >> bit & 1, out) for bit in range(3)}
+    run = bench.Run(tmp_path, header, tmp_path / "none", "tt", VDD, 27)
+    bench.ngspice(run, "glue", burst_deck(header, "burst.txt", burst, first, clock[write] + 150e-9, held))
+    waves = cosim.read_waves(tmp_path / "glue.dat", GLUE_WAVES)
+    t = waves["t"]
+
+    def level(name, at):
+        return float(np.interp(at, t, waves[name])) > VDD / 2
+
+    # band 2 from the start until the write, with no glitch to BANK30's band when the logic takes over
+    for at in (0.5e-9, out + 1e-9, 20e-9, clock[write] + 5e-9):
+        assert [level(b, at) for b in ("b2", "b1", "b0")] == [False, True, False]
+    for bit in ("b0", "b2"):
+        assert edges.crossings(t, waves[bit], VDD / 2, "rise")[0] > clock[write]
+    assert edges.crossings(t, waves["b1"], VDD / 2, "fall")[0] > clock[write]
+    assert level("en", first - 0.5e-9) and level("a", first - 0.5e-9)
+
+    # the step fires BOOST_DN, sink first, and a falls with the bank
+    switch, pulses = cosim.step_events(waves, VDD, clock[write], -40, direction="back")
+    assert switch - clock[write] == pytest.approx(P, abs=1e-9)
+    assert [direction for _, _, direction in pulses] == [-1, 1]
+    assert [level(b, switch + 5e-9) for b in ("b2", "b1", "b0")] == [True, False, True]
+    with pytest.raises(MeasurementError):
+        cosim.step_events(waves, VDD, clock[write], -40)
+
+
 def test_preset_deck_starts_as_the_held_runs_did(tmp_path):
     run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", VDD, 27)
     top = cosim.Top("stophop_behave", "", "fghz", cosim.BEHAVIOURAL_STEP, False)
@@ -619,3 +725,28 @@ def test_preset_deck_starts_as_the_held_runs_did(tmp_path):
     assert ".option xtrtol=7" in lines
     with pytest.raises(ValueError):
         cosim.preset_deck(run, state, 3.3e-9, 30e-9, 260e-9, "s.dat", "s.txt", 6)
+
+
+# the loop bench's steps in each direction
+
+def loop_bench():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import loop
+
+    return loop
+
+
+def test_step_code_and_model_settling_follow_the_direction():
+    loop = loop_bench()
+    trimmed = SimpleNamespace(up=SimpleNamespace(code=31), down=SimpleNamespace(code=-33))
+    assert loop.step_code(trimmed, "up") == 31 and loop.step_code(trimmed, "back") == -33
+    with pytest.raises(MeasurementError):
+        loop.step_code(trimmed, "down")
+
+    params = model.nominal_params()
+    bands = {30: 5, 31: 2}
+    up = loop.model_settling(params, bands, 0, "up")
+    back = loop.model_settling(params, bands, 0, "back")
+    assert 0 < up < 4e-6 and 0 < back < 4e-6 and up != pytest.approx(back, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        loop.model_settling(params, bands, 0, "sideways")
