@@ -475,52 +475,6 @@ def phase_at(ref, div, edge_time):
     return edge, error
 
 
-def last_bank_change(waves, vdd, before):
-    t = waves["t"]
-    changes = [edges.crossings(t, waves[bit], vdd / 2, "both") for bit in ("b0", "b1", "b2")]
-    changes = np.concatenate(changes)
-    changes = changes[changes < before]
-    return float(changes.max()) if changes.size else None
-
-
-# start in lock
-
-def preset_correction(ic, ser_enable, vmid, target):
-    """Filter start that puts ser on target at the enable, with the logic's preset pulling it to vmid.
-
-    While preset is asserted, ser relaxes toward vmid, so the part of the start that
-    survives to the enable is alpha = 1 + drift / (start - vmid). The correction is
-    the miss divided by alpha, kept within a sensible range for a first-order step.
-    """
-    drift = ser_enable - ic
-    alpha = 1.0
-    if abs(ic - vmid) > 5e-3:
-        alpha = min(1.2, max(0.5, 1 + drift / (ic - vmid)))
-    return ic + (target - ser_enable) / alpha
-
-
-def reference_shift(error, target, before_hz, after_hz, drift_s, delay, period=PERIOD):
-    """New reference delay that moves the phase error at the enable onto target.
-
-    Moving the reference by d moves the logic with it, so the bank change that sets the
-    oscillator's band moves too. The divided edges after it move by d (1 - f_before /
-    f_after), and the phase error changes by -d f_before / f_after. drift_s is the
-    further change in phase error that the filter correction brings. Any whole number
-    of periods may be added, to keep the delay inside its first period.
-    """
-    for value in (error, target, before_hz, after_hz, drift_s, delay):
-        if not math.isfinite(value):
-            raise MeasurementError("reference shift inputs are not finite")
-    if before_hz <= 0 or after_hz <= 0:
-        raise MeasurementError("frequencies must be positive")
-    ratio = after_hz / before_hz
-    for whole in range(-3, 4):
-        shifted = delay + (error + drift_s - target + whole * period) * ratio
-        if 0.5e-9 <= shifted < 0.5e-9 + period:
-            return shifted
-    raise MeasurementError("no reference delay within one period moves the phase onto target")
-
-
 # comparison
 
 def rate_step_pct(times, transistor_hz, model_hz, target_hz, switch, start, stop=None):
@@ -671,29 +625,6 @@ def enable_state(waves, vdd, warm):
                 vmid=lock.window_mean(t, waves["vmid"], enable + 5e-9, enable + 10e-9))
 
 
-def start_correction(waves, vdd, warm, state, vlock, kvco, delay):
-    """Filter start and reference delay for the step run, from the short run up to the enable.
-
-    Returns the new state, the new delay and a line for the log.
-    """
-    first = enable_state(waves, vdd, warm)
-    change = last_bank_change(waves, vdd, first["enable"])
-    if change is None or change < 25e-9:
-        before_hz = after_hz = mean_frequency(waves, first["enable"] - 40e-9, first["enable"])
-        change = 0.0
-    else:
-        before_hz = mean_frequency(waves, change - 20e-9, change - 1e-9)
-        after_hz = mean_frequency(waves, change + 5e-9, first["enable"])
-    corrected = preset_correction(state["ser"], first["ser"], first["vmid"], vlock)
-    shift = corrected - state["ser"]
-    moved = (vlock - first["ser"]) * kvco * (first["edge"] - change) / after_hz
-    new_delay = reference_shift(first["error"], 0.0, before_hz, after_hz, -moved, delay)
-    note = (f"start run: ser {first['ser']:.4f} V at the enable, phase {first['error'] * 1e12:.1f} ps, "
-            f"band change at {change * 1e9:.1f} ns ({before_hz / 1e9:.4f} to {after_hz / 1e9:.4f} GHz); "
-            f"filter start moved {shift * 1e3:.2f} mV, reference delay {delay * 1e9:.4f} to {new_delay * 1e9:.4f} ns")
-    return {node: value + shift for node, value in state.items()}, new_delay, note
-
-
 def compare(run, waves, params, bands, code, write_edge, warm, vlock, name="ratestep", after=AFTER, direction="up"):
     """rate_step_pct over `after` seconds from the write, with the model started from the run's own state.
 
@@ -749,44 +680,6 @@ def step_inputs(run, calibration, code, code_down, direction="up"):
     state = {node: float(calibration[first]["state"][node]) for node in ("vcp", "ser", "vtune")}
     compile_logic(run.folder)
     return bands, vlock, state, -code if code_down is None else code_down
-
-
-def rate_step(run, calibration, code, params, code_down=None, start=None, name="ratestep", log=None,
-              top=TRANSISTORS):
-    """One transistor rate step with the logic in the deck, the model's run of it and rate_step_pct.
-
-    calibration maps 30 and 31 to the loop bench's calibration of each rate (band,
-    state, vlock); the start is the 3.0 GHz one. code is BOOST_UP, the signed code of
-    the step to 3.1 GHz, and BOOST_DN defaults to its negative. params are the model's
-    parameters at the same corner. start is the operating start of a transistor
-    deck (Start), and the behavioural top takes none. A short run up to the pump
-    enable comes first and sets the filter start and the reference phase, so the
-    step starts in lock.
-    """
-    wall = time.time()
-    log = [] if log is None else log
-    bands, vlock, state, code_down = step_inputs(run, calibration, code, code_down)
-    states, cycles = schedule(register_writes(bands[30], bands[31], code, code_down))
-    kvco = model.kvco(params, vlock, bands[30])
-
-    # short run to the enable
-    delay = 1e-9
-    warm = delay + cycles["warm"] * PERIOD
-    waves, cpu = transient(run, f"{name}_start", states, state, delay, warm + 3 * PERIOD, start, top)
-    state, delay, note = start_correction(waves, run.vdd, warm, state, vlock, kvco, delay)
-    log.append(note)
-
-    # the step
-    warm = delay + cycles["warm"] * PERIOD
-    write_edge = delay + cycles["rate"] * PERIOD
-    waves, seconds = transient(run, name, states, state, delay, write_edge + AFTER + 1e-9, start, top)
-    cpu += seconds
-
-    result = compare(run, waves, params, bands, code, write_edge, warm, vlock, name)
-    result.update(band30=bands[30], band31=bands[31], code=code, cpu_s=cpu, wall_s=time.time() - wall)
-    log.append(f"{name} " + " ".join(f"{k}={v:.4g}" for k, v in result.items()))
-    (run.folder / f"{name}.txt").write_text("\n".join(log) + "\n")
-    return result
 
 
 # the step from the calibrated preset

@@ -275,34 +275,6 @@ def test_phase_at_sign_and_nearest():
         cosim.phase_at(ref, div, ref[-1] + 8e-9)
 
 
-# start in lock
-
-def test_reference_shift_known_answers():
-    # div late by 100 ps with no band change: the reference moves 100 ps later
-    assert cosim.reference_shift(100e-12, 0.0, 3e9, 3e9, 0.0, 2e-9) == pytest.approx(2.1e-9, abs=1e-15)
-    assert cosim.reference_shift(-100e-12, 0.0, 3e9, 3e9, 0.0, 2e-9) == pytest.approx(1.9e-9, abs=1e-15)
-    # a bank change moves div with the logic, so the shift grows by f_after / f_before
-    assert cosim.reference_shift(100e-12, 0.0, 3.0e9, 3.15e9, 0.0, 2e-9) == pytest.approx(2.105e-9, abs=1e-15)
-    # past the end of the first period a whole period comes off
-    assert cosim.reference_shift(200e-12, 0.0, 3e9, 3e9, 0.0, 10.4e-9) == pytest.approx(0.6e-9, abs=1e-15)
-
-
-@pytest.mark.parametrize("args", [(math.nan, 0, 3e9, 3e9, 0, 2e-9), (0, 0, -3e9, 3e9, 0, 2e-9),
-                                  (0, 0, 3e9, 0.0, 0, 2e-9), (0, 0, 3e9, 3e9, math.inf, 2e-9)])
-def test_reference_shift_refuses_garbage(args):
-    with pytest.raises(MeasurementError):
-        cosim.reference_shift(*args)
-
-
-def test_preset_correction_known_answers():
-    # 10 mV of an 80 mV distance to vmid lost by the enable: alpha 0.875
-    assert cosim.preset_correction(0.63, 0.62, 0.55, 0.63) == pytest.approx(0.63 + 0.01 / 0.875, abs=1e-9)
-    # above vmid and high at the enable: start lower
-    assert cosim.preset_correction(0.63, 0.64, 0.55, 0.63) < 0.63
-    # below vmid the drift is upward and the start moves down
-    assert cosim.preset_correction(0.47, 0.48, 0.55, 0.47) == pytest.approx(0.47 - 0.01 / 0.875, abs=1e-9)
-
-
 # comparison
 
 def step_case(worst_at=None, worst=2e6):
@@ -508,26 +480,6 @@ def test_enable_state_reads_the_first_edge_after_the_enable():
     assert first["vmid"] == pytest.approx(0.545, abs=1e-6)
     late, _ = start_waves(error=-300e-12)
     assert cosim.enable_state(late, VDD, 131e-9)["error"] == pytest.approx(-300e-12, abs=10e-12)
-
-
-def test_start_correction_known_answer():
-    waves, _ = start_waves()
-    state = dict(vcp=0.4615, ser=0.4615, vtune=0.4615)
-    kvco = 160e6
-    new, delay, note = cosim.start_correction(waves, VDD, 131e-9, state, 0.4619, kvco, 1e-9)
-    alpha = 1 + 0.0123 / (0.4615 - 0.545)
-    assert new["ser"] == pytest.approx(0.4615 + (0.4619 - 0.4738) / alpha, abs=2e-4)
-    assert new["vtune"] == new["ser"] == new["vcp"]
-    moved = (0.4619 - 0.4738) * kvco * (151e-9 - 61.5e-9) / 3.0e9
-    assert delay == pytest.approx(1e-9 + (200e-12 - moved) * 3.0 / 3.2, abs=5e-12)
-    assert "reference delay" in note
-
-
-def test_start_correction_without_enable_fails():
-    waves, _ = start_waves()
-    waves["en"] = np.zeros_like(waves["t"])
-    with pytest.raises(MeasurementError):
-        cosim.start_correction(waves, VDD, 131e-9, dict(vcp=0.46, ser=0.46, vtune=0.46), 0.46, 160e6, 1e-9)
 
 
 OPERATING_PRINT = """vdd = 1.2
