@@ -732,7 +732,7 @@ def burst_source(burst, vdd, edge=50e-12, high=BURST_HIGH):
 
 
 def preset_deck(run, state, ref_delay, enable, stop, wave, table, band, start=None, kick=KICKS[0],
-                top=TRANSISTORS):
+                top=TRANSISTORS, direction="up"):
     """The step deck from the calibration's preset: its filter start, band, reference phase and enable.
 
     The pump enable and the filter preset come from the bench's sources through
@@ -747,6 +747,11 @@ def preset_deck(run, state, ref_delay, enable, stop, wave, table, band, start=No
     # BANK30 is the first write: sampled at the edge after its cycle, out at the next
     out = clock[FIRST_WRITE + 2] + LOGIC_DELAY + 2 * LEVEL_EDGE
     held = {f"bank{bit}": (band >> bit & 1, out) for bit in range(3)}
+    # A step back starts at 3.1 GHz, but a leaves the logic low until its warm start,
+    # the third write, and the divider swallows within 4 ns of the start. a then
+    # comes from the bench until the logic drives it high.
+    if step_rates(direction)[0] == 31:
+        held["a"] = (1, clock[FIRST_WRITE + 4] + LOGIC_DELAY + 2 * LEVEL_EDGE)
 
     text = [DRIVERS, top.text, f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vbench vbench 0 {vdd}"]
     text.append(f"Vrefburst ref_src ref_mid {burst_source(burst, vdd)}")
@@ -812,7 +817,7 @@ def preset_step(run, calibration, code, params, ref_delay, enable, code_down=Non
     (run.folder / table).write_text(stimulus(states, 0.0, clock_edges=clock))
     for kick in KICKS:
         deck = preset_deck(run, state, ref_delay, enable, stop, f"{name}.dat", table, bands[first], start, kick,
-                           top)
+                           top, direction)
         try:
             output = bench.ngspice(run, name, run.deck(f"stophop rate step from the calibrated preset ({name})",
                                                        deck))

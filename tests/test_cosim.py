@@ -633,6 +633,7 @@ def test_burst_warm_starts_the_step_back_at_the_3_1_ghz_band(tmp_path):
     (tmp_path / "burst.txt").write_text(cosim.stimulus(states, 0.0, clock_edges=clock))
     out = clock[cosim.FIRST_WRITE + 2] + cosim.LOGIC_DELAY + 2 * cosim.LEVEL_EDGE
     held = {f"bank{bit}": (2 >> bit & 1, out) for bit in range(3)}
+    held["a"] = (1, clock[cosim.FIRST_WRITE + 4] + cosim.LOGIC_DELAY + 2 * cosim.LEVEL_EDGE)
     run = bench.Run(tmp_path, header, tmp_path / "none", "tt", VDD, 27)
     bench.ngspice(run, "glue", burst_deck(header, "burst.txt", burst, first, clock[write] + 150e-9, held))
     waves = cosim.read_waves(tmp_path / "glue.dat", GLUE_WAVES)
@@ -647,7 +648,8 @@ def test_burst_warm_starts_the_step_back_at_the_3_1_ghz_band(tmp_path):
     for bit in ("b0", "b2"):
         assert edges.crossings(t, waves[bit], VDD / 2, "rise")[0] > clock[write]
     assert edges.crossings(t, waves["b1"], VDD / 2, "fall")[0] > clock[write]
-    assert level("en", first - 0.5e-9) and level("a", first - 0.5e-9)
+    assert level("en", first - 0.5e-9) and level("a", 0.5e-9)
+    assert edges.crossings(t, waves["a"], VDD / 2, "fall")[0] > clock[write]
 
     # the step fires BOOST_DN, sink first, and a falls with the bank
     switch, pulses = cosim.step_events(waves, VDD, clock[write], -40, direction="back")
@@ -675,8 +677,25 @@ def test_preset_deck_starts_as_the_held_runs_did(tmp_path):
     assert ".ic v(vcp)=0.45000 v(ser)=0.46000 v(vtune)=0.47000" in lines
     assert "Vrefsrc ref_mid 0 pulse(0 1.2 1.330000e-08 50p 50p 4.95n 10n)" in lines
     assert ".option xtrtol=7" in lines
+    assert not any(line.startswith("Bhold_a ") for line in lines)
     with pytest.raises(ValueError):
         cosim.preset_deck(run, state, 3.3e-9, 30e-9, 260e-9, "s.dat", "s.txt", 6)
+
+
+def test_preset_deck_back_holds_a_high_until_the_warm_start(tmp_path):
+    run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", VDD, 27)
+    top = cosim.Top("stophop_behave", "", "fghz", cosim.BEHAVIOURAL_STEP, False)
+    state = dict(vcp=0.6, ser=0.6, vtune=0.6)
+    lines = cosim.preset_deck(run, state, 3.3e-9, 30e-9, 260e-9, "s.dat", "s.txt", 2, top=top,
+                              direction="back").splitlines()
+    _, _, _, clock = cosim.preset_edges(3.3e-9, 30e-9, 260e-9)
+    bank = clock[cosim.FIRST_WRITE + 2] + cosim.LOGIC_DELAY + 2 * cosim.LEVEL_EDGE
+    rate = clock[cosim.FIRST_WRITE + 4] + cosim.LOGIC_DELAY + 2 * cosim.LEVEL_EDGE
+    assert f"Bhold_a a_level 0 v = time < {rate:.4e} ? 1.2000 : v(a_logic)" in lines
+    assert f"Bhold_bank1 b1_level 0 v = time < {bank:.4e} ? 1.2000 : v(b1_logic)" in lines
+    assert f"Bhold_bank2 b2_level 0 v = time < {bank:.4e} ? 0.0000 : v(b2_logic)" in lines
+    with pytest.raises(MeasurementError):
+        cosim.preset_deck(run, state, 3.3e-9, 30e-9, 260e-9, "s.dat", "s.txt", 2, top=top, direction="down")
 
 
 # the loop bench's steps in each direction
