@@ -481,12 +481,18 @@ def whole_steps(run, calibrations, setup, log):
     Each step starts as its first rate's held run did (stophop.cosim.preset_step),
     and its model takes that step's own bank switch transient and the boost's
     turn-on measured at this corner. Both steps run side by side, and each one's
-    model parameters are measured while its deck runs. Returns each direction's
-    rate_step_pct and the model's own settling time in seconds.
+    model parameters are measured while its deck runs, one direction at a time.
+    Returns each direction's rate_step_pct and the model's own settling time in
+    seconds.
     """
     setup = setup.result()
     params, bands, trimmed = setup["params"], setup["bands"], setup["trimmed"]
     log.append(setup["note"])
+    measuring = threading.Lock()
+
+    def measured(code, direction, log):
+        with measuring:
+            return step_model(run, calibrations, params, bands, code, direction, log)
 
     def one(direction, log):
         first = cosim.step_rates(direction)[0]
@@ -494,7 +500,7 @@ def whole_steps(run, calibrations, setup, log):
         _, delay = reference_delay(run, calibrations[first]["waves"], 0.0)
         name = "ratestep_transistors" if direction == "up" else "ratestep_back_transistors"
         with ThreadPoolExecutor(max_workers=1) as side:
-            stepped = side.submit(step_model, run, calibrations, params, bands, code, direction, log)
+            stepped = side.submit(measured, code, direction, log)
             result = cosim.preset_step(run, calibrations, trimmed.up.code, stepped, delay, ENABLE,
                                        code_down=trimmed.down.code,
                                        start=typical_start(run, first, calibrations[first]["state"]),
