@@ -201,12 +201,13 @@ def step_rates(direction):
 
 
 def register_writes(bank30, bank31, code_up, code_down, icp=ICP_CODE, widths=WIDTHS, direction="up"):
-    """(address, data) of the warm start at the step's first rate, ending with the warm start itself.
+    """(address, data) of the writes that warm-start the logic at the step's first rate.
 
-    Up starts at 3.0 GHz with BANK30 first, so the oscillator runs in its band early.
-    Back starts at 3.1 GHz, but before the warm start the logic drives BANK30 onto the
-    bank, so its first write puts the 3.1 GHz band there too. The warm start then
-    comes third, and BANK30 gets its own band once the logic drives BANK31.
+    Up starts at 3.0 GHz with BANK30 first, so the oscillator runs in its band early,
+    and the warm start last. Back starts at 3.1 GHz, but before the warm start the
+    logic drives BANK30 onto the bank, so its first write puts the 3.1 GHz band there
+    too. The warm start then comes third, and BANK30 gets its own band once the logic
+    drives BANK31.
     """
     step_rates(direction)
     for name, band in (("BANK30", bank30), ("BANK31", bank31)):
