@@ -27,7 +27,7 @@ The rate step on whole transistors
 
 At the rate write the bank moves to the new band, and the tank overshoots it before it settles. The bank-step bench (``stophop/bankstep.py``, the oscillator with its supply, bias, loads and a free loop filter) measures the offset from the settled frequency against time after the switch. At the step's bands and lock voltage it gave a largest offset of 78.1 MHz at tt (band 4 to 2 at 0.447 V), 100.6 MHz at slow (band 4 to 2 at 0.622 V) and 49.4 MHz at fast (band 5 to 3 at 0.518 V). The whole transistor rate step gives this table to the model.
 
-The step of ``make loop-transistors`` runs with stophop_ctrl in the deck through d_cosim, warm-started, after a short run to the enable that sets the filter start and the reference phase. A first try of the step from the calibrated preset alone, without that run, let the logic's reset band 0 drive the bank for the first 60 ns, where the held runs had the calibrated band, and at tt the loop reached the enable with a phase error of 1.9 ns. It then pumped vcp down to 0.08 V before the write, outside the model's tuning curves. CI's step from the preset (below, What CI runs) keeps the calibrated band on the bank from the start.
+The step of ``make loop-transistors`` on commit 4b827b9 ran with stophop_ctrl in the deck through d_cosim, warm-started, after a short run to the enable that set the filter start and the reference phase. It now starts from the calibrated preset as CI's step does (below, The step back to 3.0 GHz). A first try of the step from the calibrated preset alone, without that run, let the logic's reset band 0 drive the bank for the first 60 ns, where the held runs had the calibrated band, and at tt the loop reached the enable with a phase error of 1.9 ns. It then pumped vcp down to 0.08 V before the write, outside the model's tuning curves. CI's step from the preset (below, What CI runs) keeps the calibrated band on the bank from the start.
 
 The hand runs of ``make loop-transistors`` on commit 4b827b9 compared each step over the 500 ns after the write (schematic, run folders ``loop-transistors-tt-en``, ``loop-transistors-slow-en`` and ``loop-transistors-fast-en``, the three corners sharing the machine). The behavioural step is CI's, from the clean-clone CI of 6c704ab.
 
@@ -61,6 +61,53 @@ rate_step_pct                  18.2%             24.2%             14.1%        
 =============================  ================  ================  ================  ==========================
 
 The lock rows hold on the whole transistor loop at every corner, with static offsets of +4.8 to +12.0 ps. The phase step agrees within 17.9% at every corner, against both the whole transistor settling run and the ten cycles. The rate step agrees within 20% at tt and fast and misses at slow with 24.2%, where, as in the behavioural step, the deck's own deviation after the switch is small (5.67 MHz against 9.04 and 17.75 MHz).
+
+The step back to 3.0 GHz
+------------------------
+
+The step back from 3.1 to 3.0 GHz turns b1 off and b2 on at the bands that the loop bench calibrates (band 2 to 4 at tt and slow and 3 to 5 at fast before the bank cell's pull-downs, and 2 to 4 at tt with them). b2 is the largest bit and the slowest to connect. With the bank cell before its pull-downs, the design review's bank-switch runs (section Review at the acquisition and evidence repairs) gave the step back 561, 1007 and 332 ps of added output phase at tt, slow and fast, against 109, 239 and 42 ps for the step up. ``make loop-transistors`` runs both steps, each from its first rate's calibrated preset with the burst start of CI's step (below, What CI runs), and compares each over the 500 ns after its write.
+
+=========================  ====================================  ====================================
+                           Step up                               Step back
+=========================  ====================================  ====================================
+Deck starts from           3.0 GHz calibration's held run        3.1 GHz calibration's held run
+Register writes            BANK30, BANK31, settings, CTRL 0x12   BANK30 (3.1 GHz band), BANK31, CTRL 0x13, BANK30, settings
+Rate write                 CTRL 0x03                             CTRL 0x02
+Code fired                 BOOST_UP                              BOOST_DN
+Switch                     a rises                               a falls
+Model's bank table         bank switch at the 3.0 GHz vlock      bank switch at the 3.1 GHz vlock
+Boost turn-on              first pulses at the 3.0 GHz vlock     first pulses at the 3.1 GHz vlock
+Deviation taken from       3.1 GHz                               3.0 GHz
+Printed as                 rate_step_transistors_pct             rate_step_back_transistors_pct
+=========================  ====================================  ====================================
+
+Before its warm start the logic drives BANK30 onto the bank, whatever the rate, so the step back writes the 3.1 GHz band into BANK30 first and gives BANK30 its own band only once the warm start has selected 3.1 GHz. The settings are the boost codes, the pump current and the three pulse widths, as in the step up. The logic also keeps a low until its warm start is out, about 4 ns into the run, while the divider makes its first swallow within 4 ns of the start. The bench therefore holds a high until then, as it holds the bank pins until the first write is out. Both holds are checked in ngspice with the logic and its drivers (``tests/test_cosim.py``).
+
+The bench prints rate_step_pct as the worse of the two steps. It also prints the model's own settling within 100 kHz after each step (model_settle_up_us and model_settle_back_us): the model locked at the first rate and stepped at the trimmed code, with that direction's bank table and boost turn-on, as the model bench runs settle_pulsed.
+
+Both steps start from the preset because a 500 ns step from the preset runs about 560 ns of deck at ngspice's default truncation tolerance. The step with its start run took 4361 s of CPU at tt on commit 4b827b9, and the 200 ns steps below took about 1000 s each, so the two 500 ns steps from the preset should cost about 4000 s together. That is an estimate, because no 500 ns step from the preset has run to its end yet. The start run is no longer used and is gone from ``stophop.cosim``.
+
+Steps with the bank cell's pull-downs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bank cell with pull-downs on its switch nodes came in at commit 342e48c. With it, ``make loop-transistors`` at tt on commit 3e91f9a (schematic, run folder ``loop-transistors-tt``) was stopped once its calibrations and block runs were done, because with the machine shared by several other benches its two 500 ns steps could not end in the time there was. Both steps then ran from those calibrations and block runs over the 200 ns after the write, as CI's step does, with each direction's bank table and each boost pulse at the code's DC current (a hand run of ``stophop.cosim.preset_step`` in the same folder, the two steps side by side). The calibration gave band 4 at 0.4615 V for 3.0 GHz and band 2 at 0.5253 V for 3.1 GHz, and the trim gave codes +42 and -43.
+
+======================  ==============================  ==============================
+Figure                  Step up                         Step back
+======================  ==============================  ==============================
+Bank switch (bench)     band 4 to 2 at 0.4615 V         band 2 to 4 at 0.5253 V
+Largest bank offset     108.3 MHz                       134.7 MHz
+rate_step_pct, 200 ns   16.29%                          20.02%
+Largest difference      1.52 of 9.34 MHz, 120 ns        1.92 of 9.57 MHz, 120 ns
+Phase at the enable     -0.6 ps                         -0.7 ps
+Phase at the write      +4.4 ps                         +3.5 ps
+Model's own settling    0.420 us                        0.460 us
+Deck CPU                998 s                           1021 s
+======================  ==============================  ==============================
+
+Both steps start in lock, so the a and bank holds do their job. The step back misses the 20% of agreement_rate by 0.02 points. In both directions the largest difference falls 120 ns after the write, in the second boost pulse, as the step up's did at tt with the bank cell before its pull-downs, and not in the switch's own cycle. Its cause has not been looked into further. The model's settling is its own figure, the model locked at the first rate and stepped at the trimmed code with that direction's bank table, and no transistor run is long enough to check it.
+
+CI's loop bench still runs the step up alone. A step back from the preset over 200 ns would add about 1150 s of CPU a corner (1021 s for the step and 131 s for its bank-switch deck at tt above), to a bench whose decks took about 5100 s a corner in the clean-clone CI of 0912059 (the note Decks of the clean-clone CI of commit 0912059).
 
 What CI runs
 ------------
