@@ -96,7 +96,7 @@ The bank cell with pull-downs on its switch nodes came in at commit 342e48c. Wit
 Figure                  Step up                         Step back
 ======================  ==============================  ==============================
 Bank switch (bench)     band 4 to 2 at 0.4615 V         band 2 to 4 at 0.5253 V
-Largest bank offset     108.3 MHz                       134.7 MHz
+Largest table offset    108.3 MHz                       134.7 MHz
 rate_step_pct, 200 ns   16.29%                          20.02%
 Largest difference      1.52 of 9.34 MHz, 120 ns        1.92 of 9.57 MHz, 120 ns
 Phase at the enable     -0.6 ps                         -0.7 ps
@@ -105,7 +105,7 @@ Model's own settling    0.420 us                        0.460 us
 Deck CPU                998 s                           1021 s
 ======================  ==============================  ==============================
 
-Both steps start in lock, so the a and bank holds do their job. The step back misses the 20% of agreement_rate by 0.02 points. In both directions the largest difference falls 120 ns after the write, in the second boost pulse, as the step up's did at tt with the bank cell before its pull-downs, and not in the switch's own cycle. Its cause has not been looked into further. The model's settling is its own figure, the model locked at the first rate and stepped at the trimmed code with that direction's bank table, and no transistor run is long enough to check it.
+Both steps start in lock, so the a and bank holds do their job. The step back misses the 20% of agreement_rate by 0.02 points. In both directions the largest difference falls 120 ns after the write, in the second boost pulse, as the step up's did at tt with the bank cell before its pull-downs, and not in the switch's own cycle. Its cause has not been looked into further. The model's settling is its own figure, the model locked at the first rate and stepped at the trimmed code with that direction's bank table and, in this hand run, each pulse at the code's DC current. No transistor run is long enough to check it. The table offset is the bank-switch bench's largest offset from the settled frequency after the switch.
 
 CI's loop bench still runs the step up alone. A step back from the preset over 200 ns would add about 1150 s of CPU a corner (1021 s for the step and 131 s for its bank-switch deck at tt above), to a bench whose decks took about 5100 s a corner in the clean-clone CI of 0912059 (the note Decks of the clean-clone CI of commit 0912059).
 
