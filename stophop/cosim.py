@@ -1,6 +1,7 @@
 """The 3.0 to 3.1 GHz rate step of the loop with stophop_ctrl in the deck, and the model's run of it."""
 
 import math
+import re
 import shutil
 import subprocess
 import time
@@ -331,10 +332,140 @@ def kick_terms(kick, level):
     return f"v(xdut.outp)={level + kick:.4f} v(xdut.outn)={level - kick:.4f}"
 
 
-def initial_lines(state, kick=None, start=None):
-    """The .ic lines: the filter's nodes, and on transistors the tank kick and the held divider."""
+# resumed start
+
+# The blocks and nets whose running state a snapshot gives every later deck. The
+# PFD, pump and filter are left to each deck's own operating point, which takes
+# that deck's filter voltages, and so are the bench's reference path and the
+# bias. With the bias held too, the transient stopped at its first step on the
+# bandgap's bipolar (time step too small at typical).
+SNAPSHOT_BLOCKS = tuple(f"xdut.{block}." for block in ("xldo", "xvco", "xpre", "xcnt", "xbuf"))
+SNAPSHOT_NETS = ("vreg", "div", "clkp", "clkn") + tuple(f"xdut.{net}" for net in ("outp", "outn", "mc", "pclk"))
+# The coil's inner nodes, between each inductor and its resistor. The operating
+# point takes each inductor as a short, so its current there is set by the
+# voltage across its 1.9 ohm alone: from a tank peak, hundreds of mA. Each tank
+# node is therefore started at its coil's inner node, which gives every inductor
+# its running current, and the snapshot is taken at a zero crossing of the tank,
+# where the coil's voltage and so the error in the capacitors' charge vanish.
+# The inner nodes themselves take no .ic: held there too, the inductor carried
+# no current at all.
+COIL = {"xdut.outp": "xdut.xcoil.ma", "xdut.outn": "xdut.xcoil.mb"}
+# a bank bit's switch, its bias inverter and its capacitors' inner nodes
+BANK_NODE = re.compile(r"xdut\.xvco\.(?:x|y|bb|xcb|xrb|xs|xip|xin)(\d)[pn]?(?:\.|$)")
+# The window of the snapshot run's end in which the tank's crossing is taken, longer
+# than one tank cycle, and the grid of the written state.
+SNAPSHOT_WINDOW = 0.4e-9
+SNAPSHOT_GRID = 1e-12
+
+
+class Resumed(NamedTuple):
+    """Node voltages of the running loop at a tank crossing, the band they were taken in and the time."""
+    voltages: dict
+    band: int
+    time: float
+
+
+def resumed_start(voltages, band, time):
+    """The Resumed start from a snapshot's node voltages.
+
+    Device-internal and thermal nodes are left to the operating point, as in the
+    divider's snapshot. A snapshot that misses a block or a net between the
+    blocks, or holds a value that is not finite, fails.
+    """
+    kept = {name: float(volts) for name, volts in voltages.items()
+            if (name.startswith(SNAPSHOT_BLOCKS) or name in SNAPSHOT_NETS)
+            and "#" not in name and not name.startswith("n.") and not name.endswith(".dt")}
+    missing = [net for net in SNAPSHOT_NETS if net not in kept]
+    missing += [inner for inner in COIL.values() if inner not in voltages]
+    missing += [block for block in SNAPSHOT_BLOCKS if not any(name.startswith(block) for name in kept)]
+    if missing:
+        raise bench.SimulationError(f"the snapshot misses {', '.join(missing)}")
+    if not all(math.isfinite(volts) for volts in kept.values()):
+        raise bench.SimulationError("the snapshot holds a value that is not finite")
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band <= 7:
+        raise bench.SimulationError(f"the snapshot's band must be a code 0..7, not {band!r}")
+    kept.update({tank: float(voltages[inner]) for tank, inner in COIL.items()})
+    return Resumed(kept, int(band), float(time))
+
+
+def resumed_terms(start, band):
+    """.ic terms of a Resumed start for a deck in band.
+
+    A bank bit that differs from the snapshot's keeps its switch nodes out, so
+    the operating point puts them where the deck's own bit holds them.
+    """
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band <= 7:
+        raise ValueError(f"a resumed deck needs its band code 0..7, not {band!r}")
+    changed = {str(bit) for bit in range(3) if (band ^ start.band) >> bit & 1}
+    terms = []
+    for name, volts in start.voltages.items():
+        bank = BANK_NODE.match(name)
+        if bank and bank.group(1) in changed:
+            continue
+        terms.append(f"v({name})={volts:.6g}")
+    return terms
+
+
+def snapshot_control(name, stop, window=SNAPSHOT_WINDOW, grid=SNAPSHOT_GRID):
+    """The .control lines of a snapshot run that ends at stop.
+
+    The tank is written over the last window on a fine grid (name_tank.txt),
+    and every vector at the tank's smallest swing in it (name.txt), a zero
+    crossing, where the coil holds the tank's energy as current.
+    """
+    start = stop - window
+    return f"""set wr_singlescale
+run
+set tranplot = $curplot
+let lin-tstart = {start:.9e}
+let lin-tstop = {stop:.9e}
+let lin-tstep = {grid:g}
+linearize v(xdut.outp) v(xdut.outn)
+let tank = v(xdut.outp) - v(xdut.outn)
+wrdata {name}_tank.txt tank
+set wr_vecnames
+let swing = abs(tank)
+let least = swing le vecmin(swing)
+let tcross = vecmax(time * least)
+set cross = $&tcross
+setplot $tranplot
+let lin-tstart = $cross - {2 * grid:g}
+let lin-tstop = $cross
+let lin-tstep = {grid:g}
+linearize
+wrdata {name}.txt all
+rusage time
+"""
+
+
+def tank_crossing(path, window=SNAPSHOT_WINDOW):
+    """Time of the smallest tank swing in a snapshot's tank file, which must hold one whole cycle or more."""
+    from stophop import pushing
+
+    time, (tank,) = pushing.read_columns(path, 1)
+    if time[-1] - time[0] < window * 0.99:
+        raise bench.SimulationError(f"{path}: the tank is written over {(time[-1] - time[0]) * 1e9:.3f} ns only")
+    if np.count_nonzero(np.diff(np.sign(tank)) != 0) < 2:
+        raise bench.SimulationError(f"{path}: the tank does not swing through a whole cycle")
+    return float(time[int(np.argmin(np.abs(tank)))])
+
+
+def read_resumed(folder, name, band):
+    """The Resumed start of a snapshot run name in folder, taken in band."""
+    from stophop import pushing
+
+    folder = Path(folder)
+    crossing = tank_crossing(folder / f"{name}_tank.txt")
+    return resumed_start(pushing.read_snapshot(folder / f"{name}.txt", crossing), band, crossing)
+
+
+def initial_lines(state, kick=None, start=None, band=None):
+    """The .ic lines: the filter's nodes, and on transistors either the tank kick and
+    the held divider, or the snapshot's running state in the deck's band."""
     terms = [f"v({node})={state[node]:.5f}" for node in ("vcp", "ser", "vtune")]
-    if start is not None:
+    if isinstance(start, Resumed):
+        terms += resumed_terms(start, band)
+    elif start is not None:
         terms += kick_terms(kick, start.vreg).split()
         terms += start.hold
     return [(".ic " if k == 0 else "+ ") + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8)]
@@ -832,7 +963,7 @@ def preset_deck(run, state, ref_delay, enable, stop, wave, table, band, start=No
     text.append(logic_lines(vdd, table, ports, held))
     if top.oscillator == "tank" and start is None:
         raise ValueError("a transistor deck needs the operating start")
-    text += initial_lines(state, kick, start if top.oscillator == "tank" else None)
+    text += initial_lines(state, kick, start if top.oscillator == "tank" else None, band)
     text.append(".option method=trap klu" if top.klu else ".option method=trap")
     # ngspice cuts trtol from 7 to 1 where the deck holds XSPICE devices, which
     # here are only the logic and its bridges, whose events set their own

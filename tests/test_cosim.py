@@ -1,6 +1,7 @@
 import math
 import os
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -509,6 +510,131 @@ def test_initial_lines_carry_the_filter_kick_and_held_divider():
     assert cosim.initial_lines(dict(vcp=0.46, ser=0.47, vtune=0.48)) == [
         ".ic v(vcp)=0.46000 v(ser)=0.47000 v(vtune)=0.48000"]
 
+
+
+
+# the resumed start from a snapshot of the running loop
+
+CASES = Path(__file__).parent / "cases"
+
+
+def snapshot_folder(tmp_path, running="snapshot_running.txt", tank="snapshot_tank.txt"):
+    for source, name in ((running, "snapshot.txt"), (tank, "snapshot_tank.txt")):
+        if source is not None:
+            shutil.copy(CASES / source, tmp_path / name)
+    return tmp_path
+
+
+def test_tank_crossing_is_the_smallest_swing(tmp_path):
+    assert cosim.tank_crossing(CASES / "snapshot_tank.txt") == pytest.approx(29.824e-9, abs=0.1e-12)
+    # the crossing nearest zero, not the first or the last, with an offset tank
+    time = np.arange(0, 0.4e-9 + 0.5e-12, 1e-12)
+    tank = 0.8 * np.sin(2 * np.pi * 3.1e9 * (time - 0.2e-9)) + 0.0004
+    np.savetxt(tmp_path / "offset.txt", np.column_stack([time, tank]))
+    assert cosim.tank_crossing(tmp_path / "offset.txt") == pytest.approx(0.2e-9, abs=0.6e-12)
+
+
+def test_tank_crossing_refuses_a_short_still_or_missing_tank(tmp_path):
+    time = np.arange(0, 0.2e-9, 1e-12)
+    np.savetxt(tmp_path / "short.txt", np.column_stack([time, np.cos(2 * np.pi * 3e9 * time)]))
+    with pytest.raises(bench.SimulationError):
+        cosim.tank_crossing(tmp_path / "short.txt")
+    time = np.arange(0, 0.4e-9 + 0.5e-12, 1e-12)
+    np.savetxt(tmp_path / "still.txt", np.column_stack([time, 0.1 + 0 * time]))
+    with pytest.raises(bench.SimulationError):
+        cosim.tank_crossing(tmp_path / "still.txt")
+    with pytest.raises(bench.SimulationError):
+        cosim.tank_crossing(tmp_path / "missing.txt")
+
+
+def test_read_resumed_keeps_the_running_blocks_at_the_crossing(tmp_path):
+    start = cosim.read_resumed(snapshot_folder(tmp_path), "snapshot", 4)
+    assert start.band == 4 and start.time == pytest.approx(29.824e-9, abs=0.1e-12)
+    # each tank node starts at its coil's inner node, so the coil keeps its current
+    assert start.voltages["xdut.outp"] == pytest.approx(0.9497)
+    assert start.voltages["xdut.outn"] == pytest.approx(0.9610)
+    assert start.voltages["vreg"] == pytest.approx(0.9558)
+    assert start.voltages["xdut.xcnt.d0"] == pytest.approx(0.02)
+    assert start.voltages["div"] == pytest.approx(1.2)
+    # the filter, pump, PFD, bias, reference, thermal, internal and branch values stay out
+    for name in ("vcp", "ser", "vtune", "ref", "time", "xdut.xcoil.ma", "xdut.xcoil.mb", "xdut.xbias.n1", "xdut.vref", "xdut.xcp.pg", "xdut.xpfd.q",
+                 "xdut.xlf.n1", "xdut.xvco.xrb0p.dt", "n.xdut.xpre.xm1.di", "l.xdut.xcoil.l1#branch"):
+        assert name not in start.voltages
+
+
+def test_read_resumed_refuses_a_missing_garbled_or_misplaced_snapshot(tmp_path):
+    folders = {name: tmp_path / name for name in ("missing", "garbled", "moved", "notank")}
+    for folder in folders.values():
+        folder.mkdir()
+    snapshot_folder(folders["missing"], running=None)
+    snapshot_folder(folders["garbled"], running="snapshot_garbled.txt")
+    snapshot_folder(folders["notank"], tank=None)
+    # a state written 30 ps away from the tank's crossing
+    snapshot_folder(folders["moved"])
+    tank = np.loadtxt(CASES / "snapshot_tank.txt")
+    tank[:, 1] = np.roll(tank[:, 1], 30)
+    np.savetxt(folders["moved"] / "snapshot_tank.txt", tank)
+    for folder in folders.values():
+        with pytest.raises(bench.SimulationError):
+            cosim.read_resumed(folder, "snapshot", 4)
+
+
+def test_resumed_start_refuses_a_snapshot_without_a_block_or_net():
+    voltages = {net: 0.5 for net in cosim.SNAPSHOT_NETS + tuple(cosim.COIL.values())}
+    voltages.update({f"{block}n1": 0.5 for block in cosim.SNAPSHOT_BLOCKS})
+    assert cosim.resumed_start(voltages, 4, 30e-9).band == 4
+    with pytest.raises(bench.SimulationError):
+        cosim.resumed_start({k: v for k, v in voltages.items() if k != "div"}, 4, 30e-9)
+    with pytest.raises(bench.SimulationError):
+        cosim.resumed_start({k: v for k, v in voltages.items() if k != "xdut.xcoil.mb"}, 4, 30e-9)
+    with pytest.raises(bench.SimulationError):
+        cosim.resumed_start({k: v for k, v in voltages.items() if not k.startswith("xdut.xcnt.")}, 4, 30e-9)
+    with pytest.raises(bench.SimulationError):
+        cosim.resumed_start(dict(voltages, vreg=math.nan), 4, 30e-9)
+    with pytest.raises(bench.SimulationError):
+        cosim.resumed_start(voltages, 8, 30e-9)
+
+
+def test_resumed_terms_leave_out_the_switches_of_changed_bits(tmp_path):
+    start = cosim.read_resumed(snapshot_folder(tmp_path), "snapshot", 5)
+    same = cosim.resumed_terms(start, 5)
+    assert len(same) == len(start.voltages)
+    assert "v(xdut.outp)=0.9497" in same and "v(xdut.xcnt.d0)=0.02" in same
+
+    # band 5 to 4 turns bit 0 off: its switch, inverter and capacitor nodes go, bit 2's stay
+    terms = cosim.resumed_terms(start, 4)
+    names = {term[2:term.index(")")] for term in terms}
+    assert not names & {"xdut.xvco.x0", "xdut.xvco.y0", "xdut.xvco.bb0", "xdut.xvco.xcb0p.1"}
+    assert {"xdut.xvco.x2", "xdut.xvco.y2", "xdut.xvco.bb2", "xdut.xvco.xcb2n.1", "xdut.xvco.g1p"} <= names
+    assert len(terms) == len(same) - 4
+
+    # band 5 to 1 turns bit 2 off, and leaves bit 0
+    names = {term[2:term.index(")")] for term in cosim.resumed_terms(start, 1)}
+    assert "xdut.xvco.x0" in names and "xdut.xvco.x2" not in names and "xdut.xvco.bb2" not in names
+    with pytest.raises(ValueError):
+        cosim.resumed_terms(start, None)
+
+
+def test_initial_lines_from_a_snapshot_take_the_deck_filter(tmp_path):
+    start = cosim.read_resumed(snapshot_folder(tmp_path), "snapshot", 4)
+    lines = cosim.initial_lines(dict(vcp=0.46, ser=0.47, vtune=0.48), 0.10, start, 4)
+    assert lines[0].startswith(".ic v(vcp)=0.46000 v(ser)=0.47000 v(vtune)=0.48000 v(vreg)=0.9558 ")
+    assert all(line.startswith("+ ") for line in lines[1:])
+    assert all(len(line.split()) <= 9 for line in lines)
+    terms = " ".join(lines).replace(".ic ", "").replace("+ ", "").split()
+    assert terms[3:] == cosim.resumed_terms(start, 4)
+    # no kick on a resumed tank
+    assert "v(xdut.outp)=0.9497" in terms and "v(xdut.outp)=1.0558" not in terms
+
+
+def test_snapshot_control_writes_the_tank_then_the_state_at_its_crossing():
+    control = cosim.snapshot_control("snapshot", 30e-9)
+    lines = control.splitlines()
+    assert "let lin-tstart = 2.960000000e-08" in lines and "let lin-tstop = 3.000000000e-08" in lines
+    # the tank file has no names line, the state file has
+    assert lines.index("wrdata snapshot_tank.txt tank") < lines.index("set wr_vecnames")
+    assert lines.index("set wr_vecnames") < lines.index("wrdata snapshot.txt all")
+    assert "let lin-tstop = $cross" in lines
 
 
 
