@@ -48,8 +48,8 @@ STARTS_LOCK = threading.Lock()
 # taken at a tank crossing SNAPSHOT_STOP after the tank kick, with its own filter
 # voltages and band. The varactors' rectified charge lifts vtune and vcp after
 # the restart as after the kick, and at typical (resumed at 0.50 V from 0.55 V)
-# vtune and vcp stood 8.1 and 7.0 mV above ser 18 ns after the restart against
-# 8.4 and 7.2 mV at the kicked deck's enable, so the pump is enabled there. The
+# vtune and vcp stood 7.4 and 7.1 mV above ser 18 ns after the restart against
+# 8.1 and 7.3 mV at the kicked deck's enable, so the pump is enabled there. The
 # frequency is read from RESUMED_SETTLED, once vtune's fast step has gone. The
 # step from the preset also needs the enable past its logic's burst.
 SNAPSHOT_STOP = 30e-9

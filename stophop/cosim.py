@@ -350,8 +350,8 @@ SNAPSHOT_NETS = ("vreg", "div", "clkp", "clkn") + tuple(f"xdut.{net}" for net in
 # The inner nodes themselves take no .ic: held there too, the inductor carried
 # no current at all.
 COIL = {"xdut.outp": "xdut.xcoil.ma", "xdut.outn": "xdut.xcoil.mb"}
-# a bank bit's switch, its bias inverter and its capacitors' inner nodes
-BANK_NODE = re.compile(r"xdut\.xvco\.(?:x|y|bb|xcb|xrb|xs|xip|xin)(\d)[pn]?(?:\.|$)")
+# a bank bit's switch, its pull-downs, pull-ups and bias inverter, and its capacitors' inner nodes
+BANK_NODE = re.compile(r"xdut\.xvco\.(?:x|y|bb|xcb|xrb|xs|xip|xin|xd|xu)(\d)[pn]?(?:\.|$)")
 # The window of the snapshot run's end in which the tank's crossing is taken, longer
 # than one tank cycle, and the grid of the written state.
 SNAPSHOT_WINDOW = 0.4e-9

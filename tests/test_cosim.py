@@ -615,6 +615,20 @@ def test_resumed_terms_leave_out_the_switches_of_changed_bits(tmp_path):
         cosim.resumed_terms(start, None)
 
 
+def test_resumed_terms_match_every_device_of_a_bank_bit_and_nothing_else():
+    voltages = {net: 0.5 for net in cosim.SNAPSHOT_NETS + tuple(cosim.COIL.values())}
+    voltages.update({f"{block}n1": 0.5 for block in cosim.SNAPSHOT_BLOCKS})
+    bit1 = ["xdut.xvco.x1", "xdut.xvco.y1", "xdut.xvco.bb1", "xdut.xvco.xcb1p.1", "xdut.xvco.xcb1n.1",
+            "xdut.xvco.xd1p.di", "xdut.xvco.xu1n.si", "xdut.xvco.xs1.di", "xdut.xvco.xip1.di", "xdut.xvco.xin1.di"]
+    others = ["xdut.xvco.g1p", "xdut.xvco.xcc1p.1", "xdut.xvco.x2", "xdut.xvco.xd2p.di", "xdut.xvco.xcb0n.1",
+              "xdut.xvco.x10", "xdut.xpre.x1"]
+    voltages.update({name: 0.7 for name in bit1 + others})
+    start = cosim.resumed_start(voltages, 2, 30e-9)
+    names = {term[2:term.index(")")] for term in cosim.resumed_terms(start, 0)}
+    assert not names & set(bit1)
+    assert set(others) <= names
+
+
 def test_initial_lines_from_a_snapshot_take_the_deck_filter(tmp_path):
     start = cosim.read_resumed(snapshot_folder(tmp_path), "snapshot", 4)
     lines = cosim.initial_lines(dict(vcp=0.46, ser=0.47, vtune=0.48), 0.10, start, 4)
