@@ -44,19 +44,6 @@ RATES = {30: dict(a=0, band=5), 31: dict(a=1, band=2)}
 FIRST_BAND = {"tt": {30: 4, 31: 2}, "slow": {30: 4, 31: 2}, "fast": {30: 5, 31: 3}}
 STARTS = {}
 STARTS_LOCK = threading.Lock()
-# Every transistor deck resumes one snapshot of the running loop at its corner,
-# taken at a tank crossing SNAPSHOT_STOP after the tank kick, with its own filter
-# voltages and band. The varactors' rectified charge lifts vtune and vcp after
-# the restart as after the kick, and at typical (resumed at 0.50 V from 0.55 V)
-# vtune and vcp stood 7.4 and 7.1 mV above ser 18 ns after the restart against
-# 8.1 and 7.3 mV at the kicked deck's enable, so the pump is enabled there. The
-# frequency is read from RESUMED_SETTLED, once vtune's fast step has gone. The
-# step from the preset also needs the enable past its logic's burst.
-SNAPSHOT_STOP = 30e-9
-RESUMED_SETTLED = 6e-9
-RESUMED_ENABLE = 18e-9
-SNAPSHOT = {}
-SNAPSHOT_LOCK = threading.Lock()
 CPU = {}
 VMID = 0.55
 BAND_STEP = 42e6
@@ -85,18 +72,12 @@ def wave_names(top):
     return ["ref", "div", top.oscillator, "supply", "vtune", "vcp", "ser"] + (["clock"] if top is cosim.TRANSISTORS else [])
 
 
-def timing(top):
-    """Start of the frequency window and time of the pump enable for a deck on this top."""
-    return (RESUMED_SETTLED, RESUMED_ENABLE) if top is cosim.TRANSISTORS else (SETTLED, ENABLE)
-
-
 def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, start=None, kick=cosim.KICKS[0],
-         top=cosim.TRANSISTORS, enable_at=ENABLE):
+         top=cosim.TRANSISTORS):
     vdd = run.vdd
     controls = dict(a=RATES[rate]["a"], **band_bits(RATES[rate]["band"]),
                     icp0=1, icp1=0, preset=0, bup=0, bdn=0, **{f"bst{k}": 0 for k in range(8)})
     controls.update(changes or {})
-    band = sum(controls[f"b{bit}"] << bit for bit in range(3)) if isinstance(start, cosim.Resumed) else None
     text = [DRIVERS, top.text, "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vbench vbench 0 {vdd}"]
     text += [level(name, value, vdd) for name, value in controls.items()]
 
@@ -107,7 +88,7 @@ def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, start=No
 
     # pump enable, late enough for the bias, regulator and oscillator to settle
     if enable:
-        text.append(f"Ven en_src 0 pulse(0 {vdd} {enable_at:.6e} 100p 100p 1 2)")
+        text.append(f"Ven en_src 0 pulse(0 {vdd} {ENABLE:.6e} 100p 100p 1 2)")
     else:
         text.append("Ven en_src 0 0")
     text.append("Ren en_src en 1k")
@@ -116,8 +97,8 @@ def body(run, rate, state, ref_delay, stop, enable, wave, changes=None, start=No
                 f"bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 clkp clkn div early vtune vcp ser vreg {top.name}")
     text.append("Cclkp clkp 0 200f\nCclkn clkn 0 200f\nCearly early 0 5f")
 
-    # filter preset, and on transistors the snapshot or the tank kick with the held divider
-    text += cosim.initial_lines(state, kick, start, band)
+    # filter preset, and on transistors the tank kick and the divider held at the typical solution
+    text += cosim.initial_lines(state, kick, start)
     text.append(".option method=trap klu" if top.klu else ".option method=trap")
     text.append(f".tran 1p {stop:.6e} 0 {top.step:.1e}")
     probes = dict(ref="v(ref)", div="v(div)", tank="v(xdut.outp)-v(xdut.outn)", fghz="v(xdut.fghz)",
@@ -158,63 +139,42 @@ def typical_start(run, rate, state):
         return STARTS[rate]
 
 
-def snapshot_start(run):
-    """The corner's snapshot of the running loop, from one held run at 3.0 GHz, run once.
-
-    It starts as the held runs used to, from the tank kick with the divider held
-    at the typical solution, in the band where the 3.0 GHz search starts, and
-    with the smaller kick when the larger finds no operating point.
-    """
-    with SNAPSHOT_LOCK:
-        if "start" in SNAPSHOT:
-            return SNAPSHOT["start"]
-        band = FIRST_BAND.get(run.corner, {}).get(30, RATES[30]["band"])
-        state = {node: VMID for node in ("vcp", "ser", "vtune")}
-        start = typical_start(run, 30, state)
-        name = "snapshot"
-        for kick in cosim.KICKS:
-            deck = body(run, 30, state, 1e-9, SNAPSHOT_STOP, False, "unused.dat", band_bits(band), start, kick)
-            deck = deck[:deck.index(".control")] + ".control\n" + cosim.snapshot_control(name, SNAPSHOT_STOP) + ".endc"
-            try:
-                output = bench.ngspice(run, name, run.deck("stophop snapshot of the running loop", deck))
-            except bench.SimulationError as error:
-                if "operating point" not in str(error):
-                    raise
-                last = error
-                continue
-            CPU[name] = bench.analysis_seconds(output)
-            break
-        else:
-            raise last
-        SNAPSHOT["start"] = cosim.read_resumed(run.folder, name, band)
-        return SNAPSHOT["start"]
-
-
 def simulate(run, rate, name, title, state, ref_delay, stop, enable, changes=None, top=cosim.TRANSISTORS):
-    """One transient; a transistor deck resumes the corner's snapshot.
+    """One transient, with the smaller tank kick when the larger finds no operating point.
 
     The behavioural deck has neither the tank nor the transistor divider, so it
-    starts from its filter voltages alone.
+    takes neither kick nor hold.
     """
-    _, enable_at = timing(top)
-    start = snapshot_start(run) if top is cosim.TRANSISTORS else None
-    deck = body(run, rate, state, ref_delay, stop, enable, f"{name}.dat", changes, start, top=top, enable_at=enable_at)
-    output = bench.ngspice(run, name, run.deck(title, deck))
-    CPU[name] = bench.analysis_seconds(output)
-    return output
+    if top is not cosim.TRANSISTORS:
+        deck = body(run, rate, state, ref_delay, stop, enable, f"{name}.dat", changes, top=top)
+        output = bench.ngspice(run, name, run.deck(title, deck))
+        CPU[name] = bench.analysis_seconds(output)
+        return output
+    start = typical_start(run, rate, state)
+    for kick in cosim.KICKS:
+        deck = body(run, rate, state, ref_delay, stop, enable, f"{name}.dat", changes, start, kick)
+        try:
+            output = bench.ngspice(run, name, run.deck(title, deck))
+        except bench.SimulationError as error:
+            if "operating point" not in str(error):
+                raise
+            last = error
+            continue
+        CPU[name] = bench.analysis_seconds(output)
+        return output
+    raise last
 
 
 def free_run(run, rate, band, state, tag, top=cosim.TRANSISTORS):
     """Oscillator with the filter preset and the pump off: frequency, mean vtune and ser at the enable."""
     name = f"free{rate}_{tag}"
-    settled, enable = timing(top)
-    stop = enable + 11e-9
+    stop = ENABLE + 11e-9
     simulate(run, rate, name, f"stophop free run N={rate}", state, 1e-9, stop, False, band_bits(band), top)
     w = waves(run, name, top)
     return dict(
-        frequency=cosim.mean_frequency(w, settled, stop),
-        vtune=lock.window_mean(w["t"], w["vtune"], settled, stop),
-        ser=lock.window_mean(w["t"], w["ser"], enable - 5e-9, enable + 5e-9),
+        frequency=cosim.mean_frequency(w, SETTLED, stop),
+        vtune=lock.window_mean(w["t"], w["vtune"], SETTLED, stop),
+        ser=lock.window_mean(w["t"], w["ser"], ENABLE - 5e-9, ENABLE + 5e-9),
         state=state,
         waves=w,
     )
@@ -282,7 +242,7 @@ def calibrate(run, rate, log):
                 points=points, divider_delay_s=delay)
 
 
-def reference_delay(run, w, error, enable=ENABLE):
+def reference_delay(run, w, error):
     """Pulse delay that puts the first ref edge after the enable `error` seconds after div.
 
     A positive error thus starts the loop with div early, a negative phase error.
@@ -290,7 +250,7 @@ def reference_delay(run, w, error, enable=ENABLE):
     div = edges.crossings(w["t"], w["div"], run.vdd / 2, "rise")
     ref = edges.crossings(w["t"], w["ref"], run.vdd / 2, "rise")
     path = ref[0] - 1e-9
-    anchor = div[div > enable][0]
+    anchor = div[div > ENABLE][0]
     delay = (anchor + error - path) % 10e-9
     if delay < 0.5e-9:
         delay += 10e-9
@@ -308,8 +268,7 @@ def calibrate_rate(run, rate):
 def closed_run(run, rate, start, name, cycles, top=cosim.TRANSISTORS):
     """Closed loop from the calibrated preset: phase errors, frequency, power and the state at the enable."""
     target = rate * REFERENCE
-    _, enable_at = timing(top)
-    anchor, delay = reference_delay(run, start["waves"], PRESET_ERROR, enable_at)
+    anchor, delay = reference_delay(run, start["waves"], PRESET_ERROR)
     stop = anchor + cycles * 10e-9 + 1e-9
     simulate(run, rate, name, f"stophop loop N={rate}", start["state"], delay, stop, True, band_bits(start["band"]),
              top)
@@ -317,7 +276,7 @@ def closed_run(run, rate, start, name, cycles, top=cosim.TRANSISTORS):
     w = waves(run, name, top)
     ref = edges.crossings(w["t"], w["ref"], run.vdd / 2, "rise")
     div = edges.crossings(w["t"], w["div"], run.vdd / 2, "rise")
-    times, errors = lock.phase_errors(ref, div, after=enable_at)
+    times, errors = lock.phase_errors(ref, div, after=ENABLE)
     last = times[-1]
     result = dict(
         preset_ps=errors[0] * 1e12,
@@ -329,7 +288,7 @@ def closed_run(run, rate, start, name, cycles, top=cosim.TRANSISTORS):
     with open(run.folder / f"phase_{name}.csv", "w") as out:
         out.write("time_s,phase_error_s\n")
         out.writelines(f"{t:.6e},{e:.6e}\n" for t, e in zip(times, errors))
-    enable = filter_state(w, enable_at)
+    enable = filter_state(w, ENABLE)
     initial = filter_state(w, times[0] - 1 / REFERENCE)
     after_first = filter_state(w, times[0] + AFTER_FIRST)
     return dict(result, times=times, errors=errors, enable=enable, initial=initial, after_first=after_first,
@@ -342,7 +301,7 @@ def transistor_check(run, rate, start):
     w = result.pop("waves")
     tank = edges.crossings(w["t"], w["tank"], 0.0, "rise")
     div = result.pop("div_edges")
-    div = div[(div > RESUMED_ENABLE) & (div < tank[-1])]
+    div = div[(div > ENABLE) & (div < tank[-1])]
     counts = lock.cycle_counts(tank, div)
     return dict(result,
                 count_error=int(np.max(np.abs(counts - rate))),
@@ -525,12 +484,13 @@ def preset_rate_step(run, calibrations, setup, log):
     """
     setup = setup.result()
     params, bands, trimmed = setup["params"], setup["bands"], setup["trimmed"]
-    _, delay = reference_delay(run, calibrations[30]["waves"], 0.0, RESUMED_ENABLE)
+    _, delay = reference_delay(run, calibrations[30]["waves"], 0.0)
     with ThreadPoolExecutor(max_workers=1) as side:
         bank = side.submit(bank_switch, run, calibrations, bands, log)
         stepped = side.submit(lambda: dataclasses.replace(params, bank_step=bank.result()["bank_step"]))
-        result = cosim.preset_step(run, calibrations, trimmed.up.code, stepped, delay, RESUMED_ENABLE,
-                                   code_down=trimmed.down.code, start=snapshot_start(run),
+        result = cosim.preset_step(run, calibrations, trimmed.up.code, stepped, delay, ENABLE,
+                                   code_down=trimmed.down.code,
+                                   start=typical_start(run, 30, calibrations[30]["state"]),
                                    name="ratestep_preset", log=log)
     CPU["ratestep_preset"] = result["cpu_s"]
     return result["rate_step_pct"]
