@@ -284,3 +284,152 @@ crossings) in 75 minutes 3 s: the main rows took 3648 s with the crossings'
 3426 s beside them, and the planted faults 830 s. The loop bench at fast
 started 3 minutes into the main rows instead of 17, and the loop benches took
 3394 to 3515 s each, so the hour is still not held.
+
+Snapshot of the running loop
+----------------------------
+
+Every transistor deck of the loop bench used to start the tank from a kick and
+spend its first 30 ns on the start-up before the pump was enabled. The held runs
+of the calibration (41 ns), the two ten-cycle checks and the whole transistor
+step from the preset each paid for it. We tried one deck a corner,
+``snapshot``, that runs the start-up once, with every later transistor deck of
+the bench resuming its state.
+
+The snapshot deck is a held run at 3.0 GHz in the band where the 3.0 GHz search
+starts (``FIRST_BAND``), with the filter at 0.55 V, started as the old decks
+were (the tank kick and the divider held at the typical solution). It runs
+30 ns, finds the tank's zero crossing in the last 0.4 ns on a 1 ps grid, and
+writes every node there. A later deck takes ``.ic`` on the oscillator, coil,
+regulator, prescaler, counter and clock buffer from it, with its own filter
+voltages on vcp, ser and vtune and its own band. The pump, PFD, filter, bias
+and the bench's reference path are left to the deck's own operating point. A
+bank bit that differs from the snapshot's band keeps its switch, pull-down,
+pull-up and bias nodes out of the ``.ic``, so they start where the deck's own
+bit holds them.
+
+Two things had to be found on the way (hand runs at tt, ``build/hand/old-probe``
+and ``build/hand/snap-probe``, schematic):
+
+* The operating point takes each inductor as a short, so the coil's current at
+  the restart is the voltage across its 1.9 Ω resistor, not the running current.
+  From a tank peak, with the tank nodes held 0.88 V apart, the deck found an
+  operating point with 2 × 10⁹ A in the inductors and stopped at its first time
+  step. With the coil's inner nodes held as well, the inductors carried no
+  current at all. The snapshot is therefore taken at a zero crossing, where the
+  tank's energy sits in the coil, and each tank node is started at its coil's
+  inner node with the inner nodes themselves left free. The operating point then
+  gives each inductor its running current (−25.1 and +20.8 mA at typical, the
+  same as the snapshot's) and the tank restarts at the snapshot's swing of
+  0.882 V.
+* With the bias block held too, the first time step failed on the bandgap's
+  bipolar, so the bias is left to the operating point.
+
+After the restart the varactors' rectified charge lifts vtune and vcp above ser
+again (the note Oscillator start-up charge on the loop filter), faster than after
+the kick. Resumed at 0.50 V from the snapshot's 0.55 V in band 4, vtune and vcp
+stood 7.4 and 7.1 mV above ser 18 ns after the restart, against 8.1 and 7.3 mV
+at the kicked deck's enable at 30 ns (``build/hand/loop-tt-before``, free30_4a).
+At 8 ns they stood 11.8 and 8.8 mV above it. So the pump is enabled 18 ns after
+the restart, which also leaves room for the logic's burst of the step from the
+preset, and the held runs read the frequency from 6 ns to 29 ns and ser from
+13 to 23 ns. A held run is then 29 ns in place of 41 ns, a check 12 ns shorter
+and the step from the preset 12 ns shorter, against the 30 ns of the snapshot.
+
+The held runs start from the snapshot in their own band, so both the 3.0 GHz
+band (4, the snapshot's own) and the 3.1 GHz band (2, with bits 1 and 2
+changed) were resumed in the recorded run below, and every operating point
+converged at the first try.
+
+Two loop benches at tt record the change, each alone of its kind on a
+machine that other benches shared (a load of 12 to 40 on the 8 cores):
+``build/hand/loop-tt-before`` on commit 6d760e4 with the kicked start, and
+``build/hand/loop-tt-after`` on commit 1b1700f with the snapshot. Both ran
+the bank cell of 6d760e4, without the pull-downs of the bank cell that came
+later. Both are schematic runs.
+
+The table gives every deck of both runs with its simulated time, accepted
+time points and the CPU of its ngspice process (``decks.csv`` of each run
+folder). The load fell from about 35 during the first run to about 12 at the
+end of the second, and decks that did not change at all (the behavioural
+settling runs and step, the bank-step deck) took about a fifth less CPU in
+the second run, so the accepted points are the fairer measure. The resumed
+transistor decks took 11% fewer points than the kicked ones, snapshot
+included. Run again side by side at the same load, the free30_4a decks of
+both folders took 121 s of CPU resumed against 167 s kicked. The bench's own children took 4636 s of CPU
+against 5307 s.
+
+==================  ===========  ======  =======  ==========  ======  =======
+Deck                Before (ns)  Points  CPU (s)  After (ns)  Points  CPU (s)
+==================  ===========  ======  =======  ==========  ======  =======
+pump                op           0       18       op          0       21
+typical_op30        op           59      20       op          59      29
+typical_op31        op           59      20
+pfd                 15.0         7527    58       15.0        7527    77
+filter              op           0       0        op          0       0
+varactor            op           0       1        op          0       1
+boost               op           0       40       op          0       45
+free30_4b           41.0         6905    137      29.0        4889    137
+free30_4a           41.0         6899    142      29.0        4890    135
+free31_2b           41.0         6901    138      29.0        4891    136
+free31_2a           41.0         6897    142      29.0        4888    141
+free30_lock0        41.0         6896    127      29.0        4887    121
+free31_lock0        41.0         6897    126      29.0        4888    122
+free30_lock1        41.0         6902    155      29.0        4887    135
+free31_lock1        41.0         6897    160      29.0        4888    117
+free31_behave       41.0         2574    34       41.0        2575    42
+free30_behave       41.0         2560    35       41.0        2558    40
+free30_step_behave  41.0         2560    36       41.0        2558    41
+bankstep            250.0        41691   205      250.0       41691   160
+settle30            531.1        34351   468      531.1       34323   401
+settle31            531.1        34322   500      531.1       34395   403
+ratestep            551.0        34289   534      551.0       34288   428
+check31             132.2        22226   557      122.4       20571   454
+check30             132.2        22226   556      122.4       20577   456
+ratestep_preset     252.2        42543   1097     242.3       40892   866
+snapshot                                          30.0        5053    129
+all decks                        302181  5307                 286175  4635
+==================  ===========  ======  =======  ==========  ======  =======
+
+The figures that the bench prints:
+
+=========================  ==============  ==============
+Figure                     Kicked start    Snapshot
+=========================  ==============  ==============
+settle_ratio (N=30, N=31)  0.0595, 0.0370  0.0611, 0.0385
+static_offset_ps           −6.10, −4.14    −6.25, −4.29
+phase_step_settle_pct      9.04, 7.14      9.21, 7.30
+phase_step_check_pct       6.01, 10.92     18.21, 24.60
+correction_ratio           0.4709, 0.4840  0.3510, 0.3649
+check_freq_error_ppm       −535, −522      −655, −642
+count_error                0               0
+power_mw                   19.059          19.067
+rate_step_blocks_pct       15.56           15.26
+rate_step_preset_pct       13.05           19.92
+bands                      4, 2            4, 2
+lock voltage (V)           0.4475, 0.4954  0.4433, 0.4909
+=========================  ==============  ==============
+
+The resumed held runs put the 3.0 GHz band 0.7 MHz higher than the kicked
+ones at the same mean vtune (3.01179 GHz at 0.5087 V against 3.01112 GHz at
+0.5094 V), so both lock voltages came out about 4 mV lower. In the kicked
+runs the frequency still fell by about 1.2 MHz over the 29 ns window more than
+vtune explains, and in the resumed runs, 30 ns further on, by about 0.2 MHz. The
+behavioural figures, which rest on the calibration's curves, moved by a few
+percent of themselves. The whole transistor figures did not hold:
+phase_step_check_pct went from 6.0 and 10.9% to 18.2 and 24.6%,
+correction_ratio from 0.48 to 0.36 and rate_step_preset_pct from 13.1 to
+19.9%, with the step's worst cycle moving from 120 ns after the write to the
+cycle of the bank switch. The cause has not been found.
+One candidate is the bank's switch nodes, which in the resumed step carry
+30 ns of the tank's swing while the bank-step bench that gives the model the
+switch's transient starts its own from the operating point.
+
+So the loop bench keeps the kicked start for its checks and for the step
+from the preset, and with them for the calibration's held runs, whose
+waveforms place those decks' reference edge and whose ser sets their preset.
+Every deck of the bench therefore still starts from the kick. The snapshot's
+reading and ``.ic`` writing stay in ``stophop.cosim`` (``snapshot_control``,
+``read_resumed``, ``initial_lines`` with a ``Resumed`` start), and the bench
+that made the second run is commit 1b1700f. The clean-clone CI was not run
+with either, and the bank cell with pull-downs was merged after both runs,
+so neither run covers it.
