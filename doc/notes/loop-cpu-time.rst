@@ -428,8 +428,8 @@ So the loop bench keeps the kicked start for its checks and for the step
 from the preset, and with them for the calibration's held runs, whose
 waveforms place those decks' reference edge and whose ser sets their preset.
 Every deck of the bench therefore still starts from the kick. The snapshot's
-reading and ``.ic`` writing stay in ``stophop.cosim`` (``snapshot_control``,
-``read_resumed``, ``initial_lines`` with a ``Resumed`` start), and the bench
-that made the second run is commit 1b1700f. The clean-clone CI was not run
-with either, and the bank cell with pull-downs was merged after both runs,
-so neither run covers it.
+reading and ``.ic`` writing (``snapshot_control``, ``read_resumed`` and a
+``Resumed`` start in ``stophop.cosim``) are kept only in commit 1b1700f, the
+bench that made the second run, because no bench calls them now. The
+clean-clone CI was not run with either start, and the bank cell with
+pull-downs and its driver came after both runs, so neither run covers them.
