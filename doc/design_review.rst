@@ -262,3 +262,33 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - The table's points are chosen so that the model's integral up to each equals the tank's own excess cycles there, with the alternating part taken out. The switch cycle then comes out within 0.03 to 0.14 MHz of the tank, and the step read 28.48% at slow and 13.05% at tt (the note Bank-step table out of phase in the switch cycle).
      - ``tests/test_bankstep.py`` (the integral against a known decay, a cycle that opens before the switch), loop bench at every corner.
+   * - 51
+     - A bank bit that turned on found its switch's source and drain at vreg through about 40 kohm, so it connected its capacitor over about 10 ns while the bit that turned off went at once. The tank ran near band 0 meanwhile, and the step back to 3.0 GHz added 561, 1007 and 332 ps of output phase at tt, slow and fast. No bench stepped the bank from 3.1 to 3.0 GHz.
+     - serious
+     - Each switch node has an NMOS pull-down gated by its bit and an NMOS pull-up from vreg gated by the bias inverter, and the bias resistors scale with the bit (the note VCO bank switch that connects slowly). That cell alone left 12.2 and 18.5 ps at tt and slow, because the pins drove the switch gates with unequal, slow edges. A bank driver (``spice/bankdrv.sp``) now buffers each bit on vdd, sized to its own switch, so the three bits switch together. The bank bench gives 6.23, 8.65 and 3.34 ps, the worse direction (hand runs, schematic, attempt records Bank kick 1 and 2).
+     - bank bench at every corner, both directions (own row bank_kick, at most 10 ps), ``tests/test_bank.py`` (the kick of a known frequency step, the worse direction in either order, missing and garbled tables), vco bench at every corner and the crossings configuration.
+   * - 52
+     - The model bench never got the bank switch's transient, and the model held one table for every band change, so settle_pulsed, settle_fallback, cold_start and the trim missed the step back's kick.
+     - serious
+     - The model holds one bank table per direction, read from the two bands' curves at each change. The model bench measures the step up and the step back at its corner in the same command and gives both to the trim, both settling rows and the cold start, which starts with the search's change from band 7 and takes the step-up table for it (the note Bank tables for each direction). ``make loop-transistors`` runs the step back from the calibrated 3.1 GHz preset beside the step up.
+     - model bench at every corner, ``tests/test_model.py`` and ``tests/test_trim.py`` (unequal tables in both orders, a garbled table), ``make loop-transistors`` at tt (the note Model against the whole transistor loop).
+   * - 53
+     - Every whole transistor deck repeats the tank's 30 ns start-up, and the clean-clone CI took 75 to 81 minutes.
+     - serious
+     - A snapshot of the running loop at each corner was built and run at tt. It cut the transistor decks' points by 11% but moved phase_step_check_pct from 6.0 and 10.9% to 18.2 and 24.6% and rate_step_preset_pct from 13.1 to 19.9%, so the decks keep the kicked start (the note CPU time of the transistor loop, section Snapshot of the running loop). ci-time stays listed.
+     - Loop bench at tt with both starts (hand runs), clean-clone CI time with its deck table.
+   * - 54
+     - The PFD's enable was exercised only at tt by a unit test, and the supply current with en low was never measured.
+     - minor
+     - The PFD bench releases en once at every corner with div high and with div low at the release, and prints the first pair's error against the later pairs and the supply current with en low and high. With en low the PFD draws 105 to 221 uA against 90 to 138 uA enabled (hand runs, schematic), which is printed and not judged.
+     - pfd bench at every corner (own row pfd_enable, at most 20 ps), ``tests/test_release.py`` and ``tests/test_pfd_enable.py``.
+   * - 55
+     - The model's pump table and band curves stopped at 0.3 to 0.8 V, while a large phase error and the cold start drive vcp and vtune to near ground, where the model extrapolated.
+     - serious
+     - The pump table and the chosen bands' curves run from 50 mV over ground to 50 mV under vdd, with the window's points unchanged. The cold start records the lowest and highest vcp and vtune it reaches, and the model bench prints how far they lie outside the tables (the note Model tables from rail to rail). With the old tables the cold start reached 2 to 7 mV over ground, 293 to 323 mV outside them.
+     - model bench at every corner (own row cold_start_tables, 0 mV outside), ``tests/test_fit.py`` and ``tests/test_coldstart.py``.
+   * - 56
+     - At ss transistors with bcs passives, -40 C and 1.14 V the second PFD event after the pump enable carried about three times the charge of its phase error, and the model started inside its pulses, so phase_step_pct read 38.1%.
+     - serious
+     - The pump's main segments were gated by en as well as the code, and at the enable their parked gates dumped charge on vbp, which left the up sources short for the first events at that corner. The segments now follow the code alone and steer into the dump node while en is low. The first five vcp dips are 5.8 to 6.0 mV against 22.7 mV before. The model starts once the first compared cycle's up and dn pulses have ended, measured in each run (the note Pump segments across the enable). At the crossing the loop bench gives phase_step_pct 3.95 to 6.13%, and rate_step_pct 28.13% and 27.92%, which stays listed under agreement_rate.
+     - pump bench at every corner (enable_charge_ratio), loop bench at the crossing (hand run, build/signoff/loop-ssbcs on commit 39ea7fe), ``tests/test_loop_start.py`` and ``tests/test_pump.py``.
