@@ -105,9 +105,25 @@ Model's own settling    0.420 us                        0.460 us
 Deck CPU                998 s                           1021 s
 ======================  ==============================  ==============================
 
-Both steps start in lock, so the a and bank holds do their job. The step back misses the 20% of agreement_rate by 0.02 points. In both directions the largest difference falls 120 ns after the write, in the second boost pulse, as the step up's did at tt with the bank cell before its pull-downs, and not in the switch's own cycle. Its cause has not been looked into further. The model's settling is its own figure, the model locked at the first rate and stepped at the trimmed code with that direction's bank table and, in this hand run, each pulse at the code's DC current. No transistor run is long enough to check it. The table offset is the bank-switch bench's largest offset from the settled frequency after the switch.
+At slow the same was done on commit 70037fb (schematic, run folder ``loop-transistors-slow``, the bench's code as in 3e91f9a). The calibration gave band 4 at 0.6412 V and band 2 at 0.6506 V, and the trim gave codes +6 and -10.
 
-CI's loop bench still runs the step up alone. A step back from the preset over 200 ns would add about 1150 s of CPU a corner (1021 s for the step and 131 s for its bank-switch deck at tt above), to a bench whose decks took about 5100 s a corner in the clean-clone CI of 0912059 (the note Decks of the clean-clone CI of commit 0912059).
+======================  ==============================  ==============================
+Figure                  Step up                         Step back
+======================  ==============================  ==============================
+Largest table offset    111.8 MHz                       246.9 MHz
+rate_step_pct, 200 ns   62.59%                          70.07%
+Largest difference      1.22 of 1.96 MHz, 10 ns         1.62 of 2.31 MHz, 10 ns
+Phase at the enable     -0.7 ps                         -0.6 ps
+Phase at the write      +6.1 ps                         +6.1 ps
+Model's own settling    0.230 us                        0.280 us
+Deck CPU                786 s                           801 s
+======================  ==============================  ==============================
+
+At slow both steps miss agreement_rate by far. The largest difference falls in the switch's own cycle, 10 ns after the write, where the bank table holds the transient, and the deck's own deviation after the switch is only about 2 MHz, because the small codes leave the frequency close to the target. The step back's bank table reaches 246.9 MHz against 111.8 MHz for the step up. A first try at slow over 100 ns failed in both directions, because the run ends before the second boost pulse and the pulse check refuses such a run.
+
+Both steps start in lock at tt and slow, so the a and bank holds do their job. The step back misses the 20% of agreement_rate by 0.02 points. In both directions the largest difference falls 120 ns after the write, in the second boost pulse, as the step up's did at tt with the bank cell before its pull-downs, and not in the switch's own cycle. Its cause has not been looked into further. The model's settling is its own figure, the model locked at the first rate and stepped at the trimmed code with that direction's bank table and, in this hand run, each pulse at the code's DC current. No transistor run is long enough to check it. The table offset is the bank-switch bench's largest offset from the settled frequency after the switch.
+
+CI's loop bench still runs the step up alone. A step back from the preset over 200 ns would add about 950 to 1150 s of CPU a corner (1021 and 801 s for the step and 131 and 146 s for its bank-switch deck at tt and slow above), to a bench whose decks took about 5100 s a corner in the clean-clone CI of 0912059 (the note Decks of the clean-clone CI of commit 0912059).
 
 What CI runs
 ------------
