@@ -220,7 +220,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 42
      - agreement_rate compared the model with a deck whose oscillator and divider are the model's own fitted curves, so a wrong fit, the bank switch's transient or pushing could not show, and the whole transistor loop had not been run on the mended blocks.
      - serious
-     - phase_step_pct reads the worse of the model against the settling run and against the ten whole-transistor cycles of each rate. rate_step_pct reads the worse of the 500 ns step on the settling-run blocks and a 200 ns whole transistor step from the calibrated preset, both started in lock with no run to the enable before them: a burst of clock edges on the reference pin warm-starts the logic before the first reference edge, and the bank pins hold the calibrated band until the logic's own is out (the note Model against the whole transistor loop, What CI runs). The model takes the bank-step bench's transient, run beside the step. The 500 ns whole transistor step with its start run stays in ``make loop-transistors``. In the clean-clone CI of 0912059 the lock rows and the phase step hold at every corner, and rate_step_pct reads 15.56, 33.21 and 15.96% (whole transistor step 13.05, 28.48 and 11.43%), so agreement_rate misses at slow and stays in the pending list with six attempts.
+     - phase_step_pct reads the worse of the model against the settling run and against the ten whole-transistor cycles of each rate. rate_step_pct reads the worse of the 500 ns step on the settling-run blocks and a 200 ns whole transistor step from the calibrated preset, both started in lock with no run to the enable before them: a burst of clock edges on the reference pin warm-starts the logic before the first reference edge, and the bank pins hold the calibrated band until the logic's own is out (the note Model against the whole transistor loop, What CI runs). The model takes the bank-step bench's transient, run beside the step. ``make loop-transistors`` runs 500 ns whole transistor steps up and back from the calibrated presets. In the clean-clone CI of 0912059 the lock rows and the phase step hold at every corner, and rate_step_pct reads 15.56, 33.21 and 15.96% (whole transistor step 13.05, 28.48 and 11.43%), so agreement_rate misses at slow and stays in the pending list with six attempts.
      - Loop bench at every corner (phase_step_settle_pct and phase_step_check_pct for each rate, rate_step_blocks_pct and rate_step_preset_pct), ``tests/test_lock.py`` (model_phase), ``tests/test_cosim.py`` (the burst's edges, its register table, the held bank pins, the preset deck, and the logic warm-started by the burst in ngspice). ``make loop-transistors`` at tt, slow and fast (the note Model against the whole transistor loop).
    * - 43
      - supply_jitter moved with the divider's start state in the pushing deck, because each level started the prescaler and counter from their own metastable operating point.
@@ -255,7 +255,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 49
      - A deck that holds stophop_ctrl through d_cosim holds XSPICE devices, and ngspice then cuts its truncation tolerance trtol from 7 to 1. The rate-step decks took smaller steps than every deck that their model was fitted on, and the whole transistor step from the preset took 60,116 points and 1168 s of CPU for 252 ns at tt, where its cycles before the write read about 0.46 MHz higher than at 7.
      - minor
-     - The preset step deck sets ``.option xtrtol=7``, so it keeps the truncation control of the held runs and checks: 42,543 points and 775 s of CPU at tt (the note Rate-step decks ran at a tighter truncation tolerance). The warm-started step of ``make loop-transistors`` keeps trtol 1, as its recorded figures did.
+     - The preset step deck sets ``.option xtrtol=7``, so it keeps the truncation control of the held runs and checks: 42,543 points and 775 s of CPU at tt (the note Rate-step decks ran at a tighter truncation tolerance).
      - ``tests/test_cosim.py`` (the preset deck's options), loop bench at every corner.
    * - 50
      - The model integrated the bank-step table of 1 ns window means as a line held from the switch, which gave the switch's own reference cycle 1.06 to 1.09 MHz too much at slow, 0.74 at tt and 0.43 at fast, and the whole transistor step from the preset read 56.39% at slow.
