@@ -4,7 +4,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CORNER ?= tt
 
-.PHONY: setup loop loop-transistors vco pfd pfd-lock pump model logic step pushing-sweep divider-split test pytest signoff pending clean
+.PHONY: setup loop loop-transistors vco bank pfd pfd-lock pump model logic step pushing-sweep divider-split test pytest signoff pending clean
 
 $(BIN)/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -22,6 +22,9 @@ loop-transistors: setup
 
 vco: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/vco.py --corner $(CORNER) --dir build/hand/vco-$(CORNER)
+
+bank: setup
+	PATH=$(abspath $(BIN)):$$PATH python3 benches/bank.py --corner $(CORNER) --dir build/hand/bank-$(CORNER)
 
 pfd: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/pfd.py --corner $(CORNER) --dir build/hand/pfd-$(CORNER)
