@@ -362,31 +362,6 @@ def initial_lines(state, kick=None, start=None):
     return [(".ic " if k == 0 else "+ ") + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8)]
 
 
-def deck_body(run, state, ref_delay, stop, wave, table, start=None, kick=KICKS[0], top=TRANSISTORS):
-    vdd = run.vdd
-    text = [DRIVERS, top.text, f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vbench vbench 0 {vdd}"]
-
-    # reference through 100 ohm and the driver
-    text.append(f"Vrefsrc ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p 4.95n 10n)")
-    text.append("Rref ref_src ref_in 100")
-    text.append("Xrefdrv vbench 0 ref_in ref driver")
-
-    text.append("Xdut vdd vss ref a b0 b1 b2 en preset icp0 icp1 bup bdn "
-                f"bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 clkp clkn div early vtune vcp ser vreg {top.name}")
-    text.append("Cclkp clkp 0 200f\nCclkn clkn 0 200f")
-    text.append(logic_lines(vdd, table))
-
-    # filter start, and on transistors the tank kick and the held divider
-    if top.oscillator == "tank" and start is None:
-        raise ValueError("a transistor deck needs the operating start")
-    text += initial_lines(state, kick, start if top.oscillator == "tank" else None)
-    text.append(".option method=trap klu" if top.klu else ".option method=trap")
-    text.append(f".tran 1p {stop:.6e} 0 {top.step:.1e}")
-    probes = " ".join(PROBES.get(name, f"v({name})") for name in wave_names(top))
-    text.append(f".control\nset wr_singlescale\nrun\nwrdata {wave} {probes}\nrusage time\n.endc")
-    return "\n".join(text)
-
-
 def read_waves(path, names=WAVES):
     """Columns of a single-scale wrdata file as a dict of arrays, with time under t."""
     path = Path(path)
@@ -586,28 +561,6 @@ def matched(times_a, values_a, times_b, values_b, tolerance=50e-12):
 
 
 # the run
-
-def transient(run, name, states, state, ref_delay, stop, start=None, top=TRANSISTORS):
-    """One transient of the step deck, with the smaller tank kick when the larger finds no operating point.
-
-    The smaller kick starts the tank as surely, and converged where the larger one
-    did not (fast corner, vcp at 0.474 V, release 0.2's first blocks).
-    """
-    table = f"{name}_registers.txt"
-    (run.folder / table).write_text(stimulus(states, ref_delay))
-    for kick in KICKS:
-        deck = deck_body(run, state, ref_delay, stop, f"{name}.dat", table, start, kick, top)
-        title = f"stophop rate step with stophop_ctrl ({name})"
-        try:
-            output = bench.ngspice(run, name, run.deck(title, deck))
-        except bench.SimulationError as error:
-            if top.oscillator != "tank" or "operating point" not in str(error):
-                raise
-            last = error
-            continue
-        return read_waves(run.folder / f"{name}.dat", wave_names(top)), bench.analysis_seconds(output)
-    raise last
-
 
 def enable_state(waves, vdd, warm):
     """ser and vmid at the pump enable, and the first reference edge after it with its phase error."""
