@@ -42,16 +42,7 @@ def band_deck_body(vdd, cases, preset):
     if not cases:
         raise MeasurementError("no band runs")
     text = [DRIVERS, f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}",
-            "Xbias vdd 0 iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias",
-            "Xldo vdd 0 vref iref_ldo vreg ldo",
-            "Xbankdrv vdd 0 b0 b1 b2 bg0 bg1 bg2 bankdrv",
-            "Xvco vreg 0 vtune vvar bg0 bg1 bg2 iref_vco outp outn vco",
-            "Xcoil outp outn vreg coil",
-            "Xpre vdd 0 outp outn mc iref_div pclk prescaler",
-            "Xbuf vdd 0 outp outn iref_buf clkp clkn outbuf",
-            "Cpclk pclk 0 5f\nCclkp clkp 0 200f\nCclkn clkn 0 200f",
-            "Vmc mc 0 0",
-            "Xlf vcp ser vtune 0 preset vmid loopfilter"]
+            *bankstep.OSCILLATOR]
     held = {"preset": vdd if preset else 0.0, "b0": 0.0, "b1": 0.0, "b2": 0.0}
     for name, level in held.items():
         text.append(f"V{name} {name}_src 0 {level}")

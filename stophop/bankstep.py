@@ -26,6 +26,21 @@ TAIL_S = 10e-9
 
 
 
+# oscillator with its supply, bias, bank driver, loads and loop filter
+OSCILLATOR = (
+    "Xbias vdd 0 iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias",
+    "Xldo vdd 0 vref iref_ldo vreg ldo",
+    "Xbankdrv vdd 0 b0 b1 b2 bg0 bg1 bg2 bankdrv",
+    "Xvco vreg 0 vtune vvar bg0 bg1 bg2 iref_vco outp outn vco",
+    "Xcoil outp outn vreg coil",
+    "Xpre vdd 0 outp outn mc iref_div pclk prescaler",
+    "Xbuf vdd 0 outp outn iref_buf clkp clkn outbuf",
+    "Cpclk pclk 0 5f\nCclkp clkp 0 200f\nCclkn clkn 0 200f",
+    "Vmc mc 0 0",
+    "Xlf vcp ser vtune 0 preset vmid loopfilter",
+)
+
+
 def band_bits(band):
     if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band <= 7:
         raise MeasurementError(f"band must be a code 0..7, got {band!r}")
@@ -45,16 +60,7 @@ def deck_body(vdd, ser, band_from, band_to, switch=SWITCH_S, stop=STOP_S):
         raise MeasurementError("the run must hold the switch and two tails after it")
     start, end = band_bits(band_from), band_bits(band_to)
     text = [DRIVERS, f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}",
-            "Xbias vdd 0 iref_cp iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias",
-            "Xldo vdd 0 vref iref_ldo vreg ldo",
-            "Xbankdrv vdd 0 b0 b1 b2 bg0 bg1 bg2 bankdrv",
-            "Xvco vreg 0 vtune vvar bg0 bg1 bg2 iref_vco outp outn vco",
-            "Xcoil outp outn vreg coil",
-            "Xpre vdd 0 outp outn mc iref_div pclk prescaler",
-            "Xbuf vdd 0 outp outn iref_buf clkp clkn outbuf",
-            "Cpclk pclk 0 5f\nCclkp clkp 0 200f\nCclkn clkn 0 200f",
-            "Vmc mc 0 0",
-            "Xlf vcp ser vtune 0 preset vmid loopfilter",
+            *OSCILLATOR,
             "Vpreset preset_src 0 0",
             f"Rpreset preset_src preset_in {SOURCE_OHMS}",
             "Xdrive_preset vbench 0 preset_in preset driver"]
