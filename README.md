@@ -61,9 +61,9 @@ Where a bench prints a row once for each rate, direction or range end, the worst
 
 The clean-clone `.ci/run` of commit 0912059 took 81 min 28 s on 8 cores, and that of c764313, with the same figures, 75 min 3 s, most of it the loop bench's transistor decks, with the whole transistor rate step now among them, so the hour planned for CI is not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
 
-The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes, and compares the model over the 500 ns after the write. A second rate step runs on the whole transistor loop from the calibrated preset and compares the model over the 200 ns after the write, with the bank switch's transient from the bank-step bench; before the first reference edge a burst of clock edges on the reference pin warm-starts the logic, so no run to the enable comes first. rate_step_pct is the worse of the two. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The model is compared with the settling runs and with the ten whole-transistor cycles, each started 1 ns after the run's first compared edge from that run's own filter state, and phase_step_pct is the worse of the two. `make loop-transistors` runs the settling runs and the 500 ns rate step on the whole transistor loop instead, with the bank switch's measured transient and the boost's turn-on in the model, and is not part of CI, because that step with its start run takes about an hour a corner (the note Model against the whole transistor loop). The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts). The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
+The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes, and compares the model over the 500 ns after the write. A second rate step runs on the whole transistor loop from the calibrated preset and compares the model over the 200 ns after the write, with the bank switch's transient from the bank-step bench; before the first reference edge a burst of clock edges on the reference pin warm-starts the logic, so no run to the enable comes first. rate_step_pct is the worse of the two. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The model is compared with the settling runs and with the ten whole-transistor cycles, each started from that run's own filter state once the first compared cycle's up and dn pulses have ended, as measured in the run, and phase_step_pct is the worse of the two. `make loop-transistors` runs the settling runs on the whole transistor loop instead, and two 500 ns whole transistor steps, 3.0 to 3.1 GHz from the calibrated 3.0 GHz preset and back from the 3.1 GHz one, each with its own bank switch's transient and the boost's turn-on in the model. It is not part of CI, because the two steps take about an hour a corner (the note Model against the whole transistor loop). The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts). The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
 
-The model bench measures the blocks on the same corner's netlist (every band's frequency at vmid for the search and the chosen bands' tuning curves, with the real bias and LDO, pump and boost currents, the PFD's widths and the pump's charge at coincident edges, divider delay, and R1, C1, C2, R3 and C3 from the loop filter's netlist), picks the bands as the search does and trims the boost codes with the logic's rule before it times the steps. Supply jitter is the model's response to a 10 mV sine on the whole vdd from 0.1 to 10 MHz, through quasi-static pushing gains and .ac transfers measured at the corner, and it is an estimate.
+The model bench measures the blocks on the same corner's netlist: every band's frequency at vmid for the search, the chosen bands' tuning curves and the pump's currents from 50 mV over ground to 50 mV under vdd with the real bias and LDO, the boost currents, the PFD's widths and the pump's charge at coincident edges, the divider delay, R1, C1, C2, R3 and C3 from the loop filter's netlist, and the bank switch's transient for the step up and for the step back. It picks the bands as the search does and trims the boost codes with the logic's rule before it times the steps. The trim, settle_pulsed, settle_fallback and cold_start include each direction's bank transient, and the cold start's lowest and highest vcp and vtune must lie inside the measured tables (own row cold_start_tables). Supply jitter is the model's response to a 10 mV sine on the whole vdd from 0.1 to 10 MHz, through quasi-static pushing gains and .ac transfers measured at the corner, and it is an estimate.
 
 The crossings configuration (`signoff/crossings.toml`) runs the vco bench and the held-code drift bench at ss with -40 C and 1.14 V, ff with 105 C and 1.14 V, ss with bcs passives at -40 C and ff with wcs passives at 105 C. In the clean-clone run of commit c7aa979 it gave SIGNOFF PASS: range_low 2.9666 GHz at worst (ss, bcs passives, -40 C), range_high 3.1335 GHz at worst (ff, wcs passives, 105 C), band_overlap at least 29.07 MHz and held-code lock voltages from 0.404 to 0.672 V (schematic). The other blocks' benches were run at the same crossings by hand (the note Block benches at the crossings of the ranges). The bias cell holds vref within 0.499 to 0.507 V and the regulator rejects at least 47.2 dB of supply from 0.1 to 10 MHz at all four, and the PFD holds its rows.
 
@@ -124,7 +124,7 @@ make loop     # the loop bench at typical: calibration and ten cycles on transis
 make test     # pytest beside signoff on every configuration, then the open items
 ```
 
-`make vco`, `make pfd`, `make pfd-lock`, `make pump`, `make model`, `make logic`, `make step` and `make loop-transistors` run the other benches by hand (`CORNER=slow` or `fast` picks a corner). `make pushing-sweep` runs the transient supply sweep from 0.1 to 10 MHz, which takes hours at one corner and stays outside CI (the note Transient pushing sweep). `make divider-split` splits the divider's delay slope against vdd by block, holding one block at a time on a fixed supply (the note Divider delay against the supply). The hand decks in `benches/hand/` run in a folder prepared by `python3 -m stophop.corners CORNER FOLDER`, which writes the corner's header and a `.spiceinit` that finds `spice/` from there. The plots in `doc/` are made from bench run folders by `tools/plots.py`, `spice/counter.sp` is written by `tools/counter_netlist.py`, and `tests/cases/model_typical.json` by `python3 -m stophop.model`.
+`make vco`, `make bank`, `make pfd`, `make pfd-lock`, `make pump`, `make model`, `make logic`, `make step` and `make loop-transistors` run the other benches by hand (`CORNER=slow` or `fast` picks a corner). `make pushing-sweep` runs the transient supply sweep from 0.1 to 10 MHz, which takes hours at one corner and stays outside CI (the note Transient pushing sweep). `make divider-split` splits the divider's delay slope against vdd by block, holding one block at a time on a fixed supply (the note Divider delay against the supply). The hand decks in `benches/hand/` run in a folder prepared by `python3 -m stophop.corners CORNER FOLDER`, which writes the corner's header and a `.spiceinit` that finds `spice/` from there. The plots in `doc/` are made from bench run folders by `tools/plots.py`, `spice/counter.sp` is written by `tools/counter_netlist.py`, and `tests/cases/model_typical.json` by `python3 -m stophop.model`.
 
 The project needs these tools on PATH: ngspice 45 with the kit's OSDI models and its XSPICE code models (the rate step runs stophop_ctrl inside ngspice through d_cosim and Icarus's ivlng library), Icarus Verilog 13 (iverilog and vvp), Python 3.11 (numpy, scipy, matplotlib, pytest and cocotb are installed into `build/venv` from `requirements.txt`), GNU make, and `signoff`, the sign-off command installed on the machine. `signoff run` on each configuration in `signoff/` runs every bench at its corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. The kit is SG13G2 under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -134,7 +134,7 @@ The project needs these tools on PATH: ngspice 45 with the kit's OSDI models and
 |---|---|
 | `spice/` | one subcircuit a block, and `stophop.sp`, the top level that joins them |
 | `rtl/` | stophop_ctrl, the control logic |
-| `benches/` | command benches run by signoff (`vco.py`, `pfd.py`, `pump.py`, `model.py`, `loop.py`, `logic.py`, `crossing_drift.py`), the step bench, the whole transistor loop bench, the static offset of PFD, pump and filter (`pfd_lock.py`) and the pushing sweep |
+| `benches/` | command benches run by signoff (`vco.py`, `bank.py`, `pfd.py`, `pump.py`, `model.py`, `loop.py`, `logic.py`, `crossing_drift.py`), the step bench, the whole transistor loop bench, the static offset of PFD, pump and filter (`pfd_lock.py`) and the pushing sweep |
 | `benches/hand/` | block benches in plain ngspice, run by hand |
 | `benches/standins/` | behavioural stand-ins, used only in benches |
 | `stophop/` | corners, bench helpers, the measurements, the loop model and its trim, the fit, pushing, the behavioural oscillator and divider, and the d_cosim rate step, with tests in `tests/` |
