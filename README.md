@@ -20,6 +20,8 @@ Release 0.2 adds the control logic, the edge-by-edge loop model fitted at each c
 
 The review of release 0.2 found that the loop could not be trusted to acquire. The PFD bench now slips div against ref over the whole period. Release 0.2's edge flop pumped against the frequency offset over most of it, and the PFD's edge flops now hold their output until reset, so no cycle of the slips pumps the wrong way (the note PFD sign over the whole period). The loop decks take their start from a transient's initial solution, where the flops start in reset (the note PFD operating point half set). The model's detector holds until reset, and the model bench runs a cold start from the search's worst residual on either side. The logic now gives up on a lock after 16 windows and searches again, and waits 4096 cycles for the bias before the search. The PFD is held in reset with no edge kept while the pump is off, so the first edges after the enable are paired afresh and every whole transistor rate step starts in lock (the note PFD edge carried into the pump enable).
 
+The review of the acquisition repairs found that every rate change kicked the tank far past its new band. A bank bit that turned on waited about 10 ns for its switch's source and drain to fall from vreg, so the tank ran near band 0 meanwhile, worst on the step back to 3.0 GHz. Each switch node now has a pull-down gated by its bit and a pull-up from vreg, and a bank driver (`spice/bankdrv.sp`) buffers the three bits on vdd so that they switch together (the note VCO bank switch that connects slowly). The bank bench switches the bank between each corner's step bands in both directions and gives the output phase that the switch adds within 20 ns. The model holds one bank table for each direction, and the pump table and band curves it runs on reach from near ground to near vdd. The pump's segments no longer follow the enable, because at the ss, bcs, -40 C crossing their parked gates gave the first events after the enable about three times their charge (the note Pump segments across the enable). The PFD bench releases the enable at every corner.
+
 The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives) by `signoff run signoff/stophop.toml` inside the clean-clone `.ci/run` of commit 0912059 (CI 0912059 below), except where the Run column names another run. The 500 ns whole transistor rate step comes from `make loop-transistors` on commit 4b827b9, whose blocks are the same (run folders loop-transistors-tt-en, loop-transistors-slow-en and loop-transistors-fast-en), with the bank-step table of that commit.
 
 Where a bench prints a row once for each rate, direction or range end, the worst value is given. The supply jitter's divider path is measured from a running divider held at one of its states through each supply level, and two states 13 tank cycles apart give the same figure within 0.01% at every corner (the note Divider pushing deck from a running divider). At fast those decks find no operating point of their own and run on the bias stand-in.
