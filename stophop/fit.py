@@ -618,7 +618,10 @@ def divider_delay(time, tank, clock, div, vdd):
 
 
 def divider_time(run):
-    simulate(run, "divider", divider_deck)
+    # At the fast corner the deck's own operating point fails every stepping, and
+    # ngspice's transient operating point then ran for over an hour of wall time
+    # in one CI run, so every corner starts from the held typical solution.
+    simulate_held(run, "divider", divider_deck)
     time, (tank, clock, div) = bench.read_table(run.folder / "divider.dat", 3)
     return divider_delay(time, tank, clock, div, run.vdd)
 
