@@ -433,3 +433,37 @@ reading and ``.ic`` writing (``snapshot_control``, ``read_resumed`` and a
 bench that made the second run, because no bench calls them now. The
 clean-clone CI was not run with either start, and the bank cell with
 pull-downs and its driver came after both runs, so neither run covers them.
+
+Clean-clone CI of commit fa0d360
+--------------------------------
+
+The clean-clone CI of commit fa0d360, with the bank cell's pull-downs and
+driver, the bank bench, the per-direction bank tables and the model's tables
+from rail to rail, was stopped after 83 minutes with its main rows not done.
+The model bench at fast had waited over an hour on the fit's divider deck,
+whose own operating point failed every stepping there, after which ngspice's
+transient operating point ran on at about a fifth of a core. The divider deck
+now starts from the held typical solution at every corner, which gives the
+same delay at tt and slow as its own operating point (92.1 and 230.6 ps, hand
+runs) and 332.6 ps at fast in 36 s of wall time.
+
+The decks that did finish took about 30,000 s of CPU (``tools/deck_table.py``
+on the run's folder):
+
+=======  ==========  ==========  ==========
+Bench    tt (s)      slow (s)    fast (s)
+=======  ==========  ==========  ==========
+loop     6187        6031        6454
+model    2418        2276        (not done)
+pfd      747         845         761
+pump     458         469         505
+vco      281         273         284
+bank     92          88          110
+=======  ==========  ==========  ==========
+
+The loop benches took about 72 minutes of wall time each, against 3102 to
+3674 s in the CI of e294fe9, and more CPU than the 5100 s a corner of the CI
+of 0912059, because the whole loop now holds the bank driver and the bank
+cell's pull-downs and pull-ups. The model benches at tt and slow took 71
+minutes of wall time under nice 5. So the 70 minutes that the snapshot was
+to bring are not held, and ci-time stays listed.
