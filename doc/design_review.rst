@@ -265,7 +265,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 51
      - A bank bit that turned on found its switch's source and drain at vreg through about 40 kohm, so it connected its capacitor over about 10 ns while the bit that turned off went at once. The tank ran near band 0 meanwhile, and the step back to 3.0 GHz added 561, 1007 and 332 ps of output phase at tt, slow and fast. No bench stepped the bank from 3.1 to 3.0 GHz.
      - serious
-     - Each switch node has an NMOS pull-down gated by its bit and an NMOS pull-up from vreg gated by the bias inverter, and the bias resistors scale with the bit (the note VCO bank switch that connects slowly). That cell alone left 12.2 and 18.5 ps at tt and slow, because the pins drove the switch gates with unequal, slow edges. A bank driver (``spice/bankdrv.sp``) now buffers each bit on vdd, sized to its own switch, so the three bits switch together. The bank bench gives 6.23, 8.65 and 3.34 ps, the worse direction (hand runs, schematic, attempt records Bank kick 1 and 2).
+     - Each switch node has an NMOS pull-down gated by its bit and an NMOS pull-up from vreg gated by the bias inverter, and the bias resistors scale with the bit (the note VCO bank switch that connects slowly). That cell alone left 12.2 and 18.5 ps at tt and slow, because the pins drove the switch gates with unequal, slow edges. A bank driver (``spice/bankdrv.sp``) now buffers each bit on vdd, sized to its own switch, so the three bits switch together. The bank bench gives 6.23, 8.65 and 3.34 ps at tt, slow and fast, the worse direction (schematic, clean-clone CI of fa0d360 and hand runs alike, attempt records Bank kick 1 and 2).
      - bank bench at every corner, both directions (own row bank_kick, at most 10 ps), ``tests/test_bank.py`` (the kick of a known frequency step, the worse direction in either order, missing and garbled tables), vco bench at every corner and the crossings configuration.
    * - 52
      - The model bench never got the bank switch's transient, and the model held one table for every band change, so settle_pulsed, settle_fallback, cold_start and the trim missed the step back's kick.
@@ -275,12 +275,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 53
      - Every whole transistor deck repeats the tank's 30 ns start-up, and the clean-clone CI took 75 to 81 minutes.
      - serious
-     - A snapshot of the running loop at each corner was built and run at tt. It cut the transistor decks' points by 11% but moved phase_step_check_pct from 6.0 and 10.9% to 18.2 and 24.6% and rate_step_preset_pct from 13.1 to 19.9%, so the decks keep the kicked start (the note CPU time of the transistor loop, section Snapshot of the running loop). ci-time stays listed.
+     - A snapshot of the running loop at each corner was built and run at tt. It cut the transistor decks' points by 11% but moved phase_step_check_pct from 6.0 and 10.9% to 18.2 and 24.6% and rate_step_preset_pct from 13.1 to 19.9%, so the decks keep the kicked start (the note CPU time of the transistor loop, section Snapshot of the running loop). The clean-clone CI of fa0d360 was stopped after 83 minutes with the model bench at fast waiting on a divider deck that stalled in ngspice's transient operating point, which now starts from the held typical solution. Its loop benches took about 72 minutes each, so ci-time stays listed.
      - Loop bench at tt with both starts (hand runs), clean-clone CI time with its deck table.
    * - 54
      - The PFD's enable was exercised only at tt by a unit test, and the supply current with en low was never measured.
      - minor
-     - The PFD bench releases en once at every corner with div high and with div low at the release, and prints the first pair's error against the later pairs and the supply current with en low and high. With en low the PFD draws 105 to 221 uA against 90 to 138 uA enabled (hand runs, schematic), which is printed and not judged.
+     - The PFD bench releases en once at every corner with div high and with div low at the release, and prints the first pair's error against the later pairs and the supply current with en low and high. With en low the PFD draws 105.6 to 221.0 uA against 89.5 to 137.5 uA enabled (schematic, CI fa0d360), which is printed and not judged. The first pair after the release reads within 0.7 to 3.4 ps of the later pairs.
      - pfd bench at every corner (own row pfd_enable, at most 20 ps), ``tests/test_release.py`` and ``tests/test_pfd_enable.py``.
    * - 55
      - The model's pump table and band curves stopped at 0.3 to 0.8 V, while a large phase error and the cold start drive vcp and vtune to near ground, where the model extrapolated.
