@@ -1,18 +1,9 @@
-import importlib.util
-from pathlib import Path
 
 import pytest
 
 from stophop.lock import MeasurementError
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from bench_loader import load
 
 
 drift = load("crossing_drift")
