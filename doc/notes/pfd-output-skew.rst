@@ -38,7 +38,7 @@ flop outputs yr and yd                 -97.7 ps    -3.1 ps   +99.5 ps
 widths the pump sees                   -83.4 ps    +11.3 ps  +112.9 ps
 =====================================  ==========  ========  ==========
 
-The phases at the pins are -100.0, 0 and +100.0 ps.
+The phases at the pins are -100.0, 0 and +100.0 ps. The pump's figures off zero come from the second of only three cycles, before its dump node has settled, so they are good to a few ps.
 up drives the dump-side switch, and its weak pull-up and strong pull-down move its half-supply crossings inwards by 77 ps of width against upb's.
 With aligned inputs the release decks' reading therefore gives -96.6 ps where the pump sees +11.3 ps.
 The pairs' own crossings, where each steering pair hands its current over, read the phase within 3 ps when aligned.
@@ -83,7 +83,7 @@ fast    359.2 ps        350.8 ps        +8.5 ps      +0.97 fC
 The up and down currents were 97.3 and 97.2 uA at tt, 87.1 uA both at slow and 109.5 and 109.4 uA at fast.
 At tt the net is +14.9 ps with vcp at 0.45 V and +5.5 ps at 0.65 V (``pump-tt-vcp0.45`` and ``pump-tt-vcp0.65``), so most of it comes from the pump's switching and not from the PFD's timing, whose pairs cross within 3 ps at tt.
 The lock bench (``make pfd-lock`` at tt, build/hand/pfd-lock-tt, without the drivers) gives a static offset of -10.59 ps with a slope of 0.1057 fC/ps, and +1.18 fC at zero phase, which agrees with the pump deck.
-Each is well inside the specification's static offset of ±60 ps.
+The offset is well inside the specification's ±60 ps at every corner.
 
 Reset delay against the later edge
 ----------------------------------
@@ -96,5 +96,7 @@ In lock the aligned figures apply.
 What to read
 ------------
 
-For charge and for the reference spur, read upb low and dn high, or better the pump's own currents, never up.
-The pfd bench's ``up_width_ps`` is read on up too, and so is the reset delay row that takes the smaller width, which errs on the safe side.
+Neither half-supply reading gives the charge. At tt with aligned inputs, up and dn read 108 ps and upb and dn 31 ps below the pump's net.
+For charge and for the reference spur, read the pump's own currents, or the crossings of each pair where the pump is not in the deck.
+The pfd bench's ``up_width_ps`` is read on up as well, and the reset delay row takes the smaller width, so it errs on the safe side.
+The release error compares cycles read alike, so its row is not affected.
