@@ -236,7 +236,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - CI took 54 to 82 minutes on the same work, before release 0.3 puts an extraction into every loop deck and release 0.4 adds the flow and the jitter runs.
      - minor
      - KLU was tried on the whole loop with the .ic kept to nodes it accepts. Only the prescaler's bias node is refused, and with the divider held the saving is about 1%, so the decks stay on the default solver (the note CPU time of the transistor loop). CI's rate steps leave the boost turn-on to the pump bench, and neither has a start run now. The model bench runs both rates' pushing decks beside its divider decks, one deck a divider level, and starts at the stand-in at fast. pytest runs beside the sign-off. Every deck records its simulated time, accepted points and CPU, and ``tools/deck_table.py`` lists them for a sign-off run. The clean-clone CI of 6c704ab took 58 minutes 25 s and that of 09c003d 60 minutes 38 s. With the whole transistor rate step in the loop bench, that of 0912059 took 81 minutes 28 s and that of c764313, with the benches reordered, 75 minutes 3 s, and the decks took more CPU than 8 cores give in an hour at that load, so ci-time stays in the pending list.
-     - Clean-clone CI time, recorded in the note CPU time of the transistor loop, with the note Decks of the clean-clone CI of commit 0912059. ``tests/test_bench.py`` and ``tests/test_deck_table.py`` (deck records in either order, known totals, a missing or garbled record), ``tests/test_pushing.py`` (the divider's levels in decks of their own, prefixed pushing decks that wait for the delays, the stand-in first at fast).
+     - Clean-clone CI time, recorded in the note CPU time of the transistor loop, with the note Decks of the clean-clone CI, as it stood for commit 0912059. ``tests/test_bench.py`` and ``tests/test_deck_table.py`` (deck records in either order, known totals, a missing or garbled record), ``tests/test_pushing.py`` (the divider's levels in decks of their own, prefixed pushing decks that wait for the delays, the stand-in first at fast).
    * - 46
      - The README gave the boost DAC as about 180 devices, and no document stated the area, of which the regulator's 0.16 mm² of thin-oxide MOS capacitance is a large share.
      - minor

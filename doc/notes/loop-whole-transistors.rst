@@ -123,7 +123,7 @@ At slow both steps miss agreement_rate by far. The largest difference falls in t
 
 Both steps start in lock at tt and slow, so the a and bank holds do their job. The step back misses the 20% of agreement_rate by 0.02 points. In both directions the largest difference falls 120 ns after the write, in the second boost pulse, as the step up's did at tt with the bank cell before its pull-downs, and not in the switch's own cycle. Its cause has not been looked into further. The model's settling is its own figure, the model locked at the first rate and stepped at the trimmed code with that direction's bank table and, in this hand run, each pulse at the code's DC current. No transistor run is long enough to check it. The table offset is the bank-switch bench's largest offset from the settled frequency after the switch.
 
-CI's loop bench still runs the step up alone. A step back from the preset over 200 ns would add about 950 to 1150 s of CPU a corner (1021 and 801 s for the step and 131 and 146 s for its bank-switch deck at tt and slow above), to a bench whose decks took about 5100 s a corner in the clean-clone CI of 0912059 (the note Decks of the clean-clone CI of commit 0912059).
+CI's loop bench still runs the step up alone. A step back from the preset over 200 ns would add about 950 to 1150 s of CPU a corner (1021 and 801 s for the step and 131 and 146 s for its bank-switch deck at tt and slow above), to a bench whose decks took about 5100 s a corner in the clean-clone CI of 0912059 (the note Decks of the clean-clone CI, as it stood for commit 0912059).
 
 What CI runs
 ------------

@@ -22,50 +22,50 @@ The review of release 0.2 found that the loop could not be trusted to acquire. T
 
 The review of the acquisition repairs found that every rate change kicked the tank far past its new band. A bank bit that turned on waited about 10 ns for its switch's source and drain to fall from vreg, so the tank ran near band 0 meanwhile, worst on the step back to 3.0 GHz. Each switch node now has a pull-down gated by its bit and a pull-up from vreg, and a bank driver (`spice/bankdrv.sp`) buffers the three bits on vdd so that they switch together (the note VCO bank switch that connects slowly). The bank bench switches the bank between each corner's step bands in both directions and gives the output phase that the switch adds within 20 ns. The model holds one bank table for each direction, and the pump table and band curves it runs on reach from near ground to near vdd. The pump's segments no longer follow the enable, because at the ss, bcs, -40 C crossing their parked gates gave the first events after the enable about three times their charge (the note Pump segments across the enable). The PFD bench releases the enable at every corner.
 
-The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives) by `signoff run signoff/stophop.toml` inside the clean-clone `.ci/run` of commit fa0d360 (CI fa0d360 below), except where the Run column names another run. That run was stopped before its model bench at fast was done, because the fit's divider deck stalled there in ngspice's transient operating point. The deck now starts from the held typical solution at every corner, and the model figures at fast (fast by hand) come from `signoff sim signoff/stophop.toml model --corner fast` on commit b5b34a9 (build/signoff/model-fast), a schematic run like the others. The whole transistor steps up and back are hand runs of the step decks with the calibrations of `make loop-transistors` on the bank cell of commit 342e48c, without the bank driver (the note Model against the whole transistor loop).
+The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives) by `signoff run signoff/stophop.toml` inside a clean-clone `.ci/run` of commit 8951d80 (CI 8951d80 below), except where the Run column names another run. Every row of the main configuration printed its figure in that run, which failed only on the crossings configuration (below). The whole transistor steps up and back are hand runs of the step decks with the calibrations of `make loop-transistors` on the bank cell of commit 342e48c, without the bank driver (the note Model against the whole transistor loop).
 
 Where a bench prints a row once for each rate, direction or range end, the worst value is given. The supply jitter's divider path is measured from a running divider held at one of its states through each supply level, and two states 13 tank cycles apart give the same figure within 0.01% at every corner (the note Divider pushing deck from a running divider). At fast those decks find no operating point of their own and run on the bias stand-in.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 2.98 | 2.849 | 2.808 | 2.891 | vco, schematic, CI fa0d360 | met |
-| range_high (GHz) | at least 3.12 | 3.236 | 3.219 | 3.254 | vco, schematic, CI fa0d360 | met |
-| band_overlap (MHz) | at least 20 | 39.1 | 30.9 | 47.3 | vco, schematic, CI fa0d360 | met |
-| bank_kick (ps, own row) | at most 10 | 6.23 | 8.65 | 3.34 | bank, schematic, the worse direction, CI fa0d360 | met |
-| bandwidth (MHz) | 0.75 to 1.25 | 0.874 to 1.111 | 0.897 to 1.109 | 0.889 to 1.073 | model, CI fa0d360, fast by hand | met |
-| phase_margin (deg) | at least 50 | 60.3 | 58.8 | 60.1 | model, CI fa0d360, fast by hand | met |
-| settle_pulsed (us) | at most 2 | 0.47 | 0.22 | 1.05 | model with both bank tables, CI fa0d360, fast by hand | met |
-| settle_fallback (us) | at most 10 | 2.05 | 1.09 | 1.93 | model with both bank tables, CI fa0d360, fast by hand | met |
-| supply_jitter (ps pp) | at most 5 | 19.6 | 34.4 | 15.1 | model, estimate, CI fa0d360, fast by hand | missed, listed, three attempts |
-| pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, schematic, CI fa0d360 | met |
-| boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic, CI fa0d360 | met |
-| pfd_reset_delay (ps, own row) | at least 150 | 435 | 621 | 305 | pfd, schematic, CI fa0d360 | met |
-| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, CI fa0d360 | met |
-| pfd_wrong_sign (ns, own row) | 0 | 0 | 0 | 0 | pfd, schematic, CI fa0d360 | met |
-| pfd_slip_sign (slips, own row) | 0 | 0 | 0 | 0 | pfd, schematic, CI fa0d360 | met |
-| pfd_enable (ps, own row) | at most 20 | 1.5 | 3.4 | 0.7 | pfd, first pair after the release against the later pairs, schematic, CI fa0d360 | met |
-| pfd_model (cycles, own row) | 0 | 1 | 2 | 1 | pfd, model's detector against the schematic, CI fa0d360 | missed, listed |
-| cold_start (us, own row) | at most 10 | 2.91 | 3.39 | 2.45 | model with both bank tables, CI fa0d360, fast by hand | met |
-| cold_start_tables (mV, own row) | 0 | 0 | 0 | 0 | model, the cold start's reach outside the measured tables, CI fa0d360, fast by hand | met |
-| search_wait (codes, own row) | 0 | 0 | 0 | 0 | model with a start-up deck, CI fa0d360, fast by hand | met |
-| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, CI fa0d360 | met |
-| power (mW) | at most 36 | 19.07 | (15.21) | (23.56) | loop, ten transistor cycles at 3.1 GHz, CI fa0d360 | met (judged at tt) |
-| divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles, CI fa0d360 | met |
-| correction (own row) | at most 0.9 | 0.671 | 0.720 | 0.702 | loop, ten transistor cycles, CI fa0d360 | met |
-| lock_typical, lock_corners | at most 0.5 | 0.054 | 0.087 | 0.062 | loop, settling run with behavioural oscillator and divider, CI fa0d360 | met |
-| lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 14.5 | 36.2 | 42.6 | loop, settling run, CI fa0d360 | met |
-| static_offset (ps, own row) | -60 to 60 | -5.6 | +7.9 | +5.2 | loop, settling run, CI fa0d360 | met |
-| agreement_phase (%) | at most 20 | 10.3 | 12.1 | 12.5 | loop, model against the settling run and the ten transistor cycles, the worse, CI fa0d360 | met |
-| agreement_rate (%) | at most 20 | 16.70 | 59.13 | 20.97 | loop, model against both rate steps, the worse, CI fa0d360 | missed at slow and fast, listed, six attempts |
-| agreement_rate, 500 ns step on the settling-run blocks (%) | at most 20 | 14.40 | 35.36 | 20.97 | loop, behavioural oscillator and divider, CI fa0d360 | missed at slow and fast |
-| agreement_rate, 200 ns whole transistor step from the preset (%) | at most 20 | 16.70 | 59.13 | 18.80 | loop, whole transistor loop, CI fa0d360 | missed at slow |
+| range_low (GHz) | at most 2.98 | 2.849 | 2.808 | 2.891 | vco, schematic, CI 8951d80 | met |
+| range_high (GHz) | at least 3.12 | 3.236 | 3.219 | 3.254 | vco, schematic, CI 8951d80 | met |
+| band_overlap (MHz) | at least 20 | 39.1 | 30.9 | 47.3 | vco, schematic, CI 8951d80 | met |
+| bank_kick (ps, own row) | at most 10 | 6.23 | 8.65 | 3.34 | bank, schematic, the worse direction, CI 8951d80 | met |
+| bandwidth (MHz) | 0.75 to 1.25 | 0.874 to 1.111 | 0.897 to 1.109 | 0.889 to 1.073 | model, CI 8951d80 | met |
+| phase_margin (deg) | at least 50 | 60.3 | 58.8 | 60.1 | model, CI 8951d80 | met |
+| settle_pulsed (us) | at most 2 | 0.47 | 0.22 | 1.05 | model with both bank tables, CI 8951d80 | met |
+| settle_fallback (us) | at most 10 | 2.05 | 1.09 | 1.93 | model with both bank tables, CI 8951d80 | met |
+| supply_jitter (ps pp) | at most 5 | 19.6 | 34.4 | 15.1 | model, estimate, CI 8951d80 | missed, listed, three attempts |
+| pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, schematic, CI 8951d80 | met |
+| boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic, CI 8951d80 | met |
+| pfd_reset_delay (ps, own row) | at least 150 | 435 | 621 | 305 | pfd, schematic, CI 8951d80 | met |
+| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, CI 8951d80 | met |
+| pfd_wrong_sign (ns, own row) | 0 | 0 | 0 | 0 | pfd, schematic, CI 8951d80 | met |
+| pfd_slip_sign (slips, own row) | 0 | 0 | 0 | 0 | pfd, schematic, CI 8951d80 | met |
+| pfd_enable (ps, own row) | at most 20 | 1.5 | 3.4 | 0.7 | pfd, first pair after the release against the later pairs, schematic, CI 8951d80 | met |
+| pfd_model (cycles, own row) | 0 | 1 | 2 | 1 | pfd, model's detector against the schematic, CI 8951d80 | missed, listed |
+| cold_start (us, own row) | at most 10 | 2.91 | 3.39 | 2.45 | model with both bank tables, CI 8951d80 | met |
+| cold_start_tables (mV, own row) | 0 | 0 | 0 | 0 | model, the cold start's reach outside the measured tables, CI 8951d80 | met |
+| search_wait (codes, own row) | 0 | 0 | 0 | 0 | model with a start-up deck, CI 8951d80 | met |
+| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, CI 8951d80 | met |
+| power (mW) | at most 36 | 19.07 | (15.21) | (23.56) | loop, ten transistor cycles at 3.1 GHz, CI 8951d80 | met (judged at tt) |
+| divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles, CI 8951d80 | met |
+| correction (own row) | at most 0.9 | 0.671 | 0.720 | 0.702 | loop, ten transistor cycles, CI 8951d80 | met |
+| lock_typical, lock_corners | at most 0.5 | 0.054 | 0.087 | 0.062 | loop, settling run with behavioural oscillator and divider, CI 8951d80 | met |
+| lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 14.5 | 36.2 | 42.6 | loop, settling run, CI 8951d80 | met |
+| static_offset (ps, own row) | -60 to 60 | -5.6 | +7.9 | +5.2 | loop, settling run, CI 8951d80 | met |
+| agreement_phase (%) | at most 20 | 10.3 | 12.1 | 12.5 | loop, model against the settling run and the ten transistor cycles, the worse, CI 8951d80 | met |
+| agreement_rate (%) | at most 20 | 16.70 | 59.13 | 20.97 | loop, model against both rate steps, the worse, CI 8951d80 | missed at slow and fast, listed, six attempts |
+| agreement_rate, 500 ns step on the settling-run blocks (%) | at most 20 | 14.40 | 35.36 | 20.97 | loop, behavioural oscillator and divider, CI 8951d80 | missed at slow and fast |
+| agreement_rate, 200 ns whole transistor step from the preset (%) | at most 20 | 16.70 | 59.13 | 18.80 | loop, whole transistor loop, CI 8951d80 | missed at slow |
 | agreement_rate, whole transistor steps up and back, 200 ns (%) | at most 20 | 16.29, 20.02 | 62.59, 70.07 | | make loop-transistors' calibrations, steps by hand on the bank cell of 342e48c without its driver (build/hand/loop-transistors-tt and -slow) | missed, not in CI |
 | agreement_rate, ss, bcs, -40 C, 1.14 V crossing (%) | at most 20 | 28.13 (blocks), 27.92 (preset) | | | loop bench at the crossing, hand run on 39ea7fe (build/signoff/loop-ssbcs) | missed, listed |
 | jitter, spur, spur_mismatch, flow_setup, flow_hold, flow_routing | | | | | | not built, listed |
 | settle_pulsed_stretch (stretch, at most 1 us) | | 0.47 | 0.22 | 1.05 | model, as settle_pulsed | missed at fast (stretch) |
 | duty_cycle (stretch) | | | | | outbuf | not built |
 
-The clean-clone `.ci/run` of commit 0912059 took 81 min 28 s on 8 cores and that of c764313 75 min 3 s. That of fa0d360 was stopped after 83 minutes with its model bench at fast still waiting on the divider deck, when its loop benches had taken about 72 minutes each, so the 70 minutes aimed at for this release are not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
+The clean-clone `.ci/run` of commit 8951d80 passed in 98 min 9 s at landing. A second clean-clone run of it, with hand runs loading the machine, failed after 111 min 51 s, because the crossings' drift bench at ss_cold_low ran past its 90 minutes at nice 10, while every row of the main configuration printed and all three planted faults were caught. The loop benches take 5,170 to 5,660 s of CPU a corner, so the 70 minutes aimed at for this release are not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
 
 The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes, and compares the model over the 500 ns after the write. A second rate step runs on the whole transistor loop from the calibrated preset and compares the model over the 200 ns after the write, with the bank switch's transient from the bank-step bench; before the first reference edge a burst of clock edges on the reference pin warm-starts the logic, so no run to the enable comes first. rate_step_pct is the worse of the two. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The model is compared with the settling runs and with the ten whole-transistor cycles, each started from that run's own filter state once the first compared cycle's up and dn pulses have ended, as measured in the run, and phase_step_pct is the worse of the two. `make loop-transistors` runs the settling runs on the whole transistor loop instead, and two 500 ns whole transistor steps, 3.0 to 3.1 GHz from the calibrated 3.0 GHz preset and back from the 3.1 GHz one, each with its own bank switch's transient and the boost's turn-on in the model. It is not part of CI, because the two steps take about an hour a corner (the note Model against the whole transistor loop). The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts). The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
 
