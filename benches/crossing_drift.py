@@ -2,6 +2,7 @@
 """Lock voltage of each rate with the bank code found at one end of the temperature range and held at the other."""
 
 import csv
+from concurrent.futures import ThreadPoolExecutor
 import re
 import resource
 import sys
@@ -92,9 +93,13 @@ def main():
         header = run.folder / f"header_{temp:+d}.spice"
         header.write_text(header_at(base, temp))
         at_temp = bench.Run(run.folder, header, run.netlist, run.corner, run.vdd, temp)
+
+        # Bands run side by side, as in the vco bench. One band after another at
+        # nice 10 under a loaded CI took 90 minutes of wall time for 400 s of CPU.
+        with ThreadPoolExecutor(max_workers=vco.WORKERS) as pool:
+            measured = list(pool.map(lambda code: vco.measure_band(at_temp, code, load_text), range(8)))
         curves = {}
-        for code in range(8):
-            freqs = vco.measure_band(at_temp, code, load_text)
+        for code, freqs in enumerate(measured):
             curves[code] = (list(vco.VTUNE), freqs)
             (run.folder / f"vco_band{code}.log").rename(run.folder / f"vco_band{code}_{temp:+d}.log")
         curves_by_temp[temp] = curves
