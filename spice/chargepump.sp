@@ -361,18 +361,6 @@ XMdv7c sdv7 vcn sdv7a vss sg13_lv_nmos w=8u l=0.5u ng=2 $ cascode
 XMdv7o vcp gdb7 sdv7 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ switch
 XMdv7d vdd gd7 sdv7 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ dump
 
-Cwvcp vcp vss 10f $ wire estimate, to the filter
-Cwser ser vss 10f $ wire estimate, to the filter
-Cwrep rep vss 5f $ wire estimate
-Cwrps rps vss 5f $ wire estimate
-Cwrns rns vss 5f $ wire estimate
-Cwdmp dump vss 5f $ wire estimate
-Cwus usum vss 5f $ wire estimate
-Cwns nsum vss 5f $ wire estimate
-Cwvbp vbp vss 20f $ wire estimate, shared bias line
-Cwirf iref vss 20f $ wire estimate, shared bias line
-Cwvbs vbs vss 20f $ wire estimate, shared bias line
-Cwvbns vbns vss 20f $ wire estimate, shared bias line
 .ends chargepump
 
 .subckt cp_inv a vdd vss y
