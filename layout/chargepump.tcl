@@ -235,9 +235,16 @@ proc size_name {value} {
     return [string map {. p} [format %g $value]]
 }
 
+# Narrow fingers get their gate contact further out, because at the kit's
+# 0.22 um the gate's Metal1 and Via1 come too close to the drain's.
+proc gate_offset {width} {
+    if {$width < 1.0} {return 0.5}
+    return 0.22
+}
+
 proc device_cell {model width length} {
     return [kit_cell ${model}_w[size_name $width]_l[size_name $length] $model \
-        w $width l $length nf 1 botc 0 topc 1]
+        w $width l $length nf 1 botc 0 topc 1 gate_to_polycont [gate_offset $width]]
 }
 
 # rows: each finger becomes one placement and its pins; y comes later
@@ -273,14 +280,14 @@ proc plan_row {name kind fingers body} {
             lappend pins [list ${name}_sd $source $x -6.03]
             continue
         }
-        lappend items [list [device_cell $model $width $length] $x $device]
-        lappend pins [list ${name}_g $gate $x [expr {$width / 2.0 + 0.22}]]
+        lappend items [list [device_cell $model $width $length] $x $device $width $length]
+        lappend pins [list ${name}_g $gate $x [expr {$width / 2.0 + [gate_offset $width]}]]
         set offset [expr {$length / 2.0 + 0.19}]
         lappend pins [list ${name}_sd $drain [expr {$x - $offset}] 0]
         lappend pins [list ${name}_sd $source [expr {$x + $offset}] 0]
     }
     set right [snap [expr {$x + $previous + 1.0}]]
-    set tap [expr {$height / 2.0 + 0.22 + 0.21 + 0.6 + 0.15}]
+    set tap [expr {$height / 2.0 + 0.5 + 0.21 + 0.6 + 0.15}]
     foreach tapx [list 0.6 [expr {$right - 0.6}]] {
         lappend pins [list ${name}_g $body $tapx $tap]
     }
@@ -403,7 +410,7 @@ foreach name {Crep Cdump} {
 }
 set capheight [expr {[dict get $devices Crep w] + 1.2}]
 set rows [linsert $rows 0 [dict create name caps kind c items {} pins $cappins right $x \
-    height $capheight tap 0 above [expr {$capheight / 2.0}] below [expr {$capheight / 2.0}] section ""]]
+    height $capheight tap 0 above [expr {$capheight / 2.0}] below [expr {$capheight / 2.0 + 2.0}] section ""]]
 
 # every device of the schematic drawn exactly once per finger
 foreach name [dict keys $devices] {
@@ -508,6 +515,7 @@ foreach plan $rows {
     set cursor [expr {$cursor - [channel_height ${name}_g] - 0.3}]
     set y [snap [expr {$cursor - [dict get $plan above]}]]
     dict set rowy $name $y
+    puts "row $name at $y, [llength [dict get $plan items]] placements"
     set cursor [expr {$y - [dict get $plan below] - 0.3}]
     dict set trackys ${name}_sd $cursor
     set cursor [expr {$cursor - [channel_height ${name}_sd] - 0.6}]
@@ -579,6 +587,15 @@ foreach plan $rows {
             set cell $rppdcell
         }
         getcell $cell child 0 0 parent $x $y
+
+        # a narrow finger's contacts are under Metal1's minimum area
+        lassign $item cell x device width length
+        if {$width ne "" && $width < 0.5} {
+            set offset [expr {$length / 2.0 + 0.19}]
+            foreach side [list -$offset $offset] {
+                rect metal1 [expr {$x + $side - 0.13}] [expr {$y - 0.45}] [expr {$x + $side + 0.13}] $y
+            }
+        }
     }
     if {[dict get $plan kind] eq "c"} {
         foreach capcell $capcells {
@@ -619,7 +636,7 @@ foreach plan $rows {
         if {$to > $from} {
             rect metal2 [expr {$x - 0.1}] [expr {$from - 0.15}] [expr {$x + 0.1}] [expr {$to + 0.15}]
         } else {
-            rect metal2 [expr {$x - 0.1}] [expr {$from + 0.15}] [expr {$x + 0.1}] [expr {$to - 0.15}]
+            rect metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] [expr {$to - 0.15}]
         }
         via via2 $x $to
     }
