@@ -4,7 +4,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CORNER ?= tt
 
-.PHONY: setup loop loop-transistors vco bank pfd pfd-lock pump model logic step pushing-sweep divider-split test pytest signoff pending clean
+.PHONY: setup loop loop-transistors vco bank pfd pfd-lock pump model logic step pushing-sweep divider-split test pytest signoff pending clean layout
 
 $(BIN)/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -81,3 +81,11 @@ test: setup
 
 clean:
 	rm -rf build
+
+# charge pump layout, a few seconds; Magic returns 0 after a script error, so the GDS is checked
+layout:
+	mkdir -p build
+	rm -f build/layout/chargepump.gds
+	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/chargepump.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
+	@grep "^chargepump:" build/layout.log
+	@test -s build/layout/chargepump.gds || (tail -20 build/layout.log; false)

@@ -6,7 +6,11 @@
 # at the right-hand side.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set outdir [file join $root build layout]
+if {[info exists env(CP_OUT)]} {
+    set outdir $env(CP_OUT)
+} else {
+    set outdir [file join $root build layout]
+}
 file mkdir $outdir
 if {[info exists env(CP_NETLIST)]} {
     set netlist $env(CP_NETLIST)
