@@ -2,8 +2,8 @@
 #
 # Every finger is one kit device in a row. Each terminal goes up (gates) or
 # down (drains, sources) on Metal2 to a Metal3 track of its own net in the
-# channel beside the row, and nets that leave a channel run on Metal2 trunks
-# at the right-hand side.
+# channel beside the row, and nets that leave a channel join on Metal4
+# columns over the array.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {[info exists env(CP_OUT)]} {
@@ -314,36 +314,21 @@ proc devices_of {names} {
 
 set rows {}
 
-# segment logic
-set logic_p {}
-set logic_n {}
+# logic by the switches it drives
+set logic [dict create]
 foreach name [dict keys $devices] {
-    if {![regexp {_} $name]} continue
-    if {[dict get $devices $name model] eq "sg13_lv_pmos"} {lappend logic_p $name} else {lappend logic_n $name}
+    if {![regexp {_(ic|gp|gr|gn|gq|ib|gu|gd)(b?)([0-9])$} $name -> group inverter bit]} continue
+    switch -- $group {
+        ic - gp - gr {set place segment_p}
+        gn - gq {set place segment_n}
+        ib {if {$bit < 2} {set place up_logic} else {set place down_logic}}
+        gu {set place up_logic}
+        gd {set place down_logic}
+    }
+    dict lappend logic ${place}_[string index [dict get $devices $name model] 8] $name
 }
-row logic_p p [devices_of $logic_p]
-row logic_n n [devices_of $logic_n]
 
-# output branch: sources, cascodes and switches, master and replica among them
-row up_source p [flat [interleave {Md Mu0 Mu1 Mu2 Mrp0 Mrp1 Mrp2}]] "" pump
-row up_cascode p [flat [interleave {Mdc Mu0c Mu1c Mu2c Mrp0c Mrp1c Mrp2c}]] "" pump
-row up_switch p [flat [interleave {Msuo Msud Mrp3}]] "" pump
-row down_switch n [flat [interleave {Msdo Msdd Mrn3}]] "" pump
-row down_cascode n [flat [interleave {Mrc Mi0c Mn0c Mn1c Mn2c Mrn0c Mrn1c Mrn2c Mbsn}]] "" pump
-row down_source n [flat [interleave {Mr Mi0 Mn0 Mn1 Mn2 Mrn0 Mrn1 Mrn2 Mbsn1}]] "" pump
-
-# bias, dump buffer and zero resistor
-row bias_p p [devices_of {Mpb Mcnp Mcp Mt2}] "" bias
-row bias_n n [concat [devices_of {Mpbn Mcn Mcpn Mja Mjb}] \
-    [list [list Rz 0 12.1 1 rep {} repc vss]]] "" bias
-row buffer_input p [flat [interleave {Mj1 Mj2}]] tail2 bias
-
-# replica amplifier
-row amp_input p [flat [interleave {Mi1 Mi2}]] tail amp
-row amp_p p [devices_of {Mt Mf Mg Mqd Mqc}] "" amp
-row amp_n n [concat [flat [interleave {Mq1 Mq2}]] [devices_of {Mqt Ma Mb Mc Me}]] "" amp
-
-# boost DAC, unit fingers
+# boost DAC: unit fingers, cascodes and switches of every leg
 proc chain {prefix count} {
     set names {}
     for {set index 1} {$index <= $count} {incr index} {lappend names ${prefix}s$index}
@@ -373,26 +358,55 @@ for {set bit 0} {$bit < 8} {incr bit} {
     lappend switches_p Mus${bit}o Mus${bit}d Muv${bit}o Muv${bit}d
     lappend switches_n Mds${bit}o Mds${bit}d Mdv${bit}o Mdv${bit}d
 }
+
+# bias, dump buffer and zero resistor
+row bias_p p [devices_of {Mpb Mcnp Mcp Mt2}] "" bias
+row bias_n n [concat [devices_of {Mpbn Mcn Mcpn Mja Mjb}] \
+    [list [list Rz 0 12.1 1 rep {} repc vss]]] "" bias
+row buffer_input p [flat [interleave {Mj1 Mj2}]] tail2 bias
+
+# replica amplifier
+row amp_input p [flat [interleave {Mi1 Mi2}]] tail amp
+row amp_p p [devices_of {Mt Mf Mg Mqd Mqc}] "" amp
+row amp_n n [concat [flat [interleave {Mq1 Mq2}]] [devices_of {Mqt Ma Mb Mc Me}]] "" amp
+
+# Output branch and DAC share one array. The up rows lead to the switch rows
+# in the middle, so vcp and ser only span the four switch rows; master and
+# replica sit among the units they copy.
 set index 0
 foreach fingers [split_rows [interleave $units_p] 4] {
-    row dac_unit_p$index p $fingers "" dac
+    row dac_unit_p$index p $fingers "" core
     incr index
 }
 set index 0
 foreach fingers [split_rows [interleave $cascodes_p] 2] {
-    row dac_cascode_p$index p $fingers "" dac
+    row dac_cascode_p$index p $fingers "" core
     incr index
 }
-row dac_switch_p p [flat [interleave $switches_p]] "" dac
-row dac_switch_n n [flat [interleave $switches_n]] "" dac
+row segment_p_p p [devices_of [dict get $logic segment_p_p]] "" core
+row segment_p_n n [devices_of [dict get $logic segment_p_n]] "" core
+row up_source p [flat [interleave {Md Mu0 Mu1 Mu2 Mrp0 Mrp1 Mrp2}]] "" core
+row up_cascode p [flat [interleave {Mdc Mu0c Mu1c Mu2c Mrp0c Mrp1c Mrp2c}]] "" core
+row up_logic_p p [devices_of [dict get $logic up_logic_p]] "" core
+row up_logic_n n [devices_of [dict get $logic up_logic_n]] "" core
+row dac_switch_p p [flat [interleave $switches_p]] "" core
+row up_switch p [flat [interleave {Msuo Msud Mrp3}]] "" core
+row down_switch n [flat [interleave {Msdo Msdd Mrn3}]] "" core
+row dac_switch_n n [flat [interleave $switches_n]] "" core
+row down_logic_p p [devices_of [dict get $logic down_logic_p]] "" core
+row down_logic_n n [devices_of [dict get $logic down_logic_n]] "" core
+row down_cascode n [flat [interleave {Mrc Mi0c Mn0c Mn1c Mn2c Mrn0c Mrn1c Mrn2c Mbsn}]] "" core
+row down_source n [flat [interleave {Mr Mi0 Mn0 Mn1 Mn2 Mrn0 Mrn1 Mrn2 Mbsn1}]] "" core
+row segment_n_p p [devices_of [dict get $logic segment_n_p]] "" core
+row segment_n_n n [devices_of [dict get $logic segment_n_n]] "" core
 set index 0
 foreach fingers [split_rows [interleave $cascodes_n] 2] {
-    row dac_cascode_n$index n $fingers "" dac
+    row dac_cascode_n$index n $fingers "" core
     incr index
 }
 set index 0
 foreach fingers [split_rows [interleave $units_n] 4] {
-    row dac_unit_n$index n $fingers "" dac
+    row dac_unit_n$index n $fingers "" core
     incr index
 }
 
@@ -432,36 +446,80 @@ foreach name [dict keys $devices] {
     }
 }
 
-# channels: pins by channel and net
+# each ring is tied from its top side into the gate channel of its first row
+set section ""
+set index 0
+foreach plan $rows {
+    set current [dict get $plan section]
+    if {$current ne $section && $current ne ""} {
+        dict lappend plan pins [list [dict get $plan name]_g vss -0.8 0 ring]
+        lset rows $index $plan
+    }
+    set section $current
+    incr index
+}
+
+# channels: pins by channel and net, channels numbered top down
 set channelnets [dict create]
 set netchannels [dict create]
+set netpins [dict create]
+set order [dict create]
 set right 0
 foreach plan $rows {
     set right [expr {max($right, [dict get $plan right])}]
+    foreach channel [list [dict get $plan name]_g [dict get $plan name]_sd] {
+        dict set order $channel [dict size $order]
+    }
     foreach pin [dict get $plan pins] {
         lassign $pin channel net x
         dict lappend channelnets $channel $net $x
+        dict lappend netpins $net $x
         if {![dict exists $netchannels $net] || [lsearch [dict get $netchannels $net] $channel] < 0} {
             dict lappend netchannels $net $channel
         }
     }
 }
 
-# trunks right of the rows: the sensitive nets nearest
-set trunknets {}
-foreach net [concat {vcp ser vbp iref vbs vbns vcasp vcn} [dict keys $netchannels] $ports] {
-    if {[lsearch $trunknets $net] >= 0} continue
-    if {[lsearch $ports $net] >= 0 || ([dict exists $netchannels $net] && [llength [dict get $netchannels $net]] > 1)} {
-        lappend trunknets $net
+# Nets in more than one channel join on a Metal4 column over the array,
+# placed as near the middle of the net's pins as the other columns allow.
+set columnpitch 0.8
+set columns [expr {int(($right - 1.0) / $columnpitch)}]
+set occupied [dict create]
+foreach pin $cappins {
+    set column [expr {round(([lindex $pin 2] - 0.5) / $columnpitch)}]
+    foreach near [list [expr {$column - 1}] $column [expr {$column + 1}]] {
+        dict lappend occupied $near [list [dict get $order caps_sd] [dict get $order caps_sd]]
     }
 }
-set trunkx [dict create]
-set x [expr {$right + 4.0}]
-foreach net $trunknets {
-    dict set trunkx $net [snap $x]
-    set x [expr {$x + 0.9}]
+set joins {}
+dict for {net list} $netchannels {
+    if {[llength $list] < 2} continue
+    set indices [lsort -integer [lmap channel $list {dict get $order $channel}]]
+    set xs [lsort -real [dict get $netpins $net]]
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    lappend joins [list $net [lindex $indices 0] [lindex $indices end] $middle]
 }
-set width [expr {$x + 1.0}]
+set connectorx [dict create]
+foreach join [lsort -decreasing -integer -command {apply {{a b} {
+        expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $joins] {
+    lassign $join net first last middle
+    set want [expr {max(0, min($columns, round(($middle - 0.5) / $columnpitch)))}]
+    set found ""
+    for {set step 0} {$found eq "" && $step <= 2 * $columns} {incr step} {
+        set column [expr {$step % 2 ? $want + ($step + 1) / 2 : $want - $step / 2}]
+        if {$column < 0 || $column > $columns} continue
+        set free 1
+        if {[dict exists $occupied $column]} {
+            foreach span [dict get $occupied $column] {
+                if {$first <= [lindex $span 1] && [lindex $span 0] <= $last} {set free 0}
+            }
+        }
+        if {$free} {set found $column}
+    }
+    if {$found eq ""} {error "no free Metal4 column for $net"}
+    dict lappend occupied $found [list $first $last]
+    dict set connectorx $net [snap [expr {0.5 + $found * $columnpitch}]]
+}
 
 # tracks: left-edge packing, one track a net in each channel
 set slots [dict create]
@@ -479,7 +537,10 @@ dict for {channel list} $channelnets {
     set intervals {}
     dict for {net range} $extent {
         lassign $range low high
-        if {[dict exists $trunkx $net]} {set high [dict get $trunkx $net]}
+        if {[dict exists $connectorx $net]} {
+            set low [expr {min($low, [dict get $connectorx $net])}]
+            set high [expr {max($high, [dict get $connectorx $net])}]
+        }
         lappend intervals [list $net [expr {$low - 0.25}] [expr {$high + 0.25}]]
     }
     set ends {}
@@ -580,7 +641,7 @@ box values 0 0 0 0
 set rppdcell [kit_cell rppd_w[size_name [dict get $devices Rz w]] rppd \
     w [dict get $devices Rz w] l [dict get $devices Rz l] bar 0 guard 0]
 
-set trunkys [dict create]
+set connectorys [dict create]
 foreach plan $rows {
     set name [dict get $plan name]
     set y [dict get $rowy $name]
@@ -624,6 +685,12 @@ foreach plan $rows {
         lassign $pin channel net x offset layer
         set from [expr {$y + $offset}]
         set to [track_y $channel $net]
+        if {$layer eq "ring"} {
+            set upper [lindex [dict get $rings [dict get $plan section]] 0]
+            via via1 $x $upper
+            set from [expr {$upper + 0.15}]
+            set layer ""
+        }
         if {$layer eq "m6"} {
             rect metal6 [expr {$x - 1.0}] $from [expr {$x + 1.0}] [expr {$to - 1.0}]
             via via5 $x $to 0.62
@@ -652,15 +719,15 @@ foreach plan $rows {
             lassign $span low high
             set ty [track_y $channel $net]
             rect metal3 $low [expr {$ty - 0.15}] $high [expr {$ty + 0.15}]
-            if {[dict exists $trunkx $net]} {
-                via via2 [dict get $trunkx $net] $ty
-                dict lappend trunkys $net $ty
+            if {[dict exists $connectorx $net]} {
+                via via3 [dict get $connectorx $net] $ty
+                dict lappend connectorys $net $ty
             }
         }
     }
 }
 
-# guard rings, tied to vss at the trunk
+# guard rings
 dict for {section edges} $rings {
     lassign $edges upper lower
     set sright 0
@@ -677,29 +744,34 @@ dict for {section edges} $rings {
         box values {*}[lmap value $side {snap $value}]
         tapstrip psc psd
     }
-    set stub [dict get $trunkx vss]
-    rect metal1 $ringright [expr {$upper - 0.15}] [expr {$stub + 0.15}] [expr {$upper + 0.15}]
-    via via1 $stub $upper
-    dict lappend trunkys vss $upper
 }
 
-# trunks and port labels
-foreach net $trunknets {
-    set x [dict get $trunkx $net]
-    if {[dict exists $trunkys $net]} {
-        set ys [dict get $trunkys $net]
-    } else {
-        set ys {-1.0 -2.0}
-    }
-    set ys [lsort -real $ys]
-    set low [expr {[lindex $ys 0] - 0.25}]
-    set high [expr {[lindex $ys end] + 0.25}]
-    rect metal2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
-    if {[lsearch $ports $net] >= 0} {
+# Metal4 columns
+dict for {net x} $connectorx {
+    set ys [lsort -real [dict get $connectorys $net]]
+    rect metal4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.25}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.25}]
+}
+
+# port labels: on the net's column, else on its track; en drives nothing
+foreach net $ports {
+    if {[dict exists $connectorx $net]} {
+        set x [dict get $connectorx $net]
+        set high [expr {[lindex [lsort -real [dict get $connectorys $net]] end] + 0.25}]
         box values [snap [expr {$x - 0.15}]] [snap [expr {$high - 0.3}]] [snap [expr {$x + 0.15}]] [snap $high]
-        label $net FreeSans 0.2 0 0 0 c metal2
-        port make
+        set layer metal4
+    } elseif {[dict exists $netchannels $net]} {
+        set channel [lindex [dict get $netchannels $net] 0]
+        set low [lindex [dict get $spans $channel $net] 0]
+        set ty [track_y $channel $net]
+        box values [snap $low] [snap [expr {$ty - 0.15}]] [snap [expr {$low + 0.3}]] [snap [expr {$ty + 0.15}]]
+        set layer metal3
+    } else {
+        rect metal4 -1.35 -2.0 -1.05 -1.0
+        box values -1.35 -1.3 -1.05 -1.0
+        set layer metal4
     }
+    label $net FreeSans 0.2 0 0 0 c $layer
+    port make
 }
 
 # ports in the schematic's order
