@@ -270,6 +270,7 @@ proc plan_row {name kind fingers body} {
     set previous 0
     foreach finger $fingers {
         lassign $finger device index width length drain gate source
+        if {$device eq "dummy"} {lassign [list $body $body $body] drain gate source}
         if {$device eq "Rz"} {
             set half 0.6
         } else {
@@ -304,6 +305,15 @@ proc row {name kind fingers {body ""} {section ""}} {
     set plan [plan_row $name $kind $fingers $body]
     dict set plan section $section
     lappend rows $plan
+}
+
+# two groups side by side in one row, a dummy at each side of the joint
+proc beside {left right} {
+    set last [lindex $left end]
+    set first [lindex $right 0]
+    return [concat $left \
+        [list [list dummy 2 [lindex $last 2] [lindex $last 3]] [list dummy 3 [lindex $first 2] [lindex $first 3]]] \
+        $right]
 }
 
 proc devices_of {names} {
@@ -370,42 +380,36 @@ row amp_input p [flat [interleave {Mi1 Mi2}]] tail amp
 row amp_p p [devices_of {Mt Mf Mg Mqd Mqc}] "" amp
 row amp_n n [concat [flat [interleave {Mq1 Mq2}]] [devices_of {Mqt Ma Mb Mc Me}]] "" amp
 
-# Output branch and DAC share one array. The up rows lead to the switch rows
-# in the middle, so vcp and ser only span the four switch rows; master and
-# replica sit among the units they copy.
+# Output branch and DAC share one array, up rows above and down rows below
+# the two switch rows in the middle, so vcp and ser stay within those. The
+# master and the replica sit among the units they copy.
 set index 0
-foreach fingers [split_rows [interleave $units_p] 4] {
+foreach fingers [split_rows [interleave $units_p] 6] {
     row dac_unit_p$index p $fingers "" core
     incr index
 }
 set index 0
-foreach fingers [split_rows [interleave $cascodes_p] 2] {
+foreach fingers [split_rows [interleave $cascodes_p] 1] {
     row dac_cascode_p$index p $fingers "" core
     incr index
 }
-row segment_p_p p [devices_of [dict get $logic segment_p_p]] "" core
-row segment_p_n n [devices_of [dict get $logic segment_p_n]] "" core
-row up_source p [flat [interleave {Md Mu0 Mu1 Mu2 Mrp0 Mrp1 Mrp2}]] "" core
-row up_cascode p [flat [interleave {Mdc Mu0c Mu1c Mu2c Mrp0c Mrp1c Mrp2c}]] "" core
-row up_logic_p p [devices_of [dict get $logic up_logic_p]] "" core
-row up_logic_n n [devices_of [dict get $logic up_logic_n]] "" core
-row dac_switch_p p [flat [interleave $switches_p]] "" core
-row up_switch p [flat [interleave {Msuo Msud Mrp3}]] "" core
-row down_switch n [flat [interleave {Msdo Msdd Mrn3}]] "" core
-row dac_switch_n n [flat [interleave $switches_n]] "" core
-row down_logic_p p [devices_of [dict get $logic down_logic_p]] "" core
-row down_logic_n n [devices_of [dict get $logic down_logic_n]] "" core
-row down_cascode n [flat [interleave {Mrc Mi0c Mn0c Mn1c Mn2c Mrn0c Mrn1c Mrn2c Mbsn}]] "" core
-row down_source n [flat [interleave {Mr Mi0 Mn0 Mn1 Mn2 Mrn0 Mrn1 Mrn2 Mbsn1}]] "" core
-row segment_n_p p [devices_of [dict get $logic segment_n_p]] "" core
-row segment_n_n n [devices_of [dict get $logic segment_n_n]] "" core
+row up_branch p [beside [flat [interleave {Md Mu0 Mu1 Mu2 Mrp0 Mrp1 Mrp2}]] \
+    [flat [interleave {Mdc Mu0c Mu1c Mu2c Mrp0c Mrp1c Mrp2c}]]] "" core
+row up_logic_p p [devices_of [concat [dict get $logic segment_p_p] [dict get $logic up_logic_p]]] "" core
+row up_logic_n n [devices_of [concat [dict get $logic segment_p_n] [dict get $logic up_logic_n]]] "" core
+row switch_p p [beside [flat [interleave $switches_p]] [flat [interleave {Msuo Msud Mrp3}]]] "" core
+row switch_n n [beside [flat [interleave $switches_n]] [flat [interleave {Msdo Msdd Mrn3}]]] "" core
+row down_logic_p p [devices_of [concat [dict get $logic down_logic_p] [dict get $logic segment_n_p]]] "" core
+row down_logic_n n [devices_of [concat [dict get $logic down_logic_n] [dict get $logic segment_n_n]]] "" core
+row down_branch n [beside [flat [interleave {Mrc Mi0c Mn0c Mn1c Mn2c Mrn0c Mrn1c Mrn2c Mbsn}]] \
+    [flat [interleave {Mr Mi0 Mn0 Mn1 Mn2 Mrn0 Mrn1 Mrn2 Mbsn1}]]] "" core
 set index 0
-foreach fingers [split_rows [interleave $cascodes_n] 2] {
+foreach fingers [split_rows [interleave $cascodes_n] 1] {
     row dac_cascode_n$index n $fingers "" core
     incr index
 }
 set index 0
-foreach fingers [split_rows [interleave $units_n] 4] {
+foreach fingers [split_rows [interleave $units_n] 6] {
     row dac_unit_n$index n $fingers "" core
     incr index
 }
