@@ -1,9 +1,4 @@
-# Charge pump layout, drawn from spice/chargepump.sp
-#
-# Every finger is one kit device in a row. Each terminal goes up (gates) or
-# down (drains, sources) on Metal2 to a Metal3 track of its own net in the
-# channel beside the row, and nets that leave a channel join on Metal4
-# columns over the array.
+# Charge pump layout: kit devices in rows, wired through channels between them
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {[info exists env(CP_OUT)]} {
@@ -17,7 +12,7 @@ if {[info exists env(CP_NETLIST)]} {
 } else {
     set netlist [file join $root spice chargepump.sp]
 }
-if {[info exists env(CP_TOP)]} {set top $env(CP_TOP)} else {set top chargepump}
+set top chargepump
 
 # netlist
 proc value {text} {
@@ -217,9 +212,7 @@ proc flat {groups} {
     return $result
 }
 
-# Kit device cells, one per size. The toolkit's cell names hash the
-# parameters weakly and two sizes here got the same name, so each cell is
-# named after its size instead.
+# kit device cells, one per size and named after it
 proc kit_cell {name device args} {
     if {[lsearch [cellname list allcells] $name] >= 0} {return $name}
     set parameters [magic::gencell_defaults $device sg13g2 [dict create {*}$args]]
@@ -280,9 +273,10 @@ proc plan_row {name kind fingers body} {
         set x [snap $x]
         set previous $half
         if {$device eq "Rz"} {
+            set end [expr {($width - 0.6) / 2.0 + 0.28}]
             lappend items [list rppd $x $device]
-            lappend pins [list ${name}_g $drain $x 6.03]
-            lappend pins [list ${name}_sd $source $x -6.03]
+            lappend pins [list ${name}_g $drain $x $end]
+            lappend pins [list ${name}_sd $source $x -$end]
             continue
         }
         lappend items [list [device_cell $model $width $length] $x $device $width $length]
@@ -371,8 +365,9 @@ for {set bit 0} {$bit < 8} {incr bit} {
 
 # bias, dump buffer and zero resistor
 row bias_p p [devices_of {Mpb Mcnp Mcp Mt2}] "" bias
+lassign [dict get $devices Rz nets] upper lower
 row bias_n n [concat [devices_of {Mpbn Mcn Mcpn Mja Mjb}] \
-    [list [list Rz 0 12.1 1 rep {} repc vss]]] "" bias
+    [list [list Rz 0 [expr {[dict get $devices Rz l] + 0.6}] 1 $upper {} $lower]]] "" bias
 row buffer_input p [flat [interleave {Mj1 Mj2}]] tail2 bias
 
 # replica amplifier
