@@ -60,7 +60,6 @@ proc flatten {subckts name prefix map} {
     foreach words [dict get $subckts $name body] {
         set params [dict create ng 1]
         set nets {}
-        set model ""
         foreach word [lrange $words 1 end] {
             if {[regexp {^(\w+)=(\S+)$} $word -> key text]} {
                 dict set params $key [value $text]
@@ -108,9 +107,6 @@ set placed [dict create]
 # grid and rules, um
 set grid 0.005
 set trackpitch 0.6
-set trackwidth 0.3
-set viasize 0.2
-set wirewidth 0.2
 set gap 0.3
 
 proc snap {x} {
@@ -376,8 +372,9 @@ row amp_p p [devices_of {Mt Mf Mg Mqd Mqc}] "" amp
 row amp_n n [concat [flat [interleave {Mq1 Mq2}]] [devices_of {Mqt Ma Mb Mc Me}]] "" amp
 
 # Output branch and DAC share one array, up rows above and down rows below
-# the two switch rows in the middle, so vcp and ser stay within those. The
-# master and the replica sit among the units they copy.
+# the two switch rows in the middle. ser stays within those two, and vcp
+# leaves them only for the amplifier and the dump buffer. The master and the
+# replica sit among the units they copy.
 set index 0
 foreach fingers [split_rows [interleave $units_p] 6] {
     row dac_unit_p$index p $fingers "" core
@@ -430,19 +427,13 @@ set rows [linsert $rows 0 [dict create name caps kind c items {} pins $cappins r
     height $capheight tap 0 above [expr {$capheight / 2.0}] below [expr {$capheight / 2.0 + 2.0}] section ""]]
 
 # every device of the schematic drawn exactly once per finger
+foreach plan $rows {
+    foreach item [dict get $plan items] {dict incr placed [lindex $item 2]}
+}
 foreach name [dict keys $devices] {
-    set want [dict get $devices $name ng]
-    if {[string match C* $name] || [string match R* $name]} {set want 1}
-    if {![dict exists $placed $name]} {
-        foreach plan $rows {
-            foreach item [dict get $plan items] {
-                if {[lindex $item 2] eq $name} {dict incr placed $name}
-            }
-        }
-    }
-    if {![dict exists $placed $name] || [dict get $placed $name] != $want} {
-        error "device $name placed [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}] times, wants $want"
-    }
+    set want [expr {[string match M* $name] ? [dict get $devices $name ng] : 1}]
+    set count [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}]
+    if {$count != $want} {error "device $name placed $count times, wants $want"}
 }
 
 # each ring is tied from its top side into the gate channel of its first row
