@@ -59,7 +59,7 @@ en drives nothing in the schematic and is labelled on a Metal4 stub of its own.
 Results
 -------
 
-From ``signoff run signoff/chargepump.toml --only drc,lvs,pex`` on the layout of commit 704c407 (extracted layout, folder build/signoff/chargepump):
+From ``signoff run signoff/chargepump.toml --only drc,lvs,pex`` on the layout of commit 68c14a4 (extracted layout, folder build/signoff/chargepump):
 
 ======================  ==========================================================================================
 Item                    Result
