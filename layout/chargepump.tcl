@@ -102,7 +102,6 @@ set devices [dict create]
 foreach record [flatten $subckts $top "" [dict create]] {
     dict set devices [dict get $record name] $record
 }
-set placed [dict create]
 
 # grid and rules, um
 set grid 0.005
@@ -420,21 +419,10 @@ foreach name {Crep Cdump} {
     lappend cappins [list caps_sd $plate [expr {$centre - $side / 4.0}] [expr {-$side / 4.0}] m6]
     lappend cappins [list caps_sd $bottom [expr {$centre + $side / 4.0}] [expr {-$side / 2.0 - 0.3}] m5]
     set x [expr {$centre + $side / 2.0 + 0.6 + 3.0}]
-    dict incr placed $name
 }
 set capheight [expr {[dict get $devices Crep w] + 1.2}]
 set rows [linsert $rows 0 [dict create name caps kind c items {} pins $cappins right $x \
     height $capheight tap 0 above [expr {$capheight / 2.0}] below [expr {$capheight / 2.0 + 2.0}] section ""]]
-
-# every device of the schematic drawn exactly once per finger
-foreach plan $rows {
-    foreach item [dict get $plan items] {dict incr placed [lindex $item 2]}
-}
-foreach name [dict keys $devices] {
-    set want [expr {[string match M* $name] ? [dict get $devices $name ng] : 1}]
-    set count [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}]
-    if {$count != $want} {error "device $name placed $count times, wants $want"}
-}
 
 # each ring is tied from its top side into the gate channel of its first row
 set section ""

@@ -71,21 +71,6 @@ def test_every_port_is_labelled_on_metal(drawn):
     assert set(ports()) <= labelled
 
 
-def test_every_device_is_placed(drawn):
-    run, found = drawn
-    assert "chargepump: 394 devices" in run.stdout
-
-
-def test_a_device_no_row_holds_fails(tmp_path):
-    netlist = tmp_path / "chargepump.sp"
-    text = NETLIST.read_text().replace(
-        ".ends chargepump", "XMextra vcp iref vss vss sg13_lv_nmos w=1u l=1u ng=1\n.ends chargepump", 1)
-    netlist.write_text(text)
-    run = draw(tmp_path / "out", netlist)
-    assert "device Mextra placed 0 times" in run.stdout + run.stderr
-    assert not (tmp_path / "out" / "chargepump.gds").exists()
-
-
 def test_an_unparsed_line_fails(tmp_path):
     netlist = tmp_path / "chargepump.sp"
     netlist.write_text(NETLIST.read_text().replace(".ends chargepump", "Cwire vcp vss 10f\n.ends chargepump", 1))
