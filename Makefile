@@ -59,7 +59,7 @@ pytest: setup
 
 # every configuration in signoff/. The short crossings run beside the main one,
 # at a lower priority on the cores that its benches leave idle, and print after it.
-signoff: setup
+signoff: setup layout
 	PATH=$(abspath $(BIN)):$$PATH nice -n 10 signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
 	status=0; PATH=$(abspath $(BIN)):$$PATH signoff run signoff/stophop.toml || status=1; \
 	wait $$crossings || status=1; cat build/crossings.log; exit $$status
@@ -82,10 +82,13 @@ test: setup
 clean:
 	rm -rf build
 
-# charge pump layout, a few seconds; Magic returns 0 after a script error, so the GDS is checked
+# charge pump layout and its extraction for simulation, a few seconds; Magic
+# returns 0 after a script error, so its outputs are checked
 layout:
 	mkdir -p build
-	rm -f build/layout/chargepump.gds
+	rm -f build/layout/chargepump.gds build/layout/chargepump_flat.spice build/layout/chargepump.merged.spice
 	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/chargepump.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
 	@grep "^chargepump:" build/layout.log
 	@test -s build/layout/chargepump.gds || (tail -20 build/layout.log; false)
+	@test -s build/layout/chargepump_flat.spice || (tail -20 build/layout.log; false)
+	$(PYTHON) tools/merge_fingers.py build/layout/chargepump_flat.spice build/layout/chargepump.merged.spice --name chargepump

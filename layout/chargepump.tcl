@@ -768,4 +768,17 @@ puts "chargepump: area [expr {([lindex $bbox 2] - [lindex $bbox 0]) * ([lindex $
 cd $outdir
 save $top
 gds write $top.gds
+
+# flat extraction for simulation, capacitance only
+magic::flatten ${top}_flat
+load ${top}_flat
+extract no resistance
+extract do local
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o ${top}_flat.spice
 quit -noprompt
