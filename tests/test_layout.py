@@ -2,6 +2,7 @@ import json
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -60,15 +61,24 @@ def drawn(tmp_path_factory):
     assert python, "PYTHON_EXE is not set, so KLayout's module can't be found"
     read = subprocess.run([python, "-c", READ_LABELS, str(gds)], capture_output=True, text=True, timeout=60)
     assert read.returncode == 0, read.stderr
-    return run, json.loads(read.stdout)
+    return run, json.loads(read.stdout), folder
 
 
 def test_every_port_is_labelled_on_metal(drawn):
-    run, found = drawn
+    run, found, folder = drawn
     assert found["tops"] == ["chargepump"]
     labelled = {text for text, layer, datatype in found["texts"] if layer in METALS}
     assert len(ports()) == 22
     assert set(ports()) <= labelled
+
+
+def test_the_extraction_merges(drawn, tmp_path):
+    run, found, folder = drawn
+    merged = tmp_path / "chargepump.spice"
+    merge = subprocess.run([sys.executable, str(ROOT / "tools" / "merge_fingers.py"), str(folder / "chargepump_flat.spice"),
+                            str(merged), "--name", "chargepump"], capture_output=True, text=True, timeout=60)
+    assert merge.returncode == 0, merge.stderr
+    assert merged.read_text().splitlines()[1] == ".subckt chargepump " + " ".join(ports())
 
 
 def test_an_unparsed_line_fails(tmp_path):
