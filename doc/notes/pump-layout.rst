@@ -5,6 +5,7 @@ Floorplan
 ---------
 
 The pump is drawn by ``layout/chargepump.tcl`` in Magic from the kit's own device generators (``make layout``, a few seconds).
+The same run extracts it for simulation, as the note Simulating the drawn pump describes.
 Every finger of the schematic is one single-finger kit device, so a device with ng=N becomes N fingers of w/N, and netgen merges them back in LVS.
 Fingers stand in rows, one row of pmos or nmos each, with a tap strip along the row (an nwell tie for pmos, a substrate tie for nmos).
 The rows are stacked from top to bottom as in the table.

@@ -1,0 +1,70 @@
+Simulating the drawn pump
+=========================
+
+Every bench that lists the charge pump simulates its layout, because the pump's ``[[cell]]`` in the models configuration has a ``layout`` key.
+The netlist simulated is not the one signoff extracts itself but the project's own (its ``extracted`` key), which ``make layout`` writes as ``build/layout/chargepump.merged.spice``.
+
+Why the merged netlist
+----------------------
+
+The layout draws every schematic device as single-finger kit devices, with a dummy at each end of a row.
+Magic's flat extraction therefore holds 1289 devices (1286 MOS fingers, 64 of them dummies, two MIM capacitors and the rppd) against 394 in the schematic, and about 4,500 wiring capacitors.
+Simulated as it stands, it made the pump bench 3.4 times as slow as the schematic, and the whole-loop benches that list the pump would slow down alike.
+The loop bench is already CI's longest path, so that does not fit.
+
+So the layout script runs Magic's own extraction after it writes the GDS (the top cell flattened, capacitance only, ``ext2spice`` flat), and ``tools/merge_fingers.py`` then rebuilds the schematic's devices from it:
+
+- MOS fingers with the same drain, gate, source, body, length and finger width become one device of the summed w with ng set to the finger count. A finger whose drain and source are turned round still joins, with its ad and as (pd and ps) exchanged.
+- ad, as, pd and ps are summed, so the model takes the drawn junctions rather than computing its own.
+- Dummies (all four terminals on one net) are dropped.
+- Every capacitor, the MIM capacitors and the rppd are kept as Magic wrote them.
+- Metal that touches only capacitors is tied to ground through 1e15 ohm, because ngspice needs a DC path from every node.
+
+The script stops on any line it cannot read, so a garbled or cut extraction fails ``make layout``.
+signoff checks the merged netlist against the schematic and against Magic's capacitance in its pex check.
+On commit c9398ca it merged 1222 fingers into 391 MOS devices, which with the two capacitors and the resistor gives the schematic's 394, and it held 6593 fF of wiring against 6587 fF in signoff's own extraction.
+
+Pump bench on the three netlists
+--------------------------------
+
+All three runs are ``signoff sim signoff/stophop.toml pump --corner tt``, one at a time, with the layout of commit c9398ca.
+The schematic run (folder build/signoff/pump-schematic) had no layout key, the Magic run (build/signoff/pump-magic) had the layout key alone, and the merged run (build/signoff/pump-merged) had the layout and ``extracted`` keys.
+CPU is ngspice's own time from each folder's decks.csv.
+
+======================  =========  ===========  ========
+Figure                  Schematic  Magic, flat  Merged
+======================  =========  ===========  ========
+mismatch_pct            0.193      0.193        0.193
+boost_rise50_ns         0.37       0.98         1.05
+boost_rise90_ns         0.44       1.30         1.35
+boost_share_min         0.9866     0.9684       0.9663
+boost_tail_pct          0.556      1.677        1.741
+enable_charge_ratio     1.014      1.032        1.032
+event_charge_fc         -9.29      -9.08        -9.14
+idle_vcp_pa             12.1       9.2          12.1
+idle_ser_pa             3.9        2.6          3.9
+CPU, all 7 decks (s)    341.4      1168.8       511.0
+======================  =========  ===========  ========
+
+Both pump rows are met on the extraction: pump_match at 0.193% (at most 5%) and boost_turn_on at 1.35 ns (at most 3 ns).
+The DC figures do not move, as expected with capacitance alone.
+The boost turn-on is three times slower than on the schematic, and the share and tail of the boost current move with it, so the layout's wiring is what sets it now.
+Which nets carry that delay was not separated by a run.
+The idle leakage on Magic's netlist is lower than on the other two. There each finger is a device of its own and the dummies are kept, and which of the two moves it was not run. No row judges it.
+
+The merged netlist costs 1.5 times the schematic's CPU, against 3.4 times for Magic's.
+Its accepted points are the same as the schematic's in every deck, so the extra time is spent in each step, on a matrix that the 5508 coupling capacitors among 245 nets make denser.
+
+Per deck, CPU in seconds:
+
+===========  =========  ===========  ======
+Deck         Schematic  Magic, flat  Merged
+===========  =========  ===========  ======
+sweep        19.7       97.5         41.3
+events       47.9       167.0        65.6
+boostdc      12.0       37.1         19.3
+boost8_up    66.0       201.9        99.2
+boost8_dn    65.2       210.7        92.3
+boost255_up  62.1       213.1        109.6
+boost255_dn  68.6       241.5        83.7
+===========  =========  ===========  ======
