@@ -68,3 +68,19 @@ boost8_dn    65.2       210.7        92.3
 boost255_up  62.1       213.1        109.6
 boost255_dn  68.6       241.5        83.7
 ===========  =========  ===========  ======
+
+A held run of the loop
+----------------------
+
+The loop bench's held run (the free run of its calibration, N=30 in band 4 at tt, 41 ns with the pump off) was timed on each pump netlist, built as the bench builds it (``benches/loop.py``, ``free_run`` after ``typical_start``), in hand runs at tt in build/hand/held-schematic, build/hand/held-merged and build/hand/held-magic.
+
+=========================  =========  ======  ===========
+Deck, CPU in seconds       Schematic  Merged  Magic, flat
+=========================  =========  ======  ===========
+operating point (2 ps)     27.6       43.1    51.9
+held run (41 ns)           147.9      198.7   335.5
+=========================  =========  ======  ===========
+
+Every run took 6898 accepted points, and the oscillator ran at 3.01723, 3.01722 and 3.01722 GHz.
+On the whole loop the merged netlist adds about a third to a held run, and Magic's more than doubles it.
+The loop and model benches were not run on the extraction.
