@@ -21,8 +21,9 @@ So the layout script runs Magic's own extraction after it writes the GDS (the to
 - Metal that touches only capacitors is tied to ground through 1e15 ohm, because ngspice needs a DC path from every node.
 
 The script stops on any line it cannot read, so a garbled or cut extraction fails ``make layout``.
-signoff checks the merged netlist against the schematic and against Magic's capacitance in its pex check.
-On commit c9398ca it merged 1222 fingers into 391 MOS devices, which with the two capacitors and the resistor gives the schematic's 394, and it held 6593 fF of wiring against 6587 fF in signoff's own extraction.
+Before any bench simulates it, signoff matches the merged netlist against the schematic and requires at least half of the wiring capacitance that its own Magic run finds.
+On commit c9398ca the script merged 1222 fingers into 391 MOS devices, which with the two capacitors and the resistor gives the schematic's 394.
+The merged netlist held 6593 fF of wiring against 6587 fF in signoff's own extraction of the same layout (pex check of a scratch configuration in build/signoff/given, against build/signoff/chargepump).
 
 Pump bench on the three netlists
 --------------------------------
