@@ -769,7 +769,8 @@ cd $outdir
 save $top
 gds write $top.gds
 
-# flat extraction for simulation, capacitance only
+# Flat extraction for simulation, capacitance only. Magic's flatten is
+# called by its namespace because the netlist reader above defines its own.
 magic::flatten ${top}_flat
 load ${top}_flat
 extract no resistance
