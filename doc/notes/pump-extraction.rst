@@ -1,8 +1,9 @@
 Simulating the drawn pump
 =========================
 
-Every bench that lists the charge pump simulates its layout, because the pump's ``[[cell]]`` in the models configuration has a ``layout`` key.
+The pump's own configuration (``signoff/chargepump.toml``) simulates its layout, and its spur bench runs on the extraction.
 The netlist simulated is not the one signoff extracts itself but the project's own (its ``extracted`` key), which ``make layout`` writes as ``build/layout/chargepump.merged.spice``.
+The models configuration still simulates the pump's schematic, which has lost its estimated wire loads, because the merged extraction adds about a third to every whole-loop deck (below) and the loop bench already sets CI's length. That stands in ``signoff/pending``.
 
 Why the merged netlist
 ----------------------
@@ -85,3 +86,6 @@ held run (41 ns)           147.9      198.7   335.5
 Every run took 6898 accepted points, and the oscillator ran at 3.01723, 3.01722 and 3.01722 GHz.
 On the whole loop the merged netlist adds about a third to a held run, and Magic's more than doubles it.
 The loop and model benches were not run on the extraction.
+
+With a third more CPU in every loop deck the loop benches would take about 7,000 s of CPU a corner against 5,170 to 5,660 s in the clean-clone CI of commit 8951d80, which passed at landing in 98 minutes, so the whole CI would come close to or past its 120 minutes (an estimate from the held run, not a CI run).
+The pump therefore gets no layout key in the models configuration yet.
