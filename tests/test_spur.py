@@ -1,0 +1,171 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from stophop import spur
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 10e-9
+
+
+def ripple(amplitude, cycles=12, drift=0.0, second=0.0, phase=0.7):
+    """A settled vtune ripple on uneven time steps: a tone, its second harmonic and a drift."""
+    rng = np.random.default_rng(3)
+    time = np.cumsum(rng.uniform(5e-12, 30e-12, size=int(cycles * PERIOD / 17e-12)))
+    time = time[time < cycles * PERIOD]
+    wave = (0.55 + amplitude * np.cos(2 * math.pi * time / PERIOD + phase)
+            + second * np.sin(4 * math.pi * time / PERIOD) + drift * time / PERIOD)
+    return time, wave
+
+
+# tone and dBc
+
+def test_known_tone_gives_known_dbc():
+    # 100 uV at 500 MHz/V: 20 log10(5e4 / 2e8) = -72.04 dBc
+    time, wave = ripple(100e-6, drift=3e-6, second=40e-6)
+    amplitudes = spur.tones(time, wave, 1e-9, 10, PERIOD)
+    assert amplitudes[0] == pytest.approx(100e-6, rel=0.005)
+    assert amplitudes[1] == pytest.approx(40e-6, rel=0.01)
+    dbc = spur.spur_dbc(500e6, amplitudes[0], 100e6)
+    assert dbc == pytest.approx(20 * math.log10(2.5e-4), abs=0.1)
+
+
+def test_a_factor_of_two_shows():
+    time, wave = ripple(200e-6)
+    amplitude = spur.tones(time, wave, 1e-9, 10, PERIOD)[0]
+    assert spur.spur_dbc(500e6, amplitude, 100e6) == pytest.approx(20 * math.log10(5e-4), abs=0.1)
+    assert spur.spur_dbc(500e6, 100e-6, 200e6) == pytest.approx(20 * math.log10(1.25e-4), abs=0.01)
+
+
+def test_drift_is_taken_out():
+    time, wave = ripple(10e-6, drift=50e-6)
+    assert spur.tones(time, wave, 1e-9, 10, PERIOD)[0] == pytest.approx(10e-6, rel=0.01)
+
+
+def test_spur_refuses_bad_inputs():
+    for values in ((0.0, 1e-4, 1e8), (5e8, -1e-4, 1e8), (5e8, math.nan, 1e8), (5e8, 1e-4, 0.0)):
+        with pytest.raises(spur.SpurError):
+            spur.spur_dbc(*values)
+
+
+def test_window_outside_the_run_fails():
+    time, wave = ripple(100e-6, cycles=5)
+    with pytest.raises(spur.SpurError):
+        spur.tones(time, wave, 1e-9, 10, PERIOD)
+    with pytest.raises(spur.SpurError):
+        spur.tones(time, np.where(time > 20e-9, math.nan, wave), 1e-9, 3, PERIOD)
+
+
+# worse of two rates
+
+def test_worse_rate_in_both_orders():
+    assert spur.worst_rate({30: -70.0, 31: -66.0}) == (31, -66.0)
+    assert spur.worst_rate({31: -66.0, 30: -70.0}) == (31, -66.0)
+    assert spur.worst_rate({30: -60.0, 31: -66.0}) == (30, -60.0)
+    assert spur.worst_rate({31: -66.0, 30: -60.0}) == (30, -60.0)
+
+
+def test_worse_rate_refuses_a_missing_figure():
+    with pytest.raises(spur.SpurError):
+        spur.worst_rate({})
+    with pytest.raises(spur.SpurError):
+        spur.worst_rate({30: -70.0, 31: math.nan})
+    with pytest.raises(spur.SpurError):
+        spur.worst_rate({30: None, 31: -70.0})
+
+
+# waveform files
+
+def test_reads_a_waveform(tmp_path):
+    path = tmp_path / "wave.txt"
+    time, wave = ripple(100e-6, cycles=3)
+    np.savetxt(path, np.column_stack([time, wave, time, 2 * wave]))
+    read_time, (first, second) = spur.read_wave(path, 2)
+    assert np.allclose(read_time, time) and np.allclose(second, 2 * first)
+
+
+def test_missing_or_garbled_waveform_fails(tmp_path):
+    with pytest.raises(spur.SpurError):
+        spur.read_wave(tmp_path / "absent.txt", 2)
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(spur.SpurError):
+        spur.read_wave(tmp_path / "empty.txt", 2)
+    with pytest.raises(spur.SpurError):
+        spur.read_wave(CASES / "spur_garbled.txt", 2)
+    with pytest.raises(spur.SpurError):
+        spur.read_wave(CASES / "spur_garbled.txt", 1)
+    (tmp_path / "nan.txt").write_text("0 0.5\n1e-9 nan\n2e-9 0.5\n")
+    with pytest.raises(spur.SpurError):
+        spur.read_wave(tmp_path / "nan.txt", 1)
+    (tmp_path / "back.txt").write_text("0 0.5\n2e-9 0.5\n1e-9 0.5\n")
+    with pytest.raises(spur.SpurError):
+        spur.read_wave(tmp_path / "back.txt", 1)
+
+
+# offset search
+
+def synthetic_drift(zero, slope=1.7e6, bend=0.0):
+    calls = []
+
+    def drift(offset):
+        calls.append(offset)
+        return slope * (offset - zero) + bend * (offset - zero) ** 2 * 1e12
+    return drift, calls
+
+
+def test_search_finds_the_known_zero():
+    drift, calls = synthetic_drift(-7.3e-12, slope=1.5e6, bend=2e3)
+    offset, residual, history = spur.search_offset(drift, 0.0, 1.7e6)
+    assert offset == pytest.approx(-7.3e-12, abs=0.2e-12)
+    assert len(history) == len(calls) <= 4
+    assert history[-1][0] == offset
+
+
+def test_search_finds_a_positive_zero_from_either_side():
+    for first in (0.0, 30e-12):
+        drift, _ = synthetic_drift(12.0e-12)
+        offset, _, _ = spur.search_offset(drift, first, 1.7e6)
+        assert offset == pytest.approx(12.0e-12, abs=0.2e-12)
+
+
+def test_search_refuses_a_drift_of_the_wrong_sense():
+    drift, _ = synthetic_drift(5e-12, slope=-1.7e6)
+    with pytest.raises(spur.SpurError):
+        spur.search_offset(drift, 0.0, 1.7e6)
+
+
+def test_search_refuses_a_drift_that_never_moves():
+    with pytest.raises(spur.SpurError):
+        spur.search_offset(lambda offset: 3e-6, 0.0, 1.7e6)
+
+
+def test_drift_per_cycle():
+    time, wave = ripple(50e-6, drift=2e-6)
+    assert spur.drift_per_cycle(time, wave, 1e-9, 10, PERIOD) == pytest.approx(2e-6, rel=0.01)
+
+
+# band and lock point
+
+def test_nearest_band_walks_either_sense():
+    falling = {band: 3.25e9 - 42e6 * band for band in range(8)}
+    asked = []
+
+    def measure(band):
+        asked.append(band)
+        return falling[band]
+    band, known = spur.nearest_band(measure, 3.0e9, 2)
+    assert band == 6 and len(asked) == len(set(asked)) <= 6
+    rising = {band: 2.9e9 + 42e6 * band for band in range(8)}
+    assert spur.nearest_band(rising.get, 3.1e9, 2)[0] == 5
+    assert spur.nearest_band(rising.get, 3.6e9, 2)[0] == 7
+
+
+def test_lock_point():
+    points = [(0.53, 3.0e9 - 3.2e6), (0.57, 3.0e9 + 4.8e6), (0.45, 2.98e9)]
+    vlock, kvco = spur.lock_point(points, 3.0e9)
+    assert kvco == pytest.approx(200e6)
+    assert vlock == pytest.approx(0.546)
+    with pytest.raises(spur.SpurError):
+        spur.lock_point([(0.5, 3.0e9), (0.6, 2.9e9)], 3.0e9)
