@@ -4,7 +4,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CORNER ?= tt
 
-.PHONY: setup loop loop-transistors vco bank pfd pfd-lock pump model logic step pushing-sweep divider-split test pytest signoff pending clean
+.PHONY: setup loop loop-transistors vco bank pfd pfd-lock pump model logic step pushing-sweep divider-split spur test pytest signoff pending clean
 
 $(BIN)/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -28,6 +28,9 @@ bank: setup
 
 pfd: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/pfd.py --corner $(CORNER) --dir build/hand/pfd-$(CORNER)
+
+spur: setup
+	PATH=$(abspath $(BIN)):$$PATH python3 benches/spur.py --corner $(CORNER) --dir build/hand/spur-$(CORNER)
 
 pfd-lock: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/pfd_lock.py --corner $(CORNER) --dir build/hand/pfd-lock-$(CORNER)

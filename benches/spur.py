@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+"""Reference spur of the pump and filter in lock at 3.0 and 3.1 GHz, with the oscillator's measured gain."""
+
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from stophop import bench, cosim, edges, fit, slip, spur  # noqa: E402
+
+CELLS = ["chargepump", "bias", "loopfilter", "pfd", "ldo", "vco", "coil", "prescaler", "outbuf"]
+REFERENCE = 100e6
+PERIOD = 1 / REFERENCE
+RATES = (30, 31)
+ICP_CODE = 1
+
+# Bands where the band search ends at typical; the walk starts there at every corner.
+FIRST_BAND = {30: 4, 31: 2}
+# second tuning point, away from vmid toward the target, then a pair around the estimate
+FIRST_STEP_V = 0.10
+KVCO_SPAN_V = 0.02
+LOCK_ROUNDS = 3
+
+# PFD deck: the pulses repeat from the second aligned edge on
+PFD_FIRST = 2e-9
+PFD_CYCLES = 3
+PFD_TAIL = 3e-9
+
+# Pump deck. The filter starts at the lock voltage, and the ripple's slowest mode, vcp
+# against ser through R1, decays in about 30 ns, so the window starts after 12 cycles.
+FIRST_EDGE = 2e-9
+SETTLE_CYCLES = 12
+WINDOW_CYCLES = 8
+QUIET = 2e-9
+MAX_STEP = 100e-12
+SOURCE_EDGE = 50e-12
+SOURCE_OHMS = 100
+DRIVER_TIMES = (2e-9, 4e-9)
+HARMONICS = 3
+
+# Offset search. The first step takes code 1's 100 uA into the filter's 57 pF,
+# which moves vcp by 1.7 uV a cycle for each ps of offset.
+FIRST_SLOPE = 100e-6 / 57.4e-12
+SEARCH_TOLERANCE = 0.2e-12
+SEARCH_RUNS = 5
+
+PINS = ["up", "upb", "dn", "dnb", "en", "icp0", "icp1", "bup", "bdn", "preset"] + [f"bst{k}" for k in range(8)]
+# each pulse pin, its idle level and its two transitions in a cycle
+PULSES = {"up": (0, "rise", "fall"), "upb": (1, "fall", "rise"), "dn": (0, "rise", "fall"), "dnb": (1, "fall", "rise")}
+LEVELS = dict(en=1, icp0=ICP_CODE & 1, icp1=ICP_CODE >> 1 & 1)
+
+# Loads of the bias block's other outputs: the diode of each receiving mirror.
+BIAS_LOADS = """
+Xbias vdd 0 iref iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias
+XDldo iref_ldo iref_ldo 0 0 sg13_lv_nmos w=2u l=1u
+XDvco iref_vco iref_vco 0 0 sg13_lv_nmos w=2u l=1u
+XDdiv iref_div iref_div 0 0 sg13_lv_nmos w=2u l=1u
+XDbuf iref_buf iref_buf 0 0 sg13_lv_nmos w=2u l=1u
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# oscillator
+
+def vmid_voltage(run):
+    deck = run.deck("* spur: bias vmid", f"Vdd vdd 0 {run.vdd}\n{BIAS_LOADS}\n.control\nop\nprint v(vmid)\n.endc")
+    return fit.parse_value(bench.ngspice(run, "vmid", deck), "v(vmid)")
+
+
+def frequencies(run, band, points, name):
+    """Tank frequency at each vtune point of one band, the chip's bias and regulator feeding it."""
+    fit.simulate(run, name, lambda target: fit.tuning_deck(target, band, points, name))
+    found = []
+    for k in range(len(points)):
+        time, (tank,) = bench.read_table(run.folder / f"{name}_{k}.dat", 1)
+        found.append(fit.tank_frequency(*fit.unique_times(time, tank)))
+    return found
+
+
+def oscillator(run, vmid, log):
+    """Band, lock voltage and Kvco of each rate, as the band search and the loop find them."""
+    at_vmid = {}
+
+    def band_at_vmid(band):
+        if band not in at_vmid:
+            at_vmid[band] = frequencies(run, band, (vmid,), f"band{band}")[0]
+        return at_vmid[band]
+
+    result = {}
+    for rate in RATES:
+        target = rate * REFERENCE
+        band, _ = spur.nearest_band(band_at_vmid, target, FIRST_BAND[rate])
+        points = [(vmid, band_at_vmid(band))]
+        toward = FIRST_STEP_V if points[0][1] < target else -FIRST_STEP_V
+        points += zip([vmid + toward], frequencies(run, band, (vmid + toward,), f"tune{rate}_0"))
+        for attempt in range(LOCK_ROUNDS):
+            estimate, _ = spur.lock_point(points, target)
+            pair = (estimate - KVCO_SPAN_V, estimate + KVCO_SPAN_V)
+            measured = frequencies(run, band, pair, f"tune{rate}_{attempt + 1}")
+            vlock, kvco = spur.lock_point(list(zip(pair, measured)), target)
+            points += zip(pair, measured)
+            log(f"N={rate} band {band} pair {pair[0]:.4f} {pair[1]:.4f} V "
+                       f"{measured[0] / 1e9:.5f} {measured[1] / 1e9:.5f} GHz vlock {vlock:.4f} V")
+            if abs(vlock - estimate) <= KVCO_SPAN_V:
+                break
+        else:
+            raise BenchError(f"N={rate}: the lock voltage left the measured pair in {LOCK_ROUNDS} rounds")
+        if not 0.30 <= vlock <= 0.80:
+            raise BenchError(f"N={rate}: lock voltage {vlock:.3f} V lies outside the tuning window")
+        result[rate] = dict(band=band, vlock=vlock, kvco=kvco)
+    for band, frequency in sorted(at_vmid.items()):
+        log(f"band {band} at vmid {frequency / 1e9:.5f} GHz")
+    return result
+
+
+def varactor_load(run, band, vtune):
+    """The oscillator's capacitance on vtune in its band at the lock voltage."""
+    lines = [fit.CHIP_SUPPLIES, fit.band_levels(band, run.vdd), f"Vtune vtune 0 {vtune:.4f} ac 1",
+             "Xvco vreg 0 vtune vvar b0 b1 b2 iref_vco outp outn vco",
+             "Xcoil outp outn vreg coil",
+             fit.level("mc", 0, run.vdd), fit.TANK_LOADS, "Cpclk pclk 0 10f",
+             f".control\nac lin 1 {fit.FILTER_HZ:g} {fit.FILTER_HZ:g}\nprint imag(i(Vtune))\n.endc"]
+    deck = run.deck("* spur: varactor load on vtune", "\n".join(lines))
+    return fit.varactor_load(bench.ngspice(run, f"varactor{band}", deck))
+
+
+# phase detector
+
+def pfd_edges(run, offset, name):
+    """Edge times of up, upb, dn and dnb after the last ref edge at the PFD's pins, div late by offset."""
+    ref = [PFD_FIRST + k * PERIOD for k in range(PFD_CYCLES)]
+    div = [edge + offset for edge in ref]
+    stop = ref[-1] + PFD_TAIL
+    bench.ngspice(run, name, slip.edge_deck(run, ref, div, stop, name, "v(ref) v(div) v(up) v(upb) v(dn) v(dnb)"))
+    time, waves = spur.read_wave(run.folder / f"{name}.txt", 6)
+    ref_pin, div_pin = (edges.crossings(time, wave, run.vdd / 2, "rise") for wave in waves[:2])
+    if ref_pin.size != PFD_CYCLES or div_pin.size != PFD_CYCLES:
+        raise BenchError(f"{name}: {ref_pin.size} ref and {div_pin.size} div edges, expected {PFD_CYCLES}")
+    found = {}
+    for pin, wave in zip(PULSES, waves[2:]):
+        _, first, second = PULSES[pin]
+        start = edges.first_crossing(time, wave, run.vdd / 2, first, after=ref_pin[-1] - 1e-9)
+        stop_edge = edges.first_crossing(time, wave, run.vdd / 2, second, after=start)
+        found[pin] = (start - ref_pin[-1], stop_edge - ref_pin[-1])
+    return found, float(div_pin[-1] - ref_pin[-1])
+
+
+# pump and filter in lock
+
+def ref_edges():
+    return FIRST_EDGE + PERIOD * np.arange(SETTLE_CYCLES + WINDOW_CYCLES)
+
+
+def pulse_source(pin, timing, vdd, shift):
+    """pwl of one pin: its two transitions each cycle, centred where the PFD puts them."""
+    idle, _, _ = PULSES[pin]
+    busy = 1 - idle
+    points = [(0.0, idle)]
+    for ref in ref_edges():
+        for at, level in zip(timing[pin], (busy, idle)):
+            centre = ref + at - shift[pin][level == idle]
+            points += [(centre - SOURCE_EDGE / 2, points[-1][1]), (centre + SOURCE_EDGE / 2, level)]
+    return "pwl(" + " ".join(f"{t:.6e} {vdd if v else 0}" for t, v in points) + ")"
+
+
+def driver_deck(run, name):
+    """Each pulse pin's source, driver and switch gates, one transition each way."""
+    vdd = run.vdd
+    text = [".option method=trap", cosim.DRIVERS, f"Vbench vbench 0 {vdd}", slip.LOADS]
+    for pin, (idle, _, _) in PULSES.items():
+        points = [(0.0, idle)]
+        for centre, level in zip(DRIVER_TIMES, (1 - idle, idle)):
+            points += [(centre - SOURCE_EDGE / 2, points[-1][1]), (centre + SOURCE_EDGE / 2, level)]
+        source = "pwl(" + " ".join(f"{t:.6e} {vdd if v else 0}" for t, v in points) + ")"
+        text += [f"V{pin} {pin}_src 0 {source}", f"R{pin} {pin}_src {pin}_in {SOURCE_OHMS}",
+                 f"Xdrive_{pin} vbench 0 {pin}_in {pin} driver"]
+    text.append(f".control\ntran 1p {DRIVER_TIMES[-1] + 1e-9:.4e} 0 5p\nwrdata {name}.txt "
+                + " ".join(f"v({pin})" for pin in PULSES) + "\n.endc")
+    return run.deck("* spur: driver delays to the pump's switch gates", "\n".join(text))
+
+
+def driver_delays(run):
+    """Delay from each pulse source's centre to its pin at vdd/2, by pin and transition."""
+    name = "drivers"
+    bench.ngspice(run, name, driver_deck(run, name))
+    time, waves = spur.read_wave(run.folder / f"{name}.txt", len(PULSES))
+    delays = {}
+    for (pin, (_, first, second)), wave in zip(PULSES.items(), waves):
+        found = [edges.first_crossing(time, wave, run.vdd / 2, direction, after=centre - SOURCE_EDGE)
+                 for direction, centre in zip((first, second), DRIVER_TIMES)]
+        delays[pin] = tuple(edge - centre for edge, centre in zip(found, DRIVER_TIMES))
+    return delays
+
+
+def pump_deck(run, timing, shift, state, varactor, name):
+    vdd = run.vdd
+    text = [".option method=trap klu", cosim.DRIVERS, f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}", BIAS_LOADS,
+            "Xcp vdd 0 up upb dn dnb en icp0 icp1 bup bdn bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 iref "
+            "vcp_pump ser_pump chargepump",
+            "Vmeter_vcp vcp_pump vcp 0", "Vmeter_ser ser_pump ser 0",
+            "Xlf vcp ser vtune 0 preset vmid loopfilter",
+            "* the oscillator's varactors at the lock voltage",
+            f"Cvar vtune 0 {varactor:.4e}"]
+    for pin in PINS:
+        value = pulse_source(pin, timing, vdd, shift) if pin in PULSES else f"{vdd if LEVELS.get(pin, 0) else 0}"
+        text += [f"V{pin} {pin}_src 0 {value}", f"R{pin} {pin}_src {pin}_in {SOURCE_OHMS}",
+                 f"Xdrive_{pin} vbench 0 {pin}_in {pin} driver"]
+    text.append(f".ic v(vcp)={state:.5f} v(ser)={state:.5f} v(vtune)={state:.5f}")
+    stop = ref_edges()[-1] + PERIOD - QUIET + 0.1e-9
+    text.append(f".control\ntran 1p {stop:.6e} 0 {MAX_STEP:.1e}\n"
+                f"wrdata {name}.txt v(vcp) v(ser) v(vtune) i(Vmeter_vcp) i(Vmeter_ser) "
+                "v(up) v(upb) v(dn) v(dnb)\nrusage time\n.endc")
+    return run.deck(f"* spur: pump and filter in lock ({name})", "\n".join(text))
+
+
+def pin_shift(time, waves, timing, vdd):
+    """Mean error of each pin's edges against the PFD's timing over the window, by pin and transition."""
+    refs = ref_edges()[SETTLE_CYCLES:]
+    shift = {}
+    for pin, wave in zip(PULSES, waves):
+        idle, first, second = PULSES[pin]
+        errors = []
+        for direction, at in zip((first, second), timing[pin]):
+            found = edges.crossings(time, wave, vdd / 2, direction)
+            errors.append(np.mean([found[np.argmin(np.abs(found - ref - at))] - ref - at for ref in refs]))
+        shift[pin] = tuple(errors)
+    return shift
+
+
+def lock_run(run, rate, offset, state, varactor, shift, tag):
+    """PFD timing at offset, then the pump run: the waves and the measured figures."""
+    timing, pins_offset = pfd_edges(run, offset, f"pfd{rate}_{tag}")
+    name = f"lock{rate}_{tag}"
+    output = bench.ngspice(run, name, pump_deck(run, timing, shift, state, varactor, name))
+    time, waves = spur.read_wave(run.folder / f"{name}.txt", 9)
+    vcp, ser, vtune, into_vcp, into_ser = waves[:5]
+    start = ref_edges()[SETTLE_CYCLES] - QUIET
+    drift = spur.drift_per_cycle(time, vcp, start, WINDOW_CYCLES, PERIOD)
+    amplitudes = spur.tones(time, vtune, start, WINDOW_CYCLES, PERIOD, HARMONICS)
+    half = WINDOW_CYCLES // 2
+    early = spur.tones(time, vtune, start, half, PERIOD, 1)[0]
+    late = spur.tones(time, vtune, start + half * PERIOD, half, PERIOD, 1)[0]
+    charge = spur.cycle_means(time, into_vcp + into_ser, start, WINDOW_CYCLES, PERIOD).mean() * PERIOD
+    errors = pin_shift(time, waves[5:], timing, run.vdd)
+    return dict(offset=offset, pins_offset=pins_offset, drift=drift, amplitudes=amplitudes,
+                settle_db=20 * np.log10(late / early), charge=charge, timing=timing, pin_error=errors,
+                vcp=float(np.mean(vcp[time >= start])), cpu=bench.analysis_seconds(output))
+
+
+def settle_rate(run, rate, point, varactor, shift, log):
+    """Static offset search at one rate; the run at the offset found, and its spur."""
+    runs = []
+
+    def drift_at(offset):
+        result = lock_run(run, rate, offset, point["vlock"], varactor, shift, str(len(runs)))
+        runs.append(result)
+        log(f"N={rate} offset {offset * 1e12:+.3f} ps drift {result['drift'] * 1e6:+.4f} uV/cycle "
+            f"charge {result['charge'] * 1e15:+.4f} fC/cycle ripple "
+            + " ".join(f"{a * 1e6:.3f}" for a in result["amplitudes"]) + " uV pins "
+            + " ".join(f"{pin} {e[0] * 1e12:+.2f}/{e[1] * 1e12:+.2f}" for pin, e in result["pin_error"].items())
+            + f" ps cpu {result['cpu']:.1f} s")
+        return result["drift"]
+
+    offset, drift, _ = spur.search_offset(drift_at, 0.0, FIRST_SLOPE, SEARCH_TOLERANCE, SEARCH_RUNS)
+    final = runs[-1]
+    if final["offset"] != offset:
+        raise BenchError(f"N={rate}: the search's last run is not at its offset")
+    return final
+
+
+def main():
+    run = bench.context(CELLS, description=__doc__)
+    record = run.folder / "spur.txt"
+    record.write_text("")
+
+    def log(line):
+        with open(record, "a") as out:
+            out.write(line + "\n")
+
+    vmid = vmid_voltage(run)
+    points = oscillator(run, vmid, log)
+    shift = driver_delays(run)
+    log("driver delays " + " ".join(f"{pin} {d[0] * 1e12:.2f}/{d[1] * 1e12:.2f}" for pin, d in shift.items()) + " ps")
+    figures = {}
+    for rate in RATES:
+        point = points[rate]
+        varactor = varactor_load(run, point["band"], point["vlock"])
+        final = settle_rate(run, rate, point, varactor, shift, log)
+        spurs = [spur.spur_dbc(point["kvco"], amplitude, k * REFERENCE)
+                 for k, amplitude in enumerate(final["amplitudes"], start=1)]
+        figures[rate] = dict(point, varactor=varactor, spurs=spurs, **final)
+
+    worst_rate, worst = spur.worst_rate({rate: max(values["spurs"]) for rate, values in figures.items()})
+    print(f"spur_dbc = {worst:.2f}")
+    print(f"spur_rate = {worst_rate}")
+    print(f"vmid_v = {vmid:.4f}")
+    for rate, values in figures.items():
+        print(f"# N={rate}, band {values['band']}")
+        print(f"spur{rate}_dbc = {max(values['spurs']):.2f}")
+        for k, value in enumerate(values["spurs"], start=1):
+            print(f"spur{rate}_h{k}_dbc = {value:.2f}")
+        print(f"ripple{rate}_uv = {values['amplitudes'][0] * 1e6:.3f}")
+        print(f"offset{rate}_ps = {values['offset'] * 1e12:.2f}")
+        print(f"drift{rate}_uv = {values['drift'] * 1e6:.4f}")
+        print(f"charge{rate}_fc = {values['charge'] * 1e15:.4f}")
+        print(f"settle{rate}_db = {values['settle_db']:.3f}")
+        print(f"kvco{rate}_mhz_per_v = {values['kvco'] / 1e6:.2f}")
+        print(f"vlock{rate}_v = {values['vlock']:.4f}")
+        print(f"band{rate} = {values['band']}")
+        print(f"varactor{rate}_ff = {values['varactor'] * 1e15:.1f}")
+        print(f"pin_error{rate}_ps = {max(abs(e) for pair in values['pin_error'].values() for e in pair) * 1e12:.2f}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.SimulationError, edges.MeasurementError, fit.FitError, spur.SpurError, BenchError, OSError) as exc:
+        print(f"spur bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
