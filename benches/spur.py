@@ -166,7 +166,7 @@ def pulse_source(pin, timing, vdd, shift):
         for at, level in zip(timing[pin], (busy, idle)):
             centre = ref + at - shift[pin][level == idle]
             points += [(centre - SOURCE_EDGE / 2, points[-1][1]), (centre + SOURCE_EDGE / 2, level)]
-    return "pwl(" + " ".join(f"{t:.6e} {vdd if v else 0}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.9e} {vdd if v else 0}" for t, v in points) + ")"
 
 
 def driver_deck(run, name):
@@ -177,7 +177,7 @@ def driver_deck(run, name):
         points = [(0.0, idle)]
         for centre, level in zip(DRIVER_TIMES, (1 - idle, idle)):
             points += [(centre - SOURCE_EDGE / 2, points[-1][1]), (centre + SOURCE_EDGE / 2, level)]
-        source = "pwl(" + " ".join(f"{t:.6e} {vdd if v else 0}" for t, v in points) + ")"
+        source = "pwl(" + " ".join(f"{t:.9e} {vdd if v else 0}" for t, v in points) + ")"
         text += [f"V{pin} {pin}_src 0 {source}", f"R{pin} {pin}_src {pin}_in {SOURCE_OHMS}",
                  f"Xdrive_{pin} vbench 0 {pin}_in {pin} driver"]
     text.append(f".control\ntran 1p {DRIVER_TIMES[-1] + 1e-9:.4e} 0 5p\nwrdata {name}.txt "
