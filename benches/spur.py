@@ -27,11 +27,12 @@ LOCK_ROUNDS = 3
 # PFD deck: the pulses repeat from the second aligned edge on
 PFD_FIRST = 2e-9
 PFD_CYCLES = 3
-PFD_TAIL = 3e-9
+PFD_TAIL = 6e-9
 
 # Pump deck. The filter starts at the lock voltage, and the ripple's slowest mode, vcp
 # against ser through R1, decays in about 30 ns, so the window starts after 12 cycles.
-FIRST_EDGE = 2e-9
+# the first pulses come up to 4 ns before their reference edge (spur.search_offset's reach)
+FIRST_EDGE = 5e-9
 SETTLE_CYCLES = 12
 WINDOW_CYCLES = 8
 QUIET = 2e-9
@@ -45,7 +46,7 @@ HARMONICS = 3
 # which moves vcp by 1.7 uV a cycle for each ps of offset.
 FIRST_SLOPE = 100e-6 / 57.4e-12
 SEARCH_TOLERANCE = 0.2e-12
-SEARCH_RUNS = 5
+SEARCH_RUNS = 6
 
 PINS = ["up", "upb", "dn", "dnb", "en", "icp0", "icp1", "bup", "bdn", "preset"] + [f"bst{k}" for k in range(8)]
 # each pulse pin, its idle level and its two transitions in a cycle
@@ -145,7 +146,7 @@ def pfd_edges(run, offset, name):
     found = {}
     for pin, wave in zip(PULSES, waves[2:]):
         _, first, second = PULSES[pin]
-        start = edges.first_crossing(time, wave, run.vdd / 2, first, after=ref_pin[-1] - 1e-9)
+        start = edges.first_crossing(time, wave, run.vdd / 2, first, after=min(ref_pin[-1], div_pin[-1]) - 0.5e-9)
         stop_edge = edges.first_crossing(time, wave, run.vdd / 2, second, after=start)
         found[pin] = (start - ref_pin[-1], stop_edge - ref_pin[-1])
     return found, float(div_pin[-1] - ref_pin[-1])

@@ -112,7 +112,7 @@ def drift_per_cycle(time, wave, start, cycles, period):
     return float(np.polyfit(np.arange(cycles), means, 1)[0])
 
 
-def next_offset(history, first_slope, step_limit=50e-12):
+def next_offset(history, first_slope, step_limit=1e-9):
     """The next offset of the search for zero drift, by the secant through the last two runs.
 
     history holds (offset s, drift per cycle) in run order. With one run the step
@@ -138,12 +138,13 @@ def next_offset(history, first_slope, step_limit=50e-12):
     return offset + max(-step_limit, min(step_limit, step))
 
 
-def search_offset(drift_at, first, first_slope, tolerance=0.2e-12, runs=5, step_limit=50e-12):
+def search_offset(drift_at, first, first_slope, tolerance=0.2e-12, runs=6, step_limit=1e-9, reach=4e-9):
     """Offset at which drift_at(offset) is zero: (offset, drift, history).
 
     The search stops once the next step would be shorter than tolerance, and that
     last run's offset is returned, so its run is the one measured. It fails after
-    `runs` runs.
+    `runs` runs, or when it would go past reach either side of zero, where the
+    PFD's pulses start to run into the next reference edge.
     """
     history = []
     offset = first
@@ -152,6 +153,9 @@ def search_offset(drift_at, first, first_slope, tolerance=0.2e-12, runs=5, step_
         following = next_offset(history, first_slope, step_limit)
         if abs(following - offset) < tolerance:
             return offset, history[-1][1], history
+        if abs(following) > reach:
+            raise SpurError(f"the drift reaches zero beyond {reach * 1e9:.1f} ns of offset, if at all: " +
+                            ", ".join(f"{o * 1e12:.2f} ps {d:.3g}" for o, d in history))
         offset = following
     raise SpurError(f"no zero drift within {runs} runs: " +
                     ", ".join(f"{o * 1e12:.2f} ps {d:.3g}" for o, d in history))

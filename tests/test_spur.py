@@ -136,6 +136,15 @@ def test_search_refuses_a_drift_of_the_wrong_sense():
         spur.search_offset(drift, 0.0, 1.7e6)
 
 
+def test_search_reaches_a_far_zero_and_stops_short_of_the_period():
+    drift, _ = synthetic_drift(1.9e-9, slope=0.6e6)
+    offset, _, history = spur.search_offset(drift, 0.0, 1.7e6)
+    assert offset == pytest.approx(1.9e-9, abs=0.2e-12)
+    drift, _ = synthetic_drift(6e-9, slope=1.7e6)
+    with pytest.raises(spur.SpurError):
+        spur.search_offset(drift, 0.0, 1.7e6)
+
+
 def test_search_refuses_a_drift_that_never_moves():
     with pytest.raises(spur.SpurError):
         spur.search_offset(lambda offset: 3e-6, 0.0, 1.7e6)
