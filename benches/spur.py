@@ -27,12 +27,12 @@ LOCK_ROUNDS = 3
 # PFD deck: the pulses repeat from the second aligned edge on
 PFD_FIRST = 2e-9
 PFD_CYCLES = 3
-PFD_TAIL = 6e-9
+PFD_TAIL = 3e-9
 
 # Pump deck. The filter starts at the lock voltage, and the ripple's slowest mode, vcp
 # against ser through R1, decays in about 30 ns, so the window starts after 12 cycles.
-# the first pulses come up to 4 ns before their reference edge (spur.search_offset's reach)
-FIRST_EDGE = 5e-9
+# the first pulses come up to 8 ns before their reference edge (the offset search's reach)
+FIRST_EDGE = 9e-9
 SETTLE_CYCLES = 12
 WINDOW_CYCLES = 8
 QUIET = 2e-9
@@ -43,10 +43,14 @@ DRIVER_TIMES = (2e-9, 4e-9)
 HARMONICS = 3
 
 # Offset search. The first step takes code 1's 100 uA into the filter's 57 pF,
-# which moves vcp by 1.7 uV a cycle for each ps of offset.
+# which moves vcp by 1.7 uV a cycle for each ps of offset. A pump that is far off
+# balance needs an offset of several ns, and the PFD still pumps the right way
+# there, so the search goes up to 8 ns either side of zero.
 FIRST_SLOPE = 100e-6 / 57.4e-12
 SEARCH_TOLERANCE = 0.2e-12
-SEARCH_RUNS = 6
+SEARCH_RUNS = 8
+SEARCH_STEP = 2e-9
+SEARCH_REACH = 8e-9
 
 PINS = ["up", "upb", "dn", "dnb", "en", "icp0", "icp1", "bup", "bdn", "preset"] + [f"bst{k}" for k in range(8)]
 # each pulse pin, its idle level and its two transitions in a cycle
@@ -135,9 +139,10 @@ def varactor_load(run, band, vtune):
 
 def pfd_edges(run, offset, name):
     """Edge times of up, upb, dn and dnb after the last ref edge at the PFD's pins, div late by offset."""
-    ref = [PFD_FIRST + k * PERIOD for k in range(PFD_CYCLES)]
+    first = PFD_FIRST + max(0.0, -offset)
+    ref = [first + k * PERIOD for k in range(PFD_CYCLES)]
     div = [edge + offset for edge in ref]
-    stop = ref[-1] + PFD_TAIL
+    stop = ref[-1] + max(0.0, offset) + PFD_TAIL
     bench.ngspice(run, name, slip.edge_deck(run, ref, div, stop, name, "v(ref) v(div) v(up) v(upb) v(dn) v(dnb)"))
     time, waves = spur.read_wave(run.folder / f"{name}.txt", 6)
     ref_pin, div_pin = (edges.crossings(time, wave, run.vdd / 2, "rise") for wave in waves[:2])
@@ -268,7 +273,8 @@ def settle_rate(run, rate, point, varactor, shift, log):
             + f" ps cpu {result['cpu']:.1f} s")
         return result["drift"]
 
-    offset, drift, _ = spur.search_offset(drift_at, 0.0, FIRST_SLOPE, SEARCH_TOLERANCE, SEARCH_RUNS)
+    offset, drift, _ = spur.search_offset(drift_at, 0.0, FIRST_SLOPE, SEARCH_TOLERANCE, SEARCH_RUNS,
+                                          SEARCH_STEP, SEARCH_REACH)
     final = runs[-1]
     if final["offset"] != offset:
         raise BenchError(f"N={rate}: the search's last run is not at its offset")
