@@ -42,11 +42,13 @@ SOURCE_OHMS = 100
 DRIVER_TIMES = (2e-9, 4e-9)
 HARMONICS = 3
 
-# Offset search. The first step takes code 1's 100 uA into the filter's 57 pF,
-# which moves vcp by 1.7 uV a cycle for each ps of offset. A pump that is far off
+# Offset search on the net charge a cycle into the filter, which code 1's 100 uA
+# moves by 0.1 fC for each ps of offset. vcp's own drift is printed beside it.
+# Over the window it still carries the filter's slow mode from the start, which
+# is small in a balanced pump and not in a broken one. A pump that is far off
 # balance needs an offset of several ns, and the PFD still pumps the right way
 # there, so the search goes up to 8 ns either side of zero.
-FIRST_SLOPE = 100e-6 / 57.4e-12
+FIRST_SLOPE = 100e-6
 SEARCH_TOLERANCE = 0.2e-12
 SEARCH_RUNS = 8
 SEARCH_STEP = 2e-9
@@ -252,7 +254,7 @@ def lock_run(run, rate, offset, state, varactor, shift, tag):
     half = WINDOW_CYCLES // 2
     early = spur.tones(time, vtune, start, half, PERIOD, 1)[0]
     late = spur.tones(time, vtune, start + half * PERIOD, half, PERIOD, 1)[0]
-    charge = spur.cycle_means(time, into_vcp + into_ser, start, WINDOW_CYCLES, PERIOD).mean() * PERIOD
+    charge = spur.charge_per_cycle(time, into_vcp + into_ser, start, WINDOW_CYCLES, PERIOD)
     errors = pin_shift(time, waves[5:], timing, run.vdd)
     return dict(offset=offset, pins_offset=pins_offset, drift=drift, amplitudes=amplitudes,
                 settle_db=20 * np.log10(late / early), charge=charge, timing=timing, pin_error=errors,
@@ -271,7 +273,7 @@ def settle_rate(run, rate, point, varactor, shift, log):
             + " ".join(f"{a * 1e6:.3f}" for a in result["amplitudes"]) + " uV pins "
             + " ".join(f"{pin} {e[0] * 1e12:+.2f}/{e[1] * 1e12:+.2f}" for pin, e in result["pin_error"].items())
             + f" ps cpu {result['cpu']:.1f} s")
-        return result["drift"]
+        return result["charge"]
 
     offset, drift, _ = spur.search_offset(drift_at, 0.0, FIRST_SLOPE, SEARCH_TOLERANCE, SEARCH_RUNS,
                                           SEARCH_STEP, SEARCH_REACH)

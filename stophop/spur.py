@@ -106,6 +106,20 @@ def cycle_means(time, wave, start, cycles, period):
     return values.reshape(cycles, SAMPLES).mean(axis=1)
 
 
+def charge_per_cycle(time, current, start, cycles, period):
+    """Mean charge a period that current carries over `cycles` periods from start, C.
+
+    The trapezoidal sum runs on the simulator's own points, because the pump's
+    pulses have edges of a few ps that a resampled grid would cut.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    _window(time, current, start, cycles, period)
+    area = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))])
+    first, last = np.interp([start, start + cycles * period], time, area)
+    return float((last - first) / cycles)
+
+
 def drift_per_cycle(time, wave, start, cycles, period):
     """Slope of a straight line through the cycle means, V per cycle."""
     means = cycle_means(time, wave, start, cycles, period)

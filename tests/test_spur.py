@@ -155,6 +155,20 @@ def test_drift_per_cycle():
     assert spur.drift_per_cycle(time, wave, 1e-9, 10, PERIOD) == pytest.approx(2e-6, rel=0.01)
 
 
+def test_charge_per_cycle_keeps_short_pulses():
+    # 100 uA pulses of 20 ps every period on coarse steps between them: 2 fC a cycle
+    edges = np.arange(12) * PERIOD + 3e-9
+    time = np.unique(np.concatenate([np.arange(0, 12 * PERIOD, 0.3e-9), edges - 1e-12, edges,
+                                     edges + 20e-12, edges + 21e-12]))
+    current = np.zeros_like(time)
+    for edge in edges:
+        current[(time >= edge) & (time <= edge + 20e-12)] = 100e-6
+    charge = spur.charge_per_cycle(time, current, 1e-9, 10, PERIOD)
+    assert charge == pytest.approx(2.1e-15, rel=1e-3)
+    with pytest.raises(spur.SpurError):
+        spur.charge_per_cycle(time, current, 1e-9, 20, PERIOD)
+
+
 # band and lock point
 
 def test_nearest_band_walks_either_sense():
