@@ -53,6 +53,12 @@ SEARCH_TOLERANCE = 0.2e-12
 SEARCH_RUNS = 8
 SEARCH_STEP = 2e-9
 SEARCH_REACH = 8e-9
+# A weak pump's charge a cycle can vary by 0.3 fC from run to run, worth tens of ps
+# of its offset. The search then also stops once the charge left would move the
+# 100 MHz ripple by under 2%, through at most 250 ohm from pump to vtune (the
+# filter's largest at 100 MHz, at fast).
+RIPPLE_SHARE = 0.02
+FILTER_OHMS = 250
 
 PINS = ["up", "upb", "dn", "dnb", "en", "icp0", "icp1", "bup", "bdn", "preset"] + [f"bst{k}" for k in range(8)]
 # each pulse pin, its idle level and its two transitions in a cycle
@@ -279,8 +285,11 @@ def settle_rate(run, rate, point, varactor, shift, log):
             + f" ps cpu {result['cpu']:.1f} s")
         return result["charge"]
 
+    def small(charge):
+        return 2 * abs(charge) * REFERENCE * FILTER_OHMS < RIPPLE_SHARE * runs[-1]["amplitudes"][0]
+
     offset, drift, _ = spur.search_offset(drift_at, 0.0, FIRST_SLOPE, SEARCH_TOLERANCE, SEARCH_RUNS,
-                                          SEARCH_STEP, SEARCH_REACH)
+                                          SEARCH_STEP, SEARCH_REACH, small)
     final = runs[-1]
     if final["offset"] != offset:
         raise BenchError(f"N={rate}: the search's last run is not at its offset")

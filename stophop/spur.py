@@ -152,18 +152,24 @@ def next_offset(history, first_slope, step_limit=1e-9):
     return offset + max(-step_limit, min(step_limit, step))
 
 
-def search_offset(drift_at, first, first_slope, tolerance=0.2e-12, runs=6, step_limit=1e-9, reach=4e-9):
+def search_offset(drift_at, first, first_slope, tolerance=0.2e-12, runs=6, step_limit=1e-9, reach=4e-9,
+                  small=None):
     """Offset at which drift_at(offset) is zero: (offset, drift, history).
 
-    The search stops once the next step would be shorter than tolerance, and that
-    last run's offset is returned, so its run is the one measured. It fails after
-    `runs` runs, or when it would go past reach either side of zero, where the
-    PFD's pulses start to run into the next reference edge.
+    The search stops once the next step would be shorter than tolerance, or once
+    small(drift) says that the drift left is too small to matter, and that last
+    run's offset is returned, so its run is the one measured. small is there for a
+    weak pump, whose run-to-run noise in drift can be worth more than tolerance of
+    offset. The search fails after `runs` runs, or when it would go past reach
+    either side of zero, where the PFD's pulses start to run into the next
+    reference edge.
     """
     history = []
     offset = first
     for _ in range(runs):
         history.append((offset, drift_at(offset)))
+        if small is not None and small(history[-1][1]):
+            return offset, history[-1][1], history
         following = next_offset(history, first_slope, step_limit)
         if abs(following - offset) < tolerance:
             return offset, history[-1][1], history

@@ -145,6 +145,22 @@ def test_search_reaches_a_far_zero_and_stops_short_of_the_period():
         spur.search_offset(drift, 0.0, 1.7e6)
 
 
+def test_search_stops_on_a_small_drift_when_noise_hides_the_slope():
+    # a weak pump: 0.016 fC per ps, with 0.27 fC of noise from one run to the next
+    state = {"k": 0}
+
+    def noisy(offset):
+        state["k"] += 1
+        return 0.016e-15 * (offset - 5.07e-9) * 1e12 + (0.27e-15 if state["k"] % 2 else -0.27e-15) * (state["k"] > 3)
+    with pytest.raises(spur.SpurError):
+        spur.search_offset(noisy, 0.0, 100e-6, runs=8, step_limit=2e-9, reach=8e-9)
+    state["k"] = 0
+    offset, residual, _ = spur.search_offset(noisy, 0.0, 100e-6, runs=8, step_limit=2e-9, reach=8e-9,
+                                             small=lambda charge: abs(charge) < 2e-15)
+    assert abs(residual) < 2e-15
+    assert offset == pytest.approx(5.07e-9, abs=150e-12)
+
+
 def test_search_refuses_a_drift_that_never_moves():
     with pytest.raises(spur.SpurError):
         spur.search_offset(lambda offset: 3e-6, 0.0, 1.7e6)
