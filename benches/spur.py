@@ -31,7 +31,7 @@ PFD_TAIL = 3e-9
 
 # Pump deck. The filter starts at the lock voltage, and the ripple's slowest mode, vcp
 # against ser through R1, decays in about 30 ns, so the window starts after 12 cycles.
-# the first pulses come up to 8 ns before their reference edge (the offset search's reach)
+# The first reference edge leaves room for pulses up to 8 ns ahead of it.
 FIRST_EDGE = 9e-9
 SETTLE_CYCLES = 12
 WINDOW_CYCLES = 8
@@ -162,7 +162,7 @@ def pfd_edges(run, offset, name):
         start = edges.first_crossing(time, wave, run.vdd / 2, first, after=min(ref_pin[-1], div_pin[-1]) - 0.5e-9)
         stop_edge = edges.first_crossing(time, wave, run.vdd / 2, second, after=start)
         found[pin] = (start - ref_pin[-1], stop_edge - ref_pin[-1])
-    return found, float(div_pin[-1] - ref_pin[-1])
+    return found
 
 
 # pump and filter in lock
@@ -252,12 +252,12 @@ def pin_shift(time, waves, timing, vdd):
 
 
 def lock_run(run, rate, offset, state, varactor, shift, tag):
-    """PFD timing at offset, then the pump run: the waves and the measured figures."""
-    timing, pins_offset = pfd_edges(run, offset, f"pfd{rate}_{tag}")
+    """PFD timing at offset, then the pump run and its figures."""
+    timing = pfd_edges(run, offset, f"pfd{rate}_{tag}")
     name = f"lock{rate}_{tag}"
     output = bench.ngspice(run, name, pump_deck(run, timing, shift, state, varactor, name))
     time, waves = spur.read_wave(run.folder / f"{name}.txt", 9)
-    vcp, ser, vtune, into_vcp, into_ser = waves[:5]
+    vcp, _, vtune, into_vcp, into_ser = waves[:5]
     start = ref_edges()[SETTLE_CYCLES] - QUIET
     drift = spur.drift_per_cycle(time, vcp, start, WINDOW_CYCLES, PERIOD)
     amplitudes = spur.tones(time, vtune, start, WINDOW_CYCLES, PERIOD, HARMONICS)
@@ -266,9 +266,8 @@ def lock_run(run, rate, offset, state, varactor, shift, tag):
     late = spur.tones(time, vtune, start + half * PERIOD, half, PERIOD, 1)[0]
     charge = spur.charge_per_cycle(time, into_vcp + into_ser, start, WINDOW_CYCLES, PERIOD)
     errors = pin_shift(time, waves[5:], timing, run.vdd)
-    return dict(offset=offset, pins_offset=pins_offset, drift=drift, amplitudes=amplitudes,
-                settle_db=20 * np.log10(late / early), charge=charge, timing=timing, pin_error=errors,
-                vcp=float(np.mean(vcp[time >= start])), cpu=bench.analysis_seconds(output))
+    return dict(offset=offset, drift=drift, amplitudes=amplitudes, settle_db=20 * np.log10(late / early),
+                charge=charge, pin_error=errors, cpu=bench.analysis_seconds(output))
 
 
 def settle_rate(run, rate, point, varactor, shift, log):
