@@ -54,7 +54,7 @@ The offset of 14 to 27 ps (div late) is the phase where the PFD's measured pulse
 It comes with the PFD's dn output rising about 50 ps before up at equal inputs, and it lies well inside the 60 ps that the static_offset row allows the loop.
 With no mismatch the ripple at 100 MHz is 7 to 19 uV, and the reference spur lies about 50 dB under the row.
 The mismatch row takes the same bench with the kit's mismatch models and 8 fixed seeds.
-Only samples 1 and 2 have been run (signoff sim at tt, schematic, commit dfda749, build/signoff/spur-mm): spur_dbc reads -97.92 and -96.37 dBc, with offsets of 11.4 to 15.7 ps.
+Only samples 1 and 2 have been run (signoff sim at tt, schematic, build/signoff/spur-mm, bench as of commit cf1d2d1, whose later edits change no figure): spur_dbc reads -97.92 and -96.37 dBc, with offsets of 11.4 to 15.7 ps.
 Under mismatch the driver deck draws its own sample, so the switch gates miss the PFD's edges by up to 3.8 ps there, against 0.9 ps without mismatch.
 
 CPU time
