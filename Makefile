@@ -60,12 +60,15 @@ pytest: setup
 	$(BIN)/python -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
-# every configuration in signoff/. The short crossings run beside the main one,
-# at a lower priority on the cores that its benches leave idle, and print after it.
+# every configuration in signoff/. The short crossings and the pump's own run
+# beside the main one, at a lower priority on the cores that its benches leave
+# idle, and print after it.
 signoff: setup layout
 	PATH=$(abspath $(BIN)):$$PATH nice -n 10 signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
+	PATH=$(abspath $(BIN)):$$PATH nice -n 5 signoff run signoff/chargepump.toml > build/chargepump.log 2>&1 & pump=$$!; \
 	status=0; PATH=$(abspath $(BIN)):$$PATH signoff run signoff/stophop.toml || status=1; \
-	wait $$crossings || status=1; cat build/crossings.log; exit $$status
+	wait $$crossings || status=1; wait $$pump || status=1; \
+	cat build/crossings.log build/chargepump.log; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

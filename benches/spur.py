@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Reference spur of the pump and filter in lock at 3.0 and 3.1 GHz, with the oscillator's measured gain."""
 
+import re
 import resource
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ import numpy as np  # noqa: E402
 from stophop import bench, cosim, edges, fit, slip, spur  # noqa: E402
 
 CELLS = ["chargepump", "bias", "loopfilter", "pfd", "ldo", "vco", "coil", "prescaler", "outbuf"]
+OTHER_BLOCKS = "--other-blocks-from-schematic"
 REFERENCE = 100e6
 PERIOD = 1 / REFERENCE
 RATES = (30, 31)
@@ -295,8 +297,26 @@ def settle_rate(run, rate, point, varactor, shift, log):
     return final
 
 
+def with_other_blocks(run):
+    """Netlist with the pump as signoff gives it and every other block from its schematic."""
+    text = run.netlist.read_text()
+    present = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.MULTILINE | re.IGNORECASE)}
+    if "chargepump" not in present:
+        raise BenchError(f"no chargepump in {run.netlist}")
+    added = [cell for cell in CELLS if cell not in present]
+    combined = run.folder / "spur_cells.spice"
+    combined.write_text(text + "".join((bench.SPICE / f"{cell}.sp").read_text() for cell in added))
+    run.netlist = combined
+    return added
+
+
 def main():
     run = bench.context(CELLS, description=__doc__)
+
+    # The pump's own configuration has the pump as its only cell.
+    if OTHER_BLOCKS in sys.argv[1:]:
+        added = with_other_blocks(run)
+        print(f"schematic blocks: {' '.join(added)}", file=sys.stderr)
     record = run.folder / "spur.txt"
     record.write_text("")
 

@@ -33,3 +33,30 @@ def test_window_lies_inside_the_run():
     start = refs[bench.SETTLE_CYCLES] - bench.QUIET
     assert start + bench.WINDOW_CYCLES * bench.PERIOD <= refs[-1] + bench.PERIOD - bench.QUIET + 1e-15
     assert np.all(np.diff(refs) == pytest.approx(bench.PERIOD))
+
+
+def run_with(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    return bench.bench.Run(tmp_path, tmp_path / "header.spice", netlist, "tt", 1.2, 27.0)
+
+
+def test_other_blocks_come_from_their_schematics(tmp_path):
+    run = run_with(tmp_path, "* extracted\n.SUBCKT chargepump vdd vss\n.ends chargepump\n")
+    added = bench.with_other_blocks(run)
+    assert added == [cell for cell in bench.CELLS if cell != "chargepump"]
+    text = run.netlist.read_text()
+    assert text.startswith("* extracted\n")
+    assert text.lower().count(".subckt chargepump ") == 1
+    assert ".subckt vco " in text.lower()
+
+
+def test_blocks_given_are_kept(tmp_path):
+    run = run_with(tmp_path, ".subckt chargepump a\n.ends\n.subckt pfd b\n.ends\n")
+    assert "pfd" not in bench.with_other_blocks(run)
+
+
+def test_netlist_without_the_pump_fails(tmp_path):
+    run = run_with(tmp_path, ".subckt pfd b\n.ends\n")
+    with pytest.raises(bench.BenchError):
+        bench.with_other_blocks(run)

@@ -3,7 +3,7 @@ Reference spur of the pump in lock
 
 The spur bench (benches/spur.py, make spur) runs the charge pump and the loop filter in lock at each rate, with the PFD's own pulses, and turns the settled ripple on vtune into the reference spur by narrow-band FM.
 It prints spur_dbc, the worse of the two rates, which the specification's rows spur and spur_mismatch hold to -45 dBc.
-The pump and filter come through the netlist that the bench is given, so the same bench runs on the extracted pump once it is drawn.
+The pump and filter come through the netlist that the bench is given. In the pump's own configuration that is the merged extraction of the drawn pump, and the bench takes the other blocks from their schematics (``--other-blocks-from-schematic``).
 
 How the bench works
 -------------------
@@ -51,7 +51,7 @@ spur_dbc is -96.96, -104.25 and -96.17 dBc at tt, slow and fast.
 The second and third harmonics' sidebands lie 10 to 18 dB below the fundamental's.
 
 The offset of 14 to 27 ps (div late) is the phase where the PFD's measured pulses give the pump zero net charge.
-It comes with the PFD's dn output rising about 50 ps before up at equal inputs, and it lies well inside the 60 ps that the static_offset row allows the loop.
+It is the phase that cancels the net up charge that the pump gives with aligned inputs (+11.3 ps of width at tt in the note Skew between up and dn in the release decks), and it lies well inside the 60 ps that the static_offset row allows the loop.
 With no mismatch the ripple at 100 MHz is 7 to 19 uV, and the reference spur lies about 50 dB under the row.
 The mismatch row takes the same bench with the kit's mismatch models and 8 fixed seeds.
 Only samples 1 and 2 have been run (signoff sim at tt, schematic, build/signoff/spur-mm, bench as of commit cf1d2d1, whose later edits change no figure): spur_dbc reads -97.92 and -96.37 dBc, with offsets of 11.4 to 15.7 ps.
