@@ -89,3 +89,8 @@ The loop and model benches were not run on the extraction.
 
 With a third more CPU in every loop deck the loop benches would take about 7,000 s of CPU a corner against 5,170 to 5,660 s in the clean-clone CI of commit 8951d80, which passed at landing in 98 minutes, so the whole CI would come close to or past its 120 minutes (an estimate from the held run, not a CI run).
 The pump therefore gets no layout key in the models configuration yet.
+
+Spur bench on the extraction
+----------------------------
+
+The pump's own configuration runs the spur bench on the merged extraction, with the other blocks from their schematics. At tt (``signoff sim signoff/chargepump.toml spur --corner tt``, build/signoff/spur-cp-tt, extracted pump) spur_dbc reads -99.35 dBc, at 3.0 GHz, against -96.96 dBc on the schematic. With aligned pulses the extracted pump gives 1.98 fC a cycle of net down charge where the schematic gives net up, so the bench finds lock with div 20.0 and 21.2 ps late, and the switch gates follow the PFD's edges within 4.3 ps against 0.9 ps. Each pump run took about 41 s of CPU against 28 to 38 s on the schematic.

@@ -16,11 +16,13 @@ stophop is a 3.0/3.1 GHz integer-N PLL in SG13G2 1.2 V CMOS that clocks an RF-sa
 
 ## Results
 
-Release 0.2 adds the control logic, the edge-by-edge loop model fitted at each corner, the model's rows, the rate step with the real logic in the deck, and the crossings of the specification's ranges. Its blocks were then mended where the crossings and the model found them short: a bandgap bias cell, a regulator whose pass gate is driven through a replica, the oscillator's fixed capacitance off vreg, and a current-steering boost DAC. Every figure below comes from the schematic (kit devices, junction areas from the kit, estimated wire loads), from the model fitted to it, or from a loop deck whose oscillator and divider are behavioural, as the Run column says. No layout has been drawn, so nothing here is extracted. Rows that are not met, and every part not built yet, are listed in `signoff/pending` and printed by CI.
+Release 0.2 adds the control logic, the edge-by-edge loop model fitted at each corner, the model's rows, the rate step with the real logic in the deck, and the crossings of the specification's ranges. Its blocks were then mended where the crossings and the model found them short: a bandgap bias cell, a regulator whose pass gate is driven through a replica, the oscillator's fixed capacitance off vreg, and a current-steering boost DAC. Every figure below comes from the schematic (kit devices, junction areas from the kit, estimated wire loads), from the model fitted to it, or from a loop deck whose oscillator and divider are behavioural, as the Run column says. The charge pump is drawn (release 0.3, below), and the rows marked extracted come from its extraction; everything else is schematic. Rows that are not met, and every part not built yet, are listed in `signoff/pending` and printed by CI.
 
 The review of release 0.2 found that the loop could not be trusted to acquire. The PFD bench now slips div against ref over the whole period. Release 0.2's edge flop pumped against the frequency offset over most of it, and the PFD's edge flops now hold their output until reset, so no cycle of the slips pumps the wrong way (the note PFD sign over the whole period). The loop decks take their start from a transient's initial solution, where the flops start in reset (the note PFD operating point half set). The model's detector holds until reset, and the model bench runs a cold start from the search's worst residual on either side. The logic now gives up on a lock after 16 windows and searches again, and waits 4096 cycles for the bias before the search. The PFD is held in reset with no edge kept while the pump is off, so the first edges after the enable are paired afresh and every whole transistor rate step starts in lock (the note PFD edge carried into the pump enable).
 
 The review of the acquisition repairs found that every rate change kicked the tank far past its new band. A bank bit that turned on waited about 10 ns for its switch's source and drain to fall from vreg, so the tank ran near band 0 meanwhile, worst on the step back to 3.0 GHz. Each switch node now has a pull-down gated by its bit and a pull-up from vreg, and a bank driver (`spice/bankdrv.sp`) buffers the three bits on vdd so that they switch together (the note VCO bank switch that connects slowly). The bank bench switches the bank between each corner's step bands in both directions and gives the output phase that the switch adds within 20 ns. The model holds one bank table for each direction, and the pump table and band curves it runs on reach from near ground to near vdd. The pump's segments no longer follow the enable, because at the ss, bcs, -40 C crossing their parked gates gave the first events after the enable about three times their charge (the note Pump segments across the enable). The PFD bench releases the enable at every corner.
+
+Release 0.3 draws the charge pump in Magic (`layout/chargepump.tcl`, `make layout`). Every finger is a kit device of its own, the DAC's unit fingers and the up and down sources are interleaved with dummies at the row ends, and the wiring runs through one channel track a net. The pump's own configuration (`signoff/chargepump.toml`) holds it to zero DRC errors in the kit's deck and an LVS match, and runs the spur bench on its extraction, with parallel fingers merged back into the schematic's devices (the notes Charge pump layout and Simulating the drawn pump). The spur bench runs the pump and filter in lock with the PFD's measured pulses and the oscillator's measured gain. The models configuration still simulates the pump's schematic, because the extraction adds about a third to every whole-loop deck, so the loop and model figures below are on the schematic pump (listed in `signoff/pending`).
 
 The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives) by `signoff run signoff/stophop.toml` inside a clean-clone `.ci/run` of commit 8951d80 (CI 8951d80 below), except where the Run column names another run. Every row of the main configuration printed its figure in that run, which failed only on the crossings configuration (below). The whole transistor steps up and back are hand runs of the step decks with the calibrations of `make loop-transistors` on the bank cell of commit 342e48c, without the bank driver (the note Model against the whole transistor loop).
 
@@ -38,7 +40,9 @@ Where a bench prints a row once for each rate, direction or range end, the worst
 | settle_fallback (us) | at most 10 | 2.05 | 1.09 | 1.93 | model with both bank tables, CI 8951d80 | met |
 | supply_jitter (ps pp) | at most 5 | 19.6 | 34.4 | 15.1 | model, estimate, CI 8951d80 | missed, listed, three attempts |
 | pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, schematic, CI 8951d80 | met |
+| pump_match, extracted (%) | at most 5 | 0.19 | | | pump, merged extraction, hand run on the layout of c9398ca (build/signoff/pump-merged) | met at tt |
 | boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic, CI 8951d80 | met |
+| boost_turn_on, extracted (ns) | at most 3 | 1.35 | | | pump, merged extraction, hand run on the layout of c9398ca (build/signoff/pump-merged) | met at tt |
 | pfd_reset_delay (ps, own row) | at least 150 | 435 | 621 | 305 | pfd, schematic, CI 8951d80 | met |
 | early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, CI 8951d80 | met |
 | pfd_wrong_sign (ns, own row) | 0 | 0 | 0 | 0 | pfd, schematic, CI 8951d80 | met |
@@ -61,7 +65,11 @@ Where a bench prints a row once for each rate, direction or range end, the worst
 | agreement_rate, 200 ns whole transistor step from the preset (%) | at most 20 | 16.70 | 59.13 | 18.80 | loop, whole transistor loop, CI 8951d80 | missed at slow |
 | agreement_rate, whole transistor steps up and back, 200 ns (%) | at most 20 | 16.29, 20.02 | 62.59, 70.07 | | make loop-transistors' calibrations, steps by hand on the bank cell of 342e48c without its driver (build/hand/loop-transistors-tt and -slow) | missed, not in CI |
 | agreement_rate, ss, bcs, -40 C, 1.14 V crossing (%) | at most 20 | 28.13 (blocks), 27.92 (preset) | | | loop bench at the crossing, hand run on 39ea7fe (build/signoff/loop-ssbcs) | missed, listed |
-| jitter, spur, spur_mismatch, flow_setup, flow_hold, flow_routing | | | | | | not built, listed |
+| spur (dBc) | at most -45 | -96.96 | -104.25 | -96.17 | spur, schematic, hand runs of make spur on acecd1e | met |
+| spur, extracted (dBc) | at most -45 | -99.35 | | | spur, merged extraction, hand run of the pump's configuration (build/signoff/spur-cp-tt) | met at tt |
+| spur_mismatch (dBc, 8 samples at tt) | at most -45 | -97.92, -96.37 (samples 1 and 2) | | | spur, schematic, hand run (build/signoff/spur-mm on cf1d2d1) | 2 of 8 samples run by hand |
+| DRC, LVS of the drawn pump | 0 errors, match | 0, match | | | signoff/chargepump.toml, hand run on 68c14a4 | met |
+| jitter, flow_setup, flow_hold, flow_routing | | | | | | not built, listed |
 | settle_pulsed_stretch (stretch, at most 1 us) | | 0.47 | 0.22 | 1.05 | model, as settle_pulsed | missed at fast (stretch) |
 | duty_cycle (stretch) | | | | | outbuf | not built |
 
@@ -77,9 +85,13 @@ The plots in `doc/` are release 0.1's (lock transient of the whole transistor lo
 
 ![lock transient](doc/lock.png)
 
+The drawn charge pump (`make layout`, picture by KLayout), with the capacitors at the top, the amplifier and bias rows below them, and the DAC and pump array, whose switch rows sit in the middle:
+
+![charge pump layout](doc/chargepump_layout.png)
+
 ### Devices and area
 
-No block has been drawn yet, so the area below is an estimate from the schematic's devices and not from a layout. `tools/area.py` generates the table from the block netlists in `spice/`, and `tests/test_area.py` fails when the table no longer matches them. It walks each block's subcircuits, counts a device with m=k as k devices, and takes a transistor whose drain and source meet as a MOS capacitor. A transistor is estimated as its gate W x L and the kit's diffusion times 3, a MOS capacitor the same times 1.1, a MIM capacitor as its drawn w x l with the Metal5 enclosure times 1.1, an rppd resistor as its strip and contact heads times 2.2, and an npn13G2 as the kit's cell of 47.6 um2. The regulator's output capacitor is 0.16 mm2 of thin-oxide gate, 0.19 mm2 in the estimate and about half of the total. The coil's netlist is an ideal model with no geometry, so its footprint is not estimated and comes on top of the total. The 109 ideal R, L and C elements (wire estimates and the coil's model) are not counted.
+The area below is an estimate from the schematic's devices and not from a layout. Only the charge pump is drawn so far, in a box of 141.6 x 519.6 um (73,575 um2, `make layout`), about six times its estimate, because every finger is a device of its own with the row dummies, tap strips, guard rings and channel tracks around it. `tools/area.py` generates the table from the block netlists in `spice/`, and `tests/test_area.py` fails when the table no longer matches them. It walks each block's subcircuits, counts a device with m=k as k devices, and takes a transistor whose drain and source meet as a MOS capacitor. A transistor is estimated as its gate W x L and the kit's diffusion times 3, a MOS capacitor the same times 1.1, a MIM capacitor as its drawn w x l with the Metal5 enclosure times 1.1, an rppd resistor as its strip and contact heads times 2.2, and an npn13G2 as the kit's cell of 47.6 um2. The regulator's output capacitor is 0.16 mm2 of thin-oxide gate, 0.19 mm2 in the estimate and about half of the total. The coil's netlist is an ideal model with no geometry, so its footprint is not estimated and comes on top of the total. The 97 ideal R, L and C elements (wire estimates and the coil's model) are not counted.
 
 | Block | MOS | MOS caps | Resistors | MIM caps | HBTs | Area (mm2) | MOS caps' area (mm2) |
 |---|---|---|---|---|---|---|---|
