@@ -93,4 +93,4 @@ The pump therefore gets no layout key in the models configuration yet.
 Spur bench on the extraction
 ----------------------------
 
-The pump's own configuration runs the spur bench on the merged extraction, with the other blocks from their schematics. At tt (``signoff sim signoff/chargepump.toml spur --corner tt``, build/signoff/spur-cp-tt, extracted pump) spur_dbc reads -99.35 dBc, at 3.0 GHz, against -96.96 dBc on the schematic. With aligned pulses the extracted pump gives 1.98 fC a cycle of net down charge where the schematic gives net up, so the bench finds lock with div 20.0 and 21.2 ps late, and the switch gates follow the PFD's edges within 4.3 ps against 0.9 ps. Each pump run took about 41 s of CPU against 28 to 38 s on the schematic.
+The pump's own configuration runs the spur bench on the merged extraction, with the other blocks from their schematics. At tt (``signoff sim signoff/chargepump.toml spur --corner tt``, build/signoff/spur-cp-tt, extracted pump) spur_dbc reads -99.35 dBc, at 3.0 GHz, against -96.96 dBc on the schematic. At zero offset the extracted pump gives 1.98 and 2.12 fC a cycle of net charge out of the filter, and the bench finds lock at offsets of 20.0 and 21.2 ps against 15.2 and 16.3 ps on the schematic. The switch gates follow the PFD's edges within 4.3 ps against 0.9 ps. Each pump run took about 41 s of CPU against 28 to 38 s on the schematic.
