@@ -503,3 +503,9 @@ specification's 30 minutes. The loop bench's whole transistor decks are
 still about two thirds of the CPU, and its 30 ns start-up stays in every
 deck, because the snapshot start moved the whole transistor figures. So the
 next CI run of this work should have the machine to itself.
+
+The crossings' drift bench now runs each temperature's eight bands side by
+side, as the vco bench does. By hand at ss_cold_low
+(``signoff sim signoff/crossings.toml drift``, build/signoff/drift-par,
+schematic) it gave vlock_low_v 0.4014 V and vlock_high_v 0.4105 V, the
+figures of the crossings' last passing run at that crossing.
