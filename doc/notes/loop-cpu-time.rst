@@ -508,4 +508,5 @@ The crossings' drift bench now runs each temperature's eight bands side by
 side, as the vco bench does. By hand at ss_cold_low
 (``signoff sim signoff/crossings.toml drift``, build/signoff/drift-par,
 schematic) it gave vlock_low_v 0.4014 V and vlock_high_v 0.4105 V, the
-figures of the crossings' last passing run at that crossing.
+lowest of which matches the 0.401 V that the crossings' last passing run (CI
+fa0d360) gave as its lowest held-code lock voltage.
