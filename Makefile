@@ -61,11 +61,12 @@ pytest: setup
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
 # every configuration in signoff/. The short crossings and the pump's own run
-# beside the main one, at a lower priority on the cores that its benches leave
-# idle, and print after it.
+# beside the main one and print after it. The crossings run at a lower priority
+# on the cores that the main benches leave idle. The pump's spur bench does not:
+# at nice 5 it ran past three times 20 minutes at slow and fast in one CI run.
 signoff: setup layout
 	PATH=$(abspath $(BIN)):$$PATH nice -n 10 signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
-	PATH=$(abspath $(BIN)):$$PATH nice -n 5 signoff run signoff/chargepump.toml > build/chargepump.log 2>&1 & pump=$$!; \
+	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/chargepump.toml > build/chargepump.log 2>&1 & pump=$$!; \
 	status=0; PATH=$(abspath $(BIN)):$$PATH signoff run signoff/stophop.toml || status=1; \
 	wait $$crossings || status=1; wait $$pump || status=1; \
 	cat build/crossings.log build/chargepump.log; exit $$status
