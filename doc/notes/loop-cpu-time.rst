@@ -510,3 +510,11 @@ side, as the vco bench does. By hand at ss_cold_low
 schematic) it gave vlock_low_v 0.4014 V and vlock_high_v 0.4105 V, the
 lowest of which matches the 0.401 V that the crossings' last passing run (CI
 fa0d360) gave as its lowest held-code lock voltage.
+
+The clean-clone CI of commit 72675e0, with the spur bench and the pump's own
+configuration, ran 118 minutes 28 s alone on the machine and failed. The main
+rows took 5254 s and the crossings passed in 2592 s with the drift bench's
+bands side by side. The pump's spur bench at slow and fast, at nice 5, ran
+past three times 20 minutes, so it now runs at normal priority with 30
+minutes, and the planted fault replica_swap was not caught, because its spur
+bench at fast ended in an error (listed). pytest gave 666 passed.

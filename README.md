@@ -65,13 +65,15 @@ Where a bench prints a row once for each rate, direction or range end, the worst
 | agreement_rate, 200 ns whole transistor step from the preset (%) | at most 20 | 16.70 | 59.13 | 18.80 | loop, whole transistor loop, CI 8951d80 | missed at slow |
 | agreement_rate, whole transistor steps up and back, 200 ns (%) | at most 20 | 16.29, 20.02 | 62.59, 70.07 | | make loop-transistors' calibrations, steps by hand on the bank cell of 342e48c without its driver (build/hand/loop-transistors-tt and -slow) | missed, not in CI |
 | agreement_rate, ss, bcs, -40 C, 1.14 V crossing (%) | at most 20 | 28.13 (blocks), 27.92 (preset) | | | loop bench at the crossing, hand run on 39ea7fe (build/signoff/loop-ssbcs) | missed, listed |
-| spur (dBc) | at most -45 | -96.96 | -104.25 | -96.17 | spur, schematic, hand runs of make spur on acecd1e | met |
+| spur (dBc) | at most -45 | -96.40 | -108.13 | -95.63 | spur, schematic, CI 72675e0 | met |
 | spur, extracted (dBc) | at most -45 | -99.35 | | | spur, merged extraction, hand run of the pump's configuration (build/signoff/spur-cp-tt) | met at tt |
-| spur_mismatch (dBc, 8 samples at tt) | at most -45 | -97.92, -96.37 (samples 1 and 2) | | | spur, schematic, hand run (build/signoff/spur-mm on cf1d2d1) | 2 of 8 samples run by hand |
+| spur_mismatch (dBc, 8 samples at tt) | at most -45 | -95.65 to -100.24 | | | spur, schematic, CI 72675e0 | met |
 | DRC, LVS of the drawn pump | 0 errors, match | 0, match | | | signoff/chargepump.toml, hand run on 68c14a4 | met |
 | jitter, flow_setup, flow_hold, flow_routing | | | | | | not built, listed |
 | settle_pulsed_stretch (stretch, at most 1 us) | | 0.47 | 0.22 | 1.05 | model, as settle_pulsed | missed at fast (stretch) |
 | duty_cycle (stretch) | | | | | outbuf | not built |
+
+The pump's schematic lost its estimated wire loads when it was drawn. In the clean-clone CI of commit 72675e0 (CI 72675e0), with the spur bench added, the model, pump, PFD and oscillator figures above did not move, and the loop's moved slightly: settle_ratio 0.050, 0.086 and 0.069, static_offset -5.2, +7.8 and +5.9 ps, agreement_phase up to 12.6%, and agreement_rate 16.23, 59.37 and 20.54% at tt, slow and fast (still missed at slow and fast, listed). The spur bench gave spur_dbc -96.40, -108.13 and -95.63 dBc at tt, slow and fast and -95.65 to -100.24 dBc over the 8 mismatch samples at tt (schematic), so spur and spur_mismatch hold.
 
 The clean-clone `.ci/run` of commit 8951d80 passed in 98 min 9 s at landing. A second clean-clone run of it, with hand runs loading the machine, failed after 111 min 51 s, because the crossings' drift bench at ss_cold_low ran past its 90 minutes at nice 10, while every row of the main configuration printed and all three planted faults were caught. The loop benches take 5,170 to 5,660 s of CPU a corner, so the 70 minutes aimed at for this release are not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
 
