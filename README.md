@@ -75,7 +75,7 @@ Where a bench prints a row once for each rate, direction or range end, the worst
 
 The pump's schematic lost its estimated wire loads when it was drawn. In the clean-clone CI of commit 72675e0 (CI 72675e0), with the spur bench added, the model, pump, PFD and oscillator figures above did not move, and the loop's moved slightly: settle_ratio 0.050, 0.086 and 0.069, static_offset -5.2, +7.8 and +5.9 ps, agreement_phase up to 12.6%, and agreement_rate 16.23, 59.37 and 20.54% at tt, slow and fast (still missed at slow and fast, listed). The spur bench gave spur_dbc -96.40, -108.13 and -95.63 dBc at tt, slow and fast and -95.65 to -100.24 dBc over the 8 mismatch samples at tt (schematic), so spur and spur_mismatch hold.
 
-The clean-clone `.ci/run` of commit 8951d80 passed in 98 min 9 s at landing. A second clean-clone run of it, with hand runs loading the machine, failed after 111 min 51 s, because the crossings' drift bench at ss_cold_low ran past its 90 minutes at nice 10, while every row of the main configuration printed and all three planted faults were caught. The loop benches take 5,170 to 5,660 s of CPU a corner, so the 70 minutes aimed at for this release are not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
+The clean-clone `.ci/run` of commit 8951d80 passed in 98 min 9 s at landing. A second clean-clone run of it, with hand runs loading the machine, failed after 111 min 51 s, because the crossings' drift bench at ss_cold_low ran past its 90 minutes at nice 10, while every row of the main configuration printed and all three planted faults were caught. The clean-clone run of 72675e0, with the spur bench and the pump's own configuration, took 118 min 28 s alone and failed, because the pump's spur bench at nice 5 ran past its time-out at slow and fast (now at normal priority) and the planted fault replica_swap was not caught (listed). The loop benches take 5,170 to 5,660 s of CPU a corner, so the 70 minutes aimed at for this release are not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
 
 The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes, and compares the model over the 500 ns after the write. A second rate step runs on the whole transistor loop from the calibrated preset and compares the model over the 200 ns after the write, with the bank switch's transient from the bank-step bench; before the first reference edge a burst of clock edges on the reference pin warm-starts the logic, so no run to the enable comes first. rate_step_pct is the worse of the two. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The model is compared with the settling runs and with the ten whole-transistor cycles, each started from that run's own filter state once the first compared cycle's up and dn pulses have ended, as measured in the run, and phase_step_pct is the worse of the two. `make loop-transistors` runs the settling runs on the whole transistor loop instead, and two 500 ns whole transistor steps, 3.0 to 3.1 GHz from the calibrated 3.0 GHz preset and back from the 3.1 GHz one, each with its own bank switch's transient and the boost's turn-on in the model. It is not part of CI, because the two steps take about an hour a corner (the note Model against the whole transistor loop). The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts). The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
 
