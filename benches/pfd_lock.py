@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from stophop import bench, edges  # noqa: E402
+from stophop import bench, cosim, edges  # noqa: E402
 from stophop import slip  # noqa: E402
 from stophop.slip import clock_pwl  # noqa: E402
 
@@ -41,11 +41,7 @@ Rref refs ref 100
 Vdiv divs 0 pwl({clock_pwl(div, DIV_HIGH, vdd)})
 Rdiv divs div 100
 {sources}
-Xbias vdd 0 iref iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias
-XDldo iref_ldo iref_ldo 0 0 sg13_lv_nmos w=2u l=1u
-XDvco iref_vco iref_vco 0 0 sg13_lv_nmos w=2u l=1u
-XDdiv iref_div iref_div 0 0 sg13_lv_nmos w=2u l=1u
-XDbuf iref_buf iref_buf 0 0 sg13_lv_nmos w=2u l=1u
+{cosim.BIAS_LOADS.strip()}
 Xpfd vdd 0 ref div en up upb dn dnb early pfd
 Cearly early 0 10f
 Xcp vdd 0 up upb dn dnb en icp0 icp1 bup bdn bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 iref vcpp serp chargepump

@@ -42,15 +42,7 @@ BOOST_WINDOW = 0.2e-9
 # two inverters, as the control block drives a pump input
 DRIVER = cosim.DRIVERS
 
-# Loads of the bias block's other outputs: the diode of each receiving mirror.
-BIAS_LOADS = """
-Xbias vdd 0 iref iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias
-XDldo iref_ldo iref_ldo 0 0 sg13_lv_nmos w=2u l=1u
-XDvco iref_vco iref_vco 0 0 sg13_lv_nmos w=2u l=1u
-XDdiv iref_div iref_div 0 0 sg13_lv_nmos w=2u l=1u
-XDbuf iref_buf iref_buf 0 0 sg13_lv_nmos w=2u l=1u
-Cvtune vtune 0 0.6p
-"""
+BIAS_LOADS = cosim.BIAS_LOADS + "Cvtune vtune 0 0.6p\n"
 
 PINS = ["up", "upb", "dn", "dnb", "en", "icp0", "icp1", "bup", "bdn"] + [f"bst{k}" for k in range(8)]
 

@@ -67,14 +67,6 @@ PINS = ["up", "upb", "dn", "dnb", "en", "icp0", "icp1", "bup", "bdn", "preset"] 
 PULSES = {"up": (0, "rise", "fall"), "upb": (1, "fall", "rise"), "dn": (0, "rise", "fall"), "dnb": (1, "fall", "rise")}
 LEVELS = dict(en=1, icp0=ICP_CODE & 1, icp1=ICP_CODE >> 1 & 1)
 
-# Loads of the bias block's other outputs: the diode of each receiving mirror.
-BIAS_LOADS = """
-Xbias vdd 0 iref iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias
-XDldo iref_ldo iref_ldo 0 0 sg13_lv_nmos w=2u l=1u
-XDvco iref_vco iref_vco 0 0 sg13_lv_nmos w=2u l=1u
-XDdiv iref_div iref_div 0 0 sg13_lv_nmos w=2u l=1u
-XDbuf iref_buf iref_buf 0 0 sg13_lv_nmos w=2u l=1u
-"""
 
 
 class BenchError(RuntimeError):
@@ -84,7 +76,7 @@ class BenchError(RuntimeError):
 # oscillator
 
 def vmid_voltage(run):
-    deck = run.deck("* spur: bias vmid", f"Vdd vdd 0 {run.vdd}\n{BIAS_LOADS}\n.control\nop\nprint v(vmid)\n.endc")
+    deck = run.deck("* spur: bias vmid", f"Vdd vdd 0 {run.vdd}\n{cosim.BIAS_LOADS}\n.control\nop\nprint v(vmid)\n.endc")
     return fit.parse_value(bench.ngspice(run, "vmid", deck), "v(vmid)")
 
 
@@ -220,7 +212,7 @@ def pump_deck(run, timing, shift, state, varactor, name):
     # default trtol of 7 the switch edges moved by up to 3 ps from one run to the
     # next, so the offset search wandered and the ripple read 4.5 dB high at slow.
     # trtol=1 holds the edges within 0.2 ps at about the same CPU time.
-    text = [".option method=trap klu trtol=1", cosim.DRIVERS, f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}", BIAS_LOADS,
+    text = [".option method=trap klu trtol=1", cosim.DRIVERS, f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}", cosim.BIAS_LOADS,
             "Xcp vdd 0 up upb dn dnb en icp0 icp1 bup bdn bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 iref "
             "vcp_pump ser_pump chargepump",
             "Vmeter_vcp vcp_pump vcp 0", "Vmeter_ser ser_pump ser 0",

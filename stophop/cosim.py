@@ -66,6 +66,15 @@ XMP2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u
 .ends driver
 """
 
+# bias block, with the diode of each receiving mirror on its other outputs
+BIAS_LOADS = """
+Xbias vdd 0 iref iref_ldo iref_vco iref_div iref_buf vref vmid vvar bias
+XDldo iref_ldo iref_ldo 0 0 sg13_lv_nmos w=2u l=1u
+XDvco iref_vco iref_vco 0 0 sg13_lv_nmos w=2u l=1u
+XDdiv iref_div iref_div 0 0 sg13_lv_nmos w=2u l=1u
+XDbuf iref_buf iref_buf 0 0 sg13_lv_nmos w=2u l=1u
+"""
+
 WAVES = ["ref", "div", "tank", "vtune", "vcp", "ser", "vmid", "a", "b0", "b1", "b2", "en", "preset", "bup", "bdn"]
 PROBES = {"tank": "v(xdut.outp)-v(xdut.outn)", "fghz": "v(xdut.fghz)", "vmid": "v(xdut.vmid)"}
 
