@@ -33,8 +33,8 @@ PFD_TAIL = 3e-9
 
 # Pump deck. The filter starts at the lock voltage, and the ripple's slowest mode, vcp
 # against ser through R1, decays in about 30 ns, so the window starts after 12 cycles.
-# The first reference edge leaves room for pulses up to 8 ns ahead of it.
-FIRST_EDGE = 9e-9
+# The first reference edge leaves room for pulses up to 9 ns ahead of it.
+FIRST_EDGE = 10e-9
 SETTLE_CYCLES = 12
 WINDOW_CYCLES = 8
 QUIET = 2e-9
@@ -49,12 +49,15 @@ HARMONICS = 3
 # Over the window it still carries the filter's slow mode from the start, which
 # is small in a balanced pump and not in a broken one. A pump that is far off
 # balance needs an offset of several ns, and the PFD still pumps the right way
-# there, so the search goes up to 8 ns either side of zero.
+# there, so the search goes up to 9 ns either side of zero: with the reset delay,
+# at most 305 ps (slow, CI of 72675e0), the pulses end 0.7 ns before the next
+# reference edge. The pump with its replica amplifier's inputs swapped balances
+# near 8.35 ns at fast, by the charges of that CI's runs at 5.24 and 7.24 ns.
 FIRST_SLOPE = 100e-6
 SEARCH_TOLERANCE = 0.2e-12
 SEARCH_RUNS = 8
 SEARCH_STEP = 2e-9
-SEARCH_REACH = 8e-9
+SEARCH_REACH = 9e-9
 # A weak pump's charge a cycle can vary by 0.3 fC from run to run, worth tens of ps
 # of its offset. The search then also stops once the charge left would move the
 # 100 MHz ripple by under 2%, through at most 250 ohm from pump to vtune (the

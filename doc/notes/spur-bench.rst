@@ -20,7 +20,7 @@ Everything is measured in the same command at the bench's corner.
    The pump runs at code 1 with the boost idle, and every other input comes through a driver too.
    The filter starts at the lock voltage and the run holds 20 reference cycles.
 4. The net charge a cycle into the filter over the last 8 cycles is read through 0 V ammeters between pump and filter.
-   A secant search on the phase offset repeats steps 2 and 3 until the next step would be shorter than 0.2 ps, and it reaches up to 8 ns either side.
+   A secant search on the phase offset repeats steps 2 and 3 until the next step would be shorter than 0.2 ps, and it reaches up to 9 ns either side (below).
 5. The 100 MHz component of vtune over the same 8 cycles, and its second and third harmonics, are fitted together with a straight line for the drift that is left.
    Each gives a sideband of 20 log10(Kvco V / (2 k fref)).
    The bench prints all three, and spur_dbc is the largest.
@@ -106,3 +106,11 @@ Rate          Spur (dBc)      Second (dBc)
 spur_dbc reads -43.88 dBc, which fails the row by 1.1 dB, so the fault is listed with fails = "spec:spur".
 The catch rests on the 3.1 GHz rate alone and is narrow.
 The run took 432 s of ngspice CPU at tt (hand run in a patched copy of commit cf1d2d1, build/fault-replica/build/hand/spur-tt), and slow and fast were not run under the fault.
+
+In the clean-clone CI of 72675e0 the fault was not caught.
+At tt and slow the bench read -43.97 and -43.79 dBc, but at fast it stopped with an error: its charge a cycle at 0, 1.24, 3.24, 5.24 and 7.24 ns of offset was -124, -92, -65, -39 and -14 fC, so the zero lay near 8.35 ns, past the search's reach of 8 ns, and a run that stops with an error is no catch.
+The reach was set by the room for the pulses before the next reference edge, which at 8 ns was larger than it needs to be.
+The reset delay is at most 305 ps (slow, same CI), so at 9 ns of offset the pulses end by 9.3 ns, 0.7 ns before the next reference edge.
+The search now reaches 9 ns either side, and the pump deck's first reference edge moved from 9 to 10 ns to leave room for 9 ns of pulse ahead of it.
+
+Under the fault at fast (``signoff sim signoff/stophop.toml spur --corner fast --samples 0`` in a patched copy of 93862f4 with the new reach, schematic pump, build/signoff/stophop.sim.spur) the bench finds lock at +6.53 ns (3.0 GHz) and +8.35 ns (3.1 GHz) and reads -43.83 and -41.74 dBc, so spur_dbc fails the row at fast too.
