@@ -94,3 +94,48 @@ Spur bench on the extraction
 ----------------------------
 
 The pump's own configuration runs the spur bench on the merged extraction, with the other blocks from their schematics. At tt (``signoff sim signoff/chargepump.toml spur --corner tt``, build/signoff/spur-cp-tt, extracted pump) spur_dbc reads -99.35 dBc, at 3.0 GHz, against -96.96 dBc on the schematic. At zero offset the extracted pump gives 1.98 and 2.12 fC a cycle of net charge out of the filter, and the bench finds lock at offsets of 20.0 and 21.2 ps against 15.2 and 16.3 ps on the schematic. The switch gates follow the PFD's edges within 4.3 ps against 0.9 ps. Each pump run took about 41 s of CPU against 28 to 38 s on the schematic.
+
+Small couplings to ground, and KLU
+----------------------------------
+
+The merged netlist's extra CPU comes from its 5508 capacitors among 245 nets, which fill the matrix.
+A reduction was tried in a scratch copy of ``tools/merge_fingers.py`` (not kept): a capacitor between two nets, neither of them vss, that is under a share of each net's total capacitance goes to vss at both nets with its whole value, and the capacitors of a net to vss are summed into one.
+Every net keeps its total capacitance.
+At a share of 1% 1597 capacitors are left, and the grounded part is at most 5.5% of vcp's capacitance and 5.1% of ser's; at 3%, 1132 are left, but 46% of ser's capacitance is grounded.
+
+The held run above (N=30, band 4, tt, 41 ns), four netlists side by side on a loaded machine (hand runs, ngspice CPU from each folder's deck record):
+
+======================  ==========  ============
+Pump netlist            CPU (s)     Frequency
+======================  ==========  ============
+schematic               193.8       3.017227 GHz
+merged                  250.4       3.017221 GHz
+merged, 1% grounded     212.2       3.017221 GHz
+merged, 3% grounded     202.9       3.017221 GHz
+======================  ==========  ============
+
+All four took 6898 accepted points. So the 1% netlist would cut the extraction's cost on a loop deck from 29% to 10%.
+
+It was not taken, because the pump bench's events deck then did not run.
+With the layout key and the 1% netlist in the models configuration (``signoff sim signoff/stophop.toml pump --corner tt``) the events deck ran past 20 minutes of CPU, against 94 s for the same deck on the merged netlist, and it was stopped.
+Cut to its first 0.1 ns, the deck shows what happens, with the bench's options (trapezoidal, KLU):
+
+==========================================  =====================================================
+Pump netlist                                0.1 ns of the events deck
+==========================================  =====================================================
+schematic                                   runs, 21 points
+merged                                      runs, 21 points
+merged, 0.1% grounded                       timestep too small at the first point, on vser#branch
+merged, 0.3% grounded                       runs, 21 points
+merged, 1% grounded                         not finished after 90 s
+merged, 3% grounded                         runs, 21 points
+merged, its 1027 zero capacitors removed    timestep too small at 1e-14 s
+merged, 1% grounded, default solver         runs, 21 points in 5.2 s
+==========================================  =====================================================
+
+Removing capacitors of zero value changes only the matrix's pattern, and that alone stops the run, so KLU's factorisation of the extracted pump at the deck's first steps is at the edge, and the merged netlist runs by the chance of its pattern.
+rshunt=1e12, pivtol=1e-11 and gmin=1e-11 did not mend the zero-removed or the 1% netlist, and pivrel=0.01 mended the first and not the second.
+Every operating point, the schematic's too, warns of a singular matrix at one MOS device's internal noise node and is found by gmin stepping; which node sets the failure was not found.
+The default solver runs the deck, but KLU saves about 18% of a loop deck (the note CPU time of the transistor loop), so on the loop benches it would cost about as much as the unreduced extraction.
+
+So the models configuration still simulates the pump's schematic, and ``extracted-pump-models`` stays in ``signoff/pending``.
