@@ -518,3 +518,10 @@ bands side by side. The pump's spur bench at slow and fast, at nice 5, ran
 past three times 20 minutes, so it now runs at normal priority with 30
 minutes, and the planted fault replica_swap was not caught, because its spur
 bench at fast ended in an error (listed). pytest gave 666 passed.
+
+The clean-clone CI of commit 4382648, alone on the machine, passed (rc=0) in
+113 minutes 35 s. The main rows took 5053 s (SIGNOFF OPEN, 31 of 38 rows,
+the rest listed), the planted faults 1731 s with all four caught, the
+crossings 2645 s and the pump's configuration SIGNOFF PASS with its spur bench
+in 1573 s at normal priority. pytest gave 666 passed. The figures of the main
+rows are those of CI 72675e0.

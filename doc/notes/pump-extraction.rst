@@ -3,7 +3,7 @@ Simulating the drawn pump
 
 The pump's own configuration (``signoff/chargepump.toml``) simulates its layout, and its spur bench runs on the extraction.
 The netlist simulated is not the one signoff extracts itself but the project's own (its ``extracted`` key), which ``make layout`` writes as ``build/layout/chargepump.merged.spice``.
-The models configuration still simulates the pump's schematic, which has lost its estimated wire loads, because the merged extraction adds about a third to every whole-loop deck (below) and the loop bench already sets CI's length. That stands in ``signoff/pending``.
+The models configuration still simulates the pump's schematic, which has lost its estimated wire loads, because the merged extraction adds about a third to every whole-loop deck (below) and the loop bench already sets CI's length, and a reduced netlist that costs less stops KLU (the last section). That stands in ``signoff/pending``.
 
 Why the merged netlist
 ----------------------
@@ -94,6 +94,8 @@ Spur bench on the extraction
 ----------------------------
 
 The pump's own configuration runs the spur bench on the merged extraction, with the other blocks from their schematics. At tt (``signoff sim signoff/chargepump.toml spur --corner tt``, build/signoff/spur-cp-tt, extracted pump) spur_dbc reads -99.35 dBc, at 3.0 GHz, against -96.96 dBc on the schematic. At zero offset the extracted pump gives 1.98 and 2.12 fC a cycle of net charge out of the filter, and the bench finds lock at offsets of 20.0 and 21.2 ps against 15.2 and 16.3 ps on the schematic. The switch gates follow the PFD's edges within 4.3 ps against 0.9 ps. Each pump run took about 41 s of CPU against 28 to 38 s on the schematic.
+
+In the clean-clone CI of 4382648 the pump's configuration gave spur_dbc -99.35, -99.47 and -98.50 dBc at tt, slow and fast on the extraction (the worse rate at each: 3.0, 3.1 and 3.0 GHz), and passed DRC, LVS and the boost_finger fault.
 
 Small couplings to ground, and KLU
 ----------------------------------

@@ -114,3 +114,5 @@ The reset delay is at most 305 ps (slow, same CI), so at 9 ns of offset the puls
 The search now reaches 9 ns either side, and the pump deck's first reference edge moved from 9 to 10 ns to leave room for 9 ns of pulse ahead of it.
 
 Under the fault at fast (``signoff sim signoff/stophop.toml spur --corner fast --samples 0`` in a patched copy of 93862f4 with the new reach, schematic pump, build/signoff/stophop.sim.spur) the bench finds lock at +6.53 ns (3.0 GHz) and +8.35 ns (3.1 GHz) and reads -43.83 and -41.74 dBc, so spur_dbc fails the row at fast too.
+
+In the clean-clone CI of 4382648 the fault was caught at every corner: spur_dbc read from -43.97 to -41.74 dBc over tt, slow and fast, and the unfaulted figures did not move with the later first edge (-96.40, -108.13 and -95.63 dBc, schematic).

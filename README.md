@@ -22,7 +22,7 @@ The review of release 0.2 found that the loop could not be trusted to acquire. T
 
 The review of the acquisition repairs found that every rate change kicked the tank far past its new band. A bank bit that turned on waited about 10 ns for its switch's source and drain to fall from vreg, so the tank ran near band 0 meanwhile, worst on the step back to 3.0 GHz. Each switch node now has a pull-down gated by its bit and a pull-up from vreg, and a bank driver (`spice/bankdrv.sp`) buffers the three bits on vdd so that they switch together (the note VCO bank switch that connects slowly). The bank bench switches the bank between each corner's step bands in both directions and gives the output phase that the switch adds within 20 ns. The model holds one bank table for each direction, and the pump table and band curves it runs on reach from near ground to near vdd. The pump's segments no longer follow the enable, because at the ss, bcs, -40 C crossing their parked gates gave the first events after the enable about three times their charge (the note Pump segments across the enable). The PFD bench releases the enable at every corner.
 
-Release 0.3 draws the charge pump in Magic (`layout/chargepump.tcl`, `make layout`). Every finger is a kit device of its own, the DAC's unit fingers and the up and down sources are interleaved with dummies at the row ends, and the wiring runs through one channel track a net. The pump's own configuration (`signoff/chargepump.toml`) holds it to zero DRC errors in the kit's deck and an LVS match, and runs the spur bench on its extraction, with parallel fingers merged back into the schematic's devices (the notes Charge pump layout and Simulating the drawn pump). The spur bench runs the pump and filter in lock with the PFD's measured pulses and the oscillator's measured gain. The models configuration still simulates the pump's schematic, because the extraction adds about a third to every whole-loop deck, so the loop and model figures below are on the schematic pump (listed in `signoff/pending`).
+Release 0.3 draws the charge pump in Magic (`layout/chargepump.tcl`, `make layout`). Every finger is a kit device of its own, the DAC's unit fingers and the up and down sources are interleaved with dummies at the row ends, and the wiring runs through one channel track a net. The pump's own configuration (`signoff/chargepump.toml`) holds it to zero DRC errors in the kit's deck and an LVS match, and runs the spur bench on its extraction, with parallel fingers merged back into the schematic's devices (the notes Charge pump layout and Simulating the drawn pump). The spur bench runs the pump and filter in lock with the PFD's measured pulses and the oscillator's measured gain. The models configuration still simulates the pump's schematic, because the merged extraction adds 29% to a whole-loop deck, and the netlist with its small couplings grounded, which would cut that to 10%, stops the pump bench's first steps under KLU (the note Simulating the drawn pump), so the loop and model figures below are on the schematic pump (listed in `signoff/pending`).
 
 The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives) by `signoff run signoff/stophop.toml` inside a clean-clone `.ci/run` of commit 8951d80 (CI 8951d80 below), except where the Run column names another run. Every row of the main configuration printed its figure in that run, which failed only on the crossings configuration (below). The whole transistor steps up and back are hand runs of the step decks with the calibrations of `make loop-transistors` on the bank cell of commit 342e48c, without the bank driver (the note Model against the whole transistor loop).
 
@@ -66,16 +66,16 @@ Where a bench prints a row once for each rate, direction or range end, the worst
 | agreement_rate, whole transistor steps up and back, 200 ns (%) | at most 20 | 16.29, 20.02 | 62.59, 70.07 | | make loop-transistors' calibrations, steps by hand on the bank cell of 342e48c without its driver (build/hand/loop-transistors-tt and -slow) | missed, not in CI |
 | agreement_rate, ss, bcs, -40 C, 1.14 V crossing (%) | at most 20 | 28.13 (blocks), 27.92 (preset) | | | loop bench at the crossing, hand run on 39ea7fe (build/signoff/loop-ssbcs) | missed, listed |
 | spur (dBc) | at most -45 | -96.40 | -108.13 | -95.63 | spur, schematic, CI 72675e0 | met |
-| spur, extracted (dBc) | at most -45 | -99.35 | | | spur, merged extraction, hand run of the pump's configuration (build/signoff/spur-cp-tt) | met at tt |
+| spur, extracted (dBc) | at most -45 | -99.35 | -99.47 | -98.50 | spur, merged extraction, the pump's configuration, CI 4382648 | met |
 | spur_mismatch (dBc, 8 samples at tt) | at most -45 | -95.65 to -100.24 | | | spur, schematic, CI 72675e0 | met |
-| DRC, LVS of the drawn pump | 0 errors, match | 0, match | | | signoff/chargepump.toml, hand run on 68c14a4 | met |
+| DRC, LVS of the drawn pump | 0 errors, match | 0, match | | | signoff/chargepump.toml, CI 4382648 | met |
 | jitter, flow_setup, flow_hold, flow_routing | | | | | | not built, listed |
 | settle_pulsed_stretch (stretch, at most 1 us) | | 0.47 | 0.22 | 1.05 | model, as settle_pulsed | missed at fast (stretch) |
 | duty_cycle (stretch) | | | | | outbuf | not built |
 
 The pump's schematic lost its estimated wire loads when it was drawn. In the clean-clone CI of commit 72675e0 (CI 72675e0), with the spur bench added, the model, pump, PFD and oscillator figures above did not move, and the loop's moved slightly: settle_ratio 0.050, 0.086 and 0.069, static_offset -5.2, +7.8 and +5.9 ps, agreement_phase up to 12.6%, and agreement_rate 16.23, 59.37 and 20.54% at tt, slow and fast (still missed at slow and fast, listed). The spur bench gave spur_dbc -96.40, -108.13 and -95.63 dBc at tt, slow and fast and -95.65 to -100.24 dBc over the 8 mismatch samples at tt (schematic), so spur and spur_mismatch hold.
 
-The clean-clone `.ci/run` of commit 8951d80 passed in 98 min 9 s at landing. A second clean-clone run of it, with hand runs loading the machine, failed after 111 min 51 s, because the crossings' drift bench at ss_cold_low ran past its 90 minutes at nice 10, while every row of the main configuration printed and all three planted faults were caught. The clean-clone run of 72675e0, with the spur bench and the pump's own configuration, took 118 min 28 s alone and failed, because the pump's spur bench at nice 5 ran past its time-out at slow and fast (now at normal priority) and the planted fault replica_swap was not caught (listed). The loop benches take 5,170 to 5,660 s of CPU a corner, so the 70 minutes aimed at for this release are not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
+The clean-clone `.ci/run` of commit 8951d80 passed in 98 min 9 s at landing. A second clean-clone run of it, with hand runs loading the machine, failed after 111 min 51 s, because the crossings' drift bench at ss_cold_low ran past its 90 minutes at nice 10, while every row of the main configuration printed and all three planted faults were caught. The clean-clone run of 72675e0, with the spur bench and the pump's own configuration, took 118 min 28 s alone and failed, because the pump's spur bench at nice 5 ran past its time-out at slow and fast (now at normal priority) and the planted fault replica_swap was not caught (listed). The clean-clone run of 4382648 (CI 4382648), with the spur search reaching 9 ns, passed in 113 min 35 s alone: all four planted faults were caught, replica_swap with spur_dbc from -43.97 to -41.74 dBc over the three corners, the pump's configuration passed, and the main rows gave the figures of CI 72675e0. The loop benches take 5,170 to 5,660 s of CPU a corner, so the 70 minutes aimed at for this release are not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
 
 The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes, and compares the model over the 500 ns after the write. A second rate step runs on the whole transistor loop from the calibrated preset and compares the model over the 200 ns after the write, with the bank switch's transient from the bank-step bench; before the first reference edge a burst of clock edges on the reference pin warm-starts the logic, so no run to the enable comes first. rate_step_pct is the worse of the two. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The model is compared with the settling runs and with the ten whole-transistor cycles, each started from that run's own filter state once the first compared cycle's up and dn pulses have ended, as measured in the run, and phase_step_pct is the worse of the two. `make loop-transistors` runs the settling runs on the whole transistor loop instead, and two 500 ns whole transistor steps, 3.0 to 3.1 GHz from the calibrated 3.0 GHz preset and back from the 3.1 GHz one, each with its own bank switch's transient and the boost's turn-on in the model. It is not part of CI, because the two steps take about an hour a corner (the note Model against the whole transistor loop). The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts). The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
 
