@@ -154,5 +154,22 @@ The 1% run under KLU was still at its first step after 6 minutes and was stopped
 On the schematic the default solver is as fast as KLU in this deck, and the 1% netlist on the default solver costs what the merged netlist costs under KLU.
 
 So a way through is the 1% netlist with the pump and spur decks on the default solver: about 28% more on a pump deck and 10% more on a loop deck than the schematic.
+That was tried by hand at tt, with the layout key in the models configuration (``signoff sim signoff/stophop.toml pump --corner tt`` and ``spur --corner tt --samples 0``, extracted pump, in a scratch copy of the project with both decks on the default solver):
+
+=====================  =====================  ======================
+Figure                 Merged, KLU            1% grounded, default
+=====================  =====================  ======================
+mismatch_pct           0.193                  0.193
+boost_rise90_ns        1.35                   1.40
+boost_share_min        0.9663                 0.9657
+boost_tail_pct         1.741                  1.699
+enable_charge_ratio    1.032                  1.032
+event_charge_fc        -9.14                  -9.13
+spur30_dbc             -99.35                 -99.35
+spur31_dbc             -100.91                -100.93
+pump decks, CPU (s)    511.0                  450.9
+=====================  =====================  ======================
+
+The merged column is the table above and the pump's configuration at tt; the pump's seven decks ran one after another while the spur bench ran beside them.
 It was not taken here, because the pump and spur benches' figures on the default solver and the loop and model benches on the extraction need a whole CI run that has not been made.
 The models configuration therefore still simulates the pump's schematic, and ``extracted-pump-models`` stays in ``signoff/pending``.
