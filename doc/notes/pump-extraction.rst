@@ -137,8 +137,8 @@ merged, 1% grounded, default solver         runs, 21 points in 5.2 s
 
 Removing capacitors of zero value changes only the matrix's pattern, and that alone stops the run, so KLU's factorisation of the extracted pump at the deck's first steps is at the edge, and the merged netlist runs by the chance of its pattern.
 rshunt=1e12, pivtol=1e-11 and gmin=1e-11 did not mend the zero-removed or the 1% netlist, and pivrel=0.01 mended the first and not the second.
-Every operating point, the schematic's too, warns of a singular matrix at one MOS device's internal noise node and is found by gmin stepping; which node sets the failure was not found.
-KLU is in the pump, spur and bank decks only. The whole-loop decks, the held run above among them, run on the default solver (``stophop/cosim.py``), so the 1% netlist's 10% on a loop deck is on the solver that they already use.
+The events deck's operating point, on the schematic too, warns of a singular matrix at one MOS device's internal noise node and is found by gmin stepping; which node sets the failure was not found.
+KLU is in the pump, spur, bank and bank-step decks only. The whole-loop decks, the held run above among them, run on the default solver (``stophop/cosim.py``), so the 1% netlist's 10% on a loop deck is on the solver that they already use.
 
 The whole events deck (73 ns, 7470 accepted points in every run), six runs side by side on an otherwise idle machine (hand runs, wall time of each ngspice):
 
@@ -150,7 +150,7 @@ merged                      84.5 s      124.4 s
 merged, 1% grounded         not done    80.9 s
 ==========================  ==========  ==============
 
-The 1% run under KLU was still at its first step after 6 minutes and was stopped.
+The 1% run under KLU had not finished after 6 minutes and was stopped.
 On the schematic the default solver is as fast as KLU in this deck, and the 1% netlist on the default solver costs what the merged netlist costs under KLU.
 
 So a way through is the 1% netlist with the pump and spur decks on the default solver: about 28% more on a pump deck and 10% more on a loop deck than the schematic.
@@ -170,6 +170,6 @@ spur31_dbc             -100.91                -100.93
 pump decks, CPU (s)    511.0                  450.9
 =====================  =====================  ======================
 
-The merged column is the table above and the pump's configuration at tt; the pump's seven decks ran one after another while the spur bench ran beside them.
+The merged column's pump figures are the table above, on the layout of c9398ca, and its spur figures are the pump's configuration at tt in CI 4382648; the pump's seven decks ran one after another while the spur bench ran beside them.
 It was not taken here, because the pump and spur benches' figures on the default solver and the loop and model benches on the extraction need a whole CI run that has not been made.
 The models configuration therefore still simulates the pump's schematic, and ``extracted-pump-models`` stays in ``signoff/pending``.
