@@ -50,7 +50,7 @@ HARMONICS = 3
 # is small in a balanced pump and not in a broken one. A pump that is far off
 # balance needs an offset of several ns, and the PFD still pumps the right way
 # there, so the search goes up to 9 ns either side of zero: with the reset delay,
-# at most 305 ps (slow, CI of 72675e0), the pulses end 0.7 ns before the next
+# at most 621 ps (slow, CI of 4382648), the pulses end 0.38 ns before the next
 # reference edge. The pump with its replica amplifier's inputs swapped balances
 # near 8.35 ns at fast, by the charges of that CI's runs at 5.24 and 7.24 ns.
 FIRST_SLOPE = 100e-6

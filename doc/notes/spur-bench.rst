@@ -110,7 +110,7 @@ The run took 432 s of ngspice CPU at tt (hand run in a patched copy of commit cf
 In the clean-clone CI of 72675e0 the fault was not caught.
 At tt and slow the bench read -43.97 and -43.79 dBc, but at fast it stopped with an error: its charge a cycle at 0, 1.24, 3.24, 5.24 and 7.24 ns of offset was -124, -92, -65, -39 and -14 fC, so the zero lay near 8.35 ns, past the search's reach of 8 ns, and a run that stops with an error is no catch.
 The reach was set by the room for the pulses before the next reference edge, which at 8 ns was larger than it needs to be.
-The reset delay is at most 305 ps (slow, same CI), so at 9 ns of offset the pulses end by 9.3 ns, 0.7 ns before the next reference edge.
+The reset delay is at most 621 ps (slow, CI 4382648), so at 9 ns of offset the pulses end by 9.62 ns, 0.38 ns before the next reference edge; at fast, where the fault needs the most offset, it is 305 ps.
 The search now reaches 9 ns either side, and the pump deck's first reference edge moved from 9 to 10 ns to leave room for 9 ns of pulse ahead of it.
 
 Under the fault at fast (``signoff sim signoff/stophop.toml spur --corner fast --samples 0`` in a patched copy of 93862f4 with the new reach, schematic pump, build/signoff/stophop.sim.spur) the bench finds lock at +6.53 ns (3.0 GHz) and +8.35 ns (3.1 GHz) and reads -43.83 and -41.74 dBc, so spur_dbc fails the row at fast too.
