@@ -98,4 +98,4 @@ layout:
 	@grep "^chargepump:" build/layout.log
 	@test -s build/layout/chargepump.gds || (tail -20 build/layout.log; false)
 	@test -s build/layout/chargepump_flat.spice || (tail -20 build/layout.log; false)
-	$(PYTHON) tools/merge_fingers.py build/layout/chargepump_flat.spice build/layout/chargepump.merged.spice --name chargepump
+	$(PYTHON) tools/merge_fingers.py build/layout/chargepump_flat.spice build/layout/chargepump.merged.spice --name chargepump --ground vss --couple-share 0.01

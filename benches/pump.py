@@ -250,7 +250,7 @@ def boost_pwl(changes, vdd, edge=BOOST_EDGE, first=0):
 def boost_circuit(run, waves):
     """Bias, pump idle at 100 uA and the filter held at the centre through ammeters, every input through a driver."""
     levels = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 1, "icp0": 1, "icp1": 0}
-    text = [".option method=trap klu", DRIVER, f"Vdd vdd 0 {run.vdd}", f"Vbench vbench 0 {run.vdd}", BIAS_LOADS,
+    text = [".option method=trap", DRIVER, f"Vdd vdd 0 {run.vdd}", f"Vbench vbench 0 {run.vdd}", BIAS_LOADS,
             "Xcp vdd 0 up upb dn dnb en icp0 icp1 bup bdn bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 iref "
             "vcp_pump ser_pump chargepump",
             "Vmeter_vcp vcp_pump vcp 0", "Vmeter_ser ser_pump ser 0",

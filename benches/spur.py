@@ -215,7 +215,7 @@ def pump_deck(run, timing, shift, state, varactor, name):
     # default trtol of 7 the switch edges moved by up to 3 ps from one run to the
     # next, so the offset search wandered and the ripple read 4.5 dB high at slow.
     # trtol=1 holds the edges within 0.2 ps at about the same CPU time.
-    text = [".option method=trap klu trtol=1", cosim.DRIVERS, f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}", cosim.BIAS_LOADS,
+    text = [".option method=trap trtol=1", cosim.DRIVERS, f"Vdd vdd 0 {vdd}", f"Vbench vbench 0 {vdd}", cosim.BIAS_LOADS,
             "Xcp vdd 0 up upb dn dnb en icp0 icp1 bup bdn bst0 bst1 bst2 bst3 bst4 bst5 bst6 bst7 iref "
             "vcp_pump ser_pump chargepump",
             "Vmeter_vcp vcp_pump vcp 0", "Vmeter_ser ser_pump ser 0",

@@ -99,3 +99,49 @@ def test_a_missing_netlist_fails(tmp_path):
     code = merge_fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "merged.spice")])
     assert code == 1
     assert not (tmp_path / "merged.spice").exists()
+
+
+CAPACITORS = [
+    ("C1", "a", "b", 0.5e-15),  # under 1% of a (102.5 fF) and of b (51.2 fF): grounded
+    ("C2", "a", "vss", 100e-15),
+    ("C3", "b", "vss", 50e-15),
+    ("C4", "a", "c", 2e-15),  # 2% of a, 100% of c: kept
+    ("C5", "b", "vss", 0.7e-15),
+]
+
+
+def test_a_small_coupling_goes_to_ground_at_both_nets_with_its_whole_value():
+    kept = merge_fingers.ground_small(CAPACITORS, "vss", 0.01)
+    couplings = sorted((first, second, farads) for _, first, second, farads in kept if "vss" not in (first, second))
+    grounded = {first: farads for _, first, second, farads in kept if second == "vss"}
+    assert couplings == [("a", "c", 2e-15)]
+    assert grounded == pytest.approx({"a": 100.5e-15, "b": 51.2e-15})
+    # every net keeps its total capacitance
+    total = {}
+    for _, first, second, farads in kept:
+        for one in (first, second):
+            total[one] = total.get(one, 0.0) + farads
+    assert total["a"] == pytest.approx(102.5e-15) and total["b"] == pytest.approx(51.2e-15)
+    assert total["c"] == pytest.approx(2e-15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_coupling_significant_to_one_net_stays_in_either_order(order):
+    # 0.5 fF is 0.5% of the 100 fF net but 50% of the 1 fF net, whichever comes first
+    pair = ("big", "small")[::order]
+    capacitors = [("C1", *pair, 0.5e-15), ("C2", "big", "vss", 99.5e-15), ("C3", "small", "vss", 0.5e-15)]
+    kept = merge_fingers.ground_small(capacitors, "vss", 0.01)
+    assert [entry for entry in kept if "vss" not in entry[1:3]] == [("C1", *pair, 0.5e-15)]
+
+
+def test_share_zero_keeps_every_coupling():
+    kept = merge_fingers.ground_small(CAPACITORS, "vss", 0.0)
+    assert sorted(entry[1:] for entry in kept if "vss" not in entry[1:3]) == [("a", "b", 0.5e-15), ("a", "c", 2e-15)]
+
+
+@pytest.mark.parametrize("share", [-0.01, 1.0, 2.0])
+def test_a_share_outside_zero_to_one_fails(tmp_path, share):
+    source, target = tmp_path / "flat.spice", tmp_path / "merged.spice"
+    source.write_text(CASE.read_text())
+    assert merge_fingers.main([str(source), str(target), "--couple-share", str(share)]) == 1
+    assert not target.exists()

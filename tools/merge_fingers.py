@@ -110,6 +110,36 @@ def merge(devices):
     return merged, others, dummies
 
 
+def ground_small(capacitors, ground, share):
+    """Capacitors with each small coupling moved to ground at both of its nets.
+
+    A capacitor between two nets, neither of them ground, that is under share of
+    each net's total capacitance, goes to ground at both nets with its whole value,
+    as it loads either net when the other one stands still. The capacitors of a net
+    to ground are then summed into one. Every net keeps its total capacitance, and
+    the simulator's matrix loses the off-diagonal terms of the small couplings.
+    """
+    if not 0 <= share < 1:
+        raise NetlistError(f"coupling share {share} is not in [0, 1)")
+    total = {}
+    for _, first, second, farads in capacitors:
+        for one in (first, second):
+            total[one] = total.get(one, 0.0) + farads
+    kept, grounded = [], {}
+    for label, first, second, farads in capacitors:
+        if ground in (first, second):
+            other = second if first == ground else first
+            if other != ground:
+                grounded[other] = grounded.get(other, 0.0) + farads
+        elif farads < share * total[first] and farads < share * total[second]:
+            for one in (first, second):
+                grounded[one] = grounded.get(one, 0.0) + farads
+        else:
+            kept.append((label, first, second, farads))
+    kept += [(f"Cground{index}", one, ground, farads) for index, (one, farads) in enumerate(sorted(grounded.items()))]
+    return kept
+
+
 def text(name, ports, merged, others, capacitors, tie):
     out = [f"* {name}, extracted by Magic, parallel fingers merged", f".subckt {name} {' '.join(ports)}"]
     for (model, drain, gate, source, body, length, width, rest), entry in merged.items():
@@ -137,17 +167,22 @@ def main(argv=None):
     parser.add_argument("target", type=Path)
     parser.add_argument("--name", help="name of the written .subckt (default: the source's)")
     parser.add_argument("--tie", default="0", help="net that floating metal is tied to through 1e15 ohm")
+    parser.add_argument("--ground", default="0", help="net that small couplings are moved to")
+    parser.add_argument("--couple-share", type=float, default=0.0,
+                        help="couplings under this share of both nets' capacitance go to ground (default 0: none)")
     args = parser.parse_args(argv)
     try:
         name, ports, devices, capacitors = parse(args.source.read_text())
         merged, others, dummies = merge(devices)
+        extracted = len(capacitors)
+        capacitors = ground_small(capacitors, node(args.ground), args.couple_share)
     except (OSError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
     fingers = sum(entry["ng"] for entry in merged.values())
     args.target.write_text(text(args.name or name, ports, merged, others, capacitors, args.tie))
     print(f"merge_fingers: {fingers} fingers into {len(merged)} MOS, {dummies} dummies dropped, "
-          f"{len(others)} other devices, {len(capacitors)} capacitors")
+          f"{len(others)} other devices, {extracted} capacitors into {len(capacitors)}")
     return 0
 
 
