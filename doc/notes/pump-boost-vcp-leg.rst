@@ -24,7 +24,7 @@ vcp leg, share in its fifth ns        0.93                1.00
 
 Times in parentheses are the lost charge over the leg's DC current.
 So on the drawn pump the sink's vcp leg first pushes about 4 uA into vcp and then takes about 4 ns to reach its current, more than five times the ser leg's delay, and the shared table gives it the ser leg's.
-In the loop that leaves 17 fC more on vcp in the first cycle of the second pulse, and vtune about 6 mV high 10 ns later.
+In the loop bench's 200 ns step the extracted pump leaves 17 fC more on vcp than the schematic in the first cycle of the second pulse, and vtune about 6 mV higher 10 ns later.
 Which node of the drawn DAC sets the delay was not probed.
 
 Fix
