@@ -4,7 +4,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CORNER ?= tt
 
-.PHONY: setup loop loop-transistors vco bank pfd pfd-lock pump model logic step pushing-sweep divider-split spur test pytest signoff pending clean layout
+.PHONY: setup loop loop-transistors vco bank pfd pfd-lock pump model logic step pushing-sweep divider-split spur outbuf test pytest signoff pending clean layout
 
 $(BIN)/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -31,6 +31,9 @@ pfd: setup
 
 spur: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/spur.py --corner $(CORNER) --dir build/hand/spur-$(CORNER)
+
+outbuf: setup
+	PATH=$(abspath $(BIN)):$$PATH python3 benches/outbuf.py --corner $(CORNER) --dir build/hand/outbuf-$(CORNER)
 
 pfd-lock: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/pfd_lock.py --corner $(CORNER) --dir build/hand/pfd-lock-$(CORNER)
