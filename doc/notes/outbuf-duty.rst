@@ -50,4 +50,5 @@ The window runs at 3.1013 to 3.1015 GHz while the lock voltage spreads over 0.1 
 Without mismatch the duty is 50.000 % (``--samples 0``, build/signoff/outbuf0, and make outbuf at tt, build/hand/outbuf-tt).
 
 Each sample takes 67 to 102 s of ngspice CPU, of which the duty deck is 33 to 47 s and the lock search the rest.
-The bench was run at tt only.
+Mismatch was run at tt only.
+Hand runs without mismatch at slow and fast (build/hand/outbuf-slow and build/hand/outbuf-fast, commit bdc84f6, schematic) lock in band 2 at 0.654 V and band 3 at 0.680 V, read 50.000 % at both, with swings of 1.23 and 1.72 V pp, and take 81 and 91 s of CPU.
