@@ -47,7 +47,7 @@ Sample  Duty (%)  Tank (%)   vtune     Swing       CPU
 The duty lies between 49.52 and 50.12 %, with a sigma of 0.19 points, so every sample meets the row with at least 1.5 points to spare.
 The tank's own duty stays within 0.011 points of 50 %, so the spread comes from the buffer's offsets and not from the oscillator.
 The window runs at 3.1013 to 3.1015 GHz while the lock voltage spreads over 0.1 V (about 18 MHz of tuning), which shows that the lock decks and the duty deck draw the same sample.
-Without mismatch the duty is 50.000 % (``--samples 0``, build/signoff/outbuf0, and make outbuf at tt, build/hand/outbuf-tt).
+Without mismatch the duty is 50.000 % (``--samples 0``, build/signoff/outbuf0, and a hand run at tt, build/hand/outbuf-tt, both with the bench of commit 64f1322).
 
 Each sample takes 67 to 102 s of ngspice CPU, of which the duty deck is 33 to 47 s and the lock search the rest.
 Mismatch was run at tt only.
