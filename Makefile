@@ -4,7 +4,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CORNER ?= tt
 
-.PHONY: setup loop loop-transistors vco bank pfd pfd-lock pump model logic step pushing-sweep divider-split spur test pytest signoff pending clean layout
+.PHONY: setup loop loop-transistors vco bank pfd pfd-lock pump model logic flow step pushing-sweep divider-split spur test pytest signoff pending clean layout
 
 $(BIN)/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -43,6 +43,10 @@ model: setup
 
 logic: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/logic.py --dir build/hand/logic
+
+# the control logic through the OpenROAD flow at both library corners, work and reports in build/flow
+flow: setup
+	PATH=$(abspath $(BIN)):$$PATH python3 benches/flow.py --dir build/flow
 
 # transient pushing sweep, 0.1 to 10 MHz, hours at one corner
 pushing-sweep: setup
