@@ -128,6 +128,7 @@ module stophop_ctrl (
   logic [8:0] pulse1, gap, pulse2, boost_up, boost_dn, seed;
   logic       locked, search_done, search_fail, fallback, lost, timeout;
   logic [1:0] converged;
+  logic       seed_pending;
 
   logic write_ctrl, write_status, start_cmd, warm_cmd;
   assign write_ctrl   = we && addr == ADDR_CTRL;
@@ -191,7 +192,9 @@ module stophop_ctrl (
   logic [12:0]        seed_rounded;
   logic [8:0]         seed_up, seed_dn;
 
-  assign count_difference     = $signed({1'b0, count30}) - $signed({1'b0, new_best_count});
+  // The seed is taken a cycle after the last window, from the registered best count. The window count, the
+  // choice of band and the multiply in one cycle missed the 10 ns period at the slow library corner.
+  assign count_difference     = $signed({1'b0, count30}) - $signed({1'b0, best_count});
   assign difference_magnitude = count_difference > 13'sd255 || count_difference < -13'sd255 ? 8'd255 :
                                 count_difference < 0 ? 8'(-count_difference) : 8'(count_difference);
   assign seed_product         = seed * difference_magnitude;
@@ -207,7 +210,8 @@ module stophop_ctrl (
   logic [7:0] step_code_magnitude;
   logic [2:0] target_bank;
 
-  assign step_request = state == RUN && step == STEP_IDLE && rate_request != rate_active;
+  // no step in the cycle that takes the seed, so that a step never starts from the old code
+  assign step_request = state == RUN && step == STEP_IDLE && rate_request != rate_active && !seed_pending;
   assign pulsed       = pulses_en && !fallback;
   assign step_code    = rate_request ? boost_up : boost_dn;
   assign step_negative = step_code[8];
@@ -324,6 +328,7 @@ module stophop_ctrl (
       lost         <= 1'b0;
       timeout      <= 1'b0;
       converged    <= '0;
+      seed_pending <= 1'b0;
       state        <= IDLE;
       timer        <= '0;
       window_edges <= '0;
@@ -370,6 +375,13 @@ module stophop_ctrl (
         baseline          <= early_recent;
         trim_armed        <= pulsed && trim_en && locked && quiet == 6'(TRIM_WINDOW);
         quiet             <= '0;
+      end
+
+      // seed, a cycle after the search
+      seed_pending <= 1'b0;
+      if (seed_pending) begin
+        boost_up <= seed_up;
+        boost_dn <= seed_dn;
       end
 
       // trim update
@@ -419,8 +431,7 @@ module stophop_ctrl (
                 search_rate <= 1'b1;
               end else begin
                 bank31       <= new_best_code;
-                boost_up     <= seed_up;
-                boost_dn     <= seed_dn;
+                seed_pending <= 1'b1;
                 search_done  <= 1'b1;
                 state        <= RUN;
                 rate_active  <= rate_request;
