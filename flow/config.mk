@@ -14,8 +14,8 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # floorplan
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.65
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY = 0.72
 
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8

@@ -1,5 +1,5 @@
 #!/bin/bash
-# stophop_ctrl through the stock OpenROAD flow; work, results and logs under build/flow
+# stophop_ctrl through the stock OpenROAD flow, with its work folders under build/flow
 set -e
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
