@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -107,6 +108,12 @@ def read_figures(work):
 
 
 def run_flow(work):
+    # The flow's make skips a stage whose results are newer than its inputs, and a changed config.mk
+    # counts as no input, so every run starts from empty stage folders.
+    tail = Path(PLATFORM) / DESIGN / VARIANT
+    for kind in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(Path(work) / kind / tail, ignore_errors=True)
+
     log = Path(work) / "flow.log"
     with open(log, "w") as stream:
         # the flow runs its own numbered stages to the end, so it needs no time limit of ours

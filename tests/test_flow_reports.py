@@ -105,3 +105,14 @@ def test_unfinished_final_report_fails(tmp_path):
 def test_bench_on_an_empty_folder_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="missing report"):
         bench.main(["--existing", str(tmp_path)])
+
+
+def test_failing_flow_fails_and_leaves_no_old_reports(tmp_path, monkeypatch):
+    work = finished_run(tmp_path / "work", "slack_slow_worse.rpt")
+    script = tmp_path / "run.sh"
+    script.write_text("exit 3\n")
+    monkeypatch.setattr(bench, "RUN_SCRIPT", script)
+    with pytest.raises(bench.BenchError, match="exited with 3"):
+        bench.run_flow(work)
+    reports, _ = bench.stage_folders(work)
+    assert not reports.exists()
