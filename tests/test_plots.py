@@ -339,3 +339,14 @@ def test_reference_jitter_is_low_passed():
 
     # a loop of about 1 MHz passes a few percent of the 50 MHz band's power
     assert 0.1 * flat < shaped < 0.5 * flat
+
+
+def test_noise_plot_from_a_run_folder(tmp_path):
+    frequency = np.logspace(3, 8, 6)
+    for n in (30, 31):
+        level = np.full(6, -120.0)
+        write_noise(tmp_path / f"phase_noise{n}.csv", frequency, {"vco": level, "pump": level - 6, "total": level})
+
+    out = plots.noise_plot(tmp_path, tmp_path / "phase_noise.png")
+
+    assert out.stat().st_size > 1000

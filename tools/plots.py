@@ -544,6 +544,8 @@ def main(argv=None):
     parser.add_argument("--pushing", help="model bench run folder to set beside the recorded transient sweep")
     parser.add_argument("--noise", help="model bench run folder with phase_noise30.csv and phase_noise31.csv")
     parser.add_argument("--sweep", default=str(SWEEP_CASE), help="recorded transient sweep table")
+    parser.add_argument("--reference-noise", type=float, nargs="*", default=[],
+                        help="flat reference phase noise, dBc/Hz, whose jitter to print for each --model folder")
     parser.add_argument("--label", default="", help="the run's name in the titles, for example 'CI 4382648'")
     parser.add_argument("--out", default=str(DOC))
     args = parser.parse_args(argv)
@@ -558,6 +560,13 @@ def main(argv=None):
         made.append(step(args.step, out / "step.png"))
     for folder in args.model:
         corner = corner_of(folder)
+        if args.reference_noise:
+            params, bands, _ = fitted_params(folder, with_bank=False)
+            for n in RATES:
+                vtune = model.Curve(*params.bands[bands[n]]).voltage(n * params.reference_hz)
+                for level in args.reference_noise:
+                    jitter = reference_jitter(params, n, vtune, bands[n], level)
+                    print(f"# {corner} N={n}, reference at {level:g} dBc/Hz: {jitter * 1e12:.3f} ps rms")
         made.append(model_step_plot(folder, out / f"steps_{corner}.png", args.label))
         made.append(supply_plot(folder, out / f"supply_{corner}.png", args.label))
     if args.pushing:
