@@ -1,0 +1,941 @@
+stophop datasheet
+=================
+
+stophop is a 3.0/3.1 GHz integer-N PLL in SG13G2 1.2 V CMOS that clocks an
+RF-sampling ADC from a 100 MHz reference. The ADC moves its aliases by
+switching between the two sample rates, so the PLL steps by 100 MHz in well
+under 2 us while its loop stays at about 1 MHz for low spurs and low supply
+pickup. At a rate change the divider and the oscillator bank switch, and two
+timed boost pulses from the charge pump bring the series capacitor C1 and the
+shunt capacitance at vcp to the new rate's voltages together. The slow
+pole-zero tail of the narrow loop then never starts. With the pulses off the
+loop steps as a plain PLL, which we call fallback.
+
+The IP is one analog top cell (``spice/stophop.sp``) and its control logic
+(``rtl/stophop_ctrl.sv``), which runs on the reference clock. The ADC team
+connects the reference, the supply, the ADC clock input and the logic's
+register port. Everything else stays inside.
+
+Block diagram
+-------------
+
+::
+
+                    early ─────────────────────────────┐
+    ref ──►┌─────┐ up/dn ┌────────────┐ vcp ┌────────────┐ vtune ┌─────┐ outp/n ┌────────┐
+           │ pfd ├──────►│ chargepump ├────►│ loopfilter ├──────►│ vco ├───┬───►│ outbuf ├──► clkp/clkn
+    div ──►└─────┘       └─▲───▲──────┘ ser └─────▲──────┘       └─▲─▲─┘   │    └────────┘
+     ▲                     │   └─ boost ─► ser    │ preset         │ │     │
+     │  ┌─────────┐ clk ┌──┴────────┐             │         bank ──┘ └── vreg ◄─ ldo ◄─ bias
+     └──┤ counter │◄────┤ prescaler │◄────────────┼──────────────────────────┘
+        └──▲──┬───┘ mc  └───────────┘             │
+           a  └────────────── div, early ──► stophop_ctrl (search, lock, registers, pulses, trim)
+
+The reference and the divided clock meet in a tristate PFD with a reset delay.
+A cascoded charge pump with a replica-feedback amplifier drives a third-order
+passive filter (R1 = 12.5 kOhm, C1 = 54 pF, C2 = 2.5 pF, R3 = 5 kOhm,
+C3 = 0.3 pF), and an 8-bit boost DAC in the pump delivers the rate-change
+pulses into ser and vcp. The oscillator is an NMOS cross-coupled LC tank on a
+regulated 0.95 V rail (vreg) with MOS varactors and a 3-bit switched bank. A
+CML divide-by-2/3 prescaler and a TSPC pulse-swallow counter (M = 15, A = 0
+or 1) divide by N = 30 or 31. A bandgap-referenced bias cell feeds every
+block, and a two-stage CML buffer drives the ADC clock input.
+
+Operation
+---------
+
+After reset the logic holds the filter at vmid (preset high) and keeps the
+pump off. Writing start to CTRL runs the search. It waits 4096 reference
+cycles for the bias cell's filters, then counts divided edges over 1024
+cycles for each bank code at each rate, and stores the code whose count is
+nearest 1024 in BANK30 and BANK31. The two counts also seed BOOST_UP and
+BOOST_DN. The logic then loads the current rate's code, releases preset and
+enables the pump. Lock is declared after four windows of 1024 cycles (41 us)
+with equal counts. Once locked, a drift of two counts between divided and
+reference edges sets lost and starts the search again. A loop that has not locked within 16 windows (163.84 us) sets
+timeout and searches again as well. warm_start skips the search and releases
+the loop on the codes already in the registers, for example a restored
+calibration.
+
+A write of the rate bit starts a rate step at the next reference edge once
+the search is done and any earlier step has ended. The swallow input a and
+the bank code change at once, and the pump fires the boost code's direction
+for PULSE1 cycles, waits GAP cycles and fires the other direction for PULSE2
+cycles (8, 2 and 3 by default). The PFD and the pump keep running throughout.
+With trim_en set, the logic counts the PFD's early sampler over 32 cycles
+before the write and 32 cycles after the second pulse, and moves that
+direction's code one LSB against the sign of the difference. After four
+reversals in both directions trim_converged is set. A code at either end, or
+64 steps of one direction without convergence, sets fallback, and later steps
+run without pulses.
+
+Pins
+----
+
+The analog top cell ``stophop``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.2 V supply and ground of every block
+   * - ref
+     - input
+     - 100 MHz CMOS reference
+   * - clkp, clkn
+     - output
+     - ADC clock, CML, 3.0 or 3.1 GHz
+   * - a
+     - input, logic
+     - swallow control, 0 for N = 30, 1 for N = 31
+   * - b0, b1, b2
+     - input, logic
+     - oscillator bank code, b2 the largest capacitor
+   * - en
+     - input, logic
+     - PFD and charge pump enable
+   * - preset
+     - input, logic
+     - ties vcp and ser to vmid while high
+   * - icp0, icp1
+     - input, logic
+     - pump current code, 50, 100, 150 or 200 uA
+   * - bup, bdn
+     - input, logic
+     - boost pulse, bup sources and bdn sinks
+   * - bst0 to bst7
+     - input, logic
+     - boost DAC magnitude, 1.54 uA a LSB on the series leg at tt
+       (CI 4382648, model/tt)
+   * - div
+     - output, logic
+     - divided clock, 100 MHz in lock
+   * - early
+     - output, logic
+     - PFD's early sampler, div clocked on ref
+   * - vtune, vcp, ser, vreg
+     - analog
+     - loop filter nodes and the oscillator rail, brought out for the
+       testbenches. Every figure below has them unloaded.
+
+The control logic ``stophop_ctrl``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Direction
+     - Connects to
+   * - clk
+     - 1
+     - input
+     - the reference (ref)
+   * - rst_n
+     - 1
+     - input
+     - asynchronous reset, low active
+   * - div, early
+     - 1, 1
+     - input
+     - stophop's div and early
+   * - addr, wdata, we
+     - 4, 9, 1
+     - input
+     - register port of the host
+   * - rdata
+     - 9
+     - output
+     - register port of the host, valid one clock after addr
+   * - a, bank
+     - 1, 3
+     - output
+     - a and b2..b0
+   * - preset, pump_en
+     - 1, 1
+     - output
+     - preset and en
+   * - icp
+     - 2
+     - output
+     - icp1, icp0
+   * - bup, bdn, bst
+     - 1, 1, 8
+     - output
+     - bup, bdn and bst7..bst0
+
+Registers
+---------
+
+The register port is synchronous to clk. rdata is registered, so it shows
+the addressed register one clock after addr.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+   * - 0
+     - CTRL
+     - 0 rate (0 for 3.0 GHz, 1 for 3.1 GHz), 1 pulses_en, 2 trim_en,
+       3 start, 4 warm_start. start and warm_start are commands and read 0.
+     - 0x006
+   * - 1
+     - STATUS
+     - 0 locked, 1 search_done, 2 search_fail, 3 fallback, 4 trim_converged,
+       5 lost, 6 timeout. Read only, except that any write clears the sticky
+       lost and timeout.
+     - 0
+   * - 2
+     - ICP
+     - 1:0 pump current code (50, 100, 150 or 200 uA)
+     - 1
+   * - 3
+     - BANK30
+     - 2:0 bank code of 3.0 GHz, written by the search
+     - 0
+   * - 4
+     - BANK31
+     - 2:0 bank code of 3.1 GHz, written by the search
+     - 0
+   * - 5
+     - PULSE1
+     - 8:0 first pulse in reference cycles
+     - 8
+   * - 6
+     - GAP
+     - 8:0 gap in reference cycles
+     - 2
+   * - 7
+     - PULSE2
+     - 8:0 second pulse in reference cycles
+     - 3
+   * - 8
+     - BOOST_UP
+     - 8 sign (1 for negative), 7:0 magnitude, code of the step to 3.1 GHz
+     - 0
+   * - 9
+     - BOOST_DN
+     - 8 sign, 7:0 magnitude, code of the step to 3.0 GHz
+     - 0
+   * - 10
+     - SEED
+     - 8:0 boost LSBs per search count, 4 fractional bits
+     - 198 (12.375)
+   * - 11 to 15
+     - none
+     - read 0
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply vdd
+     - 1.14 to 1.26 V (1.2 V +-5%)
+   * - Temperature
+     - -40 to 105 C
+   * - Reference
+     - 100 MHz CMOS square wave. The testbenches drive it from a 50 ps edge
+       through 100 Ohm and two inverters on their own supply.
+   * - Output load
+     - 200 fF on each of clkp and clkn (the ADC clock input)
+   * - Pump current
+     - code 1 (100 uA), with which every loop figure was taken
+   * - Output frequency
+     - 3.0 GHz (N = 30) or 3.1 GHz (N = 31)
+
+The figures were taken at three corners. The configuration of the crossings
+checks the oscillator's range and the held-code drift at four further
+combinations of the ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdd (V)
+     - Temperature (C)
+     - Resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 1.20
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 1.14
+     - 105
+     - wcs
+   * - fast
+     - ff
+     - 1.26
+     - -40
+     - bcs
+   * - ss_cold_low (crossing)
+     - ss
+     - 1.14
+     - -40
+     - wcs
+   * - ff_hot_low (crossing)
+     - ff
+     - 1.14
+     - 105
+     - bcs
+   * - ss_bcs_cold (crossing)
+     - ss
+     - 1.14
+     - -40
+     - bcs
+   * - ff_wcs_hot (crossing)
+     - ff
+     - 1.26
+     - 105
+     - wcs
+
+At the crossings the oscillator covers 2.9665 to 3.1265 GHz at worst
+(ss_bcs_cold and ff_wcs_hot), adjacent bands overlap by at least 31.49 MHz,
+and a bank code found at -40 or 105 C and held at the other locks between
+0.4014 and 0.6409 V (schematic, crossings configuration in CI 4382648).
+
+Results
+-------
+
+Every figure in this section comes from the clean-clone CI run of commit
+4382648 (CI 4382648 below), which ran ``signoff run`` on each configuration
+in ``signoff/`` and passed with the open items below, unless a row names
+another run. Its run folders
+are ``build/signoff/stophop/spec/BENCH/CORNER`` and
+``build/signoff/chargepump/spec/spur/CORNER`` of that clone. The Source column
+says where a figure comes from:
+
+- schematic: the kit's devices with junction areas and estimated wire loads,
+- model: the edge-by-edge loop model fitted at the same corner to the
+  schematic's block benches,
+- settling run: transistor bias, PFD, pump and filter with a behavioural
+  oscillator and divider fitted at the corner, as the specification allows
+  where the whole loop would take over 30 minutes a corner,
+- extracted: the drawn charge pump, extracted with capacitance only.
+
+Where a bench prints a row more than once (each rate, direction, range end or
+divider start), the worst value at that corner is given.
+
+Specification rows
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Status
+   * - range_low (GHz)
+     - at most 2.98
+     - 2.849
+     - 2.808
+     - 2.891
+     - vco bench, schematic
+     - met
+   * - range_high (GHz)
+     - at least 3.12
+     - 3.236
+     - 3.219
+     - 3.254
+     - vco bench, schematic
+     - met
+   * - band_overlap (MHz)
+     - at least 20
+     - 39.10
+     - 30.89
+     - 47.32
+     - vco bench, schematic
+     - met
+   * - bandwidth (MHz)
+     - 0.75 to 1.25
+     - 0.874 to 1.111
+     - 0.897 to 1.109
+     - 0.889 to 1.073
+     - model, both rates at the lock voltage and both ends of the lock range
+     - met
+   * - phase_margin (deg)
+     - at least 50
+     - 60.33
+     - 58.76
+     - 60.08
+     - model, as bandwidth
+     - met
+   * - jitter (ps rms, 10 kHz to 50 MHz)
+     - at most 1.5
+     - not yet run
+     - not yet run
+     - not yet run
+     - model, estimate
+     - pending, not built
+   * - supply_jitter (ps pp)
+     - at most 5
+     - 19.59
+     - 34.41
+     - 15.12
+     - model, estimate from schematic pushing runs
+     - missed
+   * - settle_pulsed (us)
+     - at most 2
+     - 0.47
+     - 0.22
+     - 1.05
+     - model after trim, both directions
+     - met
+   * - settle_pulsed_stretch (us)
+     - at most 1 (stretch)
+     - 0.47
+     - 0.22
+     - 1.05
+     - model, as settle_pulsed
+     - missed at fast
+   * - settle_fallback (us)
+     - at most 10
+     - 2.05
+     - 1.09
+     - 1.93
+     - model, both directions
+     - met
+   * - spur (dBc)
+     - at most -45
+     - -96.40
+     - -108.13
+     - -95.63
+     - spur bench, schematic pump
+     - met
+   * - spur_mismatch (dBc)
+     - at most -45
+     - -95.65 (8 samples)
+     -
+     -
+     - spur bench, schematic, mismatch at tt
+     - met
+   * - duty_cycle (%)
+     - 48 to 52 (stretch)
+     - not yet run
+     - not yet run
+     - not yet run
+     - outbuf bench, schematic, mismatch
+     - pending, not built
+   * - power (mW)
+     - at most 36
+     - 19.07
+     - (15.21)
+     - (23.56)
+     - loop bench, ten transistor cycles at 3.1 GHz, schematic
+     - met, judged at tt
+   * - lock_typical, lock_corners (ratio)
+     - at most 0.5
+     - 0.0499
+     - 0.0863
+     - 0.0685
+     - loop bench, settling run
+     - met
+   * - lock_freq_typical, lock_freq_corners (ppm)
+     - at most 300
+     - 14.19
+     - 36.10
+     - 42.54
+     - loop bench, settling run
+     - met
+   * - agreement_phase (%)
+     - at most 20
+     - 10.41
+     - 12.11
+     - 12.61
+     - model against the settling run and the ten transistor cycles
+     - met
+   * - agreement_rate (%)
+     - at most 20
+     - 16.23
+     - 59.37
+     - 20.54
+     - model against the rate step with stophop_ctrl in the deck
+     - missed at slow and fast
+   * - logic_bench (failures)
+     - 0
+     - 0
+     -
+     -
+     - cocotb bench of the RTL against the model
+     - met
+   * - logic_reset (unknown outputs)
+     - 0
+     - 0
+     -
+     -
+     - Icarus reset test of the RTL
+     - met
+   * - flow_setup (ns)
+     - at least 0
+     - not yet run
+     -
+     -
+     - OpenROAD flow, slow and fast libraries, 5% derate
+     - pending, not built
+   * - flow_hold (ns)
+     - at least 0
+     - not yet run
+     -
+     -
+     - OpenROAD flow, as flow_setup
+     - pending, not built
+   * - flow_routing (violations)
+     - 0
+     - not yet run
+     -
+     -
+     - OpenROAD flow, detailed routing
+     - pending, not built
+
+The drawn charge pump has its own configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Status
+   * - spur (dBc)
+     - at most -45
+     - -99.35
+     - -99.47
+     - -98.50
+     - spur bench, extracted pump with parallel fingers merged
+     - met
+   * - DRC, LVS
+     - 0 errors, match
+     - 0, match
+     -
+     -
+     - kit's DRC deck and LVS, 394 devices and 22 ports
+     - met
+
+Block rows
+~~~~~~~~~~
+
+These rows are the project's own, held by the same configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Status
+   * - pfd_reset_delay (ps)
+     - at least 150
+     - 435.4
+     - 620.5
+     - 304.7
+     - pfd bench, schematic
+     - met
+   * - early_offset (ps)
+     - at most 5
+     - 0.03
+     - 0.03
+     - 0.26
+     - pfd bench, schematic
+     - met
+   * - pfd_wrong_sign (ns)
+     - 0
+     - 0
+     - 0
+     - 0
+     - pfd bench, schematic
+     - met
+   * - pfd_slip_sign (slips)
+     - 0
+     - 0
+     - 0
+     - 0
+     - pfd bench, schematic
+     - met
+   * - pfd_enable (ps)
+     - at most 20
+     - 1.5
+     - 3.4
+     - 0.7
+     - pfd bench, schematic
+     - met
+   * - pfd_model (cycles)
+     - 0
+     - 1
+     - 2
+     - 1
+     - model's detector against the schematic
+     - missed
+   * - pump_match (%)
+     - at most 5
+     - 0.193
+     - 2.658
+     - 0.086
+     - pump bench, schematic
+     - met
+   * - boost_turn_on (ns)
+     - at most 3
+     - 0.44
+     - 0.60
+     - 0.35
+     - pump bench, schematic
+     - met
+   * - bank_kick (ps)
+     - at most 10
+     - 6.23
+     - 8.65
+     - 3.34
+     - bank bench, schematic, the worse direction
+     - met
+   * - cold_start (us)
+     - at most 10
+     - 2.91
+     - 3.39
+     - 2.45
+     - model, from the search's worst residual
+     - met
+   * - cold_start_tables (mV)
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+     - met
+   * - search_wait (codes)
+     - 0
+     - 0
+     - 0
+     - 0
+     - model with a start-up deck of the schematic
+     - met
+   * - static_offset (ps)
+     - -60 to 60
+     - -5.17
+     - +7.79
+     - +5.86
+     - loop bench, settling run
+     - met
+   * - divide_count
+     - 0
+     - 0
+     - 0
+     - 0
+     - loop bench, ten transistor cycles
+     - met
+   * - correction (ratio)
+     - at most 0.9
+     - 0.6683
+     - 0.7187
+     - 0.7008
+     - loop bench, ten transistor cycles
+     - met
+
+Rows not met
+~~~~~~~~~~~~
+
+Each of these stands in the project's list of open items and is printed by
+CI.
+
+- supply_jitter is 19.59, 34.41 and 15.12 ps peak to peak at tt, slow and
+  fast against 5 ps. The divider and PFD delay on the raw vdd leads it
+  (15.1, 27.7 and 10.6 ps of it), with -638 ps/V of feedback delay at tt.
+  Three attempts are recorded. The third, a regulated divider rail, cut the
+  divider's slope to +45 to +84 ps/V but left the oscillator's own paths over
+  the row at slow.
+- agreement_rate is 59.37% at slow and 20.54% at fast (16.23% at tt). At
+  slow the whole transistor step's deviation is under 2 MHz and the largest
+  difference falls in the bank switch's own cycle. Six attempts are recorded
+  (the note Model against the whole transistor loop).
+- pfd_model counts 1, 2 and 1 cycles at tt, slow and fast where the model's
+  detector misses the transistors' charge. They sit at the wrap of the fast
+  slips, where a div edge leads ref by 15 to 30 ps with dn set.
+- settle_pulsed_stretch is 1.05 us at fast against the stretch goal of 1 us.
+  It gates nothing.
+- jitter, the three flow rows and duty_cycle have not run yet. The jitter
+  estimate, the OpenROAD flow of stophop_ctrl and the output buffer's
+  duty-cycle bench are still being built.
+
+Two further items bear on the figures above. The loop and model benches
+simulate the pump's schematic, not its extraction, because the extracted pump
+adds 29% to a whole-loop deck and the reduced netlist has not been through CI
+(the note Simulating the drawn pump). Only the spur row of the pump's own
+configuration runs on the extraction. CI 4382648 took 113 min 35 s against
+the specification's aim of 30 minutes.
+
+Rate steps
+----------
+
+The model runs each step from a settled lock at the old rate, with the bank
+transient that the corner's own bank-step deck measured for that direction.
+The pulsed steps use the codes that the logic's trim reached on the model.
+Settling is the time from the rate write until the frequency, averaged over
+each reference cycle, stays within 100 kHz of the new rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bands (3.0, 3.1 GHz)
+     - Trimmed codes (up, down)
+     - Pulsed up, down (us)
+     - Fallback up, down (us)
+   * - tt
+     - 4, 2
+     - +41, -43
+     - 0.42, 0.47
+     - 2.05, 2.05
+   * - slow
+     - 4, 2
+     - +4, -8
+     - 0.13, 0.22
+     - 1.09, 1.07
+   * - fast
+     - 5, 3
+     - +77, -77
+     - 1.05, 1.03
+     - 1.85, 1.93
+
+.. figure:: steps_tt.png
+
+   Frequency error after the rate write, 3.0 to 3.1 GHz and back, with pulses
+   and in fallback, model fitted at tt (CI 4382648, model/tt). The grey band
+   is +-100 kHz.
+
+.. figure:: steps_slow.png
+
+   The same at slow (CI 4382648, model/slow).
+
+.. figure:: steps_fast.png
+
+   The same at fast (CI 4382648, model/fast), where the pulsed step is the
+   slowest of the three corners.
+
+Note that the model's rate step agrees with the transistors within 20% only
+at tt (agreement_rate above).
+
+Supply ripple
+-------------
+
+A 10 mV sine on the whole vdd moves the output edges through six paths: the
+tank's frequency against vreg (regulator), against vvar (varactor bias),
+against the bias cell's supply (tail bias) and against vdd with those held
+(tank on vdd), and the delay of the divider and PFD and of the output buffer.
+The model takes quasi-static pushing gains and the .ac transfers from vdd,
+measured on the schematic at the corner, and shapes each path with the loop.
+This is an estimate, and the table gives the worst over 0.1 to 10 MHz of each
+path alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path (ps pp, worse rate: N = 31, 30 and 31)
+     - tt
+     - slow
+     - fast
+   * - divider and PFD delay
+     - 15.13
+     - 27.66
+     - 10.56
+   * - tank on vdd
+     - 3.17
+     - 6.33
+     - 0.86
+   * - varactor bias
+     - 1.82
+     - 2.38
+     - 1.88
+   * - tail bias
+     - 1.56
+     - 1.30
+     - 2.64
+   * - output buffer
+     - 0.23
+     - 0.26
+     - 0.16
+   * - regulator
+     - 0.05
+     - 0.11
+     - 0.35
+   * - total, with phases
+     - 19.59
+     - 34.41
+     - 15.12
+
+.. figure:: supply_tt.png
+
+   Supply jitter by path against the sine's frequency, N = 31, model at tt
+   (CI 4382648, model/tt). The dotted line is the specification's 5 ps.
+
+.. figure:: supply_slow.png
+
+   The same at slow, N = 30 (CI 4382648, model/slow).
+
+.. figure:: supply_fast.png
+
+   The same at fast, N = 31 (CI 4382648, model/fast).
+
+The quasi-static prediction is checked on transistors by ``make
+pushing-sweep``, which puts the sine on the bias, regulator and tank with its
+loads, loop open, and fits the tank's frequency deviation. Its recorded run
+(the note Transient pushing sweep, schematic, tt, band 5 at 0.63 V, run
+folder build/supply/sweep-tt, recorded with 7fff729) is older than CI 4382648
+and ran on a different band, so it checks the method rather than today's
+curve.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sine (MHz)
+     - Measured (kHz)
+     - Predicted (kHz)
+     - Ratio
+   * - 10
+     - 59.4
+     - 71.8
+     - 0.83
+   * - 3.16
+     - 42.2
+     - 46.6
+     - 0.91
+   * - 1
+     - 50.2
+     - 46.8
+     - 1.07
+   * - 0.316
+     - not run
+     - 83.9
+     -
+   * - 0.1
+     - not run
+     - 186
+     -
+
+The points at 0.316 and 0.1 MHz need about one and three hours of CPU and
+were not run.
+
+.. figure:: pushing_tt.png
+
+   Tank frequency deviation for the sine: the model's quasi-static curve of
+   CI 4382648 (model/tt, N = 31, band 2 at 0.53 V) beside the recorded sweep's
+   measured points and its own predictions.
+
+Jitter budget
+-------------
+
+The jitter is an estimate, because ngspice has no periodic noise analysis and
+its devices are silent in a transient. It will come from .noise of each
+source at bias points of the cycle, weighted by the oscillator's impulse
+sensitivity, and shaped by the fitted loop of each corner. The estimate has
+not run yet, so every cell below waits for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (ps rms, 10 kHz to 50 MHz)
+     - tt
+     - slow
+     - fast
+   * - oscillator
+     - not yet run
+     - not yet run
+     - not yet run
+   * - charge pump and PFD
+     - not yet run
+     - not yet run
+     - not yet run
+   * - loop filter
+     - not yet run
+     - not yet run
+     - not yet run
+   * - divider
+     - not yet run
+     - not yet run
+     - not yet run
+   * - regulator and bias
+     - not yet run
+     - not yet run
+     - not yet run
+   * - total (limit 1.5)
+     - not yet run
+     - not yet run
+     - not yet run
+
+The IP's figure takes the reference as noiseless. The reference's own noise
+reaches the output low-passed by the loop and adds in power. As a stated
+example, a reference of -150 dBc/Hz flat at 100 MHz adds 0.110 ps rms over
+10 kHz to 50 MHz at tt (3.0 GHz), and one of -160 dBc/Hz adds 0.035 ps. Both
+come from the model's closed loop at tt (CI 4382648, model/tt, printed by
+``tools/plots.py --reference-noise``), and slow and fast give 0.100 to
+0.107 ps for the first.
+
+The phase noise by source will be drawn into ``doc/phase_noise_CORNER.png``
+from the model bench's ``phase_noise30.csv`` and ``phase_noise31.csv``.
+
+Lock and tuning
+---------------
+
+.. figure:: lock_tt.png
+
+   Lock from a 100 ps phase error at both rates, settling run against the
+   model started from the same state (CI 4382648, loop/tt).
+
+.. figure:: tuning_tt.png
+
+   The eight bands against vtune with the prescaler and buffer as loads,
+   schematic (CI 4382648, vco/tt). The grey band is the specification's
+   2.98 to 3.12 GHz.
+
+Charge pump layout
+------------------
+
+The charge pump is drawn in Magic (``make layout``). Every finger is a kit
+device of its own, the DAC's unit fingers and the up and down sources are
+interleaved with dummies at the row ends. LVS gives it 73,611 um2 of area
+in CI 4382648. The capacitors sit at the top, the amplifier and
+bias rows below them, and the DAC and pump array at the bottom, with their
+switch rows in the middle.
+
+.. figure:: chargepump_layout.png
+
+   The drawn charge pump (picture by KLayout).
+
+Making the plots
+----------------
+
+``tools/plots.py`` draws every plot here from bench run folders. The model's
+steps and supply curves are computed again from the run's ``fit.json``,
+bank-step waves and pushing files, and the script stops if a settling time or
+a supply figure differs from the one the run printed. The plots above came
+from CI 4382648 by::
+
+    S=build/signoff/stophop/spec
+    python3 tools/plots.py --label "CI 4382648" --vco $S/vco/tt --loop $S/loop/tt \
+        --model $S/model/tt $S/model/slow $S/model/fast --pushing $S/model/tt \
+        --reference-noise -150 -160
+
+``--noise FOLDER`` draws the phase noise by source from a model bench run
+folder, and ``--sweep`` takes a recorded transient sweep other than
+``tests/cases/pushing_sweep_tt.csv``.
