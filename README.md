@@ -28,6 +28,8 @@ The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 10
 
 Where a bench prints a row once for each rate, direction or range end, the worst value is given. The supply jitter's divider path is measured from a running divider held at one of its states through each supply level, and two states 13 tank cycles apart give the same figure within 0.01% at every corner (the note Divider pushing deck from a running divider). At fast those decks find no operating point of their own and run on the bias stand-in.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives these rows from CI 4382648 with the ports, registers, operating conditions, rate steps, supply ripple and jitter budget.
+
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
 | range_low (GHz) | at most 2.98 | 2.849 | 2.808 | 2.891 | vco, schematic, CI 8951d80 | met |
