@@ -937,5 +937,10 @@ from CI 4382648 by::
         --reference-noise -150 -160
 
 ``--noise FOLDER`` draws the phase noise by source from a model bench run
-folder, and ``--sweep`` takes a recorded transient sweep other than
+folder and prints each source's rms jitter over 10 kHz to 50 MHz. It reads
+``phase_noise30.csv`` and ``phase_noise31.csv``, each with a column
+frequency_hz (rising, covering 10 kHz to 50 MHz), one column a source and a
+column total, all in dBc/Hz single sideband at the output, and draws the rate
+with the larger total. Both sidebands are counted in the jitter.
+``--sweep`` takes a recorded transient sweep other than
 ``tests/cases/pushing_sweep_tt.csv``.

@@ -573,6 +573,10 @@ def main(argv=None):
         made.append(sweep_plot(args.pushing, out / f"pushing_{corner_of(args.pushing)}.png", args.sweep, args.label))
     if args.noise:
         made.append(noise_plot(args.noise, out / f"phase_noise_{corner_of(args.noise)}.png", args.label))
+        _, _, _, budget, totals = noise_budget(args.noise)
+        print(f"# {corner_of(args.noise)} total " + ", ".join(f"N={n} {value * 1e12:.3f} ps" for n, value in totals.items()))
+        for name, value in budget.items():
+            print(f"# {corner_of(args.noise)} worse rate, {name}: {value * 1e12:.3f} ps rms")
     for path in made:
         print(path)
 
