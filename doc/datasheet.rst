@@ -3,8 +3,8 @@ stophop datasheet
 
 stophop is a 3.0/3.1 GHz integer-N PLL in SG13G2 1.2 V CMOS that clocks an
 RF-sampling ADC from a 100 MHz reference. The ADC moves its aliases by
-switching between the two sample rates, so the PLL steps by 100 MHz in well
-under 2 us while its loop stays at about 1 MHz for low spurs and low supply
+switching between the two sample rates, so the PLL steps by 100 MHz within
+2 us while its loop stays at about 1 MHz for low spurs and low supply
 pickup. At a rate change the divider and the oscillator bank switch, and two
 timed boost pulses from the charge pump bring the series capacitor C1 and the
 shunt capacitance at vcp to the new rate's voltages together. The slow
@@ -33,8 +33,9 @@ Block diagram
 
 The reference and the divided clock meet in a tristate PFD with a reset delay.
 A cascoded charge pump with a replica-feedback amplifier drives a third-order
-passive filter (R1 = 12.5 kOhm, C1 = 54 pF, C2 = 2.5 pF, R3 = 5 kOhm,
-C3 = 0.3 pF), and an 8-bit boost DAC in the pump delivers the rate-change
+passive filter (R1 = 12.5 kOhm, C1 = 54.0 pF, C2 = 2.52 pF, R3 = 5.0 kOhm,
+C3 = 0.31 pF and 0.31 pF of varactor load, as fitted at tt in CI 4382648),
+and an 8-bit boost DAC in the pump delivers the rate-change
 pulses into ser and vcp. The oscillator is an NMOS cross-coupled LC tank on a
 regulated 0.95 V rail (vreg) with MOS varactors and a 3-bit switched bank. A
 CML divide-by-2/3 prescaler and a TSPC pulse-swallow counter (M = 15, A = 0
@@ -45,15 +46,16 @@ Operation
 ---------
 
 After reset the logic holds the filter at vmid (preset high) and keeps the
-pump off. Writing start to CTRL runs the search. It waits 4096 reference
+pump off. Writing start (CTRL bit 3) runs the search. It waits 4096 reference
 cycles for the bias cell's filters, then counts divided edges over 1024
 cycles for each bank code at each rate, and stores the code whose count is
 nearest 1024 in BANK30 and BANK31. The two counts also seed BOOST_UP and
 BOOST_DN. The logic then loads the current rate's code, releases preset and
 enables the pump. Lock is declared after four windows of 1024 cycles (41 us)
 with equal counts. Once locked, a drift of two counts between divided and
-reference edges sets lost and starts the search again. A loop that has not locked within 16 windows (163.84 us) sets
-timeout and searches again as well. warm_start skips the search and releases
+reference edges sets lost and starts the search again. A loop that has not
+locked within 16 windows (163.84 us) sets timeout and searches again as
+well. warm_start skips the search and releases
 the loop on the codes already in the registers, for example a restored
 calibration.
 
@@ -120,7 +122,7 @@ The analog top cell ``stophop``:
    * - vtune, vcp, ser, vreg
      - analog
      - loop filter nodes and the oscillator rail, brought out for the
-       testbenches. Every figure below has them unloaded.
+       testbenches' probes. A load on them changes the loop.
 
 The control logic ``stophop_ctrl``:
 
