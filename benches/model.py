@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop model fitted to the corner's block benches: bandwidth, margin, settling and supply jitter."""
+"""Loop model fitted to the corner's block benches: bandwidth, margin, settling, supply jitter and a random jitter estimate."""
 
 import dataclasses
 import json
@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from stophop import bankstep, bench, coldstart, edges, fit, model, pushing, startup, trim  # noqa: E402
+from stophop import bankstep, bench, coldstart, edges, fit, model, noise, pushing, startup, trim  # noqa: E402
 
 CELLS = ["bias", "ldo", "coil", "bankdrv", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
 RATES = (30, 31)
@@ -126,6 +126,65 @@ def start_bank_steps(run, params, bands):
     return futures, pool
 
 
+def start_noise(run, params, bands):
+    """The kicked tank, held tank and pump noise decks of both rates, and the LDO's, started side by side.
+
+    Returns the futures (by rate, and "ldo") and their pool.
+    """
+    pool = ThreadPoolExecutor(max_workers=len(RATES) + 1)
+    futures = {}
+    for n in RATES:
+        vlock = model.Curve(*params.bands[bands[n]]).voltage(n * params.reference_hz)
+        futures[n] = pool.submit(noise.measure, run, n, bands[n], vlock, f"noise{n}")
+    first = RATES[0]
+    vlock = model.Curve(*params.bands[bands[first]]).voltage(first * params.reference_hz)
+    futures["ldo"] = pool.submit(noise.measure_ldo, run, bands[first], vlock)
+    return futures, pool
+
+
+def random_jitter(run, params, bands, measured, gains):
+    """Each rate's jitter budget from the noise decks, with the PFD's longer reset pulse as the pump's on-time."""
+    vreg = measured.pop("ldo")
+    duty = max(params.up_width_s, params.dn_width_s) * params.reference_hz
+    budgets = {}
+    for n in RATES:
+        vlock = model.Curve(*params.bands[bands[n]]).voltage(n * params.reference_hz)
+        budgets[n] = noise.budget(params, n, bands[n], vlock, measured[n], duty, run.temp, vreg=vreg,
+                                  gain_vreg=gains[n].gain_vreg, icp_code=ICP_CODE)
+    return budgets, duty
+
+
+def report_jitter(run, params, bands, measured_noise, gains):
+    """Print each rate's random jitter by source and write the phase-noise curves."""
+    budgets, duty = random_jitter(run, params, bands, dict(measured_noise), gains)
+    noise.write_curves(run.folder / "phase_noise.csv", budgets)
+    print("# random jitter: an estimate from .noise at bias points and the tank's impulse sensitivity, "
+          "not a simulated random jitter; reference noiseless; "
+          f"{noise.BAND_HZ[0] / 1e3:g} kHz to {noise.BAND_HZ[1] / 1e6:g} MHz")
+    print(f"# pump noise on for {duty * 100:.2f}% of the reference period, filter resistors as 4kTR "
+          f"at {run.temp:g} C; PFD, divider and bias-to-pump sources not included")
+    for n in RATES:
+        rate = measured_noise[n]
+        result = budgets[n]
+        at = np.array([noise.REPORT_OFFSET_HZ])
+        white, slow = noise.oscillator_phase_noise(rate.isf, rate.tank, at)
+        print(f"# N={n} band {rate.band} vtune {rate.vtune:.4f} V, {len(rate.isf.theta)} kicks of "
+              f"{', '.join(f'{q * 1e15:g}' for q in noise.KICK_CHARGES_C)} fC")
+        print(f"isf_rms_n{n}_rad_per_fc = {np.sqrt(np.mean(rate.isf(np.linspace(0, 2 * np.pi, 64)) ** 2)) * 1e-15:.5f}")
+        print(f"isf_size_mismatch_n{n}_pct = {rate.isf.size_mismatch * 100:.2f}")
+        print(f"isf_fit_residual_n{n}_fs = {rate.isf.residual_s * 1e15:.2f}")
+        print(f"vco_phase_noise_1mhz_n{n}_dbc = {float(noise.ssb_dbc(white + slow)[0]):.2f}")
+        print(f"vco_white_phase_noise_1mhz_n{n}_dbc = {float(noise.ssb_dbc(white)[0]):.2f}")
+        for source in noise.SOURCES:
+            print(f"jitter_{source}_n{n}_ps = {result.jitter_ps[source]:.4f}")
+        print(f"jitter_n{n}_ps = {result.jitter_ps['total']:.4f}")
+    worst = noise.worse_rate({n: budgets[n].jitter_ps["total"] for n in RATES})
+    print(f"# the worse rate N={worst}")
+    for source in noise.SOURCES:
+        print(f"jitter_{source}_ps = {budgets[worst].jitter_ps[source]:.4f}")
+    print(f"jitter_ps = {budgets[worst].jitter_ps['total']:.4f}")
+
+
 def bank_step(run, vlock, band_from, band_to, name):
     result = bankstep.measure(run, vlock, band_from, band_to, name=name)
     return dict(result, ser_v=vlock, band_from=band_from, band_to=band_to)
@@ -191,6 +250,7 @@ def report(run, started, delays, settling):
     fitted = time.time()
     banks, bank_pool = start_bank_steps(run, params, bands)
     pushes, push_pool = start_pushing(run, params, bands, delays)
+    noises, noise_pool = start_noise(run, params, bands)
 
     # block figures behind the model
     print(f"fit_vmid_v = {params.vmid:.4f}")
@@ -299,6 +359,11 @@ def report(run, started, delays, settling):
               f"{pushing.start_spread_pct(*(starts[c].peak_to_peak_ps['total'] for c in slopes)):.2f}")
         print(f"supply_jitter_divider_start_spread_pct = "
               f"{pushing.start_spread_pct(*(starts[c].peak_to_peak_ps['divider'] for c in slopes)):.2f}")
+
+    # random jitter, an estimate from .noise and the tank's impulse sensitivity
+    measured_noise = {key: future.result() for key, future in noises.items()}
+    noise_pool.shutdown()
+    report_jitter(run, params, bands, measured_noise, gains)
 
     # the search with the bias still settling, at the wait and at twice it
     settling = settling.result()
