@@ -127,7 +127,7 @@ def start_bank_steps(run, params, bands):
 
 
 def start_noise(run, params, bands):
-    """The kicked tank, held tank and pump noise decks of both rates, and the LDO's, started side by side.
+    """The kicked tank, held tank and pump noise decks of both rates, the LDO's and the PFD's, started side by side.
 
     Returns the futures (by rate, and "ldo") and their pool.
     """
@@ -139,18 +139,20 @@ def start_noise(run, params, bands):
     first = RATES[0]
     vlock = model.Curve(*params.bands[bands[first]]).voltage(first * params.reference_hz)
     futures["ldo"] = pool.submit(noise.measure_ldo, run, bands[first], vlock)
+    futures["pfd"] = pool.submit(noise.measure_pfd, run, params.reference_hz)
     return futures, pool
 
 
 def random_jitter(run, params, bands, measured, gains):
     """Each rate's jitter budget from the noise decks, with the PFD's longer reset pulse as the pump's on-time."""
     vreg = measured.pop("ldo")
+    pfd_sigma = measured.pop("pfd")
     duty = max(params.up_width_s, params.dn_width_s) * params.reference_hz
     budgets = {}
     for n in RATES:
         vlock = model.Curve(*params.bands[bands[n]]).voltage(n * params.reference_hz)
         budgets[n] = noise.budget(params, n, bands[n], vlock, measured[n], duty, run.temp, vreg=vreg,
-                                  gain_vreg=gains[n].gain_vreg, icp_code=ICP_CODE)
+                                  gain_vreg=gains[n].gain_vreg, pfd_sigma_s=pfd_sigma, icp_code=ICP_CODE)
     return budgets, duty
 
 
@@ -162,7 +164,10 @@ def report_jitter(run, params, bands, measured_noise, gains):
           "not a simulated random jitter; reference noiseless; "
           f"{noise.BAND_HZ[0] / 1e3:g} kHz to {noise.BAND_HZ[1] / 1e6:g} MHz")
     print(f"# pump noise on for {duty * 100:.2f}% of the reference period, filter resistors as 4kTR "
-          f"at {run.temp:g} C; PFD, divider and bias-to-pump sources not included")
+          f"at {run.temp:g} C, the PFD from the first inverter of each input buffer; the divider, the PFD's "
+          "flops and the bias into the pump are not included, and the slow part of the tank's noise is an "
+          "upper bound")
+    print(f"pfd_edge_jitter_fs = {measured_noise['pfd'] * 1e15:.2f}")
     for n in RATES:
         rate = measured_noise[n]
         result = budgets[n]

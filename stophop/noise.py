@@ -53,7 +53,7 @@ TANK_SWEEP = "dec 10 1k 10g"
 FLOOR_HZ = 100e6
 BLOCK_SWEEP = "dec 10 1k 100meg"
 
-SOURCES = ("vco", "pump", "filter", "ldo")
+SOURCES = ("vco", "pump", "filter", "ldo", "pfd")
 
 
 @dataclass
@@ -406,13 +406,14 @@ def grid(band=BAND_HZ, points=GRID_POINTS):
     return np.logspace(math.log10(band[0]), math.log10(band[1]), points)
 
 
-def budget(params, n, band, vtune, noise, pump_duty, temp_c, vreg=None, gain_vreg=None, icp_code=1,
-           frequency=None):
+def budget(params, n, band, vtune, noise, pump_duty, temp_c, vreg=None, gain_vreg=None, pfd_sigma_s=None,
+           icp_code=1, frequency=None):
     """Output phase noise and rms jitter of each source for one rate.
 
     noise is the rate's RateNoise. vreg is the LDO's (frequency, V^2/Hz) and
-    gain_vreg the oscillator's pushing against vreg, Hz/V; without them the
-    LDO is listed as missing.
+    gain_vreg the oscillator's pushing against vreg, Hz/V, and pfd_sigma_s
+    the PFD's timing noise at one edge of one input; a source without its
+    figures is listed as missing.
     """
     from stophop import model
 
@@ -441,6 +442,10 @@ def budget(params, n, band, vtune, noise, pump_duty, temp_c, vreg=None, gain_vre
         shaped["ldo"] = log_interpolate(*vreg, frequency) * (gain_vreg / frequency)**2 * high_pass
     else:
         missing.append("ldo")
+    if pfd_sigma_s is not None:
+        shaped["pfd"] = np.full(frequency.shape, edge_phase_noise(pfd_sigma_s, params.reference_hz)) * in_band
+    else:
+        missing.append("pfd")
 
     jitter = {source: rms_jitter_ps(frequency, density, carrier) for source, density in shaped.items()}
     jitter["total"] = rms_jitter_ps(frequency, sum(shaped.values()), carrier)
@@ -599,3 +604,125 @@ def measure(run, n, band, vtune, prefix):
 def measure_ldo(run, band, vtune, name="noise_ldo"):
     bench.ngspice(run, name, ldo_deck(run, band, vtune, name))
     return read_noise(run.folder / f"{name}.txt")
+
+
+# phase detector input buffers
+# The first inverter of each input buffer is held at its threshold, and the
+# noise at its output from half the reference rate up, which is independent
+# from one edge to the next, is divided by that node's edge slope. The next
+# stage is left out because, held in the same bias, it would add the first
+# stage's noise at its static gain, which a passing edge never sees.
+
+PFD_NODE = "xpfd.refb"
+PFD_SWEEP = "dec 10 1k 1t"
+PFD_EDGE_STOP = 3e-9
+PFD_EDGE_STEP = 1e-12
+PFD_PATHS = 2
+
+
+def _pfd_fixture(run, ref_source):
+    return f"""Vdd vdd 0 dc {{vdd}} ac 1
+{ref_source}
+Rref refs ref 100
+Vdiv div 0 0
+Ven en 0 {{vdd}}
+Xpfd vdd 0 ref div en up upb dn dnb early pfd
+Cearly early 0 5f
+Cup up 0 20f
+Cupb upb 0 20f
+Cdn dn 0 20f
+Cdnb dnb 0 20f
+"""
+
+
+def pfd_threshold_deck(run, name):
+    """ref swept at DC with div low; writes name.txt (ref, refb)."""
+    body = f"""{_pfd_fixture(run, "Vref refs 0 0")}
+.control
+set wr_singlescale
+dc Vref 0 {run.vdd:g} 1m
+wrdata {name}.txt v({PFD_NODE})
+.endc
+"""
+    return run.deck("* pfd input buffer threshold", body)
+
+
+def pfd_noise_deck(run, level, name):
+    """refb noise with ref held where refb sits at half vdd; writes name.txt (V/rtHz)."""
+    body = f"""{_pfd_fixture(run, f"Vref refs 0 {level:.6f}")}
+.control
+set wr_singlescale
+noise v({PFD_NODE}) Vdd {PFD_SWEEP}
+setplot noise1
+wrdata {name}.txt onoise_spectrum
+.endc
+"""
+    return run.deck("* pfd input buffer noise at its threshold", body)
+
+
+def pfd_edge_deck(run, name):
+    """One rising ref edge of 50 ps through 100 ohm; writes name.txt (refb)."""
+    source = f"Vref refs 0 pulse(0 {run.vdd:g} 1n 50p 50p 5n 10n)"
+    body = f"""{_pfd_fixture(run, source)}
+.option method=trap
+.control
+set wr_singlescale
+tran {PFD_EDGE_STEP:g} {PFD_EDGE_STOP:g} 0 {PFD_EDGE_STEP:g}
+wrdata {name}.txt v({PFD_NODE})
+.endc
+"""
+    return run.deck("* pfd input buffer edge", body)
+
+
+def _first_crossing(x, y, half):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float) - half
+    if x.shape != y.shape or x.size < 2 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("need two or more finite points")
+    index = np.nonzero(np.sign(y[:-1]) * np.sign(y[1:]) < 0)[0]
+    if index.size == 0:
+        raise MeasurementError(f"never crosses {half:g} V")
+    return int(index[0])
+
+
+def threshold(level, output, half):
+    """Input level where the output first crosses half, either way, by linear interpolation."""
+    k = _first_crossing(level, output, half)
+    return float(level[k] + (half - output[k]) * (level[k + 1] - level[k]) / (output[k + 1] - output[k]))
+
+
+def edge_slope(time, wave, half):
+    """|dV/dt| where wave first crosses half, V/s."""
+    k = _first_crossing(time, wave, half)
+    return float(abs(wave[k + 1] - wave[k]) / (time[k + 1] - time[k]))
+
+
+def edge_jitter(frequency, density, slope, low):
+    """rms timing noise of one edge, s: the output's rms noise from low to the sweep's top over the edge slope."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not slope > 0:
+        raise MeasurementError("the edge slope must be positive")
+    return math.sqrt(integrate(frequency, density, (low, frequency[-1]))) / slope
+
+
+def edge_phase_noise(sigma_s, reference_hz, paths=PFD_PATHS):
+    """White phase noise at the reference input, rad^2/Hz, from paths uncorrelated edges of sigma_s a cycle.
+
+    Each path's edge errors are a white sequence at the reference rate, so
+    their variance spreads over half the rate.
+    """
+    if not (sigma_s >= 0 and reference_hz > 0 and paths >= 1):
+        raise ValueError("need a non-negative jitter, a positive reference and one path or more")
+    return paths * (2 * np.pi * reference_hz)**2 * 2 * sigma_s**2 / reference_hz
+
+
+def measure_pfd(run, reference_hz=1e8, name="noise_pfd"):
+    """rms timing noise of one PFD input buffer's first stage at one edge, s."""
+    half = run.vdd / 2
+    bench.ngspice(run, f"{name}_dc", pfd_threshold_deck(run, f"{name}_dc"))
+    level, (node,) = pushing.read_columns(run.folder / f"{name}_dc.txt", 1)
+    bench.ngspice(run, name, pfd_noise_deck(run, threshold(level, node, half), name))
+    frequency, density = read_noise(run.folder / f"{name}.txt")
+    bench.ngspice(run, f"{name}_edge", pfd_edge_deck(run, f"{name}_edge"))
+    time, (wave,) = pushing.read_columns(run.folder / f"{name}_edge.txt", 1)
+    return edge_jitter(frequency, density, edge_slope(time, wave, half), reference_hz / 2)

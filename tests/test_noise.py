@@ -143,3 +143,44 @@ def test_oscillator_white_noise_known_answer():
     # mean of (2e11 cos)^2 is 2e22
     assert white[0] == pytest.approx(2e22 * 1e-21 / (2 * np.pi * 1e6)**2, rel=1e-9)
     assert slow[0] == 0
+
+
+def test_threshold_and_slope_either_way():
+    level = np.linspace(0, 1.2, 121)
+    rising = np.clip((level - 0.5) * 10, 0, 1.2)
+    assert noise.threshold(level, rising, 0.6) == pytest.approx(0.56, abs=1e-9)
+    assert noise.threshold(level, 1.2 - rising, 0.6) == pytest.approx(0.56, abs=1e-9)
+    time = np.linspace(0, 1e-9, 1001)
+    edge = np.clip((time - 0.4e-9) * 3e10, 0, 1.2)
+    assert noise.edge_slope(time, edge, 0.6) == pytest.approx(3e10, rel=1e-6)
+    assert noise.edge_slope(time, 1.2 - edge, 0.6) == pytest.approx(3e10, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        noise.edge_slope(time, np.zeros(time.size), 0.6)
+
+
+def test_edge_jitter_known_answer():
+    frequency = np.logspace(3, 12, 91)
+    density = np.full(frequency.size, 1e-16)
+    # 1e-16 V^2/Hz from 50 MHz to 1 THz over 1e10 V/s
+    expected = math.sqrt(1e-16 * (1e12 - 5e7)) / 1e10
+    assert noise.edge_jitter(frequency, density, 1e10, 5e7) == pytest.approx(expected, rel=1e-9)
+    # two paths of 100 fs on 100 MHz
+    assert noise.edge_phase_noise(1e-13, 1e8) == pytest.approx(2 * (2 * np.pi * 1e8)**2 * 2e-26 / 1e8, rel=1e-12)
+    with pytest.raises(MeasurementError):
+        noise.edge_jitter(frequency, density, 0.0, 5e7)
+
+
+def test_budget_lists_sources_without_figures():
+    params = plain_params()
+    isf_value = noise.Isf(np.zeros(1), np.zeros(1), np.zeros(1), np.array([0.0, 2e11, 0.0]), 1 / CARRIER, 0, 0)
+    theta = np.linspace(0, 2 * np.pi, 16, endpoint=False)
+    sweep = np.logspace(3, 10, 71)
+    tank = noise.TankNoise(theta, np.full(16, 1e-21), sweep, np.zeros((16, sweep.size)))
+    rate = noise.RateNoise(30, 0, 0.55, isf_value, tank, sweep, np.full(sweep.size, 1e-24))
+    result = noise.budget(params, 30, 0, 0.55, rate, 0.03, 27)
+    assert set(result.missing) == {"ldo", "pfd"}
+    assert result.jitter_ps["total"] > max(result.jitter_ps[s] for s in ("vco", "pump", "filter"))
+    with_pfd = noise.budget(params, 30, 0, 0.55, rate, 0.03, 27, pfd_sigma_s=1e-13)
+    assert with_pfd.jitter_ps["pfd"] > 0 and "pfd" not in with_pfd.missing
+    with pytest.raises(MeasurementError):
+        noise.budget(params, 30, 0, 0.55, rate, 1.5, 27)
