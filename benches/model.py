@@ -164,9 +164,9 @@ def report_jitter(run, params, bands, measured_noise, gains):
           "not a simulated random jitter; reference noiseless; "
           f"{noise.BAND_HZ[0] / 1e3:g} kHz to {noise.BAND_HZ[1] / 1e6:g} MHz")
     print(f"# pump noise on for {duty * 100:.2f}% of the reference period, filter resistors as 4kTR "
-          f"at {run.temp:g} C, the PFD from the first inverter of each input buffer; the divider, the PFD's "
-          "flops and the bias into the pump are not included, and the slow part of the tank's noise is an "
-          "upper bound")
+          f"at {run.temp:g} C, the PFD from the first inverter of each input buffer, the bias block in the "
+          "tank, pump and LDO decks; the divider and the PFD's flops are not included, and the slow part of "
+          "the tank's noise is an upper bound")
     print(f"pfd_edge_jitter_fs = {measured_noise['pfd'] * 1e15:.2f}")
     for n in RATES:
         rate = measured_noise[n]
@@ -175,7 +175,8 @@ def report_jitter(run, params, bands, measured_noise, gains):
         white, slow = noise.oscillator_phase_noise(rate.isf, rate.tank, at)
         print(f"# N={n} band {rate.band} vtune {rate.vtune:.4f} V, {len(rate.isf.theta)} kicks of "
               f"{', '.join(f'{q * 1e15:g}' for q in noise.KICK_CHARGES_C)} fC")
-        print(f"isf_rms_n{n}_rad_per_fc = {np.sqrt(np.mean(rate.isf(np.linspace(0, 2 * np.pi, 64)) ** 2)) * 1e-15:.5f}")
+        weight = rate.isf.differential(np.linspace(0, 2 * np.pi, 64, endpoint=False))
+        print(f"isf_rms_n{n}_mrad_per_fc = {np.sqrt(np.mean(weight ** 2)) * 1e-12:.4f}")
         print(f"isf_size_mismatch_n{n}_pct = {rate.isf.size_mismatch * 100:.2f}")
         print(f"isf_fit_residual_n{n}_fs = {rate.isf.residual_s * 1e15:.2f}")
         print(f"vco_phase_noise_1mhz_n{n}_dbc = {float(noise.ssb_dbc(white + slow)[0]):.2f}")
