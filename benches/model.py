@@ -129,7 +129,7 @@ def start_bank_steps(run, params, bands):
 def start_noise(run, params, bands):
     """The kicked tank, held tank and pump noise decks of both rates, the LDO's and the PFD's, started side by side.
 
-    Returns the futures (by rate, and "ldo") and their pool.
+    Returns the futures (by rate, "ldo" and "pfd") and their pool.
     """
     pool = ThreadPoolExecutor(max_workers=len(RATES) + 1)
     futures = {}

@@ -24,9 +24,9 @@ GRID_POINTS = 401
 REPORT_OFFSET_HZ = 1e6
 
 # impulse sensitivity run
-# A kick's phase is within 1% of its final value four crossings later (against
-# a run without the kick, at typical), so each kick has eight cycles to itself
-# and its first four crossings are left out of the fit. Kicks alternate between
+# Against a run without the kick (at typical), a kick's phase is within 2% of
+# its value 4 ns later from the fifth crossing on, so each kick has eight
+# cycles to itself and its first four crossings are left out of the fit. Kicks alternate between
 # two charges, each set spread evenly over the cycle, and the two sets must
 # give the same sensitivity per charge.
 FIRST_KICK_S = 8e-9
