@@ -3,7 +3,7 @@ Jitter over the plan's budget at two sources
 
 The random jitter estimate at typical is about 1.0 ps against the plan's
 budget of 0.5 ps, though inside the specification's 1.5 ps. Two sources take
-most of it (model bench at typical, build/signoff/model-tt, commit 52ab13f,
+most of it (model bench at typical, build/signoff/model-tt2, commit f2bf662,
 schematic, N = 31 the worse rate):
 
 .. list-table::
