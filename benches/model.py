@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop model fitted to the corner's block benches: bandwidth, margin, settling, supply jitter and a random jitter estimate."""
+"""Loop model fitted to the corner's block benches: bandwidth, margin, settling, supply and random jitter."""
 
 import dataclasses
 import json
