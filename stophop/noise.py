@@ -1,4 +1,4 @@
-"""Random jitter estimate: the oscillator's impulse sensitivity, block noise from .noise, and the loop's shaping.
+"""Random jitter estimate from the tank's impulse sensitivity, the blocks' .noise and the loop.
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so this is an estimate from simulated sensitivities and device
@@ -26,9 +26,9 @@ REPORT_OFFSET_HZ = 1e6
 # impulse sensitivity run
 # Against a run without the kick (at typical), a kick's phase is within 2% of
 # its value 4 ns later from the fifth crossing on, so each kick has eight
-# cycles to itself and its first four crossings are left out of the fit. Kicks alternate between
-# two charges, each set spread evenly over the cycle, and the two sets must
-# give the same sensitivity per charge.
+# cycles to itself and its first four crossings are left out of the fit.
+# Kicks alternate between two charges, each set spread evenly over the cycle,
+# and the two sets must give the same sensitivity per charge.
 FIRST_KICK_S = 8e-9
 FIT_START_S = 5e-9
 KICKS = 20
