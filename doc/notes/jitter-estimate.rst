@@ -212,5 +212,43 @@ runs. The bench's wall time was 849 s.
    * - PFD threshold, noise and edge
      - 9.7
 
-Only typical was run. The slow and fast figures come from the model bench
-at those corners.
+Only typical was run through the model bench. The slow and fast figures come
+from the model bench at those corners.
+
+Slow corner
+-----------
+
+The decks alone were run once at slow for N = 31 (hand run
+build/hand/noise-slow, band 2 at 0.6539 V, the lock voltage of an earlier
+model bench run, so no loop figures). The checks pass, but with less margin
+than at typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - typical (N = 31)
+   * - the two charges' fits, rms difference (%)
+     - 10.7
+     - 2.7
+   * - crossing fit residual (fs rms), refused above
+     - 14.9, 25.4
+     - 0.94, 25.1
+   * - free-running L(1 MHz), white part alone (dBc/Hz)
+     - -121.3
+     - -121.0
+   * - free-running L(1 MHz) with the slow part's bound (dBc/Hz)
+     - -110.5
+     - -107.5
+   * - PFD input inverter, rms per edge (fs)
+     - 71
+     - 45
+
+At slow a kick's phase settles far more slowly. Eight cycles after a kick it
+still moves by up to about 10 fs a cycle, so the fitted crossings read the
+step before it has settled, and the larger charge's fit differs from the
+smaller one's by 11%. A decay term in the fit did not mend it, because eight
+cycles do not fix a time constant that long, and the fitted step ran away.
+Longer spacing would cost CPU time the bench does not have, so the slow figure
+carries an error of about 10% in the oscillator's sensitivity.
