@@ -248,7 +248,8 @@ than at typical:
 At slow a kick's phase settles far more slowly. Eight cycles after a kick it
 still moves by up to about 10 fs a cycle, so the fitted crossings read the
 step before it has settled, and the larger charge's fit differs from the
-smaller one's by 11%. A decay term in the fit did not mend it, because eight
-cycles do not fix a time constant that long, and the fitted step ran away.
-Longer spacing would cost CPU time the bench does not have, so the slow figure
-carries an error of about 10% in the oscillator's sensitivity.
+smaller one's by 11%. A decay term in the fit (tried on the same run's
+crossings) did not mend it, because eight cycles do not fix a time constant
+that long, and the fitted step ran away. Longer spacing would cost CPU time
+the bench does not have, so the slow figure carries an error of about 10% in
+the oscillator's sensitivity.
