@@ -215,13 +215,13 @@ runs. The bench's wall time was 849 s.
 Only typical was run through the model bench. The slow and fast figures come
 from the model bench at those corners.
 
-Slow corner
------------
+Slow and fast corners
+---------------------
 
-The decks alone were run once at slow for N = 31 (hand run
-build/hand/noise-slow, band 2 at 0.6539 V, the lock voltage of an earlier
-model bench run, so no loop figures). The checks pass, but with less margin
-than at typical:
+The decks alone were run once at slow and at fast for N = 31 (hand runs
+build/hand/noise-slow, band 2 at 0.6539 V, and build/hand/noise-fast, band 3
+at 0.6798 V, the lock voltages of an earlier model bench run, so no loop
+figures). The checks pass, but with less margin than at typical:
 
 .. list-table::
    :header-rows: 1
@@ -229,27 +229,34 @@ than at typical:
    * - Figure
      - slow
      - typical (N = 31)
+     - fast
    * - the two charges' fits, rms difference (%)
      - 10.7
      - 2.7
+     - 9.5
    * - crossing fit residual (fs rms), refused above
      - 14.9, 25.4
      - 0.94, 25.1
+     - 11.1, 20.7
    * - free-running L(1 MHz), white part alone (dBc/Hz)
      - -121.3
      - -121.0
+     - -123.6
    * - free-running L(1 MHz) with the slow part's bound (dBc/Hz)
      - -110.5
      - -107.5
+     - -107.3
    * - PFD input inverter, rms per edge (fs)
      - 71
      - 45
+     - 33
 
 At slow a kick's phase settles far more slowly. Eight cycles after a kick it
 still moves by up to about 10 fs a cycle, so the fitted crossings read the
 step before it has settled, and the larger charge's fit differs from the
-smaller one's by 11%. A decay term in the fit (tried on the same run's
-crossings) did not mend it, because eight cycles do not fix a time constant
-that long, and the fitted step ran away. Longer spacing would cost CPU time
-the bench does not have, so the slow figure carries an error of about 10% in
-the oscillator's sensitivity.
+smaller one's by 11%. Fast shows the same mismatch (9.5%), though its
+crossings were not read cycle by cycle. A decay term in the fit (tried on the
+slow run's crossings) did not mend it, because eight cycles do not fix a time
+constant that long, and the fitted step ran away. Longer spacing would cost
+CPU time the bench does not have, so the slow and fast figures carry an error
+of about 10% in the oscillator's sensitivity.
