@@ -212,7 +212,9 @@ runs. The bench's wall time was 849 s.
    * - PFD threshold, noise and edge
      - 9.7
 
-Only typical was run through the model bench. The slow and fast figures come
+In the hand runs at slow and fast, on a machine loaded far beyond its cores,
+one kicked run took 157 and 191 s, so both rates' decks there would come to
+about 360 and 430 s. Only typical was run through the model bench. The slow and fast figures come
 from the model bench at those corners.
 
 Slow and fast corners
