@@ -159,7 +159,7 @@ def random_jitter(run, params, bands, measured, gains):
 def report_jitter(run, params, bands, measured_noise, gains):
     """Print each rate's random jitter by source and write the phase-noise curves."""
     budgets, duty = random_jitter(run, params, bands, dict(measured_noise), gains)
-    noise.write_curves(run.folder / "phase_noise.csv", budgets)
+    noise.write_curves(run.folder, budgets)
     print("# random jitter: an estimate from .noise at bias points and the tank's impulse sensitivity, "
           "not a simulated random jitter; reference noiseless; "
           f"{noise.BAND_HZ[0] / 1e3:g} kHz to {noise.BAND_HZ[1] / 1e6:g} MHz")

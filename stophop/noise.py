@@ -459,17 +459,16 @@ def worse_rate(figures):
     return max(figures, key=figures.get)
 
 
-def write_curves(path, budgets):
-    """Phase noise by source in dBc/Hz for each rate, one row a frequency."""
-    lines = ["n,frequency_hz,free_running_vco," + ",".join(SOURCES) + ",total\n"]
+def write_curves(folder, budgets):
+    """Phase noise by source at the output in dBc/Hz, one table a rate (phase_noiseN.csv), one row a frequency."""
     for n, result in sorted(budgets.items()):
+        sources = [s for s in SOURCES if s in result.shaped]
         total = sum(result.shaped.values())
+        lines = ["frequency_hz," + ",".join(sources) + ",total\n"]
         for k, f in enumerate(result.frequency):
-            columns = [ssb_dbc(result.free_running[k])]
-            columns += [ssb_dbc(result.shaped[s][k]) if s in result.shaped else float("nan") for s in SOURCES]
-            columns.append(ssb_dbc(total[k]))
-            lines.append(f"{n},{f:.6e}," + ",".join(f"{value:.2f}" for value in columns) + "\n")
-    Path(path).write_text("".join(lines))
+            columns = [ssb_dbc(result.shaped[s][k]) for s in sources] + [ssb_dbc(total[k])]
+            lines.append(f"{f:.6e}," + ",".join(f"{value:.2f}" for value in columns) + "\n")
+        (Path(folder) / f"phase_noise{n}.csv").write_text("".join(lines))
 
 
 # transistor decks

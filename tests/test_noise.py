@@ -184,3 +184,22 @@ def test_budget_lists_sources_without_figures():
     assert with_pfd.jitter_ps["pfd"] > 0 and "pfd" not in with_pfd.missing
     with pytest.raises(MeasurementError):
         noise.budget(params, 30, 0, 0.55, rate, 1.5, 27)
+
+
+def test_curves_read_back_by_the_datasheet_plots(tmp_path):
+    import sys
+    sys.path.insert(0, str(CASES.parent.parent / "tools"))
+    import plots
+
+    frequency = np.logspace(3, 8, 51)
+    budgets = {}
+    for n, scale in ((30, 1.0), (31, 4.0)):
+        shaped = {"vco": np.full(frequency.shape, 1e-14 * scale), "pump": np.full(frequency.shape, 3e-14 * scale)}
+        budgets[n] = noise.Budget(**{**{k: None for k in noise.Budget.__dataclass_fields__},
+                                     "frequency": frequency, "shaped": shaped})
+    noise.write_curves(tmp_path, budgets)
+    n, _, columns, jitter, _ = plots.noise_budget(tmp_path)
+    assert n == 31
+    assert list(columns) == ["vco", "pump", "total"]
+    assert columns["total"][0] == pytest.approx(10 * math.log10(0.5 * 16e-14), abs=0.01)
+    assert jitter["total"] ** 2 == pytest.approx(jitter["vco"] ** 2 + jitter["pump"] ** 2, rel=1e-3)

@@ -15,7 +15,7 @@ as the bands are chosen, beside the pushing decks, and prints ``jitter_ps``
 for the worse of the two rates, each source under ``jitter_SOURCE_ps``, each
 rate under ``jitter_nN_ps`` and the oscillator's free-running phase noise at
 1 MHz under ``vco_phase_noise_1mhz_nN_dbc``. The phase noise of each source
-goes to phase_noise.csv in the run folder, in dBc/Hz, for the datasheet plot.
+goes to phase_noise30.csv and phase_noise31.csv in the run folder, in dBc/Hz, for the datasheet plot.
 
 Oscillator
 ----------
