@@ -351,11 +351,14 @@ set cascodes_p [list Mbsc Mbnpc]
 set cascodes_n [list Mbnsc]
 set switches_p {}
 set switches_n {}
+# Each vcp leg's cascode stands in the switch row beside its switch and dump,
+# which keeps the switch node near 5 fF. Wired from the cascode row it held
+# 35 fF, and a pulse's first 3 ns ran its charge from the dump level into vcp.
 for {set bit 0} {$bit < 8} {incr bit} {
-    lappend cascodes_p Mus${bit}c Muv${bit}c
-    lappend cascodes_n Mds${bit}c Mdv${bit}c
-    lappend switches_p Mus${bit}o Mus${bit}d Muv${bit}o Muv${bit}d
-    lappend switches_n Mds${bit}o Mds${bit}d Mdv${bit}o Mdv${bit}d
+    lappend cascodes_p Mus${bit}c
+    lappend cascodes_n Mds${bit}c
+    lappend switches_p Mus${bit}o Mus${bit}d [list Muv${bit}o Muv${bit}d Muv${bit}c]
+    lappend switches_n Mds${bit}o Mds${bit}d [list Mdv${bit}o Mdv${bit}d Mdv${bit}c]
 }
 
 # bias, dump buffer and zero resistor
