@@ -19,13 +19,13 @@ buffer_input                Mj1, Mj2 interleaved, nwell on tail2                
 amp_input                   Mi1, Mi2 interleaved, nwell on tail                                      amplifier
 amp_p, amp_n                tails, loads, folds and the nmos input pair                              amplifier
 dac_unit_p0 to p5           364 pmos unit fingers (1u/1u): masters and every source leg              core
-dac_cascode_p0              pmos cascodes of the DAC                                                 core
+dac_cascode_p0              pmos cascodes of the DAC's masters and ser legs                          core
 up_branch                   Md, Mu0 to Mu2 and the replica sources, then their cascodes              core
 up_logic_p, up_logic_n      pulse buffers and bit gates of the source legs, pmos segment gates       core
-switch_p, switch_n          DAC switches of every leg, then the pump's steering switches             core
+switch_p, switch_n          DAC switches (vcp legs with their cascodes), then the pump's switches    core
 down_logic_p, down_logic_n  pulse buffers and bit gates of the sink legs, nmos segment gates         core
 down_branch                 cascodes of Mr, Mi0, Mn0 to Mn2, replica and Mbsn, then their sources    core
-dac_cascode_n0              nmos cascodes of the DAC                                                 core
+dac_cascode_n0              nmos cascodes of the DAC's master and ser legs                           core
 dac_unit_n0 to n5           332 nmos unit fingers (1u/1u): sink master and every sink leg            core
 ==========================  =====================================================================  ==========
 
@@ -38,6 +38,7 @@ Matching
 The fingers of the devices that must match are spread evenly along their rows: each device's fingers are sorted by their fraction of the device (k + 0.5)/N, so that a 128-finger leg and a 1-finger leg both sit about the middle of the sequence, and the sequence is cut into rows in order.
 So every DAC leg has a share of its fingers in every unit row, and the masters (Mbs, Mbnp, Mbns) are spread the same way among the legs they set.
 The series legs of the four lowest vcp bits stay series devices, each chain side by side in one place, so their inner nodes stay short.
+Each vcp leg's cascode stands next to its switch and dump in the switch row rather than in the cascode row, because that switch node has to stay small (the note Boost vcp leg on the drawn pump).
 The pump's master (Md) and the replica's sources are interleaved with the up sources they copy, and likewise on the sink side.
 
 Each row has a dummy finger at each end, and a row that holds two groups (sources beside cascodes, DAC switches beside pump switches) has one more on each side of the joint.
