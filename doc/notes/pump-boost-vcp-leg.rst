@@ -87,5 +87,9 @@ So the vcp leg now turns on with the ser leg and loses about the same time of it
 What is left of its first nanosecond is the ser leg's own delay on the drawn pump, which the switch gates' drive sets and which this change does not touch.
 Bit 1 still pushes up to 3.1 uA into vcp for about 0.5 ns, which is 1.5 fC.
 
+The pump's DC match does not move.
+The DC sweep of the pump bench on the new extraction (``signoff sim signoff/stophop.toml pump --corner tt``, commit 8dc2eb5, folder ``build/signoff/pump-tt``) gives a mismatch of 0.193% at 0.8 V and code 3, the figure the note Simulating the drawn pump gives for the earlier extraction and the schematic.
+The mismatch was worked out by hand from the sweep's files with the bench's own functions.
+
 The loop model's rate step was not run again on the new extraction.
 With both legs now turning on together, the shared turn-on table of ``measure_rise`` should fit the vcp leg as well.
