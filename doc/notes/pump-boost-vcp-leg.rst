@@ -35,7 +35,7 @@ A small leg needs little gate-source voltage, so its node rests well above vcp, 
 Its charge then goes into vcp, the wrong way for a sink.
 On the schematic that node holds only the junctions of three small devices.
 In the drawing every vcp leg's cascode stood in the cascode row, with the logic and branch rows between it and the switch row, and its switch node ran as a Metal3 track in both channels joined by a Metal4 column.
-That gave 34 to 47 fF on each of the eight sink nodes and 32 to 46 fF on the source side.
+That gave 29 to 47 fF on each of the eight sink nodes and 32 to 46 fF on the source side.
 The schematic had never carried a wire estimate on these nodes.
 
 The switch lets that charge out slowly.
