@@ -57,7 +57,7 @@ Bit 3's node was also kicked 0.13 V higher by its couplings at the pulse edge.
 The three legs lose 20.3 fC between them, the 19.5 fC that the total currents show.
 Bits 1 and 3 push up to 3.4 and 3.9 uA into vcp, 1.2 ns after the pulse starts, against 0.19 and 0.76 uA that they carry.
 The cascodes' source nodes hardly move (within 8 mV), so they play no part.
-The ser legs have the same node and about as much wire, but 16 times the current, so they settle within 0.9 ns.
+The ser legs have the same node with 37 to 63 fF on these bits, but 16 times the current, so the code's ser current as a whole loses only 0.89 ns.
 
 Fix
 ---
@@ -84,7 +84,7 @@ ser leg, share by ns from the edge  -0.01, 1.11, 1.02   -0.02, 1.11, 0.99   0.60
 
 The schematic column is read from ``build/turnon/sch`` with the same measure.
 So the vcp leg now turns on with the ser leg and loses about the same time of its current (0.94 against 0.89 ns).
-What is left of its first nanosecond is the ser leg's own delay on the drawn pump, which the switch gates' drive sets and which this change does not touch.
+What is left of its first nanosecond is the ser leg's own delay on the drawn pump, which this change does not touch and whose cause was not probed.
 Bit 1 still pushes up to 3.1 uA into vcp for about 0.5 ns, which is 1.5 fC.
 
 The pump's DC match does not move.
