@@ -88,8 +88,19 @@ What is left of its first nanosecond is the ser leg's own delay on the drawn pum
 Bit 1 still pushes up to 3.1 uA into vcp for about 0.5 ns, which is 1.5 fC.
 
 The pump's DC match does not move.
-The DC sweep of the pump bench on the new extraction (``signoff sim signoff/stophop.toml pump --corner tt``, commit 8dc2eb5, folder ``build/signoff/pump-tt``) gives a mismatch of 0.193% at 0.8 V and code 3, the figure the note Simulating the drawn pump gives for the earlier extraction and the schematic.
-The mismatch was worked out by hand from the sweep's files with the bench's own functions.
+The pump bench on the new extraction (``signoff sim signoff/stophop.toml pump --corner tt``, commit 8dc2eb5, folder ``build/signoff/pump-tt``) compares as follows with the earlier extraction in the note Simulating the drawn pump.
+That run was on the layout of commit c9398ca, and the bench and the merge have changed a little since, so only the DC figures compare exactly.
+
+=====================  ===================  ===============
+Figure                 Earlier extraction   New extraction
+=====================  ===================  ===============
+mismatch_pct           0.193                0.193
+boost_rise90_ns        1.35                 1.15
+boost_share_min        0.9663               0.9743
+boost_tail_pct         1.741                1.324
+enable_charge_ratio    1.032                1.033
+event_charge_fc        -9.14                -9.15
+=====================  ===================  ===============
 
 The loop model's rate step was not run again on the new extraction.
 With both legs now turning on together, the shared turn-on table of ``measure_rise`` should fit the vcp leg as well.
