@@ -68,13 +68,16 @@ pytest: setup
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
 # every configuration in signoff/. The short crossings and the pump's own run
-# beside the main one and print after it. The crossings run at a lower priority
+# beside the main one and print after it. The main run takes 16 jobs at once,
+# because the limits' row order queues the loop bench, the longest, behind the
+# sampled benches, and with 8 it started 42 minutes into the clean-clone CI of
+# e84e6f1. The crossings run at a lower priority
 # on the cores that the main benches leave idle. The pump's spur bench does not:
 # at nice 5 it ran past three times 20 minutes at slow and fast in one CI run.
 signoff: setup layout
 	PATH=$(abspath $(BIN)):$$PATH nice -n 10 signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
 	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/chargepump.toml > build/chargepump.log 2>&1 & pump=$$!; \
-	status=0; PATH=$(abspath $(BIN)):$$PATH signoff run signoff/stophop.toml || status=1; \
+	status=0; PATH=$(abspath $(BIN)):$$PATH signoff run signoff/stophop.toml -j 16 || status=1; \
 	wait $$crossings || status=1; wait $$pump || status=1; \
 	cat build/crossings.log build/chargepump.log; exit $$status
 
