@@ -4,7 +4,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CORNER ?= tt
 
-.PHONY: setup loop loop-transistors vco bank pfd pfd-lock pump model logic flow step pushing-sweep divider-split spur outbuf test pytest signoff pending clean layout
+.PHONY: setup loop loop-transistors vco bank pfd pfd-lock pump model logic flow step pushing-sweep divider-split spur outbuf test pytest signoff pending clean layout layout-png
 
 $(BIN)/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -109,3 +109,7 @@ layout:
 	@test -s build/layout/chargepump.gds || (tail -20 build/layout.log; false)
 	@test -s build/layout/chargepump_flat.spice || (tail -20 build/layout.log; false)
 	$(PYTHON) tools/merge_fingers.py build/layout/chargepump_flat.spice build/layout/chargepump.merged.spice --name chargepump --ground vss --couple-share 0.01
+
+# the pump's picture in doc/, by KLayout's own Python
+layout-png: layout
+	$${PYTHON_EXE:?needs PYTHON_EXE, a Python with the klayout module} tools/layout_png.py build/layout/chargepump.gds --out doc/chargepump_layout.png
