@@ -22,62 +22,76 @@ The review of release 0.2 found that the loop could not be trusted to acquire. T
 
 The review of the acquisition repairs found that every rate change kicked the tank far past its new band. A bank bit that turned on waited about 10 ns for its switch's source and drain to fall from vreg, so the tank ran near band 0 meanwhile, worst on the step back to 3.0 GHz. Each switch node now has a pull-down gated by its bit and a pull-up from vreg, and a bank driver (`spice/bankdrv.sp`) buffers the three bits on vdd so that they switch together (the note VCO bank switch that connects slowly). The bank bench switches the bank between each corner's step bands in both directions and gives the output phase that the switch adds within 20 ns. The model holds one bank table for each direction, and the pump table and band curves it runs on reach from near ground to near vdd. The pump's segments no longer follow the enable, because at the ss, bcs, -40 C crossing their parked gates gave the first events after the enable about three times their charge (the note Pump segments across the enable). The PFD bench releases the enable at every corner.
 
-Release 0.3 draws the charge pump in Magic (`layout/chargepump.tcl`, `make layout`). Every finger is a kit device of its own, the DAC's unit fingers and the up and down sources are interleaved with dummies at the row ends, and the wiring runs through one channel track a net. The pump's own configuration (`signoff/chargepump.toml`) holds it to zero DRC errors in the kit's deck and an LVS match, and runs the spur bench on its extraction, with parallel fingers merged back into the schematic's devices (the notes Charge pump layout and Simulating the drawn pump). The spur bench runs the pump and filter in lock with the PFD's measured pulses and the oscillator's measured gain. The models configuration still simulates the pump's schematic, because the merged extraction adds 29% to a whole-loop deck, and the netlist with its small couplings grounded, which would cut that to 10%, stops the pump bench's first steps under KLU, and its run on the default solver has not been through CI (the note Simulating the drawn pump), so the loop and model figures below are on the schematic pump (listed in `signoff/pending`).
+Release 0.3 draws the charge pump in Magic (`layout/chargepump.tcl`, `make layout`). Every finger is a kit device of its own, the DAC's unit fingers and the up and down sources are interleaved with dummies at the row ends, and the wiring runs through one channel track a net. The pump's own configuration (`signoff/chargepump.toml`) holds it to zero DRC errors in the kit's deck and an LVS match, and runs the spur bench on its extraction, with parallel fingers merged back into the schematic's devices (the notes Charge pump layout and Simulating the drawn pump). The spur bench runs the pump and filter in lock with the PFD's measured pulses and the oscillator's measured gain. The models configuration now simulates the drawn pump too: every bench that lists the pump takes its merged extraction with the couplings under 1% of both nets' capacitance grounded, and the pump and spur decks run on the default solver, because KLU stalled on the extraction (the note Simulating the drawn pump). On the extraction the model's rate step agrees less well with the transistors, because the drawn boost sink's vcp leg started the wrong way and took about 4 ns to reach its current, which the model's one turn-on table for both legs cannot carry. The leg's cascodes now sit beside its switches (the note Boost vcp leg on the drawn pump), and the loop has not yet run on that drawing.
 
-The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives) by `signoff run signoff/stophop.toml` inside a clean-clone `.ci/run` of commit 8951d80 (CI 8951d80 below), except where the Run column names another run. Every row of the main configuration printed its figure in that run, which failed only on the crossings configuration (below). The whole transistor steps up and back are hand runs of the step decks with the calibrations of `make loop-transistors` on the bank cell of commit 342e48c, without the bank driver (the note Model against the whole transistor loop).
+Release 0.4 adds the logic's placement and routing by the stock OpenROAD flow (`flow/run.sh`, `make flow`), the random jitter estimate in the model bench, the output buffer's duty-cycle bench and the datasheet, [doc/datasheet.rst](doc/datasheet.rst). The flow met setup at its slow library corner only after the search's seed was taken a cycle later (the note Control logic through the OpenROAD flow). The jitter is an estimate from the tank's impulse sensitivity, measured with 20 small charge kicks in one transient, and from .noise of each block at bias points, shaped by the fitted loop (the note Random jitter estimate). The reference is taken as noiseless. These parts have not yet been through a whole clean-clone CI, so their figures below are hand runs.
+
+The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives) by `signoff run signoff/stophop.toml` inside clean-clone `.ci/run`s, except where the Run column names another run. The whole transistor steps up and back are hand runs of the step decks with the calibrations of `make loop-transistors` on the bank cell of commit 342e48c, without the bank driver (the note Model against the whole transistor loop).
 
 Where a bench prints a row once for each rate, direction or range end, the worst value is given. The supply jitter's divider path is measured from a running divider held at one of its states through each supply level, and two states 13 tank cycles apart give the same figure within 0.01% at every corner (the note Divider pushing deck from a running divider). At fast those decks find no operating point of their own and run on the bias stand-in.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives these rows from CI 4382648 with the ports, registers, operating conditions, rate steps, supply ripple and jitter budget.
 
+Each row gives the worst value at each corner. The Run column names the pump's netlist: "schematic pump" is CI 4382648 (clean-clone `.ci/run` of commit 4382648, which passed), and "drawn pump" is the models configuration on the pump's merged extraction in the clean-clone run of commit e84e6f1 (CI e84e6f1), which failed because the model bench at fast ran past its time-out, so that bench's rows have no fast figure on the extraction. The layout of e84e6f1 is the one before the vcp legs' cascodes moved. Every other block is its schematic.
+
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 2.98 | 2.849 | 2.808 | 2.891 | vco, schematic, CI 8951d80 | met |
-| range_high (GHz) | at least 3.12 | 3.236 | 3.219 | 3.254 | vco, schematic, CI 8951d80 | met |
-| band_overlap (MHz) | at least 20 | 39.1 | 30.9 | 47.3 | vco, schematic, CI 8951d80 | met |
-| bank_kick (ps, own row) | at most 10 | 6.23 | 8.65 | 3.34 | bank, schematic, the worse direction, CI 8951d80 | met |
-| bandwidth (MHz) | 0.75 to 1.25 | 0.874 to 1.111 | 0.897 to 1.109 | 0.889 to 1.073 | model, CI 8951d80 | met |
-| phase_margin (deg) | at least 50 | 60.3 | 58.8 | 60.1 | model, CI 8951d80 | met |
-| settle_pulsed (us) | at most 2 | 0.47 | 0.22 | 1.05 | model with both bank tables, CI 8951d80 | met |
-| settle_fallback (us) | at most 10 | 2.05 | 1.09 | 1.93 | model with both bank tables, CI 8951d80 | met |
-| supply_jitter (ps pp) | at most 5 | 19.6 | 34.4 | 15.1 | model, estimate, CI 8951d80 | missed, listed, three attempts |
-| pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, schematic, CI 8951d80 | met |
-| pump_match, extracted (%) | at most 5 | 0.19 | | | pump, merged extraction, hand run on the layout of c9398ca (build/signoff/pump-merged) | met at tt |
-| boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic, CI 8951d80 | met |
-| boost_turn_on, extracted (ns) | at most 3 | 1.35 | | | pump, merged extraction, hand run on the layout of c9398ca (build/signoff/pump-merged) | met at tt |
-| pfd_reset_delay (ps, own row) | at least 150 | 435 | 621 | 305 | pfd, schematic, CI 8951d80 | met |
-| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, CI 8951d80 | met |
-| pfd_wrong_sign (ns, own row) | 0 | 0 | 0 | 0 | pfd, schematic, CI 8951d80 | met |
-| pfd_slip_sign (slips, own row) | 0 | 0 | 0 | 0 | pfd, schematic, CI 8951d80 | met |
-| pfd_enable (ps, own row) | at most 20 | 1.5 | 3.4 | 0.7 | pfd, first pair after the release against the later pairs, schematic, CI 8951d80 | met |
-| pfd_model (cycles, own row) | 0 | 1 | 2 | 1 | pfd, model's detector against the schematic, CI 8951d80 | missed, listed |
-| cold_start (us, own row) | at most 10 | 2.91 | 3.39 | 2.45 | model with both bank tables, CI 8951d80 | met |
-| cold_start_tables (mV, own row) | 0 | 0 | 0 | 0 | model, the cold start's reach outside the measured tables, CI 8951d80 | met |
-| search_wait (codes, own row) | 0 | 0 | 0 | 0 | model with a start-up deck, CI 8951d80 | met |
-| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, CI 8951d80 | met |
-| power (mW) | at most 36 | 19.07 | (15.21) | (23.56) | loop, ten transistor cycles at 3.1 GHz, CI 8951d80 | met (judged at tt) |
-| divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles, CI 8951d80 | met |
-| correction (own row) | at most 0.9 | 0.671 | 0.720 | 0.702 | loop, ten transistor cycles, CI 8951d80 | met |
-| lock_typical, lock_corners | at most 0.5 | 0.054 | 0.087 | 0.062 | loop, settling run with behavioural oscillator and divider, CI 8951d80 | met |
-| lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 14.5 | 36.2 | 42.6 | loop, settling run, CI 8951d80 | met |
-| static_offset (ps, own row) | -60 to 60 | -5.6 | +7.9 | +5.2 | loop, settling run, CI 8951d80 | met |
-| agreement_phase (%) | at most 20 | 10.3 | 12.1 | 12.5 | loop, model against the settling run and the ten transistor cycles, the worse, CI 8951d80 | met |
-| agreement_rate (%) | at most 20 | 16.70 | 59.13 | 20.97 | loop, model against both rate steps, the worse, CI 8951d80 | missed at slow and fast, listed, six attempts |
-| agreement_rate, 500 ns step on the settling-run blocks (%) | at most 20 | 14.40 | 35.36 | 20.97 | loop, behavioural oscillator and divider, CI 8951d80 | missed at slow and fast |
-| agreement_rate, 200 ns whole transistor step from the preset (%) | at most 20 | 16.70 | 59.13 | 18.80 | loop, whole transistor loop, CI 8951d80 | missed at slow |
+| range_low (GHz) | at most 2.98 | 2.849 | 2.808 | 2.891 | vco, schematic, CI 4382648 | met |
+| range_high (GHz) | at least 3.12 | 3.236 | 3.219 | 3.254 | vco, schematic, CI 4382648 | met |
+| band_overlap (MHz) | at least 20 | 39.1 | 30.9 | 47.3 | vco, schematic, CI 4382648 | met |
+| bank_kick (ps, own row) | at most 10 | 6.23 | 8.65 | 3.34 | bank, the worse direction, CI 4382648 and CI e84e6f1 | met |
+| bandwidth (MHz) | 0.75 to 1.25 | 0.874 to 1.111 | 0.897 to 1.109 | 0.889 to 1.073 | model, schematic pump, CI 4382648 | met |
+| | | 0.874 to 1.111 | 0.897 to 1.109 | | model, drawn pump, CI e84e6f1 | met at tt and slow |
+| phase_margin (deg) | at least 50 | 60.3 | 58.8 | 60.1 | model, schematic pump, CI 4382648 | met |
+| | | 60.3 | 58.8 | | model, drawn pump, CI e84e6f1 | met at tt and slow |
+| settle_pulsed (us) | at most 2 | 0.47 | 0.22 | 1.05 | model, schematic pump, CI 4382648 | met |
+| | | 0.47 | 0.22 | | model, drawn pump, CI e84e6f1 | met at tt and slow |
+| settle_fallback (us) | at most 10 | 2.05 | 1.09 | 1.93 | model, schematic pump, CI 4382648 | met |
+| | | 2.05 | 1.09 | | model, drawn pump, CI e84e6f1 | met at tt and slow |
+| cold_start (us, own row) | at most 10 | 2.91 | 3.39 | 2.45 | model, schematic pump, CI 4382648 | met |
+| | | 2.91 | 3.39 | | model, drawn pump, CI e84e6f1 | met at tt and slow |
+| cold_start_tables, search_wait (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | model, schematic pump, CI 4382648 | met |
+| supply_jitter (ps pp) | at most 5 | 19.6 | 34.4 | 15.1 | model, estimate, schematic pump, CI 4382648 | missed, listed, three attempts |
+| | | 19.4 | 34.1 | | model, estimate, drawn pump, CI e84e6f1 | missed, listed |
+| jitter (ps rms, 10 kHz to 50 MHz) | at most 1.5 | 1.006 | | | model, estimate from the tank's impulse sensitivity and .noise, reference noiseless, schematic pump, hand run at tt (model bench of f2bf662) | met at tt, slow and fast not yet run |
+| pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, schematic pump, CI 4382648; drawn pump, CI e84e6f1, the same | met |
+| boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic pump, CI 4382648 | met |
+| | | 1.40 | 1.92 | 1.09 | pump, drawn pump, CI e84e6f1 | met |
+| spur (dBc) | at most -45 | -96.40 | -108.13 | -95.63 | spur, schematic pump, CI 4382648 | met |
+| | | -99.35 | -99.45 | -98.52 | spur, drawn pump, CI e84e6f1 (the pump's own configuration the same within 0.02 dB) | met |
+| spur_mismatch (dBc, 8 samples at tt) | at most -45 | -95.65 to -100.24 | | | spur, schematic pump, CI 4382648 | met |
+| | | -95.11 to -110.13 | | | spur, drawn pump, CI e84e6f1 | met |
+| DRC, LVS of the drawn pump | 0 errors, match | 0, match | | | signoff/chargepump.toml, CI e84e6f1 | met |
+| pfd_reset_delay (ps, own row) | at least 150 | 435 | 621 | 305 | pfd, schematic, CI 4382648 and CI e84e6f1 | met |
+| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, CI 4382648 and CI e84e6f1 | met |
+| pfd_wrong_sign, pfd_slip_sign (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | pfd, schematic, CI 4382648 and CI e84e6f1 | met |
+| pfd_enable (ps, own row) | at most 20 | 1.5 | 3.4 | 0.7 | pfd, schematic, CI 4382648 and CI e84e6f1 | met |
+| pfd_model (cycles, own row) | 0 | 1 | 2 | 1 | pfd, the model's detector against the schematic, CI 4382648 and CI e84e6f1 | missed, listed |
+| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, CI 4382648 and CI e84e6f1 | met |
+| power (mW) | at most 36 | 19.07 | | | loop, ten transistor cycles at 3.1 GHz, schematic pump CI 4382648, drawn pump CI e84e6f1 (19.07) | met (judged at tt) |
+| divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles, both runs | met |
+| correction (own row) | at most 0.9 | 0.668 | 0.719 | 0.701 | loop, ten transistor cycles, schematic pump, CI 4382648 | met |
+| | | 0.689 | 0.735 | 0.711 | loop, drawn pump, CI e84e6f1 | met |
+| lock_typical, lock_corners | at most 0.5 | 0.050 | 0.086 | 0.069 | loop, settling run with behavioural oscillator and divider, schematic pump, CI 4382648 | met |
+| | | 0.078 | 0.082 | 0.045 | loop, settling run, drawn pump, CI e84e6f1 | met |
+| lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 14.2 | 36.1 | 42.5 | loop, settling run, schematic pump, CI 4382648 | met |
+| | | 19.6 | 41.6 | 45.3 | loop, settling run, drawn pump, CI e84e6f1 | met |
+| static_offset (ps, own row) | -60 to 60 | -5.2 | +7.8 | +5.9 | loop, settling run, schematic pump, CI 4382648 | met |
+| | | -8.2 | +7.3 | -5.1 | loop, settling run, drawn pump, CI e84e6f1 | met |
+| agreement_phase (%) | at most 20 | 10.4 | 12.1 | 12.6 | loop, model against the settling run and the ten transistor cycles, schematic pump, CI 4382648 | met |
+| | | 10.1 | 12.5 | 12.6 | loop, drawn pump, CI e84e6f1 | met |
+| agreement_rate (%) | at most 20 | 16.23 | 59.37 | 20.54 | loop, model against both rate steps, schematic pump, CI 4382648 | missed at slow and fast, listed |
+| | | 26.81 | 56.64 | 25.02 | loop, drawn pump, CI e84e6f1 | missed, listed, seven attempts |
 | agreement_rate, whole transistor steps up and back, 200 ns (%) | at most 20 | 16.29, 20.02 | 62.59, 70.07 | | make loop-transistors' calibrations, steps by hand on the bank cell of 342e48c without its driver (build/hand/loop-transistors-tt and -slow) | missed, not in CI |
 | agreement_rate, ss, bcs, -40 C, 1.14 V crossing (%) | at most 20 | 28.13 (blocks), 27.92 (preset) | | | loop bench at the crossing, hand run on 39ea7fe (build/signoff/loop-ssbcs) | missed, listed |
-| spur (dBc) | at most -45 | -96.40 | -108.13 | -95.63 | spur, schematic, CI 72675e0 | met |
-| spur, extracted (dBc) | at most -45 | -99.35 | -99.47 | -98.50 | spur, merged extraction, the pump's configuration, CI 4382648 | met |
-| spur_mismatch (dBc, 8 samples at tt) | at most -45 | -95.65 to -100.24 | | | spur, schematic, CI 72675e0 | met |
-| DRC, LVS of the drawn pump | 0 errors, match | 0, match | | | signoff/chargepump.toml, CI 4382648 | met |
-| jitter, flow_setup, flow_hold, flow_routing | | | | | | not built, listed |
+| flow_setup, flow_hold (ns) | at least 0 | 1.070, 0.066 | | | flow, worst of the slow and fast library corners with a 5% derate, routed layout, hand run of the flow bench (build/flow/util60, the settings of d0dafbb) | met, not yet in CI |
+| flow_routing (violations) | 0 | 0 | | | flow, the same run | met, not yet in CI |
 | settle_pulsed_stretch (stretch, at most 1 us) | | 0.47 | 0.22 | 1.05 | model, as settle_pulsed | missed at fast (stretch) |
-| duty_cycle (stretch) | | | | | outbuf | not built |
+| duty_cycle (stretch, 48 to 52%, 8 samples at tt) | | 49.52 to 50.12 | | | outbuf, schematic, `signoff sim` of the outbuf bench at 64f1322 | met, not yet in CI |
 
 The pump's schematic lost its estimated wire loads when it was drawn. In the clean-clone CI of commit 72675e0 (CI 72675e0), with the spur bench added, the model, pump, PFD and oscillator figures above did not move, and the loop's moved slightly: settle_ratio 0.050, 0.086 and 0.069, static_offset -5.2, +7.8 and +5.9 ps, agreement_phase up to 12.6%, and agreement_rate 16.23, 59.37 and 20.54% at tt, slow and fast (still missed at slow and fast, listed). The spur bench gave spur_dbc -96.40, -108.13 and -95.63 dBc at tt, slow and fast and -95.65 to -100.24 dBc over the 8 mismatch samples at tt (schematic), so spur and spur_mismatch hold.
 
-The clean-clone `.ci/run` of commit 8951d80 passed in 98 min 9 s at landing. A second clean-clone run of it, with hand runs loading the machine, failed after 111 min 51 s, because the crossings' drift bench at ss_cold_low ran past its 90 minutes at nice 10, while every row of the main configuration printed and all three planted faults were caught. The clean-clone run of 72675e0, with the spur bench and the pump's own configuration, took 118 min 28 s alone and failed, because the pump's spur bench at nice 5 ran past its time-out at slow and fast (now at normal priority) and the planted fault replica_swap was not caught (listed). The clean-clone run of 4382648 (CI 4382648), with the spur search reaching 9 ns, passed in 113 min 35 s alone: all four planted faults were caught, replica_swap with spur_dbc from -43.97 to -41.74 dBc over the three corners, the pump's configuration passed, and the main rows gave the figures of CI 72675e0. The loop benches take 5,170 to 5,660 s of CPU a corner, so the 70 minutes aimed at for this release are not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
+The clean-clone `.ci/run` of commit 8951d80 passed in 98 min 9 s at landing. A second clean-clone run of it, with hand runs loading the machine, failed after 111 min 51 s, because the crossings' drift bench at ss_cold_low ran past its 90 minutes at nice 10, while every row of the main configuration printed and all three planted faults were caught. The clean-clone run of 72675e0, with the spur bench and the pump's own configuration, took 118 min 28 s alone and failed, because the pump's spur bench at nice 5 ran past its time-out at slow and fast (now at normal priority) and the planted fault replica_swap was not caught (listed). The clean-clone run of 4382648 (CI 4382648), with the spur search reaching 9 ns, passed in 113 min 35 s alone: all four planted faults were caught, replica_swap with spur_dbc from -43.97 to -41.74 dBc over the three corners, the pump's configuration passed, and the main rows gave the figures of CI 72675e0. The clean-clone run of e84e6f1 (CI e84e6f1), the first with the drawn pump in the loop and model benches, failed after 128 minutes of main rows: the model bench at fast, at nice 5, ran past its 90 minutes while the loop bench, which signoff queues behind the sampled benches, started 42 minutes in. The pump's configuration and the crossings passed in it. The main run now takes 16 jobs at once and the model bench runs at normal priority. The loop benches take 5,170 to 6,100 s of CPU a corner, so the specification's aim of 30 minutes is not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
 
 The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes, and compares the model over the 500 ns after the write. A second rate step runs on the whole transistor loop from the calibrated preset and compares the model over the 200 ns after the write, with the bank switch's transient from the bank-step bench; before the first reference edge a burst of clock edges on the reference pin warm-starts the logic, so no run to the enable comes first. rate_step_pct is the worse of the two. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The model is compared with the settling runs and with the ten whole-transistor cycles, each started from that run's own filter state once the first compared cycle's up and dn pulses have ended, as measured in the run, and phase_step_pct is the worse of the two. `make loop-transistors` runs the settling runs on the whole transistor loop instead, and two 500 ns whole transistor steps, 3.0 to 3.1 GHz from the calibrated 3.0 GHz preset and back from the 3.1 GHz one, each with its own bank switch's transient and the boost's turn-on in the model. It is not part of CI, because the two steps take about an hour a corner (the note Model against the whole transistor loop). The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts). The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
 
@@ -85,7 +99,7 @@ The model bench measures the blocks on the same corner's netlist: every band's f
 
 The crossings configuration (`signoff/crossings.toml`) runs the vco bench and the held-code drift bench at ss with -40 C and 1.14 V, ff with 105 C and 1.14 V, ss with bcs passives at -40 C and ff with wcs passives at 105 C. In the clean-clone CI of commit fa0d360, with the bank cell's pull-downs and pull-ups, it gave SIGNOFF PASS: range_low 2.9665 GHz at worst (ss, bcs passives, -40 C), range_high 3.1265 GHz at worst (ff, wcs passives, 105 C, 6.5 MHz inside the row against 13.5 MHz before), band_overlap at least 31.49 MHz and held-code lock voltages from 0.401 to 0.641 V (schematic). The other blocks' benches were run at the same crossings by hand (the note Block benches at the crossings of the ranges). The bias cell holds vref within 0.499 to 0.507 V and the regulator rejects at least 47.2 dB of supply from 0.1 to 10 MHz at all four, and the PFD holds its rows.
 
-The plots in `doc/` are release 0.1's (lock transient of the whole transistor loop, tuning curves and the untrimmed pulsed step, typical, schematic).
+The release 0.1 lock transient of the whole transistor loop at typical (schematic). The datasheet's plots are drawn from run folders by `tools/plots.py`, and the layout picture by `tools/layout_png.py` (`make layout-png`).
 
 ![lock transient](doc/lock.png)
 
