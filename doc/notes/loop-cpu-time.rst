@@ -525,3 +525,14 @@ the rest listed), the planted faults 1731 s with all four caught, the
 crossings 2645 s and the pump's configuration SIGNOFF PASS with its spur bench
 in 1573 s at normal priority. pytest gave 666 passed. The figures of the main
 rows are those of CI 72675e0.
+
+The clean-clone CI of commit e84e6f1, the first with the pump's extraction in
+the loop and model benches, failed. The main rows ran for 6918 s, and the
+model bench at fast, at nice 5, ran past its 90 minutes: on a load of 30 to 70
+each of its decks got a tenth of a core (startup 38 s of CPU in 670 s). The
+loop benches, which signoff queues after the vco, model and spur benches and
+spur's eight samples, started 42 to 48 minutes in, and at tt took 6100 s of
+CPU. The crossings and the pump's configuration passed. The run was stopped
+during its planted faults. The main run now takes 16 jobs at once, so the loop
+benches start with the first ones, and the model bench runs at normal
+priority.
