@@ -173,4 +173,4 @@ pump decks, CPU (s)    511.0                  450.9
 The merged column's pump figures are the table above, on the layout of c9398ca, and its spur figures are the pump's configuration at tt in CI 4382648; the pump's seven decks ran one after another while the spur bench ran beside them.
 The models configuration now takes the 1% netlist (commit e84e6f1), with the pump and spur decks on the default solver.
 A loop bench at tt on it (``signoff sim``, hand run on e84e6f1) took 6100 s of CPU against 5170 to 5660 s on the schematic, and gave the same lock rows within a few hundredths, while the model's rate-step agreement went from 16.23 to 26.81% (the attempt record Rate-step agreement, attempt 7, and the note Boost vcp leg on the drawn pump).
-In the clean-clone CI of e84e6f1 the pump, spur, loop and PFD benches ran on the extraction at every corner, the model bench at tt and slow, and the pump's configuration passed with spur_dbc -99.35, -99.47 and -98.50 dBc; the model bench at fast ran past its time-out (the note CPU time of the transistor loop).
+In the clean-clone CI of e84e6f1 the pump, spur, loop and PFD benches ran on the extraction at every corner, the model bench at tt and slow, and the pump's configuration passed with spur_dbc -99.35, -99.45 and -98.52 dBc at tt, slow and fast; the model bench at fast ran past its time-out (the note CPU time of the transistor loop).

@@ -58,7 +58,7 @@ Each row gives the worst value at each corner. The Run column names the pump's n
 | boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic pump, CI 4382648 | met |
 | | | 1.40 | 1.92 | 1.09 | pump, drawn pump, CI e84e6f1 | met |
 | spur (dBc) | at most -45 | -96.40 | -108.13 | -95.63 | spur, schematic pump, CI 4382648 | met |
-| | | -99.35 | -99.45 | -98.52 | spur, drawn pump, CI e84e6f1 (the pump's own configuration the same within 0.02 dB) | met |
+| | | -99.35 | -99.45 | -98.52 | spur, drawn pump, CI e84e6f1 (the pump's own configuration in the same run gave the same figures) | met |
 | spur_mismatch (dBc, 8 samples at tt) | at most -45 | -95.65 to -100.24 | | | spur, schematic pump, CI 4382648 | met |
 | | | -95.11 to -110.13 | | | spur, drawn pump, CI e84e6f1 | met |
 | DRC, LVS of the drawn pump | 0 errors, match | 0, match | | | signoff/chargepump.toml, CI e84e6f1 | met |
