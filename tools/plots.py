@@ -525,7 +525,7 @@ def noise_plot(folder, out, label=""):
         axis.axvline(edge, color="0.6", linestyle=":", linewidth=1)
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
-    axis.set_title(f"Phase noise by source at {n / 10:.1f} GHz, estimate, model, {run_title(folder, label)}",
+    axis.set_title(f"Phase noise by source at {n / 10:.1f} GHz, estimate, model\n{run_title(folder, label)}",
                    fontsize=8)
     axis.legend(fontsize=6)
     return save(figure, out)
