@@ -47,17 +47,21 @@ Operation
 
 After reset the logic holds the filter at vmid (preset high) and keeps the
 pump off. Writing start (CTRL bit 3) runs the search. It waits 4096 reference
-cycles for the bias cell's filters, then counts divided edges over 1024
-cycles for each bank code at each rate, and stores the code whose count is
-nearest 1024 in BANK30 and BANK31. The two counts also seed BOOST_UP and
-BOOST_DN. The logic then loads the current rate's code, releases preset and
-enables the pump. Lock is declared after four windows of 1024 cycles (41 us)
-with equal counts. Once locked, a drift of two counts between divided and
-reference edges sets lost and starts the search again. A loop that has not
-locked within 16 windows (163.84 us) sets timeout and searches again as
-well. warm_start skips the search and releases
-the loop on the codes already in the registers, for example a restored
-calibration.
+cycles for the bias cell's filters, then counts divided edges over 1024 cycles
+for each bank code at each rate, stores the code whose count is nearest 1024
+in BANK30 and BANK31 and sets search_done. The two counts seed BOOST_UP and
+BOOST_DN one reference cycle later, and no rate step can start in that cycle.
+Taking the seed a cycle later keeps its arithmetic out of the last window's
+cycle, which the logic needs to meet its 10 ns period at the slow library
+corner. rdata shows search_done at the edge that writes the seeds, so a read
+that follows a read of search_done gets the new codes. The logic then loads
+the current rate's code, releases preset and enables the pump. Lock is
+declared after four windows of 1024 cycles (41 us) with equal counts. Once
+locked, a drift of two counts between divided and reference edges sets lost
+and starts the search again. A loop that has not locked within 16 windows
+(163.84 us) sets timeout and searches again as well. warm_start skips the
+search and releases the loop on the codes already in the registers, for
+example a restored calibration.
 
 A write of the rate bit starts a rate step at the next reference edge once
 the search is done and any earlier step has ended. The swallow input a and
@@ -313,21 +317,32 @@ and a bank code found at -40 or 105 C and held at the other locks between
 Results
 -------
 
-Every figure in this section comes from the clean-clone CI run of commit
-4382648 (CI 4382648 below), which ran ``signoff run`` on each configuration
-in ``signoff/`` and passed with the open items below, unless a row names
-another run. Its run folders
-are ``build/signoff/stophop/spec/BENCH/CORNER`` and
-``build/signoff/chargepump/spec/spur/CORNER`` of that clone. The Source column
-says where a figure comes from:
+Two clean-clone CI runs, each of ``signoff run`` on every configuration in
+``signoff/``, give the figures below, together with three hand runs that have
+not been through CI yet. The CI run of commit 4382648 (CI 4382648) simulated
+the charge pump's schematic and passed with the open items below. The CI run
+of commit e84e6f1 (CI e84e6f1) ran every bench that simulates the pump (pump,
+spur, loop and model) on the drawn pump's extraction. It failed because the
+model bench at fast ran past its time-out, so the model's rows on the drawn
+pump have no fast figure. Its drawing is the one before the vcp legs'
+cascodes moved (Charge pump layout below). The run folders of both are
+``build/signoff/stophop/spec/BENCH/CORNER`` and
+``build/signoff/chargepump/spec/spur/CORNER`` of the clone.
+
+A row that names no run comes from CI 4382648, and its drawn pump figures
+from CI e84e6f1 follow it. The Source column says where a figure comes from:
 
 - schematic: the kit's devices with junction areas and estimated wire loads,
 - model: the edge-by-edge loop model fitted at the same corner to the
-  schematic's block benches,
+  schematic's block benches, with the pump's schematic or its extraction,
 - settling run: transistor bias, PFD, pump and filter with a behavioural
   oscillator and divider fitted at the corner, as the specification allows
   where the whole loop would take over 30 minutes a corner,
-- extracted: the drawn charge pump, extracted with capacitance only.
+- extracted: the drawn charge pump, extracted with capacitance only, with
+  parallel fingers merged back into the schematic's devices and, in CI
+  e84e6f1, the couplings under 1% of both nets' capacitance grounded,
+- OpenROAD flow: the routed layout of stophop_ctrl with the flow's own
+  extraction.
 
 Where a bench prints a row more than once (each rate, direction, range end or
 divider start), the worst value at that corner is given.
@@ -371,50 +386,92 @@ Specification rows
      - 0.874 to 1.111
      - 0.897 to 1.109
      - 0.889 to 1.073
-     - model, both rates at the lock voltage and both ends of the lock range
+     - model, schematic pump, both rates at the lock voltage and both ends of the lock range
      - met
+   * -
+     -
+     - 0.874 to 1.111
+     - 0.897 to 1.109
+     - not run
+     - model, drawn pump, CI e84e6f1
+     - met at tt and slow
    * - phase_margin (deg)
      - at least 50
      - 60.33
      - 58.76
      - 60.08
-     - model, as bandwidth
+     - model, schematic pump, as bandwidth
      - met
+   * -
+     -
+     - 60.33
+     - 58.76
+     - not run
+     - model, drawn pump, CI e84e6f1
+     - met at tt and slow
    * - jitter (ps rms, 10 kHz to 50 MHz)
      - at most 1.5
+     - 1.006
      - not yet run
      - not yet run
-     - not yet run
-     - model, estimate
-     - pending, not built
+     - model, estimate, schematic pump, hand run of the model bench at f2bf662 (build/signoff/model-tt2)
+     - met at tt, not yet in CI
    * - supply_jitter (ps pp)
      - at most 5
      - 19.59
      - 34.41
      - 15.12
-     - model, estimate from schematic pushing runs
+     - model, estimate from schematic pushing runs, schematic pump
+     - missed
+   * -
+     -
+     - 19.38
+     - 34.08
+     - not run
+     - model, estimate, drawn pump, CI e84e6f1
      - missed
    * - settle_pulsed (us)
      - at most 2
      - 0.47
      - 0.22
      - 1.05
-     - model after trim, both directions
+     - model after trim, both directions, schematic pump
      - met
+   * -
+     -
+     - 0.47
+     - 0.22
+     - not run
+     - model, drawn pump, CI e84e6f1
+     - met at tt and slow
    * - settle_pulsed_stretch (us)
      - at most 1 (stretch)
      - 0.47
      - 0.22
      - 1.05
-     - model, as settle_pulsed
+     - model, as settle_pulsed, schematic pump
      - missed at fast
+   * -
+     -
+     - 0.47
+     - 0.22
+     - not run
+     - model, drawn pump, CI e84e6f1
+     - met at tt and slow
    * - settle_fallback (us)
      - at most 10
      - 2.05
      - 1.09
      - 1.93
-     - model, both directions
+     - model, both directions, schematic pump
      - met
+   * -
+     -
+     - 2.05
+     - 1.09
+     - not run
+     - model, drawn pump, CI e84e6f1
+     - met at tt and slow
    * - spur (dBc)
      - at most -45
      - -96.40
@@ -422,55 +479,104 @@ Specification rows
      - -95.63
      - spur bench, schematic pump
      - met
+   * -
+     -
+     - -99.35
+     - -99.45
+     - -98.52
+     - spur bench, extracted pump, CI e84e6f1
+     - met
    * - spur_mismatch (dBc)
      - at most -45
      - -95.65 (8 samples)
      -
      -
-     - spur bench, schematic, mismatch at tt
+     - spur bench, schematic pump, mismatch at tt
+     - met
+   * -
+     -
+     - -95.11 (8 samples)
+     -
+     -
+     - spur bench, extracted pump, CI e84e6f1
      - met
    * - duty_cycle (%)
      - 48 to 52 (stretch)
-     - not yet run
-     - not yet run
-     - not yet run
-     - outbuf bench, schematic, mismatch
-     - pending, not built
+     - 49.52 to 50.12 (8 samples)
+     -
+     -
+     - outbuf bench, schematic, mismatch, ``signoff sim`` at 64f1322 (build/signoff/outbuf)
+     - met, not yet in CI
    * - power (mW)
      - at most 36
      - 19.07
      - (15.21)
      - (23.56)
-     - loop bench, ten transistor cycles at 3.1 GHz, schematic
+     - loop bench, ten transistor cycles at 3.1 GHz, schematic pump
+     - met, judged at tt
+   * -
+     -
+     - 19.07
+     - (15.21)
+     - (23.57)
+     - loop bench, drawn pump, CI e84e6f1
      - met, judged at tt
    * - lock_typical, lock_corners (ratio)
      - at most 0.5
      - 0.0499
      - 0.0863
      - 0.0685
-     - loop bench, settling run
+     - loop bench, settling run, schematic pump
+     - met
+   * -
+     -
+     - 0.0777
+     - 0.0824
+     - 0.0448
+     - loop bench, settling run, drawn pump, CI e84e6f1
      - met
    * - lock_freq_typical, lock_freq_corners (ppm)
      - at most 300
      - 14.19
      - 36.10
      - 42.54
-     - loop bench, settling run
+     - loop bench, settling run, schematic pump
+     - met
+   * -
+     -
+     - 19.56
+     - 41.62
+     - 45.26
+     - loop bench, settling run, drawn pump, CI e84e6f1
      - met
    * - agreement_phase (%)
      - at most 20
      - 10.41
      - 12.11
      - 12.61
-     - model against the settling run and the ten transistor cycles
+     - model against the settling run and the ten transistor cycles, schematic pump
+     - met
+   * -
+     -
+     - 10.11
+     - 12.52
+     - 12.62
+     - the same, drawn pump, CI e84e6f1
      - met
    * - agreement_rate (%)
      - at most 20
      - 16.23
      - 59.37
      - 20.54
-     - model against the rate step with stophop_ctrl in the deck
+     - model against the rate step with stophop_ctrl in the deck, schematic pump
      - missed at slow and fast
+   * -
+     -
+     - 26.81
+     - 56.64
+     - 25.02
+     - the same, drawn pump, CI e84e6f1
+     - missed
    * - logic_bench (failures)
      - 0
      - 0
@@ -487,25 +593,29 @@ Specification rows
      - met
    * - flow_setup (ns)
      - at least 0
-     - not yet run
+     - 1.070
      -
      -
-     - OpenROAD flow, slow and fast libraries, 5% derate
-     - pending, not built
+     - OpenROAD flow, slow and fast libraries, 5% derate, routed layout with the flow's extraction, hand run at c580d70 with the settings of d0dafbb (build/flow/util60)
+     - met, not yet in CI
    * - flow_hold (ns)
      - at least 0
-     - not yet run
+     - 0.066
      -
      -
-     - OpenROAD flow, as flow_setup
-     - pending, not built
+     - OpenROAD flow, the same run
+     - met, not yet in CI
    * - flow_routing (violations)
      - 0
-     - not yet run
+     - 0
      -
      -
-     - OpenROAD flow, detailed routing
-     - pending, not built
+     - OpenROAD flow, detailed routing, the same run
+     - met, not yet in CI
+
+The logic rows come from CI 4382648, before the search's seed moved a cycle
+later. With that change the logic bench gave 0 failures and 0 unknown outputs
+again (hand run, build/hand/logic).
 
 The drawn charge pump has its own configuration:
 
@@ -522,16 +632,16 @@ The drawn charge pump has its own configuration:
    * - spur (dBc)
      - at most -45
      - -99.35
-     - -99.47
-     - -98.50
-     - spur bench, extracted pump with parallel fingers merged
+     - -99.45
+     - -98.52
+     - spur bench, extracted pump with parallel fingers merged, CI e84e6f1
      - met
    * - DRC, LVS
      - 0 errors, match
      - 0, match
      -
      -
-     - kit's DRC deck and LVS, 394 devices and 22 ports
+     - kit's DRC deck and LVS, 394 devices and 22 ports, CI e84e6f1
      - met
 
 Block rows
@@ -598,12 +708,26 @@ These rows are the project's own, held by the same configuration.
      - 0.086
      - pump bench, schematic
      - met
+   * -
+     -
+     - 0.193
+     - 2.658
+     - 0.086
+     - pump bench, extracted, CI e84e6f1
+     - met
    * - boost_turn_on (ns)
      - at most 3
      - 0.44
      - 0.60
      - 0.35
      - pump bench, schematic
+     - met
+   * -
+     -
+     - 1.40
+     - 1.92
+     - 1.09
+     - pump bench, extracted, CI e84e6f1
      - met
    * - bank_kick (ps)
      - at most 10
@@ -617,42 +741,84 @@ These rows are the project's own, held by the same configuration.
      - 2.91
      - 3.39
      - 2.45
-     - model, from the search's worst residual
+     - model, from the search's worst residual, schematic pump
      - met
+   * -
+     -
+     - 2.91
+     - 3.39
+     - not run
+     - model, drawn pump, CI e84e6f1
+     - met at tt and slow
    * - cold_start_tables (mV)
      - 0
      - 0
      - 0
      - 0
-     - model
+     - model, schematic pump
      - met
+   * -
+     -
+     - 0
+     - 0
+     - not run
+     - model, drawn pump, CI e84e6f1
+     - met at tt and slow
    * - search_wait (codes)
      - 0
      - 0
      - 0
      - 0
-     - model with a start-up deck of the schematic
+     - model with a start-up deck of the schematic, schematic pump
      - met
+   * -
+     -
+     - 0
+     - 0
+     - not run
+     - the same, drawn pump, CI e84e6f1
+     - met at tt and slow
    * - static_offset (ps)
      - -60 to 60
      - -5.17
      - +7.79
      - +5.86
-     - loop bench, settling run
+     - loop bench, settling run, schematic pump
+     - met
+   * -
+     -
+     - -8.15
+     - +7.26
+     - -5.09
+     - loop bench, settling run, drawn pump, CI e84e6f1
      - met
    * - divide_count
      - 0
      - 0
      - 0
      - 0
-     - loop bench, ten transistor cycles
+     - loop bench, ten transistor cycles, schematic pump
+     - met
+   * -
+     -
+     - 0
+     - 0
+     - 0
+     - the same, drawn pump, CI e84e6f1
      - met
    * - correction (ratio)
      - at most 0.9
      - 0.6683
      - 0.7187
      - 0.7008
-     - loop bench, ten transistor cycles
+     - loop bench, ten transistor cycles, schematic pump
+     - met
+   * -
+     -
+     - 0.6890
+     - 0.7346
+     - 0.7108
+     - the same, drawn pump, CI e84e6f1
      - met
 
 Rows not met
@@ -662,30 +828,38 @@ Each of these stands in the project's list of open items and is printed by
 CI.
 
 - supply_jitter is 19.59, 34.41 and 15.12 ps peak to peak at tt, slow and
-  fast against 5 ps. The divider and PFD delay on the raw vdd leads it
-  (15.1, 27.7 and 10.6 ps of it), with -638 ps/V of feedback delay at tt.
-  Three attempts are recorded. The third, a regulated divider rail, cut the
-  divider's slope to +45 to +84 ps/V but left the oscillator's own paths over
-  the row at slow.
-- agreement_rate is 59.37% at slow and 20.54% at fast (16.23% at tt). At
-  slow the whole transistor step's deviation is under 2 MHz and the largest
-  difference falls in the bank switch's own cycle. Six attempts are recorded
-  (the note Model against the whole transistor loop).
+  fast against 5 ps (19.38 and 34.08 ps at tt and slow on the drawn pump).
+  The divider and PFD delay on the raw vdd leads it (15.1, 27.7 and 10.6 ps
+  of it), with -638 ps/V of feedback delay at tt. Three attempts are
+  recorded. The third, a regulated divider rail, cut the divider's slope to
+  +45 to +84 ps/V but left the oscillator's own paths over the row at slow.
+- agreement_rate is 59.37% at slow and 20.54% at fast (16.23% at tt) on the
+  pump's schematic, and 26.81, 56.64 and 25.02% at tt, slow and fast on the
+  drawn pump. The model takes one turn-on table for both boost legs, while on
+  the drawing of CI e84e6f1 the sink's vcp leg started the wrong way and took
+  about 4 ns to reach its current. Its cascodes now sit beside its switches,
+  which brings that leg's lost charge from 19.5 to 3.8 fC at tt, and the loop
+  has not yet run on that drawing (the note Boost vcp leg on the drawn pump).
+  At slow the whole transistor step's deviation is under 2 MHz and the
+  largest difference falls in the bank switch's own cycle. Seven attempts are
+  recorded (the attempt records Rate-step agreement, and the note Model
+  against the whole transistor loop).
 - pfd_model counts 1, 2 and 1 cycles at tt, slow and fast where the model's
   detector misses the transistors' charge. They sit at the wrap of the fast
   slips, where a div edge leads ref by 15 to 30 ps with dn set.
-- settle_pulsed_stretch is 1.05 us at fast against the stretch goal of 1 us.
-  It gates nothing.
-- jitter, the three flow rows and duty_cycle have not run yet. The jitter
-  estimate, the OpenROAD flow of stophop_ctrl and the output buffer's
-  duty-cycle bench are still being built.
 
-Two further items bear on the figures above. The loop and model benches
-simulate the pump's schematic, not its extraction, because the extracted pump
-adds 29% to a whole-loop deck and the reduced netlist has not been through CI
-(the note Simulating the drawn pump). Only the spur row of the pump's own
-configuration runs on the extraction. CI 4382648 took 113 min 35 s against
-the specification's aim of 30 minutes.
+The open items also hold the following:
+
+- The jitter estimate leaves out the divider and the PFD's flops, and it
+  takes the tank's slow noise at an upper bound (Jitter budget below).
+- The jitter at slow and fast has not run. The jitter at tt, duty_cycle and
+  the three flow rows come from hand runs and have not been through CI.
+- CI 4382648 took 113 min 35 s, and CI e84e6f1 failed after 128 minutes of
+  main rows. The loop benches take 5,170 to 6,100 s of CPU a corner, so the
+  specification's aim of 30 minutes is not held.
+
+settle_pulsed_stretch is 1.05 us at fast on the pump's schematic against the
+stretch goal of 1 us. A stretch row gates nothing and is not an open item.
 
 Rate steps
 ----------
@@ -735,8 +909,11 @@ each reference cycle, stays within 100 kHz of the new rate.
    The same at fast (CI 4382648, model/fast), where the pulsed step is the
    slowest of the three corners.
 
-Note that the model's rate step agrees with the transistors within 20% only
-at tt (agreement_rate above).
+On the drawn pump (CI e84e6f1, model/tt and model/slow) the bands, trimmed
+codes and settling times at tt and slow are those of the table, and fast did
+not run. Note that the model's rate step agrees with the transistors within
+20% only at tt on the pump's schematic, and at no corner on the drawn pump
+(agreement_rate above).
 
 Supply ripple
 -------------
@@ -785,6 +962,10 @@ path alone.
      - 19.59
      - 34.41
      - 15.12
+
+On the drawn pump (CI e84e6f1) the totals are 19.38 ps at tt (N = 31) and
+34.08 ps at slow (N = 30). The divider and PFD delay gives 14.91 and 27.32 ps
+there, and every other path is as in the table. Fast did not run.
 
 .. figure:: supply_tt.png
 
@@ -848,10 +1029,14 @@ Jitter budget
 -------------
 
 The jitter is an estimate, because ngspice has no periodic noise analysis and
-its devices are silent in a transient. It will come from .noise of each
-source at bias points of the cycle, weighted by the oscillator's impulse
-sensitivity, and shaped by the fitted loop of each corner. The estimate has
-not run yet, so every cell below waits for it.
+its devices are silent in a transient. The model bench measures the tank's
+impulse sensitivity with 20 small charge kicks in one transient, takes each
+block's noise from .noise at bias points of its cycle, and shapes every source
+by the fitted loop at each rate's lock voltage (the note Random jitter
+estimate). The figures come from the model bench's hand run at tt on the
+schematic at commit f2bf662 (build/signoff/model-tt2), for N = 31, the worse
+rate. N = 30 gives 0.982 ps in total. The estimate has not run at slow or
+fast.
 
 .. list-table::
    :header-rows: 1
@@ -860,30 +1045,42 @@ not run yet, so every cell below waits for it.
      - tt
      - slow
      - fast
-   * - oscillator
+   * - oscillator (tank deck with bias, regulator and loads)
+     - 0.823
      - not yet run
      - not yet run
-     - not yet run
-   * - charge pump and PFD
-     - not yet run
-     - not yet run
-     - not yet run
-   * - loop filter
+   * - charge pump, with its bias
+     - 0.542
      - not yet run
      - not yet run
-     - not yet run
-   * - divider
-     - not yet run
-     - not yet run
-     - not yet run
-   * - regulator and bias
+   * - loop filter (R1 and R3)
+     - 0.201
      - not yet run
      - not yet run
+   * - regulator (vreg's noise through the tank's pushing)
+     - 0.016
      - not yet run
+     - not yet run
+   * - PFD's input buffer
+     - 0.014
+     - not yet run
+     - not yet run
+   * - divider, PFD's second inverter and flops
+     - not in the estimate
+     - not in the estimate
+     - not in the estimate
    * - total (limit 1.5)
+     - 1.006
      - not yet run
      - not yet run
-     - not yet run
+
+The estimate reads high in one place and low in another. The tank's slow
+noise (flicker, and the bias and tail noise that the tail filter passes) is
+taken at the upper bound of its upconversion, because the held .noise points
+do not give each device's sign over the cycle. It carries most of the
+oscillator's share, 78% of which lies between 100 kHz and 1 MHz, so the true
+figure can be well below 0.823 ps (the note Jitter over the plan's budget at
+two sources). The divider and the PFD's flops are left out altogether.
 
 The IP's figure takes the reference as noiseless. The reference's own noise
 reaches the output low-passed by the loop and adds in power. As a stated
@@ -893,8 +1090,11 @@ come from the model's closed loop at tt (CI 4382648, model/tt, printed by
 ``tools/plots.py --reference-noise``), and slow and fast give 0.100 to
 0.107 ps for the first.
 
-The phase noise by source will be drawn into ``doc/phase_noise_CORNER.png``
-from the model bench's ``phase_noise30.csv`` and ``phase_noise31.csv``.
+.. figure:: phase_noise_tt.png
+
+   Phase noise by source at the output, 3.1 GHz, an estimate from the model
+   bench's hand run at tt on the schematic (commit f2bf662,
+   build/signoff/model-tt2). The dotted lines mark 10 kHz and 50 MHz.
 
 Lock and tuning
 ---------------
@@ -915,14 +1115,27 @@ Charge pump layout
 
 The charge pump is drawn in Magic (``make layout``). Every finger is a kit
 device of its own, the DAC's unit fingers and the up and down sources are
-interleaved with dummies at the row ends. LVS gives it 73,611 um2 of area
-in CI 4382648. The capacitors sit at the top, the amplifier and
-bias rows below them, and the DAC and pump array at the bottom, with their
-switch rows in the middle.
+interleaved with dummies at the row ends. The capacitors sit at the top, the
+amplifier and bias rows below them, and the DAC and pump array at the bottom,
+with their switch rows in the middle. Each boost vcp leg's cascode sits in the
+switch row beside its switch and dump, so the switch node stays within one
+channel at 3.7 to 9.2 fF. With the cascode in the cascode row that node
+carried 29 to 47 fF, and the sink's vcp leg started the wrong way (the note
+Boost vcp leg on the drawn pump).
+
+The present drawing (commit 8dc2eb5) covers 67,882 um2. The kit's DRC deck
+(density and antenna rules not run) and LVS pass on it in a hand run of
+``signoff run signoff/chargepump.toml --only drc,lvs``
+(build/signoff/chargepump). On its extraction the pump bench at tt gives
+pump_match 0.193% and boost_turn_on 1.15 ns (hand run of ``signoff sim`` at
+tt, build/signoff/pump-tt). The loop, model and spur benches have not run on
+it. CI e84e6f1 ran the earlier drawing, of 73,611 um2, whose figures stand in
+Results.
 
 .. figure:: chargepump_layout.png
 
-   The drawn charge pump (picture by KLayout).
+   The drawn charge pump at commit 8dc2eb5, picture by KLayout from
+   ``tools/layout_png.py`` (``make layout-png``).
 
 Making the plots
 ----------------
@@ -930,8 +1143,8 @@ Making the plots
 ``tools/plots.py`` draws every plot here from bench run folders. The model's
 steps and supply curves are computed again from the run's ``fit.json``,
 bank-step waves and pushing files, and the script stops if a settling time or
-a supply figure differs from the one the run printed. The plots above came
-from CI 4382648 by::
+a supply figure differs from the one the run printed. The oscillator, lock,
+step and supply plots came from CI 4382648 by::
 
     S=build/signoff/stophop/spec
     python3 tools/plots.py --label "CI 4382648" --vco $S/vco/tt --loop $S/loop/tt \
@@ -943,6 +1156,14 @@ folder and prints each source's rms jitter over 10 kHz to 50 MHz. It reads
 ``phase_noise30.csv`` and ``phase_noise31.csv``, each with a column
 frequency_hz (rising, covering 10 kHz to 50 MHz), one column a source and a
 column total, all in dBc/Hz single sideband at the output, and draws the rate
-with the larger total. Both sidebands are counted in the jitter.
+with the larger total. Both sidebands are counted in the jitter. The hand run
+of f2bf662 wrote both rates into one older table (with columns n and
+free_running_vco), so its two tables were split out into a scratch folder
+ending in model/tt, and the plot was drawn by::
+
+    python3 tools/plots.py --label "hand run f2bf662, schematic pump" --noise FOLDER
+
+The figures it printed match the run's own jitter_ps and jitter_SOURCE_ps.
+
 ``--sweep`` takes a recorded transient sweep other than
 ``tests/cases/pushing_sweep_tt.csv``.
