@@ -536,3 +536,11 @@ CPU. The crossings and the pump's configuration passed. The run was stopped
 during its planted faults. The main run now takes 16 jobs at once, so the loop
 benches start with the first ones, and the model bench runs at normal
 priority.
+
+With 16 jobs, in the clean-clone CI of commit 4947ae3, the loop benches still
+started 34 to 38 minutes in, because the outbuf bench's eight samples joined
+the queue ahead of them and each took about 10 minutes on a load of 60 to 75.
+The first 16 jobs held about 5 to 8 GB of the 23 GB. The order of the queue
+follows the rows of the specification's limits file, which the project cannot
+change, so the loop bench starts early only if the main run takes enough jobs
+to hold every bench ahead of it (about 30) or if those benches get shorter.
