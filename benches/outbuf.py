@@ -38,11 +38,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def vmid_voltage(run):
-    deck = run.deck("* outbuf: bias vmid", f"Vdd vdd 0 {run.vdd}\n{cosim.BIAS_LOADS}\n.control\nop\nprint v(vmid)\n.endc")
-    return fit.parse_value(bench.ngspice(run, "vmid", deck), "v(vmid)")
-
-
 def lock_voltage(run, vmid, log):
     """Band and vtune at which the tank runs at TARGET, as the band search and the loop find them."""
     at_vmid = {}
@@ -52,22 +47,14 @@ def lock_voltage(run, vmid, log):
             at_vmid[band] = fit.vmid_frequency(run, band, vmid)
         return at_vmid[band]
 
-    band, _ = spur.nearest_band(band_at_vmid, TARGET, FIRST_BAND)
+    def frequencies(band, points, name):
+        return fit.curve_points(run, band, points, name)[1]
+
+    band, vlock, _ = spur.find_lock(band_at_vmid, frequencies, vmid, TARGET, FIRST_BAND, "tune", log,
+                                    FIRST_STEP_V, KVCO_SPAN_V, LOCK_ROUNDS)
     for code, frequency in sorted(at_vmid.items()):
         log(f"band {code} at vmid {frequency / 1e9:.5f} GHz")
-    toward = vmid + (FIRST_STEP_V if at_vmid[band] < TARGET else -FIRST_STEP_V)
-    points = [(vmid, at_vmid[band]), (toward, fit.curve_points(run, band, (toward,), "toward")[1][0])]
-    for attempt in range(LOCK_ROUNDS):
-        estimate, _ = spur.lock_point(points, TARGET)
-        pair = (estimate - KVCO_SPAN_V, estimate + KVCO_SPAN_V)
-        _, measured = fit.curve_points(run, band, pair, f"pair{attempt}")
-        vlock, kvco = spur.lock_point(list(zip(pair, measured)), TARGET)
-        points += zip(pair, measured)
-        log(f"band {band} pair {pair[0]:.4f} {pair[1]:.4f} V {measured[0] / 1e9:.5f} {measured[1] / 1e9:.5f} GHz "
-            f"vlock {vlock:.4f} V")
-        if abs(vlock - estimate) <= KVCO_SPAN_V:
-            return band, vlock
-    raise BenchError(f"the lock voltage left the measured pair in {LOCK_ROUNDS} rounds")
+    return band, vlock
 
 
 def duty_deck(run, band, vtune, name):
@@ -107,7 +94,7 @@ def main():
         with open(record, "a") as out:
             out.write(line + "\n")
 
-    vmid = vmid_voltage(run)
+    vmid = cosim.bias_vmid(run, "outbuf")
     band, vlock = lock_voltage(run, vmid, log)
     if not 0.30 <= vlock <= 0.80:
         raise BenchError(f"lock voltage {vlock:.3f} V lies outside the tuning window")

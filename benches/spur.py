@@ -78,11 +78,6 @@ class BenchError(RuntimeError):
 
 # oscillator
 
-def vmid_voltage(run):
-    deck = run.deck("* spur: bias vmid", f"Vdd vdd 0 {run.vdd}\n{cosim.BIAS_LOADS}\n.control\nop\nprint v(vmid)\n.endc")
-    return fit.parse_value(bench.ngspice(run, "vmid", deck), "v(vmid)")
-
-
 def frequencies(run, band, points, name):
     """Tank frequency at each vtune point of one band, the chip's bias and regulator feeding it."""
     fit.simulate(run, name, lambda target: fit.tuning_deck(target, band, points, name))
@@ -104,23 +99,9 @@ def oscillator(run, vmid, log):
 
     result = {}
     for rate in RATES:
-        target = rate * REFERENCE
-        band, _ = spur.nearest_band(band_at_vmid, target, FIRST_BAND[rate])
-        points = [(vmid, band_at_vmid(band))]
-        toward = FIRST_STEP_V if points[0][1] < target else -FIRST_STEP_V
-        points += zip([vmid + toward], frequencies(run, band, (vmid + toward,), f"tune{rate}_0"))
-        for attempt in range(LOCK_ROUNDS):
-            estimate, _ = spur.lock_point(points, target)
-            pair = (estimate - KVCO_SPAN_V, estimate + KVCO_SPAN_V)
-            measured = frequencies(run, band, pair, f"tune{rate}_{attempt + 1}")
-            vlock, kvco = spur.lock_point(list(zip(pair, measured)), target)
-            points += zip(pair, measured)
-            log(f"N={rate} band {band} pair {pair[0]:.4f} {pair[1]:.4f} V "
-                       f"{measured[0] / 1e9:.5f} {measured[1] / 1e9:.5f} GHz vlock {vlock:.4f} V")
-            if abs(vlock - estimate) <= KVCO_SPAN_V:
-                break
-        else:
-            raise BenchError(f"N={rate}: the lock voltage left the measured pair in {LOCK_ROUNDS} rounds")
+        band, vlock, kvco = spur.find_lock(band_at_vmid, lambda code, points, name: frequencies(run, code, points, name),
+                                           vmid, rate * REFERENCE, FIRST_BAND[rate], f"tune{rate}",
+                                           lambda line: log(f"N={rate} {line}"), FIRST_STEP_V, KVCO_SPAN_V, LOCK_ROUNDS)
         if not 0.30 <= vlock <= 0.80:
             raise BenchError(f"N={rate}: lock voltage {vlock:.3f} V lies outside the tuning window")
         result[rate] = dict(band=band, vlock=vlock, kvco=kvco)
@@ -319,7 +300,7 @@ def main():
         with open(record, "a") as out:
             out.write(line + "\n")
 
-    vmid = vmid_voltage(run)
+    vmid = cosim.bias_vmid(run, "spur")
     points = oscillator(run, vmid, log)
     shift = driver_delays(run)
     log("driver delays " + " ".join(f"{pin} {d[0] * 1e12:.2f}/{d[1] * 1e12:.2f}" for pin, d in shift.items()) + " ps")

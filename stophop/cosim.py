@@ -75,6 +75,14 @@ XDdiv iref_div iref_div 0 0 sg13_lv_nmos w=2u l=1u
 XDbuf iref_buf iref_buf 0 0 sg13_lv_nmos w=2u l=1u
 """
 
+def bias_vmid(run, title):
+    """vmid of the bias block with its loads, from an operating point."""
+    from stophop import fit
+
+    deck = run.deck(f"* {title}: bias vmid", f"Vdd vdd 0 {run.vdd}\n{BIAS_LOADS}\n.control\nop\nprint v(vmid)\n.endc")
+    return fit.parse_value(bench.ngspice(run, "vmid", deck), "v(vmid)")
+
+
 WAVES = ["ref", "div", "tank", "vtune", "vcp", "ser", "vmid", "a", "b0", "b1", "b2", "en", "preset", "bup", "bdn"]
 PROBES = {"tank": "v(xdut.outp)-v(xdut.outn)", "fghz": "v(xdut.fghz)", "vmid": "v(xdut.vmid)"}
 

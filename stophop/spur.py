@@ -233,3 +233,30 @@ def lock_point(points, target):
     kvco = (freqs[k] - freqs[k - 1]) / (volts[k] - volts[k - 1])
     vlock = volts[k - 1] + (target - freqs[k - 1]) / kvco
     return float(vlock), float(kvco)
+
+
+def find_lock(band_at_vmid, frequencies, vmid, target, first_band, tag, log=lambda line: None,
+              step_v=0.10, span_v=0.02, rounds=3):
+    """(band, lock voltage, Kvco in Hz/V) for one target, as the band search and the loop find them.
+
+    band_at_vmid(band) gives a band's frequency with vtune at vmid, and
+    frequencies(band, points, name) the tank's frequency at each vtune point. The
+    band is the one nearest the target at vmid. A point step_v toward the target
+    gives the first estimate, and then a pair span_v either side of each estimate,
+    until the lock voltage stays within span_v of it.
+    """
+    band, _ = nearest_band(band_at_vmid, target, first_band)
+    points = [(vmid, band_at_vmid(band))]
+    toward = step_v if points[0][1] < target else -step_v
+    points += zip([vmid + toward], frequencies(band, (vmid + toward,), f"{tag}_0"))
+    for attempt in range(rounds):
+        estimate, _ = lock_point(points, target)
+        pair = (estimate - span_v, estimate + span_v)
+        measured = frequencies(band, pair, f"{tag}_{attempt + 1}")
+        vlock, kvco = lock_point(list(zip(pair, measured)), target)
+        points += zip(pair, measured)
+        log(f"band {band} pair {pair[0]:.4f} {pair[1]:.4f} V "
+            f"{measured[0] / 1e9:.5f} {measured[1] / 1e9:.5f} GHz vlock {vlock:.4f} V")
+        if abs(vlock - estimate) <= span_v:
+            return band, vlock, kvco
+    raise SpurError(f"the lock voltage left the measured pair in {rounds} rounds")

@@ -208,3 +208,49 @@ def test_lock_point():
     assert vlock == pytest.approx(0.546)
     with pytest.raises(spur.SpurError):
         spur.lock_point([(0.5, 3.0e9), (0.6, 2.9e9)], 3.0e9)
+
+
+def tank(band, vtune):
+    """Eight bands 42 MHz apart, falling with the code, 160 MHz/V with a little curvature."""
+    return 3.24e9 - 42e6 * band + 160e6 * (vtune - 0.55) + 40e6 * (vtune - 0.55) ** 2
+
+
+@pytest.mark.parametrize("target", [3.0e9, 3.1e9])
+def test_find_lock_lands_on_the_target_in_the_nearest_band(target):
+    asked = []
+
+    def frequencies(band, points, name):
+        asked.append(name)
+        return [tank(band, v) for v in points]
+
+    band, vlock, kvco = spur.find_lock(lambda band: tank(band, 0.55), frequencies, 0.55, target, 4, "tune")
+    assert band == min(range(8), key=lambda code: abs(tank(code, 0.55) - target))
+    assert tank(band, vlock) == pytest.approx(target, abs=20e3)
+    assert kvco == pytest.approx(160e6 + 80e6 * (vlock - 0.55), rel=0.02)
+    assert asked[0] == "tune_0"
+
+
+def test_find_lock_steps_toward_the_target_either_way():
+    seen = []
+
+    def frequencies(band, points, name):
+        seen.append(points)
+        return [tank(band, v) for v in points]
+
+    above = tank(3, 0.55) + 10e6
+    below = tank(3, 0.55) - 10e6
+    spur.find_lock(lambda band: tank(band, 0.55), frequencies, 0.55, above, 3, "up")
+    assert seen[0][0] == pytest.approx(0.65)
+    seen.clear()
+    spur.find_lock(lambda band: tank(band, 0.55), frequencies, 0.55, below, 3, "down")
+    assert seen[0][0] == pytest.approx(0.45)
+
+
+def test_find_lock_fails_when_the_estimate_keeps_moving():
+    def frequencies(band, points, name):
+        # every pair reads a different curve, so no estimate settles
+        shift = 30e6 * len(name)
+        return [tank(band, v) + shift * (1 if "_1" in name else -1) for v in points]
+
+    with pytest.raises(spur.SpurError):
+        spur.find_lock(lambda band: tank(band, 0.55), frequencies, 0.55, 3.1e9, 2, "tune", rounds=2)
