@@ -21,7 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from stophop import bankstep, corners, fit, model, pushing, trim  # noqa: E402
+from stophop import bankstep, corners, fit, model, noise, pushing, trim  # noqa: E402
 from stophop.edges import MeasurementError  # noqa: E402
 
 DOC = ROOT / "doc"
@@ -350,21 +350,12 @@ def phase_noise(path):
 
 
 def integrated_jitter(frequency, dbc_per_hz, carrier_hz, band=JITTER_BAND_HZ):
-    """rms jitter in s from single-sideband phase noise over band, both sidebands counted.
-
-    The table is interpolated as straight lines in dB against log frequency and must
-    cover the band.
-    """
-    frequency = np.asarray(frequency, dtype=float)
-    level = np.asarray(dbc_per_hz, dtype=float)
-    low, high = band
-    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
-        raise PlotError(f"the table covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
-                        f"not {low:.3g} to {high:.3g} Hz")
-    grid = np.logspace(math.log10(low), math.log10(high), 4001)
-    density = 10 ** (np.interp(np.log10(grid), np.log10(frequency), level) / 10)
-    power = np.trapezoid(density, grid)
-    return math.sqrt(2 * power) / (2 * math.pi * carrier_hz)
+    """rms jitter in s from single-sideband phase noise over band, both sidebands counted, as the model bench sums it."""
+    density = 2 * 10 ** (np.asarray(dbc_per_hz, dtype=float) / 10)
+    try:
+        return noise.rms_jitter_ps(np.asarray(frequency, dtype=float), density, carrier_hz, band) * 1e-12
+    except ValueError as exc:
+        raise PlotError(str(exc)) from exc
 
 
 def reference_jitter(params, n, vtune, band, level_dbc_per_hz, loop_gain=None, span=JITTER_BAND_HZ):
