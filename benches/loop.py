@@ -50,6 +50,12 @@ BAND_STEP = 42e6
 
 DRIVERS = cosim.DRIVERS
 
+# The decks on the bench's longest path: the block runs and held runs of the
+# calibration, the typical operating points, and the whole transistor step from
+# the preset. They keep the bench's priority, and the rest run at bench.SIDE_NICE.
+LEAD_DECKS = ("pump", "pfd", "boost", "filter", "varactor", "typical_op*", "free3[01]_[0-7][ab]", "free3[01]_lock*",
+              "ratestep_preset*")
+
 
 def level(name, value, vdd):
     """A control input through 1 kohm: 0 or 1, or (first level, [(time, level), ...]) with 100 ps edges."""
@@ -606,7 +612,7 @@ def children_cpu():
 
 
 def main(transistors=False, description=__doc__):
-    run = bench.context(CELLS, description=description)
+    run = dataclasses.replace(bench.context(CELLS, description=description), lead=LEAD_DECKS)
     wall = time.time()
     failures = []
     step_log = []

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from stophop import bankstep, bench, coldstart, edges, fit, model, noise, pushing, startup, trim  # noqa: E402
+from stophop import bankstep, bench, coldstart, edges, fit, loopgain, model, noise, pushing, startup, trim  # noqa: E402
 
 CELLS = ["bias", "ldo", "coil", "bankdrv", "vco", "prescaler", "counter", "pfd", "chargepump", "loopfilter", "outbuf"]
 RATES = (30, 31)
@@ -34,47 +34,6 @@ RIPPLE_HZ = np.logspace(5, 7, 41)
 
 class BenchError(RuntimeError):
     pass
-
-
-def band_frequencies(params):
-    """Each band's frequency at vmid, from its curve."""
-    return {band: float(model.Curve(*curve)(params.vmid)) for band, curve in params.bands.items()}
-
-
-def search_bands(params, at_vmid=None):
-    """Each rate's band as the search picks it: the band nearest N times the reference at vmid.
-
-    at_vmid holds each band's frequency at vmid, by default read off the curves.
-    """
-    at_vmid = band_frequencies(params) if at_vmid is None else at_vmid
-    return fit.nearest_bands(at_vmid, RATES, params.reference_hz)
-
-
-def lock_range(params, band, at_vmid=None):
-    """vtune at the two ends of the band's share of the search, halfway to each neighbour at vmid."""
-    at_vmid = band_frequencies(params) if at_vmid is None else at_vmid
-    own = at_vmid[band]
-    higher = [f for f in at_vmid.values() if f > own]
-    lower = [f for f in at_vmid.values() if f < own]
-    if not higher and not lower:
-        raise BenchError("one band only, no band step to take")
-    step_up = min(higher) - own if higher else own - max(lower)
-    step_down = own - max(lower) if lower else min(higher) - own
-    curve = model.Curve(*params.bands[band])
-    return curve.voltage(own - step_down / 2), curve.voltage(own + step_up / 2)
-
-
-def loop_figures(params, bands, at_vmid=None):
-    """Crossover and margin for each rate at its lock voltage and at the ends of its lock range."""
-    rows = []
-    for n in RATES:
-        band = bands[n]
-        vlock = model.Curve(*params.bands[band]).voltage(n * params.reference_hz)
-        low, high = lock_range(params, band, at_vmid)
-        for where, vtune in (("lock", vlock), ("range_low", low), ("range_high", high)):
-            bandwidth, margin = model.crossover(params, n, vtune, icp_code=ICP_CODE, band=band)
-            rows.append(dict(n=n, band=band, where=where, vtune=vtune, bandwidth=bandwidth, margin=margin))
-    return rows
 
 
 def fallback_steps(params, bands):
@@ -251,7 +210,7 @@ def main():
 def report(run, started, delays, settling):
     measured = fit.measure(run, workers=FIT_WORKERS)
     params = model.check(fit.params(measured))
-    bands = search_bands(params, measured.at_vmid)
+    bands = loopgain.search_bands(params, measured.at_vmid)
     save(run, measured, params, bands)
     fitted = time.time()
     banks, bank_pool = start_bank_steps(run, params, bands)
@@ -280,7 +239,7 @@ def report(run, started, delays, settling):
         print(f"kvco_n{n}_mhz_per_v = {model.kvco(params, vlock, bands[n]) / 1e6:.1f}")
 
     # loop gain at the lock voltage and at the ends of the lock range
-    for row in loop_figures(params, bands, measured.at_vmid):
+    for row in loopgain.loop_figures(params, bands, measured.at_vmid, ICP_CODE):
         print(f"# N={row['n']} band {row['band']} {row['where']} vtune {row['vtune']:.4f} V")
         print(f"bandwidth_mhz = {row['bandwidth'] / 1e6:.4f}")
         print(f"phase_margin_deg = {row['margin']:.2f}")

@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import fnmatch
 import math
 import os
 import re
@@ -29,6 +30,12 @@ class SimulationError(RuntimeError):
 # typical solution (cosim.HELD, fit.HELD).
 DIVIDER = ("xpre.", "xcnt.")
 
+# CI runs some forty benches at once on 8 cores, and signoff queues the loop
+# bench, whose calibration and whole transistor step are the longest chain of
+# decks, behind most of them. So every deck runs at nice 5, except those whose
+# names match the run's lead patterns, which keep the caller's priority.
+SIDE_NICE = 5
+
 
 @dataclass
 class Run:
@@ -38,6 +45,7 @@ class Run:
     corner: str
     vdd: float
     temp: float
+    lead: tuple = ()
 
     def deck(self, title, body):
         """Deck text with the corner's models, the cells and the top level."""
@@ -213,7 +221,7 @@ def ngspice(run, name, text):
     deck.write_text(limited(text))
     started = time.monotonic()
     with open(log, "w") as out, open(run.folder / f"{name}.stderr", "w+", errors="replace") as err:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run.folder, stdout=out, stderr=err)
+        process = subprocess.Popen(command(run, name, deck.name), cwd=run.folder, stdout=out, stderr=err)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         err.seek(0)
@@ -227,6 +235,17 @@ def ngspice(run, name, text):
     if reason:
         raise SimulationError(f"{name}: {reason}, see {log}")
     return output
+
+
+def command(run, name, deck):
+    """ngspice's command line for one deck: at the caller's priority if the run names it as a lead, else at SIDE_NICE.
+
+    nice execs ngspice in its own process, so the deck's CPU time stays the child's.
+    """
+    line = ["ngspice", "-b", deck]
+    if any(fnmatch.fnmatchcase(name, pattern) for pattern in run.lead):
+        return line
+    return ["nice", "-n", str(SIDE_NICE), *line]
 
 
 def failure(output, returncode):

@@ -204,3 +204,15 @@ def test_initial_solution_of_a_real_run_takes_the_ic_that_an_op_ignores(tmp_path
     assert bench.operating_voltages(tran)["b"] == pytest.approx(0.3, abs=1e-3)
     bench.ngspice(run, "op", deck.format("op\nprint all > op.txt"))
     assert bench.operating_voltages((tmp_path / "op.txt").read_text())["b"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_decks_run_at_the_side_priority_unless_the_run_names_them_as_lead(tmp_path):
+    run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.2, 27)
+    assert bench.command(run, "check30", "check30.sp") == ["nice", "-n", str(bench.SIDE_NICE), "ngspice", "-b",
+                                                           "check30.sp"]
+    lead = bench.dataclasses.replace(run, lead=("free3[01]_lock*", "pump"))
+    assert bench.command(lead, "free31_lock1", "free31_lock1.sp") == ["ngspice", "-b", "free31_lock1.sp"]
+    assert bench.command(lead, "pump", "pump.sp") == ["ngspice", "-b", "pump.sp"]
+    # a pattern names whole deck names, never a part of one
+    assert bench.command(lead, "pump_noise", "pump_noise.sp")[0] == "nice"
+    assert bench.command(lead, "free32_lock1", "free32_lock1.sp")[0] == "nice"

@@ -1,20 +1,10 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from stophop import bench, fit, model
-
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def model_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from stophop import bench, fit, loopgain, model
 
 
 def square(time, period, delay, high, vdd=1.2, edge=20e-12):
@@ -432,11 +422,10 @@ def curves(centres, kvco=160e6):
 
 
 def test_search_bands_pick_the_band_nearest_the_rate_in_either_order():
-    bench_module = model_bench()
     params = model.nominal_params()
     for centres in ({0: 3.09e9, 1: 3.04e9, 2: 3.005e9}, {2: 3.005e9, 1: 3.04e9, 0: 3.09e9}):
         params.bands = curves(centres)
-        assert bench_module.search_bands(params) == {30: 2, 31: 0}
+        assert loopgain.search_bands(params) == {30: 2, 31: 0}
 
 
 def test_nearest_bands_from_points_at_vmid_in_either_order():
@@ -450,28 +439,58 @@ def test_nearest_bands_from_points_at_vmid_in_either_order():
 
 
 def test_search_and_lock_range_take_measured_points_at_vmid():
-    bench_module = model_bench()
     params = model.nominal_params()
     params.bands = curves({1: 3.06e9})
     at_vmid = {0: 3.10e9, 1: 3.06e9, 2: 3.00e9}
-    assert bench_module.search_bands(params, at_vmid) == {30: 2, 31: 0}
-    low, high = bench_module.lock_range(params, 1, at_vmid)
+    assert loopgain.search_bands(params, at_vmid) == {30: 2, 31: 0}
+    low, high = loopgain.lock_range(params, 1, at_vmid)
     assert low == pytest.approx(0.55 - 30e6 / 160e6)
     assert high == pytest.approx(0.55 + 20e6 / 160e6)
     with pytest.raises(KeyError):
-        bench_module.lock_range(params, 3, at_vmid)
+        loopgain.lock_range(params, 3, at_vmid)
 
 
 def test_lock_range_is_halfway_to_each_neighbour():
-    bench_module = model_bench()
     params = model.nominal_params()
     params.bands = curves({0: 3.10e9, 1: 3.06e9, 2: 3.00e9})
-    low, high = bench_module.lock_range(params, 1)
+    low, high = loopgain.lock_range(params, 1)
     assert low == pytest.approx(0.55 - 30e6 / 160e6)
     assert high == pytest.approx(0.55 + 20e6 / 160e6)
-    low, high = bench_module.lock_range(params, 2)
+    low, high = loopgain.lock_range(params, 2)
     assert (low, high) == (pytest.approx(0.55 - 30e6 / 160e6), pytest.approx(0.55 + 30e6 / 160e6))
 
+
+
+def test_loop_figures_cover_each_rate_at_lock_and_both_range_ends():
+    params = model.nominal_params()
+    params.bands = curves({0: 3.10e9, 1: 3.06e9, 2: 3.00e9})
+    bands = loopgain.search_bands(params)
+    rows = loopgain.loop_figures(params, bands)
+    assert [(row["n"], row["where"]) for row in rows] == [
+        (n, where) for n in (30, 31) for where in ("lock", "range_low", "range_high")]
+    lock30 = rows[0]
+    assert lock30["band"] == 2 and lock30["vtune"] == pytest.approx(0.55)
+    assert lock30["bandwidth"] == pytest.approx(model.crossover(params, 30, 0.55, band=2)[0])
+    assert 0.5e6 < lock30["bandwidth"] < 2e6 and 40 < lock30["margin"] < 80
+
+
+def test_half_the_zero_resistor_lowers_every_margin():
+    params = model.nominal_params()
+    params.bands = curves({0: 3.10e9, 1: 3.06e9, 2: 3.00e9})
+    bands = loopgain.search_bands(params)
+    before = loopgain.loop_figures(params, bands)
+    params.r1 /= 2
+    after = loopgain.loop_figures(params, bands)
+    for was, now in zip(before, after):
+        assert now["margin"] < was["margin"] - 5
+        assert now["bandwidth"] < was["bandwidth"]
+
+
+def test_lock_range_needs_a_neighbour():
+    params = model.nominal_params()
+    params.bands = curves({1: 3.06e9})
+    with pytest.raises(model.ParameterError):
+        loopgain.lock_range(params, 1, {1: 3.06e9})
 
 # operating-point hints
 
