@@ -72,10 +72,10 @@ pytest: setup
 # signoff queues the benches in the row order of the specification's limits
 # file, which puts the loop bench, the longest, 26th to 28th: with 16 jobs it
 # started 34 to 38 minutes into the clean-clone CI of 4947ae3 and ended the run.
-# Every deck runs at nice 5 but the loop bench's longest path (stophop.bench),
-# and the crossings' decks at nice 10, on the cores that the others leave idle.
+# Every deck of the three runs at nice 5 but the loop bench's longest path
+# (stophop.bench).
 signoff: setup layout
-	PATH=$(abspath $(BIN)):$$PATH nice -n 5 signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
+	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
 	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/chargepump.toml > build/chargepump.log 2>&1 & pump=$$!; \
 	status=0; PATH=$(abspath $(BIN)):$$PATH signoff run signoff/stophop.toml -j 30 || status=1; \
 	wait $$crossings || status=1; wait $$pump || status=1; \

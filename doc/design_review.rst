@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The shunt capacitance left out C3 and the varactor load, so phase margin fell to 49 to 50 degrees at slow and the bandwidth to 0.748 MHz.
      - serious
      - C1 = 54 pF, R1 = 12.5 kohm, C2 = 2.5 pF, R3 = 5 kohm, C3 = 0.3 pF. Icp follows 1/R of the rppd.
-     - ``benches/hand/loop_ac.sp`` on the kit filter at each corner's passives. The model bench at every corner (bandwidth, phase_margin).
+     - ``benches/hand/loop_ac.sp`` on the kit filter at each corner's passives. The model bench at every corner (bandwidth, phase_margin), and the margin bench, the same fit and loop gain alone, at every corner (own row fit_margin). Planted fault ``zero_resistor`` halves R1 and must fail fit_margin.
    * - 5
      - vreg = 1.0 V with 140 mV of dropout leaves no headroom at 1.14 V, so a 10 mV ripple drops the LDO out of regulation.
      - serious
