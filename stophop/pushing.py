@@ -30,6 +30,11 @@ DIVIDER_STEP = 10e-12
 # start. The second start differs by 13 cycles, so the count, the prescaler's
 # phase and the time at which div lands all differ, and the bench runs both.
 DIVIDER_START_CYCLES = (60, 73)
+# Each start runs only the outer two of the three levels, named by their file
+# index. A least-squares slope through levels placed symmetrically about the
+# nominal does not depend on the middle one, whose deck took about 100 s of
+# CPU a start.
+DIVIDER_LEVELS = (0, 2)
 DIVIDER_RUN_STOP = 46e-9
 # The PFD starts in reset, and its first whole cycle reads 5 to 11 ps off the
 # later ones, so the delay is read from 15 ns on. Settled cycles agree within
@@ -135,6 +140,19 @@ def gain_from_levels(volts, hertz):
         raise ValueError("levels must differ")
     slope, _ = np.polyfit(volts, hertz, 1)
     return slope
+
+
+def two_level_slope(volts, values):
+    """Slope of the line through two levels, the same in either order."""
+    volts = np.asarray(volts, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if volts.shape != (2,) or values.shape != (2,):
+        raise ValueError("need two levels with a value each")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(values))):
+        raise ValueError("non-finite level data")
+    if volts[0] == volts[1]:
+        raise ValueError("levels must differ")
+    return float((values[1] - values[0]) / (volts[1] - volts[0]))
 
 
 def interpolate_transfer(grid, values, frequency):
@@ -612,13 +630,17 @@ def level_delay(delays, spread=DIVIDER_CYCLE_SPREAD):
 def divider_slope(levels, delays, span=DIVIDER_LEVEL_SPAN):
     """Feedback-delay slope against vdd from each level's mean delay, s/V.
 
-    Every level starts from the same state, so their delays lie within span of
-    each other. A wider spread is a level whose div edge left its tank cycle.
+    Two levels give the line through them, three or more the least-squares
+    slope. Every level starts from the same state, so their delays lie within
+    span of each other. A wider spread is a level whose div edge left its tank
+    cycle.
     """
     delays = np.asarray(delays, dtype=float)
     if delays.size and np.all(np.isfinite(delays)) and np.ptp(delays) > span:
         raise bench.SimulationError(f"level delays spread by {np.ptp(delays) * 1e12:.1f} ps, "
                                     "a level's div edge moved to another tank cycle")
+    if len(levels) == 2:
+        return two_level_slope(levels, delays)
     return gain_from_levels(levels, delays)
 
 
@@ -691,10 +713,10 @@ def _each_start(attempt, first=DIVIDER_STARTS[0]):
     raise AssertionError("unreachable")
 
 
-def _level_values(run, prefix, columns, reader, count=3):
-    """reader(time, *waves) on each level's file, prefix_0.txt onwards."""
+def _level_values(run, prefix, columns, reader, indices=(0, 1, 2)):
+    """reader(time, *waves) on the file prefix_K.txt of each level K in indices."""
     values = []
-    for k in range(count):
+    for k in indices:
         time, waves = read_columns(run.folder / f"{prefix}_{k}.txt", columns)
         values.append(reader(time, *waves))
     return values
@@ -709,10 +731,10 @@ def _resumed_start(run, snapshot, count):
     return state, reference_delay(time[before], div[before], stop)
 
 
-def _written_slope(run, levels, prefix):
-    """Feedback-delay slope, s/V, from a divider deck's level files prefix_K.txt."""
-    per_level = [level_delay(delays) for delays in _level_values(run, prefix, 4, cycle_delays)]
-    return divider_slope(levels, per_level)
+def _written_slope(run, levels, prefix, indices=DIVIDER_LEVELS):
+    """Feedback-delay slope, s/V, from the level files prefix_K.txt of a divider deck, K in indices of levels."""
+    per_level = [level_delay(delays) for delays in _level_values(run, prefix, 4, cycle_delays, indices)]
+    return divider_slope([levels[k] for k in indices], per_level)
 
 
 def _run_side_by_side(run, decks):
@@ -731,7 +753,7 @@ def measure_divider(run, cycles=DIVIDER_START_CYCLES):
     vdd, and the delay moved with it by more than the slope. One snapshot run
     gives every start its state, and one search of DIVIDER_STARTS serves them
     all, so a start that finds no operating point is tried once, not once a
-    count.
+    count. Each start runs the levels of DIVIDER_LEVELS.
     """
     cycles = tuple(sorted(cycles))
     levels = _levels(run.vdd)
@@ -744,7 +766,7 @@ def measure_divider(run, cycles=DIVIDER_START_CYCLES):
         decks = []
         for count in cycles:
             state, delay = _resumed_start(run, snapshot, count)
-            for k in range(len(levels)):
+            for k in DIVIDER_LEVELS:
                 deck = _divider_deck(run, levels, start == "standin", prefix=f"push_div{count}", state=state,
                                      reference_delay=delay, indices=(k,))
                 decks.append((f"push_divider{count}{suffix}_{k}", deck))
@@ -809,7 +831,7 @@ def divider_split(run, blocks=("prescaler", "counter", "pfd"), cycles=DIVIDER_ST
         _run_side_by_side(run, decks)
 
     start = _each_start(attempt)
-    slopes = {name: _written_slope(run, levels, f"push_split_{name}") for name in names}
+    slopes = {name: _written_slope(run, levels, f"push_split_{name}", range(len(levels))) for name in names}
     return slopes["all"], divider_shares(slopes), start
 
 

@@ -537,7 +537,7 @@ def test_measure_divider_takes_its_own_operating_point_first(tmp_path, monkeypat
     monkeypatch.setattr(bench, "ngspice", divider_decks(calls))
     assert pushing.measure_divider(divider_run(tmp_path), (73,))[1] == "bias"
     assert [name for name, _ in calls][0] == "push_snap"
-    assert sorted(name for name, _ in calls[1:]) == ["push_divider73_0", "push_divider73_1", "push_divider73_2"]
+    assert sorted(name for name, _ in calls[1:]) == ["push_divider73_0", "push_divider73_2"]
 
 
 def test_measure_divider_runs_one_snapshot_for_both_starts(tmp_path, monkeypatch):
@@ -548,7 +548,7 @@ def test_measure_divider_runs_one_snapshot_for_both_starts(tmp_path, monkeypatch
     assert sorted(slopes) == [60, 73]
     assert slopes[60] == pytest.approx(-650e-12, rel=0.01) and slopes[73] == pytest.approx(-650e-12, rel=0.01)
     assert calls[0][0] == "push_snap"
-    assert sorted(name for name, _ in calls[1:]) == [f"push_divider{count}_{k}" for count in (60, 73) for k in range(3)]
+    assert sorted(name for name, _ in calls[1:]) == [f"push_divider{count}_{k}" for count in (60, 73) for k in (0, 2)]
     snapshot = calls[0][1]
     first, last = 60 / pushing.DIVIDER_INPUT_HZ, 73 / pushing.DIVIDER_INPUT_HZ
     assert f"tran 1e-11 {last:.9e} {first - pushing.DIVIDER_SNAPSHOT_WINDOW:.9e} 1e-11\n" in snapshot
@@ -592,12 +592,15 @@ def test_measure_divider_recovers_the_slope_from_either_start(tmp_path, monkeypa
     found, start = pushing.measure_divider(divider_run(tmp_path), (cycles,))
     assert found[cycles] == pytest.approx(slope, rel=0.01)
     assert start == "bias"
-    # one deck a level, each from the same state, writing only its own level
+    # one deck for each outer level, each from the same state, writing only its own level
     decks = dict(calls)
-    for k in range(3):
+    assert f"push_divider{cycles}_1" not in decks
+    for k in (0, 2):
         assert f"wrdata push_div{cycles}_{k}.txt" in decks[f"push_divider{cycles}_{k}"]
         assert decks[f"push_divider{cycles}_{k}"].count("wrdata") == 1
-    deck = decks[f"push_divider{cycles}_1"]
+    assert "alter vdd dc=1.180000\n" in decks[f"push_divider{cycles}_0"]
+    assert "alter vdd dc=1.220000\n" in decks[f"push_divider{cycles}_2"]
+    deck = decks[f"push_divider{cycles}_2"]
     assert ".ic v(xpre.q1p)=0.6 v(xcnt.s1)=0.6 v(pclk)=0.6 v(mc)=0.6 v(div)=0.6" in deck
     assert ".ic v(xpfd.yd)=1.2 v(xpfd.yr)=1.2 v(xpfd.xfd.x)=0 v(xpfd.xfr.x)=0" in deck
     assert "xbias.nb" not in deck and "#GP" not in deck and ".dt" not in deck and " uic" not in deck
@@ -659,9 +662,64 @@ def test_divider_slope_known_in_either_order():
     assert pushing.divider_slope(LEVELS, delays[::-1]) == pytest.approx(650e-12, rel=1e-9)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_two_level_slope_known_in_either_order(order):
+    levels = [LEVELS[0], LEVELS[2]]
+    delays = [13e-12, -13e-12]
+    chosen = [levels[k] for k in order], [delays[k] for k in order]
+    assert pushing.divider_slope(*chosen) == pytest.approx(-650e-12, rel=1e-9)
+    assert pushing.two_level_slope(*chosen) == pytest.approx(-650e-12, rel=1e-9)
+    assert pushing.divider_slope(chosen[0], chosen[1][::-1]) == pytest.approx(650e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("middle", [-13e-12, 0.0, 4e-12, 40e-12])
+def test_two_level_slope_is_the_three_level_fit(middle):
+    # the middle level's delay, whatever it is, leaves the fit's slope alone
+    outer = pushing.divider_slope([1.18, 1.22], [21e-12, -5e-12])
+    assert outer == pytest.approx(-650e-12, rel=1e-9)
+    assert pushing.divider_slope(LEVELS, [21e-12, middle, -5e-12]) == pytest.approx(outer, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "volts, values",
+    [([1.18], [1.0]), ([1.18, 1.22], [1.0]), ([1.2, 1.2], [1.0, 2.0]), ([1.18, 1.22], [1.0, float("nan")]),
+     ([1.18, float("inf")], [1.0, 2.0])],
+)
+def test_two_level_slope_rejects(volts, values):
+    with pytest.raises(ValueError):
+        pushing.two_level_slope(volts, values)
+
+
+def write_level_pair(folder, slope):
+    """Files push_div73_0.txt and push_div73_2.txt of a resumed deck whose delay moves by slope."""
+    for k, level in ((0, LEVELS[0]), (2, LEVELS[2])):
+        write_divider_level(folder / f"push_div73_{k}.txt", slope * (level - 1.2))
+
+
+@pytest.mark.parametrize("slope", [-650e-12, 300e-12])
+def test_written_slope_reads_the_outer_levels(tmp_path, slope):
+    write_level_pair(tmp_path, slope)
+    run = divider_run(tmp_path)
+    assert pushing._written_slope(run, LEVELS, "push_div73") == pytest.approx(slope, rel=1e-3)
+
+
+def test_written_slope_fails_on_a_missing_or_garbled_level(tmp_path):
+    run = divider_run(tmp_path)
+    write_level_pair(tmp_path, -650e-12)
+    (tmp_path / "push_div73_2.txt").unlink()
+    with pytest.raises(bench.SimulationError, match="no data"):
+        pushing._written_slope(run, LEVELS, "push_div73")
+    write_level_pair(tmp_path, -650e-12)
+    (tmp_path / "push_div73_0.txt").write_text("0 0.1 0.2 0.3 0.4\n1e-12 0.1 garbled 0.3 0.4\n2e-12 0.1 0.2 0.3 0.4\n")
+    with pytest.raises(bench.SimulationError, match="unreadable"):
+        pushing._written_slope(run, LEVELS, "push_div73")
+
+
 def test_level_on_another_tank_cycle_fails(tmp_path, monkeypatch):
     with pytest.raises(bench.SimulationError, match="tank cycle"):
         pushing.divider_slope(LEVELS, [13e-12, 1 / CARRIER, -13e-12])
+    with pytest.raises(bench.SimulationError, match="tank cycle"):
+        pushing.divider_slope([1.18, 1.22], [13e-12 + 1 / CARRIER, -13e-12])
     monkeypatch.setattr(bench, "ngspice", divider_decks([], moved="push_div60_2.txt"))
     with pytest.raises(bench.SimulationError, match="tank cycle"):
         pushing.measure_divider(divider_run(tmp_path))
@@ -707,7 +765,7 @@ def test_snapshot_missing_garbled_or_short_fails(tmp_path):
         pushing.divider_state_lines({"xpre.q1p": 0.6, "pclk": 0.6, "mc": 0.0, "div": 1.2})
 
 
-@pytest.mark.parametrize("missing", ["push_div60_1.txt", "push_div73_2.txt", "push_snap_div.txt", "push_snap_60.txt",
+@pytest.mark.parametrize("missing", ["push_div60_0.txt", "push_div73_2.txt", "push_snap_div.txt", "push_snap_60.txt",
                                      "push_snap_73.txt"])
 def test_measure_divider_fails_on_a_missing_file(tmp_path, monkeypatch, missing):
     monkeypatch.setattr(bench, "ngspice", divider_decks([], skip=(missing,)))
@@ -722,7 +780,7 @@ def test_measure_divider_falls_back_to_the_held_snapshot(tmp_path, monkeypatch):
     assert start == "held"
     names = [name for name, _ in calls]
     assert names[:3] == ["push_snap", "push_snap_held_typical_op", "push_snap_held"]
-    assert sorted(names[3:]) == [f"push_divider{count}_held_{k}" for count in (60, 73) for k in range(3)]
+    assert sorted(names[3:]) == [f"push_divider{count}_held_{k}" for count in (60, 73) for k in (0, 2)]
     assert ".ic v(xpre.q)=1.15" in calls[2][1]
     assert slopes[60] == pytest.approx(sum(SHARES.values()), rel=0.01)
     assert slopes[73] == pytest.approx(sum(SHARES.values()), rel=0.01)
@@ -735,7 +793,7 @@ def test_measure_divider_at_fast_starts_at_the_stand_in(tmp_path, monkeypatch):
     slopes, start = pushing.measure_divider(run, (60,))
     assert start == "standin"
     assert calls[0][0] == "push_snap_standin" and " uic" in calls[0][1]
-    assert sorted(name for name, _ in calls[1:]) == [f"push_divider60_standin_{k}" for k in range(3)]
+    assert sorted(name for name, _ in calls[1:]) == [f"push_divider60_standin_{k}" for k in (0, 2)]
     assert slopes[60] == pytest.approx(-650e-12, rel=0.01)
 
 

@@ -74,3 +74,26 @@ The divider path fell by 0.3 % at tt, 1.1 % at slow and 0.1 % at fast, and every
 A second run at tt with the same figures (``build/modelbench/signoff-model-tt-final``) took 184 s and 499 s of ngspice CPU, so the CPU time moves by about a fifth with whatever else the machine runs.
 At fast the counter finds no operating point with the real bias, so the divider deck fails and runs again with the bias stand-in, and that run shared the machine with a loop bench.
 The loop model's own Python time fell from about 20 s to about 6 s with the shorter steps.
+
+The divider's middle level
+--------------------------
+
+Each divider start now runs only the two outer levels, the nominal vdd ± 20 mV, each in a deck of its own.
+A least-squares slope through three levels placed symmetrically about the nominal does not depend on the middle one, so the slope is the difference of the two delays over 40 mV and equals the three-level fit.
+Each level's cycle spread and the span between the levels are checked as before, and the oscillator and buffer decks keep their three levels.
+
+Before is a run at tt of the bench with three divider levels in ``/work/runs/divider/base-tt`` and after is the present one in ``/work/runs/divider/after-tt``, both on the drawn pump's extraction and the other cells' schematics, taken one after the other while the machine ran other benches at a load of 10 to 17.
+
+==============================  ============  ============
+Figure                          Before        After
+==============================  ============  ============
+divider level decks             6 × 100 s     4 × 105 s
+ngspice CPU, divider levels     599 s         419 s
+ngspice CPU, whole bench        2221 s        1958 s
+CPU of every child process      2400 s        2121 s
+bench wall time                 700 s         709 s
+==============================  ============  ============
+
+Every printed figure is the same in both runs to the last digit, both divider slopes included (-625.9 ps/V), and the outer levels' wave files are identical byte for byte.
+Unrounded, the two-level slope differs from the three-level fit by 2e-15 of its value.
+The wall time does not fall, because the divider decks run beside the fit and end before it does.
