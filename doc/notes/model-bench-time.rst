@@ -82,7 +82,7 @@ Each divider start now runs only the two outer levels, the nominal vdd ± 20 mV,
 A least-squares slope through three levels placed symmetrically about the nominal does not depend on the middle one, so the slope is the difference of the two delays over 40 mV and equals the three-level fit.
 Each level's cycle spread and the span between the levels are checked as before, and the oscillator and buffer decks keep their three levels.
 
-Before is a run at tt of the bench with three divider levels in ``/work/runs/divider/base-tt`` and after is the present one in ``/work/runs/divider/after-tt``, both on the drawn pump's extraction and the other cells' schematics, taken one after the other while the machine ran other benches at a load of 10 to 17.
+Before is a run at tt of the bench with three divider levels in the hand run folder ``divider/base-tt`` and after is the present one in ``divider/after-tt``, both on the drawn pump's extraction and the other cells' schematics, taken one after the other while the machine ran other benches at a load of 10 to 17.
 
 ==============================  ============  ============
 Figure                          Before        After
