@@ -4,6 +4,8 @@
 import re
 import resource
 import sys
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -88,29 +90,48 @@ def frequencies(run, band, points, name):
     return found
 
 
-def oscillator(run, vmid, log):
-    """Band, lock voltage and Kvco of each rate, as the band search and the loop find them."""
-    at_vmid = {}
+def once(measure):
+    """measure(band) for every thread, each band measured once even when two threads ask for it together."""
+    lock = threading.Lock()
+    found = {}
 
-    def band_at_vmid(band):
-        if band not in at_vmid:
-            at_vmid[band] = frequencies(run, band, (vmid,), f"band{band}")[0]
-        return at_vmid[band]
+    def at(band):
+        with lock:
+            first = band not in found
+            if first:
+                found[band] = Future()
+            result = found[band]
+        if first:
+            try:
+                result.set_result(measure(band))
+            except Exception as error:
+                result.set_exception(error)
+        return result.result()
 
-    result = {}
-    for rate in RATES:
-        band, vlock, kvco = spur.find_lock(band_at_vmid, lambda code, points, name: frequencies(run, code, points, name),
-                                           vmid, rate * REFERENCE, FIRST_BAND[rate], f"tune{rate}",
-                                           lambda line: log(f"N={rate} {line}"), FIRST_STEP_V, KVCO_SPAN_V, LOCK_ROUNDS)
-        if not 0.30 <= vlock <= 0.80:
-            raise BenchError(f"N={rate}: lock voltage {vlock:.3f} V lies outside the tuning window")
-        result[rate] = dict(band=band, vlock=vlock, kvco=kvco)
-    for band, frequency in sorted(at_vmid.items()):
+    return at
+
+
+def band_measure(run, vmid, log):
+    """A band's frequency at vmid, for once()."""
+    def measure(band):
+        frequency = frequencies(run, band, (vmid,), f"band{band}")[0]
         log(f"band {band} at vmid {frequency / 1e9:.5f} GHz")
-    return result
+        return frequency
+
+    return measure
 
 
-def varactor_load(run, band, vtune):
+def oscillator(run, rate, vmid, band_at_vmid, log):
+    """Band, lock voltage and Kvco of one rate, as the band search and the loop find them."""
+    band, vlock, kvco = spur.find_lock(band_at_vmid, lambda code, points, name: frequencies(run, code, points, name),
+                                       vmid, rate * REFERENCE, FIRST_BAND[rate], f"tune{rate}",
+                                       lambda line: log(f"N={rate} {line}"), FIRST_STEP_V, KVCO_SPAN_V, LOCK_ROUNDS)
+    if not 0.30 <= vlock <= 0.80:
+        raise BenchError(f"N={rate}: lock voltage {vlock:.3f} V lies outside the tuning window")
+    return dict(band=band, vlock=vlock, kvco=kvco)
+
+
+def varactor_load(run, rate, band, vtune):
     """The oscillator's capacitance on vtune in its band at the lock voltage."""
     lines = [fit.CHIP_SUPPLIES, fit.band_levels(band, run.vdd), f"Vtune vtune 0 {vtune:.4f} ac 1",
              "Xvco vreg 0 vtune vvar b0 b1 b2 iref_vco outp outn vco",
@@ -118,7 +139,7 @@ def varactor_load(run, band, vtune):
              fit.level("mc", 0, run.vdd), fit.TANK_LOADS, "Cpclk pclk 0 10f",
              f".control\nac lin 1 {fit.FILTER_HZ:g} {fit.FILTER_HZ:g}\nprint imag(i(Vtune))\n.endc"]
     deck = run.deck("* spur: varactor load on vtune", "\n".join(lines))
-    return fit.varactor_load(bench.ngspice(run, f"varactor{band}", deck))
+    return fit.varactor_load(bench.ngspice(run, f"varactor{rate}", deck))
 
 
 # phase detector
@@ -177,7 +198,7 @@ def driver_deck(run, name):
     return run.deck("* spur: driver delays to the pump's switch gates", "\n".join(text))
 
 
-def driver_delays(run):
+def driver_delays(run, log):
     """Delay from each pulse source's centre to its pin at vdd/2, by pin and transition."""
     name = "drivers"
     bench.ngspice(run, name, driver_deck(run, name))
@@ -187,6 +208,7 @@ def driver_delays(run):
         found = [edges.first_crossing(time, wave, run.vdd / 2, direction, after=centre - SOURCE_EDGE)
                  for direction, centre in zip((first, second), DRIVER_TIMES)]
         delays[pin] = tuple(edge - centre for edge, centre in zip(found, DRIVER_TIMES))
+    log("driver delays " + " ".join(f"{pin} {d[0] * 1e12:.2f}/{d[1] * 1e12:.2f}" for pin, d in delays.items()) + " ps")
     return delays
 
 
@@ -273,6 +295,30 @@ def settle_rate(run, rate, point, varactor, shift, log):
     return final
 
 
+def one_rate(run, rate, vmid, band_at_vmid, drivers, log):
+    """Lock point, varactor load and settled pump run of one rate, and its spurs."""
+    point = oscillator(run, rate, vmid, band_at_vmid, log)
+    varactor = varactor_load(run, rate, point["band"], point["vlock"])
+    final = settle_rate(run, rate, point, varactor, drivers.result(), log)
+    spurs = [spur.spur_dbc(point["kvco"], amplitude, k * REFERENCE)
+             for k, amplitude in enumerate(final["amplitudes"], start=1)]
+    return dict(point, varactor=varactor, spurs=spurs, **final)
+
+
+def all_rates(run, log):
+    """vmid and the figures of every rate, the rates side by side.
+
+    The driver deck needs neither vmid nor a lock point, so it starts first, and
+    each rate waits for its delays only before its first pump run.
+    """
+    with ThreadPoolExecutor(max_workers=1 + len(RATES)) as pool:
+        drivers = pool.submit(driver_delays, run, log)
+        vmid = cosim.bias_vmid(run, "spur")
+        band_at_vmid = once(band_measure(run, vmid, log))
+        jobs = {rate: pool.submit(one_rate, run, rate, vmid, band_at_vmid, drivers, log) for rate in RATES}
+        return vmid, {rate: job.result() for rate, job in jobs.items()}
+
+
 def with_other_blocks(run):
     """Netlist with the pump as signoff gives it and every other block from its schematic."""
     text = run.netlist.read_text()
@@ -295,23 +341,13 @@ def main():
         print(f"schematic blocks: {' '.join(added)}", file=sys.stderr)
     record = run.folder / "spur.txt"
     record.write_text("")
+    writing = threading.Lock()
 
     def log(line):
-        with open(record, "a") as out:
+        with writing, open(record, "a") as out:
             out.write(line + "\n")
 
-    vmid = cosim.bias_vmid(run, "spur")
-    points = oscillator(run, vmid, log)
-    shift = driver_delays(run)
-    log("driver delays " + " ".join(f"{pin} {d[0] * 1e12:.2f}/{d[1] * 1e12:.2f}" for pin, d in shift.items()) + " ps")
-    figures = {}
-    for rate in RATES:
-        point = points[rate]
-        varactor = varactor_load(run, point["band"], point["vlock"])
-        final = settle_rate(run, rate, point, varactor, shift, log)
-        spurs = [spur.spur_dbc(point["kvco"], amplitude, k * REFERENCE)
-                 for k, amplitude in enumerate(final["amplitudes"], start=1)]
-        figures[rate] = dict(point, varactor=varactor, spurs=spurs, **final)
+    vmid, figures = all_rates(run, log)
 
     worst_rate, worst = spur.worst_rate({rate: max(values["spurs"]) for rate, values in figures.items()})
     print(f"spur_dbc = {worst:.2f}")

@@ -344,8 +344,15 @@ def initial_solution(output):
     return "\n".join(rows) + "\n"
 
 
+_TYPICAL_LOCK = threading.Lock()
+
+
 def typical(run):
     """The same run folder with the typical corner's header and vdd, for operating points to start from."""
     header = run.folder / "header_typical.spice"
-    header.write_text(corners.header("tt"))
+    text = corners.header("tt")
+    # Decks on other threads may be reading the header, so it is written only when it differs.
+    with _TYPICAL_LOCK:
+        if not header.is_file() or header.read_text() != text:
+            header.write_text(text)
     return dataclasses.replace(run, header=header, vdd=corners.CORNERS["tt"]["vdd"])

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from stophop import bench
@@ -54,6 +56,23 @@ def test_typical_run_takes_the_typical_header_and_vdd(tmp_path):
     typical = bench.typical(run)
     assert typical.vdd == pytest.approx(1.2) and typical.corner == "slow" and typical.folder == tmp_path
     assert typical.header == tmp_path / "header_typical.spice" and typical.header.read_text()
+
+
+def test_typical_header_is_written_only_when_it_differs(tmp_path, monkeypatch):
+    run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "slow", 1.14, 105)
+    header = tmp_path / "header_typical.spice"
+    header.write_text("* stale\n")
+    written = []
+    original = Path.write_text
+
+    def counted(path, text, *args, **kwargs):
+        written.append(path)
+        return original(path, text, *args, **kwargs)
+
+    monkeypatch.setattr(Path, "write_text", counted)
+    bench.typical(run)
+    bench.typical(run)
+    assert written == [header] and header.read_text().startswith("* tt\n")
 
 
 def test_spice_number_scales_and_refuses_garbage():

@@ -1,4 +1,6 @@
 import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -60,3 +62,101 @@ def test_netlist_without_the_pump_fails(tmp_path):
     run = run_with(tmp_path, ".subckt pfd b\n.ends\n")
     with pytest.raises(bench.BenchError):
         bench.with_other_blocks(run)
+
+
+# bands at vmid shared by the rates
+
+def test_two_threads_asking_for_one_band_get_one_measurement():
+    calls = []
+    started, release = threading.Event(), threading.Event()
+
+    def measure(band):
+        calls.append(band)
+        started.set()
+        release.wait()
+        return 3.05e9
+
+    at = bench.once(measure)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first = pool.submit(at, 3)
+        assert started.wait(timeout=10)
+        second = pool.submit(at, 3)
+        # the second caller must wait for the first one's deck and not start its own
+        with pytest.raises(TimeoutError):
+            second.result(timeout=0.2)
+        release.set()
+        assert first.result() == second.result() == 3.05e9
+    assert at(3) == 3.05e9 and at(4) == 3.05e9
+    assert calls == [3, 4]
+
+
+def test_a_failed_band_fails_every_caller_and_is_not_run_again():
+    calls = []
+
+    def measure(band):
+        calls.append(band)
+        raise bench.fit.FitError(f"band {band}: no oscillation")
+
+    at = bench.once(measure)
+    for _ in range(2):
+        with pytest.raises(bench.fit.FitError, match="band 5"):
+            at(5)
+    assert calls == [5]
+
+
+def tank(run, band, points, name):
+    """Made-up tuning: 50 MHz a band code, falling, and 180 MHz/V, with 3.0 GHz in band 4 at vmid."""
+    return [3.2e9 - 50e6 * band + 180e6 * (vtune - 0.6) for vtune in points]
+
+
+@pytest.fixture
+def stubbed(tmp_path, monkeypatch):
+    """The rates' walks on made-up tuning, with every deck's name kept, and no ngspice."""
+    names = []
+    lock = threading.Lock()
+
+    def frequencies(run, band, points, name):
+        with lock:
+            names.append(name)
+        return tank(run, band, points, name)
+
+    def settle_rate(run, rate, point, varactor, shift, log):
+        assert shift == {"up": (65e-12, 66e-12)}
+        return dict(offset=15e-12, drift=0.0, amplitudes=[15e-6, 1e-6, 0.5e-6], settle_db=0.0, charge=0.0,
+                    pin_error={"up": (0.1e-12, -0.2e-12)}, cpu=30.0)
+
+    monkeypatch.setattr(bench, "frequencies", frequencies)
+    monkeypatch.setattr(bench.cosim, "bias_vmid", lambda run, title: 0.6)
+    monkeypatch.setattr(bench, "driver_delays", lambda run, log: {"up": (65e-12, 66e-12)})
+    monkeypatch.setattr(bench, "varactor_load", lambda run, rate, band, vtune: 1e-12)
+    monkeypatch.setattr(bench, "settle_rate", settle_rate)
+    return run_with(tmp_path, ""), names
+
+
+def test_rates_side_by_side_run_each_deck_once(stubbed):
+    run, names = stubbed
+    lines = []
+    vmid, figures = bench.all_rates(run, lines.append)
+    assert vmid == 0.6 and list(figures) == list(bench.RATES)
+    assert figures[30]["band"] == 4 and figures[31]["band"] == 2
+    assert figures[30]["vlock"] == pytest.approx(0.6, abs=1e-6)
+    assert figures[31]["kvco"] == pytest.approx(180e6)
+    # both walks ask for band 3
+    assert len(names) == len(set(names))
+    assert sorted(name for name in names if name.startswith("band")) == [f"band{band}" for band in range(1, 6)]
+    assert sum(line.startswith("band 3 at vmid") for line in lines) == 1
+
+
+@pytest.mark.parametrize("failing", bench.RATES)
+def test_a_failure_in_either_rate_fails_the_bench(stubbed, monkeypatch, failing):
+    run, _ = stubbed
+    settle = bench.settle_rate
+
+    def settle_rate(run, rate, point, varactor, shift, log):
+        if rate == failing:
+            raise bench.spur.SpurError(f"N={rate}: no zero within reach")
+        return settle(run, rate, point, varactor, shift, log)
+
+    monkeypatch.setattr(bench, "settle_rate", settle_rate)
+    with pytest.raises(bench.spur.SpurError, match=f"N={failing}"):
+        bench.all_rates(run, lambda line: None)
