@@ -73,7 +73,7 @@ The net charge is close to linear in the offset (0.09 to 0.12 fC/ps), so the sea
 The 100 ps largest step (with KLU) reads the ripple within 0.03 dB of a 20 ps step and takes a third of its CPU time.
 
 The two rates now run side by side on threads, with the driver deck beside the bias deck, and a band at vmid that both walks ask for is run once.
-In signoff sim at tt (drawn pump extracted, other blocks from their schematics, one extraction for both runs) the nominal run took 388 s of wall time with the bench of 4c849f4 against 652 s at 575bf12, for 318 and 333 s of ngspice CPU, and the whole command with its 8 mismatch samples took 580 s against 1020 s.
+In signoff sim at tt (drawn pump extracted, other blocks from their schematics, one extraction for both runs) the nominal run took 388 s of wall time with the present bench against 652 s at 575bf12, for 318 and 333 s of ngspice CPU, and the whole command with its 8 mismatch samples took 580 s against 1020 s.
 Every printed figure of the nominal run and of the samples stayed the same to its last digit.
 
 Hazards met
