@@ -72,8 +72,9 @@ pytest: setup
 # signoff queues the benches in the row order of the specification's limits
 # file, which puts the loop bench, the longest, 26th to 28th: with 16 jobs it
 # started 34 to 38 minutes into the clean-clone CI of 4947ae3 and ended the run.
-# Every deck of the three runs at nice 5 but the loop bench's longest path
-# (stophop.bench).
+# Every deck of the three waits for one of nine ngspice slots on the machine
+# and runs at nice 5, but the loop bench's longest path, which keeps two slots
+# of its own and the callers' priority (stophop.bench).
 signoff: setup layout
 	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/crossings.toml > build/crossings.log 2>&1 & crossings=$$!; \
 	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/chargepump.toml > build/chargepump.log 2>&1 & pump=$$!; \

@@ -1,12 +1,15 @@
 """Run folders and ngspice calls shared by the command benches."""
 
 import argparse
+import contextlib
 import dataclasses
+import fcntl
 import fnmatch
 import math
 import os
 import re
 import subprocess
+import tempfile
 import threading
 import time
 from dataclasses import dataclass
@@ -35,6 +38,15 @@ DIVIDER = ("xpre.", "xcnt.")
 # decks, behind most of them. So every deck runs at nice 5, except those whose
 # names match the run's lead patterns, which keep the caller's priority.
 SIDE_NICE = 5
+
+# With five ngspice runs a core, a deck took about 15% more CPU than with one
+# run a core (one tuning deck, 8 and 40 copies at once). So every deck first
+# takes one of SLOTS slots, shared by every process on the machine, and waits
+# while all are taken. Side decks leave the last LEAD_SLOTS to the lead decks.
+SLOTS = 9
+LEAD_SLOTS = 2
+SLOT_FOLDER = Path(tempfile.gettempdir()) / "stophop-ngspice-slots"
+SLOT_POLL_S = 0.2
 
 
 @dataclass
@@ -219,15 +231,16 @@ def ngspice(run, name, text):
     deck = run.folder / f"{name}.sp"
     log = run.folder / f"{name}.log"
     deck.write_text(limited(text))
-    started = time.monotonic()
-    with open(log, "w") as out, open(run.folder / f"{name}.stderr", "w+", errors="replace") as err:
-        process = subprocess.Popen(command(run, name, deck.name), cwd=run.folder, stdout=out, stderr=err)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        err.seek(0)
-        errors = err.read()
+    with slot(is_lead(run, name)):
+        started = time.monotonic()
+        with open(log, "w") as out, open(run.folder / f"{name}.stderr", "w+", errors="replace") as err:
+            process = subprocess.Popen(command(run, name, deck.name), cwd=run.folder, stdout=out, stderr=err)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            err.seek(0)
+            errors = err.read()
+        wall = time.monotonic() - started
     os.remove(run.folder / f"{name}.stderr")
-    wall = time.monotonic() - started
     output = log.read_text(errors="replace") + errors
     log.write_text(output)
     record_deck(run.folder, name, text, output, usage.ru_utime + usage.ru_stime, wall)
@@ -237,15 +250,45 @@ def ngspice(run, name, text):
     return output
 
 
+def is_lead(run, name):
+    return any(fnmatch.fnmatchcase(name, pattern) for pattern in run.lead)
+
+
 def command(run, name, deck):
     """ngspice's command line for one deck: at the caller's priority if the run names it as a lead, else at SIDE_NICE.
 
     nice execs ngspice in its own process, so the deck's CPU time stays the child's.
     """
     line = ["ngspice", "-b", deck]
-    if any(fnmatch.fnmatchcase(name, pattern) for pattern in run.lead):
+    if is_lead(run, name):
         return line
     return ["nice", "-n", str(SIDE_NICE), *line]
+
+
+@contextlib.contextmanager
+def slot(lead, folder=None):
+    """Hold one machine-wide ngspice slot, a lock on a file in SLOT_FOLDER, waiting until one is free.
+
+    A lead deck tries the slots kept for it first. The lock goes with the
+    process, so a killed bench never keeps its slot.
+    """
+    folder = Path(folder or SLOT_FOLDER)
+    folder.mkdir(parents=True, exist_ok=True)
+    order = list(reversed(range(SLOTS))) if lead else list(range(SLOTS - LEAD_SLOTS))
+    while True:
+        for index in order:
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_S)
 
 
 def failure(output, returncode):

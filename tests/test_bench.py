@@ -235,3 +235,50 @@ def test_decks_run_at_the_side_priority_unless_the_run_names_them_as_lead(tmp_pa
     # a pattern names whole deck names, never a part of one
     assert bench.command(lead, "pump_noise", "pump_noise.sp")[0] == "nice"
     assert bench.command(lead, "free32_lock1", "free32_lock1.sp")[0] == "nice"
+
+
+def test_slots_are_distinct_and_side_decks_leave_the_lead_slots(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "SLOTS", 4)
+    monkeypatch.setattr(bench, "LEAD_SLOTS", 2)
+    with bench.slot(True, tmp_path) as lead:
+        assert lead == 3
+        with bench.slot(False, tmp_path) as first, bench.slot(False, tmp_path) as second:
+            assert {first, second} == {0, 1}
+            with bench.slot(True, tmp_path) as other:
+                assert other == 2
+
+
+def test_a_lead_deck_takes_a_side_slot_when_its_own_are_held(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "SLOTS", 3)
+    monkeypatch.setattr(bench, "LEAD_SLOTS", 1)
+    with bench.slot(True, tmp_path) as kept, bench.slot(True, tmp_path) as shared:
+        assert (kept, shared) == (2, 1)
+
+
+def test_a_side_deck_waits_until_a_slot_is_free(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "SLOTS", 2)
+    monkeypatch.setattr(bench, "LEAD_SLOTS", 1)
+    monkeypatch.setattr(bench, "SLOT_POLL_S", 0.01)
+    taken = bench.threading.Event()
+
+    def side():
+        with bench.slot(False, tmp_path):
+            taken.set()
+
+    with bench.slot(False, tmp_path):
+        waiter = bench.threading.Thread(target=side)
+        waiter.start()
+        # the lead slot stays free, and the side deck still waits
+        assert not taken.wait(0.2)
+    assert taken.wait(5)
+    waiter.join()
+
+
+def test_a_slot_is_freed_when_its_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "SLOTS", 2)
+    monkeypatch.setattr(bench, "LEAD_SLOTS", 1)
+    with pytest.raises(RuntimeError):
+        with bench.slot(False, tmp_path):
+            raise RuntimeError("deck failed")
+    with bench.slot(False, tmp_path) as again:
+        assert again == 0
