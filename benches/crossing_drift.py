@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Lock voltage of each rate with the bank code found at one end of the temperature range and held at the other."""
+"""VCO bands at both ends of the temperature range: the range at the corner's own temperature, and the lock
+voltage of each rate with the bank code found at one end and held at the other."""
 
 import csv
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from stophop import bench  # noqa: E402
+from stophop.bands import coverage  # noqa: E402
 from stophop.lock import MeasurementError, lock_voltage  # noqa: E402
 import vco  # noqa: E402
 
@@ -75,6 +77,13 @@ def held_cases(curves_by_temp, vmid):
     return cases
 
 
+def corner_coverage(curves_by_temp, temp):
+    """Band coverage at the corner's own temperature, as the vco bench gives it there."""
+    if temp not in curves_by_temp:
+        raise MeasurementError(f"no tuning curves at the corner's {temp:g} C")
+    return coverage([(freqs[0], freqs[-1]) for _, freqs in curves_by_temp[temp].values()])
+
+
 def extremes(cases):
     """Lowest and highest lock voltage over the cases."""
     if not cases:
@@ -88,9 +97,11 @@ def main():
     load_text = vco.loads(run.netlist.read_text())
     base = run.header.read_text()
 
+    # The corner's own temperature is one end of the range at every crossing, so
+    # its bands also give the vco bench's figures there.
     curves_by_temp = {}
-    for temp in TEMPS:
-        header = run.folder / f"header_{temp:+d}.spice"
+    for temp in sorted(set(TEMPS) | {run.temp}):
+        header = run.folder / f"header_{temp:+g}.spice"
         header.write_text(header_at(base, temp))
         at_temp = bench.Run(run.folder, header, run.netlist, run.corner, run.vdd, temp)
 
@@ -101,11 +112,12 @@ def main():
         curves = {}
         for code, freqs in enumerate(measured):
             curves[code] = (list(vco.VTUNE), freqs)
-            (run.folder / f"vco_band{code}.log").rename(run.folder / f"vco_band{code}_{temp:+d}.log")
+            (run.folder / f"vco_band{code}.log").rename(run.folder / f"vco_band{code}_{temp:+g}.log")
         curves_by_temp[temp] = curves
 
     vmid = VMID_SHARE * run.vdd
-    cases = held_cases(curves_by_temp, vmid)
+    cases = held_cases({temp: curves_by_temp[temp] for temp in TEMPS}, vmid)
+    result = corner_coverage(curves_by_temp, run.temp)
 
     with open(run.folder / "drift_cases.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -122,6 +134,9 @@ def main():
     low, high = extremes(cases)
     print(f"vlock_low_v = {low:.4f}")
     print(f"vlock_high_v = {high:.4f}")
+    print(f"covered_low_ghz = {result.low_hz / 1e9:.4f}")
+    print(f"covered_high_ghz = {result.high_hz / 1e9:.4f}")
+    print(f"overlap_mhz = {result.overlap_hz / 1e6:.2f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
 

@@ -94,3 +94,22 @@ def test_extremes_in_either_order():
     assert drift.extremes(cases[::-1]) == (0.31, 0.78)
     with pytest.raises(MeasurementError):
         drift.extremes([])
+
+
+# the oscillator range at the corner's own temperature
+
+def test_corner_coverage_reads_the_corner_temperature_in_either_order():
+    from stophop.bands import coverage
+
+    cold, hot = bank(), bank(shift=-30e6)
+    for curves in ({-40: cold, 105: hot}, {105: hot, -40: cold}):
+        at_cold = drift.corner_coverage(curves, -40.0)
+        at_hot = drift.corner_coverage(curves, 105.0)
+        assert at_cold.low_hz == pytest.approx(coverage([(f[0], f[-1]) for _, f in cold.values()]).low_hz)
+        assert at_hot.low_hz == pytest.approx(at_cold.low_hz - 30e6)
+        assert at_hot.high_hz == pytest.approx(at_cold.high_hz - 30e6)
+
+
+def test_corner_coverage_needs_curves_at_the_corner_temperature():
+    with pytest.raises(MeasurementError):
+        drift.corner_coverage({-40: bank(), 105: bank()}, 27.0)

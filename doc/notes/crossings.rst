@@ -240,10 +240,16 @@ What is kept
 ------------
 
 signoff/crossings.toml holds the four crossings as its corners and runs the
-oscillator bench and the drift bench at each, with the rows range_low,
-range_high and band_overlap (the limits of the specification) and two rows
-that keep every held-code lock voltage inside the tuning window. These are the
-rows that release 0.1 missed or came closest to, and all of them hold.
+drift bench at each, with the rows range_low, range_high and band_overlap (the
+limits of the specification) and two rows that keep every held-code lock
+voltage inside the tuning window. These are the rows that release 0.1 missed
+or came closest to, and all of them hold. Each crossing's own temperature is
+one end of the range, so the drift bench's eight bands there are the
+oscillator bench's decks, and it prints the range rows too. At ss_cold_low it
+gave the oscillator bench's range figures (2.8054 and 3.2189 GHz, 31.49 MHz)
+and the drift bench's lock voltages (0.4014 to 0.4105 V) to the printed digit
+(hand runs of both benches at commit 575bf12 and of the drift bench after the
+change, schematic).
 
 The regulator and the bias cell have no command bench yet, so their crossing
 figures are recorded here and not kept as rows. When they get one, vref,

@@ -97,7 +97,7 @@ The whole transistor loop at every corner would take 20 to 40 minutes a run, so 
 
 The model bench measures the blocks on the same corner's netlist: every band's frequency at vmid for the search, the chosen bands' tuning curves and the pump's currents from 50 mV over ground to 50 mV under vdd with the real bias and LDO, the boost currents, the PFD's widths and the pump's charge at coincident edges, the divider delay, R1, C1, C2, R3 and C3 from the loop filter's netlist, and the bank switch's transient for the step up and for the step back. It picks the bands as the search does and trims the boost codes with the logic's rule before it times the steps. The trim, settle_pulsed, settle_fallback and cold_start include each direction's bank transient, and the cold start's lowest and highest vcp and vtune must lie inside the measured tables (own row cold_start_tables). Supply jitter is the model's response to a 10 mV sine on the whole vdd from 0.1 to 10 MHz, through quasi-static pushing gains and .ac transfers measured at the corner, and it is an estimate.
 
-The crossings configuration (`signoff/crossings.toml`) runs the vco bench and the held-code drift bench at ss with -40 C and 1.14 V, ff with 105 C and 1.14 V, ss with bcs passives at -40 C and ff with wcs passives at 105 C. In the clean-clone CI of commit fa0d360, with the bank cell's pull-downs and pull-ups, it gave SIGNOFF PASS: range_low 2.9665 GHz at worst (ss, bcs passives, -40 C), range_high 3.1265 GHz at worst (ff, wcs passives, 105 C, 6.5 MHz inside the row against 13.5 MHz before), band_overlap at least 31.49 MHz and held-code lock voltages from 0.401 to 0.641 V (schematic). The other blocks' benches were run at the same crossings by hand (the note Block benches at the crossings of the ranges). The bias cell holds vref within 0.499 to 0.507 V and the regulator rejects at least 47.2 dB of supply from 0.1 to 10 MHz at all four, and the PFD holds its rows.
+The crossings configuration (`signoff/crossings.toml`) runs the held-code drift bench (`benches/crossing_drift.py`), whose eight bands at -40 C and 105 C also give the range rows at each crossing's own temperature, at ss with -40 C and 1.14 V, ff with 105 C and 1.14 V, ss with bcs passives at -40 C and ff with wcs passives at 105 C. In the clean-clone CI of commit fa0d360, with the bank cell's pull-downs and pull-ups, it gave SIGNOFF PASS: range_low 2.9665 GHz at worst (ss, bcs passives, -40 C), range_high 3.1265 GHz at worst (ff, wcs passives, 105 C, 6.5 MHz inside the row against 13.5 MHz before), band_overlap at least 31.49 MHz and held-code lock voltages from 0.401 to 0.641 V (schematic). The other blocks' benches were run at the same crossings by hand (the note Block benches at the crossings of the ranges). The bias cell holds vref within 0.499 to 0.507 V and the regulator rejects at least 47.2 dB of supply from 0.1 to 10 MHz at all four, and the PFD holds its rows.
 
 The release 0.1 lock transient of the whole transistor loop at typical (schematic). The datasheet's plots are drawn from run folders by `tools/plots.py`, and the layout picture by `tools/layout_png.py` (`make layout-png`).
 
