@@ -544,3 +544,47 @@ The first 16 jobs held about 5 to 8 GB of the 23 GB. The order of the queue
 follows the rows of the specification's limits file, which the project cannot
 change, so the loop bench starts early only if the main run takes enough jobs
 to hold every bench ahead of it (about 30) or if those benches get shorter.
+
+Slots, lead decks and a short fault bench
+-----------------------------------------
+
+The landing CI of commit 575bf12 ran past its two hours. Its main rows alone
+had taken 6796 s in the clean-clone CI of 4947ae3, and the planted faults then
+ran the model bench again at every corner for zero_resistor, about 2200 s of
+CPU each, beside the PFD and spur benches for the other faults.
+
+A tuning deck of the model bench took 5.63 s of CPU alone, 5.86 s with 8
+copies at once on the 8 cores, 6.48 s with 16 and 6.75 s with 40 or 80 (hand
+runs of one deck, schematic). Under CI's load of 60 to 100 ngspice runs every
+deck therefore paid about 15% more CPU than the cores need. We changed how the
+runs share the machine, and none of the decks:
+
+* every deck takes one of nine slots, locks on files that every process on
+  the machine shares, and waits while all are taken (``stophop.bench.slot``),
+* the loop bench names its longest path as lead decks: the block runs and held
+  runs of the calibration, the typical operating points and the whole
+  transistor step from the preset. They may take the two slots that side
+  decks leave free and run at the callers' priority, and every other deck
+  runs at nice 5. Alone at tt (signoff sim into build/signoff/loop-tt-base,
+  commit 575bf12, drawn pump extracted) that path was the whole bench's
+  1627 s of wall time, with the calibrations done after 513 s and the step
+  deck taking 1010 s of the bench's 5022 s of CPU,
+* the main run takes 30 jobs, so the loop benches start with the first ones,
+* zero_resistor now fails the row fit_margin at typical, from the margin
+  bench (``benches/margin.py``), which runs the model bench's fit and the same
+  crossover (``stophop.loopgain``) without the bank steps, pushing, noise and
+  cold start. At tt it took 594 s of CPU and gave 60.33 to 60.90 degrees, the
+  model bench's own figures, and 44.72 to 48.90 degrees with the fault
+  (signoff sim into build/signoff/margin-tt and a patched copy, drawn pump
+  extracted, other blocks schematic),
+* the model bench runs the divider's two outer supply levels only (the note
+  Model bench run time), the spur bench runs its two rates side by side (the
+  note Spur bench), and the crossings run one bench a corner (the note Block
+  benches at the crossings of the ranges), all at the same figures.
+
+A fluid model of the run (each bench as phases of parallel decks with their
+CPU from the runs above, the cores shared by weight, and the CPU per deck
+raised with the number of runs as measured) gave 5683 s for the main rows of
+4947ae3 against the 6796 s measured, and 4847 s for the main rows and 617 s for
+the faults with these changes. Scaled by the same 1.2, that is about 112
+minutes for the whole run with its set-up.
