@@ -318,19 +318,17 @@ Results
 -------
 
 Two clean-clone CI runs, each of ``signoff run`` on every configuration in
-``signoff/``, give the figures below, together with three hand runs that have
-not been through CI yet. The CI run of commit 4382648 (CI 4382648) simulated
-the charge pump's schematic and passed with the open items below. The CI run
-of commit e84e6f1 (CI e84e6f1) ran every bench that simulates the pump (pump,
-spur, loop and model) on the drawn pump's extraction. It failed because the
-model bench at fast ran past its time-out, so the model's rows on the drawn
-pump have no fast figure. Its drawing is the one before the vcp legs'
-cascodes moved (Charge pump layout below). The run folders of both are
-``build/signoff/stophop/spec/BENCH/CORNER`` and
-``build/signoff/chargepump/spec/spur/CORNER`` of the clone.
+``signoff/``, give the figures below. The CI run of commit 4382648 (CI
+4382648) simulated the charge pump's schematic and passed with the open items
+below. The CI run of commit 34ecbfe (CI 34ecbfe) ran every bench that
+simulates the pump (pump, spur, margin, loop and model) on the drawn pump's
+extraction, on the drawing with the vcp legs' cascodes beside their switches
+(Charge pump layout below), and ran the release 0.4 benches (jitter, outbuf,
+flow). The run folders of both are ``build/signoff/stophop/spec/BENCH/CORNER``
+and ``build/signoff/chargepump/spec/spur/CORNER`` of the clone.
 
 A row that names no run comes from CI 4382648, and its drawn pump figures
-from CI e84e6f1 follow it. The Source column says where a figure comes from:
+from CI 34ecbfe follow it. The Source column says where a figure comes from:
 
 - schematic: the kit's devices with junction areas and estimated wire loads,
 - model: the edge-by-edge loop model fitted at the same corner to the
@@ -340,7 +338,7 @@ from CI e84e6f1 follow it. The Source column says where a figure comes from:
   where the whole loop would take over 30 minutes a corner,
 - extracted: the drawn charge pump, extracted with capacitance only, with
   parallel fingers merged back into the schematic's devices and, in CI
-  e84e6f1, the couplings under 1% of both nets' capacitance grounded,
+  34ecbfe, the couplings under 1% of both nets' capacitance grounded,
 - OpenROAD flow: the routed layout of stophop_ctrl with the flow's own
   extraction.
 
@@ -392,9 +390,9 @@ Specification rows
      -
      - 0.874 to 1.111
      - 0.897 to 1.109
-     - not run
-     - model, drawn pump, CI e84e6f1
-     - met at tt and slow
+     - 0.889 to 1.073
+     - model, drawn pump, CI 34ecbfe
+     - met
    * - phase_margin (deg)
      - at least 50
      - 60.33
@@ -406,16 +404,16 @@ Specification rows
      -
      - 60.33
      - 58.76
-     - not run
-     - model, drawn pump, CI e84e6f1
-     - met at tt and slow
+     - 60.08
+     - model, drawn pump, CI 34ecbfe
+     - met
    * - jitter (ps rms, 10 kHz to 50 MHz)
      - at most 1.5
-     - 1.006
-     - not yet run
-     - not yet run
-     - model, estimate, schematic pump, hand run of the model bench at f2bf662 (build/signoff/model-tt2)
-     - met at tt, not yet in CI
+     - 1.005
+     - 1.109
+     - 0.998
+     - model, estimate from the tank's impulse sensitivity and .noise, reference noiseless, drawn pump, CI 34ecbfe
+     - met
    * - supply_jitter (ps pp)
      - at most 5
      - 19.59
@@ -425,10 +423,10 @@ Specification rows
      - missed
    * -
      -
-     - 19.38
-     - 34.08
-     - not run
-     - model, estimate, drawn pump, CI e84e6f1
+     - 19.30
+     - 33.95
+     - 14.95
+     - model, estimate, drawn pump, CI 34ecbfe
      - missed
    * - settle_pulsed (us)
      - at most 2
@@ -441,9 +439,9 @@ Specification rows
      -
      - 0.47
      - 0.22
-     - not run
-     - model, drawn pump, CI e84e6f1
-     - met at tt and slow
+     - 1.05
+     - model, drawn pump, CI 34ecbfe
+     - met
    * - settle_pulsed_stretch (us)
      - at most 1 (stretch)
      - 0.47
@@ -455,9 +453,9 @@ Specification rows
      -
      - 0.47
      - 0.22
-     - not run
-     - model, drawn pump, CI e84e6f1
-     - met at tt and slow
+     - 1.05
+     - model, drawn pump, CI 34ecbfe
+     - missed at fast
    * - settle_fallback (us)
      - at most 10
      - 2.05
@@ -469,9 +467,9 @@ Specification rows
      -
      - 2.05
      - 1.09
-     - not run
-     - model, drawn pump, CI e84e6f1
-     - met at tt and slow
+     - 1.93
+     - model, drawn pump, CI 34ecbfe
+     - met
    * - spur (dBc)
      - at most -45
      - -96.40
@@ -481,10 +479,10 @@ Specification rows
      - met
    * -
      -
-     - -99.35
-     - -99.45
-     - -98.52
-     - spur bench, extracted pump, CI e84e6f1
+     - -97.98
+     - -102.04
+     - -97.52
+     - spur bench, extracted pump, CI 34ecbfe
      - met
    * - spur_mismatch (dBc)
      - at most -45
@@ -495,18 +493,18 @@ Specification rows
      - met
    * -
      -
-     - -95.11 (8 samples)
+     - -95.58 (8 samples)
      -
      -
-     - spur bench, extracted pump, CI e84e6f1
+     - spur bench, extracted pump, CI 34ecbfe
      - met
    * - duty_cycle (%)
      - 48 to 52 (stretch)
      - 49.52 to 50.12 (8 samples)
      -
      -
-     - outbuf bench, schematic, mismatch, ``signoff sim`` at 64f1322 (build/signoff/outbuf)
-     - met, not yet in CI
+     - outbuf bench, schematic, mismatch at tt, CI 34ecbfe
+     - met
    * - power (mW)
      - at most 36
      - 19.07
@@ -519,7 +517,7 @@ Specification rows
      - 19.07
      - (15.21)
      - (23.57)
-     - loop bench, drawn pump, CI e84e6f1
+     - loop bench, drawn pump, CI 34ecbfe
      - met, judged at tt
    * - lock_typical, lock_corners (ratio)
      - at most 0.5
@@ -530,10 +528,10 @@ Specification rows
      - met
    * -
      -
-     - 0.0777
-     - 0.0824
-     - 0.0448
-     - loop bench, settling run, drawn pump, CI e84e6f1
+     - 0.0774
+     - 0.0879
+     - 0.0436
+     - loop bench, settling run, drawn pump, CI 34ecbfe
      - met
    * - lock_freq_typical, lock_freq_corners (ppm)
      - at most 300
@@ -544,10 +542,10 @@ Specification rows
      - met
    * -
      -
-     - 19.56
-     - 41.62
-     - 45.26
-     - loop bench, settling run, drawn pump, CI e84e6f1
+     - 20.59
+     - 42.86
+     - 45.46
+     - loop bench, settling run, drawn pump, CI 34ecbfe
      - met
    * - agreement_phase (%)
      - at most 20
@@ -558,10 +556,10 @@ Specification rows
      - met
    * -
      -
-     - 10.11
-     - 12.52
-     - 12.62
-     - the same, drawn pump, CI e84e6f1
+     - 9.95
+     - 12.65
+     - 12.70
+     - the same, drawn pump, CI 34ecbfe
      - met
    * - agreement_rate (%)
      - at most 20
@@ -572,10 +570,10 @@ Specification rows
      - missed at slow and fast
    * -
      -
-     - 26.81
-     - 56.64
-     - 25.02
-     - the same, drawn pump, CI e84e6f1
+     - 21.54
+     - 55.96
+     - 24.79
+     - the same, drawn pump, CI 34ecbfe
      - missed
    * - logic_bench (failures)
      - 0
@@ -596,26 +594,25 @@ Specification rows
      - 1.070
      -
      -
-     - OpenROAD flow, slow and fast libraries, 5% derate, routed layout with the flow's extraction, hand run at c580d70 with the settings of d0dafbb (build/flow/util60)
-     - met, not yet in CI
+     - OpenROAD flow, slow and fast libraries, 5% derate, routed layout with the flow's extraction, CI 34ecbfe
+     - met
    * - flow_hold (ns)
      - at least 0
      - 0.066
      -
      -
      - OpenROAD flow, the same run
-     - met, not yet in CI
+     - met
    * - flow_routing (violations)
      - 0
      - 0
      -
      -
      - OpenROAD flow, detailed routing, the same run
-     - met, not yet in CI
+     - met
 
-The logic rows come from CI 4382648, before the search's seed moved a cycle
-later. With that change the logic bench gave 0 failures and 0 unknown outputs
-again (hand run, build/hand/logic).
+The logic rows are the same in CI 4382648 and in CI 34ecbfe, whose logic takes
+the search's seed a cycle later.
 
 The drawn charge pump has its own configuration:
 
@@ -631,17 +628,17 @@ The drawn charge pump has its own configuration:
      - Status
    * - spur (dBc)
      - at most -45
-     - -99.35
-     - -99.45
-     - -98.52
-     - spur bench, extracted pump with parallel fingers merged, CI e84e6f1
+     - -97.98
+     - -102.04
+     - -97.52
+     - spur bench, extracted pump with parallel fingers merged, CI 34ecbfe
      - met
    * - DRC, LVS
      - 0 errors, match
      - 0, match
      -
      -
-     - kit's DRC deck and LVS, 394 devices and 22 ports, CI e84e6f1
+     - kit's DRC deck and LVS, CI 34ecbfe
      - met
 
 Block rows
@@ -713,7 +710,7 @@ These rows are the project's own, held by the same configuration.
      - 0.193
      - 2.658
      - 0.086
-     - pump bench, extracted, CI e84e6f1
+     - pump bench, extracted, CI 34ecbfe
      - met
    * - boost_turn_on (ns)
      - at most 3
@@ -724,10 +721,10 @@ These rows are the project's own, held by the same configuration.
      - met
    * -
      -
-     - 1.40
-     - 1.92
-     - 1.09
-     - pump bench, extracted, CI e84e6f1
+     - 1.15
+     - 1.67
+     - 0.85
+     - pump bench, extracted, CI 34ecbfe
      - met
    * - bank_kick (ps)
      - at most 10
@@ -747,9 +744,9 @@ These rows are the project's own, held by the same configuration.
      -
      - 2.91
      - 3.39
-     - not run
-     - model, drawn pump, CI e84e6f1
-     - met at tt and slow
+     - 2.45
+     - model, drawn pump, CI 34ecbfe
+     - met
    * - cold_start_tables (mV)
      - 0
      - 0
@@ -761,9 +758,9 @@ These rows are the project's own, held by the same configuration.
      -
      - 0
      - 0
-     - not run
-     - model, drawn pump, CI e84e6f1
-     - met at tt and slow
+     - 0
+     - model, drawn pump, CI 34ecbfe
+     - met
    * - search_wait (codes)
      - 0
      - 0
@@ -775,9 +772,9 @@ These rows are the project's own, held by the same configuration.
      -
      - 0
      - 0
-     - not run
-     - the same, drawn pump, CI e84e6f1
-     - met at tt and slow
+     - 0
+     - the same, drawn pump, CI 34ecbfe
+     - met
    * - static_offset (ps)
      - -60 to 60
      - -5.17
@@ -787,10 +784,10 @@ These rows are the project's own, held by the same configuration.
      - met
    * -
      -
-     - -8.15
-     - +7.26
-     - -5.09
-     - loop bench, settling run, drawn pump, CI e84e6f1
+     - -8.13
+     - +7.76
+     - -4.97
+     - loop bench, settling run, drawn pump, CI 34ecbfe
      - met
    * - divide_count
      - 0
@@ -804,7 +801,7 @@ These rows are the project's own, held by the same configuration.
      - 0
      - 0
      - 0
-     - the same, drawn pump, CI e84e6f1
+     - the same, drawn pump, CI 34ecbfe
      - met
    * - correction (ratio)
      - at most 0.9
@@ -815,10 +812,10 @@ These rows are the project's own, held by the same configuration.
      - met
    * -
      -
-     - 0.6890
-     - 0.7346
-     - 0.7108
-     - the same, drawn pump, CI e84e6f1
+     - 0.6895
+     - 0.7330
+     - 0.7117
+     - the same, drawn pump, CI 34ecbfe
      - met
 
 Rows not met
@@ -828,18 +825,19 @@ Each of these stands in the project's list of open items and is printed by
 CI.
 
 - supply_jitter is 19.59, 34.41 and 15.12 ps peak to peak at tt, slow and
-  fast against 5 ps (19.38 and 34.08 ps at tt and slow on the drawn pump).
+  fast against 5 ps (19.30, 33.95 and 14.95 ps on the drawn pump).
   The divider and PFD delay on the raw vdd leads it (15.1, 27.7 and 10.6 ps
   of it), with -638 ps/V of feedback delay at tt. Three attempts are
   recorded. The third, a regulated divider rail, cut the divider's slope to
   +45 to +84 ps/V but left the oscillator's own paths over the row at slow.
 - agreement_rate is 59.37% at slow and 20.54% at fast (16.23% at tt) on the
-  pump's schematic, and 26.81, 56.64 and 25.02% at tt, slow and fast on the
-  drawn pump. The model takes one turn-on table for both boost legs, while on
-  the drawing of CI e84e6f1 the sink's vcp leg started the wrong way and took
-  about 4 ns to reach its current. Its cascodes now sit beside its switches,
-  which brings that leg's lost charge from 19.5 to 3.8 fC at tt, and the loop
-  has not yet run on that drawing (the note Boost vcp leg on the drawn pump).
+  pump's schematic, and 21.54, 55.96 and 24.79% at tt, slow and fast on the
+  drawn pump (26.81, 56.64 and 25.02% on its earlier drawing, CI e84e6f1). The
+  model takes one turn-on table for both boost legs. On the earlier drawing
+  the sink's vcp leg started the wrong way and took about 4 ns to reach its
+  current, and with its cascodes beside its switches that leg loses 3.8 fC in
+  place of 19.5 fC at tt (the note Boost vcp leg on the drawn pump), which
+  took the rows at tt and fast about five and half a point closer.
   At slow the whole transistor step's deviation is under 2 MHz and the
   largest difference falls in the bank switch's own cycle. Seven attempts are
   recorded (the attempt records Rate-step agreement, and the note Model
@@ -852,11 +850,8 @@ The open items also hold the following:
 
 - The jitter estimate leaves out the divider and the PFD's flops, and it
   takes the tank's slow noise at an upper bound (Jitter budget below).
-- The jitter at slow and fast has not run. The jitter at tt, duty_cycle and
-  the three flow rows come from hand runs and have not been through CI.
-- CI 4382648 took 113 min 35 s, and CI e84e6f1 failed after 128 minutes of
-  main rows. The loop benches take 5,170 to 6,100 s of CPU a corner, so the
-  specification's aim of 30 minutes is not held.
+- CI 4382648 took 113 min 35 s. The loop benches take about 5,000 to 6,100 s
+  of CPU a corner, so the specification's aim of 30 minutes is not held.
 
 settle_pulsed_stretch is 1.05 us at fast on the pump's schematic against the
 stretch goal of 1 us. A stretch row gates nothing and is not an open item.
@@ -909,9 +904,8 @@ each reference cycle, stays within 100 kHz of the new rate.
    The same at fast (CI 4382648, model/fast), where the pulsed step is the
    slowest of the three corners.
 
-On the drawn pump (CI e84e6f1, model/tt and model/slow) the bands, trimmed
-codes and settling times at tt and slow are those of the table, and fast did
-not run. Note that the model's rate step agrees with the transistors within
+On the drawn pump (CI 34ecbfe, model/CORNER) the bands, trimmed codes and
+settling times are those of the table at every corner. Note that the model's rate step agrees with the transistors within
 20% only at tt on the pump's schematic, and at no corner on the drawn pump
 (agreement_rate above).
 
@@ -963,9 +957,9 @@ path alone.
      - 34.41
      - 15.12
 
-On the drawn pump (CI e84e6f1) the totals are 19.38 ps at tt (N = 31) and
-34.08 ps at slow (N = 30). The divider and PFD delay gives 14.91 and 27.32 ps
-there, and every other path is as in the table. Fast did not run.
+On the drawn pump (CI 34ecbfe) the totals are 19.30 ps at tt (N = 31), 33.95
+ps at slow (N = 30) and 14.95 ps at fast (N = 31). The divider and PFD delay
+gives 14.83, 27.19 and 10.39 ps there.
 
 .. figure:: supply_tt.png
 
@@ -1033,10 +1027,10 @@ its devices are silent in a transient. The model bench measures the tank's
 impulse sensitivity with 20 small charge kicks in one transient, takes each
 block's noise from .noise at bias points of its cycle, and shapes every source
 by the fitted loop at each rate's lock voltage (the note Random jitter
-estimate). The figures come from the model bench's hand run at tt on the
-schematic at commit f2bf662 (build/signoff/model-tt2), for N = 31, the worse
-rate. N = 30 gives 0.982 ps in total. The estimate has not run at slow or
-fast.
+estimate). The figures come from the model bench in CI 34ecbfe
+(model/CORNER, drawn pump), for the worse rate at each corner: N = 31 at tt
+and N = 30 at slow and fast. The other rate gives 0.981, 1.012 and 0.989 ps in
+total.
 
 .. list-table::
    :header-rows: 1
@@ -1047,32 +1041,32 @@ fast.
      - fast
    * - oscillator (tank deck with bias, regulator and loads)
      - 0.823
-     - not yet run
-     - not yet run
+     - 0.865
+     - 0.895
    * - charge pump, with its bias
-     - 0.542
-     - not yet run
-     - not yet run
+     - 0.541
+     - 0.655
+     - 0.410
    * - loop filter (R1 and R3)
      - 0.201
-     - not yet run
-     - not yet run
+     - 0.223
+     - 0.160
    * - regulator (vreg's noise through the tank's pushing)
      - 0.016
-     - not yet run
-     - not yet run
+     - 0.046
+     - 0.051
    * - PFD's input buffer
      - 0.014
-     - not yet run
-     - not yet run
+     - 0.020
+     - 0.010
    * - divider, PFD's second inverter and flops
      - not in the estimate
      - not in the estimate
      - not in the estimate
    * - total (limit 1.5)
-     - 1.006
-     - not yet run
-     - not yet run
+     - 1.005
+     - 1.109
+     - 0.998
 
 The estimate reads high in one place and low in another. The tank's slow
 noise (flicker, and the bias and tail noise that the tail filter passes) is

@@ -30,64 +30,60 @@ The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 10
 
 Where a bench prints a row once for each rate, direction or range end, the worst value is given. The supply jitter's divider path is measured from a running divider held at one of its states through each supply level, and two states 13 tank cycles apart give the same figure within 0.01% at every corner (the note Divider pushing deck from a running divider). At fast those decks find no operating point of their own and run on the bias stand-in.
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives these rows from CI 4382648 with the ports, registers, operating conditions, rate steps, supply ripple and jitter budget.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives these rows with the ports, registers, operating conditions, rate steps, supply ripple and jitter budget.
 
-Each row gives the worst value at each corner. The Run column names the pump's netlist: "schematic pump" is CI 4382648 (clean-clone `.ci/run` of commit 4382648, which passed), and "drawn pump" is the models configuration on the pump's merged extraction in the clean-clone run of commit e84e6f1 (CI e84e6f1), which failed because the model bench at fast ran past its time-out, so that bench's rows have no fast figure on the extraction. The layout of e84e6f1 is the one before the vcp legs' cascodes moved. Every other block is its schematic.
+Each row gives the worst value at each corner. The Run column names the pump's netlist: "schematic pump" is CI 4382648 (clean-clone `.ci/run` of commit 4382648, which passed), and "drawn pump" is CI 34ecbfe, the clean-clone `.ci/run` of commit 34ecbfe, in which every bench that lists the pump simulated its merged extraction, on the drawing with the vcp legs' cascodes beside their switches. Every other block is its schematic. A row with one line only has the same figures in both runs, or was run in CI 34ecbfe alone.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 2.98 | 2.849 | 2.808 | 2.891 | vco, schematic, CI 4382648 | met |
-| range_high (GHz) | at least 3.12 | 3.236 | 3.219 | 3.254 | vco, schematic, CI 4382648 | met |
-| band_overlap (MHz) | at least 20 | 39.1 | 30.9 | 47.3 | vco, schematic, CI 4382648 | met |
-| bank_kick (ps, own row) | at most 10 | 6.23 | 8.65 | 3.34 | bank, the worse direction, CI 4382648 and CI e84e6f1 | met |
-| bandwidth (MHz) | 0.75 to 1.25 | 0.874 to 1.111 | 0.897 to 1.109 | 0.889 to 1.073 | model, schematic pump, CI 4382648 | met |
-| | | 0.874 to 1.111 | 0.897 to 1.109 | | model, drawn pump, CI e84e6f1 | met at tt and slow |
-| phase_margin (deg) | at least 50 | 60.3 | 58.8 | 60.1 | model, schematic pump, CI 4382648 | met |
-| | | 60.3 | 58.8 | | model, drawn pump, CI e84e6f1 | met at tt and slow |
-| settle_pulsed (us) | at most 2 | 0.47 | 0.22 | 1.05 | model, schematic pump, CI 4382648 | met |
-| | | 0.47 | 0.22 | | model, drawn pump, CI e84e6f1 | met at tt and slow |
-| settle_fallback (us) | at most 10 | 2.05 | 1.09 | 1.93 | model, schematic pump, CI 4382648 | met |
-| | | 2.05 | 1.09 | | model, drawn pump, CI e84e6f1 | met at tt and slow |
-| cold_start (us, own row) | at most 10 | 2.91 | 3.39 | 2.45 | model, schematic pump, CI 4382648 | met |
-| | | 2.91 | 3.39 | | model, drawn pump, CI e84e6f1 | met at tt and slow |
-| cold_start_tables, search_wait (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | model, schematic pump, CI 4382648 | met |
+| range_low (GHz) | at most 2.98 | 2.849 | 2.808 | 2.891 | vco, schematic, both runs | met |
+| range_high (GHz) | at least 3.12 | 3.236 | 3.219 | 3.254 | vco, schematic, both runs | met |
+| band_overlap (MHz) | at least 20 | 39.1 | 30.9 | 47.3 | vco, schematic, both runs | met |
+| bank_kick (ps, own row) | at most 10 | 6.23 | 8.65 | 3.34 | bank, the worse direction, both runs | met |
+| bandwidth (MHz) | 0.75 to 1.25 | 0.874 to 1.111 | 0.897 to 1.109 | 0.889 to 1.073 | model, schematic pump CI 4382648 and drawn pump CI 34ecbfe | met |
+| phase_margin (deg) | at least 50 | 60.3 | 58.8 | 60.1 | model, both runs | met |
+| fit_margin (deg, own row, typical only) | at least 50 | 60.3 | | | margin bench, the model bench's fit and crossover alone, drawn pump, CI 34ecbfe | met |
+| settle_pulsed (us) | at most 2 | 0.47 | 0.22 | 1.05 | model, both runs | met |
+| settle_fallback (us) | at most 10 | 2.05 | 1.09 | 1.93 | model, both runs | met |
+| cold_start (us, own row) | at most 10 | 2.91 | 3.39 | 2.45 | model, both runs | met |
+| cold_start_tables, search_wait (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | model, both runs | met |
 | supply_jitter (ps pp) | at most 5 | 19.6 | 34.4 | 15.1 | model, estimate, schematic pump, CI 4382648 | missed, listed, three attempts |
-| | | 19.4 | 34.1 | | model, estimate, drawn pump, CI e84e6f1 | missed, listed |
-| jitter (ps rms, 10 kHz to 50 MHz) | at most 1.5 | 1.006 | | | model, estimate from the tank's impulse sensitivity and .noise, reference noiseless, schematic pump, hand run at tt (model bench of f2bf662) | met at tt, slow and fast not yet run |
-| pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, schematic pump, CI 4382648; drawn pump, CI e84e6f1, the same | met |
+| | | 19.3 | 33.9 | 15.0 | model, estimate, drawn pump, CI 34ecbfe | missed, listed |
+| jitter (ps rms, 10 kHz to 50 MHz) | at most 1.5 | 1.005 | 1.109 | 0.998 | model, estimate from the tank's impulse sensitivity and .noise, reference noiseless, drawn pump, CI 34ecbfe | met |
+| pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, both runs | met |
 | boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic pump, CI 4382648 | met |
-| | | 1.40 | 1.92 | 1.09 | pump, drawn pump, CI e84e6f1 | met |
+| | | 1.15 | 1.67 | 0.85 | pump, drawn pump, CI 34ecbfe | met |
 | spur (dBc) | at most -45 | -96.40 | -108.13 | -95.63 | spur, schematic pump, CI 4382648 | met |
-| | | -99.35 | -99.45 | -98.52 | spur, drawn pump, CI e84e6f1 (the pump's own configuration in the same run gave the same figures) | met |
+| | | -97.98 | -102.04 | -97.52 | spur, drawn pump, CI 34ecbfe (the pump's own configuration in the same run gave the same figures) | met |
 | spur_mismatch (dBc, 8 samples at tt) | at most -45 | -95.65 to -100.24 | | | spur, schematic pump, CI 4382648 | met |
-| | | -95.11 to -110.13 | | | spur, drawn pump, CI e84e6f1 | met |
-| DRC, LVS of the drawn pump | 0 errors, match | 0, match | | | signoff/chargepump.toml, CI e84e6f1 | met |
-| pfd_reset_delay (ps, own row) | at least 150 | 435 | 621 | 305 | pfd, schematic, CI 4382648 and CI e84e6f1 | met |
-| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, CI 4382648 and CI e84e6f1 | met |
-| pfd_wrong_sign, pfd_slip_sign (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | pfd, schematic, CI 4382648 and CI e84e6f1 | met |
-| pfd_enable (ps, own row) | at most 20 | 1.5 | 3.4 | 0.7 | pfd, schematic, CI 4382648 and CI e84e6f1 | met |
-| pfd_model (cycles, own row) | 0 | 1 | 2 | 1 | pfd, the model's detector against the schematic, CI 4382648 and CI e84e6f1 | missed, listed |
-| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, CI 4382648 and CI e84e6f1 | met |
-| power (mW) | at most 36 | 19.07 | | | loop, ten transistor cycles at 3.1 GHz, schematic pump CI 4382648, drawn pump CI e84e6f1 (19.07) | met (judged at tt) |
+| | | -95.58 to -108.55 | | | spur, drawn pump, CI 34ecbfe | met |
+| DRC, LVS of the drawn pump | 0 errors, match | 0, match | | | signoff/chargepump.toml, CI 34ecbfe | met |
+| pfd_reset_delay (ps, own row) | at least 150 | 435 | 621 | 305 | pfd, schematic, both runs | met |
+| early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, both runs | met |
+| pfd_wrong_sign, pfd_slip_sign (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | pfd, schematic, both runs | met |
+| pfd_enable (ps, own row) | at most 20 | 1.5 | 3.4 | 0.7 | pfd, schematic, both runs | met |
+| pfd_model (cycles, own row) | 0 | 1 | 2 | 1 | pfd, the model's detector against the schematic, both runs | missed, listed |
+| logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, both runs | met |
+| power (mW) | at most 36 | 19.07 | | | loop, ten transistor cycles at 3.1 GHz, both runs | met (judged at tt) |
 | divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles, both runs | met |
 | correction (own row) | at most 0.9 | 0.668 | 0.719 | 0.701 | loop, ten transistor cycles, schematic pump, CI 4382648 | met |
-| | | 0.689 | 0.735 | 0.711 | loop, drawn pump, CI e84e6f1 | met |
+| | | 0.690 | 0.733 | 0.712 | loop, drawn pump, CI 34ecbfe | met |
 | lock_typical, lock_corners | at most 0.5 | 0.050 | 0.086 | 0.069 | loop, settling run with behavioural oscillator and divider, schematic pump, CI 4382648 | met |
-| | | 0.078 | 0.082 | 0.045 | loop, settling run, drawn pump, CI e84e6f1 | met |
+| | | 0.077 | 0.088 | 0.044 | loop, settling run, drawn pump, CI 34ecbfe | met |
 | lock_freq_typical, lock_freq_corners (ppm) | at most 300 | 14.2 | 36.1 | 42.5 | loop, settling run, schematic pump, CI 4382648 | met |
-| | | 19.6 | 41.6 | 45.3 | loop, settling run, drawn pump, CI e84e6f1 | met |
+| | | 20.6 | 42.9 | 45.5 | loop, settling run, drawn pump, CI 34ecbfe | met |
 | static_offset (ps, own row) | -60 to 60 | -5.2 | +7.8 | +5.9 | loop, settling run, schematic pump, CI 4382648 | met |
-| | | -8.2 | +7.3 | -5.1 | loop, settling run, drawn pump, CI e84e6f1 | met |
+| | | -8.1 | +7.8 | -5.0 | loop, settling run, drawn pump, CI 34ecbfe | met |
 | agreement_phase (%) | at most 20 | 10.4 | 12.1 | 12.6 | loop, model against the settling run and the ten transistor cycles, schematic pump, CI 4382648 | met |
-| | | 10.1 | 12.5 | 12.6 | loop, drawn pump, CI e84e6f1 | met |
+| | | 9.95 | 12.65 | 12.7 | loop, drawn pump, CI 34ecbfe | met |
 | agreement_rate (%) | at most 20 | 16.23 | 59.37 | 20.54 | loop, model against both rate steps, schematic pump, CI 4382648 | missed at slow and fast, listed |
-| | | 26.81 | 56.64 | 25.02 | loop, drawn pump, CI e84e6f1 | missed, listed, seven attempts |
+| | | 21.54 | 55.96 | 24.79 | loop, drawn pump, CI 34ecbfe | missed, listed, seven attempts |
 | agreement_rate, whole transistor steps up and back, 200 ns (%) | at most 20 | 16.29, 20.02 | 62.59, 70.07 | | make loop-transistors' calibrations, steps by hand on the bank cell of 342e48c without its driver (build/hand/loop-transistors-tt and -slow) | missed, not in CI |
 | agreement_rate, ss, bcs, -40 C, 1.14 V crossing (%) | at most 20 | 28.13 (blocks), 27.92 (preset) | | | loop bench at the crossing, hand run on 39ea7fe (build/signoff/loop-ssbcs) | missed, listed |
-| flow_setup, flow_hold (ns) | at least 0 | 1.070, 0.066 | | | flow, worst of the slow and fast library corners with a 5% derate, routed layout, hand run of the flow bench (build/flow/util60, the settings of d0dafbb) | met, not yet in CI |
-| flow_routing (violations) | 0 | 0 | | | flow, the same run | met, not yet in CI |
+| flow_setup, flow_hold (ns) | at least 0 | 1.070, 0.066 | | | flow, worst of the slow and fast library corners with a 5% derate, routed layout, CI 34ecbfe | met |
+| flow_routing (violations) | 0 | 0 | | | flow, CI 34ecbfe | met |
 | settle_pulsed_stretch (stretch, at most 1 us) | | 0.47 | 0.22 | 1.05 | model, as settle_pulsed | missed at fast (stretch) |
-| duty_cycle (stretch, 48 to 52%, 8 samples at tt) | | 49.52 to 50.12 | | | outbuf, schematic, `signoff sim` of the outbuf bench at 64f1322 | met, not yet in CI |
+| duty_cycle (stretch, 48 to 52%, 8 samples at tt) | | 49.52 to 50.12 | | | outbuf, schematic, CI 34ecbfe | met |
 
 The pump's schematic lost its estimated wire loads when it was drawn. In the clean-clone CI of commit 72675e0 (CI 72675e0), with the spur bench added, the model, pump, PFD and oscillator figures above did not move, and the loop's moved slightly: settle_ratio 0.050, 0.086 and 0.069, static_offset -5.2, +7.8 and +5.9 ps, agreement_phase up to 12.6%, and agreement_rate 16.23, 59.37 and 20.54% at tt, slow and fast (still missed at slow and fast, listed). The spur bench gave spur_dbc -96.40, -108.13 and -95.63 dBc at tt, slow and fast and -95.65 to -100.24 dBc over the 8 mismatch samples at tt (schematic), so spur and spur_mismatch hold.
 
