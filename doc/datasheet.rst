@@ -312,7 +312,8 @@ combinations of the ranges.
 At the crossings the oscillator covers 2.9665 to 3.1265 GHz at worst
 (ss_bcs_cold and ff_wcs_hot), adjacent bands overlap by at least 31.49 MHz,
 and a bank code found at -40 or 105 C and held at the other locks between
-0.4014 and 0.6409 V (schematic, crossings configuration in CI 4382648).
+0.4014 and 0.6409 V (schematic, crossings configuration in CI 4382648 and CI
+34ecbfe).
 
 Results
 -------
@@ -892,16 +893,16 @@ each reference cycle, stays within 100 kHz of the new rate.
 .. figure:: steps_tt.png
 
    Frequency error after the rate write, 3.0 to 3.1 GHz and back, with pulses
-   and in fallback, model fitted at tt (CI 4382648, model/tt). The grey band
+   and in fallback, model fitted at tt (CI 34ecbfe, model/tt). The grey band
    is +-100 kHz.
 
 .. figure:: steps_slow.png
 
-   The same at slow (CI 4382648, model/slow).
+   The same at slow (CI 34ecbfe, model/slow).
 
 .. figure:: steps_fast.png
 
-   The same at fast (CI 4382648, model/fast), where the pulsed step is the
+   The same at fast (CI 34ecbfe, model/fast), where the pulsed step is the
    slowest of the three corners.
 
 On the drawn pump (CI 34ecbfe, model/CORNER) the bands, trimmed codes and
@@ -964,15 +965,15 @@ gives 14.83, 27.19 and 10.39 ps there.
 .. figure:: supply_tt.png
 
    Supply jitter by path against the sine's frequency, N = 31, model at tt
-   (CI 4382648, model/tt). The dotted line is the specification's 5 ps.
+   (CI 34ecbfe, model/tt). The dotted line is the specification's 5 ps.
 
 .. figure:: supply_slow.png
 
-   The same at slow, N = 30 (CI 4382648, model/slow).
+   The same at slow, N = 30 (CI 34ecbfe, model/slow).
 
 .. figure:: supply_fast.png
 
-   The same at fast, N = 31 (CI 4382648, model/fast).
+   The same at fast, N = 31 (CI 34ecbfe, model/fast).
 
 The quasi-static prediction is checked on transistors by ``make
 pushing-sweep``, which puts the sine on the bias, regulator and tank with its
@@ -1016,7 +1017,7 @@ were not run.
 .. figure:: pushing_tt.png
 
    Tank frequency deviation for the sine: the model's quasi-static curve of
-   CI 4382648 (model/tt, N = 31, band 2 at 0.53 V) beside the recorded sweep's
+   CI 34ecbfe (model/tt, N = 31, band 2 at 0.53 V) beside the recorded sweep's
    measured points and its own predictions.
 
 Jitter budget
@@ -1080,15 +1081,15 @@ The IP's figure takes the reference as noiseless. The reference's own noise
 reaches the output low-passed by the loop and adds in power. As a stated
 example, a reference of -150 dBc/Hz flat at 100 MHz adds 0.110 ps rms over
 10 kHz to 50 MHz at tt (3.0 GHz), and one of -160 dBc/Hz adds 0.035 ps. Both
-come from the model's closed loop at tt (CI 4382648, model/tt, printed by
+come from the model's closed loop at tt (CI 34ecbfe, model/tt, printed by
 ``tools/plots.py --reference-noise``), and slow and fast give 0.100 to
 0.107 ps for the first.
 
 .. figure:: phase_noise_tt.png
 
    Phase noise by source at the output, 3.1 GHz, an estimate from the model
-   bench's hand run at tt on the schematic (commit f2bf662,
-   build/signoff/model-tt2). The dotted lines mark 10 kHz and 50 MHz.
+   bench at tt on the drawn pump (CI 34ecbfe, model/tt). The dotted lines mark
+   10 kHz and 50 MHz.
 
 Lock and tuning
 ---------------
@@ -1096,12 +1097,12 @@ Lock and tuning
 .. figure:: lock_tt.png
 
    Lock from a 100 ps phase error at both rates, settling run against the
-   model started from the same state (CI 4382648, loop/tt).
+   model started from the same state, drawn pump (CI 34ecbfe, loop/tt).
 
 .. figure:: tuning_tt.png
 
    The eight bands against vtune with the prescaler and buffer as loads,
-   schematic (CI 4382648, vco/tt). The grey band is the specification's
+   schematic (CI 34ecbfe, vco/tt). The grey band is the specification's
    2.98 to 3.12 GHz.
 
 Charge pump layout
@@ -1118,13 +1119,10 @@ carried 29 to 47 fF, and the sink's vcp leg started the wrong way (the note
 Boost vcp leg on the drawn pump).
 
 The present drawing (commit 8dc2eb5) covers 67,882 um2. The kit's DRC deck
-(density and antenna rules not run) and LVS pass on it in a hand run of
-``signoff run signoff/chargepump.toml --only drc,lvs``
-(build/signoff/chargepump). On its extraction the pump bench at tt gives
-pump_match 0.193% and boost_turn_on 1.15 ns (hand run of ``signoff sim`` at
-tt, build/signoff/pump-tt). The loop, model and spur benches have not run on
-it. CI e84e6f1 ran the earlier drawing, of 73,611 um2, whose figures stand in
-Results.
+(density and antenna rules not run) and LVS pass on it, and every bench that
+lists the pump ran on its extraction in CI 34ecbfe (pump, spur, margin, loop
+and model). CI e84e6f1 ran the earlier drawing, of 73,611 um2, whose
+agreement_rate stands in Rows not met.
 
 .. figure:: chargepump_layout.png
 
@@ -1138,26 +1136,20 @@ Making the plots
 steps and supply curves are computed again from the run's ``fit.json``,
 bank-step waves and pushing files, and the script stops if a settling time or
 a supply figure differs from the one the run printed. The oscillator, lock,
-step and supply plots came from CI 4382648 by::
+step, supply and phase noise plots came from CI 34ecbfe by::
 
     S=build/signoff/stophop/spec
-    python3 tools/plots.py --label "CI 4382648" --vco $S/vco/tt --loop $S/loop/tt \
+    python3 tools/plots.py --label "CI 34ecbfe" --vco $S/vco/tt --loop $S/loop/tt \
         --model $S/model/tt $S/model/slow $S/model/fast --pushing $S/model/tt \
-        --reference-noise -150 -160
+        --reference-noise -150 -160 --noise $S/model/tt
 
 ``--noise FOLDER`` draws the phase noise by source from a model bench run
 folder and prints each source's rms jitter over 10 kHz to 50 MHz. It reads
 ``phase_noise30.csv`` and ``phase_noise31.csv``, each with a column
 frequency_hz (rising, covering 10 kHz to 50 MHz), one column a source and a
 column total, all in dBc/Hz single sideband at the output, and draws the rate
-with the larger total. Both sidebands are counted in the jitter. The hand run
-of f2bf662 wrote both rates into one older table (with columns n and
-free_running_vco), so its two tables were split out into a scratch folder
-ending in model/tt, and the plot was drawn by::
-
-    python3 tools/plots.py --label "hand run f2bf662, schematic pump" --noise FOLDER
-
-The figures it printed match the run's own jitter_ps and jitter_SOURCE_ps.
+with the larger total. Both sidebands are counted in the jitter. The figures
+it printed for CI 34ecbfe match the run's own jitter_ps and jitter_SOURCE_ps.
 
 ``--sweep`` takes a recorded transient sweep other than
 ``tests/cases/pushing_sweep_tt.csv``.
