@@ -585,6 +585,20 @@ runs share the machine, and none of the decks:
 A fluid model of the run (each bench as phases of parallel decks with their
 CPU from the runs above, the cores shared by weight, and the CPU per deck
 raised with the number of runs as measured) gave 5683 s for the main rows of
-4947ae3 against the 6796 s measured, and 4847 s for the main rows and 617 s for
-the faults with these changes. Scaled by the same 1.2, that is about 112
-minutes for the whole run with its set-up.
+4947ae3 against the 6796 s measured, and 4878 s for the main rows and 513 s
+for the faults with these changes. The planted fault replica_swap moved to the
+pump's own configuration, which runs beside the main rows.
+
+The clean-clone CI of commit 34ecbfe took 5655 s (94 min 15 s). The main
+rows were done after 5163 s with every figure of the main configuration, and
+the main configuration's faults took 492 s, all three caught. The crossings
+passed in 4546 s and the pump's configuration printed its rows after 4715 s.
+Nine ngspice runs were on the cores most of the time, two of them the loop
+bench's lead decks, and the three whole transistor steps from the preset
+started 31 to 36 minutes in and ended before the hour. The model benches
+ended the main rows, as the fluid model had it. pytest gave 796 passed in
+4297 s beside the sign-off, at most one core.
+
+The run failed on replica_swap in the pump's configuration, whose spur bench
+at fast ended in an error (the note Spur bench on a pump that cannot
+balance), so the fault stands in the pending list.
