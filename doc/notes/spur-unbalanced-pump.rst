@@ -11,8 +11,11 @@ On the drawn pump's extraction it does not. In the clean-clone CI of 34ecbfe
 the bench at fast measured -0.14, -0.11, -0.084, -0.059 and -0.035 fC a cycle
 at offsets of 0, 1.4, 3.4, 5.4 and 7.4 ns, so the charge would reach zero only
 past 10 ns, a whole reference period, where the PFD's characteristic wraps.
-The search stops at 9 ns and the bench ends in an error. signoff counts a
-bench that ends in an error as no catch, and the fault failed.
+The search stops at 9 ns and the bench ends in an error. At tt and slow the
+same fault gave -42.98 and -43.21 dBc, over the row, with offsets of 5.8 to
+8.7 ns (at tt the search stopped on its ripple rule with -0.87 fC a cycle
+left). signoff counts a row with a bench that ends in an error as no catch,
+so the fault failed.
 
 Cause
 -----
