@@ -8,7 +8,7 @@ that balanced the net charge a cycle, 8.35 ns at fast, and spur_dbc failed at
 every corner (-43.97 to -41.74 dBc, CI 4382648).
 
 On the drawn pump's extraction it does not. In the clean-clone CI of 34ecbfe
-the bench at fast measured -0.14, -0.11, -0.084, -0.059 and -0.035 fC a cycle
+the bench at fast measured -140, -109, -84, -59 and -35 fC a cycle
 at offsets of 0, 1.4, 3.4, 5.4 and 7.4 ns, so the charge would reach zero only
 past 10 ns, a whole reference period, where the PFD's characteristic wraps.
 The search stops at 9 ns and the bench ends in an error. At tt and slow the
