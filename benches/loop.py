@@ -53,7 +53,7 @@ DRIVERS = cosim.DRIVERS
 # The decks on the bench's longest path: the block runs and held runs of the
 # calibration, the typical operating points, and the whole transistor step from
 # the preset. They keep the bench's priority, and the rest run at bench.SIDE_NICE.
-LEAD_DECKS = ("pump", "pfd", "boost", "filter", "varactor", "typical_op*", "free3[01]_[0-7][ab]", "free3[01]_lock*",
+CRITICAL_DECKS = ("pump", "pfd", "boost", "filter", "varactor", "typical_op*", "free3[01]_[0-7][ab]", "free3[01]_lock*",
               "ratestep_preset*")
 
 
@@ -612,7 +612,7 @@ def children_cpu():
 
 
 def main(transistors=False, description=__doc__):
-    run = dataclasses.replace(bench.context(CELLS, description=description), lead=LEAD_DECKS)
+    run = dataclasses.replace(bench.context(CELLS, description=description), critical=CRITICAL_DECKS)
     wall = time.time()
     failures = []
     step_log = []

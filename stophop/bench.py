@@ -36,15 +36,15 @@ DIVIDER = ("xpre.", "xcnt.")
 # CI runs some forty benches at once on 8 cores, and signoff queues the loop
 # bench, whose calibration and whole transistor step are the longest chain of
 # decks, behind most of them. So every deck runs at nice 5, except those whose
-# names match the run's lead patterns, which keep the caller's priority.
+# names match the run's critical patterns, which keep the caller's priority.
 SIDE_NICE = 5
 
 # With five ngspice runs a core, a deck took about 15% more CPU than with one
 # run a core (one tuning deck, 8 and 40 copies at once). So every deck first
 # takes one of SLOTS slots, shared by every process on the machine, and waits
-# while all are taken. Side decks leave the last LEAD_SLOTS to the lead decks.
+# while all are taken. Side decks leave the last CRITICAL_SLOTS to the critical decks.
 SLOTS = 9
-LEAD_SLOTS = 2
+CRITICAL_SLOTS = 2
 SLOT_FOLDER = Path(tempfile.gettempdir()) / "stophop-ngspice-slots"
 SLOT_POLL_S = 0.2
 
@@ -57,7 +57,7 @@ class Run:
     corner: str
     vdd: float
     temp: float
-    lead: tuple = ()
+    critical: tuple = ()
 
     def deck(self, title, body):
         """Deck text with the corner's models, the cells and the top level."""
@@ -231,7 +231,7 @@ def ngspice(run, name, text):
     deck = run.folder / f"{name}.sp"
     log = run.folder / f"{name}.log"
     deck.write_text(limited(text))
-    with slot(is_lead(run, name)):
+    with slot(is_critical(run, name)):
         started = time.monotonic()
         with open(log, "w") as out, open(run.folder / f"{name}.stderr", "w+", errors="replace") as err:
             process = subprocess.Popen(command(run, name, deck.name), cwd=run.folder, stdout=out, stderr=err)
@@ -250,31 +250,31 @@ def ngspice(run, name, text):
     return output
 
 
-def is_lead(run, name):
-    return any(fnmatch.fnmatchcase(name, pattern) for pattern in run.lead)
+def is_critical(run, name):
+    return any(fnmatch.fnmatchcase(name, pattern) for pattern in run.critical)
 
 
 def command(run, name, deck):
-    """ngspice's command line for one deck: at the caller's priority if the run names it as a lead, else at SIDE_NICE.
+    """ngspice's command line for one deck: at the caller's priority if the run names it as critical, else at SIDE_NICE.
 
     nice execs ngspice in its own process, so the deck's CPU time stays the child's.
     """
     line = ["ngspice", "-b", deck]
-    if is_lead(run, name):
+    if is_critical(run, name):
         return line
     return ["nice", "-n", str(SIDE_NICE), *line]
 
 
 @contextlib.contextmanager
-def slot(lead, folder=None):
+def slot(critical, folder=None):
     """Hold one machine-wide ngspice slot, a lock on a file in SLOT_FOLDER, waiting until one is free.
 
-    A lead deck tries the slots kept for it first. The lock goes with the
+    A critical deck tries the slots kept for it first. The lock goes with the
     process, so a killed bench never keeps its slot.
     """
     folder = Path(folder or SLOT_FOLDER)
     folder.mkdir(parents=True, exist_ok=True)
-    order = list(reversed(range(SLOTS))) if lead else list(range(SLOTS - LEAD_SLOTS))
+    order = list(reversed(range(SLOTS))) if critical else list(range(SLOTS - CRITICAL_SLOTS))
     while True:
         for index in order:
             handle = open(folder / f"slot{index}", "a")

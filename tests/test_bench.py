@@ -225,23 +225,23 @@ def test_initial_solution_of_a_real_run_takes_the_ic_that_an_op_ignores(tmp_path
     assert bench.operating_voltages((tmp_path / "op.txt").read_text())["b"] == pytest.approx(1.0, abs=1e-3)
 
 
-def test_decks_run_at_the_side_priority_unless_the_run_names_them_as_lead(tmp_path):
+def test_decks_run_at_the_side_priority_unless_the_run_names_them_as_critical(tmp_path):
     run = bench.Run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.2, 27)
     assert bench.command(run, "check30", "check30.sp") == ["nice", "-n", str(bench.SIDE_NICE), "ngspice", "-b",
                                                            "check30.sp"]
-    lead = bench.dataclasses.replace(run, lead=("free3[01]_lock*", "pump"))
-    assert bench.command(lead, "free31_lock1", "free31_lock1.sp") == ["ngspice", "-b", "free31_lock1.sp"]
-    assert bench.command(lead, "pump", "pump.sp") == ["ngspice", "-b", "pump.sp"]
+    critical = bench.dataclasses.replace(run, critical=("free3[01]_lock*", "pump"))
+    assert bench.command(critical, "free31_lock1", "free31_lock1.sp") == ["ngspice", "-b", "free31_lock1.sp"]
+    assert bench.command(critical, "pump", "pump.sp") == ["ngspice", "-b", "pump.sp"]
     # a pattern names whole deck names, never a part of one
-    assert bench.command(lead, "pump_noise", "pump_noise.sp")[0] == "nice"
-    assert bench.command(lead, "free32_lock1", "free32_lock1.sp")[0] == "nice"
+    assert bench.command(critical, "pump_noise", "pump_noise.sp")[0] == "nice"
+    assert bench.command(critical, "free32_lock1", "free32_lock1.sp")[0] == "nice"
 
 
 def test_slots_are_distinct_and_side_decks_leave_the_lead_slots(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "SLOTS", 4)
-    monkeypatch.setattr(bench, "LEAD_SLOTS", 2)
-    with bench.slot(True, tmp_path) as lead:
-        assert lead == 3
+    monkeypatch.setattr(bench, "CRITICAL_SLOTS", 2)
+    with bench.slot(True, tmp_path) as kept:
+        assert kept == 3
         with bench.slot(False, tmp_path) as first, bench.slot(False, tmp_path) as second:
             assert {first, second} == {0, 1}
             with bench.slot(True, tmp_path) as other:
@@ -250,14 +250,14 @@ def test_slots_are_distinct_and_side_decks_leave_the_lead_slots(tmp_path, monkey
 
 def test_a_lead_deck_takes_a_side_slot_when_its_own_are_held(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "SLOTS", 3)
-    monkeypatch.setattr(bench, "LEAD_SLOTS", 1)
+    monkeypatch.setattr(bench, "CRITICAL_SLOTS", 1)
     with bench.slot(True, tmp_path) as kept, bench.slot(True, tmp_path) as shared:
         assert (kept, shared) == (2, 1)
 
 
 def test_a_side_deck_waits_until_a_slot_is_free(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "SLOTS", 2)
-    monkeypatch.setattr(bench, "LEAD_SLOTS", 1)
+    monkeypatch.setattr(bench, "CRITICAL_SLOTS", 1)
     monkeypatch.setattr(bench, "SLOT_POLL_S", 0.01)
     taken = bench.threading.Event()
 
@@ -268,7 +268,7 @@ def test_a_side_deck_waits_until_a_slot_is_free(tmp_path, monkeypatch):
     with bench.slot(False, tmp_path):
         waiter = bench.threading.Thread(target=side)
         waiter.start()
-        # the lead slot stays free, and the side deck still waits
+        # the critical deck's slot stays free, and the side deck still waits
         assert not taken.wait(0.2)
     assert taken.wait(5)
     waiter.join()
@@ -276,7 +276,7 @@ def test_a_side_deck_waits_until_a_slot_is_free(tmp_path, monkeypatch):
 
 def test_a_slot_is_freed_when_its_deck_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "SLOTS", 2)
-    monkeypatch.setattr(bench, "LEAD_SLOTS", 1)
+    monkeypatch.setattr(bench, "CRITICAL_SLOTS", 1)
     with pytest.raises(RuntimeError):
         with bench.slot(False, tmp_path):
             raise RuntimeError("deck failed")

@@ -545,8 +545,8 @@ follows the rows of the specification's limits file, which the project cannot
 change, so the loop bench starts early only if the main run takes enough jobs
 to hold every bench ahead of it (about 30) or if those benches get shorter.
 
-Slots, lead decks and a short fault bench
------------------------------------------
+Slots, critical decks and a short fault bench
+---------------------------------------------
 
 The landing CI of commit 575bf12 ran past its two hours. Its main rows alone
 had taken 6796 s in the clean-clone CI of 4947ae3, and the planted faults then
@@ -561,7 +561,7 @@ runs share the machine, and none of the decks:
 
 * every deck takes one of nine slots, locks on files that every process on
   the machine shares, and waits while all are taken (``stophop.bench.slot``),
-* the loop bench names its longest path as lead decks: the block runs and held
+* the loop bench names its longest path as critical decks: the block runs and held
   runs of the calibration, the typical operating points and the whole
   transistor step from the preset. They may take the two slots that side
   decks leave free and run at the callers' priority, and every other deck
@@ -594,7 +594,7 @@ rows were done after 5163 s with every figure of the main configuration, and
 the main configuration's faults took 492 s, all three caught. The crossings
 passed in 4546 s and the pump's configuration printed its rows after 4715 s.
 Nine ngspice runs were on the cores most of the time, two of them the loop
-bench's lead decks, and the three whole transistor steps from the preset
+bench's critical decks, and the three whole transistor steps from the preset
 started 31 to 36 minutes in and ended before the hour. The model benches
 ended the main rows, as the fluid model had it. pytest gave 796 passed in
 4297 s beside the sign-off, at most one core.
