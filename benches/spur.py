@@ -53,8 +53,9 @@ HARMONICS = 3
 # balance needs an offset of several ns, and the PFD still pumps the right way
 # there, so the search goes up to 9 ns either side of zero: with the reset delay,
 # at most 621 ps (slow, CI of 4382648), the pulses end 0.38 ns before the next
-# reference edge. The pump with its replica amplifier's inputs swapped balances
-# near 8.35 ns at fast, by the charges of that CI's runs at 5.24 and 7.24 ns.
+# reference edge. A pump that still leaves charge at the reach has no lock
+# point inside the period: the bench then prints the spur of the run at the
+# reach and balanced = 0.
 FIRST_SLOPE = 100e-6
 SEARCH_TOLERANCE = 0.2e-12
 SEARCH_RUNS = 8
@@ -238,7 +239,11 @@ def pump_deck(run, timing, shift, state, varactor, name):
 
 
 def pin_shift(time, waves, timing, vdd):
-    """Mean error of each pin's edges against the PFD's timing over the window, by pin and transition."""
+    """Mean error of each pin's edges against the PFD's timing over the window, by pin and transition.
+
+    A pulse longer than the run's last 8 ns ends after the run, so only the
+    edges due inside it are compared.
+    """
     refs = ref_edges()[SETTLE_CYCLES:]
     shift = {}
     for pin, wave in zip(PULSES, waves):
@@ -246,7 +251,10 @@ def pin_shift(time, waves, timing, vdd):
         errors = []
         for direction, at in zip((first, second), timing[pin]):
             found = edges.crossings(time, wave, vdd / 2, direction)
-            errors.append(np.mean([found[np.argmin(np.abs(found - ref - at))] - ref - at for ref in refs]))
+            due = [ref + at for ref in refs if ref + at < time[-1] - SOURCE_EDGE]
+            if not due or found.size == 0:
+                raise BenchError(f"{pin}: no {direction} edge due inside the run")
+            errors.append(np.mean([found[np.argmin(np.abs(found - edge))] - edge for edge in due]))
         shift[pin] = tuple(errors)
     return shift
 
@@ -287,12 +295,21 @@ def settle_rate(run, rate, point, varactor, shift, log):
     def small(charge):
         return 2 * abs(charge) * REFERENCE * FILTER_OHMS < RIPPLE_SHARE * runs[-1]["amplitudes"][0]
 
-    offset, drift, _ = spur.search_offset(drift_at, 0.0, FIRST_SLOPE, SEARCH_TOLERANCE, SEARCH_RUNS,
-                                          SEARCH_STEP, SEARCH_REACH, small)
+    try:
+        offset, drift, _ = spur.search_offset(drift_at, 0.0, FIRST_SLOPE, SEARCH_TOLERANCE, SEARCH_RUNS,
+                                              SEARCH_STEP, SEARCH_REACH, small, run_at_reach=True)
+        balanced = True
+    except spur.Unbalanced as unbalanced:
+        # No offset within the reach balances the pump, so the loop holds no lock
+        # with pulses that end before the next reference edge. The run at the
+        # reach stands for the spur: any balance lies further out, with a longer
+        # pulse. The row spur_balance fails on it.
+        offset, balanced = unbalanced.offset, False
+        log(f"N={rate} unbalanced: {unbalanced}")
     final = runs[-1]
     if final["offset"] != offset:
         raise BenchError(f"N={rate}: the search's last run is not at its offset")
-    return final
+    return dict(final, balanced=balanced)
 
 
 def one_rate(run, rate, vmid, band_at_vmid, drivers, log):
@@ -352,6 +369,8 @@ def main():
     worst_rate, worst = spur.worst_rate({rate: max(values["spurs"]) for rate, values in figures.items()})
     print(f"spur_dbc = {worst:.2f}")
     print(f"spur_rate = {worst_rate}")
+    # 1 when the offset search balanced the pump's charge at every rate within its reach
+    print(f"balanced = {int(all(values['balanced'] for values in figures.values()))}")
     print(f"vmid_v = {vmid:.4f}")
     for rate, values in figures.items():
         print(f"# N={rate}, band {values['band']}")
@@ -360,6 +379,7 @@ def main():
             print(f"spur{rate}_h{k}_dbc = {value:.2f}")
         print(f"ripple{rate}_uv = {values['amplitudes'][0] * 1e6:.3f}")
         print(f"offset{rate}_ps = {values['offset'] * 1e12:.2f}")
+        print(f"balanced{rate} = {int(values['balanced'])}")
         print(f"drift{rate}_uv = {values['drift'] * 1e6:.4f}")
         print(f"charge{rate}_fc = {values['charge'] * 1e15:.4f}")
         print(f"settle{rate}_db = {values['settle_db']:.3f}")

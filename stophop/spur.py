@@ -10,6 +10,16 @@ class SpurError(RuntimeError):
     pass
 
 
+class Unbalanced(SpurError):
+    """The offset search ran at its reach and the drift there still points further out."""
+
+    def __init__(self, offset, history):
+        self.offset = offset
+        self.history = history
+        super().__init__(f"the drift is still {history[-1][1]:.3g} at the reach, {offset * 1e12:.2f} ps: " +
+                         ", ".join(f"{o * 1e12:.2f} ps {d:.3g}" for o, d in history))
+
+
 # samples a period for the Fourier sums
 SAMPLES = 2000
 
@@ -153,7 +163,7 @@ def next_offset(history, first_slope, step_limit=1e-9):
 
 
 def search_offset(drift_at, first, first_slope, tolerance=0.2e-12, runs=6, step_limit=1e-9, reach=4e-9,
-                  small=None):
+                  small=None, run_at_reach=False):
     """Offset at which drift_at(offset) is zero: (offset, drift, history).
 
     The search stops once the next step would be shorter than tolerance, or once
@@ -162,7 +172,9 @@ def search_offset(drift_at, first, first_slope, tolerance=0.2e-12, runs=6, step_
     weak pump, whose run-to-run noise in drift can be worth more than tolerance of
     offset. The search fails after `runs` runs, or when it would go past reach
     either side of zero, where the PFD's pulses start to run into the next
-    reference edge.
+    reference edge. With run_at_reach, a step past reach is cut to it, and once
+    the run at the reach still points further out the search raises Unbalanced,
+    whose history ends with that run.
     """
     history = []
     offset = first
@@ -173,7 +185,12 @@ def search_offset(drift_at, first, first_slope, tolerance=0.2e-12, runs=6, step_
         following = next_offset(history, first_slope, step_limit)
         if abs(following - offset) < tolerance:
             return offset, history[-1][1], history
-        if abs(following) > reach:
+        if abs(following) > reach and run_at_reach:
+            edge = math.copysign(reach, following)
+            if offset == edge:
+                raise Unbalanced(offset, history)
+            following = edge
+        elif abs(following) > reach:
             raise SpurError(f"the drift reaches zero beyond {reach * 1e9:.1f} ns of offset, if at all: " +
                             ", ".join(f"{o * 1e12:.2f} ps {d:.3g}" for o, d in history))
         offset = following

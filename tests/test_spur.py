@@ -145,6 +145,35 @@ def test_search_reaches_a_far_zero_and_stops_short_of_the_period():
         spur.search_offset(drift, 0.0, 1.7e6)
 
 
+def test_search_cut_at_the_reach_runs_there_and_reports_the_imbalance():
+    # zero at 10.2 ns, past the 9 ns reach: the last run is at +9 ns
+    drift, calls = synthetic_drift(10.2e-9, slope=14e6)
+    with pytest.raises(spur.Unbalanced) as caught:
+        spur.search_offset(drift, 0.0, 1.4e7, runs=8, step_limit=2e-9, reach=9e-9,
+                           run_at_reach=True)
+    assert caught.value.offset == pytest.approx(9e-9, abs=1e-18)
+    assert calls[-1] == caught.value.offset
+    assert caught.value.history[-1][1] == pytest.approx(14e6 * (9e-9 - 10.2e-9))
+    # the same on the negative side
+    drift, calls = synthetic_drift(-9.5e-9, slope=14e6)
+    with pytest.raises(spur.Unbalanced) as caught:
+        spur.search_offset(drift, 0.0, 1.4e7, runs=8, step_limit=2e-9, reach=9e-9, run_at_reach=True)
+    assert caught.value.offset == pytest.approx(-9e-9, abs=1e-18)
+    assert calls.count(-9e-9) == 1
+
+
+def test_search_cut_at_the_reach_still_finds_a_zero_inside_it():
+    drift, _ = synthetic_drift(8.6e-9, slope=14e6, bend=2e-3)
+    offset, _, history = spur.search_offset(drift, 0.0, 1.4e7, runs=8, step_limit=2e-9, reach=9e-9,
+                                            run_at_reach=True)
+    assert offset == pytest.approx(8.6e-9, abs=0.2e-12)
+    assert all(abs(o) <= 9e-9 for o, _ in history)
+
+
+def test_unbalanced_is_a_spur_error_for_callers_without_the_cut():
+    assert issubclass(spur.Unbalanced, spur.SpurError)
+
+
 def test_search_stops_on_a_small_drift_when_noise_hides_the_slope():
     # a weak pump: 0.016 fC per ps, with 0.27 fC of noise from one run to the next
     state = {"k": 0}

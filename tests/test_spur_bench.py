@@ -160,3 +160,76 @@ def test_a_failure_in_either_rate_fails_the_bench(stubbed, monkeypatch, failing)
     monkeypatch.setattr(bench, "settle_rate", settle_rate)
     with pytest.raises(bench.spur.SpurError, match=f"N={failing}"):
         bench.all_rates(run, lambda line: None)
+
+
+# a pump that the offset search cannot balance
+
+def lock_stub(zero, calls):
+    """lock_run with a net charge of 14 fC a cycle for each ns of offset, zero at `zero`."""
+    def lock_run(run, rate, offset, state, varactor, shift, tag):
+        calls.append(offset)
+        return dict(offset=offset, drift=0.0, amplitudes=[1e-3 * (1 + abs(offset) / 1e-9), 1e-4, 1e-5],
+                    settle_db=0.0, charge=14e-15 * (offset - zero) / 1e-9, pin_error={"up": (0.0, 0.0)}, cpu=1.0)
+    return lock_run
+
+
+@pytest.mark.parametrize("zero, balanced", [(10.2e-9, False), (-9.6e-9, False), (6.1e-9, True)])
+def test_settle_rate_reports_whether_the_pump_balances(tmp_path, monkeypatch, zero, balanced):
+    calls, lines = [], []
+    monkeypatch.setattr(bench, "lock_run", lock_stub(zero, calls))
+    final = bench.settle_rate(run_with(tmp_path, ""), 30, dict(vlock=0.5), 1e-12, {}, lines.append)
+    assert final["balanced"] is balanced
+    assert final["offset"] == calls[-1]
+    if balanced:
+        assert final["offset"] == pytest.approx(zero, abs=bench.SEARCH_TOLERANCE)
+        assert not any("unbalanced" in line for line in lines)
+    else:
+        assert final["offset"] == pytest.approx(np.copysign(bench.SEARCH_REACH, zero), abs=1e-18)
+        assert any(line.startswith("N=30 unbalanced") for line in lines)
+
+
+def test_main_prints_balanced_zero_when_one_rate_is_unbalanced(stubbed, monkeypatch, capsys):
+    run, _ = stubbed
+    settle = bench.settle_rate
+
+    def settle_rate(run, rate, point, varactor, shift, log):
+        return dict(settle(run, rate, point, varactor, shift, log), balanced=rate != 31)
+
+    monkeypatch.setattr(bench, "settle_rate", settle_rate)
+    monkeypatch.setattr(bench.bench, "context", lambda cells, description: run)
+    monkeypatch.setattr(bench.sys, "argv", ["spur.py"])
+    bench.main()
+    printed = capsys.readouterr().out
+    assert "\nbalanced = 0\n" in printed
+    assert "balanced30 = 1" in printed and "balanced31 = 0" in printed
+
+
+def square(time, starts, stops, vdd=1.2):
+    wave = np.zeros_like(time)
+    for start, stop in zip(starts, stops):
+        wave[(time >= start) & (time < stop)] = vdd
+    return wave
+
+
+def test_pin_shift_reads_each_edges_error_and_skips_pulses_past_the_run():
+    refs = bench.ref_edges()
+    stop = refs[-1] + bench.PERIOD - bench.QUIET + 0.1e-9
+    time = np.arange(0, stop, 1e-12)
+    timing = {"up": (0.4e-9, 8.6e-9), "upb": (0.4e-9, 8.6e-9), "dn": (0.5e-9, 0.9e-9), "dnb": (0.5e-9, 0.9e-9)}
+    # up 3 ps late on its rise and 2 ps early on its fall; the last fall lies past the run
+    up = square(time, refs + 0.403e-9, refs + 8.598e-9)
+    dn = square(time, refs + 0.5e-9, refs + 0.9e-9)
+    shift = bench.pin_shift(time, [up, 1.2 - up, dn, 1.2 - dn], timing, 1.2)
+    assert shift["up"][0] == pytest.approx(3e-12, abs=0.6e-12)
+    assert shift["up"][1] == pytest.approx(-2e-12, abs=0.6e-12)
+    assert shift["upb"][1] == pytest.approx(-2e-12, abs=0.6e-12)
+    assert abs(shift["dn"][0]) < 0.6e-12 and abs(shift["dn"][1]) < 0.6e-12
+
+
+def test_pin_shift_without_an_edge_fails():
+    refs = bench.ref_edges()
+    time = np.arange(0, refs[-1] + 8e-9, 5e-12)
+    flat = np.zeros_like(time)
+    timing = {pin: (0.4e-9, 0.9e-9) for pin in bench.PULSES}
+    with pytest.raises(bench.BenchError):
+        bench.pin_shift(time, [flat, flat + 1.2, flat, flat + 1.2], timing, 1.2)

@@ -26,8 +26,24 @@ phase: it can only report a spur at a balance point that exists.
 Fix
 ---
 
-Not made yet, and the fault stands in the pending list. A loop that cannot
-balance the pump within the PFD's range has no reference spur to report, and
-the bench should print that as a failing figure of its own, for example the
-offset it needs against the static offset row's 60 ps, instead of ending in
-an error.
+The offset search now cuts a step that would pass the 9 ns reach to the
+reach itself and runs there. When the charge at the reach still points
+further out, the pump has no lock point with pulses that end before the next
+reference edge, and the bench prints the spur of that run with
+``balanced = 0``. A balance further out would need a longer pulse, so the run
+at the reach stands for the spur. The own row spur_balance (at least 1, in
+both configurations) fails on such a pump whatever its spur reads.
+
+With the fault patched into the drawn pump at fast (``signoff sim
+signoff/chargepump.toml spur --corner fast``, extracted pump, other blocks
+schematic, build/signoff/chargepump.sim.spur in a patched copy of commit
+1b59ee3 with this change), the search at N = 31 ran at 0, 1.4, 3.4, 5.4, 7.4
+and 9.0 ns and still found -15.7 fC a cycle at the reach. spur_dbc read
+-40.96 dBc (N = 31, at the reach) and -43.01 dBc at N = 30, which balanced at
+7.76 ns, so the spur row fails by 4 dB and spur_balance reads 0.
+
+The same runs showed that the pin error printed beside each run compared the
+last cycle of a pulse longer than 8 ns with the cycle before it, because that
+pulse ends after the deck. It read -1248 ps for those runs. Only the edges due
+inside the run are compared now. The pin error is printed for checking the
+drivers and no figure rests on it.
