@@ -13,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from stophop import bench  # noqa: E402
-from stophop.bands import coverage  # noqa: E402
 from stophop.lock import MeasurementError, lock_voltage  # noqa: E402
 import vco  # noqa: E402
 
@@ -77,11 +76,11 @@ def held_cases(curves_by_temp, vmid):
     return cases
 
 
-def corner_coverage(curves_by_temp, temp):
-    """Band coverage at the corner's own temperature, as the vco bench gives it there."""
+def corner_curves(curves_by_temp, temp):
+    """Each band's frequencies at the corner's own temperature, as the vco bench measures them there."""
     if temp not in curves_by_temp:
         raise MeasurementError(f"no tuning curves at the corner's {temp:g} C")
-    return coverage([(freqs[0], freqs[-1]) for _, freqs in curves_by_temp[temp].values()])
+    return [freqs for _, freqs in curves_by_temp[temp].values()]
 
 
 def extremes(cases):
@@ -117,7 +116,7 @@ def main():
 
     vmid = VMID_SHARE * run.vdd
     cases = held_cases({temp: curves_by_temp[temp] for temp in TEMPS}, vmid)
-    result = corner_coverage(curves_by_temp, run.temp)
+    own = corner_curves(curves_by_temp, run.temp)
 
     with open(run.folder / "drift_cases.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -134,9 +133,7 @@ def main():
     low, high = extremes(cases)
     print(f"vlock_low_v = {low:.4f}")
     print(f"vlock_high_v = {high:.4f}")
-    print(f"covered_low_ghz = {result.low_hz / 1e9:.4f}")
-    print(f"covered_high_ghz = {result.high_hz / 1e9:.4f}")
-    print(f"overlap_mhz = {result.overlap_hz / 1e6:.2f}")
+    vco.print_coverage(own)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
 

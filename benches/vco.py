@@ -112,6 +112,14 @@ def measure_band(run, code, load_text):
     return [curve[round(v, 2)] for v in VTUNE]
 
 
+def print_coverage(curves):
+    """Range and overlap of the bands, each curve a list of frequencies from the lowest vtune up."""
+    result = coverage([(curve[0], curve[-1]) for curve in curves])
+    print(f"covered_low_ghz = {result.low_hz / 1e9:.4f}")
+    print(f"covered_high_ghz = {result.high_hz / 1e9:.4f}")
+    print(f"overlap_mhz = {result.overlap_hz / 1e6:.2f}")
+
+
 def main():
     run = bench.context(
         ["vco", "coil"] + [cell for cell in ("prescaler", "outbuf") if (bench.SPICE / f"{cell}.sp").is_file()],
@@ -131,10 +139,7 @@ def main():
             for vtune, frequency in zip(VTUNE, curve):
                 writer.writerow([code, f"{vtune:.2f}", f"{frequency / 1e9:.6f}"])
 
-    result = coverage([(curve[0], curve[-1]) for curve in curves.values()])
-    print(f"covered_low_ghz = {result.low_hz / 1e9:.4f}")
-    print(f"covered_high_ghz = {result.high_hz / 1e9:.4f}")
-    print(f"overlap_mhz = {result.overlap_hz / 1e6:.2f}")
+    print_coverage(curves.values())
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
 

@@ -98,18 +98,23 @@ def test_extremes_in_either_order():
 
 # the oscillator range at the corner's own temperature
 
-def test_corner_coverage_reads_the_corner_temperature_in_either_order():
+def test_corner_coverage_reads_the_corner_temperature_in_either_order(capsys):
     from stophop.bands import coverage
 
     cold, hot = bank(), bank(shift=-30e6)
     for curves in ({-40: cold, 105: hot}, {105: hot, -40: cold}):
-        at_cold = drift.corner_coverage(curves, -40.0)
-        at_hot = drift.corner_coverage(curves, 105.0)
-        assert at_cold.low_hz == pytest.approx(coverage([(f[0], f[-1]) for _, f in cold.values()]).low_hz)
-        assert at_hot.low_hz == pytest.approx(at_cold.low_hz - 30e6)
-        assert at_hot.high_hz == pytest.approx(at_cold.high_hz - 30e6)
+        at_cold = drift.corner_curves(curves, -40.0)
+        at_hot = drift.corner_curves(curves, 105.0)
+        assert at_cold == [f for _, f in cold.values()]
+        assert at_hot == [f for _, f in hot.values()]
+    drift.vco.print_coverage(at_hot)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = coverage([(f[0], f[-1]) for _, f in hot.values()])
+    assert float(printed["covered_low_ghz"]) == pytest.approx(expected.low_hz / 1e9, abs=1e-4)
+    assert float(printed["covered_high_ghz"]) == pytest.approx((coverage([(f[0], f[-1]) for _, f in cold.values()]).high_hz - 30e6) / 1e9, abs=1e-4)
+    assert float(printed["overlap_mhz"]) == pytest.approx(expected.overlap_hz / 1e6, abs=0.01)
 
 
 def test_corner_coverage_needs_curves_at_the_corner_temperature():
     with pytest.raises(MeasurementError):
-        drift.corner_coverage({-40: bank(), 105: bank()}, 27.0)
+        drift.corner_curves({-40: bank(), 105: bank()}, 27.0)
