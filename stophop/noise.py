@@ -53,7 +53,7 @@ TANK_SWEEP = "dec 10 1k 10g"
 FLOOR_HZ = 100e6
 BLOCK_SWEEP = "dec 10 1k 100meg"
 
-SOURCES = ("vco", "pump", "filter", "ldo", "pfd")
+SOURCES = ("vco", "pump", "filter", "ldo", "pfd", "divider")
 
 
 @dataclass
@@ -256,8 +256,8 @@ def read_noise(path):
     frequency, density = data[:, 0], data[:, 1]
     if not (np.all(np.isfinite(data)) and np.all(frequency > 0) and np.all(np.diff(frequency) > 0)):
         raise bench.SimulationError(f"{path}: frequencies must rise and every value be finite")
-    if np.any(density < 0):
-        raise bench.SimulationError(f"{path}: negative noise density")
+    if np.any(density <= 0):
+        raise bench.SimulationError(f"{path}: a noise density that is not positive")
     return frequency, density**2
 
 
@@ -407,12 +407,13 @@ def grid(band=BAND_HZ, points=GRID_POINTS):
 
 
 def budget(params, n, band, vtune, noise, pump_duty, temp_c, vreg=None, gain_vreg=None, pfd_sigma_s=None,
-           icp_code=1, frequency=None):
+           divider_sigma_s=None, icp_code=1, frequency=None):
     """Output phase noise and rms jitter of each source for one rate.
 
     noise is the rate's RateNoise. vreg is the LDO's (frequency, V^2/Hz) and
-    gain_vreg the oscillator's pushing against vreg, Hz/V, and pfd_sigma_s
-    the PFD's timing noise at one edge of one input; a source without its
+    gain_vreg the oscillator's pushing against vreg, Hz/V. pfd_sigma_s is the
+    PFD's timing noise a cycle, both paths' stages together, and
+    divider_sigma_s the divider's at its div edge. A source without its
     figures is listed as missing.
     """
     from stophop import model
@@ -442,10 +443,11 @@ def budget(params, n, band, vtune, noise, pump_duty, temp_c, vreg=None, gain_vre
         shaped["ldo"] = log_interpolate(*vreg, frequency) * (gain_vreg / frequency)**2 * high_pass
     else:
         missing.append("ldo")
-    if pfd_sigma_s is not None:
-        shaped["pfd"] = np.full(frequency.shape, edge_phase_noise(pfd_sigma_s, params.reference_hz)) * in_band
-    else:
-        missing.append("pfd")
+    for source, sigma in (("pfd", pfd_sigma_s), ("divider", divider_sigma_s)):
+        if sigma is not None:
+            shaped[source] = np.full(frequency.shape, edge_phase_noise(sigma, params.reference_hz)) * in_band
+        else:
+            missing.append(source)
 
     jitter = {source: rms_jitter_ps(frequency, density, carrier) for source, density in shaped.items()}
     jitter["total"] = rms_jitter_ps(frequency, sum(shaped.values()), carrier)
@@ -605,26 +607,318 @@ def measure_ldo(run, band, vtune, name="noise_ldo"):
     return read_noise(run.folder / f"{name}.txt")
 
 
-# phase detector input buffers
-# The first inverter of each input buffer is held at its threshold, and the
-# noise at its output from half the reference rate up, which is independent
-# from one edge to the next, is divided by that node's edge slope. The next
-# stage is left out because, held in the same bias, it would add the first
-# stage's noise at its static gain, which a passing edge never sees.
+# edge noise of the PFD and the divider
+# Each stage on the paths that time the pump's pulses is held at one point of
+# its edge with ideal sources on its inputs, which keep the earlier stages'
+# noise out, so the stages add as the sum of squares along a path. The
+# output's noise from half the reference rate up, which is independent from
+# one edge to the next, is divided by the output's slope in a transient of the
+# real edge.
 
-PFD_NODE = "xpfd.refb"
-PFD_SWEEP = "dec 10 1k 1t"
+EDGE_SWEEP = "dec 10 1k 1t"
+SWEEP_STEP_V = 1e-3
+# a pair of inputs is swept this far apart either way around its common mode
+PAIR_SPAN_V = 0.5
+# the held output's operating point must lie this close to its crossing
+HOLD_TOLERANCE_V = 0.02
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One stage of an edge's path, read at output (one node crossing vdd/2, or a pair whose difference crosses 0).
+
+    A static stage sweeps its input at DC (one node, or a pair swept apart
+    around its common mode in the edge run) to where the output crosses. A
+    frozen stage holds its inputs at their values in the edge run when the
+    output crosses, and the output there by noiseless currents, which stand in
+    for the edge's charging current.
+    """
+    name: str
+    output: tuple
+    swept: tuple = ()
+    frozen: tuple = ()
+
+    def __post_init__(self):
+        if len(self.output) not in (1, 2) or len(self.swept) > 2 or not (self.swept or self.frozen):
+            raise ValueError(f"{self.name}: one or two output nodes, at most two swept, and an input held")
+
+    @property
+    def static(self):
+        return bool(self.swept)
+
+    def nodes(self):
+        return self.output + self.swept + self.frozen
+
+
+@dataclass
+class Edge:
+    time_s: float  # the output's crossing in the edge run
+    slope: float  # V/s, magnitude, of the output there
+    values: dict  # every node of the run at that time, V
+
+
+# The flop's state is held where the clock's edge finds it, so that at DC the
+# reset loop does not leave it half set under the clock stage.
+FLOP_STATE = {"xfr": ("xpfd.xfr.x", "xpfd.yr", "xpfd.xfr.q", "xpfd.rstb"),
+              "xfd": ("xpfd.xfd.x", "xpfd.yd", "xpfd.xfd.q", "xpfd.rstb")}
+
+# Paths that time the pump: ref to up, div to dn, and the divider's output.
+# The flops are frozen because their clock has finished its edge when y
+# crosses (120 ps earlier at typical), so a sweep would hold the set stack
+# against the keeper at a clock level that the edge never has.
+PFD_PATHS = {
+    "ref": (Stage("ref_input", ("xpfd.refb",), swept=("refs",)),
+            Stage("ref_clock", ("xpfd.clkr",), swept=("xpfd.refb",), frozen=FLOP_STATE["xfr"]),
+            Stage("ref_flop", ("xpfd.yr",), frozen=("xpfd.clkr", "xpfd.xfr.x", "xpfd.xfr.q", "xpfd.rstb")),
+            Stage("ref_output", ("up",), swept=("xpfd.yr",))),
+    "div": (Stage("div_input", ("xpfd.divb",), swept=("divs",)),
+            Stage("div_clock", ("xpfd.clkd",), swept=("xpfd.divb",), frozen=FLOP_STATE["xfd"]),
+            Stage("div_flop", ("xpfd.yd",), frozen=("xpfd.clkd", "xpfd.xfd.x", "xpfd.xfd.q", "xpfd.rstb")),
+            Stage("div_output", ("dn",), swept=("xpfd.yd",))),
+}
+# The clock buffer's gates are coupled through capacitors, so with the tank
+# held they sit at their crossing by symmetry. The latch keeps the state its
+# data sets whatever its clock does at DC, and f7qb has no pull-up while f7y
+# is precharged, so neither has a crossing to sweep to.
+DIVIDER_PATH = (
+    Stage("clock_buffer", ("xpre.ckp", "xpre.ckn"), frozen=("inp", "inn")),
+    Stage("latch", ("xpre.q1p", "xpre.q1n"), frozen=("xpre.ckp", "xpre.ckn", "xpre.m1p", "xpre.m1n")),
+    Stage("converter", ("xpre.o1",), swept=("xpre.q1p", "xpre.q1n")),
+    Stage("inverter", ("xpre.o2",), swept=("xpre.o1",)),
+    Stage("driver", ("pclk",), swept=("xpre.o2",)),
+    Stage("flop", ("xcnt.f7qb",), frozen=("pclk", "xcnt.f7y")),
+    Stage("output", ("div",), swept=("xcnt.f7qb",)),
+)
+
+# The divider's latches and counter have no operating point of their own at
+# DC, so every divider stage holds these where its edge finds them.
+DIVIDER_CONTEXT = ("xpre.m1p", "xpre.m1n", "xpre.q1p", "xpre.q1n", "xpre.m2p", "xpre.m2n", "xpre.q2p", "xpre.q2n",
+                   "mc", "xcnt.s1", "xcnt.s2", "xcnt.s3", "xcnt.t1", "xcnt.t2")
+
+PFD_EDGE_AT = 1e-9
 PFD_EDGE_STOP = 3e-9
 PFD_EDGE_STEP = 1e-12
-PFD_PATHS = 2
+# The divider starts from rest on the stand-in tank. The first rising div edge
+# comes while the prescaler's bias still settles, so the run is read at its
+# last, which must follow the one before by a whole division.
+DIVIDER_TANK_HZ = 3e9
+DIVIDER_TANK_CM = 0.95
+DIVIDER_RATIO = 30
+DIVIDER_EDGE_STOP = 18e-9
+DIVISION_TOLERANCE = 0.01
+DIVIDER_EDGE_STEP = 2e-12
 
 
-def _pfd_fixture(run, ref_source):
-    return f"""Vdd vdd 0 dc {{vdd}} ac 1
-{ref_source}
+def centred(waves, output, vdd):
+    """The output less its crossing level: v - vdd/2, or the pair's difference."""
+    if len(output) == 1:
+        return np.asarray(waves[output[0]], dtype=float) - vdd / 2
+    return np.asarray(waves[output[0]], dtype=float) - np.asarray(waves[output[1]], dtype=float)
+
+
+def zero_crossings(time, wave):
+    """Times and signed slopes, V/s, where wave crosses zero, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2 or not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise MeasurementError("need two or more finite points")
+    index = np.nonzero((wave[:-1] < 0) != (wave[1:] < 0))[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0), (v1 - v0) / (t1 - t0)
+
+
+def path_edges(time, waves, stages, vdd, index=0):
+    """Each stage's Edge along one path, from a rising edge of its last stage back.
+
+    index picks one of the last stage's rising crossings, as a Python index
+    (-1 the last). Each earlier stage's edge is its output's last crossing
+    before the next stage's.
+    """
+    time = np.asarray(time, dtype=float)
+    found = {}
+    before = np.inf
+    for k, stage in enumerate(reversed(stages)):
+        times, slopes = zero_crossings(time, centred(waves, stage.output, vdd))
+        if k == 0:
+            rising = np.nonzero(slopes > 0)[0]
+            if not -rising.size <= index < rising.size:
+                raise MeasurementError(f"{stage.name}: {rising.size} rising edges, none at index {index}")
+            pick = rising[index]
+        else:
+            earlier = np.nonzero(times < before)[0]
+            if earlier.size == 0:
+                raise MeasurementError(f"{stage.name}: no edge before {before * 1e9:.3f} ns")
+            pick = earlier[-1]
+        before = float(times[pick])
+        values = {node: float(np.interp(before, time, wave)) for node, wave in waves.items()}
+        found[stage.name] = Edge(before, float(abs(slopes[pick])), values)
+    return {stage.name: found[stage.name] for stage in stages}
+
+
+def _probe(nodes):
+    """ngspice expression of one node or a pair's difference."""
+    return f"v({nodes[0]})" if len(nodes) == 1 else f"v({nodes[0]})-v({nodes[1]})"
+
+
+def _holds(stage, edge, vdd, level=None, currents=None):
+    """Source lines that hold a stage: frozen nodes at their edge values, the swept input at level (None while
+    swept), and the output by voltage (currents None) or by the currents given."""
+    lines = [f"Vfz{k} {node} 0 {edge.values[node]:.6f}" for k, node in enumerate(stage.frozen)]
+    swept = 0.0 if level is None else level
+    if len(stage.swept) == 1:
+        lines.append(f"Vsweep {stage.swept[0]} 0 {swept:.6f}")
+    elif len(stage.swept) == 2:
+        p, n = stage.swept
+        middle = (edge.values[p] + edge.values[n]) / 2
+        lines += [f"Vmid sweep_mid 0 {middle:.6f}", f"Vsweep sweep_diff 0 {swept:.6f}",
+                  f"Esp {p} sweep_mid sweep_diff 0 0.5", f"Esn {n} sweep_mid sweep_diff 0 -0.5"]
+    if not stage.static:
+        targets = _targets(stage, edge, vdd)
+        for k, node in enumerate(stage.output):
+            if currents is None:
+                lines.append(f"Vout{k} {node} 0 {targets[node]:.6f}")
+            else:
+                # a current source carries no noise of its own
+                lines.append(f"Iout{k} {node} 0 {currents[k]:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def _targets(stage, edge, vdd):
+    """Where a frozen stage's output nodes sit at its crossing."""
+    if len(stage.output) == 1:
+        return {stage.output[0]: vdd / 2}
+    return {node: edge.values[node] for node in stage.output}
+
+
+def stage_dc_deck(run, fixture, stage, edge, name):
+    """A static stage's output against its swept input; writes name.txt (input, output less its crossing)."""
+    if len(stage.swept) == 1:
+        sweep = f"dc Vsweep 0 {run.vdd:g} {SWEEP_STEP_V:g}"
+    else:
+        sweep = f"dc Vsweep {-PAIR_SPAN_V:g} {PAIR_SPAN_V:g} {SWEEP_STEP_V:g}"
+    offset = f"-{run.vdd / 2:g}" if len(stage.output) == 1 else ""
+    body = f"""{fixture.text(stage, edge)}{_holds(stage, edge, run.vdd)}
+.control
+set wr_singlescale
+{sweep}
+wrdata {name}.txt {_probe(stage.output)}{offset}
+.endc
+"""
+    return run.deck(f"* {stage.name}: output against its input", body)
+
+
+def stage_current_deck(run, fixture, stage, edge, name):
+    """A frozen stage with its output held by voltage; prints the holding currents to name.txt."""
+    currents = " ".join(f"i(Vout{k})" for k in range(len(stage.output)))
+    body = f"""{fixture.text(stage, edge)}{_holds(stage, edge, run.vdd)}
+.control
+op
+print {currents} > {name}.txt
+.endc
+"""
+    return run.deck(f"* {stage.name}: current at the output's crossing", body)
+
+
+def stage_noise_deck(run, fixture, stage, edge, name, level=None, currents=None):
+    """The stage held at its crossing; writes name.txt (V/rtHz of the output) and name_op.txt (its DC)."""
+    nodes = ",".join(stage.output)
+    outputs = " ".join(f"v({node})" for node in stage.output)
+    body = f"""{fixture.text(stage, edge)}{_holds(stage, edge, run.vdd, level, currents)}
+.control
+set wr_singlescale
+op
+print {outputs} > {name}_op.txt
+noise v({nodes}) Vdd {EDGE_SWEEP}
+setplot noise1
+wrdata {name}.txt onoise_spectrum
+.endc
+"""
+    return run.deck(f"* {stage.name}: noise at the output's crossing", body)
+
+
+def read_printed(path, names):
+    """Values by name from ngspice's `print` lines (name = value); a missing name or unparsed line fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise bench.SimulationError(f"no printed values in {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, sign, value = line.partition("=")
+        try:
+            number = float(value)
+        except ValueError:
+            raise bench.SimulationError(f"{path}: unparsed line {line!r}") from None
+        if not sign or not math.isfinite(number):
+            raise bench.SimulationError(f"{path}: unparsed line {line!r}")
+        found[name.strip().lower()] = number
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise bench.SimulationError(f"{path}: no {', '.join(missing)}")
+    return [found[name.lower()] for name in names]
+
+
+def check_hold(stage, edge, values, vdd, tolerance=HOLD_TOLERANCE_V):
+    """Refuse a held stage whose output's operating point is off its crossing."""
+    if len(stage.output) == 1:
+        errors = [values[0] - vdd / 2]
+    else:
+        errors = [values[0] - values[1]]
+        if not stage.static:
+            errors += [value - edge.values[node] for node, value in zip(stage.output, values)]
+    worst = max(abs(error) for error in errors)
+    if worst > tolerance:
+        raise MeasurementError(f"{stage.name}: the held output is {worst * 1e3:.1f} mV off its crossing")
+
+
+def stage_jitter(run, fixture, stage, edge, low, name):
+    """rms timing noise of one stage at its edge, s."""
+    level = currents = None
+    if stage.static:
+        bench.ngspice(run, f"{name}_dc", stage_dc_deck(run, fixture, stage, edge, f"{name}_dc"))
+        swept, (output,) = pushing.read_columns(run.folder / f"{name}_dc.txt", 1)
+        level = threshold(swept, output, 0.0)
+    else:
+        bench.ngspice(run, f"{name}_hold", stage_current_deck(run, fixture, stage, edge, f"{name}_hold"))
+        currents = read_printed(run.folder / f"{name}_hold.txt",
+                                [f"i(vout{k})" for k in range(len(stage.output))])
+    bench.ngspice(run, name, stage_noise_deck(run, fixture, stage, edge, name, level, currents))
+    held = read_printed(run.folder / f"{name}_op.txt", [f"v({node})" for node in stage.output])
+    check_hold(stage, edge, held, run.vdd)
+    frequency, density = read_noise(run.folder / f"{name}.txt")
+    return edge_jitter(frequency, density, edge.slope, low)
+
+
+def stage_sum(sigmas):
+    """Root of the summed squares of independent stages' timing noise, s."""
+    values = list(sigmas.values()) if isinstance(sigmas, dict) else list(sigmas)
+    if not values or not all(math.isfinite(value) and value >= 0 for value in values):
+        raise ValueError("need one finite, non-negative figure a stage or more")
+    return math.sqrt(sum(value**2 for value in values))
+
+
+@dataclass(frozen=True)
+class Fixture:
+    """A bench for held stages: its fixed lines, nodes held at a level unless the stage holds them, and nodes
+    held at their edge values unless the stage reads or holds them."""
+    lines: str
+    defaults: dict = field(default_factory=dict)
+    context: tuple = ()
+
+    def text(self, stage, edge):
+        used = set(stage.nodes())
+        sources = [f"Vdef{k} {node} 0 {level}" for k, (node, level) in enumerate(self.defaults.items())
+                   if node not in used]
+        sources += [f"Vctx{k} {node} 0 {edge.values[node]:.6f}" for k, node in enumerate(self.context)
+                    if node not in used]
+        return self.lines + "".join(line + "\n" for line in sources)
+
+
+PFD_BENCH = """Vdd vdd 0 dc {vdd} ac 1
 Rref refs ref 100
-Vdiv div 0 0
-Ven en 0 {{vdd}}
+Rdiv divs div 100
+Ven en 0 {vdd}
 Xpfd vdd 0 ref div en up upb dn dnb early pfd
 Cearly early 0 5f
 Cup up 0 20f
@@ -634,66 +928,109 @@ Cdnb dnb 0 20f
 """
 
 
-def pfd_threshold_deck(run, name):
-    """ref swept at DC with div low; writes name.txt (ref, refb)."""
-    body = f"""{_pfd_fixture(run, "Vref refs 0 0")}
-.control
-set wr_singlescale
-dc Vref 0 {run.vdd:g} 1m
-wrdata {name}.txt v({PFD_NODE})
-.endc
-"""
-    return run.deck("* pfd input buffer threshold", body)
-
-
-def pfd_noise_deck(run, level, name):
-    """refb noise with ref held where refb sits at half vdd; writes name.txt (V/rtHz)."""
-    body = f"""{_pfd_fixture(run, f"Vref refs 0 {level:.6f}")}
-.control
-set wr_singlescale
-noise v({PFD_NODE}) Vdd {PFD_SWEEP}
-setplot noise1
-wrdata {name}.txt onoise_spectrum
-.endc
-"""
-    return run.deck("* pfd input buffer noise at its threshold", body)
-
-
-def pfd_edge_deck(run, name):
-    """One rising ref edge of 50 ps through 100 ohm; writes name.txt (refb)."""
-    source = f"Vref refs 0 pulse(0 {run.vdd:g} 1n 50p 50p 5n 10n)"
-    body = f"""{_pfd_fixture(run, source)}
+def pfd_edge_deck(run, nodes, name):
+    """ref and div rising together, 50 ps edges through 100 ohm; writes name.txt (the nodes)."""
+    source = f"pulse(0 {run.vdd:g} {PFD_EDGE_AT:g} 50p 50p 5n 10n)"
+    body = f"""{PFD_BENCH}Vrefs refs 0 {source}
+Vdivs divs 0 {source}
 .option method=trap
 .control
 set wr_singlescale
 tran {PFD_EDGE_STEP:g} {PFD_EDGE_STOP:g} 0 {PFD_EDGE_STEP:g}
-wrdata {name}.txt v({PFD_NODE})
+wrdata {name}.txt {" ".join(f"v({node})" for node in nodes)}
 .endc
 """
-    return run.deck("* pfd input buffer edge", body)
+    return run.deck("* pfd edges, ref and div together", body)
 
 
-def _first_crossing(x, y, half):
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float) - half
-    if x.shape != y.shape or x.size < 2 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise MeasurementError("need two or more finite points")
-    index = np.nonzero(np.sign(y[:-1]) * np.sign(y[1:]) < 0)[0]
-    if index.size == 0:
-        raise MeasurementError(f"never crosses {half:g} V")
-    return int(index[0])
+DIVIDER_LOAD = """Vdd vdd 0 dc {vdd} ac 1
+Xpre vdd 0 inp inn mc iref_div pclk prescaler
+Xcnt vdd 0 pclk 0 mc div counter
+* the PFD as div's load
+Vref ref 0 0
+Ven en 0 {vdd}
+Xpfd vdd 0 ref div en up upb dn dnb early pfd
+Cearly early 0 5f
+Cup up 0 20f
+Cupb upb 0 20f
+Cdn dn 0 20f
+Cdnb dnb 0 20f
+"""
+
+# The counter's dynamic nodes float at DC while its clock is swept, which
+# leaves the sweep without a solution, so every node gets 10 Gohm to ground.
+# Its noise current is three orders under a device's.
+DIVIDER_HELD = ".option rshunt=1e10\n" + pushing.BIAS + "Rcp iref_cp 0 10k\nRldo iref_ldo 0 10k\n" \
+    "Rvco iref_vco 0 10k\nRbuf iref_buf 0 10k\n"
+
+
+def divider_edge_deck(run, nodes, name):
+    """The divider from rest on the stand-in tank, 3 GHz, 0.45 V a side through 50 ohm; writes name.txt (the nodes)."""
+    body = f"""{DIVIDER_LOAD}{pushing.DIVIDER_STANDIN}Vinp tp 0 sin({DIVIDER_TANK_CM} 0.45 {DIVIDER_TANK_HZ:g})
+Vinn tn 0 sin({DIVIDER_TANK_CM} -0.45 {DIVIDER_TANK_HZ:g})
+Rinp tp inp 50
+Rinn tn inn 50
+.option method=trap
+.control
+set wr_singlescale
+tran {DIVIDER_EDGE_STEP:g} {DIVIDER_EDGE_STOP:g} 0 {DIVIDER_EDGE_STEP:g} uic
+wrdata {name}.txt {" ".join(f"v({node})" for node in nodes)}
+.endc
+"""
+    return run.deck("* divider output edge on the stand-in tank", body)
+
+
+def check_division(time, div, ratio=DIVIDER_RATIO, tank_hz=DIVIDER_TANK_HZ, tolerance=DIVISION_TOLERANCE):
+    """Refuse a divider run whose last two rising div edges are not one division apart."""
+    times, slopes = zero_crossings(time, div)
+    rising = times[slopes > 0]
+    period = ratio / tank_hz
+    if rising.size < 2:
+        raise MeasurementError(f"{rising.size} rising div edges, need two")
+    if abs(rising[-1] - rising[-2] - period) > tolerance * period:
+        raise MeasurementError(f"the last rising div edges are {(rising[-1] - rising[-2]) * 1e9:.3f} ns apart, "
+                               f"not {period * 1e9:.3f} ns")
+
+
+def _edge_waves(run, deck, stages, name, context=()):
+    nodes = sorted({node for stage in stages for node in stage.nodes()} | set(context))
+    bench.ngspice(run, name, deck(run, nodes, name))
+    time, columns = pushing.read_columns(run.folder / f"{name}.txt", len(nodes))
+    return time, dict(zip(nodes, columns))
+
+
+def measure_pfd(run, reference_hz=1e8, name="noise_pfd"):
+    """rms timing noise of each PFD stage on the ref and div paths at one edge, s, by stage name."""
+    stages = [stage for path in PFD_PATHS.values() for stage in path]
+    time, waves = _edge_waves(run, pfd_edge_deck, stages, f"{name}_edge")
+    found = {}
+    for path in PFD_PATHS.values():
+        found.update(path_edges(time, waves, path, run.vdd))
+    fixture = Fixture(PFD_BENCH, {"refs": 0, "divs": 0})
+    return {stage.name: stage_jitter(run, fixture, stage, found[stage.name], reference_hz / 2,
+                                     f"{name}_{stage.name}") for stage in stages}
+
+
+def measure_divider(run, reference_hz=1e8, name="noise_divider"):
+    """rms timing noise of each stage on the divider's output path at a rising div edge, s, by stage name.
+
+    The edge runs from rest on ideal bias currents, and the held stages on
+    the bias block, whose noise they take in.
+    """
+    time, waves = _edge_waves(run, divider_edge_deck, DIVIDER_PATH, f"{name}_edge", DIVIDER_CONTEXT)
+    check_division(time, waves["div"] - run.vdd / 2)
+    found = path_edges(time, waves, DIVIDER_PATH, run.vdd, index=-1)
+    fixture = Fixture(DIVIDER_LOAD + DIVIDER_HELD, {"inp": DIVIDER_TANK_CM, "inn": DIVIDER_TANK_CM}, DIVIDER_CONTEXT)
+    return {stage.name: stage_jitter(run, fixture, stage, found[stage.name], reference_hz / 2,
+                                     f"{name}_{stage.name}") for stage in DIVIDER_PATH}
 
 
 def threshold(level, output, half):
     """Input level where the output first crosses half, either way, by linear interpolation."""
-    k = _first_crossing(level, output, half)
-    return float(level[k] + (half - output[k]) * (level[k + 1] - level[k]) / (output[k + 1] - output[k]))
-
-
-def edge_slope(time, wave, half):
-    """|dV/dt| where wave first crosses half, V/s."""
-    k = _first_crossing(time, wave, half)
-    return float(abs(wave[k + 1] - wave[k]) / (time[k + 1] - time[k]))
+    times, _ = zero_crossings(level, np.asarray(output, dtype=float) - half)
+    if times.size == 0:
+        raise MeasurementError(f"never crosses {half:g} V")
+    return float(times[0])
 
 
 def edge_jitter(frequency, density, slope, low):
@@ -704,24 +1041,12 @@ def edge_jitter(frequency, density, slope, low):
     return math.sqrt(integrate(frequency, density, (low, frequency[-1]))) / slope
 
 
-def edge_phase_noise(sigma_s, reference_hz, paths=PFD_PATHS):
-    """White phase noise at the reference input, rad^2/Hz, from paths uncorrelated edges of sigma_s a cycle.
+def edge_phase_noise(sigma_s, reference_hz):
+    """White phase noise at an input of the PFD, rad^2/Hz, from edges of sigma_s rms, one a reference cycle.
 
-    Each path's edge errors are a white sequence at the reference rate, so
-    their variance spreads over half the rate.
+    The edge errors are a white sequence at the reference rate, so their
+    variance spreads over half the rate.
     """
-    if not (sigma_s >= 0 and reference_hz > 0 and paths >= 1):
-        raise ValueError("need a non-negative jitter, a positive reference and one path or more")
-    return paths * (2 * np.pi * reference_hz)**2 * 2 * sigma_s**2 / reference_hz
-
-
-def measure_pfd(run, reference_hz=1e8, name="noise_pfd"):
-    """rms timing noise of one PFD input buffer's first stage at one edge, s."""
-    half = run.vdd / 2
-    bench.ngspice(run, f"{name}_dc", pfd_threshold_deck(run, f"{name}_dc"))
-    level, (node,) = pushing.read_columns(run.folder / f"{name}_dc.txt", 1)
-    bench.ngspice(run, name, pfd_noise_deck(run, threshold(level, node, half), name))
-    frequency, density = read_noise(run.folder / f"{name}.txt")
-    bench.ngspice(run, f"{name}_edge", pfd_edge_deck(run, f"{name}_edge"))
-    time, (wave,) = pushing.read_columns(run.folder / f"{name}_edge.txt", 1)
-    return edge_jitter(frequency, density, edge_slope(time, wave, half), reference_hz / 2)
+    if not (sigma_s >= 0 and reference_hz > 0):
+        raise ValueError("need a non-negative jitter and a positive reference")
+    return (2 * np.pi * reference_hz)**2 * 2 * sigma_s**2 / reference_hz
