@@ -4,7 +4,7 @@ VENV := build/venv
 BIN := $(VENV)/bin
 CORNER ?= tt
 
-.PHONY: setup loop loop-transistors vco bank pfd pfd-lock pump model logic flow step pushing-sweep divider-split spur outbuf test pytest signoff pending clean layout layout-png
+.PHONY: setup loop loop-transistors vco bank pfd pfd-lock pump model logic flow step pushing-sweep divider-split edge-noise spur outbuf test pytest signoff pending clean layout layout-png
 
 $(BIN)/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -58,6 +58,10 @@ pushing-sweep: setup
 # share of the feedback delay's supply slope by block, about ten minutes at one corner
 divider-split: setup
 	PATH=$(abspath $(BIN)):$$PATH python3 benches/divider_split.py --corner $(CORNER) --dir build/hand/divider-split-$(CORNER)
+
+# timing noise of each PFD and divider stage, the model bench's edge decks alone, about a minute and a half at one corner
+edge-noise: setup
+	PATH=$(abspath $(BIN)):$$PATH python3 benches/edge_noise.py --corner $(CORNER) --dir build/hand/edge-noise-$(CORNER)
 
 # pulsed 3.0 to 3.1 GHz step on transistors, about an hour at one corner
 step: setup

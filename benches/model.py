@@ -86,9 +86,10 @@ def start_bank_steps(run, params, bands):
 
 
 def start_noise(run, params, bands):
-    """The kicked tank, held tank and pump noise decks of both rates, the LDO's and the PFD's, started side by side.
+    """The kicked tank, held tank and pump noise decks of both rates, the LDO's, the PFD's and the divider's,
+    started side by side.
 
-    Returns the futures (by rate, "ldo" and "pfd") and their pool.
+    Returns the futures (by rate, "ldo", "pfd" and "divider") and their pool.
     """
     pool = ThreadPoolExecutor(max_workers=len(RATES) + 1)
     futures = {}
@@ -99,19 +100,22 @@ def start_noise(run, params, bands):
     vlock = model.Curve(*params.bands[bands[first]]).voltage(first * params.reference_hz)
     futures["ldo"] = pool.submit(noise.measure_ldo, run, bands[first], vlock)
     futures["pfd"] = pool.submit(noise.measure_pfd, run, params.reference_hz)
+    futures["divider"] = pool.submit(noise.measure_divider, run, params.reference_hz)
     return futures, pool
 
 
 def random_jitter(run, params, bands, measured, gains):
     """Each rate's jitter budget from the noise decks, with the PFD's longer reset pulse as the pump's on-time."""
     vreg = measured.pop("ldo")
-    pfd_sigma = measured.pop("pfd")
+    pfd_sigma = noise.stage_sum(measured.pop("pfd"))
+    divider_sigma = noise.stage_sum(measured.pop("divider"))
     duty = max(params.up_width_s, params.dn_width_s) * params.reference_hz
     budgets = {}
     for n in RATES:
         vlock = model.Curve(*params.bands[bands[n]]).voltage(n * params.reference_hz)
         budgets[n] = noise.budget(params, n, bands[n], vlock, measured[n], duty, run.temp, vreg=vreg,
-                                  gain_vreg=gains[n].gain_vreg, pfd_sigma_s=pfd_sigma, icp_code=ICP_CODE)
+                                  gain_vreg=gains[n].gain_vreg, pfd_sigma_s=pfd_sigma,
+                                  divider_sigma_s=divider_sigma, icp_code=ICP_CODE)
     return budgets, duty
 
 
@@ -123,10 +127,13 @@ def report_jitter(run, params, bands, measured_noise, gains):
           "not a simulated random jitter; reference noiseless; "
           f"{noise.BAND_HZ[0] / 1e3:g} kHz to {noise.BAND_HZ[1] / 1e6:g} MHz")
     print(f"# pump noise on for {duty * 100:.2f}% of the reference period, filter resistors as 4kTR "
-          f"at {run.temp:g} C, the PFD from the first inverter of each input buffer, the bias block in the "
-          "tank, pump and LDO decks; the divider and the PFD's flops are not included, and the slow part of "
-          "the tank's noise is an upper bound")
-    print(f"pfd_edge_jitter_fs = {measured_noise['pfd'] * 1e15:.2f}")
+          f"at {run.temp:g} C, the PFD and the divider from each stage on the edges that time the pump, the "
+          "bias block in the tank, pump, LDO and divider decks; the slow part of the tank's noise is an upper "
+          "bound")
+    for source in ("pfd", "divider"):
+        for stage, sigma in measured_noise[source].items():
+            print(f"{source}_{stage}_edge_jitter_fs = {sigma * 1e15:.2f}")
+        print(f"{source}_edge_jitter_fs = {noise.stage_sum(measured_noise[source]) * 1e15:.2f}")
     for n in RATES:
         rate = measured_noise[n]
         result = budgets[n]
