@@ -92,19 +92,21 @@ Other sources
      - times the pushing gain against vreg from the pushing bench and 1 / f,
        then |1 / (1 + G)|²
    * - pfd
-     - the PFD with ref held where the first inverter of its input buffer
-       sits at half vdd, .noise at that inverter's output; one ref edge of
-       50 ps through 100 Ω for the slope
-     - the noise from half the reference rate up over the edge slope, per
-       edge, as white phase noise of two inputs at the reference, then
-       N² |G / (1 + G)|²
+     - each stage from ref to up and from div to dn, held at one point of its
+       edge (below)
+     - the stages' timing noise summed as squares over both paths, as white
+       phase noise at the reference, then N² |G / (1 + G)|²
+   * - divider
+     - each stage from the prescaler's clock buffer to div, held the same way
+     - as the PFD, one path
 
-The bias block sits in the tank, pump and LDO decks, so its noise reaches the
-tail, the pump reference and vref there. The PFD's second inverter and flops
-and the whole divider are not in the estimate. Held in the same bias as the
-first inverter, the second one adds the first one's noise at its static gain,
-which a passing edge never sees: the same deck read at clkr gave 447 fs per
-edge against 45 fs at refb (hand runs at typical in build/hand/isf).
+The bias block sits in the tank, pump, LDO and divider decks, so its noise
+reaches the tail, the pump reference, vref and the prescaler's tails there.
+The PFD's and divider's noise below half the reference rate (mostly flicker),
+which moves successive edges together, is not in the estimate, and neither
+are the parts of the divider that do not time the div edge (the prescaler's
+FF1 master, FF2 and the counter's other flops, whose outputs settle before
+the clock edge that times div).
 
 G is the model's open-loop gain (stophop/model.py open_loop_gain) with the
 corner's fitted pump, filter and band curve, at each rate's lock voltage.
@@ -112,16 +114,198 @@ Each source's output phase density is integrated from 10 kHz to 50 MHz as a
 power law between grid points, and the rms phase over 2π times the output
 frequency is its jitter. The total is the root of the summed densities.
 
+PFD and divider edges
+---------------------
+
+Each stage on the edges that set the pump's charge is held at one point of
+its edge with ideal sources on its inputs, so the stage before it adds
+nothing and the stages of a path add as the sum of squares. A top-level
+source reaches a node inside a subcircuit by its flattened name
+(``xpfd.refb``), which a three-resistor deck confirmed (build/hand/flat). The
+output's noise from half the reference rate to 1 THz (.noise, default solver)
+is divided by the output's slope in a transient of the real edge. Every
+density read must be finite and positive.
+
+A swept stage has its input swept at DC until the output sits at half vdd (a
+pair of inputs is swept apart around its common mode in the edge run). A
+frozen stage has its inputs at their values in the edge run at the moment its
+output crosses, and the output held there by a noiseless current, found with
+the output first held by a voltage source. Frozen are the stages where a
+sweep finds no crossing (the latch keeps the state its data sets, f7qb has no
+pull-up while f7y is precharged, and the clock buffer's gates sit at their
+crossing by symmetry behind their coupling capacitors) and the PFD's flops.
+When y crosses, their clock has finished its edge 120 ps earlier and sits at
+1.198 V at typical, so a sweep would hold the set stack against the keeper at
+a clock level the edge never has. Swept, the ref flop gives 174 fs against
+233 fs frozen (hand runs at typical, build/hand/edge-variants-tt at 00816d6,
+with the stages redefined by a script outside the project).
+
+The PFD's edge run has ref and div rising together, each a 50 ps edge through
+100 Ω, in 1 ps steps. The divider's edge run has the prescaler and counter,
+with the PFD as div's load, start from rest on the stand-in tank (3 GHz,
+0.45 V a side through 50 Ω) and an ideal 50 µA bias, in 2 ps steps to 18 ns.
+It is read at its last rising div edge, which must follow the one before by
+10 ns within 1%. The first div edge comes while the prescaler's bias still
+settles, and there the latch's edge had 40% of its settled slope (hand deck
+build/hand/explore-tt/div_edge.sp). The held divider decks use the bias
+block, which gives the prescaler 51, 46 and 57 µA at typical, slow and fast
+(build/hand/explore-bias-tt, -slow and -fast). They hold the prescaler's other
+latch outputs and the counter's state where the edge finds them, because the
+rings have no DC solution of their own, and give every node 10 GΩ to ground
+(``.option rshunt``) so that the counter's floating dynamic nodes do not stop
+the sweep.
+
+.. list-table:: rms timing noise per edge, estimate from the schematic (fs)
+   :header-rows: 1
+
+   * - Stage
+     - Output
+     - Held
+     - typical
+     - slow
+     - fast
+   * - ref input inverter
+     - refb
+     - ref's source behind 100 Ω, swept
+     - 45.4
+     - 71.3
+     - 32.9
+   * - ref clock inverter
+     - clkr
+     - refb swept, the flop's x, y, q and rstb
+     - 58.9
+     - 92.6
+     - 39.1
+   * - ref flop's set stack
+     - yr
+     - clkr, x, q and rstb frozen
+     - 232.8
+     - 365.1
+     - 156.6
+   * - ref output
+     - up
+     - yr swept
+     - 400.4
+     - 610.1
+     - 269.3
+   * - div input inverter
+     - divb
+     - as ref
+     - 45.4
+     - 71.3
+     - 32.9
+   * - div clock inverter
+     - clkd
+     - as ref
+     - 57.4
+     - 90.5
+     - 37.4
+   * - div flop's set stack
+     - yd
+     - as ref
+     - 216.5
+     - 340.8
+     - 148.8
+   * - div output
+     - dn
+     - as ref
+     - 341.7
+     - 511.2
+     - 230.9
+   * - PFD, both paths (``pfd_edge_jitter_fs``)
+     -
+     -
+     - 623.7
+     - 954.0
+     - 421.4
+   * - prescaler clock buffer
+     - ckp − ckn
+     - tank frozen
+     - 124.7
+     - 131.8
+     - 117.9
+   * - FF1 slave latch
+     - q1p − q1n
+     - ckp, ckn, m1p and m1n frozen
+     - 192.9
+     - 251.1
+     - 161.2
+   * - CML to CMOS converter
+     - o1
+     - q1p and q1n swept apart
+     - 378.4
+     - 556.2
+     - 278.1
+   * - first inverter
+     - o2
+     - o1 swept
+     - 85.2
+     - 133.7
+     - 59.8
+   * - driver of the counter's clock
+     - pclk
+     - o2 swept
+     - 66.2
+     - 101.1
+     - 43.9
+   * - f7's third stage
+     - f7qb
+     - pclk and f7y frozen
+     - 63.5
+     - 108.3
+     - 38.1
+   * - div driver
+     - div
+     - f7qb swept
+     - 58.7
+     - 89.2
+     - 39.5
+   * - divider (``divider_edge_jitter_fs``)
+     -
+     -
+     - 463.7
+     - 661.5
+     - 354.6
+
+The typical column comes from the model bench below and from the decks alone
+(``make edge-noise``, build/hand/edge-noise-tt, commit 00816d6), which agree
+to the last digit. The slow and fast columns come from the decks alone at
+00816d6 (build/hand/edge-noise-slow and build/hand/edge-noise-fast). No model
+bench was run at slow or fast, so those corners have no loop figures here.
+The input inverters agree with the earlier single-inverter figures (45, 71
+and 33 fs).
+
+Two readings weigh most. The pump steers each source at the crossing of up
+and upb (dn and dnb). Read as that pair, the output stages give 89 and 151 fs
+at typical instead of 400 and 342 fs for up and dn alone, which the estimate
+keeps as the larger (build/hand/edge-variants-tt). A held point also
+integrates its node's noise over the node's own time constant there, which at
+the high-gain points is longer than the edge (the output stages have three
+quarters of their noise below 500 MHz), so we expect the figures to overstate
+the edges' timing noise. Frozen instead of swept, the PFD's output stages give
+209 and 193 fs, and the other stages that allow both move by under 15% (the
+same hand runs, 368 fs frozen against 378 fs swept for the converter).
+
+For the prescaler, the slopes come from the stand-in sine and not from the
+tank's own swing, and the latch is read with its clock and data frozen at one
+moment, so its regeneration is taken at that moment's bias only.
+
 Results at typical
 ------------------
 
-Model bench at typical on the schematic, build/signoff/model-tt2 at commit
-f2bf662. Both rates lock in the bands and at the voltages that the bench
-chose (band 4 at 0.4708 V for N = 30, band 2 at 0.5337 V for N = 31), with a
-loop bandwidth of 1.10 and 1.07 MHz. The pump's sources are on for 488 ps of
-each 10 ns. The estimate meets the row with about a third to spare, but it is
+Model bench at typical on the schematic, build/signoff/model-tt at commit
+00816d6 (``signoff sim signoff/stophop.toml model --corner tt --schematic``).
+Both rates lock in the bands and at the voltages that the bench chose (band 4
+at 0.4708 V for N = 30, band 2 at 0.5337 V for N = 31), with a loop
+bandwidth of 1.10 and 1.07 MHz. The pump's sources are on for 488 ps of each
+10 ns. The estimate meets the row with about a third to spare, but it is
 twice the plan's 0.5 ps, and the VCO and the pump are each well over their
-share (the note Jitter over the plan's budget at two sources).
+share (the note Jitter over the plan's budget at two sources). The PFD and
+the divider, which the plan has no line of its own for, add 0.13 and 0.10 ps,
+so the total rises by 0.013 ps from the earlier run without them
+(build/signoff/model-tt2, f2bf662). Every other figure that the bench prints
+is the same in both runs, and the oscillator table's tank frequencies and
+cos and sin terms come from the earlier one.
 
 .. list-table:: rms jitter from 10 kHz to 50 MHz (ps)
    :header-rows: 1
@@ -147,12 +331,16 @@ share (the note Jitter over the plan's budget at two sources).
      - 0.016
      - 0.1
    * - PFD
-     - 0.014
-     - 0.014
+     - 0.136
+     - 0.134
      - with the pump
+   * - divider
+     - 0.101
+     - 0.099
+     -
    * - total
-     - 0.982
-     - 1.006 (``jitter_ps``)
+     - 0.997
+     - 1.019 (``jitter_ps``)
      - 0.5
 
 .. list-table:: Oscillator
@@ -184,17 +372,20 @@ share (the note Jitter over the plan's budget at two sources).
      - -107.5
 
 The held tank's white density near the carrier is about 7.1e-22 A²/Hz on
-i(outp) − i(outn), of which the coil gives 1.8e-22. The PFD's first input
-inverter has 45 fs rms per edge. The LDO's share is small because the tank
-moves by only -0.7 and -2.5 MHz/V against vreg in these bands.
+i(outp) − i(outn), of which the coil gives 1.8e-22. The LDO's share is small
+because the tank moves by only -0.7 and -2.5 MHz/V against vreg in these
+bands.
 
 CPU time
 --------
 
-CPU seconds of the jitter decks in the same run, against 2548 s for every
-child process of the bench. Together they take 329 s, about a tenth over the
-300 s that they were meant to add, and nearly all of it is the two kicked
-runs. The bench's wall time was 849 s.
+CPU seconds of the jitter decks in the same run, against 1696 s for every
+child process of the bench, whose wall time was 383 s. Together they take
+267 s, and the two kicked runs are most of it. The PFD's and the divider's
+decks add 72 s to the 9.7 s that the single PFD inverter took, and they run
+on the pool's third worker beside both rates' decks. The earlier run, on a
+more heavily loaded machine, took 329 s for the jitter decks, 2548 s in all
+and 849 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -202,15 +393,20 @@ runs. The bench's wall time was 849 s.
    * - Deck
      - CPU (s)
    * - kicked tank, N = 30 and N = 31
-     - 137.5, 135.5
+     - 81.5, 77.4
    * - held tank, 8 points each
-     - 18.8, 19.7
+     - 10.4, 11.9
    * - pump
-     - 2.6, 3.3
+     - 1.8, 1.4
    * - LDO
-     - 1.6
-   * - PFD threshold, noise and edge
-     - 9.7
+     - 1.2
+   * - PFD, edge run and 8 stages
+     - 17.7
+   * - divider, edge run and 7 stages
+     - 63.6, of which 27.5 the edge run
+
+The PFD and divider decks alone (``make edge-noise``) took 79, 88 and 97 s
+at typical, slow and fast.
 
 In the hand runs at slow and fast, on a machine loaded far beyond its cores,
 one kicked run took 157 and 191 s, so both rates' decks there would come to
