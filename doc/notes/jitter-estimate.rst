@@ -268,12 +268,12 @@ the sweep.
      - 354.6
 
 The typical column comes from the model bench below and from the decks alone
-(``make edge-noise``, build/hand/edge-noise-tt, commit 00816d6), which agree
-to the last digit. The slow and fast columns come from the decks alone at
-00816d6 (build/hand/edge-noise-slow and build/hand/edge-noise-fast). No model
-bench was run at slow or fast, so those corners have no loop figures here.
-The input inverters agree with the earlier single-inverter figures (45, 71
-and 33 fs).
+(benches/edge_noise.py as ``make edge-noise`` runs it, build/hand/edge-noise-tt,
+commit 00816d6), which agree to the last digit. The slow and fast columns come
+from the decks alone at 00816d6 (build/hand/edge-noise-slow and
+build/hand/edge-noise-fast). No model bench was run at slow or fast, so those
+corners have no loop figures here. The input inverters agree with the earlier
+single-inverter figures (45, 71 and 33 fs).
 
 Two readings weigh most. The pump steers each source at the crossing of up
 and upb (dn and dnb). Read as that pair, the output stages give 89 and 151 fs
@@ -405,7 +405,7 @@ and 849 s of wall time.
    * - divider, edge run and 7 stages
      - 63.6, of which 27.5 the edge run
 
-The PFD and divider decks alone (``make edge-noise``) took 79, 88 and 97 s
+The PFD and divider decks alone (benches/edge_noise.py) took 79, 88 and 97 s
 at typical, slow and fast.
 
 In the hand runs at slow and fast, on a machine loaded far beyond its cores,
