@@ -383,9 +383,8 @@ CPU seconds of the jitter decks in the same run, against 1696 s for every
 child process of the bench, whose wall time was 383 s. Together they take
 267 s, and the two kicked runs are most of it. The PFD's and the divider's
 decks add 72 s to the 9.7 s that the single PFD inverter took, and they run
-on the pool's third worker beside both rates' decks. The earlier run, on a
-more heavily loaded machine, took 329 s for the jitter decks, 2548 s in all
-and 849 s of wall time.
+on the pool's third worker beside both rates' decks. The earlier run took
+329 s for the jitter decks, 2548 s in all and 849 s of wall time.
 
 .. list-table::
    :header-rows: 1
