@@ -78,11 +78,16 @@ def run_slips(run):
 
 
 def run_race(run):
+    """Race points at the coarse leads, then at the fine leads below the turn they give."""
     points = [slip.simulate_race(run, lead, f"race{k}") for k, lead in enumerate(slip.RACE_LEADS)]
-    return slip.race_time(points)
+    turn = slip.race_time([(point.lead_s, point.held) for point in points])
+    if turn > 0:
+        fine = slip.fine_race_leads(turn)
+        points += [slip.simulate_race(run, lead, f"race_fine{k}") for k, lead in enumerate(fine)]
+    return points
 
 
-def slip_figures(slips, race):
+def slip_figures(slips, race_points):
     """Sign over the whole period, and the model's detector on the same pin edges."""
     for name, result in slips.items():
         print(f"# {name}: div {result.offset_hz / 1e6:+.1f} MHz from ref")
@@ -95,13 +100,20 @@ def slip_figures(slips, race):
     # The detector takes its widths, and the delay from the pins to the outputs that
     # moves a pulse across a window's edge, from the aligned cycles of the same runs.
     # The loop model's own widths come from the pump's charge in the model bench.
+    # The race and the held edge's delay after the reset come from the race runs.
     up_width, dn_width, delay = slip.aligned_widths(slips.values())
+    race = slip.race_time([(point.lead_s, point.held) for point in race_points])
+    table = slip.hold_table(race_points)
     params = replace(model.nominal_params(), up_width_s=up_width, dn_width_s=dn_width,
-                     ref_high_s=slip.REF_HIGH, div_high_s=slip.DIV_HIGH, pfd_race_s=race)
+                     ref_high_s=slip.REF_HIGH, div_high_s=slip.DIV_HIGH, pfd_race_s=race, pfd_hold_table=table)
     print(f"aligned_up_width_ps = {up_width * 1e12:.1f}")
     print(f"aligned_dn_width_ps = {dn_width * 1e12:.1f}")
     print(f"aligned_delay_ps = {delay * 1e12:.1f}")
     print(f"race_ps = {race * 1e12:.1f}")
+    print("# held edge's set after the reset, lead ps: delay ps: "
+          + ", ".join(f"{lead * 1e12:.1f}: {hold * 1e12:.0f}" for lead, hold in table))
+    if table:
+        print(f"hold_delay_ps = {model.PhaseDetector(0, 0, hold_table=table).hold_delay(0.0) * 1e12:.1f}")
     misses, worst = 0, 0.0
     for name, result in slips.items():
         predicted = model.detector_net_times(params, result.ref_edges + delay, result.div_edges + delay,
@@ -164,11 +176,11 @@ def main():
         slips = side.submit(run_slips, run)
         short_decks(run, half)
         release_figures(run)
-        race = run_race(run)
+        race_points = run_race(run)
         slips = slips.result()
     for name, result in slips.items():
         slip.write_csv(run.folder / f"{name}.csv", result)
-    slip_figures(slips, race)
+    slip_figures(slips, race_points)
 
 
 def short_decks(run, half):

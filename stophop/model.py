@@ -96,6 +96,8 @@ class Params:
     ref_high_s: float = 5e-9
     div_high_s: float = 3.3e-9
     pfd_race_s: float = 0.0
+    # delay from the reset's end to a held edge's set, as (lead, delay) pairs (PhaseDetector)
+    pfd_hold_table: tuple = ()
     # the bank code before a loop starts (the search's last code at a cold start), so that
     # a loop whose own band differs starts with that band change
     band_before: int = None
@@ -155,6 +157,7 @@ def check(params):
     for name in ("up_width_s", "dn_width_s", "divider_delay_s", "swallow_delay_s", "ref_high_s", "div_high_s",
                  "pfd_race_s"):
         _finite(name, getattr(params, name), 0, strict=False)
+    hold_columns(params.pfd_hold_table)
     _finite("early_offset_s", params.early_offset_s)
     if params.divider_delay_s + params.swallow_delay_s >= 1 / params.reference_hz:
         raise ParameterError("the swallow input must be read within the division period")
@@ -427,22 +430,35 @@ class PhaseDetector:
     an output that is already set, with no reset under way, is lost, unless the
     other input's edge follows within race_s: the flops decide between the two in
     a race whose outcome turns within that time.
+
+    A held edge sets its output hold_delay(lead) after both outputs have cleared,
+    where lead is the time from the held edge to the edge that started the reset,
+    negative for an edge that came during the reset. hold_table gives that delay as
+    (lead, delay) pairs, joined by straight lines and level beyond its ends. With
+    no table a held edge sets its output as the reset ends.
     """
 
-    def __init__(self, up_width_s, dn_width_s, ref_high_s=5e-9, div_high_s=3.3e-9, race_s=0.0):
+    def __init__(self, up_width_s, dn_width_s, ref_high_s=5e-9, div_high_s=3.3e-9, race_s=0.0, hold_table=()):
         self.up_width_s = up_width_s
         self.dn_width_s = dn_width_s
         self.ref_high_s = ref_high_s
         self.div_high_s = div_high_s
         self.race_s = race_s
+        self.hold_leads, self.hold_delays = hold_columns(hold_table)
         self.up = False
         self.dn = False
         self._clear_up = None
         self._clear_dn = None
-        self._held_ref = -math.inf
-        self._held_div = -math.inf
+        self._reset_start = None
+
+        # held edges as (edge time, time its input falls), and held edges waiting
+        # out their delay after a reset as (set time, time its input falls)
+        self._held_ref = None
+        self._held_div = None
         self._race_ref = -math.inf
         self._race_div = -math.inf
+        self._set_ref = None
+        self._set_div = None
 
     def copy(self):
         other = PhaseDetector.__new__(PhaseDetector)
@@ -454,36 +470,44 @@ class PhaseDetector:
         return self._clear_up is not None or self._clear_dn is not None
 
     def next_clear(self):
-        """Time at which the next output clears, or None with no reset under way."""
+        """Time of the next output change of the detector's own, a clear or a held edge's set, or None."""
         pending = [t for t in (self._clear_up, self._clear_dn) if t is not None]
+        pending += [held[0] for held in (self._set_ref, self._set_div) if held is not None]
         return min(pending) if pending else None
+
+    def hold_delay(self, lead):
+        if not self.hold_leads.size:
+            return 0.0
+        return float(np.interp(lead, self.hold_leads, self.hold_delays))
 
     def ref_edge(self, t):
         if self.resetting:
-            self._held_ref = t + self.ref_high_s
+            self._held_ref = (t, t + self.ref_high_s)
         elif not self.up:
             self.up = True
+            self._set_ref = None
             if self.dn:
                 if self._race_div < t - TIME_EPS:
-                    self._held_div = -math.inf
+                    self._held_div = None
                 self._reset(t)
         else:
-            self._held_ref, self._race_ref = t + self.ref_high_s, t + self.race_s
+            self._held_ref, self._race_ref = (t, t + self.ref_high_s), t + self.race_s
 
     def div_edge(self, t):
         if self.resetting:
-            self._held_div = t + self.div_high_s
+            self._held_div = (t, t + self.div_high_s)
         elif not self.dn:
             self.dn = True
+            self._set_div = None
             if self.up:
                 if self._race_ref < t - TIME_EPS:
-                    self._held_ref = -math.inf
+                    self._held_ref = None
                 self._reset(t)
         else:
-            self._held_div, self._race_div = t + self.div_high_s, t + self.race_s
+            self._held_div, self._race_div = (t, t + self.div_high_s), t + self.race_s
 
     def clear(self, t):
-        """Clear each output whose reset has ended by t, then set the outputs of edges still held."""
+        """Clear each output whose reset has ended by t, then set the outputs of edges held through it."""
         if self._clear_up is not None and self._clear_up <= t + TIME_EPS:
             self.up = False
             self._clear_up = None
@@ -492,16 +516,48 @@ class PhaseDetector:
             self._clear_dn = None
         if self.resetting:
             return
-        self.up = self.up or self._held_ref > t
-        self.dn = self.dn or self._held_div > t
-        self._held_ref = self._held_div = -math.inf
+
+        # an edge held on an output that is still set has nothing left to set
+        if not self.up and self._set_ref is None:
+            self._set_ref = self._waiting(self._held_ref, t)
+        if not self.dn and self._set_div is None:
+            self._set_div = self._waiting(self._held_div, t)
+        self._held_ref = self._held_div = None
         self._race_ref = self._race_div = -math.inf
+
+        if self._set_ref is not None and self._set_ref[0] <= t + TIME_EPS:
+            self.up = self.up or self._set_ref[1] > t
+            self._set_ref = None
+        if self._set_div is not None and self._set_div[0] <= t + TIME_EPS:
+            self.dn = self.dn or self._set_div[1] > t
+            self._set_div = None
         if self.up and self.dn:
             self._reset(t)
 
+    def _waiting(self, held, t):
+        if held is None or held[1] <= t:
+            return None
+        edge, falls = held
+        lead = self._reset_start - edge if self._reset_start is not None else 0.0
+        return t + self.hold_delay(lead), falls
+
     def _reset(self, t):
+        self._reset_start = t
         self._clear_up = t + self.up_width_s
         self._clear_dn = t + self.dn_width_s
+
+
+def hold_columns(table):
+    """Leads and delays of a held edge's delay table, (lead, delay) pairs with the leads rising."""
+    try:
+        rows = [(float(lead), float(delay)) for lead, delay in table]
+    except (TypeError, ValueError) as exc:
+        raise ParameterError(f"hold table: need (lead, delay) pairs, got {table!r}") from exc
+    if not rows:
+        return np.zeros(0), np.zeros(0)
+    leads = _rising("hold table leads", _array("hold table leads", [lead for lead, _ in rows]))
+    delays = _array("hold table delays", [delay for _, delay in rows], low=0)
+    return leads, delays
 
 
 def detector_net_times(params, ref_edges, div_edges, marks):
@@ -520,7 +576,7 @@ def detector_net_times(params, ref_edges, div_edges, marks):
     ref_high = _finite("ref_high_s", params.ref_high_s, 0, strict=False)
     div_high = _finite("div_high_s", params.div_high_s, 0, strict=False)
     race = _finite("pfd_race_s", params.pfd_race_s, 0, strict=False)
-    detector = PhaseDetector(up_width, dn_width, ref_high, div_high, race)
+    detector = PhaseDetector(up_width, dn_width, ref_high, div_high, race, params.pfd_hold_table)
     high = {"up": [], "dn": []}
     rose = {}
 
@@ -628,7 +684,7 @@ class Loop:
         self._z = self.network.modes([vcp, ser, vtune])
 
         self.detector = PhaseDetector(params.up_width_s, params.dn_width_s, params.ref_high_s, params.div_high_s,
-                                      params.pfd_race_s)
+                                      params.pfd_race_s, params.pfd_hold_table)
 
         # divider: the first VCO crossing lands so that div follows the first ref edge by phase_error_s
         first_div = self.period + phase_error_s

@@ -258,30 +258,54 @@ def compare(slip, predicted, share=0.1, floor=20e-12):
                       float(max(0.0, excess.max())))
 
 
-# race of a second edge on a set output against the other input's edge: ref, div
-# and reset first, then dn set alone, then a div edge leading ref by each lead
+# Race of a second edge on a set output against the other input's edge, in the
+# state of a fast slip's wrap: dn set by a div edge that came during the last reset
+# and was held through it, ref low for 5 ns and div for 6.6 ns (a div period near
+# 10 ns), then a div edge leading ref by each lead. The coarse leads find the turn,
+# and fine leads 1 ps apart cover the last 20 ps below it, where the held edge's
+# set after the reset grows steeply.
 RACE_LEADS = tuple(k * 20e-12 for k in range(-15, 16))
-RACE_REF = (2e-9, 12e-9)
-RACE_DIV = (3e-9, 7e-9)
-RACE_STOP = 16e-9
+RACE_FINE = tuple(k * 1e-12 for k in range(-20, 11))
+RACE_REF = (5e-9, 15e-9)
+RACE_DIV = (1e-9, 5.1e-9)
+RACE_STOP = 19e-9
+
+
+@dataclass
+class RacePoint:
+    lead_s: float  # div's lead on the racing ref edge at the pins
+    held: bool
+    delay_s: float  # from both outputs' clear to dn's set by the held edge, nan when dropped
 
 
 def race_deck(run, lead, name):
     div = (*RACE_DIV, RACE_REF[1] - lead)
-    return edge_deck(run, np.array(RACE_REF), np.array(div), RACE_STOP, name, "v(ref) v(div) v(dn)")
+    return edge_deck(run, np.array(RACE_REF), np.array(div), RACE_STOP, name, "v(ref) v(div) v(upb) v(dn)")
 
 
-def race_point(time, ref, div, dn, vdd):
-    """(div's lead on the last ref edge at the pins, whether dn is set 3 ns after that ref edge)."""
+def race_point(time, ref, div, upb, dn, vdd):
+    """The racing edges' lead at the pins, whether dn sets again after their reset, and how long after it.
+
+    Up is read as upb low. dn must be set and up clear just before the racing edges.
+    """
     half = vdd / 2
     ref_edges = edges.crossings(time, ref, half, "rise")
     div_edges = edges.crossings(time, div, half, "rise")
     if ref_edges.size != len(RACE_REF) or div_edges.size != len(RACE_DIV) + 1:
         raise edges.MeasurementError(f"race run: {ref_edges.size} ref and {div_edges.size} div edges")
-    sample = ref_edges[-1] + 3e-9
-    if sample > time[-1]:
-        raise edges.MeasurementError("race run ends before its sample")
-    return float(ref_edges[-1] - div_edges[-1]), bool(np.interp(sample, time, dn) > half)
+    first = min(ref_edges[-1], div_edges[-1])
+    before = first - 50e-12
+    if not (np.interp(before, time, dn) > half and np.interp(before, time, upb) > half):
+        raise edges.MeasurementError("race run: dn is not set alone before the racing edges")
+
+    cleared = max(edges.first_crossing(time, upb, half, "rise", after=ref_edges[-1]),
+                  edges.first_crossing(time, dn, half, "fall", after=first))
+    lead = float(ref_edges[-1] - div_edges[-1])
+    sets = edges.crossings(time, dn, half, "rise")
+    sets = sets[sets > cleared]
+    if sets.size == 0:
+        return RacePoint(lead, False, math.nan)
+    return RacePoint(lead, True, float(sets[0] - cleared))
 
 
 def race_time(points):
@@ -297,9 +321,25 @@ def race_time(points):
     return edges.flip_point([(lead, 0.0 if held else 1.0) for lead, held in points], 0.5)
 
 
+def fine_race_leads(turn):
+    """Source leads 1 ps apart from 20 ps below the coarse turn to 10 ps above it, off the coarse leads."""
+    return [turn + step for step in RACE_FINE
+            if min(abs(turn + step - lead) for lead in RACE_LEADS) > 0.5e-12]
+
+
+def hold_table(points):
+    """(lead, delay) pairs of the held race points with the leads rising, for the model's detector."""
+    rows = sorted((point.lead_s, point.delay_s) for point in points if point.held)
+    if not all(math.isfinite(lead) and math.isfinite(delay) and delay >= 0 for lead, delay in rows):
+        raise edges.MeasurementError("a held race point without a finite delay")
+    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise edges.MeasurementError("repeated lead among the race points")
+    return tuple(rows)
+
+
 def simulate_race(run, lead, name):
     bench.ngspice(run, name, race_deck(run, lead, name))
-    time, waves = bench.read_table(run.folder / f"{name}.txt", 3)
+    time, waves = bench.read_table(run.folder / f"{name}.txt", 4)
     keep = np.append(np.diff(time) > 0, True)
     return race_point(time[keep], *(wave[keep] for wave in waves), run.vdd)
 

@@ -644,6 +644,73 @@ def test_net_times_hold_an_edge_on_a_set_output_within_the_race():
     assert model.detector_net_times(params, ref, div, marks) == pytest.approx([0.3e-9 - 3.2e-9], abs=1e-15)
 
 
+HOLD_TABLE = ((-100e-12, 400e-12), (0.0, 500e-12), (20e-12, 1500e-12))
+
+
+def held_params(div_high=3.3e-9, ref_high=5e-9):
+    params = widths(300e-12, 200e-12, ref_high, div_high)
+    params.pfd_race_s = 30e-12
+    params.pfd_hold_table = HOLD_TABLE
+    return params
+
+
+def test_net_times_set_a_held_edge_after_its_delay():
+    # the second div leads ref by 10 ps: held, and set 1 ns after both outputs clear at 13.3 ns
+    marks = [9e-9, 19e-9]
+    result = model.detector_net_times(held_params(), np.array([13e-9]), np.array([10e-9, 12.99e-9]), marks)
+    assert result == pytest.approx([0.3e-9 - 3.2e-9 - 4.7e-9], abs=1e-15)
+    # the same with the pins swapped: the held ref edge sets up 1 ns after the clears
+    result = model.detector_net_times(held_params(ref_high=2e-9), np.array([10e-9, 12.99e-9]),
+                                      np.array([13e-9]), marks)
+    assert result == pytest.approx([(3.3e-9 + 4.7e-9) - 0.2e-9], abs=1e-15)
+    # beyond the table's last lead the delay stays level (1.5 ns)
+    result = model.detector_net_times(held_params(), np.array([13e-9]), np.array([10e-9, 12.975e-9]), marks)
+    assert result == pytest.approx([0.3e-9 - 3.2e-9 - 4.2e-9], abs=1e-15)
+
+
+def test_net_times_give_an_edge_during_reset_a_negative_lead():
+    # the second div comes 100 ps after the edge that started the reset: 400 ps after the clears
+    params = held_params()
+    ref, div = np.array([10e-9]), np.array([10.5e-9, 10.6e-9])
+    result = model.detector_net_times(params, ref, div, [9e-9, 19e-9])
+    assert result == pytest.approx([0.8e-9 - 0.2e-9 - 7.8e-9], abs=1e-15)
+
+
+def test_net_times_lose_a_held_edge_whose_input_falls_before_its_set():
+    # div high for 1 ns falls at 13.99 ns, before the set at 14.3 ns
+    params = held_params(div_high=1e-9)
+    result = model.detector_net_times(params, np.array([13e-9]), np.array([10e-9, 12.99e-9]), [9e-9, 19e-9])
+    assert result == pytest.approx([0.3e-9 - 3.2e-9], abs=1e-15)
+
+
+def test_detector_reports_a_held_edge_set_as_its_next_change():
+    detector = model.PhaseDetector(300e-12, 200e-12, race_s=30e-12, hold_table=HOLD_TABLE)
+    detector.div_edge(10e-9)
+    detector.div_edge(12.99e-9)
+    detector.ref_edge(13e-9)
+    assert detector.next_clear() == pytest.approx(13.2e-9)
+    detector.clear(13.2e-9)
+    detector.clear(13.3e-9)
+    assert not detector.dn and detector.next_clear() == pytest.approx(14.3e-9)
+    detector.clear(14.3e-9)
+    assert detector.dn and not detector.up and detector.next_clear() is None
+
+
+@pytest.mark.parametrize("table", [
+    ((0.0, 500e-12), (-100e-12, 400e-12)),
+    ((0.0, 500e-12), (0.0, 600e-12)),
+    ((0.0, -1e-12),),
+    ((0.0, math.nan),),
+    ((0.0,),),
+    "table",
+])
+def test_garbled_hold_table_raises(table):
+    with pytest.raises(model.ParameterError):
+        model.check(plain_params(pfd_hold_table=table))
+    with pytest.raises(model.ParameterError):
+        model.PhaseDetector(300e-12, 200e-12, hold_table=table)
+
+
 def test_net_times_hold_edges_on_both_pins_during_reset():
     # both held edges set their outputs at 10.8 ns and reset again at once
     params = widths(300e-12, 200e-12, 5e-9, 3.3e-9)

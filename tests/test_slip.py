@@ -198,14 +198,71 @@ def test_race_time_refuses_no_turn_or_two():
         slip.race_time([(0.0, True), (10e-12, False), (20e-12, True)])
 
 
-def test_race_point_reads_the_lead_and_the_held_edge():
+def race_waves(lead, up_clear, dn_clear, dn_again=None, dn_from=6e-9):
+    """Pin waves of a race run: dn set from dn_from, the racing edges, up from the racing ref to up_clear."""
     time = np.arange(0, slip.RACE_STOP, STEP)
-    ref = square(time, [(t, t + 2e-9) for t in slip.RACE_REF])
-    div = square(time, [(t, t + 2e-9) for t in (*slip.RACE_DIV, slip.RACE_REF[1] - 40e-12)])
-    held = square(time, [(slip.RACE_REF[1] + 1e-9, slip.RACE_STOP)])
-    lead, is_held = slip.race_point(time, ref, div, held, VDD)
-    assert lead == pytest.approx(40e-12, abs=2e-12)
-    assert is_held
-    assert not slip.race_point(time, ref, div, np.zeros(time.size), VDD)[1]
+    ref_edges = slip.RACE_REF
+    div_edges = (*slip.RACE_DIV, slip.RACE_REF[1] - lead)
+    ref = square(time, [(t, t + 2e-9) for t in ref_edges])
+    div = square(time, [(t, t + 2e-9) for t in div_edges])
+    upb = square(time, [(ref_edges[1] + 0.3e-9, up_clear)], active_high=False)
+    dn = square(time, [(dn_from, dn_clear)] + ([(dn_again, slip.RACE_STOP)] if dn_again else []))
+    return time, ref, div, upb, dn
+
+
+def test_race_point_reads_the_lead_and_the_delay_after_the_later_clear():
+    # dn clears last: the held edge sets dn 700 ps after it
+    point = slip.race_point(*race_waves(40e-12, 15.6e-9, 15.7e-9, 16.4e-9), VDD)
+    assert point.lead_s == pytest.approx(40e-12, abs=2e-12)
+    assert point.held
+    assert point.delay_s == pytest.approx(700e-12, abs=2e-12)
+    # up clears last: the delay runs from up's clear
+    point = slip.race_point(*race_waves(40e-12, 15.9e-9, 15.7e-9, 16.4e-9), VDD)
+    assert point.delay_s == pytest.approx(500e-12, abs=2e-12)
+    # div behind ref: a negative lead
+    point = slip.race_point(*race_waves(-60e-12, 15.6e-9, 15.7e-9, 16.4e-9), VDD)
+    assert point.lead_s == pytest.approx(-60e-12, abs=2e-12)
+
+
+def test_race_point_reads_a_dropped_edge():
+    point = slip.race_point(*race_waves(40e-12, 15.6e-9, 15.7e-9), VDD)
+    assert not point.held
+    assert math.isnan(point.delay_s)
+
+
+def test_race_point_refuses_another_state_or_a_missing_edge():
+    # dn not set before the racing edges
     with pytest.raises(MeasurementError):
-        slip.race_point(time, ref, np.zeros(time.size), held, VDD)
+        slip.race_point(*race_waves(40e-12, 15.6e-9, 15.7e-9, 16.4e-9, dn_from=15.2e-9), VDD)
+    time, ref, div, upb, dn = race_waves(40e-12, 15.6e-9, 15.7e-9, 16.4e-9)
+    with pytest.raises(MeasurementError):
+        slip.race_point(time, ref, np.zeros(time.size), upb, dn, VDD)
+    # dn never cleared by the racing edges' reset
+    with pytest.raises(MeasurementError):
+        slip.race_point(*race_waves(40e-12, 15.6e-9, slip.RACE_STOP + 1e-9), VDD)
+
+
+def test_fine_race_leads_cover_the_turn_off_the_coarse_leads():
+    leads = slip.fine_race_leads(30e-12)
+    assert leads[0] == pytest.approx(10e-12) and leads[-1] == pytest.approx(39e-12)
+    assert len(leads) == 29
+    assert all(abs(lead - 20e-12) > 0.5e-12 for lead in leads)
+    assert np.diff(leads).max() == pytest.approx(2e-12) and np.diff(leads).min() == pytest.approx(1e-12)
+
+
+def test_hold_table_keeps_the_held_points_in_lead_order():
+    points = [slip.RacePoint(20e-12, True, 900e-12), slip.RacePoint(-20e-12, True, 600e-12),
+              slip.RacePoint(40e-12, False, math.nan), slip.RacePoint(0.0, True, 650e-12)]
+    assert slip.hold_table(points) == ((-20e-12, 600e-12), (0.0, 650e-12), (20e-12, 900e-12))
+    assert slip.hold_table(points[::-1]) == slip.hold_table(points)
+    assert slip.hold_table([slip.RacePoint(40e-12, False, math.nan)]) == ()
+
+
+@pytest.mark.parametrize("points", [
+    [slip.RacePoint(0.0, True, math.nan)],
+    [slip.RacePoint(0.0, True, -1e-12)],
+    [slip.RacePoint(0.0, True, 600e-12), slip.RacePoint(0.0, True, 650e-12)],
+])
+def test_hold_table_refuses_garbled_points(points):
+    with pytest.raises(MeasurementError):
+        slip.hold_table(points)
