@@ -14,7 +14,7 @@ Two differences from the first detector had to be mended.
 
 The rest was the window edge. The transistor outputs follow the pins by about 0.3 ns, so a div edge just before a window mark puts its pulse in the next window, where the model without that delay put it in this one (-1191 ps against -968 ps at -0.93 ns in the 3.2 MHz fast slip). The bench now shifts the edges it gives the model by the measured delay.
 
-With these, every cycle of the four slips agrees but one or two at each corner. Those sit at the wrap of the fast slips, where a div edge leads a ref edge by 15 to 30 ps while dn is still set, that is inside or at the edge of the race. In the slip the flops hold that edge, but the race runs, which start from another state, put the turn at a shorter lead, so the detector drops it. The row pfd_model stands in the pending list with these figures.
+With these, every cycle of the four slips agreed but one or two at each corner (1, 2 and 1 at tt, slow and fast in the table below). Those sat at the wrap of the fast slips, where a div edge leads a ref edge by 15 to 30 ps while dn is still set, that is inside or at the edge of the race.
 
 ======  =========  ===========  ==========  =========  ======  ==================
 Corner  Up width   Down width   Delay       Race lead  Misses  Largest excess
@@ -24,4 +24,13 @@ slow    698.6 ps   717.0 ps     461.6 ps    10.0 ps    2       6171 ps
 fast    349.4 ps   365.8 ps     241.9 ps    30.3 ps    1       8126 ps
 ======  =========  ===========  ==========  =========  ======  ==================
 
-These are the PFD bench's figures on the fourth attempt's flop, in the clean-clone CI of fad776c and in hand runs (build/pfd-v8).
+These were the PFD bench's figures on the fourth attempt's flop, in the clean-clone CI of fad776c and in hand runs (build/pfd-v8).
+
+Two causes lay behind those misses, and both are mended in the bench and the detector; the PFD circuit is unchanged.
+
+- The race runs started from another state than the wrap: they set dn with a lone div edge 1.7 ns after div fell, and counted an edge as held only when dn set again within 3 ns of ref. In that state the turn came at a shorter lead (about 23 ps at slow, read as 10.0 ps through the 20 ps steps). The race runs now start from the wrap's own state (dn set by a div edge held through the previous reset, ref low for 5 ns and div for 6.6 ns before the racing edges), count an edge as held when dn sets again at any time after the reset, and add leads 1 ps apart over the 20 ps below the coarse turn.
+- A held edge does not set its output as the reset ends. The nearer its lead comes to the turn, the later it sets: the 30 ps edge of the 1 MHz fast slip set dn 1.30, 1.62 and 2.23 ns after the clear at slow, tt and fast, where an edge held during the reset takes about 0.6, 0.43 and 0.31 ns. From each held race point the bench takes the time from both outputs' clear to the set, and the detector sets a held edge that long after the clear, read from that table at the edge's lead (pfd_hold_table, straight lines between points and level beyond the ends). Without the table a held edge sets as the reset ends, as before.
+
+With both, the hand runs of the PFD bench give no missed cycle at any corner: race leads of 34.9, 39.6 and 31.0 ps at tt, slow and fast, a held edge's delay at zero lead of 459.5, 680.3 and 326.5 ps, and the largest difference in any compared cycle 292, 474 and 177 ps (hand runs on commit 8f9167e, one corner at a time, run folders build/pfd-a1-tt, build/pfd-a1-slow and build/pfd-a1-fast; the attempt's record, PFD model attempt 1). The other PFD rows gave the same figures as before.
+
+The loop model keeps pfd_race_s at 0 and the hold table empty, because the model bench does not measure them and they matter only when edges nearly coincide while an output is saturated or held.
