@@ -77,13 +77,21 @@ def run_slips(run):
         return {name: future.result() for name, future in futures.items()}
 
 
+def race_points(run, leads, prefix):
+    """One race deck a lead, all queued for ngspice slots at once; the points in the leads' order."""
+    if not leads:
+        return []
+    with ThreadPoolExecutor(max_workers=len(leads)) as pool:
+        futures = [pool.submit(slip.simulate_race, run, lead, f"{prefix}{k}") for k, lead in enumerate(leads)]
+        return [future.result() for future in futures]
+
+
 def run_race(run):
     """Race points at the coarse leads, then at the fine leads below the turn they give."""
-    points = [slip.simulate_race(run, lead, f"race{k}") for k, lead in enumerate(slip.RACE_LEADS)]
+    points = race_points(run, slip.RACE_LEADS, "race")
     turn = slip.race_time([(point.lead_s, point.held) for point in points])
     if turn > 0:
-        fine = slip.fine_race_leads(turn)
-        points += [slip.simulate_race(run, lead, f"race_fine{k}") for k, lead in enumerate(fine)]
+        points += race_points(run, slip.fine_race_leads(turn), "race_fine")
     return points
 
 
@@ -141,8 +149,12 @@ def release_case(run, lead, name):
 def release_figures(run):
     """First cycle against the later ones after each release, and the supply current with en low and high."""
     errors, disabled, enabled = [], [], []
+    with ThreadPoolExecutor(max_workers=len(RELEASES)) as pool:
+        cases = {name: pool.submit(release_case, run, lead, f"release_{name}")
+                 for name, (lead, _) in RELEASES.items()}
+        cases = {name: future.result() for name, future in cases.items()}
     for name, (lead, div_high) in RELEASES.items():
-        result, nets, phases, error = release_case(run, lead, f"release_{name}")
+        result, nets, phases, error = cases[name]
         if (result.ref_high, result.div_high) != (True, div_high):
             raise edges.MeasurementError(f"{name}: ref {'high' if result.ref_high else 'low'} and div "
                                          f"{'high' if result.div_high else 'low'} at the release")

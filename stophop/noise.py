@@ -7,6 +7,7 @@ noise, never a measured random jitter.
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -1007,8 +1008,7 @@ def measure_pfd(run, reference_hz=1e8, name="noise_pfd"):
     for path in PFD_PATHS.values():
         found.update(path_edges(time, waves, path, run.vdd))
     fixture = Fixture(PFD_BENCH, {"refs": 0, "divs": 0})
-    return {stage.name: stage_jitter(run, fixture, stage, found[stage.name], reference_hz / 2,
-                                     f"{name}_{stage.name}") for stage in stages}
+    return stages_jitter(run, fixture, stages, found, reference_hz / 2, name)
 
 
 def measure_divider(run, reference_hz=1e8, name="noise_divider"):
@@ -1021,8 +1021,15 @@ def measure_divider(run, reference_hz=1e8, name="noise_divider"):
     check_division(time, waves["div"] - run.vdd / 2)
     found = path_edges(time, waves, DIVIDER_PATH, run.vdd, index=-1)
     fixture = Fixture(DIVIDER_LOAD + DIVIDER_HELD, {"inp": DIVIDER_TANK_CM, "inn": DIVIDER_TANK_CM}, DIVIDER_CONTEXT)
-    return {stage.name: stage_jitter(run, fixture, stage, found[stage.name], reference_hz / 2,
-                                     f"{name}_{stage.name}") for stage in DIVIDER_PATH}
+    return stages_jitter(run, fixture, DIVIDER_PATH, found, reference_hz / 2, name)
+
+
+def stages_jitter(run, fixture, stages, found, low, name):
+    """stage_jitter of each stage at its edge in found, the stages' decks queued for ngspice slots at once."""
+    with ThreadPoolExecutor(max_workers=len(stages)) as pool:
+        futures = {stage.name: pool.submit(stage_jitter, run, fixture, stage, found[stage.name], low,
+                                           f"{name}_{stage.name}") for stage in stages}
+        return {stage: future.result() for stage, future in futures.items()}
 
 
 def threshold(level, output, half):

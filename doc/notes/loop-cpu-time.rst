@@ -602,3 +602,13 @@ ended the main rows, as the fluid model had it. pytest gave 796 passed in
 The run failed on replica_swap in the pump's configuration, whose spur bench
 at fast ended in an error (the note Spur bench on a pump that cannot
 balance), so the fault stands in the pending list.
+
+The PFD bench's race decks, about sixty from the coarse and fine leads, ran
+one after another, and in the clean-clone CI of d69c359 each waited minutes
+for an ngspice slot: after 49 minutes only the first had started, so that run
+was stopped at 61 minutes. The race decks of each set of leads, the two
+release cases, and the edge noise decks of the PFD's and the divider's stages
+are now queued for slots at once. By hand at tt (schematic) the PFD bench gave
+the same figures in 202 s (race 34.9 ps, held edge's delay 459.5 ps, no
+missed cycle), and make edge-noise gave the same 623.69 fs for the PFD and
+463.69 fs for the divider in 48 s.
