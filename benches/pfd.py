@@ -87,16 +87,29 @@ def race_points(run, leads, prefix):
 
 
 def run_race(run):
-    """Race points at the coarse leads, then at the fine leads below the turn they give."""
-    points = race_points(run, slip.RACE_LEADS, "race")
-    turn = slip.race_time([(point.lead_s, point.held) for point in points])
-    if turn > 0:
-        points += race_points(run, slip.fine_race_leads(turn), "race_fine")
+    """Race points at the coarse leads, then at the fine leads below the turn they give.
+
+    None when a race run does not reach the wrap's state, dn set alone by a held div
+    edge, as with a detector whose output does not hold until reset. The bench then
+    prints race_state_held = 0, which fails its own row, and still prints the slips'
+    rows.
+    """
+    try:
+        points = race_points(run, slip.RACE_LEADS, "race")
+        turn = slip.race_time([(point.lead_s, point.held) for point in points])
+        if turn > 0:
+            points += race_points(run, slip.fine_race_leads(turn), "race_fine")
+    except slip.RaceStateError as error:
+        print(f"# {error}")
+        return None
     return points
 
 
 def slip_figures(slips, race_points):
-    """Sign over the whole period, and the model's detector on the same pin edges."""
+    """Sign over the whole period, and the model's detector on the same pin edges.
+
+    race_points is None when the race runs did not reach the wrap's state.
+    """
     for name, result in slips.items():
         print(f"# {name}: div {result.offset_hz / 1e6:+.1f} MHz from ref")
         print(f"slip_mean_net_ps = {slip.mean_net(result) * 1e12:.1f}")
@@ -110,8 +123,14 @@ def slip_figures(slips, race_points):
     # The loop model's own widths come from the pump's charge in the model bench.
     # The race and the held edge's delay after the reset come from the race runs.
     up_width, dn_width, delay = slip.aligned_widths(slips.values())
-    race = slip.race_time([(point.lead_s, point.held) for point in race_points])
-    table = slip.hold_table(race_points)
+    if race_points is None:
+        # no wrap state to race in: the detector is compared with neither race nor table
+        print("race_state_held = 0")
+        race, table = 0.0, ()
+    else:
+        print("race_state_held = 1")
+        race = slip.race_time([(point.lead_s, point.held) for point in race_points])
+        table = slip.hold_table(race_points)
     params = replace(model.nominal_params(), up_width_s=up_width, dn_width_s=dn_width,
                      ref_high_s=slip.REF_HIGH, div_high_s=slip.DIV_HIGH, pfd_race_s=race, pfd_hold_table=table)
     print(f"aligned_up_width_ps = {up_width * 1e12:.1f}")

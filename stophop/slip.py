@@ -271,6 +271,10 @@ RACE_DIV = (1e-9, 5.1e-9)
 RACE_STOP = 19e-9
 
 
+class RaceStateError(edges.MeasurementError):
+    """The race run did not reach the wrap's state: dn set alone just before the racing edges."""
+
+
 @dataclass
 class RacePoint:
     lead_s: float  # div's lead on the racing ref edge at the pins
@@ -296,7 +300,7 @@ def race_point(time, ref, div, upb, dn, vdd):
     first = min(ref_edges[-1], div_edges[-1])
     before = first - 50e-12
     if not (np.interp(before, time, dn) > half and np.interp(before, time, upb) > half):
-        raise edges.MeasurementError("race run: dn is not set alone before the racing edges")
+        raise RaceStateError("race run: dn is not set alone before the racing edges")
 
     cleared = max(edges.first_crossing(time, upb, half, "rise", after=ref_edges[-1]),
                   edges.first_crossing(time, dn, half, "fall", after=first))

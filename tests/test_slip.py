@@ -231,15 +231,17 @@ def test_race_point_reads_a_dropped_edge():
 
 
 def test_race_point_refuses_another_state_or_a_missing_edge():
-    # dn not set before the racing edges
-    with pytest.raises(MeasurementError):
+    # dn not set before the racing edges: the state's own error, which the bench prints as a row
+    with pytest.raises(slip.RaceStateError):
         slip.race_point(*race_waves(40e-12, 15.6e-9, 15.7e-9, 16.4e-9, dn_from=15.2e-9), VDD)
     time, ref, div, upb, dn = race_waves(40e-12, 15.6e-9, 15.7e-9, 16.4e-9)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError) as caught:
         slip.race_point(time, ref, np.zeros(time.size), upb, dn, VDD)
+    assert not isinstance(caught.value, slip.RaceStateError)
     # dn never cleared by the racing edges' reset
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError) as caught:
         slip.race_point(*race_waves(40e-12, 15.6e-9, slip.RACE_STOP + 1e-9), VDD)
+    assert not isinstance(caught.value, slip.RaceStateError)
 
 
 def test_fine_race_leads_cover_the_turn_off_the_coarse_leads():

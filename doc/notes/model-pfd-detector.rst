@@ -34,3 +34,5 @@ Two causes lay behind those misses, and both are mended in the bench and the det
 With both, the hand runs of the PFD bench give no missed cycle at any corner: race leads of 34.9, 39.6 and 31.0 ps at tt, slow and fast, a held edge's delay at zero lead of 459.5, 680.3 and 326.5 ps, and the largest difference in any compared cycle 292, 474 and 177 ps (hand runs on commit 8f9167e, one corner at a time, run folders build/pfd-a1-tt, build/pfd-a1-slow and build/pfd-a1-fast; the attempt's record, PFD model attempt 1). The other PFD rows gave the same figures as before.
 
 The loop model keeps pfd_race_s at 0 and the hold table empty, because the model bench does not measure them and they matter only when edges nearly coincide while an output is saturated or held.
+
+The planted fault pfd_release puts release 0.2's flop back, whose output falls with its input, and must fail pfd_wrong_sign. In the clean-clone CI of 09f83d5 it was not caught: with that flop dn is not set before the racing edges, so the race runs could not read their state and the bench ended in an error before it printed any row, which signoff counts as no value. The bench now prints the slips' rows in any case. A race run that does not reach the wrap's state gives race_state_held = 0, which fails the own row pfd_race_state, and the detector is then compared with neither race nor table. Any other garbled race run still ends the bench in an error. By hand at tt on a patched copy (signoff sim into /tmp/fpfd/build/signoff/stophop.sim.pfd, schematic) the faulted PFD gives wrong_sign_ns 9.763, slip_sign_errors 2, race_state_held 0 and model_misses 157, so pfd_wrong_sign, pfd_slip_sign, pfd_model, pfd_race_state and pfd_enable all fail.

@@ -1,0 +1,87 @@
+"""The PFD bench's race runs and the rows it prints when they do not reach the wrap's state."""
+
+import numpy as np
+import pytest
+
+from bench_loader import load
+from stophop import slip
+from stophop.edges import MeasurementError
+from test_slip import fixed_slip
+
+pfd = load("pfd")
+
+
+def slips(net_ps=1000.0):
+    """Every slip of the bench with up minus down of net_ps a cycle, pumping towards the offset."""
+    return {name: fixed_slip(offset, np.full(slip.cycles_for(offset) - 1, -np.sign(offset) * net_ps))
+            for name, offset in slip.SLIPS.items()}
+
+
+def held_below(turn):
+    """Race points from a detector that holds the second edge at leads below turn, 300 ps later."""
+    def points(run, leads, prefix):
+        return [slip.RacePoint(lead, lead < turn, 300e-12 if lead < turn else float("nan")) for lead in leads]
+    return points
+
+
+def test_run_race_adds_fine_leads_below_the_turn(monkeypatch):
+    asked = []
+
+    def points(run, leads, prefix):
+        asked.append(prefix)
+        return held_below(35e-12)(run, leads, prefix)
+    monkeypatch.setattr(pfd, "race_points", points)
+    found = pfd.run_race(None)
+    assert asked == ["race", "race_fine"]
+    assert slip.race_time([(point.lead_s, point.held) for point in found]) == pytest.approx(35e-12, abs=0.6e-12)
+
+
+def test_run_race_without_the_wrap_state_gives_none_and_says_why(monkeypatch, capsys):
+    def refuse(run, leads, prefix):
+        raise slip.RaceStateError("race run: dn is not set alone before the racing edges")
+    monkeypatch.setattr(pfd, "race_points", refuse)
+    assert pfd.run_race(None) is None
+    assert "dn is not set alone" in capsys.readouterr().out
+
+
+def test_run_race_passes_a_garbled_run_on(monkeypatch):
+    def garbled(run, leads, prefix):
+        raise MeasurementError("race run: 1 ref and 3 div edges")
+    monkeypatch.setattr(pfd, "race_points", garbled)
+    with pytest.raises(MeasurementError):
+        pfd.run_race(None)
+
+
+def printed(text):
+    return {line.split(" = ")[0]: line.split(" = ")[1] for line in text.splitlines() if " = " in line
+            and not line.startswith("#")}
+
+
+def test_slip_figures_print_a_failing_state_row_and_still_the_slips_rows(capsys):
+    pfd.slip_figures(slips(), None)
+    rows = printed(capsys.readouterr().out)
+    assert rows["race_state_held"] == "0"
+    assert rows["race_ps"] == "0.0"
+    assert rows["wrong_sign_ns"] == "0.000"
+    assert rows["slip_sign_errors"] == "0"
+    assert "model_misses" in rows
+    assert "hold_delay_ps" not in rows
+
+
+def test_slip_figures_with_the_race_measured(capsys):
+    leads = list(slip.RACE_LEADS)
+    pfd.slip_figures(slips(), held_below(35e-12)(None, leads, "race"))
+    rows = printed(capsys.readouterr().out)
+    assert rows["race_state_held"] == "1"
+    assert float(rows["race_ps"]) == pytest.approx(30.0, abs=10.0)
+    assert float(rows["hold_delay_ps"]) == pytest.approx(300.0, abs=1.0)
+
+
+def test_slip_figures_count_a_slip_pumping_the_wrong_way(capsys):
+    wrong = slips()
+    name = next(iter(pfd.ONE_MHZ))
+    count = slip.cycles_for(slip.SLIPS[name]) - 1
+    wrong[name] = fixed_slip(slip.SLIPS[name], np.full(count, np.sign(slip.SLIPS[name]) * 1000.0))
+    pfd.slip_figures(wrong, None)
+    rows = printed(capsys.readouterr().out)
+    assert float(rows["wrong_sign_ns"]) > 9.0  # nearly the whole 10 ns period

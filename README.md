@@ -62,7 +62,8 @@ Each row gives the worst value at each corner. The Run column names the pump's n
 | early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, both runs | met |
 | pfd_wrong_sign, pfd_slip_sign (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | pfd, schematic, both runs | met |
 | pfd_enable (ps, own row) | at most 20 | 1.5 | 3.4 | 0.7 | pfd, schematic, both runs | met |
-| pfd_model (cycles, own row) | 0 | 1 | 2 | 1 | pfd, the model's detector against the schematic, both runs | missed, listed |
+| pfd_model (cycles, own row) | 0 | 0 | 0 | 0 | pfd, the model's detector with the race and the held edge's delay from the wrap's state, against the schematic, CI 09f83d5 | met |
+| pfd_race_state (own row) | at least 1 | 1 | | | pfd, race runs in the wrap's state, hand run at tt (build/signoff/stophop.sim.pfd) | met at tt |
 | logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, both runs | met |
 | power (mW) | at most 36 | 19.07 | | | loop, ten transistor cycles at 3.1 GHz, both runs | met (judged at tt) |
 | divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles, both runs | met |
