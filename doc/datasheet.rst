@@ -325,8 +325,12 @@ below. The CI run of commit 34ecbfe (CI 34ecbfe) ran every bench that
 simulates the pump (pump, spur, margin, loop and model) on the drawn pump's
 extraction, on the drawing with the vcp legs' cascodes beside their switches
 (Charge pump layout below), and ran the release 0.4 benches (jitter, outbuf,
-flow). The run folders of both are ``build/signoff/stophop/spec/BENCH/CORNER``
-and ``build/signoff/chargepump/spec/spur/CORNER`` of the clone.
+flow). The CI run of commit 1d6cddc (CI 1d6cddc), on the same drawing, gave
+every figure of CI 34ecbfe again but for the rows that name it: the jitter,
+which now takes the PFD's and the divider's stages, the PFD's model rows,
+whose race runs start from the wrap's state, and spur_balance. The run folders
+are ``build/signoff/stophop/spec/BENCH/CORNER`` and
+``build/signoff/chargepump/spec/spur/CORNER`` of each clone.
 
 A row that names no run comes from CI 4382648, and its drawn pump figures
 from CI 34ecbfe follow it. The Source column says where a figure comes from:
@@ -410,10 +414,10 @@ Specification rows
      - met
    * - jitter (ps rms, 10 kHz to 50 MHz)
      - at most 1.5
+     - 1.019
+     - 1.133
      - 1.005
-     - 1.109
-     - 0.998
-     - model, estimate from the tank's impulse sensitivity and .noise, reference noiseless, drawn pump, CI 34ecbfe
+     - model, estimate from the tank's impulse sensitivity and .noise of every block, the PFD's and divider's stages included, reference noiseless, drawn pump, CI 1d6cddc
      - met
    * - supply_jitter (ps pp)
      - at most 5
@@ -484,6 +488,13 @@ Specification rows
      - -102.04
      - -97.52
      - spur bench, extracted pump, CI 34ecbfe
+     - met
+   * - spur_balance
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - spur bench, extracted pump: a static offset within the 9 ns reach balances the pump at both rates, CI 1d6cddc
      - met
    * - spur_mismatch (dBc)
      - at most -45
@@ -634,6 +645,13 @@ The drawn charge pump has its own configuration:
      - -97.52
      - spur bench, extracted pump with parallel fingers merged, CI 34ecbfe
      - met
+   * - spur_balance
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - the same bench, CI 1d6cddc
+     - met
    * - DRC, LVS
      - 0 errors, match
      - 0, match
@@ -694,11 +712,18 @@ These rows are the project's own, held by the same configuration.
      - met
    * - pfd_model (cycles)
      - 0
+     - 0
+     - 0
+     - 0
+     - model's detector, with the race and the held edge's delay from the wrap's state, against the schematic, CI 1d6cddc
+     - met
+   * - pfd_race_state
+     - at least 1
      - 1
-     - 2
      - 1
-     - model's detector against the schematic
-     - missed
+     - 1
+     - pfd bench, race runs in the wrap's state, schematic, CI 1d6cddc
+     - met
    * - pump_match (%)
      - at most 5
      - 0.193
@@ -843,16 +868,13 @@ CI.
   largest difference falls in the bank switch's own cycle. Seven attempts are
   recorded (the attempt records Rate-step agreement, and the note Model
   against the whole transistor loop).
-- pfd_model counts 1, 2 and 1 cycles at tt, slow and fast where the model's
-  detector misses the transistors' charge. They sit at the wrap of the fast
-  slips, where a div edge leads ref by 15 to 30 ps with dn set.
-
 The open items also hold the following:
 
-- The jitter estimate leaves out the divider and the PFD's flops, and it
-  takes the tank's slow noise at an upper bound (Jitter budget below).
-- CI 4382648 took 113 min 35 s. The loop benches take about 5,000 to 6,100 s
-  of CPU a corner, so the specification's aim of 30 minutes is not held.
+- CI 1d6cddc took 92 min 38 s. The loop benches take about 5,000 to 6,100 s of
+  CPU a corner, so the specification's aim of 30 minutes is not held.
+
+The jitter estimate takes the tank's slow noise at an upper bound (Jitter
+budget below); that is an estimate's bound, not an open item.
 
 settle_pulsed_stretch is 1.05 us at fast on the pump's schematic against the
 stretch goal of 1 us. A stretch row gates nothing and is not an open item.
@@ -1028,10 +1050,12 @@ its devices are silent in a transient. The model bench measures the tank's
 impulse sensitivity with 20 small charge kicks in one transient, takes each
 block's noise from .noise at bias points of its cycle, and shapes every source
 by the fitted loop at each rate's lock voltage (the note Random jitter
-estimate). The figures come from the model bench in CI 34ecbfe
-(model/CORNER, drawn pump), for the worse rate at each corner: N = 31 at tt
-and N = 30 at slow and fast. The other rate gives 0.981, 1.012 and 0.989 ps in
-total.
+estimate). The PFD's and the divider's stages each give their edge's timing
+noise from .noise at the bias points of that edge (the note Jitter over the
+plan's budget at two sources). The figures come from the model bench in CI
+1d6cddc (model/CORNER, drawn pump), for the worse rate at each corner: N = 31
+at tt and N = 30 at slow and fast. The other rate gives 0.996, 1.038 and
+0.996 ps in total.
 
 .. list-table::
    :header-rows: 1
@@ -1056,18 +1080,18 @@ total.
      - 0.016
      - 0.046
      - 0.051
-   * - PFD's input buffer
-     - 0.014
-     - 0.020
-     - 0.010
-   * - divider, PFD's second inverter and flops
-     - not in the estimate
-     - not in the estimate
-     - not in the estimate
+   * - PFD, both paths through its input buffer, inverters and flops
+     - 0.134
+     - 0.191
+     - 0.090
+   * - divider, from the prescaler's clock buffer to the counter's output
+     - 0.099
+     - 0.132
+     - 0.076
    * - total (limit 1.5)
+     - 1.019
+     - 1.133
      - 1.005
-     - 1.109
-     - 0.998
 
 The estimate reads high in one place and low in another. The tank's slow
 noise (flicker, and the bias and tail noise that the tail filter passes) is
@@ -1075,20 +1099,20 @@ taken at the upper bound of its upconversion, because the held .noise points
 do not give each device's sign over the cycle. It carries most of the
 oscillator's share, 78% of which lies between 100 kHz and 1 MHz, so the true
 figure can be well below 0.823 ps (the note Jitter over the plan's budget at
-two sources). The divider and the PFD's flops are left out altogether.
+two sources).
 
 The IP's figure takes the reference as noiseless. The reference's own noise
 reaches the output low-passed by the loop and adds in power. As a stated
 example, a reference of -150 dBc/Hz flat at 100 MHz adds 0.110 ps rms over
 10 kHz to 50 MHz at tt (3.0 GHz), and one of -160 dBc/Hz adds 0.035 ps. Both
-come from the model's closed loop at tt (CI 34ecbfe, model/tt, printed by
+come from the model's closed loop at tt (CI 1d6cddc, model/tt, printed by
 ``tools/plots.py --reference-noise``), and slow and fast give 0.100 to
 0.107 ps for the first.
 
 .. figure:: phase_noise_tt.png
 
    Phase noise by source at the output, 3.1 GHz, an estimate from the model
-   bench at tt on the drawn pump (CI 34ecbfe, model/tt). The dotted lines mark
+   bench at tt on the drawn pump (CI 1d6cddc, model/tt). The dotted lines mark
    10 kHz and 50 MHz.
 
 Lock and tuning

@@ -211,7 +211,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The PFD's edge flop gave y = NAND(x, clk), so an output fell with its input. div is high for 3.3 ns and ref for 5 ns, so beyond those phase errors the detector pumped the wrong way, and over a slip the mean was up whichever way the frequency was off. A VCO left fast by the search beyond the lock-in range was pushed further up. Every loop deck started within 100 ps of lock and the model's PFD was ideal, so no row saw it.
      - serious
      - An edge flop whose output holds until reset, the fourth of the holding flops tried (the attempt records PFD holding flop 1 to 4). Reset only pulls the output up, so an edge arriving during reset waits and sets it as reset ends, and an edge on a set output is dropped when the other side is idle and held when the other edge is in (the note PFD sign over the whole period). Each flop starts in reset, and the loop decks take their operating start from a transient's initial solution, where that start acts (the note PFD operating point half set). The reset delay stays above 150 ps at every corner. The model's detector follows the same rules, with the race between the two decisions measured by the PFD bench (the note Model's PFD against the transistors over the whole period).
-     - ``pfd`` bench at every corner, own rows pfd_wrong_sign, pfd_slip_sign, pfd_model and pfd_race_state (div slipping 1 and 3.2 MHz fast and slow, the model's detector on the same edges, with the race and the held edge's set delay measured from the wrap's state). Loop bench (the ten whole-transistor cycles at 3.1 GHz start with dn set). Planted fault ``pfd_release`` puts release 0.2's flop back and must fail pfd_wrong_sign. The model bench's cold start at every corner (own row cold_start). ``tests/test_slip.py``, ``tests/test_model.py`` (detector_net_times) and ``tests/test_bench.py`` (initial_solution).
+     - ``pfd`` bench at every corner, own rows pfd_wrong_sign, pfd_slip_sign, pfd_model and pfd_race_state (div slipping 1 and 3.2 MHz fast and slow, the model's detector on the same edges, with the race and the held edge's set delay measured from the wrap's state). Loop bench (the ten whole-transistor cycles at 3.1 GHz start with dn set). Planted fault ``pfd_release`` puts release 0.2's flop back and must fail pfd_wrong_sign. The model bench's cold start at every corner (own row cold_start). ``tests/test_slip.py``, ``tests/test_pfd_bench.py`` (the rows printed when the race runs miss the wrap's state), ``tests/test_model.py`` (detector_net_times) and ``tests/test_bench.py`` (initial_solution).
    * - 41
      - In RUN the logic waited for lock with no time-out, and a failed search also went to RUN, so a loop that never acquired sat unlocked with the pump on and only locked = 0 to show it.
      - serious

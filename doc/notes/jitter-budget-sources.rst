@@ -52,3 +52,10 @@ tail current's transfer to i(outp) − i(outn) at each held point (an .ac run
 on the same deck), which would replace the bound. For the pump, a shorter
 reset pulse scales its share by the square root of the pulse width, and
 longer mirror devices lower the flicker.
+
+The figures above are from commit f2bf662, before the PFD's and the divider's
+stages entered the estimate. In the clean-clone CI of 1d6cddc (model/tt,
+drawn pump, N = 31 the worse rate) the model bench gives the VCO 0.823 ps, the
+pump 0.541 ps, the filter 0.201 ps, the LDO 0.016 ps, the PFD 0.134 ps and the
+divider 0.099 ps, 1.019 ps in total. The PFD and the divider add little in
+power, and the two sources above still set the total.

@@ -612,3 +612,12 @@ are now queued for slots at once. By hand at tt (schematic) the PFD bench gave
 the same figures in 202 s (race 34.9 ps, held edge's delay 459.5 ps, no
 missed cycle), and make edge-noise gave the same 623.69 fs for the PFD and
 463.69 fs for the divider in 48 s.
+
+The clean-clone CI of 09f83d5, with that change, took 90 min 3 s (main rows
+4854 s, faults 514 s) and failed on the planted fault pfd_release, whose PFD
+bench ended in an error (the note Model's PFD against the transistors over the
+whole period). With that mended, the clean-clone CI of 1d6cddc passed in 92
+min 38 s: the main rows were done after 5062 s and their three faults took
+473 s, the crossings 3693 s and the pump's configuration 4879 s for its rows
+and 626 s for its two faults, beside them. pytest gave 841 passed in 4574 s
+beside the sign-off.

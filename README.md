@@ -24,7 +24,7 @@ The review of the acquisition repairs found that every rate change kicked the ta
 
 Release 0.3 draws the charge pump in Magic (`layout/chargepump.tcl`, `make layout`). Every finger is a kit device of its own, the DAC's unit fingers and the up and down sources are interleaved with dummies at the row ends, and the wiring runs through one channel track a net. The pump's own configuration (`signoff/chargepump.toml`) holds it to zero DRC errors in the kit's deck and an LVS match, and runs the spur bench on its extraction, with parallel fingers merged back into the schematic's devices (the notes Charge pump layout and Simulating the drawn pump). The spur bench runs the pump and filter in lock with the PFD's measured pulses and the oscillator's measured gain. The models configuration now simulates the drawn pump too: every bench that lists the pump takes its merged extraction with the couplings under 1% of both nets' capacitance grounded, and the pump and spur decks run on the default solver, because KLU stalled on the extraction (the note Simulating the drawn pump). On the extraction the model's rate step agrees less well with the transistors, because the drawn boost sink's vcp leg started the wrong way and took about 4 ns to reach its current, which the model's one turn-on table for both legs cannot carry. The leg's cascodes now sit beside its switches (the note Boost vcp leg on the drawn pump), which brought agreement_rate on the drawn pump from 26.81, 56.64 and 25.02% to 21.54, 55.96 and 24.79% at tt, slow and fast.
 
-Release 0.4 adds the logic's placement and routing by the stock OpenROAD flow (`flow/run.sh`, `make flow`), the random jitter estimate in the model bench, the output buffer's duty-cycle bench and the datasheet, [doc/datasheet.rst](doc/datasheet.rst). The flow met setup at its slow library corner only after the search's seed was taken a cycle later (the note Control logic through the OpenROAD flow). The jitter is an estimate from the tank's impulse sensitivity, measured with 20 small charge kicks in one transient, and from .noise of each block at bias points, shaped by the fitted loop (the note Random jitter estimate). The reference is taken as noiseless. Their figures below come from the clean-clone CI of 34ecbfe.
+Release 0.4 adds the logic's placement and routing by the stock OpenROAD flow (`flow/run.sh`, `make flow`), the random jitter estimate in the model bench, the output buffer's duty-cycle bench and the datasheet, [doc/datasheet.rst](doc/datasheet.rst). The flow met setup at its slow library corner only after the search's seed was taken a cycle later (the note Control logic through the OpenROAD flow). The jitter is an estimate from the tank's impulse sensitivity, measured with 20 small charge kicks in one transient, and from .noise of each block at bias points, shaped by the fitted loop (the note Random jitter estimate). The PFD's and the divider's stages each give their edge's timing noise from .noise at the bias points of that edge. The reference is taken as noiseless. The jitter figures below come from the clean-clone CI of 1d6cddc, the other release 0.4 figures from that of 34ecbfe, which CI 1d6cddc repeated.
 
 The figures were taken at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 105 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives) by `signoff run signoff/stophop.toml` inside clean-clone `.ci/run`s, except where the Run column names another run. The whole transistor steps up and back are hand runs of the step decks with the calibrations of `make loop-transistors` on the bank cell of commit 342e48c, without the bank driver (the note Model against the whole transistor loop).
 
@@ -32,7 +32,7 @@ Where a bench prints a row once for each rate, direction or range end, the worst
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives these rows with the ports, registers, operating conditions, rate steps, supply ripple and jitter budget.
 
-Each row gives the worst value at each corner. The Run column names the pump's netlist: "schematic pump" is CI 4382648 (clean-clone `.ci/run` of commit 4382648, which passed), and "drawn pump" is CI 34ecbfe, the clean-clone `.ci/run` of commit 34ecbfe, in which every bench that lists the pump simulated its merged extraction, on the drawing with the vcp legs' cascodes beside their switches. Every other block is its schematic. A row with one line only has the same figures in both runs, or was run in CI 34ecbfe alone.
+Each row gives the worst value at each corner. The Run column names the pump's netlist: "schematic pump" is CI 4382648 (clean-clone `.ci/run` of commit 4382648, which passed), and "drawn pump" is CI 34ecbfe, the clean-clone `.ci/run` of commit 34ecbfe, in which every bench that lists the pump simulated its merged extraction, on the drawing with the vcp legs' cascodes beside their switches. Every other block is its schematic. A row with one line only has the same figures in both runs, or was run in CI 34ecbfe alone. CI 1d6cddc, the clean-clone `.ci/run` of commit 1d6cddc on the same drawing, gave every figure of CI 34ecbfe again, and the rows that name it changed (jitter, pfd_model) or are new (pfd_race_state, spur_balance).
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Each row gives the worst value at each corner. The Run column names the pump's n
 | cold_start_tables, search_wait (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | model, both runs | met |
 | supply_jitter (ps pp) | at most 5 | 19.6 | 34.4 | 15.1 | model, estimate, schematic pump, CI 4382648 | missed, listed, three attempts |
 | | | 19.3 | 33.9 | 15.0 | model, estimate, drawn pump, CI 34ecbfe | missed, listed |
-| jitter (ps rms, 10 kHz to 50 MHz) | at most 1.5 | 1.005 | 1.109 | 0.998 | model, estimate from the tank's impulse sensitivity and .noise, reference noiseless, drawn pump, CI 34ecbfe | met |
+| jitter (ps rms, 10 kHz to 50 MHz) | at most 1.5 | 1.019 | 1.133 | 1.005 | model, estimate from the tank's impulse sensitivity and .noise of every block, the PFD's and divider's stages included, reference noiseless, drawn pump, CI 1d6cddc | met |
 | pump_match (%, own row) | at most 5 | 0.19 | 2.66 | 0.09 | pump, both runs | met |
 | boost_turn_on (ns, own row) | at most 3 | 0.44 | 0.60 | 0.35 | pump, schematic pump, CI 4382648 | met |
 | | | 1.15 | 1.67 | 0.85 | pump, drawn pump, CI 34ecbfe | met |
@@ -57,13 +57,14 @@ Each row gives the worst value at each corner. The Run column names the pump's n
 | | | -97.98 | -102.04 | -97.52 | spur, drawn pump, CI 34ecbfe (the pump's own configuration in the same run gave the same figures) | met |
 | spur_mismatch (dBc, 8 samples at tt) | at most -45 | -95.65 to -100.24 | | | spur, schematic pump, CI 4382648 | met |
 | | | -95.58 to -108.55 | | | spur, drawn pump, CI 34ecbfe | met |
+| spur_balance (own row) | at least 1 | 1 | 1 | 1 | spur, drawn pump, a static offset within the 9 ns reach balances the pump at both rates, CI 1d6cddc | met |
 | DRC, LVS of the drawn pump | 0 errors, match | 0, match | | | signoff/chargepump.toml, CI 34ecbfe | met |
 | pfd_reset_delay (ps, own row) | at least 150 | 435 | 621 | 305 | pfd, schematic, both runs | met |
 | early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, both runs | met |
 | pfd_wrong_sign, pfd_slip_sign (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | pfd, schematic, both runs | met |
 | pfd_enable (ps, own row) | at most 20 | 1.5 | 3.4 | 0.7 | pfd, schematic, both runs | met |
-| pfd_model (cycles, own row) | 0 | 0 | 0 | 0 | pfd, the model's detector with the race and the held edge's delay from the wrap's state, against the schematic, CI 09f83d5 | met |
-| pfd_race_state (own row) | at least 1 | 1 | | | pfd, race runs in the wrap's state, hand run at tt (build/signoff/stophop.sim.pfd) | met at tt |
+| pfd_model (cycles, own row) | 0 | 0 | 0 | 0 | pfd, the model's detector with the race and the held edge's delay from the wrap's state, against the schematic, CI 1d6cddc | met |
+| pfd_race_state (own row) | at least 1 | 1 | 1 | 1 | pfd, race runs in the wrap's state, schematic, CI 1d6cddc | met |
 | logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, both runs | met |
 | power (mW) | at most 36 | 19.07 | | | loop, ten transistor cycles at 3.1 GHz, both runs | met (judged at tt) |
 | divide_count (own row) | 0 | 0 | 0 | 0 | loop, ten transistor cycles, both runs | met |
@@ -88,7 +89,7 @@ Each row gives the worst value at each corner. The Run column names the pump's n
 
 The pump's schematic lost its estimated wire loads when it was drawn. In the clean-clone CI of commit 72675e0 (CI 72675e0), with the spur bench added, the model, pump, PFD and oscillator figures above did not move, and the loop's moved slightly: settle_ratio 0.050, 0.086 and 0.069, static_offset -5.2, +7.8 and +5.9 ps, agreement_phase up to 12.6%, and agreement_rate 16.23, 59.37 and 20.54% at tt, slow and fast (still missed at slow and fast, listed). The spur bench gave spur_dbc -96.40, -108.13 and -95.63 dBc at tt, slow and fast and -95.65 to -100.24 dBc over the 8 mismatch samples at tt (schematic), so spur and spur_mismatch hold.
 
-The clean-clone `.ci/run` of commit 8951d80 passed in 98 min 9 s at landing. A second clean-clone run of it, with hand runs loading the machine, failed after 111 min 51 s, because the crossings' drift bench at ss_cold_low ran past its 90 minutes at nice 10, while every row of the main configuration printed and all three planted faults were caught. The clean-clone run of 72675e0, with the spur bench and the pump's own configuration, took 118 min 28 s alone and failed, because the pump's spur bench at nice 5 ran past its time-out at slow and fast (now at normal priority) and the planted fault replica_swap was not caught (listed). The clean-clone run of 4382648 (CI 4382648), with the spur search reaching 9 ns, passed in 113 min 35 s alone: all four planted faults were caught, replica_swap with spur_dbc from -43.97 to -41.74 dBc over the three corners, the pump's configuration passed, and the main rows gave the figures of CI 72675e0. The clean-clone run of e84e6f1 (CI e84e6f1), the first with the drawn pump in the loop and model benches, failed after 128 minutes of main rows: the model bench at fast, at nice 5, ran past its 90 minutes while the loop bench, which signoff queues behind the sampled benches, started 42 minutes in. The pump's configuration and the crossings passed in it. The landing CI of 575bf12, with the release 0.4 benches, ran past its two hours. Every ngspice run now waits for one of nine slots on the machine, so the cores are not shared five ways, and the loop bench's longest path keeps two of them and the callers' priority while the other decks run at nice 5 (`stophop/bench.py`). The main run takes 30 jobs, the planted fault zero_resistor reruns the margin bench at typical in place of the model bench at every corner, and the divider, spur and crossing benches lost repeated decks at the same figures. The clean-clone run of 34ecbfe (CI 34ecbfe) then took 94 min 15 s, with the main rows done after 86 minutes, and every figure of the main rows and the crossings as listed above. It failed on one planted fault, replica_swap, which now runs in the pump's own configuration: on the drawn pump with the replica's inputs swapped no offset within the 9 ns that the spur bench searches balances the pump at fast, so the bench ends in an error there, which signoff counts as no catch (listed). The loop benches take about 5,000 to 6,100 s of CPU a corner, so the specification's aim of 30 minutes is not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
+The clean-clone `.ci/run` of commit 8951d80 passed in 98 min 9 s at landing. A second clean-clone run of it, with hand runs loading the machine, failed after 111 min 51 s, because the crossings' drift bench at ss_cold_low ran past its 90 minutes at nice 10, while every row of the main configuration printed and all three planted faults were caught. The clean-clone run of 72675e0, with the spur bench and the pump's own configuration, took 118 min 28 s alone and failed, because the pump's spur bench at nice 5 ran past its time-out at slow and fast (now at normal priority) and the planted fault replica_swap was not caught (listed). The clean-clone run of 4382648 (CI 4382648), with the spur search reaching 9 ns, passed in 113 min 35 s alone: all four planted faults were caught, replica_swap with spur_dbc from -43.97 to -41.74 dBc over the three corners, the pump's configuration passed, and the main rows gave the figures of CI 72675e0. The clean-clone run of e84e6f1 (CI e84e6f1), the first with the drawn pump in the loop and model benches, failed after 128 minutes of main rows: the model bench at fast, at nice 5, ran past its 90 minutes while the loop bench, which signoff queues behind the sampled benches, started 42 minutes in. The pump's configuration and the crossings passed in it. The landing CI of 575bf12, with the release 0.4 benches, ran past its two hours. Every ngspice run now waits for one of nine slots on the machine, so the cores are not shared five ways, and the loop bench's longest path keeps two of them and the callers' priority while the other decks run at nice 5 (`stophop/bench.py`). The main run takes 30 jobs, the planted fault zero_resistor reruns the margin bench at typical in place of the model bench at every corner, and the divider, spur and crossing benches lost repeated decks at the same figures. The clean-clone run of 34ecbfe (CI 34ecbfe) then took 94 min 15 s, with the main rows done after 86 minutes, and every figure of the main rows and the crossings as listed above. It failed on one planted fault, replica_swap, which now runs in the pump's own configuration: on the drawn pump with the replica's inputs swapped no offset within the 9 ns that the spur bench searches balances the pump at fast, so the bench ends in an error there, which signoff counts as no catch (listed). The clean-clone run of 09f83d5, with the PFD's race decks and the noise stages queued for slots together, took 90 min 3 s and failed on the planted fault pfd_release: release 0.2's flop never reached the state that the race runs start from, so its PFD bench ended in an error before it printed a row. The bench now prints the slips' rows in any case and fails the own row pfd_race_state there (the note Model's PFD against the transistors over the whole period). The clean-clone run of 1d6cddc (CI 1d6cddc) then passed in 92 min 38 s: main rows 5062 s, its three planted faults caught in 473 s, the crossings SIGNOFF PASS and the pump's configuration SIGNOFF PASS with both of its faults caught, and pytest 841 passed beside them. The loop benches take about 5,000 to 6,100 s of CPU a corner, so the specification's aim of 30 minutes is not held (listed in `signoff/pending`). The CI times and the CPU of the decks are in the note CPU time of the transistor loop.
 
 The whole transistor loop at every corner would take 20 to 40 minutes a run, so the loop bench follows the specification's two runs. The settling runs at 3.0 and 3.1 GHz start from a 100 ps phase error (div early) at the lock voltage and run 50 reference cycles with the behavioural oscillator and 30/31 divider of `stophop/behave.py`, whose band curves and divider delay are the corner's own transistor calibration, while the bias, PFD, charge pump and loop filter are transistors. The rate step runs the same way with stophop_ctrl in the deck through d_cosim, warm-started with the bank codes and the model's trimmed boost codes, and compares the model over the 500 ns after the write. A second rate step runs on the whole transistor loop from the calibrated preset and compares the model over the 200 ns after the write, with the bank switch's transient from the bank-step bench; before the first reference edge a burst of clock edges on the reference pin warm-starts the logic, so no run to the enable comes first. rate_step_pct is the worse of the two. Ten reference cycles of the whole transistor loop at each rate, started in lock from the calibrated preset with the same 100 ps error, count 30 or 31 oscillator cycles in every divided period, bring the error down to at most 0.59 of its start, and give the supply power. The lock rows give the worse of the two rates. The model is compared with the settling runs and with the ten whole-transistor cycles, each started from that run's own filter state once the first compared cycle's up and dn pulses have ended, as measured in the run, and phase_step_pct is the worse of the two. `make loop-transistors` runs the settling runs on the whole transistor loop instead, and two 500 ns whole transistor steps, 3.0 to 3.1 GHz from the calibrated 3.0 GHz preset and back from the 3.1 GHz one, each with its own bank switch's transient and the boost's turn-on in the model. It is not part of CI, because the two steps take about an hour a corner (the note Model against the whole transistor loop). The model takes the pump's measured charge at coincident edges as its PFD widths (the attempt records in doc/attempts). The boost DAC steers standing leg currents between the filter and a dump, so a pulse reaches 90% of its current within 0.6 ns, and the model's measured turn-on tables stay within 1.2% of flat after their first nanosecond.
 
