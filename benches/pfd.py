@@ -24,9 +24,10 @@ FINE_STEPS = 7
 CELLS = ["pfd"]
 ONE_MHZ = ("fast_1mhz", "slow_1mhz")
 
-# The logic releases en just after a ref edge, so ref is high at the release and
-# div is high or low by its phase. div leads ref at the sources by these times.
-RELEASES = {"both_high": (0.3e-9, True), "ref_high": (5.0e-9, False)}
+# div leads the released ref edge by these times at the sources, negative when it
+# lags. The lagging cases read a lag that is only a little more than en's delay.
+LEADS = {"ahead_0p3": 0.3e-9, "ahead_4p5": 4.5e-9}
+LAGS = {"behind_0p2": -0.2e-9, "behind_0p6": -0.6e-9, "behind_4p5": -4.5e-9}
 HELD_CYCLES = 4
 RELEASE_PAIRS = 4
 
@@ -160,40 +161,49 @@ def release_case(run, lead, name):
     ref = slip.FIRST_EDGE + PERIOD * np.arange(count)
     div = ref[ref - lead > 0] - lead
     release = ref[HELD_CYCLES - 1] + slip.RELEASE_DELAY
-    result = slip.simulate_release(run, ref, div, release, ref[-1] + PERIOD / 2 + 0.5e-9, name)
+    stop = ref[-1] + (PERIOD + abs(lead)) / 2 + 0.5e-9
+    result = slip.simulate_release(run, ref, div, release, stop, name)
     nets, phases = slip.release_cycles(result, run.vdd)
     return result, nets, phases, slip.release_error(nets, phases)
 
 
 def release_figures(run):
     """First cycle against the later ones after each release, and the supply current with en low and high."""
-    errors, disabled, enabled = [], [], []
-    with ThreadPoolExecutor(max_workers=len(RELEASES)) as pool:
-        cases = {name: pool.submit(release_case, run, lead, f"release_{name}")
-                 for name, (lead, _) in RELEASES.items()}
-        cases = {name: future.result() for name, future in cases.items()}
-    for name, (lead, div_high) in RELEASES.items():
-        result, nets, phases, error = cases[name]
-        if (result.ref_high, result.div_high) != (True, div_high):
-            raise edges.MeasurementError(f"{name}: ref {'high' if result.ref_high else 'low'} and div "
-                                         f"{'high' if result.div_high else 'low'} at the release")
+    cases = {**LEADS, **LAGS}
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        futures = {name: pool.submit(release_case, run, lead, f"release_{name}") for name, lead in cases.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    errors, disabled, enabled, levels = {}, [], [], set()
+    for name, lead in cases.items():
+        result, nets, phases, error = results[name]
         refs = result.ref_edges
         held = refs[refs < result.release_s]
         if held.size != HELD_CYCLES:
             raise edges.MeasurementError(f"{name}: {held.size} ref edges before the release")
+        levels.add(result.div_high)
 
         # whole periods from 1 ns before a ref edge, after the first held cycle
         low = slip.mean_current(result.time, result.supply_a, held[1] - 1e-9, held[-1] - 1e-9)
         high = slip.mean_current(result.time, result.supply_a, refs[-3] - 1e-9, refs[-1] - 1e-9)
-        errors.append(error)
+        errors[name] = error
         disabled.append(low)
         enabled.append(high)
-        print(f"# {name}: div {lead * 1e9:.1f} ns ahead of ref, cycles after the release read "
+        state = ", ".join(f"{pin} {'high' if value else 'low'}"
+                          for pin, value in (("ref", result.ref_high), ("div", result.div_high)))
+        side = "ahead of" if lead > 0 else "behind"
+        print(f"# {name}: div {abs(lead) * 1e9:.1f} ns {side} ref, {state} at the release, cycles after it read "
               + ", ".join(f"{net * 1e12:.1f}" for net in nets)
-              + f" ps at phases of {phases[0] * 1e12:.1f} to {phases[-1] * 1e12:.1f} ps")
+              + f" ps at near-way phases of {phases[0] * 1e12:.1f} to {phases[-1] * 1e12:.1f} ps")
         print(f"# {name}: first cycle against the later {error * 1e12:+.1f} ps, "
               f"supply {low * 1e6:.1f} uA with en low and {high * 1e6:.1f} uA with en high")
-    print(f"release_error_ps = {slip.largest_magnitude(errors, 'release error') * 1e12:.1f}")
+
+    # the x drain is exercised only when some release finds div high
+    if levels != {True, False}:
+        raise edges.MeasurementError("the releases do not find div both high and low")
+    print(f"release_error_ps = {slip.largest_magnitude([errors[name] for name in LEADS], 'release error') * 1e12:.1f}")
+    print(f"release_lag_error_ps = "
+          f"{slip.largest_magnitude([errors[name] for name in LAGS], 'release error') * 1e12:.1f}")
     print(f"disabled_current_ua = {slip.largest_magnitude(disabled, 'current') * 1e6:.1f}")
     print(f"enabled_current_ua = {slip.largest_magnitude(enabled, 'current') * 1e6:.1f}")
 

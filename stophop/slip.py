@@ -435,22 +435,23 @@ def simulate_release(run, ref, div, release, stop, name):
 def release_cycles(result, vdd):
     """up minus down time in each cycle after the release, s, and the phase of each edge pair.
 
-    An edge pair is the k-th ref and the k-th div edge after the release, and its
-    phase is div minus ref at the pins. Each cycle ends midway between one edge
-    pair's later edge and the next pair's earlier edge, where a PFD that pairs
-    those edges is idle, and the first starts at the release, so it holds any
-    pulse from the idle time as well.
+    Each ref edge after the release is paired with the div edge nearest it, so a
+    pair's phase (div minus ref at the pins) lies within half a period, as a PFD
+    that reads the phase the near way gives it. Each cycle ends midway between one
+    pair's later edge and the next pair's earlier edge, where such a PFD is idle,
+    and the first starts at the release, so it holds any pulse from the idle time
+    as well.
     """
     release = result.release_s
     refs = result.ref_edges[result.ref_edges > release]
-    divs = result.div_edges[result.div_edges > release]
-    count = min(refs.size, divs.size)
-    if count < 3:
-        raise edges.MeasurementError(f"{refs.size} ref and {divs.size} div edges after the release, need 3 pairs")
-    phases = divs[:count] - refs[:count]
-    if np.any(np.abs(phases) >= PERIOD):
-        raise edges.MeasurementError("an edge pair after the release lies a period or more apart")
-    ends = refs[:count] + (PERIOD + phases) / 2
+    divs = result.div_edges
+    if refs.size < 3 or divs.size < 3:
+        raise edges.MeasurementError(f"{refs.size} ref edges after the release and {divs.size} div edges, need 3")
+    nearest = divs[np.argmin(np.abs(divs[None, :] - refs[:, None]), axis=1)]
+    phases = nearest - refs
+    if np.any(np.abs(phases) >= PERIOD / 2):
+        raise edges.MeasurementError("a ref edge after the release has no div edge within half a period")
+    ends = refs + (PERIOD + phases) / 2
     ends = ends[ends <= result.time[-1]]
     if ends.size < 3:
         raise edges.MeasurementError(f"{ends.size} whole cycles after the release, need 3")
@@ -465,7 +466,7 @@ def release_cycles(result, vdd):
 def release_error(nets, phases):
     """First cycle's up minus down against the mean of the later cycles', s.
 
-    The later cycles must read their phases at the pins within a quarter period.
+    The later cycles must read their near-way phases within a quarter period.
     When they miss by more, the release has left the PFD pairing the wrong
     edges, and the error is that miss.
     """

@@ -85,3 +85,56 @@ def test_slip_figures_count_a_slip_pumping_the_wrong_way(capsys):
     pfd.slip_figures(wrong, None)
     rows = printed(capsys.readouterr().out)
     assert float(rows["wrong_sign_ns"]) > 9.0  # nearly the whole 10 ns period
+
+
+# releases of en
+
+def release_result(error, div_high):
+    """A release case's return: four held ref edges, four after, a flat 100 uA supply and the given error."""
+    refs = slip.FIRST_EDGE + pfd.PERIOD * np.arange(pfd.HELD_CYCLES + pfd.RELEASE_PAIRS)
+    time = np.linspace(0.0, refs[-1] + 5e-9, 2001)
+    result = slip.Release(refs[pfd.HELD_CYCLES - 1] + 0.2e-9, refs, refs + 0.1e-9, time, time * 0, time * 0,
+                          np.full(time.size, 100e-6), True, div_high)
+    nets = np.full(4, 100e-12)
+    return result, nets, nets, error
+
+
+def patched_releases(monkeypatch, errors, high=("behind_4p5",)):
+    def case(run, lead, name):
+        case_name = name.removeprefix("release_")
+        return release_result(errors[case_name], case_name in high)
+    monkeypatch.setattr(pfd, "release_case", case)
+
+
+def test_release_rows_split_leads_from_lags_and_keep_the_worst(monkeypatch, capsys):
+    errors = {"ahead_0p3": 2e-12, "ahead_4p5": -7e-12, "behind_0p2": 9.4e-9, "behind_0p6": -9.6e-9,
+              "behind_4p5": 1e-12}
+    patched_releases(monkeypatch, errors)
+    pfd.release_figures(None)
+    rows = printed(capsys.readouterr().out)
+    assert float(rows["release_error_ps"]) == pytest.approx(7.0)
+    assert float(rows["release_lag_error_ps"]) == pytest.approx(9600.0)
+    assert float(rows["enabled_current_ua"]) == pytest.approx(100.0)
+
+    # the same errors the other way round
+    swapped = {"ahead_0p3": -7e-12, "ahead_4p5": 2e-12, "behind_0p2": -9.6e-9, "behind_0p6": 9.4e-9,
+               "behind_4p5": 1e-12}
+    patched_releases(monkeypatch, swapped)
+    pfd.release_figures(None)
+    rows = printed(capsys.readouterr().out)
+    assert float(rows["release_error_ps"]) == pytest.approx(7.0)
+    assert float(rows["release_lag_error_ps"]) == pytest.approx(9600.0)
+
+
+def test_releases_that_never_find_div_high_are_refused(monkeypatch):
+    patched_releases(monkeypatch, dict.fromkeys([*pfd.LEADS, *pfd.LAGS], 1e-12), high=())
+    with pytest.raises(MeasurementError):
+        pfd.release_figures(None)
+
+
+def test_a_garbled_release_error_is_refused(monkeypatch):
+    errors = dict.fromkeys([*pfd.LEADS, *pfd.LAGS], 1e-12)
+    errors["behind_0p6"] = float("nan")
+    patched_releases(monkeypatch, errors)
+    with pytest.raises(MeasurementError):
+        pfd.release_figures(None)

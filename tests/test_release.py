@@ -89,6 +89,51 @@ def test_cycles_refuse_too_few_edges_or_a_short_run():
         slip.release_cycles(result, VDD)
 
 
+def lagging(release, held_again):
+    """div 0.2 ns behind ref, each pair's pulses from 100 ps after its edges and reset 0.4 ns after the later one.
+
+    With held_again, dn is set by the first div edge after the release and held on
+    until the next ref edge, and every later div edge, landing in the reset that
+    ref has just started, sets dn again 0.1 ns after that reset: the PFD pairs each
+    div edge with the next ref edge.
+    """
+    refs = np.array(REFS)
+    divs = refs + 0.2e-9
+    time = np.arange(0.0, 50e-9, STEP)
+    if held_again:
+        ups = [(r + 0.1e-9, r + 0.5e-9) for r in refs if r > release]
+        dns = [(divs[0] + 0.1e-9, refs[1] + 0.5e-9)] + [(r + 0.6e-9, r + 10.5e-9) for r in refs[1:]]
+    else:
+        ups = [(r + 0.1e-9, d + 0.5e-9) for r, d in zip(refs, divs) if r > release]
+        dns = [(d + 0.1e-9, d + 0.5e-9) for r, d in zip(refs, divs) if r > release]
+    return slip.Release(release, refs, divs, time, square(time, ups), square(time, dns), np.ones(time.size),
+                        False, False)
+
+
+def test_a_lag_is_paired_the_near_way():
+    # released 5 ns after a ref edge, so div's edge 0.2 ns behind it is left out
+    nets, phases = slip.release_cycles(lagging(7e-9, False), VDD)
+    assert phases == pytest.approx(0.2e-9, abs=1e-15)
+    assert nets == pytest.approx(0.2e-9, abs=3e-12)
+    assert abs(slip.release_error(nets, phases)) < 3e-12
+
+
+def test_a_lag_read_as_a_lead_of_nearly_a_period_is_the_error():
+    # released between ref and the div edge 0.2 ns behind it, which the PFD pairs with the next ref edge
+    result = lagging(2.1e-9, True)
+    nets, phases = slip.release_cycles(result, VDD)
+    assert phases == pytest.approx(0.2e-9, abs=1e-15)
+    assert nets[1:] == pytest.approx(-9.5e-9, abs=3e-12)
+    assert slip.release_error(nets, phases) == pytest.approx(-9.7e-9, abs=3e-12)
+
+
+def test_cycles_refuse_a_ref_edge_with_no_div_edge_near_it():
+    result = released()
+    result.div_edges = result.div_edges[:-1]
+    with pytest.raises(MeasurementError):
+        slip.release_cycles(result, VDD)
+
+
 def test_release_error_of_a_wrong_pairing_and_of_garbled_cycles():
     # div 0.3 ns early read as up for 9.7 ns: the error is the miss of the later cycles
     assert slip.release_error([9.7e-9] * 4, [-0.3e-9] * 4) == pytest.approx(10e-9, abs=1e-15)
