@@ -16,6 +16,8 @@ set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks div]
 set data_inputs [get_ports {early addr[*] wdata[*] we}]
 set_input_delay -clock clk -max 2.0 $data_inputs
 set_input_delay -clock clk -min 0.1 $data_inputs
+# preset and pump_en leave on the falling edge but keep the rising-edge output delay, because the
+# PFD and the filter must see them settled before the next rising reference edge.
 set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]

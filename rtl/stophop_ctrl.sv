@@ -596,26 +596,28 @@ module stophop_ctrl (
     end
   end
 
+  logic preset_rise, pump_rise;
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      a       <= 1'b0;
-      bank    <= '0;
-      preset  <= 1'b1;
-      pump_en <= 1'b0;
-      icp     <= 2'd1;
-      bup     <= 1'b0;
-      bdn     <= 1'b0;
-      bst     <= '0;
-      rdata   <= '0;
+      a           <= 1'b0;
+      bank        <= '0;
+      preset_rise <= 1'b1;
+      pump_rise   <= 1'b0;
+      icp         <= 2'd1;
+      bup         <= 1'b0;
+      bdn         <= 1'b0;
+      bst         <= '0;
+      rdata       <= '0;
     end else begin
-      a       <= a_next;
-      bank    <= bank_next;
-      preset  <= preset_next;
-      pump_en <= pump_next;
-      icp     <= icp_code;
-      bup     <= bup_next;
-      bdn     <= bdn_next;
-      bst     <= bup_next || bdn_next ? (step_now ? step_code_magnitude : step_magnitude) : 8'd0;
+      a           <= a_next;
+      bank        <= bank_next;
+      preset_rise <= preset_next;
+      pump_rise   <= pump_next;
+      icp         <= icp_code;
+      bup         <= bup_next;
+      bdn         <= bdn_next;
+      bst         <= bup_next || bdn_next ? (step_now ? step_code_magnitude : step_magnitude) : 8'd0;
       case (addr)
         ADDR_CTRL:     rdata <= {6'b0, trim_en, pulses_en, rate_request};
         ADDR_STATUS:   rdata <= {2'b0, timeout, lost, &converged, fallback, search_fail, search_done, locked};
@@ -630,6 +632,18 @@ module stophop_ctrl (
         ADDR_SEED:     rdata <= seed;
         default:       rdata <= '0;
       endcase
+    end
+
+  // preset and pump_en change on the falling edge. The PFD ignores the reference edge that comes before
+  // its enable, and with the enable half a period after it the first edge the PFD sees is the next
+  // rising one, which pairs with the nearest div edge.
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
+      preset  <= 1'b1;
+      pump_en <= 1'b0;
+    end else begin
+      preset  <= preset_rise;
+      pump_en <= pump_rise;
     end
 
 endmodule

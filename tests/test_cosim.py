@@ -182,7 +182,15 @@ def test_glue_runs_the_logic_through_the_bridges(tmp_path):
     # after it: preset released, pump on, still 3.0 GHz
     assert not level("preset", write - 5e-9) and level("en", write - 5e-9) and not level("a", write - 5e-9)
 
+    # The edge after the one that samples the warm start releases the loop, and preset and en follow
+    # it on the falling edge of the reference, half a period later.
     ref = edges.crossings(t, waves["ref"], VDD / 2, "rise")
+    release = ref[cycles["warm"] + 1]
+    for name, kind in (("en", "rise"), ("preset", "fall")):
+        change = edges.crossings(t, waves[name], VDD / 2, kind)
+        assert change.size == 1, f"{name} changed {change.size} times"
+        assert change[0] - release == pytest.approx(P / 2 + cosim.LOGIC_DELAY, abs=0.3e-9), name
+
     sampled = float(ref[np.argmin(np.abs(ref - write))])
     switch, pulses = cosim.step_events(waves, VDD, sampled, -102)
     assert switch - sampled == pytest.approx(P, abs=1e-9)

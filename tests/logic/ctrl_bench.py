@@ -148,6 +148,7 @@ class Analog:
         self.history = []
         self.plant = None
         self.errors = []
+        self.sent = None
 
     def time(self, cycle):
         return cycle * PERIOD
@@ -185,16 +186,24 @@ class Analog:
         return edges, early
 
     def release(self, out):
-        """Start the model at vmid with the divided phase that the preset cycles left."""
+        """Start the model at vmid with the divided phase that the preset cycles left.
+
+        The logic raises the pump enable on the falling edge half a period before this cycle's
+        reference edge, so the PFD pairs that edge with the first divided edge after the enable,
+        whichever side of the reference it falls. The model starts a period earlier, so that its
+        first reference edge is this one, and a divided edge already sent is not sent again.
+        """
         rate = getattr(self, "rate", out.n * self.params.reference_hz)
-        next_edge = self.time(self.cycle) + (math.floor(self.phase) + 1 - self.phase) / rate
-        error = next_edge - self.time(self.cycle + 1)
-        if PERIOD + error - self.params.divider_delay_s <= 1e-12:
+        error = -(self.phase - math.floor(self.phase)) / rate
+        self.sent = None
+        if error > -PERIOD / 2:
+            self.sent = self.time(self.cycle) + error
+        else:
             error += 1 / rate
         vmid = self.params.vmid
         self.loop = model.Loop(self.params, n=out.n, band=out.bank, vcp=vmid, ser=vmid, vtune=vmid,
                                phase_error_s=error)
-        self.origin = self.cycle
+        self.origin = self.cycle - 1
 
     def model_cycle(self, out):
         loop = self.loop
@@ -207,8 +216,11 @@ class Analog:
         if out.bup and out.bdn:
             self.errors.append(f"cycle {self.cycle}: bup and bdn both asserted")
         offset = self.time(self.origin)
-        edges = loop.advance(self.time(self.cycle + 1 - self.origin))
-        return [edge + offset for edge in edges], loop.early()
+        edges = [edge + offset for edge in loop.advance(self.time(self.cycle + 1 - self.origin))]
+        if self.sent is not None:
+            edges = [edge for edge in edges if edge > self.sent + 1e-12]
+            self.sent = None
+        return edges, loop.early()
 
     def model_time(self, cycle):
         return self.time(cycle - self.origin)
@@ -519,9 +531,13 @@ async def lock_timeout_out_of_reach(dut):
     assert all(row[3] == 1 and row[4] == 0 for row in rows if row[0] < searched), "preset released in the search"
     codes = [row[1:3] for row in rows if row[0] < searched]
     visited = [code for i, code in enumerate(codes) if i == 0 or code != codes[i - 1]]
-    assert visited == [(0, stored)] + [(a, band) for a in (0, 1) for band in range(8)], f"search visited {visited}"
+
+    # The bench reads preset a cycle after the bank, because preset changes on the falling edge that
+    # follows the bank's edge. The stored band therefore shows for one cycle before the release.
+    sweep = [(a, band) for a in (0, 1) for band in range(8)]
+    assert visited == [(0, stored)] + sweep + [(0, stored)], f"search visited {visited}"
     first = next(row[0] for row in rows if row[1:3] == (0, 0))
-    assert first - restarted == WAIT_CYCLES, f"search began {first - restarted} cycles after preset"
+    assert first - restarted == WAIT_CYCLES - 1, f"search began {first - restarted} cycles after preset"
     status = await bench.read(STATUS)
     assert status & (SEARCH_FAIL | TIMEOUT | LOCKED) == SEARCH_FAIL | TIMEOUT, f"STATUS {status:#05x} after it"
 
@@ -569,14 +585,18 @@ async def worst_residual_slow_3100(dut):
 
 @cocotb.test()
 async def warm_start(dut):
-    """Warm start: preset released at the next edge, no search, lock from the stored codes."""
+    """Warm start: no search, and lock from the stored codes.
+
+    The write is sampled at the rising edge that ends its cycle. preset falls and the pump enable rises
+    on the falling edge after the next rising edge, so the bench reads them two cycles after the write.
+    """
     bench = await Bench.create(dut)
     found = expected_search(bench.analog.params)
     written = await bench.warm_start(0, found[0][0], found[1][0], -100, 100)
     status = await bench.read(STATUS)
     assert status & SEARCH_DONE
     released = [row[0] for row in bench.analog.history if row[0] >= written and row[3] == 0]
-    assert released and released[0] - written <= 2, "preset not released at the next edge"
+    assert released and released[0] - written <= 2, "preset not released half a period after the next edge"
     assert all(row[4] == 1 for row in bench.analog.history if row[0] >= released[0])
     await bench.wait_status(LOCKED, LOCKED, 12_000)
     banks = {row[2] for row in bench.analog.history if row[0] >= written}
