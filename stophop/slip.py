@@ -356,9 +356,10 @@ def write_csv(path, slip):
                       f"{slip.up_s[k] * 1e12:.2f},{slip.dn_s[k] * 1e12:.2f},{slip.net_s[k] * 1e12:.2f}\n")
 
 
-# pump enable: the logic answers a ref edge after its input bridge and its own
-# delay, and its output reaches en through 100 ohm and a driver
-RELEASE_DELAY = cosim.SENSE_DELAY + cosim.LOGIC_DELAY
+# pump enable: the logic raises en at ref's falling edge after the rising edge
+# that releases the loop, after its input bridge and its own delay, and its
+# output reaches en through 100 ohm and a driver
+RELEASE_DELAY = REF_HIGH + cosim.SENSE_DELAY + cosim.LOGIC_DELAY
 RELEASE_EDGE = cosim.LEVEL_EDGE
 RELEASE_VECTORS = "v(ref) v(div) v(en) v(up) v(dn) i(vpfd)"
 

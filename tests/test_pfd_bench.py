@@ -138,3 +138,19 @@ def test_a_garbled_release_error_is_refused(monkeypatch):
     patched_releases(monkeypatch, errors)
     with pytest.raises(MeasurementError):
         pfd.release_figures(None)
+
+
+def test_release_comes_after_the_falling_edge_of_the_released_ref_edge(monkeypatch):
+    asked = {}
+
+    def simulate(run, ref, div, release, stop, name):
+        asked.update(ref=ref, div=div, release=release, stop=stop)
+        raise MeasurementError("stop here")
+    monkeypatch.setattr(slip, "simulate_release", simulate)
+    with pytest.raises(MeasurementError):
+        pfd.release_case(None, -0.2e-9, "release_behind_0p2")
+    released = asked["ref"][pfd.HELD_CYCLES - 1]
+    assert asked["release"] - released == pytest.approx(slip.REF_HIGH + 170e-12, abs=1e-15)
+    assert asked["div"][0] - asked["ref"][0] == pytest.approx(0.2e-9, abs=1e-15)
+    # the last pair's cycle closes inside the run
+    assert asked["stop"] > asked["ref"][-1] + (pfd.PERIOD + 0.2e-9) / 2
