@@ -55,7 +55,12 @@ Taking the seed a cycle later keeps its arithmetic out of the last window's
 cycle, which the logic needs to meet its 10 ns period at the slow library
 corner. rdata shows search_done at the edge that writes the seeds, so a read
 that follows a read of search_done gets the new codes. The logic then loads
-the current rate's code, releases preset and enables the pump. Lock is
+the current rate's code, releases preset and enables the pump. preset falls
+and en rises just after the reference's falling edge, half a period after the
+edge that releases the loop. The PFD drops the reference edge before its
+enable, so its first reference edge is the next rising one, which pairs with
+the nearest div edge, and any phase within half a period is read the near way.
+Lock is
 declared after four windows of 1024 cycles (41 us) with equal counts. Once
 locked, a drift of two counts between divided and reference edges sets lost
 and starts the search again. A loop that has not locked within 16 windows
@@ -603,14 +608,14 @@ Specification rows
      - met
    * - flow_setup (ns)
      - at least 0
-     - 1.070
+     - 1.144
      -
      -
-     - OpenROAD flow, slow and fast libraries, 5% derate, routed layout with the flow's extraction, CI 34ecbfe
+     - OpenROAD flow, slow and fast libraries, 5% derate, routed layout with the flow's extraction, hand run build/hand/flow-fall on commit db505ec
      - met
    * - flow_hold (ns)
      - at least 0
-     - 0.066
+     - 0.071
      -
      -
      - OpenROAD flow, the same run
@@ -705,10 +710,19 @@ These rows are the project's own, held by the same configuration.
      - met
    * - pfd_enable (ps)
      - at most 20
-     - 1.5
-     - 3.4
-     - 0.7
-     - pfd bench, schematic
+     - 7.8
+     - 8.2
+     - 6.5
+     - pfd bench, en just after ref's falling edge, div ahead of the released
+       ref edge, schematic, hand runs build/signoff/pfd-tt-fall, -slow-fall
+       and -fast-fall on commit db505ec
+     - met
+   * - pfd_enable_lag (ps)
+     - at most 20
+     - 2.2
+     - 3.6
+     - 1.9
+     - pfd bench, div behind the released ref edge, the same runs
      - met
    * - pfd_model (cycles)
      - 0

@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 22
      - A transistor rate step that starts the logic from reset needs 174 us of search.
      - serious
-     - warm_start in CTRL loads the bank and boost codes from the registers, sets search_done, releases preset and enables the pump at the next edge.
+     - warm_start in CTRL loads the bank and boost codes from the registers, sets search_done, releases preset and enables the pump half a period after the next edge.
      - Logic bench case ``warm_start``, the reset test, and the transistor rate step of the ``loop`` bench, which warm-starts the real logic through d_cosim.
    * - 23
      - A transient pushing sweep from 0.1 to 10 MHz would take hours a point and push CI past 120 minutes.
@@ -250,7 +250,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 48
      - The PFD ran while the logic held the pump off, and its holding flops kept the pairing that the divider's first edge left. In the whole transistor rate step at tt and fast, dn was on for 9.56 ns of every 10 ns at the pump enable, and the loop lost lock there.
      - serious
-     - The PFD has an en input from the pump enable. While it is low both flops are held in reset and each flop's dynamic node is drained, so no edge waits for the release and the first edges after it are paired afresh (the note PFD edge carried into the pump enable). The reset delay rose from 413 to 435 ps at tt.
+     - The PFD has an en input from the pump enable. While it is low both flops are held in reset and each flop's dynamic node is drained, so no edge waits for the release (the note PFD edge carried into the pump enable). The reset delay rose from 413 to 435 ps at tt.
      - ``tests/test_pfd_enable.py`` (release with both inputs, ref alone and div alone high, the transistor PFD at tt, and the first pair after the release), ``pfd`` bench at every corner, ``make loop-transistors`` at tt, slow and fast (every rate step in lock at the write).
    * - 49
      - A deck that holds stophop_ctrl through d_cosim holds XSPICE devices, and ngspice then cuts its truncation tolerance trtol from 7 to 1. The rate-step decks took smaller steps than every deck that their model was fitted on, and the whole transistor step from the preset took 60,116 points and 1168 s of CPU for 252 ns at tt, where its cycles before the write read about 0.46 MHz higher than at 7.
@@ -292,3 +292,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - The pump's main segments were gated by en as well as the code, and at the enable their parked gates dumped charge on vbp, which left the up sources short for the first events at that corner. The segments now follow the code alone and steer into the dump node while en is low. The first five vcp dips are 5.8 to 6.0 mV against 22.7 mV before. The model starts once the first compared cycle's up and dn pulses have ended, measured in each run (the note Pump segments across the enable). At the crossing the loop bench gives phase_step_pct 3.95 to 6.13%, and rate_step_pct 28.13% and 27.92%, which stays listed under agreement_rate.
      - pump bench at every corner (enable_charge_ratio), loop bench at the crossing (hand run, build/signoff/loop-ssbcs on commit 39ea7fe), ``tests/test_loop_start.py`` and ``tests/test_pump.py``.
+   * - 57
+     - The logic raised en just after a ref edge, which the PFD drops, so a div lag of 0.2 ns read as a 9.8 ns lead.
+     - minor
+     - preset and pump_en change on ref's falling edge.
+     - pfd bench (pfd_enable_lag), ``tests/test_cosim.py`` glue test.

@@ -25,9 +25,10 @@ XMr2 r0 yd nr vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nor pull-up, series pair
 XMr3 r0 yr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nor pull-down
 XMr4 r0 yd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ nor pull-down
 Xd1 r0 vdd vss r1 pfd_inv wn=0.3u wp=0.6u l=0.35u
-* While the pump is off (en low) both flops are held in reset and an edge is not
-* kept for the release, so the first edges after the enable are paired afresh and
-* no pairing from the idle time reaches the pump. rst = NAND(r1, en).
+* While the pump is off (en low) both flops are held in reset and no edge is kept
+* for the release. The logic raises en just after ref's falling edge, so the first
+* ref edge after it pairs with the nearest div edge and a phase within half a
+* period is read the near way. rst = NAND(r1, en).
 Xen en vdd vss enb pfd_inv wn=0.3u wp=0.6u
 XMe1 rst r1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up, as the inverter it replaces
 XMe2 rst en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ nand pull-up, static

@@ -37,19 +37,6 @@ EN_HALF_EDGE = 50e-12
 HELD_ENABLE = loop.ENABLE
 ENABLE_LOCK = threading.Lock()
 
-# At most four of this study's decks run at once, on top of the machine-wide slots.
-RUNNING = threading.BoundedSemaphore(4)
-_ngspice = bench.ngspice
-
-
-def ngspice(*args, **kwargs):
-    with RUNNING:
-        return _ngspice(*args, **kwargs)
-
-
-bench.ngspice = ngspice
-
-
 def placement(run, held, timing, lag):
     """R at the pins, the ref pulse delay, en's source delay and the stop, from a div edge of the held run."""
     w = held["waves"]

@@ -40,3 +40,8 @@ wall time, CPU time             9.0 min, 14.9 min    6.9 min, 11.9 min    8.7 mi
 The folders original-rtl and util60 lie under build/flow. The flow now runs at 60%, for a die of 91,600 µm², 23% less than at 45%. The router then needs more iterations (367 s against 299 s of detailed routing, with one violation left for two iterations before the last), and still ends clean. The hold slack sits near the flow's repair margin (HOLD_SLACK_MARGIN, 50 ps) at the fast corner, as expected after hold repair. The wall and CPU times are for the whole flow on two cores at nice 19, on a machine shared with other runs.
 
 One ``signoff sim`` run of the flow bench at commit 82efa0b (``build/signoff/flow``) gave no figures. It ran while the machine's load average was 22 to 70 on its 8 cores, and at nice 19 the flow was still in the first iteration of detailed routing when the bench's 60 minutes ran out (20 minutes, tripled by the configuration's patience). Alone the same flow takes under 9 minutes, so under a full CI run the flow's time is set by the load and not by the design.
+
+Falling-edge outputs
+--------------------
+
+preset and pump_en leave from falling-edge flops (the note Pump enable on the reference's falling edge). Their output delay stays referenced to the rising edge of clk, so they are timed over half a period, because the PFD and the filter must see them settled before the next rising reference edge. The hand run ``build/hand/flow-fall`` of the flow bench on commit db505ec gave setup slack 1.144 ns at slow and 2.281 ns at fast, hold slack 0.140 ns at slow and 0.071 ns at fast, and no routing violation, in 10.6 min of wall time and 17.4 min of CPU.

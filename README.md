@@ -18,7 +18,7 @@ stophop is a 3.0/3.1 GHz integer-N PLL in SG13G2 1.2 V CMOS that clocks an RF-sa
 
 Release 0.2 adds the control logic, the edge-by-edge loop model fitted at each corner, the model's rows, the rate step with the real logic in the deck, and the crossings of the specification's ranges. Its blocks were then mended where the crossings and the model found them short: a bandgap bias cell, a regulator whose pass gate is driven through a replica, the oscillator's fixed capacitance off vreg, and a current-steering boost DAC. Every figure below comes from the schematic (kit devices, junction areas from the kit, estimated wire loads), from the model fitted to it, or from a loop deck whose oscillator and divider are behavioural, as the Run column says. The charge pump is drawn (release 0.3, below), and the rows marked extracted come from its extraction; everything else is schematic. Rows that are not met, and every part not built yet, are listed in `signoff/pending` and printed by CI.
 
-The review of release 0.2 found that the loop could not be trusted to acquire. The PFD bench now slips div against ref over the whole period. Release 0.2's edge flop pumped against the frequency offset over most of it, and the PFD's edge flops now hold their output until reset, so no cycle of the slips pumps the wrong way (the note PFD sign over the whole period). The loop decks take their start from a transient's initial solution, where the flops start in reset (the note PFD operating point half set). The model's detector holds until reset, and the model bench runs a cold start from the search's worst residual on either side. The logic now gives up on a lock after 16 windows and searches again, and waits 4096 cycles for the bias before the search. The PFD is held in reset with no edge kept while the pump is off, so the first edges after the enable are paired afresh and every whole transistor rate step starts in lock (the note PFD edge carried into the pump enable).
+The review of release 0.2 found that the loop could not be trusted to acquire. The PFD bench now slips div against ref over the whole period. Release 0.2's edge flop pumped against the frequency offset over most of it, and the PFD's edge flops now hold their output until reset, so no cycle of the slips pumps the wrong way (the note PFD sign over the whole period). The loop decks take their start from a transient's initial solution, where the flops start in reset (the note PFD operating point half set). The model's detector holds until reset, and the model bench runs a cold start from the search's worst residual on either side. The logic now gives up on a lock after 16 windows and searches again, and waits 4096 cycles for the bias before the search. The PFD is held in reset with no edge kept while the pump is off, and the logic raises the pump enable just after the reference's falling edge, so the first reference edge after the enable pairs with the nearest div edge and a phase within half a period is read the near way (the notes PFD edge carried into the pump enable and Pump enable on the reference's falling edge). Every whole transistor rate step starts in lock.
 
 The review of the acquisition repairs found that every rate change kicked the tank far past its new band. A bank bit that turned on waited about 10 ns for its switch's source and drain to fall from vreg, so the tank ran near band 0 meanwhile, worst on the step back to 3.0 GHz. Each switch node now has a pull-down gated by its bit and a pull-up from vreg, and a bank driver (`spice/bankdrv.sp`) buffers the three bits on vdd so that they switch together (the note VCO bank switch that connects slowly). The bank bench switches the bank between each corner's step bands in both directions and gives the output phase that the switch adds within 20 ns. The model holds one bank table for each direction, and the pump table and band curves it runs on reach from near ground to near vdd. The pump's segments no longer follow the enable, because at the ss, bcs, -40 C crossing their parked gates gave the first events after the enable about three times their charge (the note Pump segments across the enable). The PFD bench releases the enable at every corner.
 
@@ -62,7 +62,8 @@ Each row gives the worst value at each corner. The Run column names the pump's n
 | pfd_reset_delay (ps, own row) | at least 150 | 435 | 621 | 305 | pfd, schematic, both runs | met |
 | early_offset (ps, own row) | at most 5 | 0.03 | 0.03 | 0.26 | pfd, schematic, both runs | met |
 | pfd_wrong_sign, pfd_slip_sign (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | pfd, schematic, both runs | met |
-| pfd_enable (ps, own row) | at most 20 | 1.5 | 3.4 | 0.7 | pfd, schematic, both runs | met |
+| pfd_enable (ps, own row) | at most 20 | 7.8 | 8.2 | 6.5 | pfd, en just after ref's falling edge, div ahead of the released ref edge, schematic, hand runs build/signoff/pfd-tt-fall, -slow-fall and -fast-fall on commit db505ec | met |
+| pfd_enable_lag (ps, own row) | at most 20 | 2.2 | 3.6 | 1.9 | pfd, div behind the released ref edge, the same runs | met |
 | pfd_model (cycles, own row) | 0 | 0 | 0 | 0 | pfd, the model's detector with the race and the held edge's delay from the wrap's state, against the schematic, CI 1d6cddc | met |
 | pfd_race_state (own row) | at least 1 | 1 | 1 | 1 | pfd, race runs in the wrap's state, schematic, CI 1d6cddc | met |
 | logic_bench, logic_reset (failures, unknown bits) | 0 | 0, 0 | | | logic, RTL against the model, both runs | met |
@@ -82,8 +83,8 @@ Each row gives the worst value at each corner. The Run column names the pump's n
 | | | 21.54 | 55.96 | 24.79 | loop, drawn pump, CI 34ecbfe | missed, listed, seven attempts |
 | agreement_rate, whole transistor steps up and back, 200 ns (%) | at most 20 | 16.29, 20.02 | 62.59, 70.07 | | make loop-transistors' calibrations, steps by hand on the bank cell of 342e48c without its driver (build/hand/loop-transistors-tt and -slow) | missed, not in CI |
 | agreement_rate, ss, bcs, -40 C, 1.14 V crossing (%) | at most 20 | 28.13 (blocks), 27.92 (preset) | | | loop bench at the crossing, hand run on 39ea7fe (build/signoff/loop-ssbcs) | missed, listed |
-| flow_setup, flow_hold (ns) | at least 0 | 1.070, 0.066 | | | flow, worst of the slow and fast library corners with a 5% derate, routed layout, CI 34ecbfe | met |
-| flow_routing (violations) | 0 | 0 | | | flow, CI 34ecbfe | met |
+| flow_setup, flow_hold (ns) | at least 0 | 1.144, 0.071 | | | flow, worst of the slow and fast library corners with a 5% derate, routed layout, hand run build/hand/flow-fall on commit db505ec | met |
+| flow_routing (violations) | 0 | 0 | | | flow, the same run | met |
 | settle_pulsed_stretch (stretch, at most 1 us) | | 0.47 | 0.22 | 1.05 | model, as settle_pulsed | missed at fast (stretch) |
 | duty_cycle (stretch, 48 to 52%, 8 samples at tt) | | 49.52 to 50.12 | | | outbuf, schematic, CI 34ecbfe | met |
 
@@ -143,7 +144,7 @@ stophop_ctrl (`rtl/stophop_ctrl.sv`) runs on the reference clock and holds its r
 | 10 | SEED | 8:0 boost LSBs per search count, 4 fractional bits | 198 (12.375) |
 | 11 to 15 | none | read 0 | |
 
-start and warm_start are commands and read back 0. After reset the logic holds preset high and the pump off until one of them is written. start runs the search: 4096 cycles of wait for the bias cell's filter, then 1024 cycles of divided-edge count for each bank code and rate, then it stores both bank codes, seeds BOOST_UP and BOOST_DN from the two counts times SEED, loads the current rate's code, releases preset and enables the pump. warm_start loads the codes already in the registers (a restored calibration) and releases the loop at the next reference edge with no search.
+start and warm_start are commands and read back 0. After reset the logic holds preset high and the pump off until one of them is written. start runs the search: 4096 cycles of wait for the bias cell's filter, then 1024 cycles of divided-edge count for each bank code and rate, then it stores both bank codes, seeds BOOST_UP and BOOST_DN from the two counts times SEED, loads the current rate's code, releases preset and enables the pump. warm_start loads the codes already in the registers (a restored calibration) and releases the loop at the next reference edge with no search. preset falls and pump_en rises on the falling edge that follows the releasing edge, half a period later, because the PFD drops the reference edge before its enable.
 
 Once released, the loop must lock within 16 windows of 1024 cycles (163.84 us). Otherwise the logic sets timeout and starts the search again, as after a loss of lock. A failed search still releases the loop on its best codes, so a rate out of reach shows as timeout and search_fail (which each search clears as it begins counting) while the search repeats about every 370 us.
 
