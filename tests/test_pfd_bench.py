@@ -106,24 +106,18 @@ def patched_releases(monkeypatch, errors, high=("behind_4p5",)):
     monkeypatch.setattr(pfd, "release_case", case)
 
 
-def test_release_rows_split_leads_from_lags_and_keep_the_worst(monkeypatch, capsys):
-    errors = {"ahead_0p3": 2e-12, "ahead_4p5": -7e-12, "behind_0p2": 9.4e-9, "behind_0p6": -9.6e-9,
-              "behind_4p5": 1e-12}
+# the same errors in both orders
+@pytest.mark.parametrize("errors", [
+    {"ahead_0p3": 2e-12, "ahead_4p5": -7e-12, "behind_0p2": 9.4e-9, "behind_0p6": -9.6e-9, "behind_4p5": 1e-12},
+    {"ahead_0p3": -7e-12, "ahead_4p5": 2e-12, "behind_0p2": -9.6e-9, "behind_0p6": 9.4e-9, "behind_4p5": 1e-12},
+])
+def test_release_rows_split_leads_from_lags_and_keep_the_worst(monkeypatch, capsys, errors):
     patched_releases(monkeypatch, errors)
     pfd.release_figures(None)
     rows = printed(capsys.readouterr().out)
     assert float(rows["release_error_ps"]) == pytest.approx(7.0)
     assert float(rows["release_lag_error_ps"]) == pytest.approx(9600.0)
     assert float(rows["enabled_current_ua"]) == pytest.approx(100.0)
-
-    # the same errors the other way round
-    swapped = {"ahead_0p3": -7e-12, "ahead_4p5": 2e-12, "behind_0p2": -9.6e-9, "behind_0p6": 9.4e-9,
-               "behind_4p5": 1e-12}
-    patched_releases(monkeypatch, swapped)
-    pfd.release_figures(None)
-    rows = printed(capsys.readouterr().out)
-    assert float(rows["release_error_ps"]) == pytest.approx(7.0)
-    assert float(rows["release_lag_error_ps"]) == pytest.approx(9600.0)
 
 
 def test_releases_that_never_find_div_high_are_refused(monkeypatch):
