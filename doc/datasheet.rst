@@ -389,7 +389,7 @@ Specification rows
      - 47.32
      - vco bench, schematic
      - met
-   * - bandwidth (MHz)
+   * - bandwidth, open-loop crossover (MHz)
      - 0.75 to 1.25
      - 0.874 to 1.111
      - 0.897 to 1.109

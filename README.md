@@ -40,7 +40,7 @@ Each row gives the worst value at each corner. The Run column names the pump's n
 | range_high (GHz) | at least 3.12 | 3.236 | 3.219 | 3.254 | vco, schematic, both runs | met |
 | band_overlap (MHz) | at least 20 | 39.1 | 30.9 | 47.3 | vco, schematic, both runs | met |
 | bank_kick (ps, own row) | at most 10 | 6.23 | 8.65 | 3.34 | bank, the worse direction, both runs | met |
-| bandwidth (MHz) | 0.75 to 1.25 | 0.874 to 1.111 | 0.897 to 1.109 | 0.889 to 1.073 | model, schematic pump CI 4382648 and drawn pump CI 34ecbfe | met |
+| bandwidth, open-loop crossover (MHz) | 0.75 to 1.25 | 0.874 to 1.111 | 0.897 to 1.109 | 0.889 to 1.073 | model, schematic pump CI 4382648 and drawn pump CI 34ecbfe | met |
 | phase_margin (deg) | at least 50 | 60.3 | 58.8 | 60.1 | model, both runs | met |
 | fit_margin (deg, own row, typical only) | at least 50 | 60.3 | | | margin bench, the model bench's fit and crossover alone, drawn pump, CI 34ecbfe | met |
 | settle_pulsed (us) | at most 2 | 0.47 | 0.22 | 1.05 | model, both runs | met |
