@@ -24,8 +24,7 @@ FINE_STEPS = 7
 CELLS = ["pfd"]
 ONE_MHZ = ("fast_1mhz", "slow_1mhz")
 
-# div leads the released ref edge by these times at the sources, negative when it
-# lags. The lagging cases read a lag that is only a little more than en's delay.
+# div leads the released ref edge by these times at the sources, negative when it lags
 LEADS = {"ahead_0p3": 0.3e-9, "ahead_4p5": 4.5e-9}
 LAGS = {"behind_0p2": -0.2e-9, "behind_0p6": -0.6e-9, "behind_4p5": -4.5e-9}
 HELD_CYCLES = 4
